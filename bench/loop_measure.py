@@ -1,0 +1,49 @@
+import numpy as np
+
+from bench.ngspice import BenchError
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """(reference edge times, fdiv minus reference in seconds) for every fdiv edge, paired with its nearest reference edge.
+
+    A positive error means the divided clock lags the reference.
+    """
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    if ref_edges.size < 2 or div_edges.size < 1:
+        raise BenchError(f"too few edges to compare phases ({ref_edges.size} reference, {div_edges.size} divided)")
+    nearest = np.abs(div_edges[:, None] - ref_edges[None, :]).argmin(axis=1)
+    errors = div_edges - ref_edges[nearest]
+    if np.any(np.abs(errors) > period / 2):
+        raise BenchError("a divided edge lies more than half a period from every reference edge: the loop slipped a cycle")
+    if np.unique(nearest).size != nearest.size:
+        raise BenchError("two divided edges fall on one reference edge: the divider miscounted")
+    return ref_edges[nearest], errors
+
+
+def final_error(errors, cycles=10):
+    """Peak magnitude over the last cycles comparisons."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles:
+        raise BenchError(f"only {errors.size} comparisons, fewer than the {cycles} judged")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def count_errors(ring_edges, div_edges, ratio):
+    """Divided periods that do not hold exactly ratio oscillator periods."""
+    ring_edges, div_edges = np.asarray(ring_edges, float), np.asarray(div_edges, float)
+    if div_edges.size < 2:
+        raise BenchError("fewer than two divided edges: nothing to count")
+    if ring_edges.size < ratio or ring_edges[0] > div_edges[0] or ring_edges[-1] < div_edges[-1]:
+        raise BenchError("the oscillator record does not span the divided edges")
+    counts = np.diff(np.searchsorted(ring_edges, div_edges))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source over [start, stop]; ngspice gives a source's current as negative when it delivers."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"power window {start:g}..{stop:g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return -mean * vdd

@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from bench import loop_measure as lm
+from bench.ngspice import BenchError
+
+PERIOD = 4e-9
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(10) * PERIOD
+    late = ref + 30e-12
+    _, errors = lm.phase_errors(ref, late, PERIOD)
+    assert errors == pytest.approx(np.full(10, 30e-12))
+    _, errors = lm.phase_errors(ref, ref - 12e-12, PERIOD)
+    assert errors == pytest.approx(np.full(10, -12e-12))
+
+
+def test_final_error_takes_the_last_cycles_in_either_order():
+    rising = np.concatenate([np.full(20, 50e-12), np.linspace(9e-12, 1e-12, 10)])
+    assert lm.final_error(rising) == pytest.approx(9e-12)
+    assert lm.final_error(np.concatenate([np.full(20, 50e-12), np.linspace(1e-12, 9e-12, 10)])) == pytest.approx(9e-12)
+    assert lm.final_error(-rising) == pytest.approx(9e-12)
+
+
+def test_slip_and_short_record_fail():
+    ref = np.arange(10) * PERIOD
+    with pytest.raises(BenchError):
+        lm.phase_errors(ref, np.append(ref[:5], ref[4] + 20e-12), PERIOD)
+    with pytest.raises(BenchError):
+        lm.final_error([1e-12] * 5)
+
+
+def test_counts_catch_one_short_period():
+    ring = np.arange(0, 24 * 12 + 1) / 6e9
+    div = ring[::24].copy()
+    errors, counts = lm.count_errors(ring, div, 24)
+    assert errors == 0 and set(counts) == {24}
+    bad = div.copy()
+    bad[5] = ring[5 * 24 - 1]
+    errors, _ = lm.count_errors(ring, bad, 24)
+    assert errors == 2
+    assert lm.count_errors(ring, ring[::12], 24)[0] == len(ring[::12]) - 1
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, -10e-3)
+    assert lm.supply_power(time, current, 0.7, 2e-9, 8e-9) == pytest.approx(7e-3)
+    with pytest.raises(BenchError):
+        lm.supply_power(time, current, 0.7, 2e-9, 20e-9)
