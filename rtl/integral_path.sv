@@ -1,0 +1,122 @@
+// Integral accumulator, sigma-delta dither and band stepping for the switched-varactor banks.
+module integral_path #(
+  parameter int INTEGER_BITS       = 6,
+  parameter int FRACTION_BITS      = 12,
+  parameter int STEP_FRACTION_BITS = 10
+) (
+  input  logic                                  ref_clk,
+  input  logic                                  rst_n,
+
+  input  logic                                  track,               // accumulate one decision a cycle
+  input  logic                                  bb_late,
+  input  logic [3:0]                            ki_shift,            // KI = 2^-ki_shift codes a decision
+  input  logic [15:0]                           band_step,           // integral codes a fine step, 6.10
+
+  input  logic                                  load_fine,
+  input  logic [3:0]                            load_fine_value,
+  input  logic                                  load_accumulator,
+  input  logic [INTEGER_BITS+FRACTION_BITS-1:0] load_accumulator_value,
+
+  output logic [3:0]                            fine,
+  output logic [INTEGER_BITS+FRACTION_BITS-1:0] accumulator,
+  output logic [(1<<INTEGER_BITS)-1:0]          integ,
+  output logic                                  pinned               // at a rail with no fine band left
+);
+
+  localparam int WIDTH = INTEGER_BITS + FRACTION_BITS;
+  localparam int WIDE  = WIDTH + 2;
+  localparam int UNITS = 1 << INTEGER_BITS;
+
+  localparam logic signed [WIDE-1:0] TOP = WIDE'((1 << WIDTH) - 1);
+  localparam logic [3:0] FINE_TOP = 4'd15;
+
+  // SIGN CONVENTION
+  // A late divided clock asks for a faster ring. Integral and fine units both add
+  // capacitance, so every code moves down on bb_late and up otherwise.
+  logic raise;
+  assign raise = !bb_late;
+
+  // DECISION
+  logic [3:0] shift;
+  logic signed [WIDE-1:0] gain, sum, step;
+
+  assign shift = (32'(ki_shift) > FRACTION_BITS) ? 4'(FRACTION_BITS) : ki_shift;
+  assign gain  = WIDE'(1) <<< (4'(FRACTION_BITS) - shift);
+  assign sum   = $signed({2'b00, accumulator}) + (raise ? gain : -gain);
+  assign step  = WIDE'({band_step, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
+
+  function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDE-1:0] value);
+    if (value < 0)
+      return '0;
+    else if (value > TOP)
+      return WIDTH'(TOP);
+    else
+      return WIDTH'(value);
+  endfunction
+
+  // OVERFLOW AND PRELOAD
+  // A fine step is always taken together with the stored step, in the same cycle, so
+  // that the ring frequency stays within what the proportional path can hold.
+  logic over, under;
+  logic [3:0] fine_next;
+  logic [WIDTH-1:0] accumulator_next;
+  logic pinned_next;
+
+  assign over  = sum > TOP;
+  assign under = sum < 0;
+
+  always_comb begin
+    fine_next        = fine;
+    accumulator_next = accumulator;
+    pinned_next      = 1'b0;
+    if (load_fine || load_accumulator) begin
+      if (load_fine)
+        fine_next = load_fine_value;
+      if (load_accumulator)
+        accumulator_next = load_accumulator_value;
+    end else if (track) begin
+      if (over && fine != FINE_TOP) begin
+        fine_next        = fine + 4'd1;
+        accumulator_next = clamp(sum - step);
+      end else if (under && fine != 4'd0) begin
+        fine_next        = fine - 4'd1;
+        accumulator_next = clamp(sum + step);
+      end else begin
+        accumulator_next = clamp(sum);
+        pinned_next      = over || under;
+      end
+    end
+  end
+
+  // SIGMA-DELTA AND THERMOMETER
+  logic [FRACTION_BITS-1:0] residue, residue_next;
+  logic carry;
+  logic [INTEGER_BITS:0] units_next;
+  logic [UNITS-1:0] integ_next;
+
+  assign {carry, residue_next} = {1'b0, residue} + {1'b0, accumulator_next[FRACTION_BITS-1:0]};
+  assign units_next = {1'b0, accumulator_next[WIDTH-1:FRACTION_BITS]} + {{INTEGER_BITS{1'b0}}, carry};
+
+  always_comb
+    for (int i = 0; i < UNITS; i++)
+      integ_next[i] = (i < 32'(units_next));
+
+  // REGISTERS
+  // Codes change on the falling edge of ref_clk, half a period away from the PFD and
+  // BBPD compare instant. bb_late has been valid for a nanosecond by then.
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      fine        <= 4'd8;
+      accumulator <= WIDTH'(UNITS / 2) << FRACTION_BITS;
+      residue     <= '0;
+      integ       <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
+      pinned      <= 1'b0;
+    end else begin
+      fine        <= fine_next;
+      accumulator <= accumulator_next;
+      residue     <= residue_next;
+      integ       <= integ_next;
+      pinned      <= pinned_next;
+    end
+
+endmodule

@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+what=${1:-all}
+work=${2:-$(mktemp -d /tmp/anktune_logic.XXXXXX)}
+mkdir -p "$work"
+rtl=("$root/rtl/integral_path.sv" "$root/rtl/anktune_ctrl.sv")
+
+for tool in iverilog vvp verilator yosys; do
+  command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
+done
+
+lint() {
+  verilator --lint-only -Wall --top-module anktune_ctrl "${rtl[@]}"
+  # abc hangs where TERM is unset and TMPDIR is long
+  TMPDIR=/tmp yosys -q -p "read_slang ${rtl[*]} --top anktune_ctrl; hierarchy -check -top anktune_ctrl; proc; check -assert"
+  echo "lint clean"
+}
+
+# Compile and run one bench, keep its log, and insist on the line that reports its result
+bench() {
+  local name=$1 pattern=$2
+  shift 2
+  iverilog -g2012 -o "$work/$name.vvp" "$root/tb/$name.sv" "$@"
+  (cd "$work" && timeout 300 vvp -n "$name.vvp") | tee "$work/$name.log"
+  grep -Eq "$pattern" "$work/$name.log" || { echo "error: $name did not report a result" >&2; exit 1; }
+}
+
+unit() {
+  bench integral_path_tb '^[0-9]+ passed, 0 failed$' "$root/rtl/integral_path.sv"
+  bench anktune_ctrl_tb '^[0-9]+ passed, 0 failed$' "${rtl[@]}"
+}
+
+reset() {
+  bench reset_test '^unknown_outputs = 0$' "${rtl[@]}"
+}
+
+case $what in
+  lint)  lint ;;
+  unit)  unit ;;
+  reset) reset ;;
+  all)   lint; unit; reset ;;
+  *)     echo "usage: tb/build.sh [lint|unit|reset|all] [work folder]" >&2; exit 1 ;;
+esac

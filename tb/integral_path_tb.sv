@@ -1,0 +1,175 @@
+`timescale 1ps/1ps
+
+// Self-checking unit bench of the integral path.
+module integral_path_tb;
+
+  localparam int FRACTION = 12;
+  localparam int CODE = 1 << FRACTION;
+  localparam int TOP = (64 << FRACTION) - 1;
+
+  logic        ref_clk = 1'b0, rst_n;
+  logic        track = 1'b0, bb_late = 1'b0;
+  logic [3:0]  ki_shift = 4'd4;
+  logic [15:0] band_step = 16'h8000;
+  logic        load_fine = 1'b0, load_accumulator = 1'b0;
+  logic [3:0]  load_fine_value = '0;
+  logic [17:0] load_accumulator_value = '0;
+  logic [3:0]  fine;
+  logic [17:0] accumulator;
+  logic [63:0] integ;
+  logic        pinned;
+
+  integral_path dut (.*);
+
+  always #2000 ref_clk = !ref_clk;
+
+  int passed = 0, failed = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s: fine %0d accumulator %0d integ %h pinned %b", what, fine, accumulator, integ, pinned);
+    end
+  endtask
+
+  // Inputs change on the rising edge, half a period from the falling edge that samples them
+  task automatic cycles(input int count);
+    repeat (count) @(negedge ref_clk);
+    @(posedge ref_clk);
+  endtask
+
+  task automatic preset(input int fine_code, input int codes_4096);
+    load_fine = 1'b1;
+    load_fine_value = 4'(fine_code);
+    load_accumulator = 1'b1;
+    load_accumulator_value = 18'(codes_4096);
+    cycles(1);
+    load_fine = 1'b0;
+    load_accumulator = 1'b0;
+  endtask
+
+  function automatic logic [63:0] thermometer(input int units);
+    for (int i = 0; i < 64; i++)
+      thermometer[i] = (i < units);
+  endfunction
+
+  int high_cycles, other_cycles;
+  int unit_cases[6] = '{0, 1, 31, 32, 62, 63};
+
+  initial begin
+    // RESET
+    #100 rst_n = 1'b0;
+    #1;
+    check(fine == 4'd8 && accumulator == 18'(32 * CODE) && integ == thermometer(32) && !pinned, "reset values");
+    @(posedge ref_clk) rst_n = 1'b1;
+    cycles(1);
+
+    // SIGN OF BB_LATE
+    preset(9, 40 * CODE);
+    track = 1'b1;
+    bb_late = 1'b1;
+    cycles(1);
+    check(accumulator == 18'(40 * CODE - CODE / 16), "one late decision lowers the code by KI");
+    cycles(39);
+    check(accumulator == 18'(40 * CODE - 5 * CODE / 2), "forty late decisions lower it by 2.5 codes");
+    bb_late = 1'b0;
+    cycles(8);
+    check(accumulator == 18'(38 * CODE), "early decisions raise it again");
+    check(fine == 4'd9, "no fine step inside the span");
+
+    // TRACKING GAIN
+    ki_shift = 4'd10;
+    cycles(16);
+    check(accumulator == 18'(38 * CODE + 64), "KI = 2^-10 moves 4 LSB a decision");
+    ki_shift = 4'd15;
+    cycles(1);
+    check(accumulator == 18'(38 * CODE + 65), "a shift beyond the fraction moves one LSB");
+    ki_shift = 4'd4;
+
+    // HOLD
+    track = 1'b0;
+    bb_late = 1'b1;
+    cycles(5);
+    check(accumulator == 18'(38 * CODE + 65), "accumulator holds while not tracking");
+
+    // SIGMA-DELTA AVERAGE
+    for (int quarter = 0; quarter < 4; quarter++) begin
+      preset(9, 20 * CODE + quarter * CODE / 4);
+      high_cycles = 0;
+      other_cycles = 0;
+      repeat (64) begin
+        cycles(1);
+        if (integ == thermometer(21))
+          high_cycles++;
+        else if (integ != thermometer(20))
+          other_cycles++;
+      end
+      check(high_cycles == 16 * quarter && other_cycles == 0,
+            $sformatf("fraction %0d/4 adds a unit %0d of 64 cycles", quarter, high_cycles));
+    end
+
+    // THERMOMETER DECODE
+    foreach (unit_cases[k]) begin
+      preset(9, unit_cases[k] * CODE);
+      cycles(2);
+      check(integ == thermometer(unit_cases[k]), $sformatf("%0d units on", unit_cases[k]));
+    end
+    preset(9, TOP);
+    high_cycles = 0;
+    repeat (16) begin
+      cycles(1);
+      if (integ == '1)
+        high_cycles++;
+      else
+        check(integ == thermometer(63), "63 units between dithers");
+    end
+    check(high_cycles >= 15, "a full fraction at the top turns all 64 units on");
+
+    // OVERFLOW WITH PRELOAD
+    band_step = 16'h5200;  // 20.5 codes
+    preset(5, 64 * CODE - CODE / 8);
+    track = 1'b1;
+    bb_late = 1'b0;
+    cycles(1);
+    check(fine == 4'd5 && accumulator == 18'(64 * CODE - CODE / 16), "below the top rail");
+    cycles(1);
+    check(fine == 4'd6 && accumulator == 18'(64 * CODE - 41 * CODE / 2) && !pinned,
+          "overflow steps fine up and takes the step off in the same cycle");
+
+    // UNDERFLOW WITH PRELOAD
+    preset(5, 0);
+    bb_late = 1'b1;
+    cycles(1);
+    check(fine == 4'd4 && accumulator == 18'(41 * CODE / 2 - CODE / 16) && !pinned,
+          "underflow steps fine down and adds the step in the same cycle");
+
+    // PINNED AT A RAIL
+    preset(15, 64 * CODE - CODE / 16);
+    bb_late = 1'b0;
+    cycles(1);
+    check(fine == 4'd15 && accumulator == 18'(TOP) && pinned, "top rail with no band left pins");
+    bb_late = 1'b1;
+    cycles(1);
+    check(accumulator == 18'(TOP - CODE / 16) && !pinned, "a late decision leaves the top rail");
+    preset(0, 0);
+    cycles(1);
+    check(fine == 4'd0 && accumulator == 18'd0 && pinned, "bottom rail with no band left pins");
+
+    // LOADS WIN OVER TRACKING
+    preset(3, 10 * CODE);
+    check(fine == 4'd3 && accumulator == 18'(10 * CODE), "a preset is taken while tracking");
+
+    // ASYNCHRONOUS RESET
+    #100 rst_n = 1'b0;
+    #1;
+    check(fine == 4'd8 && accumulator == 18'(32 * CODE) && !pinned, "reset between clock edges");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed > 0)
+      $fatal(1, "integral_path_tb failed");
+    $finish;
+  end
+
+endmodule
