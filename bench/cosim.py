@@ -32,6 +32,7 @@ class Preset:
     ki_shift: int = 10
     ratio: int = 2
     step: float = 32.0
+    release_ps: int = 0
 
     def __post_init__(self):
         for name, top in (("coarse", 7), ("fine", 15), ("icp", 15), ("ki_shift", 15), ("ratio", 3)):
@@ -57,7 +58,7 @@ class Preset:
         """{analog net: 0 or 1} that the logic drives from time 0 with this preset."""
         units = int(self.accumulator)
         integ = {f"integ{k}": int(k < units) for k in range(64)}
-        word = (self.coarse << 13) | (self.fine << 9) | (self.icp << 5) | (1 << 4) | (self.ratio << 1)
+        word = (self.coarse << 13) | (self.fine << 9) | (self.icp << 5) | (1 << 4) | (self.ratio << 1) | int(self.release_ps > 0)
         codes = {name: (word >> (15 - k)) & 1 for k, name in enumerate(CODES)}
         return integ | codes
 
@@ -104,7 +105,8 @@ def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk=
             for port, nets in (("high", INTEG[:32]), ("low", INTEG[32:]), ("codes", CODES))}
     arguments = [PROGRAM, f"+coarse:{preset.coarse}", f"+fine:{preset.fine}",
                  f"+accumulator:{preset.accumulator_word}", f"+icp:{preset.icp}", f"+ki_shift:{preset.ki_shift}",
-                 f"+ratio:{preset.ratio}", f"+step:{preset.step_word}", f"+trace:{trace}"]
+                 f"+ratio:{preset.ratio}", f"+step:{preset.step_word}", f"+trace:{trace}",
+                 f"+release:{preset.release_ps}"]
     arguments += [f"+mask_{port}:{int(bits, 2):x}" for port, bits in mask.items()]
 
     driven = INTEG + CODES

@@ -10,7 +10,7 @@ DONE = "anktune_deck_complete"
 # Lines that make a run worthless (failed measures are handled by the caller)
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: |IC on non-existent node", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 
 

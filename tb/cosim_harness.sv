@@ -57,7 +57,13 @@ module cosim_harness (
   logic [15:0] code_bits;
   logic [6:0]  units;
 
-  assign code_bits   = {coarse, fine, icp, pump_en, pump_cal, ratio, div_rst};
+  // DIVIDER START
+  // The dividers are held in reset until +release: (ps), as the start-up sequencer
+  // holds them while the oscillator starts, so that they count from a known state.
+  logic        divider_hold = 1'b0;
+  integer      release_ps = 0;
+
+  assign code_bits   = {coarse, fine, icp, pump_en, pump_cal, ratio, div_rst | divider_hold};
   assign units       = 7'($countones(integ));
   assign integ_high  = integ[63:32] ^ mask_high;
   assign integ_low   = integ[31:0] ^ mask_low;
@@ -89,6 +95,8 @@ module cosim_harness (
     need($value$plusargs("mask_low:%h", mask_low), "mask_low");
     need($value$plusargs("mask_codes:%h", mask_codes), "mask_codes");
     need($value$plusargs("trace:%s", trace_name), "trace");
+    need($value$plusargs("release:%d", release_ps), "release");
+    divider_hold = (release_ps > 0);
     trace = $fopen(trace_name, "w");
     if (trace == 0) begin
       $display("Error: cosim_harness: cannot open %s", trace_name);
@@ -121,6 +129,14 @@ module cosim_harness (
       $display("Error: cosim_harness: outputs %h %h differ from the preset %h %h %h",
                integ, code_bits, mask_high, mask_low, mask_codes);
       $finish;
+    end
+  end
+
+  initial begin
+    #1;
+    if (release_ps > 1) begin
+      #(release_ps - 1);
+      divider_hold = 1'b0;
     end
   end
 
