@@ -164,3 +164,10 @@ def test_trace_reader_known_answer_and_bad_input(tmp_path):
         cosim.read_trace(CASES / "cosim_trace_garbled.txt")
     with pytest.raises(BenchError, match="does not exist"):
         cosim.read_trace(tmp_path / "absent.txt")
+
+
+def test_dividers_are_held_until_release(tmp_path):
+    preset = cosim.Preset(coarse=2, fine=7, accumulator=30.0, icp=8, ki_shift=10, release_ps=2000)
+    _, levels = run_logic(tmp_path, preset, late_cycles=0, cycles=3)
+    assert codes(levels["start"])["div_rst"] == 1
+    assert codes(levels["end"])["div_rst"] == 0
