@@ -1,0 +1,166 @@
+import resource
+import sys
+
+from bench import div_measure, ngspice, ring
+from bench.ngspice import BenchError
+from bench.waves import crossings
+
+COUNT_FREQUENCIES = (5.0e9, 6.5e9)
+RATIOS = (0, 1, 2, 3)
+COUNT_PERIODS = 8
+SEARCH_PERIODS = 2
+SEARCH_STEPS = 5
+SEARCH_RATIO = 3
+SEARCH_SPAN = 2.0
+RING_CODES = ring.Codes(coarse=7, fine=0, integ=0)
+RING_VPROP = (0.15, 0.55)
+POINTS_PER_CYCLE = 50
+STEPS = (2e-12, 1e-12)
+RESET_CYCLES = 4
+START_CYCLES = 32
+END_CYCLES = 4
+
+
+def modulus(ratio):
+    return 2 * (10 + ratio)
+
+
+def divider_body(frequency, ratio, periods, wave, step):
+    """The dividers fed from a pulse source through an inverter, with their loads.
+
+    Kit cells can't be placed in this deck, because the netlist holds only those that the bench's
+    cells use, so the drivers and loads are written out with the devices of the kit's INVx2 and INVx1.
+    Until the PFD and the BBPD are cells of this bench, fdiv drives two such INVx1 in their place.
+    """
+    period = 1 / frequency
+    edge = min(20e-12, period / 5)
+    release = RESET_CYCLES * period
+    # fdiv first rises 21 to 28 input cycles after release (tt run), within START_CYCLES.
+    # A period that does not fit before the stop counts as wrong.
+    stop = release + (START_CYCLES + modulus(ratio) * periods + END_CYCLES) * period
+    window = release + START_CYCLES * period
+    bits = {"ratio0": ratio & 1, "ratio1": ratio >> 1}
+    lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vdivmod vdd_divmod 0 {vdd}", "Vss vss 0 0", "",
+             "* INPUT CLOCK",
+             f"Vclock source 0 pulse({{vdd}} 0 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.4g} {period:.6g})",
+             "Nsource_n in source vss vss nmos_rvt l=20n nfin=6",
+             "Nsource_p in source vdd vdd pmos_rvt l=20n nfin=6", "",
+             "* RESET AND RATIO",
+             f"Vreset reset_source 0 pwl(0 0 {release:.4g} 0 {release + 20e-12:.4g} {{vdd}})",
+             "Nreset_n rst reset_source vss vss nmos_rvt l=20n nfin=3",
+             "Nreset_p rst reset_source vdd vdd pmos_rvt l=20n nfin=3"]
+    for pin, bit in bits.items():
+        lines += [f"V{pin} {pin}_source 0 {'{vdd}' if bit else 0}", f"R{pin} {pin}_source {pin} 2k"]
+    lines += ["", "* DIVIDERS",
+              "Xdiv2 vdd vss in rst half div2",
+              "Xdivmod vdd_divmod vss half rst ratio0 ratio1 fdiv divmod", "",
+              "* LOADS IN PLACE OF THE PFD AND BBPD",
+              "Npfd_n pfd_input fdiv vss vss nmos_rvt l=20n nfin=3",
+              "Npfd_p pfd_input fdiv vdd vdd pmos_rvt l=20n nfin=3",
+              "Nbbpd_n bbpd_input fdiv vss vss nmos_rvt l=20n nfin=3",
+              "Nbbpd_p bbpd_input fdiv vdd vdd pmos_rvt l=20n nfin=3", "",
+              "* WIRE LOADS"]
+    for net in ("in", "half", "fdiv", "rst", "ratio0", "ratio1", "pfd_input", "bbpd_input"):
+        lines.append(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}")
+    # The operating point of the counter fails at -40 C (gmin and source stepping end in NaN), so
+    # the run starts from zero without one. The reset sets every stage in its first few cycles.
+    lines += ["", ".options method=trap", ".control",
+              f"tran {step:.4g} {stop:.6g} uic",
+              "let idivmod = -i(vdivmod)",
+              f"meas tran divmod_current avg idivmod from={window:.6g} to={stop:.6g}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(in) v(fdiv)", ".endc"]
+    return "\n".join(lines) + "\n", release
+
+
+def divider_run(corner, frequency, ratio, periods, name, duty=False):
+    """Count errors, and if asked the duty cycles and divmod power, of one run from reset release."""
+    # At -40 C a 4 ps step ended in "Timestep too small" in every run we tried, while 2 ps ran
+    # through at about the same cost, since each step then needs fewer Newton iterations.
+    # A run that still fails is repeated once at 1 ps.
+    for limit in STEPS:
+        step = min(limit, 1 / (POINTS_PER_CYCLE * frequency))
+        body, release = divider_body(frequency, ratio, periods, f"{name}.txt", step)
+        try:
+            log = ngspice.run(corner, name, body)
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or limit == STEPS[-1]:
+                raise
+            print(f"{name}: {error}; repeated with a step of {STEPS[-1] * 1e12:.0f} ps", file=sys.stderr, flush=True)
+    time, clock, divided = div_measure.read_divider(corner.folder / f"{name}.txt", "v(in)", "v(fdiv)")
+    level = corner.vdd / 2
+    counts = div_measure.divided_periods(crossings(time, clock, level), crossings(time, divided, level), release, periods)
+    result = {"errors": div_measure.count_errors(counts, modulus(ratio)), "counts": counts}
+    if duty:
+        result["duties"] = div_measure.period_duties(time, divided, level, release, periods)
+        figures = ngspice.values(log)
+        if "divmod_current" not in figures:
+            raise BenchError(f"deck {name}: no divmod supply current")
+        result["power"] = figures["divmod_current"] * corner.vdd
+    return result
+
+
+def ring_maximum(corner):
+    """Highest ring frequency: coarse 7, fine 0, integral bank off, at whichever end of vprop is faster."""
+    guess = 8e9
+    best = 0.0
+    for k, vprop in enumerate(RING_VPROP):
+        best = max(best, ring.frequency(corner, RING_CODES.coarse, RING_CODES.fine, RING_CODES.integ, vprop,
+                                        name=f"ring_max{k}", guess=guess))
+        guess = best
+    return best
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+
+    # COUNT AT 5.0 AND 6.5 GHZ
+    errors = 0
+    duties = []
+    power = 0.0
+    clean = []
+    for frequency in COUNT_FREQUENCIES:
+        wrong = 0
+        for ratio in RATIOS:
+            name = f"count_{frequency / 1e9:.1f}_{ratio}".replace(".", "p")
+            result = divider_run(corner, frequency, ratio, COUNT_PERIODS, name, duty=True)
+            print(f"{name}: counts {result['counts']} against {modulus(ratio)}", file=sys.stderr, flush=True)
+            wrong += result["errors"]
+            duties += result["duties"]
+            power = max(power, result["power"])
+        errors += wrong
+        if wrong == 0:
+            clean.append(frequency)
+
+    # The detector samples the fdiv level at the reference edge, so fdiv must stay high
+    # for about half its period at every ratio; a short pulse gives the wrong sign.
+    ngspice.report({"count_errors": errors, "duty_error_pct": div_measure.duty_error_pct(duties),
+                    "divmod_power_mw": power * 1e3})
+    sys.stdout.flush()
+
+    # RING MAXIMUM
+    ring_max = ring_maximum(corner)
+
+    # HIGHEST COUNTING FREQUENCY
+    # The search reports a frequency that was seen to count right, so it can only understate the limit.
+    if not clean:
+        raise BenchError("the dividers miscount at every count frequency, so there is no passing point to search from")
+    search = div_measure.Bisection(max(clean), SEARCH_SPAN * ring_max)
+    for step in range(SEARCH_STEPS):
+        frequency = search.next()
+        result = divider_run(corner, frequency, SEARCH_RATIO, SEARCH_PERIODS, f"search_{step}")
+        print(f"search_{step}: {frequency / 1e9:.3f} GHz, counts {result['counts']}", file=sys.stderr, flush=True)
+        search.record(frequency, result["errors"] == 0)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.report({"f_max_ghz": search.highest_pass / 1e9, "ring_max_ghz": ring_max / 1e9,
+                    "headroom_pct": (search.highest_pass / ring_max - 1) * 100,
+                    "cpu_s": cpu.ru_utime + cpu.ru_stime})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"div bench: {error}", file=sys.stderr)
+        sys.exit(1)
