@@ -1,0 +1,266 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from bench import ngspice, vco_measure, waves
+from bench.ngspice import BenchError
+
+INTEG_UNITS = 64
+FINE_CODES = 16
+COARSE_CODES = 8
+INTEG_MID = 32
+FINE_MID = 8
+VCM = 0.35
+
+# Ring runs made by this process, for the benches' CPU accounting
+runs = 0
+
+# Start-up jumps of vprop and the divider node (V), by (corner, temperature, vprop), learnt from earlier runs.
+# The divider settles with a time constant near 400 ns, far longer than a run, so every run must start it
+# where the running ring leaves it.
+start_offsets = {}
+START_TOLERANCE = 0.5e-3
+
+# steps above 3 ps stall the solver in some runs at the fast corner
+MAX_STEP = 2.5e-12
+
+# first guess of the integral unit as a share of the frequency
+UNIT_SHARE = 0.00085
+
+# ring_vco feeds the split varactors from vprop through a 2:1 divider of two 10 MOhm resistors
+DIVIDER = 0.5
+DIVIDER_OHMS = 10e6
+LOOP_OHMS = 34e3
+
+
+@dataclasses.dataclass(frozen=True)
+class Codes:
+    coarse: int
+    fine: int
+    integ: int
+
+    def __post_init__(self):
+        if not (0 <= self.coarse < COARSE_CODES and 0 <= self.fine < FINE_CODES and 0 <= self.integ <= INTEG_UNITS):
+            raise BenchError(f"codes out of range: {self}")
+
+    def pins(self):
+        """{pin: 0 or 1} for every code input of ring_vco; integ is a thermometer count of units on."""
+        bits = {f"coarse{k}": (self.coarse >> k) & 1 for k in range(3)}
+        bits.update({f"fine{k}": (self.fine >> k) & 1 for k in range(4)})
+        bits.update({f"integ{k}": int(k < self.integ) for k in range(INTEG_UNITS)})
+        return bits
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    codes: Codes
+    vprop: float
+    frequency: float
+    ring_power: float
+    duty: float
+    edge: float
+    temp: float
+
+
+def ring_pins():
+    return " ".join(Codes(0, 0, 0).pins())
+
+
+def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, vstn="bench", probes=("p1", "clk_out"),
+              offsets=(0.0, 0.0)):
+    """Circuit lines of the ring with its loop loads: out_buffer with 50 fF on p1 and div2 on p2.
+
+    Code pins sit at the rails through 2 kOhm, as the logic's bridges drive them. vprop is fed through the
+    loop filter's R to a source at the wanted voltage, with C2 to ground. With vstn="bench" the starving bias
+    is a diode-connected nmos_rvt of 4 fins fed by 40 uA over res_scale, as the bias cell makes it; any other
+    value names a node that the caller drives. The probes are written to the file wave, and the ring's supply
+    current is averaged from settled to stop. vprop and the divider node start at their DC values less
+    offsets (volts), which cancel the jump that the varactors' charge gives them when the ring starts.
+    """
+    lines = [ngspice.include("ring_vco.sp"), "",
+             "* SUPPLIES", "Vring vdd_ring 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", ""]
+    bias = vstn == "bench"
+    # vprop sits below its source by the divider's current through R
+    settle = vprop * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
+    if bias:
+        lines += ["* STARVING BIAS", "Vbias vdd_bias 0 {vdd}", "Ibias vdd_bias vstn {40u/res_scale}",
+                  "Nbias vstn vstn vss vss nmos_rvt l=20n nfin=4", ""]
+        vstn = "vstn"
+    lines += ["* PROPORTIONAL NODE", f"Vprop prop_source 0 {vprop:.6g}",
+              f"Rprop prop_source vprop {{{LOOP_OHMS:.6g}*res_scale}}", "Cprop vprop vss {100f*cap_scale}", "",
+              "* CODES"]
+    for pin, bit in codes.pins().items():
+        lines.append(f"Rcode_{pin} {pin} {'vdd' if bit else 'vss'} 2k")
+    lines += ["", "* RING AND LOADS",
+              f"Xring vdd_ring vss vprop {vstn} {ring_pins()} p1 p2 p3 ring_vco",
+              "Xout vdd vss p1 clk_out out_buffer", "Cload clk_out vss 50f",
+              "Rreset div_rst vss 2k", "Xdiv vdd vss p2 div_rst half div2",
+              "* the modulus counter's clock input stands in as its gate load", "Chalf half vss 1f",
+              "* start at rest with the ring off balance and skip the operating point, which often fails to",
+              "* converge on a balanced ring; vprop and the divider start at their DC values",
+              f".ic v(p1)=0 v(p2)={{vdd}} v(p3)={{vdd/2}} v(vprop)={settle - offsets[0]:.6g} "
+              f"v(xring.vtune)={DIVIDER * settle - offsets[1]:.6g}"
+              + (" v(vstn)=0.46" if bias else ""),
+              "* a 10 GOhm shunt on every node keeps an off leg's stack node from floating",
+              ".options method=trap rshunt=1e10", "",
+              ".control", f"tran {step:.4g} {stop:.4g} uic",
+              "let iring = -i(vring)",
+              f"meas tran iring_avg avg iring from={settled:.4g} to={stop:.4g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {wave} " + " ".join(f"v({probe})" for probe in probes),
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
+    """One ring run: the frequency at p1, the ring's own power, and the duty cycle and slower edge at clk_out.
+
+    The step gives 50 points a cycle at the guessed frequency, and never more than MAX_STEP. The first two
+    periods are start-up, and the frequency is taken over an even number of whole periods after them, because
+    div2 on p2 makes odd and even periods differ slightly. The run is repeated if the ring turns out much
+    faster or slower than the guess, or if vprop or the divider node averaged more than START_TOLERANCE away
+    from its DC value over those periods; the second case also corrects the start for later runs.
+    """
+    global runs
+    vdd = corner.vdd
+    key = (corner.name, corner.temp if temp is None else temp, round(vprop, 4))
+    settle = vprop * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
+    probes = ("p1", "clk_out", "vprop", "xring.vtune")
+    if key not in start_offsets:
+        known = [other for other in start_offsets if other[:2] == key[:2]]
+        if known:
+            start_offsets[key] = start_offsets[min(known, key=lambda other: abs(other[2] - key[2]))]
+    for attempt in range(4):
+        offsets = start_offsets.get(key, (0.0, 0.0))
+        step = min(1.0 / (50 * guess), MAX_STEP)
+        stop = 1.1 * (cycles + 3) / guess
+        wave = corner.folder / f"{name}.txt"
+        try:
+            runs += 1
+            log = ngspice.run(corner, name, ring_body(codes, vprop, stop, step, wave.name, 2 / guess,
+                                                      probes=probes, offsets=offsets), temp=temp)
+        except BenchError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            # a run that loses its step is tried once more at half the step, under its own name
+            runs += 1
+            wave = corner.folder / f"{name}_fine.txt"
+            log = ngspice.run(corner, f"{name}_fine", ring_body(codes, vprop, stop, step / 2, wave.name, 2 / guess,
+                                                                probes=probes, offsets=offsets), temp=temp)
+        data = waves.read(wave)
+        edges = waves.crossings(data["time"], data["v(p1)"], vdd / 2)[2:]
+        if edges.size > 2 and edges.size % 2 == 0:
+            edges = edges[:-1]
+        if edges.size < 5:
+            if attempt == 0:
+                guess = guess / 2
+                continue
+            raise BenchError(f"deck {name}: only {edges.size} rising edges after start-up, no oscillation to measure")
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        window = (data["time"] >= edges[0]) & (data["time"] <= edges[-1])
+        errors = (float(np.mean(data["v(vprop)"][window])) - settle,
+                  float(np.mean(data["v(xring.vtune)"][window])) - DIVIDER * settle)
+        settled = max(abs(error) for error in errors) < START_TOLERANCE
+        if not settled:
+            start_offsets[key] = (offsets[0] + errors[0], offsets[1] + errors[1])
+        if settled and 0.75 * guess < frequency < 1.1 * guess:
+            break
+        if not 0.75 * guess < frequency < 1.1 * guess:
+            guess = frequency
+    else:
+        raise BenchError(f"deck {name}: no settled run in four, the frequency guess or the start of vprop and "
+                         f"the divider node (within {START_TOLERANCE * 1e3:.1f} mV of DC) still off")
+    figures = ngspice.values(log)
+    if "iring_avg" not in figures:
+        raise BenchError(f"deck {name}: no ring supply current")
+    duty = waves.duty(data["time"][window], data["v(clk_out)"][window], vdd / 2, skip=0)
+    edge = max(vco_measure.edge_times(data["time"][window], data["v(clk_out)"][window], vdd))
+    return Run(codes, vprop, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
+
+
+def frequency(corner, coarse, fine, integ, vprop=VCM, name="ring", temp=None, guess=6.0e9):
+    """Output frequency in Hz of the ring at these codes, integ being the number of integral units on."""
+    return measure(corner, Codes(coarse, fine, integ), vprop, name, temp, guess=guess).frequency
+
+
+def kvco(corner, codes, vcm=VCM, delta=0.05, name="kvco"):
+    """Proportional gain in Hz/V at vcm, from two runs delta either side."""
+    low = measure(corner, codes, vcm - delta, f"{name}_low").frequency
+    high = measure(corner, codes, vcm + delta, f"{name}_high").frequency
+    return (high - low) / (2 * delta)
+
+
+def _nearest(target, probe, low, high):
+    """Code in low..high whose frequency is nearest the target in ratio; frequency falls or rises monotonically."""
+    cache = {}
+
+    def at(code):
+        if code not in cache:
+            cache[code] = probe(code)
+        return cache[code]
+
+    rising = at(high) > at(low)
+    lo, hi = low, high
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if (at(mid) < target) == rising:
+            lo = mid
+        else:
+            hi = mid
+    best = min((lo, hi), key=lambda code: abs(math.log(at(code) / target)))
+    return best, at(best)
+
+
+def find_codes(corner, target_hz, vprop=VCM, name="find"):
+    """Codes that put the ring on target_hz at vprop, as the band search would.
+
+    Coarse is chosen with fine and integral at mid code, then fine with integral at mid code, then the
+    integral count, which is interpolated between the two whole counts around the target. Returns a dict with
+    coarse, fine, integ (whole units on), fraction (share of time the next unit is on) and the two measured
+    frequencies around the target.
+    """
+    count = [0]
+
+    def probe(coarse, fine, integ):
+        count[0] += 1
+        return frequency(corner, coarse, fine, integ, vprop, f"{name}_{count[0]}", guess=target_hz)
+
+    coarse, _ = _nearest(target_hz, lambda c: probe(c, FINE_MID, INTEG_MID), 0, COARSE_CODES - 1)
+    fine, at_mid = _nearest(target_hz, lambda k: probe(coarse, k, INTEG_MID), 0, FINE_CODES - 1)
+
+    # integral count: secant steps until two neighbouring whole counts bracket the target
+    known = {INTEG_MID: at_mid}
+    for attempt in range(8):
+        above = [i for i in known if known[i] >= target_hz]
+        below = [i for i in known if known[i] < target_hz]
+        upper = max(above) if above else None
+        lower = min(below) if below else None
+        if upper is not None and lower is not None and lower - upper == 1:
+            break
+        if attempt == 7:
+            raise BenchError(f"no two neighbouring integral counts bracket {target_hz / 1e9:.4f} GHz "
+                             f"in band {coarse}/{fine}")
+        points = sorted(known)
+        if len(points) > 1:
+            unit = (known[points[0]] - known[points[-1]]) / (points[-1] - points[0])
+        else:
+            unit = UNIT_SHARE * target_hz
+        if upper is not None and lower is not None:
+            share = (known[upper] - target_hz) / (known[upper] - known[lower])
+            trial = min(max(upper + math.floor(share * (lower - upper)), upper + 1), lower - 1)
+            if trial in known:
+                trial = upper + 1
+        elif lower is None:
+            if upper == INTEG_UNITS:
+                raise BenchError(f"{target_hz / 1e9:.4f} GHz lies below band {coarse}/{fine} at every integral count")
+            trial = min(upper + max(1, math.ceil((known[upper] - target_hz) / unit)), INTEG_UNITS)
+        else:
+            if lower == 0:
+                raise BenchError(f"{target_hz / 1e9:.4f} GHz lies above band {coarse}/{fine} at every integral count")
+            trial = max(lower - max(1, math.ceil((target_hz - known[lower]) / unit)), 0)
+        known[trial] = probe(coarse, fine, trial)
+    integ = upper
+    fraction = (known[integ] - target_hz) / (known[integ] - known[integ + 1])
+    return {"coarse": coarse, "fine": fine, "integ": integ, "fraction": float(fraction),
+            "f_at_integ": float(known[integ]), "f_at_next": float(known[integ + 1]), "runs": count[0]}

@@ -1,0 +1,226 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+from bench import ngspice, ring, waves
+from bench import vco_measure as measure
+from bench.ngspice import BenchError
+from bench.ring import VCM, Codes
+
+LOW, HIGH = 5.0e9, 6.5e9
+CENTRE = math.sqrt(LOW * HIGH)
+TARGETS = (5.0e9, 5.5e9, 6.0e9, 6.5e9)
+KVCO_TARGETS = (5.0e9, 6.0e9, 6.5e9)
+SWEEP = np.round(np.linspace(0.15, 0.55, 9), 3)
+TOP = 63
+TEMPERATURES = (-40.0, 125.0)
+DIVIDER = ring.DIVIDER
+TUNE_POINTS = np.round(DIVIDER * np.linspace(0.15, 0.55, 21), 4)
+
+
+def coarse_ends(corner):
+    """Slowest (fine 15, integral 63) and fastest (fine 0, integral 0) frequency of every coarse code at vcm."""
+    ends = {}
+    guess = 4.0e9
+    for coarse in range(ring.COARSE_CODES):
+        slow = ring.measure(corner, Codes(coarse, 15, TOP), VCM, f"end{coarse}_slow", cycles=8, guess=guess).frequency
+        fast = ring.measure(corner, Codes(coarse, 0, 0), VCM, f"end{coarse}_fast", cycles=8, guess=1.4 * slow).frequency
+        ends[coarse] = (fast, slow)
+        guess = 1.1 * slow
+    return ends
+
+
+def band_span(corner, coarse, fine, guess):
+    top = ring.measure(corner, Codes(coarse, fine, 0), VCM, f"band{coarse}_{fine}_0", cycles=6, guess=guess)
+    bottom = ring.measure(corner, Codes(coarse, fine, TOP), VCM, f"band{coarse}_{fine}_{TOP}", cycles=6,
+                          guess=top.frequency)
+    return top.frequency, bottom.frequency
+
+
+def chosen_band(corner, target, coarse, fast, slow, spans):
+    """Fine band of one coarse code whose integral span has its centre nearest the target, with both neighbours.
+
+    The first guess takes the period as linear in the fine code between the coarse code's ends. Every span
+    measured is added to spans, keyed by (coarse, fine).
+    """
+    periods = np.linspace(1 / fast, 1 / slow, ring.FINE_CODES)
+    fine = int(np.abs(periods - 1 / target).argmin())
+    while True:
+        for code in (fine - 1, fine, fine + 1):
+            if 0 <= code < ring.FINE_CODES and (coarse, code) not in spans:
+                spans[(coarse, code)] = band_span(corner, coarse, code, 1 / periods[code])
+        near = {code: math.sqrt(spans[(coarse, code)][0] * spans[(coarse, code)][1])
+                for code in (fine - 1, fine, fine + 1) if (coarse, code) in spans}
+        best = measure.nearest(near, target)
+        if best == fine:
+            return fine
+        fine = best
+
+
+def tuning_curve(corner, codes, guess):
+    runs = [ring.measure(corner, codes, vprop, f"kvco{codes.coarse}_{codes.fine}_{k}", guess=guess)
+            for k, vprop in enumerate(SWEEP)]
+    return runs
+
+
+def average_capacitances(corner):
+    """C_av of the split varactor and of an all-RVT one of equal fins at each tuning voltage, and both C(V).
+
+    Every node is ramped from 0 to vdd in 1 ns through 100 Ohm, slowly enough to be quasi-static, and the
+    charge that flowed in is divided by vdd. The tuning terminal spans what the divider in ring_vco gives
+    for vprop from 0.15 to 0.55 V.
+    """
+    total = measure.fins(corner.netlist.read_text(), "varactor_split")
+    lines = ["* RAMP", "Vramp ramp 0 pwl(0 0 100p 0 1.1n {vdd} 1.4n {vdd})", ""]
+    for k, tune in enumerate(TUNE_POINTS):
+        lines += [f"Vtune{k} tune{k} 0 {tune}",
+                  f"Vsense_split{k} ramp feed_split{k} 0", f"Rsplit{k} feed_split{k} node_split{k} 100",
+                  f"Xsplit{k} node_split{k} tune{k} varactor_split",
+                  f"Vsense_rvt{k} ramp feed_rvt{k} 0", f"Rrvt{k} feed_rvt{k} node_rvt{k} 100",
+                  f"Nrvt{k} node_rvt{k} tune{k} node_rvt{k} node_rvt{k} pmos_rvt l=20n nfin={total}"]
+    probes = " ".join(f"i(vsense_split{k}) i(vsense_rvt{k})" for k in range(len(TUNE_POINTS)))
+    lines += ["", ".options method=trap", ".control", "tran 2p 1.4n", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata cav.txt v(ramp) {probes}", ".endc"]
+    ngspice.run(corner, "cav", "\n".join(lines) + "\n")
+    data = waves.read(corner.folder / "cav.txt")
+    columns = {}
+    for k in range(len(TUNE_POINTS)):
+        for name in ("split", "rvt"):
+            column = f"i(vsense_{name}{k})"
+            if column not in data:
+                raise BenchError(f"cav deck: no column {column}")
+            columns[(name, k)] = data[column]
+    split = np.array([measure.average_capacitance(data["time"], data["v(ramp)"], columns[("split", k)])
+                      for k in range(len(TUNE_POINTS))])
+    reference = np.array([measure.average_capacitance(data["time"], data["v(ramp)"], columns[("rvt", k)])
+                          for k in range(len(TUNE_POINTS))])
+    ramp = data["time"] <= 1.1e-9
+    cv = {name: measure.cv_curve(data["time"][ramp], data["v(ramp)"][ramp], columns[(name, 0)][ramp])
+              for name in ("split", "rvt")}
+    return split, reference, cv
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+    figures, failures, notes = {}, [], []
+
+    # BAND MAP
+    ends = coarse_ends(corner)
+    # f_low_ghz, f_high_ghz: ends of the stretch around 5.7 GHz that the coarse codes cover without a gap at
+    # vprop = vcm, each coarse code reaching from fine 15 with integral 63 up to fine 0 with integral 0
+    low, high = measure.covered_range([(slow, fast) for fast, slow in ends.values()], CENTRE)
+    figures["f_low_ghz"] = low / 1e9
+    figures["f_high_ghz"] = high / 1e9
+
+    # band search: the coarse code whose centre is nearest the target, then the fine band nearest it
+    centres = {coarse: math.sqrt(fast * slow) for coarse, (fast, slow) in ends.items()}
+    spans, bands = {}, {}
+    for target in TARGETS:
+        coarse = measure.nearest(centres, target)
+        bands[target] = (coarse, chosen_band(corner, target, coarse, *ends[coarse], spans))
+        figures[f"coarse_{target / 1e6:.0f}"] = bands[target][0]
+        figures[f"fine_{target / 1e6:.0f}"] = bands[target][1]
+    # the step from fine 7 to 8 moves every bit, so it is measured in every coarse code in use
+    for coarse in sorted({coarse for coarse, _ in bands.values()}):
+        for fine in (7, 8):
+            if (coarse, fine) not in spans:
+                spans[(coarse, fine)] = band_span(corner, coarse, fine, centres[coarse])
+
+    # integ_unit_mhz: (f at integral 0 - f at integral 63) / 63 in the band chosen for 6.0 GHz
+    # fine_step_pct: f at integral 0 of that band over that of the next slower fine code, less 1
+    # (of the next faster one over it where the band is fine 15)
+    coarse, fine = bands[6.0e9]
+    figures["integ_unit_mhz"] = (spans[(coarse, fine)][0] - spans[(coarse, fine)][1]) / TOP / 1e6
+    faster, slower = (fine, fine + 1) if fine + 1 < ring.FINE_CODES else (fine - 1, fine)
+    figures["fine_step_pct"] = 100 * (spans[(coarse, faster)][0] / spans[(coarse, slower)][0] - 1)
+
+    # overlap_pct: least overlap between adjacent fine bands whose integral spans (integral 0 to 63 at vcm)
+    # both meet 5.0 to 6.5 GHz, over the narrower span, among the bands measured: each chosen band with its
+    # two neighbours, and fine 7 with fine 8, in every coarse code chosen
+    overlaps = measure.band_overlap(spans, LOW, HIGH)
+    where, overlap = measure.least(overlaps)
+    figures["overlap_pct"] = overlap
+    notes.append(f"least overlap between coarse {where[0]} fine {where[1]} and fine {where[1] + 1}, "
+                 f"{len(overlaps)} pairs of {len(spans)} bands")
+
+    # KVCO
+    # kvco_ratio: largest over smallest df/dvprop between neighbouring points of nine vprop points, 0.15 to
+    # 0.55 V, worst of the bands chosen for 5.0, 6.0 and 6.5 GHz at integral code 32
+    ratios, curves = {}, {}
+    for target in KVCO_TARGETS:
+        codes = Codes(*bands[target], ring.INTEG_MID)
+        curves[target] = tuning_curve(corner, codes, target)
+        frequencies = [run.frequency for run in curves[target]]
+        try:
+            ratios[target] = measure.kvco_ratio(SWEEP, frequencies)
+        except BenchError as error:
+            failures.append(f"kvco_ratio at {target / 1e9:.1f} GHz: {error}")
+    if ratios:
+        where, value = measure.worst(ratios)
+        figures["kvco_ratio"] = value
+        notes.append(f"Kvco ratio sampled in the bands chosen for 5.0, 6.0 and 6.5 GHz, "
+                     f"worst in the one for {where / 1e9:.1f} GHz")
+    # kvco_mhz_per_v: central slope at vcm (0.30 to 0.40 V) in the band chosen for 6.0 GHz
+    middle = {round(run.vprop, 3): run for run in curves[6.0e9]}
+    figures["kvco_mhz_per_v"] = (middle[0.4].frequency - middle[0.3].frequency) / 0.1 / 1e6
+    at_vcm = middle[VCM]
+    figures["f_6000_ghz"] = at_vcm.frequency / 1e9
+    figures["ring_power_mw"] = at_vcm.ring_power * 1e3
+
+    # duty_error_pct: |duty - 50%| at clk_out in the band chosen for 6.0 GHz, integral 32, vprop = vcm
+    figures["duty_error_pct"] = abs(at_vcm.duty - 0.5) * 100
+    # clk_edge_ps: the slower of the mean 20/80 rise and fall times at clk_out into 50 fF, same run
+    figures["clk_edge_ps"] = at_vcm.edge * 1e12
+
+    # DRIFT
+    # drift_pct: frequency change at the codes of the 6.0 GHz case when the temperature moves from the
+    # corner's own to -40 C and to 125 C, the larger in size, with its sign
+    others = {temp: ring.measure(corner, at_vcm.codes, VCM, f"drift{temp:.0f}", temp=temp,
+                                 guess=at_vcm.frequency).frequency
+              for temp in TEMPERATURES if temp != corner.temp}
+    changes, _, value = measure.drift(at_vcm.frequency, others)
+    figures["drift_pct"] = value
+    for temp, change in changes.items():
+        figures["drift_cold_pct" if temp < corner.temp else "drift_hot_pct"] = change
+
+    # VARACTOR
+    # slope_ratio: peak |dC_av/dV| of the split varactor over that of an all-RVT varactor of equal fins, C_av
+    # being the charge taken over a 0 to vdd swing of the node divided by vdd, at 21 tuning voltages that
+    # the divider gives for vprop from 0.15 to 0.55 V
+    split, reference, cv = average_capacitances(corner)
+    figures["slope_ratio"] = measure.slope_ratio(TUNE_POINTS, split, reference)
+    figures["cav_split_ff"] = float(split[np.abs(TUNE_POINTS - DIVIDER * VCM).argmin()]) * 1e15
+    # cv_slope_ratio: the same ratio for the small-signal C(V) of one sweep, in 20 mV steps of node voltage
+    figures["cv_slope_ratio"] = measure.slope_ratio(cv["split"][0], cv["split"][1], cv["rvt"][1])
+
+    # TUNING DATA
+    # kept in the run folder for bench/plot_tuning.py
+    with open(corner.folder / "tuning.csv", "w") as table:
+        table.write("kind,coarse,fine,integ,vprop,frequency_hz\n")
+        for coarse, (fast, slow) in ends.items():
+            table.write(f"end,{coarse},0,0,{VCM},{fast:.6e}\nend,{coarse},15,{TOP},{VCM},{slow:.6e}\n")
+        for (coarse, fine), (fast, slow) in sorted(spans.items()):
+            table.write(f"band,{coarse},{fine},0,{VCM},{fast:.6e}\nband,{coarse},{fine},{TOP},{VCM},{slow:.6e}\n")
+        for curve in curves.values():
+            for run in curve:
+                codes = run.codes
+                table.write(f"kvco,{codes.coarse},{codes.fine},{codes.integ},{run.vprop},{run.frequency:.6e}\n")
+
+    figures["ring_runs"] = ring.runs
+    figures["cpu_s"] = os.times().children_user + os.times().children_system
+    ngspice.report(figures)
+    for note in notes:
+        print(note)
+    for failure in failures:
+        print(f"FAILED {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"FAILED {error}")
+        sys.exit(1)

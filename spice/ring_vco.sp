@@ -1,0 +1,113 @@
+.subckt ring_vco vdd vss vprop vstn coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
++ integ0 integ1 integ2 integ3 integ4 integ5 integ6 integ7 integ8 integ9 integ10 integ11 integ12 integ13 integ14 integ15
++ integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
++ integ32 integ33 integ34 integ35 integ36 integ37 integ38 integ39 integ40 integ41 integ42 integ43 integ44 integ45 integ46 integ47
++ integ48 integ49 integ50 integ51 integ52 integ53 integ54 integ55 integ56 integ57 integ58 integ59 integ60 integ61 integ62 integ63
++ p1 p2 p3
+
+* STAGES
+Xstage1 vdd vss vstn p1 p2 coarse0 coarse1 coarse2 ring_stage
+Xstage2 vdd vss vstn p2 p3 coarse0 coarse1 coarse2 ring_stage
+Xstage3 vdd vss vstn p3 p1 coarse0 coarse1 coarse2 ring_stage
+
+* PROPORTIONAL VARACTORS
+* The split varactors tune from half of vprop. Tied to vprop itself, the top of the rail-to-rail swing
+* leaves them only 0.15 V of overdrive at vprop = 0.55 V, and Kvco fell by 30 times across 0.15 to 0.55 V.
+* 10 MOhm keeps the static pump current near 20 nA, and the capacitors keep the divider flat up to the
+* loop's C2 pole. The bottom capacitor is 6 fF short of the top one to leave room for the varactors' gates.
+Rtop vprop vtune {10Meg*res_scale}
+Ctop vprop vtune {40f*cap_scale}
+Rbottom vtune vss {10Meg*res_scale}
+Cbottom vtune vss {34f*cap_scale}
+Xsplit_p1 p1 vtune varactor_split
+Xsplit_p2 p2 vtune varactor_split
+Xsplit_p3 p3 vtune varactor_split
+
+* FINE BANK
+* 16 fins for the least bit give a fine step near 2% at 6 GHz
+Xfine0_p1 p1 fine0 var_unit fins=16
+Xfine1_p1 p1 fine1 var_unit fins=32
+Xfine2_p1 p1 fine2 var_unit fins=64
+Xfine3_p1 p1 fine3 var_unit fins=128
+Xfine0_p2 p2 fine0 var_unit fins=16
+Xfine1_p2 p2 fine1 var_unit fins=32
+Xfine2_p2 p2 fine2 var_unit fins=64
+Xfine3_p2 p2 fine3 var_unit fins=128
+Xfine0_p3 p3 fine0 var_unit fins=16
+Xfine1_p3 p3 fine1 var_unit fins=32
+Xfine2_p3 p3 fine2 var_unit fins=64
+Xfine3_p3 p3 fine3 var_unit fins=128
+
+* INTEGRAL BANK
+* unit k sits on node k mod 3, so a growing thermometer code loads the three nodes in turn
+Xinteg0 p1 integ0 var_unit
+Xinteg1 p2 integ1 var_unit
+Xinteg2 p3 integ2 var_unit
+Xinteg3 p1 integ3 var_unit
+Xinteg4 p2 integ4 var_unit
+Xinteg5 p3 integ5 var_unit
+Xinteg6 p1 integ6 var_unit
+Xinteg7 p2 integ7 var_unit
+Xinteg8 p3 integ8 var_unit
+Xinteg9 p1 integ9 var_unit
+Xinteg10 p2 integ10 var_unit
+Xinteg11 p3 integ11 var_unit
+Xinteg12 p1 integ12 var_unit
+Xinteg13 p2 integ13 var_unit
+Xinteg14 p3 integ14 var_unit
+Xinteg15 p1 integ15 var_unit
+Xinteg16 p2 integ16 var_unit
+Xinteg17 p3 integ17 var_unit
+Xinteg18 p1 integ18 var_unit
+Xinteg19 p2 integ19 var_unit
+Xinteg20 p3 integ20 var_unit
+Xinteg21 p1 integ21 var_unit
+Xinteg22 p2 integ22 var_unit
+Xinteg23 p3 integ23 var_unit
+Xinteg24 p1 integ24 var_unit
+Xinteg25 p2 integ25 var_unit
+Xinteg26 p3 integ26 var_unit
+Xinteg27 p1 integ27 var_unit
+Xinteg28 p2 integ28 var_unit
+Xinteg29 p3 integ29 var_unit
+Xinteg30 p1 integ30 var_unit
+Xinteg31 p2 integ31 var_unit
+Xinteg32 p3 integ32 var_unit
+Xinteg33 p1 integ33 var_unit
+Xinteg34 p2 integ34 var_unit
+Xinteg35 p3 integ35 var_unit
+Xinteg36 p1 integ36 var_unit
+Xinteg37 p2 integ37 var_unit
+Xinteg38 p3 integ38 var_unit
+Xinteg39 p1 integ39 var_unit
+Xinteg40 p2 integ40 var_unit
+Xinteg41 p3 integ41 var_unit
+Xinteg42 p1 integ42 var_unit
+Xinteg43 p2 integ43 var_unit
+Xinteg44 p3 integ44 var_unit
+Xinteg45 p1 integ45 var_unit
+Xinteg46 p2 integ46 var_unit
+Xinteg47 p3 integ47 var_unit
+Xinteg48 p1 integ48 var_unit
+Xinteg49 p2 integ49 var_unit
+Xinteg50 p3 integ50 var_unit
+Xinteg51 p1 integ51 var_unit
+Xinteg52 p2 integ52 var_unit
+Xinteg53 p3 integ53 var_unit
+Xinteg54 p1 integ54 var_unit
+Xinteg55 p2 integ55 var_unit
+Xinteg56 p3 integ56 var_unit
+Xinteg57 p1 integ57 var_unit
+Xinteg58 p2 integ58 var_unit
+Xinteg59 p3 integ59 var_unit
+Xinteg60 p1 integ60 var_unit
+Xinteg61 p2 integ61 var_unit
+Xinteg62 p3 integ62 var_unit
+Xinteg63 p1 integ63 var_unit
+
+* WIRE LOADS
+Cw_p1 p1 vss {wire_ff*cap_scale*1f}
+Cw_p2 p2 vss {wire_ff*cap_scale*1f}
+Cw_p3 p3 vss {wire_ff*cap_scale*1f}
+Cw_vtune vtune vss {wire_ff*cap_scale*1f}
+.ends ring_vco
