@@ -63,9 +63,14 @@ class Preset:
         return integ | codes
 
 
-# d_cosim reports these as warnings or plain messages and then runs on with its outputs stuck
+# d_cosim reports these as warnings or plain messages and then runs on with its outputs stuck, or with an
+# input event dropped
 TROUBLE = re.compile(r"mismatched XSPICE/co-simulator|d_cosim failed|Cannot open shared library|Icarus shim failed|"
-                     r"impossible delay|simulated event is in the past|XSPICE time is behind|cosim_harness", re.I)
+                     r"impossible delay|simulated event is in the past|cosim_harness", re.I)
+
+# After ngspice takes back a time step, the logic can stand up to one step ahead of it. d_cosim says so
+# and goes on; an input that then falls behind the logic's time is reported as an event in the past.
+AHEAD = re.compile(r"XSPICE time is behind vtime")
 
 
 def build(folder):
@@ -139,6 +144,11 @@ def read_run(folder, log, trace="logic_trace.txt"):
         line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.end())]
         raise BenchError(f"co-simulation: {line.strip()[:200]}")
     return read_trace(Path(folder) / trace)
+
+
+def steps_ahead(log):
+    """How often the logic stood ahead of ngspice after a step was taken back."""
+    return len(AHEAD.findall(log))
 
 
 def read_trace(path):

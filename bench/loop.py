@@ -13,8 +13,11 @@ START_ERROR = 50e-12
 RUN = 200e-9
 JUDGED_CYCLES = 10
 
-# Estimated delay of the two reference buffers; the run measures the error that it really starts from
-BUFFER_DELAY = 15e-12
+# The first-edge run releases the reference here, after the first fdiv edge
+PROBE_EDGE = 10e-9
+
+# Levels read from the operating point at rest: net name and node in the deck
+OPERATING_POINT = {"vcm": "vcm", "vstn": "vstn", "vprop": "vprop", "vtune": "xring.vtune"}
 
 # The integral path runs at the fast gain with the accumulator two codes slow of the found preset.
 # A reversed integral sign then runs the accumulator away and misses the lock row, which it would not
@@ -47,7 +50,7 @@ def fixed_codes(coarse, fine, units, pump_en):
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
-def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
+def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran", start=None):
     """The whole transistor loop: reference source, the top, its output load and the code drivers."""
     lines = [
         ngspice.include("ring_vco.sp"), ngspice.include("anktune.sp"), "",
@@ -64,17 +67,21 @@ def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
         "* rail stops the operating point from converging.",
         "* The PFD's keeper loops rest at their balance point in the operating point, and one of them then",
         "* falls to an active output that pumps vprop to the rail before the first edge. Start it idle;",
-        "* .nodeset does not hold them there.",
-        f".ic v(xdut.p1)={0.3 * vdd:.4g} v(xdut.xpfd.upbar)={vdd:.4g} v(xdut.xpfd.dnbar)={vdd:.4g}",
-        "* 1 GOhm from every node to ground lets the operating point converge with the varactor and",
+        "* .nodeset does not hold it there.",
+        f".ic v(xdut.p1)={0.3 * vdd:.4g} v(xdut.up)=0 v(xdut.dn)=0",
+        "* vprop and the varactors' tuning node start low by the charge that the swing pumps into them, so",
+        "* that they sit at their settled levels once the ring runs; the tuning node settles in about 400 ns",
+        *([f".ic v(xdut.vprop)={start['vprop']:.6g} v(xdut.xring.vtune)={start['vtune']:.6g}"] if start else []),
+        "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path; it draws under 1 nA from vprop",
-        ".options method=trap rshunt=1e9",
+        ".options method=trap rshunt=1e8",
         "* KLU solves this deck about a quarter faster than the default sparse solver",
         ".options klu", "",
         ".control",
     ]
     if analysis == "op":
-        lines += ["op", "let vcm_level = v(xdut.vcm)", "let vstn_level = v(xdut.vstn)", "print vcm_level vstn_level"]
+        lines += ["op"] + [f"let {net}_level = v(xdut.{node})" for net, node in OPERATING_POINT.items()]
+        lines.append("print " + " ".join(f"{net}_level" for net in OPERATING_POINT))
     else:
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   "let isupply = i(vdd)",
@@ -91,19 +98,30 @@ def run(corner, name, body, probes):
 
 
 def operating_point(corner):
-    """vcm and the starving bias that the bias cell gives in the whole deck, pump off."""
+    """Levels that the bias cell and the loop filter give in the whole deck at rest, pump off."""
     log = ngspice.run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op"))
     values = ngspice.values(log)
-    found = {key: values.get(f"{key}_level") for key in ("vcm", "vstn")}
+    found = {net: values.get(f"{net}_level") for net in OPERATING_POINT}
     if None in found.values():
-        raise BenchError("the operating point gave no vcm or vstn")
+        raise BenchError(f"the operating point gave no level for {[net for net in found if found[net] is None]}")
     return found
 
 
-def deck_frequency(corner, coarse, fine, units, name):
+def start_levels(corner, bias):
+    """Starting levels of vprop and the tuning node, less the charge that the ring's swing pumps into them.
+
+    The ring bench finds that charge at the same vprop while it searches the band, and keeps it.
+    """
+    offsets = ring.start_offsets.get((corner.name, corner.temp, round(bias["vcm"], 4)))
+    if offsets is None:
+        raise BenchError("the band search left no start offsets for vprop and the tuning node")
+    return {"vprop": bias["vprop"] - offsets[0], "vtune": bias["vtune"] - offsets[1]}
+
+
+def deck_frequency(corner, coarse, fine, units, start, name):
     """Oscillator frequency in the whole deck at fixed codes, pump off so that vprop rests at vcm."""
     stop = RING_START + 12 / TARGET
-    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, STEP, ["v(clk_out)"])
+    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, STEP, ["v(clk_out)"], start=start)
     _, data = run(corner, name, body, ["v(clk_out)"])
     keep = data["time"] > RING_START
     return waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
@@ -113,12 +131,14 @@ def presets(corner):
     """Band from the ring bench at the bias cell's vcm, then the integral count in the whole deck."""
     bias = operating_point(corner)
     band = ring.find_codes(corner, TARGET, vprop=bias["vcm"], name="loop_find")
+    start = start_levels(corner, bias)
     known = {}
     units = band["integ"]
     for attempt in range(6):
         for count in (units, units + 1):
             if count not in known and 0 <= count <= 64:
-                known[count] = deck_frequency(corner, band["coarse"], band["fine"], count, f"loop_units{count}")
+                known[count] = deck_frequency(corner, band["coarse"], band["fine"], count, start,
+                                              f"loop_units{count}")
         if units + 1 > 64 or units < 0:
             raise BenchError(f"the integral bank cannot reach {TARGET / 1e9:g} GHz in band {band['coarse']}/{band['fine']}")
         if known[units] >= TARGET >= known[units + 1]:
@@ -129,16 +149,16 @@ def presets(corner):
     else:
         raise BenchError("no two neighbouring integral counts bracket the target in the whole deck")
     fraction = (known[units] - TARGET) / (known[units] - known[units + 1])
-    return bias, band, units, fraction, known
+    return bias, band, start, units, fraction, known
 
 
-def loop_run(corner, band, preset, ref_delay, stop, name):
-    step = STEP
-    probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "isupply"]
-    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, step, probes)
+def loop_run(corner, preset, start, ref_delay, stop, name):
+    probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
+    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, STEP, probes,
+                start=start)
     log, data = run(corner, name, body, probes)
     trace = cosim.read_run(corner.folder, log)
-    return data, trace
+    return data, trace, cosim.steps_ahead(log)
 
 
 def cpu_minutes():
@@ -147,11 +167,18 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def deck_transistors(corner):
+    text = "\n".join(path.read_text() for path in (corner.netlist, ngspice.ROOT / "spice" / "ring_vco.sp",
+                                                   ngspice.ROOT / "spice" / "anktune.sp"))
+    return loop_measure.transistors(text, "anktune")
+
+
 def main():
     corner = ngspice.Corner.from_env()
+    count = deck_transistors(corner)
 
     # PRESETS
-    bias, band, units, fraction, known = presets(corner)
+    bias, band, start, units, fraction, known = presets(corner)
     found = units + fraction
     accumulator = found + ACCUMULATOR_OFFSET if found + ACCUMULATOR_OFFSET < 63 else found - ACCUMULATOR_OFFSET
     accumulator = round(accumulator * 2 ** cosim.FRACTION) / 2 ** cosim.FRACTION
@@ -160,19 +187,23 @@ def main():
     unit_hz = known[units] - known[units + 1]
 
     # FIRST DIVIDED EDGE
-    # A short run with the reference held back finds the first fdiv edge, so that the loop run can
-    # place the reference edge a known time ahead of it.
-    data, _ = loop_run(corner, band, preset, 1e-6, 12e-9, "loop_first_edge")
+    # A short run with the reference held back until after it finds the first fdiv edge and the delay of
+    # the reference buffers, so that the loop run can place the reference edge a known time ahead of it.
+    data, _, _ = loop_run(corner, preset, start, PROBE_EDGE, PROBE_EDGE + 2e-9, "loop_first_edge")
     first = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
-    if first.size == 0:
-        raise BenchError("no fdiv edge in the first 12 ns")
-    ref_delay = first[0] - START_ERROR - BUFFER_DELAY
+    buffered = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
+    if first.size == 0 or first[0] > PROBE_EDGE:
+        raise BenchError(f"no fdiv edge before {PROBE_EDGE * 1e9:g} ns")
+    if buffered.size == 0:
+        raise BenchError("the reference never reached ref_clk")
+    buffer_delay = buffered[0] - PROBE_EDGE
+    ref_delay = first[0] - START_ERROR - buffer_delay
     if ref_delay < 0:
         ref_delay += 1 / REFERENCE
 
     # LOOP
     stop = first[0] + RUN + 0.5 / REFERENCE
-    data, trace = loop_run(corner, band, preset, ref_delay, stop, "loop_run")
+    data, trace, ahead = loop_run(corner, preset, start, ref_delay, stop, "loop_run")
     ref_edges = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
     div_edges = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     ring_edges = waves.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2)
@@ -201,6 +232,9 @@ def main():
         "accumulator_lock": found,
         "preset_error_mhz": abs(float(np.mean(trace["accumulator"][settled])) - found) * unit_hz / 1e6,
         "fdiv_periods": counts.size,
+        "buffer_delay_ps": buffer_delay * 1e12,
+        "transistors": count,
+        "logic_steps_ahead": ahead,
         "cpu_min": cpu_minutes(),
     })
 

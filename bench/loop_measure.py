@@ -47,3 +47,40 @@ def supply_power(time, current, vdd, start, stop):
     inside = (time >= start) & (time <= stop)
     mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return -mean * vdd
+
+
+def transistors(text, top):
+    """Transistors under one instance of the subcircuit top, counted through every level of the netlist."""
+    bodies, inside = {}, None
+    lines = text.replace("\n+", " ").split("\n")
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1].lower()
+            bodies[inside] = []
+        elif first == ".ends":
+            inside = None
+        elif inside is not None:
+            bodies[inside].append(words)
+    if top.lower() not in bodies:
+        raise BenchError(f"the netlist has no subcircuit {top}")
+
+    def count(name, path):
+        if name in path:
+            raise BenchError(f"subcircuit {name} holds itself")
+        total = 0
+        for words in bodies[name]:
+            letter = words[0][0].lower()
+            if letter in "mn":
+                total += 1
+            elif letter == "x":
+                child = [word for word in words[1:] if "=" not in word][-1].lower()
+                if child not in bodies:
+                    raise BenchError(f"{name} instantiates {child}, which the netlist does not define")
+                total += count(child, path + (name,))
+        return total
+
+    return count(top.lower(), ())

@@ -54,3 +54,28 @@ Where a row names a part that is not built yet, that part carries the rule in it
      - low
      - The wider integral span brings the unit to 6%, the pump reference comes from a resistor of R's kind, and the trim spans 3:1 in steps of at most 17%.
      - The pump bench prints the trim ratio and its largest step. The bandwidth rows need the model and are not yet covered.
+   * - R2-1
+     - The budget allowed 4.75 to 6.85 GHz at each corner's own temperature and 6% drift at fixed codes. Locked at 6.5 GHz and ramped to the other end of the range, a ring that slows by 6% tops out at 6.44 GHz, and one that speeds up by 6% bottoms out at 5.04 GHz, while the range rows still pass.
+     - high
+     - The coarse bands now reach 3.46 to 10.41 GHz at tt, 2.49 to 7.60 GHz at slow and 4.66 to 14.12 GHz at fast (vco bench), well past 4.65 to 7.0 GHz. The drift at fixed codes is larger than the case assumed, 10 to 21% against 6%, which exceeds the fine range, so a ramp cannot be tracked by fine steps alone.
+     - Still open. The vco bench prints the drift (drift_pct), and it stands on the pending list. The ramps at N = 20 and N = 26 need the model.
+   * - R2-2
+     - In 200 ns at KI = 2^-10 the accumulator moves 0.05 code, so the loop run passes with the integral path's sign reversed, and so does the 20% agreement row.
+     - high
+     - The loop bench runs at KI = 2^-4 with the accumulator preset two codes slow of the lock point that its own runs found. A reversed sign then runs the accumulator away from lock and misses the lock row. The bench prints the accumulator at the start, at the end and at the lock point.
+     - Loop bench (lock_typical, lock). A run with the sign reversed in a copy has not been made.
+   * - R2-3
+     - Gain trim starting from an accumulator near code 10 needs a shift of 12.5 codes toward zero. The accumulator pins and the pump is set 25% high, or the band steps and the reading is wrong by 31 codes.
+     - high
+     - Gain trim chooses the measured fine band that leaves room for the shift, holds band stepping during the measurement, and repeats in the other band if the accumulator pins.
+     - Not built yet. The rule is in the logic's design note, and the case stands on the pending list.
+   * - R2-4
+     - The fine step between codes 7 and 8 switches eight units against seven. An eight-unit element 1% light gives a step 2.5 codes off the stored one, and the proportional path then holds 8 MHz with about 33 ps of phase error, against 25 ps.
+     - medium
+     - Every fine step that a ramp can cross is measured on transistors in integral codes, those steps are used in the model's ramps, and a carry that misses the limit gets a stored step of its own.
+     - Not built yet. The vco bench measures only the overlap across fine 7 to 8 in the chosen coarse codes. The rule is in the logic's design note, and the case stands on the pending list.
+   * - R2-5
+     - A terminal count decoded for one /2 cycle keeps fdiv high for 308 ps. With the ring 80 MHz fast after the fine search, the reference edge samples fdiv after it has fallen, the BBPD reports late, and the accumulator runs the wrong way.
+     - high
+     - The modulus counter keeps fdiv high for M/2 clocks of the /2 output (rounded down), so fdiv has about half its period high at every ratio.
+     - Divider bench, duty_error_pct (4.4% at worst, at M = 11). The model's BBPD, which must sample the fdiv level, is not built yet.

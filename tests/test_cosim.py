@@ -171,3 +171,13 @@ def test_dividers_are_held_until_release(tmp_path):
     _, levels = run_logic(tmp_path, preset, late_cycles=0, cycles=3)
     assert codes(levels["start"])["div_rst"] == 1
     assert codes(levels["end"])["div_rst"] == 0
+
+
+def test_logic_ahead_is_counted_and_a_dropped_event_fails(tmp_path):
+    (tmp_path / "logic_trace.txt").write_text((CASES / "cosim_trace.txt").read_text())
+    ahead = "Instance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 1.0985e-08\nCosim  1.0986e-08\n"
+    assert cosim.steps_ahead(ahead * 2) == 2
+    assert cosim.steps_ahead("anktune_deck_complete\n") == 0
+    assert cosim.read_run(tmp_path, ahead)["time"].size > 0
+    with pytest.raises(BenchError):
+        cosim.read_run(tmp_path, ahead + "Warning simulated event is in the past:\n")

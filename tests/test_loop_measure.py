@@ -49,3 +49,25 @@ def test_power_of_a_known_current():
     assert lm.supply_power(time, current, 0.7, 2e-9, 8e-9) == pytest.approx(7e-3)
     with pytest.raises(BenchError):
         lm.supply_power(time, current, 0.7, 2e-9, 20e-9)
+
+
+def test_transistors_are_counted_through_the_levels():
+    text = """* two levels
+.subckt inv a y vdd vss
+Nmp y a vdd vdd pmos_rvt l=20n nfin=2
+Nmn y a vss vss nmos_rvt l=20n nfin=2
+Cw y vss 1f
+.ends inv
+.subckt pair a y vdd vss
+Xone a m vdd vss inv
+Xtwo m y vdd vss
++ inv
+Mextra y a vss vss nmos_rvt l=20n nfin=1
+.ends pair
+"""
+    assert lm.transistors(text, "inv") == 2
+    assert lm.transistors(text, "pair") == 5
+    with pytest.raises(BenchError):
+        lm.transistors(text, "missing")
+    with pytest.raises(BenchError):
+        lm.transistors(text.replace("Xone a m vdd vss inv", "Xone a m vdd vss nand"), "pair")

@@ -93,3 +93,10 @@ All figures below are from the RTL (Icarus 13.0, Verilator 5.046, ngspice 45), f
 | Overflow at step 20.5 codes | tests/test_cosim.py | fine 5 to 6, accumulator 64 - 20.5 in the same cycle |
 
 The co-simulation decks contain no transistors and each runs in about a second.
+
+## Rules for the parts still to be built
+
+These come from a second reading of the plan and bind the calibration logic when it is written.
+
+- Gain trim measures the accumulator's shift for a known proportional-node step. Before it, the logic chooses whichever of the two fine bands measured during step measurement leaves room for the shift in its direction, and it disables band stepping while it measures. If the accumulator pins, the measurement is repeated in the other band rather than voided, since a voided measurement would end a working chip in cal_fail.
+- The fine bank is binary weighted, so the step between fine codes 7 and 8 switches eight units against seven, and a 1% error in the eight-unit element moves that step by about 2.5 integral codes. Every fine step that a ramp can cross is measured in integral codes, and a carry whose step differs from the stored step by more than the ramp's phase-error budget allows gets a stored step of its own.
