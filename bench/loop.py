@@ -17,7 +17,7 @@ JUDGED_CYCLES = 10
 PROBE_EDGE = 10e-9
 
 # Levels read from the operating point at rest: net name and node in the deck
-OPERATING_POINT = {"vcm": "vcm", "vstn": "vstn", "vprop": "vprop", "vtune": "xring.vtune"}
+OPERATING_POINT = {"vcm": "vcm", "vstn": "vstn"}
 
 # The integral path runs at the fast gain with the accumulator two codes slow of the found preset.
 # A reversed integral sign then runs the accumulator away and misses the lock row, which it would not
@@ -46,11 +46,13 @@ def fixed_codes(coarse, fine, units, pump_en):
     bits |= {f"fine{k}": (fine >> k) & 1 for k in range(4)}
     bits |= {f"integ{k}": int(k < units) for k in range(64)}
     bits |= {f"icp{k}": (ICP_TRIM >> k) & 1 for k in range(4)}
-    bits |= {"pump_en": pump_en, "pump_cal": 0, "ratio0": 0, "ratio1": 1, "div_rst": 0}
+    # dividers held in reset, as the logic holds them while the loop is open: in reset they have one
+    # operating point, where a free Johnson counter at -40 C gives ngspice none
+    bits |= {"pump_en": pump_en, "pump_cal": 0, "ratio0": 0, "ratio1": 1, "div_rst": 1}
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
-def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran", start=None):
+def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
     """The whole transistor loop: reference source, the top, its output load and the code drivers."""
     lines = [
         ngspice.include("ring_vco.sp"), ngspice.include("anktune.sp"), "",
@@ -69,18 +71,16 @@ def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran", start=Non
         "* falls to an active output that pumps vprop to the rail before the first edge. Start it idle;",
         "* .nodeset does not hold it there.",
         f".ic v(xdut.p1)={0.3 * vdd:.4g} v(xdut.up)=0 v(xdut.dn)=0",
-        "* vprop and the varactors' tuning node start low by the charge that the swing pumps into them, so",
-        "* that they sit at their settled levels once the ring runs; the tuning node settles in about 400 ns",
-        *([f".ic v(xdut.vprop)={start['vprop']:.6g} v(xdut.xring.vtune)={start['vtune']:.6g}"] if start else []),
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
-        "* latch nodes that have no DC path; it draws under 1 nA from vprop",
-        ".options method=trap rshunt=1e8",
-        "* KLU solves this deck about a quarter faster than the default sparse solver",
-        ".options klu", "",
+        "* latch nodes that have no DC path. It draws 3.5 nA from vprop, and it takes the tuning divider",
+        "* from a half to 0.476 of vprop, which the presets found in this deck include.",
+        ".options method=trap rshunt=1e8", "{solver}",
         ".control",
     ]
     if analysis == "op":
-        lines += ["op"] + [f"let {net}_level = v(xdut.{node})" for net, node in OPERATING_POINT.items()]
+        # the operating point of a short transient, which the initial conditions above help to converge
+        lines += [f"tran {STEP:.4g} {2 * STEP:.4g}"]
+        lines += [f"let {net}_level = v(xdut.{node})[0]" for net, node in OPERATING_POINT.items()]
         lines.append("print " + " ".join(f"{net}_level" for net in OPERATING_POINT))
     else:
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -91,15 +91,23 @@ def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran", start=Non
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, body, probes):
+def run(corner, name, body, probes=()):
+    """Run a deck with KLU, about a quarter faster here, and once more with the sparse solver if its
+    operating point fails, which KLU's pivoting made more likely at the fast corner."""
     wave = corner.folder / f"{name}.txt"
-    log = ngspice.run(corner, name, body.replace("{wave}", wave.name))
-    return log, waves.read(wave)
+    body = body.replace("{wave}", wave.name)
+    try:
+        log = ngspice.run(corner, name, body.replace("{solver}", ".options klu"))
+    except BenchError as error:
+        if "op failed" not in str(error):
+            raise
+        log = ngspice.run(corner, f"{name}_sparse", body.replace("{solver}", ""))
+    return log, waves.read(wave) if probes else None
 
 
 def operating_point(corner):
     """Levels that the bias cell and the loop filter give in the whole deck at rest, pump off."""
-    log = ngspice.run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op"))
+    log, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op"))
     values = ngspice.values(log)
     found = {net: values.get(f"{net}_level") for net in OPERATING_POINT}
     if None in found.values():
@@ -107,21 +115,10 @@ def operating_point(corner):
     return found
 
 
-def start_levels(corner, bias):
-    """Starting levels of vprop and the tuning node, less the charge that the ring's swing pumps into them.
-
-    The ring bench finds that charge at the same vprop while it searches the band, and keeps it.
-    """
-    offsets = ring.start_offsets.get((corner.name, corner.temp, round(bias["vcm"], 4)))
-    if offsets is None:
-        raise BenchError("the band search left no start offsets for vprop and the tuning node")
-    return {"vprop": bias["vprop"] - offsets[0], "vtune": bias["vtune"] - offsets[1]}
-
-
-def deck_frequency(corner, coarse, fine, units, start, name):
+def deck_frequency(corner, coarse, fine, units, name):
     """Oscillator frequency in the whole deck at fixed codes, pump off so that vprop rests at vcm."""
     stop = RING_START + 12 / TARGET
-    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, STEP, ["v(clk_out)"], start=start)
+    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, STEP, ["v(clk_out)"])
     _, data = run(corner, name, body, ["v(clk_out)"])
     keep = data["time"] > RING_START
     return waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
@@ -131,14 +128,12 @@ def presets(corner):
     """Band from the ring bench at the bias cell's vcm, then the integral count in the whole deck."""
     bias = operating_point(corner)
     band = ring.find_codes(corner, TARGET, vprop=bias["vcm"], name="loop_find")
-    start = start_levels(corner, bias)
     known = {}
     units = band["integ"]
     for attempt in range(6):
         for count in (units, units + 1):
             if count not in known and 0 <= count <= 64:
-                known[count] = deck_frequency(corner, band["coarse"], band["fine"], count, start,
-                                              f"loop_units{count}")
+                known[count] = deck_frequency(corner, band["coarse"], band["fine"], count, f"loop_units{count}")
         if units + 1 > 64 or units < 0:
             raise BenchError(f"the integral bank cannot reach {TARGET / 1e9:g} GHz in band {band['coarse']}/{band['fine']}")
         if known[units] >= TARGET >= known[units + 1]:
@@ -149,13 +144,12 @@ def presets(corner):
     else:
         raise BenchError("no two neighbouring integral counts bracket the target in the whole deck")
     fraction = (known[units] - TARGET) / (known[units] - known[units + 1])
-    return bias, band, start, units, fraction, known
+    return bias, band, units, fraction, known
 
 
-def loop_run(corner, preset, start, ref_delay, stop, name):
+def loop_run(corner, preset, ref_delay, stop, name):
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
-    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, STEP, probes,
-                start=start)
+    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, STEP, probes)
     log, data = run(corner, name, body, probes)
     trace = cosim.read_run(corner.folder, log)
     return data, trace, cosim.steps_ahead(log)
@@ -178,7 +172,7 @@ def main():
     count = deck_transistors(corner)
 
     # PRESETS
-    bias, band, start, units, fraction, known = presets(corner)
+    bias, band, units, fraction, known = presets(corner)
     found = units + fraction
     accumulator = found + ACCUMULATOR_OFFSET if found + ACCUMULATOR_OFFSET < 63 else found - ACCUMULATOR_OFFSET
     accumulator = round(accumulator * 2 ** cosim.FRACTION) / 2 ** cosim.FRACTION
@@ -189,7 +183,7 @@ def main():
     # FIRST DIVIDED EDGE
     # A short run with the reference held back until after it finds the first fdiv edge and the delay of
     # the reference buffers, so that the loop run can place the reference edge a known time ahead of it.
-    data, _, _ = loop_run(corner, preset, start, PROBE_EDGE, PROBE_EDGE + 2e-9, "loop_first_edge")
+    data, _, _ = loop_run(corner, preset, PROBE_EDGE, PROBE_EDGE + 2e-9, "loop_first_edge")
     first = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     buffered = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
     if first.size == 0 or first[0] > PROBE_EDGE:
@@ -203,7 +197,7 @@ def main():
 
     # LOOP
     stop = first[0] + RUN + 0.5 / REFERENCE
-    data, trace, ahead = loop_run(corner, preset, start, ref_delay, stop, "loop_run")
+    data, trace, ahead = loop_run(corner, preset, ref_delay, stop, "loop_run")
     ref_edges = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
     div_edges = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     ring_edges = waves.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2)

@@ -1,0 +1,202 @@
+import math
+import re
+
+import numpy as np
+
+from bench.ngspice import BenchError
+from bench.waves import crossings
+
+SIGMA_VT = 0.030
+DEVICE = re.compile(r"^(\s*N\S*(?:\s+\S+){4}\s+[np]mos_\w+)(\s.*)?$", re.I)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def sigma(params):
+    """Threshold sigma in volts for one device line's parameters: 30 mV over the root of fins times fingers."""
+    fins = re.search(r"\bnfin\s*=\s*(\d+)\b", params, re.I)
+    if not fins:
+        raise BenchError(f"device without nfin: {params.strip()}")
+    fingers = re.search(r"\bnf\s*=\s*(\d+)\b", params, re.I)
+    count = int(fins[1]) * (int(fingers[1]) if fingers else 1)
+    if count < 1:
+        raise BenchError(f"device with no fins: {params.strip()}")
+    return SIGMA_VT / math.sqrt(count)
+
+
+def draw_mismatch(text, cells, seed):
+    """The netlist text with delvtrand added to every transistor of the named subcircuits.
+
+    Shifts are drawn in order of appearance from numpy's default_rng(seed). Returns the new text and
+    {cell: [(device, shift in volts)]}. A missing cell, a cell without transistors, a device line that
+    can't be read or one that already carries delvtrand is an error.
+    """
+    rng = np.random.default_rng(seed)
+    shifts = {}
+    inside = None
+    lines = []
+    for line in text.split("\n"):
+        opened = SUBCKT.match(line)
+        if opened:
+            if inside is not None:
+                raise BenchError(f"subcircuit {opened[1]} opens inside {inside}")
+            inside = opened[1].lower() if opened[1].lower() in cells else ""
+            if inside:
+                if inside in shifts:
+                    raise BenchError(f"subcircuit {inside} is defined twice")
+                shifts[inside] = []
+        elif ENDS.match(line):
+            inside = None
+        elif inside and line.strip()[:1].lower() == "n":
+            device = DEVICE.match(line)
+            if not device:
+                raise BenchError(f"transistor line in {inside} can't be read: {line.strip()}")
+            params = device[2] or ""
+            if re.search(r"\bdelvtrand\b", params, re.I):
+                raise BenchError(f"{line.split()[0]} in {inside} already carries delvtrand")
+            shift = float(rng.normal(0.0, sigma(params)))
+            shifts[inside].append((line.split()[0], shift))
+            line = f"{line.rstrip()} delvtrand={shift:.6g}"
+        elif inside and line.strip().startswith("+"):
+            raise BenchError(f"continuation line in {inside} is not supported: {line.strip()}")
+        lines.append(line)
+    if inside:
+        raise BenchError(f"subcircuit {inside} is not closed")
+    missing = [cell for cell in cells if cell not in shifts]
+    if missing:
+        raise BenchError(f"netlist lacks {', '.join(missing)}")
+    empty = [cell for cell, devices in shifts.items() if not devices]
+    if empty:
+        raise BenchError(f"no transistors found in {', '.join(empty)}")
+    return "\n".join(lines), shifts
+
+
+def fundamental(time, value, period, periods):
+    """Amplitude of the component at 1/period over the last whole periods of a waveform.
+
+    The record is resampled on a uniform grid. A linear drift, fitted to the mean of each period so that a
+    settled periodic wave gives none, is removed before the FFT.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 4 or not np.all(np.diff(time) > 0):
+        raise BenchError("fundamental needs a rising time axis and as many values")
+    if periods < 2:
+        raise BenchError("fundamental needs two or more periods")
+    start = time[-1] - periods * period
+    if start < time[0]:
+        raise BenchError(f"the record holds fewer than {periods} periods")
+    points = 256 * periods
+    grid = start + period * periods * np.arange(points) / points
+    sampled = np.interp(grid, time, value)
+    means = sampled.reshape(periods, 256).mean(axis=1)
+    centres = start + period * (np.arange(periods) + 0.5)
+    slope = np.polyfit(centres, means, 1)[0]
+    sampled = sampled - slope * (grid - grid.mean())
+    spectrum = np.fft.rfft(sampled) / points
+    return float(2 * abs(spectrum[periods]))
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, f_ref):
+    """Reference spur of a tone on the tuning node: beta = Kvco A1 / f_ref, spur = 20 log10(beta / 2)."""
+    if kvco_hz_per_v <= 0 or f_ref <= 0:
+        raise BenchError("Kvco and the reference frequency must be positive")
+    if amplitude_v <= 0:
+        raise BenchError("the ripple has no fundamental: a zero amplitude gives no spur figure")
+    beta = kvco_hz_per_v * amplitude_v / f_ref
+    return 20 * math.log10(beta / 2)
+
+
+def worst(figures, larger=True):
+    """(key, value) of the largest value, or of the smallest when larger is False."""
+    if not figures:
+        raise BenchError("no figures to pick the worst from")
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure for {key} is not a number")
+    pick = max if larger else min
+    key = pick(figures, key=lambda k: figures[k])
+    return key, figures[key]
+
+
+class Bisection:
+    """Search for the delay at which a decision flips, one probe a run.
+
+    decide(delay) is True for every delay at or above the flip point and False below it. The bracket
+    is checked at both ends before halving starts.
+    """
+
+    def __init__(self, low, high, resolution):
+        if not high > low or resolution <= 0:
+            raise BenchError("the bracket must rise and the resolution be positive")
+        self.low, self.high, self.resolution = low, high, resolution
+        self.ends = []
+
+    def probe(self):
+        if len(self.ends) == 0:
+            return self.low
+        if len(self.ends) == 1:
+            return self.high
+        return 0.5 * (self.low + self.high)
+
+    def update(self, decision):
+        decision = bool(decision)
+        if len(self.ends) < 2:
+            self.ends.append(decision)
+            if len(self.ends) == 2 and self.ends != [False, True]:
+                raise BenchError(f"the decision does not flip between {self.low:.4g} and {self.high:.4g} "
+                                 f"(low end {self.ends[0]}, high end {self.ends[1]})")
+            return
+        middle = self.probe()
+        if decision:
+            self.high = middle
+        else:
+            self.low = middle
+
+    def undecided(self):
+        """The decision hung between the rails at this probe, which can only happen at the flip point itself."""
+        if len(self.ends) < 2:
+            raise BenchError("undecided at an end of the bracket")
+        self.low = self.high = self.probe()
+
+    @property
+    def done(self):
+        return len(self.ends) == 2 and self.high - self.low <= self.resolution
+
+    @property
+    def value(self):
+        if not self.done:
+            raise BenchError("the search has not converged")
+        return 0.5 * (self.low + self.high)
+
+
+def trim_figures(currents):
+    """Trim ratio and largest step in percent from the pump current at codes 0, 1, 2 ... in order."""
+    currents = np.asarray(currents, float)
+    if currents.size != 16:
+        raise BenchError(f"the trim has 16 codes, not {currents.size}")
+    if np.any(currents <= 0):
+        raise BenchError("a trim code gives no pump current")
+    steps = np.diff(currents) / currents[:-1]
+    return float(currents[-1] / currents[0]), float(100 * np.max(np.abs(steps)))
+
+
+def mismatch_pct(up, net):
+    """Largest up/down mismatch in percent, (up - down) over their mean, with down = up - net at each level."""
+    up, net = np.asarray(up, float), np.asarray(net, float)
+    if up.size == 0 or up.shape != net.shape:
+        raise BenchError("mismatch needs equal, non-empty lists of up and net currents")
+    if np.any(up <= 0):
+        raise BenchError("the up source gives no current at some level")
+    down = up - net
+    return float(100 * np.max(np.abs(net) / (0.5 * (up + down))))
+
+
+def overlap(time, first, second, level):
+    """Mean length of the spans in which both signals are above level, from interpolated crossings."""
+    lower = np.minimum(np.asarray(first, float), np.asarray(second, float))
+    rises = crossings(time, lower, level, "rise")
+    falls = crossings(time, lower, level, "fall")
+    spans = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not spans:
+        raise BenchError("the two signals are never high together for a whole span")
+    return float(np.mean(spans))

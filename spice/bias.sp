@@ -1,0 +1,60 @@
+.subckt bias vdd vss vcm ibias vstn
+
+* THRESHOLD DIFFERENCE CORE
+* RVT and SLVT differ in work function alone, so at equal current their gate voltages
+* differ by 0.13 V at every corner and temperature. The core current is that difference over Rref.
+* four fins keep both at moderate current density
+Ncore_rvt ngate ngate vss vss nmos_rvt l=20n nfin=4
+Ncore_slvt pgate ngate source vss nmos_slvt l=20n nfin=4
+Rref source vss {6.4k*res_scale}
+* SLVT mirror keeps pgate high, so the SLVT device stays saturated at 0.665 V
+Ncore_pd pgate pgate vdd vdd pmos_slvt l=40n nfin=4
+Ncore_pm ngate pgate vdd vdd pmos_slvt l=40n nfin=4
+* bias rail filters keep supply steps and the pump's switching off the core
+Cngate ngate vss {50f*cap_scale}
+Cpgate pgate vdd {50f*cap_scale}
+
+* START-UP
+* long weak pull-up, so kick drops once ngate has risen
+Nstart_p kick ngate vdd vdd pmos_rvt l=40n nfin=1
+Nstart_n kick ngate vss vss nmos_rvt l=20n nfin=2
+* minimal device, off in operation
+Nstart_kick pgate kick vss vss nmos_rvt l=40n nfin=1
+
+* MIRROR OUTPUTS
+* same size as the core: 20 uA into the vcm reference resistor
+Nref_p vref pgate vdd vdd pmos_slvt l=40n nfin=4
+Rcm vref vss {17.7k*res_scale}
+Cref vref vss {200f*cap_scale}
+* twice the core: 40 uA for the ring's starving bias
+Nstarve_p vstn pgate vdd vdd pmos_slvt l=40n nfin=8
+* the ring's starving devices mirror this one
+Nstarve_n vstn vstn vss vss nmos_rvt l=20n nfin=4
+* half the core: 10 uA pump reference
+Nibias_p ibias pgate vdd vdd pmos_slvt l=40n nfin=2
+* twice the core: 40 uA standing current of the vcm shunt
+Nsupply_p vcm pgate vdd vdd pmos_slvt l=40n nfin=8
+
+* VCM SHUNT REGULATOR
+* the amplifier output sits on the vref side, so a rising vcm opens the shunt
+Ntail tail ngate vss vss nmos_rvt l=20n nfin=4
+* SLVT pair keeps the tail in saturation with inputs at 0.35 V
+Nin_ref drive vref tail vss nmos_slvt l=20n nfin=4
+Nin_cm sense vcm tail vss nmos_slvt l=20n nfin=4
+* LVT load and shunt put the balanced output level close to the shunt's gate voltage
+Nload_d sense sense vdd vdd pmos_lvt l=20n nfin=2
+Nload_o drive sense vdd vdd pmos_lvt l=20n nfin=2
+Nshunt vcm drive vss vss nmos_lvt l=20n nfin=4
+* dominant pole of the regulator, and the charge reservoir for the loop resistor's far end
+Cvcm vcm vss {1p*cap_scale}
+
+* WIRE LOAD
+Cw_ngate ngate vss {wire_ff*cap_scale*1f}
+Cw_pgate pgate vss {wire_ff*cap_scale*1f}
+Cw_source source vss {wire_ff*cap_scale*1f}
+Cw_kick kick vss {wire_ff*cap_scale*1f}
+Cw_vref vref vss {wire_ff*cap_scale*1f}
+Cw_tail tail vss {wire_ff*cap_scale*1f}
+Cw_drive drive vss {wire_ff*cap_scale*1f}
+Cw_sense sense vss {wire_ff*cap_scale*1f}
+.ends bias

@@ -1,0 +1,216 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import pump_measure
+from bench.ngspice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+CELLS = ("pfd", "charge_pump", "bbpd")
+
+
+def netlist():
+    return (CASES / "pump_netlist.sp").read_text()
+
+
+# RIPPLE AND SPUR
+
+def test_fundamental_of_a_known_sine():
+    period = 4e-9
+    time = np.linspace(0, 5 * period, 5001)
+    value = 0.35 + 2e-3 * np.sin(2 * np.pi * time / period + 0.3) + 5e-4 * np.sin(4 * np.pi * time / period)
+    assert pump_measure.fundamental(time, value, period, 3) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_a_settling_drift():
+    period = 4e-9
+    time = np.linspace(0, 6 * period, 6001)
+    value = 0.35 + 1e-3 * np.sin(2 * np.pi * time / period) + 2e-3 * time / period
+    assert pump_measure.fundamental(time, value, period, 4) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_fundamental_needs_whole_periods_in_the_record():
+    time = np.linspace(0, 8e-9, 100)
+    with pytest.raises(BenchError):
+        pump_measure.fundamental(time, np.zeros_like(time), 4e-9, 3)
+
+
+def test_spur_of_a_known_tone():
+    # 400 MHz/V and 1 mV give beta = 1.6e-3, so each sideband is 20 log10(8e-4) = -61.94 dBc
+    assert pump_measure.spur_dbc(400e6, 1e-3, 250e6) == pytest.approx(-61.938, abs=0.01)
+
+
+def test_spur_shows_a_factor_of_two_in_kvco():
+    low = pump_measure.spur_dbc(400e6, 1e-3, 250e6)
+    high = pump_measure.spur_dbc(800e6, 1e-3, 250e6)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_from_a_sine_end_to_end():
+    period = 4e-9
+    time = np.linspace(0, 4 * period, 4001)
+    value = 0.35 + 5e-3 * np.cos(2 * np.pi * time / period)
+    amplitude = pump_measure.fundamental(time, value, period, 3)
+    assert pump_measure.spur_dbc(500e6, amplitude, 250e6) == pytest.approx(20 * math.log10(5e-3 * 2 / 2), abs=0.02)
+
+
+def test_zero_ripple_gives_no_spur():
+    with pytest.raises(BenchError):
+        pump_measure.spur_dbc(400e6, 0.0, 250e6)
+
+
+# WORST OF SEEDS
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert pump_measure.worst({1: -50.0, 2: -40.0}) == (2, -40.0)
+    assert pump_measure.worst({2: -40.0, 1: -50.0}) == (2, -40.0)
+
+
+def test_worst_picks_the_smallest_in_both_orders():
+    assert pump_measure.worst({1: 3.0, 2: 7.0}, larger=False) == (1, 3.0)
+    assert pump_measure.worst({2: 7.0, 1: 3.0}, larger=False) == (1, 3.0)
+
+
+def test_worst_refuses_a_missing_figure():
+    with pytest.raises(BenchError):
+        pump_measure.worst({1: -50.0, 2: float("nan")})
+    with pytest.raises(BenchError):
+        pump_measure.worst({})
+
+
+# MISMATCH DRAWING
+
+def test_mismatch_reaches_every_transistor_of_the_cells_alone():
+    text, shifts = pump_measure.draw_mismatch(netlist(), CELLS, 3)
+    assert [name for name, _ in shifts["pfd"]] == ["Nup_a", "Nup_b"]
+    assert [name for name, _ in shifts["charge_pump"]] == ["Nsource"]
+    assert len(shifts["bbpd"]) == 1
+    assert text.count("delvtrand=") == 4
+    other = text[text.index(".subckt other"):text.index(".ends other")]
+    assert "delvtrand" not in other
+
+
+def test_mismatch_sigma_follows_fins():
+    assert pump_measure.sigma(" l=20n nfin=4") == pytest.approx(0.015)
+    assert pump_measure.sigma(" l=20n nfin=2 nf=2") == pytest.approx(0.015)
+    assert pump_measure.sigma(" l=20n nfin=1") == pytest.approx(0.030)
+
+
+def test_mismatch_draws_have_the_stated_spread():
+    text = ".subckt bbpd a b\n" + "\n".join(f"N{k} a b a a nmos_rvt l=20n nfin=4" for k in range(4000)) + "\n.ends\n"
+    _, shifts = pump_measure.draw_mismatch(text, ("bbpd",), 5)
+    values = np.array([shift for _, shift in shifts["bbpd"]])
+    assert values.std() == pytest.approx(0.015, rel=0.05)
+    assert abs(values.mean()) < 0.001
+
+
+def test_mismatch_is_fixed_by_the_seed():
+    first, _ = pump_measure.draw_mismatch(netlist(), CELLS, 3)
+    again, _ = pump_measure.draw_mismatch(netlist(), CELLS, 3)
+    other, _ = pump_measure.draw_mismatch(netlist(), CELLS, 4)
+    assert first == again
+    assert first != other
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(BenchError):
+        pump_measure.draw_mismatch((CASES / "pump_netlist_garbled.sp").read_text(), CELLS, 1)
+
+
+def test_netlist_without_a_cell_fails():
+    text = netlist().replace(".subckt bbpd", ".subckt bbpd_renamed")
+    with pytest.raises(BenchError):
+        pump_measure.draw_mismatch(text, CELLS, 1)
+
+
+def test_device_without_fins_fails():
+    text = netlist().replace("Nsource out bias vss vss nmos_rvt l=40n nfin=8", "Nsource out bias vss vss nmos_rvt l=40n")
+    with pytest.raises(BenchError):
+        pump_measure.draw_mismatch(text, CELLS, 1)
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(BenchError):
+        pump_measure.draw_mismatch("", CELLS, 1)
+
+
+# BALANCE SEARCH
+
+def run_search(threshold, low=-15e-12, high=25e-12):
+    search = pump_measure.Bisection(low, high, 0.05e-12)
+    runs = 0
+    while not search.done:
+        search.update(search.probe() >= threshold)
+        runs += 1
+    return search.value, runs
+
+
+def test_search_finds_a_known_flip_point():
+    for threshold in (4.2e-12, -3.7e-12):
+        value, runs = run_search(threshold)
+        assert value == pytest.approx(threshold, abs=0.05e-12)
+        assert runs <= 12
+
+
+def test_search_refuses_a_bracket_without_a_flip():
+    with pytest.raises(BenchError):
+        run_search(40e-12)
+    with pytest.raises(BenchError):
+        run_search(-40e-12)
+
+
+def test_search_takes_a_hung_decision_as_the_flip_point():
+    search = pump_measure.Bisection(-15e-12, 25e-12, 0.05e-12)
+    search.update(False)
+    search.update(True)
+    search.update(True)
+    search.undecided()
+    assert search.done
+    assert search.value == pytest.approx(-5e-12)
+
+
+def test_search_refuses_a_reversed_decision():
+    search = pump_measure.Bisection(-15e-12, 25e-12, 0.05e-12)
+    search.update(True)
+    with pytest.raises(BenchError):
+        search.update(False)
+
+
+# PUMP FIGURES
+
+def test_trim_figures_of_a_linear_trim():
+    currents = 5e-6 * (7 + np.arange(16))
+    ratio, step = pump_measure.trim_figures(currents)
+    assert ratio == pytest.approx(22 / 7)
+    assert step == pytest.approx(100 / 7)
+
+
+def test_trim_figures_catch_a_dead_code_and_a_short_list():
+    currents = 5e-6 * (7 + np.arange(16))
+    currents[3] = 0
+    with pytest.raises(BenchError):
+        pump_measure.trim_figures(currents)
+    with pytest.raises(BenchError):
+        pump_measure.trim_figures(currents[:15])
+
+
+def test_mismatch_percent_in_both_signs():
+    assert pump_measure.mismatch_pct([70e-6, 60e-6], [1.4e-6, -3.0e-6]) == pytest.approx(100 * 3.0 / 61.5)
+    assert pump_measure.mismatch_pct([60e-6, 70e-6], [-3.0e-6, 1.4e-6]) == pytest.approx(100 * 3.0 / 61.5)
+
+
+def test_reset_overlap_of_known_pulses():
+    time = np.arange(0, 12e-9, 1e-12)
+    up = np.where((time % 4e-9 > 1.00e-9) & (time % 4e-9 < 1.08e-9), 0.7, 0.0)
+    dn = np.where((time % 4e-9 > 1.04e-9) & (time % 4e-9 < 1.08e-9), 0.7, 0.0)
+    assert pump_measure.overlap(time, up, dn, 0.35) == pytest.approx(40e-12, abs=2e-12)
+    assert pump_measure.overlap(time, dn, up, 0.35) == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_no_overlap_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    up = np.where(time < 1e-9, 0.7, 0.0)
+    with pytest.raises(BenchError):
+        pump_measure.overlap(time, up, 0.7 - up, 0.35)

@@ -1,0 +1,13 @@
+# BBPD: offset over 1 ps at the slow corner
+
+The BBPD's offset is found by the pump bench from the balance points of eight mismatch seeds. We take three times the root mean square of their distance from the mismatch-free balance point.
+
+## Cause
+
+With an eight-fin input pair, a four-fin inverter for the complement of div and an eight-fin tail, the pump bench gave 0.26 ps at tt and 1.34 ps at slow (schematic). Two of the eight seeds moved the balance point by 0.74 and 0.93 ps at slow. The edges of div are slower there, and the inverter that makes the complement of div adds the spread of its own delay.
+
+## Fix
+
+The input pair went to 16 fins and the tail to 16 fins, and the inverter to eight fins a side. The budget of 25 transistors is not touched, because only sizes changed.
+
+This was not enough at the slow corner. The next pump bench run gave 1.26 ps there (schematic), with seeds 1, 2 and 6 at -0.51, +0.78 and +0.59 ps, so the input pair is not the main contributor. The offset stays unmet at the slow corner. The next step is to find the dominant device by drawing the seeds' shifts into one cell group at a time (latch, precharge, inverter) before sizing again.
