@@ -27,11 +27,14 @@ ACCUMULATOR_OFFSET = 2.0
 ICP_TRIM = 8
 
 # At 3.3 ps the co-simulated logic's events at the reference edges leave ngspice a time step too
-# small to take, now and then; 2 ps has run through.
+# small to take, now and then. 2 ps mostly runs through, and run() halves it for a deck that does not.
 STEP = 2e-12
 
 # The ring runs about 7 MHz slow over its first nanosecond while its swing builds up
 RING_START = 1e-9
+
+# Decks that ngspice had to run again with other settings
+retries = 0
 
 # The logic holds the dividers in reset for the first nanosecond while the oscillator starts
 RELEASE_PS = 1000
@@ -52,7 +55,7 @@ def fixed_codes(coarse, fine, units, pump_en):
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
-def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
+def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
     """The whole transistor loop: reference source, the top, its output load and the code drivers."""
     lines = [
         ngspice.include("ring_vco.sp"), ngspice.include("anktune.sp"), "",
@@ -74,16 +77,16 @@ def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path. It draws 3.5 nA from vprop, and it takes the tuning divider",
         "* from a half to 0.476 of vprop, which the presets found in this deck include.",
-        ".options method=trap rshunt=1e8", "{solver}",
+        ".options method={method} rshunt=1e8", "{solver}",
         ".control",
     ]
     if analysis == "op":
         # the operating point of a short transient, which the initial conditions above help to converge
-        lines += [f"tran {STEP:.4g} {2 * STEP:.4g}"]
+        lines += [f"tran {{tmax}} {2 * STEP:.4g}"]
         lines += [f"let {net}_level = v(xdut.{node})[0]" for net, node in OPERATING_POINT.items()]
         lines.append("print " + " ".join(f"{net}_level" for net in OPERATING_POINT))
     else:
-        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        lines += [f"tran {{tmax}} {stop:.4g} 0 {{tmax}}",
                   "let isupply = i(vdd)",
                   "set wr_singlescale", "set wr_vecnames",
                   "wrdata {wave} " + " ".join(probes)]
@@ -92,22 +95,40 @@ def deck(drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
 
 
 def run(corner, name, body, probes=()):
-    """Run a deck with KLU, about a quarter faster here, and once more with the sparse solver if its
-    operating point fails, which KLU's pivoting made more likely at the fast corner."""
+    """Run a deck with KLU and trap, and retry it at most twice.
+
+    A failed operating point is retried with the sparse solver, which converged where KLU's pivoting did
+    not. A time step lost at a reference edge, where the co-simulated logic's events meet the PFD's and the
+    BBPD's switching, is retried with Gear integration, which took those edges at the fast corner where
+    trap did not; a second loss halves the step as well.
+    """
+    global retries
     wave = corner.folder / f"{name}.txt"
     body = body.replace("{wave}", wave.name)
-    try:
-        log = ngspice.run(corner, name, body.replace("{solver}", ".options klu"))
-    except BenchError as error:
-        if "op failed" not in str(error):
-            raise
-        log = ngspice.run(corner, f"{name}_sparse", body.replace("{solver}", ""))
+    solver, method, tmax = ".options klu", "trap", STEP
+    for attempt in range(3):
+        trial = name if attempt == 0 else f"{name}_retry{attempt}"
+        text = body.replace("{solver}", solver).replace("{method}", method).replace("{tmax}", f"{tmax:.4g}")
+        try:
+            log = ngspice.run(corner, trial, text)
+            break
+        except BenchError as error:
+            if attempt == 2:
+                raise
+            retries += 1
+            if "op failed" in str(error):
+                solver = ""
+            elif "Timestep too small" in str(error):
+                tmax = tmax / 2 if method == "gear" else tmax
+                method = "gear"
+            else:
+                raise
     return log, waves.read(wave) if probes else None
 
 
 def operating_point(corner):
     """Levels that the bias cell and the loop filter give in the whole deck at rest, pump off."""
-    log, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op"))
+    log, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, [], "op"))
     values = ngspice.values(log)
     found = {net: values.get(f"{net}_level") for net in OPERATING_POINT}
     if None in found.values():
@@ -118,7 +139,7 @@ def operating_point(corner):
 def deck_frequency(corner, coarse, fine, units, name):
     """Oscillator frequency in the whole deck at fixed codes, pump off so that vprop rests at vcm."""
     stop = RING_START + 12 / TARGET
-    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, STEP, ["v(clk_out)"])
+    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, ["v(clk_out)"])
     _, data = run(corner, name, body, ["v(clk_out)"])
     keep = data["time"] > RING_START
     return waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
@@ -149,7 +170,7 @@ def presets(corner):
 
 def loop_run(corner, preset, ref_delay, stop, name):
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
-    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, STEP, probes)
+    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, probes)
     log, data = run(corner, name, body, probes)
     trace = cosim.read_run(corner.folder, log)
     return data, trace, cosim.steps_ahead(log)
@@ -229,6 +250,7 @@ def main():
         "buffer_delay_ps": buffer_delay * 1e12,
         "transistors": count,
         "logic_steps_ahead": ahead,
+        "deck_retries": retries,
         "cpu_min": cpu_minutes(),
     })
 

@@ -18,9 +18,31 @@ This is a pre-layout design on the kit's predictive 0.7 V FinFET models, judged 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the signoff run of commit 74c71f6 in CI, on the schematic netlists. Each bench runs at every corner of the specification's table.
 
-Every figure above comes from a simulation of the schematic netlists in ngspice (no layout is drawn on this kit), in the run named beside it. Rows not met or not yet measured, and the parts not yet built, are listed in signoff/pending with their reasons.
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Covered output range (GHz) | 3.46 to 10.41 | 2.49 to 7.60 | 4.66 to 14.12 | 5.0 to 6.5 | vco |
+| Least overlap of adjacent bands (%) | 57.2 | 59.1 | 57.7 | at least 30 | vco |
+| Kvco max/min over 0.15 to 0.55 V | 1.27 | 1.17 | 1.33 | at most 2.5 | vco |
+| Kvco at vcm, 6 GHz band (MHz/V) | 432 | 417 | 544 | 300 to 600 (budget) | vco |
+| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco |
+| Output duty error at 6 GHz (%, stretch) | 0.36 | 1.25 | 1.14 | at most 2.5 | vco |
+| Drift at fixed codes, -40 to 125 C (%) | +11.1 / -10.1 | +19.8 | -20.5 | 6 (budget) | vco |
+| Divider count errors | 0 | 0 | 0 | 0 | div |
+| Divider headroom over the ring's top (%) | 95.7 | 96.4 | 95.2 | at least 10 | div |
+| Reference spur, worst of 8 seeds (dBc) | -54.3 | -55.9 | -53.0 | at most -33 | pump |
+| Loop phase error, last ten cycles (ps) | 3.60 | 6.58 | not measured | at most 10 | loop |
+| Loop starting phase error (ps) | 51.0 | 51.7 | not measured | at least 40 | loop |
+| Loop count errors | 0 | 0 | not measured | 0 | loop |
+| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.47 | not measured | at most 35 at tt | loop |
+| Output bits unknown after reset | 0 | | | 0 | logic |
+
+The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. It took 21 CPU minutes a corner. In that run the fast corner's first-edge deck lost its time step at a reference edge; the bench now retries such a deck at half the step.
+
+Model rows (jitter, bandwidth, peaking, cold start, temperature ramps, agreement with the transistors), the logic bench around the model and the flow are not built yet, and stand on the pending list.
+
+No layout is drawn on this kit, so every figure comes from the schematic with an estimated wire load on every net. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons. Plots are in doc/plots: tuning curves at each corner from the vco bench, and the lock transients at tt and slow from the run above. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
 
 ## Running it
 
