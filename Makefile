@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop pending
+.PHONY: test unit signoff loop loop-behavioural pending
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -19,3 +19,7 @@ pending:
 # Main job: the whole loop on transistors at the typical corner
 loop:
 	signoff sim $(CONFIG) loop --corner tt
+
+# The same loop with a behavioural oscillator and dividers fitted to the ring at tt
+loop-behavioural:
+	signoff sim $(CONFIG) loop_behavioural --corner tt

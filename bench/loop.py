@@ -77,7 +77,9 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path. It draws 3.5 nA from vprop, and it takes the tuning divider",
         "* from a half to 0.476 of vprop, which the presets found in this deck include.",
-        ".options method={method} rshunt=1e8", "{solver}",
+        "* xmu below a half damps trap's ringing at the BBPD latch's regeneration, where plain trap lost its",
+        "* step at the fast corner",
+        ".options method={method} xmu=0.45 rshunt=1e8", "{solver}",
         ".control",
     ]
     if analysis == "op":
@@ -95,12 +97,11 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
 
 
 def run(corner, name, body, probes=()):
-    """Run a deck with KLU and trap, and retry it at most twice.
+    """Run a deck with KLU and damped trap, and retry it at most twice.
 
     A failed operating point is retried with the sparse solver, which converged where KLU's pivoting did
-    not. A time step lost at a reference edge, where the co-simulated logic's events meet the PFD's and the
-    BBPD's switching, is retried with Gear integration, which took those edges at the fast corner where
-    trap did not; a second loss halves the step as well.
+    not. A time step lost at a reference edge, where the BBPD latch regenerates, is retried with Gear
+    integration, and a second loss halves the step as well.
     """
     global retries
     wave = corner.folder / f"{name}.txt"

@@ -38,7 +38,7 @@ Figures from the signoff run of commit 74c71f6 in CI, on the schematic netlists.
 | Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.47 | not measured | at most 35 at tt | loop |
 | Output bits unknown after reset | 0 | | | 0 | logic |
 
-The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. It took 21 CPU minutes a corner. In that run the fast corner's first-edge deck lost its time step at a reference edge; the bench now retries such a deck at half the step.
+The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. It took 21 CPU minutes a corner. In that run the fast corner lost its time step at a reference edge. The bench now runs such a deck again with Gear integration.
 
 Model rows (jitter, bandwidth, peaking, cold start, temperature ramps, agreement with the transistors), the logic bench around the model and the flow are not built yet, and stand on the pending list.
 
@@ -53,6 +53,10 @@ Other tools: ngspice 45 with the ASAP7 BSIM-CMG models under `$PDK_ROOT/asap7`, 
 The main job, the whole loop on transistors at the typical corner, with its figures:
 
     make loop
+
+The same loop with a behavioural oscillator and behavioural dividers, fitted to the transistor ring at tt, runs in about 6 CPU minutes:
+
+    make loop-behavioural
 
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
