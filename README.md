@@ -18,7 +18,7 @@ This is a pre-layout design on the kit's predictive 0.7 V FinFET models, judged 
 
 ## Results
 
-Figures from the signoff run of commit 74c71f6 in CI, on the schematic netlists. Each bench runs at every corner of the specification's table.
+Figures from the signoff run of commit bc5fb50 in CI, on the schematic netlists. Each bench runs at every corner of the specification's table.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -32,13 +32,13 @@ Figures from the signoff run of commit 74c71f6 in CI, on the schematic netlists.
 | Divider count errors | 0 | 0 | 0 | 0 | div |
 | Divider headroom over the ring's top (%) | 95.7 | 96.4 | 95.2 | at least 10 | div |
 | Reference spur, worst of 8 seeds (dBc) | -54.3 | -55.9 | -53.0 | at most -33 | pump |
-| Loop phase error, last ten cycles (ps) | 3.60 | 6.58 | not measured | at most 10 | loop |
-| Loop starting phase error (ps) | 51.0 | 51.7 | not measured | at least 40 | loop |
-| Loop count errors | 0 | 0 | not measured | 0 | loop |
-| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.47 | not measured | at most 35 at tt | loop |
+| Loop phase error, last ten cycles (ps) | 5.97 | 6.61 | 90.3 (missed) | at most 10 | loop |
+| Loop starting phase error (ps) | 51.1 | 51.8 | 59.0 | at least 40 | loop |
+| Loop count errors | 0 | 0 | 0 | 0 | loop |
+| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.47 | 0.71 | at most 35 at tt | loop |
 | Output bits unknown after reset | 0 | | | 0 | logic |
 
-The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. It took 21 CPU minutes a corner. In that run the fast corner lost its time step at a reference edge. The bench now runs such a deck again with Gear integration.
+The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. At tt the accumulator moved from 39.73 to 38.26 codes against a found lock point of 37.73, and the run took 12 CPU minutes. At the fast corner the deck lost its time step at a reference edge and was run again with Gear integration, whose ring runs at another frequency than the presets found with trap. That loop ended 80 ps off, and the row stands on the pending list. The whole CI run took 27 minutes on 8 cores.
 
 Model rows (jitter, bandwidth, peaking, cold start, temperature ramps, agreement with the transistors), the logic bench around the model and the flow are not built yet, and stand on the pending list.
 

@@ -42,7 +42,7 @@ All figures below come from simulations of the schematic netlists in ngspice, on
 
 ## Block figures
 
-From the benches in the signoff run of commit 74c71f6 in CI (schematic).
+From the benches in the signoff run of commit bc5fb50 in CI (schematic).
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
