@@ -1,0 +1,602 @@
+// Real-number model of the analog blocks of anktune, advanced from event to event in closed form.
+module anktune_model (
+  input  logic [2:0]  coarse,
+  input  logic [3:0]  fine,
+  input  logic [63:0] integ,
+  input  logic [3:0]  icp,
+  input  logic        pump_en,
+  input  logic        pump_cal,
+  input  logic [1:0]  ratio,
+  input  logic        div_rst,
+  input  logic        pfd_rst,
+  input  real         temperature,   // C
+  input  logic        noise_en,
+
+  output logic        ref_clk,
+  output logic        fdiv,
+  output logic        bb_late
+);
+
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam real NEVER = 1.0e30;
+  localparam int COARSE_CODES = 8;
+  localparam int FINE_CODES = 16;
+  localparam int TABLE_SIZE = 64;
+
+  // The logic's codes land on the falling edge of ref_clk in the same time step as the edge
+  // itself, so the model reads its inputs this long after every falling edge.
+  localparam real INPUT_SETTLE = 1.0e-12;
+
+  // PARAMETERS
+  real params[string];
+
+  function automatic real param(input string name);
+    if (!params.exists(name))
+      $fatal(1, "anktune_model: parameter %s is missing", name);
+    return params[name];
+  endfunction
+
+  function automatic int count(input string name);
+    real value = param(name);
+    if (value != $floor(value) || value < 0)
+      $fatal(1, "anktune_model: parameter %s is not a count: %g", name, value);
+    return int'(value);
+  endfunction
+
+  task automatic read_params();
+    string file, line, name, rest;
+    int fd, found, cut;
+    real value;
+    if (!$value$plusargs("params=%s", file))
+      $fatal(1, "anktune_model: no +params=FILE");
+    fd = $fopen(file, "r");
+    if (fd == 0)
+      $fatal(1, "anktune_model: cannot open %s", file);
+    while ($fgets(line, fd) != 0) begin
+      cut = -1;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#" && cut < 0)
+          cut = i;
+      if (cut >= 0)
+        line = line.substr(0, cut - 1);
+      name = "";
+      rest = "";
+      found = $sscanf(line, "%s %s", name, rest);
+      if (found <= 0 || name == "")
+        continue;
+      if (found != 2 || $sscanf(rest, "%f", value) != 1)
+        $fatal(1, "anktune_model: cannot read line '%s' of %s", line, file);
+      if (params.exists(name))
+        $fatal(1, "anktune_model: parameter %s is given twice", name);
+      params[name] = value;
+    end
+    $fclose(fd);
+  endtask
+
+  // RING TABLES
+  real band_f0[COARSE_CODES][FINE_CODES], band_f63[COARSE_CODES][FINE_CODES];
+  bit  band_known[COARSE_CODES][FINE_CODES];
+  real step_codes[COARSE_CODES][FINE_CODES];     // carry from fine k to k + 1
+  bit  step_known[COARSE_CODES][FINE_CODES];
+  real kvco_v[TABLE_SIZE], kvco_share[TABLE_SIZE];
+  int  kvco_points;
+  real kvco_scale;
+  int  drift_rows;
+  int  drift_coarse[TABLE_SIZE], drift_fine[TABLE_SIZE];
+  real drift_temp[TABLE_SIZE], drift_ratio[TABLE_SIZE];
+  real corner_temp;
+
+  // the ring fitted inside the transistor deck replaces the tables when it is given
+  bit  fitted;
+  real fit_f0, fit_kvco, fit_unit, fit_units;
+
+  // OTHER BLOCKS
+  real vdd, vcm, r_ohm, c2, tau;
+  real icp_table[16];
+  real mismatch, cal_current, reset_pulse, pfd_offset, restart_tau;
+  real bbpd_offset, duty, div_delay, period;
+  real sigma_reference, sigma_bbpd, sigma_ring;
+  longint unsigned seed_state;
+
+  task automatic load_tables();
+    int rows, c, k;
+    real unit;
+    bit grew;
+    vdd         = param("vdd_v");
+    period      = 1.0 / param("ref_hz");
+    corner_temp = param("corner_temp_c");
+    vcm         = param("vcm_v");
+    r_ohm       = param("r_ohm");
+    c2          = param("c2_f");
+    tau         = r_ohm * c2;
+    mismatch    = param("mismatch");
+    cal_current = param("cal_a");
+    reset_pulse = param("reset_pulse_s");
+    pfd_offset  = param("pfd_pump_offset_s");
+    restart_tau = param("restart_s") / $ln(10.0);
+    bbpd_offset = param("bbpd_offset_s");
+    duty        = param("div_duty");
+    div_delay   = param("div_delay_s");
+    kvco_scale  = param("kvco_loop_scale");
+    sigma_reference = param("noise_reference_s");
+    sigma_bbpd      = param("noise_bbpd_s");
+    sigma_ring      = $sqrt(param("noise_ring_s") ** 2 + param("noise_pump_s") ** 2);
+    for (int code = 0; code < 16; code++)
+      icp_table[code] = param($sformatf("icp_%0d_a", code));
+
+    rows = count("band_count");
+    for (int i = 0; i < rows; i++) begin
+      c = count($sformatf("band_%0d_coarse", i));
+      k = count($sformatf("band_%0d_fine", i));
+      if (c >= COARSE_CODES || k >= FINE_CODES)
+        $fatal(1, "anktune_model: band %0d/%0d out of range", c, k);
+      band_f0[c][k]    = param($sformatf("band_%0d_f0_hz", i));
+      band_f63[c][k]   = param($sformatf("band_%0d_f63_hz", i));
+      band_known[c][k] = 1;
+    end
+    rows = count("step_count");
+    for (int i = 0; i < rows; i++) begin
+      c = count($sformatf("step_%0d_coarse", i));
+      k = count($sformatf("step_%0d_fine", i));
+      if (c >= COARSE_CODES || k >= FINE_CODES - 1)
+        $fatal(1, "anktune_model: carry %0d/%0d out of range", c, k);
+      step_codes[c][k] = param($sformatf("step_%0d_codes", i));
+      step_known[c][k] = 1;
+    end
+
+    // Bands that were not measured follow from a measured neighbour through the carry's step in
+    // integral codes, with the neighbour's unit.
+    do begin
+      grew = 0;
+      for (c = 0; c < COARSE_CODES; c++)
+        for (k = 0; k < FINE_CODES; k++)
+          if (band_known[c][k]) begin
+            unit = (band_f0[c][k] - band_f63[c][k]) / 63.0;
+            if (k + 1 < FINE_CODES && step_known[c][k] && !band_known[c][k + 1]) begin
+              band_f0[c][k + 1]    = band_f0[c][k] - step_codes[c][k] * unit;
+              band_f63[c][k + 1]   = band_f63[c][k] - step_codes[c][k] * unit;
+              band_known[c][k + 1] = 1;
+              grew = 1;
+            end
+            if (k > 0 && step_known[c][k - 1] && !band_known[c][k - 1]) begin
+              band_f0[c][k - 1]    = band_f0[c][k] + step_codes[c][k - 1] * unit;
+              band_f63[c][k - 1]   = band_f63[c][k] + step_codes[c][k - 1] * unit;
+              band_known[c][k - 1] = 1;
+              grew = 1;
+            end
+          end
+    end while (grew);
+
+    kvco_points = count("kvco_count");
+    if (kvco_points < 2 || kvco_points > TABLE_SIZE)
+      $fatal(1, "anktune_model: kvco_count %0d", kvco_points);
+    for (int i = 0; i < kvco_points; i++) begin
+      kvco_v[i]     = param($sformatf("kvco_%0d_v", i));
+      kvco_share[i] = param($sformatf("kvco_%0d_share", i));
+      if (i > 0 && kvco_v[i] <= kvco_v[i - 1])
+        $fatal(1, "anktune_model: kvco points must rise in vprop");
+    end
+
+    drift_rows = count("drift_count");
+    if (drift_rows > TABLE_SIZE)
+      $fatal(1, "anktune_model: drift_count %0d", drift_rows);
+    for (int i = 0; i < drift_rows; i++) begin
+      drift_coarse[i] = count($sformatf("drift_%0d_coarse", i));
+      drift_fine[i]   = count($sformatf("drift_%0d_fine", i));
+      drift_temp[i]   = param($sformatf("drift_%0d_temp_c", i));
+      drift_ratio[i]  = param($sformatf("drift_%0d_ratio", i));
+    end
+
+    fitted = params.exists("fit_f0_hz");
+    if (fitted) begin
+      fit_f0    = param("fit_f0_hz");
+      fit_kvco  = param("fit_kvco_hz_per_v");
+      fit_unit  = param("fit_unit_hz");
+      fit_units = param("fit_units");
+    end
+  endtask
+
+  // RING FREQUENCY
+  // f = f_band(coarse, fine, units) drift(T) (1 + scale g(vprop)), with g the static tuning curve as a
+  // share of the frequency at vcm and scale the gain through the divider over the static gain.
+
+  function automatic real tuning_share(input real v, output real slope);
+    int i;
+    i = 0;
+    while (i < kvco_points - 2 && v > kvco_v[i + 1])
+      i++;
+    slope = (kvco_share[i + 1] - kvco_share[i]) / (kvco_v[i + 1] - kvco_v[i]);
+    return kvco_share[i] + slope * (v - kvco_v[i]);
+  endfunction
+
+  function automatic real drift(input int c, input int k, input real t);
+    int best, distance;
+    real low_t, high_t, low_r, high_r;
+    bit low_found, high_found;
+    if (t == corner_temp)
+      return 1.0;
+    // the nearest fine code of the same coarse code that has a drift row
+    best = -1;
+    distance = FINE_CODES;
+    for (int i = 0; i < drift_rows; i++)
+      if (drift_coarse[i] == c) begin
+        int gap = drift_fine[i] > k ? drift_fine[i] - k : k - drift_fine[i];
+        if (gap < distance) begin
+          distance = gap;
+          best = drift_fine[i];
+        end
+      end
+    if (best < 0)
+      $fatal(1, "anktune_model: no drift row for coarse %0d at %g C", c, t);
+    low_found = 0;
+    high_found = 0;
+    low_t = -1.0e9;
+    high_t = 1.0e9;
+    low_r = 1.0;
+    high_r = 1.0;
+    for (int i = 0; i < drift_rows; i++)
+      if (drift_coarse[i] == c && drift_fine[i] == best) begin
+        if (drift_temp[i] <= t && drift_temp[i] > low_t) begin
+          low_t = drift_temp[i];
+          low_r = drift_ratio[i];
+          low_found = 1;
+        end
+        if (drift_temp[i] >= t && drift_temp[i] < high_t) begin
+          high_t = drift_temp[i];
+          high_r = drift_ratio[i];
+          high_found = 1;
+        end
+      end
+    if (!low_found || !high_found)
+      $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d", t, c, best);
+    if (high_t == low_t)
+      return low_r;
+    return low_r + (high_r - low_r) * (t - low_t) / (high_t - low_t);
+  endfunction
+
+  // frequency of the codes and temperature at vcm, refreshed whenever either moves; a band outside
+  // the table is allowed only while the dividers are held, where no edge depends on it
+  real base;
+  bit  band_missing;
+
+  task automatic update_base();
+    int c, k;
+    real units;
+    units = real'($countones(integ));
+    if (fitted) begin
+      base = fit_f0 - fit_unit * (units - fit_units);
+      return;
+    end
+    c = int'(coarse);
+    k = int'(fine);
+    band_missing = !band_known[c][k];
+    if (band_missing) begin
+      base = 0.0;
+      return;
+    end
+    base = (band_f0[c][k] - units * (band_f0[c][k] - band_f63[c][k]) / 63.0) * drift(c, k, temperature);
+  endtask
+
+  // frequency at vprop = v, and its slope in Hz/V
+  function automatic real ring_frequency(input real v, output real slope);
+    real share, share_slope;
+    if (fitted) begin
+      slope = fit_kvco;
+      return base + fit_kvco * (v - vcm);
+    end
+    share = tuning_share(v, share_slope);
+    slope = base * kvco_scale * share_slope;
+    return base * (1.0 + kvco_scale * share);
+  endfunction
+
+  // NOISE
+  // xorshift64* and Box-Muller, so that a seed gives the same run on every simulator
+  function automatic real uniform();
+    seed_state ^= seed_state >> 12;
+    seed_state ^= seed_state << 25;
+    seed_state ^= seed_state >> 27;
+    return (real'((seed_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // STATE
+  real now;                 // s
+  real vprop;               // V
+  real cycles;              // ring cycles since the last fdiv threshold at N
+  real current;             // A into vprop, held between events
+  real pump_scale;
+  real pump_on_time;
+  bit  up, dn;
+  bit  high_phase;          // fdiv threshold passed at N, waiting for the falling share
+  int  ratio_n;
+
+  real t_ref_rise, t_ref_fall, t_input, t_pfd_ref, t_bbpd, t_reset, t_out_rise, t_out_fall;
+  real t_last_ref, t_last_fdiv, ref_origin;
+  longint ref_count;
+  bit  ref_lead_given, rephased;
+  real ref_lead;
+
+  // Measured per fdiv edge: the time from the nearer reference edge, positive when fdiv is late
+  real    phase_error;
+  longint error_count;
+  real    frequency_now;
+
+  // closed-form vprop: v(t) = v_end + (v0 - v_end) exp(-t/tau), held at a rail once it reaches it
+  function automatic real rail_time(input real v0, input real v_end);
+    if (v_end > vdd)
+      return v0 >= vdd ? 0.0 : tau * $ln((v_end - v0) / (v_end - vdd));
+    if (v_end < 0.0)
+      return v0 <= 0.0 ? 0.0 : tau * $ln((v0 - v_end) / (0.0 - v_end));
+    return NEVER;
+  endfunction
+
+  // ring cycles gained over dt from the present state with the present inputs
+  function automatic real cycles_over(input real dt);
+    real v_end, f, slope, t_rail, free_time, gained, v_rail;
+    v_end = vcm + current * r_ohm;
+    f = ring_frequency(vprop, slope);
+    t_rail = rail_time(vprop, v_end);
+    free_time = dt < t_rail ? dt : t_rail;
+    gained = f * free_time + slope * (v_end - vprop) * (free_time - tau * (1.0 - $exp(-free_time / tau)));
+    if (dt > t_rail) begin
+      v_rail = v_end > vdd ? vdd : 0.0;
+      gained += ring_frequency(v_rail, slope) * (dt - t_rail);
+    end
+    return gained;
+  endfunction
+
+  task automatic advance(input real dt);
+    real v_end, t_rail;
+    if (dt <= 0.0)
+      return;
+    cycles += cycles_over(dt);
+    v_end = vcm + current * r_ohm;
+    t_rail = rail_time(vprop, v_end);
+    if (dt >= t_rail)
+      vprop = v_end > vdd ? vdd : 0.0;
+    else
+      vprop = v_end + (vprop - v_end) * $exp(-dt / tau);
+    now += dt;
+  endtask
+
+  // time from now until the ring has gained 'needed' cycles, by Newton's method on the closed form
+  function automatic real time_to(input real needed);
+    real t, step, f, slope;
+    if (needed <= 0.0)
+      return 0.0;
+    f = ring_frequency(vprop, slope);
+    t = needed / f;
+    for (int i = 0; i < 50; i++) begin
+      step = (cycles_over(t) - needed) / (f + slope * ((vcm + current * r_ohm) - vprop) * (1.0 - $exp(-t / tau)));
+      if (t - step <= 0.0)
+        t = t / 2;
+      else
+        t -= step;
+      if (step < 1.0e-19 && step > -1.0e-19)
+        return t;
+    end
+    $fatal(1, "anktune_model: the next divider edge did not converge at %g s", now);
+  endfunction
+
+  function automatic real pump_current();
+    real unit, cal;
+    cal = pump_cal ? cal_current : 0.0;
+    if (!pump_en)
+      return cal;
+    unit = icp_table[icp];
+    return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)) + cal;
+  endfunction
+
+  task automatic read_inputs();
+    bit was_held;
+    int n;
+    n = 2 * (10 + int'(ratio));
+    was_held = (ratio_n < 0);
+    if (div_rst) begin
+      // dividers held: fdiv low, next rise a full low phase after release
+      cycles = duty * n;
+      t_out_rise = NEVER;
+      t_out_fall = NEVER;
+      fdiv = 1'b0;
+      ratio_n = -1;
+    end else if (was_held) begin
+      ratio_n = n;
+      cycles = duty * n;
+      high_phase = 0;
+      if (ref_lead_given && !rephased) begin
+        // place the reference so that its next edge leads the first fdiv edge by ref_lead
+        real first;
+        first = now + time_to(ratio_n - cycles) + div_delay - ref_lead;
+        if (first <= now)
+          $fatal(1, "anktune_model: the reference cannot lead the first fdiv edge by %g s", ref_lead);
+        t_ref_rise = first;
+        t_ref_fall = NEVER;
+        ref_origin = first;
+        ref_count = 0;
+        rephased = 1;
+      end
+    end else if (n != ratio_n)
+      $fatal(1, "anktune_model: ratio changed while the dividers run");
+    if (pfd_rst) begin
+      up = 1'b0;
+      dn = 1'b0;
+      t_reset = NEVER;
+    end
+    if (pump_en && pump_on_time < 0.0)
+      pump_on_time = now;
+    if (!pump_en)
+      pump_on_time = -1.0;
+    pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
+    current = pump_current();
+    update_base();
+  endtask
+
+  function automatic real next_reference(input longint k);
+    real jitter;
+    jitter = noise_en ? sigma_reference * gauss() : 0.0;
+    return ref_origin + real'(k) * period + jitter;
+  endfunction
+
+  // EVENTS
+  initial begin
+    real t_next, slope, expected, wait_ps;
+    longint unsigned seed;
+
+    read_params();
+    load_tables();
+    if (!$value$plusargs("seed=%d", seed))
+      seed = 1;
+    seed_state = seed * 64'h9E3779B97F4A7C15 + 64'd1;
+    ref_lead_given = $value$plusargs("ref_lead=%f", ref_lead);
+    rephased = 0;
+
+    now = 0.0;
+    vprop = vcm;
+    cycles = 0.0;
+    up = 0;
+    dn = 0;
+    pump_on_time = -1.0;
+    ratio_n = -1;
+    high_phase = 0;
+    ref_clk = 0;
+    fdiv = 0;
+    bb_late = 0;
+    phase_error = 0.0;
+    error_count = 0;
+    ref_origin = period / 4;
+    ref_count = 0;
+    t_ref_rise = ref_origin;
+    t_ref_fall = NEVER;
+    t_input = 0.0;
+    t_pfd_ref = NEVER;
+    t_bbpd = NEVER;
+    t_reset = NEVER;
+    t_out_rise = NEVER;
+    t_out_fall = NEVER;
+    t_last_ref = -NEVER;
+    t_last_fdiv = -NEVER;
+
+    forever begin
+      real t_cross;
+
+      // next threshold of the divider: N cycles for a rising edge, then its high share for a falling one
+      t_cross = NEVER;
+      if (ratio_n > 0 && band_missing)
+        $fatal(1, "anktune_model: band %0d/%0d is not in the table", coarse, fine);
+      if (ratio_n > 0)
+        t_cross = now + time_to((high_phase ? duty * ratio_n : real'(ratio_n)) - cycles);
+
+      t_next = t_ref_rise;
+      if (t_ref_fall < t_next) t_next = t_ref_fall;
+      if (t_input < t_next) t_next = t_input;
+      if (t_pfd_ref < t_next) t_next = t_pfd_ref;
+      if (t_bbpd < t_next) t_next = t_bbpd;
+      if (t_reset < t_next) t_next = t_reset;
+      if (t_out_rise < t_next) t_next = t_out_rise;
+      if (t_out_fall < t_next) t_next = t_out_fall;
+      if (t_cross < t_next) t_next = t_cross;
+
+      assert (t_next >= now) else $fatal(1, "anktune_model: time would go back from %g to %g s", now, t_next);
+      wait_ps = t_next * 1.0e12 - $realtime;
+      // a wait under the time precision is taken as none
+      if (wait_ps > 0.001)
+        #(wait_ps);
+      advance(t_next - now);
+      now = t_next;
+
+      assert (vprop >= 0.0 && vprop <= vdd) else $fatal(1, "anktune_model: vprop %g V outside the rails", vprop);
+      frequency_now = ring_frequency(vprop, slope);
+      assert (ratio_n < 0 || frequency_now > 0.0) else $fatal(1, "anktune_model: ring frequency %g Hz at %g s", frequency_now, now);
+
+      // divider thresholds: the output follows after the divider's delay
+      if (t_cross == t_next) begin
+        if (!high_phase) begin
+          cycles -= ratio_n;
+          t_out_rise = now + div_delay;
+        end else
+          t_out_fall = now + div_delay;
+        high_phase = !high_phase;
+      end
+
+      // reference
+      if (t_ref_rise == t_next) begin
+        ref_clk = 1'b1;
+        update_base();
+        t_last_ref = now;
+        t_pfd_ref = now + pfd_offset;
+        t_bbpd = now + bbpd_offset + (noise_en ? sigma_bbpd * gauss() : 0.0);
+        if (t_bbpd < now)
+          t_bbpd = now;
+        t_ref_fall = ref_origin + (real'(ref_count) + 0.5) * period;
+        ref_count++;
+        t_ref_rise = next_reference(ref_count);
+        // white frequency noise of the ring and pump walks its edges by this much a cycle
+        if (noise_en)
+          cycles -= frequency_now * sigma_ring * gauss();
+      end
+      if (t_ref_fall == t_next) begin
+        ref_clk = 1'b0;
+        t_ref_fall = NEVER;
+        t_input = now + INPUT_SETTLE;
+      end
+      if (t_input == t_next) begin
+        read_inputs();
+        t_input = NEVER;
+      end
+
+      // BBPD: the fdiv level at the sampling instant
+      if (t_bbpd == t_next) begin
+        bb_late = !fdiv;
+        t_bbpd = NEVER;
+      end
+
+      // divider output and the phase error of its rising edge
+      if (t_out_fall == t_next) begin
+        fdiv = 1'b0;
+        t_out_fall = NEVER;
+      end
+      if (t_out_rise == t_next) begin
+        fdiv = 1'b1;
+        t_out_rise = NEVER;
+        if (t_last_fdiv > 0.0) begin
+          expected = real'(ratio_n) / frequency_now;
+          assert ((now - t_last_fdiv) > 0.7 * expected && (now - t_last_fdiv) < 1.3 * expected)
+            else $fatal(1, "anktune_model: fdiv period %g s against N ring cycles %g s at %g s",
+                        now - t_last_fdiv, expected, now);
+        end
+        t_last_fdiv = now;
+        phase_error = (t_ref_rise - now < now - t_last_ref) ? now - t_ref_rise : now - t_last_ref;
+        error_count++;
+        if (!pfd_rst) begin
+          dn = 1'b1;
+          if (up && t_reset == NEVER)
+            t_reset = now + reset_pulse;
+        end
+      end
+
+      // PFD
+      if (t_pfd_ref == t_next) begin
+        t_pfd_ref = NEVER;
+        if (!pfd_rst) begin
+          up = 1'b1;
+          if (dn && t_reset == NEVER)
+            t_reset = now + reset_pulse;
+        end
+      end
+      if (t_reset == t_next) begin
+        up = 1'b0;
+        dn = 1'b0;
+        t_reset = NEVER;
+      end
+
+      pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
+      current = pump_current();
+    end
+  end
+
+endmodule

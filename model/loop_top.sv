@@ -1,0 +1,189 @@
+// Loop model top: the control logic closed around the model of the analog blocks.
+module loop_top;
+
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam logic [2:0] CONTROL     = 3'd0;
+  localparam logic [2:0] BAND        = 3'd2;
+  localparam logic [2:0] TRIM        = 3'd3;
+  localparam logic [2:0] STEP        = 3'd4;
+  localparam logic [2:0] ACCUMULATOR = 3'd5;
+
+  logic        ref_clk, fdiv, bb_late, rst_n;
+  logic [2:0]  coarse;
+  logic [3:0]  fine, icp;
+  logic [63:0] integ;
+  logic        pump_en, pump_cal, div_rst, pfd_rst;
+  logic [1:0]  ratio;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic        reg_we, lock, lol, noise_en;
+  real         temperature;
+
+  anktune_ctrl ctrl (
+    .ref_clk, .fdiv, .bb_late, .rst_n,
+    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .lock, .lol
+  );
+
+  // The control logic on this branch has no PFD reset of its own yet; the PFD is held while the
+  // dividers are, which is what the logic will do.
+  assign pfd_rst = div_rst;
+
+  anktune_model model (
+    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .temperature, .noise_en,
+    .ref_clk, .fdiv, .bb_late
+  );
+
+  // SETTINGS
+  string  scenario, trace_file;
+  int     preset_coarse, preset_fine, preset_icp, preset_ki_shift, preset_ratio, start_ki_shift;
+  real    preset_accumulator, preset_step;
+  longint run_cycles, ramp_start, ramp_cycles, gear_cycles;
+  real    temp_start, temp_rate;
+  int     noise_flag;
+
+  function automatic int number(input string name);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value))
+      $fatal(1, "loop_top: +%s is missing", name);
+    return value;
+  endfunction
+
+  function automatic real real_number(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "loop_top: +%s is missing", name);
+    return value;
+  endfunction
+
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(posedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(posedge ref_clk);
+    reg_we    = 1'b0;
+  endtask
+
+  function automatic logic [15:0] fixed_point(input real codes);
+    if (codes < 0.0 || codes >= 64.0)
+      $fatal(1, "loop_top: %g codes do not fit the 6.10 register", codes);
+    return 16'($rtoi(codes * 1024.0 + 0.5));
+  endfunction
+
+  function automatic logic [15:0] control_word(input int ki_shift, input bit manual, input bit start);
+    return {7'd0, 4'(ki_shift), 2'(preset_ratio), manual, start, 1'b1};
+  endfunction
+
+  // STIMULUS
+  initial begin
+    rst_n     = 1'b0;
+    reg_addr  = '0;
+    reg_wdata = '0;
+    reg_we    = 1'b0;
+    if (!$value$plusargs("scenario=%s", scenario))
+      $fatal(1, "loop_top: +scenario is missing");
+    run_cycles  = longint'(number("cycles"));
+    noise_flag  = number("noise");
+    noise_en    = noise_flag != 0;
+    preset_ratio = number("ratio");
+    temp_start  = real_number("temp_start");
+    temp_rate   = 0.0;
+    ramp_start  = 0;
+    ramp_cycles = 0;
+    if ($test$plusargs("temp_rate")) begin
+      temp_rate   = real_number("temp_rate");
+      ramp_start  = longint'(number("ramp_start"));
+      ramp_cycles = longint'(number("ramp_cycles"));
+    end
+    temperature = temp_start;
+
+    #(2000.0);
+    rst_n = 1'b1;
+
+    if (scenario == "preset") begin
+      preset_coarse      = number("coarse");
+      preset_fine        = number("fine");
+      preset_icp         = number("icp");
+      preset_ki_shift    = number("ki_shift");
+      preset_accumulator = real_number("accumulator");
+      preset_step        = real_number("step");
+      // an optional fast gain for the first cycles, then the tracking gain
+      start_ki_shift = preset_ki_shift;
+      gear_cycles = 0;
+      if ($test$plusargs("start_ki_shift")) begin
+        start_ki_shift = number("start_ki_shift");
+        gear_cycles = longint'(number("gear_cycles"));
+      end
+      write_register(BAND, 16'({preset_fine[3:0], preset_coarse[2:0]}));
+      write_register(TRIM, 16'(preset_icp));
+      write_register(STEP, fixed_point(preset_step));
+      write_register(ACCUMULATOR, fixed_point(preset_accumulator));
+      write_register(CONTROL, control_word(start_ki_shift, 1'b1, 1'b0));
+      if (gear_cycles > 0) begin
+        repeat (gear_cycles) @(posedge ref_clk);
+        write_register(CONTROL, control_word(preset_ki_shift, 1'b1, 1'b0));
+      end
+    end else if (scenario == "cold") begin
+      preset_ki_shift = number("ki_shift");
+      write_register(CONTROL, control_word(preset_ki_shift, 1'b0, 1'b1));
+    end else
+      $fatal(1, "loop_top: unknown scenario %s", scenario);
+  end
+
+  // TEMPERATURE AND LENGTH
+  longint cycle;
+  initial cycle = 0;
+
+  always @(posedge ref_clk) begin
+    cycle <= cycle + 1;
+    if (temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles)
+      temperature <= temp_start + temp_rate * real'(cycle - ramp_start + 1) * model.period;
+    if (cycle + 1 >= run_cycles) begin
+      $display("cycles = %0d", cycle + 1);
+      $display("fdiv_edges = %0d", edges);
+      if (trace_open)
+        $fclose(trace);
+      $finish;
+    end
+  end
+
+  // TRACE
+  // One record for every rising fdiv edge: time in units of 10 ps, phase error in fs (positive when
+  // fdiv is late), and the codes and flags.
+  int     trace;
+  bit     trace_open;
+  longint edges;
+  logic [31:0] status;
+  initial begin
+    edges = 0;
+    trace_open = $value$plusargs("trace=%s", trace_file);
+    if (trace_open) begin
+      trace = $fopen(trace_file, "wb");
+      if (trace == 0)
+        $fatal(1, "loop_top: cannot open %s", trace_file);
+    end
+  end
+
+  always @(posedge fdiv) begin
+    real error_fs;
+    edges <= edges + 1;
+    error_fs = model.phase_error * 1.0e15;
+    if (error_fs > 2.0e9)
+      error_fs = 2.0e9;
+    if (error_fs < -2.0e9)
+      error_fs = -2.0e9;
+    status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
+              div_rst, pump_en, lol, lock, 7'($countones(integ)), coarse, fine};
+    if (trace_open) begin
+      $fwrite(trace, "%u", 32'($rtoi($realtime / 10.0)));
+      $fwrite(trace, "%u", 32'($rtoi(error_fs)));
+      $fwrite(trace, "%u", status);
+    end
+  end
+
+endmodule
