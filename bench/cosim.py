@@ -9,7 +9,8 @@ import numpy as np
 
 from bench.ngspice import ROOT, BenchError
 
-SOURCES = [ROOT / "tb" / "cosim_harness.sv", ROOT / "rtl" / "integral_path.sv", ROOT / "rtl" / "anktune_ctrl.sv"]
+SOURCES = [ROOT / "tb" / "cosim_harness.sv", ROOT / "rtl" / "sigma_delta.sv", ROOT / "rtl" / "integral_path.sv",
+           ROOT / "rtl" / "anktune_ctrl.sv"]
 PROGRAM = "anktune_logic.vvp"
 FRACTION = 12
 STEP_FRACTION = 10
@@ -18,7 +19,7 @@ SOURCE_RESISTANCE = "2k"
 # Bit order of the harness ports, most significant first as d_cosim lists them
 INTEG = [f"integ{k}" for k in range(63, -1, -1)]
 CODES = ["coarse2", "coarse1", "coarse0", "fine3", "fine2", "fine1", "fine0", "icp3", "icp2", "icp1", "icp0",
-         "pump_en", "pump_cal", "ratio1", "ratio0", "div_rst"]
+         "pump_en", "pump_cal", "ratio1", "ratio0", "div_rst", "pfd_rst"]
 ACCUMULATOR_BITS = 18
 
 
@@ -58,8 +59,9 @@ class Preset:
         """{analog net: 0 or 1} that the logic drives from time 0 with this preset."""
         units = int(self.accumulator)
         integ = {f"integ{k}": int(k < units) for k in range(64)}
-        word = (self.coarse << 13) | (self.fine << 9) | (self.icp << 5) | (1 << 4) | (self.ratio << 1) | int(self.release_ps > 0)
-        codes = {name: (word >> (15 - k)) & 1 for k, name in enumerate(CODES)}
+        held = int(self.release_ps > 0)
+        word = (self.coarse << 14) | (self.fine << 10) | (self.icp << 6) | (1 << 5) | (self.ratio << 2) | (held << 1) | held
+        codes = {name: (word >> (len(CODES) - 1 - k)) & 1 for k, name in enumerate(CODES)}
         return integ | codes
 
 
@@ -93,12 +95,18 @@ def build(folder):
     return folder / PROGRAM
 
 
+def driven(pfd_rst=False):
+    """Analog nets that the logic drives through bridges; pfd_rst only where the top has that port."""
+    return INTEG + (CODES if pfd_rst else [net for net in CODES if net != "pfd_rst"])
+
+
 def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk="ref_clk", bb_late="bb_late",
-            fdiv="fdiv"):
+            fdiv="fdiv", pfd_rst=False):
     """Build the logic and return the deck lines that place it between the analog nets.
 
     ngspice lowers the case of every path in sim_args, so the program and the trace are named
-    relative to folder, and the deck must run there (bench.ngspice.run does).
+    relative to folder, and the deck must run there (bench.ngspice.run does). Without pfd_rst the
+    harness still drives that bit, on a digital net that no bridge takes to the analog side.
     """
     if not re.fullmatch(r"[a-z0-9_.]+", trace):
         raise BenchError(f"trace name {trace!r} must be a plain lower-case file name")
@@ -114,8 +122,9 @@ def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk=
                  f"+release:{preset.release_ps}"]
     arguments += [f"+mask_{port}:{int(bits, 2):x}" for port, bits in mask.items()]
 
-    driven = INTEG + CODES
-    digital = [f"{'~' if levels[net] else ''}{name}_d_{net}" for net in driven]
+    outputs = INTEG + CODES
+    bridged = driven(pfd_rst)
+    digital = [f"{'~' if levels[net] else ''}{name}_d_{net}" for net in outputs]
     debug = [f"{name}_accumulator{k}" for k in range(ACCUMULATOR_BITS - 1, -1, -1)]
     inputs = [ref_clk, bb_late, fdiv]
 
@@ -129,11 +138,11 @@ def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk=
         f"+ {' '.join(digital[64:])} {' '.join(debug)}] {name}_cosim",
         f'.model {name}_cosim d_cosim simulation="ivlng" delay=1p',
         "+ sim_args=[" + " ".join(f'"{word}"' for word in arguments) + "]",
-        f"a{name}_out [{' '.join(f'{name}_d_{net}' for net in driven)}]",
-        f"+ [{' '.join(f'{name}_v_{net}' for net in driven)}] {name}_dac",
+        f"a{name}_out [{' '.join(f'{name}_d_{net}' for net in bridged)}]",
+        f"+ [{' '.join(f'{name}_v_{net}' for net in bridged)}] {name}_dac",
         f".model {name}_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=20p t_fall=20p",
     ]
-    lines += [f"R{name}_{net} {name}_v_{net} {net} {SOURCE_RESISTANCE}" for net in driven]
+    lines += [f"R{name}_{net} {name}_v_{net} {net} {SOURCE_RESISTANCE}" for net in bridged]
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-// Control top of the anktune PLL: registers, manual presets and the integral path.
+// Control top of the anktune PLL: registers, start-up sequencer, calibration and the integral path.
 module anktune_ctrl (
   input  logic        ref_clk,
   input  logic        fdiv,
@@ -13,8 +13,9 @@ module anktune_ctrl (
   output logic        pump_cal,
   output logic [1:0]  ratio,
   output logic        div_rst,
+  output logic        pfd_rst,
 
-  input  logic [2:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -23,95 +24,131 @@ module anktune_ctrl (
   output logic        lol
 );
 
-  localparam logic [2:0] CONTROL     = 3'd0;
-  localparam logic [2:0] STATUS      = 3'd1;
-  localparam logic [2:0] BAND        = 3'd2;
-  localparam logic [2:0] TRIM        = 3'd3;
-  localparam logic [2:0] STEP        = 3'd4;
-  localparam logic [2:0] ACCUMULATOR = 3'd5;
-  localparam logic [2:0] LAST_COUNT  = 3'd6;
+  // REGISTER ADDRESSES
+  // Address 16 + k holds the stored step of carry k, from fine k to fine k + 1.
+  localparam logic [4:0] CONTROL     = 5'd0;
+  localparam logic [4:0] STATUS      = 5'd1;
+  localparam logic [4:0] BAND        = 5'd2;
+  localparam logic [4:0] TRIM        = 5'd3;
+  localparam logic [4:0] STEP        = 5'd4;
+  localparam logic [4:0] ACCUMULATOR = 5'd5;
+  localparam logic [4:0] LAST_COUNT  = 5'd6;
+  localparam logic [4:0] TRACKING    = 5'd7;
+  localparam logic [4:0] JITTER      = 5'd8;
+  localparam logic [4:0] TIMING      = 5'd9;
+  localparam logic [4:0] UNIT        = 5'd10;
+  localparam logic [4:0] SHIFT       = 5'd11;
+  localparam logic [4:0] TARGET      = 5'd12;
 
-  localparam logic [2:0] STATE_IDLE   = 3'd0;
-  localparam logic [2:0] STATE_MANUAL = 3'd1;
+  // STATES
+  localparam logic [3:0] IDLE          = 4'd0;
+  localparam logic [3:0] MANUAL        = 4'd1;
+  localparam logic [3:0] RESET         = 4'd2;
+  localparam logic [3:0] DIVIDER_START = 4'd3;
+  localparam logic [3:0] COARSE_SEARCH = 4'd4;
+  localparam logic [3:0] FINE_SEARCH   = 4'd5;
+  localparam logic [3:0] UNIT_SIZE     = 4'd6;
+  localparam logic [3:0] PRESET        = 4'd7;
+  localparam logic [3:0] ACQUIRE       = 4'd8;
+  localparam logic [3:0] STEP_MEASURE  = 4'd9;
+  localparam logic [3:0] GAIN_TRIM     = 4'd10;
+  localparam logic [3:0] TRACK         = 4'd11;
+  localparam logic [3:0] CAL_FAIL      = 4'd12;
+
+  // CALIBRATION FAILURES
+  localparam logic [1:0] FAIL_BAND = 2'd1;
+  localparam logic [1:0] FAIL_FDIV = 2'd2;
+  localparam logic [1:0] FAIL_TRIM = 2'd3;
+
+  // DESIGN VALUES
+  localparam logic [15:0] DESIGN_STEP    = 16'h6000;  // 24.0 codes, 48 fine fins against a 2-fin unit
+  localparam logic [15:0] DESIGN_TARGET  = 16'h4800;  // 1152.0, crossover 6.5 MHz by the design ratios
+  localparam logic [7:0]  DESIGN_JITTER  = 8'd32;     // 2.0 ps
+  localparam logic [11:0] SEARCH_COUNT   = 12'd256;   // fdiv edges in 256 cycles at the target
+  localparam logic [11:0] UNIT_COUNT     = 12'd1024;  // fdiv edges in 1024 cycles at the target
+  localparam logic [12:0] BIAS_CYCLES    = 13'd250;
+  localparam logic [12:0] EDGE_TIMEOUT   = 13'd256;
+  localparam logic [12:0] COUNT_SETTLE   = 13'd4;
+  localparam logic [12:0] ACQUIRE_CYCLES = 13'd256;
+  localparam logic [12:0] MANUAL_HOLD    = 13'd4;
+  localparam logic [12:0] BALANCE        = 13'd32;    // late decisions within 128 +- 32 of 256
+  localparam logic [21:0] ROOM_LOW       = 22'd1 << 16;   // pump_cal raises the accumulator by a few codes
+  localparam logic [21:0] ROOM_HIGH      = 22'd58 << 16;
+  localparam logic [3:0]  RETRIES        = 4'd3;
+  localparam logic [3:0]  CORRECTION_WINDOWS = 4'd15;
+
+  // Limit on KI x unit count for the integral zero at fc/12, per 1/16 ps of jitter, in units
+  // of 2^-16: 4 pi^2 (sigma/2) fc^2 64512 / (12 sqrt(2/pi) fref) with fc = 6.0 MHz.
+  localparam logic [6:0]  JITTER_GAIN    = 7'd78;
 
   // CONTROL REGISTERS
-  logic        enable, start, manual;
-  logic [3:0]  ki_shift;
-  logic [15:0] band_step;
-  logic        running, pinned;
-
-  // The register shows the accumulator to 10 fractional bits, so its two lowest bits are not read.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [17:0] accumulator;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [15:0] accumulator_register;
-  assign accumulator_register = accumulator[17:2];
-
-  assign running = enable && manual;
+  logic        enable, manual;
+  logic [1:0]  ratio_request;
+  logic [3:0]  fast_shift, tracking_shift, rule_shift, tracking_used;
+  logic [7:0]  jitter, pump_wait;
+  logic [1:0]  average_select;
+  logic [5:0]  gear_dwell;
+  logic [15:0] target;
 
   logic write_control, write_status, write_band, write_trim, write_step, write_accumulator;
+  logic write_tracking, write_jitter, write_timing, write_target, write_carry;
   assign write_control     = reg_we && reg_addr == CONTROL;
   assign write_status      = reg_we && reg_addr == STATUS;
   assign write_band        = reg_we && reg_addr == BAND;
   assign write_trim        = reg_we && reg_addr == TRIM;
   assign write_step        = reg_we && reg_addr == STEP;
   assign write_accumulator = reg_we && reg_addr == ACCUMULATOR;
+  assign write_tracking    = reg_we && reg_addr == TRACKING;
+  assign write_jitter      = reg_we && reg_addr == JITTER;
+  assign write_timing      = reg_we && reg_addr == TIMING;
+  assign write_target      = reg_we && reg_addr == TARGET;
+  assign write_carry       = reg_we && reg_addr[4] && reg_addr[3:0] != 4'hf;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      enable    <= 1'b0;
-      start     <= 1'b0;
-      manual    <= 1'b0;
-      ratio     <= 2'd2;
-      ki_shift  <= 4'd10;
-      coarse    <= 3'd4;
-      icp       <= 4'd8;
-      band_step <= 16'h8000;
-      lol       <= 1'b0;
+      enable         <= 1'b0;
+      manual         <= 1'b0;
+      ratio_request  <= 2'd2;
+      fast_shift     <= 4'd4;
+      tracking_shift <= 4'd11;
+      jitter         <= DESIGN_JITTER;
+      pump_wait      <= 8'd8;
+      average_select <= 2'd1;
+      gear_dwell     <= 6'd16;
+      target         <= DESIGN_TARGET;
     end else begin
       if (write_control) begin
-        enable   <= reg_wdata[0];
-        start    <= reg_wdata[1];
-        manual   <= reg_wdata[2];
-        ratio    <= reg_wdata[4:3];
-        ki_shift <= reg_wdata[8:5];
+        enable        <= reg_wdata[0];
+        manual        <= reg_wdata[2];
+        ratio_request <= reg_wdata[4:3];
+        fast_shift    <= reg_wdata[8:5];
       end
-      // Band and accumulator are presets and are ignored while the loop runs, so that
-      // every fine change in closed loop comes with its preload.
-      if (write_band && !running)
-        coarse <= reg_wdata[2:0];
-      if (write_trim)
-        icp <= reg_wdata[3:0];
-      if (write_step)
-        band_step <= reg_wdata;
-      if (running && pinned)
-        lol <= 1'b1;
-      else if (write_status && reg_wdata[4])
-        lol <= 1'b0;
+      if (write_tracking)
+        tracking_shift <= reg_wdata[3:0];
+      if (write_jitter)
+        jitter <= reg_wdata[7:0];
+      if (write_timing) begin
+        pump_wait      <= reg_wdata[7:0];
+        average_select <= reg_wdata[9:8];
+        gear_dwell     <= reg_wdata[15:10];
+      end
+      if (write_target)
+        target <= reg_wdata;
     end
 
-  // INTEGRAL PATH
-  integral_path integral (
-    .ref_clk                (ref_clk),
-    .rst_n                  (rst_n),
-    .track                  (running),
-    .bb_late                (bb_late),
-    .ki_shift               (ki_shift),
-    .band_step              (band_step),
-    .load_fine              (write_band && !running),
-    .load_fine_value        (reg_wdata[6:3]),
-    .load_accumulator       (write_accumulator && !running),
-    .load_accumulator_value ({reg_wdata, 2'b00}),
-    .fine                   (fine),
-    .accumulator            (accumulator),
-    .integ                  (integ),
-    .pinned                 (pinned)
-  );
+  assign tracking_used = (rule_shift > tracking_shift) ? rule_shift : tracking_shift;
+
+  // A start bit or a new ratio restarts the sequence. The ratio reaches the dividers
+  // only while they are held in reset, so a running Johnson counter never sees it change.
+  logic start_write, ratio_write, enable_now, manual_now;
+  assign start_write = write_control && reg_wdata[1];
+  assign ratio_write = write_control && reg_wdata[4:3] != ratio_request;
+  assign enable_now  = write_control ? reg_wdata[0] : enable;
+  assign manual_now  = write_control ? reg_wdata[2] : manual;
 
   // FDIV COUNT
   // The count crosses into the reference domain in Gray code through two flops.
-  logic [11:0] fdiv_count, fdiv_gray, gray_meta, gray_sync, window_start, last_count;
-  logic [7:0]  window;
+  logic [11:0] fdiv_count, fdiv_gray, gray_meta, gray_sync, count_now;
 
   always_ff @(posedge fdiv or negedge rst_n)
     if (!rst_n) begin
@@ -129,38 +166,859 @@ module anktune_ctrl (
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      gray_meta    <= '0;
-      gray_sync    <= '0;
-      window       <= '0;
-      window_start <= '0;
-      last_count   <= '0;
+      gray_meta <= '0;
+      gray_sync <= '0;
+      count_now <= '0;
     end else begin
       gray_meta <= fdiv_gray;
       gray_sync <= gray_meta;
-      window    <= window + 8'd1;
-      if (window == 8'hff) begin
-        last_count   <= from_gray(gray_sync) - window_start;
-        window_start <= from_gray(gray_sync);
+      count_now <= from_gray(gray_sync);
+    end
+
+  // INTEGRAL PATH
+  logic        track, hold_band, pinned, stepped_up, stepped_down;
+  logic [3:0]  gain_shift;
+  logic [15:0] common_step, step_up, step_down;
+  logic [15:0] carry_step [15];
+  logic        load_fine, load_accumulator, sequencer_fine, sequencer_accumulator;
+  logic [3:0]  load_fine_value, sequencer_fine_value;
+  logic [17:0] load_accumulator_value, sequencer_accumulator_value, accumulator;
+  logic        open_loop;
+
+  // A carry without a measured step of its own uses the common step
+  logic [3:0]  carry_below, correction_carry;
+  logic [15:0] entry_up, entry_down, entry_correction, correction_step;
+
+  assign carry_below      = fine - 4'd1;
+  assign entry_up         = (fine == 4'hf) ? 16'd0 : carry_step[fine];
+  assign entry_down       = (fine == 4'h0) ? 16'd0 : carry_step[carry_below];
+  assign entry_correction = (correction_carry == 4'hf) ? 16'd0 : carry_step[correction_carry];
+  assign step_up          = (entry_up == 16'd0) ? common_step : entry_up;
+  assign step_down        = (entry_down == 16'd0) ? common_step : entry_down;
+  assign correction_step  = (entry_correction == 16'd0) ? common_step : entry_correction;
+
+  assign load_fine              = sequencer_fine || (write_band && open_loop);
+  assign load_fine_value        = sequencer_fine ? sequencer_fine_value : reg_wdata[6:3];
+  assign load_accumulator       = sequencer_accumulator || (write_accumulator && open_loop);
+  assign load_accumulator_value = sequencer_accumulator ? sequencer_accumulator_value : {reg_wdata, 2'b00};
+
+  integral_path integral (
+    .ref_clk                (ref_clk),
+    .rst_n                  (rst_n),
+    .track                  (track),
+    .hold_band              (hold_band),
+    .bb_late                (bb_late),
+    .ki_shift               (gain_shift),
+    .step_up                (step_up),
+    .step_down              (step_down),
+    .load_fine              (load_fine),
+    .load_fine_value        (load_fine_value),
+    .load_accumulator       (load_accumulator),
+    .load_accumulator_value (load_accumulator_value),
+    .fine                   (fine),
+    .accumulator            (accumulator),
+    .integ                  (integ),
+    .pinned                 (pinned),
+    .stepped_up             (stepped_up),
+    .stepped_down           (stepped_down)
+  );
+
+  // MEASUREMENT WINDOW
+  // One engine serves the searches, the unit size, the averages and the lock windows. The
+  // sum is of the accumulator in 6.12, so the average over 2^n cycles is the sum >> (n - 4) in 6.16.
+  logic        window_start, window_busy, window_done, window_pinned, window_stepped;
+  logic [1:0]  window_length;
+  logic [12:0] window_left, window_late;
+  logic [11:0] window_first, window_count;
+  logic [29:0] window_sum;
+  logic [21:0] window_average;
+
+  assign window_average = (window_length == 2'd0) ? window_sum[25:4]
+                        : (window_length == 2'd1) ? window_sum[27:6] : window_sum[29:8];
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      window_busy    <= 1'b0;
+      window_done    <= 1'b0;
+      window_left    <= '0;
+      window_first   <= '0;
+      window_count   <= '0;
+      window_late    <= '0;
+      window_sum     <= '0;
+      window_pinned  <= 1'b0;
+      window_stepped <= 1'b0;
+    end else begin
+      window_done <= 1'b0;
+      if (window_start) begin
+        window_busy    <= 1'b1;
+        window_left    <= (window_length == 2'd0) ? 13'd255 : (window_length == 2'd1) ? 13'd1023 : 13'd4095;
+        window_first   <= count_now;
+        window_late    <= '0;
+        window_sum     <= '0;
+        window_pinned  <= 1'b0;
+        window_stepped <= 1'b0;
+      end else if (window_busy) begin
+        window_late    <= window_late + {12'd0, bb_late};
+        window_sum     <= window_sum + {12'd0, accumulator};
+        window_pinned  <= window_pinned || pinned;
+        window_stepped <= window_stepped || stepped_up || stepped_down;
+        if (window_left == 13'd0) begin
+          window_busy  <= 1'b0;
+          window_done  <= 1'b1;
+          window_count <= count_now - window_first;
+        end else
+          window_left <= window_left - 13'd1;
       end
     end
 
-  // OUTPUTS
-  assign pump_en  = running;
-  assign div_rst  = !running;
-  assign pump_cal = 1'b0;
-  assign lock     = 1'b0;
+  // GAIN GEARS
+  // The gain falls from the fast shift by one step each dwell until it reaches the tracking shift.
+  logic gear_start, gearing, gear_done, fast_gain;
+  logic [5:0] dwell_left;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      gearing    <= 1'b0;
+      gear_done  <= 1'b0;
+      dwell_left <= '0;
+      gain_shift <= 4'd11;
+    end else begin
+      gear_done <= 1'b0;
+      if (gear_start) begin
+        gearing    <= 1'b1;
+        gain_shift <= fast_shift;
+        dwell_left <= gear_dwell;
+      end else if (gearing) begin
+        if (dwell_left != 6'd0)
+          dwell_left <= dwell_left - 6'd1;
+        else if (gain_shift >= tracking_used) begin
+          gearing   <= 1'b0;
+          gear_done <= 1'b1;
+        end else begin
+          gain_shift <= gain_shift + 4'd1;
+          dwell_left <= gear_dwell;
+        end
+      end else if (fast_gain)
+        gain_shift <= fast_shift;
+      else
+        gain_shift <= tracking_used;
+    end
+
+  // TRACKING GAIN RULE
+  // The tracking shift rises from 0 until KI times the unit count meets the jitter limit. It is
+  // found again whenever a unit is measured or the jitter register is written.
+  logic        rule_start, rule_done;
+  logic [29:0] rule_limit;
+  logic [11:0] unit_count;
+
+  assign rule_limit = (30'(jitter) * 30'(JITTER_GAIN)) << rule_shift;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      rule_shift <= '0;
+      rule_done  <= 1'b1;
+    end else if (rule_start || write_jitter) begin
+      rule_shift <= '0;
+      rule_done  <= 1'b0;
+    end else if (!rule_done) begin
+      if (jitter == 8'd0 || unit_count == 12'd0) begin
+        rule_shift <= '0;
+        rule_done  <= 1'b1;
+      end else if ({2'd0, unit_count, 16'd0} <= rule_limit || rule_shift == 4'd15)
+        rule_done <= 1'b1;
+      else
+        rule_shift <= rule_shift + 4'd1;
+    end
+
+  // SEQUENCER
+  logic [3:0]  state, phase;
+  logic [12:0] wait_left;
+  logic        waited;
+  logic [1:0]  fail_cause;
+  logic        cal_fail, pfd_release;
+  logic [11:0] last_count, count_mark;
+
+  // searches
+  logic [3:0]  search_mask, search_code, search_test;
+  logic        have_pass, have_fail, search_pass;
+  logic [11:0] pass_count, fail_count;
+
+  // unit size and preset
+  logic [11:0] count_fast, count_slow;
+  logic [11:0] remainder;
+  logic [11:0] quotient;
+  logic [3:0]  division_left;
+  logic        pinned_seen;
+
+  // step measurement and gain trim
+  logic [3:0]  first_band, other_band, tries;
+  logic [21:0] first_average, other_average, base_average;
+  logic        step_void, other_up;
+  logic signed [23:0] step_difference;
+  logic signed [19:0] shift_measured;   // 6.12
+  logic signed [39:0] product, candidate, goal, distance, best_distance;
+  logic [3:0]  best_code, trim_code;
+
+  // lock detection and step correction
+  logic [2:0]  good_windows;
+  logic        count_good, count_lost, balanced;
+  logic [11:0] count_error;
+  logic        correcting, correction_armed, correction_up;
+  logic [3:0]  correction_windows;
+  logic [17:0] correction_after;
+  logic signed [23:0] correction_error;
+  logic signed [17:0] corrected_step;
+
+  assign waited      = wait_left == 13'd0;
+  assign open_loop   = state == IDLE || state == CAL_FAIL;
+  assign search_test = search_code | search_mask;
+  assign search_pass = (state == COARSE_SEARCH) ? window_count <= SEARCH_COUNT : window_count >= SEARCH_COUNT;
+
+  assign count_error = (window_count > SEARCH_COUNT) ? window_count - SEARCH_COUNT : SEARCH_COUNT - window_count;
+  assign count_good  = count_error <= 12'd1;
+  assign count_lost  = count_error >= 12'd2;
+  assign balanced    = window_late >= 13'd128 - BALANCE && window_late <= 13'd128 + BALANCE;
+
+  assign step_difference = other_up ? $signed({2'b00, first_average}) - $signed({2'b00, other_average})
+                                    : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
+  assign product  = 40'(shift_measured) * $signed({28'd0, unit_count});
+  assign goal     = $signed({12'd0, target, 12'd0}) >>> 4;
+  assign distance = (candidate > goal) ? candidate - goal : goal - candidate;
+
+
+  assign correction_error = $signed({2'b00, window_average}) - $signed({2'b00, correction_after, 4'd0});
+  assign corrected_step   = correction_up ? $signed({2'b00, correction_step}) - 18'(correction_error >>> 7)
+                                          : $signed({2'b00, correction_step}) + 18'(correction_error >>> 7);
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state                 <= IDLE;
+      phase                 <= '0;
+      wait_left             <= '0;
+      fail_cause            <= '0;
+      cal_fail              <= 1'b0;
+      lock                  <= 1'b0;
+      lol                   <= 1'b0;
+      pump_en               <= 1'b0;
+      pump_cal              <= 1'b0;
+      div_rst               <= 1'b1;
+      pfd_release           <= 1'b0;
+      ratio                 <= 2'd2;
+      coarse                <= 3'd4;
+      icp                   <= 4'd8;
+      common_step           <= DESIGN_STEP;
+      for (int k = 0; k < 15; k++)
+        carry_step[k] <= '0;
+      track                 <= 1'b0;
+      hold_band             <= 1'b0;
+      fast_gain             <= 1'b0;
+      gear_start            <= 1'b0;
+      window_start          <= 1'b0;
+      window_length         <= '0;
+      sequencer_fine        <= 1'b0;
+      sequencer_fine_value  <= '0;
+      sequencer_accumulator <= 1'b0;
+      sequencer_accumulator_value <= '0;
+      last_count            <= '0;
+      count_mark            <= '0;
+      search_mask           <= '0;
+      search_code           <= '0;
+      have_pass             <= 1'b0;
+      have_fail             <= 1'b0;
+      pass_count            <= '0;
+      fail_count            <= '0;
+      count_fast            <= '0;
+      count_slow            <= '0;
+      unit_count            <= '0;
+      remainder             <= '0;
+      quotient              <= '0;
+      division_left         <= '0;
+      rule_start            <= 1'b0;
+      pinned_seen           <= 1'b0;
+      first_band            <= '0;
+      other_band            <= '0;
+      tries                 <= '0;
+      first_average         <= '0;
+      other_average         <= '0;
+      base_average          <= '0;
+      step_void             <= 1'b0;
+      other_up              <= 1'b0;
+      shift_measured        <= '0;
+      candidate             <= '0;
+      best_distance         <= '0;
+      best_code             <= '0;
+      trim_code             <= '0;
+      good_windows          <= '0;
+      correcting            <= 1'b0;
+      correction_armed      <= 1'b0;
+      correction_up         <= 1'b0;
+      correction_carry      <= '0;
+      correction_windows    <= '0;
+      correction_after      <= '0;
+    end else begin
+      gear_start            <= 1'b0;
+      window_start          <= 1'b0;
+      sequencer_fine        <= 1'b0;
+      sequencer_accumulator <= 1'b0;
+      rule_start            <= 1'b0;
+      if (!waited)
+        wait_left <= wait_left - 13'd1;
+      if (window_done)
+        last_count <= window_count;
+
+      // The ratio follows its register only while the dividers are held
+      if (div_rst)
+        ratio <= ratio_request;
+
+      // SOFTWARE WRITES
+      if (write_band && open_loop)
+        coarse <= reg_wdata[2:0];
+      if (write_trim && (open_loop || state == MANUAL || state == TRACK))
+        icp <= reg_wdata[3:0];
+      if (write_step && (open_loop || state == MANUAL || state == TRACK))
+        common_step <= reg_wdata;
+      if (write_carry && (open_loop || state == MANUAL || state == TRACK))
+        carry_step[reg_addr[3:0]] <= reg_wdata;
+      if (write_status && reg_wdata[5])
+        lol <= 1'b0;
+
+      // MODE CHANGES
+      if (!enable_now || (state == MANUAL && !manual_now)) begin
+        state       <= IDLE;
+        div_rst     <= 1'b1;
+        pump_en     <= 1'b0;
+        pump_cal    <= 1'b0;
+        pfd_release <= 1'b0;
+        track       <= 1'b0;
+        hold_band   <= 1'b0;
+        fast_gain   <= 1'b0;
+        lock        <= 1'b0;
+      end else if (manual_now && (state != MANUAL || ratio_write)) begin
+        state       <= MANUAL;
+        phase       <= 4'd0;
+        wait_left   <= MANUAL_HOLD;
+        div_rst     <= 1'b1;
+        pump_en     <= 1'b0;
+        pump_cal    <= 1'b0;
+        pfd_release <= 1'b0;
+        track       <= 1'b0;
+        hold_band   <= 1'b0;
+        fast_gain   <= 1'b0;
+        lock        <= 1'b0;
+      end else if (!manual_now && (start_write || (ratio_write && !open_loop))) begin
+        state                       <= RESET;
+        phase                       <= 4'd0;
+        wait_left                   <= BIAS_CYCLES;
+        div_rst                     <= 1'b1;
+        pump_en                     <= 1'b0;
+        pump_cal                    <= 1'b0;
+        pfd_release                 <= 1'b0;
+        track                       <= 1'b0;
+        hold_band                   <= 1'b0;
+        fast_gain                   <= 1'b0;
+        lock                        <= 1'b0;
+        cal_fail                    <= 1'b0;
+        fail_cause                  <= '0;
+        common_step                 <= DESIGN_STEP;
+        for (int k = 0; k < 15; k++)
+          carry_step[k] <= '0;
+        coarse                      <= 3'd4;
+        sequencer_fine              <= 1'b1;
+        sequencer_fine_value        <= 4'd8;
+        sequencer_accumulator       <= 1'b1;
+        sequencer_accumulator_value <= 18'd32 << 12;
+      end else
+        case (state)
+
+          // MANUAL CLOSED LOOP
+          // Dividers start from reset with the ratio applied, the pump settles with the PFD
+          // held, and the loop closes at the first divided edge.
+          MANUAL:
+            case (phase)
+              4'd0:
+                if (waited) begin
+                  div_rst    <= 1'b0;
+                  pump_en    <= 1'b1;
+                  count_mark <= count_now;
+                  wait_left  <= {5'd0, pump_wait};
+                  phase      <= 4'd1;
+                end
+              4'd1:
+                if (waited && count_now != count_mark) begin
+                  pfd_release  <= 1'b1;
+                  track        <= 1'b1;
+                  good_windows <= '0;
+                  phase        <= 4'd2;
+                end
+              default: begin
+                if (!window_busy && !window_start) begin
+                  window_length <= 2'd0;
+                  window_start  <= 1'b1;
+                end
+                if (window_done) begin
+                  good_windows <= count_good ? ((good_windows == 3'd4) ? 3'd4 : good_windows + 3'd1) : 3'd0;
+                  if (count_lost) begin
+                    lock <= 1'b0;
+                    lol  <= 1'b1;
+                  end else if (count_good && balanced && good_windows >= 3'd3)
+                    lock <= 1'b1;
+                end
+                if (pinned) begin
+                  lock <= 1'b0;
+                  lol  <= 1'b1;
+                end
+              end
+            endcase
+
+          // BIAS AND DIVIDER START
+          RESET:
+            if (waited) begin
+              div_rst    <= 1'b0;
+              count_mark <= count_now;
+              wait_left  <= EDGE_TIMEOUT;
+              state      <= DIVIDER_START;
+            end
+
+          DIVIDER_START:
+            if (count_now != count_mark) begin
+              state       <= COARSE_SEARCH;
+              phase       <= 4'd0;
+              search_mask <= 4'b0100;
+              search_code <= '0;
+              have_pass   <= 1'b0;
+              have_fail   <= 1'b0;
+            end else if (waited) begin
+              state      <= CAL_FAIL;
+              fail_cause <= FAIL_FDIV;
+            end
+
+          // BAND SEARCH
+          // Binary search with the integral bank at mid code and the pump off. The ring gets
+          // faster with the coarse code and slower with the fine code. The last passing and
+          // the last failing test are the two codes around the target, and the nearer is kept.
+          COARSE_SEARCH, FINE_SEARCH:
+            case (phase)
+              4'd0: begin
+                if (state == COARSE_SEARCH)
+                  coarse <= search_test[2:0];
+                else begin
+                  sequencer_fine       <= 1'b1;
+                  sequencer_fine_value <= search_test;
+                end
+                wait_left <= COUNT_SETTLE;
+                phase     <= 4'd1;
+              end
+              4'd1:
+                if (waited) begin
+                  window_length <= 2'd0;
+                  window_start  <= 1'b1;
+                  phase         <= 4'd2;
+                end
+              4'd2:
+                if (window_done) begin
+                  if (window_count == 12'd0) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_FDIV;
+                  end else begin
+                    if (search_pass) begin
+                      search_code <= search_test;
+                      have_pass   <= 1'b1;
+                      pass_count  <= window_count;
+                    end else begin
+                      have_fail  <= 1'b1;
+                      fail_count <= window_count;
+                    end
+                    search_mask <= search_mask >> 1;
+                    phase       <= (search_mask == 4'b0001) ? 4'd3 : 4'd0;
+                  end
+                end
+              default:
+                if (state == COARSE_SEARCH) begin
+                  if (have_pass && have_fail && fail_count - SEARCH_COUNT < SEARCH_COUNT - pass_count)
+                    coarse <= search_code[2:0] + 3'd1;
+                  else
+                    coarse <= search_code[2:0];
+                  state       <= FINE_SEARCH;
+                  phase       <= 4'd0;
+                  search_mask <= 4'b1000;
+                  search_code <= '0;
+                  have_pass   <= 1'b0;
+                  have_fail   <= 1'b0;
+                end else begin
+                  sequencer_fine <= 1'b1;
+                  if (have_pass && have_fail && SEARCH_COUNT - fail_count < pass_count - SEARCH_COUNT)
+                    sequencer_fine_value <= search_code + 4'd1;
+                  else
+                    sequencer_fine_value <= search_code;
+                  state <= UNIT_SIZE;
+                  phase <= 4'd0;
+                end
+            endcase
+
+          // UNIT SIZE
+          // Counts over 1024 cycles at integral codes 0 (fastest) and 63
+          UNIT_SIZE:
+            case (phase)
+              4'd0, 4'd3: begin
+                sequencer_accumulator       <= 1'b1;
+                sequencer_accumulator_value <= (phase == 4'd0) ? 18'd0 : 18'd63 << 12;
+                wait_left                   <= COUNT_SETTLE;
+                phase                       <= phase + 4'd1;
+              end
+              4'd1, 4'd4:
+                if (waited) begin
+                  window_length <= 2'd1;
+                  window_start  <= 1'b1;
+                  phase         <= phase + 4'd1;
+                end
+              4'd2:
+                if (window_done) begin
+                  if (window_count == 12'd0) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_FDIV;
+                  end else begin
+                    count_fast <= window_count;
+                    phase      <= 4'd3;
+                  end
+                end
+              4'd5:
+                if (window_done) begin
+                  count_slow <= window_count;
+                  unit_count <= count_fast - window_count;
+                  phase      <= 4'd6;
+                end
+              default:
+                if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine == 4'd0)
+                    || (count_slow > UNIT_COUNT && fine == 4'd15)) begin
+                  state      <= CAL_FAIL;
+                  fail_cause <= FAIL_BAND;
+                end else begin
+                  state      <= PRESET;
+                  phase      <= 4'd0;
+                  remainder  <= count_fast - UNIT_COUNT;
+                  rule_start <= 1'b1;
+                  // The integral bank alone reaches the target only between the two counts
+                  if (count_fast <= UNIT_COUNT) begin
+                    quotient      <= '0;
+                    division_left <= '0;
+                  end else if (count_fast - UNIT_COUNT >= unit_count) begin
+                    quotient      <= 12'hfff;
+                    division_left <= '0;
+                  end else begin
+                    quotient      <= '0;
+                    division_left <= 4'd12;
+                  end
+                end
+            endcase
+
+                  // ACCUMULATOR PRESET
+          // The accumulator starts at 63 (count_fast - 1024) / unit_count by restoring division.
+          PRESET: begin
+            if (division_left != 4'd0) begin
+              division_left <= division_left - 4'd1;
+              if ({remainder, 1'b0} >= {1'b0, unit_count}) begin
+                remainder <= 12'({remainder, 1'b0} - {1'b0, unit_count});
+                quotient  <= {quotient[10:0], 1'b1};
+              end else begin
+                remainder <= {remainder[10:0], 1'b0};
+                quotient  <= {quotient[10:0], 1'b0};
+              end
+            end else if (rule_done && !rule_start) begin
+              sequencer_accumulator       <= 1'b1;
+              sequencer_accumulator_value <= {quotient, 6'd0} - {6'd0, quotient};
+              pump_en                     <= 1'b1;
+              wait_left                   <= {5'd0, pump_wait};
+              state                       <= ACQUIRE;
+              phase                       <= 4'd0;
+            end
+          end
+
+          // ACQUISITION
+          // The pump settles with the PFD held, then the loop closes at the fast gain with band
+          // stepping free. Pinned at a rail in the second half means the target is in no band.
+          ACQUIRE:
+            case (phase)
+              4'd0:
+                if (waited) begin
+                  pfd_release <= 1'b1;
+                  track       <= 1'b1;
+                  fast_gain   <= 1'b1;
+                  pinned_seen <= 1'b0;
+                  wait_left   <= ACQUIRE_CYCLES;
+                  phase       <= 4'd1;
+                end
+              4'd1: begin
+                if (wait_left < ACQUIRE_CYCLES / 2 && pinned)
+                  pinned_seen <= 1'b1;
+                if (waited) begin
+                  if (pinned_seen) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_BAND;
+                  end else begin
+                    fast_gain  <= 1'b0;
+                    gear_start <= 1'b1;
+                    phase      <= 4'd2;
+                  end
+                end
+              end
+              default:
+                if (gear_done) begin
+                  state <= STEP_MEASURE;
+                  phase <= 4'd0;
+                  tries <= '0;
+                end
+            endcase
+
+          // STEP MEASUREMENT
+          // The settled accumulator is averaged at fine k, then at the neighbour that keeps it
+          // inside 0 to 63 with band stepping held. A pinned accumulator voids the measurement.
+          STEP_MEASURE:
+            case (phase)
+              4'd0: begin
+                window_length <= 2'd0;
+                window_start  <= 1'b1;
+                phase         <= 4'd1;
+              end
+              4'd1:
+                if (window_done) begin
+                  if (window_stepped || window_pinned) begin
+                    if (tries == RETRIES) begin
+                      state      <= CAL_FAIL;
+                      fail_cause <= FAIL_BAND;
+                    end else begin
+                      tries <= tries + 4'd1;
+                      phase <= 4'd0;
+                    end
+                  end else begin
+                    first_average  <= window_average;
+                    first_band     <= fine;
+                    hold_band      <= 1'b1;
+                    sequencer_fine <= 1'b1;
+                    sequencer_accumulator <= 1'b1;
+                    if ((window_average >= 22'd32 << 16 && fine != 4'd15) || fine == 4'd0) begin
+                      other_up                    <= 1'b1;
+                      other_band                  <= fine + 4'd1;
+                      sequencer_fine_value        <= fine + 4'd1;
+                      sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
+                    end else begin
+                      other_up                    <= 1'b0;
+                      other_band                  <= fine - 4'd1;
+                      sequencer_fine_value        <= fine - 4'd1;
+                      sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
+                                                     ? 18'h3ffff : accumulator + {step_down, 2'd0};
+                    end
+                    gear_start <= 1'b1;
+                    phase      <= 4'd2;
+                  end
+                end
+              4'd2:
+                if (gear_done) begin
+                  window_length <= average_select;
+                  window_start  <= 1'b1;
+                  phase         <= 4'd3;
+                end
+              4'd3:
+                if (window_done) begin
+                  other_average <= window_average;
+                  phase         <= 4'd4;
+                  step_void     <= window_pinned;
+                end
+              default: begin
+                // 6.16 difference rounded to the 6.10 step
+                if (!step_void && step_difference > 24'sd0 && step_difference < 24'sd64 <<< 16) begin
+                  common_step <= 16'((step_difference + 24'sd32) >>> 6);
+                  carry_step[other_up ? first_band : other_band] <= 16'((step_difference + 24'sd32) >>> 6);
+                end else
+                  step_void <= 1'b1;
+                state <= GAIN_TRIM;
+                phase <= 4'd0;
+                tries <= '0;
+              end
+            endcase
+
+          // GAIN TRIM
+          // pump_cal lifts vprop by Ical x R. The settled accumulator moves by the shift, which
+          // times the unit count and the Icp/Ical ratio of each code is compared with the target.
+          GAIN_TRIM:
+            case (phase)
+              4'd0:
+                if (!step_void && other_average >= ROOM_LOW && other_average <= ROOM_HIGH) begin
+                  base_average <= other_average;
+                  phase        <= 4'd3;
+                end else begin
+                  sequencer_fine              <= 1'b1;
+                  sequencer_fine_value        <= first_band;
+                  sequencer_accumulator       <= 1'b1;
+                  sequencer_accumulator_value <= first_average[21:4];
+                  gear_start                  <= 1'b1;
+                  phase                       <= 4'd1;
+                end
+              4'd1, 4'd4:
+                if (gear_done) begin
+                  window_length <= average_select;
+                  window_start  <= 1'b1;
+                  phase         <= phase + 4'd1;
+                end
+              4'd2, 4'd5:
+                if (window_done) begin
+                  if (window_pinned) begin
+                    pump_cal <= 1'b0;
+                    if (tries != 4'd0 || step_void) begin
+                      state      <= CAL_FAIL;
+                      fail_cause <= FAIL_TRIM;
+                    end else begin
+                      // Repeat in the other measured band
+                      tries                       <= 4'd1;
+                      sequencer_fine              <= 1'b1;
+                      sequencer_accumulator       <= 1'b1;
+                      sequencer_fine_value        <= (fine == first_band) ? other_band : first_band;
+                      sequencer_accumulator_value <= (fine == first_band) ? other_average[21:4] : first_average[21:4];
+                      gear_start                  <= 1'b1;
+                      phase                       <= 4'd1;
+                    end
+                  end else if (phase == 4'd2) begin
+                    base_average <= window_average;
+                    phase        <= 4'd3;
+                  end else begin
+                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, base_average})) >>> 4);
+                    pump_cal       <= 1'b0;
+                    gear_start     <= 1'b1;
+                    phase          <= 4'd6;
+                  end
+                end
+              4'd3: begin
+                pump_cal   <= 1'b1;
+                gear_start <= 1'b1;
+                phase      <= 4'd4;
+              end
+              4'd6: begin
+                candidate     <= (product <<< 2) + (product <<< 1);
+                best_distance <= {1'b0, {39{1'b1}}};
+                best_code     <= '0;
+                trim_code     <= '0;
+                phase         <= 4'd7;
+              end
+              4'd7: begin
+                if (distance < best_distance) begin
+                  best_distance <= distance;
+                  best_code     <= trim_code;
+                end
+                candidate <= candidate + product;
+                trim_code <= trim_code + 4'd1;
+                if (trim_code == 4'd15)
+                  phase <= 4'd8;
+              end
+              // The gear back to the tracking gain runs on into the first lock window
+              default: begin
+                // Beyond half a step past either end of the trim, no code meets the target
+                if (product <= 40'sd0 || (best_code == 4'd0 && (goal <<< 1) < product * 40'sd11)
+                    || (best_code == 4'd15 && (goal <<< 1) > product * 40'sd43)) begin
+                  state      <= CAL_FAIL;
+                  fail_cause <= FAIL_TRIM;
+                end else begin
+                  icp          <= best_code;
+                  hold_band    <= 1'b0;
+                  good_windows <= '0;
+                  correcting   <= 1'b0;
+                  state        <= TRACK;
+                  phase        <= 4'd0;
+                end
+              end
+            endcase
+
+          // CLOSED LOOP AND LOCK
+          // Lock after four windows within one count of 256 and a balanced last window. lol on
+          // a count error of two, or pinned with no band left, never on a run of equal decisions.
+          TRACK: begin
+            if (!window_busy && !window_start) begin
+              window_length <= 2'd0;
+              window_start  <= 1'b1;
+            end
+            if (window_done) begin
+              good_windows <= count_good ? ((good_windows == 3'd4) ? 3'd4 : good_windows + 3'd1) : 3'd0;
+              if (count_lost) begin
+                lock <= 1'b0;
+                lol  <= 1'b1;
+              end else if (count_good && balanced && good_windows >= 3'd3)
+                lock <= 1'b1;
+            end
+            if (pinned) begin
+              lock <= 1'b0;
+              lol  <= 1'b1;
+            end
+
+            // STORED STEP CORRECTION
+            // After each band step the first balanced window that starts after it gives the
+            // step's error, and half of it corrects the carry's own step.
+            if (stepped_up || stepped_down) begin
+              correcting         <= 1'b1;
+              correction_armed   <= 1'b0;
+              correction_windows <= '0;
+              correction_up      <= stepped_up;
+              correction_carry   <= stepped_up ? fine - 4'd1 : fine;
+              correction_after   <= accumulator;
+            end else if (window_done && correcting) begin
+              if (!correction_armed)
+                correction_armed <= 1'b1;
+              else if (window_stepped || window_pinned)
+                correcting <= 1'b0;
+              else if (balanced || correction_windows == CORRECTION_WINDOWS) begin
+                carry_step[correction_carry] <= (corrected_step < 18'sd1024) ? 16'd1024
+                                              : (corrected_step > 18'sd65535) ? 16'hffff : 16'(corrected_step);
+                correcting <= 1'b0;
+              end else
+                correction_windows <= correction_windows + 4'd1;
+            end
+          end
+
+          // CALIBRATION FAILURE
+          CAL_FAIL: begin
+            cal_fail    <= 1'b1;
+            lol         <= 1'b1;
+            lock        <= 1'b0;
+            pump_en     <= 1'b0;
+            pump_cal    <= 1'b0;
+            div_rst     <= 1'b1;
+            pfd_release <= 1'b0;
+            track       <= 1'b0;
+            hold_band   <= 1'b0;
+            fast_gain   <= 1'b0;
+          end
+
+          default: ;
+        endcase
+    end
+
+  assign pfd_rst = !pfd_release;
 
   // REGISTER READ
+  logic        carry_address;
+  logic [15:0] carry_read, accumulator_read, shift_read;
+
+  assign carry_address    = reg_addr[4];
+  assign carry_read       = (reg_addr[3:0] == 4'hf) ? 16'd0 : carry_step[reg_addr[3:0]];
+  assign accumulator_read = accumulator[17:2];
+  assign shift_read       = shift_measured[17:2];
+
   always_comb
-    case (reg_addr)
-      CONTROL:     reg_rdata = {7'd0, ki_shift, ratio, manual, start, enable};
-      STATUS:      reg_rdata = {9'd0, pinned, 1'b0, lol, lock, running ? STATE_MANUAL : STATE_IDLE};
-      BAND:        reg_rdata = {9'd0, fine, coarse};
-      TRIM:        reg_rdata = {12'd0, icp};
-      STEP:        reg_rdata = band_step;
-      ACCUMULATOR: reg_rdata = accumulator_register;
-      LAST_COUNT:  reg_rdata = {4'd0, last_count};
-      default:     reg_rdata = 16'd0;
-    endcase
+    if (carry_address)
+      reg_rdata = carry_read;
+    else
+      case (reg_addr)
+        CONTROL:     reg_rdata = {7'd0, fast_shift, ratio_request, manual, 1'b0, enable};
+        STATUS:      reg_rdata = {6'd0, fail_cause, pinned, cal_fail, lol, lock, state};
+        BAND:        reg_rdata = {9'd0, fine, coarse};
+        TRIM:        reg_rdata = {12'd0, icp};
+        STEP:        reg_rdata = common_step;
+        ACCUMULATOR: reg_rdata = accumulator_read;
+        LAST_COUNT:  reg_rdata = {4'd0, last_count};
+        TRACKING:    reg_rdata = {4'd0, tracking_used, 4'd0, tracking_shift};
+        JITTER:      reg_rdata = {8'd0, jitter};
+        TIMING:      reg_rdata = {gear_dwell, average_select, pump_wait};
+        UNIT:        reg_rdata = {4'd0, unit_count};
+        SHIFT:       reg_rdata = shift_read;
+        TARGET:      reg_rdata = target;
+        default:     reg_rdata = 16'd0;
+      endcase
 
 endmodule

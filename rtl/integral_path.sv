@@ -8,9 +8,11 @@ module integral_path #(
   input  logic                                  rst_n,
 
   input  logic                                  track,               // accumulate one decision a cycle
+  input  logic                                  hold_band,           // pin at the rails instead of stepping fine
   input  logic                                  bb_late,
   input  logic [3:0]                            ki_shift,            // KI = 2^-ki_shift codes a decision
-  input  logic [15:0]                           band_step,           // integral codes a fine step, 6.10
+  input  logic [15:0]                           step_up,             // codes from fine to fine + 1, 6.10
+  input  logic [15:0]                           step_down,           // codes from fine - 1 to fine, 6.10
 
   input  logic                                  load_fine,
   input  logic [3:0]                            load_fine_value,
@@ -20,7 +22,9 @@ module integral_path #(
   output logic [3:0]                            fine,
   output logic [INTEGER_BITS+FRACTION_BITS-1:0] accumulator,
   output logic [(1<<INTEGER_BITS)-1:0]          integ,
-  output logic                                  pinned               // at a rail with no fine band left
+  output logic                                  pinned,              // at a rail with no fine band left
+  output logic                                  stepped_up,          // fine went up at the last edge
+  output logic                                  stepped_down
 );
 
   localparam int WIDTH = INTEGER_BITS + FRACTION_BITS;
@@ -38,12 +42,13 @@ module integral_path #(
 
   // DECISION
   logic [3:0] shift;
-  logic signed [WIDE-1:0] gain, sum, step;
+  logic signed [WIDE-1:0] gain, sum, up, down;
 
   assign shift = (32'(ki_shift) > FRACTION_BITS) ? 4'(FRACTION_BITS) : ki_shift;
   assign gain  = WIDE'(1) <<< (4'(FRACTION_BITS) - shift);
   assign sum   = $signed({2'b00, accumulator}) + (raise ? gain : -gain);
-  assign step  = WIDE'({band_step, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
+  assign up    = WIDE'({step_up, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
+  assign down  = WIDE'({step_down, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
 
   function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDE-1:0] value);
     if (value < 0)
@@ -55,12 +60,12 @@ module integral_path #(
   endfunction
 
   // OVERFLOW AND PRELOAD
-  // A fine step is always taken together with the stored step, in the same cycle, so
-  // that the ring frequency stays within what the proportional path can hold.
+  // A fine step is always taken together with the stored step of its carry, in the same
+  // cycle, so that the ring frequency stays within what the proportional path can hold.
   logic over, under;
   logic [3:0] fine_next;
   logic [WIDTH-1:0] accumulator_next;
-  logic pinned_next;
+  logic pinned_next, up_next, down_next;
 
   assign over  = sum > TOP;
   assign under = sum < 0;
@@ -69,18 +74,22 @@ module integral_path #(
     fine_next        = fine;
     accumulator_next = accumulator;
     pinned_next      = 1'b0;
+    up_next          = 1'b0;
+    down_next        = 1'b0;
     if (load_fine || load_accumulator) begin
       if (load_fine)
         fine_next = load_fine_value;
       if (load_accumulator)
         accumulator_next = load_accumulator_value;
     end else if (track) begin
-      if (over && fine != FINE_TOP) begin
+      if (over && fine != FINE_TOP && !hold_band) begin
         fine_next        = fine + 4'd1;
-        accumulator_next = clamp(sum - step);
-      end else if (under && fine != 4'd0) begin
+        accumulator_next = clamp(sum - up);
+        up_next          = 1'b1;
+      end else if (under && fine != 4'd0 && !hold_band) begin
         fine_next        = fine - 4'd1;
-        accumulator_next = clamp(sum + step);
+        accumulator_next = clamp(sum + down);
+        down_next        = 1'b1;
       end else begin
         accumulator_next = clamp(sum);
         pinned_next      = over || under;
@@ -89,12 +98,19 @@ module integral_path #(
   end
 
   // SIGMA-DELTA AND THERMOMETER
-  logic [FRACTION_BITS-1:0] residue, residue_next;
+  // The dither is its own block so that a finer one (a smaller unit clocked from the ring)
+  // can take the low fraction bits without touching the accumulator.
   logic carry;
   logic [INTEGER_BITS:0] units_next;
   logic [UNITS-1:0] integ_next;
 
-  assign {carry, residue_next} = {1'b0, residue} + {1'b0, accumulator_next[FRACTION_BITS-1:0]};
+  sigma_delta #(.BITS(FRACTION_BITS)) dither (
+    .clock    (ref_clk),
+    .rst_n    (rst_n),
+    .fraction (accumulator_next[FRACTION_BITS-1:0]),
+    .carry    (carry)
+  );
+
   assign units_next = {1'b0, accumulator_next[WIDTH-1:FRACTION_BITS]} + {{INTEGER_BITS{1'b0}}, carry};
 
   always_comb
@@ -106,17 +122,19 @@ module integral_path #(
   // BBPD compare instant. bb_late has been valid for a nanosecond by then.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      fine        <= 4'd8;
-      accumulator <= WIDTH'(UNITS / 2) << FRACTION_BITS;
-      residue     <= '0;
-      integ       <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
-      pinned      <= 1'b0;
+      fine         <= 4'd8;
+      accumulator  <= WIDTH'(UNITS / 2) << FRACTION_BITS;
+      integ        <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
+      pinned       <= 1'b0;
+      stepped_up   <= 1'b0;
+      stepped_down <= 1'b0;
     end else begin
-      fine        <= fine_next;
-      accumulator <= accumulator_next;
-      residue     <= residue_next;
-      integ       <= integ_next;
-      pinned      <= pinned_next;
+      fine         <= fine_next;
+      accumulator  <= accumulator_next;
+      integ        <= integ_next;
+      pinned       <= pinned_next;
+      stepped_up   <= up_next;
+      stepped_down <= down_next;
     end
 
 endmodule

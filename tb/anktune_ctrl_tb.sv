@@ -1,29 +1,43 @@
 `timescale 1ps/1ps
 
-// Self-checking bench of the anktune_ctrl register port and manual mode.
+// Self-checking bench of anktune_ctrl: registers, manual mode and the start-up sequence on a behavioural loop.
 module anktune_ctrl_tb;
 
-  logic        ref_clk = 1'b0, fdiv = 1'b0, bb_late = 1'b0, rst_n;
-  logic [2:0]  reg_addr = '0;
+  logic        rst_n;
+  logic [4:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
+  // The manual cases drive fdiv and bb_late from the bench, the others take the loop's
+  logic ref_clk, fdiv, bb_late, loop_fdiv, loop_late;
+  logic bench_drives = 1'b1, bench_fdiv = 1'b0, bench_late = 1'b0;
+
+  assign fdiv    = bench_drives ? bench_fdiv : loop_fdiv;
+  assign bb_late = bench_drives ? bench_late : loop_late;
+
+  behavioural_loop loop (
+    .coarse (coarse), .fine (fine), .integ (integ), .icp (icp), .pump_en (pump_en), .pump_cal (pump_cal),
+    .ratio (ratio), .div_rst (div_rst), .pfd_rst (pfd_rst), .ref_clk (ref_clk), .fdiv (loop_fdiv),
+    .bb_late (loop_late)
+  );
+
   anktune_ctrl dut (.*);
 
-  localparam logic [2:0] CONTROL = 3'd0, STATUS = 3'd1, BAND = 3'd2, TRIM = 3'd3, STEP = 3'd4;
-  localparam logic [2:0] ACCUMULATOR = 3'd5, LAST_COUNT = 3'd6;
-  localparam logic [15:0] ENABLE = 16'h1, MANUAL = 16'h4;
+  localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, BAND = 5'd2, TRIM = 5'd3, STEP = 5'd4;
+  localparam logic [4:0] ACCUMULATOR = 5'd5, LAST_COUNT = 5'd6, TRACKING = 5'd7, JITTER = 5'd8;
+  localparam logic [4:0] TIMING = 5'd9, UNIT = 5'd10, SHIFT = 5'd11, TARGET = 5'd12, CARRY = 5'd16;
+  localparam logic [15:0] ENABLE = 16'h1, START = 16'h2, MANUAL = 16'h4;
+  localparam int IDLE = 0, MANUAL_STATE = 1, TRACK = 11, CAL_FAIL = 12;
 
-  // The divided clock runs at the reference rate, as in lock
-  always #2000 ref_clk = !ref_clk;
-  always @(posedge ref_clk) #300 fdiv = 1'b1;
-  always @(negedge ref_clk) #300 fdiv = 1'b0;
+  // In the manual cases the divided clock runs at the reference rate, as in lock
+  always @(posedge ref_clk) #300 bench_fdiv = 1'b1;
+  always @(negedge ref_clk) #300 bench_fdiv = 1'b0;
 
   int passed = 0, failed = 0;
 
@@ -41,7 +55,7 @@ module anktune_ctrl_tb;
     @(posedge ref_clk);
   endtask
 
-  task automatic write(input logic [2:0] address, input logic [15:0] data);
+  task automatic write(input logic [4:0] address, input logic [15:0] data);
     reg_addr = address;
     reg_wdata = data;
     reg_we = 1'b1;
@@ -52,21 +66,56 @@ module anktune_ctrl_tb;
   // Reads return the 16-bit value in data
   logic [15:0] data;
 
-  task automatic read(input logic [2:0] address);
+  task automatic read(input logic [4:0] address);
     reg_addr = address;
     #1 data = reg_rdata;
   endtask
 
-  function automatic logic [15:0] control(input int ki_shift, input int ratio_code);
-    return 16'((ki_shift << 5) | (ratio_code << 3));
+  function automatic logic [15:0] control(input int fast_shift, input int ratio_code);
+    return 16'((fast_shift << 5) | (ratio_code << 3));
   endfunction
+
+  // Waits for a state by count of cycles, and returns the cycles taken or -1
+  task automatic wait_state(input int state, input int limit, output int taken);
+    taken = -1;
+    for (int k = 0; k < limit; k++) begin
+      read(STATUS);
+      if (data[3:0] == 4'(state)) begin
+        taken = k;
+        return;
+      end
+      cycles(1);
+    end
+  endtask
+
+  task automatic wait_lock(input int limit, output int taken);
+    taken = -1;
+    for (int k = 0; k < limit; k++) begin
+      if (lock) begin
+        taken = k;
+        return;
+      end
+      cycles(1);
+    end
+  endtask
+
+  // Ideal trim code from the loop's own figures: crossover 5639 Hz x T / (6 + code) ... at the target
+  function automatic real ideal_code(input real target_value);
+    real crossover, icp_ideal;
+    crossover = 5638.9 * target_value;
+    icp_ideal = 2.0 * 3.14159265 * 24.0 * crossover / (loop.resistance * loop.kvco);
+    return icp_ideal / loop.icp_step - 6.0;
+  endfunction
+
+  int taken;
+  real expected_step, carry_before;
 
   initial begin
     // RESET VALUES
     #100 rst_n = 1'b0;
     #1;
     read(CONTROL);
-    check(data == control(10, 2), "control resets to KI 2^-10 and M = 12");
+    check(data == control(4, 2), "control resets to the fast shift 4 and M = 12");
     read(STATUS);
     check(data == 16'd0, "status resets idle");
     read(BAND);
@@ -74,10 +123,20 @@ module anktune_ctrl_tb;
     read(TRIM);
     check(data == 16'd8 && icp == 4'd8, "trim resets to 8");
     read(STEP);
-    check(data == 16'h8000, "step resets to 32 codes");
+    check(data == 16'h6000, "step resets to 24 codes");
     read(ACCUMULATOR);
     check(data == 16'h8000, "accumulator resets to 32 codes");
-    check(!pump_en && div_rst && !pump_cal && !lock && !lol, "pump off and divider held in reset");
+    read(TRACKING);
+    check(data == 16'h0b0b, "tracking shift resets to 11");
+    read(JITTER);
+    check(data == 16'd32, "jitter resets to 2 ps");
+    read(TIMING);
+    check(data == 16'((16 << 10) | (1 << 8) | 8), "timing resets to dwell 16, 1024-cycle average, 8-cycle pump wait");
+    read(TARGET);
+    check(data == 16'h4800, "target resets to 1152");
+    read(CARRY + 5'd7);
+    check(data == 16'd0, "carry steps reset unmeasured");
+    check(!pump_en && div_rst && pfd_rst && !pump_cal && !lock && !lol, "pump off, dividers and PFD held");
     @(posedge ref_clk) rst_n = 1'b1;
     cycles(1);
 
@@ -86,29 +145,48 @@ module anktune_ctrl_tb;
     write(TRIM, 16'd5);
     write(STEP, 16'h5200);
     write(ACCUMULATOR, 16'h0080);
+    write(TRACKING, 16'd4);
     check(coarse == 3'd3 && fine == 4'd7 && icp == 4'd5, "band and trim presets reach the outputs");
     read(ACCUMULATOR);
     check(data == 16'h0080, "accumulator reads back");
     read(STEP);
     check(data == 16'h5200, "step reads back");
     write(CONTROL, ENABLE | control(4, 1));
+    cycles(2);
     read(STATUS);
-    check(!pump_en && div_rst && data == 16'd0, "enable without manual stays idle");
+    check(!pump_en && div_rst && pfd_rst && data == 16'd0 && ratio == 2'd1, "enable without start stays idle");
 
     // MANUAL CLOSED LOOP
+    bench_late = 1'b0;
     write(CONTROL, ENABLE | MANUAL | control(4, 1));
-    read(STATUS);
-    check(pump_en && div_rst == 1'b0 && ratio == 2'd1 && data == 16'd1, "manual mode closes the loop");
-    bb_late = 1'b1;
+    check(div_rst && pfd_rst && !pump_en, "manual mode starts with the dividers held");
+    wait_state(MANUAL_STATE, 4, taken);
+    cycles(5);
+    check(!div_rst && pump_en && pfd_rst, "dividers released and the pump settles with the PFD held");
+    cycles(12);
+    check(!pfd_rst && ratio == 2'd1, "the PFD runs after the first divided edge and the pump wait");
     write(BAND, 16'((2 << 3) | 1));
-    write(ACCUMULATOR, 16'h4000);
     check(coarse == 3'd3, "band writes are ignored while the loop runs");
-    // One decision went by during each write: 1/8 - 2/16 is 0, and the next one underflows
+    write(ACCUMULATOR, 16'h4000);
+    bench_late = 1'b1;
     read(ACCUMULATOR);
-    check(fine == 4'd7 && data == 16'h0000, "accumulator writes are ignored while the loop runs");
-    cycles(1);
+    check(data != 16'h4000, "accumulator writes are ignored while the loop runs");
+    write(TRACKING, 16'd4);
+    write(ACCUMULATOR, 16'h0000);
+
+    // UNDERFLOW WITH PRELOAD
+    write(CONTROL, MANUAL | control(4, 1));
+    write(BAND, 16'((7 << 3) | 3));
+    write(ACCUMULATOR, 16'h0080);
+    bench_late = 1'b0;
+    write(CONTROL, ENABLE | MANUAL | control(4, 1));
+    cycles(20);
     read(ACCUMULATOR);
-    check(fine == 4'd6 && data == 16'h5200 - 16'h0040, "underflow steps fine down with the preload");
+    taken = int'(data);
+    bench_late = 1'b1;
+    cycles(int'(data) / 64 + 2);
+    read(ACCUMULATOR);
+    check(fine == 4'd6 && data > 16'h5000 && data <= 16'h5200, "underflow steps fine down with the preload");
     check(!lol, "no loss of lock while a band is left");
 
     // PINNED AT THE BOTTOM
@@ -116,20 +194,115 @@ module anktune_ctrl_tb;
     write(BAND, 16'((0 << 3) | 3));
     write(ACCUMULATOR, 16'h0000);
     write(CONTROL, ENABLE | MANUAL | control(4, 1));
+    cycles(20);
+    read(STATUS);
+    check(lol && data[7] && data[3:0] == 4'(MANUAL_STATE), "a pinned accumulator with no band left sets lol and pinned");
+    bench_late = 1'b0;
     cycles(2);
     read(STATUS);
-    check(lol && data == 16'h0051, "a pinned accumulator with no band left sets lol and pinned");
-    bb_late = 1'b0;
-    cycles(2);
-    read(STATUS);
-    check(lol && data == 16'h0011, "lol is sticky after the accumulator leaves the rail");
-    write(STATUS, 16'h0010);
+    check(lol && !data[7], "lol is sticky after the accumulator leaves the rail");
+    write(STATUS, 16'h0020);
     check(!lol, "writing 1 to lol clears it");
 
-    // FDIV COUNT
-    cycles(600);
+    // LOCK WINDOWS IN MANUAL MODE
+    cycles(1300);
     read(LAST_COUNT);
     check(data == 16'd256, $sformatf("last count %0d over 256 reference cycles", data));
+    check(!lock, "no lock while every decision is early");
+
+    // RATIO CHANGE WHILE RUNNING
+    write(CONTROL, ENABLE | MANUAL | control(4, 3));
+    check(div_rst && pfd_rst && ratio == 2'd1, "a new ratio holds the dividers before it is applied");
+    cycles(3);
+    check(div_rst && ratio == 2'd3, "the ratio changes while the dividers are held");
+    write(CONTROL, control(4, 2));
+
+    // COLD START
+    bench_drives = 1'b0;
+    write(TRACKING, 16'd11);
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_lock(12500, taken);
+    check(taken > 0, "cold start locks");
+    $display("cold start %0.2f us, coarse %0d fine %0d trim %0d", (taken + 1) * 0.004, coarse, fine, icp);
+    check(taken * 0.004 < 40.0, "cold start within 40 us");
+    read(STATUS);
+    check(data[3:0] == 4'(TRACK) && !data[6] && !lol, "tracking without cal_fail or lol");
+    read(STEP);
+    expected_step = loop.step_units;
+    $display("measured step %0.3f codes, loop %0.3f", data / 1024.0, expected_step);
+    check(data / 1024.0 > expected_step - 0.3 && data / 1024.0 < expected_step + 0.3, "step measured within 0.3 code");
+    $display("trim %0d, ideal %0.2f", icp, ideal_code(1152.0));
+    check(icp >= int'($floor(ideal_code(1152.0))) && icp <= int'($ceil(ideal_code(1152.0))), "trim within one step");
+    read(UNIT);
+    check(data > 16'd40 && data < 16'd120, $sformatf("unit count %0d", data));
+
+    // BAND STEP UNDER DRIFT
+    // The drift runs at about half the tracking slew and stops at the step, so that the
+    // correction sees the step's own error.
+    taken = int'(fine);
+    for (int k = 0; k < 8000 && fine == 4'(taken); k++) begin
+      loop.drift = loop.drift + 0.0000025;
+      cycles(10);
+    end
+    read(CARRY + 5'(fine));
+    carry_before = data / 1024.0;
+    cycles(4500);
+    read(STATUS);
+    check(fine == 4'(taken - 1) && lock && !lol, $sformatf("fine %0d to %0d under drift, lock held", taken, fine));
+    read(CARRY + 5'(fine));
+    $display("carry %0d step %0.3f codes, %0.3f before the step", fine, data / 1024.0, carry_before);
+    check($abs(data / 1024.0 - expected_step) < 0.3 && $abs(data / 1024.0 - expected_step) < $abs(carry_before - expected_step),
+          "the carry's step is corrected toward the loop's after the band step");
+
+    // JITTER REGISTER
+    write(JITTER, 16'd0);
+    cycles(20);
+    read(TRACKING);
+    check(data == 16'h0b0b, "no jitter estimate leaves the tracking register's shift");
+    write(JITTER, 16'd255);
+    cycles(20);
+    read(TRACKING);
+    check(data[11:8] == 4'd11, $sformatf("a large jitter keeps the register's floor, shift %0d", data[11:8]));
+    write(JITTER, 16'd4);
+    cycles(20);
+    read(TRACKING);
+    check(data[11:8] > 4'd11, $sformatf("a small jitter lowers the gain, shift %0d", data[11:8]));
+    write(JITTER, 16'd32);
+    cycles(20);
+
+    // RATIO CHANGE RESTARTS THE SEQUENCE
+    loop.drift = 0.0;
+    write(CONTROL, ENABLE | control(4, 0));
+    check(div_rst && !pump_en, "a new ratio while tracking holds the dividers and the pump");
+    wait_lock(12500, taken);
+    check(taken > 0 && ratio == 2'd0, "relock at M = 10");
+
+    // NO FDIV EDGES
+    loop.stuck = 1'b1;
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_state(CAL_FAIL, 1000, taken);
+    cycles(1);
+    read(STATUS);
+    check(taken > 0 && data[9:8] == 2'd2 && lol && !pump_en, "no fdiv edges end in cal_fail with the pump off");
+    loop.stuck = 1'b0;
+
+    // TARGET OUTSIDE EVERY BAND
+    loop.band_base = 1.0e9;
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_state(CAL_FAIL, 12500, taken);
+    cycles(1);
+    read(STATUS);
+    check(taken > 0 && data[9:8] == 2'd1 && lol && !pump_en, "a target in no band ends in cal_fail");
+    loop.band_base = 4.73e9;
+
+    // TRIM AT A RAIL
+    write(TARGET, 16'hff00);
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_state(CAL_FAIL, 12500, taken);
+    cycles(1);
+    read(STATUS);
+    check(taken > 0 && data[9:8] == 2'd3 && lol && !pump_en && div_rst, "a trim beyond the top code ends in cal_fail");
+    write(TARGET, 16'h4800);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)

@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 what=${1:-all}
 work=${2:-$(mktemp -d /tmp/anktune_logic.XXXXXX)}
 mkdir -p "$work"
-rtl=("$root/rtl/integral_path.sv" "$root/rtl/anktune_ctrl.sv")
+rtl=("$root/rtl/sigma_delta.sv" "$root/rtl/integral_path.sv" "$root/rtl/anktune_ctrl.sv")
 
 for tool in iverilog vvp verilator yosys; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
@@ -28,8 +28,8 @@ bench() {
 }
 
 unit() {
-  bench integral_path_tb '^[0-9]+ passed, 0 failed$' "$root/rtl/integral_path.sv"
-  bench anktune_ctrl_tb '^[0-9]+ passed, 0 failed$' "${rtl[@]}"
+  bench integral_path_tb '^[0-9]+ passed, 0 failed$' "$root/rtl/sigma_delta.sv" "$root/rtl/integral_path.sv"
+  bench anktune_ctrl_tb '^[0-9]+ passed, 0 failed$' "$root/tb/behavioural_loop.sv" "${rtl[@]}"
 }
 
 reset() {

@@ -5,7 +5,7 @@ module cosim_harness (
   input  logic [2:0]  analog_in,     // ref_clk, bb_late, fdiv
   output logic [31:0] integ_high,    // integ[63:32]
   output logic [31:0] integ_low,     // integ[31:0]
-  output logic [15:0] codes,         // coarse, fine, icp, pump_en, pump_cal, ratio, div_rst
+  output logic [16:0] codes,         // coarse, fine, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst
   output logic [17:0] accumulator    // 6.12, not bridged
 );
 
@@ -23,7 +23,7 @@ module cosim_harness (
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
@@ -40,7 +40,8 @@ module cosim_harness (
     .pump_cal  (pump_cal),
     .ratio     (ratio),
     .div_rst   (div_rst),
-    .reg_addr  (3'd0),
+    .pfd_rst   (pfd_rst),
+    .reg_addr  (5'd0),
     .reg_wdata (16'd0),
     .reg_we    (1'b0),
     .reg_rdata (reg_rdata),
@@ -53,17 +54,19 @@ module cosim_harness (
   // the bits whose preset is 1 and the harness sends each bit XOR its preset, so the
   // analog nodes hold the preset codes from the operating point onwards.
   logic [31:0] mask_high, mask_low;
-  logic [15:0] mask_codes;
-  logic [15:0] code_bits;
+  logic [16:0] mask_codes;
+  logic [16:0] code_bits;
   logic [6:0]  units;
 
   // DIVIDER START
   // The dividers are held in reset until +release: (ps), as the start-up sequencer
-  // holds them while the oscillator starts, so that they count from a known state.
-  logic        divider_hold = 1'b0;
+  // holds them while the oscillator starts, so that they count from a known state. The
+  // PFD stays held until the first divided edge after that, and is released on a falling
+  // reference edge, as the logic releases it.
+  logic        divider_hold = 1'b0, pfd_hold = 1'b0;
   integer      release_ps = 0;
 
-  assign code_bits   = {coarse, fine, icp, pump_en, pump_cal, ratio, div_rst | divider_hold};
+  assign code_bits   = {coarse, fine, icp, pump_en, pump_cal, ratio, div_rst | divider_hold, pfd_rst | pfd_hold};
   assign units       = 7'($countones(integ));
   assign integ_high  = integ[63:32] ^ mask_high;
   assign integ_low   = integ[31:0] ^ mask_low;
@@ -97,6 +100,7 @@ module cosim_harness (
     need($value$plusargs("trace:%s", trace_name), "trace");
     need($value$plusargs("release:%d", release_ps), "release");
     divider_hold = (release_ps > 0);
+    pfd_hold = (release_ps > 0);
     trace = $fopen(trace_name, "w");
     if (trace == 0) begin
       $display("Error: cosim_harness: cannot open %s", trace_name);
@@ -110,11 +114,19 @@ module cosim_harness (
     #0 rst_n = 1'b1;
     dut.enable                  <= 1'b1;
     dut.manual                  <= 1'b1;
+    dut.ratio_request           <= 2'(preset_ratio);
     dut.ratio                   <= 2'(preset_ratio);
-    dut.ki_shift                <= 4'(preset_ki_shift);
+    dut.tracking_shift          <= 4'(preset_ki_shift);
+    dut.gain_shift              <= 4'(preset_ki_shift);
     dut.coarse                  <= 3'(preset_coarse);
     dut.icp                     <= 4'(preset_icp);
-    dut.band_step               <= 16'(preset_step);
+    dut.common_step             <= 16'(preset_step);
+    dut.state                   <= dut.MANUAL;
+    dut.phase                   <= 4'd2;
+    dut.div_rst                 <= 1'b0;
+    dut.pump_en                 <= 1'b1;
+    dut.pfd_release             <= 1'b1;
+    dut.track                   <= 1'b1;
     dut.integral.fine           <= 4'(preset_fine);
     dut.integral.accumulator    <= 18'(preset_accumulator);
     dut.integral.integ          <= thermometer(preset_accumulator >>> 12);
@@ -137,6 +149,9 @@ module cosim_harness (
     if (release_ps > 1) begin
       #(release_ps - 1);
       divider_hold = 1'b0;
+      @(posedge fdiv);
+      @(negedge ref_clk);
+      pfd_hold = 1'b0;
     end
   end
 

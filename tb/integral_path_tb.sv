@@ -8,16 +8,16 @@ module integral_path_tb;
   localparam int TOP = (64 << FRACTION) - 1;
 
   logic        ref_clk = 1'b0, rst_n;
-  logic        track = 1'b0, bb_late = 1'b0;
+  logic        track = 1'b0, hold_band = 1'b0, bb_late = 1'b0;
   logic [3:0]  ki_shift = 4'd4;
-  logic [15:0] band_step = 16'h8000;
+  logic [15:0] step_up = 16'h6000, step_down = 16'h6000;
   logic        load_fine = 1'b0, load_accumulator = 1'b0;
   logic [3:0]  load_fine_value = '0;
   logic [17:0] load_accumulator_value = '0;
   logic [3:0]  fine;
   logic [17:0] accumulator;
   logic [63:0] integ;
-  logic        pinned;
+  logic        pinned, stepped_up, stepped_down;
 
   integral_path dut (.*);
 
@@ -128,22 +128,36 @@ module integral_path_tb;
     check(high_cycles >= 15, "a full fraction at the top turns all 64 units on");
 
     // OVERFLOW WITH PRELOAD
-    band_step = 16'h5200;  // 20.5 codes
+    step_up = 16'h5200;  // 20.5 codes
+    step_down = 16'h4c00;  // 19.0 codes
     preset(5, 64 * CODE - CODE / 8);
     track = 1'b1;
     bb_late = 1'b0;
     cycles(1);
     check(fine == 4'd5 && accumulator == 18'(64 * CODE - CODE / 16), "below the top rail");
     cycles(1);
-    check(fine == 4'd6 && accumulator == 18'(64 * CODE - 41 * CODE / 2) && !pinned,
-          "overflow steps fine up and takes the step off in the same cycle");
+    check(fine == 4'd6 && accumulator == 18'(64 * CODE - 41 * CODE / 2) && !pinned && stepped_up && !stepped_down,
+          "overflow steps fine up and takes the upper carry's step off in the same cycle");
+    cycles(1);
+    check(!stepped_up, "the step flag lasts one cycle");
 
     // UNDERFLOW WITH PRELOAD
     preset(5, 0);
     bb_late = 1'b1;
     cycles(1);
-    check(fine == 4'd4 && accumulator == 18'(41 * CODE / 2 - CODE / 16) && !pinned,
-          "underflow steps fine down and adds the step in the same cycle");
+    check(fine == 4'd4 && accumulator == 18'(19 * CODE - CODE / 16) && !pinned && stepped_down && !stepped_up,
+          "underflow steps fine down and adds the lower carry's step in the same cycle");
+
+    // BAND STEPPING HELD
+    hold_band = 1'b1;
+    preset(5, 0);
+    cycles(1);
+    check(fine == 4'd5 && accumulator == 18'd0 && pinned && !stepped_down, "held band steps pin at the bottom");
+    preset(5, TOP);
+    bb_late = 1'b0;
+    cycles(1);
+    check(fine == 4'd5 && accumulator == 18'(TOP) && pinned && !stepped_up, "held band steps pin at the top");
+    hold_band = 1'b0;
 
     // PINNED AT A RAIL
     preset(15, 64 * CODE - CODE / 16);

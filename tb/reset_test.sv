@@ -3,31 +3,31 @@
 // Reset test of anktune_ctrl that fails on any unknown output bit.
 module reset_test;
 
-  localparam int OUTPUT_BITS = 82;
-  localparam int READ_BITS = 8 * 16;
+  localparam int OUTPUT_BITS = 83;
+  localparam int READ_BITS = 32 * 16;
 
   logic        ref_clk = 1'b0, fdiv = 1'b0, bb_late = 1'b0, rst_n;
-  logic [2:0]  reg_addr = '0;
+  logic [4:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
   anktune_ctrl dut (.*);
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {coarse, fine, integ, icp, pump_en, pump_cal, ratio, div_rst, lock, lol};
+  assign outputs = {coarse, fine, integ, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst, lock, lol};
 
   logic [OUTPUT_BITS+READ_BITS-1:0] unknown = '0;
 
-  // Every register is read back, so reg_rdata is checked at all eight addresses
+  // Every register is read back, so reg_rdata is checked at all 32 addresses
   task automatic sample();
-    for (int address = 0; address < 8; address++) begin
-      reg_addr = 3'(address);
+    for (int address = 0; address < 32; address++) begin
+      reg_addr = 5'(address);
       #1;
       for (int i = 0; i < 16; i++)
         if ($isunknown(reg_rdata[i]))

@@ -10,7 +10,6 @@ CASES = Path(__file__).parent / "cases"
 VDD = 0.7
 PERIOD = 4e-9
 FIRST_FALL = 3e-9
-SAMPLE_NETS = cosim.INTEG + cosim.CODES
 
 
 def corner(folder):
@@ -21,17 +20,18 @@ def corner(folder):
     return ngspice.Corner("tt", "tt", VDD, 25.0, 1.0, 1.0, 0.15, header, netlist, folder)
 
 
-def run_logic(folder, preset, late_cycles, cycles, edit=None, first_fall=FIRST_FALL):
+def run_logic(folder, preset, late_cycles, cycles, edit=None, first_fall=FIRST_FALL, pfd_rst=False):
     """Drive the logic with bb_late = 1 for the first late_cycles decisions and 0 after, for cycles decisions."""
+    sample_nets = cosim.driven(pfd_rst)
     stop = first_fall + (cycles - 0.5) * PERIOD
     switch = first_fall + (late_cycles - 0.5) * PERIOD
     ref_levels = (0, VDD) if first_fall == FIRST_FALL else (VDD, 0)
     late = VDD if late_cycles > 0 else 0.0
-    lines = cosim.netlist(folder, preset, VDD)
+    lines = cosim.netlist(folder, preset, VDD, pfd_rst=pfd_rst)
     if edit:
         lines = edit(lines)
-    probes = [f"meas tran {net}_start find v({net}) at=1p" for net in SAMPLE_NETS]
-    probes += [f"meas tran {net}_end find v({net}) at={stop - 10e-12:.6g}" for net in SAMPLE_NETS]
+    probes = [f"meas tran {net}_start find v({net}) at=1p" for net in sample_nets]
+    probes += [f"meas tran {net}_end find v({net}) at={stop - 10e-12:.6g}" for net in sample_nets]
     probes = "\n".join(probes)
     body = f"""vref ref_source 0 pulse({ref_levels[0]} {ref_levels[1]} 1n 20p 20p 1.98n {PERIOD})
 rref ref_source ref_clk 2k
@@ -47,11 +47,11 @@ tran 20p {stop:.6g}
 """
     log = ngspice.run(corner(folder), "cosim_demo", body, timeout=120)
     levels = ngspice.values(log)
-    missing = [net for net in SAMPLE_NETS for when in ("start", "end") if f"{net}_{when}" not in levels]
+    missing = [net for net in sample_nets for when in ("start", "end") if f"{net}_{when}" not in levels]
     if missing:
         raise BenchError(f"no level measured for {missing[:4]}")
     trace = cosim.read_run(folder, log)
-    return trace, {when: {net: levels[f"{net}_{when}"] for net in SAMPLE_NETS} for when in ("start", "end")}
+    return trace, {when: {net: levels[f"{net}_{when}"] for net in sample_nets} for when in ("start", "end")}
 
 
 def codes(levels):
@@ -64,9 +64,12 @@ def codes(levels):
     units = sum(integ)
     assert integ == [1] * units + [0] * (64 - units), "integ is not a thermometer code"
     word = lambda name, width: sum(bits[f"{name}{k}"] << k for k in range(width))
-    return {"units": units, "fine": word("fine", 4), "coarse": word("coarse", 3), "icp": word("icp", 4),
-            "ratio": word("ratio", 2), "pump_en": bits["pump_en"], "pump_cal": bits["pump_cal"],
-            "div_rst": bits["div_rst"]}
+    decoded = {"units": units, "fine": word("fine", 4), "coarse": word("coarse", 3), "icp": word("icp", 4),
+               "ratio": word("ratio", 2), "pump_en": bits["pump_en"], "pump_cal": bits["pump_cal"],
+               "div_rst": bits["div_rst"]}
+    if "pfd_rst" in bits:
+        decoded["pfd_rst"] = bits["pfd_rst"]
+    return decoded
 
 
 def expected(preset, units, fine):
@@ -117,7 +120,7 @@ def test_a_reference_high_at_the_operating_point_loses_no_edge(tmp_path):
 
 def test_a_wrong_preset_mask_stops_the_deck(tmp_path):
     preset = cosim.Preset(coarse=2, fine=5, accumulator=10.0, icp=8)
-    right = f"+mask_codes:{(2 << 13 | 5 << 9 | 8 << 5 | 1 << 4 | 2 << 1):x}"
+    right = f"+mask_codes:{(2 << 14 | 5 << 10 | 8 << 6 | 1 << 5 | 2 << 2):x}"
 
     def wrong(lines):
         assert right in lines
@@ -134,7 +137,9 @@ def test_preset_levels_known_answer():
     assert [levels[f"fine{k}"] for k in range(4)] == [0, 0, 1, 1]
     assert [levels[f"icp{k}"] for k in range(4)] == [1, 1, 0, 0]
     assert [levels["ratio0"], levels["ratio1"]] == [1, 0]
-    assert (levels["pump_en"], levels["pump_cal"], levels["div_rst"]) == (1, 0, 0)
+    assert (levels["pump_en"], levels["pump_cal"], levels["div_rst"], levels["pfd_rst"]) == (1, 0, 0, 0)
+    held = cosim.Preset(coarse=5, fine=12, accumulator=2.5, icp=3, ratio=1, release_ps=500).levels()
+    assert (held["div_rst"], held["pfd_rst"]) == (1, 1)
 
 
 def test_preset_out_of_range_or_off_grid_fails():
@@ -171,6 +176,39 @@ def test_dividers_are_held_until_release(tmp_path):
     _, levels = run_logic(tmp_path, preset, late_cycles=0, cycles=3)
     assert codes(levels["start"])["div_rst"] == 1
     assert codes(levels["end"])["div_rst"] == 0
+    assert "pfd_rst" not in levels["start"]
+
+
+def pfd_rst_level(folder, release_ps, stop):
+    """pfd_rst on its analog net at stop, with the divided clock first rising 5.1 ns into the run."""
+    preset = cosim.Preset(coarse=2, fine=7, accumulator=30.0, icp=8, release_ps=release_ps)
+    body = f"""vref ref_source 0 pulse(0 {VDD} 1n 20p 20p 1.98n {PERIOD})
+rref ref_source ref_clk 2k
+vlate late_source 0 0
+rlate late_source bb_late 2k
+vdiv div_source 0 pulse(0 {VDD} 5.1n 20p 20p 1.98n {PERIOD})
+rdiv div_source fdiv 2k
+{cosim.netlist(folder, preset, VDD, pfd_rst=True)}
+.control
+tran 20p {stop:.6g}
+meas tran pfd_start find v(pfd_rst) at=1p
+meas tran pfd_end find v(pfd_rst) at={stop - 10e-12:.6g}
+.endc
+"""
+    log = ngspice.run(corner(folder), "cosim_pfd", body, timeout=120)
+    cosim.read_run(folder, log)
+    levels = ngspice.values(log)
+    return levels["pfd_start"], levels["pfd_end"]
+
+
+def test_pfd_is_held_past_release_until_a_falling_reference_edge_after_fdiv(tmp_path):
+    # Release at 2 ns, first fdiv edge at 5.1 ns, next falling reference edge at 7 ns
+    start, before = pfd_rst_level(tmp_path, 2000, 6.9e-9)
+    assert start > 0.95 * VDD and before > 0.95 * VDD
+    start, after = pfd_rst_level(tmp_path, 2000, 7.2e-9)
+    assert after < 0.05 * VDD
+    start, running = pfd_rst_level(tmp_path, 0, 2e-9)
+    assert start < 0.05 * VDD and running < 0.05 * VDD
 
 
 def test_logic_ahead_is_counted_and_a_dropped_event_fails(tmp_path):
