@@ -69,12 +69,9 @@ module anktune_ctrl (
   localparam logic [12:0] BIAS_CYCLES    = 13'd250;
   localparam logic [12:0] EDGE_TIMEOUT   = 13'd256;
   localparam logic [12:0] COUNT_SETTLE   = 13'd4;
-  localparam logic [12:0] ACQUIRE_CYCLES = 13'd256;
+  localparam logic [12:0] ACQUIRE_CYCLES = 13'd128;
   localparam logic [12:0] MANUAL_HOLD    = 13'd4;
   localparam logic [12:0] BALANCE        = 13'd32;    // late decisions within 128 +- 32 of 256
-  localparam logic [21:0] ROOM_LOW       = 22'd1 << 16;   // pump_cal raises the accumulator by a few codes
-  localparam logic [21:0] ROOM_HIGH      = 22'd58 << 16;
-  localparam logic [3:0]  RETRIES        = 4'd3;
   localparam logic [3:0]  CORRECTION_WINDOWS = 4'd15;
 
   // Limit on KI x unit count for the integral zero at fc/12, per 1/16 ps of jitter, in units
@@ -87,7 +84,7 @@ module anktune_ctrl (
   logic [3:0]  fast_shift, tracking_shift, rule_shift, tracking_used;
   logic [7:0]  jitter, pump_wait;
   logic [1:0]  average_select;
-  logic [5:0]  gear_dwell;
+  logic [2:0]  stage_log, gear_step;
   logic [15:0] target;
 
   logic write_control, write_status, write_band, write_trim, write_step, write_accumulator;
@@ -114,7 +111,8 @@ module anktune_ctrl (
       jitter         <= DESIGN_JITTER;
       pump_wait      <= 8'd8;
       average_select <= 2'd1;
-      gear_dwell     <= 6'd16;
+      stage_log      <= 3'd6;
+      gear_step      <= 3'd3;
       target         <= DESIGN_TARGET;
     end else begin
       if (write_control) begin
@@ -130,7 +128,8 @@ module anktune_ctrl (
       if (write_timing) begin
         pump_wait      <= reg_wdata[7:0];
         average_select <= reg_wdata[9:8];
-        gear_dwell     <= reg_wdata[15:10];
+        stage_log      <= reg_wdata[12:10];
+        gear_step      <= reg_wdata[15:13];
       end
       if (write_target)
         target <= reg_wdata;
@@ -176,13 +175,13 @@ module anktune_ctrl (
     end
 
   // INTEGRAL PATH
-  logic        track, hold_band, pinned, stepped_up, stepped_down;
+  logic        track, hold_band, pinned, stepped_up, stepped_down, pulling, pull_late;
   logic [3:0]  gain_shift;
   logic [15:0] common_step, step_up, step_down;
   logic [15:0] carry_step [15];
-  logic        load_fine, load_accumulator, sequencer_fine, sequencer_accumulator;
+  logic        load_fine, load_accumulator, sequencer_fine, sequencer_accumulator, gear_load;
   logic [3:0]  load_fine_value, sequencer_fine_value;
-  logic [17:0] load_accumulator_value, sequencer_accumulator_value, accumulator;
+  logic [17:0] load_accumulator_value, sequencer_accumulator_value, gear_load_value, accumulator;
   logic        open_loop;
 
   // A carry without a measured step of its own uses the common step
@@ -199,15 +198,16 @@ module anktune_ctrl (
 
   assign load_fine              = sequencer_fine || (write_band && open_loop);
   assign load_fine_value        = sequencer_fine ? sequencer_fine_value : reg_wdata[6:3];
-  assign load_accumulator       = sequencer_accumulator || (write_accumulator && open_loop);
-  assign load_accumulator_value = sequencer_accumulator ? sequencer_accumulator_value : {reg_wdata, 2'b00};
+  assign load_accumulator       = sequencer_accumulator || gear_load || (write_accumulator && open_loop);
+  assign load_accumulator_value = sequencer_accumulator ? sequencer_accumulator_value
+                                : gear_load ? gear_load_value : {reg_wdata, 2'b00};
 
   integral_path integral (
     .ref_clk                (ref_clk),
     .rst_n                  (rst_n),
     .track                  (track),
     .hold_band              (hold_band),
-    .bb_late                (bb_late),
+    .bb_late                (pulling ? pull_late : bb_late),
     .ki_shift               (gain_shift),
     .step_up                (step_up),
     .step_down              (step_down),
@@ -272,31 +272,81 @@ module anktune_ctrl (
     end
 
   // GAIN GEARS
-  // The gain falls from the fast shift by one step each dwell until it reaches the tracking shift.
-  logic gear_start, gearing, gear_done, fast_gain;
-  logic [5:0] dwell_left;
+  // The fast gain holds until the decisions of a 32-cycle window balance, so that a preload
+  // error of several codes is slewed out first. The shift then rises by gear_step at the end of
+  // each stage of 2^stage_log cycles until it reaches the tracking shift. Every window ends by
+  // loading the accumulator with its mean over the window, which removes the phase of the
+  // bang-bang limit cycle that the higher gain left behind. A window with a band step in it ends
+  // without the load.
+  localparam logic [5:0] SETTLE_LOW     = 6'd8;    // late decisions of 32
+  localparam logic [5:0] SETTLE_HIGH    = 6'd24;
+  localparam logic [3:0] SETTLE_WINDOWS = 4'd15;
+
+  logic        gear_start, gearing, gear_done, fast_gain, settling, window_stepped_gear;
+  logic [5:0]  settle_late, settle_late_next;
+  logic [6:0]  stage_left;
+  logic [3:0]  settle_windows;
+  logic [24:0] stage_sum, stage_sum_next;
+  logic [17:0] stage_mean;
+  logic [4:0]  next_shift;
+
+  assign settle_late_next = settle_late + {5'd0, bb_late};
+  assign stage_sum_next   = stage_sum + {7'd0, accumulator};
+  assign stage_mean       = settling ? 18'(stage_sum_next >> 5) : 18'(stage_sum_next >> stage_log);
+  assign next_shift       = {1'b0, gain_shift} + {2'b00, gear_step};
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      gearing    <= 1'b0;
-      gear_done  <= 1'b0;
-      dwell_left <= '0;
-      gain_shift <= 4'd11;
+      gearing             <= 1'b0;
+      gear_done           <= 1'b0;
+      gear_load           <= 1'b0;
+      gear_load_value     <= '0;
+      settling            <= 1'b0;
+      settle_late         <= '0;
+      settle_windows      <= '0;
+      stage_left          <= '0;
+      stage_sum           <= '0;
+      window_stepped_gear <= 1'b0;
+      gain_shift          <= 4'd11;
     end else begin
       gear_done <= 1'b0;
+      gear_load <= 1'b0;
       if (gear_start) begin
-        gearing    <= 1'b1;
-        gain_shift <= fast_shift;
-        dwell_left <= gear_dwell;
+        gearing             <= 1'b1;
+        settling            <= 1'b1;
+        settle_late         <= '0;
+        settle_windows      <= '0;
+        stage_left          <= 7'd31;
+        stage_sum           <= '0;
+        window_stepped_gear <= 1'b0;
+        gain_shift          <= fast_shift;
       end else if (gearing) begin
-        if (dwell_left != 6'd0)
-          dwell_left <= dwell_left - 6'd1;
-        else if (gain_shift >= tracking_used) begin
-          gearing   <= 1'b0;
-          gear_done <= 1'b1;
-        end else begin
-          gain_shift <= gain_shift + 4'd1;
-          dwell_left <= gear_dwell;
+        stage_sum           <= stage_sum_next;
+        settle_late         <= settle_late_next;
+        window_stepped_gear <= window_stepped_gear || stepped_up || stepped_down;
+        if (stage_left != 7'd0)
+          stage_left <= stage_left - 7'd1;
+        else begin
+          stage_sum           <= '0;
+          settle_late         <= '0;
+          window_stepped_gear <= 1'b0;
+          if (settling && !(settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH)
+              && settle_windows != SETTLE_WINDOWS) begin
+            settle_windows <= settle_windows + 4'd1;
+            stage_left     <= 7'd31;
+          end else begin
+            settling   <= 1'b0;
+            stage_left <= 7'((8'd1 << stage_log) - 8'd1);
+            if (!window_stepped_gear && !stepped_up && !stepped_down) begin
+              gear_load       <= 1'b1;
+              gear_load_value <= stage_mean;
+            end
+            if (gain_shift >= tracking_used) begin
+              gearing   <= 1'b0;
+              gear_done <= 1'b1;
+            end else
+              gain_shift <= (next_shift > {1'b0, tracking_used}) ? tracking_used : next_shift[3:0];
+          end
         end
       end else if (fast_gain)
         gain_shift <= fast_shift;
@@ -449,6 +499,8 @@ module anktune_ctrl (
       best_code             <= '0;
       trim_code             <= '0;
       good_windows          <= '0;
+      pulling               <= 1'b0;
+      pull_late             <= 1'b0;
       correcting            <= 1'b0;
       correction_armed      <= 1'b0;
       correction_up         <= 1'b0;
@@ -492,6 +544,7 @@ module anktune_ctrl (
         track       <= 1'b0;
         hold_band   <= 1'b0;
         fast_gain   <= 1'b0;
+        pulling     <= 1'b0;
         lock        <= 1'b0;
       end else if (manual_now && (state != MANUAL || ratio_write)) begin
         state       <= MANUAL;
@@ -504,6 +557,7 @@ module anktune_ctrl (
         track       <= 1'b0;
         hold_band   <= 1'b0;
         fast_gain   <= 1'b0;
+        pulling     <= 1'b0;
         lock        <= 1'b0;
       end else if (!manual_now && (start_write || (ratio_write && !open_loop))) begin
         state                       <= RESET;
@@ -516,6 +570,7 @@ module anktune_ctrl (
         track                       <= 1'b0;
         hold_band                   <= 1'b0;
         fast_gain                   <= 1'b0;
+        pulling                     <= 1'b0;
         lock                        <= 1'b0;
         cal_fail                    <= 1'b0;
         fail_cause                  <= '0;
@@ -763,52 +818,58 @@ module anktune_ctrl (
               end
               default:
                 if (gear_done) begin
-                  state <= STEP_MEASURE;
+                  state <= GAIN_TRIM;
                   phase <= 4'd0;
                   tries <= '0;
                 end
             endcase
 
-          // STEP MEASUREMENT
-          // The settled accumulator is averaged at fine k, then at the neighbour that keeps it
-          // inside 0 to 63 with band stepping held. A pinned accumulator voids the measurement.
-          STEP_MEASURE:
+          // GAIN TRIM
+          // In the band that the search centred, pump_cal lifts vprop by Ical x R and the settled
+          // accumulator rises by the shift. Shift times unit count times the Icp/Ical ratio of each
+          // code is compared with the target. Band stepping is held, and a pinned average repeats
+          // the trim once in the neighbouring band.
+          GAIN_TRIM:
             case (phase)
               4'd0: begin
-                window_length <= 2'd0;
+                hold_band     <= 1'b1;
+                window_length <= average_select;
                 window_start  <= 1'b1;
                 phase         <= 4'd1;
               end
-              4'd1:
+              4'd1, 4'd3:
                 if (window_done) begin
-                  if (window_stepped || window_pinned) begin
-                    if (tries == RETRIES) begin
+                  if (window_pinned) begin
+                    pump_cal <= 1'b0;
+                    if (tries != 4'd0) begin
                       state      <= CAL_FAIL;
-                      fail_cause <= FAIL_BAND;
+                      fail_cause <= FAIL_TRIM;
                     end else begin
-                      tries <= tries + 4'd1;
-                      phase <= 4'd0;
+                      tries                 <= 4'd1;
+                      sequencer_fine        <= 1'b1;
+                      sequencer_accumulator <= 1'b1;
+                      if ((accumulator >= 18'd32 << 12 && fine != 4'd15) || fine == 4'd0) begin
+                        sequencer_fine_value        <= fine + 4'd1;
+                        sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
+                      end else begin
+                        sequencer_fine_value        <= fine - 4'd1;
+                        sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
+                                                       ? 18'h3ffff : accumulator + {step_down, 2'd0};
+                      end
+                      gear_start <= 1'b1;
+                      phase      <= 4'd4;
                     end
+                  end else if (phase == 4'd1) begin
+                    base_average  <= window_average;
+                    first_average <= window_average;
+                    first_band    <= fine;
+                    pump_cal      <= 1'b1;
+                    gear_start    <= 1'b1;
+                    phase         <= 4'd2;
                   end else begin
-                    first_average  <= window_average;
-                    first_band     <= fine;
-                    hold_band      <= 1'b1;
-                    sequencer_fine <= 1'b1;
-                    sequencer_accumulator <= 1'b1;
-                    if ((window_average >= 22'd32 << 16 && fine != 4'd15) || fine == 4'd0) begin
-                      other_up                    <= 1'b1;
-                      other_band                  <= fine + 4'd1;
-                      sequencer_fine_value        <= fine + 4'd1;
-                      sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
-                    end else begin
-                      other_up                    <= 1'b0;
-                      other_band                  <= fine - 4'd1;
-                      sequencer_fine_value        <= fine - 4'd1;
-                      sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
-                                                     ? 18'h3ffff : accumulator + {step_down, 2'd0};
-                    end
-                    gear_start <= 1'b1;
-                    phase      <= 4'd2;
+                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, base_average})) >>> 4);
+                    pump_cal       <= 1'b0;
+                    phase          <= 4'd5;
                   end
                 end
               4'd2:
@@ -817,88 +878,17 @@ module anktune_ctrl (
                   window_start  <= 1'b1;
                   phase         <= 4'd3;
                 end
-              4'd3:
-                if (window_done) begin
-                  other_average <= window_average;
-                  phase         <= 4'd4;
-                  step_void     <= window_pinned;
-                end
-              default: begin
-                // 6.16 difference rounded to the 6.10 step
-                if (!step_void && step_difference > 24'sd0 && step_difference < 24'sd64 <<< 16) begin
-                  common_step <= 16'((step_difference + 24'sd32) >>> 6);
-                  carry_step[other_up ? first_band : other_band] <= 16'((step_difference + 24'sd32) >>> 6);
-                end else
-                  step_void <= 1'b1;
-                state <= GAIN_TRIM;
-                phase <= 4'd0;
-                tries <= '0;
-              end
-            endcase
-
-          // GAIN TRIM
-          // pump_cal lifts vprop by Ical x R. The settled accumulator moves by the shift, which
-          // times the unit count and the Icp/Ical ratio of each code is compared with the target.
-          GAIN_TRIM:
-            case (phase)
-              4'd0:
-                if (!step_void && other_average >= ROOM_LOW && other_average <= ROOM_HIGH) begin
-                  base_average <= other_average;
-                  phase        <= 4'd3;
-                end else begin
-                  sequencer_fine              <= 1'b1;
-                  sequencer_fine_value        <= first_band;
-                  sequencer_accumulator       <= 1'b1;
-                  sequencer_accumulator_value <= first_average[21:4];
-                  gear_start                  <= 1'b1;
-                  phase                       <= 4'd1;
-                end
-              4'd1, 4'd4:
-                if (gear_done) begin
-                  window_length <= average_select;
-                  window_start  <= 1'b1;
-                  phase         <= phase + 4'd1;
-                end
-              4'd2, 4'd5:
-                if (window_done) begin
-                  if (window_pinned) begin
-                    pump_cal <= 1'b0;
-                    if (tries != 4'd0 || step_void) begin
-                      state      <= CAL_FAIL;
-                      fail_cause <= FAIL_TRIM;
-                    end else begin
-                      // Repeat in the other measured band
-                      tries                       <= 4'd1;
-                      sequencer_fine              <= 1'b1;
-                      sequencer_accumulator       <= 1'b1;
-                      sequencer_fine_value        <= (fine == first_band) ? other_band : first_band;
-                      sequencer_accumulator_value <= (fine == first_band) ? other_average[21:4] : first_average[21:4];
-                      gear_start                  <= 1'b1;
-                      phase                       <= 4'd1;
-                    end
-                  end else if (phase == 4'd2) begin
-                    base_average <= window_average;
-                    phase        <= 4'd3;
-                  end else begin
-                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, base_average})) >>> 4);
-                    pump_cal       <= 1'b0;
-                    gear_start     <= 1'b1;
-                    phase          <= 4'd6;
-                  end
-                end
-              4'd3: begin
-                pump_cal   <= 1'b1;
-                gear_start <= 1'b1;
-                phase      <= 4'd4;
-              end
-              4'd6: begin
+              4'd4:
+                if (gear_done)
+                  phase <= 4'd0;
+              4'd5: begin
                 candidate     <= (product <<< 2) + (product <<< 1);
                 best_distance <= {1'b0, {39{1'b1}}};
                 best_code     <= '0;
                 trim_code     <= '0;
-                phase         <= 4'd7;
+                phase         <= 4'd6;
               end
-              4'd7: begin
+              4'd6: begin
                 if (distance < best_distance) begin
                   best_distance <= distance;
                   best_code     <= trim_code;
@@ -906,29 +896,89 @@ module anktune_ctrl (
                 candidate <= candidate + product;
                 trim_code <= trim_code + 4'd1;
                 if (trim_code == 4'd15)
-                  phase <= 4'd8;
+                  phase <= 4'd7;
               end
-              // The gear back to the tracking gain runs on into the first lock window
-              default: begin
+              default:
                 // Beyond half a step past either end of the trim, no code meets the target
                 if (product <= 40'sd0 || (best_code == 4'd0 && (goal <<< 1) < product * 40'sd11)
                     || (best_code == 4'd15 && (goal <<< 1) > product * 40'sd43)) begin
                   state      <= CAL_FAIL;
                   fail_cause <= FAIL_TRIM;
                 end else begin
-                  icp          <= best_code;
-                  hold_band    <= 1'b0;
-                  good_windows <= '0;
-                  correcting   <= 1'b0;
-                  state        <= TRACK;
-                  phase        <= 4'd0;
+                  state <= STEP_MEASURE;
+                  phase <= 4'd0;
                 end
+            endcase
+
+          // STEP MEASUREMENT
+          // The trim's base average at fine k is the first reading, and the trim code found is
+          // held back until the second. The second is taken at the
+          // neighbour that keeps the accumulator inside 0 to 63, preloaded from the base average
+          // by the stored step. A pinned accumulator voids the measurement, and the loop returns
+          // to fine k.
+          STEP_MEASURE:
+            case (phase)
+              4'd0: begin
+                sequencer_fine        <= 1'b1;
+                sequencer_accumulator <= 1'b1;
+                if ((first_average >= 22'd32 << 16 && fine != 4'd15) || fine == 4'd0) begin
+                  other_up                    <= 1'b1;
+                  other_band                  <= fine + 4'd1;
+                  sequencer_fine_value        <= fine + 4'd1;
+                  sequencer_accumulator_value <= (first_average[21:4] > {step_up, 2'd0})
+                                                 ? first_average[21:4] - {step_up, 2'd0} : 18'd0;
+                end else begin
+                  other_up                    <= 1'b0;
+                  other_band                  <= fine - 4'd1;
+                  sequencer_fine_value        <= fine - 4'd1;
+                  sequencer_accumulator_value <= ({1'b0, first_average[21:4]} + {1'b0, step_down, 2'd0} > 19'h3ffff)
+                                                 ? 18'h3ffff : first_average[21:4] + {step_down, 2'd0};
+                end
+                gear_start <= 1'b1;
+                phase      <= 4'd1;
+              end
+              4'd1:
+                if (gear_done) begin
+                  window_length <= 2'd0;
+                  window_start  <= 1'b1;
+                  phase         <= 4'd2;
+                end
+              4'd2:
+                if (window_done) begin
+                  other_average <= window_average;
+                  step_void     <= window_pinned;
+                  phase         <= 4'd3;
+                end
+              default: begin
+                // 6.16 difference rounded to the 6.10 step
+                if (!step_void && step_difference > 24'sd0 && step_difference < 24'sd64 <<< 16) begin
+                  common_step <= 16'((step_difference + 24'sd32) >>> 6);
+                  carry_step[other_up ? first_band : other_band] <= 16'((step_difference + 24'sd32) >>> 6);
+                end else begin
+                  sequencer_fine              <= 1'b1;
+                  sequencer_fine_value        <= first_band;
+                  sequencer_accumulator       <= 1'b1;
+                  sequencer_accumulator_value <= first_average[21:4];
+                  gear_start                  <= 1'b1;
+                end
+                // The new trim moves vprop through the PFD-pump offset, so it is applied only
+                // after both readings. The gear back to the tracking gain runs on into the first
+                // lock window.
+                icp          <= best_code;
+                hold_band    <= 1'b0;
+                good_windows <= '0;
+                correcting   <= 1'b0;
+                state        <= TRACK;
+                phase        <= 4'd0;
               end
             endcase
 
           // CLOSED LOOP AND LOCK
           // Lock after four windows within one count of 256 and a balanced last window. lol on
           // a count error of two, or pinned with no band left, never on a run of equal decisions.
+          // A count error also starts a frequency pull: the accumulator moves at the fast gain in
+          // the direction that the count gives, since the BBPD alone has no sense of frequency
+          // once cycles slip, until a window counts within one.
           TRACK: begin
             if (!window_busy && !window_start) begin
               window_length <= 2'd0;
@@ -937,10 +987,20 @@ module anktune_ctrl (
             if (window_done) begin
               good_windows <= count_good ? ((good_windows == 3'd4) ? 3'd4 : good_windows + 3'd1) : 3'd0;
               if (count_lost) begin
-                lock <= 1'b0;
-                lol  <= 1'b1;
-              end else if (count_good && balanced && good_windows >= 3'd3)
-                lock <= 1'b1;
+                lock      <= 1'b0;
+                lol       <= 1'b1;
+                pulling   <= 1'b1;
+                pull_late <= window_count < SEARCH_COUNT;
+                fast_gain <= 1'b1;
+              end else begin
+                if (count_good && balanced && good_windows >= 3'd3)
+                  lock <= 1'b1;
+                if (pulling) begin
+                  pulling    <= 1'b0;
+                  fast_gain  <= 1'b0;
+                  gear_start <= 1'b1;
+                end
+              end
             end
             if (pinned) begin
               lock <= 1'b0;
@@ -958,7 +1018,9 @@ module anktune_ctrl (
               correction_carry   <= stepped_up ? fine - 4'd1 : fine;
               correction_after   <= accumulator;
             end else if (window_done && correcting) begin
-              if (!correction_armed)
+              if (count_lost)
+                correcting <= 1'b0;
+              else if (!correction_armed)
                 correction_armed <= 1'b1;
               else if (window_stepped || window_pinned)
                 correcting <= 1'b0;
@@ -1014,7 +1076,7 @@ module anktune_ctrl (
         LAST_COUNT:  reg_rdata = {4'd0, last_count};
         TRACKING:    reg_rdata = {4'd0, tracking_used, 4'd0, tracking_shift};
         JITTER:      reg_rdata = {8'd0, jitter};
-        TIMING:      reg_rdata = {gear_dwell, average_select, pump_wait};
+        TIMING:      reg_rdata = {gear_step, stage_log, average_select, pump_wait};
         UNIT:        reg_rdata = {4'd0, unit_count};
         SHIFT:       reg_rdata = shift_read;
         TARGET:      reg_rdata = target;
