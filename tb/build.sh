@@ -7,7 +7,7 @@ work=${2:-$(mktemp -d /tmp/anktune_logic.XXXXXX)}
 mkdir -p "$work"
 rtl=("$root/rtl/sigma_delta.sv" "$root/rtl/integral_path.sv" "$root/rtl/anktune_ctrl.sv")
 
-for tool in iverilog vvp verilator yosys; do
+for tool in iverilog vvp verilator yosys python3; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
 done
 
@@ -36,10 +36,19 @@ reset() {
   bench reset_test '^unknown_outputs = 0$' "${rtl[@]}"
 }
 
+# The bench around the loop model, then the reset test; a case that could not run makes the exit non-zero
+logic() {
+  local status=0
+  python3 "$root/tb/logic_bench.py" "$work/logic_bench" | tee "$work/logic_bench.log" || status=1
+  reset
+  return $status
+}
+
 case $what in
   lint)  lint ;;
   unit)  unit ;;
   reset) reset ;;
+  logic) logic ;;
   all)   lint; unit; reset ;;
-  *)     echo "usage: tb/build.sh [lint|unit|reset|all] [work folder]" >&2; exit 1 ;;
+  *)     echo "usage: tb/build.sh [lint|unit|reset|logic|all] [work folder]" >&2; exit 1 ;;
 esac

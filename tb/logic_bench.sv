@@ -281,6 +281,8 @@ module logic_bench;
       $display("first %0d %0.4f (ideal %0.4f), other %0d %0.4f (ideal %0.4f), vprop %0.4f", ctrl.first_band,
                ctrl.first_average / 65536.0, ideal_accumulator(ctrl.first_band), ctrl.other_band,
                ctrl.other_average / 65536.0, ideal_accumulator(ctrl.other_band), model.vprop);
+    $display("summary lock %0.2f us, band %0d/%0d, trim %0d (ideal %0.2f), step %0.3f", taken * 0.004, coarse,
+             fine, icp, ideal_code(), ctrl.common_step / 1024.0);
     $display("lock_us = %0.3f", taken * 0.004);
   endtask
 
@@ -290,6 +292,8 @@ module logic_bench;
     real jump;
     write_register(CONTROL, control_word(ratio_code, 1'b0, 1'b1));
     wait_state(UNIT_SIZE, 5000, taken);
+    // the chosen fine code is loaded one cycle after the state changes
+    cycles(2);
     jump = temperature_for(coarse, fine, code);
     if (taken < 0 || jump < -999.0) begin
       check(1'b0, $sformatf("no temperature puts band %0d/%0d at code %0.0f", coarse, fine, code));
@@ -305,6 +309,9 @@ module logic_bench;
           "the settled code lies near the aim");
     check(!ctrl.step_void, "the measurement is not void");
     judge_step(ctrl.other_up ? ctrl.first_band : ctrl.other_band, ctrl.common_step / 1024.0, "measured step");
+    $display("summary settled %0.2f at fine %0d, step %0.3f against %0.3f", ctrl.first_average / 65536.0,
+             ctrl.first_band, ctrl.common_step / 1024.0,
+             model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
   endtask
 
   // Temperature ramp through one band step
@@ -319,13 +326,21 @@ module logic_bench;
     end
     cycles(1000);
     start_fine = int'(fine);
-    // toward the nearer rail: heat slows the ring, which lowers the accumulator
-    rate = (ctrl.accumulator < 18'd32 << 12 ? RAMP_RATE : -RAMP_RATE) / REFERENCE;
+    // Heat slows the ring, which lowers the accumulator. The ramp leaves a corner at the end of the
+    // range inward, and otherwise heads for the nearer rail.
+    if (temperature >= 125.0)
+      rate = -RAMP_RATE / REFERENCE;
+    else if (temperature <= -40.0)
+      rate = RAMP_RATE / REFERENCE;
+    else
+      rate = (ctrl.accumulator < 18'd32 << 12 ? RAMP_RATE : -RAMP_RATE) / REFERENCE;
     peak_error = 0.0;
     watch_error = 1;
     step_cycle = -1;
-    for (int k = 0; k < 3000000 && temperature > -40.0 && temperature < 125.0; k++) begin
+    for (int k = 0; k < 3000000; k++) begin
       @(posedge ref_clk);
+      if (temperature + rate < -40.0 || temperature + rate > 125.0)
+        break;
       temperature = temperature + rate;
       if (step_cycle < 0 && fine != 4'(start_fine)) begin
         step_cycle = k;
@@ -346,6 +361,9 @@ module logic_bench;
     carry = int'(fine) > start_fine ? start_fine : int'(fine);
     read_register(5'(CARRY + 5'(carry)), data);
     judge_step(carry, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0, "corrected step");
+    $display("summary fine %0d to %0d, peak phase error %0.2f ps after the step, carry step %0.3f against %0.3f",
+             start_fine, fine, peak_error * 1e12, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0,
+             model.step_codes[coarse][carry]);
   endtask
 
   task automatic case_fail(input logic [1:0] cause, input string what);
@@ -354,7 +372,7 @@ module logic_bench;
     cold_start(ratio_code, COLD_LIMIT + 2500, taken);
     cycles(2);
     read_register(STATUS, data);
-    $display("status %h after the start", data);
+    $display("summary status %h, cause %0d, after %0.2f us", data, data[9:8], taken < 0 ? $realtime / 1.0e6 : 0.0);
     if (ctrl.state == CAL_FAIL && data[6] && data[9:8] == cause && lol && !pump_en && !pump_cal && div_rst && pfd_rst) begin
       cal_fail_cases++;
       check(1'b1, $sformatf("%s ends in cal_fail with the pump off and lol set", what));
@@ -403,12 +421,15 @@ module logic_bench;
         taken = k;
     end
     $display("lock regained after %0d cycles", taken);
+    $display("summary longest run of equal decisions %0d without lol, lock regained %0d cycles after a 40 C step",
+             longest, taken);
     check(taken >= 0 && lol, "lock is regained and lol stays set");
   endtask
 
-  // Register traffic in every state of a cold start gives the same result as a quiet one
+  // Register traffic in every calibration state gives the same result as a quiet cold start
   task automatic case_registers();
     int taken;
+    real started;
     logic [3:0] quiet_coarse, quiet_fine, quiet_icp, state;
     logic [15:0] data;
     cold_start(ratio_code, COLD_LIMIT + 2500, taken);
@@ -418,10 +439,12 @@ module logic_bench;
     write_register(CONTROL, 16'd0);
     cycles(10);
     write_register(CONTROL, control_word(ratio_code, 1'b0, 1'b1));
+    started = $realtime;
     state = ctrl.state;
     taken = -1;
     for (int k = 0; k < COLD_LIMIT + 2500 && taken < 0; k++) begin
-      if (ctrl.state != state) begin
+      // Trim, step and carry writes are the software's own once the loop tracks
+      if (ctrl.state != state && ctrl.state != TRACK) begin
         state = ctrl.state;
         for (int address = 0; address < 32; address++)
           read_register(5'(address), data);
@@ -435,7 +458,7 @@ module logic_bench;
       end
       @(posedge ref_clk);
       if (lock)
-        taken = k;
+        taken = int'(($realtime - started) / 4000.0) + 1;
     end
     $display("quiet band %0d/%0d trim %0d, with traffic %0d/%0d trim %0d", quiet_coarse, quiet_fine, quiet_icp, coarse,
              fine, icp);
@@ -464,6 +487,7 @@ module logic_bench;
         taken = k;
     end
     $display("relock at M = %0d after %0.2f us", 10 + other, taken * 0.004);
+    $display("summary relock at M = %0d after %0.2f us", 10 + other, taken * 0.004);
     check(taken > 0 && taken <= COLD_LIMIT && ratio == 2'(other), "relock at the new ratio within 40 us");
 
     // In manual mode the dividers restart with the new ratio and the codes stay
@@ -488,6 +512,8 @@ module logic_bench;
     end
     cycles(4000);
     locked = ctrl.accumulator / 4096.0;
+    // without a jitter estimate the tracking register alone sets the gain
+    write_register(5'd8, 16'd0);
     for (int j = 0; j < 2; j++) begin
       offset = (j == 0) ? 2.0 : -2.0;
       write_register(CONTROL, 16'd0);
