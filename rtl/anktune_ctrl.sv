@@ -110,7 +110,7 @@ module anktune_ctrl (
       tracking_shift <= 4'd11;
       jitter         <= DESIGN_JITTER;
       pump_wait      <= 8'd8;
-      average_select <= 2'd1;
+      average_select <= 2'd0;
       stage_log      <= 3'd6;
       gear_step      <= 3'd3;
       target         <= DESIGN_TARGET;

@@ -131,7 +131,7 @@ module anktune_ctrl_tb;
     read(JITTER);
     check(data == 16'd32, "jitter resets to 2 ps");
     read(TIMING);
-    check(data == 16'((3 << 13) | (6 << 10) | (1 << 8) | 8), "timing resets to gear step 3, 64-cycle stages, 1024-cycle average, 8-cycle pump wait");
+    check(data == 16'((3 << 13) | (6 << 10) | 8), "timing resets to gear step 3, 64-cycle stages, 256-cycle averages, 8-cycle pump wait");
     read(TARGET);
     check(data == 16'h4800, "target resets to 1152");
     read(CARRY + 5'd7);

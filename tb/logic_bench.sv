@@ -225,6 +225,15 @@ module logic_bench;
     return (f0 - real'(n) * REFERENCE / (1.0 + model.kvco_scale * tuning_share(model.vprop))) / unit;
   endfunction
 
+  // The accumulator shift that pump_cal should give in the band of the trim
+  function automatic real true_shift();
+    real unit;
+    unit = (model.band_f0[coarse][ctrl.first_band] - model.band_f63[coarse][ctrl.first_band]) / 63.0
+           * drift_ratio(coarse, ctrl.first_band, temperature);
+    return model.base * model.kvco_scale
+           * (tuning_share(model.vcm + model.cal_current * model.r_ohm) - tuning_share(model.vcm)) / unit;
+  endfunction
+
   real worst_trim_error;
 
   task automatic judge_trim();
@@ -281,8 +290,9 @@ module logic_bench;
       $display("first %0d %0.4f (ideal %0.4f), other %0d %0.4f (ideal %0.4f), vprop %0.4f", ctrl.first_band,
                ctrl.first_average / 65536.0, ideal_accumulator(ctrl.first_band), ctrl.other_band,
                ctrl.other_average / 65536.0, ideal_accumulator(ctrl.other_band), model.vprop);
-    $display("summary lock %0.2f us, band %0d/%0d, trim %0d (ideal %0.2f), step %0.3f", taken * 0.004, coarse,
-             fine, icp, ideal_code(), ctrl.common_step / 1024.0);
+    $display("summary lock %0.2f us, band %0d/%0d, trim %0d (ideal %0.2f), shift %0.3f codes against %0.3f, step %0.3f",
+             taken * 0.004, coarse, fine, icp, ideal_code(), real'(ctrl.shift_measured) / 4096.0, true_shift(),
+             ctrl.common_step / 1024.0);
     $display("lock_us = %0.3f", taken * 0.004);
   endtask
 
