@@ -293,7 +293,7 @@ module anktune_ctrl (
   assign settle_late_next = settle_late + {5'd0, bb_late};
   assign stage_sum_next   = stage_sum + {7'd0, accumulator};
   assign stage_mean       = settling ? 18'(stage_sum_next >> 5) : 18'(stage_sum_next >> stage_log);
-  assign next_shift       = {1'b0, gain_shift} + {2'b00, gear_step};
+  assign next_shift       = {1'b0, gain_shift} + ((gear_step == 3'd0) ? 5'd1 : {2'b00, gear_step});
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -587,24 +587,32 @@ module anktune_ctrl (
 
           // MANUAL CLOSED LOOP
           // Dividers start from reset with the ratio applied, the pump settles with the PFD
-          // held, and the loop closes at the first divided edge.
+          // held, and the loop closes at the first divided edge. A window without that edge
+          // sets lol, and the wait goes on.
           MANUAL:
             case (phase)
               4'd0:
                 if (waited) begin
-                  div_rst    <= 1'b0;
-                  pump_en    <= 1'b1;
-                  count_mark <= count_now;
-                  wait_left  <= {5'd0, pump_wait};
-                  phase      <= 4'd1;
+                  div_rst       <= 1'b0;
+                  pump_en       <= 1'b1;
+                  count_mark    <= count_now;
+                  wait_left     <= {5'd0, pump_wait};
+                  window_length <= 2'd0;
+                  window_start  <= 1'b1;
+                  phase         <= 4'd1;
                 end
-              4'd1:
+              4'd1: begin
+                if (window_done)
+                  lol <= 1'b1;
                 if (waited && count_now != count_mark) begin
-                  pfd_release  <= 1'b1;
-                  track        <= 1'b1;
-                  good_windows <= '0;
-                  phase        <= 4'd2;
+                  pfd_release   <= 1'b1;
+                  track         <= 1'b1;
+                  good_windows  <= '0;
+                  window_length <= 2'd0;
+                  window_start  <= 1'b1;
+                  phase         <= 4'd2;
                 end
+              end
               default: begin
                 if (!window_busy && !window_start) begin
                   window_length <= 2'd0;
