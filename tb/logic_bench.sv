@@ -290,9 +290,9 @@ module logic_bench;
       $display("first %0d %0.4f (ideal %0.4f), other %0d %0.4f (ideal %0.4f), vprop %0.4f", ctrl.first_band,
                ctrl.first_average / 65536.0, ideal_accumulator(ctrl.first_band), ctrl.other_band,
                ctrl.other_average / 65536.0, ideal_accumulator(ctrl.other_band), model.vprop);
-    $display("summary lock %0.2f us, band %0d/%0d, trim %0d (ideal %0.2f), shift %0.3f codes against %0.3f, step %0.3f",
+    $display("summary lock %0.2f us, band %0d/%0d, trim %0d (ideal %0.2f), shift %0.3f codes against %0.3f, step %0.3f, tracking shift %0d",
              taken * 0.004, coarse, fine, icp, ideal_code(), real'(ctrl.shift_measured) / 4096.0, true_shift(),
-             ctrl.common_step / 1024.0);
+             ctrl.common_step / 1024.0, ctrl.tracking_used);
     $display("lock_us = %0.3f", taken * 0.004);
   endtask
 

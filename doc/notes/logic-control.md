@@ -1,102 +1,102 @@
-# Logic: control top and integral path
+# Logic: control top, start-up sequencer and integral path
 
-anktune_ctrl (rtl/anktune_ctrl.sv) holds the register block, the fdiv count and the integral path (rtl/integral_path.sv). Everything except the fdiv counter runs on the falling edge of ref_clk, half a period away from the instant at which the PFD and the BBPD compare edges. bb_late has been valid for a nanosecond at that edge, so it is sampled there without a separate rising-edge stage, and the bank codes change on the same edge.
+anktune_ctrl (rtl/anktune_ctrl.sv) holds the registers, the start-up sequencer, one measurement window, the gain gears, the fdiv count and the integral path (rtl/integral_path.sv, with its dither in rtl/sigma_delta.sv). Everything except the fdiv counter runs on the falling edge of ref_clk, half a period away from the instant at which the PFD and the BBPD compare edges. bb_late has been valid for a nanosecond at that edge, and the bank codes change on the same edge. The fields are listed in the note "anktune registers".
 
-In this first cut only manual mode runs. Software (or the co-simulation harness) presets band, trim, step and accumulator, then sets enable and manual, and the integral path tracks from there.
+## Cold start
+
+Software writes enable and start. The sequencer then runs the steps below and ends in tracking, where lock is flagged after four good count windows. Every wait is a count of reference cycles, and every step ends by count, so no path can hang.
+
+1. Reset: dividers and PFD held and the pump off for 250 cycles while the bias settles. The ratio is applied here.
+2. Divider start: the dividers are released and the first fdiv edge must arrive within 256 cycles.
+3. Coarse search: a binary search over three counts of 256 cycles with fine 8, integral code 32 and the pump off (vprop at vcm). The last passing and the last failing test of a binary search are the codes on either side of the target, so the nearer of the two is kept without another count.
+4. Fine search: the same over four counts.
+5. Unit size: counts of 1024 cycles at integral codes 0 and 63. Their difference is unit_count.
+6. Preset: the accumulator starts at 63 (count at 0 - 1024) / unit_count, by a 12-step restoring division.
+7. Acquisition: pump on, the PFD released after pump_wait (32 ns, for the pump's restart at the slow corner), 128 cycles at the fast gain with band stepping free, then the gears down to the tracking gain.
+8. Gain trim, in the band that the search centred: an average of the accumulator, then pump_cal on, the gears, and a second average. The difference is the shift.
+9. Step measurement: the neighbour band that keeps the accumulator inside 0 to 63 is loaded with the trim's first average less (or plus) the stored step, and averaged after the gears. The trim code is applied after this second reading.
+10. Tracking at the tracking gain, with lock detection.
+
+The PFD is held (pfd_rst) from reset until the loop first closes, so it also covers the dividers' start. It is released on a falling edge once the dividers have given an edge and the pump has had pump_wait cycles.
+
+### Budget
+
+The times below are from the logic bench (model, the model's test parameter files for tt, slow and fast, all four ratios, noise off), counted from the start write.
+
+| Step | Cycles | Measured (us) | Plan (us) |
+|---|---|---|---|
+| Bias and dividers | 250 + first edge | 1.02 | 1.0 |
+| Coarse search | 3 x 260 | 3.17 | 3.4 |
+| Fine search | 4 x 260 | 4.23 | 4.5 |
+| Unit size | 2 x 1028 + 8 | 8.26 | 8.2 |
+| Preset and acquisition | about 380 | 1.51 | 2.5 |
+| Gain trim | 2 x 256 + gears | 3.17 | 2.2 |
+| Step measurement | gears + 256 | 2.07 to 2.46 | 2.6 |
+| Lock detection | 4 x 256 | 4.1 | 4.1 |
+| Total | | 27.4 to 28.0 | 28.5 (limit 40) |
+
+The trim averages can be set to 1024 or 4096 cycles, which adds 6.1 or 30.7 us.
+
+## Gears
+
+The fast gain (2^-4 codes a decision) holds until the decisions of a 32-cycle window balance (8 to 24 late), at most 16 windows. The shift then rises by 3 every 64 cycles until it reaches the tracking shift. Each window and stage ends by loading the accumulator with its own mean over that window, which removes the phase of the bang-bang limit cycle that the higher gain leaves. A window with a band step in it ends without the load. The gears run after acquisition, after pump_cal is switched, and after every band change of the calibration.
+
+## Gain trim and its resolution
+
+The rule and the target register are in the note "anktune registers". pump_cal adds 0.63 uA, 21 mV on vprop and about 1.6 to 2.5 integral codes. A 17% trim step needs the shift read to about 0.14 code. The logic bench prints the shift that the logic read against the shift that the model's tuning curve gives for the same band. Over the twelve cold starts the worst difference is 0.035 code with averages of 256 cycles and also with 1024, noise off. With the model's seeded noise on it is 0.018 code at 256 and 0.024 code at 1024. The residue comes from the noiseless limit cycle rather than from averaging, so the default stays at 256 cycles, which keeps the cold start inside its plan. Every trim lands within one code of the continuous code that meets the target (trim_error_pct = 6.85 worst, which is half a step of quantization plus the unit count's resolution).
+
+The trim is made in the band that the search centred, where the accumulator has room for the shift. A pinned average repeats it once in the neighbouring band, preloaded by the stored step, and a second pinned average ends in cal_fail.
+
+## Step measurement and per-carry steps
+
+The stored step resets to 24.0 codes, the fine LSB of 48 fins against a 2-fin unit. Calibration writes the measured step both as the common step and as the own step of the carry that it measured. A pinned second reading voids the measurement and the loop returns to the first band, keeping the stored step as it was.
+
+In tracking, every band step records its carry and the accumulator right after the preload. The first window that starts after the step and has balanced decisions (or the 16th window) gives the error of the preload as the window's mean less that value. Half of the error corrects the carry's own step, which is created from the common step the first time that carry is crossed. A count error abandons the correction. The table has 15 entries, one for each carry of the 4-bit fine code.
+
+## Lock, loss of lock and frequency pull
+
+Lock is set after four windows of 256 cycles whose fdiv counts are within one of 256, the last of them with balanced decisions (96 to 160 late). lol is set on a count error of two or more, or on a pinned accumulator with no band left. A run of equal decisions does not set it. Lock is cleared by the same events, and set again after four good windows. lol stays until software clears it.
+
+A count error also starts a frequency pull. Once cycles slip, the BBPD samples a phase that walks through every value and its decisions average out, so the integral path would not move. While pulling, the accumulator moves at the fast gain in the direction given by the count, until a window counts within one, and then the gears take over.
+
+## Calibration failures
+
+| Cause | Detected by | Time |
+|---|---|---|
+| Target outside every band | unit size counts that do not bracket the target with no fine band left, or a pinned accumulator in the second half of acquisition | about 16.7 us |
+| No fdiv edges | no edge within 256 cycles of the divider release, or a zero count in any search window | about 2 us |
+| Trim out of range | nearest code 0 or 15 with the target beyond half a code, a shift that is not positive, or the trim pinned in two bands | about 21 us |
+
+Each ends with the dividers and the PFD held, the pump and pump_cal off, cal_fail and lol set.
+
+## Ratio changes
+
+The ratio register reaches the dividers only while div_rst is 1. A ratio write while the loop runs holds the dividers at once. In automatic mode the cold start runs again, and in manual mode the loop closes again on its presets after a hold of four cycles.
+
+## Manual mode
+
+Manual mode closes the loop on the band, trim, step and accumulator registers and runs no calibration. It tracks at the tracking shift in use, detects lock and sets lol, and neither corrects steps nor pulls. The transistor loop run uses it through the co-simulation harness (tb/cosim_harness.sv), which loads the preset by backdoor at time 0. The harness drives pfd_rst as the least significant bit of its codes, and holds it with the dividers until the first fdiv edge after +release:, then releases it on a falling reference edge. bench/cosim.py bridges pfd_rst to the analog top only with pfd_rst=True. Without it the bit stays on a digital net, so a deck whose top has no pfd_rst port still runs.
 
 ## Integral path
 
-The accumulator is unsigned 6.12 in integral codes. Each cycle in closed loop it moves by KI = 2^-ki_shift codes, down when bb_late is 1 and up when it is 0. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance with every unit on, so every code moves down. This sign is set once, by the `raise` signal in integral_path.
+The accumulator is unsigned 6.12 in integral codes. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance, so every code moves down on bb_late. On overflow fine goes up by one and the step of that carry is taken off in the same cycle. On underflow fine goes down and the step of the carry below is added. With band stepping held (during the trim and step measurement) the accumulator pins at the rail instead.
 
-- A first-order sigma-delta adds the fraction to a 12-bit residue every cycle. Its carry turns on one unit above the integer part k, so units 0 to k+d-1 are on (at most 64).
-- integ[63:0] is registered, so all 64 lines switch on the clock edge together.
-- When a decision would take the accumulator above 64 - 2^-12, fine goes up by one and the stored step is taken off in the same cycle. Below 0, fine goes down by one and the step is added. The ring frequency therefore moves by at most the step error plus one KI.
-- With fine at 15 (or 0) and no band left, the accumulator is held at its rail and `pinned` is asserted. In closed loop this sets the sticky lol.
-- ki_shift values above 12 act as 12 (one LSB a decision).
+The dither is a first-order sigma-delta on the 12 fractional bits, in its own module. Its quantization exceeds its jitter line (about 1 ps rms against 0.5 ps). A finer dither, for example a half-size unit clocked from the ring divided to about 1 GHz, needs circuit changes that are not made: a 65th varactor unit of half size on the ring, a divided ring clock brought to the logic, and a second sigma_delta instance in that clock domain taking the fraction through a register that is stable between its reference-clock updates. The accumulator, its loads and the band stepping would not change.
 
-## Ports
-
-| Port | Dir | Width | Meaning |
-|---|---|---|---|
-| ref_clk | in | 1 | buffered reference, logic clock |
-| fdiv | in | 1 | divided clock, counted in its own domain |
-| bb_late | in | 1 | BBPD decision, 1 when fdiv lags |
-| rst_n | in | 1 | asynchronous reset, active low |
-| coarse | out | 3 | coarse legs |
-| fine | out | 4 | fine bank |
-| integ | out | 64 | integral bank, thermometer |
-| icp | out | 4 | pump trim |
-| pump_en | out | 1 | pump on in closed loop |
-| pump_cal | out | 1 | calibration current, held at 0 |
-| ratio | out | 2 | M - 10 |
-| div_rst | out | 1 | divider held in reset while the loop is open |
-| reg_addr, reg_wdata, reg_we | in | 3, 16, 1 | register write on the falling edge of ref_clk |
-| reg_rdata | out | 16 | register read, combinational |
-| lock | out | 1 | held at 0 |
-| lol | out | 1 | sticky loss of lock |
-
-## Registers
-
-| Address | Name | Bits | Reset | Access |
-|---|---|---|---|---|
-| 0 | control | [0] enable, [1] start, [2] manual, [4:3] M - 10, [8:5] ki_shift | M = 12, ki_shift 10 | read, write |
-| 1 | status | [2:0] state (0 idle, 1 manual closed loop), [3] lock, [4] lol, [5] cal_fail, [6] pinned | 0 | read; writing 1 to bit 4 clears lol |
-| 2 | band | [2:0] coarse, [6:3] fine | coarse 4, fine 8 | read; write only while the loop is open |
-| 3 | trim | [3:0] icp | 8 | read, write |
-| 4 | step | [15:0] band step in integral codes, 6.10 | 32.0 codes (design value) | read, write |
-| 5 | accumulator | [15:0] accumulator, 6.10 (the two lowest bits of 6.12 are not shown) | 32.0 codes | read; write only while the loop is open |
-| 6 | last count | [11:0] fdiv edges over the last 256 reference cycles | 0 | read |
-
-Band and accumulator writes are presets. They are ignored while the loop runs, so a fine change in closed loop always comes with its preload. The fdiv count crosses into the reference domain as a Gray code through two flops. The flow's constraints must treat that crossing as asynchronous.
-
-## Not built in this cut
-
-The following are left out. Their register fields are kept and read back as stated.
-
-- Start-up sequencer. start is stored and has no effect, and enable without manual leaves the loop open.
-- Band search and the unit-size count (last count is measured, nothing uses it yet).
-- Step measurement and the correction of the stored step after a band step.
-- Gain trim. pump_cal stays 0 and cal_fail stays 0.
-- Lock detection. lock stays 0, and lol is set only by a pinned accumulator.
-- The fast and tracking gears. ki_shift is a single field that software sets.
-
-## Co-simulation in ngspice
-
-bench/cosim.py compiles tb/cosim_harness.sv with the RTL in Icarus and returns the deck lines for one d_cosim instance (simulation "ivlng"), an adc_bridge on ref_clk, bb_late and fdiv, and a dac_bridge with 20 ps edges and a 2 kOhm resistor into every analog code net (coarse0..2, fine0..3, integ0..63, icp0..3, pump_en, pump_cal, ratio0..1, div_rst).
-
-```python
-from bench import cosim
-preset = cosim.Preset(coarse=3, fine=7, accumulator=40.0, icp=9, ki_shift=10, ratio=2, step=32.0)
-body += cosim.netlist(corner.folder, preset, corner.vdd)
-log = ngspice.run(corner, "loop", body)
-trace = cosim.read_run(corner.folder, log)   # time, accumulator, fine, units, coarse at every falling edge
-```
-
-- The harness resets the logic and loads the preset by backdoor at time 0 with enable and manual set, so the loop is closed from the start.
-- Analog code nets hold the preset levels from the operating point onwards (see the time-zero note).
-- The program and the trace are named relative to the run folder, and the deck must run there.
-- read_run fails on any d_cosim warning, on a harness error and on a missing or garbled trace.
-- The accumulator is also on 18 digital nets (logic_accumulator17..0) that are not bridged.
+The tracking shift comes from the tracking register and the jitter rule (note "anktune registers"). With the test parameters and 2.0 ps of jitter the rule gives 11, as the plan does.
 
 ## Results
-
-All figures below are from the RTL (Icarus 13.0, Verilator 5.046, ngspice 45), from `tb/build.sh all` and `python3 -m pytest tests/test_cosim.py tests/test_cosim_rtl.py`.
 
 | Check | Run | Result |
 |---|---|---|
 | Verilator --lint-only -Wall, Yosys read_slang with check -assert | tb/build.sh lint | clean |
-| integral_path unit bench | tb/build.sh unit | 27 passed, 0 failed |
-| anktune_ctrl register and manual-mode bench | tb/build.sh unit | 20 passed, 0 failed |
+| integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
+| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 46 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| 40 late decisions at KI = 2^-4 in ngspice | tests/test_cosim.py | accumulator 40.0 to 37.5 codes, each step -1/16 |
-| Underflow at step 20.5 codes | tests/test_cosim.py | fine 5 to 4, accumulator -1/16 + 20.5 in the same cycle |
-| Overflow at step 20.5 codes | tests/test_cosim.py | fine 5 to 6, accumulator 64 - 20.5 in the same cycle |
+| Logic bench around the loop model, 27 cases | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 6.852 |
+| The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
+| Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 
-The co-simulation decks contain no transistors and each runs in about a second.
+All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 3.1 ps after the step.
 
-## Rules for the parts still to be built
-
-These come from a second reading of the plan and bind the calibration logic when it is written.
-
-- Gain trim measures the accumulator's shift for a known proportional-node step. Before it, the logic chooses whichever of the two fine bands measured during step measurement leaves room for the shift in its direction, and it disables band stepping while it measures. If the accumulator pins, the measurement is repeated in the other band rather than voided, since a voided measurement would end a working chip in cal_fail.
-- The fine bank is binary weighted, so the step between fine codes 7 and 8 switches eight units against seven, and a 1% error in the eight-unit element moves that step by about 2.5 integral codes. Every fine step that a ramp can cross is measured in integral codes, and a carry whose step differs from the stored step by more than the ramp's phase-error budget allows gets a stored step of its own.
+The flow's constraints must treat the Gray-coded fdiv count as an asynchronous crossing into ref_clk.
