@@ -406,6 +406,7 @@ module anktune_ctrl (
   logic        step_void, other_up;
   logic signed [23:0] step_difference;
   logic signed [19:0] shift_measured;   // 6.12
+  logic signed [32:0] shift_product;
   logic signed [39:0] product, candidate, goal, distance, best_distance;
   logic [3:0]  best_code, trim_code;
 
@@ -431,7 +432,8 @@ module anktune_ctrl (
 
   assign step_difference = other_up ? $signed({2'b00, first_average}) - $signed({2'b00, other_average})
                                     : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
-  assign product  = 40'(shift_measured) * $signed({28'd0, unit_count});
+  assign shift_product = 33'(shift_measured) * $signed({21'd0, unit_count});
+  assign product       = 40'(shift_product);
   assign goal     = $signed({12'd0, target, 12'd0}) >>> 4;
   assign distance = (candidate > goal) ? candidate - goal : goal - candidate;
 

@@ -229,7 +229,7 @@ module logic_bench;
   function automatic real true_shift();
     real unit;
     unit = (model.band_f0[coarse][ctrl.first_band] - model.band_f63[coarse][ctrl.first_band]) / 63.0
-           * drift_ratio(coarse, ctrl.first_band, temperature);
+           * drift_ratio(int'(coarse), int'(ctrl.first_band), temperature);
     return model.base * model.kvco_scale
            * (tuning_share(model.vcm + model.cal_current * model.r_ohm) - tuning_share(model.vcm)) / unit;
   endfunction
@@ -285,7 +285,7 @@ module logic_bench;
       judge_trim();
     read_register(STEP, data);
     if (!ctrl.step_void)
-      judge_step(ctrl.other_up ? ctrl.first_band : ctrl.other_band, data / 1024.0, "measured step");
+      judge_step(ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band), data / 1024.0, "measured step");
     if ($test$plusargs("debug"))
       $display("first %0d %0.4f (ideal %0.4f), other %0d %0.4f (ideal %0.4f), vprop %0.4f", ctrl.first_band,
                ctrl.first_average / 65536.0, ideal_accumulator(ctrl.first_band), ctrl.other_band,
@@ -304,7 +304,7 @@ module logic_bench;
     wait_state(UNIT_SIZE, 5000, taken);
     // the chosen fine code is loaded one cycle after the state changes
     cycles(2);
-    jump = temperature_for(coarse, fine, code);
+    jump = temperature_for(int'(coarse), int'(fine), code);
     if (taken < 0 || jump < -999.0) begin
       check(1'b0, $sformatf("no temperature puts band %0d/%0d at code %0.0f", coarse, fine, code));
       return;
@@ -318,7 +318,7 @@ module logic_bench;
     check(ctrl.first_average / 65536.0 > code - 6.0 && ctrl.first_average / 65536.0 < code + 6.0,
           "the settled code lies near the aim");
     check(!ctrl.step_void, "the measurement is not void");
-    judge_step(ctrl.other_up ? ctrl.first_band : ctrl.other_band, ctrl.common_step / 1024.0, "measured step");
+    judge_step(ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band), ctrl.common_step / 1024.0, "measured step");
     $display("summary settled %0.2f at fine %0d, step %0.3f against %0.3f", ctrl.first_average / 65536.0,
              ctrl.first_band, ctrl.common_step / 1024.0,
              model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
