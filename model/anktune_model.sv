@@ -402,6 +402,8 @@ module anktune_model (
       cycles = duty * n;
       t_out_rise = NEVER;
       t_out_fall = NEVER;
+      t_last_fdiv = -NEVER;
+      high_phase = 0;
       fdiv = 1'b0;
       ratio_n = -1;
     end else if (was_held) begin

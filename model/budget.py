@@ -480,6 +480,24 @@ def trim_target(blocks, sigma, ki_shift=KI_SHIFT):
     return crossover, 2 * math.pi * crossover * float(pump["cal_a"]) / step
 
 
+def target_register(constant, f_ref=F_REF):
+    """The trim target as the logic holds it: the shift in codes times the unit count over 1024 cycles
+    times (6 + code), which is constant x 64512 / f_ref at any N, in 12.4 fixed point."""
+    value = constant * 63 * 1024 / f_ref
+    code = round(value * 16)
+    if not 0 < code < 1 << 16:
+        raise BudgetError(f"trim target {value:.1f} does not fit its register")
+    return value, code
+
+
+def jitter_register(sigma):
+    """The BBPD's sigma as the logic holds it, in sixteenths of a picosecond."""
+    code = round(sigma * 1e12 * 16)
+    if not 0 < code < 256:
+        raise BudgetError(f"jitter estimate {sigma * 1e12:.2f} ps does not fit its register")
+    return code
+
+
 def tracking_rule(loop):
     """fz over fc / 12: at most one where the integral zero keeps its distance from the crossover."""
     return loop.zero / (loop.crossover / ZERO_RULE)
@@ -646,12 +664,16 @@ def run(blocks, trims=None, ki_shift=KI_SHIFT, params=None, table=None, figure=N
     crossover, constant = trim_target(blocks, sigma, ki_shift)
     figures["trim_crossover_mhz"] = crossover / 1e6
     figures["trim_constant_hz"] = constant
+    figures["trim_target"], target_code = target_register(constant)
     figures["zero_rule"] = max(figures[f"zero_rule_n{ratio}"] for ratio in RATIOS)
 
     if params:
         noise = time_noise(blocks, loop)
+        rows = parameters(blocks, noise, ki_shift)
+        rows += [("target_code", target_code, "trim target register, 12.4"),
+                 ("jitter_code", jitter_register(sigma), "BBPD sigma register, sixteenths of a ps")]
         comment = f"loop model parameters for corner {blocks['corner']}, written by model/budget.py from blocks.json"
-        write_parameters(params, parameters(blocks, noise, ki_shift), comment)
+        write_parameters(params, rows, comment)
     if table:
         write_table(table, GRID, lines)
     if figure:

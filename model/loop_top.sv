@@ -4,11 +4,14 @@ module loop_top;
   timeunit 1ps;
   timeprecision 1fs;
 
-  localparam logic [2:0] CONTROL     = 3'd0;
-  localparam logic [2:0] BAND        = 3'd2;
-  localparam logic [2:0] TRIM        = 3'd3;
-  localparam logic [2:0] STEP        = 3'd4;
-  localparam logic [2:0] ACCUMULATOR = 3'd5;
+  localparam logic [4:0] CONTROL     = 5'd0;
+  localparam logic [4:0] BAND        = 5'd2;
+  localparam logic [4:0] TRIM        = 5'd3;
+  localparam logic [4:0] STEP        = 5'd4;
+  localparam logic [4:0] ACCUMULATOR = 5'd5;
+  localparam logic [4:0] TRACKING    = 5'd7;
+  localparam logic [4:0] JITTER      = 5'd8;
+  localparam logic [4:0] TARGET      = 5'd12;
 
   logic        ref_clk, fdiv, bb_late, rst_n;
   logic [2:0]  coarse;
@@ -16,21 +19,17 @@ module loop_top;
   logic [63:0] integ;
   logic        pump_en, pump_cal, div_rst, pfd_rst;
   logic [1:0]  ratio;
-  logic [2:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we, lock, lol, noise_en;
   real         temperature;
 
   anktune_ctrl ctrl (
     .ref_clk, .fdiv, .bb_late, .rst_n,
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst,
+    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .lol
   );
-
-  // The control logic on this branch has no PFD reset of its own yet; the PFD is held while the
-  // dividers are, which is what the logic will do.
-  assign pfd_rst = div_rst;
 
   anktune_model model (
     .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
@@ -41,6 +40,7 @@ module loop_top;
   // SETTINGS
   string  scenario, trace_file;
   int     preset_coarse, preset_fine, preset_icp, preset_ki_shift, preset_ratio, start_ki_shift;
+  int     jitter_code, target_code;
   real    preset_accumulator, preset_step;
   longint run_cycles, ramp_start, ramp_cycles, gear_cycles;
   real    temp_start, temp_rate;
@@ -60,7 +60,7 @@ module loop_top;
     return value;
   endfunction
 
-  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
     @(posedge ref_clk);
     reg_addr  = address;
     reg_wdata = data;
@@ -75,9 +75,11 @@ module loop_top;
     return 16'($rtoi(codes * 1024.0 + 0.5));
   endfunction
 
-  function automatic logic [15:0] control_word(input int ki_shift, input bit manual, input bit start);
-    return {7'd0, 4'(ki_shift), 2'(preset_ratio), manual, start, 1'b1};
+  function automatic logic [15:0] control_word(input bit manual, input bit start);
+    return {7'd0, 4'(FAST_SHIFT), 2'(preset_ratio), manual, start, 1'b1};
   endfunction
+
+  localparam int FAST_SHIFT = 4;
 
   // STIMULUS
   initial begin
@@ -102,7 +104,9 @@ module loop_top;
     end
     temperature = temp_start;
 
-    #(2000.0);
+    // Reset is released after two falling edges of ref_clk, which apply it to every flop even
+    // where the simulator starts rst_n low without an edge.
+    repeat (2) @(negedge ref_clk);
     rst_n = 1'b1;
 
     if (scenario == "preset") begin
@@ -123,17 +127,49 @@ module loop_top;
       write_register(TRIM, 16'(preset_icp));
       write_register(STEP, fixed_point(preset_step));
       write_register(ACCUMULATOR, fixed_point(preset_accumulator));
-      write_register(CONTROL, control_word(start_ki_shift, 1'b1, 1'b0));
+      write_register(TRACKING, 16'(start_ki_shift));
+      write_register(CONTROL, control_word(1'b1, 1'b0));
       if (gear_cycles > 0) begin
         repeat (gear_cycles) @(posedge ref_clk);
-        write_register(CONTROL, control_word(preset_ki_shift, 1'b1, 1'b0));
+        write_register(TRACKING, 16'(preset_ki_shift));
       end
     end else if (scenario == "cold") begin
+      // the logic's own calibration, with the trim target and the jitter estimate of the budget
       preset_ki_shift = number("ki_shift");
-      write_register(CONTROL, control_word(preset_ki_shift, 1'b0, 1'b1));
+      jitter_code     = number("jitter_code");
+      target_code     = number("target_code");
+      write_register(TRACKING, 16'(preset_ki_shift));
+      write_register(JITTER, 16'(jitter_code));
+      write_register(TARGET, 16'(target_code));
+      write_register(CONTROL, control_word(1'b0, 1'b1));
     end else
       $fatal(1, "loop_top: unknown scenario %s", scenario);
   end
+
+  // The register port is combinational on read, and the stimulus has finished writing by the end
+  task automatic report_registers();
+    logic [15:0] value;
+    reg_addr = 5'd1;
+    #0.001;
+    value = reg_rdata;
+    $display("logic_state = %0d", value[3:0]);
+    $display("lock = %0d", value[4]);
+    $display("lol = %0d", value[5]);
+    $display("cal_fail = %0d", value[6]);
+    $display("fail_cause = %0d", value[9:8]);
+    reg_addr = 5'd3;
+    #0.001;
+    $display("trim = %0d", reg_rdata[3:0]);
+    reg_addr = 5'd4;
+    #0.001;
+    $display("step_codes = %.4f", real'(reg_rdata) / 1024.0);
+    reg_addr = 5'd10;
+    #0.001;
+    $display("unit_count = %0d", reg_rdata);
+    reg_addr = 5'd7;
+    #0.001;
+    $display("tracking_shift = %0d", reg_rdata[11:8]);
+  endtask
 
   // TEMPERATURE AND LENGTH
   longint cycle;
@@ -146,6 +182,7 @@ module loop_top;
     if (cycle + 1 >= run_cycles) begin
       $display("cycles = %0d", cycle + 1);
       $display("fdiv_edges = %0d", edges);
+      report_registers();
       if (trace_open)
         $fclose(trace);
       $finish;

@@ -1,0 +1,323 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from model import measure
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = [ROOT / "model" / "anktune_model.sv", ROOT / "model" / "loop_top.sv"]
+BINARY = "loop_model"
+
+F_REF = 250e6
+RATIOS = (20, 22, 24, 26)
+RAMP_RATIOS = (20, 24, 26)
+COLD, HOT = -40.0, 125.0
+RAMP_RATE = 10.0e3          # C/s
+RAMP_CYCLES = round((HOT - COLD) / RAMP_RATE * F_REF)
+
+# A ramp starts from a preset at its end temperature, slews at the fast gain, then tracks before the ramp
+FAST_KI_SHIFT = 4
+FAST_CYCLES = 1000
+SETTLE_CYCLES = 30000
+
+# cold start: the sequencer has this long to lock
+COLD_CYCLES = 25000
+
+WORKERS = 3
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# BUILD
+
+def build(folder):
+    """Verilate the loop top once per folder and return the binary."""
+    folder = Path(folder)
+    binary = folder / "obj" / BINARY
+    if binary.exists():
+        return binary
+    logic = sorted((ROOT / "rtl").glob("*.sv"))
+    missing = [str(path) for path in MODEL_SOURCES if not path.exists()]
+    if missing or not logic:
+        raise RunError(f"missing sources: {', '.join(missing) or 'rtl/*.sv'}")
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "--assert", "-O3", "--timescale", "1ps/1fs",
+               "-Wno-fatal", "-Wno-TIMESCALEMOD", "-Wno-ZERODLY", "--top-module", "loop_top",
+               "-Mdir", str(folder / "obj"), "-o", BINARY, *map(str, logic + MODEL_SOURCES)]
+    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          env={**os.environ, "TMPDIR": "/tmp"})
+    (folder / "build.log").write_text(done.stdout)
+    if done.returncode != 0 or not binary.exists():
+        raise RunError(f"verilator failed, see {folder / 'build.log'}")
+    return binary
+
+
+def simulate(binary, folder, name, args):
+    """Run the model once in its own folder and return the trace; any fatal or missing finish fails."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    trace = work / "trace.bin"
+    if trace.exists():
+        trace.unlink()
+    command = [str(binary), f"+trace={trace}", *[f"+{key}={value}" for key, value in args.items()]]
+    done = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work / "run.log").write_text(" ".join(command) + "\n" + done.stdout)
+    if done.returncode != 0 or re.search(r"%Error|%Fatal|Assertion failed", done.stdout):
+        line = next((line for line in done.stdout.splitlines() if "Error" in line or "Fatal" in line
+                     or "anktune_model" in line or "loop_top" in line), "no message")
+        raise RunError(f"model run {name} failed: {line.strip()[:300]}")
+    found = re.search(r"^cycles = (\d+)$", done.stdout, re.M)
+    if not found or int(found[1]) != int(args["cycles"]):
+        raise RunError(f"model run {name} stopped before its last cycle")
+    return measure.read(trace)
+
+
+# PARAMETERS
+
+def read_params(path):
+    """{name: value} of a parameter file; a line that cannot be read fails, as it does in the model."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"{path} does not exist")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            values[parts[0]] = float(parts[1])
+        except ValueError:
+            raise RunError(f"{path}:{number}: cannot read '{line}'") from None
+    return values
+
+
+class Ring:
+    """The model's band table at vcm: measured bands, the rest through the carries' steps."""
+
+    def __init__(self, params):
+        try:
+            self.corner_temp = params["corner_temp_c"]
+            bands = {}
+            for k in range(int(params["band_count"])):
+                key = (int(params[f"band_{k}_coarse"]), int(params[f"band_{k}_fine"]))
+                bands[key] = (params[f"band_{k}_f0_hz"], params[f"band_{k}_f63_hz"])
+            steps = {}
+            for k in range(int(params["step_count"])):
+                steps[(int(params[f"step_{k}_coarse"]), int(params[f"step_{k}_fine"]))] = params[f"step_{k}_codes"]
+            self.drift_rows = [(int(params[f"drift_{k}_coarse"]), int(params[f"drift_{k}_fine"]),
+                                params[f"drift_{k}_temp_c"], params[f"drift_{k}_ratio"])
+                               for k in range(int(params["drift_count"]))]
+        except KeyError as error:
+            raise RunError(f"parameter {error.args[0]} is missing") from None
+        grew = True
+        while grew:
+            grew = False
+            for (coarse, fine), (f0, f63) in list(bands.items()):
+                unit = (f0 - f63) / 63
+                if (coarse, fine) in steps and (coarse, fine + 1) not in bands:
+                    shift = steps[(coarse, fine)] * unit
+                    bands[(coarse, fine + 1)] = (f0 - shift, f63 - shift)
+                    grew = True
+                if (coarse, fine - 1) in steps and (coarse, fine - 1) not in bands:
+                    shift = steps[(coarse, fine - 1)] * unit
+                    bands[(coarse, fine - 1)] = (f0 + shift, f63 + shift)
+                    grew = True
+        self.bands, self.steps = bands, steps
+
+    def drift(self, coarse, fine, temp):
+        if temp == self.corner_temp:
+            return 1.0
+        rows = [row for row in self.drift_rows if row[0] == coarse]
+        if not rows:
+            raise RunError(f"no drift row for coarse {coarse}")
+        nearest = min({row[1] for row in rows}, key=lambda code: abs(code - fine))
+        points = sorted((row[2], row[3]) for row in rows if row[1] == nearest)
+        if not points[0][0] <= temp <= points[-1][0]:
+            raise RunError(f"{temp} C lies outside the drift rows of band {coarse}/{nearest}")
+        for (t0, r0), (t1, r1) in zip(points, points[1:]):
+            if t0 <= temp <= t1:
+                return r0 + (r1 - r0) * (temp - t0) / (t1 - t0) if t1 > t0 else r0
+        return points[0][1]
+
+    def preset(self, target, temp):
+        """(coarse, fine, accumulator) that put the ring on target at vcm, as the band search chooses: the
+        coarse code whose band for the target lies nearest the middle of the fine range, then the fine band
+        that puts the accumulator nearest 32 codes."""
+        found = {}
+        for (coarse, fine), (f0, f63) in self.bands.items():
+            if not any(row[0] == coarse for row in self.drift_rows):
+                continue
+            units = (f0 - target / self.drift(coarse, fine, temp)) / ((f0 - f63) / 63)
+            if 1 <= units <= 62:
+                found[(coarse, fine)] = units
+        if not found:
+            raise RunError(f"no band holds {target / 1e9:.3f} GHz at {temp} C")
+        best = {}
+        for (coarse, fine), units in found.items():
+            if coarse not in best or abs(units - 32) < abs(found[best[coarse]] - 32):
+                best[coarse] = (coarse, fine)
+        coarse, fine = min(best.values(), key=lambda key: (abs(key[1] - 7.5), abs(found[key] - 32)))
+        return coarse, fine, found[(coarse, fine)]
+
+    def step(self, coarse, fine):
+        """Stored step for a band: its carry upward, or downward at the top fine code."""
+        for key in ((coarse, fine), (coarse, fine - 1)):
+            if key in self.steps:
+                return self.steps[key]
+        raise RunError(f"no carry step measured next to band {coarse}/{fine}")
+
+
+# SCENARIOS
+
+def ratio_code(ratio):
+    if ratio not in RATIOS:
+        raise RunError(f"N = {ratio} is not a ratio of the dividers")
+    return ratio // 2 - 10
+
+
+def cold_start(binary, folder, params_path, ratio, ki_shift):
+    """Lock time in s from the release of reset, band search and gain trim included, and the trim chosen."""
+    params = read_params(params_path)
+    missing = [name for name in ("target_code", "jitter_code", "corner_temp_c") if name not in params]
+    if missing:
+        raise RunError(f"parameter {', '.join(missing)} is missing")
+    args = {"params": params_path, "scenario": "cold", "cycles": COLD_CYCLES, "noise": 0,
+            "ratio": ratio_code(ratio), "temp_start": params["corner_temp_c"], "ki_shift": ki_shift,
+            "target_code": int(params["target_code"]), "jitter_code": int(params["jitter_code"])}
+    trace = simulate(binary, folder, f"cold_n{ratio}", args)
+    return measure.lock_time(trace, start=2e-9), int(trace.icp[-1])
+
+
+def ramp(binary, folder, params_path, ratio, start, icp, noise, seed=1):
+    params = read_params(params_path)
+    ring = Ring(params)
+    temp = COLD if start == "cold" else HOT
+    coarse, fine, units = ring.preset(ratio * F_REF, temp)
+    args = {"params": params_path, "scenario": "preset", "noise": int(noise), "seed": seed,
+            "ratio": ratio_code(ratio), "coarse": coarse, "fine": fine, "icp": icp,
+            "ki_shift": int(params["ki_shift"]), "accumulator": f"{units:.6f}", "step": f"{ring.step(coarse, fine):.6f}",
+            "start_ki_shift": FAST_KI_SHIFT, "gear_cycles": FAST_CYCLES,
+            "temp_start": temp, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
+            "ramp_start": SETTLE_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": SETTLE_CYCLES + RAMP_CYCLES + 100}
+    name = f"ramp_n{ratio}_{start}" + ("_noise" if noise else "")
+    return measure.ramp_figures(simulate(binary, folder, name, args))
+
+
+def step_response(binary, folder, params_path, preset, out):
+    """Phase error each reference cycle from a preset with the reference leading by preset['lead'] s."""
+    args = {"params": params_path, "scenario": "preset", "noise": 0, "ratio": ratio_code(preset["ratio"]),
+            "coarse": preset["coarse"], "fine": preset["fine"], "icp": preset["icp"],
+            "ki_shift": preset["ki_shift"], "accumulator": f"{preset['accumulator']:.6f}",
+            "step": f"{preset['step']:.6f}", "ref_lead": f"{preset['lead']:.6e}",
+            "temp_start": read_params(params_path)["corner_temp_c"], "cycles": preset["cycles"]}
+    trace = simulate(binary, folder, "step", args)
+    running = trace.div_rst == 0
+    if not running.any():
+        raise RunError("the dividers never ran in the step run")
+    measure.write_step_response(trace, out, start=float(trace.time[running][0]))
+    return trace
+
+
+def everything(folder, params_path, trims, ki_shift):
+    """Cold start at every ratio and the six ramps with and without noise, as 'name = number'."""
+    binary = build(folder)
+    figures = {}
+    for ratio in RATIOS:
+        if ratio not in trims:
+            raise RunError(f"no trim code for N = {ratio}")
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        for ratio in RAMP_RATIOS:
+            for start in ("cold", "hot"):
+                for noise in (False, True):
+                    jobs[(ratio, start, noise)] = pool.submit(ramp, binary, folder, params_path, ratio, start,
+                                                              trims[ratio], noise)
+        results = {key: job.result() for key, job in jobs.items()}
+    for (ratio, start, noise), found in results.items():
+        tag = f"n{ratio}_{start}" + ("_noise" if noise else "")
+        figures[f"ramp_error_{tag}_ps"] = found["error_s"] * 1e12
+        figures[f"ramp_step_error_{tag}_ps"] = found["step_error_s"] * 1e12
+        figures[f"ramp_steps_{tag}"] = found["steps"]
+        figures[f"ramp_lol_{tag}"] = found["lol"]
+    quiet = [found for (_, _, noise), found in results.items() if not noise]
+    noisy = [found for (_, _, noise), found in results.items() if noise]
+    figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
+    figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
+    figures["ramp_lol"] = sum(found["lol"] for found in noisy)
+    figures["ramp_noise_peak_ps"] = max(found["peak_s"] for found in noisy) * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Runs of the anktune loop model")
+    parser.add_argument("what", choices=("build", "cold", "ramp", "step", "ramps"))
+    parser.add_argument("--folder", required=True, help="build and run folder")
+    parser.add_argument("--params", help="parameter file of the corner")
+    parser.add_argument("--ratio", type=int, default=24)
+    parser.add_argument("--start", choices=("cold", "hot"), default="cold")
+    parser.add_argument("--noise", action="store_true")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--icp", type=int, help="trim code for a ramp")
+    parser.add_argument("--trim", action="append", default=[], metavar="N=CODE", help="trim codes for ramps")
+    parser.add_argument("--ki-shift", type=int, default=11)
+    parser.add_argument("--preset", help="step preset: coarse,fine,accumulator,icp,step (codes)")
+    parser.add_argument("--lead", type=float, help="reference lead over the first fdiv edge, s")
+    parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--out", help="phase error file of the step run")
+    args = parser.parse_args(argv)
+    try:
+        figures = {}
+        if args.what == "build":
+            build(args.folder)
+            return 0
+        if not args.params:
+            raise RunError("--params is required")
+        params = str(Path(args.params).resolve())
+        if args.what == "cold":
+            found, code = cold_start(build(args.folder), args.folder, params, args.ratio, args.ki_shift)
+            figures = {"lock_time_us": found * 1e6, "trim": code}
+        elif args.what == "ramp":
+            if args.icp is None:
+                raise RunError("--icp is required for a ramp")
+            found = ramp(build(args.folder), args.folder, params, args.ratio, args.start, args.icp, args.noise,
+                         args.seed)
+            figures = {"ramp_error_ps": found["error_s"] * 1e12, "ramp_step_error_ps": found["step_error_s"] * 1e12,
+                       "ramp_steps": found["steps"], "ramp_lol": found["lol"], "ramp_peak_ps": found["peak_s"] * 1e12}
+        elif args.what == "ramps":
+            trims = {}
+            for item in args.trim:
+                ratio, _, code = item.partition("=")
+                trims[int(ratio)] = int(code)
+            figures = everything(args.folder, params, trims, args.ki_shift)
+        else:
+            if not args.preset or args.lead is None or not args.out:
+                raise RunError("a step run needs --preset, --lead and --out")
+            fields = args.preset.split(",")
+            if len(fields) != 5:
+                raise RunError("--preset is coarse,fine,accumulator,icp,step")
+            preset = {"coarse": int(fields[0]), "fine": int(fields[1]), "accumulator": float(fields[2]),
+                      "icp": int(fields[3]), "step": float(fields[4]), "ratio": args.ratio,
+                      "ki_shift": args.ki_shift, "lead": args.lead, "cycles": args.cycles}
+            trace = step_response(build(args.folder), args.folder, params, preset, args.out)
+            figures = {"step_initial_error_ps": trace.error[trace.div_rst == 0][0] * 1e12}
+    except (RunError, MeasureError) as error:
+        print(f"FAILED {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
