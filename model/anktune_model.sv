@@ -125,6 +125,10 @@ module anktune_model (
     sigma_ring      = $sqrt(param("noise_ring_s") ** 2 + param("noise_pump_s") ** 2);
     for (int code = 0; code < 16; code++)
       icp_table[code] = param($sformatf("icp_%0d_a", code));
+    if (vcm <= 0.0 || vcm >= vdd)
+      $fatal(1, "anktune_model: vcm %g V lies outside the rails", vcm);
+    if (tau <= 0.0 || duty <= 0.0 || duty >= 1.0 || period <= 0.0 || restart_tau <= 0.0)
+      $fatal(1, "anktune_model: R C2, the reference period, the pump restart and the fdiv duty must be positive");
 
     rows = count("band_count");
     for (int i = 0; i < rows; i++) begin
@@ -370,6 +374,8 @@ module anktune_model (
     if (needed <= 0.0)
       return 0.0;
     f = ring_frequency(vprop, slope);
+    if (f <= 0.0)
+      $fatal(1, "anktune_model: ring frequency %g Hz at %g s", f, now);
     t = needed / f;
     for (int i = 0; i < 50; i++) begin
       step = (cycles_over(t) - needed) / (f + slope * ((vcm + current * r_ohm) - vprop) * (1.0 - $exp(-t / tau)));
@@ -474,7 +480,8 @@ module anktune_model (
     ref_count = 0;
     t_ref_rise = ref_origin;
     t_ref_fall = NEVER;
-    t_input = 0.0;
+    // inputs are first read after the first falling edge, where the logic's reset has acted
+    t_input = NEVER;
     t_pfd_ref = NEVER;
     t_bbpd = NEVER;
     t_reset = NEVER;

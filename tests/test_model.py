@@ -1,0 +1,128 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import run
+from model.run import RunError
+
+CASES = Path(__file__).parent / "cases"
+PARAMS = CASES / "model_params_tt.txt"
+
+pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return run.build(tmp_path_factory.mktemp("model"))
+
+
+def edited(tmp_path, changes, drop=()):
+    """A copy of the tt parameter set with some values replaced or lines removed."""
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        name = line.split()[0] if line.strip() and not line.startswith("#") else None
+        if name in drop:
+            continue
+        if name in changes:
+            line = f"{name} {changes[name]}"
+        lines.append(line)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def step_run(binary, folder, params, accumulator_offset=0.0, cycles=300, lead=50e-12, icp=6, ki_shift=11,
+             noise=0, seed=1, start_ki_shift=None):
+    ring = run.Ring(run.read_params(params))
+    coarse, fine, units = ring.preset(24 * run.F_REF, 25.0)
+    args = {"params": params, "scenario": "preset", "noise": noise, "seed": seed, "ratio": 2, "coarse": coarse,
+            "fine": fine, "icp": icp, "ki_shift": ki_shift, "accumulator": f"{units + accumulator_offset:.6f}",
+            "step": f"{ring.step(coarse, fine):.6f}", "ref_lead": f"{lead:.6e}", "temp_start": 25.0,
+            "cycles": cycles}
+    if start_ki_shift is not None:
+        args.update(start_ki_shift=start_ki_shift, gear_cycles=cycles)
+    trace = run.simulate(binary, folder, "case", args)
+    return trace.error[trace.div_rst == 0]
+
+
+def crossover(params, icp=6, ratio=24):
+    """fc = Icp R Kvco / (2 pi N), with Kvco from the tuning curve around vcm at 6.0 GHz."""
+    values = run.read_params(params)
+    points = np.array([[values[f"kvco_{k}_v"], values[f"kvco_{k}_share"]] for k in range(int(values["kvco_count"]))])
+    slope = np.interp(values["vcm_v"] + 1e-3, *points.T) - np.interp(values["vcm_v"] - 1e-3, *points.T)
+    kvco = slope / 2e-3 * 6.0e9 * values["kvco_loop_scale"]
+    return values[f"icp_{icp}_a"] * values["r_ohm"] * kvco / (2 * math.pi * ratio)
+
+
+def e_fold_time(errors, high=45e-12):
+    """Time for the error to fall from the first value under high to that over e."""
+    start = int(np.nonzero(errors < high)[0][0])
+    end = int(np.nonzero(errors[start:] < errors[start] / math.e)[0][0]) + start
+    return (end - start) * 4e-9
+
+
+# PHASE STEP
+
+# The PFD-pump and BBPD offsets hold a static error that the tracking gain removes only slowly, so
+# the decay is measured without them.
+BALANCED = {"pfd_pump_offset_s": 0.0, "bbpd_offset_s": 0.0}
+
+
+def test_phase_step_decays_at_the_crossover(binary, tmp_path):
+    errors = step_run(binary, tmp_path, edited(tmp_path, BALANCED))
+    assert errors[0] == pytest.approx(50e-12, abs=3e-12)
+    assert abs(errors[-50:]).max() < 3e-12
+    assert e_fold_time(errors) == pytest.approx(1 / (2 * math.pi * crossover(PARAMS)), rel=0.35)
+
+
+def test_twice_the_pump_current_settles_twice_as_fast(binary, tmp_path):
+    slow = e_fold_time(step_run(binary, tmp_path, edited(tmp_path, {**BALANCED, "icp_6_a": 30e-6})))
+    fast = e_fold_time(step_run(binary, tmp_path, edited(tmp_path, {**BALANCED, "icp_6_a": 60e-6})))
+    assert slow / fast == pytest.approx(2.0, rel=0.3)
+
+
+def test_ring_that_slows_with_vprop_loses_the_loop(binary, tmp_path):
+    values = run.read_params(PARAMS)
+    flipped = {f"kvco_{k}_share": -values[f"kvco_{k}_share"] for k in range(int(values["kvco_count"]))}
+    errors = step_run(binary, tmp_path, edited(tmp_path, flipped), cycles=100)
+    assert abs(errors[-20:]).max() > 200e-12
+
+
+def test_integral_path_removes_a_frequency_error(binary, tmp_path):
+    # two codes slow: the proportional path alone would hold a static error of tens of picoseconds
+    errors = step_run(binary, tmp_path, edited(tmp_path, BALANCED), accumulator_offset=2.0, cycles=600,
+                      start_ki_shift=4)
+    assert abs(errors[-100:]).mean() < 3e-12
+
+
+# NOISE
+
+def test_noise_follows_the_seed(binary, tmp_path):
+    first = step_run(binary, tmp_path, PARAMS, noise=1, seed=3)
+    again = step_run(binary, tmp_path, PARAMS, noise=1, seed=3)
+    other = step_run(binary, tmp_path, PARAMS, noise=1, seed=4)
+    quiet = step_run(binary, tmp_path, PARAMS, noise=0, seed=3)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert np.std(first[-100:] - quiet[-100:]) > 0.1e-12
+
+
+# PARAMETERS AND ASSERTIONS
+
+def test_missing_parameter_fails(binary, tmp_path):
+    with pytest.raises(RunError, match="r_ohm"):
+        step_run(binary, tmp_path, edited(tmp_path, {}, drop=("r_ohm",)))
+
+
+def test_garbled_parameter_fails(binary, tmp_path):
+    with pytest.raises(RunError, match="cannot read"):
+        step_run(binary, tmp_path, edited(tmp_path, {"c2_f": "1.2e-13x"}))
+
+
+def test_vcm_outside_the_rails_fails(binary, tmp_path):
+    with pytest.raises(RunError, match="rails"):
+        step_run(binary, tmp_path, edited(tmp_path, {"vcm_v": 0.9}))
