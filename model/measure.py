@@ -78,6 +78,8 @@ def ramp_figures(trace, window=STEP_WINDOW):
     first, last = np.nonzero(inside)[0][[0, -1]]
     if not np.all(inside[first:last + 1]):
         raise MeasureError("the ramp is not one run of records")
+    if not trace.lock[first]:
+        raise MeasureError("the loop was not locked when the ramp began")
     near = np.zeros(trace.error.size, bool)
     steps = [index for index in band_changes(trace) if first < index <= last]
     for index in steps:

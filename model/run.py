@@ -21,13 +21,8 @@ COLD, HOT = -40.0, 125.0
 RAMP_RATE = 10.0e3          # C/s
 RAMP_CYCLES = round((HOT - COLD) / RAMP_RATE * F_REF)
 
-# A ramp starts from a preset at its end temperature, slews at the fast gain, then tracks before the ramp
-FAST_KI_SHIFT = 4
-FAST_CYCLES = 1000
-SETTLE_CYCLES = 30000
-
-# cold start: the sequencer has this long to lock
-COLD_CYCLES = 25000
+# cold start: the sequencer has this long to lock, and a ramp begins after it
+COLD_CYCLES = 15000
 
 WORKERS = 3
 
@@ -77,6 +72,12 @@ def simulate(binary, folder, name, args):
     found = re.search(r"^cycles = (\d+)$", done.stdout, re.M)
     if not found or int(found[1]) != int(args["cycles"]):
         raise RunError(f"model run {name} stopped before its last cycle")
+    registers = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-\d.eE+]+)$", done.stdout, re.M)}
+    if registers.get("cal_fail"):
+        causes = {1: "band", 2: "no fdiv edges", 3: "gain trim"}
+        cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
+        raise RunError(f"model run {name}: the logic ended in cal_fail ({cause}), "
+                       f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}")
     return measure.read(trace)
 
 
@@ -199,17 +200,18 @@ def cold_start(binary, folder, params_path, ratio, ki_shift):
     return measure.lock_time(trace, start=2e-9), int(trace.icp[-1])
 
 
-def ramp(binary, folder, params_path, ratio, start, icp, noise, seed=1):
+def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
+    """A cold start at one end of the temperature range, then the ramp to the other end at 10 C/ms."""
     params = read_params(params_path)
-    ring = Ring(params)
+    missing = [name for name in ("target_code", "jitter_code", "ki_shift") if name not in params]
+    if missing:
+        raise RunError(f"parameter {', '.join(missing)} is missing")
     temp = COLD if start == "cold" else HOT
-    coarse, fine, units = ring.preset(ratio * F_REF, temp)
-    args = {"params": params_path, "scenario": "preset", "noise": int(noise), "seed": seed,
-            "ratio": ratio_code(ratio), "coarse": coarse, "fine": fine, "icp": icp,
-            "ki_shift": int(params["ki_shift"]), "accumulator": f"{units:.6f}", "step": f"{ring.step(coarse, fine):.6f}",
-            "start_ki_shift": FAST_KI_SHIFT, "gear_cycles": FAST_CYCLES,
+    args = {"params": params_path, "scenario": "cold", "noise": int(noise), "seed": seed,
+            "ratio": ratio_code(ratio), "ki_shift": int(params["ki_shift"]),
+            "target_code": int(params["target_code"]), "jitter_code": int(params["jitter_code"]),
             "temp_start": temp, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
-            "ramp_start": SETTLE_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": SETTLE_CYCLES + RAMP_CYCLES + 100}
+            "ramp_start": COLD_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": COLD_CYCLES + RAMP_CYCLES + 100}
     name = f"ramp_n{ratio}_{start}" + ("_noise" if noise else "")
     return measure.ramp_figures(simulate(binary, folder, name, args))
 
@@ -229,29 +231,33 @@ def step_response(binary, folder, params_path, preset, out):
     return trace
 
 
-def everything(folder, params_path, trims, ki_shift):
-    """Cold start at every ratio and the six ramps with and without noise, as 'name = number'."""
+def everything(folder, params_path, ki_shift):
+    """Cold start at every ratio and the six ramps with and without noise, as {name: number}."""
     binary = build(folder)
     figures = {}
-    for ratio in RATIOS:
-        if ratio not in trims:
-            raise RunError(f"no trim code for N = {ratio}")
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        for ratio in RATIOS:
+            jobs[("cold", ratio)] = pool.submit(cold_start, binary, folder, params_path, ratio, ki_shift)
         for ratio in RAMP_RATIOS:
             for start in ("cold", "hot"):
                 for noise in (False, True):
-                    jobs[(ratio, start, noise)] = pool.submit(ramp, binary, folder, params_path, ratio, start,
-                                                              trims[ratio], noise)
+                    jobs[(ratio, start, noise)] = pool.submit(ramp, binary, folder, params_path, ratio, start, noise)
         results = {key: job.result() for key, job in jobs.items()}
-    for (ratio, start, noise), found in results.items():
+    for ratio in RATIOS:
+        found, code = results[("cold", ratio)]
+        figures[f"lock_time_n{ratio}_us"] = found * 1e6
+        figures[f"trim_n{ratio}"] = code
+    figures["lock_time_us"] = max(figures[f"lock_time_n{ratio}_us"] for ratio in RATIOS)
+    ramps = {key: found for key, found in results.items() if key[0] != "cold"}
+    for (ratio, start, noise), found in ramps.items():
         tag = f"n{ratio}_{start}" + ("_noise" if noise else "")
         figures[f"ramp_error_{tag}_ps"] = found["error_s"] * 1e12
         figures[f"ramp_step_error_{tag}_ps"] = found["step_error_s"] * 1e12
         figures[f"ramp_steps_{tag}"] = found["steps"]
         figures[f"ramp_lol_{tag}"] = found["lol"]
-    quiet = [found for (_, _, noise), found in results.items() if not noise]
-    noisy = [found for (_, _, noise), found in results.items() if noise]
+    quiet = [found for (_, _, noise), found in ramps.items() if not noise]
+    noisy = [found for (_, _, noise), found in ramps.items() if noise]
     figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
     figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
     figures["ramp_lol"] = sum(found["lol"] for found in noisy)
@@ -261,15 +267,13 @@ def everything(folder, params_path, trims, ki_shift):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Runs of the anktune loop model")
-    parser.add_argument("what", choices=("build", "cold", "ramp", "step", "ramps"))
+    parser.add_argument("what", choices=("build", "cold", "ramp", "step", "all"))
     parser.add_argument("--folder", required=True, help="build and run folder")
     parser.add_argument("--params", help="parameter file of the corner")
     parser.add_argument("--ratio", type=int, default=24)
     parser.add_argument("--start", choices=("cold", "hot"), default="cold")
     parser.add_argument("--noise", action="store_true")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--icp", type=int, help="trim code for a ramp")
-    parser.add_argument("--trim", action="append", default=[], metavar="N=CODE", help="trim codes for ramps")
     parser.add_argument("--ki-shift", type=int, default=11)
     parser.add_argument("--preset", help="step preset: coarse,fine,accumulator,icp,step (codes)")
     parser.add_argument("--lead", type=float, help="reference lead over the first fdiv edge, s")
@@ -288,18 +292,11 @@ def main(argv=None):
             found, code = cold_start(build(args.folder), args.folder, params, args.ratio, args.ki_shift)
             figures = {"lock_time_us": found * 1e6, "trim": code}
         elif args.what == "ramp":
-            if args.icp is None:
-                raise RunError("--icp is required for a ramp")
-            found = ramp(build(args.folder), args.folder, params, args.ratio, args.start, args.icp, args.noise,
-                         args.seed)
+            found = ramp(build(args.folder), args.folder, params, args.ratio, args.start, args.noise, args.seed)
             figures = {"ramp_error_ps": found["error_s"] * 1e12, "ramp_step_error_ps": found["step_error_s"] * 1e12,
                        "ramp_steps": found["steps"], "ramp_lol": found["lol"], "ramp_peak_ps": found["peak_s"] * 1e12}
-        elif args.what == "ramps":
-            trims = {}
-            for item in args.trim:
-                ratio, _, code = item.partition("=")
-                trims[int(ratio)] = int(code)
-            figures = everything(args.folder, params, trims, args.ki_shift)
+        elif args.what == "all":
+            figures = everything(args.folder, params, args.ki_shift)
         else:
             if not args.preset or args.lead is None or not args.out:
                 raise RunError("a step run needs --preset, --lead and --out")

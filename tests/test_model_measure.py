@@ -16,7 +16,7 @@ def records(errors, fine=None, coarse=None, lock=None, lol=None, ramping=None):
     zeros = np.zeros(count, np.int64)
     fine = zeros + 8 if fine is None else np.asarray(fine)
     coarse = zeros + 3 if coarse is None else np.asarray(coarse)
-    lock = zeros if lock is None else np.asarray(lock)
+    lock = zeros + 1 if lock is None else np.asarray(lock)
     lol = zeros if lol is None else np.asarray(lol)
     ramping = zeros + 1 if ramping is None else np.asarray(ramping)
     status = fine | coarse << 4 | 32 << 7 | lock << 14 | lol << 15 | 1 << 16 | ramping << 18 | 6 << 19
@@ -133,6 +133,15 @@ def test_loss_of_lock_is_counted(tmp_path):
     lol[:] = 1
     found = measure.ramp_figures(measure.read(write(tmp_path, records(np.zeros(20000), lol=lol))))
     assert found["lol"] == 1
+
+
+def test_ramp_that_starts_unlocked_fails(tmp_path):
+    lock = np.ones(20000, np.int64)
+    lock[:2000] = 0
+    ramping = np.ones(20000, np.int64)
+    ramping[:1000] = 0
+    with pytest.raises(MeasureError):
+        measure.ramp_figures(measure.read(write(tmp_path, records(np.zeros(20000), lock=lock, ramping=ramping))))
 
 
 def test_trace_without_ramp_fails(tmp_path):
