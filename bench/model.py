@@ -1,0 +1,95 @@
+import importlib
+import json
+import os
+import resource
+import sys
+
+from bench import ngspice
+from bench.ngspice import BenchError
+from model import budget, run
+from model.budget import BudgetError
+from model.measure import MeasureError
+from model.run import RunError
+
+
+def provider(module, name):
+    """A function of another bench module; a missing one stops the bench, never a stand-in value."""
+    try:
+        found = getattr(importlib.import_module(f"bench.{module}"), name)
+    except (ImportError, AttributeError):
+        raise BenchError(f"bench.{module}.{name} is not available, so the model has no {module} figures") from None
+    return found
+
+
+def measure_blocks(corner):
+    """blocks.json of this corner from the block benches' own functions."""
+    ring = provider("vco", "ring_entries")(corner)
+    pump = provider("pump", "block_figures")(corner)
+    divider = provider("div", "block_figures")(corner)
+    gain = ring.get("kvco_static_hz_per_v")
+    if not isinstance(gain, dict) or not all(key in gain for key in ("coarse", "fine", "integ")):
+        raise BenchError("ring entries give no codes with the static Kvco, so the noise has no operating point")
+    codes = {key: gain[key] for key in ("coarse", "fine", "integ")}
+    noise = provider("noise", "sources")(corner, codes)
+    if not isinstance(noise, dict) or "ring" not in noise or "sources" not in noise:
+        raise BenchError("bench.noise.sources must give the noise entry with its ring and sources")
+    blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ring": ring, **pump, **divider,
+              "noise": noise}
+    path = corner.folder / "blocks.json"
+    path.write_text(json.dumps(blocks, indent=1))
+    return budget.load(path)
+
+
+def inputs(blocks, parameters):
+    """The block figures that the rows rest on, for the report."""
+    ring, pump = blocks["ring"], blocks["pump"]
+    return {"kvco_loop_mhz_per_v": budget.ring_kvco(blocks) / 1e6,
+            "unit_mhz": ring["unit_hz"] / 1e6,
+            "bands_measured": len(ring["bands"]),
+            "carries_measured": len(ring["fine_step_hz"]),
+            "drift_rows": len(ring["drift"]),
+            "icp_code8_ua": pump["icp_a"][8] * 1e6,
+            "r_kohm": pump["r_ohm"] / 1e3,
+            "c2_ff": pump["c2_f"] * 1e15,
+            "cal_ua": pump["cal_a"] * 1e6,
+            "vcm_v": pump["vcm_v"],
+            "reset_pulse_ps": pump["reset_pulse_s"] * 1e12,
+            "pfd_pump_offset_ps": pump["pfd_pump_offset_s"] * 1e12,
+            "restart_ns": pump["restart_s"] * 1e9,
+            "bbpd_offset_ps": blocks["bbpd"]["offset_s"] * 1e12,
+            "fdiv_duty": blocks["div"]["duty"],
+            "noise_sources": len(blocks["noise"]["sources"]),
+            "ring_noise_groups": len(blocks["noise"]["ring"]["sources"]),
+            "target_code": parameters["target_code"],
+            "jitter_code": parameters["jitter_code"]}
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+    blocks = measure_blocks(corner)
+
+    # The budget first gives the jitter estimate and the trim target that the logic is loaded with
+    params = corner.folder / "model_params.txt"
+    first = budget.run(blocks, params=params)
+    parameters = run.read_params(params)
+    model = run.everything(corner.folder / "model", str(params), int(parameters["ki_shift"]))
+
+    # then bandwidth and peaking at the trim that the logic chose at each ratio
+    trims = {ratio: int(model[f"trim_n{ratio}"]) for ratio in run.RATIOS}
+    figures = budget.run(blocks, trims=trims, table=corner.folder / "phase_noise.csv",
+                         figure=corner.folder / "phase_noise.png")
+    figures.update(model)
+    figures["sigma_first_ps"] = first["sigma_ps"]
+    figures.update(inputs(blocks, parameters))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime + os.times().user) / 60
+    ngspice.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, BudgetError, RunError, MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
