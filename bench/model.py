@@ -72,18 +72,28 @@ def main():
     params = corner.folder / "model_params.txt"
     first = budget.run(blocks, params=params)
     parameters = run.read_params(params)
-    model = run.everything(corner.folder / "model", str(params), int(parameters["ki_shift"]))
+    model, notes = run.everything(corner.folder / "model", str(params), int(parameters["ki_shift"]))
 
-    # then bandwidth and peaking at the trim that the logic chose at each ratio
-    trims = {ratio: int(model[f"trim_n{ratio}"]) for ratio in run.RATIOS}
-    figures = budget.run(blocks, trims=trims, table=corner.folder / "phase_noise.csv",
-                         figure=corner.folder / "phase_noise.png")
+    # then bandwidth and peaking at the trim that the logic chose at each ratio; without a trim at
+    # every ratio those rows are left out, and jitter is taken at the budget's own trim
+    trims = {ratio: int(model[f"trim_n{ratio}"]) for ratio in run.RATIOS if f"trim_n{ratio}" in model}
+    if len(trims) == len(run.RATIOS):
+        figures = budget.run(blocks, trims=trims, table=corner.folder / "phase_noise.csv",
+                             figure=corner.folder / "phase_noise.png")
+    else:
+        figures = budget.run(blocks, table=corner.folder / "phase_noise.csv", figure=corner.folder / "phase_noise.png")
+        for name in ("bw_min_mhz", "bw_max_mhz", "peaking_db"):
+            figures.pop(name)
+        notes.append("no trim from the logic at every ratio, so bandwidth and peaking are not given, and the "
+                     "jitter is taken at the trim that the budget chose")
     figures.update(model)
     figures["sigma_first_ps"] = first["sigma_ps"]
     figures.update(inputs(blocks, parameters))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (usage.ru_utime + usage.ru_stime + os.times().user) / 60
     ngspice.report(figures)
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 

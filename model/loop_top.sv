@@ -169,6 +169,9 @@ module loop_top;
     reg_addr = 5'd7;
     #0.001;
     $display("tracking_shift = %0d", reg_rdata[11:8]);
+    reg_addr = 5'd11;
+    #0.001;
+    $display("trim_shift_codes = %.4f", real'($signed(reg_rdata)) / 1024.0);
   endtask
 
   // TEMPERATURE AND LENGTH

@@ -31,6 +31,10 @@ class RunError(RuntimeError):
     pass
 
 
+class Unmeasured(RunError):
+    """The run ended, but the design gave nothing to measure: no lock, or a calibration failure."""
+
+
 # BUILD
 
 def build(folder):
@@ -76,7 +80,7 @@ def simulate(binary, folder, name, args):
     if registers.get("cal_fail"):
         causes = {1: "band", 2: "no fdiv edges", 3: "gain trim"}
         cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
-        raise RunError(f"model run {name}: the logic ended in cal_fail ({cause}), "
+        raise Unmeasured(f"model run {name}: the logic ended in cal_fail ({cause}), "
                        f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}")
     return measure.read(trace)
 
@@ -197,7 +201,10 @@ def cold_start(binary, folder, params_path, ratio, ki_shift):
             "ratio": ratio_code(ratio), "temp_start": params["corner_temp_c"], "ki_shift": ki_shift,
             "target_code": int(params["target_code"]), "jitter_code": int(params["jitter_code"])}
     trace = simulate(binary, folder, f"cold_n{ratio}", args)
-    return measure.lock_time(trace, start=2e-9), int(trace.icp[-1])
+    try:
+        return measure.lock_time(trace, start=2e-9), int(trace.icp[-1])
+    except MeasureError as error:
+        raise Unmeasured(f"cold start at N = {ratio}: {error}") from None
 
 
 def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
@@ -213,7 +220,11 @@ def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
             "temp_start": temp, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
             "ramp_start": COLD_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": COLD_CYCLES + RAMP_CYCLES + 100}
     name = f"ramp_n{ratio}_{start}" + ("_noise" if noise else "")
-    return measure.ramp_figures(simulate(binary, folder, name, args))
+    trace = simulate(binary, folder, name, args)
+    try:
+        return measure.ramp_figures(trace)
+    except MeasureError as error:
+        raise Unmeasured(f"ramp {name}: {error}") from None
 
 
 def step_response(binary, folder, params_path, preset, out):
@@ -232,9 +243,14 @@ def step_response(binary, folder, params_path, preset, out):
 
 
 def everything(folder, params_path, ki_shift):
-    """Cold start at every ratio and the six ramps with and without noise, as {name: number}."""
+    """Cold start at every ratio and the six ramps with and without noise.
+
+    Returns ({name: number}, notes). A run that the design leaves without lock, or that ends in a
+    calibration failure, is noted, and the rows that need it are left out; a ramp that begins with
+    the logic in cal_fail counts as a loss of lock, since the logic raises lol there.
+    """
     binary = build(folder)
-    figures = {}
+    figures, notes = {}, []
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for ratio in RATIOS:
@@ -243,26 +259,47 @@ def everything(folder, params_path, ki_shift):
             for start in ("cold", "hot"):
                 for noise in (False, True):
                     jobs[(ratio, start, noise)] = pool.submit(ramp, binary, folder, params_path, ratio, start, noise)
-        results = {key: job.result() for key, job in jobs.items()}
-    for ratio in RATIOS:
-        found, code = results[("cold", ratio)]
-        figures[f"lock_time_n{ratio}_us"] = found * 1e6
-        figures[f"trim_n{ratio}"] = code
-    figures["lock_time_us"] = max(figures[f"lock_time_n{ratio}_us"] for ratio in RATIOS)
+        results = {}
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except Unmeasured as error:
+                results[key] = error
+                notes.append(str(error))
+
+    # COLD START
+    colds = {ratio: results[("cold", ratio)] for ratio in RATIOS}
+    for ratio, found in colds.items():
+        if not isinstance(found, Exception):
+            figures[f"lock_time_n{ratio}_us"] = found[0] * 1e6
+            figures[f"trim_n{ratio}"] = found[1]
+    if not any(isinstance(found, Exception) for found in colds.values()):
+        figures["lock_time_us"] = max(figures[f"lock_time_n{ratio}_us"] for ratio in RATIOS)
+
+    # RAMPS
     ramps = {key: found for key, found in results.items() if key[0] != "cold"}
     for (ratio, start, noise), found in ramps.items():
         tag = f"n{ratio}_{start}" + ("_noise" if noise else "")
+        if isinstance(found, Exception):
+            continue
         figures[f"ramp_error_{tag}_ps"] = found["error_s"] * 1e12
         figures[f"ramp_step_error_{tag}_ps"] = found["step_error_s"] * 1e12
         figures[f"ramp_steps_{tag}"] = found["steps"]
         figures[f"ramp_lol_{tag}"] = found["lol"]
     quiet = [found for (_, _, noise), found in ramps.items() if not noise]
     noisy = [found for (_, _, noise), found in ramps.items() if noise]
-    figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
-    figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
-    figures["ramp_lol"] = sum(found["lol"] for found in noisy)
-    figures["ramp_noise_peak_ps"] = max(found["peak_s"] for found in noisy) * 1e12
-    return figures
+    if not any(isinstance(found, Exception) for found in quiet):
+        figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
+        figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
+    calibration_failed = [found for found in noisy if isinstance(found, Unmeasured) and "cal_fail" in str(found)]
+    unlocked = [found for found in noisy if isinstance(found, Exception) and found not in calibration_failed]
+    if not unlocked:
+        figures["ramp_lol"] = sum(found["lol"] for found in noisy if not isinstance(found, Exception)) \
+            + len(calibration_failed)
+        measured = [found["peak_s"] for found in noisy if not isinstance(found, Exception)]
+        if measured:
+            figures["ramp_noise_peak_ps"] = max(measured) * 1e12
+    return figures, notes
 
 
 def main(argv=None):
@@ -296,7 +333,9 @@ def main(argv=None):
             figures = {"ramp_error_ps": found["error_s"] * 1e12, "ramp_step_error_ps": found["step_error_s"] * 1e12,
                        "ramp_steps": found["steps"], "ramp_lol": found["lol"], "ramp_peak_ps": found["peak_s"] * 1e12}
         elif args.what == "all":
-            figures = everything(args.folder, params, args.ki_shift)
+            figures, notes = everything(args.folder, params, args.ki_shift)
+            for note in notes:
+                print(f"note: {note}")
         else:
             if not args.preset or args.lead is None or not args.out:
                 raise RunError("a step run needs --preset, --lead and --out")

@@ -88,7 +88,7 @@ def rows(corner, figures):
     centres = coarse_centres(figures)
     put("band_count", 8, "fine 8 of every coarse code")
     for coarse, centre in centres.items():
-        unit = figures["unit"] * (centre / 6.0e9) ** 2
+        unit = figures["unit"] * centre / 6.0e9
         put(f"band_{coarse}_coarse", coarse)
         put(f"band_{coarse}_fine", 8)
         put(f"band_{coarse}_f0_hz", centre + 32 * unit)
@@ -96,7 +96,7 @@ def rows(corner, figures):
     put("step_count", 8 * 15, "every carry at the measured fine step")
     k = 0
     for coarse, centre in centres.items():
-        unit = figures["unit"] * (centre / 6.0e9) ** 2
+        unit = figures["unit"] * centre / 6.0e9
         for fine in range(15):
             put(f"step_{k}_coarse", coarse)
             put(f"step_{k}_fine", fine)
