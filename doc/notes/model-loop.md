@@ -1,0 +1,95 @@
+# Loop model and noise budget
+
+The loop model is the whole PLL in the reference's time base. anktune_model (model/anktune_model.sv) stands for the analog top, and the control logic itself (rtl/) closes the loop around it in model/loop_top.sv. The noise budget and the linear loop are in model/budget.py. Both take their figures from the block benches at one corner, through blocks.json, and the model bench (bench/model.py) ties them together.
+
+## Model
+
+The model advances from event to event (reference edges, the inputs read after each falling edge of ref_clk, the PFD's edges and reset, the BBPD's sampling instant and the divider's thresholds), and between events it solves every state in closed form.
+
+| Part | Equation or rule |
+|---|---|
+| Ring | f = f_band(coarse, fine, units) d(coarse, fine, T) (1 + s g(vprop)), with f_band linear in the integral count between the band's figures at integral 0 and 63 |
+| Unmeasured band | from a measured neighbour in the same coarse code, shifted by the carry's step in integral codes times the neighbour's unit |
+| Drift d | linear in temperature between the rows of the nearest measured fine code of the same coarse code |
+| Tuning g | the static tuning curve as a share of the frequency at vcm, scaled by s = Kvco through the divider over the static Kvco |
+| vprop | C2 dv/dt = I - (v - vcm)/R, exponential between events; the pump holds vprop at a rail once it reaches it |
+| Phase | the integral of f, exact for g linearised at the start of each interval |
+| PFD | tri-state, reference input delayed by the PFD-pump offset, both outputs held for the reset pulse, held idle by pfd_rst |
+| Pump | up = Icp (1 + m/2), down = Icp (1 - m/2), pump_cal adds the calibration current, and after pump_en the current rises as 1 - exp(-t ln10 / t90) |
+| Dividers | a threshold every N ring cycles, the output rising div_delay later and falling after the measured duty share; held low in div_rst, and the first rising edge comes N (1 - duty) cycles after release |
+| BBPD | bb_late is the inverse of the fdiv level at the reference edge plus the BBPD offset |
+| Noise | Gaussian time errors from a seeded xorshift64* generator: reference edges (white), BBPD sampling (white), ring and pump (a random walk of the ring's edges each cycle) |
+
+The assertions stop a run when vprop leaves the rails, the ring frequency is not positive, an fdiv period differs from N ring cycles at the present frequency by more than 30%, or the next event lies before the present time. At load, vcm must lie between the rails, and R C2, the pump restart and the fdiv duty must be positive.
+
+The parameter file is read from +params=FILE, one `name value` a line with `#` comments. A missing name, a repeated name or a line that does not read as a name and a number is fatal. budget.py writes it from blocks.json. The main names are listed below; the tables are indexed from 0.
+
+| Names | Meaning |
+|---|---|
+| corner_temp_c, vdd_v, ref_hz | corner temperature (where the band table holds), supply, reference |
+| band_count, band_K_coarse, band_K_fine, band_K_f0_hz, band_K_f63_hz | measured bands at integral 0 and 63, at vcm |
+| step_count, step_K_coarse, step_K_fine, step_K_codes | carry from fine K to K + 1, in integral codes |
+| kvco_count, kvco_K_v, kvco_K_share, kvco_loop_scale | static tuning curve, and Kvco through the divider over the static one |
+| drift_count, drift_K_coarse, drift_K_fine, drift_K_temp_c, drift_K_ratio | frequency over that at the corner temperature, at fixed codes |
+| icp_C_a, mismatch, r_ohm, c2_f, cal_a, vcm_v, reset_pulse_s, pfd_pump_offset_s, restart_s | pump and loop filter |
+| bbpd_offset_s, div_duty, div_delay_s | detector and dividers |
+| noise_reference_s, noise_bbpd_s, noise_ring_s, noise_pump_s | per-cycle time errors |
+| ki_shift, target_code, jitter_code | tracking gain, and the trim target and jitter registers of the logic |
+| fit_f0_hz, fit_kvco_hz_per_v, fit_unit_hz, fit_units | optional: a ring fitted in the transistor deck, f = f0 + Kvco (vprop - vcm) - unit (units - fit_units), which replaces the band tables |
+
+### Why Verilator with --timing
+
+The model needs real-valued delays and the RTL unchanged, so it is written as one event process with `#` delays, built with `verilator --binary --timing`. A build takes about 25 s and is made once per run folder. A run then takes about 7 us of CPU a reference cycle: 20 000 cycles in 0.14 s, and a 16.5 ms ramp (4.14 million cycles with its cold start) in about 30 s. A cycle-driven C++ main would be faster but would need its own scheduling of the two clock domains of the logic, which the simulator already gives.
+
+Delays are waited to the absolute event time (`#(t * 1e12 - $realtime)`), so the rounding to 1 fs does not accumulate. The logic's codes change in the same time step as the falling edge of ref_clk, so the model reads its inputs 1 ps later.
+
+## Runs
+
+model/run.py builds the model in its folder and runs one scenario a sub-folder. Every run writes a trace with one record for each rising fdiv edge (time, phase error and the codes and flags), which model/measure.py reads.
+
+| Command | What it runs | Figures |
+|---|---|---|
+| `python3 -m model.run cold --folder F --params P --ratio N` | the logic's own start-up at the corner temperature | lock_time_us (to the last assertion of lock, lock held to the end), trim |
+| `python3 -m model.run ramp --folder F --params P --ratio N --start cold\|hot [--noise]` | a cold start at -40 or 125 C, then 10 C/ms to the other end | ramp_error_ps, ramp_step_error_ps, ramp_steps, ramp_lol, ramp_peak_ps |
+| `python3 -m model.run all --folder F --params P` | cold start at N = 20, 22, 24, 26 and the six ramps at N = 20, 24, 26 with and without noise | every figure above, and the worst of each |
+| `python3 -m model.run step --folder F --params P --ratio N --preset C,F,ACC,ICP,STEP --lead S --cycles K --out FILE [--ki-shift K]` | a manual preset, the reference leading the first fdiv edge by S seconds, no noise | the phase error of every fdiv edge in FILE |
+
+A ramp is judged from the first cycle of the ramp to its end, and the loop must be locked when it begins. "At a step" means within 8192 fdiv edges after a change of the fine or coarse code; the integral path needs about 4096 decisions at the tracking gain to remove a preload error of two codes. ramp_error_ps and ramp_step_error_ps are taken from the runs without noise, which keep the sigma-delta, the BBPD's quantization and both offsets. ramp_lol counts the rising edges of lol in the noisy runs, and a ramp whose cold start ends in cal_fail counts once, because the logic raises lol there.
+
+In the step run the logic goes through its manual mode. It releases the dividers, waits pump_wait cycles and the first fdiv edge, and then releases the PFD and starts tracking. The reference is placed at the dividers' release so that it leads their first rising edge by the given time.
+
+## Budget
+
+budget.py reads blocks.json and fails on a missing key, a wrong shape, a band that is not slower at integral 63, a Kvco that is not positive or a trim table that does not rise.
+
+- The ring's phase noise follows the contract's formula: each device group's noise at every phase point is fitted as W + K/f^a, white noise goes through the rms of the ISF and flicker through its mean.
+- tune_voltage sources go through Kvco^2, pump_current sources through Kvco^2 |Z|^2 times their duty, with Z = R / (1 + s R C2).
+- The sigma-delta line is white phase of variance (2 pi U T)^2 / 12 up to f_ref/2. The BBPD's decisions carry white noise of variance 1 - 2/pi at the accumulator's input.
+- Sources inside the loop are high-passed by 1/(1 + G), input_time sources low-passed by G/(1 + G), output_phase sources pass.
+- The BBPD is linearised at the rms error that the detectors see up to f_ref/2, found by iteration, and bandwidth and peaking are given at half, one and twice that sigma.
+- G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period (half a period to the falling edge and half a period of hold).
+- Stability is checked on the characteristic polynomial with order-6 Pade delays.
+
+The trim target is the crossover that gives 9.2 MHz of closed-loop bandwidth at N = 24. The gain trim compares shift x unit count x (6 + code) with a target that is independent of N, 2 pi fc (I_cal / I_step) x 64512 / f_ref, held in 12.4 fixed point (target_code). The jitter register holds the sigma in sixteenths of a picosecond (jitter_code). zero_rule is fz / (fc/12) at half the sigma, at most one where the tracking gain keeps the integral zero at fc/12.
+
+With fc = 9 MHz, fz = 1 MHz and the C2 pole at 45 MHz the budget gives 12.4 MHz of closed-loop bandwidth, and 14.8 MHz with 2 ns of delay in both paths (the review's hand figures were 12.1 and 14.2 MHz).
+
+## Results on the test parameter sets
+
+These come from the model on the test inputs tests/cases/model_params_<corner>.txt, which are made from the landed bench figures of the signoff run of commit bc5fb50 with the assumptions listed in their header. They check the model and the logic together and are not figures of the design.
+
+| Run (`python3 -m model.run ...`) | Result |
+|---|---|
+| cold, tt, N = 20 to 26 | lock in 32.95 us at every ratio, trim 6, stored step 24.68 codes against 24.66 in the table |
+| cold, slow and fast, N = 20, 24, 26 | lock in 32.95 us; trim 4 to 6 (slow), 2 to 3 (fast), before the unit fix below |
+| step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
+| all, tt | ramp from 125 C at N = 20 holds lock (4.4 ps between steps, 2.6 ps at steps, 9 band steps); the other five lose lock as the accumulator runs out of fine codes, with the 21% drift of these inputs |
+
+The ramp failures follow from the drift at fixed codes in the test inputs (+11.1% and -10.1% from 25 C), which the fine range cannot track from a band chosen near its middle.
+
+## Limits
+
+- Kvco through the divider enters as one scale on the static curve at every frequency. The divider's own pole near 400 kHz and its static share are not modelled.
+- The frequency is linear in the integral count within a band, and an unmeasured band takes its neighbour's unit.
+- The noise of the ring and the pump enters as white frequency noise. Flicker and the detailed spectra stay in the budget.
+- Codes act 1 ps after the falling edge of ref_clk, with no bridge delay.
