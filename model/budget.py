@@ -513,6 +513,9 @@ def parameters(blocks, noise, ki_shift=KI_SHIFT):
 
     rows.append(("band_count", len(ring["bands"]), "bands at integral 0 and 63"))
     for k, band in enumerate(ring["bands"]):
+        if abs(band["temp_c"] - blocks["temp_c"]) > 0.5:
+            raise BudgetError(f"band {band['coarse']}/{band['fine']} was measured at {band['temp_c']} C, but the "
+                              f"band table holds the corner temperature {blocks['temp_c']} C")
         rows += [(f"band_{k}_coarse", band["coarse"], None), (f"band_{k}_fine", band["fine"], None),
                  (f"band_{k}_f0_hz", band["f_integ0_hz"], None), (f"band_{k}_f63_hz", band["f_integ63_hz"], None)]
     steps = ring["fine_step_hz"]

@@ -323,3 +323,10 @@ def test_trim_constant_gives_the_target_crossover():
     current = steps * 5e-6
     assert dataclasses.replace(loop, icp=current).crossover == pytest.approx(crossover, rel=1e-6)
     assert budget.bandwidth(dataclasses.replace(loop, icp=current)) == pytest.approx(9.2e6, rel=1e-4)
+
+
+def test_band_away_from_the_corner_temperature_fails(tmp_path):
+    data = blocks()
+    data["ring"]["bands"][0]["temp_c"] = -40.0
+    with pytest.raises(BudgetError, match="corner temperature"):
+        budget.run(budget.check(data), params=tmp_path / "params.txt")

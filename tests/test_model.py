@@ -1,6 +1,4 @@
 import math
-import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +9,6 @@ from model.run import RunError
 
 CASES = Path(__file__).parent / "cases"
 PARAMS = CASES / "model_params_tt.txt"
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
-
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):

@@ -66,6 +66,7 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 - tune_voltage sources go through Kvco^2, pump_current sources through Kvco^2 |Z|^2 times their duty, with Z = R / (1 + s R C2).
 - The sigma-delta line is white phase of variance (2 pi U T)^2 / 12 up to f_ref/2. The BBPD's decisions carry white noise of variance 1 - 2/pi at the accumulator's input.
 - Sources inside the loop are high-passed by 1/(1 + G), input_time sources low-passed by G/(1 + G), output_phase sources pass.
+- For the model's noise, input_time sources whose name holds "bbpd" act on the BBPD's sampling instant alone, and the others on the reference edges.
 - The BBPD is linearised at the rms error that the detectors see up to f_ref/2, found by iteration, and bandwidth and peaking are given at half, one and twice that sigma.
 - G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period (half a period to the falling edge and half a period of hold).
 - Stability is checked on the characteristic polynomial with order-6 Pade delays.
