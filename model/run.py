@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import subprocess

@@ -1,4 +1,3 @@
-import copy
 import dataclasses
 import json
 import math
