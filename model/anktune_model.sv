@@ -119,7 +119,6 @@ module anktune_model (
     bbpd_offset = param("bbpd_offset_s");
     duty        = param("div_duty");
     div_delay   = param("div_delay_s");
-    kvco_scale  = param("kvco_loop_scale");
     sigma_reference = param("noise_reference_s");
     sigma_bbpd      = param("noise_bbpd_s");
     sigma_ring      = $sqrt(param("noise_ring_s") ** 2 + param("noise_pump_s") ** 2);
@@ -129,6 +128,17 @@ module anktune_model (
       $fatal(1, "anktune_model: vcm %g V lies outside the rails", vcm);
     if (tau <= 0.0 || duty <= 0.0 || duty >= 1.0 || period <= 0.0 || restart_tau <= 0.0)
       $fatal(1, "anktune_model: R C2, the reference period, the pump restart and the fdiv duty must be positive");
+
+    // a ring fitted in the transistor deck needs none of the tables
+    fitted = params.exists("fit_f0_hz");
+    if (fitted) begin
+      fit_f0    = param("fit_f0_hz");
+      fit_kvco  = param("fit_kvco_hz_per_v");
+      fit_unit  = param("fit_unit_hz");
+      fit_units = param("fit_units");
+      return;
+    end
+    kvco_scale = param("kvco_loop_scale");
 
     rows = count("band_count");
     for (int i = 0; i < rows; i++) begin
@@ -193,13 +203,6 @@ module anktune_model (
       drift_ratio[i]  = param($sformatf("drift_%0d_ratio", i));
     end
 
-    fitted = params.exists("fit_f0_hz");
-    if (fitted) begin
-      fit_f0    = param("fit_f0_hz");
-      fit_kvco  = param("fit_kvco_hz_per_v");
-      fit_unit  = param("fit_unit_hz");
-      fit_units = param("fit_units");
-    end
   endtask
 
   // RING FREQUENCY

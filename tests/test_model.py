@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -121,3 +122,23 @@ def test_garbled_parameter_fails(binary, tmp_path):
 def test_vcm_outside_the_rails_fails(binary, tmp_path):
     with pytest.raises(RunError, match="rails"):
         step_run(binary, tmp_path, edited(tmp_path, {"vcm_v": 0.9}))
+
+
+def test_fitted_ring_replaces_the_tables(binary, tmp_path):
+    # a ring of 432 MHz/V locked at 40 units: the tables are left out, and the step decays at its crossover
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"(band|step|kvco|drift)_", line) and not line.startswith("#")]
+    kept = [line for line in kept if not line.startswith(("pfd_pump_offset_s", "bbpd_offset_s"))]
+    kept += ["pfd_pump_offset_s 0", "bbpd_offset_s 0", "fit_f0_hz 6.0e9", "fit_kvco_hz_per_v 432e6",
+             "fit_unit_hz 4.9e6", "fit_units 40"]
+    params = tmp_path / "fitted.txt"
+    params.write_text("\n".join(kept) + "\n")
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 0, "fine": 0, "icp": 6,
+            "ki_shift": 11, "accumulator": "40.0", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
+            "cycles": 300}
+    trace = run.simulate(binary, tmp_path, "fitted", args)
+    errors = trace.error[trace.div_rst == 0]
+    values = run.read_params(params)
+    crossover = values["icp_6_a"] * values["r_ohm"] * 432e6 / (2 * math.pi * 24)
+    assert abs(errors[-50:]).max() < 3e-12
+    assert e_fold_time(errors) == pytest.approx(1 / (2 * math.pi * crossover), rel=0.35)
