@@ -119,12 +119,26 @@ module anktune_model (
     bbpd_offset = param("bbpd_offset_s");
     duty        = param("div_duty");
     div_delay   = param("div_delay_s");
-    kvco_scale  = param("kvco_loop_scale");
     sigma_reference = param("noise_reference_s");
     sigma_bbpd      = param("noise_bbpd_s");
     sigma_ring      = $sqrt(param("noise_ring_s") ** 2 + param("noise_pump_s") ** 2);
     for (int code = 0; code < 16; code++)
       icp_table[code] = param($sformatf("icp_%0d_a", code));
+    if (vcm <= 0.0 || vcm >= vdd)
+      $fatal(1, "anktune_model: vcm %g V lies outside the rails", vcm);
+    if (tau <= 0.0 || duty <= 0.0 || duty >= 1.0 || period <= 0.0 || restart_tau <= 0.0)
+      $fatal(1, "anktune_model: R C2, the reference period, the pump restart and the fdiv duty must be positive");
+
+    // a ring fitted in the transistor deck needs none of the tables
+    fitted = params.exists("fit_f0_hz");
+    if (fitted) begin
+      fit_f0    = param("fit_f0_hz");
+      fit_kvco  = param("fit_kvco_hz_per_v");
+      fit_unit  = param("fit_unit_hz");
+      fit_units = param("fit_units");
+      return;
+    end
+    kvco_scale = param("kvco_loop_scale");
 
     rows = count("band_count");
     for (int i = 0; i < rows; i++) begin
@@ -189,13 +203,6 @@ module anktune_model (
       drift_ratio[i]  = param($sformatf("drift_%0d_ratio", i));
     end
 
-    fitted = params.exists("fit_f0_hz");
-    if (fitted) begin
-      fit_f0    = param("fit_f0_hz");
-      fit_kvco  = param("fit_kvco_hz_per_v");
-      fit_unit  = param("fit_unit_hz");
-      fit_units = param("fit_units");
-    end
   endtask
 
   // RING FREQUENCY
@@ -370,6 +377,8 @@ module anktune_model (
     if (needed <= 0.0)
       return 0.0;
     f = ring_frequency(vprop, slope);
+    if (f <= 0.0)
+      $fatal(1, "anktune_model: ring frequency %g Hz at %g s", f, now);
     t = needed / f;
     for (int i = 0; i < 50; i++) begin
       step = (cycles_over(t) - needed) / (f + slope * ((vcm + current * r_ohm) - vprop) * (1.0 - $exp(-t / tau)));
@@ -402,6 +411,8 @@ module anktune_model (
       cycles = duty * n;
       t_out_rise = NEVER;
       t_out_fall = NEVER;
+      t_last_fdiv = -NEVER;
+      high_phase = 0;
       fdiv = 1'b0;
       ratio_n = -1;
     end else if (was_held) begin
@@ -472,7 +483,8 @@ module anktune_model (
     ref_count = 0;
     t_ref_rise = ref_origin;
     t_ref_fall = NEVER;
-    t_input = 0.0;
+    // inputs are first read after the first falling edge, where the logic's reset has acted
+    t_input = NEVER;
     t_pfd_ref = NEVER;
     t_bbpd = NEVER;
     t_reset = NEVER;
