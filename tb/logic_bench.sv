@@ -48,13 +48,6 @@ module logic_bench;
     .ref_clk, .fdiv (model_fdiv), .bb_late
   );
 
-  // The model checks each fdiv period against N ring cycles from the previous edge, also across a
-  // divider reset. The previous edge is forgotten while the dividers are held, so that a restart
-  // is not taken for a long period.
-  always @(posedge ref_clk)
-    if (held_dividers)
-      model.t_last_fdiv = -1.0e30;
-
   // SEQUENCE LOG
   always @(ctrl.state)
     if (rst_n)
