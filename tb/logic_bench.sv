@@ -267,8 +267,11 @@ module logic_bench;
 
   // CASES
   task automatic case_cold();
-    int taken;
+    int taken, average;
     logic [15:0] data;
+    // +average=1 or 2 runs the trim with averages of 1024 or 4096 cycles
+    if ($value$plusargs("average=%d", average))
+      write_register(5'd9, 16'((3 << 13) | (6 << 10) | ((average & 3) << 8) | 8));
     cold_start(ratio_code, COLD_LIMIT + 2500, taken);
     $display("lock %0.2f us, band %0d/%0d, accumulator %0.3f", taken * 0.004, coarse, fine, ctrl.accumulator / 4096.0);
     check(taken > 0 && taken <= COLD_LIMIT, $sformatf("cold start locks within 40 us (%0d cycles)", taken));

@@ -31,11 +31,11 @@ The times below are from the logic bench (model, the model's test parameter file
 | Unit size | 2 x 1028 + 8 | 8.26 | 8.2 |
 | Preset and acquisition | about 380 | 1.51 | 2.5 |
 | Gain trim | 2 x 256 + gears | 3.17 | 2.2 |
-| Step measurement | gears + 256 | 2.07 to 2.46 | 2.6 |
+| Step measurement | gears + 256 | 1.94 to 2.07 | 2.6 |
 | Lock detection | 4 x 256 | 4.1 | 4.1 |
-| Total | | 27.4 to 28.0 | 28.5 (limit 40) |
+| Total | | 27.44 to 27.57 | 28.5 (limit 40) |
 
-The trim averages can be set to 1024 or 4096 cycles, which adds 6.1 or 30.7 us.
+The trim averages can be set to 1024 or 4096 cycles, which adds 6.1 us (33.7 us in all, measured) or 30.7 us.
 
 ## Gears
 
@@ -43,7 +43,7 @@ The fast gain (2^-4 codes a decision) holds until the decisions of a 32-cycle wi
 
 ## Gain trim and its resolution
 
-The rule and the target register are in the note "anktune registers". pump_cal adds 0.63 uA, 21 mV on vprop and about 1.6 to 2.5 integral codes. A 17% trim step needs the shift read to about 0.14 code. The logic bench prints the shift that the logic read against the shift that the model's tuning curve gives for the same band. Over the twelve cold starts the worst difference is 0.035 code with averages of 256 cycles and also with 1024, noise off. With the model's seeded noise on it is 0.018 code at 256 and 0.024 code at 1024. The residue comes from the noiseless limit cycle rather than from averaging, so the default stays at 256 cycles, which keeps the cold start inside its plan. Every trim lands within one code of the continuous code that meets the target (trim_error_pct = 6.85 worst, which is half a step of quantization plus the unit count's resolution).
+The rule and the target register are in the note "anktune registers". pump_cal adds 0.63 uA, 21 mV on vprop and about 1.7 to 2.1 integral codes. A 17% trim step needs the shift read to about 0.14 code. The logic bench prints the shift that the logic read against the shift that the model's tuning curve gives for the same band. Over the twelve cold starts the worst difference is 0.036 code with averages of 256 cycles and 0.038 code with 1024, noise off. With the model's seeded noise on it is 0.020 code at 256 (0.017 with another seed) and 0.026 code at 1024. The residue comes from the noiseless limit cycle rather than from averaging, so the default stays at 256 cycles, which keeps the cold start inside its plan. Every trim lands within one code of the continuous code that meets the target (trim_error_pct = 3.87 worst, from the step's quantization and the unit count's resolution).
 
 The trim is made in the band that the search centred, where the accumulator has room for the shift. A pinned average repeats it once in the neighbouring band, preloaded by the stored step, and a second pinned average ends in cal_fail.
 
@@ -93,10 +93,10 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 | integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
 | anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 46 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| Logic bench around the loop model, 27 cases | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 6.852 |
+| Logic bench around the loop model, 27 cases | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.865 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
 | Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 
-All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 3.1 ps after the step.
+All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 4.0 ps after the step.
 
 The flow's constraints must treat the Gray-coded fdiv count as an asynchronous crossing into ref_clk.
