@@ -11,14 +11,16 @@ SOURCES = [ROOT / "rtl" / "sigma_delta.sv", ROOT / "rtl" / "integral_path.sv", R
 PARAMS = ROOT / "tests" / "cases" / "model_params_{corner}.txt"
 BINARY = "logic_bench"
 
-# (case, corner, ratio code); the step cases move the temperature, which the corners at the ends of
-# the range allow in one direction only
-CASES = ([("cold", corner, ratio) for corner in ("tt", "slow", "fast") for ratio in range(4)]
-         + [("step_low", "tt", 2), ("step_mid", "tt", 2), ("step_high", "tt", 2), ("step_low", "fast", 2),
-            ("step_high", "slow", 2)]
-         + [("ramp", corner, 2) for corner in ("tt", "slow", "fast")]
-         + [("fail_band", "tt", 2), ("fail_fdiv", "tt", 2), ("fail_trim", "tt", 2), ("lock_loss", "tt", 2),
-            ("registers", "tt", 2), ("ratio_change", "tt", 2), ("sign", "tt", 2)])
+# (case, corner, ratio code, plusargs); the step cases move the temperature, which the corners at the
+# ends of the range allow in one direction only. The model's noise is off except in the noisy cold
+# starts, whose seeds are fixed.
+CASES = ([("cold", corner, ratio, ()) for corner in ("tt", "slow", "fast") for ratio in range(4)]
+         + [("cold", corner, 2, ("+noise", "+seed=1")) for corner in ("tt", "slow", "fast")]
+         + [("step_low", "tt", 2, ()), ("step_mid", "tt", 2, ()), ("step_high", "tt", 2, ()),
+            ("step_low", "fast", 2, ()), ("step_high", "slow", 2, ())]
+         + [("ramp", corner, 2, ()) for corner in ("tt", "slow", "fast")]
+         + [(case, "tt", 2, ()) for case in ("fail_band", "fail_fdiv", "fail_trim", "lock_loss", "registers",
+                                              "ratio_change", "sign")])
 
 # A hung model is a failed case; every loop of the bench itself is bounded by a count of cycles
 HANG_SECONDS = 600
@@ -104,14 +106,14 @@ def summary(results):
             "trim_error_pct": max(trims)}
 
 
-def run_case(binary, folder, case, corner, ratio):
-    name = f"{case}_{corner}_m{10 + ratio}"
+def run_case(binary, folder, case, corner, ratio, options=()):
+    name = f"{case}_{corner}_m{10 + ratio}" + "".join(f"_{option.strip('+').replace('=', '')}" for option in options)
     params = Path(str(PARAMS).format(corner=corner))
     if not params.exists():
         raise BenchError(f"{name}: {params} does not exist")
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    command = [str(binary), f"+case={case}", f"+ratio={ratio}", f"+params={params}"]
+    command = [str(binary), f"+case={case}", f"+ratio={ratio}", f"+params={params}", *options]
     try:
         done = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               timeout=HANG_SECONDS)
@@ -125,10 +127,10 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "logic_bench")
     binary = build(folder)
     results, broken = [], 0
-    for case, corner, ratio in CASES:
-        label = f"{case} {corner} M={10 + ratio}"
+    for case, corner, ratio, options in CASES:
+        label = " ".join([case, corner, f"M={10 + ratio}", *(option.strip("+") for option in options)])
         try:
-            result = run_case(binary, folder, case, corner, ratio)
+            result = run_case(binary, folder, case, corner, ratio, options)
         except BenchError as error:
             # a case that cannot run is a failure
             broken += 1
