@@ -402,7 +402,7 @@ module anktune_ctrl (
 
   // step measurement and gain trim
   logic [3:0]  first_band, other_band, tries;
-  logic [21:0] first_average, other_average, base_average;
+  logic [21:0] first_average, other_average;
   logic        step_void, other_up;
   logic signed [23:0] step_difference;
   logic signed [19:0] shift_measured;   // 6.12
@@ -436,7 +436,6 @@ module anktune_ctrl (
   assign product       = 40'(shift_product);
   assign goal     = $signed({12'd0, target, 12'd0}) >>> 4;
   assign distance = (candidate > goal) ? candidate - goal : goal - candidate;
-
 
   assign correction_error = $signed({2'b00, window_average}) - $signed({2'b00, correction_after, 4'd0});
   assign corrected_step   = correction_up ? $signed({2'b00, correction_step}) - 18'(correction_error >>> 7)
@@ -492,7 +491,6 @@ module anktune_ctrl (
       tries                 <= '0;
       first_average         <= '0;
       other_average         <= '0;
-      base_average          <= '0;
       step_void             <= 1'b0;
       other_up              <= 1'b0;
       shift_measured        <= '0;
@@ -870,14 +868,13 @@ module anktune_ctrl (
                       phase      <= 4'd4;
                     end
                   end else if (phase == 4'd1) begin
-                    base_average  <= window_average;
                     first_average <= window_average;
                     first_band    <= fine;
                     pump_cal      <= 1'b1;
                     gear_start    <= 1'b1;
                     phase         <= 4'd2;
                   end else begin
-                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, base_average})) >>> 4);
+                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, first_average})) >>> 4);
                     pump_cal       <= 1'b0;
                     phase          <= 4'd5;
                   end
