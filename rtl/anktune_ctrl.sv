@@ -71,7 +71,6 @@ module anktune_ctrl (
   localparam logic [12:0] COUNT_SETTLE   = 13'd4;
   localparam logic [12:0] ACQUIRE_CYCLES = 13'd128;
   localparam logic [12:0] MANUAL_HOLD    = 13'd4;
-  localparam logic [12:0] BALANCE        = 13'd32;    // late decisions within 128 +- 32 of 256
   localparam logic [3:0]  CORRECTION_WINDOWS = 4'd15;
 
   // Limit on KI x unit count for the integral zero at fc/12, per 1/16 ps of jitter, in units
@@ -232,9 +231,20 @@ module anktune_ctrl (
   logic [11:0] window_first, window_count;
   logic [29:0] window_sum;
   logic [21:0] window_average;
+  logic        window_balanced;     // late decisions within 3/8 to 5/8 of the window
+  logic        window_rising;       // fewer than half late, so the accumulator rose
+  logic        window_slewing;      // under 1/32 or over 31/32 late, still slewing
 
   assign window_average = (window_length == 2'd0) ? window_sum[25:4]
                         : (window_length == 2'd1) ? window_sum[27:6] : window_sum[29:8];
+  assign window_balanced = (window_length == 2'd0) ? window_late >= 13'd96 && window_late <= 13'd160
+                         : (window_length == 2'd1) ? window_late >= 13'd384 && window_late <= 13'd640
+                         : window_late >= 13'd1536 && window_late <= 13'd2560;
+  assign window_rising   = (window_length == 2'd0) ? window_late < 13'd128
+                         : (window_length == 2'd1) ? window_late < 13'd512 : window_late < 13'd2048;
+  assign window_slewing  = (window_length == 2'd0) ? window_late < 13'd8 || window_late > 13'd248
+                         : (window_length == 2'd1) ? window_late < 13'd32 || window_late > 13'd992
+                         : window_late < 13'd128 || window_late > 13'd3968;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -274,23 +284,26 @@ module anktune_ctrl (
   // GAIN GEARS
   // The fast gain holds until the decisions of a 32-cycle window balance, so that a preload
   // error of several codes is slewed out first. The shift then rises by gear_step at the end of
-  // each stage of 2^stage_log cycles until it reaches the tracking shift. Every window ends by
-  // loading the accumulator with its mean over the window, which removes the phase of the
-  // bang-bang limit cycle that the higher gain left behind. A window with a band step in it ends
-  // without the load.
-  localparam logic [5:0] SETTLE_LOW     = 6'd8;    // late decisions of 32
-  localparam logic [5:0] SETTLE_HIGH    = 6'd24;
-  localparam logic [3:0] SETTLE_WINDOWS = 4'd15;
+  // each stage of 2^stage_log cycles until it reaches the tracking shift. A window whose
+  // decisions balanced ends by loading the accumulator with its mean over the window, which
+  // removes the phase of the bang-bang limit cycle that the higher gain left behind. A window
+  // that was still slewing, or had a band step in it, ends without the load, because its mean
+  // would pull the accumulator back.
+  localparam logic [7:0] SETTLE_LOW     = 8'd8;    // late decisions of 32
+  localparam logic [7:0] SETTLE_HIGH    = 8'd24;
+  localparam logic [4:0] SETTLE_WINDOWS = 5'd31;   // 64 codes of slew at 2^-4
 
   logic        gear_start, gearing, gear_done, fast_gain, settling, window_stepped_gear;
-  logic [5:0]  settle_late, settle_late_next;
+  logic [7:0]  settle_late, settle_late_next, stage_low, stage_high;
   logic [6:0]  stage_left;
-  logic [3:0]  settle_windows;
+  logic [4:0]  settle_windows;
   logic [24:0] stage_sum, stage_sum_next;
   logic [17:0] stage_mean;
   logic [4:0]  next_shift;
 
-  assign settle_late_next = settle_late + {5'd0, bb_late};
+  assign settle_late_next = settle_late + {7'd0, bb_late};
+  assign stage_low        = 8'((9'd3 << stage_log) >> 3);
+  assign stage_high       = 8'((9'd5 << stage_log) >> 3);
   assign stage_sum_next   = stage_sum + {7'd0, accumulator};
   assign stage_mean       = settling ? 18'(stage_sum_next >> 5) : 18'(stage_sum_next >> stage_log);
   assign next_shift       = {1'b0, gain_shift} + ((gear_step == 3'd0) ? 5'd1 : {2'b00, gear_step});
@@ -332,12 +345,14 @@ module anktune_ctrl (
           window_stepped_gear <= 1'b0;
           if (settling && !(settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH)
               && settle_windows != SETTLE_WINDOWS) begin
-            settle_windows <= settle_windows + 4'd1;
+            settle_windows <= settle_windows + 5'd1;
             stage_left     <= 7'd31;
           end else begin
             settling   <= 1'b0;
             stage_left <= 7'((8'd1 << stage_log) - 8'd1);
-            if (!window_stepped_gear && !stepped_up && !stepped_down) begin
+            if (!window_stepped_gear && !stepped_up && !stepped_down
+                && (settling ? settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH
+                             : settle_late_next >= stage_low && settle_late_next <= stage_high)) begin
               gear_load       <= 1'b1;
               gear_load_value <= stage_mean;
             end
@@ -412,7 +427,7 @@ module anktune_ctrl (
 
   // lock detection and step correction
   logic [2:0]  good_windows;
-  logic        count_good, count_lost, balanced;
+  logic        count_good, count_lost;
   logic [11:0] count_error;
   logic        correcting, correction_armed, correction_up;
   logic [3:0]  correction_windows;
@@ -428,7 +443,6 @@ module anktune_ctrl (
   assign count_error = (window_count > SEARCH_COUNT) ? window_count - SEARCH_COUNT : SEARCH_COUNT - window_count;
   assign count_good  = count_error <= 12'd1;
   assign count_lost  = count_error >= 12'd2;
-  assign balanced    = window_late >= 13'd128 - BALANCE && window_late <= 13'd128 + BALANCE;
 
   assign step_difference = other_up ? $signed({2'b00, first_average}) - $signed({2'b00, other_average})
                                     : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
@@ -623,7 +637,7 @@ module anktune_ctrl (
                   if (count_lost) begin
                     lock <= 1'b0;
                     lol  <= 1'b1;
-                  end else if (count_good && balanced && good_windows >= 3'd3)
+                  end else if (count_good && window_balanced && good_windows >= 3'd3)
                     lock <= 1'b1;
                 end
                 if (pinned) begin
@@ -835,8 +849,9 @@ module anktune_ctrl (
           // GAIN TRIM
           // In the band that the search centred, pump_cal lifts vprop by Ical x R and the settled
           // accumulator rises by the shift. Shift times unit count times the Icp/Ical ratio of each
-          // code is compared with the target. Band stepping is held, and a pinned average repeats
-          // the trim once in the neighbouring band.
+          // code is compared with the target. Band stepping is held. An average that pinned, or
+          // whose decisions were nearly all of one sign because the accumulator was still slewing,
+          // repeats the trim once in the neighbouring band toward which it moved.
           GAIN_TRIM:
             case (phase)
               4'd0: begin
@@ -847,16 +862,17 @@ module anktune_ctrl (
               end
               4'd1, 4'd3:
                 if (window_done) begin
-                  if (window_pinned) begin
+                  if (window_pinned || window_slewing) begin
                     pump_cal <= 1'b0;
                     if (tries != 4'd0) begin
                       state      <= CAL_FAIL;
                       fail_cause <= FAIL_TRIM;
                     end else begin
+                      // toward the rail that the decisions drive the accumulator to
                       tries                 <= 4'd1;
                       sequencer_fine        <= 1'b1;
                       sequencer_accumulator <= 1'b1;
-                      if ((accumulator >= 18'd32 << 12 && fine != 4'd15) || fine == 4'd0) begin
+                      if ((window_rising && fine != 4'd15) || fine == 4'd0) begin
                         sequencer_fine_value        <= fine + 4'd1;
                         sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
                       end else begin
@@ -1000,7 +1016,7 @@ module anktune_ctrl (
                 pull_late <= window_count < SEARCH_COUNT;
                 fast_gain <= 1'b1;
               end else begin
-                if (count_good && balanced && good_windows >= 3'd3)
+                if (count_good && window_balanced && good_windows >= 3'd3)
                   lock <= 1'b1;
                 if (pulling) begin
                   pulling    <= 1'b0;
@@ -1031,7 +1047,7 @@ module anktune_ctrl (
                 correction_armed <= 1'b1;
               else if (window_stepped || window_pinned)
                 correcting <= 1'b0;
-              else if (balanced || correction_windows == CORRECTION_WINDOWS) begin
+              else if (window_balanced || correction_windows == CORRECTION_WINDOWS) begin
                 carry_step[correction_carry] <= (corrected_step < 18'sd1024) ? 16'd1024
                                               : (corrected_step > 18'sd65535) ? 16'hffff : 16'(corrected_step);
                 correcting <= 1'b0;

@@ -19,8 +19,8 @@ CASES = ([("cold", corner, ratio, ()) for corner in ("tt", "slow", "fast") for r
          + [("step_low", "tt", 2, ()), ("step_mid", "tt", 2, ()), ("step_high", "tt", 2, ()),
             ("step_low", "fast", 2, ()), ("step_high", "slow", 2, ())]
          + [("ramp", corner, 2, ()) for corner in ("tt", "slow", "fast")]
-         + [(case, "tt", 2, ()) for case in ("fail_band", "fail_fdiv", "fail_trim", "lock_loss", "registers",
-                                              "ratio_change", "sign")])
+         + [(case, "tt", 2, ()) for case in ("trim_repeat", "fail_band", "fail_fdiv", "fail_trim", "lock_loss",
+                                              "registers", "ratio_change", "sign")])
 
 # A hung model is a failed case; every loop of the bench itself is bounded by a count of cycles
 HANG_SECONDS = 600

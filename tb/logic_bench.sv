@@ -56,9 +56,9 @@ module logic_bench;
 
   always @(ctrl.phase)
     if ($test$plusargs("debug") && (ctrl.state == STEP_MEASURE || ctrl.state == 4'd10))
-      $display("%0.3f us:   phase %0d fine %0d acc %0.3f first %0.3f other %0.3f void %0d shift %0.3f", $realtime / 1.0e6,
+      $display("%0.3f us:   phase %0d fine %0d acc %0.3f first %0.3f other %0.3f void %0d shift %0.3f late %0d", $realtime / 1.0e6,
                ctrl.phase, fine, ctrl.accumulator / 4096.0, ctrl.first_average / 65536.0, ctrl.other_average / 65536.0,
-               ctrl.step_void, ctrl.shift_measured / 4096.0);
+               ctrl.step_void, ctrl.shift_measured / 4096.0, ctrl.window_late);
 
   // CHECKS
   int failures, cal_fail_cases;
@@ -320,6 +320,35 @@ module logic_bench;
              model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
   endtask
 
+  // The ring moves by 21 codes as the trim starts, so that its first average does not settle,
+  // and the trim is repeated in the neighbouring band toward which the accumulator moved (R2-3)
+  task automatic case_trim_repeat();
+    int taken, first_fine;
+    real jump;
+    write_register(CONTROL, control_word(ratio_code, 1'b0, 1'b1));
+    wait_state(4'd10, 6000, taken);
+    first_fine = int'(fine);
+    jump = temperature_for(int'(coarse), first_fine, ctrl.accumulator / 4096.0 + 21.0);
+    if (taken < 0 || jump < -999.0) begin
+      check(1'b0, $sformatf("no temperature moves band %0d/%0d by 21 codes", coarse, fine));
+      return;
+    end
+    temperature = jump;
+    $display("band %0d/%0d moved by 21 codes at %0.2f C", coarse, fine, jump);
+    taken = -1;
+    for (int k = 0; k < COLD_LIMIT && taken < 0; k++) begin
+      @(posedge ref_clk);
+      if (lock || ctrl.state == CAL_FAIL)
+        taken = k;
+    end
+    check(lock && ctrl.tries == 4'd1 && int'(ctrl.first_band) == first_fine + 1,
+          "the trim repeats in the band above and locks");
+    if (lock)
+      judge_trim();
+    $display("summary trim repeated in fine %0d after fine %0d, lock %0.2f us after the move, trim %0d (ideal %0.2f)",
+             ctrl.first_band, first_fine, taken * 0.004, icp, ideal_code());
+  endtask
+
   // Temperature ramp through one band step
   task automatic case_ramp();
     int taken, start_fine, step_cycle, carry;
@@ -572,6 +601,7 @@ module logic_bench;
       "step_mid":     case_step(32.0);
       "step_high":    case_step(54.0);
       "ramp":         case_ramp();
+      "trim_repeat":  case_trim_repeat();
       "fail_band": begin
         // every band three times as fast, so the target lies below all of them
         for (int c = 0; c < 8; c++)

@@ -69,7 +69,7 @@ and N cancels. With the pump's design ratio Icp / Ical = (6 + c) x 64 / 7, a tar
 
 T = 2 pi x 64512 x fc x Ical x (6 + c) / (fref x Icp(c))
 
-at the code it expects, and from the crossover that puts the closed-loop -3 dB bandwidth at 9.2 MHz. If the nearest code is 0 or 15 and the target lies more than half a code beyond it, or the shift is not positive, calibration ends in cal_fail with cause 3.
+at the code it expects, and from the crossover that puts the closed-loop -3 dB bandwidth at 9.2 MHz. If the nearest code is 0 or 15 and the target lies more than half a code beyond it, or the shift is not positive, or the trim pinned or kept slewing in two bands, calibration ends in cal_fail with cause 3.
 
 ## Jitter rule
 

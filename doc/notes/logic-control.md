@@ -39,13 +39,13 @@ The trim averages can be set to 1024 or 4096 cycles, which adds 6.1 us (33.7 us 
 
 ## Gears
 
-The fast gain (2^-4 codes a decision) holds until the decisions of a 32-cycle window balance (8 to 24 late), at most 16 windows. The shift then rises by 3 every 64 cycles until it reaches the tracking shift. Each window and stage ends by loading the accumulator with its own mean over that window, which removes the phase of the bang-bang limit cycle that the higher gain leaves. A window with a band step in it ends without the load. The gears run after acquisition, after pump_cal is switched, and after every band change of the calibration.
+The fast gain (2^-4 codes a decision) holds until the decisions of a 32-cycle window balance (8 to 24 late), at most 32 windows. The shift then rises by 3 every 64 cycles until it reaches the tracking shift. A window or stage whose decisions balanced ends by loading the accumulator with its own mean over it, which removes the phase of the bang-bang limit cycle that the higher gain leaves. One that was still slewing, or had a band step in it, ends without the load. The gears run after acquisition, after pump_cal is switched, and after every band change of the calibration.
 
 ## Gain trim and its resolution
 
-The rule and the target register are in the note "anktune registers". pump_cal adds 0.63 uA, 21 mV on vprop and about 1.7 to 2.1 integral codes. A 17% trim step needs the shift read to about 0.14 code. The logic bench prints the shift that the logic read against the shift that the model's tuning curve gives for the same band. Over the twelve cold starts the worst difference is 0.036 code with averages of 256 cycles and 0.038 code with 1024, noise off. With the model's seeded noise on it is 0.020 code at 256 (0.017 with another seed) and 0.026 code at 1024. The residue comes from the noiseless limit cycle rather than from averaging, so the default stays at 256 cycles, which keeps the cold start inside its plan. Every trim lands within one code of the continuous code that meets the target (trim_error_pct = 3.87 worst, from the step's quantization and the unit count's resolution).
+The rule and the target register are in the note "anktune registers". pump_cal adds 0.63 uA, 21 mV on vprop and about 1.7 to 2.1 integral codes. A 17% trim step needs the shift read to about 0.14 code. The logic bench prints the shift that the logic read against the shift that the model's tuning curve gives for the same band. Over the twelve cold starts the worst difference is 0.036 code with averages of 256 cycles and 0.038 code with 1024, noise off. With the model's seeded noise on it is 0.020 code at 256 (0.017 with another seed) and 0.026 code at 1024. The residue comes from the noiseless limit cycle rather than from averaging, so the default stays at 256 cycles, which keeps the cold start inside its plan. Every trim lands within one code of the continuous code that meets the target (trim_error_pct = 3.84 worst, from the step's quantization and the unit count's resolution).
 
-The trim is made in the band that the search centred, where the accumulator has room for the shift. A pinned average repeats it once in the neighbouring band, preloaded by the stored step, and a second pinned average ends in cal_fail.
+The trim is made in the band that the search centred, where the accumulator has room for the shift. An average that pinned, or whose decisions were nearly all of one sign (the accumulator still slewing), repeats the trim once in the neighbouring band toward which the accumulator moved, preloaded by the stored step. A second such average ends in cal_fail. The logic bench's trim_repeat case moves the ring by 21 codes as the trim starts and checks the repeat.
 
 ## Step measurement and per-carry steps
 
@@ -65,7 +65,7 @@ A count error also starts a frequency pull. Once cycles slip, the BBPD samples a
 |---|---|---|
 | Target outside every band | unit size counts that do not bracket the target with no fine band left, or a pinned accumulator in the second half of acquisition | about 16.7 us |
 | No fdiv edges | no edge within 256 cycles of the divider release, or a zero count in any search window | about 2 us |
-| Trim out of range | nearest code 0 or 15 with the target beyond half a code, a shift that is not positive, or the trim pinned in two bands | about 21 us |
+| Trim out of range | nearest code 0 or 15 with the target beyond half a code, a shift that is not positive, or the trim pinned or slewing in two bands | about 21 us |
 
 Each ends with the dividers and the PFD held, the pump and pump_cal off, cal_fail and lol set.
 
@@ -93,7 +93,7 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 | integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
 | anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 46 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| Logic bench around the loop model, 30 cases (three cold starts with the model's seeded noise) | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.865 |
+| Logic bench around the loop model, 31 cases (three cold starts with the model's seeded noise) | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
 | Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 
