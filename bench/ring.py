@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import numpy as np
 
@@ -15,6 +16,9 @@ VCM = 0.35
 
 # Ring runs made by this process, for the benches' CPU accounting
 runs = 0
+
+# Bias cell levels by (corner, temperature), from its own operating point
+bias_points = {}
 
 # Start-up jumps of vprop and the divider node (V), by (corner, temperature, vprop), learnt from earlier runs.
 # The divider settles with a time constant near 400 ns, far longer than a run, so every run must start it
@@ -67,41 +71,80 @@ def ring_pins():
     return " ".join(Codes(0, 0, 0).pins())
 
 
-def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, vstn="bench", probes=("p1", "clk_out"),
-              offsets=(0.0, 0.0)):
+def has_bias(corner):
+    return re.search(r"^\s*\.subckt\s+bias\s", corner.netlist.read_text(), re.M | re.I) is not None
+
+
+def bias_point(corner, temp=None):
+    """Node levels of the bias cell at rest, {net: V}, with the pump's reference diode on ibias.
+
+    The ring decks skip their operating point, so they start the bias cell from these levels. The bias
+    cell must be among the bench's cells.
+    """
+    key = (corner.name, corner.temp if temp is None else temp)
+    if key in bias_points:
+        return bias_points[key]
+    if not has_bias(corner):
+        raise BenchError("the bias cell is not among this bench's cells, and the ring's starving bias needs it")
+    lines = ["* SUPPLIES", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* BIAS CELL AND ITS LOADS",
+             "Xbias vdd vss vcm ibias vstn bias",
+             "* the pump's reference diode",
+             "Nref_load ibias ibias vss vss nmos_rvt l=40n nfin=4", "",
+             ".control", "op", "print all", ".endc"]
+    name = f"bias_op_{key[1]:.0f}".replace("-", "m")
+    log = ngspice.run(corner, name, "\n".join(lines) + "\n", temp=temp)
+    level = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?\d+\.?\d*(?:e[-+]?\d+)?)\s*$", re.M | re.I)
+    found = {match[1].lower(): float(match[2]) for match in level.finditer(log)}
+    nodes = {net: value for net, value in found.items() if net in ("vcm", "ibias", "vstn") or net.startswith("xbias.")}
+    for net in ("vcm", "ibias", "vstn", "xbias.ngate", "xbias.pptat"):
+        if net not in nodes:
+            raise BenchError(f"deck {name}: no level for {net}")
+    bias_points[key] = nodes
+    return nodes
+
+
+def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p1", "clk_out"), offsets=(0.0, 0.0),
+              bias=None):
     """Circuit lines of the ring with its loop loads: out_buffer with 50 fF on p1 and div2 on p2.
 
-    Code pins sit at the rails through 2 kOhm, as the logic's bridges drive them. vprop is fed through the
-    loop filter's R to a source at the wanted voltage, with C2 to ground. With vstn="bench" the starving bias
-    is a diode-connected nmos_rvt of 4 fins fed by 40 uA over res_scale, as the bias cell makes it; any other
-    value names a node that the caller drives. The probes are written to the file wave, and the ring's supply
-    current is averaged from settled to stop. vprop and the divider node start at their DC values less
-    offsets (volts), which cancel the jump that the varactors' charge gives them when the ring starts.
+    Code pins sit at the rails through 2 kOhm, as the logic's bridges drive them. The bias cell drives vstn,
+    and its ibias output carries the pump's reference diode; bias holds its levels from bias_point. vprop is
+    fed through the loop filter's R, with C2 to ground, from a source that stands for the pump holding it at
+    vprop volts, or at the bias cell's vcm level when vprop is None. The bias cell's own vcm node is not tied
+    to R, because its regulator takes far longer than a run to recover from the start of the ring and of the
+    devices' internal nodes, which the run starts at zero. The probes are written to
+    the file wave, and the ring's supply current is averaged from settled to stop. vprop and the divider
+    node start at their DC values less offsets (volts), which cancel the jump that the varactors' charge
+    gives them when the ring starts.
     """
+    if bias is None:
+        raise BenchError("ring_body needs the bias cell's levels")
     lines = [ngspice.include("ring_vco.sp"), "",
-             "* SUPPLIES", "Vring vdd_ring 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", ""]
-    bias = vstn == "bench"
+             "* SUPPLIES", "Vring vdd_ring 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* BIAS CELL", "Xbias vdd vss vcm ibias vstn bias",
+             "Nref_load ibias ibias vss vss nmos_rvt l=40n nfin=4", ""]
+    vprop = bias["vcm"] if vprop is None else vprop
     # vprop sits below its source by the divider's current through R
     settle = vprop * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
-    if bias:
-        lines += ["* STARVING BIAS", "Vbias vdd_bias 0 {vdd}", "Ibias vdd_bias vstn {40u/res_scale}",
-                  "Nbias vstn vstn vss vss nmos_rvt l=20n nfin=4", ""]
-        vstn = "vstn"
     lines += ["* PROPORTIONAL NODE", f"Vprop prop_source 0 {vprop:.6g}",
               f"Rprop prop_source vprop {{{LOOP_OHMS:.6g}*res_scale}}", "Cprop vprop vss {100f*cap_scale}", "",
               "* CODES"]
     for pin, bit in codes.pins().items():
         lines.append(f"Rcode_{pin} {pin} {'vdd' if bit else 'vss'} 2k")
     lines += ["", "* RING AND LOADS",
-              f"Xring vdd_ring vss vprop {vstn} {ring_pins()} p1 p2 p3 ring_vco",
+              f"Xring vdd_ring vss vprop vstn {ring_pins()} p1 p2 p3 ring_vco",
               "Xout vdd vss p1 clk_out out_buffer", "Cload clk_out vss 50f",
               "Rreset div_rst vss 2k", "Xdiv vdd vss p2 div_rst half div2",
               "* the modulus counter's clock input stands in as its gate load", "Chalf half vss 1f",
               "* start at rest with the ring off balance and skip the operating point, which often fails to",
-              "* converge on a balanced ring; vprop and the divider start at their DC values",
-              f".ic v(p1)=0 v(p2)={{vdd}} v(p3)={{vdd/2}} v(vprop)={settle - offsets[0]:.6g} "
-              f"v(xring.vtune)={DIVIDER * settle - offsets[1]:.6g}"
-              + (" v(vstn)=0.46" if bias else ""),
+              "* converge on a balanced ring; vprop, the divider and the bias cell start at their DC values",
+              "* the supplies are listed too, because a capacitor to vdd takes its initial charge from them",
+              f".ic v(vdd)={{vdd}} v(vdd_ring)={{vdd}} v(p1)=0 v(p2)={{vdd}} v(p3)={{vdd/2}} "
+              f"v(vprop)={settle - offsets[0]:.6g} "
+              f"v(xring.vtune)={DIVIDER * settle - offsets[1]:.6g}",
+              ".ic " + " ".join(f"v({net})={level:.6g}" for net, level in sorted(bias.items()))
+              + f" v(xring.vstn_quiet)={bias['vstn']:.6g}",
               "* a 10 GOhm shunt on every node keeps an off leg's stack node from floating",
               ".options method=trap rshunt=1e10", "",
               ".control", f"tran {step:.4g} {stop:.4g} uic",
@@ -116,7 +159,7 @@ def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, vstn="benc
 def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
     """One ring run: the frequency at p1, the ring's own power, and the duty cycle and slower edge at clk_out.
 
-    The step gives 50 points a cycle at the guessed frequency, and never more than MAX_STEP. The first two
+    vprop is in volts, or None for the bias cell's vcm level at this temperature. The step gives 50 points a cycle at the guessed frequency, and never more than MAX_STEP. The first two
     periods are start-up, and the frequency is taken over an even number of whole periods after them, because
     div2 on p2 makes odd and even periods differ slightly. The run is repeated if the ring turns out much
     faster or slower than the guess, or if vprop or the divider node averaged more than START_TOLERANCE away
@@ -124,8 +167,10 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
     """
     global runs
     vdd = corner.vdd
-    key = (corner.name, corner.temp if temp is None else temp, round(vprop, 4))
-    settle = vprop * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
+    bias = bias_point(corner, temp)
+    level = bias["vcm"] if vprop is None else vprop
+    key = (corner.name, corner.temp if temp is None else temp, round(level, 4))
+    settle = level * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
     probes = ("p1", "clk_out", "vprop", "xring.vtune")
     if key not in start_offsets:
         known = [other for other in start_offsets if other[:2] == key[:2]]
@@ -139,7 +184,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
         try:
             runs += 1
             log = ngspice.run(corner, name, ring_body(codes, vprop, stop, step, wave.name, 2 / guess,
-                                                      probes=probes, offsets=offsets), temp=temp)
+                                                      probes=probes, offsets=offsets, bias=bias), temp=temp)
         except BenchError as error:
             if "Timestep too small" not in str(error):
                 raise
@@ -147,7 +192,8 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
             runs += 1
             wave = corner.folder / f"{name}_fine.txt"
             log = ngspice.run(corner, f"{name}_fine", ring_body(codes, vprop, stop, step / 2, wave.name, 2 / guess,
-                                                                probes=probes, offsets=offsets), temp=temp)
+                                                                probes=probes, offsets=offsets, bias=bias),
+                              temp=temp)
         data = waves.read(wave)
         edges = waves.crossings(data["time"], data["v(p1)"], vdd / 2)[2:]
         if edges.size > 2 and edges.size % 2 == 0:
@@ -176,11 +222,14 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
         raise BenchError(f"deck {name}: no ring supply current")
     duty = waves.duty(data["time"][window], data["v(clk_out)"][window], vdd / 2, skip=0)
     edge = max(vco_measure.edge_times(data["time"][window], data["v(clk_out)"][window], vdd))
-    return Run(codes, vprop, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
+    return Run(codes, level, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
 
 
-def frequency(corner, coarse, fine, integ, vprop=VCM, name="ring", temp=None, guess=6.0e9):
-    """Output frequency in Hz of the ring at these codes, integ being the number of integral units on."""
+def frequency(corner, coarse, fine, integ, vprop=None, name="ring", temp=None, guess=6.0e9):
+    """Output frequency in Hz of the ring at these codes, integ being the number of integral units on.
+
+    vprop None takes the bias cell's vcm.
+    """
     return measure(corner, Codes(coarse, fine, integ), vprop, name, temp, guess=guess).frequency
 
 
@@ -212,7 +261,7 @@ def _nearest(target, probe, low, high):
     return best, at(best)
 
 
-def find_codes(corner, target_hz, vprop=VCM, name="find"):
+def find_codes(corner, target_hz, vprop=None, name="find"):
     """Codes that put the ring on target_hz at vprop, as the band search would.
 
     Coarse is chosen with fine and integral at mid code, then fine with integral at mid code, then the
@@ -264,3 +313,42 @@ def find_codes(corner, target_hz, vprop=VCM, name="find"):
     fraction = (known[integ] - target_hz) / (known[integ] - known[integ + 1])
     return {"coarse": coarse, "fine": fine, "integ": integ, "fraction": float(fraction),
             "f_at_integ": float(known[integ]), "f_at_next": float(known[integ + 1]), "runs": count[0]}
+
+
+def step_response(corner, codes, low, high, delay, name, temp=None, guess=6.0e9):
+    """Frequency before and about delay after the pump's source for vprop steps from low to high volts.
+
+    vprop follows through the loop filter's R and C2 in a few nanoseconds, while the divider node follows
+    its capacitive ratio at once and its resistive ratio only over hundreds of nanoseconds, so a read
+    20 ns after the step gives the gain that the loop sees. Returns the frequencies (Hz) and the mean
+    vprop (V) over four-nanosecond windows before the step and centred delay after it.
+    """
+    global runs
+    bias = bias_point(corner, temp)
+    key = (corner.name, corner.temp if temp is None else temp, round(low, 4))
+    offsets = start_offsets.get(key, (0.0, 0.0))
+    window = 4e-9
+    start = 3e-9 + window
+    stop = start + delay + window / 2
+    step = min(1.0 / (50 * guess), MAX_STEP)
+    probes = ("p1", "clk_out", "vprop", "xring.vtune")
+    wave = corner.folder / f"{name}.txt"
+    body = ring_body(codes, low, stop, step, wave.name, start, probes=probes, offsets=offsets, bias=bias)
+    source = f"Vprop prop_source 0 {low:.6g}"
+    if source not in body:
+        raise BenchError(f"deck {name}: no vprop source to step")
+    body = body.replace(source, f"Vprop prop_source 0 pwl(0 {low:.6g} {start:.6g} {low:.6g} "
+                                f"{start + 20e-12:.6g} {high:.6g})")
+    runs += 1
+    ngspice.run(corner, name, body, temp=temp)
+    data = waves.read(wave)
+    edges = waves.crossings(data["time"], data["v(p1)"], corner.vdd / 2)
+    readings = []
+    for centre in (start - window / 2, start + delay):
+        inside = edges[(edges >= centre - window / 2) & (edges <= centre + window / 2)]
+        if inside.size < 5:
+            raise BenchError(f"deck {name}: only {inside.size} rising edges in the window at {centre * 1e9:.1f} ns")
+        keep = (data["time"] >= inside[0]) & (data["time"] <= inside[-1])
+        readings.append(((inside.size - 1) / (inside[-1] - inside[0]), float(np.mean(data["v(vprop)"][keep]))))
+    (f_before, v_before), (f_after, v_after) = readings
+    return f_before, f_after, v_before, v_after

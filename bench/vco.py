@@ -15,7 +15,8 @@ TARGETS = (5.0e9, 5.5e9, 6.0e9, 6.5e9)
 KVCO_TARGETS = (5.0e9, 6.0e9, 6.5e9)
 SWEEP = np.round(np.linspace(0.15, 0.55, 9), 3)
 TOP = 63
-TEMPERATURES = (-40.0, 125.0)
+COLD, HOT = -40.0, 125.0
+STEP_DELAY = 20e-9
 DIVIDER = ring.DIVIDER
 TUNE_POINTS = np.round(DIVIDER * np.linspace(0.15, 0.55, 21), 4)
 
@@ -25,18 +26,81 @@ def coarse_ends(corner):
     ends = {}
     guess = 4.0e9
     for coarse in range(ring.COARSE_CODES):
-        slow = ring.measure(corner, Codes(coarse, 15, TOP), VCM, f"end{coarse}_slow", cycles=8, guess=guess).frequency
-        fast = ring.measure(corner, Codes(coarse, 0, 0), VCM, f"end{coarse}_fast", cycles=8, guess=1.4 * slow).frequency
+        slow = ring.measure(corner, Codes(coarse, 15, TOP), None, f"end{coarse}_slow", cycles=8, guess=guess).frequency
+        fast = ring.measure(corner, Codes(coarse, 0, 0), None, f"end{coarse}_fast", cycles=8, guess=1.4 * slow).frequency
         ends[coarse] = (fast, slow)
         guess = 1.1 * slow
     return ends
 
 
 def band_span(corner, coarse, fine, guess):
-    top = ring.measure(corner, Codes(coarse, fine, 0), VCM, f"band{coarse}_{fine}_0", cycles=6, guess=guess)
-    bottom = ring.measure(corner, Codes(coarse, fine, TOP), VCM, f"band{coarse}_{fine}_{TOP}", cycles=6,
+    top = ring.measure(corner, Codes(coarse, fine, 0), None, f"band{coarse}_{fine}_0", cycles=6, guess=guess)
+    bottom = ring.measure(corner, Codes(coarse, fine, TOP), None, f"band{coarse}_{fine}_{TOP}", cycles=6,
                           guess=top.frequency)
     return top.frequency, bottom.frequency
+
+
+def band_plan(corner):
+    """Coarse ends, the band that the search chooses for every target, and the spans measured around them.
+
+    Returns ends {coarse: (fast, slow)}, bands {target: (coarse, fine)} and spans {(coarse, fine): (f at
+    integral 0, f at integral 63)}, all at the bias cell's vcm and the corner's temperature.
+    """
+    ends = coarse_ends(corner)
+    centres = {coarse: math.sqrt(fast * slow) for coarse, (fast, slow) in ends.items()}
+    spans, bands = {}, {}
+    for target in TARGETS:
+        coarse = measure.nearest(centres, target)
+        bands[target] = (coarse, chosen_band(corner, target, coarse, *ends[coarse], spans))
+    return ends, bands, spans
+
+
+def fine_step(spans, coarse, fine):
+    """Fine step at one band in percent, towards the next slower band where it was measured."""
+    slower = spans.get((coarse, fine + 1))
+    if slower is not None:
+        return 100 * (spans[(coarse, fine)][0] / slower[0] - 1)
+    return 100 * (spans[(coarse, fine - 1)][0] / spans[(coarse, fine)][0] - 1)
+
+
+def drift_table(corner, bands, spans):
+    """Frequencies at fixed codes at -40 C, the corner's temperature and 125 C, in every band a ramp visits.
+
+    Each target is held at its band's integral count. The ring's change at those codes gives the fine code
+    that the loop reaches at either end of the temperature range, and that end band is measured too, at
+    integral count 32. The bands in between are taken to drift as their ends do. Spans of every band a
+    ramp visits are added to spans, for the carries. Returns the rows {coarse, fine, integ, temp_c, f_hz},
+    the drift of each target in percent (the worst of its bands) and the fine codes each target visits.
+    """
+    rows, drifts, visited, done = [], {}, {}, {}
+    temperatures = sorted({COLD, corner.temp, HOT})
+
+    def at(codes, guess):
+        if codes not in done:
+            done[codes] = {temp: ring.measure(corner, codes, None, f"drift{codes.coarse}_{codes.fine}_{codes.integ}_"
+                                              f"{temp:.0f}".replace("-", "m"),
+                                              temp=None if temp == corner.temp else temp, guess=guess).frequency
+                           for temp in temperatures}
+            rows.extend({"coarse": codes.coarse, "fine": codes.fine, "integ": codes.integ, "temp_c": temp,
+                         "f_hz": frequency} for temp, frequency in done[codes].items())
+        return done[codes]
+
+    for target, (coarse, fine) in bands.items():
+        held = Codes(coarse, fine, measure.integral_count(target, spans[(coarse, fine)], TOP))
+        found = at(held, target)
+        worst = measure.drift_span(found.values())
+        step = fine_step(spans, coarse, fine)
+        reached = [measure.ramp_fine(fine, 100 * (found[temp] / found[corner.temp] - 1), step, ring.FINE_CODES)
+                   for temp in (COLD, HOT) if temp != corner.temp]
+        for end in set(reached) - {fine}:
+            worst = max(worst, measure.drift_span(at(Codes(coarse, end, ring.INTEG_MID), target).values()))
+        codes = range(min(reached + [fine]), max(reached + [fine]) + 1)
+        for code in codes:
+            if (coarse, code) not in spans:
+                spans[(coarse, code)] = band_span(corner, coarse, code, target)
+        drifts[target] = worst
+        visited[target] = (coarse, list(codes))
+    return rows, drifts, visited
 
 
 def chosen_band(corner, target, coarse, fast, slow, spans):
@@ -57,6 +121,10 @@ def chosen_band(corner, target, coarse, fast, slow, spans):
         if best == fine:
             return fine
         fine = best
+
+
+def code_figures(name, codes):
+    return {f"{name}_coarse": codes.coarse, f"{name}_fine": codes.fine, f"{name}_integ": codes.integ}
 
 
 def tuning_curve(corner, codes, guess):
@@ -102,12 +170,69 @@ def average_capacitances(corner):
     return split, reference, cv
 
 
+def search_bands(corner, spans):
+    """Bands that a binary band search visits for every target, as the logic runs it, and the band it picks.
+
+    Coarse is searched with fine at mid code, then fine within the chosen coarse code, each by the band's
+    frequency at integral mid code, interpolated from its span. Every band probed is added to spans.
+    """
+    def mid(coarse, fine, guess):
+        if (coarse, fine) not in spans:
+            spans[(coarse, fine)] = band_span(corner, coarse, fine, guess)
+        fast, slow = spans[(coarse, fine)]
+        return fast - ring.INTEG_MID * (fast - slow) / TOP
+
+    bands = {}
+    for target in TARGETS:
+        coarse, _ = ring._nearest(target, lambda code: mid(code, ring.FINE_MID, target), 0, ring.COARSE_CODES - 1)
+        fine, _ = ring._nearest(target, lambda code: mid(coarse, code, target), 0, ring.FINE_CODES - 1)
+        bands[target] = (coarse, fine)
+    return bands
+
+
+def ring_entries(corner):
+    """The ring's entries of blocks.json at this corner, ring.* without the prefix, in SI units.
+
+    Bands are those that the band search visits and those that the ramps from each target visit, at the
+    bias cell's vcm and the corner's temperature. Carries are measured between neighbouring fine codes
+    among them. Kvco is taken in the band chosen for 6.0 GHz at its integral count: statically at vcm plus
+    and minus 50 mV, through the divider by a step from 0.30 to 0.40 V read 20 ns later, and along nine vprop
+    points. The drift table holds the bias cell in place.
+    """
+    spans = {}
+    bands = search_bands(corner, spans)
+    drift_rows, _, _ = drift_table(corner, bands, spans)
+    coarse, fine = bands[6.0e9]
+    codes = Codes(coarse, fine, measure.integral_count(6.0e9, spans[(coarse, fine)], TOP))
+    vcm = ring.bias_point(corner)["vcm"]
+    static = ring.kvco(corner, codes, vcm=vcm, name="entries_kvco")
+    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
+    curve = tuning_curve(corner, codes, 6.0e9)
+    at_vcm = ring.measure(corner, codes, None, "entries_vcm", guess=6.0e9)
+    carries = [{"coarse": band[0], "fine_from": band[1], "fine_to": band[1] + 1,
+                "step_codes": measure.carry_step(spans[band], spans[(band[0], band[1] + 1)], TOP)}
+               for band in sorted(spans) if (band[0], band[1] + 1) in spans]
+    fast, slow = spans[(coarse, fine)]
+    named = {"coarse": codes.coarse, "fine": codes.fine, "integ": codes.integ}
+    return {
+        "bands": [{"coarse": band[0], "fine": band[1], "f_integ0_hz": span[0], "f_integ63_hz": span[1],
+                   "temp_c": corner.temp} for band, span in sorted(spans.items())],
+        "unit_hz": (fast - slow) / TOP,
+        "fine_step_hz": carries,
+        "kvco_static_hz_per_v": {"value": static, **named},
+        "kvco_loop_hz_per_v": {"value": measure.loop_gain(*step), **named},
+        "kvco_points": [[run.vprop, run.frequency] for run in curve],
+        "drift": drift_rows,
+        "power_w": at_vcm.ring_power,
+    }
+
+
 def main():
     corner = ngspice.Corner.from_env()
     figures, failures, notes = {}, [], []
 
     # BAND MAP
-    ends = coarse_ends(corner)
+    ends, bands, spans = band_plan(corner)
     # f_low_ghz, f_high_ghz: ends of the stretch around 5.7 GHz that the coarse codes cover without a gap at
     # vprop = vcm, each coarse code reaching from fine 15 with integral 63 up to fine 0 with integral 0
     low, high = measure.covered_range([(slow, fast) for fast, slow in ends.values()], CENTRE)
@@ -116,10 +241,7 @@ def main():
 
     # band search: the coarse code whose centre is nearest the target, then the fine band nearest it
     centres = {coarse: math.sqrt(fast * slow) for coarse, (fast, slow) in ends.items()}
-    spans, bands = {}, {}
     for target in TARGETS:
-        coarse = measure.nearest(centres, target)
-        bands[target] = (coarse, chosen_band(corner, target, coarse, *ends[coarse], spans))
         figures[f"coarse_{target / 1e6:.0f}"] = bands[target][0]
         figures[f"fine_{target / 1e6:.0f}"] = bands[target][1]
     # the step from fine 7 to 8 moves every bit, so it is measured in every coarse code in use
@@ -133,8 +255,7 @@ def main():
     # (of the next faster one over it where the band is fine 15)
     coarse, fine = bands[6.0e9]
     figures["integ_unit_mhz"] = (spans[(coarse, fine)][0] - spans[(coarse, fine)][1]) / TOP / 1e6
-    faster, slower = (fine, fine + 1) if fine + 1 < ring.FINE_CODES else (fine - 1, fine)
-    figures["fine_step_pct"] = 100 * (spans[(coarse, faster)][0] / spans[(coarse, slower)][0] - 1)
+    figures["fine_step_pct"] = fine_step(spans, coarse, fine)
 
     # overlap_pct: least overlap between adjacent fine bands whose integral spans (integral 0 to 63 at vcm)
     # both meet 5.0 to 6.5 GHz, over the narrower span, among the bands measured: each chosen band with its
@@ -160,11 +281,20 @@ def main():
     if ratios:
         where, value = measure.worst(ratios)
         figures["kvco_ratio"] = value
-        notes.append(f"Kvco ratio sampled in the bands chosen for 5.0, 6.0 and 6.5 GHz, "
-                     f"worst in the one for {where / 1e9:.1f} GHz")
-    # kvco_mhz_per_v: central slope at vcm (0.30 to 0.40 V) in the band chosen for 6.0 GHz
+        figures.update(code_figures("kvco_ratio", curves[where][0].codes))
+    for target, value in ratios.items():
+        figures[f"kvco_ratio_{target / 1e6:.0f}"] = value
+        figures.update(code_figures(f"kvco_ratio_{target / 1e6:.0f}", curves[target][0].codes))
+
+    # kvco_mhz_per_v: central slope at vcm (0.30 to 0.40 V) in the band chosen for 6.0 GHz, integral 32
     middle = {round(run.vprop, 3): run for run in curves[6.0e9]}
     figures["kvco_mhz_per_v"] = (middle[0.4].frequency - middle[0.3].frequency) / 0.1 / 1e6
+    figures.update(code_figures("kvco", middle[0.4].codes))
+    # kvco_loop_mhz_per_v: the same codes, vprop stepped from 0.30 to 0.40 V and read 20 ns later, through
+    # the divider's capacitive ratio as the loop sees it
+    step = ring.step_response(corner, middle[0.4].codes, 0.3, 0.4, STEP_DELAY, "kvco_loop", guess=6.0e9)
+    figures["kvco_loop_mhz_per_v"] = measure.loop_gain(*step) / 1e6
+    figures.update(code_figures("kvco_loop", middle[0.4].codes))
     at_vcm = middle[VCM]
     figures["f_6000_ghz"] = at_vcm.frequency / 1e9
     figures["ring_power_mw"] = at_vcm.ring_power * 1e3
@@ -175,15 +305,27 @@ def main():
     figures["clk_edge_ps"] = at_vcm.edge * 1e12
 
     # DRIFT
-    # drift_pct: frequency change at the codes of the 6.0 GHz case when the temperature moves from the
-    # corner's own to -40 C and to 125 C, the larger in size, with its sign
-    others = {temp: ring.measure(corner, at_vcm.codes, VCM, f"drift{temp:.0f}", temp=temp,
-                                 guess=at_vcm.frequency).frequency
-              for temp in TEMPERATURES if temp != corner.temp}
-    changes, _, value = measure.drift(at_vcm.frequency, others)
+    # drift_pct: highest over lowest frequency at fixed codes among -40 C, the corner's temperature and
+    # 125 C, less 1, worst of the bands that the ramps from each target visit, with the bias cell in place
+    drift_rows, drifts, visited = drift_table(corner, bands, spans)
+    where, value = measure.worst(drifts)
     figures["drift_pct"] = value
-    for temp, change in changes.items():
-        figures["drift_cold_pct" if temp < corner.temp else "drift_hot_pct"] = change
+    figures.update(code_figures("drift", Codes(*bands[where], measure.integral_count(where, spans[bands[where]], TOP))))
+    # drift_margin_pct: fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the
+    # larger coarse step to a neighbour's centre less twice the drift, worst target
+    margins = {}
+    for target, (coarse, fine) in bands.items():
+        margins[target] = measure.drift_margin(measure.fine_range(*ends[coarse]), measure.coarse_step(centres, coarse),
+                                               drifts[target])
+        figures[f"drift_{target / 1e6:.0f}_pct"] = drifts[target]
+        figures[f"drift_margin_{target / 1e6:.0f}_pct"] = margins[target]
+    where, value = measure.least(margins)
+    figures["drift_margin_pct"] = value
+    figures["drift_margin_coarse"], figures["drift_margin_fine"] = bands[where]
+    figures["fine_range_pct"] = measure.fine_range(*ends[bands[where][0]])
+    figures["coarse_step_pct"] = measure.coarse_step(centres, bands[where][0])
+    for target, (coarse, codes) in visited.items():
+        notes.append(f"ramps from {target / 1e9:.1f} GHz visit coarse {coarse} fine {codes[0]} to {codes[-1]}")
 
     # VARACTOR
     # slope_ratio: peak |dC_av/dV| of the split varactor over that of an all-RVT varactor of equal fins, C_av
@@ -198,15 +340,23 @@ def main():
     # TUNING DATA
     # kept in the run folder for bench/plot_tuning.py
     with open(corner.folder / "tuning.csv", "w") as table:
-        table.write("kind,coarse,fine,integ,vprop,frequency_hz\n")
+        table.write("kind,coarse,fine,integ,vprop,frequency_hz,temp_c\n")
+        vcm = ring.bias_point(corner)["vcm"]
         for coarse, (fast, slow) in ends.items():
-            table.write(f"end,{coarse},0,0,{VCM},{fast:.6e}\nend,{coarse},15,{TOP},{VCM},{slow:.6e}\n")
+            table.write(f"end,{coarse},0,0,{vcm:.4f},{fast:.6e},{corner.temp:g}\n"
+                        f"end,{coarse},15,{TOP},{vcm:.4f},{slow:.6e},{corner.temp:g}\n")
         for (coarse, fine), (fast, slow) in sorted(spans.items()):
-            table.write(f"band,{coarse},{fine},0,{VCM},{fast:.6e}\nband,{coarse},{fine},{TOP},{VCM},{slow:.6e}\n")
+            table.write(f"band,{coarse},{fine},0,{vcm:.4f},{fast:.6e},{corner.temp:g}\n"
+                        f"band,{coarse},{fine},{TOP},{vcm:.4f},{slow:.6e},{corner.temp:g}\n")
         for curve in curves.values():
             for run in curve:
                 codes = run.codes
-                table.write(f"kvco,{codes.coarse},{codes.fine},{codes.integ},{run.vprop},{run.frequency:.6e}\n")
+                table.write(f"kvco,{codes.coarse},{codes.fine},{codes.integ},{run.vprop},{run.frequency:.6e},"
+                            f"{corner.temp:g}\n")
+        for row in drift_rows:
+            vcm = ring.bias_point(corner, None if row["temp_c"] == corner.temp else row["temp_c"])["vcm"]
+            table.write(f"drift,{row['coarse']},{row['fine']},{row['integ']},{vcm:.4f},{row['f_hz']:.6e},"
+                        f"{row['temp_c']:g}\n")
 
     figures["ring_runs"] = ring.runs
     figures["cpu_s"] = os.times().children_user + os.times().children_system

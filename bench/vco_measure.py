@@ -181,17 +181,94 @@ def covered_range(spans, centre):
     raise BenchError(f"{centre / 1e9:.4g} GHz lies in a gap between bands")
 
 
-def drift(reference, by_temperature):
-    """Frequency change in percent at each temperature against the reference, and the worst of them."""
-    if not reference > 0:
-        raise BenchError("the reference frequency must be positive")
-    changes = {temp: 100.0 * (frequency / reference - 1.0) for temp, frequency in by_temperature.items()}
-    key, _ = worst({temp: abs(change) for temp, change in changes.items()})
-    return changes, key, changes[key]
-
-
 def nearest(centres, target):
     """Key of the centre nearest the target in ratio."""
     if not centres:
         raise BenchError("no centres to choose from")
     return min(centres, key=lambda key: abs(math.log(centres[key] / target)))
+
+
+def drift_span(frequencies):
+    """Full drift over temperature at fixed codes, highest over lowest frequency less 1, in percent."""
+    values = np.asarray(list(frequencies), float)
+    if values.size < 2:
+        raise BenchError("drift needs the frequency at two temperatures or more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("drift needs positive frequencies")
+    return float(100.0 * (values.max() / values.min() - 1.0))
+
+
+def coarse_step(centres, coarse):
+    """Larger frequency step from a coarse code's centre to its neighbours' centres, in percent.
+
+    centres maps every coarse code to the centre of its fine range. A target can lie half a step from the
+    centre towards either neighbour, so the larger step is taken.
+    """
+    if coarse not in centres:
+        raise BenchError(f"no centre for coarse code {coarse}")
+    steps = []
+    for other in (coarse - 1, coarse + 1):
+        if other in centres:
+            high, low = max(centres[coarse], centres[other]), min(centres[coarse], centres[other])
+            if not low > 0:
+                raise BenchError(f"coarse code {other} or {coarse} has no positive centre")
+            steps.append(100.0 * (high / low - 1.0))
+    if not steps:
+        raise BenchError(f"coarse code {coarse} has no neighbour")
+    return max(steps)
+
+
+def fine_range(fast, slow):
+    """Tracking range of one coarse code, fine 0 with integral 0 over fine 15 with integral 63, less 1, in percent."""
+    if not (fast > 0 and slow > 0) or fast <= slow:
+        raise BenchError(f"fine 0 with integral 0 must be faster than fine 15 with integral 63, got {fast:.6g} and {slow:.6g}")
+    return 100.0 * (fast / slow - 1.0)
+
+
+def drift_margin(range_pct, step_pct, drift_pct):
+    """Room left by the rule that the fine range holds the coarse step plus twice the drift, in percent."""
+    return range_pct - step_pct - 2.0 * drift_pct
+
+
+def ramp_fine(fine, change_pct, step_pct, codes=16):
+    """Fine code that holds the target after the ring moved by change_pct at fixed codes.
+
+    A faster ring (positive change) needs more capacitance, so a higher fine code. Every fine step is
+    step_pct, and partial steps round away from the starting code. The result stays within the codes.
+    """
+    if not step_pct > 0:
+        raise BenchError(f"the fine step must be positive, got {step_pct}")
+    shift = math.log1p(change_pct / 100.0) / math.log1p(step_pct / 100.0)
+    moved = math.ceil(shift - 1e-9) if shift > 0 else math.floor(shift + 1e-9)
+    return min(max(fine + moved, 0), codes - 1)
+
+
+def integral_count(target, span, top=63):
+    """Whole integral count that puts a band nearest the target, from its frequencies at counts 0 and top."""
+    fast, slow = span
+    if not fast > slow > 0:
+        raise BenchError(f"integral count 0 must be faster than {top}, got {fast:.6g} and {slow:.6g}")
+    return int(min(max(round(top * (fast - target) / (fast - slow)), 0), top))
+
+
+def carry_step(faster, slower, top=63):
+    """Band step in integral codes from a fine code to the next slower one.
+
+    Each band is (f at integral 0, f at integral top). The step is the difference of their frequencies at
+    integral 0 over the mean integral unit of the two bands.
+    """
+    units = []
+    for fast, slow in (faster, slower):
+        if not fast > slow > 0:
+            raise BenchError(f"integral count 0 must be faster than {top}, got {fast:.6g} and {slow:.6g}")
+        units.append((fast - slow) / top)
+    return float((faster[0] - slower[0]) / np.mean(units))
+
+
+def loop_gain(f_before, f_after, v_before, v_after):
+    """Proportional gain from a vprop step read later, in Hz/V."""
+    if not all(math.isfinite(value) for value in (f_before, f_after, v_before, v_after)):
+        raise BenchError("the step readings hold a value that is not a finite number")
+    if abs(v_after - v_before) < 1e-3:
+        raise BenchError(f"vprop moved by {1e3 * (v_after - v_before):.3g} mV only, no step to divide by")
+    return (f_after - f_before) / (v_after - v_before)

@@ -26,14 +26,29 @@ Nstart_kick pgate kick vss vss nmos_rvt l=40n nfin=1
 Nref_p vref pgate vdd vdd pmos_slvt l=40n nfin=4
 Rcm vref vss {17.7k*res_scale}
 Cref vref vss {200f*cap_scale}
-* twice the core: 40 uA for the ring's starving bias
-Nstarve_p vstn pgate vdd vdd pmos_slvt l=40n nfin=8
 * the ring's starving devices mirror this one
 Nstarve_n vstn vstn vss vss nmos_rvt l=20n nfin=4
 * half the core: 10 uA pump reference
 Nibias_p ibias pgate vdd vdd pmos_slvt l=40n nfin=2
 * twice the core: 40 uA standing current of the vcm shunt
 Nsupply_p vcm pgate vdd vdd pmos_slvt l=40n nfin=8
+
+* PTAT CORE
+* The ring's footers take a current that rises with temperature, to offset the weaker ring devices
+* when hot. Both nmos devices run in weak inversion at 8:1 current density, so the core current is
+* n kT/q ln 8 over Rptat, 6.7 uA at 25 C and about 1.7 times as much at 125 C as at -40 C.
+Nptat_a nptat nptat vss vss nmos_rvt l=40n nfin=2
+Nptat_b pptat nptat sptat vss nmos_rvt l=40n nfin=16
+Rptat sptat vss {14k*res_scale}
+Nptat_pa nptat pptat vdd vdd pmos_slvt l=40n nfin=4
+Nptat_pd pptat pptat vdd vdd pmos_slvt l=40n nfin=4
+* 0.1 uA trickle starts the core from zero current and adds only a small flat term
+Rptat_start vdd nptat {2Meg*res_scale}
+* rail filters as in the threshold difference core
+Cnptat nptat vss {50f*cap_scale}
+Cpptat pptat vdd {50f*cap_scale}
+* 4.25 times the core, 28 uA at 25 C into the starving diode, sets how far the footers starve the ring
+Nstarve_p vstn pptat vdd vdd pmos_slvt l=40n nfin=17
 
 * VCM SHUNT REGULATOR
 * the amplifier output sits on the vref side, so a rising vcm opens the shunt
@@ -57,4 +72,7 @@ Cw_vref vref vss {wire_ff*cap_scale*1f}
 Cw_tail tail vss {wire_ff*cap_scale*1f}
 Cw_drive drive vss {wire_ff*cap_scale*1f}
 Cw_sense sense vss {wire_ff*cap_scale*1f}
+Cw_nptat nptat vss {wire_ff*cap_scale*1f}
+Cw_pptat pptat vss {wire_ff*cap_scale*1f}
+Cw_sptat sptat vss {wire_ff*cap_scale*1f}
 .ends bias

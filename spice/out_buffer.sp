@@ -1,7 +1,9 @@
 .subckt out_buffer vdd vss in out
 
-* two fins a side keep the load on the ring node near 0.2 fF
-Nfirst_p first in vdd vdd pmos_rvt l=20n nfin=2
+* small, to keep the load on the ring node near 0.25 fF
+* The starved ring node falls slower than it rises, so three PMOS fins against two NMOS raise the threshold
+* and bring the duty cycle at clk_out back near 50%.
+Nfirst_p first in vdd vdd pmos_rvt l=20n nfin=3
 Nfirst_n first in vss vss nmos_rvt l=20n nfin=2
 
 * taper of about three a stage

@@ -5,10 +5,35 @@
 + integ48 integ49 integ50 integ51 integ52 integ53 integ54 integ55 integ56 integ57 integ58 integ59 integ60 integ61 integ62 integ63
 + p1 p2 p3
 
+* STARVING BIAS FILTER
+* The footers set the frequency, about 17 GHz/V of vstn at 6 GHz at tt, so vstn is filtered to keep the noise of
+* the bias cell and of this resistor out of the loop band. 20 kOhm and 10 pF put the corner near 800 kHz and
+* settle within 1 us.
+Rstn vstn vstn_quiet {20k*res_scale}
+Cstn vstn_quiet vss {10p*cap_scale}
+
 * STAGES
-Xstage1 vdd vss vstn p1 p2 coarse0 coarse1 coarse2 ring_stage
-Xstage2 vdd vss vstn p2 p3 coarse0 coarse1 coarse2 ring_stage
-Xstage3 vdd vss vstn p3 p1 coarse0 coarse1 coarse2 ring_stage
+Xstage1 vdd vss vstn_quiet p1 p2 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bias leg2_bias ring_stage
+Xstage2 vdd vss vstn_quiet p2 p3 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bias leg2_bias ring_stage
+Xstage3 vdd vss vstn_quiet p3 p1 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bias leg2_bias ring_stage
+
+* LEG CODES
+* shared by the three stages, whose leg switches they hold
+Ncode0_p coarse0_b coarse0 vdd vdd pmos_rvt l=20n nfin=2
+Ncode0_n coarse0_b coarse0 vss vss nmos_rvt l=20n nfin=2
+Ncode1_p coarse1_b coarse1 vdd vdd pmos_rvt l=20n nfin=2
+Ncode1_n coarse1_b coarse1 vss vss nmos_rvt l=20n nfin=2
+Ncode2_p coarse2_b coarse2 vdd vdd pmos_rvt l=20n nfin=2
+Ncode2_n coarse2_b coarse2 vss vss nmos_rvt l=20n nfin=2
+
+* LEG FOOTER BIAS
+* an asserted bit passes vstn to the leg footers' gates, a clear one grounds them
+Nbias0_p leg0_bias coarse0_b vstn_quiet vdd pmos_rvt l=20n nfin=2
+Nbias0_n leg0_bias coarse0_b vss vss nmos_rvt l=20n nfin=2
+Nbias1_p leg1_bias coarse1_b vstn_quiet vdd pmos_rvt l=20n nfin=2
+Nbias1_n leg1_bias coarse1_b vss vss nmos_rvt l=20n nfin=2
+Nbias2_p leg2_bias coarse2_b vstn_quiet vdd pmos_rvt l=20n nfin=2
+Nbias2_n leg2_bias coarse2_b vss vss nmos_rvt l=20n nfin=2
 
 * PROPORTIONAL VARACTORS
 * The split varactors tune from half of vprop. Tied to vprop itself, the top of the rail-to-rail swing
@@ -110,4 +135,11 @@ Cw_p1 p1 vss {wire_ff*cap_scale*1f}
 Cw_p2 p2 vss {wire_ff*cap_scale*1f}
 Cw_p3 p3 vss {wire_ff*cap_scale*1f}
 Cw_vtune vtune vss {wire_ff*cap_scale*1f}
+Cw_vstn_quiet vstn_quiet vss {wire_ff*cap_scale*1f}
+Cw_coarse0_b coarse0_b vss {wire_ff*cap_scale*1f}
+Cw_coarse1_b coarse1_b vss {wire_ff*cap_scale*1f}
+Cw_coarse2_b coarse2_b vss {wire_ff*cap_scale*1f}
+Cw_leg0_bias leg0_bias vss {wire_ff*cap_scale*1f}
+Cw_leg1_bias leg1_bias vss {wire_ff*cap_scale*1f}
+Cw_leg2_bias leg2_bias vss {wire_ff*cap_scale*1f}
 .ends ring_vco

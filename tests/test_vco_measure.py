@@ -199,16 +199,78 @@ def test_centre_in_a_gap_fails():
 
 # DRIFT
 
-@pytest.mark.parametrize("cold, hot, expected", [(6.6e9, 5.7e9, 10.0), (6.3e9, 5.28e9, -12.0)])
-def test_drift_keeps_the_sign_of_the_worst(cold, hot, expected):
-    changes, _, value = measure.drift(6.0e9, {-40.0: cold, 125.0: hot})
-    assert value == pytest.approx(expected)
-    assert changes[-40.0] == pytest.approx(100 * (cold / 6.0e9 - 1))
+@pytest.mark.parametrize("order", [(6.6e9, 6.0e9, 5.5e9), (5.5e9, 6.0e9, 6.6e9), (6.0e9, 6.6e9, 5.5e9)])
+def test_drift_span_is_highest_over_lowest_in_any_order(order):
+    assert measure.drift_span(order) == pytest.approx(20.0)
 
 
-def test_drift_without_reference_fails():
+@pytest.mark.parametrize("frequencies", [[6e9], [6e9, 0.0], [6e9, np.nan], []])
+def test_drift_span_of_bad_readings_fails(frequencies):
     with pytest.raises(BenchError):
-        measure.drift(0.0, {-40.0: 6e9})
+        measure.drift_span(frequencies)
+
+
+@pytest.mark.parametrize("centres, coarse, expected", [
+    ({0: 4.0e9, 1: 4.6e9, 2: 5.06e9}, 1, 15.0),
+    ({0: 4.0e9, 1: 4.4e9, 2: 5.28e9}, 1, 20.0),
+    ({0: 4.0e9, 1: 4.6e9}, 0, 15.0),
+    ({6: 6.0e9, 7: 6.6e9}, 7, 10.0),
+])
+def test_coarse_step_takes_the_larger_neighbour(centres, coarse, expected):
+    assert measure.coarse_step(centres, coarse) == pytest.approx(expected)
+
+
+def test_coarse_step_without_a_neighbour_fails():
+    with pytest.raises(BenchError):
+        measure.coarse_step({3: 6e9}, 3)
+    with pytest.raises(BenchError):
+        measure.coarse_step({3: 6e9, 4: 7e9}, 5)
+
+
+def test_fine_range_and_margin():
+    assert measure.fine_range(7.25e9, 5.0e9) == pytest.approx(45.0)
+    assert measure.drift_margin(45.0, 15.0, 5.0) == pytest.approx(20.0)
+    with pytest.raises(BenchError):
+        measure.fine_range(5.0e9, 7.25e9)
+
+
+@pytest.mark.parametrize("change, expected", [(5.0, 10), (-5.0, 5), (2.0, 9), (-2.0, 7), (0.0, 8), (40.0, 15), (-40.0, 0)])
+def test_ramp_fine_follows_the_sign_of_the_change(change, expected):
+    # 2.5% fine steps: a 5% faster ring needs two more, a 5% slower one just over two fewer
+    assert measure.ramp_fine(8, change, 2.5) == expected
+
+
+def test_ramp_fine_without_a_step_fails():
+    with pytest.raises(BenchError):
+        measure.ramp_fine(8, 5.0, 0.0)
+
+
+def test_integral_count_places_the_target():
+    span = (6.3e9, 6.0e9)
+    assert measure.integral_count(6.3e9, span) == 0
+    assert measure.integral_count(6.0e9, span) == 63
+    assert measure.integral_count(6.2e9, span) == 21
+    assert measure.integral_count(7e9, span) == 0
+    with pytest.raises(BenchError):
+        measure.integral_count(6.2e9, (6.0e9, 6.3e9))
+
+
+def test_carry_step_in_integral_codes():
+    # units of 5 MHz in both bands, 120 MHz apart at integral 0: 24 codes
+    assert measure.carry_step((6.315e9, 6.0e9), (6.195e9, 5.88e9)) == pytest.approx(24.0)
+    # a swapped order gives the step with its sign
+    assert measure.carry_step((6.195e9, 5.88e9), (6.315e9, 6.0e9)) == pytest.approx(-24.0)
+    with pytest.raises(BenchError):
+        measure.carry_step((6.0e9, 6.315e9), (6.195e9, 5.88e9))
+
+
+def test_loop_gain_of_a_step():
+    assert measure.loop_gain(6.0e9, 6.04e9, 0.30, 0.40) == pytest.approx(400e6)
+    assert measure.loop_gain(6.04e9, 6.0e9, 0.40, 0.30) == pytest.approx(400e6)
+    with pytest.raises(BenchError):
+        measure.loop_gain(6.0e9, 6.04e9, 0.30, 0.3005)
+    with pytest.raises(BenchError):
+        measure.loop_gain(6.0e9, np.nan, 0.30, 0.40)
 
 
 def test_nearest_is_by_ratio():

@@ -1,19 +1,29 @@
-# VCO: temperature drift at fixed codes is three times the budget
+# VCO: temperature drift at fixed codes
 
-The band plan allows 6% of frequency drift at fixed codes over -40 to 125 C, and sizes the fine range from it (fine range at least the coarse step plus twice the drift).
+The band plan requires the fine range to hold the coarse step plus twice the drift at fixed codes over -40 to 125 C, so that a lock at either end of the range tracks to the other end without a coarse step.
 
 ## Cause
 
-The vco bench measures the drift at the codes of the 6.0 GHz case (integral code 32, vprop at vcm), moving only the temperature:
+The first ring had lightly starved footers (96 fins in triode) fed by a flat 40 uA. Its frequency followed the on-current of its devices, which at 0.7 V falls by 15% (nmos_rvt) to 25% (pmos_rvt) from -40 to 125 C. At the codes of the 6.0 GHz case the vco bench measured +11.1/-10.1% at tt, +19.8% at slow and -20.5% at fast from the corner's own temperature (schematic), a full drift of about 21 to 24%. The fine range of about 45% could not hold that and a coarse step of up to 17.5%.
 
-| Corner | Own temperature | At -40 C | At 125 C |
-|---|---|---|---|
-| tt | 25 C | +11.2% | -10.2% |
-| slow | 125 C | +19.8% | |
-| fast | -40 C | | -20.5% |
+In scratch ring runs at tt (coarse 3, fine 8, integral 32, schematic), other threshold flavours changed little: the full drift was 21.3% with sram devices, 23.5% with rvt and 26.3% with lvt.
 
-These come from the schematic, in the vco bench runs listed in the design note. The on-current of the ASAP7 devices at 0.7 V falls by 15% (NMOS RVT) to 25% (PMOS RVT) from -40 to 125 C, and the ring follows it. The footers are lightly starved by design, so the bias current does not set the frequency and cannot correct it.
+## Fix
 
-## Status
+- The starving current rises with temperature. A PTAT core in the bias cell (two nmos_rvt at 8:1 current density in weak inversion over 14 kOhm) gives 28 uA at 25 C into the 4-fin starving diode at tt, about 1.7 times as much at 125 C as at -40 C.
+- The footers starve strongly. The base footer has 22 fins against the 11-fin base inverter, and each leg's nmos switch is its own footer, with its gate at vstn while the leg is on. Every leg is starved alike, so the coarse steps keep their size. In scratch runs with a shared 24-fin footer the span from coarse 0 to 7 fell from 2.1 to 1.7. The pull-down current then tracks the bias current, and its rise with temperature offsets the weaker devices.
+- vstn is filtered in ring_vco (20 kOhm and 10 pF), because the frequency moves by about 17 GHz/V of vstn at 6 GHz at tt (a 2 mV offset in a scratch run at coarse 4, fine 7, integral 32 moved it by 34 MHz).
 
-Not fixed in the oscillator. The fine range (about 37%, 15 steps of 2.0 to 2.5%) holds the target within one coarse code for a drift of about 10% either way from the band centre after a coarse step of up to 17%, which is half the measured drift from either end of the temperature range. A remedy needs a change of the plan, such as band steps of the coarse code while tracking, or a starving bias whose current rises with temperature. The temperature ramp rows of the loop model depend on this figure.
+How far the footers starve sets the balance. In scratch runs at tt with an ideal current proportional to absolute temperature, 24, 32 and 40 uA at 25 C gave full drifts of -3.6, +5.2 and +10.5% (a negative figure is a ring that runs faster when hot). 28 uA is near the middle of the three corners.
+
+## Result
+
+The vco bench measures the drift with the bias cell in place at -40 C, the corner's temperature and 125 C. Each target is held at its band's integral count, and the fine codes that the loop would reach at either end of the range are measured too. drift_pct is the highest over the lowest frequency, less 1, in the worst band that the ramps from any target visit. drift_margin_pct is the fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the larger coarse step to a neighbour's centre less twice the drift, for the worst target.
+
+| Corner | drift_pct | Worst target | Fine range | Coarse step | drift_margin_pct |
+|---|---|---|---|---|---|
+| tt | 3.96 | 5.0 GHz (coarse 3, fine 10) | 41.4 | 14.7 | 18.8 |
+| slow | 8.25 | 5.0 GHz (coarse 5, fine 9) | 42.0 | 10.8 | 14.7 |
+| fast | 1.69 | 6.5 GHz (coarse 3, fine 4) | 41.8 | 18.8 | 20.0 |
+
+All figures are percent, from the schematic, in the vco bench (`signoff sim signoff/anktune.toml vco --corner NAME`). The margin row is the worst target's. The slow corner is the least compensated. Its ring still runs faster when cold, and the ramp from 5.0 GHz crosses fine 9 to 13.
