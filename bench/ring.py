@@ -21,16 +21,17 @@ runs = 0
 bias_points = {}
 
 # Start-up jumps of vprop and the divider node (V), by (corner, temperature, vprop), learnt from earlier runs.
-# The divider settles with a time constant near 400 ns, far longer than a run, so every run must start it
+# The divider settles with a time constant near 1.6 us, far longer than a run, so every run must start it
 # where the running ring leaves it.
 start_offsets = {}
 START_TOLERANCE = 0.5e-3
+TRIES = 8
 
 # steps above 3 ps stall the solver in some runs at the fast corner
 MAX_STEP = 2.5e-12
 
 # first guess of the integral unit as a share of the frequency
-UNIT_SHARE = 0.00085
+UNIT_SHARE = 0.0008
 
 # ring_vco feeds the split varactors from vprop through a 2:1 divider of two 10 MOhm resistors
 DIVIDER = 0.5
@@ -176,7 +177,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
         known = [other for other in start_offsets if other[:2] == key[:2]]
         if known:
             start_offsets[key] = start_offsets[min(known, key=lambda other: abs(other[2] - key[2]))]
-    for attempt in range(4):
+    for attempt in range(TRIES):
         offsets = start_offsets.get(key, (0.0, 0.0))
         step = min(1.0 / (50 * guess), MAX_STEP)
         stop = 1.1 * (cycles + 3) / guess
@@ -215,7 +216,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
         if not 0.75 * guess < frequency < 1.1 * guess:
             guess = frequency
     else:
-        raise BenchError(f"deck {name}: no settled run in four, the frequency guess or the start of vprop and "
+        raise BenchError(f"deck {name}: no settled run in {TRIES}, the frequency guess or the start of vprop and "
                          f"the divider node (within {START_TOLERANCE * 1e3:.1f} mV of DC) still off")
     figures = ngspice.values(log)
     if "iring_avg" not in figures:

@@ -26,8 +26,8 @@ Nstart_kick pgate kick vss vss nmos_rvt l=40n nfin=1
 Nref_p vref pgate vdd vdd pmos_slvt l=40n nfin=4
 Rcm vref vss {17.7k*res_scale}
 Cref vref vss {200f*cap_scale}
-* the ring's starving devices mirror this one
-Nstarve_n vstn vstn vss vss nmos_rvt l=20n nfin=4
+* the ring's starving devices mirror this one, scaled with the ring
+Nstarve_n vstn vstn vss vss nmos_rvt l=20n nfin=16
 * half the core: 10 uA pump reference
 Nibias_p ibias pgate vdd vdd pmos_slvt l=40n nfin=2
 * twice the core: 40 uA standing current of the vcm shunt
@@ -47,8 +47,8 @@ Rptat_start vdd nptat {2Meg*res_scale}
 * rail filters as in the threshold difference core
 Cnptat nptat vss {50f*cap_scale}
 Cpptat pptat vdd {50f*cap_scale}
-* 4.25 times the core, 28 uA at 25 C into the starving diode, sets how far the footers starve the ring
-Nstarve_p vstn pptat vdd vdd pmos_slvt l=40n nfin=17
+* 17 times the core, 114 uA at 25 C into the starving diode, sets how far the footers starve the ring
+Nstarve_p vstn pptat vdd vdd pmos_slvt l=40n nfin=68
 
 * VCM SHUNT REGULATOR
 * the amplifier output sits on the vref side, so a rising vcm opens the shunt

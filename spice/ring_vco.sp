@@ -6,9 +6,9 @@
 + p1 p2 p3
 
 * STARVING BIAS FILTER
-* The footers set the frequency, about 17 GHz/V of vstn at 6 GHz at tt, so vstn is filtered to keep the noise of
-* the bias cell and of this resistor out of the loop band. 20 kOhm and 10 pF put the corner near 800 kHz and
-* settle within 1 us.
+* The footers set the frequency, about 17 GHz/V of vstn at 6 GHz at tt, so vstn is filtered to keep the
+* noise of the bias cell and of this resistor out of the loop band. 20 kOhm and 10 pF put the corner near
+* 800 kHz and settle within 1 us.
 Rstn vstn vstn_quiet {20k*res_scale}
 Cstn vstn_quiet vss {10p*cap_scale}
 
@@ -18,50 +18,51 @@ Xstage2 vdd vss vstn_quiet p2 p3 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bi
 Xstage3 vdd vss vstn_quiet p3 p1 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bias leg2_bias ring_stage
 
 * LEG CODES
-* shared by the three stages, whose leg switches they hold
-Ncode0_p coarse0_b coarse0 vdd vdd pmos_rvt l=20n nfin=2
-Ncode0_n coarse0_b coarse0 vss vss nmos_rvt l=20n nfin=2
-Ncode1_p coarse1_b coarse1 vdd vdd pmos_rvt l=20n nfin=2
-Ncode1_n coarse1_b coarse1 vss vss nmos_rvt l=20n nfin=2
-Ncode2_p coarse2_b coarse2 vdd vdd pmos_rvt l=20n nfin=2
-Ncode2_n coarse2_b coarse2 vss vss nmos_rvt l=20n nfin=2
+* shared by the three stages, whose leg switches they hold, and scaled with the ring
+Ncode0_p coarse0_b coarse0 vdd vdd pmos_rvt l=20n nfin=8
+Ncode0_n coarse0_b coarse0 vss vss nmos_rvt l=20n nfin=8
+Ncode1_p coarse1_b coarse1 vdd vdd pmos_rvt l=20n nfin=8
+Ncode1_n coarse1_b coarse1 vss vss nmos_rvt l=20n nfin=8
+Ncode2_p coarse2_b coarse2 vdd vdd pmos_rvt l=20n nfin=8
+Ncode2_n coarse2_b coarse2 vss vss nmos_rvt l=20n nfin=8
 
 * LEG FOOTER BIAS
 * an asserted bit passes vstn to the leg footers' gates, a clear one grounds them
-Nbias0_p leg0_bias coarse0_b vstn_quiet vdd pmos_rvt l=20n nfin=2
-Nbias0_n leg0_bias coarse0_b vss vss nmos_rvt l=20n nfin=2
-Nbias1_p leg1_bias coarse1_b vstn_quiet vdd pmos_rvt l=20n nfin=2
-Nbias1_n leg1_bias coarse1_b vss vss nmos_rvt l=20n nfin=2
-Nbias2_p leg2_bias coarse2_b vstn_quiet vdd pmos_rvt l=20n nfin=2
-Nbias2_n leg2_bias coarse2_b vss vss nmos_rvt l=20n nfin=2
+Nbias0_p leg0_bias coarse0_b vstn_quiet vdd pmos_rvt l=20n nfin=8
+Nbias0_n leg0_bias coarse0_b vss vss nmos_rvt l=20n nfin=8
+Nbias1_p leg1_bias coarse1_b vstn_quiet vdd pmos_rvt l=20n nfin=8
+Nbias1_n leg1_bias coarse1_b vss vss nmos_rvt l=20n nfin=8
+Nbias2_p leg2_bias coarse2_b vstn_quiet vdd pmos_rvt l=20n nfin=8
+Nbias2_n leg2_bias coarse2_b vss vss nmos_rvt l=20n nfin=8
 
 * PROPORTIONAL VARACTORS
 * The split varactors tune from half of vprop. Tied to vprop itself, the top of the rail-to-rail swing
 * leaves them only 0.15 V of overdrive at vprop = 0.55 V, and Kvco fell by 30 times across 0.15 to 0.55 V.
 * 10 MOhm keeps the static pump current near 20 nA, and the capacitors keep the divider flat up to the
-* loop's C2 pole. The bottom capacitor is 6 fF short of the top one to leave room for the varactors' gates.
+* loop's C2 pole. They scale with the varactors, and the bottom one is 24 fF short of the top one to leave
+* room for the varactors' gates.
 Rtop vprop vtune {10Meg*res_scale}
-Ctop vprop vtune {40f*cap_scale}
+Ctop vprop vtune {160f*cap_scale}
 Rbottom vtune vss {10Meg*res_scale}
-Cbottom vtune vss {34f*cap_scale}
+Cbottom vtune vss {136f*cap_scale}
 Xsplit_p1 p1 vtune varactor_split
 Xsplit_p2 p2 vtune varactor_split
 Xsplit_p3 p3 vtune varactor_split
 
 * FINE BANK
-* 16 fins for the least bit give a fine step near 2% at 6 GHz
-Xfine0_p1 p1 fine0 var_unit fins=16
-Xfine1_p1 p1 fine1 var_unit fins=32
-Xfine2_p1 p1 fine2 var_unit fins=64
-Xfine3_p1 p1 fine3 var_unit fins=128
-Xfine0_p2 p2 fine0 var_unit fins=16
-Xfine1_p2 p2 fine1 var_unit fins=32
-Xfine2_p2 p2 fine2 var_unit fins=64
-Xfine3_p2 p2 fine3 var_unit fins=128
-Xfine0_p3 p3 fine0 var_unit fins=16
-Xfine1_p3 p3 fine1 var_unit fins=32
-Xfine2_p3 p3 fine2 var_unit fins=64
-Xfine3_p3 p3 fine3 var_unit fins=128
+* 64 fins for the least bit give a fine step near 2% at 6 GHz
+Xfine0_p1 p1 fine0 var_unit fins=64
+Xfine1_p1 p1 fine1 var_unit fins=128
+Xfine2_p1 p1 fine2 var_unit fins=256
+Xfine3_p1 p1 fine3 var_unit fins=512
+Xfine0_p2 p2 fine0 var_unit fins=64
+Xfine1_p2 p2 fine1 var_unit fins=128
+Xfine2_p2 p2 fine2 var_unit fins=256
+Xfine3_p2 p2 fine3 var_unit fins=512
+Xfine0_p3 p3 fine0 var_unit fins=64
+Xfine1_p3 p3 fine1 var_unit fins=128
+Xfine2_p3 p3 fine2 var_unit fins=256
+Xfine3_p3 p3 fine3 var_unit fins=512
 
 * INTEGRAL BANK
 * unit k sits on node k mod 3, so a growing thermometer code loads the three nodes in turn

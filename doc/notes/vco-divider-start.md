@@ -8,4 +8,6 @@ In silicon this is part of the power-up settle and costs nothing later, because 
 
 ## Fix
 
-Every ring run checks the average of vprop and of the divider node over the periods it measures. When either is more than 0.5 mV off its DC value, the run is repeated with both starting values moved by the error, and the correction is kept for later runs at the same corner, temperature and vprop. A run that does not settle within four tries fails the bench.
+Every ring run checks the average of vprop and of the divider node over the periods it measures. When either is more than 0.5 mV off its DC value, the run is repeated with both starting values moved by the error, and the correction is kept for later runs at the same corner, temperature and vprop. A run that does not settle within eight tries fails the bench.
+
+The ring was later scaled up four times, and its varactors' start-up charge with it, while C2 on vprop stayed at 100 fF. At the fast corner (coarse 0, fine 15, integral 63) vprop then averaged 13, 4.8, 1.6 and 0.5 mV above its DC level in four tries, each correction removing about two thirds of the error, and the bench failed at four tries. A run now has eight.
