@@ -308,9 +308,12 @@ def main():
     # drift_pct: highest over lowest frequency at fixed codes among -40 C, the corner's temperature and
     # 125 C, less 1, worst of the bands that the ramps from each target visit, with the bias cell in place
     drift_rows, drifts, visited = drift_table(corner, bands, spans)
-    where, value = measure.worst(drifts)
+    by_codes = {}
+    for row in drift_rows:
+        by_codes.setdefault(Codes(row["coarse"], row["fine"], row["integ"]), []).append(row["f_hz"])
+    where, value = measure.worst({codes: measure.drift_span(found) for codes, found in by_codes.items()})
     figures["drift_pct"] = value
-    figures.update(code_figures("drift", Codes(*bands[where], measure.integral_count(where, spans[bands[where]], TOP))))
+    figures.update(code_figures("drift", where))
     # drift_margin_pct: fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the
     # larger coarse step to a neighbour's centre less twice the drift, worst target
     margins = {}

@@ -18,22 +18,35 @@ The top connects out_buffer to p1 and div2 to p2, and the bias cell's vstn to ri
 
 | Part | Devices | Size |
 |---|---|---|
-| Base inverter | nmos_rvt, pmos_rvt, l=40n | 11 and 14 fins |
-| Base footer | nmos_rvt at vstn, l=20n | 22 fins |
-| Coarse leg, weight w | inverter l=40n, switches at the rails l=20n, the nmos switch being the leg's footer | 3w fins, switches 6w fins |
-| Code inverters and leg footer bias | shared by the stages, l=20n | 2 fins |
+| Base inverter | nmos_rvt, pmos_rvt, l=40n | 44 and 56 fins |
+| Base footer | nmos_rvt at vstn, l=20n | 88 fins |
+| Coarse leg, weight w | inverter l=40n, switches at the rails l=20n, the nmos switch being the leg's footer | 12w fins, switches 24w fins |
+| Code inverters and leg footer bias | shared by the stages, l=20n | 8 fins |
 | vstn filter | 20 kOhm and 10 pF | ideal, scaled |
-| Fine bank, bit b | var_unit on every node | 16 x 2^b fins |
-| Integral unit k | var_unit on node k mod 3 (22 on p1, 21 on p2 and p3) | 2 fins |
-| Split varactor | pmos_rvt and pmos_lvt, gate on vtune, source, drain and well on the node | 20 and 20 fins |
-| Divider | vprop to vtune 10 MOhm with 40 fF, vtune to vss 10 MOhm with 34 fF | ideal, scaled |
+| Fine bank, bit b | var_unit on every node | 64 x 2^b fins |
+| Integral unit k | var_unit on node k mod 3 (22 on p1, 21 on p2 and p3) | 8 fins |
+| Split varactor | pmos_rvt and pmos_lvt, gate on vtune, source, drain and well on the node | 80 and 80 fins |
+| Divider | vprop to vtune 10 MOhm with 160 fF, vtune to vss 10 MOhm with 136 fF | ideal, scaled |
 | Output buffer | four inverters | 3, 7, 24, 72 PMOS fins |
 
 ring_vco holds 139 transistors (45 in the stages, 12 for the codes and the leg footer bias, 12 in the fine bank, 64 in the integral bank, 6 in the split varactors) and out_buffer 8.
 
-The bias cell's PTAT core drives vstn through a 4-fin diode at 28 uA at tt and 25 C. The ring's footers mirror it at 5.5 times per stage for the base and 1.5w times for the leg of weight w.
+The bias cell's PTAT core drives vstn through a 16-fin diode at 114 uA at tt and 25 C. The ring's footers mirror it at 5.5 times per stage for the base and 1.5w times for the leg of weight w.
 
-The divider draws about 18 nA from vprop at vcm, which the pump supplies in lock, and puts about 20 fF in series onto vprop. The reasons for the divider and the PMOS orientation are in the note on the Kvco collapse.
+The divider draws about 18 nA from vprop at vcm, which the pump supplies in lock, and puts about 80 fF in series onto vprop, which belongs in the C2 budget of the loop filter. It settles with a time constant near 1.6 us. The reasons for the divider and the PMOS orientation are in the note on the Kvco collapse.
+
+## Size and phase noise
+
+Every device of the ring, the banks, the varactors, the divider's capacitors and the bias cell's starving mirror are four times the size that sets the frequency. This keeps the frequency, the codes and Kvco in percent nearly where they were, and lowers the ring's phase noise for power. The noise bench (`signoff sim signoff/anktune.toml noise --corner NAME`, schematic, its own estimate with a first-order 9 MHz high-pass from 10 kHz to 100 MHz, at the 6.0 GHz band) gave:
+
+| Ring | tt | slow |
+|---|---|---|
+| As sized for frequency, 0.13 mW at slow | | -80.5 dBc/Hz at 1 MHz, 1.39 ps |
+| Four times the size, 0.47 to 0.60 mW | -84.1 dBc/Hz at 1 MHz, 0.93 ps | -85.5 dBc/Hz at 1 MHz, 0.78 ps |
+
+The tt runs failed that bench's check that the two kick sizes give the same ISF (98% of the peak apart), so the tt figures are its estimate without that check. The last edges of the two kicked rings of the four-times run were 0.45 and 0.90 ps behind the unkicked one, in proportion to the kicks. The ring's line in the jitter budget is 1.65 ps at slow. The frequency moves by 17.3 GHz/V of vstn at tt (noise bench), so vstn's noise counts as tuning noise, filtered by the 20 kOhm and 10 pF in ring_vco.
+
+In 4 ns ring runs outside the bench (schematic, 50 fF on clk_out, div2 on p2), clk_out and div2's output swung rail to rail and div2 divided by exactly 2 at the 6.0 GHz band and at the highest code (coarse 7, fine 0, integral 0: 9.68 GHz at tt, 7.60 GHz at slow, 11.22 GHz at fast).
 
 ## Results
 
@@ -41,28 +54,28 @@ All figures come from the schematic, in the vco bench (`signoff sim signoff/ankt
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Covered range (GHz) | 2.72 to 9.55 | 2.14 to 7.48 | 3.09 to 11.11 |
-| Least overlap of adjacent bands (%) | 61.0 | 59.9 | 62.2 |
-| Kvco max/min, 0.15 to 0.55 V | 1.26 | 1.21 | 1.27 |
-| Kvco at vcm, 6.0 GHz band (MHz/V) | 474 (4/7) | 425 (6/5) | 573 (3/8) |
-| Kvco through the divider, step 0.30 to 0.40 V read 20 ns later (MHz/V) | 482 | 442 | 573 |
-| Fine step at the 6.0 GHz band (%) | 2.12 | 2.12 | 2.04 |
-| Integral unit at the 6.0 GHz band (MHz) | 4.91 | 5.17 | 4.88 |
-| Fine range, fine 0 with integral 0 over fine 15 with integral 63 (%) | 40 to 42 | 41 to 42 | 40 to 42 |
-| Drift at fixed codes, -40 to 125 C, worst band a ramp visits (%) | 3.96 | 8.25 | 1.69 |
-| Margin of the drift rule (%) | 18.8 | 14.7 | 20.0 |
-| Duty error at clk_out (%) | 0.54 | 1.87 | 0.83 |
+| Covered range (GHz) | 2.73 to 9.65 | 2.14 to 7.58 | 3.13 to 11.16 |
+| Least overlap of adjacent bands (%) | 61.4 | 61.8 | 61.3 |
+| Kvco max/min, 0.15 to 0.55 V | 1.26 | 1.18 | 1.35 |
+| Kvco at vcm, 6.0 GHz band (MHz/V) | 478 (4/7) | 429 (6/5) | 579 (3/9) |
+| Kvco through the divider, step 0.30 to 0.40 V read 20 ns later (MHz/V) | 494 | 450 | 592 |
+| Fine step at the 6.0 GHz band (%) | 1.79 | 2.17 | 1.95 |
+| Integral unit at the 6.0 GHz band (MHz) | 4.83 | 5.16 | 4.60 |
+| Fine range, fine 0 with integral 0 over fine 15 with integral 63 (%) | 40.0 to 41.6 | 40.9 to 42.4 | 39.3 to 41.0 |
+| Drift at fixed codes, -40 to 125 C, worst band a ramp visits (%) | 3.70 | 6.92 | 1.62 |
+| Margin of the drift rule (%) | 18.0 | 16.7 | 19.5 |
+| Duty error at clk_out (%) | 0.78 | 1.97 | 0.36 |
 | Slower 20/80 edge at clk_out into 50 fF (ps) | 13.8 | 21.1 | 9.8 |
 | Slope ratio of C_av, split over all-RVT | 1.01 | 1.01 | 1.01 |
 | Small-signal C-V slope ratio | 0.88 | 0.92 | 1.01 |
-| Ring power at 6.0 GHz (mW) | 0.148 | 0.117 | 0.188 |
-| Bench CPU (s) | 357 | 312 | 322 |
+| Ring power at 6.0 GHz (mW) | 0.60 | 0.47 | 0.76 |
+| Bench CPU (s) | 426 | 342 | 378 |
 
 | Band chosen (coarse/fine) | 5.0 GHz | 5.5 GHz | 6.0 GHz | 6.5 GHz |
 |---|---|---|---|---|
-| tt | 3/10 | 3/5 | 4/7 | 5/8 |
-| slow | 5/9 | 5/4 | 6/5 | 7/5 |
-| fast | 2/10 | 2/5 | 3/8 | 3/4 |
+| tt | 2/3 | 3/6 | 4/7 | 5/9 |
+| slow | 4/4 | 5/5 | 6/5 | 7/6 |
+| fast | 2/11 | 2/6 | 3/9 | 3/4 |
 
 The bench samples rather than maps every band:
 
@@ -75,14 +88,14 @@ The bench samples rather than maps every band:
 
 | Quantity | Rule | Measured |
 |---|---|---|
-| Covered range | 4.65 to 7.0 GHz at every corner | met, the slow corner's top at 7.48 GHz |
-| Fine step | about 1.5 to 2.5% | 2.0 to 2.1% |
-| Integral span | at least two fine steps | about 2.4 fine steps (a fine step of 26 integral codes at tt) |
-| Drift | fine range at least the coarse step plus twice the drift | 14.7% to spare or more |
-| Kvco at vcm | 300 to 600 MHz/V, max/min at most 2.5 | 425 to 573 MHz/V, 1.27 or less |
-| Ring power at 6 GHz | at most 8 mW | 0.19 mW or less |
+| Covered range | 4.65 to 7.0 GHz at every corner | met, the slow corner's top at 7.58 GHz |
+| Fine step | about 1.5 to 2.5% | 1.8 to 2.2% |
+| Integral span | at least two fine steps | about 2.4 fine steps (a fine step of 25 integral codes at tt) |
+| Drift | fine range at least the coarse step plus twice the drift | 16.7% to spare or more |
+| Kvco at vcm | 300 to 600 MHz/V, max/min at most 2.5 | 429 to 579 MHz/V, 1.35 or less |
+| Ring power at 6 GHz | at most 8 mW | 0.76 mW or less |
 
-The coarse steps between neighbouring centres are 22 to 23% from code 0 to 1, 18 to 19% from 1 to 2, 14.5 to 15% from 2 to 3, and 13.7% or less above (tuning data of the same runs). The bands that the targets use start at coarse 2 (fast), where the step to its neighbours is at most 18.8%.
+The coarse steps between neighbouring centres are 22 to 23% from code 0 to 1, 18 to 19% from 1 to 2, about 15% from 2 to 3, and 13.4% or less above (tuning data of the same runs). The targets use coarse 2 and up, where the step to a neighbour is at most 18.6%.
 
 ## Unmet
 

@@ -10,9 +10,9 @@ In scratch ring runs at tt (coarse 3, fine 8, integral 32, schematic), other thr
 
 ## Fix
 
-- The starving current rises with temperature. A PTAT core in the bias cell (two nmos_rvt at 8:1 current density in weak inversion over 14 kOhm) gives 28 uA at 25 C into the 4-fin starving diode at tt, about 1.7 times as much at 125 C as at -40 C.
-- The footers starve strongly. The base footer has 22 fins against the 11-fin base inverter, and each leg's nmos switch is its own footer, with its gate at vstn while the leg is on. Every leg is starved alike, so the coarse steps keep their size. In scratch runs with a shared 24-fin footer the span from coarse 0 to 7 fell from 2.1 to 1.7. The pull-down current then tracks the bias current, and its rise with temperature offsets the weaker devices.
-- vstn is filtered in ring_vco (20 kOhm and 10 pF), because the frequency moves by about 17 GHz/V of vstn at 6 GHz at tt (a 2 mV offset in a scratch run at coarse 4, fine 7, integral 32 moved it by 34 MHz).
+- The starving current rises with temperature. A PTAT core in the bias cell (two nmos_rvt at 8:1 current density in weak inversion over 14 kOhm) gives 28 uA at 25 C for every 4 fins of starving diode at tt, about 1.7 times as much at 125 C as at -40 C.
+- The footers starve strongly. The base footer has twice the fins of the base inverter's nmos (88 against 44), and each leg's nmos switch is its own footer, with its gate at vstn while the leg is on. Every leg is starved alike, so the coarse steps keep their size. In scratch runs of the first ring size with one shared 24-fin footer the span from coarse 0 to 7 fell from 2.1 to 1.7. The pull-down current then tracks the bias current, and its rise with temperature offsets the weaker devices.
+- vstn is filtered in ring_vco (20 kOhm and 10 pF), because the frequency moves by about 17 GHz/V of vstn at 6 GHz at tt (a 2 mV offset in a scratch run of the first ring size at coarse 4, fine 7, integral 32 moved it by 34 MHz, and the noise bench gives 17.3 GHz/V for the ring as built).
 
 How far the footers starve sets the balance. In scratch runs at tt with an ideal current proportional to absolute temperature, 24, 32 and 40 uA at 25 C gave full drifts of -3.6, +5.2 and +10.5% (a negative figure is a ring that runs faster when hot). 28 uA is near the middle of the three corners.
 
@@ -20,10 +20,10 @@ How far the footers starve sets the balance. In scratch runs at tt with an ideal
 
 The vco bench measures the drift with the bias cell in place at -40 C, the corner's temperature and 125 C. Each target is held at its band's integral count, and the fine codes that the loop would reach at either end of the range are measured too. drift_pct is the highest over the lowest frequency, less 1, in the worst band that the ramps from any target visit. drift_margin_pct is the fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the larger coarse step to a neighbour's centre less twice the drift, for the worst target.
 
-| Corner | drift_pct | Worst target | Fine range | Coarse step | drift_margin_pct |
-|---|---|---|---|---|---|
-| tt | 3.96 | 5.0 GHz (coarse 3, fine 10) | 41.4 | 14.7 | 18.8 |
-| slow | 8.25 | 5.0 GHz (coarse 5, fine 9) | 42.0 | 10.8 | 14.7 |
-| fast | 1.69 | 6.5 GHz (coarse 3, fine 4) | 41.8 | 18.8 | 20.0 |
+| Corner | Worst drift | Least margin | Target of the least margin | Its fine range | Its coarse step | Its drift |
+|---|---|---|---|---|---|---|
+| tt | 3.70 (6.5 GHz) | 18.0 | 5.0 GHz, coarse 2, fine 3 | 41.2 | 18.1 | 2.53 |
+| slow | 6.92 (6.5 GHz) | 16.7 | 5.0 GHz, coarse 4, fine 4 | 42.4 | 13.2 | 6.26 |
+| fast | 1.62 (6.5 GHz) | 19.5 | 5.5 GHz, coarse 2, fine 6 | 40.7 | 18.6 | 1.30 |
 
-All figures are percent, from the schematic, in the vco bench (`signoff sim signoff/anktune.toml vco --corner NAME`). The margin row is the worst target's. The slow corner is the least compensated. Its ring still runs faster when cold, and the ramp from 5.0 GHz crosses fine 9 to 13.
+All figures are percent, from the schematic, in the vco bench (`signoff sim signoff/anktune.toml vco --corner NAME`). The slow corner is the least compensated. Its ring still runs faster when cold, and the ramps from every target cross three fine steps. The ring was scaled four times for its phase noise after the first runs, which moved these figures by less than 1.4 points of drift.
