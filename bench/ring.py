@@ -320,7 +320,7 @@ def step_response(corner, codes, low, high, delay, name, temp=None, guess=6.0e9)
     """Frequency before and about delay after the pump's source for vprop steps from low to high volts.
 
     vprop follows through the loop filter's R and C2 in a few nanoseconds, while the divider node follows
-    its capacitive ratio at once and its resistive ratio only over hundreds of nanoseconds, so a read
+    its capacitive ratio at once and its resistive ratio only over about 1.6 us, so a read
     20 ns after the step gives the gain that the loop sees. Returns the frequencies (Hz) and the mean
     vprop (V) over four-nanosecond windows before the step and centred delay after it.
     """

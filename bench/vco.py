@@ -206,8 +206,9 @@ def ring_entries(corner):
     codes = Codes(coarse, fine, measure.integral_count(6.0e9, spans[(coarse, fine)], TOP))
     vcm = ring.bias_point(corner)["vcm"]
     static = ring.kvco(corner, codes, vcm=vcm, name="entries_kvco")
-    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
+    # the curve first, so that the step starts from the divider's offsets learnt at 0.30 V
     curve = tuning_curve(corner, codes, 6.0e9)
+    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
     at_vcm = ring.measure(corner, codes, None, "entries_vcm", guess=6.0e9)
     carries = [{"coarse": band[0], "fine_from": band[1], "fine_to": band[1] + 1,
                 "step_codes": measure.carry_step(spans[band], spans[(band[0], band[1] + 1)], TOP)}

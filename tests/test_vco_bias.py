@@ -1,0 +1,40 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from bench import ring
+from bench.ngspice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss vcm ibias vstn\n.ends bias\n")
+    monkeypatch.setattr(ring, "bias_points", {})
+    return SimpleNamespace(name="tt", temp=25.0, netlist=netlist, folder=tmp_path)
+
+
+def test_bias_levels_are_read_from_the_log(monkeypatch, corner):
+    monkeypatch.setattr(ring.ngspice, "run", lambda corner, name, body, temp=None: (CASES / "vco_bias_op.log").read_text())
+    levels = ring.bias_point(corner)
+    assert levels["vstn"] == pytest.approx(0.43631485270)
+    assert levels["vcm"] == pytest.approx(0.35154752981)
+    assert levels["xbias.pptat"] == pytest.approx(0.43418229543)
+    # supplies and the devices' internal nodes are not bias levels
+    assert "vdd" not in levels and not any("#" in net for net in levels)
+
+
+def test_log_without_vstn_fails(monkeypatch, corner):
+    monkeypatch.setattr(ring.ngspice, "run",
+                        lambda corner, name, body, temp=None: (CASES / "vco_bias_op_no_vstn.log").read_text())
+    with pytest.raises(BenchError, match="vstn"):
+        ring.bias_point(corner)
+
+
+def test_netlist_without_the_bias_cell_fails(monkeypatch, corner):
+    corner.netlist.write_text(".subckt ring_stage a b\n.ends ring_stage\n")
+    with pytest.raises(BenchError, match="bias cell"):
+        ring.bias_point(corner)
