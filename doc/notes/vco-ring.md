@@ -44,7 +44,7 @@ Every device of the ring, the banks, the varactors, the divider's capacitors and
 | As sized for frequency, 0.13 mW at slow | | -80.5 dBc/Hz at 1 MHz, 1.39 ps |
 | Four times the size, 0.47 to 0.60 mW | -84.1 dBc/Hz at 1 MHz, 0.93 ps | -85.5 dBc/Hz at 1 MHz, 0.78 ps |
 
-The tt runs failed that bench's check that the two kick sizes give the same ISF (98% of the peak apart), so the tt figures are its estimate without that check. The last edges of the two kicked rings of the four-times run were 0.45 and 0.90 ps behind the unkicked one, in proportion to the kicks. The ring's line in the jitter budget is 1.65 ps at slow. The frequency moves by 17.3 GHz/V of vstn at tt (noise bench), so vstn's noise counts as tuning noise, filtered by the 20 kOhm and 10 pF in ring_vco.
+In the slow run of the four-times ring the code inverters and the leg footer bias devices still had 2 fins, as they only hold static gates. The tt runs failed that bench's check that the two kick sizes give the same ISF (98% of the peak apart), so the tt figures are its estimate without that check. The last edges of the two kicked rings of the four-times run were 0.45 and 0.90 ps behind the unkicked one, in proportion to the kicks. The ring's line in the jitter budget is 1.65 ps at slow. The frequency moves by 17.3 GHz/V of vstn at tt (noise bench), so vstn's noise counts as tuning noise, filtered by the 20 kOhm and 10 pF in ring_vco.
 
 In 4 ns ring runs outside the bench (schematic, 50 fF on clk_out, div2 on p2), clk_out and div2's output swung rail to rail and div2 divided by exactly 2 at the 6.0 GHz band and at the highest code (coarse 7, fine 0, integral 0: 9.68 GHz at tt, 7.60 GHz at slow, 11.22 GHz at fast).
 
