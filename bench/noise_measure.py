@@ -1,0 +1,261 @@
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bench.ngspice import BenchError
+
+# Parts of one device's noise that ngspice lists after the device's own total
+NOISE_PARTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
+
+
+@dataclasses.dataclass(frozen=True)
+class Kick:
+    node: str
+    phase: float
+    time: float
+
+
+def kick_schedule(first_edge, period, phases, nodes, spacing):
+    """Kicks on every node at phases k/phases after a rising edge of the reference node, one every spacing cycles.
+
+    The nodes take turns, so kick j lands on nodes[j % len(nodes)] at phase (j // len(nodes)) / phases.
+    """
+    if period <= 0 or phases < 1 or spacing < 1:
+        raise BenchError("a kick schedule needs a positive period, phases and spacing")
+    kicks = []
+    for j in range(phases * len(nodes)):
+        phase = (j // len(nodes)) / phases
+        kicks.append(Kick(nodes[j % len(nodes)], phase, first_edge + (spacing * j + phase) * period))
+    return kicks
+
+
+def kick_pwl(times, charge, width):
+    """PWL points of a triangular current pulse of the given charge and half-width at each time."""
+    points = [(0.0, 0.0)]
+    for time in sorted(times):
+        if time - points[-1][0] <= 2 * width and len(points) > 1:
+            raise BenchError("kicks on one node closer than their own width")
+        points += [(time, 0.0), (time + width, charge / width), (time + 2 * width, 0.0)]
+    return points
+
+
+def edge_offsets(reference, kicked):
+    """Times and offsets (kicked minus reference) of matching edges, pooled over several edge lists.
+
+    Each argument is a list of arrays of crossing times (one array per node and direction), matched by
+    index. Both runs start from the same state, so a list that differs in length by more than one edge
+    means that the kicked run has lost or gained a cycle.
+    """
+    if len(reference) != len(kicked) or not reference:
+        raise BenchError("edge lists of the reference and the kicked run do not match")
+    times, offsets = [], []
+    for ref, other in zip(reference, kicked):
+        ref, other = np.asarray(ref, float), np.asarray(other, float)
+        if abs(ref.size - other.size) > 1:
+            raise BenchError(f"kicked run has {other.size} edges against {ref.size}: a cycle was lost or gained")
+        count = min(ref.size, other.size)
+        times.append(ref[:count])
+        offsets.append(other[:count] - ref[:count])
+    times, offsets = np.concatenate(times), np.concatenate(offsets)
+    order = np.argsort(times)
+    return times[order], offsets[order]
+
+
+def kick_shifts(times, offsets, kick_times, period, settle=1.0, guard=0.1):
+    """Shift of the later edges caused by each kick, in seconds, and the spread of the offsets it is read from.
+
+    The offset after kick j is the mean over the edges from settle periods after it up to guard periods
+    before the next kick (or before the kick spacing after the last one); its shift is that less the offset
+    after kick j - 1. Before the first kick the offset is read over the period ahead of it. The guard keeps
+    out an edge that the next kick lands on.
+    """
+    kick_times = np.asarray(kick_times, float)
+    if kick_times.size == 0 or np.any(np.diff(kick_times) <= (settle + guard) * period):
+        raise BenchError("kicks must be further apart than the settling time")
+    spacing = kick_times[-1] - kick_times[-2] if kick_times.size > 1 else 2 * settle * period
+    bounds = [(kick_times[0] - period, kick_times[0] - guard * period)]
+    ends = list(kick_times[1:]) + [kick_times[-1] + spacing]
+    bounds += [(start + settle * period, end - guard * period) for start, end in zip(kick_times, ends)]
+    levels, spreads = [], []
+    for start, end in bounds:
+        inside = (times >= start) & (times < end)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"fewer than two edges between {start:.4g} and {end:.4g} s to read a kick from")
+        levels.append(float(np.mean(offsets[inside])))
+        spreads.append(float(np.ptp(offsets[inside])))
+    levels = np.array(levels)
+    return np.diff(levels), np.array(spreads[1:])
+
+
+def phases_after(edges, times):
+    """Phase in 0..1 of each time after the last rising edge before it, in periods of the local cycle."""
+    edges = np.asarray(edges, float)
+    found = []
+    for time in np.atleast_1d(times):
+        k = np.searchsorted(edges, time, side="right") - 1
+        if k < 0 or k + 1 >= edges.size:
+            raise BenchError(f"no whole cycle of edges around {time:.4g} s")
+        found.append((time - edges[k]) / (edges[k + 1] - edges[k]))
+    return np.array(found)
+
+
+def linearity(small, large):
+    """Largest difference between two ISF readings, over the largest size of the smaller kick's ISF."""
+    small, large = np.asarray(small, float), np.asarray(large, float)
+    if small.shape != large.shape or small.size == 0:
+        raise BenchError("linearity needs two ISF readings of equal length")
+    scale = np.max(np.abs(small))
+    if scale == 0:
+        raise BenchError("the kicks moved no edge")
+    return float(np.max(np.abs(small - large)) / scale)
+
+
+# NGSPICE RAW FILES
+
+def read_raw(path):
+    """An ASCII raw file from ngspice's write, as {vector name: array}; the first vector is the scale.
+
+    A name given twice (ngspice repeats some noise parts) keeps its first column.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} does not exist")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 2:
+            raise BenchError(f"{path}: garbled vector line '{line}'")
+        names.append(words[1])
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    try:
+        table = np.array([float(word) for word in numbers]).reshape(points, count + 1)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise BenchError(f"{path}: point indices out of order")
+    vectors = {}
+    for k, name in enumerate(names):
+        vectors.setdefault(name, table[:, k + 1])
+    return vectors
+
+
+def device_noise(vectors):
+    """{device: output noise PSD in V^2/Hz} from ngspice's noise densities (V/rtHz) of a noise1 plot.
+
+    ngspice names a device's total onoise_<device> and its parts onoise_<device>_<part>; the parts
+    are left out. Every device total must be finite and non-negative.
+    """
+    totals = {}
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    parts = {f"{name}_{part}" for name in names for part in NOISE_PARTS}
+    for name in names:
+        if name in parts:
+            continue
+        density = np.asarray(vectors[name], float)
+        if not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise BenchError(f"noise density of {name[7:]} is negative or not a number")
+        totals[name[len("onoise_"):]] = density ** 2
+    if not totals:
+        raise BenchError("no device noise in the plot")
+    return totals
+
+
+def device_path(name):
+    """(letter, instances, device) of an ngspice device name: 'n.xring.xstage1.nbase_n' gives
+    ('n', ['xring', 'xstage1'], 'nbase_n'), and a top-level 'rcode_fine0' gives ('r', [], 'rcode_fine0')."""
+    words = name.lower().split(".")
+    if len(words) == 1:
+        return words[0][0], [], words[0]
+    if len(words) < 3 or len(words[0]) != 1:
+        raise BenchError(f"device name {name} is not letter.instance...device")
+    return words[0], words[1:-1], words[-1]
+
+
+def device_kinds(netlist, cell):
+    """{device name in lower case: 'nmos' or 'pmos'} for the transistors of one subcircuit of a netlist."""
+    text = netlist if isinstance(netlist, str) else Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    kinds = {}
+    for line in found.group(0).split("\n"):
+        words = line.split()
+        if words and words[0][0] in "nN" and len(words) >= 6:
+            model = words[5].lower()
+            if model.startswith("nmos"):
+                kinds[words[0].lower()] = "nmos"
+            elif model.startswith("pmos"):
+                kinds[words[0].lower()] = "pmos"
+    if not kinds:
+        raise BenchError(f"no transistors in subcircuit {cell}")
+    return kinds
+
+
+# SPECTRA
+
+def fit_flicker(freq, psd, exponents=np.linspace(0.6, 1.6, 101)):
+    """(W, K, a) of psd = W + K / f^a, least squares on the relative error, a searched on a grid."""
+    freq, psd = np.asarray(freq, float), np.asarray(psd, float)
+    if freq.shape != psd.shape or freq.size < 4 or np.any(freq <= 0) or np.any(psd <= 0):
+        raise BenchError("a noise fit needs four or more positive points")
+    best = None
+    for a in exponents:
+        basis = np.column_stack([np.ones_like(freq), freq ** -a]) / psd[:, None]
+        (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(freq), rcond=None)
+        white, flicker = max(white, 0.0), max(flicker, 0.0)
+        error = np.sum((1 - (white + flicker * freq ** -a) / psd) ** 2)
+        if best is None or error < best[0]:
+            best = (error, white, flicker, a)
+    return best[1], best[2], best[3]
+
+
+def ring_phase_noise(f0, sources, freq):
+    """One-sided S_phi(f) in rad^2/Hz at f0 from ISF groups: white noise through the rms ISF, flicker through its mean.
+
+    sources is a list of dicts with h_s_per_c [M], freq_hz [F] and s_i_a2_hz [M x F].
+    """
+    freq = np.asarray(freq, float)
+    total = np.zeros_like(freq)
+    for source in sources:
+        h = np.asarray(source["h_s_per_c"], float)
+        psd = np.asarray(source["s_i_a2_hz"], float)
+        if psd.shape != (h.size, len(source["freq_hz"])):
+            raise BenchError(f"source {source['name']}: s_i_a2_hz is not {h.size} x {len(source['freq_hz'])}")
+        fits = [fit_flicker(source["freq_hz"], row) for row in psd]
+        white = np.mean([hk ** 2 * fit[0] for hk, fit in zip(h, fits)])
+        flicker = np.array([np.mean([hk * math.sqrt(fit[1] / f ** fit[2]) for hk, fit in zip(h, fits)])
+                            for f in freq]) ** 2
+        total += white + flicker
+    return f0 ** 2 / freq ** 2 * total
+
+
+def integrated_jitter(freq, s_phi, f0, corner_hz=None, low=1e4, high=1e8):
+    """RMS jitter in seconds from a one-sided S_phi between low and high, optionally through a first-order
+    high-pass at corner_hz, integrated on the log grid of freq."""
+    freq, s_phi = np.asarray(freq, float), np.asarray(s_phi, float)
+    if freq[0] > low or freq[-1] < high:
+        raise BenchError(f"spectrum covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, not {low:.3g} to {high:.3g}")
+    grid = np.logspace(math.log10(low), math.log10(high), 2000)
+    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(s_phi)))
+    if corner_hz:
+        values = values * grid ** 2 / (grid ** 2 + corner_hz ** 2)
+    variance = np.trapezoid(values, grid)
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def single_sideband_dbc(s_phi):
+    """L(f) in dBc/Hz from a one-sided S_phi."""
+    return 10 * np.log10(np.asarray(s_phi, float) / 2)
