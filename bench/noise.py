@@ -1,6 +1,9 @@
+import dataclasses
+import json
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +37,12 @@ GAIN_CYCLES = 10
 # .NOISE
 NOISE_FREQUENCIES = (1e4, 1e9, 3)
 SENSE_OHMS = 1.0
+REFERENCE = 250e6
+# the dividers leave reset after a few ring cycles, and fdiv first rises 21 to 28 ring cycles later
+RELEASE_CYCLES = 3
+DIVIDER_CYCLES = 34
+# longest delay between two stages of an edge chain
+CHAIN_GAP = 300e-12
 CLIP = 0.02
 TUNE_PHASES = (0.0, 0.25, 0.5, 0.75)
 
@@ -54,14 +63,15 @@ def pump_pins(state):
     return pins
 
 
-def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False):
+def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False, counter=False):
     """One ring with its real neighbours, every net its own and named with the suffix.
 
     The bias cell feeds the ring's starving bias and the idle charge pump, whose R and C2 hang vprop from
     vcm. p1 drives out_buffer into 50 fF and p2 the divide-by-2. Code and pump pins sit at the rails
     through 2 kOhm, as the logic's bridges and the idle PFD hold them. The ring has its own supply,
     Vring, to read its current. kicks maps a ring node to the PWL points of its kick current. The offsets
-    are DC sources in series with vstn and with vcm, for the gain runs.
+    are DC sources in series with vstn and with vcm, for the gain runs. With counter, div2 drives the
+    modulus counter at M = 12 in place of its gate load, and the caller drives div_rst.
     """
     reset = "vdd" if divider_reset else "vss"
     s = suffix
@@ -76,10 +86,14 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
              f"Xring{s} vdd_ring{s} vss vprop{s} vstn{s} {ring_pins} p1{s} p2{s} p3{s} ring_vco",
              f"Xout{s} vdd vss p1{s} clk_out{s} out_buffer",
              f"Cload{s} clk_out{s} vss 50f",
-             f"Rreset{s} div_rst{s} {reset} 2k",
-             f"Xdiv{s} vdd vss p2{s} div_rst{s} half{s} div2",
-             "* the modulus counter's clock input stands in as its gate load",
-             f"Chalf{s} half{s} vss 1f"]
+             f"Xdiv{s} vdd vss p2{s} div_rst{s} half{s} div2"]
+    if counter:
+        lines += [f"Xdivmod{s} vdd vss half{s} div_rst{s} ratio0{s} ratio1{s} fdiv{s} divmod",
+                  f"Rratio0{s} ratio0{s} vss 2k", f"Rratio1{s} ratio1{s} vdd 2k"]
+    else:
+        lines += [f"Rreset{s} div_rst{s} {reset} 2k",
+                  "* the modulus counter's clock input stands in as its gate load",
+                  f"Chalf{s} half{s} vss 1f"]
     lines += code_resistors(s, codes.pins()) + code_resistors(s, pump_pins("idle"))
     for net in ("vcm", "ibias", "vstn", "vprop", "clk_out", "half"):
         lines.append(f"Cw_{net}{s} {net}{s} vss {{wire_ff*cap_scale*1f}}")
@@ -260,14 +274,14 @@ def frozen_tune_deck(codes, levels, name):
     return "\n".join(lines) + "\n", outputs
 
 
-def read_divider(path):
-    """Frequency and |vtune / vprop| from the wrdata file of a frozen deck."""
-    try:
-        rows = [line.split() for line in open(path).read().strip().split("\n")]
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist") from None
-    if len(rows) < 3 or rows[0] != ["frequency", "divider"]:
-        raise BenchError(f"{path} is not a wrdata file of frequency and divider")
+def read_table(path, name):
+    """Frequency and one real vector from a wrdata file of an .ac analysis."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} does not exist")
+    rows = [line.split() for line in path.read_text().strip().split("\n")]
+    if len(rows) < 3 or rows[0] != ["frequency", name]:
+        raise BenchError(f"{path} is not a wrdata file of frequency and {name}")
     try:
         table = np.array([[float(word) for word in row] for row in rows[1:]])
     except ValueError as error:
@@ -299,12 +313,14 @@ def ring_groups(devices, kinds):
 
 
 def tune_groups(devices):
-    """{source: PSD} of the noise voltage at vtune, by the loop resistor, the bias cell through vcm, the
-    divider's resistors and the rest."""
+    """{source: PSD} of the noise voltage at vtune: the loop resistor, the bias cell through vcm, the
+    divider's resistors, the split varactors' gates, the idle pump and anything else."""
     names = {"r.xpump.rprop": "R", "r.xring.rtop": "vtune divider", "r.xring.rbottom": "vtune divider"}
+    cells = {"xbias": "vcm", "xring": "varactor gates", "xpump": "pump idle"}
     groups = {}
     for device, psd in devices.items():
-        group = names.get(device, "vcm" if noise_measure.device_path(device)[1][:1] == ["xbias"] else "rest")
+        instances = noise_measure.device_path(device)[1]
+        group = names.get(device, cells.get(instances[0] if instances else "", "other"))
         groups[group] = groups.get(group, 0) + psd
     return groups
 
@@ -366,7 +382,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             body, outputs = frozen_tune_deck(codes, levels, name)
             ngspice.run(corner, name, body)
         found = spectra(corner.folder, name, outputs)
-        frequency, divider = read_divider(corner.folder / f"{name}_divider.txt")
+        frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
         if not np.allclose(frequency, found["vstn"][0], rtol=1e-6):
             raise BenchError(f"deck {name}: the .ac and .noise frequencies differ")
         points.append({"phase": phase, "freq_hz": frequency, "divider": divider,
@@ -375,6 +391,276 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
         print(f"note: tuning noise at phases {retried} held {CLIP * 1e3:.0f} mV inside the rails, where the "
               "exact levels gave no operating point")
     return points
+
+
+def tune_sources(rest, points):
+    """tune_voltage sources as equivalent sources in series with vprop, averaged over the frozen phases.
+
+    Noise at vtune is divided by the phase-averaged |vtune / vprop|^2. vstn's noise is referred through the
+    ratio of the ring's static gains to vstn and to vprop.
+    """
+    freq = points[0]["freq_hz"]
+    gain = np.mean([point["divider"] ** 2 for point in points], axis=0)
+    names = sorted({name for point in points for name in point["vtune"]})
+    sources = []
+    for name in names:
+        psd = np.mean([point["vtune"].get(name, np.zeros_like(freq)) for point in points], axis=0) / gain
+        sources.append({"name": name, "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
+    ratio = rest["kstn_hz_per_v"] / rest["kvco_hz_per_v"]
+    psd = np.mean([point["vstn"] for point in points], axis=0) * ratio ** 2
+    sources.append({"name": "vstn bias", "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
+    return sources
+
+
+# PUMP
+
+def pump_lines(state, vprop, holds=None):
+    """Bias cell and charge pump in a switch state, vprop held through the sense resistor; holds maps
+    inner pump nodes to levels."""
+    pins = pump_pins(state)
+    lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* BLOCKS",
+             "Xbias vdd vss vcm ibias vstn bias",
+             f"Xpump vdd vss {' '.join(pins)} ibias vcm vprop charge_pump"]
+    lines += code_resistors("", pins)
+    lines += [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}" for net in ("vcm", "ibias", "vstn", "vprop")]
+    lines += ["", "* FROZEN NODES", f"Rsense_vprop vprop hold_vprop {SENSE_OHMS:g} noisy=0",
+              f"Vhold_vprop hold_vprop 0 {vprop:.6g}"]
+    for node, level in (holds or {}).items():
+        lines.append(f"Vhold_{node} xpump.{node} 0 {level:.6g}" + (" ac 1" if node == "nbias" else ""))
+    return lines
+
+
+def pump_noise(corner, vprop):
+    """Noise current of the pump's output while both sources feed vprop, in A^2/Hz, at vprop held.
+
+    nbias sits on 1 pF and does not move during the reset pulse, so the conducting deck holds it, and dump,
+    which both switches then leave, at their idle levels. The noise that nbias carries in idle is added
+    through the down source's transconductance. What flows into vprop from vcm through R is tuning noise,
+    so it is taken off by the same deck with both sources idle, device by device, and R itself is left out.
+    The dump amplifier's tracking of slow noise is not credited, so the flicker part is an upper bound.
+    """
+    start, stop, per_decade = NOISE_FREQUENCIES
+    idle = pump_lines("idle", vprop) + [
+        "Iprobe vss vprop dc 0 ac 1", "", ".options rshunt=1e10", ".control", "op",
+        "let nbias_level = v(xpump.nbias)", "let dump_level = v(xpump.dump)", "print nbias_level dump_level"] + noise_commands(["xpump.nbias"], "iprobe", "noise_pump_idle")
+    log = ngspice.run(corner, "noise_pump_idle", "\n".join(idle + [".endc"]) + "\n")
+    found = ngspice.values(log)
+    holds = {node: found.get(f"{node}_level") for node in ("nbias", "dump")}
+    if None in holds.values():
+        raise BenchError("deck noise_pump_idle: no level of nbias or dump")
+    nbias = spectra(corner.folder, "noise_pump_idle", ["xpump.nbias"])["xpump.nbias"]
+    currents = {}
+    for state in ("both", "idle"):
+        name = f"noise_pump_{state}_held"
+        lines = pump_lines(state, vprop, holds) + ["", ".options rshunt=1e10", ".control", "op"]
+        lines += noise_commands(["vprop"], "vhold_nbias", name)
+        if state == "both":
+            lines += [f"ac dec {per_decade} {start:.4g} {stop:.4g}", f"let gm = mag(v(vprop)) / {SENSE_OHMS:g}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_gm.txt gm"]
+        ngspice.run(corner, name, "\n".join(lines + [".endc"]) + "\n")
+        currents[state] = spectra(corner.folder, name, ["vprop"])["vprop"]
+    freq, transconductance = read_table(corner.folder / "noise_pump_both_held_gm.txt", "gm")
+    if not np.allclose(freq, nbias[0], rtol=1e-6) or not np.allclose(freq, currents["both"][0], rtol=1e-6):
+        raise BenchError("the pump decks' frequencies differ")
+    total = transconductance ** 2 * sum(nbias[1].values())
+    for device, psd in currents["both"][1].items():
+        if device == "r.xpump.rprop":
+            continue
+        total = total + np.maximum(psd - currents["idle"][1].get(device, 0), 0) / SENSE_OHMS ** 2
+    return freq, total
+
+
+def input_run(corner):
+    """PFD, pump and bias with both PFD inputs from the reference buffer, for the reset pulse and the edges
+    of the reference buffer and the PFD.
+
+    Both inputs come through the reference buffer's two kit inverters from one pad edge through 1 kOhm,
+    so they arrive together. The BBPD loads both. Returns the waveforms and the reset pulse's width (up and
+    dn both above vdd/2).
+    """
+    edge = 0.3e-9
+    netlist = corner.netlist.read_text()
+    lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CLOCKS",
+             f"Vpad pad 0 pulse(0 {{vdd}} {edge:.4g} 20p 20p 1.98n 4n)"]
+    for net in ("ref", "div"):
+        lines += [f"R{net}_pad pad {net}_in 1k",
+                  f"X{net}_first vss vdd {net}_in {net}_b INVx2_ASAP7_75t_R",
+                  f"X{net}_second vss vdd {net}_b {net}_clk INVx4_ASAP7_75t_R"]
+    pins = {pin: bit for pin, bit in pump_pins("idle").items() if pin not in ("up", "upb", "dn", "dnb")}
+    lines += ["", "* BLOCKS", "Xbias vdd vss vcm ibias vstn bias",
+              "Xpfd vdd vss ref_clk div_clk up upb dn dnb pfd",
+              f"Xpump vdd vss up upb dn dnb {' '.join(pins)} ibias vcm vprop charge_pump",
+              "Xbbpd vdd vss ref_clk div_clk late bbpd", "Clate late vss 1f"]
+    lines += code_resistors("", pins)
+    lines += [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}"
+              for net in ("ref_in", "ref_b", "ref_clk", "div_in", "div_b", "div_clk", "up", "upb", "dn", "dnb",
+                          "vcm", "ibias", "vstn", "vprop", "late")]
+    probes = sorted({node for chain in input_chains().values() for stage in chain
+                     for node in stage_nodes(netlist, stage)})
+    lines += ["* the PFD starts idle, as the logic's reset leaves it",
+              ".ic v(up)=0 v(dn)=0 v(xpfd.upbar)={vdd} v(xpfd.dnbar)={vdd}",
+              ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {edge + 0.6e-9:.4g} 0 1p",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata noise_input.txt " + " ".join(f"v({node})" for node in probes), ".endc"]
+    ngspice.run(corner, "noise_input", "\n".join(lines) + "\n")
+    data = waves.read(corner.folder / "noise_input.txt")
+    return data, noise_measure.both_high(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2)
+
+
+def divider_run(corner, codes, rest):
+    """The ring with its output buffer, div2 and the modulus counter at M = 12, the counter's output loaded
+    by an idle PFD and a BBPD, for the edges of the buffer and the dividers. The dividers are held in reset
+    for the operating point and released after RELEASE_CYCLES."""
+    netlist = corner.netlist.read_text()
+    period = rest["period"]
+    release = RELEASE_CYCLES * period
+    chains = [out_buffer_chain()] + list(divider_chains().values())
+    probes = sorted({node for chain in chains for stage in chain for node in stage_nodes(netlist, stage)})
+    lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+    lines += ring_cell("", codes, counter=True)
+    lines += ["", "* DIVIDER RESET AND COUNTER LOADS",
+              f"Vreset reset_source 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)",
+              "Rreset reset_source div_rst 2k",
+              "Rref_idle ref_idle vss 2k",
+              "Xpfd vdd vss ref_idle fdiv up upb dn dnb pfd",
+              "Xbbpd vdd vss ref_idle fdiv late bbpd", "Clate late vss 1f"]
+    lines += [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}"
+              for net in ("div_rst", "fdiv", "ratio0", "ratio1", "ref_idle", "up", "upb", "dn", "dnb", "late")]
+    stop = release + DIVIDER_CYCLES * period
+    lines += ["* the ring starts off balance; the rest starts from its operating point",
+              ".ic v(p1)=0 v(p2)={vdd} v(p3)={vdd/2}",
+              ".options method=trap rshunt=1e10", ".control",
+              f"tran {period / STEPS_PER_CYCLE:.4g} {stop:.4g} 0 {period / STEPS_PER_CYCLE:.4g}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata noise_dividers.txt " + " ".join(f"v({node})" for node in probes), ".endc"]
+    ngspice.run(corner, "noise_dividers", "\n".join(lines) + "\n")
+    return waves.read(corner.folder / "noise_dividers.txt"), release
+
+
+# EDGE CHAINS
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    cell: str
+    instance: str
+    nets: tuple  # deck nets on the cell's ports, in order
+    output: str
+    direction: str
+    free: tuple = ()  # stack nodes of the stage, left free in its frozen deck
+    kit: bool = False  # a kit cell, of which only the ports are held
+
+
+def out_buffer_chain():
+    nets = ("vdd", "vss", "p1", "clk_out")
+    return [Stage("out_buffer", "xout", nets, "xout.first", "fall"),
+            Stage("out_buffer", "xout", nets, "xout.second", "rise"),
+            Stage("out_buffer", "xout", nets, "xout.third", "fall"),
+            Stage("out_buffer", "xout", nets, "clk_out", "rise")]
+
+
+def divider_chains():
+    """div2 from p2 to its output and the modulus counter from its clock to fdiv, for a rising fdiv edge."""
+    div2 = ("vdd", "vss", "p2", "div_rst", "half")
+    counter = ("vdd", "vss", "half", "div_rst", "ratio0", "ratio1", "fdiv")
+    return {"divide-by-2": [Stage("div2", "xdiv", div2, "xdiv.tap", "fall"),
+                            Stage("div2", "xdiv", div2, "xdiv.clock", "rise"),
+                            Stage("div2", "xdiv", div2, "xdiv.dynamic", "fall", ("xdiv.middle",)),
+                            Stage("div2", "xdiv", div2, "xdiv.state", "rise", ("xdiv.foot",)),
+                            Stage("div2", "xdiv", div2, "xdiv.drive", "fall"),
+                            Stage("div2", "xdiv", div2, "half", "rise")],
+            "modulus counter": [Stage("divmod", "xdivmod", counter, "xdivmod.state6", "fall", ("xdivmod.foot6",)),
+                                Stage("divmod", "xdivmod", counter, "fdiv", "rise")]}
+
+
+def input_chains():
+    """Reference buffer to ref_clk rising, and the PFD from its inputs to the pump's switch gates."""
+    pfd = ("vdd", "vss", "ref_clk", "div_clk", "up", "upb", "dn", "dnb")
+    return {"reference buffer": [Stage("INVx2_ASAP7_75t_R", "xref_first", ("vss", "vdd", "ref_in", "ref_b"),
+                                       "ref_b", "fall", kit=True),
+                                 Stage("INVx4_ASAP7_75t_R", "xref_second", ("vss", "vdd", "ref_b", "ref_clk"),
+                                       "ref_clk", "rise", kit=True)],
+            "PFD up": [Stage("pfd", "xpfd", pfd, "xpfd.upbar", "fall", ("xpfd.ufoot",)),
+                       Stage("pfd", "xpfd", pfd, "up", "rise"),
+                       Stage("pfd", "xpfd", pfd, "upb", "fall")],
+            "PFD down": [Stage("pfd", "xpfd", pfd, "xpfd.dnbar", "fall", ("xpfd.dfoot",)),
+                         Stage("pfd", "xpfd", pfd, "dn", "rise")]}
+
+
+def stage_nodes(netlist, stage):
+    """Deck names of every node of a stage's cell that its frozen deck holds or senses."""
+    ports, inner = noise_measure.cell_nodes(netlist, stage.cell)
+    if len(ports) != len(stage.nets):
+        raise BenchError(f"{stage.cell} has {len(ports)} ports, the stage names {len(stage.nets)} nets")
+    nodes = [net for net in stage.nets if net not in ("vdd", "vss")]
+    if not stage.kit:
+        nodes += [f"{stage.instance}.{node}" for node in inner]
+    return nodes
+
+
+def frozen_stage_deck(stage, levels, name):
+    """The stage's cell alone, every node held at its level at the stage's switching instant, except the
+    output, held through the sense resistor, and the stage's own stack nodes."""
+    lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CELL",
+             f"{stage.instance} {' '.join(stage.nets)} {stage.cell}", "", "* FROZEN NODES",
+             f"Rsense {stage.output} hold_output {SENSE_OHMS:g} noisy=0",
+             f"Vhold_output hold_output 0 {levels[stage.output]:.6g} ac 1"]
+    held = [node for node in levels if node != stage.output and node not in stage.free]
+    lines += [f"Vhold{k} {node} 0 {levels[node]:.6g}" for k, node in enumerate(held)]
+    lines += ["", ".options rshunt=1e10", ".control", "op",
+              f"let isense = (v({stage.output}) - v(hold_output)) / {SENSE_OHMS:g}", "print isense"]
+    lines += noise_commands([stage.output], "vhold_output", name) + [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_psd(corner, chain, data, after, rate, name):
+    """Time-error PSD in s^2/Hz that each stage of a chain adds to the chain's last edge, and its edge and
+    charging current."""
+    netlist = corner.netlist.read_text()
+    nodes = {stage.output: data[f"v({stage.output})"] for stage in chain}
+    edges = noise_measure.chain_edges(data["time"], nodes, [(stage.output, stage.direction) for stage in chain],
+                                      corner.vdd, after, CHAIN_GAP)
+    found = []
+    for k, (stage, edge) in enumerate(zip(chain, edges)):
+        levels = {node: float(np.interp(edge.time, data["time"], data[f"v({node})"]))
+                  for node in stage_nodes(netlist, stage)}
+        deck = f"{name}{k}"
+        log = ngspice.run(corner, deck, frozen_stage_deck(stage, levels, deck))
+        current = ngspice.values(log).get("isense")
+        if current is None:
+            raise BenchError(f"deck {deck}: no sense current")
+        freq, devices = spectra(corner.folder, deck, [stage.output])[stage.output]
+        psd = sum(devices.values()) / SENSE_OHMS ** 2
+        found.append((freq, noise_measure.edge_time_psd(freq, psd, edge.window, abs(current), rate), edge,
+                      abs(current)))
+    return found
+
+
+def input_sources(corner, codes, rest):
+    """input_time sources (s^2/Hz at the PFD input) and the output buffer's output_phase (rad^2/Hz at
+    6.0 GHz), with the reset pulse's width."""
+    data, width = input_run(corner)
+    sources, readings = [], {}
+    for name, chain in input_chains().items():
+        stages = chain_psd(corner, chain, data, 0.0, REFERENCE, f"noise_{name.replace(' ', '_').lower()}")
+        readings[name] = stages
+        sources.append({"name": name, "kind": "input_time", "freq_hz": stages[0][0],
+                        "psd": sum(stage[1] for stage in stages)})
+    data, release = divider_run(corner, codes, rest)
+    # one chain from p2 to fdiv, so that div2's edges are those that clock the counter's fdiv edge
+    chains = divider_chains()
+    stages = chain_psd(corner, chains["divide-by-2"] + chains["modulus counter"], data, release, REFERENCE,
+                       "noise_dividers")
+    split = len(chains["divide-by-2"])
+    for name, part in (("divide-by-2", stages[:split]), ("modulus counter", stages[split:])):
+        readings[name] = part
+        sources.append({"name": name, "kind": "input_time", "freq_hz": part[0][0],
+                        "psd": sum(stage[1] for stage in part)})
+    # the buffer's edge after start-up, at the ring's own rate
+    stages = chain_psd(corner, out_buffer_chain(), data, WARMUP * rest["period"], rest["f0"], "noise_out_buffer")
+    readings["output buffer"] = stages
+    sources.append({"name": "output buffer", "kind": "output_phase", "freq_hz": stages[0][0],
+                    "psd": (2 * math.pi * TARGET) ** 2 * sum(stage[1] for stage in stages)})
+    return sources, readings, width
 
 
 # RING RESULT
@@ -407,21 +693,67 @@ def ring_estimate(result, offsets=(1e6,), corner_hz=9e6):
 
 # BENCH
 
+def measure(corner, codes):
+    """Every noise figure of the blocks at one corner and the codes of the 6.0 GHz band.
+
+    Returns {"ring": noise.ring of blocks.json, "sources": the other sources, "readings": what they rest on}.
+    """
+    rest = gains(corner, codes)
+    result, readings = ring_noise(corner, codes, rest, frozen_points(corner, codes, rest))
+    sources = tune_sources(rest, tune_points(corner, codes, rest))
+    vprop = levels_at(corner, rest, 0.0)["vprop"]
+    freq, psd = pump_noise(corner, vprop)
+    edges, chains, width = input_sources(corner, codes, rest)
+    sources.append({"name": "charge pump", "kind": "pump_current", "freq_hz": freq, "psd": psd,
+                    "duty": width * REFERENCE})
+    sources += edges
+    for source in sources:
+        source["freq_hz"] = [float(value) for value in source["freq_hz"]]
+        source["psd"] = [float(value) for value in source["psd"]]
+    readings.update(f0_hz=rest["f0"], kvco_hz_per_v=rest["kvco_hz_per_v"], kstn_hz_per_v=rest["kstn_hz_per_v"],
+                    ring_power_w=rest["iring"] * corner.vdd, reset_pulse_s=width, vprop_v=vprop, chains=chains)
+    return {"ring": result, "sources": sources, "readings": readings}
+
+
+_measured = {}
+
+
+def measured(corner, codes):
+    """measure() once a process for each corner and codes, for ring() and sources() alike."""
+    key = (corner, codes)
+    if key not in _measured:
+        _measured[key] = measure(corner, codes)
+    return _measured[key]
+
+
+def ring_sources(corner, codes):
+    """noise.ring of blocks.json: {f0_hz, sources: [{name, phase, h_s_per_c, freq_hz, s_i_a2_hz}]}."""
+    return measured(corner, codes)["ring"]
+
+
+def sources(corner, codes):
+    """The other sources of blocks.json's noise.sources: [{name, kind, freq_hz, psd}], pump_current with duty."""
+    return measured(corner, codes)["sources"]
+
+
 def band_codes(corner):
     """Codes of the band that holds 6.0 GHz at vcm, as the band search finds them."""
     found = ring.find_codes(corner, TARGET, name="noise_find")
     return Codes(found["coarse"], found["fine"], found["integ"])
 
 
+def density_at(source, frequency):
+    return math.sqrt(float(np.exp(np.interp(math.log(frequency), np.log(source["freq_hz"]), np.log(source["psd"])))))
+
+
 def main():
     corner = ngspice.Corner.from_env()
     codes = band_codes(corner)
-    rest = gains(corner, codes)
-    points = frozen_points(corner, codes, rest)
-    result, readings = ring_noise(corner, codes, rest, points)
-    levels, jitter, _, _ = ring_estimate(result)
+    found = measure(corner, codes)
+    readings = found["readings"]
+    levels, jitter, _, _ = ring_estimate(found["ring"])
     figures = {
-        "ring_f0_ghz": result["f0_hz"] / 1e9,
+        "ring_f0_ghz": readings["f0_hz"] / 1e9,
         # ring_pn_1mhz_dbc: L(1 MHz) of the free-running ring scaled to 6.0 GHz, from the ISF and the
         # device noise at the frozen bias points (estimate; the budget owns the figure)
         "ring_pn_1mhz_dbc": levels[1e6],
@@ -430,14 +762,29 @@ def main():
         "ring_jitter_hp9mhz_ps": jitter * 1e12,
         # isf_linearity: largest ISF difference between the two kick sizes over the ISF's peak
         "isf_linearity": readings["linearity"],
-        "kvco_mhz_per_v": rest["kvco_hz_per_v"] / 1e6,
-        "kstn_mhz_per_v": rest["kstn_hz_per_v"] / 1e6,
-        "ring_power_mw": rest["iring"] * corner.vdd * 1e3,
-        "cpu_s": os.times().children_user + os.times().children_system,
+        "kvco_mhz_per_v": readings["kvco_hz_per_v"] / 1e6,
+        "kstn_mhz_per_v": readings["kstn_hz_per_v"] / 1e6,
+        "ring_power_mw": readings["ring_power_w"] * 1e3,
+        "reset_pulse_ps": readings["reset_pulse_s"] * 1e12,
     }
+    # densities at 1 MHz: tuning sources in series with vprop, the pump while it conducts, edge times at
+    # the PFD input, and L(1 MHz) of the output buffer
+    for source in found["sources"]:
+        label = source["name"].replace(" ", "_").replace("-", "_").lower()
+        if source["kind"] == "tune_voltage":
+            figures[f"tune_{label}_nv_rthz"] = density_at(source, 1e6) * 1e9
+        elif source["kind"] == "pump_current":
+            figures["pump_pa_rthz"] = density_at(source, 1e6) * 1e12
+            figures["pump_duty"] = source["duty"]
+        elif source["kind"] == "input_time":
+            figures[f"input_{label}_as_rthz"] = density_at(source, 1e6) * 1e18
+        else:
+            figures[f"{label}_pn_1mhz_dbc"] = 20 * math.log10(density_at(source, 1e6)) - 10 * math.log10(2)
+    figures["cpu_s"] = os.times().children_user + os.times().children_system
     ngspice.report(figures)
     print(f"note: codes {codes.coarse}/{codes.fine}/{codes.integ}, kicks of "
           + " and ".join(f"{charge * 1e18:.1f} aC" for charge in readings["kick_charges_c"]))
+    (corner.folder / "noise.json").write_text(json.dumps({"ring": found["ring"], "sources": found["sources"]}))
     if readings["linearity"] > LINEARITY_LIMIT:
         print(f"FAILED the ISF from the two kick sizes differs by {readings['linearity']:.3f} of its peak")
         return 1

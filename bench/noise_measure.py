@@ -102,6 +102,27 @@ def phases_after(edges, times):
     return np.array(found)
 
 
+def both_high(time, first, second, level):
+    """Length of the first span in which both signals are above level, from interpolated crossings."""
+    time = np.asarray(time, float)
+    lower = np.minimum(np.asarray(first, float), np.asarray(second, float))
+    if time.shape != lower.shape or time.size < 3:
+        raise BenchError("both_high needs three or more points of equal arrays")
+    above = lower > level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        raise BenchError("the two signals are never above the level together")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise BenchError("the two signals stay above the level to the end")
+
+    def cross(k):
+        return time[k] + (level - lower[k]) / (lower[k + 1] - lower[k]) * (time[k + 1] - time[k])
+
+    return float(cross(falls[0]) - cross(rises[0]))
+
+
 def linearity(small, large):
     """Largest difference between two ISF readings, over the largest size of the smaller kick's ISF."""
     small, large = np.asarray(small, float), np.asarray(large, float)
@@ -184,6 +205,26 @@ def device_path(name):
     return words[0], words[1:-1], words[-1]
 
 
+def cell_nodes(netlist, cell):
+    """(ports, inner nodes) of a subcircuit in lower case; the supplies and ground are not inner nodes."""
+    text = netlist if isinstance(netlist, str) else Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    lines = found.group(0).lower().split("\n")
+    ports = [word for word in lines[0].split()[2:] if "=" not in word]
+    lines = [line for line in lines if not line.startswith("+")]
+    inner = []
+    counts = {"n": 4, "c": 2, "r": 2}
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0] in counts:
+            for node in words[1:1 + counts[words[0][0]]]:
+                if node not in ports and node not in inner and node not in ("vdd", "vss", "0"):
+                    inner.append(node)
+    return ports, inner
+
+
 def device_kinds(netlist, cell):
     """{device name in lower case: 'nmos' or 'pmos'} for the transistors of one subcircuit of a netlist."""
     text = netlist if isinstance(netlist, str) else Path(netlist).read_text()
@@ -202,6 +243,85 @@ def device_kinds(netlist, cell):
     if not kinds:
         raise BenchError(f"no transistors in subcircuit {cell}")
     return kinds
+
+
+# EDGES
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    time: float
+    slew: float
+    window: float
+
+
+def edge_at(time, value, level, vdd, direction, before=None, after=None):
+    """The output edge in direction 'rise' or 'fall' last before 'before' or first after 'after'.
+
+    slew is |dV/dt| at the crossing, and window the time from the 10% point of the swing, on the side
+    the node leaves, to the crossing.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
+    if direction == "rise":
+        at = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        at = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise BenchError(f"edge is rise or fall, not {direction}")
+    crossings = time[at] + (level - value[at]) / (value[at + 1] - value[at]) * (time[at + 1] - time[at])
+    if before is not None:
+        chosen = np.nonzero(crossings < before)[0]
+        if chosen.size == 0:
+            raise BenchError(f"no {direction} edge before {before:.4g} s")
+        k = chosen[-1]
+    else:
+        chosen = np.nonzero(crossings > (after if after is not None else -np.inf))[0]
+        if chosen.size == 0:
+            raise BenchError(f"no {direction} edge after {after:.4g} s")
+        k = chosen[0]
+    i = at[k]
+    slew = abs(value[i + 1] - value[i]) / (time[i + 1] - time[i])
+    start = 0.1 * vdd if direction == "rise" else 0.9 * vdd
+    earlier = np.nonzero((value[:i + 1] <= start) if direction == "rise" else (value[:i + 1] >= start))[0]
+    if earlier.size == 0:
+        raise BenchError(f"the {direction} edge at {crossings[k]:.4g} s has no start in the record")
+    j = earlier[-1]
+    begin = time[j] + (start - value[j]) / (value[j + 1] - value[j]) * (time[j + 1] - time[j])
+    return Edge(float(crossings[k]), float(slew), float(crossings[k] - begin))
+
+
+def chain_edges(time, nodes, chain, vdd, after, gap):
+    """Edges of a chain of stages that end in one output edge, walked back from that edge.
+
+    chain lists (node, direction) from the first stage to the last; nodes maps a node to its waveform.
+    The last stage's first edge after 'after' is taken, and each earlier stage's last edge before the
+    next one's, which must lie within gap seconds of it.
+    """
+    edges = [None] * len(chain)
+    node, direction = chain[-1]
+    edges[-1] = edge_at(time, nodes[node], vdd / 2, vdd, direction, after=after)
+    for k in range(len(chain) - 2, -1, -1):
+        node, direction = chain[k]
+        edges[k] = edge_at(time, nodes[node], vdd / 2, vdd, direction, before=edges[k + 1].time)
+        if edges[k + 1].time - edges[k].time > gap:
+            raise BenchError(f"{node} switches {(edges[k + 1].time - edges[k].time) * 1e12:.0f} ps ahead of "
+                             f"the next stage of its chain, more than {gap * 1e12:.0f} ps")
+    return edges
+
+
+def edge_time_psd(freq, psd, window, current, rate):
+    """One-sided PSD in s^2/Hz of an edge's time error, from the noise current into its node at the switching
+    point, the window over which that noise is integrated, the charging current and the edge rate.
+
+    White noise gives each edge an independent error of variance W window / (2 I^2), which sampled at
+    the edge rate is a white PSD of W window / (I^2 rate). Flicker, slow beside the edges, moves every
+    edge alike: K f^-a window^2 / I^2.
+    """
+    freq = np.asarray(freq, float)
+    if window <= 0 or current <= 0 or rate <= 0:
+        raise BenchError("an edge needs a positive window, charging current and rate")
+    white, flicker, exponent = fit_flicker(freq, psd)
+    return (white * window / rate + flicker * freq ** -exponent * window ** 2) / current ** 2
 
 
 # SPECTRA

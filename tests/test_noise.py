@@ -1,0 +1,117 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import noise
+from bench.ngspice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+SPICE = Path(__file__).parent.parent / "spice"
+FREQ = np.logspace(4, 9, 16)
+
+
+# FILES
+
+def test_divider_table():
+    freq, divider = noise.read_table(CASES / "noise_divider.txt", "divider")
+    assert freq == pytest.approx([1e4, 1e6, 1e8])
+    assert divider[1] == pytest.approx(0.50645062)
+
+
+@pytest.mark.parametrize("name", ["noise_divider_garbled.txt", "noise_divider_missing.txt", "wrdata_two_columns.txt"])
+def test_bad_divider_table_fails(name):
+    with pytest.raises(BenchError):
+        noise.read_table(CASES / name, "divider")
+
+
+# REFERRAL TO VPROP
+
+def tune_point(divider, vtune, vstn):
+    return {"freq_hz": FREQ, "divider": np.full(16, divider), "vtune": vtune, "vstn": np.full(16, vstn)}
+
+
+def test_vtune_sources_are_referred_through_the_divider():
+    rest = {"kstn_hz_per_v": 3.0e9, "kvco_hz_per_v": 0.5e9}
+    points = [tune_point(0.5, {"R": np.full(16, 1e-16), "vtune divider": np.full(16, 3e-14)}, 2e-16)]
+    found = {source["name"]: source for source in noise.tune_sources(rest, points)}
+    # a quarter of the vprop noise reaches vtune through a divider of one half
+    assert found["R"]["psd"] == pytest.approx(np.full(16, 4e-16))
+    assert found["vtune divider"]["psd"] == pytest.approx(np.full(16, 1.2e-13))
+    # vstn moves the ring six times as far as vprop does
+    assert found["vstn bias"]["psd"] == pytest.approx(np.full(16, 36 * 2e-16))
+    assert all(source["kind"] == "tune_voltage" for source in found.values())
+
+
+def test_referral_averages_noise_and_gain_over_the_phases():
+    rest = {"kstn_hz_per_v": 1e9, "kvco_hz_per_v": 1e9}
+    points = [tune_point(0.4, {"R": np.full(16, 1e-16)}, 1e-16), tune_point(0.6, {"R": np.full(16, 3e-16)}, 3e-16)]
+    found = {source["name"]: source for source in noise.tune_sources(rest, points)}
+    assert found["R"]["psd"] == pytest.approx(np.full(16, 2e-16 / ((0.16 + 0.36) / 2)))
+    assert found["vstn bias"]["psd"] == pytest.approx(np.full(16, 2e-16))
+
+
+# GROUPS
+
+KINDS = {"nbase_n": "nmos", "nbase_p": "pmos", "nfoot": "nmos"}
+
+
+def test_ring_groups_by_stage_and_kind():
+    devices = {"n.xring.xstage1.nbase_n": np.full(2, 1.0), "n.xring.xstage1.nfoot": np.full(2, 2.0),
+               "n.xring.xstage1.nbase_p": np.full(2, 4.0), "n.xring.xsplit_p2.nrvt": np.full(2, 8.0),
+               "r.xring.rtop": np.full(2, 16.0), "n.xbias.nstarve_n": np.full(2, 32.0),
+               "rcode_fine0": np.full(2, 64.0)}
+    groups = noise.ring_groups(devices, KINDS)
+    assert groups["nmos"] == pytest.approx([3.0, 3.0])
+    assert groups["pmos"] == pytest.approx([4.0, 4.0])
+    assert groups["loads"] == pytest.approx([8.0, 8.0])
+    assert set(groups) == {"nmos", "pmos", "loads"}
+
+
+def test_unknown_stage_device_fails():
+    with pytest.raises(BenchError):
+        noise.ring_groups({"n.xring.xstage2.nnew": np.ones(2)}, KINDS)
+
+
+def test_tune_groups():
+    devices = {"r.xpump.rprop": np.ones(2), "r.xring.rtop": 2 * np.ones(2), "r.xring.rbottom": 4 * np.ones(2),
+               "n.xbias.ncore_pd": 8 * np.ones(2), "n.xpump.nup_out": 16 * np.ones(2),
+               "n.xring.xsplit_p1.nlvt": 32 * np.ones(2), "rcode_up": 64 * np.ones(2)}
+    groups = noise.tune_groups(devices)
+    assert groups == {"R": pytest.approx([1, 1]), "vtune divider": pytest.approx([6, 6]),
+                      "vcm": pytest.approx([8, 8]), "pump idle": pytest.approx([16, 16]),
+                      "varactor gates": pytest.approx([32, 32]), "other": pytest.approx([64, 64])}
+
+
+# DECKS
+
+def test_pump_states():
+    assert noise.pump_pins("both")["up"] == 1 and noise.pump_pins("both")["upb"] == 0
+    assert noise.pump_pins("idle")["dn"] == 0 and noise.pump_pins("idle")["dnb"] == 1
+    # trim code 8 sets only its top bit
+    assert [noise.pump_pins("idle")[f"icp{k}"] for k in range(4)] == [0, 0, 0, 1]
+    with pytest.raises(BenchError):
+        noise.pump_pins("up")
+
+
+def test_stage_holds_every_node_of_its_cell():
+    netlist = (SPICE / "out_buffer.sp").read_text()
+    nodes = noise.stage_nodes(netlist, noise.out_buffer_chain()[1])
+    assert nodes == ["p1", "clk_out", "xout.first", "xout.second", "xout.third"]
+
+
+def test_frozen_stage_senses_its_output_and_frees_its_stack():
+    netlist = (SPICE / "div2.sp").read_text()
+    stage = noise.divider_chains()["divide-by-2"][2]
+    levels = {node: 0.1 for node in noise.stage_nodes(netlist, stage)}
+    deck = noise.frozen_stage_deck(stage, levels, "test")
+    assert "Rsense xdiv.dynamic hold_output 1 noisy=0" in deck
+    assert " xdiv.middle 0 " not in deck
+    assert " xdiv.latch 0 0.1" in deck and " xdiv.clock 0 0.1" in deck
+
+
+def test_stage_with_wrong_ports_fails():
+    netlist = (SPICE / "out_buffer.sp").read_text()
+    stage = noise.Stage("out_buffer", "xout", ("vdd", "vss", "p1"), "clk_out", "rise")
+    with pytest.raises(BenchError):
+        noise.stage_nodes(netlist, stage)

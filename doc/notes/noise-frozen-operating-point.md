@@ -1,0 +1,14 @@
+# Noise bench: operating points of the frozen bias points
+
+Ring noise is taken by .noise with the ring's nodes held at the levels of one phase of its cycle. The first frozen decks held the ring nodes in the whole ring cell, with the bias cell, the idle charge pump, the output buffer and div2.
+
+## Cause
+
+- With div2 free, its dynamic nodes had no single DC solution, and every analysis went through gmin and source stepping: 20 s a deck at tt against 3 s with div2 held in reset.
+- With div2 in reset, the phases at which two ring nodes sit low took about 40 s each, and phase 11/12 at tt (p2 at 0.701 V) had no operating point at all. There the stage between the two low nodes has both leg devices off, and its stack nodes float behind 10 GOhm. A shunt of 1 GOhm took most of the stepping away, but a node beyond a rail (p3 at 0.733 V) then failed at another phase.
+- The bias cell and the pump add the most of it. Taken out one at a time, either one let the deck converge directly.
+
+## Fix
+
+- The ring's own frozen decks hold vstn and vprop at the levels of the running ring and leave the bias cell and the pump out. Their noise reaches the ring through vstn and vprop and is counted as tuning noise, so the ring's groups lose nothing. Each deck now takes about 5 s at tt.
+- The tuning noise (vtune, vstn and the divider's gain) comes from four frozen phases of the whole cell, with div2 in reset and 1 GOhm on every node. A phase that still has no operating point is run again with the ring nodes held 20 mV inside the rails, and the bench prints which.
