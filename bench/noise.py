@@ -719,7 +719,10 @@ _measured = {}
 
 
 def measured(corner, codes):
-    """measure() once a process for each corner and codes, for ring() and sources() alike."""
+    """measure() once a process for each corner and codes, for ring_sources() and sources() alike. codes is a
+    ring.Codes or a dict with coarse, fine and integ."""
+    if isinstance(codes, dict):
+        codes = Codes(codes["coarse"], codes["fine"], codes["integ"])
     key = (corner, codes)
     if key not in _measured:
         _measured[key] = measure(corner, codes)
