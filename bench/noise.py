@@ -200,7 +200,7 @@ def isf(corner, codes, rest):
     readings = []
     for k, charge in enumerate(charges):
         times, offsets = noise_measure.edge_offsets(reference, node_edges(data, f"_kick{k}", vdd / 2))
-        shifts, spreads = noise_measure.kick_shifts(times, offsets, kick_times, period)
+        shifts, _ = noise_measure.kick_shifts(times, offsets, kick_times, period)
         readings.append(shifts / charge)
     nominal = np.array([kick.phase for kick in kicks])
     gap = np.abs((phases - nominal + 0.5) % 1 - 0.5)

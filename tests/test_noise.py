@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -115,3 +116,25 @@ def test_stage_with_wrong_ports_fails():
     stage = noise.Stage("out_buffer", "xout", ("vdd", "vss", "p1"), "clk_out", "rise")
     with pytest.raises(BenchError):
         noise.stage_nodes(netlist, stage)
+
+
+# RING ESTIMATE
+
+def ring_result(f0, h0=2000.0, white=1e-23):
+    h = list(h0 * np.sin(2 * np.pi * np.arange(12) / 12))
+    return {"f0_hz": f0, "sources": [{"name": "p1 nmos", "phase": list(np.arange(12) / 12), "h_s_per_c": h,
+                                      "freq_hz": list(FREQ), "s_i_a2_hz": [list(np.full(16, white))] * 12}]}
+
+
+def test_estimate_is_scaled_to_six_gigahertz():
+    levels, _, _, _ = noise.ring_estimate(ring_result(6e9))
+    half, _, _, _ = noise.ring_estimate(ring_result(3e9))
+    # at 3 GHz the same ISF and noise give a quarter of the phase noise, scaled up by four to 6 GHz
+    expected = 10 * np.log10((6e9) ** 2 / 1e12 * 2000.0 ** 2 / 2 * 1e-23 / 2)
+    assert levels[1e6] == pytest.approx(expected, abs=0.01)
+    assert half[1e6] == pytest.approx(expected, abs=0.01)
+
+
+def test_density_at_interpolates_on_log_axes():
+    source = {"freq_hz": [1e4, 1e6], "psd": [1e-12, 1e-16]}
+    assert noise.density_at(source, 1e5) == pytest.approx(math.sqrt(1e-14))
