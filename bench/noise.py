@@ -27,6 +27,10 @@ KICK_WIDTH = 2e-15
 KICK_SHARES = (0.004, 0.008)
 # largest ISF difference between the two kick sizes, as a share of the ISF's peak
 LINEARITY_LIMIT = 0.05
+# An edge counts once it has passed mid-rail by this share of vdd, well above a kick's own step (about
+# 20 mV at the larger kick on the four-times ring at tt), so that a node turned back for a moment by a kick
+# gives one edge.
+EDGE_BAND = 0.1
 # largest gap between a kick's phase and that of its frozen bias point
 PHASE_TOLERANCE = 0.005
 
@@ -125,8 +129,8 @@ def ring_deck(codes, cells, stop, step, wave, probes=NODES):
     return "\n".join(lines) + "\n"
 
 
-def node_edges(data, suffix, level):
-    return [waves.crossings(data["time"], data[f"v({node}{suffix})"], level, edge)
+def node_edges(data, suffix, level, band):
+    return [noise_measure.debounced_crossings(data["time"], data[f"v({node}{suffix})"], level, band, edge)
             for node in NODES for edge in ("rise", "fall")]
 
 
@@ -194,12 +198,12 @@ def isf(corner, codes, rest):
     stop = kicks[-1].time + (SPACING + 0.25) * period
     ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt"))
     data = waves.read(corner.folder / "noise_isf.txt")
-    reference = node_edges(data, "_ref", vdd / 2)
+    reference = node_edges(data, "_ref", vdd / 2, EDGE_BAND * vdd)
     kick_times = [kick.time for kick in kicks]
     phases = noise_measure.phases_after(reference[0], kick_times)
     readings = []
     for k, charge in enumerate(charges):
-        times, offsets = noise_measure.edge_offsets(reference, node_edges(data, f"_kick{k}", vdd / 2))
+        times, offsets = noise_measure.edge_offsets(reference, node_edges(data, f"_kick{k}", vdd / 2, EDGE_BAND * vdd))
         shifts, _ = noise_measure.kick_shifts(times, offsets, kick_times, period)
         readings.append(shifts / charge)
     nominal = np.array([kick.phase for kick in kicks])
@@ -254,15 +258,15 @@ def frozen_ring_deck(codes, levels, name):
 def frozen_tune_deck(codes, levels, name):
     """The ring cell with the bias cell and the idle pump, its ring nodes held at one phase's levels.
 
-    .noise gives vtune and vstn; a zero current source into vprop is the input that .noise and .ac need,
-    and .ac gives |vtune / vprop| through the divider.
+    .noise gives vtune and vstn_quiet, the ring's filtered vstn that its footers see; a zero current source
+    into vprop is the input that .noise and .ac need, and .ac gives |vtune / vprop| through the divider.
     """
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     # div2 in reset has one operating point; free, its dynamic nodes sent the operating point through
     # gmin and source stepping before every analysis. Its tap inverter's gates load p2 alike either way.
     lines += ring_cell("", codes, divider_reset=True) + ["", "* FROZEN RING NODES"]
     lines += [f"Vhold_{node} {node} 0 {levels[node]:.6g}" for node in NODES]
-    outputs = ["xring.vtune", "vstn"]
+    outputs = ["xring.vtune", "xring.vstn_quiet"]
     start, stop, per_decade = NOISE_FREQUENCIES
     # 1 GOhm from every node gives the leg stacks of a stage whose devices are both off a DC path; with
     # 10 GOhm, the phases at which two nodes sit low went through source stepping. It moves vtune by
@@ -325,6 +329,18 @@ def tune_groups(devices):
     return groups
 
 
+def stn_groups(devices):
+    """{source: PSD} of the noise voltage at vstn_quiet: the ring's filter resistor and the bias cell with
+    the rest."""
+    groups = {}
+    for device, psd in devices.items():
+        group = "vstn filter" if device == "r.xring.rstn" else "vstn bias"
+        groups[group] = groups.get(group, 0) + psd
+    if "vstn filter" not in groups:
+        raise BenchError("no noise of the ring's vstn filter resistor r.xring.rstn")
+    return groups
+
+
 def levels_at(corner, rest, phase):
     """Levels of the rest ring's nodes, vstn and vprop at a phase of the cycle after start-up."""
     data = rest["data"]
@@ -364,7 +380,7 @@ def frozen_points(corner, codes, rest):
 
 
 def tune_points(corner, codes, rest, phases=TUNE_PHASES):
-    """vtune's noise by source, vstn's noise and the divider's |vtune / vprop| at a few frozen phases."""
+    """vtune's and vstn_quiet's noise by source and the divider's |vtune / vprop| at a few frozen phases."""
     points, retried = [], []
     for m, phase in enumerate(phases):
         levels = levels_at(corner, rest, phase)
@@ -383,10 +399,11 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             ngspice.run(corner, name, body)
         found = spectra(corner.folder, name, outputs)
         frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
-        if not np.allclose(frequency, found["vstn"][0], rtol=1e-6):
+        if not np.allclose(frequency, found["xring.vstn_quiet"][0], rtol=1e-6):
             raise BenchError(f"deck {name}: the .ac and .noise frequencies differ")
         points.append({"phase": phase, "freq_hz": frequency, "divider": divider,
-                       "vtune": tune_groups(found["xring.vtune"][1]), "vstn": sum(found["vstn"][1].values())})
+                       "vtune": tune_groups(found["xring.vtune"][1]),
+                       "vstn": stn_groups(found["xring.vstn_quiet"][1])})
     if retried:
         print(f"note: tuning noise at phases {retried} held {CLIP * 1e3:.0f} mV inside the rails, where the "
               "exact levels gave no operating point")
@@ -396,8 +413,8 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
 def tune_sources(rest, points):
     """tune_voltage sources as equivalent sources in series with vprop, averaged over the frozen phases.
 
-    Noise at vtune is divided by the phase-averaged |vtune / vprop|^2. vstn's noise is referred through the
-    ratio of the ring's static gains to vstn and to vprop.
+    Noise at vtune is divided by the phase-averaged |vtune / vprop|^2. Noise at vstn_quiet, after the ring's
+    vstn filter, is referred through the ratio of the ring's static gains to vstn and to vprop.
     """
     freq = points[0]["freq_hz"]
     gain = np.mean([point["divider"] ** 2 for point in points], axis=0)
@@ -407,8 +424,9 @@ def tune_sources(rest, points):
         psd = np.mean([point["vtune"].get(name, np.zeros_like(freq)) for point in points], axis=0) / gain
         sources.append({"name": name, "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
     ratio = rest["kstn_hz_per_v"] / rest["kvco_hz_per_v"]
-    psd = np.mean([point["vstn"] for point in points], axis=0) * ratio ** 2
-    sources.append({"name": "vstn bias", "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
+    for name in sorted({name for point in points for name in point["vstn"]}):
+        psd = np.mean([point["vstn"].get(name, np.zeros_like(freq)) for point in points], axis=0) * ratio ** 2
+        sources.append({"name": name, "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
     return sources
 
 

@@ -42,6 +42,41 @@ def kick_pwl(times, charge, width):
     return points
 
 
+def debounced_crossings(time, value, level, band, edge="rise"):
+    """Crossings of level by edges that go on to pass level + band (rise) or level - band (fall).
+
+    A kick that lands while a node crosses can turn the node back for a moment, and the node then crosses
+    level three times on one edge. Such an edge gives its last crossing before it passes the band.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise BenchError("crossings need two equal arrays of two or more points")
+    if band <= 0:
+        raise BenchError("the band of debounced crossings must be positive")
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"edge is rise or fall, not {edge}")
+    sign = 1.0 if edge == "rise" else -1.0
+    above = sign * (value - level) > 0
+    at = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - value[at]) / (value[at + 1] - value[at])
+    found = time[at] + share * (time[at + 1] - time[at])
+
+    # times at which the edge has passed the far side of the band after last being on the near side
+    state, passes = 0, []
+    far, near = sign * (value - level) >= band, sign * (value - level) <= -band
+    for k in np.nonzero(far | near)[0]:
+        if far[k] and state < 0:
+            passes.append(time[k])
+        state = 1 if far[k] else -1
+    edges = []
+    for when in passes:
+        before = found[found < when]
+        if before.size == 0:
+            raise BenchError(f"an edge passes the band at {when:.4g} s without crossing the level")
+        edges.append(before[-1])
+    return np.array(edges)
+
+
 def edge_offsets(reference, kicked):
     """Times and offsets (kicked minus reference) of matching edges, pooled over several edge lists.
 
@@ -64,13 +99,14 @@ def edge_offsets(reference, kicked):
     return times[order], offsets[order]
 
 
-def kick_shifts(times, offsets, kick_times, period, settle=1.0, guard=0.1):
+def kick_shifts(times, offsets, kick_times, period, settle=1.0, guard=0.1, largest_spread=0.05):
     """Shift of the later edges caused by each kick, in seconds, and the spread of the offsets it is read from.
 
     The offset after kick j is the mean over the edges from settle periods after it up to guard periods
     before the next kick (or before the kick spacing after the last one); its shift is that less the offset
     after kick j - 1. Before the first kick the offset is read over the period ahead of it. The guard keeps
-    out an edge that the next kick lands on.
+    out an edge that the next kick lands on. Offsets that spread over more than largest_spread periods in
+    one reading come from edges of different cycles, and fail.
     """
     kick_times = np.asarray(kick_times, float)
     if kick_times.size == 0 or np.any(np.diff(kick_times) <= (settle + guard) * period):
@@ -86,6 +122,10 @@ def kick_shifts(times, offsets, kick_times, period, settle=1.0, guard=0.1):
             raise BenchError(f"fewer than two edges between {start:.4g} and {end:.4g} s to read a kick from")
         levels.append(float(np.mean(offsets[inside])))
         spreads.append(float(np.ptp(offsets[inside])))
+    # matched edges a large part of a period apart belong to different cycles
+    if max(spreads) > largest_spread * period:
+        raise BenchError(f"matched edges spread over {max(spreads) / period:.3f} of a period after one kick: "
+                         "an edge was lost or gained")
     levels = np.array(levels)
     return np.diff(levels), np.array(spreads[1:])
 

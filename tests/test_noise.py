@@ -28,8 +28,9 @@ def test_bad_divider_table_fails(name):
 
 # REFERRAL TO VPROP
 
-def tune_point(divider, vtune, vstn):
-    return {"freq_hz": FREQ, "divider": np.full(16, divider), "vtune": vtune, "vstn": np.full(16, vstn)}
+def tune_point(divider, vtune, vstn, filter_psd=1e-18):
+    return {"freq_hz": FREQ, "divider": np.full(16, divider), "vtune": vtune,
+            "vstn": {"vstn bias": np.full(16, vstn), "vstn filter": np.full(16, filter_psd)}}
 
 
 def test_vtune_sources_are_referred_through_the_divider():
@@ -41,6 +42,7 @@ def test_vtune_sources_are_referred_through_the_divider():
     assert found["vtune divider"]["psd"] == pytest.approx(np.full(16, 1.2e-13))
     # vstn moves the ring six times as far as vprop does
     assert found["vstn bias"]["psd"] == pytest.approx(np.full(16, 36 * 2e-16))
+    assert found["vstn filter"]["psd"] == pytest.approx(np.full(16, 36 * 1e-18))
     assert all(source["kind"] == "tune_voltage" for source in found.values())
 
 
@@ -53,6 +55,19 @@ def test_referral_averages_noise_and_gain_over_the_phases():
 
 
 # GROUPS
+
+def test_stn_groups_split_the_filter_resistor_from_the_bias_cell():
+    devices = {"r.xring.rstn": np.full(4, 3e-17), "m.xbias.mptat_n": np.full(4, 1e-17),
+               "r.xbias.rptat": np.full(4, 2e-17), "m.xring.nbias0_p": np.full(4, 5e-19)}
+    groups = noise.stn_groups(devices)
+    assert groups["vstn filter"] == pytest.approx(np.full(4, 3e-17))
+    assert groups["vstn bias"] == pytest.approx(np.full(4, 3.05e-17))
+
+
+def test_stn_groups_without_the_filter_resistor_fail():
+    with pytest.raises(BenchError):
+        noise.stn_groups({"m.xbias.mptat_n": np.full(4, 1e-17)})
+
 
 KINDS = {"nbase_n": "nmos", "nbase_p": "pmos", "nfoot": "nmos"}
 

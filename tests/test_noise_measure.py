@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import noise_measure as measure
+from bench import noise_measure as measure, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -84,6 +84,51 @@ def test_edge_that_the_next_kick_lands_on_is_left_out():
     times, offsets = measure.edge_offsets(reference, [reference[0] + moved])
     found, _ = measure.kick_shifts(times, offsets, kicks, PERIOD)
     assert found == pytest.approx([30e-15, 70e-15], abs=1e-19)
+
+
+def glitched_edge(direction=1.0):
+    """A node swinging 0 to 0.7 V that turns back for 1 mV just after crossing mid-rail on its edge at 100 ps,
+    as a kick on its driver makes it do, and crosses 0.35 V again at 103 ps."""
+    time = np.array([0, 80, 100, 101, 102, 103, 104, 120, 200, 220, 300]) * 1e-12
+    value = np.array([0, 0, 0.35, 0.3505, 0.3495, 0.35, 0.3505, 0.7, 0.7, 0, 0])
+    return time, value if direction > 0 else 0.7 - value
+
+
+def test_glitched_edge_counts_once_at_its_last_crossing():
+    time, value = glitched_edge()
+    assert len(waves.crossings(time, value, 0.35, "rise")) == 2
+    rises = measure.debounced_crossings(time, value, 0.35, 0.07, "rise")
+    assert rises == pytest.approx([103e-12], abs=1e-16)
+    falls = measure.debounced_crossings(time, value, 0.35, 0.07, "fall")
+    assert falls == pytest.approx([210e-12], abs=1e-16)
+
+
+def test_glitched_falling_edge_counts_once():
+    time, value = glitched_edge(-1.0)
+    assert measure.debounced_crossings(time, value, 0.35, 0.07, "fall") == pytest.approx([103e-12], abs=1e-16)
+    assert measure.debounced_crossings(time, value, 0.35, 0.07, "rise") == pytest.approx([210e-12], abs=1e-16)
+
+
+def test_debounced_crossings_need_a_band_and_an_edge():
+    time, value = glitched_edge()
+    with pytest.raises(BenchError):
+        measure.debounced_crossings(time, value, 0.35, 0.0, "rise")
+    with pytest.raises(BenchError):
+        measure.debounced_crossings(time, value, 0.35, 0.07, "up")
+    with pytest.raises(BenchError):
+        measure.debounced_crossings(time, value[:-1], 0.35, 0.07, "rise")
+
+
+def test_extra_edge_pair_in_a_kicked_run_fails():
+    # a glitch adds one rise and one fall to the kicked run, so later edges pair with the next cycle's
+    reference = ring_edges()
+    kicks = list(300e-12 + 2 * PERIOD * np.arange(6))
+    kicked = kicked_edges(reference, kicks, np.full(6, 40e-15))
+    for k in (0, 1):
+        kicked[k] = np.sort(np.append(kicked[k], kicks[2] + 0.01 * PERIOD))[:-1]
+    times, offsets = measure.edge_offsets(reference, kicked)
+    with pytest.raises(BenchError, match="lost or gained"):
+        measure.kick_shifts(times, offsets, kicks, PERIOD)
 
 
 def test_swapped_runs_flip_the_sign():
