@@ -767,6 +767,14 @@ def density_at(source, frequency):
     return math.sqrt(float(np.exp(np.interp(math.log(frequency), np.log(source["freq_hz"]), np.log(source["psd"])))))
 
 
+def tune_jitter(source, readings, corner_hz=9e6):
+    """Jitter at 6.0 GHz that a tune_voltage source gives the free-running ring through Kvco, from 10 kHz to
+    100 MHz after a first-order high-pass at corner_hz (estimate)."""
+    kvco = readings["kvco_hz_per_v"] * TARGET / readings["f0_hz"]
+    s_phi = noise_measure.tune_phase_noise(source["freq_hz"], source["psd"], kvco)
+    return noise_measure.integrated_jitter(source["freq_hz"], s_phi, TARGET, corner_hz)
+
+
 def main():
     corner = ngspice.Corner.from_env()
     codes = band_codes(corner)
@@ -789,11 +797,12 @@ def main():
         "reset_pulse_ps": readings["reset_pulse_s"] * 1e12,
     }
     # densities at 1 MHz: tuning sources in series with vprop, the pump while it conducts, edge times at
-    # the PFD input, and L(1 MHz) of the output buffer
+    # the PFD input, and L(1 MHz) of the output buffer. Each tuning source's jitter is read like the ring's.
     for source in found["sources"]:
         label = source["name"].replace(" ", "_").replace("-", "_").lower()
         if source["kind"] == "tune_voltage":
             figures[f"tune_{label}_nv_rthz"] = density_at(source, 1e6) * 1e9
+            figures[f"tune_{label}_jitter_hp9mhz_fs"] = tune_jitter(source, readings) * 1e15
         elif source["kind"] == "pump_current":
             figures["pump_pa_rthz"] = density_at(source, 1e6) * 1e12
             figures["pump_duty"] = source["duty"]

@@ -416,6 +416,15 @@ def integrated_jitter(freq, s_phi, f0, corner_hz=None, low=1e4, high=1e8):
     return math.sqrt(variance) / (2 * math.pi * f0)
 
 
+def tune_phase_noise(freq, psd, kvco):
+    """One-sided S_phi in rad^2/Hz of a free-running oscillator from a noise voltage PSD in V^2/Hz in series
+    with its tuning input of gain kvco in Hz/V."""
+    freq, psd = np.asarray(freq, float), np.asarray(psd, float)
+    if freq.shape != psd.shape or np.any(freq <= 0) or np.any(psd < 0):
+        raise BenchError("tuning noise needs positive frequencies and a non-negative PSD of equal length")
+    return kvco ** 2 * psd / freq ** 2
+
+
 def single_sideband_dbc(s_phi):
     """L(f) in dBc/Hz from a one-sided S_phi."""
     return 10 * np.log10(np.asarray(s_phi, float) / 2)

@@ -153,3 +153,14 @@ def test_estimate_is_scaled_to_six_gigahertz():
 def test_density_at_interpolates_on_log_axes():
     source = {"freq_hz": [1e4, 1e6], "psd": [1e-12, 1e-16]}
     assert noise.density_at(source, 1e5) == pytest.approx(math.sqrt(1e-14))
+
+
+def test_tune_jitter_of_white_noise_through_the_high_pass():
+    # K^2 S / (f^2 + fc^2) integrates to K^2 S / fc * (atan(f2 / fc) - atan(f1 / fc))
+    source = {"freq_hz": list(np.logspace(4, 9, 16)), "psd": [1e-14] * 16}
+    variance = (500e6) ** 2 * 1e-14 / 9e6 * (math.atan(1e8 / 9e6) - math.atan(1e4 / 9e6))
+    expected = math.sqrt(variance) / (2 * math.pi * 6e9)
+    found = noise.tune_jitter(source, {"kvco_hz_per_v": 500e6, "f0_hz": 6e9})
+    assert found == pytest.approx(expected, rel=1e-3)
+    # a ring measured at 3 GHz moves twice as far in phase at 6 GHz
+    assert noise.tune_jitter(source, {"kvco_hz_per_v": 500e6, "f0_hz": 3e9}) == pytest.approx(2 * expected, rel=1e-3)

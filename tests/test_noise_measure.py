@@ -351,3 +351,19 @@ def test_jitter_needs_the_whole_band():
 
 def test_single_sideband_is_half_of_s_phi():
     assert measure.single_sideband_dbc(np.array([2e-8]))[0] == pytest.approx(-80.0)
+
+
+# TUNING NOISE
+
+def test_tuning_noise_through_kvco():
+    # 100 nV/rtHz on 500 MHz/V gives 50 Hz/rtHz of frequency noise, (50 / 1e6)^2 rad^2/Hz at 1 MHz
+    freq = np.array([1e5, 1e6, 1e7])
+    s_phi = measure.tune_phase_noise(freq, np.full(3, 1e-14), 500e6)
+    assert s_phi == pytest.approx([2.5e-7, 2.5e-9, 2.5e-11])
+
+
+def test_tuning_noise_needs_matching_arrays():
+    with pytest.raises(BenchError):
+        measure.tune_phase_noise([1e5, 1e6], [1e-14], 500e6)
+    with pytest.raises(BenchError):
+        measure.tune_phase_noise([0.0, 1e6], [1e-14, 1e-14], 500e6)
