@@ -81,12 +81,16 @@ These come from the model on the test inputs tests/cases/model_params_<corner>.t
 
 | Run (`python3 -m model.run ...`) | Result |
 |---|---|
-| cold, tt, N = 20 to 26 | lock in 32.95 us at every ratio, trim 6, stored step 24.68 codes against 24.66 in the table |
-| cold, slow and fast, N = 20, 24, 26 | lock in 32.95 us; trim 4 to 6 (slow), 2 to 3 (fast), before the unit fix below |
+| all, tt, slow and fast: cold start at N = 20, 22, 24, 26 | lock 32.95 us after the start bit at every ratio and corner, because every stage of the sequence runs its fixed windows; trim 6 (tt, slow) and 3 (fast) |
+| cold, tt, N = 24 | stored step 24.68 codes against 24.66 in the table |
 | step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
-| all, tt | ramp from 125 C at N = 20 holds lock (4.4 ps between steps, 2.6 ps at steps, 9 band steps); the other five lose lock as the accumulator runs out of fine codes, with the 21% drift of these inputs |
+| all, tt: ramps | only the ramp from 125 C at N = 20 holds lock (4.4 ps between steps, 2.6 ps at steps, 9 band steps) |
+| all, slow: ramps | N = 20 both ways and N = 26 from 125 C hold lock (at most 5.0 ps between steps, 4.4 ps at steps); the other three lose it |
+| all, fast: ramps | N = 20 both ways hold lock (at most 5.0 ps between steps, 5.1 ps at steps); the other four lose it |
 
-The ramp failures follow from the drift at fixed codes in the test inputs (+11.1% and -10.1% from 25 C), which the fine range cannot track from a band chosen near its middle.
+Every loss of lock here comes when the accumulator reaches a rail with no fine code left. The drift at fixed codes in these inputs (about 20% over the range) is more than the fine range can track from the band that the search chooses, as the band plan's drift rule predicts.
+
+An earlier version of the test inputs scaled the integral unit with the square of the frequency, which put the carry steps of the low bands at 27 codes against the logic's design value of 24. The step measurement's preload was then 3 codes off, the gear from the fast gain removed only about 2, and the second average was taken with 60 to 70 ps of static phase error. At 125 C this halved the gain trim's measured shift (1.05 codes against 2.6), and calibration ended in cal_fail at N = 20 and 26. The inputs now keep the step in codes constant across bands, as a capacitance ratio does, but the logic's margin to a carry step 3 codes from its design value is small.
 
 ## Limits
 
