@@ -58,8 +58,11 @@ def build(folder):
     return binary
 
 
-def simulate(binary, folder, name, args):
-    """Run the model once in its own folder and return the trace; any fatal or missing finish fails."""
+def simulate(binary, folder, name, args, keep=False):
+    """Run the model once in its own folder and return the trace; any fatal or missing finish fails.
+
+    A ramp's trace is about 50 MB, so it is removed once read unless keep is set.
+    """
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     trace = work / "trace.bin"
@@ -81,7 +84,10 @@ def simulate(binary, folder, name, args):
         cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
         raise Unmeasured(f"model run {name}: the logic ended in cal_fail ({cause}), "
                        f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}")
-    return measure.read(trace)
+    found = measure.read(trace)
+    if not keep:
+        trace.unlink()
+    return found
 
 
 # PARAMETERS
@@ -233,7 +239,7 @@ def step_response(binary, folder, params_path, preset, out):
             "ki_shift": preset["ki_shift"], "accumulator": f"{preset['accumulator']:.6f}",
             "step": f"{preset['step']:.6f}", "ref_lead": f"{preset['lead']:.6e}",
             "temp_start": read_params(params_path)["corner_temp_c"], "cycles": preset["cycles"]}
-    trace = simulate(binary, folder, "step", args)
+    trace = simulate(binary, folder, "step", args, keep=True)
     running = trace.div_rst == 0
     if not running.any():
         raise RunError("the dividers never ran in the step run")
