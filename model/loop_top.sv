@@ -42,8 +42,8 @@ module loop_top;
   int     preset_coarse, preset_fine, preset_icp, preset_ki_shift, preset_ratio, start_ki_shift;
   int     jitter_code, target_code;
   real    preset_accumulator, preset_step;
-  longint run_cycles, ramp_start, ramp_cycles, gear_cycles;
-  real    temp_start, temp_rate;
+  longint run_cycles, ramp_start, ramp_cycles, gear_cycles, move_start, move_cycles;
+  real    temp_start, temp_rate, ramp_from, move_rate;
   int     noise_flag;
 
   function automatic int number(input string name);
@@ -97,10 +97,20 @@ module loop_top;
     temp_rate   = 0.0;
     ramp_start  = 0;
     ramp_cycles = 0;
+    move_rate   = 0.0;
+    move_start  = 0;
+    move_cycles = 0;
     if ($test$plusargs("temp_rate")) begin
       temp_rate   = real_number("temp_rate");
+      ramp_from   = real_number("ramp_from");
       ramp_start  = longint'(number("ramp_start"));
       ramp_cycles = longint'(number("ramp_cycles"));
+    end
+    // an unjudged move from the start temperature to where the ramp begins
+    if ($test$plusargs("move_rate")) begin
+      move_rate   = real_number("move_rate");
+      move_start  = longint'(number("move_start"));
+      move_cycles = longint'(number("move_cycles"));
     end
     temperature = temp_start;
 
@@ -180,8 +190,10 @@ module loop_top;
 
   always @(posedge ref_clk) begin
     cycle <= cycle + 1;
+    if (move_rate != 0.0 && cycle >= move_start && cycle < move_start + move_cycles)
+      temperature <= temp_start + move_rate * real'(cycle - move_start + 1) * model.period;
     if (temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles)
-      temperature <= temp_start + temp_rate * real'(cycle - ramp_start + 1) * model.period;
+      temperature <= ramp_from + temp_rate * real'(cycle - ramp_start + 1) * model.period;
     if (cycle + 1 >= run_cycles) begin
       $display("cycles = %0d", cycle + 1);
       $display("fdiv_edges = %0d", edges);
@@ -220,7 +232,7 @@ module loop_top;
     status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
               div_rst, pump_en, lol, lock, 7'($countones(integ)), coarse, fine};
     if (trace_open) begin
-      $fwrite(trace, "%u", 32'($rtoi($realtime / 10.0)));
+      $fwrite(trace, "%u", 32'(longint'($realtime / 10.0)));
       $fwrite(trace, "%u", 32'($rtoi(error_fs)));
       $fwrite(trace, "%u", status);
     end

@@ -20,8 +20,14 @@ COLD, HOT = -40.0, 125.0
 RAMP_RATE = 10.0e3          # C/s
 RAMP_CYCLES = round((HOT - COLD) / RAMP_RATE * F_REF)
 
-# cold start: the sequencer has this long to lock, and a ramp begins after it
+# cold start: the sequencer has this long to lock
 COLD_CYCLES = 15000
+
+# A ramp starts from the lock at the corner temperature, which chooses the band, and moves to its end of
+# the range at twice the ramp's rate before the judged ramp; the vco bench measures the bands of that
+# choice and the fine codes the ramps reach from it.
+MOVE_RATE = 20.0e3          # C/s
+HOLD_CYCLES = 2000
 
 WORKERS = 3
 
@@ -213,17 +219,23 @@ def cold_start(binary, folder, params_path, ratio, ki_shift):
 
 
 def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
-    """A cold start at one end of the temperature range, then the ramp to the other end at 10 C/ms."""
+    """A cold start at the corner temperature, an unjudged move to one end of the range at 20 C/ms, and the
+    judged ramp to the other end at 10 C/ms."""
     params = read_params(params_path)
-    missing = [name for name in ("target_code", "jitter_code", "ki_shift") if name not in params]
+    missing = [name for name in ("target_code", "jitter_code", "ki_shift", "corner_temp_c") if name not in params]
     if missing:
         raise RunError(f"parameter {', '.join(missing)} is missing")
-    temp = COLD if start == "cold" else HOT
+    corner_temp = params["corner_temp_c"]
+    begin = COLD if start == "cold" else HOT
+    move = round(abs(begin - corner_temp) / MOVE_RATE * F_REF)
+    ramp_start = COLD_CYCLES + move + HOLD_CYCLES
     args = {"params": params_path, "scenario": "cold", "noise": int(noise), "seed": seed,
             "ratio": ratio_code(ratio), "ki_shift": int(params["ki_shift"]),
             "target_code": int(params["target_code"]), "jitter_code": int(params["jitter_code"]),
-            "temp_start": temp, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
-            "ramp_start": COLD_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": COLD_CYCLES + RAMP_CYCLES + 100}
+            "temp_start": corner_temp, "ramp_from": begin, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
+            "ramp_start": ramp_start, "ramp_cycles": RAMP_CYCLES, "cycles": ramp_start + RAMP_CYCLES + 100}
+    if move:
+        args.update(move_rate=f"{(begin - corner_temp) * F_REF / move:.6f}", move_start=COLD_CYCLES, move_cycles=move)
     name = f"ramp_n{ratio}_{start}" + ("_noise" if noise else "")
     trace = simulate(binary, folder, name, args)
     try:
