@@ -392,18 +392,20 @@ module anktune_model (
     $fatal(1, "anktune_model: the next divider edge did not converge at %g s", now);
   endfunction
 
+  // pump_en low also grounds the DAC's reference, which feeds the calibration source
   function automatic real pump_current();
-    real unit, cal;
-    cal = pump_cal ? cal_current : 0.0;
+    real unit;
     if (!pump_en)
-      return cal;
+      return 0.0;
     unit = icp_table[icp];
-    return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)) + cal;
+    return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)
+                         + (pump_cal ? cal_current : 0.0));
   endfunction
 
   task automatic read_inputs();
     bit was_held;
     int n;
+    update_base();
     n = 2 * (10 + int'(ratio));
     was_held = (ratio_n < 0);
     if (div_rst) begin
@@ -444,7 +446,6 @@ module anktune_model (
       pump_on_time = -1.0;
     pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
     current = pump_current();
-    update_base();
   endtask
 
   function automatic real next_reference(input longint k);
