@@ -78,6 +78,7 @@ module anktune_model (
   // RING TABLES
   real band_f0[COARSE_CODES][FINE_CODES], band_f63[COARSE_CODES][FINE_CODES];
   bit  band_known[COARSE_CODES][FINE_CODES];
+  bit  band_interpolated[COARSE_CODES][FINE_CODES];
   real step_codes[COARSE_CODES][FINE_CODES];     // carry from fine k to k + 1
   bit  step_known[COARSE_CODES][FINE_CODES];
   real kvco_v[TABLE_SIZE], kvco_share[TABLE_SIZE];
@@ -182,6 +183,30 @@ module anktune_model (
             end
           end
     end while (grew);
+
+    // A band between two measured ones with no chain of carries to them, which only the band search
+    // can probe, takes a period interpolated in the fine code.
+    for (c = 0; c < COARSE_CODES; c++)
+      for (k = 0; k < FINE_CODES; k++)
+        if (!band_known[c][k]) begin
+          int below, above;
+          real share;
+          below = -1;
+          above = -1;
+          for (int j = k - 1; j >= 0 && below < 0; j--)
+            if (band_known[c][j] && !band_interpolated[c][j])
+              below = j;
+          for (int j = k + 1; j < FINE_CODES && above < 0; j++)
+            if (band_known[c][j] && !band_interpolated[c][j])
+              above = j;
+          if (below >= 0 && above >= 0) begin
+            share = real'(k - below) / real'(above - below);
+            band_f0[c][k]  = 1.0 / ((1.0 - share) / band_f0[c][below] + share / band_f0[c][above]);
+            band_f63[c][k] = 1.0 / ((1.0 - share) / band_f63[c][below] + share / band_f63[c][above]);
+            band_known[c][k] = 1;
+            band_interpolated[c][k] = 1;
+          end
+        end
 
     kvco_points = count("kvco_count");
     if (kvco_points < 2 || kvco_points > TABLE_SIZE)

@@ -142,3 +142,27 @@ def test_fitted_ring_replaces_the_tables(binary, tmp_path):
     crossover = values["icp_6_a"] * values["r_ohm"] * 432e6 / (2 * math.pi * 24)
     assert abs(errors[-50:]).max() < 3e-12
     assert e_fold_time(errors) == pytest.approx(1 / (2 * math.pi * crossover), rel=0.35)
+
+
+def test_band_between_measured_ones_is_interpolated(binary, tmp_path):
+    # coarse 3 keeps fine 4 and 12 and no carries: fine 8 lies halfway in period, and the loop locks there
+    values = run.read_params(PARAMS)
+    ring = run.Ring(values)
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"(band|step)_", line) and not line.startswith("#")]
+    rows = []
+    for k, fine in enumerate((4, 12)):
+        f0, f63 = ring.bands[(3, fine)]
+        rows += [f"band_{k}_coarse 3", f"band_{k}_fine {fine}", f"band_{k}_f0_hz {f0}", f"band_{k}_f63_hz {f63}"]
+    params = tmp_path / "sparse.txt"
+    params.write_text("\n".join(kept + rows + ["band_count 2", "step_count 0"]) + "\n")
+    low, high = ring.bands[(3, 4)], ring.bands[(3, 12)]
+    f0 = 2 / (1 / low[0] + 1 / high[0])
+    f63 = 2 / (1 / low[1] + 1 / high[1])
+    units = (f0 - 6.0e9) / ((f0 - f63) / 63)
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
+            "cycles": 400}
+    trace = run.simulate(binary, tmp_path, "sparse", args)
+    assert abs(trace.error[-50:]).max() < 15e-12
+    assert abs(trace.units[-50:].mean() - units) < 1.5
