@@ -37,7 +37,14 @@ class RunError(RuntimeError):
 
 
 class Unmeasured(RunError):
-    """The run ended, but the design gave nothing to measure: no lock, or a calibration failure."""
+    """The run ended, but the design gave nothing to measure: no lock, or a calibration failure.
+
+    lol tells whether the logic raised its loss-of-lock flag before the measurement could begin.
+    """
+
+    def __init__(self, message, lol=False):
+        super().__init__(message)
+        self.lol = lol
 
 
 # BUILD
@@ -89,7 +96,8 @@ def simulate(binary, folder, name, args, keep=False):
         causes = {1: "band", 2: "no fdiv edges", 3: "gain trim"}
         cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
         raise Unmeasured(f"model run {name}: the logic ended in cal_fail ({cause}), "
-                       f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}")
+                         f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}",
+                         lol=bool(registers.get("lol")))
     found = measure.read(trace)
     if not keep:
         trace.unlink()
@@ -241,7 +249,10 @@ def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
     try:
         return measure.ramp_figures(trace)
     except MeasureError as error:
-        raise Unmeasured(f"ramp {name}: {error}") from None
+        before = trace.ramping.argmax() if trace.ramping.any() else trace.lol.size
+        raised = bool(trace.lol[:before + 1].any())
+        where = ", lol raised before the ramp" if raised else ""
+        raise Unmeasured(f"ramp {name}: {error}{where}", lol=raised) from None
 
 
 def step_response(binary, folder, params_path, preset, out):
@@ -263,8 +274,9 @@ def everything(folder, params_path, ki_shift):
     """Cold start at every ratio and the six ramps with and without noise.
 
     Returns ({name: number}, notes). A run that the design leaves without lock, or that ends in a
-    calibration failure, is noted, and the rows that need it are left out; a ramp that begins with
-    the logic in cal_fail counts as a loss of lock, since the logic raises lol there.
+    calibration failure, is noted, and the rows that need it are left out. A noisy ramp that could not
+    begin because the logic raised lol (in cal_fail, or on the way to the ramp's start) counts as one
+    loss of lock.
     """
     binary = build(folder)
     figures, notes = {}, []
@@ -308,11 +320,11 @@ def everything(folder, params_path, ki_shift):
     if not any(isinstance(found, Exception) for found in quiet):
         figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
         figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
-    calibration_failed = [found for found in noisy if isinstance(found, Unmeasured) and "cal_fail" in str(found)]
-    unlocked = [found for found in noisy if isinstance(found, Exception) and found not in calibration_failed]
+    # a run whose logic raised lol before its ramp could begin counts once
+    raised = [found for found in noisy if isinstance(found, Unmeasured) and found.lol]
+    unlocked = [found for found in noisy if isinstance(found, Exception) and found not in raised]
     if not unlocked:
-        figures["ramp_lol"] = sum(found["lol"] for found in noisy if not isinstance(found, Exception)) \
-            + len(calibration_failed)
+        figures["ramp_lol"] = sum(found["lol"] for found in noisy if not isinstance(found, Exception)) + len(raised)
         measured = [found["peak_s"] for found in noisy if not isinstance(found, Exception)]
         if measured:
             figures["ramp_noise_peak_ps"] = max(measured) * 1e12
