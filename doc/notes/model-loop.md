@@ -54,7 +54,7 @@ model/run.py builds the model in its folder and runs one scenario a sub-folder. 
 | `python3 -m model.run all --folder F --params P` | cold start at N = 20, 22, 24, 26 and the six ramps at N = 20, 24, 26 with and without noise | every figure above, and the worst of each |
 | `python3 -m model.run step --folder F --params P --ratio N --preset C,F,ACC,ICP,STEP --lead S --cycles K --out FILE [--ki-shift K]` | a manual preset, the reference leading the first fdiv edge by S seconds, no noise | the phase error of every fdiv edge in FILE |
 
-The band of a ramp is chosen by the logic's own start at the corner temperature, because the vco bench measures the bands of that choice and the fine codes that the ramps reach from it. A start at -40 or 125 C would need the bands that the search visits there, which no bench measures. A ramp is judged from its first cycle to its end, and the loop must be locked when it begins. "At a step" means within 8192 fdiv edges after a change of the fine or coarse code; the integral path needs about 4096 decisions at the tracking gain to remove a preload error of two codes. ramp_error_ps and ramp_step_error_ps are taken from the runs without noise, which keep the sigma-delta, the BBPD's quantization and both offsets. ramp_lol counts the rising edges of lol in the noisy runs, and a ramp whose cold start ends in cal_fail counts once, because the logic raises lol there.
+The band of a ramp is chosen by the logic's own start at the corner temperature, because the vco bench measures the bands of that choice and the fine codes that the ramps reach from it. A start at -40 or 125 C would need the bands that the search visits there, which no bench measures. A ramp is judged from its first cycle to its end, and the loop must be locked when it begins. "At a step" means within 8192 fdiv edges after a change of the fine or coarse code; the integral path needs about 4096 decisions at the tracking gain to remove a preload error of two codes. ramp_error_ps and ramp_step_error_ps are taken from the runs without noise, which keep the sigma-delta, the BBPD's quantization and both offsets. ramp_lol counts the rising edges of lol in the noisy runs. A noisy run that cannot begin its ramp because the logic has already raised lol (in cal_fail, or while moving to the ramp's start) counts once. A run left without lock for any other reason leaves the ramp rows out, with a note.
 
 In the step run the logic goes through its manual mode. It releases the dividers, waits pump_wait cycles and the first fdiv edge, and then releases the PFD and starts tracking. The reference is placed at the dividers' release so that it leads their first rising edge by the given time.
 
