@@ -84,11 +84,11 @@ These come from the model on the test inputs tests/cases/model_params_<corner>.t
 | all, tt, slow and fast: cold start at N = 20, 22, 24, 26 | lock 32.95 us after the start bit at every ratio and corner, because every stage of the sequence runs its fixed windows; trim 6 (tt, slow) and 3 (fast) |
 | cold, tt, N = 24 | stored step 24.68 codes against 24.66 in the table |
 | step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
-| all, tt: ramps | only the ramp from 125 C at N = 20 holds lock (4.4 ps between steps, 2.6 ps at steps, 9 band steps) |
-| all, slow: ramps | N = 20 both ways and N = 26 from 125 C hold lock (at most 5.0 ps between steps, 4.4 ps at steps); the other three lose it |
-| all, fast: ramps | N = 20 both ways hold lock (at most 5.0 ps between steps, 5.1 ps at steps); the other four lose it |
+| all, tt: ramps | all six hold lock: 4.59 ps between steps, 6.99 ps at steps (N = 20 from -40 C), 7 to 10 band steps each; noisy peak 6.46 ps, no lol |
+| all, slow: ramps | N = 20 both ways and N = 26 from -40 C hold lock (at most 5.1 ps between steps, 4.5 ps at steps); at N = 24 the loop loses lock both on the way from 125 C to -40 C and in the ramp down from 125 C, and at N = 26 in the ramp down |
+| all, fast: ramps | N = 20 both ways hold lock (at most 5.0 ps between steps, 4.7 ps at steps); at N = 24 and 26 the loop loses lock on the way from -40 C to 125 C and in the ramp up from -40 C |
 
-Every loss of lock here comes when the accumulator reaches a rail with no fine code left. The drift at fixed codes in these inputs (about 20% over the range) is more than the fine range can track from the band that the search chooses, as the band plan's drift rule predicts.
+Every loss of lock here comes when the accumulator reaches a rail with no fine code left. The drift at fixed codes in the slow and fast inputs (about 20% over the range, against 11% and 10% each way at tt) is more than the fine range can track from the band that the search chooses at the corner's own temperature, as the band plan's drift rule predicts. These runs used the ramps from the corner temperature; the earlier form of the ramp, a cold start at -40 or 125 C, lost lock in five of six ramps at tt.
 
 An earlier version of the test inputs scaled the integral unit with the square of the frequency, which put the carry steps of the low bands at 27 codes against the logic's design value of 24. The step measurement's preload was then 3 codes off, the gear from the fast gain removed only about 2, and the second average was taken with 60 to 70 ps of static phase error. At 125 C this halved the gain trim's measured shift (1.05 codes against 2.6), and calibration ended in cal_fail at N = 20 and 26. The inputs now keep the step in codes constant across bands, as a capacitance ratio does, but the logic's margin to a carry step 3 codes from its design value is small.
 
