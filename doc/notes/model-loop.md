@@ -85,7 +85,7 @@ These come from the model on the test inputs tests/cases/model_params_<corner>.t
 | cold, tt, N = 24 | stored step 24.68 codes against 24.66 in the table |
 | step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
 | all, tt: ramps | all six hold lock: 4.59 ps between steps, 6.99 ps at steps (N = 20 from -40 C), 7 to 10 band steps each; noisy peak 6.46 ps, no lol |
-| all, slow: ramps | N = 20 both ways and N = 26 from -40 C hold lock (at most 5.1 ps between steps, 4.5 ps at steps); at N = 24 the loop loses lock both on the way from 125 C to -40 C and in the ramp down from 125 C, and at N = 26 in the ramp down |
+| all, slow: ramps | N = 20 and 26 hold lock both ways (at most 5.1 ps between steps, 4.5 ps at steps); at N = 24 the loop loses lock on the way from 125 C to -40 C and in the ramp down from 125 C |
 | all, fast: ramps | N = 20 both ways hold lock (at most 5.0 ps between steps, 4.7 ps at steps); at N = 24 and 26 the loop loses lock on the way from -40 C to 125 C and in the ramp up from -40 C |
 
 Every loss of lock here comes when the accumulator reaches a rail with no fine code left. The drift at fixed codes in the slow and fast inputs (about 20% over the range, against 11% and 10% each way at tt) is more than the fine range can track from the band that the search chooses at the corner's own temperature, as the band plan's drift rule predicts. These runs used the ramps from the corner temperature; the earlier form of the ramp, a cold start at -40 or 125 C, lost lock in five of six ramps at tt.
