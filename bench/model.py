@@ -30,9 +30,8 @@ def measure_blocks(corner):
     if not isinstance(gain, dict) or not all(key in gain for key in ("coarse", "fine", "integ")):
         raise BenchError("ring entries give no codes with the static Kvco, so the noise has no operating point")
     codes = {key: gain[key] for key in ("coarse", "fine", "integ")}
-    noise = provider("noise", "sources")(corner, codes)
-    if not isinstance(noise, dict) or "ring" not in noise or "sources" not in noise:
-        raise BenchError("bench.noise.sources must give the noise entry with its ring and sources")
+    noise = {"ring": provider("noise", "ring_sources")(corner, codes),
+             "sources": provider("noise", "sources")(corner, codes)}
     blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ring": ring, **pump, **divider,
               "noise": noise}
     path = corner.folder / "blocks.json"
