@@ -206,8 +206,9 @@ def ring_entries(corner):
     codes = Codes(coarse, fine, measure.integral_count(6.0e9, spans[(coarse, fine)], TOP))
     vcm = ring.bias_point(corner)["vcm"]
     static = ring.kvco(corner, codes, vcm=vcm, name="entries_kvco")
-    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
+    # the curve first, so that the step starts from the divider's offsets learnt at 0.30 V
     curve = tuning_curve(corner, codes, 6.0e9)
+    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
     at_vcm = ring.measure(corner, codes, None, "entries_vcm", guess=6.0e9)
     carries = [{"coarse": band[0], "fine_from": band[1], "fine_to": band[1] + 1,
                 "step_codes": measure.carry_step(spans[band], spans[(band[0], band[1] + 1)], TOP)}
@@ -308,9 +309,12 @@ def main():
     # drift_pct: highest over lowest frequency at fixed codes among -40 C, the corner's temperature and
     # 125 C, less 1, worst of the bands that the ramps from each target visit, with the bias cell in place
     drift_rows, drifts, visited = drift_table(corner, bands, spans)
-    where, value = measure.worst(drifts)
+    by_codes = {}
+    for row in drift_rows:
+        by_codes.setdefault(Codes(row["coarse"], row["fine"], row["integ"]), []).append(row["f_hz"])
+    where, value = measure.worst({codes: measure.drift_span(found) for codes, found in by_codes.items()})
     figures["drift_pct"] = value
-    figures.update(code_figures("drift", Codes(*bands[where], measure.integral_count(where, spans[bands[where]], TOP))))
+    figures.update(code_figures("drift", where))
     # drift_margin_pct: fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the
     # larger coarse step to a neighbour's centre less twice the drift, worst target
     margins = {}
