@@ -12,14 +12,24 @@ PERIOD = 1 / F_REF
 EDGE = 20e-12
 SEEDS = range(1, 9)
 MISMATCH_CELLS = ("pfd", "charge_pump", "bbpd")
-NOMINAL_CODE = 7
-PROVISIONAL_KVCO = 400e6
+# the trim code of the loop run, at which the lock runs, the spur and the figures named for it are taken
+LOOP_CODE = 8
 VPROP_LEVELS = (0.15, 0.25, 0.35, 0.45, 0.55)
-SEARCH_LOW, SEARCH_HIGH, SEARCH_RESOLUTION = -15e-12, 25e-12, 0.05e-12
+# the bracket is of the fdiv source's delay, and holds the skew of the two clock chains too
+SEARCH_LOW, SEARCH_HIGH, SEARCH_RESOLUTION = -60e-12, 60e-12, 0.05e-12
 SEARCH_EDGE = 0.1e-9
 SEARCH_READ = 0.45e-9
 LOCK_CYCLES = 5
 RIPPLE_PERIODS = 2
+
+# PFD-pump balance: first probe this far past the BBPD's balance, then secant steps
+BALANCE_PROBE = 10e-12
+BALANCE_STEPS = 2
+
+# pump_en rises here in the restart deck, which then runs until both sources have long settled
+RESTART_AT = 2e-9
+RESTART_RUN = 150e-9
+RESTART_SETTLED = 10e-9
 
 # A stand-in for the kit's INVx2 (two fingers of three fins a type); the netlist holds only the kit cells
 # that the bench's own cells use, so the drivers are written out here. With 2 kOhm ahead of it, the 10 fF
@@ -32,12 +42,28 @@ Np out in vdd vdd pmos_rvt l=20n nfin=6
 """
 
 
+# The divider's drive of fdiv: the counter's last output stage (one-fin pull-up, two fins twice stacked
+# down), its three-fin fdiv inverter, and the feedback gate's two devices on fdiv as gate load.
+FDIV_DRIVER = """.subckt fdiv_driver vdd vss in out
+Nstate_p state in vdd vdd pmos_lvt l=20n nfin=1
+Nstate_na state in foot vss nmos_lvt l=20n nfin=2
+Nstate_nb foot in vss vss nmos_lvt l=20n nfin=2
+Nout_p out state vdd vdd pmos_lvt l=20n nfin=3
+Nout_n out state vss vss nmos_lvt l=20n nfin=3
+Nfeedback_n vss out vss vss nmos_lvt l=20n nfin=1
+Nfeedback_p vdd out vdd vdd pmos_lvt l=20n nfin=2
+Cw_state state vss {wire_ff*cap_scale*1f}
+Cw_foot foot vss {wire_ff*cap_scale*1f}
+.ends fdiv_driver
+"""
+
+
 def wire(nets):
     return [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}" for net in nets]
 
 
 def clock(name, delay):
-    """A 250 MHz clock with 20 ps edges through 2 kOhm and two driver stages, as the reference buffer gives it.
+    """A 250 MHz clock with 20 ps edges through 2 kOhm and two driver stages.
 
     A pulse source straight on the driver's gates lost the time step at an edge at the fast corner.
     """
@@ -46,6 +72,32 @@ def clock(name, delay):
             f"R{name}_source {name}_pulse {name}_source 2k",
             f"X{name}_first vdd vss {name}_source {name}_mid pump_driver",
             f"X{name}_second vdd vss {name}_mid {name} pump_driver"]
+
+
+def reference(name, delay):
+    """The reference as the top buffers it: 20 ps pad edges through 1 kOhm, then the kit's INVx2 and INVx4."""
+    width = PERIOD / 2 - EDGE
+    return [f"V{name} {name}_pulse 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {PERIOD:.6g})",
+            f"R{name}_source {name}_pulse {name}_in 1k",
+            f"X{name}_first vss vdd {name}_in {name}_mid INVx2_ASAP7_75t_R",
+            f"X{name}_second vss vdd {name}_mid {name} INVx4_ASAP7_75t_R"]
+
+
+def divided(name, delay):
+    """fdiv as the divider drives it, from an inverted pulse through 2 kOhm and one inverting driver stage."""
+    width = PERIOD / 2 - EDGE
+    return [f"V{name} {name}_pulse 0 pulse({{vdd}} 0 {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {PERIOD:.6g})",
+            f"R{name}_source {name}_pulse {name}_source 2k",
+            f"X{name}_first vdd vss {name}_source {name}_mid pump_driver",
+            f"X{name}_second vdd vss {name}_mid {name} fdiv_driver"]
+
+
+def skew(data, ref, div, level, start=0.0):
+    """Mean delay of div's rising edges after ref's, at level, for edges after start."""
+    ref_edges = waves.crossings(data["time"], data[ref], level)
+    div_edges = waves.crossings(data["time"], data[div], level)
+    ref_edges, div_edges = ref_edges[ref_edges > start], div_edges[div_edges > start]
+    return pump_measure.edge_delay(ref_edges, div_edges, PERIOD)
 
 
 def code_lines(code, pump_en=1, pump_cal=0):
@@ -62,7 +114,8 @@ def dc_body(wave, vdd):
 
     At each vprop level the pump idles with both sources steered into dump, then both are switched to
     vprop (the net current is up minus down), then up alone (the up current). The trim part holds up on
-    at vcm and steps the code every 3 ns. Returns the deck's body and its averaging windows.
+    at vcm and steps the code every 3 ns. The last part idles at the loop's code with pump_cal low and
+    then high. Returns the deck's body and its averaging windows.
 
     The net current is read 0.15 to 0.35 ns after the switch-over. While both sources feed vprop, dump is
     cut off and the amplifier integrates whatever step the switches left on it, so later readings drift;
@@ -83,12 +136,19 @@ def dc_body(wave, vdd):
     trim = now + 1e-9
     up += [(trim, 0), (trim + EDGE, 1)]
     prop += [(trim - 0.5e-9, 0.35)]
-    stop = trim + 16 * step
-    codes = {k: [(0, (NOMINAL_CODE >> k) & 1), (trim, (NOMINAL_CODE >> k) & 1)] for k in range(4)}
+    codes = {k: [(0, (LOOP_CODE >> k) & 1), (trim, (LOOP_CODE >> k) & 1)] for k in range(4)}
     for code in range(16):
         windows.append(("trim", code, trim + (code + 1) * step - 1e-9, trim + (code + 1) * step))
         for k in range(4):
             codes[k] += [(trim + code * step + EDGE, (code >> k) & 1), (trim + (code + 1) * step, (code >> k) & 1)]
+    # calibration current: idle at the loop's code, pump_cal low and then high, 5 ns each
+    calibrate = trim + 16 * step
+    up += [(calibrate, 1), (calibrate + EDGE, 0)]
+    for k in range(4):
+        codes[k] += [(calibrate + EDGE, (LOOP_CODE >> k) & 1)]
+    cal = [(0, 0), (calibrate + 5e-9, 0), (calibrate + 5e-9 + EDGE, 1)]
+    windows += [("cal", 0, calibrate + 3e-9, calibrate + 5e-9), ("cal", 1, calibrate + 8e-9, calibrate + 10e-9)]
+    stop = calibrate + 10e-9
 
     def pwl(points, scale):
         return "pwl(" + " ".join(f"{t:.6g} {v * scale:.6g}" for t, v in points) + ")"
@@ -102,7 +162,8 @@ def dc_body(wave, vdd):
              "Xdnb vdd vss dn dnb pump_driver", "", "* CODES"]
     for k in range(4):
         lines += [f"Vicp{k} icp{k}_source 0 {pwl(codes[k], vdd)}", f"Rcode_icp{k} icp{k}_source icp{k} 2k"]
-    lines += ["Rcode_pump_en pump_en vdd 2k", "Rcode_pump_cal pump_cal vss 2k", "",
+    lines += ["Rcode_pump_en pump_en vdd 2k", f"Vpump_cal pump_cal_source 0 {pwl(cal, vdd)}",
+              "Rcode_pump_cal pump_cal_source pump_cal 2k", "",
               "* BLOCKS",
               "Xbias vdd vss vcm ibias vstn bias",
               "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
@@ -111,7 +172,7 @@ def dc_body(wave, vdd):
               f"Vprop vprop 0 {pwl(prop, 1)}", ""]
     lines += wire(["up_source", "up_mid", "up", "upb", "dn_source", "dn_mid", "dn", "dnb", "vcm", "ibias",
                    "vstn", "icp0", "icp1", "icp2", "icp3", "icp0_source", "icp1_source", "icp2_source",
-                   "icp3_source", "pump_en", "pump_cal"])
+                   "icp3_source", "pump_en", "pump_cal", "pump_cal_source"])
     lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 5p",
               "let iprop = i(vprop)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} iprop v(vcm)", ".endc"]
@@ -119,6 +180,7 @@ def dc_body(wave, vdd):
 
 
 def dc_figures(corner):
+    """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
     wave = "pump_dc.txt"
     body, windows = dc_body(wave, corner.vdd)
     ngspice.run(corner, "pump_dc", body)
@@ -136,16 +198,18 @@ def dc_figures(corner):
     idle = {level: found[("idle", level)] for level in VPROP_LEVELS}
     up = [found[("up", level)] - idle[level] for level in VPROP_LEVELS]
     net = [found[("both", level)] - idle[level] for level in VPROP_LEVELS]
-    trim_idle = idle[0.35]
-    trim = [found[("trim", code)] - trim_idle for code in range(16)]
+    trim = [found[("trim", code)] - idle[0.35] for code in range(16)]
     vcm = mean(*[(start, stop) for kind, key, start, stop in windows if kind == "idle" and key == 0.35][0],
                signal=data["v(vcm)"])
-    ratio, step = pump_measure.trim_figures(trim)
-    print(f"note: pump current by code (uA, vprop 0.35 V): {' '.join(f'{i * 1e6:.1f}' for i in trim)}")
-    for level, i_up, i_net in zip(VPROP_LEVELS, up, net):
-        print(f"note: vprop {level:.2f} V: up {i_up * 1e6:.2f} uA, up minus down {i_net * 1e6:.3f} uA")
-    return {"icp_ua": trim[NOMINAL_CODE] * 1e6, "icp_mismatch_pct": pump_measure.mismatch_pct(up, net),
-            "trim_ratio": ratio, "trim_step_max_pct": step, "vcm_v": vcm}
+    return {"trim": trim, "up": up, "net": net, "vcm": vcm, "cal": found[("cal", 1)] - found[("cal", 0)]}
+
+
+def filter_values(corner):
+    """R and C2 of the loop filter at this corner, read from the pump cell in the corner's netlist."""
+    scales = {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale, "wire_ff": corner.wire_ff}
+    text = corner.netlist.read_text()
+    return (pump_measure.element_value(text, "charge_pump", "Rprop", scales),
+            pump_measure.element_value(text, "charge_pump", "C2", scales))
 
 
 # MISMATCH NETLISTS
@@ -167,20 +231,27 @@ def seed_corners(corner):
 # BBPD BALANCE POINT
 
 def search_body(probes, wave):
-    """One BBPD per seed, each fed its own reference and div, div delayed by that seed's probe."""
-    lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+    """One BBPD per seed, each fed its own buffered reference and fdiv, fdiv delayed by that seed's probe.
+
+    The PFD's inputs load both clocks as in the top.
+    """
+    lines = [DRIVER, FDIV_DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* PFD RESET, let go well before the edges",
+             f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} 10p {{vdd}} {10e-12 + EDGE:.6g} 0)",
+             "Rpfd_rst pfd_rst_source pfd_rst 2k", ""] + wire(["pfd_rst", "pfd_rst_source"])
+    probed = []
     for seed, delay in probes.items():
         lines += [f"* SEED {seed}"]
-        lines += [line.replace("ref", f"ref{seed}") for line in clock("ref", SEARCH_EDGE)]
-        lines += [line.replace("div", f"div{seed}") for line in clock("div", SEARCH_EDGE + delay)]
+        lines += reference(f"ref{seed}", SEARCH_EDGE) + divided(f"div{seed}", SEARCH_EDGE + delay)
         lines += [f"Xbbpd{seed} vdd vss ref{seed} div{seed} late{seed} bbpd_seed{seed}",
-                  f"Clate{seed} late{seed} vss 1f"]
-        lines += wire([f"ref{seed}_source", f"ref{seed}_mid", f"ref{seed}", f"div{seed}_source", f"div{seed}_mid",
-                       f"div{seed}", f"late{seed}"])
+                  f"Clate{seed} late{seed} vss 1f",
+                  f"Xpfd{seed} vdd vss ref{seed} div{seed} up{seed} upb{seed} dn{seed} dnb{seed} pfd_rst pfd"]
+        lines += wire([f"ref{seed}_in", f"ref{seed}_mid", f"ref{seed}", f"div{seed}_source", f"div{seed}_mid",
+                       f"div{seed}", f"late{seed}", f"up{seed}", f"upb{seed}", f"dn{seed}", f"dnb{seed}"])
+        probed += [f"v(late{seed})", f"v(ref{seed})", f"v(div{seed})"]
     stop = SEARCH_EDGE + SEARCH_READ
     lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.4g} 0 1p",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave} " + " ".join(f"v(late{seed})" for seed in probes), ".endc"]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} " + " ".join(probed), ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -199,9 +270,10 @@ def renamed_netlist(corner, seeded):
 
 
 def balance_points(corner, seeded):
-    """Delay of div after ref, in seconds, at which each seed's BBPD flips from early to late."""
+    """Each seed's BBPD balance as (delay of the fdiv source, delay of fdiv after ref at the BBPD's inputs)."""
     search_corner = renamed_netlist(corner, seeded)
     searches = {seed: pump_measure.Bisection(SEARCH_LOW, SEARCH_HIGH, SEARCH_RESOLUTION) for seed in seeded}
+    chain = {}
     for run in range(40):
         if all(search.done for search in searches.values()):
             break
@@ -209,7 +281,8 @@ def balance_points(corner, seeded):
         wave = f"search_{run}.txt"
         ngspice.run(search_corner, f"search_{run}", search_body(probes, wave))
         data = waves.read(search_corner.folder / wave)
-        for seed in probes:
+        for seed, delay in probes.items():
+            chain[seed] = skew(data, f"v(ref{seed})", f"v(div{seed})", corner.vdd / 2) - delay
             level = data[f"v(late{seed})"][-1]
             if abs(level - corner.vdd / 2) < 0.3 * corner.vdd:
                 searches[seed].undecided()
@@ -217,23 +290,26 @@ def balance_points(corner, seeded):
                 searches[seed].update(level > corner.vdd / 2)
     else:
         raise BenchError("the balance search did not converge in 40 runs")
-    return {seed: search.value for seed, search in searches.items()}
+    return {seed: (search.value, search.value + chain[seed]) for seed, search in searches.items()}
 
 
-# LOCK POINT RIPPLE
+# LOCK RUNS
 
-def lock_body(delay, wave):
-    """PFD, pump, BBPD and bias at the balance point, with a stand-in for the ring's varactors on vprop."""
+def lock_body(delay, wave, code=LOOP_CODE):
+    """PFD, pump, BBPD and bias with fdiv's source delay fixed, and a stand-in for the ring's varactors on vprop."""
     start = 1e-9
     stop = start + LOCK_CYCLES * PERIOD
-    lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CLOCKS"]
-    lines += clock("ref", start) + clock("div", start + delay)
-    lines += ["", "* CODES"] + code_lines(NOMINAL_CODE)
+    lines = [DRIVER, FDIV_DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CLOCKS"]
+    lines += reference("ref", start) + divided("div", start + delay)
+    lines += ["", "* CODES"] + code_lines(code)
     lines += ["", "* BLOCKS",
               "Xbias vdd vss vcm ibias vstn bias",
               "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
               "Vstarve_load vstn_load 0 0.35",
-              "Xpfd vdd vss ref div up upb dn dnb pfd",
+              "Xpfd vdd vss ref div up upb dn dnb pfd_rst pfd",
+              "* the logic lets the PFD go in the low half of the reference before the first edge",
+              f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} {start / 2:.6g} {{vdd}} {start / 2 + EDGE:.6g} 0)",
+              "Rpfd_rst pfd_rst_source pfd_rst 2k",
               "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
               "Xbbpd vdd vss ref div late bbpd",
               "Clate late vss 1f",
@@ -241,76 +317,176 @@ def lock_body(delay, wave):
               "* stalled the operating point at the fast corner and showed only about 3 fF, far below their",
               "* capacitance averaged over the swing",
               "Cvaractors vprop vss 30f", ""]
-    lines += wire(["ref_source", "ref_mid", "ref", "div_source", "div_mid", "div", "up", "upb", "dn", "dnb",
-                   "vcm", "ibias", "vstn", "vprop", "late", "icp0", "icp1", "icp2", "icp3", "pump_en", "pump_cal"])
-    # The PFD's idle state as a starting guess: one seed's operating point at the fast corner did not solve
-    # without it, the reset loop having no settled state with both outputs high.
-    lines += [".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.upbar)={vdd} v(xpfd.dnbar)={vdd} "
-              "v(xpfd.rst)=0 v(xpfd.uhold)={vdd} v(xpfd.dhold)={vdd}"]
+    lines += wire(["ref_in", "ref_mid", "ref", "div_source", "div_mid", "div", "up", "upb", "dn", "dnb",
+                   "vcm", "ibias", "vstn", "vprop", "late", "icp0", "icp1", "icp2", "icp3", "pump_en", "pump_cal",
+                   "pfd_rst", "pfd_rst_source"])
     # Ceilings of 5 and 3 ps lost the time step at a clock edge; 1 ps runs clean.
     # xmu=0.45 adds a little damping to trap, without which a search run at the fast corner stopped at an edge.
     # A 10 GOhm shunt on every node lets the operating point solve with the latches of the PFD and BBPD.
     lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 1p",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave} v(vprop) v(up) v(dn)", ".endc"]
+              f"wrdata {wave} v(vprop) v(vcm) v(up) v(dn) v(ref) v(div)", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def lock_run(corner, seed, delay):
-    wave = f"lock_seed{seed}.txt"
-    ngspice.run(corner, f"lock_seed{seed}", lock_body(delay, wave))
+def lock_run(corner, name, delay):
+    """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs)."""
+    wave = f"{name}.txt"
+    ngspice.run(corner, name, lock_body(delay, wave))
     data = waves.read(corner.folder / wave)
-    amplitude = pump_measure.fundamental(data["time"], data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
-    reset = pump_measure.overlap(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2)
-    return amplitude, reset
+    time = data["time"]
+    amplitude = pump_measure.fundamental(time, data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
+    reset = pump_measure.overlap(time, data["v(up)"], data["v(dn)"], corner.vdd / 2)
+    last = time[-1] - RIPPLE_PERIODS * PERIOD
+    inside = time >= last
+    held = float(np.trapezoid(data["v(vprop)"][inside] - data["v(vcm)"][inside], time[inside])
+                 / (time[inside][-1] - time[inside][0]))
+    offset = skew(data, "v(ref)", "v(div)", corner.vdd / 2, last - PERIOD / 2)
+    return amplitude, reset, held, offset
+
+
+def pfd_pump_balance(corner, first, first_run):
+    """Delay of fdiv after ref at the PFD's inputs at which vprop holds at vcm, by secant steps of lock runs.
+
+    first is a source delay already run, and first_run its lock_run result.
+    """
+    points = [(first_run[3], first_run[2])]
+    delay = first + BALANCE_PROBE
+    for step in range(BALANCE_STEPS):
+        result = lock_run(corner, f"balance_{step}", delay)
+        points.append((result[3], result[2]))
+        estimate = pump_measure.zero_crossing(points[-2:])
+        # the source delay that puts the inputs at the estimate, through the last two runs' chain skew
+        delay = delay + (estimate - result[3])
+    return pump_measure.zero_crossing(points[-2:]), points
+
+
+# PUMP RESTART
+
+def restart_body(wave):
+    """Pump at the loop's code with both sources idle and vprop forced to 0.35 V; pump_en rises at RESTART_AT."""
+    lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* IDLE SWITCH DRIVE",
+             "Rup up vss 2k", "Rupb upb vdd 2k", "Rdn dn vss 2k", "Rdnb dnb vdd 2k", "", "* CODES"]
+    lines += [line for line in code_lines(LOOP_CODE) if "pump_en" not in line]
+    lines += [f"Vpump_en pump_en_source 0 pwl(0 0 {RESTART_AT:.6g} 0 {RESTART_AT + EDGE:.6g} {{vdd}})",
+              "Rcode_pump_en pump_en_source pump_en 2k", "",
+              "* BLOCKS",
+              "Xbias vdd vss vcm ibias vstn bias",
+              "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
+              "Vstarve_load vstn_load 0 0.35",
+              "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
+              "Vprop vprop 0 0.35", ""]
+    lines += wire(["up", "upb", "dn", "dnb", "vcm", "ibias", "vstn", "icp0", "icp1", "icp2", "icp3", "pump_en",
+                   "pump_en_source", "pump_cal"])
+    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control",
+              "save v(pump_en) @n.xpump.nup_src[ids] @n.xpump.ndn_src[ids]",
+              f"tran 5p {RESTART_AT + RESTART_RUN:.6g} 0 5p",
+              "let iup = abs(@n.xpump.nup_src[ids])", "let idn = abs(@n.xpump.ndn_src[ids])",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(pump_en) iup idn", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def restart(corner):
+    """Time from pump_en's rise at mid-rail until the slower of the up and down sources holds 90% of its current."""
+    wave = "pump_restart.txt"
+    ngspice.run(corner, "pump_restart", restart_body(wave))
+    data = waves.read(corner.folder / wave)
+    enable = waves.crossings(data["time"], data["v(pump_en)"], corner.vdd / 2)
+    if enable.size != 1:
+        raise BenchError(f"pump_en crossed mid-rail {enable.size} times in the restart deck, not once")
+    times = {source: pump_measure.restart_time(data["time"], data[source], enable[0], RESTART_SETTLED)
+             for source in ("iup", "idn")}
+    return pump_measure.worst(times)
 
 
 # KVCO
 
 def oscillator_gain(corner):
-    """Kvco_p in Hz/V at vcm, from the ring's own runs at the band that holds 6.0 GHz."""
-    try:
-        from bench import ring
-    except ImportError:
-        print(f"note: kvco_mhz_per_v is provisional, {PROVISIONAL_KVCO / 1e6:.0f} MHz/V assumed: bench.ring is missing")
-        return PROVISIONAL_KVCO
+    """Kvco_p in Hz/V at vcm and the integral unit in Hz, from the ring's own runs in the band that holds 6.0 GHz."""
+    from bench import ring
     found = ring.find_codes(corner, 6.0e9, name="pump_find")
     codes = ring.Codes(found["coarse"], found["fine"], found["integ"])
     gain = ring.kvco(corner, codes, name="pump_kvco")
-    print(f"note: Kvco_p from ring runs at codes {codes.coarse}/{codes.fine}/{codes.integ}, vprop 0.35 V")
-    return gain
+    unit = found["f_at_integ"] - found["f_at_next"]
+    print(f"note: Kvco_p and the integral unit from ring runs at codes {codes.coarse}/{codes.fine}/{codes.integ}, "
+          f"vprop 0.35 V")
+    return gain, unit
+
+
+# FIGURES FOR THE LOOP MODEL
+
+def block_figures(corner):
+    """pump.* and bbpd.* entries of blocks.json at this corner, nominal devices, SI units."""
+    dc = dc_figures(corner)
+    resistance, capacitance = filter_values(corner)
+    balance = balance_points(corner, {0: corner})[0]
+    nominal = lock_run(corner, "lock_seed0", balance[0])
+    pfd_pump, _ = pfd_pump_balance(corner, balance[0], nominal)
+    _, restart_s = restart(corner)
+    return {
+        "pump": {"icp_a": dc["trim"], "r_ohm": resistance, "c2_f": capacitance, "cal_a": dc["cal"],
+                 "vcm_v": dc["vcm"], "reset_pulse_s": nominal[1], "pfd_pump_offset_s": pfd_pump,
+                 "mismatch_pct": pump_measure.mismatch_pct(dc["up"], dc["net"]), "restart_s": restart_s},
+        "bbpd": {"offset_s": balance[1]},
+    }
 
 
 def main():
     corner = ngspice.Corner.from_env()
-    figures = dc_figures(corner)
+
+    # CURRENTS
+    dc = dc_figures(corner)
+    resistance, _ = filter_values(corner)
+    ratio, step = pump_measure.trim_figures(dc["trim"])
+    print(f"note: pump current by code (uA, vprop 0.35 V): {' '.join(f'{i * 1e6:.1f}' for i in dc['trim'])}")
+    for level, i_up, i_net in zip(VPROP_LEVELS, dc["up"], dc["net"]):
+        print(f"note: vprop {level:.2f} V: up {i_up * 1e6:.2f} uA, up minus down {i_net * 1e6:.3f} uA")
+    restart_source, restart_s = restart(corner)
+    print(f"note: restart after pump_en is set by the {'up' if restart_source == 'iup' else 'down'} source")
+
+    # BBPD BALANCE OVER THE SEEDS
     corners = seed_corners(corner)
     balance = balance_points(corner, corners)
-    nominal = balance.pop(0)
+    nominal_source, nominal = balance.pop(0)
 
+    # LOCK RUNS
     # Spur: the vprop ripple's fundamental at 250 MHz, from an FFT over whole reference periods in
     # lock, frequency-modulates the oscillator with beta = Kvco_p A1 / f_ref; each sideband is beta/2.
-    amplitude, reset = lock_run(corner, 0, nominal)
-    amplitudes = {}
-    for seed in SEEDS:
-        amplitudes[seed], _ = lock_run(corners[seed], seed, balance[seed])
-    kvco = oscillator_gain(corner)
+    locked = lock_run(corner, "lock_seed0", nominal_source)
+    amplitudes = {seed: lock_run(corners[seed], f"lock_seed{seed}", balance[seed][0])[0] for seed in SEEDS}
+    pfd_pump, points = pfd_pump_balance(corner, nominal_source, locked)
+    kvco, unit = oscillator_gain(corner)
     spurs = {seed: pump_measure.spur_dbc(kvco, amplitudes[seed], F_REF) for seed in SEEDS}
     worst_seed, spur = pump_measure.worst(spurs)
-    offset_seed, _ = pump_measure.worst({seed: abs(value) for seed, value in balance.items()})
-    deviations = np.array([balance[seed] - nominal for seed in SEEDS])
-    print(f"note: balance points (ps): nominal {nominal * 1e12:.2f}, "
-          + ", ".join(f"seed {seed} {balance[seed] * 1e12:.2f}" for seed in SEEDS))
-    print(f"note: ripple fundamental (mV): nominal {amplitude * 1e3:.3f}, "
+    deviations = np.array([balance[seed][1] - nominal for seed in SEEDS])
+    print(f"note: BBPD balance at its inputs (ps): nominal {nominal * 1e12:.2f}, "
+          + ", ".join(f"seed {seed} {balance[seed][1] * 1e12:.2f}" for seed in SEEDS))
+    print(f"note: ripple fundamental (mV): nominal {locked[0] * 1e3:.3f}, "
           + ", ".join(f"seed {seed} {amplitudes[seed] * 1e3:.3f}" for seed in SEEDS))
-    print(f"note: worst spur at seed {worst_seed}")
-    figures.update({
+    print("note: vprop above vcm against fdiv after ref at the inputs: "
+          + ", ".join(f"{held * 1e3:.2f} mV at {delay * 1e12:.2f} ps" for delay, held in points))
+    print(f"note: worst spur at seed {worst_seed}; lock runs, spur and icp at trim code {LOOP_CODE}")
+
+    figures = {
         "spur_dbc": spur,
         "kvco_mhz_per_v": kvco / 1e6,
-        "static_offset_ps": abs(balance[offset_seed]) * 1e12,
-        "pfd_reset_ps": reset * 1e12,
+        "bbpd_balance_ps": nominal * 1e12,
         "bbpd_offset_ps": 3 * float(np.sqrt(np.mean(deviations ** 2))) * 1e12,
-    })
+        "pfd_pump_balance_ps": pfd_pump * 1e12,
+        "lock_vprop_offset_mv": resistance * dc["trim"][LOOP_CODE] * (nominal - pfd_pump) / PERIOD * 1e3,
+        "pfd_reset_ps": locked[1] * 1e12,
+        "icp_loop_code": LOOP_CODE,
+        "icp_at_loop_code_ua": dc["trim"][LOOP_CODE] * 1e6,
+        "icp_mismatch_pct": pump_measure.mismatch_pct(dc["up"], dc["net"]),
+        "trim_ratio": ratio,
+        "trim_step_max_pct": step,
+        "vcm_v": dc["vcm"],
+        "cal_ua": dc["cal"] * 1e6,
+        "cal_step_mv": dc["cal"] * resistance * 1e3,
+        "cal_codes": kvco * dc["cal"] * resistance / unit,
+        "restart_ns": restart_s * 1e9,
+    }
     ngspice.report(figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -200,3 +200,89 @@ def overlap(time, first, second, level):
     if not spans:
         raise BenchError("the two signals are never high together for a whole span")
     return float(np.mean(spans))
+
+
+def edge_delay(first, second, period):
+    """Mean delay of each edge of second after the nearest edge of first; every pair must lie within period / 4."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.size == 0 or second.size == 0:
+        raise BenchError("edge_delay needs edges in both signals")
+    nearest = np.abs(second[:, None] - first[None, :]).argmin(axis=1)
+    delays = second - first[nearest]
+    if np.any(np.abs(delays) > period / 4):
+        raise BenchError("an edge lies more than a quarter period from every edge of the other signal")
+    return float(np.mean(delays))
+
+
+def zero_crossing(points):
+    """x at which a straight line through (x, y) points crosses y = 0; y must rise with x."""
+    if len(points) < 2:
+        raise BenchError("a zero crossing needs two or more points")
+    x, y = np.array(points, float).T
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise BenchError("a point of the zero crossing is not a number")
+    if np.ptp(x) == 0:
+        raise BenchError("the points of the zero crossing share one x")
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope <= 0:
+        raise BenchError(f"the line falls (slope {slope:.4g}) where it must rise")
+    return float(-intercept / slope)
+
+
+def restart_time(time, current, start, settled):
+    """Time from start until current last rises through 90% of its final value.
+
+    The final value is the mean over the last settled seconds, which must hold within 1% of the mean over
+    the same span before them, and must be positive.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 4 or not np.all(np.diff(time) > 0):
+        raise BenchError("restart_time needs a rising time axis and as many values")
+    if not time[0] <= start < time[-1] - 2 * settled:
+        raise BenchError("the record does not hold the start and two settled spans after it")
+    last = time >= time[-1] - settled
+    before = (time >= time[-1] - 2 * settled) & ~last
+    final, earlier = float(np.mean(current[last])), float(np.mean(current[before]))
+    if final <= 0:
+        raise BenchError("the current never starts")
+    if abs(final - earlier) > 0.01 * final:
+        raise BenchError(f"the current has not settled: {earlier:.4g} then {final:.4g}")
+    after = time >= start
+    below = np.nonzero(after & (current < 0.9 * final))[0]
+    if below.size == 0:
+        return 0.0
+    k = below[-1]
+    if k + 1 >= time.size:
+        raise BenchError("the current ends below 90% of its final value")
+    share = (0.9 * final - current[k]) / (current[k + 1] - current[k])
+    return float(time[k] + share * (time[k + 1] - time[k]) - start)
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"^(\{)?\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\s*((?:\*\s*[a-z_]\w*\s*)*)(?(1)\})$", re.I)
+
+
+def element_value(text, cell, name, params):
+    """Value of a two-terminal element of a subcircuit, written as a number or {number*param*...}."""
+    inside = False
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == name.lower():
+            if len(words) != 4:
+                raise BenchError(f"{name} in {cell} can't be read: {line.strip()}")
+            found = VALUE.match(words[3])
+            if not found:
+                raise BenchError(f"value of {name} in {cell} can't be read: {words[3]}")
+            value = float(found[2]) * SUFFIX.get((found[3] or "").lower(), 1.0)
+            for param in re.findall(r"[a-z_]\w*", found[4] or "", re.I):
+                if param.lower() not in params:
+                    raise BenchError(f"{name} in {cell} uses {param}, which is not given")
+                value *= params[param.lower()]
+            return value
+    raise BenchError(f"no element {name} in subcircuit {cell}")

@@ -64,11 +64,13 @@ Noff_pbias pbias pump_en vdd vdd pmos_rvt l=20n nfin=2
 Noff_nbias nbias pump_off vss vss nmos_rvt l=20n nfin=1
 
 * CALIBRATION CURRENT
-* one fin of the DAC, mirrored 4:1, gives an eighth of the DAC's fin current
+* one fin of the DAC, mirrored 1:1: about 85 mV on vprop through R at every corner, six to seven
+* integral codes, which gain trim can read to a few percent
 Ncal_src calsrc ibias vss vss nmos_rvt l=40n nfin=1
 Ncal_sw calgate pump_cal calsrc vss nmos_lvt l=20n nfin=1
 Ncal_diode calgate calgate vdd vdd pmos_rvt l=40n nfin=4
-Ncal_out vprop calgate vdd vdd pmos_rvt l=40n nfin=1
+* four fins as the diode; at vprop 0.45 V it still has 0.2 V across it at the slow corner
+Ncal_out vprop calgate vdd vdd pmos_rvt l=40n nfin=4
 * holds the output device off, so no leakage reaches vprop
 Ncal_off calgate pump_cal vdd vdd pmos_rvt l=20n nfin=1
 

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref div up upb dn dnb
+.subckt pfd vdd vss ref div up upb dn dnb clear
 
 * UP FLIP-FLOP
 * dynamic resettable stage with its data input tied high; uhold precharges while ref is low
@@ -32,11 +32,16 @@ Ndnb_ip dnb dn vdd vdd pmos_rvt l=20n nfin=3
 Ndnb_in dnb dn vss vss nmos_rvt l=20n nfin=2
 
 * RESET
-* NAND of up and dn and one inverter set the reset pulse
-Nreset_pa both up vdd vdd pmos_rvt l=20n nfin=1
-Nreset_pb both dn vdd vdd pmos_rvt l=20n nfin=1
+* NAND of up and dn and one inverter set the reset pulse. clear high pulls both low, which holds
+* both flip-flops idle while the logic keeps the dividers stopped.
+* two fins in series with the NAND's pull-up, which lengthens the pulse by less than a picosecond
+Nclear_p bothtop clear vdd vdd pmos_rvt l=20n nfin=2
+Nreset_pa both up bothtop vdd pmos_rvt l=20n nfin=1
+Nreset_pb both dn bothtop vdd pmos_rvt l=20n nfin=1
 Nreset_na both up rmid vss nmos_rvt l=20n nfin=2
 Nreset_nb rmid dn vss vss nmos_rvt l=20n nfin=2
+* one fin, static: it only holds both low with the pull-up cut off
+Nclear_n both clear vss vss nmos_rvt l=20n nfin=1
 * single fins on the four reset gates: two fins left the pulse at 24 ps at the fast corner
 Nrst_p rst both vdd vdd pmos_rvt l=20n nfin=1
 Nrst_n rst both vss vss nmos_rvt l=20n nfin=1
@@ -51,6 +56,7 @@ Cw_dhold dhold vss {wire_ff*cap_scale*1f}
 Cw_dnbar dnbar vss {wire_ff*cap_scale*1f}
 Cw_dfoot dfoot vss {wire_ff*cap_scale*1f}
 Cw_both both vss {wire_ff*cap_scale*1f}
+Cw_bothtop bothtop vss {wire_ff*cap_scale*1f}
 Cw_rmid rmid vss {wire_ff*cap_scale*1f}
 Cw_rst rst vss {wire_ff*cap_scale*1f}
 .ends pfd

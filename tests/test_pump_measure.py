@@ -214,3 +214,121 @@ def test_no_overlap_fails():
     up = np.where(time < 1e-9, 0.7, 0.0)
     with pytest.raises(BenchError):
         pump_measure.overlap(time, up, 0.7 - up, 0.35)
+
+
+# EDGE DELAY
+
+def test_edge_delay_of_known_edges_in_both_orders():
+    ref = np.array([1e-9, 5e-9, 9e-9])
+    div = ref + 12e-12
+    assert pump_measure.edge_delay(ref, div, 4e-9) == pytest.approx(12e-12)
+    assert pump_measure.edge_delay(div, ref, 4e-9) == pytest.approx(-12e-12)
+
+
+def test_edge_delay_refuses_edges_far_apart_or_missing():
+    with pytest.raises(BenchError):
+        pump_measure.edge_delay([1e-9], [2.5e-9], 4e-9)
+    with pytest.raises(BenchError):
+        pump_measure.edge_delay([], [1e-9], 4e-9)
+
+
+# PFD-PUMP BALANCE
+
+def test_zero_crossing_of_a_known_line_in_both_orders():
+    # 0.6 mV a picosecond, zero at -13 ps
+    points = [(d * 1e-12, 0.6e-3 * (d + 13)) for d in (0.0, 10.0, -12.5)]
+    assert pump_measure.zero_crossing(points) == pytest.approx(-13e-12, abs=1e-16)
+    assert pump_measure.zero_crossing(points[::-1]) == pytest.approx(-13e-12, abs=1e-16)
+
+
+def test_zero_crossing_refuses_a_falling_line():
+    with pytest.raises(BenchError):
+        pump_measure.zero_crossing([(0.0, 1e-3), (10e-12, -5e-3)])
+
+
+def test_zero_crossing_refuses_garbled_points():
+    with pytest.raises(BenchError):
+        pump_measure.zero_crossing([(0.0, 1e-3)])
+    with pytest.raises(BenchError):
+        pump_measure.zero_crossing([(0.0, 1e-3), (0.0, 2e-3)])
+    with pytest.raises(BenchError):
+        pump_measure.zero_crossing([(0.0, 1e-3), (1e-12, float("nan"))])
+
+
+# PUMP RESTART
+
+def restart_wave(tau, start=2e-9, final=70e-6):
+    time = np.arange(0, 150e-9, 5e-12)
+    current = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, current
+
+
+def test_restart_of_a_known_exponential():
+    time, current = restart_wave(10e-9)
+    assert pump_measure.restart_time(time, current, 2e-9, 10e-9) == pytest.approx(10e-9 * math.log(10), rel=1e-3)
+
+
+def test_restart_shows_a_factor_of_two():
+    slow = pump_measure.restart_time(*restart_wave(12e-9), 2e-9, 10e-9)
+    fast = pump_measure.restart_time(*restart_wave(6e-9), 2e-9, 10e-9)
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_restart_takes_the_last_rise_through_ninety_percent():
+    time, current = restart_wave(2e-9)
+    dip = (time > 20e-9) & (time < 30e-9)
+    current = np.where(dip, 0.5 * current, current)
+    assert pump_measure.restart_time(time, current, 2e-9, 10e-9) == pytest.approx(28e-9, abs=10e-12)
+
+
+def test_worst_restart_in_both_orders():
+    times = {"iup": pump_measure.restart_time(*restart_wave(3e-9), 2e-9, 10e-9),
+             "idn": pump_measure.restart_time(*restart_wave(12e-9), 2e-9, 10e-9)}
+    assert pump_measure.worst(times)[0] == "idn"
+    assert pump_measure.worst(dict(reversed(list(times.items()))))[0] == "idn"
+
+
+def test_restart_refuses_a_current_still_moving_or_dead():
+    time, current = restart_wave(60e-9)
+    with pytest.raises(BenchError):
+        pump_measure.restart_time(time, current, 2e-9, 10e-9)
+    with pytest.raises(BenchError):
+        pump_measure.restart_time(time, np.zeros_like(time), 2e-9, 10e-9)
+    with pytest.raises(BenchError):
+        pump_measure.restart_time(time[:10], current[:10], 2e-9, 10e-9)
+
+
+# LOOP FILTER VALUES
+
+def test_filter_values_from_a_netlist():
+    text = (CASES / "pump_filter.sp").read_text()
+    scales = {"res_scale": 1.2, "cap_scale": 0.8}
+    assert pump_measure.element_value(text, "charge_pump", "Rprop", scales) == pytest.approx(40.8e3)
+    assert pump_measure.element_value(text, "charge_pump", "C2", scales) == pytest.approx(80e-15)
+    assert pump_measure.element_value(text, "charge_pump", "Cdump", scales) == pytest.approx(50e-15)
+    assert pump_measure.element_value(text, "other", "Rprop", scales) == pytest.approx(1e6)
+
+
+def test_filter_values_refuse_a_garbled_or_missing_element():
+    text = (CASES / "pump_filter_garbled.sp").read_text()
+    with pytest.raises(BenchError):
+        pump_measure.element_value(text, "charge_pump", "Rprop", {"res_scale": 1.0})
+    with pytest.raises(BenchError):
+        pump_measure.element_value(text, "charge_pump", "C2", {"cap_scale": 1.0})
+    with pytest.raises(BenchError):
+        pump_measure.element_value(text, "charge_pump", "C3", {"cap_scale": 1.0})
+
+
+# FIGURES FOR THE LOOP MODEL
+
+def test_block_figure_functions_import_without_running(monkeypatch):
+    import importlib
+    import subprocess
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a simulation ran at import time")
+
+    monkeypatch.setattr(subprocess, "run", refuse)
+    for name in ("bench.pump", "bench.div"):
+        module = importlib.reload(importlib.import_module(name))
+        assert callable(module.block_figures)
