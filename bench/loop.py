@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from bench import cosim, loop_measure, ngspice, ring, waves
+from bench import cosim, loop_measure, ngspice, pump, ring, waves
 from bench.ngspice import BenchError
 
 TARGET = 6.0e9
@@ -24,23 +24,37 @@ OPERATING_POINT = {"vcm": "vcm", "vstn": "vstn"}
 # do at the tracking gain in 50 decisions.
 KI_SHIFT = 4
 ACCUMULATOR_OFFSET = 2.0
-ICP_TRIM = 8
+ICP_TRIM = pump.LOOP_CODE
 
-# At 3.3 ps the co-simulated logic's events at the reference edges leave ngspice a time step too
-# small to take, now and then. 2 ps mostly runs through, and run() halves it for a deck that does not.
-STEP = 2e-12
+# Newton fails at the BBPD's latch at the fast corner, where a conducting latch device passes through
+# zero drain voltage near ground, and then no step is small enough. With a 2 ps ceiling that happened
+# within the first 12 ns of a run; 1.5 ps and 1 ps ran through the same edge.
+STEP = 1.5e-12
+
+# Integration method and step ceiling, tried in order. The ring's frequency in the deck depends on both
+# (damped trap runs it about 0.2% away from plain trap), so a deck that loses its time step is not run
+# again alone: the presets and the first-edge run are found again with the next setting as well.
+NUMERICS = (("trap", STEP), ("trap", 1e-12), ("gear", 1e-12))
 
 # The ring runs about 7 MHz slow over its first nanosecond while its swing builds up
 RING_START = 1e-9
 
-# Decks that ngspice had to run again with other settings
+# Levels of p1, as shares of vdd, from which the ring starts. At the fast corner the operating point of one
+# first-edge deck failed with both solvers from 0.3 and solved from 0.25 and from 0.35.
+START_LEVELS = (0.3, 0.25, 0.35)
+
+# Decks that ngspice had to run again with another solver, and settings given up after a lost time step
 retries = 0
 
 # The logic holds the dividers in reset for the first nanosecond while the oscillator starts
 RELEASE_PS = 1000
 
 TOP = ("vdd vss ref_in clk_out ref_clk fdiv bb_late coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3 "
-       + " ".join(f"integ{k}" for k in range(64)) + " icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst")
+       + " ".join(f"integ{k}" for k in range(64)) + " icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst")
+
+
+class StepLost(BenchError):
+    """A deck lost its time step with the current integration setting."""
 
 
 def fixed_codes(coarse, fine, units, pump_en):
@@ -51,7 +65,7 @@ def fixed_codes(coarse, fine, units, pump_en):
     bits |= {f"icp{k}": (ICP_TRIM >> k) & 1 for k in range(4)}
     # dividers held in reset, as the logic holds them while the loop is open: in reset they have one
     # operating point, where a free Johnson counter at -40 C gives ngspice none
-    bits |= {"pump_en": pump_en, "pump_cal": 0, "ratio0": 0, "ratio1": 1, "div_rst": 1}
+    bits |= {"pump_en": pump_en, "pump_cal": 0, "ratio0": 0, "ratio1": 1, "div_rst": 1, "pfd_rst": 1}
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
@@ -70,10 +84,7 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
         "* CODE DRIVERS", drivers, "",
         "* Start the ring off balance, so that it oscillates from the first step. A ring node forced to a",
         "* rail stops the operating point from converging.",
-        "* The PFD's keeper loops rest at their balance point in the operating point, and one of them then",
-        "* falls to an active output that pumps vprop to the rail before the first edge. Start it idle;",
-        "* .nodeset does not hold it there.",
-        f".ic v(xdut.p1)={0.3 * vdd:.4g} v(xdut.up)=0 v(xdut.dn)=0",
+        ".ic v(xdut.p1)={start}",
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path. It draws 3.5 nA from vprop, and it takes the tuning divider",
         "* from a half to 0.476 of vprop, which the presets found in this deck include.",
@@ -96,40 +107,36 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, body, probes=()):
-    """Run a deck with KLU and damped trap, and retry it at most twice.
+def run(corner, name, body, probes=(), numerics=NUMERICS[0], starts=START_LEVELS):
+    """Run a deck with the given integration setting; return its log, its wave and the ring's start level used.
 
-    A failed operating point is retried with the sparse solver, which converged where KLU's pivoting did
-    not. A time step lost at a reference edge, where the BBPD latch regenerates, is retried with Gear
-    integration, and a second loss halves the step as well.
+    A failed operating point is run again with the sparse solver, which converged where KLU's pivoting did
+    not, and then from the next start level of the ring. A lost time step raises StepLost, for the caller to
+    move to the next setting.
     """
     global retries
+    method, tmax = numerics
     wave = corner.folder / f"{name}.txt"
-    body = body.replace("{wave}", wave.name)
-    solver, method, tmax = ".options klu", "trap", STEP
-    for attempt in range(3):
-        trial = name if attempt == 0 else f"{name}_retry{attempt}"
-        text = body.replace("{solver}", solver).replace("{method}", method).replace("{tmax}", f"{tmax:.4g}")
+    body = body.replace("{wave}", wave.name).replace("{method}", method).replace("{tmax}", f"{tmax:.4g}")
+    trials = [(start, solver) for start in starts for solver in (".options klu", "")]
+    for attempt, (start, solver) in enumerate(trials):
+        trial = name + ("" if solver else "_sparse") + (f"_start{start:g}" if start != starts[0] else "")
+        text = body.replace("{solver}", solver).replace("{start}", f"{start * corner.vdd:.4g}")
         try:
             log = ngspice.run(corner, trial, text)
             break
         except BenchError as error:
-            if attempt == 2:
+            if "Timestep too small" in str(error):
+                raise StepLost(str(error)) from None
+            if "op failed" not in str(error) or attempt == len(trials) - 1:
                 raise
             retries += 1
-            if "op failed" in str(error):
-                solver = ""
-            elif "Timestep too small" in str(error):
-                tmax = tmax / 2 if method == "gear" else tmax
-                method = "gear"
-            else:
-                raise
-    return log, waves.read(wave) if probes else None
+    return log, waves.read(wave) if probes else None, start
 
 
 def operating_point(corner):
     """Levels that the bias cell and the loop filter give in the whole deck at rest, pump off."""
-    log, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, [], "op"))
+    log, _, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, [], "op"))
     values = ngspice.values(log)
     found = {net: values.get(f"{net}_level") for net in OPERATING_POINT}
     if None in found.values():
@@ -137,25 +144,32 @@ def operating_point(corner):
     return found
 
 
-def deck_frequency(corner, coarse, fine, units, name):
-    """Oscillator frequency in the whole deck at fixed codes, pump off so that vprop rests at vcm."""
+def deck_frequency(corner, coarse, fine, units, name, numerics, push=0.0):
+    """Oscillator frequency in the whole deck at fixed codes, pump off so that vprop rests at vcm.
+
+    push (A) is a steady current into vprop, which moves it by push x R. Returns the frequency and the mean of
+    vprop over the same span.
+    """
     stop = RING_START + 12 / TARGET
-    body = deck(fixed_codes(coarse, fine, units, 0), corner.vdd, 1e-6, stop, ["v(clk_out)"])
-    _, data = run(corner, name, body, ["v(clk_out)"])
+    drivers = fixed_codes(coarse, fine, units, 0)
+    if push:
+        drivers += f"\n* test current into vprop\nIpush 0 xdut.vprop dc {push:.6g}"
+    probes = ["v(clk_out)", "v(xdut.vprop)"]
+    _, data, _ = run(corner, name, deck(drivers, corner.vdd, 1e-6, stop, probes), probes, numerics)
     keep = data["time"] > RING_START
-    return waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
+    frequency = waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
+    return frequency, float(np.mean(data["v(xdut.vprop)"][keep]))
 
 
-def presets(corner):
-    """Band from the ring bench at the bias cell's vcm, then the integral count in the whole deck."""
-    bias = operating_point(corner)
-    band = ring.find_codes(corner, TARGET, vprop=bias["vcm"], name="loop_find")
-    known = {}
+def integral_count(corner, band, numerics, label):
+    """Whole integral count and fraction that put the whole deck on the target, with the deck's own numerics."""
+    known, rest = {}, {}
     units = band["integ"]
     for attempt in range(6):
         for count in (units, units + 1):
             if count not in known and 0 <= count <= 64:
-                known[count] = deck_frequency(corner, band["coarse"], band["fine"], count, f"loop_units{count}")
+                known[count], rest[count] = deck_frequency(corner, band["coarse"], band["fine"], count,
+                                                           f"loop_units{count}{label}", numerics)
         if units + 1 > 64 or units < 0:
             raise BenchError(f"the integral bank cannot reach {TARGET / 1e9:g} GHz in band {band['coarse']}/{band['fine']}")
         if known[units] >= TARGET >= known[units + 1]:
@@ -166,15 +180,24 @@ def presets(corner):
     else:
         raise BenchError("no two neighbouring integral counts bracket the target in the whole deck")
     fraction = (known[units] - TARGET) / (known[units] - known[units + 1])
-    return bias, band, units, fraction, known
+    return units, fraction, known, rest[units]
 
 
-def loop_run(corner, preset, ref_delay, stop, name):
+def pfd_reset(release=None):
+    """Driver of pfd_rst: held high, or high until release (s) and then low, through 2 kOhm."""
+    if release is None:
+        return "Rcode_pfd_rst pfd_rst vdd 2k"
+    return "\n".join([f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 20e-12:.6g} 0)",
+                      "Rcode_pfd_rst pfd_rst_source pfd_rst 2k"])
+
+
+def loop_run(corner, preset, ref_delay, stop, name, numerics, release=None, starts=START_LEVELS):
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
-    body = deck(cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop, probes)
-    log, data = run(corner, name, body, probes)
+    drivers = cosim.netlist(corner.folder, preset, corner.vdd) + pfd_reset(release)
+    body = deck(drivers, corner.vdd, ref_delay, stop, probes)
+    log, data, start = run(corner, name, body, probes, numerics, starts)
     trace = cosim.read_run(corner.folder, log)
-    return data, trace, cosim.steps_ahead(log)
+    return data, trace, cosim.steps_ahead(log), start
 
 
 def cpu_minutes():
@@ -189,23 +212,19 @@ def deck_transistors(corner):
     return loop_measure.transistors(text, "anktune")
 
 
-def main():
-    corner = ngspice.Corner.from_env()
-    count = deck_transistors(corner)
-
-    # PRESETS
-    bias, band, units, fraction, known = presets(corner)
+def locked_run(corner, band, numerics, label):
+    """Integral presets, first fdiv edge and the loop run, all with one integration setting."""
+    units, fraction, known, rest = integral_count(corner, band, numerics, label)
     found = units + fraction
     accumulator = found + ACCUMULATOR_OFFSET if found + ACCUMULATOR_OFFSET < 63 else found - ACCUMULATOR_OFFSET
     accumulator = round(accumulator * 2 ** cosim.FRACTION) / 2 ** cosim.FRACTION
     preset = cosim.Preset(coarse=band["coarse"], fine=band["fine"], accumulator=accumulator, icp=ICP_TRIM,
                           ki_shift=KI_SHIFT, ratio=RATIO // 2 - 10, release_ps=RELEASE_PS)
-    unit_hz = known[units] - known[units + 1]
 
     # FIRST DIVIDED EDGE
     # A short run with the reference held back until after it finds the first fdiv edge and the delay of
     # the reference buffers, so that the loop run can place the reference edge a known time ahead of it.
-    data, _, _ = loop_run(corner, preset, PROBE_EDGE, PROBE_EDGE + 2e-9, "loop_first_edge")
+    data, _, _, start = loop_run(corner, preset, PROBE_EDGE, PROBE_EDGE + 2e-9, f"loop_first_edge{label}", numerics)
     first = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     buffered = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
     if first.size == 0 or first[0] > PROBE_EDGE:
@@ -218,20 +237,55 @@ def main():
         ref_delay += 1 / REFERENCE
 
     # LOOP
+    # The PFD is let go in the low half of ref_clk before the first compared edge, after the dividers run
     stop = first[0] + RUN + 0.5 / REFERENCE
-    data, trace, ahead = loop_run(corner, preset, ref_delay, stop, "loop_run")
+    release = max(ref_delay - 0.25 / REFERENCE, RELEASE_PS * 1e-12)
+    # the loop run starts the ring as the first-edge run did, which placed the reference
+    data, trace, ahead, _ = loop_run(corner, preset, ref_delay, stop, f"loop_run{label}", numerics, release, (start,))
+    return {"units": units, "fraction": fraction, "found": found, "unit_hz": known[units] - known[units + 1],
+            "f_units_hz": known[units], "vprop_rest": rest, "accumulator": accumulator, "preset": preset,
+            "first": first[0], "buffer_delay": buffer_delay, "data": data, "trace": trace, "ahead": ahead,
+            "start": start}
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+    count = deck_transistors(corner)
+
+    # PRESETS
+    # The band comes from the ring bench at the bias cell's vcm; the integral count from the whole deck
+    bias = operating_point(corner)
+    band = ring.find_codes(corner, TARGET, vprop=bias["vcm"], name="loop_find")
+
+    # LOOP, WITH THE FIRST INTEGRATION SETTING THAT HOLDS ITS STEP
+    lost = []
+    for level, numerics in enumerate(NUMERICS):
+        try:
+            result = locked_run(corner, band, numerics, f"_{level}" if level else "")
+            break
+        except StepLost as error:
+            lost.append(f"{numerics[0]} at {numerics[1] * 1e12:g} ps: {error}")
+            print(f"note: {lost[-1]}", file=sys.stderr, flush=True)
+    else:
+        raise BenchError(f"every integration setting lost its time step ({len(lost)} tried)")
+
+    data, trace = result["data"], result["trace"]
     ref_edges = waves.crossings(data["time"], data["v(ref_clk)"], corner.vdd / 2)
     div_edges = waves.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2)
     ring_edges = waves.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2)
-    ref_edges = ref_edges[ref_edges > first[0] - 0.5 / REFERENCE]
+    ref_edges = ref_edges[ref_edges > result["first"] - 0.5 / REFERENCE]
     _, errors = loop_measure.phase_errors(ref_edges, div_edges, 1 / REFERENCE)
     miscounts, counts = loop_measure.count_errors(ring_edges, div_edges, RATIO)
     end = data["time"][-1]
     power = loop_measure.supply_power(data["time"], data["isupply"], corner.vdd, end - 40e-9, end)
     settled = trace["time"] > trace["time"][-1] - 40e-9
+    accumulator_end = float(np.mean(trace["accumulator"][settled]))
+    method, tmax = NUMERICS[level]
 
-    print(f"preset band coarse {band['coarse']} fine {band['fine']}, units {units} + {fraction:.3f}, "
-          f"unit {unit_hz / 1e6:.2f} MHz, accumulator start {accumulator:.4f}", file=sys.stderr)
+
+    print(f"preset band coarse {band['coarse']} fine {band['fine']}, units {result['units']} + "
+          f"{result['fraction']:.3f}, unit {result['unit_hz'] / 1e6:.2f} MHz, accumulator start "
+          f"{result['accumulator']:.4f}, {method} at {tmax * 1e12:g} ps", file=sys.stderr)
     print(f"phase errors (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
     ngspice.report({
         "phase_error_ps": loop_measure.final_error(errors, JUDGED_CYCLES) * 1e12,
@@ -241,17 +295,19 @@ def main():
         "vcm_v": bias["vcm"],
         "preset_coarse": band["coarse"],
         "preset_fine": band["fine"],
-        "preset_units": found,
-        "unit_mhz": unit_hz / 1e6,
-        "accumulator_start": accumulator,
-        "accumulator_end": float(np.mean(trace["accumulator"][settled])),
-        "accumulator_lock": found,
-        "preset_error_mhz": abs(float(np.mean(trace["accumulator"][settled])) - found) * unit_hz / 1e6,
+        "preset_units": result["found"],
+        "unit_mhz": result["unit_hz"] / 1e6,
+        "accumulator_start": result["accumulator"],
+        "accumulator_end": accumulator_end,
+        "accumulator_lock": result["found"],
+        "preset_error_mhz": abs(accumulator_end - result["found"]) * result["unit_hz"] / 1e6,
         "fdiv_periods": counts.size,
-        "buffer_delay_ps": buffer_delay * 1e12,
+        "buffer_delay_ps": result["buffer_delay"] * 1e12,
         "transistors": count,
-        "logic_steps_ahead": ahead,
+        "logic_steps_ahead": result["ahead"],
         "deck_retries": retries,
+        "numerics_level": level,
+        "step_ceiling_ps": tmax * 1e12,
         "cpu_min": cpu_minutes(),
     })
 

@@ -20,7 +20,7 @@ KVCO_DELTA = 0.05
 UNIT_COUNTS = (-2, 3)
 
 CODE_NETS = ([f"coarse{k}" for k in range(3)] + [f"fine{k}" for k in range(4)] + [f"integ{k}" for k in range(64)]
-             + [f"icp{k}" for k in range(4)] + ["pump_en", "pump_cal", "ratio0", "ratio1", "div_rst"])
+             + [f"icp{k}" for k in range(4)] + ["pump_en", "pump_cal", "ratio0", "ratio1", "div_rst", "pfd_rst"])
 LOCAL_NETS = ["ref_in", "ref_b", "ref_clk", "fdiv", "bb_late", "vcm", "ibias", "vstn", "up", "upb", "dn", "dnb", "vprop"]
 
 
@@ -38,16 +38,13 @@ def deck(oscillator, drivers, vdd, ref_delay, stop, step, probes, analysis="tran
         "Xref_out vss vdd ref_b ref_clk INVx4_ASAP7_75t_R", "",
         "* BIAS AND PROPORTIONAL PATH",
         "Xbias vdd vss vcm ibias vstn bias",
-        "Xpfd vdd vss ref_clk fdiv up upb dn dnb pfd",
+        "Xpfd vdd vss ref_clk fdiv up upb dn dnb pfd_rst pfd",
         "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
         "Xbbpd vdd vss ref_clk fdiv bb_late bbpd", "",
         oscillator, "",
         "* CODE DRIVERS", drivers, "",
         "* WIRE LOAD",
         *(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}" for net in LOCAL_NETS + CODE_NETS), "",
-        "* The PFD's keeper loops rest at their balance point in the operating point, and one of them then",
-        "* falls to an active output that pumps vprop to the rail before the first edge. Start it idle.",
-        ".ic v(up)=0 v(dn)=0",
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path",
         ".options method=trap rshunt=1e8",
@@ -171,8 +168,9 @@ def main():
     # LOOP
     stop = first + loop.RUN + 0.5 / loop.REFERENCE
     probes = ["v(ref_clk)", "v(fdiv)", "v(vprop)", "v(vtune)", "v(phase)", "isupply"]
-    body = deck(oscillator, cosim.netlist(corner.folder, preset, corner.vdd), corner.vdd, ref_delay, stop,
-                loop.STEP, probes)
+    release = max(ref_delay - 0.25 / loop.REFERENCE, 0.1e-9)
+    drivers = cosim.netlist(corner.folder, preset, corner.vdd) + loop.pfd_reset(release)
+    body = deck(oscillator, drivers, corner.vdd, ref_delay, stop, loop.STEP, probes)
     wave = corner.folder / "behavioural_run.txt"
     log = ngspice.run(corner, "behavioural_run", body.replace("{wave}", wave.name))
     data = waves.read(wave)

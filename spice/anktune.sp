@@ -4,7 +4,7 @@
 + integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
 + integ32 integ33 integ34 integ35 integ36 integ37 integ38 integ39 integ40 integ41 integ42 integ43 integ44 integ45 integ46 integ47
 + integ48 integ49 integ50 integ51 integ52 integ53 integ54 integ55 integ56 integ57 integ58 integ59 integ60 integ61 integ62 integ63
-+ icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst
++ icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst
 
 * REFERENCE BUFFER
 * two kit inverters keep the pad edge off the PFD and BBPD inputs
@@ -13,7 +13,7 @@ Xref_out vss vdd ref_b ref_clk INVx4_ASAP7_75t_R
 
 * BIAS AND PROPORTIONAL PATH
 Xbias vdd vss vcm ibias vstn bias
-Xpfd vdd vss ref_clk fdiv up upb dn dnb pfd
+Xpfd vdd vss ref_clk fdiv up upb dn dnb pfd_rst pfd
 Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump
 Xbbpd vdd vss ref_clk fdiv bb_late bbpd
 
@@ -126,4 +126,5 @@ Cw_pump_cal pump_cal vss {wire_ff*cap_scale*1f}
 Cw_ratio0 ratio0 vss {wire_ff*cap_scale*1f}
 Cw_ratio1 ratio1 vss {wire_ff*cap_scale*1f}
 Cw_div_rst div_rst vss {wire_ff*cap_scale*1f}
+Cw_pfd_rst pfd_rst vss {wire_ff*cap_scale*1f}
 .ends anktune

@@ -3,7 +3,30 @@
 At a 3.3 ps step ceiling the tt loop stopped with "Timestep too small" at a reference edge after 19 ns. At 2 ps tt and slow ran through, but the fast corner stopped at its first reference edge, at the same instant whatever the bridge and co-simulation delays were.
 
 - Cause: the BBPD's StrongARM latch regenerates at the reference edge, and plain trap integration rings there at the fast corner until it cannot take a step. With the BBPD taken out of the deck the same run went through, and with the PFD or the logic's clock taken out it did not. Gear integration at 2 ps went through one such edge and lost another.
-- Fix: the deck runs trap with xmu = 0.45, which damps that ringing and took every failing edge we had at 2 ps. A deck that still loses its step is run again with Gear integration, and a second loss halves the step as well. The bench prints how many decks it ran again (deck_retries).
+- Fix: the deck runs trap with xmu = 0.45, which damps that ringing and took every failing edge we had at 2 ps.
 - d_cosim sometimes reports that the logic stood ahead of ngspice after a step was taken back. That is harmless unless an input event then falls in the past, which fails the run. The bench counts the first kind (logic_steps_ahead).
 - Side effect: the damping moves the ring's frequency in the deck by about 0.2% (2.5 integral codes at tt) against plain trap. The presets are found in the same deck with the same settings, so the loop run is consistent with them, but the oscillator bench, which runs plain trap, is the reference for the ring's frequencies. It also let ngspice take longer steps, and the loop run's CPU fell from 21 to 12 minutes a corner.
-- At the fast corner some reference edges still defeat damped trap, where the BBPD samples fdiv close to its balance point and its latch regenerates from almost nothing. Those decks go through on the retries.
+
+## Retry with another method
+
+Damped trap still lost its step at the fast corner, 129 ns into the loop run. The bench then ran the same deck again with Gear integration, but kept the presets that trap had found. Gear runs the ring at another frequency, so the loop started several codes from its real lock point and ended 80 ps off (90.3 ps over the last ten cycles).
+
+- Cause: the ring's frequency in the deck depends on the integration method and on the step ceiling. In the preset runs of one fast-corner run the target lay at 36.2 integral codes with damped trap at 2 ps, 31.5 with Gear at 2 ps and 35.3 with damped trap at 1 ps. Gear against trap is 4.7 codes, about 23 MHz.
+- Fix: the presets, the first-edge run and the loop run now always share one method and one ceiling. A deck that loses its step moves the bench to the next setting, and the integral count and the first fdiv edge are found again with it. The settings are tried in this order: trap at 1.5 ps, trap at 1 ps, Gear at 1 ps. The bench prints the setting that ran (numerics_level, step_ceiling_ps).
+
+## Fast corner at 2 ps
+
+With the PFD reset in the deck, the fast corner's first-edge run (12 ns) stopped at 11.03 ns with damped trap at 2 ps, and again with Gear at 2 ps. The run was repeated alone with other settings, with the same logic program and netlist:
+
+| Setting | Result |
+|---|---|
+| trap, xmu 0.45, 2 ps (also 1.9 and 2.1 ps) | lost at 11.03 ns |
+| Gear, 2 ps | lost at 11.03 ns |
+| trap 2 ps with gmin 1e-10, itl4 100, abstol 1e-10 or 1e-9, vntol 1e-5, or the sparse solver | lost at 11.03 ns |
+| trap, xmu 0.45, 1.5 ps | ran through, 44 s |
+| trap, xmu 0.45, 1 ps | ran through, 62 s |
+| Gear, 1 ps | ran through, 64 s |
+
+At 11.03 ns fdiv falls while ref_clk is still high. The BBPD's latch has decided, and its low side sits a few tens of millivolts below ground. As the inverter for the complement of div switches, the drain of the conducting cross-coupled nmos on that side (sidea) passes through its source voltage (nodea), near -0.04 V. ngspice reports no node for the failure ("cause unrecorded") and cuts the step to 2.5e-24 s, so Newton fails there for any step once the previous point has been accepted. With a 1.5 ps ceiling the accepted points fall elsewhere and the edge goes through.
+
+The 1.5 ps ceiling is an empirical setting. The same failure can still happen at another edge, so the retry above is kept. Its CPU is counted in cpu_min.
