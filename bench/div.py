@@ -1,6 +1,8 @@
 import resource
 import sys
 
+import numpy as np
+
 from bench import div_measure, ngspice, ring
 from bench.ngspice import BenchError
 from bench.waves import crossings
@@ -20,17 +22,21 @@ RESET_CYCLES = 4
 START_CYCLES = 32
 END_CYCLES = 4
 
+# The loop's ratio and frequency, at which the model's duty and delay are taken
+LOOP_FREQUENCY = 6.0e9
+LOOP_RATIO = 2
+
 
 def modulus(ratio):
     return 2 * (10 + ratio)
 
 
 def divider_body(frequency, ratio, periods, wave, step):
-    """The dividers fed from a pulse source through an inverter, with their loads.
+    """The dividers fed from a pulse source through an inverter, with the PFD and the BBPD on fdiv.
 
     Kit cells can't be placed in this deck, because the netlist holds only those that the bench's
-    cells use, so the drivers and loads are written out with the devices of the kit's INVx2 and INVx1.
-    Until the PFD and the BBPD are cells of this bench, fdiv drives two such INVx1 in their place.
+    cells use, so the driver is written out with the devices of the kit's INVx2. The PFD is held idle
+    and the BBPD's clock low, so both load fdiv with their input devices alone.
     """
     period = 1 / frequency
     edge = min(20e-12, period / 5)
@@ -54,13 +60,12 @@ def divider_body(frequency, ratio, periods, wave, step):
     lines += ["", "* DIVIDERS",
               "Xdiv2 vdd vss in rst half div2",
               "Xdivmod vdd_divmod vss half rst ratio0 ratio1 fdiv divmod", "",
-              "* LOADS IN PLACE OF THE PFD AND BBPD",
-              "Npfd_n pfd_input fdiv vss vss nmos_rvt l=20n nfin=3",
-              "Npfd_p pfd_input fdiv vdd vdd pmos_rvt l=20n nfin=3",
-              "Nbbpd_n bbpd_input fdiv vss vss nmos_rvt l=20n nfin=3",
-              "Nbbpd_p bbpd_input fdiv vdd vdd pmos_rvt l=20n nfin=3", "",
+              "* LOADS",
+              "Rref ref vss 2k", "Rpfd_rst pfd_rst vdd 2k",
+              "Xpfd vdd vss ref fdiv up upb dn dnb pfd_rst pfd",
+              "Xbbpd vdd vss ref fdiv late bbpd", "",
               "* WIRE LOADS"]
-    for net in ("in", "half", "fdiv", "rst", "ratio0", "ratio1", "pfd_input", "bbpd_input"):
+    for net in ("in", "half", "fdiv", "rst", "ratio0", "ratio1", "ref", "pfd_rst", "up", "upb", "dn", "dnb", "late"):
         lines.append(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}")
     # The operating point of the counter fails at -40 C (gmin and source stepping end in NaN), so
     # the run starts from zero without one. The reset sets every stage in its first few cycles.
@@ -68,12 +73,12 @@ def divider_body(frequency, ratio, periods, wave, step):
               f"tran {step:.4g} {stop:.6g} uic",
               "let idivmod = -i(vdivmod)",
               f"meas tran divmod_current avg idivmod from={window:.6g} to={stop:.6g}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(in) v(fdiv)", ".endc"]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(in) v(half) v(fdiv)", ".endc"]
     return "\n".join(lines) + "\n", release
 
 
-def divider_run(corner, frequency, ratio, periods, name, duty=False):
-    """Count errors, and if asked the duty cycles and divmod power, of one run from reset release."""
+def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False):
+    """Count errors, and if asked the duty cycles and divmod power, and fdiv's delay, of one run from reset release."""
     # At -40 C a 4 ps step ended in "Timestep too small" in every run we tried, while 2 ps ran
     # through at about the same cost, since each step then needs fewer Newton iterations.
     # A run that still fails is repeated once at 1 ps.
@@ -97,7 +102,22 @@ def divider_run(corner, frequency, ratio, periods, name, duty=False):
         if "divmod_current" not in figures:
             raise BenchError(f"deck {name}: no divmod supply current")
         result["power"] = figures["divmod_current"] * corner.vdd
+    if delay:
+        half = div_measure.read_divider(corner.folder / f"{name}.txt", "v(in)", "v(half)")[2]
+        # fdiv follows a rising edge of half, which follows a rising edge of the input
+        result["delay"] = div_measure.chain_delay(crossings(time, clock, level), crossings(time, half, level),
+                                                  crossings(time, divided, level),
+                                                  (0.45 * 2 / frequency, 0.9 / frequency))
     return result
+
+
+def block_figures(corner):
+    """div.* entries of blocks.json: fdiv's high share of its period and its delay after the divider input's
+    rising edge, at 6.0 GHz and the loop's ratio."""
+    result = divider_run(corner, LOOP_FREQUENCY, LOOP_RATIO, COUNT_PERIODS, "loop_ratio", duty=True, delay=True)
+    if result["errors"]:
+        raise BenchError(f"the dividers miscount at {LOOP_FREQUENCY / 1e9:g} GHz: {result['counts']}")
+    return {"div": {"duty": float(np.mean(result["duties"])), "delay_s": result["delay"]}}
 
 
 def ring_maximum(corner):
@@ -134,8 +154,10 @@ def main():
 
     # The detector samples the fdiv level at the reference edge, so fdiv must stay high
     # for about half its period at every ratio; a short pulse gives the wrong sign.
+    loop = block_figures(corner)["div"]
     ngspice.report({"count_errors": errors, "duty_error_pct": div_measure.duty_error_pct(duties),
-                    "divmod_power_mw": power * 1e3})
+                    "divmod_power_mw": power * 1e3, "fdiv_duty_loop_ratio": loop["duty"],
+                    "fdiv_delay_ps": loop["delay_s"] * 1e12})
     sys.stdout.flush()
 
     # RING MAXIMUM

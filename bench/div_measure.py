@@ -95,3 +95,29 @@ class Bisection:
     @property
     def highest_pass(self):
         return self.low
+
+
+def chain_delay(first, middle, last, limits):
+    """Mean delay from an edge of first to the edge of last that it causes, through one edge of middle.
+
+    Each edge of last is paired with the latest edge of middle before it, and that one with the latest edge
+    of first before it. limits gives the longest delay that can be told apart in each of the two steps,
+    usually a little under each step's input period; a step that takes longer fails.
+    """
+    first, middle, last = (np.asarray(edges, float) for edges in (first, middle, last))
+    delays = []
+    for edge in last:
+        earlier = middle[middle < edge]
+        if earlier.size == 0:
+            continue
+        step = earlier[-1]
+        sources = first[first < step]
+        if sources.size == 0:
+            continue
+        parts = (edge - step, step - sources[-1])
+        if parts[0] > limits[0] or parts[1] > limits[1]:
+            raise BenchError(f"a step of {max(parts) * 1e12:.1f} ps is too long to pair its edges")
+        delays.append(sum(parts))
+    if not delays:
+        raise BenchError("no edge of the last signal follows edges of the other two")
+    return float(np.mean(delays))

@@ -136,3 +136,31 @@ def test_bisection_rejects_bad_bounds_and_points():
     search = div_measure.Bisection(6.5e9, 20e9)
     with pytest.raises(BenchError):
         search.record(25e9, True)
+
+
+# DELAY THROUGH THE DIVIDERS
+
+def chain_edges(first_to_middle, middle_to_last, period=1 / 6e9, ratio=24):
+    first = np.arange(200) * period
+    middle = first[::2] + first_to_middle
+    last = middle[::ratio // 2] + middle_to_last
+    return first, middle, last
+
+
+def test_chain_delay_of_known_steps():
+    first, middle, last = chain_edges(60e-12, 40e-12)
+    assert div_measure.chain_delay(first, middle, last, (150e-12, 150e-12)) == pytest.approx(100e-12)
+
+
+def test_chain_delay_tells_the_two_steps_apart_in_both_orders():
+    one = div_measure.chain_delay(*chain_edges(80e-12, 20e-12), (150e-12, 150e-12))
+    other = div_measure.chain_delay(*chain_edges(20e-12, 80e-12), (150e-12, 150e-12))
+    assert one == pytest.approx(100e-12) and other == pytest.approx(100e-12)
+    assert div_measure.chain_delay(*chain_edges(60e-12, 80e-12), (150e-12, 150e-12)) == pytest.approx(140e-12)
+
+
+def test_chain_delay_refuses_a_step_it_cannot_pair():
+    with pytest.raises(BenchError):
+        div_measure.chain_delay(*chain_edges(60e-12, 200e-12), (150e-12, 150e-12))
+    with pytest.raises(BenchError):
+        div_measure.chain_delay([], [1e-9], [2e-9], (150e-12, 150e-12))
