@@ -84,3 +84,27 @@ def transistors(text, top):
         return total
 
     return count(top.lower(), ())
+
+
+def settling_cycles(errors, share):
+    """Number of leading comparisons up to the one from which every later error stays within share of the first."""
+    errors = np.abs(np.asarray(errors, float))
+    if errors.size < 2 or errors[0] == 0 or not np.all(np.isfinite(errors)):
+        raise BenchError("settling needs two or more finite errors and a first error that is not zero")
+    outside = np.nonzero(errors > share * errors[0])[0]
+    return int(outside[-1]) + 2 if outside.size else 1
+
+
+def agreement_pct(deck, model, share=0.1):
+    """Largest difference of phase error, cycle by cycle, while the deck settles, in percent of its first error.
+
+    Both lists start at the same compared edge. The window runs until the deck's error stays within share
+    of its first value; the model must cover it.
+    """
+    deck, model = np.asarray(deck, float), np.asarray(model, float)
+    if not np.all(np.isfinite(model)):
+        raise BenchError("a phase error of the model is not a number")
+    window = min(settling_cycles(deck, share), deck.size)
+    if model.size < window:
+        raise BenchError(f"the model gives {model.size} cycles, fewer than the {window} that the deck takes to settle")
+    return float(100 * np.max(np.abs(deck[:window] - model[:window])) / abs(deck[0]))

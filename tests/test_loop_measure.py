@@ -71,3 +71,58 @@ Mextra y a vss vss nmos_rvt l=20n nfin=1
         lm.transistors(text, "missing")
     with pytest.raises(BenchError):
         lm.transistors(text.replace("Xone a m vdd vss inv", "Xone a m vdd vss nand"), "pair")
+
+
+# AGREEMENT WITH THE MODEL
+
+def decay(first, cycles=60, rate=0.85, wobble=0.0):
+    k = np.arange(cycles)
+    return first * rate ** k + wobble * (-1) ** k
+
+
+def test_settling_counts_the_cycles_until_the_error_stays_small():
+    errors = decay(50e-12, rate=0.5)
+    # 50 / 2^k stays within 5 ps from k = 4 on, so the window holds cycles 0 to 4
+    assert lm.settling_cycles(errors, 0.1) == 4 + 1
+
+
+def test_agreement_of_identical_runs_is_zero():
+    errors = decay(50e-12)
+    assert lm.agreement_pct(errors, errors) == 0.0
+
+
+def test_agreement_of_a_known_difference_in_both_signs():
+    deck = decay(50e-12)
+    model = deck.copy()
+    model[3] += 6e-12
+    assert lm.agreement_pct(deck, model) == pytest.approx(12.0)
+    model[3] -= 12e-12
+    assert lm.agreement_pct(deck, model) == pytest.approx(12.0)
+
+
+def test_agreement_shows_a_model_twice_as_fast():
+    deck = decay(50e-12, rate=0.85)
+    model = decay(50e-12, rate=0.85 ** 2)
+    # largest gap of 50 (r^k - r^2k) is at r^k = 1/2, a quarter of the first error
+    assert lm.agreement_pct(deck, model) == pytest.approx(25.0, abs=1.0)
+
+
+def test_agreement_ignores_the_limit_cycle_after_settling():
+    deck = decay(50e-12, cycles=80, wobble=2e-12)
+    model = deck.copy()
+    model[50:] += 8e-12
+    assert lm.agreement_pct(deck, model) == 0.0
+    model[10] -= 4e-12
+    assert lm.agreement_pct(deck, model) == pytest.approx(100 * 4 / 52)
+
+
+def test_agreement_refuses_a_short_or_garbled_model():
+    deck = decay(50e-12)
+    with pytest.raises(BenchError):
+        lm.agreement_pct(deck, deck[:5])
+    garbled = deck.copy()
+    garbled[2] = np.nan
+    with pytest.raises(BenchError):
+        lm.agreement_pct(deck, garbled)
+    with pytest.raises(BenchError):
+        lm.agreement_pct(np.zeros(10), deck)
