@@ -208,6 +208,18 @@ module anktune_model (
           end
         end
 
+    // A coarse code with no band at a fine code takes the geometric mean of its two neighbours there,
+    // for the coarse search's probes.
+    for (c = 1; c < COARSE_CODES - 1; c++)
+      for (k = 0; k < FINE_CODES; k++)
+        if (!band_known[c][k] && band_known[c - 1][k] && band_known[c + 1][k]
+            && !band_interpolated[c - 1][k] && !band_interpolated[c + 1][k]) begin
+          band_f0[c][k]  = $sqrt(band_f0[c - 1][k] * band_f0[c + 1][k]);
+          band_f63[c][k] = $sqrt(band_f63[c - 1][k] * band_f63[c + 1][k]);
+          band_known[c][k] = 1;
+          band_interpolated[c][k] = 1;
+        end
+
     kvco_points = count("kvco_count");
     if (kvco_points < 2 || kvco_points > TABLE_SIZE)
       $fatal(1, "anktune_model: kvco_count %0d", kvco_points);

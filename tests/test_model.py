@@ -166,3 +166,27 @@ def test_band_between_measured_ones_is_interpolated(binary, tmp_path):
     trace = run.simulate(binary, tmp_path, "sparse", args)
     assert abs(trace.error[-50:]).max() < 15e-12
     assert abs(trace.units[-50:].mean() - units) < 1.5
+
+
+def test_missing_coarse_code_takes_the_mean_of_its_neighbours(binary, tmp_path):
+    # only fine 8 of coarse 2 and 4 is given: coarse 3 at fine 8 lies at their geometric mean
+    values = run.read_params(PARAMS)
+    ring = run.Ring(values)
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"(band|step)_", line) and not line.startswith("#")]
+    rows = []
+    for k, coarse in enumerate((2, 4)):
+        f0, f63 = ring.bands[(coarse, 8)]
+        rows += [f"band_{k}_coarse {coarse}", f"band_{k}_fine 8", f"band_{k}_f0_hz {f0}", f"band_{k}_f63_hz {f63}"]
+    params = tmp_path / "coarse.txt"
+    params.write_text("\n".join(kept + rows + ["band_count 2", "step_count 0"]) + "\n")
+    f0 = math.sqrt(ring.bands[(2, 8)][0] * ring.bands[(4, 8)][0])
+    f63 = math.sqrt(ring.bands[(2, 8)][1] * ring.bands[(4, 8)][1])
+    units = (f0 - 6.0e9) / ((f0 - f63) / 63)
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
+            "cycles": 400}
+    trace = run.simulate(binary, tmp_path, "coarse", args)
+    assert 1 < units < 62
+    assert abs(trace.error[-50:]).max() < 15e-12
+    assert abs(trace.units[-50:].mean() - units) < 1.5
