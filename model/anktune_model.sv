@@ -78,6 +78,7 @@ module anktune_model (
   // RING TABLES
   real band_f0[COARSE_CODES][FINE_CODES], band_f63[COARSE_CODES][FINE_CODES];
   bit  band_known[COARSE_CODES][FINE_CODES];
+  bit  band_interpolated[COARSE_CODES][FINE_CODES];
   real step_codes[COARSE_CODES][FINE_CODES];     // carry from fine k to k + 1
   bit  step_known[COARSE_CODES][FINE_CODES];
   real kvco_v[TABLE_SIZE], kvco_share[TABLE_SIZE];
@@ -182,6 +183,42 @@ module anktune_model (
             end
           end
     end while (grew);
+
+    // A band between two measured ones with no chain of carries to them, which only the band search
+    // can probe, takes a period interpolated in the fine code.
+    for (c = 0; c < COARSE_CODES; c++)
+      for (k = 0; k < FINE_CODES; k++)
+        if (!band_known[c][k]) begin
+          int below, above;
+          real share;
+          below = -1;
+          above = -1;
+          for (int j = k - 1; j >= 0 && below < 0; j--)
+            if (band_known[c][j] && !band_interpolated[c][j])
+              below = j;
+          for (int j = k + 1; j < FINE_CODES && above < 0; j++)
+            if (band_known[c][j] && !band_interpolated[c][j])
+              above = j;
+          if (below >= 0 && above >= 0) begin
+            share = real'(k - below) / real'(above - below);
+            band_f0[c][k]  = 1.0 / ((1.0 - share) / band_f0[c][below] + share / band_f0[c][above]);
+            band_f63[c][k] = 1.0 / ((1.0 - share) / band_f63[c][below] + share / band_f63[c][above]);
+            band_known[c][k] = 1;
+            band_interpolated[c][k] = 1;
+          end
+        end
+
+    // A coarse code with no band at a fine code takes the geometric mean of its two neighbours there,
+    // for the coarse search's probes.
+    for (c = 1; c < COARSE_CODES - 1; c++)
+      for (k = 0; k < FINE_CODES; k++)
+        if (!band_known[c][k] && band_known[c - 1][k] && band_known[c + 1][k]
+            && !band_interpolated[c - 1][k] && !band_interpolated[c + 1][k]) begin
+          band_f0[c][k]  = $sqrt(band_f0[c - 1][k] * band_f0[c + 1][k]);
+          band_f63[c][k] = $sqrt(band_f63[c - 1][k] * band_f63[c + 1][k]);
+          band_known[c][k] = 1;
+          band_interpolated[c][k] = 1;
+        end
 
     kvco_points = count("kvco_count");
     if (kvco_points < 2 || kvco_points > TABLE_SIZE)
@@ -392,18 +429,20 @@ module anktune_model (
     $fatal(1, "anktune_model: the next divider edge did not converge at %g s", now);
   endfunction
 
+  // pump_en low also grounds the DAC's reference, which feeds the calibration source
   function automatic real pump_current();
-    real unit, cal;
-    cal = pump_cal ? cal_current : 0.0;
+    real unit;
     if (!pump_en)
-      return cal;
+      return 0.0;
     unit = icp_table[icp];
-    return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)) + cal;
+    return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)
+                         + (pump_cal ? cal_current : 0.0));
   endfunction
 
   task automatic read_inputs();
     bit was_held;
     int n;
+    update_base();
     n = 2 * (10 + int'(ratio));
     was_held = (ratio_n < 0);
     if (div_rst) begin
@@ -444,7 +483,6 @@ module anktune_model (
       pump_on_time = -1.0;
     pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
     current = pump_current();
-    update_base();
   endtask
 
   function automatic real next_reference(input longint k);

@@ -20,8 +20,14 @@ COLD, HOT = -40.0, 125.0
 RAMP_RATE = 10.0e3          # C/s
 RAMP_CYCLES = round((HOT - COLD) / RAMP_RATE * F_REF)
 
-# cold start: the sequencer has this long to lock, and a ramp begins after it
+# cold start: the sequencer has this long to lock
 COLD_CYCLES = 15000
+
+# A ramp starts from the lock at the corner temperature, which chooses the band, and moves to its end of
+# the range at twice the ramp's rate before the judged ramp; the vco bench measures the bands of that
+# choice and the fine codes the ramps reach from it.
+MOVE_RATE = 20.0e3          # C/s
+HOLD_CYCLES = 2000
 
 WORKERS = 3
 
@@ -31,7 +37,14 @@ class RunError(RuntimeError):
 
 
 class Unmeasured(RunError):
-    """The run ended, but the design gave nothing to measure: no lock, or a calibration failure."""
+    """The run ended, but the design gave nothing to measure: no lock, or a calibration failure.
+
+    lol tells whether the logic raised its loss-of-lock flag before the measurement could begin.
+    """
+
+    def __init__(self, message, lol=False):
+        super().__init__(message)
+        self.lol = lol
 
 
 # BUILD
@@ -58,8 +71,11 @@ def build(folder):
     return binary
 
 
-def simulate(binary, folder, name, args):
-    """Run the model once in its own folder and return the trace; any fatal or missing finish fails."""
+def simulate(binary, folder, name, args, keep=False):
+    """Run the model once in its own folder and return the trace; any fatal or missing finish fails.
+
+    A ramp's trace is about 50 MB, so it is removed once read unless keep is set.
+    """
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     trace = work / "trace.bin"
@@ -80,8 +96,12 @@ def simulate(binary, folder, name, args):
         causes = {1: "band", 2: "no fdiv edges", 3: "gain trim"}
         cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
         raise Unmeasured(f"model run {name}: the logic ended in cal_fail ({cause}), "
-                       f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}")
-    return measure.read(trace)
+                         f"step {registers.get('step_codes')} codes, unit count {registers.get('unit_count')}",
+                         lol=bool(registers.get("lol")))
+    found = measure.read(trace)
+    if not keep:
+        trace.unlink()
+    return found
 
 
 # PARAMETERS
@@ -207,23 +227,32 @@ def cold_start(binary, folder, params_path, ratio, ki_shift):
 
 
 def ramp(binary, folder, params_path, ratio, start, noise, seed=1):
-    """A cold start at one end of the temperature range, then the ramp to the other end at 10 C/ms."""
+    """A cold start at the corner temperature, an unjudged move to one end of the range at 20 C/ms, and the
+    judged ramp to the other end at 10 C/ms."""
     params = read_params(params_path)
-    missing = [name for name in ("target_code", "jitter_code", "ki_shift") if name not in params]
+    missing = [name for name in ("target_code", "jitter_code", "ki_shift", "corner_temp_c") if name not in params]
     if missing:
         raise RunError(f"parameter {', '.join(missing)} is missing")
-    temp = COLD if start == "cold" else HOT
+    corner_temp = params["corner_temp_c"]
+    begin = COLD if start == "cold" else HOT
+    move = round(abs(begin - corner_temp) / MOVE_RATE * F_REF)
+    ramp_start = COLD_CYCLES + move + HOLD_CYCLES
     args = {"params": params_path, "scenario": "cold", "noise": int(noise), "seed": seed,
             "ratio": ratio_code(ratio), "ki_shift": int(params["ki_shift"]),
             "target_code": int(params["target_code"]), "jitter_code": int(params["jitter_code"]),
-            "temp_start": temp, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
-            "ramp_start": COLD_CYCLES, "ramp_cycles": RAMP_CYCLES, "cycles": COLD_CYCLES + RAMP_CYCLES + 100}
+            "temp_start": corner_temp, "ramp_from": begin, "temp_rate": RAMP_RATE if start == "cold" else -RAMP_RATE,
+            "ramp_start": ramp_start, "ramp_cycles": RAMP_CYCLES, "cycles": ramp_start + RAMP_CYCLES + 100}
+    if move:
+        args.update(move_rate=f"{(begin - corner_temp) * F_REF / move:.6f}", move_start=COLD_CYCLES, move_cycles=move)
     name = f"ramp_n{ratio}_{start}" + ("_noise" if noise else "")
     trace = simulate(binary, folder, name, args)
     try:
         return measure.ramp_figures(trace)
     except MeasureError as error:
-        raise Unmeasured(f"ramp {name}: {error}") from None
+        before = trace.ramping.argmax() if trace.ramping.any() else trace.lol.size
+        raised = bool(trace.lol[:before + 1].any())
+        where = ", lol raised before the ramp" if raised else ""
+        raise Unmeasured(f"ramp {name}: {error}{where}", lol=raised) from None
 
 
 def step_response(binary, folder, params_path, preset, out):
@@ -233,7 +262,7 @@ def step_response(binary, folder, params_path, preset, out):
             "ki_shift": preset["ki_shift"], "accumulator": f"{preset['accumulator']:.6f}",
             "step": f"{preset['step']:.6f}", "ref_lead": f"{preset['lead']:.6e}",
             "temp_start": read_params(params_path)["corner_temp_c"], "cycles": preset["cycles"]}
-    trace = simulate(binary, folder, "step", args)
+    trace = simulate(binary, folder, "step", args, keep=True)
     running = trace.div_rst == 0
     if not running.any():
         raise RunError("the dividers never ran in the step run")
@@ -245,8 +274,9 @@ def everything(folder, params_path, ki_shift):
     """Cold start at every ratio and the six ramps with and without noise.
 
     Returns ({name: number}, notes). A run that the design leaves without lock, or that ends in a
-    calibration failure, is noted, and the rows that need it are left out; a ramp that begins with
-    the logic in cal_fail counts as a loss of lock, since the logic raises lol there.
+    calibration failure, is noted, and the rows that need it are left out. A noisy ramp that could not
+    begin because the logic raised lol (in cal_fail, or on the way to the ramp's start) counts as one
+    loss of lock.
     """
     binary = build(folder)
     figures, notes = {}, []
@@ -290,11 +320,11 @@ def everything(folder, params_path, ki_shift):
     if not any(isinstance(found, Exception) for found in quiet):
         figures["ramp_error_ps"] = max(found["error_s"] for found in quiet) * 1e12
         figures["ramp_step_error_ps"] = max(found["step_error_s"] for found in quiet) * 1e12
-    calibration_failed = [found for found in noisy if isinstance(found, Unmeasured) and "cal_fail" in str(found)]
-    unlocked = [found for found in noisy if isinstance(found, Exception) and found not in calibration_failed]
+    # a run whose logic raised lol before its ramp could begin counts once
+    raised = [found for found in noisy if isinstance(found, Unmeasured) and found.lol]
+    unlocked = [found for found in noisy if isinstance(found, Exception) and found not in raised]
     if not unlocked:
-        figures["ramp_lol"] = sum(found["lol"] for found in noisy if not isinstance(found, Exception)) \
-            + len(calibration_failed)
+        figures["ramp_lol"] = sum(found["lol"] for found in noisy if not isinstance(found, Exception)) + len(raised)
         measured = [found["peak_s"] for found in noisy if not isinstance(found, Exception)]
         if measured:
             figures["ramp_noise_peak_ps"] = max(measured) * 1e12

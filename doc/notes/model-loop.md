@@ -9,7 +9,7 @@ The model advances from event to event (reference edges, the inputs read after e
 | Part | Equation or rule |
 |---|---|
 | Ring | f = f_band(coarse, fine, units) d(coarse, fine, T) (1 + s g(vprop)), with f_band linear in the integral count between the band's figures at integral 0 and 63 |
-| Unmeasured band | from a measured neighbour in the same coarse code, shifted by the carry's step in integral codes times the neighbour's unit |
+| Unmeasured band | from a measured neighbour in the same coarse code, shifted by the carry's step in integral codes times the neighbour's unit; with no chain of carries, a period interpolated in the fine code between the nearest measured bands on either side, and in a coarse code with no band at that fine code, the geometric mean of its two coarse neighbours (such bands are probed only by the band search) |
 | Drift d | linear in temperature between the rows of the nearest measured fine code of the same coarse code |
 | Tuning g | the static tuning curve as a share of the frequency at vcm, scaled by s = Kvco through the divider over the static Kvco |
 | vprop | C2 dv/dt = I - (v - vcm)/R, exponential between events; the pump holds vprop at a rail once it reaches it |
@@ -50,11 +50,11 @@ model/run.py builds the model in its folder and runs one scenario a sub-folder. 
 | Command | What it runs | Figures |
 |---|---|---|
 | `python3 -m model.run cold --folder F --params P --ratio N` | the logic's own start-up at the corner temperature | lock_time_us (to the last assertion of lock, lock held to the end), trim |
-| `python3 -m model.run ramp --folder F --params P --ratio N --start cold\|hot [--noise]` | a cold start at -40 or 125 C, then 10 C/ms to the other end | ramp_error_ps, ramp_step_error_ps, ramp_steps, ramp_lol, ramp_peak_ps |
+| `python3 -m model.run ramp --folder F --params P --ratio N --start cold\|hot [--noise]` | a cold start at the corner temperature, a move at 20 C/ms to -40 or 125 C, then 10 C/ms to the other end | ramp_error_ps, ramp_step_error_ps, ramp_steps, ramp_lol, ramp_peak_ps |
 | `python3 -m model.run all --folder F --params P` | cold start at N = 20, 22, 24, 26 and the six ramps at N = 20, 24, 26 with and without noise | every figure above, and the worst of each |
 | `python3 -m model.run step --folder F --params P --ratio N --preset C,F,ACC,ICP,STEP --lead S --cycles K --out FILE [--ki-shift K]` | a manual preset, the reference leading the first fdiv edge by S seconds, no noise | the phase error of every fdiv edge in FILE |
 
-A ramp is judged from the first cycle of the ramp to its end, and the loop must be locked when it begins. "At a step" means within 8192 fdiv edges after a change of the fine or coarse code; the integral path needs about 4096 decisions at the tracking gain to remove a preload error of two codes. ramp_error_ps and ramp_step_error_ps are taken from the runs without noise, which keep the sigma-delta, the BBPD's quantization and both offsets. ramp_lol counts the rising edges of lol in the noisy runs, and a ramp whose cold start ends in cal_fail counts once, because the logic raises lol there.
+The band of a ramp is chosen by the logic's own start at the corner temperature, because the vco bench measures the bands of that choice and the fine codes that the ramps reach from it. A start at -40 or 125 C would need the bands that the search visits there, which no bench measures. A ramp is judged from its first cycle to its end, and the loop must be locked when it begins. "At a step" means within 8192 fdiv edges after a change of the fine or coarse code; the integral path needs about 4096 decisions at the tracking gain to remove a preload error of two codes. ramp_error_ps and ramp_step_error_ps are taken from the runs without noise, which keep the sigma-delta, the BBPD's quantization and both offsets. ramp_lol counts the rising edges of lol in the noisy runs. A noisy run that cannot begin its ramp because the logic has already raised lol (in cal_fail, or while moving to the ramp's start) counts once. A run left without lock for any other reason leaves the ramp rows out, with a note.
 
 In the step run the logic goes through its manual mode. It releases the dividers, waits pump_wait cycles and the first fdiv edge, and then releases the PFD and starts tracking. The reference is placed at the dividers' release so that it leads their first rising edge by the given time.
 
@@ -81,12 +81,16 @@ These come from the model on the test inputs tests/cases/model_params_<corner>.t
 
 | Run (`python3 -m model.run ...`) | Result |
 |---|---|
-| cold, tt, N = 20 to 26 | lock in 32.95 us at every ratio, trim 6, stored step 24.68 codes against 24.66 in the table |
-| cold, slow and fast, N = 20, 24, 26 | lock in 32.95 us; trim 4 to 6 (slow), 2 to 3 (fast), before the unit fix below |
+| all, tt, slow and fast: cold start at N = 20, 22, 24, 26 | lock 32.95 us after the start bit at every ratio and corner, because every stage of the sequence runs its fixed windows; trim 6 (tt, slow) and 3 (fast) |
+| cold, tt, N = 24 | stored step 24.68 codes against 24.66 in the table |
 | step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
-| all, tt | ramp from 125 C at N = 20 holds lock (4.4 ps between steps, 2.6 ps at steps, 9 band steps); the other five lose lock as the accumulator runs out of fine codes, with the 21% drift of these inputs |
+| all, tt: ramps | all six hold lock: 4.59 ps between steps, 6.99 ps at steps (N = 20 from -40 C), 7 to 10 band steps each; noisy peak 6.46 ps, no lol |
+| all, slow: ramps | N = 20 and 26 hold lock both ways (at most 5.1 ps between steps, 4.5 ps at steps); at N = 24 the loop loses lock on the way from 125 C to -40 C and in the ramp down from 125 C |
+| all, fast: ramps | N = 20 both ways hold lock (at most 5.0 ps between steps, 4.7 ps at steps); at N = 24 and 26 the loop loses lock on the way from -40 C to 125 C and in the ramp up from -40 C |
 
-The ramp failures follow from the drift at fixed codes in the test inputs (+11.1% and -10.1% from 25 C), which the fine range cannot track from a band chosen near its middle.
+Every loss of lock here comes when the accumulator reaches a rail with no fine code left. The drift at fixed codes in the slow and fast inputs (about 20% over the range, against 11% and 10% each way at tt) is more than the fine range can track from the band that the search chooses at the corner's own temperature, as the band plan's drift rule predicts. These runs used the ramps from the corner temperature; the earlier form of the ramp, a cold start at -40 or 125 C, lost lock in five of six ramps at tt.
+
+An earlier version of the test inputs scaled the integral unit with the square of the frequency, which put the carry steps of the low bands at 27 codes against the logic's design value of 24. The step measurement's preload was then 3 codes off, the gear from the fast gain removed only about 2, and the second average was taken with 60 to 70 ps of static phase error. At 125 C this halved the gain trim's measured shift (1.05 codes against 2.6), and calibration ended in cal_fail at N = 20 and 26. The inputs now keep the step in codes constant across bands, as a capacitance ratio does, but the logic's margin to a carry step 3 codes from its design value is small.
 
 ## Limits
 
