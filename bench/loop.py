@@ -1,9 +1,10 @@
+import dataclasses
 import resource
 import sys
 
 import numpy as np
 
-from bench import cosim, loop_measure, ngspice, pump, ring, waves
+from bench import cosim, div, loop_measure, ngspice, pump, ring, waves
 from bench.ngspice import BenchError
 
 TARGET = 6.0e9
@@ -42,6 +43,14 @@ RING_START = 1e-9
 # Levels of p1, as shares of vdd, from which the ring starts. At the fast corner the operating point of one
 # first-edge deck failed with both solvers from 0.3 and solved from 0.25 and from 0.35.
 START_LEVELS = (0.3, 0.25, 0.35)
+
+# The comparison model's Kvco_p is fitted from vprop this far either side of its rest level, and the model
+# runs this many reference cycles beyond the deck's comparisons, for its reset and register writes
+KVCO_DELTA = 0.05
+COMPARISON_MARGIN = 40
+
+# Index of the deck's last fdiv edge before the PFD acts
+DECK_CLOSURE = 1
 
 # Decks that ngspice had to run again with another solver, and settings given up after a lost time step
 retries = 0
@@ -126,9 +135,11 @@ def run(corner, name, body, probes=(), numerics=NUMERICS[0], starts=START_LEVELS
             log = ngspice.run(corner, trial, text)
             break
         except BenchError as error:
-            if "Timestep too small" in str(error):
+            # a step lost at the first time point is a failed operating point in all but name
+            failed_start = "op failed" in str(error) or "initial timepoint" in str(error)
+            if "Timestep too small" in str(error) and not failed_start:
                 raise StepLost(str(error)) from None
-            if "op failed" not in str(error) or attempt == len(trials) - 1:
+            if not failed_start or attempt == len(trials) - 1:
                 raise
             retries += 1
     return log, waves.read(wave) if probes else None, start
@@ -184,16 +195,18 @@ def integral_count(corner, band, numerics, label):
 
 
 def pfd_reset(release=None):
-    """Driver of pfd_rst: held high, or high until release (s) and then low, through 2 kOhm."""
+    """Driver of pfd_rst for decks without the logic: held high, or high until release (s) and then low,
+    through 2 kOhm."""
     if release is None:
         return "Rcode_pfd_rst pfd_rst vdd 2k"
     return "\n".join([f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 20e-12:.6g} 0)",
                       "Rcode_pfd_rst pfd_rst_source pfd_rst 2k"])
 
 
-def loop_run(corner, preset, ref_delay, stop, name, numerics, release=None, starts=START_LEVELS):
+def loop_run(corner, preset, ref_delay, stop, name, numerics, starts=START_LEVELS):
+    """The deck with the logic co-simulated; the logic holds the PFD until the dividers run."""
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
-    drivers = cosim.netlist(corner.folder, preset, corner.vdd) + pfd_reset(release)
+    drivers = cosim.netlist(corner.folder, preset, corner.vdd, pfd_rst=True)
     body = deck(drivers, corner.vdd, ref_delay, stop, probes)
     log, data, start = run(corner, name, body, probes, numerics, starts)
     trace = cosim.read_run(corner.folder, log)
@@ -237,15 +250,106 @@ def locked_run(corner, band, numerics, label):
         ref_delay += 1 / REFERENCE
 
     # LOOP
-    # The PFD is let go in the low half of ref_clk before the first compared edge, after the dividers run
+    # The logic lets the PFD go on the falling ref_clk edge after the first fdiv edge, so the PFD joins one
+    # cycle after the BBPD. The run starts the ring as the first-edge run did, which placed the reference.
     stop = first[0] + RUN + 0.5 / REFERENCE
-    release = max(ref_delay - 0.25 / REFERENCE, RELEASE_PS * 1e-12)
-    # the loop run starts the ring as the first-edge run did, which placed the reference
-    data, trace, ahead, _ = loop_run(corner, preset, ref_delay, stop, f"loop_run{label}", numerics, release, (start,))
+    data, trace, ahead, _ = loop_run(corner, preset, ref_delay, stop, f"loop_run{label}", numerics, (start,))
     return {"units": units, "fraction": fraction, "found": found, "unit_hz": known[units] - known[units + 1],
             "f_units_hz": known[units], "vprop_rest": rest, "accumulator": accumulator, "preset": preset,
             "first": first[0], "buffer_delay": buffer_delay, "data": data, "trace": trace, "ahead": ahead,
             "start": start}
+
+
+# COMPARISON MODEL
+
+def ring_fit(corner, band, result, numerics, label):
+    """The comparison model's ring, fitted in the deck with the loop run's numerics: the frequency at the
+    preset count and the unit from the preset runs at rest, Kvco_p from two runs with vprop pushed
+    KVCO_DELTA either side by a test current."""
+    resistance, _ = pump.filter_values(corner)
+    points = {}
+    for side, sign in (("low", -1), ("high", 1)):
+        points[side] = deck_frequency(corner, band["coarse"], band["fine"], result["units"],
+                                      f"loop_kvco_{side}{label}", numerics, sign * KVCO_DELTA / resistance)
+    (f_low, v_low), (f_high, v_high) = points["low"], points["high"]
+    if not v_low < result["vprop_rest"] < v_high:
+        raise BenchError(f"the test current did not move vprop about its rest level ({v_low:.4f}, "
+                         f"{result['vprop_rest']:.4f}, {v_high:.4f} V)")
+    kvco = (f_high - f_low) / (v_high - v_low)
+    print(f"note: comparison ring at codes {band['coarse']}/{band['fine']}/{result['units']}: "
+          f"{result['f_units_hz'] / 1e9:.5f} GHz at vprop {result['vprop_rest']:.4f} V, unit "
+          f"{result['unit_hz'] / 1e6:.3f} MHz, Kvco_p {kvco / 1e6:.1f} MHz/V from {v_low:.4f} to {v_high:.4f} V",
+          file=sys.stderr)
+    return {"fit_f0_hz": result["f_units_hz"], "fit_units": result["units"], "fit_unit_hz": result["unit_hz"],
+            "fit_kvco_hz_per_v": kvco, "vcm_v": result["vprop_rest"],
+            "kvco_points": [(v_low, f_low / result["f_units_hz"] - 1), (v_high, f_high / result["f_units_hz"] - 1)]}
+
+
+def model_parameters(corner, fit, blocks, shift=0.0):
+    """Rows of the comparison model's parameter file: the fitted ring, the pump, BBPD and divider figures of
+    this corner, and no noise. shift (s) is added to the offsets of both detectors."""
+    pump_figures, divider = blocks["pump"], blocks["div"]
+    rows = [("corner_temp_c", corner.temp), ("vdd_v", corner.vdd), ("ref_hz", REFERENCE),
+            ("band_count", 0), ("step_count", 0), ("drift_count", 0), ("kvco_count", len(fit["kvco_points"]))]
+    for k, (vprop, share) in enumerate(fit["kvco_points"]):
+        rows += [(f"kvco_{k}_v", vprop), (f"kvco_{k}_share", share)]
+    rows += [("kvco_loop_scale", 1.0)]
+    rows += [(f"icp_{code}_a", current) for code, current in enumerate(pump_figures["icp_a"])]
+    rows += [("mismatch", pump_figures["mismatch_pct"] / 100), ("r_ohm", pump_figures["r_ohm"]),
+             ("c2_f", pump_figures["c2_f"]), ("cal_a", pump_figures["cal_a"]), ("vcm_v", fit["vcm_v"]),
+             ("reset_pulse_s", pump_figures["reset_pulse_s"]),
+             ("pfd_pump_offset_s", pump_figures["pfd_pump_offset_s"] + shift),
+             ("restart_s", pump_figures["restart_s"]),
+             ("bbpd_offset_s", blocks["bbpd"]["offset_s"] + shift), ("div_duty", divider["duty"]),
+             ("div_delay_s", divider["delay_s"])]
+    rows += [(f"noise_{name}_s", 0.0) for name in ("reference", "bbpd", "ring", "pump")]
+    rows += [("ki_shift", KI_SHIFT)]
+    rows += [(name, fit[name]) for name in ("fit_f0_hz", "fit_kvco_hz_per_v", "fit_unit_hz", "fit_units")]
+    return rows
+
+
+def model_errors(corner, band, result, numerics, label, start_error, cycles):
+    """Phase error of the comparison model at every fdiv edge from the edge before its loop closes, which it
+    reaches with the deck's error start_error."""
+    from model import run as model_run
+    from model.measure import MeasureError
+    fit = ring_fit(corner, band, result, numerics, label)
+    folder = corner.folder / "comparison"
+    folder.mkdir(exist_ok=True)
+    blocks = pump.block_figures(dataclasses.replace(corner, folder=folder))
+    blocks.update(div.block_figures(dataclasses.replace(corner, folder=folder)))
+    # The model takes no negative detector offset (it would place the PFD's reference edge before the
+    # reference itself). Delaying the reference by the same time for both detectors and for the lead
+    # leaves the loop unchanged, so the model runs with that shift and it is taken off its errors.
+    shift = max(0.0, -blocks["pump"]["pfd_pump_offset_s"], -blocks["bbpd"]["offset_s"])
+    params = folder / "comparison_params.txt"
+    params.write_text("# comparison model of the loop bench, ring fitted in the deck\n" + "\n".join(
+        f"{name} {value:.9g}" if isinstance(value, float) else f"{name} {value}"
+        for name, value in model_parameters(corner, fit, blocks, shift)) + "\n")
+    preset = result["preset"]
+    setting = {"coarse": preset.coarse, "fine": preset.fine, "accumulator": preset.accumulator, "icp": preset.icp,
+               "step": preset.step, "ratio": RATIO, "ki_shift": preset.ki_shift, "lead": start_error + shift,
+               "cycles": cycles}
+
+    # The model's logic closes the loop only after its pump wait, with the ring running open at the preset
+    # meanwhile, where the deck's logic starts closed. A first run finds where the model closes, and the
+    # second moves the lead so that the model closes from the deck's error.
+    try:
+        binary = model_run.build(folder / "model")
+        trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
+        errors = trace.error[trace.div_rst == 0] - shift
+        closed = loop_measure.closure_index(errors)
+        setting["lead"] -= errors[closed] - start_error
+        trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
+    except (model_run.RunError, MeasureError) as error:
+        raise BenchError(f"comparison model: {error}") from None
+    errors = trace.error[trace.div_rst == 0] - shift
+    if abs(errors[closed] - start_error) > 0.5e-12:
+        raise BenchError(f"the model closed from {errors[closed] * 1e12:.2f} ps, not the deck's "
+                         f"{start_error * 1e12:.2f} ps")
+    print(f"note: the model ran open for {closed} cycles; lead {setting['lead'] * 1e12:.2f} ps less a detector "
+          f"shift of {shift * 1e12:.2f} ps", file=sys.stderr)
+    return errors[closed:], fit
 
 
 def main():
@@ -282,13 +386,25 @@ def main():
     accumulator_end = float(np.mean(trace["accumulator"][settled]))
     method, tmax = NUMERICS[level]
 
+    # COMPARISON WITH THE MODEL
+    # Both are compared from the last error before their loops close, so that both start the same distance
+    # from their lock points. In the deck the logic lets the PFD go on the falling ref_clk edge after the
+    # first fdiv edge, so the first pump pulse follows the second fdiv edge.
+    closed = DECK_CLOSURE
+    model, fit = model_errors(corner, band, result, NUMERICS[level], f"_{level}" if level else "", errors[closed],
+                              errors.size - closed + COMPARISON_MARGIN)
+    agreement = loop_measure.agreement_pct(errors[closed:], model)
 
     print(f"preset band coarse {band['coarse']} fine {band['fine']}, units {result['units']} + "
           f"{result['fraction']:.3f}, unit {result['unit_hz'] / 1e6:.2f} MHz, accumulator start "
           f"{result['accumulator']:.4f}, {method} at {tmax * 1e12:g} ps", file=sys.stderr)
     print(f"phase errors (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
+    print(f"model phase errors from the deck's edge {closed} (ps): "
+          f"{' '.join(f'{e * 1e12:.1f}' for e in model[:errors.size - closed])}", file=sys.stderr)
     ngspice.report({
         "phase_error_ps": loop_measure.final_error(errors, JUDGED_CYCLES) * 1e12,
+        "agree_error_pct": agreement,
+        "model_kvco_mhz_per_v": fit["fit_kvco_hz_per_v"] / 1e6,
         "initial_error_ps": abs(errors[0]) * 1e12,
         "count_errors": miscounts,
         "power_mw": power * 1e3,

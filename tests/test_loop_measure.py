@@ -126,3 +126,33 @@ def test_agreement_refuses_a_short_or_garbled_model():
         lm.agreement_pct(deck, garbled)
     with pytest.raises(BenchError):
         lm.agreement_pct(np.zeros(10), deck)
+
+
+# OPEN-LOOP START OF THE MODEL
+
+def open_then_closed(open_cycles, first=50e-12, steps=(5.3e-12, 7.0e-12, 6.9e-12)):
+    errors = [first]
+    for k in range(open_cycles):
+        errors.append(errors[-1] + steps[k % len(steps)])
+    for k in range(30):
+        errors.append(errors[-1] * 0.8)
+    return np.array(errors)
+
+
+def test_closure_found_after_a_known_open_start():
+    errors = open_then_closed(9)
+    assert lm.closure_index(errors) == 9
+    assert lm.closure_index(open_then_closed(5)) == 5
+
+
+def test_closure_with_the_ring_drifting_either_way():
+    assert lm.closure_index(open_then_closed(7, first=-50e-12, steps=(6e-12, 4e-12))) == 7
+    assert lm.closure_index(open_then_closed(7, first=50e-12, steps=(-6e-12, -4e-12))) == 7
+
+
+def test_closure_refuses_a_loop_that_never_closes_or_garbled_errors():
+    open_only = 50e-12 + np.cumsum(np.tile([5.3e-12, 7.0e-12], 20))
+    with pytest.raises(BenchError):
+        lm.closure_index(open_only)
+    with pytest.raises(BenchError):
+        lm.closure_index(np.array([1e-12, 2e-12, np.nan, 4e-12, 5e-12, 6e-12]))
