@@ -36,7 +36,7 @@ rst (with the clock held high by div2) sets the odd stages high and the even sta
 
 ## Bench
 
-The div bench drives div2 from a pulse source with 20 ps edges through an inverter with the devices of the kit's INVx2. fdiv drives two inverters with the devices of INVx1 in place of the PFD and the BBPD inputs. For every ratio at 5.0 and 6.5 GHz it counts the input edges in each of the first 8 fdiv periods after reset release. The highest counting frequency comes from 5 bisection steps at ratio 3 between 6.5 GHz and twice the ring's highest frequency, counting 2 fdiv periods at each step. The ring's highest frequency is taken at coarse 7, fine 0, integral bank off, at both ends of vprop (0.15 and 0.55 V).
+The div bench drives div2 from a pulse source with 20 ps edges through an inverter with the devices of the kit's INVx2. fdiv drives the PFD and the BBPD themselves, as in the top. The PFD is held idle by its reset input and the BBPD's clock is held low, so both load fdiv with their input devices. For every ratio at 5.0 and 6.5 GHz it counts the input edges in each of the first 8 fdiv periods after reset release. The highest counting frequency comes from 5 bisection steps at ratio 3 between 6.5 GHz and twice the ring's highest frequency, counting 2 fdiv periods at each step. The ring's highest frequency is taken at coarse 7, fine 0, integral bank off, at both ends of vprop (0.15 and 0.55 V).
 
 Results of the div bench (`signoff sim signoff/anktune.toml div --corner X`, schematic, one run a corner):
 
@@ -52,8 +52,13 @@ Results of the div bench (`signoff sim signoff/anktune.toml div --corner X`, sch
 
 Every search step counted right, so f_max_ghz is the last step below the search's upper end and the dividers' true limit lies higher. The worst duty error is that of M = 11 (5 of 11 clocks high).
 
+The figures above are from the bench with two INVx1-sized inverters (12 fins) on fdiv. With the PFD and the BBPD on fdiv (about 38 fins with the counter's own feedback gate), the tt run gave count_errors 0, duty_error_pct 4.30, ring_max_ghz 10.57, f_max_ghz 20.69, headroom_pct 95.7 and 532 s of CPU, so the heavier load moved no figure by more than 0.2%.
+
+## Figures for the loop model
+
+For the loop model the bench gives fdiv's high share of its period and its delay, from one run at 6.0 GHz and the loop's ratio (N = 24). The delay runs from the rising edge of the divider's input to the rising edge of fdiv, at mid-rail. It is summed over two steps, from the input to the rising edge of half that it causes and from there to fdiv's edge, each paired with the latest edge before it. Each step is far shorter than its input's period, which the measurement checks. At tt (schematic) fdiv is high for 0.5025 of its period and follows the input by 59.6 ps (div bench, fdiv_duty_loop_ratio and fdiv_delay_ps).
+
 ## Open points
 
 - The bench takes 7 to 8.5 CPU minutes a corner, against the 10 minutes that the configuration gives it. Counting 8 periods at every ratio and both frequencies needs about 260 ns of simulated time, and in the tt run the eight count decks took 381 s of the 439 s.
-- The loads on fdiv stand in for the PFD and the BBPD until those cells are part of the bench.
 - The count at the ring's highest frequency uses the pulse source, not the ring itself, to stay within the time budget.

@@ -11,3 +11,7 @@ With three inverters in the reset path the pulse was 51.6 ps at tt, 77.0 ps at s
 We removed two inverters, leaving the NAND and one two-fin inverter. The pulse became 39.3 ps at tt, 57.9 ps at slow and 27.8 ps at fast in the same scratch runs. The pump bench measures the pulse again with the real pump load on up and dn.
 
 Later, with the pump's switches grown to 16 and 12 fins and the BBPD's balance point near zero, the pump bench gave 24.3 ps at the fast corner (schematic), just under the window. We made the reset inverter single-fin, which lengthens the pulse by a few picoseconds at every corner.
+
+## Reset input
+
+The PFD's reset input (clear) puts a two-fin pmos in series with the NAND's pull-up and a one-fin nmos across its pull-down. The series device slows the end of the pulse a little. In the pump bench with the reset input in place (schematic), the pulse is 37.2 ps at tt (with the bench's new drive of ref and fdiv, at trim code 8), and 55.6 ps at slow and 26.0 ps at fast (with the bench's earlier drive, at code 7). Before the reset input the same benches gave 36.9, 55.1 and 25.7 ps. The fast corner still clears 25 ps by about 1 ps only.

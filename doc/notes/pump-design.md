@@ -15,17 +15,18 @@ The reference is the difference of gate voltage between an RVT and an SLVT nmos 
 
 ## PFD
 
-Each flip-flop is a dynamic stage with its data input tied high, made static by a weak keeper pair. The reset is the NAND of up and dn and one inverter, which sets a pulse of 25 to 60 ps. Each output has an inverter for the pump's switches, and a second inverter gives the complement.
+Each flip-flop is a dynamic stage with its data input tied high, made static by a weak keeper pair. The reset is the NAND of up and dn and one inverter, which sets a pulse of 25 to 60 ps. Each output has an inverter for the pump's switches, and a second inverter gives the complement. The reset input clear forces the NAND's output low, which holds both flip-flops idle. The logic drives it (top port pfd_rst) while the dividers are held and until the first divided edge after their release.
 
 | Port | Dir | Meaning |
 |---|---|---|
 | ref, div | in | buffered reference and fdiv |
 | up, upb | out | up pulse and its complement |
 | dn, dnb | out | down pulse and its complement |
+| clear | in | 1 holds both flip-flops idle |
 
 ## Charge pump
 
-A binary DAC of nmos fins (a base of six units and bits of 1, 2, 4 and 8) sets the sum current, which a pmos diode mirrors into the up source. Both sources run all the time. The PFD's complementary outputs steer each source either to vprop or to the node dump, and an amplifier with complementary pairs sets the down source's gate so that dump equals vprop. Up and down then match at the vprop level, using the sources themselves as their replica. pump_en low pulls both source gates to their rails and grounds the DAC's reference. pump_cal high adds a quarter of one DAC fin's current into vprop, which is 7/64 of the trim step at the output. The loop filter (R to vcm, C2 to ground) is inside the cell.
+A binary DAC of nmos fins (a base of six units and bits of 1, 2, 4 and 8) sets the sum current, which a pmos diode mirrors into the up source. Both sources run all the time. The PFD's complementary outputs steer each source either to vprop or to the node dump, and an amplifier with complementary pairs sets the down source's gate so that dump equals vprop. Up and down then match at the vprop level, using the sources themselves as their replica. pump_en low pulls both source gates to their rails and grounds the DAC's reference. pump_cal high adds one DAC fin's current into vprop, which is 7/16 of the trim step at the output. The loop filter (R to vcm, C2 to ground) is inside the cell.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -51,7 +52,7 @@ A StrongARM latch, clocked by ref, compares div with its own complement from an 
 | Cell | Transistors | Budget |
 |---|---|---|
 | bias | 18 | 25 |
-| pfd | 30 | 60 |
+| pfd | 32 | 60 |
 | charge_pump | 37 | 40 |
 | bbpd | 21 | 25 |
 
