@@ -395,6 +395,13 @@ def main():
                               errors.size - closed + COMPARISON_MARGIN)
     agreement = loop_measure.agreement_pct(errors[closed:], model)
 
+    # PRESET ERROR
+    # In lock the accumulator sits off the found count by the preset's error and by what the vprop that the
+    # PFD and pump hold is worth, which the fitted Kvco_p gives
+    last = data["time"] > end - 40e-9
+    held = float(np.mean(data["v(xdut.vprop)"][last])) - result["vprop_rest"]
+    preset_alone = (accumulator_end - result["found"]) * result["unit_hz"] - fit["fit_kvco_hz_per_v"] * held
+
     print(f"preset band coarse {band['coarse']} fine {band['fine']}, units {result['units']} + "
           f"{result['fraction']:.3f}, unit {result['unit_hz'] / 1e6:.2f} MHz, accumulator start "
           f"{result['accumulator']:.4f}, {method} at {tmax * 1e12:g} ps", file=sys.stderr)
@@ -417,6 +424,8 @@ def main():
         "accumulator_end": accumulator_end,
         "accumulator_lock": result["found"],
         "preset_error_mhz": abs(accumulator_end - result["found"]) * result["unit_hz"] / 1e6,
+        "lock_vprop_offset_mv": held * 1e3,
+        "preset_error_alone_mhz": preset_alone / 1e6,
         "fdiv_periods": counts.size,
         "buffer_delay_ps": result["buffer_delay"] * 1e12,
         "transistors": count,

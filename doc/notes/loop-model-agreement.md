@@ -1,0 +1,18 @@
+# Loop bench: comparison with the loop model
+
+The loop bench compares its transistor run with the loop model (model/anktune_model.sv around the control logic) cycle by cycle, and prints the largest difference of phase error while the deck settles, as a share of the error it settles from (agree_error_pct).
+
+## Method
+
+- The model's ring is fitted inside the deck, with the loop run's own integration setting: the frequency at the preset's whole integral count and the unit come from the preset runs, and Kvco_p from two more runs of the deck in which a test current into vprop moves it 50 mV either side of its rest level. vcm in the model is vprop at rest in the deck.
+- The pump, BBPD and divider figures come from the pump and divider benches' functions for the loop model (bench.pump.block_figures, bench.div.block_figures), run at the corner in a folder of their own. Noise is off.
+- The model starts from the deck's preset codes and accumulator, so both start the same distance from their lock points.
+- The deck's logic is preset by backdoor and tracks from the start, and lets the PFD go on the falling ref_clk edge after the first fdiv edge. The model's logic is preset through its registers and holds the PFD and the integral path for its pump wait (about nine cycles), while the ring runs open at the preset. A first model run finds the last edge before its loop closes (the first step that turns against the open drift), and a second run moves the reference lead so that the model reaches that edge with the deck's error at its second fdiv edge, the last before the deck's first pump pulse. The two runs are compared from those edges on.
+- The window ends at the last cycle in which the deck's error is more than 10% of the error it starts from.
+- The model does not take a negative detector offset. The measured PFD-pump balance is negative (fdiv must lead by about 10 ps for vprop to hold), so the bench adds the same delay to both detectors' offsets and to the lead and takes it off the model's errors, which leaves the loop unchanged.
+
+The comparison adds about 4 CPU minutes to the loop bench, most of it in the pump bench's lock runs.
+
+## First runs
+
+The first version compared both from the deck's first fdiv edge. At that edge the deck's PFD has not acted yet, and the deck's error rose from 51 to 57 ps in the next cycle while the model's fell, so the comparison began a cycle out of step. tt gave 21.7% and slow 18.6% (loop bench on the merged ring and logic, schematic). Both are now compared from the edge before their loops close.
