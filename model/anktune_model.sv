@@ -469,6 +469,7 @@ module anktune_model (
         ref_origin = first;
         ref_count = 0;
         rephased = 1;
+        schedule_early_detectors();
       end
     end else if (n != ratio_n)
       $fatal(1, "anktune_model: ratio changed while the dividers run");
@@ -490,6 +491,21 @@ module anktune_model (
     jitter = noise_en ? sigma_reference * gauss() : 0.0;
     return ref_origin + real'(k) * period + jitter;
   endfunction
+
+  // A detector whose offset is negative acts before its reference edge, so its event is placed when
+  // that edge is drawn; one with a positive offset is placed at the edge itself.
+  function automatic real sample_time(input real edge_time);
+    real found;
+    found = edge_time + bbpd_offset + (noise_en ? sigma_bbpd * gauss() : 0.0);
+    return found < now ? now : found;
+  endfunction
+
+  task automatic schedule_early_detectors();
+    if (pfd_offset < 0.0)
+      t_pfd_ref = t_ref_rise + pfd_offset < now ? now : t_ref_rise + pfd_offset;
+    if (bbpd_offset < 0.0)
+      t_bbpd = sample_time(t_ref_rise);
+  endtask
 
   // EVENTS
   initial begin
@@ -525,6 +541,7 @@ module anktune_model (
     t_input = NEVER;
     t_pfd_ref = NEVER;
     t_bbpd = NEVER;
+    schedule_early_detectors();
     t_reset = NEVER;
     t_out_rise = NEVER;
     t_out_fall = NEVER;
@@ -578,13 +595,14 @@ module anktune_model (
         ref_clk = 1'b1;
         update_base();
         t_last_ref = now;
-        t_pfd_ref = now + pfd_offset;
-        t_bbpd = now + bbpd_offset + (noise_en ? sigma_bbpd * gauss() : 0.0);
-        if (t_bbpd < now)
-          t_bbpd = now;
+        if (pfd_offset >= 0.0)
+          t_pfd_ref = now + pfd_offset;
+        if (bbpd_offset >= 0.0)
+          t_bbpd = sample_time(now);
         t_ref_fall = ref_origin + (real'(ref_count) + 0.5) * period;
         ref_count++;
         t_ref_rise = next_reference(ref_count);
+        schedule_early_detectors();
         // white frequency noise of the ring and pump walks its edges by this much a cycle
         if (noise_en)
           cycles -= frequency_now * sigma_ring * gauss();

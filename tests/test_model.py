@@ -190,3 +190,16 @@ def test_missing_coarse_code_takes_the_mean_of_its_neighbours(binary, tmp_path):
     assert 1 < units < 62
     assert abs(trace.error[-50:]).max() < 15e-12
     assert abs(trace.units[-50:].mean() - units) < 1.5
+
+
+def test_detectors_ahead_of_the_reference_edge(binary, tmp_path):
+    # negative offsets put the PFD's and the BBPD's events before their reference edge
+    errors = step_run(binary, tmp_path, edited(tmp_path, {"pfd_pump_offset_s": -10e-12, "bbpd_offset_s": -1e-12}),
+                      cycles=400, start_ki_shift=4)
+    assert abs(errors[-50:]).max() < 12e-12
+    late = step_run(binary, tmp_path, edited(tmp_path, {"pfd_pump_offset_s": 0.0, "bbpd_offset_s": 3e-12}),
+                    cycles=400, start_ki_shift=4)
+    early = step_run(binary, tmp_path, edited(tmp_path, {"pfd_pump_offset_s": 0.0, "bbpd_offset_s": -3e-12}),
+                     cycles=400, start_ki_shift=4)
+    # the loop settles where the BBPD balances: fdiv that much after or before the reference
+    assert late[-100:].mean() - early[-100:].mean() == pytest.approx(6e-12, abs=1.5e-12)
