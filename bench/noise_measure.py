@@ -42,11 +42,30 @@ def kick_pwl(times, charge, width):
     return points
 
 
+def cubic_crossing(time, value, level, k):
+    """Time at which value crosses level between points k and k + 1, on the cubic through points k - 1 to
+    k + 2, or on the straight line at either end of the arrays."""
+    step = time[k + 1] - time[k]
+    share = (level - value[k]) / (value[k + 1] - value[k])
+    if k < 1 or k + 2 >= time.size:
+        return time[k] + share * step
+    points = slice(k - 1, k + 3)
+    cubic = np.polyfit((time[points] - time[k]) / step, value[points] - level, 3)
+    roots = [root.real for root in np.roots(cubic) if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    if not roots:
+        return time[k] + share * step
+    return time[k] + min(roots, key=lambda root: abs(root - share)) * step
+
+
 def debounced_crossings(time, value, level, band, edge="rise"):
     """Crossings of level by edges that go on to pass level + band (rise) or level - band (fall).
 
     A kick that lands while a node crosses can turn the node back for a moment, and the node then crosses
     level three times on one edge. Such an edge gives its last crossing before it passes the band.
+
+    Each crossing is read from the cubic through the two points either side of it. A straight line between
+    two time steps of about 2 ps misplaced ring edges by up to 30 fs, and by a different amount in a ring
+    whose edges a kick had moved against the common time steps.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.size < 2:
@@ -58,8 +77,7 @@ def debounced_crossings(time, value, level, band, edge="rise"):
     sign = 1.0 if edge == "rise" else -1.0
     above = sign * (value - level) > 0
     at = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (level - value[at]) / (value[at + 1] - value[at])
-    found = time[at] + share * (time[at + 1] - time[at])
+    found = np.array([cubic_crossing(time, value, level, k) for k in at])
 
     # times at which the edge has passed the far side of the band after last being on the near side
     state, passes = 0, []

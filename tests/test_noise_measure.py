@@ -109,6 +109,20 @@ def test_glitched_falling_edge_counts_once():
     assert measure.debounced_crossings(time, value, 0.35, 0.07, "rise") == pytest.approx([210e-12], abs=1e-16)
 
 
+def test_crossing_of_a_coarsely_sampled_edge_is_read_on_a_cubic():
+    # a tanh edge of 10 ps sampled every 3 ps crosses 0.5 V at 50 ps + 10 ps * atanh(0.5 / 0.35 - 1)
+    tau = 10e-12
+    time = np.arange(0, 200e-12, 3e-12) + 0.7e-12
+    value = 0.35 * (1 + np.tanh((time - 50e-12) / tau))
+    expected = 50e-12 + tau * math.atanh(0.5 / 0.35 - 1)
+    found = measure.debounced_crossings(time, value, 0.5, 0.07, "rise")
+    assert found == pytest.approx([expected], abs=2e-15)
+    # the straight line is 11.5 fs off here
+    assert abs(waves.crossings(time, value, 0.5, "rise")[0] - expected) > 8e-15
+    falling = measure.debounced_crossings(time, 0.7 - value, 0.2, 0.07, "fall")
+    assert falling == pytest.approx([expected], abs=2e-15)
+
+
 def test_debounced_crossings_need_a_band_and_an_edge():
     time, value = glitched_edge()
     with pytest.raises(BenchError):
