@@ -18,32 +18,32 @@ Where a row names a part that is not built yet, that part carries the rule in it
      - The trim aimed the open-loop crossover at 9 MHz. With a 1 MHz integral zero and a 45 MHz C2 pole the closed-loop bandwidth is 12.1 MHz, and 14.2 MHz with the PFD's 2 ns sampling delay.
      - high
      - The trim targets a closed-loop -3 dB bandwidth of 9.2 MHz (crossover near 6.5 MHz), computed with the sampling delay and the digital latency. The C2 pole sits at 5 fc.
-     - Model rows bandwidth_low, bandwidth_high and peaking, and a test of the budget script on a loop of known bandwidth. Not yet covered: the model and the budget script are not built.
+     - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner and ratio, and the budget's test on a second-order loop of known bandwidth and peaking (tests of the budget script).
    * - DR-2
      - KI = 2^-6 put the integral zero near fc/6, where it moves with the BBPD jitter. At half the estimated jitter the peaking reaches 1.9 to 2.5 dB.
      - high
      - The tracking gain is sized from the integral zero at half the estimated jitter, at most fc/12. This gives KI = 2^-10 with at least 10 fractional bits.
-     - The accumulator has 12 fractional bits and a programmable gain (RTL unit bench). The peaking row at half, one and twice the jitter needs the model and is not yet covered.
+     - Peaking row of the model bench at half, one and twice the estimated jitter. The logic chooses the tracking shift from the measured unit and the jitter register (logic bench).
    * - DR-3
      - With a 64-code span and a 42-code fine step, a settled code of 32 leaves no room in the next band. The accumulator pins, the stored step reads 32 instead of 42, and the first band step of a ramp gives 56 ps.
      - high
      - The integral span is at least two fine steps, the step is measured toward the neighbour that keeps the accumulator in range, and a pinned accumulator voids the measurement.
-     - The integral span is printed by the vco bench (overlap_pct). Step measurement and its logic bench cases are not built yet.
+     - Logic bench cases with the settled code near 10, 32 and 54, and the ramp_step_error row of the model bench.
    * - DR-4
      - The cold-start budget ignored the accumulator's slew. At KI = 2^-6 acquisition and step measurement alone take over 21 us, so cold start reaches 46 to 50 us.
      - high
      - The gain is geared (fast while slewing, tracking before each average), the accumulator is preloaded at every fine-code change, and every settle is budgeted from the slew.
-     - The fast gain and the preload are in the RTL and its unit bench. The cold_start row needs the model and is not yet covered.
+     - cold_start row of the model bench at every ratio, and the logic bench's cold starts at every corner and ratio.
    * - DR-5
      - With a 20% fine range and a 14% coarse step the target can sit 3% from the end of the fine range, and a 6% drift pins the accumulator with no band left.
      - high
      - The fine range is at least the coarse step plus twice the drift, and the band search centres the target.
-     - The vco bench prints the drift at fixed codes (drift_pct) and the band spans. The ramp rows need the model and are not yet covered.
+     - vco bench drift_margin_pct at every corner, and the ramp_lol and ramp_error rows of the model bench from -40 C and from 125 C.
    * - DR-6
      - A bare fine-code change asks for 0.27 V on vprop at 300 MHz/V, which saturates the pump at the low supply, so the loop slips cycles.
      - high
      - The accumulator is preloaded by the stored step in the same cycle as every fine-code change.
-     - RTL unit bench (overflow and underflow cases) and the co-simulation test. The ramp_step_error row needs the model and is not yet covered.
+     - RTL unit bench (overflow and underflow cases), the logic bench's ramp case, and the ramp_step_error row of the model bench.
    * - DR-7
      - A vcm 15 mV off nominal needs a 17.6 ps static phase error, and the tracking path cannot remove it in a 150 ns run.
      - medium
@@ -53,29 +53,129 @@ Where a row names a part that is not built yet, that part carries the rule in it
      - Two counts of 1024 cycles fix a 120 MHz span to 9.6%, not 5%, and four binary legs on a base cannot span 4:1 in steps of 15%.
      - low
      - The wider integral span brings the unit to 6%, the pump reference comes from a resistor of R's kind, and the trim spans 3:1 in steps of at most 17%.
-     - The pump bench prints the trim ratio and its largest step. The bandwidth rows need the model and are not yet covered.
+     - The pump bench prints the trim ratio and its largest step, and the bandwidth rows of the model bench use the unit counted by the logic.
    * - R2-1
      - The budget allowed 4.75 to 6.85 GHz at each corner's own temperature and 6% drift at fixed codes. Locked at 6.5 GHz and ramped to the other end of the range, a ring that slows by 6% tops out at 6.44 GHz, and one that speeds up by 6% bottoms out at 5.04 GHz, while the range rows still pass.
      - high
      - The coarse bands now reach 3.46 to 10.41 GHz at tt, 2.49 to 7.60 GHz at slow and 4.66 to 14.12 GHz at fast (vco bench), well past 4.65 to 7.0 GHz. The drift at fixed codes is larger than the case assumed, 10 to 21% against 6%, which exceeds the fine range, so a ramp cannot be tracked by fine steps alone.
-     - Still open. The vco bench prints the drift (drift_pct), and it stands on the pending list. The ramps at N = 20 and N = 26 need the model.
+     - vco bench drift_margin_pct with the bias cell in every band a ramp can visit, and the ramp rows of the model bench at N = 20, 24 and 26 from either end of the range.
    * - R2-2
      - In 200 ns at KI = 2^-10 the accumulator moves 0.05 code, so the loop run passes with the integral path's sign reversed, and so does the 20% agreement row.
      - high
      - The loop bench runs at KI = 2^-4 with the accumulator preset two codes slow of the lock point that its own runs found. A reversed sign then runs the accumulator away from lock and misses the lock row. The bench prints the accumulator at the start, at the end and at the lock point.
-     - Loop bench (lock_typical, lock). A run with the sign reversed in a copy has not been made.
+     - The logic bench's sign case, and the loop bench at KI = 2^-4 from two codes off lock. A run of the transistor loop with the sign reversed in a copy has not been made.
    * - R2-3
      - Gain trim starting from an accumulator near code 10 needs a shift of 12.5 codes toward zero. The accumulator pins and the pump is set 25% high, or the band steps and the reading is wrong by 31 codes.
      - high
      - Gain trim chooses the measured fine band that leaves room for the shift, holds band stepping during the measurement, and repeats in the other band if the accumulator pins.
-     - Not built yet. The rule is in the logic's design note, and the case stands on the pending list.
+     - The logic bench's trim_repeat case, and the gain trim in the band that the search centred.
    * - R2-4
      - The fine step between codes 7 and 8 switches eight units against seven. An eight-unit element 1% light gives a step 2.5 codes off the stored one, and the proportional path then holds 8 MHz with about 33 ps of phase error, against 25 ps.
      - medium
      - Every fine step that a ramp can cross is measured on transistors in integral codes, those steps are used in the model's ramps, and a carry that misses the limit gets a stored step of its own.
-     - Not built yet. The vco bench measures only the overlap across fine 7 to 8 in the chosen coarse codes. The rule is in the logic's design note, and the case stands on the pending list.
+     - The logic keeps a stored step for each carry and corrects it after its first crossing (logic bench ramps), and the model bench's ramps use the carries measured on transistors.
    * - R2-5
      - A terminal count decoded for one /2 cycle keeps fdiv high for 308 ps. With the ring 80 MHz fast after the fine search, the reference edge samples fdiv after it has fallen, the BBPD reports late, and the accumulator runs the wrong way.
      - high
      - The modulus counter keeps fdiv high for M/2 clocks of the /2 output (rounded down), so fdiv has about half its period high at every ratio.
-     - Divider bench, duty_error_pct (4.4% at worst, at M = 11). The model's BBPD, which must sample the fdiv level, is not built yet.
+     - Divider bench duty_error_pct, and the loop model's BBPD, which samples the fdiv level.
+
+Review of the first loop
+------------------------
+
+The first whole loop (every block on transistors, locked at tt and slow) was read at a design review with its netlists, benches, logic, lock waveform and figures, and a few cases were run on the kit's models. Its findings, and those of one more reading of the plan's changes (R3-13 to R3-17), are below. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Drift at fixed codes was about 20% over -40 to 125 C, against a 37% fine range and a 17.5% coarse step. At the fast corner a lock at 6.0 GHz heated to 125 C ran out of fine codes.
+     - high
+     - The ring is starved by a PTAT current from the bias cell, and every leg's switch is its own footer, so the drift falls to a few percent and the fine range holds the coarse step plus twice the drift.
+     - vco bench drift_pct and drift_margin_pct at every corner, and the ramp rows of the model bench.
+   * - R3-2
+     - The ring drew 0.12 to 0.18 mW, which at a practical ring figure of merit leaves about 3 ps of jitter, the whole limit.
+     - high
+     - The ring's noise was estimated from its ISF and device noise first, and the ring was then scaled four times (every device, both banks, the split varactor, the footers and the vtune divider's capacitors) for margin.
+     - Noise bench (ring phase noise and jitter estimate), and the jitter row of the model bench with the ring's line.
+   * - R3-3
+     - The vtune divider's 10 MOhm resistors add about 25 times the loop resistor's noise density to the proportional path.
+     - medium
+     - The divider and every other tuning source (R, vcm, the bias cell's vstn) are lines of the budget, each measured by .noise and referred to vprop.
+     - Noise bench tuning sources, and the jitter row of the model bench with the phase noise by source.
+   * - R3-4
+     - pump_cal added 0.63 uA, 1.7 integral codes, too small to set the trim within its 17% step.
+     - medium
+     - The calibration current is one DAC fin of the pump, and the logic averages the accumulator over 256 cycles before and after it. The shift is read within about 0.04 code.
+     - Logic bench trim_error_pct at every corner and ratio, and the bandwidth rows of the model bench.
+   * - R3-5
+     - At the fast corner the deck lost its time step and the Gear retry ran the ring at another frequency than the trap presets, so the run ended 90 ps off.
+     - medium
+     - Presets and the loop run share one integration setting, and a run that loses its step finds its presets again with the next setting.
+     - Loop bench, row lock at tt, slow and fast.
+   * - R3-6
+     - The PFD had no reset and started idle only by initial condition, and the pump needed 27 ns to restart after pump_en at slow.
+     - medium
+     - The PFD has a reset input, which the logic holds with the dividers until the first fdiv edge after their release and for its pump wait after pump_en.
+     - Loop bench (the deck drives pfd_rst from the logic), pump bench restart figure, logic bench cold starts, and the cold_start row of the model bench.
+   * - R3-7
+     - A first-order sigma-delta dithering a 5.1 MHz unit at 250 MHz leaves about 1 ps rms of phase error, twice its 0.5 ps line, with fractional spurs.
+     - high
+     - The tracking shift is chosen from the measured unit and the estimated jitter (2^-11 in every case met). A finer dither from a divided ring clock is not built, and stands on the pending list.
+     - The budget's integral-path line and the jitter row of the model bench. Not yet covered: the finer dither.
+   * - R3-8
+     - The split varactor does not flatten the averaged C-V curve at the full ring swing (slope ratio 1.01).
+     - low
+     - Not yet addressed. A swing or threshold split that separates the two transitions is still to be tried.
+     - Stretch row varactor_slope of the vco bench. Not yet covered: the plot and the attempts.
+   * - R3-9
+     - Slow transistors with fast passives put vcm 34 mV low and Icp x R 17% low.
+     - medium
+     - Not yet addressed. The crossings are still to be run.
+     - Not yet covered: the crossings run (passives against transistors), on the pending list.
+   * - R3-10
+     - The stored band step reset to 32 codes, where the circuit's step is about 24.
+     - medium
+     - The stored step resets to 24.0 codes, the fin ratio of a fine LSB to the integral unit.
+     - Logic bench band-step and ramp cases.
+   * - R3-11
+     - The ratio could be written while the loop ran, which slips cycles for ever without raising lol.
+     - medium
+     - The ratio output changes only while the dividers are held, a change while running restarts the start-up, and a count error raises lol.
+     - Logic bench ratio_change case.
+   * - R3-12
+     - Some figures did not measure what their names said, and fdiv carried 38 fins in the loop against 12 in the divider bench.
+     - medium
+     - The pump bench prints the PFD-pump balance beside the BBPD's and the pump current at the loop's trim code, the vco bench prints the codes beside every Kvco, and the divider bench loads fdiv with the PFD and the BBPD.
+     - Pump, divider and vco benches. The plain decks of every bench are still to come.
+   * - R3-13
+     - The ramp rows judged on a noisy run would lose about 9 ps of their margin to the peak of random noise.
+     - high
+     - ramp_error and ramp_step_error come from runs with the random noise off, keeping the sigma-delta, the BBPD's quantization and the offsets. The noisy run judges ramp_lol and prints its peak.
+     - Ramp rows of the model bench.
+   * - R3-14
+     - The model and the transistor deck ran different rings at the same presets, 18 to 78 ps apart against a 50 ps start.
+     - high
+     - The loop bench fits the model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and runs it without noise from the same offset from its own lock point.
+     - Loop bench, row model_agreement.
+   * - R3-15
+     - Kvco_p was measured only statically, while the loop sees it through the vtune divider's capacitive ratio.
+     - medium
+     - The divider's capacitors were scaled with the varactors, and the vco bench measures Kvco_p through the divider (a vprop step read 20 ns later), which the budget and the trim target use.
+     - vco bench kvco_loop_mhz_per_v, and the bandwidth rows of the model bench.
+   * - R3-16
+     - Drift was measured with an ideal starving current at one code.
+     - high
+     - The vco bench measures drift with the bias cell driving the ring at -40 C, the corner's temperature and 125 C in every band that a ramp can visit, and gives that table to the model.
+     - vco bench drift figures, and the ramp rows of the model bench.
+   * - R3-17
+     - A loop job that repeats the model's whole table would run for about 35 minutes alone.
+     - medium
+     - The loop bench fits its comparison model from its own preset runs, and the model bench measures only the bands that the search and the ramps visit.
+     - CI wall time of the signoff run.
