@@ -255,25 +255,10 @@ module anktune_model (
     return kvco_share[i] + slope * (v - kvco_v[i]);
   endfunction
 
-  function automatic real drift(input int c, input int k, input real t);
-    int best, distance;
+  // ratio at the rows of exactly one band, linear in temperature between them
+  function automatic real drift_of_band(input int c, input int k, input real t);
     real low_t, high_t, low_r, high_r;
     bit low_found, high_found;
-    if (t == corner_temp)
-      return 1.0;
-    // the nearest fine code of the same coarse code that has a drift row
-    best = -1;
-    distance = FINE_CODES;
-    for (int i = 0; i < drift_rows; i++)
-      if (drift_coarse[i] == c) begin
-        int gap = drift_fine[i] > k ? drift_fine[i] - k : k - drift_fine[i];
-        if (gap < distance) begin
-          distance = gap;
-          best = drift_fine[i];
-        end
-      end
-    if (best < 0)
-      $fatal(1, "anktune_model: no drift row for coarse %0d at %g C", c, t);
     low_found = 0;
     high_found = 0;
     low_t = -1.0e9;
@@ -281,7 +266,7 @@ module anktune_model (
     low_r = 1.0;
     high_r = 1.0;
     for (int i = 0; i < drift_rows; i++)
-      if (drift_coarse[i] == c && drift_fine[i] == best) begin
+      if (drift_coarse[i] == c && drift_fine[i] == k) begin
         if (drift_temp[i] <= t && drift_temp[i] > low_t) begin
           low_t = drift_temp[i];
           low_r = drift_ratio[i];
@@ -294,20 +279,48 @@ module anktune_model (
         end
       end
     if (!low_found || !high_found)
-      $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d", t, c, best);
+      $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d", t, c, k);
     if (high_t == low_t)
       return low_r;
     return low_r + (high_r - low_r) * (t - low_t) / (high_t - low_t);
   endfunction
 
+  // Bands between two with drift rows take a ratio linear in the fine code, so that a band step
+  // does not jump from one row's drift to another's; beyond the last row the nearest one holds.
+  function automatic real drift(input int c, input int k, input real t);
+    int below, above;
+    real share;
+    if (t == corner_temp)
+      return 1.0;
+    below = -1;
+    above = FINE_CODES;
+    for (int i = 0; i < drift_rows; i++)
+      if (drift_coarse[i] == c) begin
+        if (drift_fine[i] <= k && drift_fine[i] > below)
+          below = drift_fine[i];
+        if (drift_fine[i] >= k && drift_fine[i] < above)
+          above = drift_fine[i];
+      end
+    // no row at all: the caller treats the band as unknown
+    if (below < 0 && above == FINE_CODES)
+      return -1.0;
+    if (below < 0)
+      return drift_of_band(c, above, t);
+    if (above == FINE_CODES || above == below)
+      return drift_of_band(c, below, t);
+    share = real'(k - below) / real'(above - below);
+    return (1.0 - share) * drift_of_band(c, below, t) + share * drift_of_band(c, above, t);
+  endfunction
+
   // frequency of the codes and temperature at vcm, refreshed whenever either moves; a band outside
-  // the table is allowed only while the dividers are held, where no edge depends on it
+  // the table, or without drift rows away from the corner temperature, is allowed only while the
+  // dividers are held, where no edge depends on it
   real base;
   bit  band_missing;
 
   task automatic update_base();
     int c, k;
-    real units;
+    real units, ratio;
     units = real'($countones(integ));
     if (fitted) begin
       base = fit_f0 - fit_unit * (units - fit_units);
@@ -315,12 +328,13 @@ module anktune_model (
     end
     c = int'(coarse);
     k = int'(fine);
-    band_missing = !band_known[c][k];
+    ratio = band_known[c][k] ? drift(c, k, temperature) : -1.0;
+    band_missing = ratio < 0.0;
     if (band_missing) begin
       base = 0.0;
       return;
     end
-    base = (band_f0[c][k] - units * (band_f0[c][k] - band_f63[c][k]) / 63.0) * drift(c, k, temperature);
+    base = (band_f0[c][k] - units * (band_f0[c][k] - band_f63[c][k]) / 63.0) * ratio;
   endtask
 
   // frequency at vprop = v, and its slope in Hz/V
@@ -554,7 +568,8 @@ module anktune_model (
       // next threshold of the divider: N cycles for a rising edge, then its high share for a falling one
       t_cross = NEVER;
       if (ratio_n > 0 && band_missing)
-        $fatal(1, "anktune_model: band %0d/%0d is not in the table", coarse, fine);
+        $fatal(1, "anktune_model: band %0d/%0d is not in the table, or has no drift row at %g C", coarse, fine,
+               temperature);
       if (ratio_n > 0)
         t_cross = now + time_to((high_phase ? duty * ratio_n : real'(ratio_n)) - cycles);
 

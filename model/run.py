@@ -159,20 +159,28 @@ class Ring:
                     grew = True
         self.bands, self.steps = bands, steps
 
-    def drift(self, coarse, fine, temp):
-        if temp == self.corner_temp:
-            return 1.0
-        rows = [row for row in self.drift_rows if row[0] == coarse]
-        if not rows:
-            raise RunError(f"no drift row for coarse {coarse}")
-        nearest = min({row[1] for row in rows}, key=lambda code: abs(code - fine))
-        points = sorted((row[2], row[3]) for row in rows if row[1] == nearest)
+    def band_drift(self, coarse, fine, temp):
+        points = sorted((row[2], row[3]) for row in self.drift_rows if row[:2] == (coarse, fine))
         if not points[0][0] <= temp <= points[-1][0]:
-            raise RunError(f"{temp} C lies outside the drift rows of band {coarse}/{nearest}")
+            raise RunError(f"{temp} C lies outside the drift rows of band {coarse}/{fine}")
         for (t0, r0), (t1, r1) in zip(points, points[1:]):
             if t0 <= temp <= t1:
                 return r0 + (r1 - r0) * (temp - t0) / (t1 - t0) if t1 > t0 else r0
         return points[0][1]
+
+    def drift(self, coarse, fine, temp):
+        """Ratio to the corner temperature, linear in the fine code between bands with rows, as the model."""
+        if temp == self.corner_temp:
+            return 1.0
+        codes = sorted({row[1] for row in self.drift_rows if row[0] == coarse})
+        if not codes:
+            raise RunError(f"no drift row for coarse {coarse}")
+        below = [code for code in codes if code <= fine]
+        above = [code for code in codes if code >= fine]
+        if not below or not above or below[-1] == above[0]:
+            return self.band_drift(coarse, below[-1] if below else above[0], temp)
+        share = (fine - below[-1]) / (above[0] - below[-1])
+        return (1 - share) * self.band_drift(coarse, below[-1], temp) + share * self.band_drift(coarse, above[0], temp)
 
     def preset(self, target, temp):
         """(coarse, fine, accumulator) that put the ring on target at vcm, as the band search chooses: the

@@ -203,3 +203,26 @@ def test_detectors_ahead_of_the_reference_edge(binary, tmp_path):
                      cycles=400, start_ki_shift=4)
     # the loop settles where the BBPD balances: fdiv that much after or before the reference
     assert late[-100:].mean() - early[-100:].mean() == pytest.approx(6e-12, abs=1.5e-12)
+
+
+def test_drift_is_interpolated_between_bands(binary, tmp_path):
+    # rows at fine 4 (none at -40 C) and fine 12 (+2%): fine 8 drifts by +1%, and the loop locks there
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"drift_", line) and not line.startswith("#")]
+    rows, k = [], 0
+    for fine, ratio in ((4, 1.00), (12, 1.02)):
+        for temp, value in ((-40.0, ratio), (25.0, 1.0)):
+            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine {fine}", f"drift_{k}_temp_c {temp}", f"drift_{k}_ratio {value}"]
+            k += 1
+    params = tmp_path / "drift.txt"
+    params.write_text("\n".join(kept + rows + [f"drift_count {k}"]) + "\n")
+    f0, f63 = run.Ring(run.read_params(PARAMS)).bands[(3, 8)]
+    units = (f0 - 6.0e9 / 1.01) / ((f0 - f63) / 63)
+    assert run.Ring(run.read_params(params)).drift(3, 8, -40.0) == pytest.approx(1.01)
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": -40.0,
+            "cycles": 400}
+    trace = run.simulate(binary, tmp_path, "drift", args)
+    assert 1 < units < 62
+    assert abs(trace.error[-50:]).max() < 15e-12
+    assert abs(trace.units[-50:].mean() - units) < 1.5

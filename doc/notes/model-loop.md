@@ -10,7 +10,7 @@ The model advances from event to event (reference edges, the inputs read after e
 |---|---|
 | Ring | f = f_band(coarse, fine, units) d(coarse, fine, T) (1 + s g(vprop)), with f_band linear in the integral count between the band's figures at integral 0 and 63 |
 | Unmeasured band | from a measured neighbour in the same coarse code, shifted by the carry's step in integral codes times the neighbour's unit; with no chain of carries, a period interpolated in the fine code between the nearest measured bands on either side, and in a coarse code with no band at that fine code, the geometric mean of its two coarse neighbours (such bands are probed only by the band search) |
-| Drift d | linear in temperature between the rows of the nearest measured fine code of the same coarse code |
+| Drift d | linear in temperature between a band's rows, and linear in the fine code between the bands of the same coarse code that have rows (the nearest one beyond the last) |
 | Tuning g | the static tuning curve as a share of the frequency at vcm, scaled by s = Kvco through the divider over the static Kvco |
 | vprop | C2 dv/dt = I - (v - vcm)/R, exponential between events; the pump holds vprop at a rail once it reaches it |
 | Phase | the integral of f, exact for g linearised at the start of each interval |
