@@ -43,17 +43,19 @@ Np out in vdd vdd pmos_rvt l=20n nfin=6
 
 
 # The divider's drive of fdiv: the counter's last output stage (one-fin pull-up, two fins twice stacked
-# down), its three-fin fdiv inverter, and the feedback gate's two devices on fdiv as gate load.
+# down), its three-fin fdiv inverter, and the feedback gate's two devices on fdiv, made an inverter of their
+# own. With drain and source on one rail those two left the fast corner's operating point singular.
 FDIV_DRIVER = """.subckt fdiv_driver vdd vss in out
 Nstate_p state in vdd vdd pmos_lvt l=20n nfin=1
 Nstate_na state in foot vss nmos_lvt l=20n nfin=2
 Nstate_nb foot in vss vss nmos_lvt l=20n nfin=2
 Nout_p out state vdd vdd pmos_lvt l=20n nfin=3
 Nout_n out state vss vss nmos_lvt l=20n nfin=3
-Nfeedback_n vss out vss vss nmos_lvt l=20n nfin=1
-Nfeedback_p vdd out vdd vdd pmos_lvt l=20n nfin=2
+Nfeedback_n feedback out vss vss nmos_lvt l=20n nfin=1
+Nfeedback_p feedback out vdd vdd pmos_lvt l=20n nfin=2
 Cw_state state vss {wire_ff*cap_scale*1f}
 Cw_foot foot vss {wire_ff*cap_scale*1f}
+Cw_feedback feedback vss {wire_ff*cap_scale*1f}
 .ends fdiv_driver
 """
 
@@ -75,12 +77,13 @@ def clock(name, delay):
 
 
 def reference(name, delay):
-    """The reference as the top buffers it: 20 ps pad edges through 1 kOhm, then the kit's INVx2 and INVx4."""
-    width = PERIOD / 2 - EDGE
-    return [f"V{name} {name}_pulse 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {PERIOD:.6g})",
-            f"R{name}_source {name}_pulse {name}_in 1k",
-            f"X{name}_first vss vdd {name}_in {name}_mid INVx2_ASAP7_75t_R",
-            f"X{name}_second vss vdd {name}_mid {name} INVx4_ASAP7_75t_R"]
+    """The reference as the top buffers it, with two INVx2-sized stages in place of the kit's INVx2 and INVx4.
+
+    With the kit cells themselves and the divider's drive of fdiv, the search deck had no operating point
+    at the fast corner (gmin and source stepping and the transient start all failed), while either one alone
+    solved.
+    """
+    return clock(name, delay)
 
 
 def divided(name, delay):
@@ -246,7 +249,7 @@ def search_body(probes, wave):
         lines += [f"Xbbpd{seed} vdd vss ref{seed} div{seed} late{seed} bbpd_seed{seed}",
                   f"Clate{seed} late{seed} vss 1f",
                   f"Xpfd{seed} vdd vss ref{seed} div{seed} up{seed} upb{seed} dn{seed} dnb{seed} pfd_rst pfd"]
-        lines += wire([f"ref{seed}_in", f"ref{seed}_mid", f"ref{seed}", f"div{seed}_source", f"div{seed}_mid",
+        lines += wire([f"ref{seed}_source", f"ref{seed}_mid", f"ref{seed}", f"div{seed}_source", f"div{seed}_mid",
                        f"div{seed}", f"late{seed}", f"up{seed}", f"upb{seed}", f"dn{seed}", f"dnb{seed}"])
         probed += [f"v(late{seed})", f"v(ref{seed})", f"v(div{seed})"]
     stop = SEARCH_EDGE + SEARCH_READ
@@ -317,7 +320,7 @@ def lock_body(delay, wave, code=LOOP_CODE):
               "* stalled the operating point at the fast corner and showed only about 3 fF, far below their",
               "* capacitance averaged over the swing",
               "Cvaractors vprop vss 30f", ""]
-    lines += wire(["ref_in", "ref_mid", "ref", "div_source", "div_mid", "div", "up", "upb", "dn", "dnb",
+    lines += wire(["ref_source", "ref_mid", "ref", "div_source", "div_mid", "div", "up", "upb", "dn", "dnb",
                    "vcm", "ibias", "vstn", "vprop", "late", "icp0", "icp1", "icp2", "icp3", "pump_en", "pump_cal",
                    "pfd_rst", "pfd_rst_source"])
     # Ceilings of 5 and 3 ps lost the time step at a clock edge; 1 ps runs clean.
