@@ -11,3 +11,7 @@ With an eight-fin input pair, a four-fin inverter for the complement of div and 
 The input pair went to 16 fins and the tail to 16 fins, and the inverter to eight fins a side. The budget of 25 transistors is not touched, because only sizes changed.
 
 This was not enough at the slow corner. The next pump bench run gave 1.26 ps there (schematic), with seeds 1, 2 and 6 at -0.51, +0.78 and +0.59 ps, so the input pair is not the main contributor. The offset stays unmet at the slow corner. The next step is to find the dominant device by drawing the seeds' shifts into one cell group at a time (latch, precharge, inverter) before sizing again.
+
+## With the divider's drive
+
+Since the pump bench drives fdiv as the counter does, with a slower edge, the figure is 1.61 ps at tt, 2.10 ps at slow and 1.27 ps at fast (pump bench at commit 8993854, schematic). Every seed's balance now lies above the nominal one, so most of the figure is a common shift of the seeds from the nominal balance. About the seeds' own mean, three sigma is 0.83, 1.36 and 0.61 ps. The shift suggests that the threshold spread slows the complement inverter on average, which a slower fdiv edge turns into more time; this has not been checked device by device.

@@ -14,4 +14,4 @@ Later, with the pump's switches grown to 16 and 12 fins and the BBPD's balance p
 
 ## Reset input
 
-The PFD's reset input (clear) puts a two-fin pmos in series with the NAND's pull-up and a one-fin nmos across its pull-down. The series device slows the end of the pulse a little. In the pump bench with the reset input in place (schematic), the pulse is 37.2 ps at tt (with the bench's new drive of ref and fdiv, at trim code 8), and 55.6 ps at slow and 26.0 ps at fast (with the bench's earlier drive, at code 7). Before the reset input the same benches gave 36.9, 55.1 and 25.7 ps. The fast corner still clears 25 ps by about 1 ps only.
+The PFD's reset input (clear) puts a two-fin pmos in series with the NAND's pull-up and a one-fin nmos across its pull-down. The series device slows the end of the pulse a little. With the reset input in place, the pump bench gave 55.6 ps at slow and 26.0 ps at fast with its earlier drive at code 7, against 55.1 and 25.7 ps before. With the drive of the top and at code 8 (pump bench at commit 8993854, schematic) the pulse is 37.1 ps at tt, 55.2 ps at slow and 26.0 ps at fast. The fast corner still clears 25 ps by about 1 ps only.

@@ -58,19 +58,33 @@ A StrongARM latch, clocked by ref, compares div with its own complement from an 
 
 ## Results
 
-The figures come from the pump bench (`signoff sim signoff/anktune.toml pump --corner NAME`), one run a corner on the final schematics. Mismatch figures are the worst of eight fixed seeds. In the lock runs a 30 fF capacitor stands in for the ring's three split varactors on vprop (see the note on the bench's time step).
+The figures come from the pump bench (`signoff sim signoff/anktune.toml pump --corner NAME`, schematic, one run a corner, at commit 8993854 with the ring and logic merged). Mismatch figures come from eight fixed seeds. The lock runs, the spur and the currents named for the loop are at trim code 8, the loop run's code. The reference reaches the PFD and the BBPD through two INVx2-sized stages, and fdiv through a copy of the counter's last output stage and its three-fin inverter, loaded by the counter's feedback gate. In the lock runs a 30 fF capacitor stands in for the ring's three split varactors on vprop (see the note on the bench's time step).
 
 | Figure | tt | slow | fast | Target |
 |---|---|---|---|---|
-| spur_dbc | -54.3 | -55.9 | -53.0 | at most -33 |
-| kvco_mhz_per_v | 427 | 379 | 458 | |
-| static_offset_ps | 0.55 | 0.78 | 0.47 | |
-| pfd_reset_ps | 36.9 | 55.1 | 25.7 | 25 to 60 |
-| icp_ua (code 7) | 70.8 | 57.0 | 90.7 | about 70 at tt |
-| icp_mismatch_pct | 1.65 | 4.95 | 1.91 | under 5 |
-| trim_ratio | 3.27 | 3.09 | 3.32 | at least 3 |
-| trim_step_max_pct | 15.8 | 13.8 | 15.9 | at most 17 |
+| spur_dbc (worst seed) | -52.6 | -56.0 | -49.1 | at most -33 |
+| kvco_mhz_per_v (ring runs at the 6.0 GHz codes) | 468 (4/7/35) | 385 (7/9/32) | 572 (3/8/31) | |
+| bbpd_balance_ps (fdiv after ref at the inputs) | 2.79 | 3.44 | 2.01 | |
+| pfd_pump_balance_ps (vprop holds at vcm) | -8.47 | -9.67 | -7.44 | |
+| lock_vprop_offset_mv | 7.26 | 8.15 | 6.26 | |
+| pfd_reset_ps | 37.1 | 55.2 | 26.0 | 25 to 60 |
+| icp_at_loop_code_ua (code 8) | 75.9 | 61.0 | 97.4 | |
+| icp_mismatch_pct (code 8) | 1.78 | 5.17 | 2.01 | under 5 |
+| trim_ratio | 3.27 | 3.08 | 3.32 | at least 3 |
+| trim_step_max_pct | 15.8 | 13.7 | 15.9 | at most 17 |
 | vcm_v | 0.3514 | 0.3449 | 0.3545 | 0.35 within 0.015 |
-| bbpd_offset_ps (3 sigma) | 0.76 | 1.26 | 0.71 | under 1 |
+| cal_ua | 2.39 | 1.95 | 3.05 | |
+| cal_step_mv | 81.4 | 79.6 | 83.1 | |
+| cal_codes | 7.76 | 6.46 | 9.86 | |
+| restart_ns (pump_en to 90%) | 25.0 | 30.8 | 19.3 | |
+| bbpd_offset_ps (3 x rms from the nominal seed) | 1.61 | 2.10 | 1.27 | under 1 |
 
-Icp follows 1/res_scale, so Icp x R is the same at every corner. The BBPD offset misses its target at the slow corner, and the pulse at the fast corner clears 25 ps by 0.7 ps only. The mismatch at the slow corner meets 5% by 0.05%.
+Icp follows 1/res_scale, so Icp x R is the same at every corner. lock_vprop_offset_mv is R x Icp x (bbpd_balance - pfd_pump_balance) / T, the level above vcm at which vprop settles once the BBPD has balanced the loop. The loop runs hold 8.6 mV (tt), 9.0 mV (slow) and 6.0 mV (fast) there, from the waves of the loop bench's runs on the same design.
+
+The mismatch at code 8 misses 5% at the slow corner by 0.17%. At code 7 it was 4.95% there.
+
+Every seed's BBPD balance lies above the nominal one, by 0.07 to 0.89 ps at tt, so bbpd_offset_ps, taken from the nominal balance, holds a common shift besides the spread. About the seeds' own mean the spread is 0.83 ps (tt), 1.36 ps (slow) and 0.61 ps (fast) at three sigma. The same lean was there with the earlier drive (seven of eight seeds above the nominal at slow), and it grew as the slower fdiv edge of the divider's drive came in.
+
+## Restart after pump_en
+
+With pump_en low both source gates sit at their rails and the DAC's reference is grounded. After pump_en rises, the up source's gate (pbias, 100 fF) and the down source's gate (nbias, 1 pF, charged by the dump amplifier) must settle. The bench holds vprop at 0.35 V with both sources idle, reads each source's drain current, and takes the time from pump_en at mid-rail until the slower one last rises through 90% of its settled value. The two sources take about as long (30.8 ns up and 30.3 ns down at slow); the slower is the up source at tt and slow and the down source at fast. The logic holds the PFD for its pump wait after pump_en rises, and the loop model carries the restart as measured.
