@@ -37,6 +37,10 @@ STEP = 1.5e-12
 # again alone: the presets and the first-edge run are found again with the next setting as well.
 NUMERICS = (("trap", STEP), ("trap", 1e-12), ("gear", 1e-12))
 
+# At the fast corner 1.5 ps lost its step at the same latch edge 11 ns into the first-edge run, so that
+# corner starts from the 1 ps setting
+FIRST_SETTING = {"ff": 1}
+
 # The ring runs about 7 MHz slow over its first nanosecond while its swing builds up
 RING_START = 1e-9
 
@@ -363,7 +367,8 @@ def main():
 
     # LOOP, WITH THE FIRST INTEGRATION SETTING THAT HOLDS ITS STEP
     lost = []
-    for level, numerics in enumerate(NUMERICS):
+    first = FIRST_SETTING.get(corner.process, 0)
+    for level, numerics in list(enumerate(NUMERICS))[first:]:
         try:
             result = locked_run(corner, band, numerics, f"_{level}" if level else "")
             break
