@@ -506,7 +506,7 @@ def input_run(corner):
                   f"X{net}_second vss vdd {net}_b {net}_clk INVx4_ASAP7_75t_R"]
     pins = {pin: bit for pin, bit in pump_pins("idle").items() if pin not in ("up", "upb", "dn", "dnb")}
     lines += ["", "* BLOCKS", "Xbias vdd vss vcm ibias vstn bias",
-              "Xpfd vdd vss ref_clk div_clk up upb dn dnb pfd",
+              "Xpfd vdd vss ref_clk div_clk up upb dn dnb vss pfd",
               f"Xpump vdd vss up upb dn dnb {' '.join(pins)} ibias vcm vprop charge_pump",
               "Xbbpd vdd vss ref_clk div_clk late bbpd", "Clate late vss 1f"]
     lines += code_resistors("", pins)
@@ -540,7 +540,7 @@ def divider_run(corner, codes, rest):
               f"Vreset reset_source 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)",
               "Rreset reset_source div_rst 2k",
               "Rref_idle ref_idle vss 2k",
-              "Xpfd vdd vss ref_idle fdiv up upb dn dnb pfd",
+              "Xpfd vdd vss ref_idle fdiv up upb dn dnb vss pfd",
               "Xbbpd vdd vss ref_idle fdiv late bbpd", "Clate late vss 1f"]
     lines += [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}"
               for net in ("div_rst", "fdiv", "ratio0", "ratio1", "ref_idle", "up", "upb", "dn", "dnb", "late")]
@@ -592,7 +592,7 @@ def divider_chains():
 
 def input_chains():
     """Reference buffer to ref_clk rising, and the PFD from its inputs to the pump's switch gates."""
-    pfd = ("vdd", "vss", "ref_clk", "div_clk", "up", "upb", "dn", "dnb")
+    pfd = ("vdd", "vss", "ref_clk", "div_clk", "up", "upb", "dn", "dnb", "vss")  # clear held low
     return {"reference buffer": [Stage("INVx2_ASAP7_75t_R", "xref_first", ("vss", "vdd", "ref_in", "ref_b"),
                                        "ref_b", "fall", kit=True),
                                  Stage("INVx4_ASAP7_75t_R", "xref_second", ("vss", "vdd", "ref_b", "ref_clk"),
