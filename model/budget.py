@@ -423,10 +423,13 @@ def error_sigma(lines, freq):
 
 
 def make_loop(blocks, ratio, code, sigma, ki_shift=KI_SHIFT):
+    """The loop at ratio N. Kvco and the unit are measured in the band for 6.0 GHz, and both are taken as
+    shares of the frequency, as the varactors' share of the ring's capacitance sets them."""
     pump = blocks["pump"]
-    return Loop(kvco=ring_kvco(blocks), icp=float(pump["icp_a"][code]), r=float(pump["r_ohm"]),
-                c2=float(pump["c2_f"]), unit=float(blocks["ring"]["unit_hz"]), ki=2.0 ** -ki_shift, ratio=ratio,
-                sigma=sigma)
+    scale = ratio * F_REF / F_OUT
+    return Loop(kvco=ring_kvco(blocks) * scale, icp=float(pump["icp_a"][code]), r=float(pump["r_ohm"]),
+                c2=float(pump["c2_f"]), unit=float(blocks["ring"]["unit_hz"]) * scale, ki=2.0 ** -ki_shift,
+                ratio=ratio, sigma=sigma)
 
 
 def solve_sigma(blocks, code, ki_shift=KI_SHIFT, ratio=NOMINAL_RATIO, freq=GRID):

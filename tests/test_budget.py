@@ -329,3 +329,14 @@ def test_band_away_from_the_corner_temperature_fails(tmp_path):
     data["ring"]["bands"][0]["temp_c"] = -40.0
     with pytest.raises(BudgetError, match="corner temperature"):
         budget.run(budget.check(data), params=tmp_path / "params.txt")
+
+
+def test_gain_and_unit_scale_with_the_ratio():
+    # Kvco and the unit are shares of the frequency, so the crossover and the zero do not move with N
+    data = budget.check(blocks())
+    at_20 = budget.make_loop(data, 20, 8, 1e-12)
+    at_26 = budget.make_loop(data, 26, 8, 1e-12)
+    assert at_20.kvco == pytest.approx(400e6 * 20 / 24)
+    assert at_26.unit == pytest.approx(5e6 * 26 / 24)
+    assert at_20.crossover == pytest.approx(at_26.crossover)
+    assert at_20.zero == pytest.approx(at_26.zero)
