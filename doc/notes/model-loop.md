@@ -83,6 +83,7 @@ These come from the model on the test inputs tests/cases/model_params_<corner>.t
 | Run (`python3 -m model.run ...`) | Result |
 |---|---|
 | all, tt, slow and fast: cold start at N = 20, 22, 24, 26 | lock 32.95 us after the start bit at every ratio and corner, because every stage of the sequence runs its fixed windows; trim 6 (tt, slow) and 3 (fast) |
+| all, tt, after the logic's shorter averages were merged | lock 27.48 us at every ratio, trim 6; ramps 4.59 ps between steps and 6.90 ps at steps, 9 band steps each, noisy peak 6.90 ps, no lol; 9.4 CPU minutes for the whole command |
 | cold, tt, N = 24 | stored step 24.68 codes against 24.66 in the table |
 | step, tt, N = 24, PFD-pump and BBPD offsets zero | error falls by e in 24 ns against 1/(2 pi fc) = 25.3 ns |
 | all, tt: ramps | all six hold lock: 4.59 ps between steps, 6.99 ps at steps (N = 20 from -40 C), 7 to 10 band steps each; noisy peak 6.46 ps, no lol |
