@@ -20,6 +20,8 @@ TRIM_CODES = 16
 TRIM_BASE = 6          # Icp = (6 + code) steps
 INTEGRAL_UNITS = 63
 ZERO_RULE = 12         # fz at most fc/12
+TARGET_BITS = 16       # trim target register, 14.2
+TARGET_FRACTION_BITS = 2
 
 # The PFD and pump act once a cycle, which costs half a period of delay on average. The BBPD decides at
 # the rising edge and the codes change at the falling one, and the held code adds another half period.
@@ -485,10 +487,10 @@ def trim_target(blocks, sigma, ki_shift=KI_SHIFT):
 
 def target_register(constant, f_ref=F_REF):
     """The trim target as the logic holds it: the shift in codes times the unit count over 1024 cycles
-    times (6 + code), which is constant x 64512 / f_ref at any N, in 12.4 fixed point."""
+    times (6 + code), which is constant x 64512 / f_ref at any N, in 14.2 fixed point."""
     value = constant * 63 * 1024 / f_ref
-    code = round(value * 16)
-    if not 0 < code < 1 << 16:
+    code = round(value * (1 << TARGET_FRACTION_BITS))
+    if not 0 < code < 1 << TARGET_BITS:
         raise BudgetError(f"trim target {value:.1f} does not fit its register")
     return value, code
 
@@ -676,7 +678,7 @@ def run(blocks, trims=None, ki_shift=KI_SHIFT, params=None, table=None, figure=N
     if params:
         noise = time_noise(blocks, loop)
         rows = parameters(blocks, noise, ki_shift)
-        rows += [("target_code", target_code, "trim target register, 12.4"),
+        rows += [("target_code", target_code, "trim target register, 14.2"),
                  ("jitter_code", jitter_register(sigma), "BBPD sigma register, sixteenths of a ps")]
         comment = f"loop model parameters for corner {blocks['corner']}, written by model/budget.py from blocks.json"
         write_parameters(params, rows, comment)

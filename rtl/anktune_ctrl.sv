@@ -62,7 +62,7 @@ module anktune_ctrl (
 
   // DESIGN VALUES
   localparam logic [15:0] DESIGN_STEP    = 16'h6000;  // 24.0 codes, 48 fine fins against a 2-fin unit
-  localparam logic [15:0] DESIGN_TARGET  = 16'h4800;  // 1152.0, crossover 6.5 MHz by the design ratios
+  localparam logic [15:0] DESIGN_TARGET  = 16'h1200;  // 1152.0, crossover 6.5 MHz by the design ratios
   localparam logic [7:0]  DESIGN_JITTER  = 8'd32;     // 2.0 ps
   localparam logic [11:0] SEARCH_COUNT   = 12'd256;   // fdiv edges in 256 cycles at the target
   localparam logic [11:0] UNIT_COUNT     = 12'd1024;  // fdiv edges in 1024 cycles at the target
@@ -84,7 +84,7 @@ module anktune_ctrl (
   logic [7:0]  jitter, pump_wait;
   logic [1:0]  average_select;
   logic [2:0]  stage_log, gear_step;
-  logic [15:0] target;
+  logic [15:0] target;          // 14.2
 
   logic write_control, write_status, write_band, write_trim, write_step, write_accumulator;
   logic write_tracking, write_jitter, write_timing, write_target, write_carry;
@@ -448,7 +448,7 @@ module anktune_ctrl (
                                     : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
   assign shift_product = 33'(shift_measured) * $signed({21'd0, unit_count});
   assign product       = 40'(shift_product);
-  assign goal     = $signed({12'd0, target, 12'd0}) >>> 4;
+  assign goal     = $signed({14'd0, target, 10'd0});
   assign distance = (candidate > goal) ? candidate - goal : goal - candidate;
 
   assign correction_error = $signed({2'b00, window_average}) - $signed({2'b00, correction_after, 4'd0});

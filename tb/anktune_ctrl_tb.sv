@@ -99,16 +99,16 @@ module anktune_ctrl_tb;
     end
   endtask
 
-  // Ideal trim code from the loop's own figures: crossover 5639 Hz x T / (6 + code) ... at the target
+  // Ideal trim code from the loop's own figures: crossover fref x Istep x T / (2 pi x 64512 x Ical)
   function automatic real ideal_code(input real target_value);
     real crossover, icp_ideal;
-    crossover = 5638.9 * target_value;
+    crossover = 250.0e6 * loop.icp_step * target_value / (2.0 * 3.14159265 * 64512.0 * loop.ical);
     icp_ideal = 2.0 * 3.14159265 * 24.0 * crossover / (loop.resistance * loop.kvco);
     return icp_ideal / loop.icp_step - 6.0;
   endfunction
 
   int taken;
-  real expected_step, carry_before;
+  real expected_step, carry_before, target_value;
 
   initial begin
     // RESET VALUES
@@ -133,7 +133,7 @@ module anktune_ctrl_tb;
     read(TIMING);
     check(data == 16'((3 << 13) | (6 << 10) | 8), "timing resets to gear step 3, 64-cycle stages, 256-cycle averages, 8-cycle pump wait");
     read(TARGET);
-    check(data == 16'h4800, "target resets to 1152");
+    check(data == 16'h1200, "target resets to 1152.0");
     read(CARRY + 5'd7);
     check(data == 16'd0, "carry steps reset unmeasured");
     check(!pump_en && div_rst && pfd_rst && !pump_cal && !lock && !lol, "pump off, dividers and PFD held");
@@ -302,7 +302,23 @@ module anktune_ctrl_tb;
     cycles(1);
     read(STATUS);
     check(taken > 0 && data[9:8] == 2'd3 && lol && !pump_en && div_rst, "a trim beyond the top code ends in cal_fail");
-    write(TARGET, 16'h4800);
+
+    // TARGET ABOVE 4096
+    // A calibration current of 0.44 trim steps needs a target four times the design's
+    loop.ical = 0.44 * loop.icp_step;
+    target_value = 1152.0 * loop.ical / 0.623e-6;
+    write(TARGET, 16'(int'(4.0 * target_value)));
+    read(TARGET);
+    check(data == 16'(int'(4.0 * target_value)), $sformatf("target %0.2f reads back", data / 4.0));
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_lock(12500, taken);
+    read(SHIFT);
+    $display("target %0.2f, shift %0.3f codes, trim %0d, ideal %0.2f", target_value, $signed(data) / 1024.0, icp,
+             ideal_code(target_value));
+    check(taken > 0 && icp >= int'($floor(ideal_code(target_value))) && icp <= int'($ceil(ideal_code(target_value))),
+          "a target above 4096 trims within one step");
+    loop.ical = 0.623e-6;
+    write(TARGET, 16'h1200);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)

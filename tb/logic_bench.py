@@ -13,9 +13,11 @@ BINARY = "logic_bench"
 
 # (case, corner, ratio code, plusargs); the step cases move the temperature, which the corners at the
 # ends of the range allow in one direction only. The model's noise is off except in the noisy cold
-# starts, whose seeds are fixed.
+# starts, whose seeds are fixed. The cold start with cal_scale runs the pump's present calibration
+# current (2.39 uA against 0.63 uA at tt), whose target lies above 4096.
 CASES = ([("cold", corner, ratio, ()) for corner in ("tt", "slow", "fast") for ratio in range(4)]
          + [("cold", corner, 2, ("+noise", "+seed=1")) for corner in ("tt", "slow", "fast")]
+         + [("cold", "tt", 2, ("+cal_scale=3.79",))]
          + [("step_low", "tt", 2, ()), ("step_mid", "tt", 2, ()), ("step_high", "tt", 2, ()),
             ("step_low", "fast", 2, ()), ("step_high", "slow", 2, ())]
          + [("ramp", corner, 2, ()) for corner in ("tt", "slow", "fast")]

@@ -208,7 +208,7 @@ module logic_bench;
     step_hz = model.base * model.kvco_scale
               * (tuning_share(model.vcm + model.cal_current * model.r_ohm) - tuning_share(model.vcm));
     product = step_hz * 64512.0 / (real'(n) * REFERENCE);
-    return real'(ctrl.target) / 16.0 / product - 6.0;
+    return real'(ctrl.target) / 4.0 / product - 6.0;
   endfunction
 
   function automatic real ideal_accumulator(input logic [3:0] band);
@@ -268,10 +268,17 @@ module logic_bench;
   // CASES
   task automatic case_cold();
     int taken, average;
+    real cal_scale;
     logic [15:0] data;
     // +average=1 or 2 runs the trim with averages of 1024 or 4096 cycles
     if ($value$plusargs("average=%d", average))
       write_register(5'd9, 16'((3 << 13) | (6 << 10) | ((average & 3) << 8) | 8));
+    // +cal_scale=x multiplies the calibration current and the design target alike
+    if ($value$plusargs("cal_scale=%f", cal_scale)) begin
+      model.cal_current = cal_scale * model.cal_current;
+      write_register(TARGET, 16'(int'(4.0 * 1152.0 * cal_scale)));
+      $display("calibration current %0.3f uA, target %0.2f", model.cal_current * 1.0e6, ctrl.target / 4.0);
+    end
     cold_start(ratio_code, COLD_LIMIT + 2500, taken);
     $display("lock %0.2f us, band %0d/%0d, accumulator %0.3f", taken * 0.004, coarse, fine, ctrl.accumulator / 4096.0);
     check(taken > 0 && taken <= COLD_LIMIT, $sformatf("cold start locks within 40 us (%0d cycles)", taken));

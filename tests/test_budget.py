@@ -340,3 +340,19 @@ def test_gain_and_unit_scale_with_the_ratio():
     assert at_26.unit == pytest.approx(5e6 * 26 / 24)
     assert at_20.crossover == pytest.approx(at_26.crossover)
     assert at_20.zero == pytest.approx(at_26.zero)
+
+
+def test_target_register_holds_the_present_calibration_current():
+    # above the 4095.94 that 12.4 held, in quarters
+    value, code = budget.target_register(4894.3 * budget.F_REF / 64512)
+    assert value == pytest.approx(4894.3)
+    assert code == 19577
+    assert budget.target_register(1152.0 * budget.F_REF / 64512)[1] == 0x1200
+
+
+def test_target_register_refuses_what_it_cannot_hold():
+    assert budget.target_register(16383.75 * budget.F_REF / 64512)[1] == 0xffff
+    with pytest.raises(BudgetError, match="does not fit"):
+        budget.target_register(16384.0 * budget.F_REF / 64512)
+    with pytest.raises(BudgetError, match="does not fit"):
+        budget.target_register(-100.0)

@@ -157,7 +157,7 @@ def rows(corner, figures):
     put("noise_ring_s", walk)
     put("noise_pump_s", 0.05e-12)
     put("ki_shift", 11)
-    put("target_code", 0x4800, "the logic's design target, 1152.0")
+    put("target_code", 0x1200, "the logic's design target, 1152.0 in 14.2")
     put("jitter_code", 32, "the logic's design jitter, 2.0 ps")
     return "\n".join(lines) + "\n"
 

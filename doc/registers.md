@@ -34,7 +34,7 @@ Band, trim, step and accumulator writes are presets. While calibration runs they
 | 9 | gear_step | 15:13 | 3 | read, write | shift added each gear stage (0 acts as 1) |
 | 10 | unit_count | 11:0 | 0 | read | fdiv edges over 1024 cycles at integral code 0 less those at code 63 |
 | 11 | shift | 15:0 | 0 | read | accumulator shift that pump_cal gave, signed 6.10 |
-| 12 | target | 15:0 | 1152.0 | read, write | trim target, 12.4, see the trim rule below |
+| 12 | target | 15:0 | 1152.0 | read, write | trim target, 14.2 (0 to 16383.75 in steps of 0.25), see the trim rule below |
 | 16 + k | carry_step[k] | 15:0 | 0 | read, write outside calibration | own stored step of the carry from fine k to k + 1 (k = 0 to 14), 6.10; 0 means none, and the common step is used |
 
 Addresses 13 to 15 and 31 read 0 and ignore writes.
@@ -65,7 +65,7 @@ The gain trim picks the code c that brings (6 + c) x shift x unit_count nearest 
 
 fc = Icp(c) x R x Kvco_p / (2 pi N) = Icp(c) / ((6 + c) x Ical) x (6 + c) x shift x unit_count x fref / (2 pi x 64512)
 
-and N cancels. With the pump's design ratio Icp / Ical = (6 + c) x 64 / 7, a target T gives fc = 5639 Hz x T, so the reset value 1152 aims at 6.5 MHz. The budget sets the target from the measured Icp table and calibration current as
+and N cancels. With the pump's design ratio Icp / Ical = (6 + c) x 64 / 7, a target T gives fc = 5639 Hz x T, so the reset value 1152 aims at 6.5 MHz. A larger calibration current needs a proportionally larger target (about 4634 for the same crossover at 0.44 of a trim step). The budget sets the target from the measured Icp table and calibration current as
 
 T = 2 pi x 64512 x fc x Ical x (6 + c) / (fref x Icp(c))
 

@@ -91,9 +91,9 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 |---|---|---|
 | Verilator --lint-only -Wall, Yosys read_slang with check -assert | tb/build.sh lint | clean |
 | integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
-| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 46 passed, 0 failed |
+| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 48 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| Logic bench around the loop model, 31 cases (three cold starts with the model's seeded noise) | signoff sim signoff/anktune.toml logic --corner tt | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
+| Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
 | Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 

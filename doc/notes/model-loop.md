@@ -72,7 +72,7 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 - Stability is checked on the characteristic polynomial with order-6 Pade delays.
 - Kvco and the integral unit are measured in the band for 6.0 GHz and scaled with the frequency N x 250 MHz, because both are shares of the ring's capacitance. The crossover at one trim code then does not move with N, and the logic's trim, which reads the same shares, chooses one code at every ratio.
 
-The trim target is the crossover that gives 9.2 MHz of closed-loop bandwidth at N = 24. The gain trim compares shift x unit count x (6 + code) with a target that is independent of N, 2 pi fc (I_cal / I_step) x 64512 / f_ref, held in 12.4 fixed point (target_code). The jitter register holds the sigma in sixteenths of a picosecond (jitter_code). zero_rule is fz / (fc/12) at half the sigma, at most one where the tracking gain keeps the integral zero at fc/12.
+The trim target is the crossover that gives 9.2 MHz of closed-loop bandwidth at N = 24. The gain trim compares shift x unit count x (6 + code) with a target that is independent of N, 2 pi fc (I_cal / I_step) x 64512 / f_ref, held in 14.2 fixed point (target_code). The jitter register holds the sigma in sixteenths of a picosecond (jitter_code). zero_rule is fz / (fc/12) at half the sigma, at most one where the tracking gain keeps the integral zero at fc/12.
 
 With fc = 9 MHz, fz = 1 MHz and the C2 pole at 45 MHz the budget gives 12.4 MHz of closed-loop bandwidth, and 14.8 MHz with 2 ns of delay in both paths (the review's hand figures were 12.1 and 14.2 MHz).
 
