@@ -78,8 +78,11 @@ def fundamental(time, value, period, periods):
     settled periodic wave gives none, is removed before the FFT.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 4 or not np.all(np.diff(time) > 0):
+    if time.shape != value.shape or time.size < 4 or np.any(np.diff(time) < 0):
         raise BenchError("fundamental needs a rising time axis and as many values")
+    # ngspice writes a time point twice at some breakpoints; the later value stands
+    keep = np.append(np.diff(time) > 0, True)
+    time, value = time[keep], value[keep]
     if periods < 2:
         raise BenchError("fundamental needs two or more periods")
     start = time[-1] - periods * period
@@ -236,8 +239,10 @@ def restart_time(time, current, start, settled):
     the same span before them, and must be positive.
     """
     time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.shape != current.shape or time.size < 4 or not np.all(np.diff(time) > 0):
+    if time.shape != current.shape or time.size < 4 or np.any(np.diff(time) < 0):
         raise BenchError("restart_time needs a rising time axis and as many values")
+    keep = np.append(np.diff(time) > 0, True)
+    time, current = time[keep], current[keep]
     if not time[0] <= start < time[-1] - 2 * settled:
         raise BenchError("the record does not hold the start and two settled spans after it")
     last = time >= time[-1] - settled

@@ -31,6 +31,19 @@ def test_fundamental_ignores_a_settling_drift():
     assert pump_measure.fundamental(time, value, period, 4) == pytest.approx(1e-3, rel=0.02)
 
 
+def test_fundamental_takes_a_repeated_time_point_and_refuses_a_falling_one():
+    period = 4e-9
+    time = np.linspace(0, 4 * period, 4001)
+    value = 0.35 + 2e-3 * np.sin(2 * np.pi * time / period)
+    repeated_time = np.insert(time, 1000, time[1000])
+    repeated_value = np.insert(value, 1000, 0.9)
+    assert pump_measure.fundamental(repeated_time, repeated_value, period, 3) == pytest.approx(2e-3, rel=1e-3)
+    falling = time.copy()
+    falling[1000] = falling[998]
+    with pytest.raises(BenchError):
+        pump_measure.fundamental(falling, value, period, 3)
+
+
 def test_fundamental_needs_whole_periods_in_the_record():
     time = np.linspace(0, 8e-9, 100)
     with pytest.raises(BenchError):
