@@ -11,8 +11,20 @@ The loop bench compares its transistor run with the loop model (model/anktune_mo
 - The window ends at the last cycle in which the deck's error is more than 10% of the error it starts from.
 - The model does not take a negative detector offset. The measured PFD-pump balance is negative (fdiv must lead by about 10 ps for vprop to hold), so the bench adds the same delay to both detectors' offsets and to the lead and takes it off the model's errors, which leaves the loop unchanged.
 
-The comparison adds about 4 CPU minutes to the loop bench, most of it in the pump bench's lock runs.
 
 ## First runs
 
 The first version compared both from the deck's first fdiv edge. At that edge the deck's PFD has not acted yet, and the deck's error rose from 51 to 57 ps in the next cycle while the model's fell, so the comparison began a cycle out of step. tt gave 21.7% and slow 18.6% (loop bench on the merged ring and logic, schematic). Both are now compared from the edge before their loops close.
+
+## Results
+
+Loop bench at commit 8993854 (schematic deck against the model with the ring fitted in it, noise off):
+
+| Corner | agree_error_pct | Kvco_p fitted in the deck (MHz/V) | Model open before closing (cycles) | Loop bench CPU (min) |
+|---|---|---|---|---|
+| tt | 9.3 | 454 | 9 | 23.3 |
+| slow | 10.2 | 372 | 9 | 22.6 |
+
+The fast corner's run of the same code stopped in the comparison, where a lock run of the pump bench's figures held a time point written twice (now taken), and is run again. The run before it, with the reference of the pump figures through the kit's inverters, gave 10.3% at fast with a fitted Kvco_p of 549 MHz/V and 25.0 CPU minutes.
+
+The comparison adds about 4 CPU minutes to the loop bench, most of it in the pump bench's lock runs. The largest differences fall late in the window, where the deck's error still moves by its bang-bang limit cycle at the fast gain and the noise-free model's by its own.

@@ -30,3 +30,7 @@ With the PFD reset in the deck, the fast corner's first-edge run (12 ns) stopped
 At 11.03 ns fdiv falls while ref_clk is still high. The BBPD's latch has decided, and its low side sits a few tens of millivolts below ground. As the inverter for the complement of div switches, the drain of the conducting cross-coupled nmos on that side (sidea) passes through its source voltage (nodea), near -0.04 V. ngspice reports no node for the failure ("cause unrecorded") and cuts the step to 2.5e-24 s, so Newton fails there for any step once the previous point has been accepted. With a 1.5 ps ceiling the accepted points fall elsewhere and the edge goes through.
 
 The 1.5 ps ceiling is an empirical setting. The same failure can still happen at another edge, so the retry above is kept. Its CPU is counted in cpu_min.
+
+## Results
+
+Before the ring and the logic were merged, the fast corner ran with this ladder at trap 1 ps, after trap at 1.5 ps had lost its step in the first-edge run, and ended 4.5 ps off over the last ten cycles in 24.5 CPU minutes (loop bench at commit 8ad833f). With the merged ring and logic every corner ran at trap 1.5 ps without a lost step: tt and slow at commit 8993854 (23.3 and 22.6 CPU minutes with the comparison model), fast at commit 072cf77 (25.0 CPU minutes). The fast corner is the longest job and stays near 25 minutes, with little room below the 30-minute aim for a CI job.

@@ -79,7 +79,7 @@ The figures come from the pump bench (`signoff sim signoff/anktune.toml pump --c
 | restart_ns (pump_en to 90%) | 25.0 | 30.8 | 19.3 | |
 | bbpd_offset_ps (3 x rms from the nominal seed) | 1.61 | 2.10 | 1.27 | under 1 |
 
-Icp follows 1/res_scale, so Icp x R is the same at every corner. lock_vprop_offset_mv is R x Icp x (bbpd_balance - pfd_pump_balance) / T, the level above vcm at which vprop settles once the BBPD has balanced the loop. The loop runs hold 8.6 mV (tt), 9.0 mV (slow) and 6.0 mV (fast) there, from the waves of the loop bench's runs on the same design.
+Icp follows 1/res_scale, so Icp x R is the same at every corner. lock_vprop_offset_mv is R x Icp x (bbpd_balance - pfd_pump_balance) / T, the level above vcm at which vprop settles once the BBPD has balanced the loop. The loop bench holds vprop 8.6 mV (tt) and 9.0 mV (slow) above its rest level in lock (lock_vprop_offset_mv, runs at commit 8993854), and 6.0 mV at fast (from the waves of the run at commit 072cf77).
 
 The mismatch at code 8 misses 5% at the slow corner by 0.17%. At code 7 it was 4.95% there.
 
