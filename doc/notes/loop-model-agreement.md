@@ -18,13 +18,14 @@ The first version compared both from the deck's first fdiv edge. At that edge th
 
 ## Results
 
-Loop bench at commit 8993854 (schematic deck against the model with the ring fitted in it, noise off):
+Loop bench at commit 8993854 for tt and slow and at commit ae836a7 for fast (schematic deck against the model with the ring fitted in it, noise off):
 
 | Corner | agree_error_pct | Kvco_p fitted in the deck (MHz/V) | Model open before closing (cycles) | Loop bench CPU (min) |
 |---|---|---|---|---|
 | tt | 9.3 | 454 | 9 | 23.3 |
 | slow | 10.2 | 372 | 9 | 22.6 |
+| fast | 8.8 | 549 | 9 | 22.5 |
 
-The fast corner's run of the same code stopped in the comparison, where a lock run of the pump bench's figures held a time point written twice (now taken), and is run again. The run before it, with the reference of the pump figures through the kit's inverters, gave 10.3% at fast with a fitted Kvco_p of 549 MHz/V and 25.0 CPU minutes.
+The fast corner's first run at commit 8993854 stopped in the comparison, where a lock run of the pump figures held a time point that ngspice had written twice. The pump measurements now take such a point (commit ae836a7).
 
 The comparison adds about 4 CPU minutes to the loop bench, most of it in the pump bench's lock runs. The largest differences fall late in the window, where the deck's error still moves by its bang-bang limit cycle at the fast gain and the noise-free model's by its own.

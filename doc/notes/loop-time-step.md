@@ -33,4 +33,4 @@ The 1.5 ps ceiling is an empirical setting. The same failure can still happen at
 
 ## Results
 
-Before the ring and the logic were merged, the fast corner ran with this ladder at trap 1 ps, after trap at 1.5 ps had lost its step in the first-edge run, and ended 4.5 ps off over the last ten cycles in 24.5 CPU minutes (loop bench at commit 8ad833f). With the merged ring and logic every corner ran at trap 1.5 ps without a lost step: tt and slow at commit 8993854 (23.3 and 22.6 CPU minutes with the comparison model), fast at commit 072cf77 (25.0 CPU minutes). The fast corner is the longest job and stays near 25 minutes, with little room below the 30-minute aim for a CI job.
+Before the ring and the logic were merged, the fast corner ran with this ladder at trap 1 ps, after trap at 1.5 ps had lost its step in the first-edge run, and ended 4.5 ps off over the last ten cycles in 24.5 CPU minutes (loop bench at commit 8ad833f). With the merged ring and logic every corner ran at trap 1.5 ps without a lost step: tt and slow at commit 8993854 (23.3 and 22.6 CPU minutes with the comparison model), fast at commit 072cf77 (25.0 CPU minutes) and at commit ae836a7 (22.5 CPU minutes). The fast corner's deck at the operating point still needs the sparse solver and other start levels at times (deck_retries 4). The jobs take 22 to 25 CPU minutes, with little room below the 30-minute aim for a CI job.
