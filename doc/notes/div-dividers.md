@@ -52,11 +52,11 @@ Results of the div bench (`signoff sim signoff/anktune.toml div --corner X`, sch
 
 Every search step counted right, so f_max_ghz is the last step below the search's upper end and the dividers' true limit lies higher. The worst duty error is that of M = 11 (5 of 11 clocks high).
 
-The figures above are from the bench with two INVx1-sized inverters (12 fins) on fdiv. With the PFD and the BBPD on fdiv (about 38 fins with the counter's own feedback gate), the tt run gave count_errors 0, duty_error_pct 4.30, ring_max_ghz 10.57, f_max_ghz 20.69, headroom_pct 95.7 and 532 s of CPU, so the heavier load moved no figure by more than 0.2%.
+The figures above are from the bench with two INVx1-sized inverters (12 fins) on fdiv. With the PFD and the BBPD on fdiv (about 38 fins with the counter's own feedback gate), the tt run (commit 3172732, ring before its merge) gave count_errors 0, duty_error_pct 4.30, ring_max_ghz 10.57, f_max_ghz 20.69, headroom_pct 95.7 and 532 s of CPU, so the heavier load moved no figure by more than 0.2%. With the merged ring (commit fa1678e) slow gave count_errors 0, duty_error_pct 4.16, ring_max_ghz 7.59, f_max_ghz 14.92, headroom_pct 96.4, and fast 0, 4.39, 11.32, 22.14 and 95.5, each in about 540 s of CPU.
 
 ## Figures for the loop model
 
-For the loop model the bench gives fdiv's high share of its period and its delay, from one run at 6.0 GHz and the loop's ratio (N = 24). The delay runs from the rising edge of the divider's input to the rising edge of fdiv, at mid-rail. It is summed over two steps, from the input to the rising edge of half that it causes and from there to fdiv's edge, each paired with the latest edge before it. Each step is far shorter than its input's period, which the measurement checks. At tt (schematic) fdiv is high for 0.5025 of its period and follows the input by 59.6 ps (div bench, fdiv_duty_loop_ratio and fdiv_delay_ps).
+For the loop model the bench gives fdiv's high share of its period and its delay, from one run at 6.0 GHz and the loop's ratio (N = 24). The delay runs from the rising edge of the divider's input to the rising edge of fdiv, at mid-rail. It is summed over two steps, from the input to the rising edge of half that it causes and from there to fdiv's edge, each paired with the latest edge before it. Each step is far shorter than its input's period, which the measurement checks. fdiv is high for 0.5025 (tt), 0.5041 (slow) and 0.5016 (fast) of its period and follows the input by 59.6, 82.6 and 44.9 ps (div bench, fdiv_duty_loop_ratio and fdiv_delay_ps, schematic, at the commits above).
 
 ## Open points
 
