@@ -18,37 +18,50 @@ This is a pre-layout design on the kit's predictive 0.7 V FinFET models, judged 
 
 ## Results
 
-Figures from the signoff run of commit bc5fb50 in CI, on the schematic netlists. Each bench runs at every corner of the specification's table.
+Every figure below comes from the schematic netlists with an estimated wire load on every net, at the three corners of the specification's table. Block and loop figures are transistor runs; the model rows come from the loop model and the noise budget, which take their parameters from block runs made by the model bench at the same corner. Jitter is an estimate from simulated sensitivities (the ring's ISF from charge kicks) and device noise (.noise at frozen bias points), never from a noiseless transient.
 
-| Figure | tt | slow | fast | Limit | Bench |
+| Figure | tt | slow | fast | Limit | Bench (run) |
 |---|---|---|---|---|---|
-| Covered output range (GHz) | 3.46 to 10.41 | 2.49 to 7.60 | 4.66 to 14.12 | 5.0 to 6.5 | vco |
-| Least overlap of adjacent bands (%) | 57.2 | 59.1 | 57.7 | at least 30 | vco |
-| Kvco max/min over 0.15 to 0.55 V | 1.27 | 1.17 | 1.33 | at most 2.5 | vco |
-| Kvco at vcm, 6 GHz band (MHz/V) | 432 | 417 | 544 | 300 to 600 (budget) | vco |
-| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco |
-| Output duty error at 6 GHz (%, stretch) | 0.36 | 1.25 | 1.14 | at most 2.5 | vco |
-| Drift at fixed codes, -40 to 125 C (%) | +11.1 / -10.1 | +19.8 | -20.5 | 6 (budget) | vco |
-| Divider count errors | 0 | 0 | 0 | 0 | div |
-| Divider headroom over the ring's top (%) | 95.7 | 96.4 | 95.2 | at least 10 | div |
-| Reference spur, worst of 8 seeds (dBc) | -54.3 | -55.9 | -53.0 | at most -33 | pump |
-| Loop phase error, last ten cycles (ps) | 5.97 | 6.61 | 90.3 (missed) | at most 10 | loop |
-| Loop starting phase error (ps) | 51.1 | 51.8 | 59.0 | at least 40 | loop |
-| Loop count errors | 0 | 0 | 0 | 0 | loop |
-| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.47 | 0.71 | at most 35 at tt | loop |
-| Output bits unknown after reset | 0 | | | 0 | logic |
+| Covered output range (GHz) | 2.73 to 9.65 | 2.14 to 7.58 | 3.13 to 11.16 | 5.0 to 6.5 | vco (A) |
+| Least overlap of adjacent bands (%) | 61.4 | 61.8 | 61.3 | at least 30 | vco (A) |
+| Kvco max/min over 0.15 to 0.55 V | 1.26 | 1.18 | 1.35 | at most 2.5 | vco (A) |
+| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco (A) |
+| Output duty error at 6 GHz (%, stretch) | 0.78 | 1.97 | 0.36 | at most 2.5 | vco (A) |
+| Drift at fixed codes, -40 to 125 C, worst band (%) | 3.70 | 6.92 | 1.62 | fine range less coarse step, halved (band plan) | vco (A) |
+| Margin of the drift rule (%) | 18.0 | 16.7 | 19.5 | at least 0 | vco (A) |
+| Reference spur, worst of 8 seeds (dBc) | -52.6 | -56.0 | -49.1 | at most -33 | pump (B) |
+| Loop phase error, last ten cycles (ps) | 6.60 | 8.29 | 3.64 | at most 10 | loop (C) |
+| Loop starting phase error (ps) | 51.0 | 51.7 | 50.8 | at least 40 | loop (C) |
+| Loop count errors | 0 | 0 | 0 | 0 | loop (C) |
+| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.48 | 0.69 | at most 35 at tt | loop (C) |
+| Model against transistors, phase step (%) | 9.3 | 10.2 | 8.8 | at most 20 | loop (C) |
+| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps, estimate) | 3.60 | 1.78 | FAST_JITTER | at most 3.0 at slow (stretch 2.5) | model (D) |
+| Closed-loop bandwidth after trim, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | FAST_BW | 7 to 12 | model (D) |
+| Closed-loop peaking, every ratio (dB) | 0.19 | 0.40 | FAST_PEAK | at most 1.0 | model (D) |
+| Lock from cold start, every ratio (us) | 27.98 | 27.73 | FAST_LOCK | at most 40 | model (D) |
+| Loss-of-lock flags through the 10 C/ms ramps | 0 | 0 | FAST_LOL | 0 | model (D) |
+| Peak phase error between band steps in the ramps (ps) | 50.2 (missed) | 52.1 (missed) | FAST_RERR | at most 10 | model (D) |
+| Peak phase error at a band step in the ramps (ps) | 128.6 (missed) | 133.2 (missed) | FAST_RSTEP | at most 25 | model (D) |
+| Logic bench failures, calibration failures flagged | 0, 3 | | | 0, at least 1 | logic (E) |
+| Output bits unknown after reset | 0 | | | 0 | logic (E) |
 
-The loop bench runs the whole transistor deck (379 transistors) with the integral path co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. At tt the accumulator moved from 39.73 to 38.26 codes against a found lock point of 37.73, and the run took 12 CPU minutes. At the fast corner the deck lost its time step at a reference edge and was run again with Gear integration, whose ring runs at another frequency than the presets found with trap. That loop ended 80 ps off, and the row stands on the pending list. The whole CI run took 27 minutes on 8 cores.
+Runs: (A) vco bench, `signoff sim` at each corner, of the ring at commit a30d6c9; (B) pump bench at each corner at commit 8993854; (C) loop bench at commit 8993854 (tt, slow) and ae836a7 (fast); (D) model bench at commit 07b113c (tt, slow) and MODEL_FAST_RUN (fast); (E) `tb/build.sh logic` at commit cf333aa. The signoff run in CI repeats every one of them.
 
-Model rows (jitter, bandwidth, peaking, cold start, temperature ramps, agreement with the transistors), the logic bench around the model and the flow are not built yet, and stand on the pending list.
+The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt and fast, where the ring is more sensitive to it, and stands on the pending list with the remedy that was tried.
 
-No layout is drawn on this kit, so every figure comes from the schematic with an estimated wire load on every net. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons. Plots are in doc/plots: tuning curves at each corner from the vco bench, and the lock transients at tt and slow from the run above. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
+The ramp rows are missed. The logic measures one fine carry at calibration, but on transistors the carry from fine 7 to 8 is about 3 integral codes smaller than the others, so the first crossing of another carry in a ramp leaves a frequency error that the proportional path holds as 50 to 130 ps of phase error, until the logic corrects that carry's stored step. No ramp raised lol.
+
+The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 22 to 25 CPU minutes.
+
+The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The flow through OpenROAD is not built yet. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
+
+Plots are in doc/plots: tuning curves at each corner, the lock transients, and the phase noise by source at slow. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command of this machine's flow, which runs the benches over the corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other tools: ngspice 45 with the ASAP7 BSIM-CMG models under `$PDK_ROOT/asap7`, Icarus Verilog 13 (run inside ngspice through d_cosim), Verilator and Yosys for lint, and Python 3 with the packages in requirements.txt.
+Other tools: ngspice 45 with the ASAP7 BSIM-CMG models under `$PDK_ROOT/asap7`, Icarus Verilog 13 (run inside ngspice through d_cosim), Verilator (the loop model and the logic bench, and lint), Yosys for lint, and Python 3 with the packages in requirements.txt.
 
 The main job, the whole loop on transistors at the typical corner, with its figures:
 
@@ -57,6 +70,11 @@ The main job, the whole loop on transistors at the typical corner, with its figu
 The same loop with a behavioural oscillator and behavioural dividers, fitted to the transistor ring at tt, runs in about 6 CPU minutes:
 
     make loop-behavioural
+
+The loop model and the noise budget at the slow corner, with the block runs they need (about 20 CPU minutes), and the logic bench around the model:
+
+    make model
+    make logic
 
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
@@ -67,9 +85,10 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file a block; ring_vco.sp and anktune.sp join the leaf cells |
-| bench/ | the command benches (vco, div, pump, loop, loop_behavioural) and their measurement code |
-| rtl/ | control logic and integral path |
-| tb/ | RTL benches, the reset test and the co-simulation harness |
+| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural) and their measurement code |
+| rtl/ | control logic, integral path and sigma-delta |
+| model/ | real-number loop model, its top around the logic, run scripts and the noise budget |
+| tb/ | RTL benches, the logic bench around the model, the reset test and the co-simulation harness |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | doc/ | design review, datasheet, design notes, plots |
-| tests/ | tests of the measurement code, with their cases |
+| tests/ | tests of the measurement code and the budget, with their cases, and the planted faults |

@@ -2,7 +2,7 @@
 
 anktune multiplies a 250 MHz reference by N = 2M (M = 10 to 13) to clock a half-rate transmitter at 5.0, 5.5, 6.0 or 6.5 GHz. It is a hybrid loop. A tri-state PFD and a trimmed charge pump hold the phase through a resistor and C2 on vprop, which tunes the split varactors of the ring. A bang-bang detector drives a digital accumulator, whose integer part switches a 64-unit varactor bank and whose fraction is dithered by a first-order sigma-delta. When the accumulator leaves its range the fine band steps and the accumulator is preloaded by the stored band step in the same cycle.
 
-All figures below come from simulations of the schematic netlists in ngspice, on the kit's predictive models. Nothing is drawn on this kit, so every local net carries an estimated 0.15 fF of wire load instead of extracted parasitics.
+All block and loop figures below come from simulations of the schematic netlists in ngspice, on the kit's predictive models, and the model figures from the loop model with parameters from such simulations. Nothing is drawn on this kit, so every local net carries an estimated 0.15 fF of wire load instead of extracted parasitics.
 
 ## Operating conditions
 
@@ -22,49 +22,96 @@ All figures below come from simulations of the schematic netlists in ngspice, on
 | ref_clk, fdiv | out | buffered reference and divided clock, to the logic |
 | bb_late | out | 1 when the divided clock lags the reference |
 | coarse[2:0], fine[3:0], integ[63:0] | in | leg, fine bank and integral bank codes, active high |
-| icp[3:0], pump_en, pump_cal | in | pump trim, enable, calibration current |
+| icp[3:0], pump_en, pump_cal | in | pump trim, enable, calibration current (one DAC fin) |
 | ratio[1:0], div_rst | in | M - 10, divider reset |
+| pfd_rst | in | holds the PFD's flip-flops idle |
 
 ## Blocks
 
 | Block | Transistors | Notes |
 |---|---|---|
-| ring_vco (ring_stage, var_unit, varactor_split) | 145 | three stages, legs 1, 2, 4; fine bank 16 to 128 fins a node; 64 integral units of 2 fins, unit k on node k mod 3; split varactors tuned from 0.476 of vprop |
+| ring_vco (ring_stage, var_unit, varactor_split) | 139 | three stages, legs 1, 2, 4, every pull-down through its own footer on the starving bias; fine bank 64 to 512 fins a node; 64 integral units of 8 fins, unit k on node k mod 3; split varactors (80 RVT and 80 LVT fins) tuned from about half of vprop; every device four times the first loop's |
 | out_buffer | 8 | four inverters, non-inverting |
 | div2 | 18 | TSPC toggle stage with its tap buffer |
 | divmod | 90 | TSPC Johnson counter, fdiv high for M/2 clocks |
-| pfd | 30 | dynamic flip-flops with keepers, NAND reset |
+| pfd | 32 | dynamic flip-flops with keepers, NAND reset, clear input |
 | charge_pump | 37 | binary DAC of 6 + code units, R = 34 kOhm, C2 = 100 fF |
 | bbpd | 21 | StrongARM latch and NAND SR latch |
-| bias | 18 | threshold-difference reference, vcm shunt regulator, start-up |
+| bias | 22 | PTAT core for the ring's starving bias, threshold-difference reference, vcm shunt regulator, start-up |
 | reference buffer | 12 | kit inverters INVx2 and INVx4 |
 | whole loop deck | 379 | |
 
 ## Block figures
 
-From the benches in the signoff run of commit bc5fb50 in CI (schematic).
+Schematic, from the benches named. The vco figures are from `signoff sim` of the vco bench at each corner on the ring of commit a30d6c9, the pump figures from the pump bench at commit 8993854, and the noise figures from the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Bands at 6.0 GHz (coarse/fine) | 3/8 | 6/6 | 0/4 | vco |
-| Fine step (%) | 2.03 | 2.09 | 2.48 | vco |
-| Integral unit (MHz) | 4.94 | 5.13 | 5.90 | vco |
-| Ring power at 6 GHz (mW) | 0.155 | 0.121 | 0.179 | vco |
-| Slower 20/80 edge into 50 fF (ps) | 13.8 | 21.1 | 9.8 | vco |
-| fdiv duty error, worst ratio (%) | 4.30 | 4.15 | 4.38 | div |
-| Highest counting input (GHz) | 20.7 | 15.2 | 28.0 | div |
-| Pump current at trim 8 (uA) | 70.8 | 57.0 | 90.7 | pump |
-| Up/down mismatch, 0.15 to 0.55 V (%) | 1.65 | 4.95 | 1.91 | pump |
-| Trim span, largest step (%) | 3.27:1, 15.8 | 3.09:1, 13.8 | 3.32:1, 15.9 | pump |
+| Kvco at vcm, static / through the divider (MHz/V, codes coarse/fine) | 478 / 494 (4/7) | 429 / 450 (6/5) | 579 / 592 (3/9) | vco |
+| Fine step at the 6.0 GHz band (%) | 1.79 | 2.17 | 1.95 | vco |
+| Integral unit at the 6.0 GHz band (MHz) | 4.83 | 5.16 | 4.60 | vco |
+| Ring power at 6.0 GHz (mW) | 0.60 | 0.47 | 0.76 | vco |
+| Ring phase noise at 1 MHz (dBc/Hz) | -84.1 | -86.7 | -82.3 | noise |
+| Ring jitter after the high-pass (ps) | 0.93 | 0.69 | 1.16 | noise |
+| Ring gain to the starving bias vstn (GHz/V) | 17.3 | 5.7 | 40.7 | noise |
+| Pump current at the loop's trim code 8 (uA) | 75.9 | 61.0 | 97.4 | pump |
+| Up/down mismatch at code 8 (%) | 1.78 | 5.17 | 2.01 | pump |
+| Trim span, largest step (%) | 3.27:1, 15.8 | 3.08:1, 13.7 | 3.32:1, 15.9 | pump |
+| Calibration current, vprop step, integral codes | 2.39 uA, 81 mV, 7.8 | 1.95 uA, 80 mV, 6.5 | 3.05 uA, 83 mV, 9.9 | pump |
+| Pump restart after pump_en, to 90% (ns) | 25.0 | 30.8 | 19.3 | pump |
 | vcm (V) | 0.351 | 0.345 | 0.355 | pump |
-| PFD reset pulse (ps) | 36.9 | 55.4 | 25.7 | pump |
-| Static offset of PFD against BBPD, worst seed (ps) | 0.55 | 0.78 | 0.47 | pump |
-| BBPD offset, 3 sigma over 8 seeds (ps) | 0.76 | 1.26 | 0.71 | pump |
+| PFD reset pulse (ps) | 37.1 | 55.2 | 26.0 | pump |
+| BBPD balance / PFD-pump balance (ps) | 2.79 / -8.47 | 3.44 / -9.67 | 2.01 / -7.44 | pump |
+| BBPD offset, 3 x rms of 8 seeds from the nominal balance (ps) | 1.61 | 2.10 | 1.27 | pump |
 
-The pump current scales with 1/res_scale, so Icp x R, and with it the proportional gain, is the same at every corner. The fine step, the integral unit and the drift at fixed codes miss their budgets, and the BBPD offset misses its 1 ps at slow. These stand on the pending list.
+The pump current scales with 1/res_scale, so Icp x R, and with it the proportional gain, is the same at every corner. The BBPD offset misses its 1 ps budget, and the up/down mismatch misses 5% at slow by 0.17%. Both stand on the pending list.
 
-The whole loop at tt draws 0.56 mW, far below the 14.2 mW budget, because the ring was sized for range and gain only. Its phase noise is not estimated yet.
+## Loop on transistors
+
+Loop bench, whole deck of 379 transistors with the logic co-simulated, at commit 8993854 (tt, slow) and ae836a7 (fast).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Phase error, last ten cycles (ps) | 6.60 | 8.29 | 3.64 |
+| Starting phase error (ps) | 51.0 | 51.7 | 50.8 |
+| Count errors | 0 | 0 | 0 |
+| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.48 | 0.69 |
+| Model against transistors, largest difference of the phase step (%) | 9.3 | 10.2 | 8.8 |
+
+## Loop model
+
+Model bench at commit 07b113c (tt, slow) and MODEL_FAST_RUN (fast). Bandwidth and peaking are after the trim that the logic chose in the model's cold start, with the BBPD linearised at the estimated jitter, at every ratio and at half, one and twice the jitter. The jitter is an estimate from simulated sensitivities and device noise.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | 3.60 | 1.78 | FAST_JITTER |
+| Closed-loop bandwidth, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | FAST_BW |
+| Peaking (dB) | 0.19 | 0.40 | FAST_PEAK |
+| Cold start, every ratio (us) | 27.98 | 27.73 | FAST_LOCK |
+| Ramps: lol flags / peak error between steps / at a step (ps) | 0 / 50.2 / 128.6 | 0 / 52.1 / 133.2 | FAST_RAMPS |
+
+Jitter by source at slow (ps, model bench): ring 1.00, vstn bias 0.86, sigma-delta 0.77, charge pump 0.64, vstn filter 0.45, vcm 0.35, vtune divider 0.23, R 0.17, dividers, PFD and reference buffer 0.10 or less each, output buffer 0.03. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in that run.
+
+The ramp rows are missed because the logic measures one fine carry at calibration while the carry from fine 7 to 8 is about 3 integral codes smaller on transistors (see the pending list).
 
 ## Logic
 
-The register map, ports and the parts not yet built are in doc/notes/logic-control.md. Only manual mode runs in this release. Band, trim, step and accumulator are preset, and the integral path tracks from there.
+The control logic starts the loop by itself: reset and bias wait, divider start, coarse and fine binary search, unit size, acquisition at the fast gain, gain trim, step measurement, then tracking with lock detection. The register map and the sequencer's states are in doc/registers.md.
+
+| Address | Register | Contents |
+|---|---|---|
+| 0 | control | enable, start, manual, ratio, fast shift |
+| 1 | status | state, lock, sticky lol, cal_fail, pinned, failure cause |
+| 2 | band | coarse, fine |
+| 3 | trim | pump code |
+| 4 | step | common stored band step, 6.10 codes (reset 24.0) |
+| 5 | accumulator | 6.10 codes |
+| 6 | last_count | fdiv edges in the last window |
+| 7 | tracking | tracking shift and the shift in use |
+| 8 | jitter | estimated BBPD jitter, 1/16 ps |
+| 9 | timing | pump wait, trim averages, gear stages |
+| 10, 11 | unit_count, shift | counted unit and the calibration shift |
+| 12 | target | trim target, 14.2 |
+| 16 to 30 | carry_step | stored step of each fine carry |
+
+The logic bench (`tb/build.sh logic`, Verilator, RTL around the loop model with each corner's parameter file) runs 32 cases: cold starts at every corner and ratio, step measurement with the settled code near 10, 32 and 54, ramps, three calibration failures, loss and regain of lock, register writes in mid-sequence, a ratio change and the integral sign. It gives 0 failures, 3 calibration failures flagged and a worst trim error of 3.8%. The reset test in Icarus leaves no output unknown.
