@@ -249,7 +249,11 @@ def frozen_ring_deck(codes, levels, name):
     for node in NODES:
         lines += [f"Rsense_{node} {node} hold_{node} {SENSE_OHMS:g} noisy=0",
                   f"Vhold_{node} hold_{node} 0 {levels[node]:.6g}"]
-    lines += ["", ".options rshunt=1e10", ".control", "op"]
+    # Newton starts the filtered nodes at the running ring's levels. From 0 V, with a held node beyond a rail,
+    # some phases failed gmin and source stepping (phase 8 of 12 at tt with codes 4/7/41).
+    lines += ["", "* STARTING GUESS",
+              f".nodeset v(xring.vstn_quiet)={levels['vstn']:.6g} v(xring.vtune)={levels['vprop'] / 2:.6g}",
+              ".options rshunt=1e10", ".control", "op"]
     lines += noise_commands(NODES, "vvstn", name)
     lines += [".endc"]
     return "\n".join(lines) + "\n"
