@@ -32,6 +32,11 @@ def measure_blocks(corner):
     codes = {key: gain[key] for key in ("coarse", "fine", "integ")}
     noise = {"ring": provider("noise", "ring_sources")(corner, codes),
              "sources": provider("noise", "sources")(corner, codes)}
+
+    # The loop's C2 is all the capacitance on vprop, which holds the ring's vtune divider and the varactor
+    # gates behind it as well as the pump's own capacitor, so it is measured on the node.
+    pump["pump"]["c2_cell_f"] = pump["pump"]["c2_f"]
+    pump["pump"]["c2_f"] = provider("noise", "loop_capacitance")(corner, codes)
     blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ring": ring, **pump, **divider,
               "noise": noise}
     path = corner.folder / "blocks.json"
@@ -50,6 +55,7 @@ def inputs(blocks, parameters):
             "icp_code8_ua": pump["icp_a"][8] * 1e6,
             "r_kohm": pump["r_ohm"] / 1e3,
             "c2_ff": pump["c2_f"] * 1e15,
+            "c2_pump_ff": pump["c2_cell_f"] * 1e15,
             "cal_ua": pump["cal_a"] * 1e6,
             "vcm_v": pump["vcm_v"],
             "reset_pulse_ps": pump["reset_pulse_s"] * 1e12,

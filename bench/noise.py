@@ -49,6 +49,8 @@ DIVIDER_CYCLES = 34
 CHAIN_GAP = 300e-12
 CLIP = 0.02
 TUNE_PHASES = (0.0, 0.25, 0.5, 0.75)
+# vprop's capacitance is read here, well above the divider's resistor corner and below the C2 pole
+LOOP_HZ = 1e7
 
 
 def code_resistors(suffix, pins):
@@ -278,7 +280,9 @@ def frozen_tune_deck(codes, levels, name):
     lines += ["Iprobe vss vprop dc 0 ac 1", "", ".options rshunt=1e9", ".control", "op"]
     lines += noise_commands(outputs, "iprobe", name)
     lines += [f"ac dec {per_decade} {start:.4g} {stop:.4g}", "let divider = mag(v(xring.vtune) / v(vprop))",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_divider.txt divider", ".endc"]
+              "let capacitance = imag(1 / v(vprop)) / (2 * pi * real(frequency))",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_divider.txt divider",
+              f"wrdata {name}_vprop.txt capacitance", ".endc"]
     return "\n".join(lines) + "\n", outputs
 
 
@@ -405,7 +409,10 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
         frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
         if not np.allclose(frequency, found["xring.vstn_quiet"][0], rtol=1e-6):
             raise BenchError(f"deck {name}: the .ac and .noise frequencies differ")
-        points.append({"phase": phase, "freq_hz": frequency, "divider": divider,
+        at, capacitance = read_table(corner.folder / f"{name}_vprop.txt", "capacitance")
+        if not np.allclose(frequency, at, rtol=1e-6):
+            raise BenchError(f"deck {name}: the divider's and vprop's frequencies differ")
+        points.append({"phase": phase, "freq_hz": frequency, "divider": divider, "vprop_c": capacitance,
                        "vtune": tune_groups(found["xring.vtune"][1]),
                        "vstn": stn_groups(found["xring.vstn_quiet"][1])})
     if retried:
@@ -432,6 +439,21 @@ def tune_sources(rest, points):
         psd = np.mean([point["vstn"].get(name, np.zeros_like(freq)) for point in points], axis=0) * ratio ** 2
         sources.append({"name": name, "kind": "tune_voltage", "freq_hz": freq, "psd": psd})
     return sources
+
+
+def vprop_capacitance(points, at=LOOP_HZ):
+    """Capacitance that the loop sees on vprop (the pump's C2, its own output and the ring's vtune divider with
+    the varactor gates), from the imaginary part of vprop's admittance at a frequency in the loop band,
+    averaged over the frozen phases."""
+    values = []
+    for point in points:
+        freq, capacitance = np.asarray(point["freq_hz"]), np.asarray(point["vprop_c"])
+        if not freq[0] <= at <= freq[-1]:
+            raise BenchError(f"vprop's admittance was not read at {at:.3g} Hz")
+        values.append(float(np.interp(math.log(at), np.log(freq), capacitance)))
+    if not values or min(values) <= 0:
+        raise BenchError("vprop's capacitance is missing or not positive")
+    return float(np.mean(values))
 
 
 # PUMP
@@ -722,7 +744,8 @@ def measure(corner, codes):
     """
     rest = gains(corner, codes)
     result, readings = ring_noise(corner, codes, rest, frozen_points(corner, codes, rest))
-    sources = tune_sources(rest, tune_points(corner, codes, rest))
+    tuning = tune_points(corner, codes, rest)
+    sources = tune_sources(rest, tuning)
     vprop = levels_at(corner, rest, 0.0)["vprop"]
     freq, psd = pump_noise(corner, vprop)
     edges, chains, width = input_sources(corner, codes, rest)
@@ -733,7 +756,8 @@ def measure(corner, codes):
         source["freq_hz"] = [float(value) for value in source["freq_hz"]]
         source["psd"] = [float(value) for value in source["psd"]]
     readings.update(f0_hz=rest["f0"], kvco_hz_per_v=rest["kvco_hz_per_v"], kstn_hz_per_v=rest["kstn_hz_per_v"],
-                    ring_power_w=rest["iring"] * corner.vdd, reset_pulse_s=width, vprop_v=vprop, chains=chains)
+                    ring_power_w=rest["iring"] * corner.vdd, reset_pulse_s=width, vprop_v=vprop, chains=chains,
+                    vprop_c_f=vprop_capacitance(tuning))
     return {"ring": result, "sources": sources, "readings": readings}
 
 
@@ -759,6 +783,11 @@ def ring_sources(corner, codes):
 def sources(corner, codes):
     """The other sources of blocks.json's noise.sources: [{name, kind, freq_hz, psd}], pump_current with duty."""
     return measured(corner, codes)["sources"]
+
+
+def loop_capacitance(corner, codes):
+    """Capacitance on vprop in the loop band, pump and ring together, in F."""
+    return measured(corner, codes)["readings"]["vprop_c_f"]
 
 
 def band_codes(corner):
@@ -799,6 +828,8 @@ def main():
         "kstn_mhz_per_v": readings["kstn_hz_per_v"] / 1e6,
         "ring_power_mw": readings["ring_power_w"] * 1e3,
         "reset_pulse_ps": readings["reset_pulse_s"] * 1e12,
+        # vprop_c_ff: capacitance on vprop at 10 MHz, the pump's C2 and the ring's vtune divider together
+        "vprop_c_ff": readings["vprop_c_f"] * 1e15,
     }
     # densities at 1 MHz: tuning sources in series with vprop, the pump while it conducts, edge times at
     # the PFD input, and L(1 MHz) of the output buffer. Each tuning source's jitter is read like the ring's.

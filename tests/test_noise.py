@@ -164,3 +164,26 @@ def test_tune_jitter_of_white_noise_through_the_high_pass():
     assert found == pytest.approx(expected, rel=1e-3)
     # a ring measured at 3 GHz moves twice as far in phase at 6 GHz
     assert noise.tune_jitter(source, {"kvco_hz_per_v": 500e6, "f0_hz": 3e9}) == pytest.approx(2 * expected, rel=1e-3)
+
+
+# VPROP CAPACITANCE
+
+def test_vprop_capacitance_is_read_at_the_loop_frequency_and_averaged_over_the_phases():
+    freq = np.logspace(4, 9, 16)
+    low = {"freq_hz": freq, "vprop_c": np.where(freq < 1e6, 1e-12, 170e-15)}
+    high = {"freq_hz": freq, "vprop_c": np.where(freq < 1e6, 1e-12, 190e-15)}
+    assert noise.vprop_capacitance([low, high]) == pytest.approx(180e-15, rel=1e-9)
+    assert noise.vprop_capacitance([high, low]) == pytest.approx(180e-15, rel=1e-9)
+
+
+def test_vprop_capacitance_follows_the_frequency():
+    freq = np.logspace(4, 9, 16)
+    point = {"freq_hz": freq, "vprop_c": 1e-13 * np.log10(freq)}
+    assert noise.vprop_capacitance([point]) == pytest.approx(7e-13, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[], [{"freq_hz": np.logspace(4, 6, 7), "vprop_c": np.full(7, 1e-13)}],
+                                    [{"freq_hz": np.logspace(4, 9, 16), "vprop_c": np.full(16, -1e-13)}]])
+def test_vprop_capacitance_out_of_range_or_missing_fails(points):
+    with pytest.raises(BenchError):
+        noise.vprop_capacitance(points)
