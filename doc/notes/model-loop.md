@@ -39,7 +39,7 @@ The parameter file is read from +params=FILE, one `name value` a line with `#` c
 
 ### Why Verilator with --timing
 
-The model needs real-valued delays and the RTL unchanged, so it is written as one event process with `#` delays, built with `verilator --binary --timing`. A build takes about 25 s and is made once per run folder. A run then takes about 7 us of CPU a reference cycle: 20 000 cycles in 0.14 s, and a 16.5 ms ramp (4.14 million cycles with its cold start) in about 30 s. A cycle-driven C++ main would be faster but would need its own scheduling of the two clock domains of the logic, which the simulator already gives.
+The model needs real-valued delays and the RTL unchanged, so it is written as one event process with `#` delays, built with `verilator --binary --timing`. A build takes about 40 s and is made once per run folder. The C++ is compiled with -O2 in place of Verilator's -Os default, which cut a 16.5 ms ramp at N = 24 (4.14 million cycles with its cold start) from 44.6 s to 29.7 s of CPU with the same figures (tests/cases/model_params_tt.txt). A run then takes about 7 us of CPU a reference cycle. A cycle-driven C++ main would be faster but would need its own scheduling of the two clock domains of the logic, which the simulator already gives.
 
 Delays are waited to the absolute event time (`#(t * 1e12 - $realtime)`), so the rounding to 1 fs does not accumulate. The logic's codes change in the same time step as the falling edge of ref_clk, so the model reads its inputs 1 ps later.
 
@@ -68,6 +68,7 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 - Sources inside the loop are high-passed by 1/(1 + G), input_time sources low-passed by G/(1 + G), output_phase sources pass.
 - For the model's noise, input_time sources whose name holds "bbpd" act on the BBPD's sampling instant alone, and the others on the reference edges.
 - The BBPD is linearised at the rms error that the detectors see up to f_ref/2, found by iteration, and bandwidth and peaking are given at half, one and twice that sigma.
+- C2 is the capacitance on vprop that the noise bench reads from vprop's admittance at 10 MHz, averaged over four frozen phases of the ring. It holds the pump's own capacitor and output and the ring's vtune divider with the varactor gates behind it (about 180 fF at tt against the pump's 100 fF). The pump's capacitor alone is kept in the report as c2_pump_ff.
 - G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period (half a period to the falling edge and half a period of hold).
 - Stability is checked on the characteristic polynomial with order-6 Pade delays.
 - Kvco and the integral unit are measured in the band for 6.0 GHz and scaled with the frequency N x 250 MHz, because both are shares of the ring's capacitance. The crossover at one trim code then does not move with N, and the logic's trim, which reads the same shares, chooses one code at every ratio.

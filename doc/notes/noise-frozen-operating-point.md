@@ -12,3 +12,9 @@ Ring noise is taken by .noise with the ring's nodes held at the levels of one ph
 
 - The ring's own frozen decks hold vstn and vprop at the levels of the running ring and leave the bias cell and the pump out. Their noise reaches the ring through vstn and vprop and is counted as tuning noise, so the ring's groups lose nothing. Each deck now takes about 5 s at tt.
 - The tuning noise (vtune, vstn and the divider's gain) comes from four frozen phases of the whole cell, with div2 in reset and 1 GOhm on every node. A phase that still has no operating point is run again with the ring nodes held 20 mV inside the rails, and the bench prints which.
+
+## Starting guess of the ring decks
+
+The frozen ring deck at phase 8 of 12 at tt had no operating point with the codes that the vco bench chooses (4/7/41), although it passed with the band search's 4/7/40. At that phase p3 is held at 0.741 V, above the rail. Newton started vstn_quiet and vtune, which sit behind 20 kOhm and 10 MOhm and drive every footer and varactor, from 0 V. Dynamic and true gmin stepping then failed, and so did source stepping, in 78 s. With 4/7/40 the same deck reached its operating point only through source stepping.
+
+The ring decks now give Newton a .nodeset of vstn_quiet at the held vstn and vtune at half of vprop, as the divider sets it. The deck then converges after one dynamic gmin stepping in about 3 s, and every phase of the model bench at tt passed. The levels held and the checks are unchanged.
