@@ -68,7 +68,7 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 - Sources inside the loop are high-passed by 1/(1 + G), input_time sources low-passed by G/(1 + G), output_phase sources pass.
 - For the model's noise, input_time sources whose name holds "bbpd" act on the BBPD's sampling instant alone, and the others on the reference edges.
 - The BBPD is linearised at the rms error that the detectors see up to f_ref/2, found by iteration, and bandwidth and peaking are given at half, one and twice that sigma.
-- C2 is the capacitance on vprop that the noise bench reads from vprop's admittance at 10 MHz, averaged over four frozen phases of the ring. It holds the pump's own capacitor and output and the ring's vtune divider with the varactor gates behind it (about 180 fF at tt against the pump's 100 fF). The pump's capacitor alone is kept in the report as c2_pump_ff.
+- C2 is the capacitance on vprop that the noise bench reads from vprop's admittance at 10 MHz, averaged over four frozen phases of the ring. It holds the pump's own capacitor and output and the ring's vtune divider with the varactor gates behind it (179.7 fF against the pump's 100 fF in the model bench's schematic run at tt, and 213.9 fF against 120 fF at slow). The pump's capacitor alone is kept in the report as c2_pump_ff.
 - G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period (half a period to the falling edge and half a period of hold).
 - Stability is checked on the characteristic polynomial with order-6 Pade delays.
 - Kvco and the integral unit are measured in the band for 6.0 GHz and scaled with the frequency N x 250 MHz, because both are shares of the ring's capacitance. The crossover at one trim code then does not move with N, and the logic's trim, which reads the same shares, chooses one code at every ratio.
@@ -76,6 +76,19 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 The trim target is the crossover that gives 9.2 MHz of closed-loop bandwidth at N = 24. The gain trim compares shift x unit count x (6 + code) with a target that is independent of N, 2 pi fc (I_cal / I_step) x 64512 / f_ref, held in 14.2 fixed point (target_code). The jitter register holds the sigma in sixteenths of a picosecond (jitter_code). zero_rule is fz / (fc/12) at half the sigma, at most one where the tracking gain keeps the integral zero at fc/12.
 
 With fc = 9 MHz, fz = 1 MHz and the C2 pole at 45 MHz the budget gives 12.4 MHz of closed-loop bandwidth, and 14.8 MHz with 2 ns of delay in both paths (the review's hand figures were 12.1 and 14.2 MHz).
+
+## Model bench
+
+bench/model.py measures the blocks at one corner with the block benches' own functions, writes blocks.json, runs the budget, runs `all` on the model and runs the budget again at the logic's trims. The block measurements are cut to what blocks.json holds.
+
+| Part | What it runs for blocks.json |
+|---|---|
+| Ring (bench/vco.py) | the bands of the band search and of the ramps at integral 0 and 63, the carries between them, the drift rows, Kvco at vcm, through the divider and along nine vprop points |
+| Pump (bench/pump.py) | one DC deck for the trim table, mismatch, vcm and calibration current, the nominal BBPD balance and lock run, the PFD-pump balance and the restart |
+| Dividers (bench/div.py) | one run at 6.0 GHz and the loop's ratio for the duty and delay |
+| Noise (bench/noise.py) | the ISF, twelve frozen ring phases, four frozen tuning phases (with vprop's capacitance), the pump and the input chains, at the codes that the ring entries give |
+
+We ran the bench with signoff on the schematic at slow and tt in two parallel runs. At tt the block measurements took 12.1 CPU minutes, and the whole bench reported 20.9 CPU minutes (build/sim_model_tt). At slow it reported 19.6 CPU minutes (build/sim_model_slow). The fast corner was not run to its end.
 
 ## Results on the test parameter sets
 
