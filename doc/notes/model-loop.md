@@ -79,7 +79,7 @@ With fc = 9 MHz, fz = 1 MHz and the C2 pole at 45 MHz the budget gives 12.4 MHz 
 
 ## Model bench
 
-bench/model.py measures the blocks at one corner with the block benches' own functions, writes blocks.json, runs the budget, runs `all` on the model and runs the budget again at the logic's trims. The block measurements are cut to what blocks.json holds.
+bench/model.py measures the blocks at one corner with the block benches' own functions, writes blocks.json, runs the budget, runs `all` on the model and runs the budget again at the logic's trims. The block functions run only what blocks.json holds.
 
 | Part | What it runs for blocks.json |
 |---|---|
@@ -88,7 +88,7 @@ bench/model.py measures the blocks at one corner with the block benches' own fun
 | Dividers (bench/div.py) | one run at 6.0 GHz and the loop's ratio for the duty and delay |
 | Noise (bench/noise.py) | the ISF, twelve frozen ring phases, four frozen tuning phases (with vprop's capacitance), the pump and the input chains, at the codes that the ring entries give |
 
-We ran the bench with signoff on the schematic at slow and tt in two parallel runs. At tt the block measurements took 12.1 CPU minutes, and the whole bench reported 20.9 CPU minutes (build/sim_model_tt). At slow it reported 19.6 CPU minutes (build/sim_model_slow). The fast corner was not run to its end.
+We ran the bench with signoff on the schematic at slow and tt in two parallel runs. At tt the whole bench reported 20.9 CPU minutes (build/sim_model_tt). An earlier tt run that stopped at the budget, before the trim target register was widened, spent 12.1 CPU minutes on the block measurements, so the model's runs take about 9 of the 20.9. At slow it reported 19.6 CPU minutes (build/sim_model_slow). The fast corner was not run to its end.
 
 ## Results on the test parameter sets
 
