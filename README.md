@@ -22,36 +22,36 @@ Every figure below comes from the schematic netlists with an estimated wire load
 
 | Figure | tt | slow | fast | Limit | Bench (run) |
 |---|---|---|---|---|---|
-| Covered output range (GHz) | 2.73 to 9.65 | 2.14 to 7.58 | 3.13 to 11.16 | 5.0 to 6.5 | vco (A) |
-| Least overlap of adjacent bands (%) | 61.4 | 61.8 | 61.3 | at least 30 | vco (A) |
-| Kvco max/min over 0.15 to 0.55 V | 1.26 | 1.18 | 1.35 | at most 2.5 | vco (A) |
-| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco (A) |
-| Output duty error at 6 GHz (%, stretch) | 0.78 | 1.97 | 0.36 | at most 2.5 | vco (A) |
-| Drift at fixed codes, -40 to 125 C, worst band (%) | 3.70 | 6.92 | 1.62 | fine range less coarse step, halved (band plan) | vco (A) |
-| Margin of the drift rule (%) | 18.0 | 16.7 | 19.5 | at least 0 | vco (A) |
-| Reference spur, worst of 8 seeds (dBc) | -52.6 | -56.0 | -49.1 | at most -33 | pump (B) |
-| Loop phase error, last ten cycles (ps) | 6.60 | 8.29 | 3.64 | at most 10 | loop (C) |
-| Loop starting phase error (ps) | 51.0 | 51.7 | 50.8 | at least 40 | loop (C) |
-| Loop count errors | 0 | 0 | 0 | 0 | loop (C) |
-| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.48 | 0.69 | at most 35 at tt | loop (C) |
-| Model against transistors, phase step (%) | 9.3 | 10.2 | 8.8 | at most 20 | loop (C) |
-| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps, estimate) | 3.60 | 1.78 | FAST_JITTER | at most 3.0 at slow (stretch 2.5) | model (D) |
-| Closed-loop bandwidth after trim, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | FAST_BW | 7 to 12 | model (D) |
-| Closed-loop peaking, every ratio (dB) | 0.19 | 0.40 | FAST_PEAK | at most 1.0 | model (D) |
-| Lock from cold start, every ratio (us) | 27.98 | 27.73 | FAST_LOCK | at most 40 | model (D) |
-| Loss-of-lock flags through the 10 C/ms ramps | 0 | 0 | FAST_LOL | 0 | model (D) |
-| Peak phase error between band steps in the ramps (ps) | 50.2 (missed) | 52.1 (missed) | FAST_RERR | at most 10 | model (D) |
-| Peak phase error at a band step in the ramps (ps) | 128.6 (missed) | 133.2 (missed) | FAST_RSTEP | at most 25 | model (D) |
-| Logic bench failures, calibration failures flagged | 0, 3 | | | 0, at least 1 | logic (E) |
-| Output bits unknown after reset | 0 | | | 0 | logic (E) |
+| Covered output range (GHz) | 2.73 to 9.65 | 2.14 to 7.58 | 3.13 to 11.16 | 5.0 to 6.5 | vco |
+| Least overlap of adjacent bands (%) | 61.4 | 61.8 | 61.3 | at least 30 | vco |
+| Kvco max/min over 0.15 to 0.55 V | 1.26 | 1.18 | 1.35 | at most 2.5 | vco |
+| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco |
+| Output duty error at 6 GHz (%, stretch) | 0.78 | 1.97 | 0.36 | at most 2.5 | vco |
+| Drift at fixed codes, -40 to 125 C, worst band (%) | 3.70 | 6.92 | 1.62 | fine range less coarse step, halved (band plan) | vco |
+| Margin of the drift rule (%) | 18.0 | 16.7 | 19.5 | at least 0 | vco |
+| Reference spur, worst of 8 seeds (dBc) | -52.6 | -55.8 | -49.6 | at most -33 | pump |
+| Loop phase error, last ten cycles (ps) | 4.16 | 5.80 | 4.73 | at most 10 | loop |
+| Loop starting phase error (ps) | 51.0 | 51.8 | 50.8 | at least 40 | loop |
+| Loop count errors | 0 | 0 | 0 | 0 | loop |
+| Supply power in lock at 6.0 GHz (mW) | 1.08 | 0.93 | 1.33 | at most 35 at tt | loop |
+| Model against transistors, phase step (%) | 6.2 | 11.5 | 12.2 | at most 20 | loop |
+| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps, estimate) | 3.60 | 1.78 | 7.38 | at most 3.0 at slow (stretch 2.5) | model |
+| Closed-loop bandwidth after trim, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | 9.36 to 9.44 | 7 to 12 | model |
+| Closed-loop peaking, every ratio (dB) | 0.19 | 0.40 | 0.09 | at most 1.0 | model |
+| Lock from cold start, every ratio (us) | 27.98 | 27.73 | 28.24 | at most 40 | model |
+| Loss-of-lock flags through the 10 C/ms ramps | 0 | 0 | 0 | 0 | model |
+| Peak phase error between band steps in the ramps (ps) | 50.2 (missed) | 52.1 (missed) | 5.3 | at most 10 | model |
+| Peak phase error at a band step in the ramps (ps) | 128.6 (missed) | 133.2 (missed) | no band step | at most 25 | model |
+| Logic bench failures, calibration failures flagged | 0, 3 | | | 0, at least 1 | logic |
+| Output bits unknown after reset | 0 | | | 0 | logic |
 
-Runs: (A) vco bench, `signoff sim` at each corner, of the ring at commit a30d6c9; (B) pump bench at each corner at commit 8993854; (C) loop bench at commit 8993854 (tt, slow) and ae836a7 (fast); (D) model bench at commit 07b113c (tt, slow) and MODEL_FAST_RUN (fast); (E) `tb/build.sh logic` at commit cf333aa. The signoff run in CI repeats every one of them.
+Every figure of the table comes from the signoff run of commit d67a4eb, run by .ci/run in a clean clone with an empty HOME. That run took 39 minutes on 8 cores, above the 30 minutes aimed for, set by the loop and model jobs of 20 to 28 CPU minutes each running side by side. Its planted logic fault (a missing preload at an overflow) was caught by the logic bench.
 
-The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt and fast, where the ring is more sensitive to it, and stands on the pending list with the remedy that was tried.
+The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried.
 
 The ramp rows are missed. The logic measures one fine carry at calibration, but on transistors the carry from fine 7 to 8 is about 3 integral codes smaller than the others, so the first crossing of another carry in a ramp leaves a frequency error that the proportional path holds as 50 to 130 ps of phase error, until the logic corrects that carry's stored step. No ramp raised lol.
 
-The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 22 to 25 CPU minutes.
+The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 20 to 28 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The flow through OpenROAD is not built yet. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 

@@ -43,7 +43,7 @@ All block and loop figures below come from simulations of the schematic netlists
 
 ## Block figures
 
-Schematic, from the benches named. The vco figures are from `signoff sim` of the vco bench at each corner on the ring of commit a30d6c9, the pump figures from the pump bench at commit 8993854, and the noise figures from the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
+Schematic, from the benches named. The vco and pump figures are from the signoff run of commit d67a4eb in a clean clone, and the noise figures from `signoff sim` of the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Schematic, from the benches named. The vco figures are from `signoff sim` of the
 | Pump current at the loop's trim code 8 (uA) | 75.9 | 61.0 | 97.4 | pump |
 | Up/down mismatch at code 8 (%) | 1.78 | 5.17 | 2.01 | pump |
 | Trim span, largest step (%) | 3.27:1, 15.8 | 3.08:1, 13.7 | 3.32:1, 15.9 | pump |
-| Calibration current, vprop step, integral codes | 2.39 uA, 81 mV, 7.8 | 1.95 uA, 80 mV, 6.5 | 3.05 uA, 83 mV, 9.9 | pump |
+| Calibration current, vprop step, integral codes | 2.39 uA, 81 mV, 8.1 | 1.95 uA, 80 mV, 6.8 | 3.05 uA, 83 mV, 9.4 | pump |
 | Pump restart after pump_en, to 90% (ns) | 25.0 | 30.8 | 19.3 | pump |
 | vcm (V) | 0.351 | 0.345 | 0.355 | pump |
 | PFD reset pulse (ps) | 37.1 | 55.2 | 26.0 | pump |
@@ -68,29 +68,29 @@ The pump current scales with 1/res_scale, so Icp x R, and with it the proportion
 
 ## Loop on transistors
 
-Loop bench, whole deck of 379 transistors with the logic co-simulated, at commit 8993854 (tt, slow) and ae836a7 (fast).
+Loop bench, whole deck of 379 transistors with the logic co-simulated, in the signoff run of commit d67a4eb.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase error, last ten cycles (ps) | 6.60 | 8.29 | 3.64 |
-| Starting phase error (ps) | 51.0 | 51.7 | 50.8 |
+| Phase error, last ten cycles (ps) | 4.16 | 5.80 | 4.73 |
+| Starting phase error (ps) | 51.0 | 51.8 | 50.8 |
 | Count errors | 0 | 0 | 0 |
-| Supply power in lock at 6.0 GHz (mW) | 0.56 | 0.48 | 0.69 |
-| Model against transistors, largest difference of the phase step (%) | 9.3 | 10.2 | 8.8 |
+| Supply power in lock at 6.0 GHz (mW) | 1.08 | 0.93 | 1.33 |
+| Model against transistors, largest difference of the phase step (%) | 6.2 | 11.5 | 12.2 |
 
 ## Loop model
 
-Model bench at commit 07b113c (tt, slow) and MODEL_FAST_RUN (fast). Bandwidth and peaking are after the trim that the logic chose in the model's cold start, with the BBPD linearised at the estimated jitter, at every ratio and at half, one and twice the jitter. The jitter is an estimate from simulated sensitivities and device noise.
+Model bench in the signoff run of commit d67a4eb. Bandwidth and peaking are after the trim that the logic chose in the model's cold start, with the BBPD linearised at the estimated jitter, at every ratio and at half, one and twice the jitter. The jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | 3.60 | 1.78 | FAST_JITTER |
-| Closed-loop bandwidth, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | FAST_BW |
-| Peaking (dB) | 0.19 | 0.40 | FAST_PEAK |
-| Cold start, every ratio (us) | 27.98 | 27.73 | FAST_LOCK |
-| Ramps: lol flags / peak error between steps / at a step (ps) | 0 / 50.2 / 128.6 | 0 / 52.1 / 133.2 | FAST_RAMPS |
+| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | 3.60 | 1.78 | 7.38 |
+| Closed-loop bandwidth, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | 9.36 to 9.44 |
+| Peaking (dB) | 0.19 | 0.40 | 0.09 |
+| Cold start, every ratio (us) | 27.98 | 27.73 | 28.24 |
+| Ramps: lol flags / peak error between steps / at a step (ps) | 0 / 50.2 / 128.6 | 0 / 52.1 / 133.2 | 0 / 5.3 / no band step |
 
-Jitter by source at slow (ps, model bench): ring 1.00, vstn bias 0.86, sigma-delta 0.77, charge pump 0.64, vstn filter 0.45, vcm 0.35, vtune divider 0.23, R 0.17, dividers, PFD and reference buffer 0.10 or less each, output buffer 0.03. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in that run.
+Jitter by source at slow (ps, model bench): ring 1.00, vstn bias 0.86, sigma-delta 0.77, charge pump 0.64, vstn filter 0.45, vcm 0.35, vtune divider 0.23, R 0.17, dividers, PFD and reference buffer 0.10 or less each, output buffer 0.03. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in the model bench's run at slow at commit 07b113c (the same figures as the signoff run). At tt and fast the starving bias vstn dominates (2.88 and 6.48 ps), because the ring is 17 and 41 GHz/V sensitive to it there. The jitter row is judged at slow alone, and the remedy is on the pending list.
 
 The ramp rows are missed because the logic measures one fine carry at calibration while the carry from fine 7 to 8 is about 3 integral codes smaller on transistors (see the pending list).
 
