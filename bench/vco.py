@@ -267,6 +267,10 @@ def main():
     notes.append(f"least overlap between coarse {where[0]} fine {where[1]} and fine {where[1] + 1}, "
                  f"{len(overlaps)} pairs of {len(spans)} bands")
 
+    # carry_spread_codes: largest minus smallest step between neighbouring fine bands among those measured
+    # (each chosen band with its neighbours, and fine 7 to 8), in integral codes, worst coarse code in use
+    figures["carry_spread_coarse"], figures["carry_spread_codes"] = measure.carry_spread(spans, TOP)
+
     # KVCO
     # kvco_ratio: largest over smallest df/dvprop between neighbouring points of nine vprop points, 0.15 to
     # 0.55 V, worst of the bands chosen for 5.0, 6.0 and 6.5 GHz at integral code 32

@@ -265,6 +265,23 @@ def carry_step(faster, slower, top=63):
     return float((faster[0] - slower[0]) / np.mean(units))
 
 
+def carry_spread(spans, top=63):
+    """Largest minus smallest carry step among neighbouring fine bands of one coarse code, worst coarse code.
+
+    spans maps (coarse, fine) to (f at integral 0, f at integral top). Returns (coarse, spread in integral
+    codes). A coarse code with fewer than two carries measured gives no spread.
+    """
+    spreads = {}
+    for coarse in sorted({coarse for coarse, _ in spans}):
+        steps = [carry_step(spans[(coarse, fine)], spans[(coarse, fine + 1)], top)
+                 for fine in sorted(fine for code, fine in spans if code == coarse) if (coarse, fine + 1) in spans]
+        if len(steps) >= 2:
+            spreads[coarse] = max(steps) - min(steps)
+    if not spreads:
+        raise BenchError("no coarse code has two carries measured, so there is no spread")
+    return worst(spreads)
+
+
 def loop_gain(f_before, f_after, v_before, v_after):
     """Proportional gain from a vprop step read later, in Hz/V."""
     if not all(math.isfinite(value) for value in (f_before, f_after, v_before, v_after)):

@@ -49,20 +49,46 @@ Xsplit_p1 p1 vtune varactor_split
 Xsplit_p2 p2 vtune varactor_split
 Xsplit_p3 p3 vtune varactor_split
 
+* FINE BANK DRIVERS
+* Each bit line carries the gates of its varactors on all three nodes, and the ring's charge moves a line
+* that is held only by the logic's output. The bounce grows with the bit's own weight, so through a common
+* 2 kOhm the carry from fine 7 to 8 came out 3 to 9 integral codes short of the others. A local
+* inverter pair per bit, whose output stage scales with the bit's weight, keeps every line equally stiff.
+Nfine0_ip fine0_b fine0 vdd vdd pmos_rvt l=20n nfin=2
+Nfine0_in fine0_b fine0 vss vss nmos_rvt l=20n nfin=2
+* 4 fins, four per unit of weight
+Nfine0_op fine0_bank fine0_b vdd vdd pmos_rvt l=20n nfin=4
+Nfine0_on fine0_bank fine0_b vss vss nmos_rvt l=20n nfin=4
+Nfine1_ip fine1_b fine1 vdd vdd pmos_rvt l=20n nfin=2
+Nfine1_in fine1_b fine1 vss vss nmos_rvt l=20n nfin=2
+* weight 2
+Nfine1_op fine1_bank fine1_b vdd vdd pmos_rvt l=20n nfin=8
+Nfine1_on fine1_bank fine1_b vss vss nmos_rvt l=20n nfin=8
+Nfine2_ip fine2_b fine2 vdd vdd pmos_rvt l=20n nfin=2
+Nfine2_in fine2_b fine2 vss vss nmos_rvt l=20n nfin=2
+* weight 4
+Nfine2_op fine2_bank fine2_b vdd vdd pmos_rvt l=20n nfin=16
+Nfine2_on fine2_bank fine2_b vss vss nmos_rvt l=20n nfin=16
+Nfine3_ip fine3_b fine3 vdd vdd pmos_rvt l=20n nfin=2
+Nfine3_in fine3_b fine3 vss vss nmos_rvt l=20n nfin=2
+* weight 8
+Nfine3_op fine3_bank fine3_b vdd vdd pmos_rvt l=20n nfin=32
+Nfine3_on fine3_bank fine3_b vss vss nmos_rvt l=20n nfin=32
+
 * FINE BANK
 * 64 fins for the least bit give a fine step near 2% at 6 GHz
-Xfine0_p1 p1 fine0 var_unit fins=64
-Xfine1_p1 p1 fine1 var_unit fins=128
-Xfine2_p1 p1 fine2 var_unit fins=256
-Xfine3_p1 p1 fine3 var_unit fins=512
-Xfine0_p2 p2 fine0 var_unit fins=64
-Xfine1_p2 p2 fine1 var_unit fins=128
-Xfine2_p2 p2 fine2 var_unit fins=256
-Xfine3_p2 p2 fine3 var_unit fins=512
-Xfine0_p3 p3 fine0 var_unit fins=64
-Xfine1_p3 p3 fine1 var_unit fins=128
-Xfine2_p3 p3 fine2 var_unit fins=256
-Xfine3_p3 p3 fine3 var_unit fins=512
+Xfine0_p1 p1 fine0_bank var_unit fins=64
+Xfine1_p1 p1 fine1_bank var_unit fins=128
+Xfine2_p1 p1 fine2_bank var_unit fins=256
+Xfine3_p1 p1 fine3_bank var_unit fins=512
+Xfine0_p2 p2 fine0_bank var_unit fins=64
+Xfine1_p2 p2 fine1_bank var_unit fins=128
+Xfine2_p2 p2 fine2_bank var_unit fins=256
+Xfine3_p2 p2 fine3_bank var_unit fins=512
+Xfine0_p3 p3 fine0_bank var_unit fins=64
+Xfine1_p3 p3 fine1_bank var_unit fins=128
+Xfine2_p3 p3 fine2_bank var_unit fins=256
+Xfine3_p3 p3 fine3_bank var_unit fins=512
 
 * INTEGRAL BANK
 * unit k sits on node k mod 3, so a growing thermometer code loads the three nodes in turn
@@ -143,4 +169,12 @@ Cw_coarse2_b coarse2_b vss {wire_ff*cap_scale*1f}
 Cw_leg0_bias leg0_bias vss {wire_ff*cap_scale*1f}
 Cw_leg1_bias leg1_bias vss {wire_ff*cap_scale*1f}
 Cw_leg2_bias leg2_bias vss {wire_ff*cap_scale*1f}
+Cw_fine0_b fine0_b vss {wire_ff*cap_scale*1f}
+Cw_fine0_bank fine0_bank vss {wire_ff*cap_scale*1f}
+Cw_fine1_b fine1_b vss {wire_ff*cap_scale*1f}
+Cw_fine1_bank fine1_bank vss {wire_ff*cap_scale*1f}
+Cw_fine2_b fine2_b vss {wire_ff*cap_scale*1f}
+Cw_fine2_bank fine2_bank vss {wire_ff*cap_scale*1f}
+Cw_fine3_b fine3_b vss {wire_ff*cap_scale*1f}
+Cw_fine3_bank fine3_bank vss {wire_ff*cap_scale*1f}
 .ends ring_vco

@@ -391,3 +391,33 @@ def test_codes_out_of_range_fail():
     with pytest.raises(BenchError):
         ring.Codes(0, 0, 65)
     assert sum(ring.Codes(5, 9, 3).pins().values()) == 2 + 2 + 3
+
+
+def bands(coarse, steps, top_hz=6.5e9, unit_hz=5e6):
+    """Spans of one coarse code whose carries are the given steps in integral codes."""
+    spans, fast = {}, top_hz
+    for fine, step in enumerate([0.0] + list(steps)):
+        fast -= step * unit_hz
+        spans[(coarse, fine + 6)] = (fast, fast - 63 * unit_hz)
+    return spans
+
+
+@pytest.mark.parametrize("order", [(4, 5), (5, 4)])
+def test_carry_spread_takes_the_worst_coarse_code(order):
+    sets = {4: [24.0, 24.0, 21.0], 5: [26.0, 26.5, 26.2]}
+    spans = {}
+    for coarse in order:
+        spans.update(bands(coarse, sets[coarse]))
+    assert measure.carry_spread(spans) == (4, pytest.approx(3.0))
+
+
+def test_carry_spread_needs_two_carries():
+    with pytest.raises(BenchError):
+        measure.carry_spread(bands(4, [24.0]))
+
+
+def test_carry_spread_of_swapped_band_ends_fails():
+    spans = bands(4, [24.0, 22.0])
+    spans[(4, 7)] = spans[(4, 7)][::-1]
+    with pytest.raises(BenchError):
+        measure.carry_spread(spans)
