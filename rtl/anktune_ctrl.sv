@@ -434,6 +434,7 @@ module anktune_ctrl (
   logic [17:0] correction_after;
   logic signed [23:0] correction_error;
   logic signed [17:0] corrected_step;
+  logic [15:0] step_limited;
 
   assign waited      = wait_left == 13'd0;
   assign open_loop   = state == IDLE || state == CAL_FAIL;
@@ -454,6 +455,8 @@ module anktune_ctrl (
   assign correction_error = $signed({2'b00, window_average}) - $signed({2'b00, correction_after, 4'd0});
   assign corrected_step   = correction_up ? $signed({2'b00, correction_step}) - 18'(correction_error >>> 7)
                                           : $signed({2'b00, correction_step}) + 18'(correction_error >>> 7);
+  assign step_limited     = (corrected_step < 18'sd1024) ? 16'd1024
+                          : (corrected_step > 18'sd65535) ? 16'hffff : 16'(corrected_step);
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -1032,7 +1035,10 @@ module anktune_ctrl (
 
             // STORED STEP CORRECTION
             // After each band step the first balanced window that starts after it gives the
-            // step's error, and half of it corrects the carry's own step.
+            // step's error, and half of it corrects the carry's own step. The common step takes
+            // the same value, because the steps in integral codes move together with temperature,
+            // and the carry that a ramp crosses next is nearer its neighbour's latest step than
+            // the one measured at calibration.
             if (stepped_up || stepped_down) begin
               correcting         <= 1'b1;
               correction_armed   <= 1'b0;
@@ -1048,8 +1054,8 @@ module anktune_ctrl (
               else if (window_stepped || window_pinned)
                 correcting <= 1'b0;
               else if (window_balanced || correction_windows == CORRECTION_WINDOWS) begin
-                carry_step[correction_carry] <= (corrected_step < 18'sd1024) ? 16'd1024
-                                              : (corrected_step > 18'sd65535) ? 16'hffff : 16'(corrected_step);
+                carry_step[correction_carry] <= step_limited;
+                common_step                  <= step_limited;
                 correcting <= 1'b0;
               end else
                 correction_windows <= correction_windows + 4'd1;
