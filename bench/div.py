@@ -165,8 +165,11 @@ def main():
 
     # HIGHEST COUNTING FREQUENCY
     # The search reports a frequency that was seen to count right, so it can only understate the limit.
+    # A counter that miscounts at every count frequency leaves no passing point to search from. The
+    # counts are already printed, so the bench ends there and the headroom row is left without a figure.
     if not clean:
-        raise BenchError("the dividers miscount at every count frequency, so there is no passing point to search from")
+        print("div bench: the dividers miscount at every count frequency, so no headroom is measured", file=sys.stderr)
+        return
     search = div_measure.Bisection(max(clean), SEARCH_SPAN * ring_max)
     for step in range(SEARCH_STEPS):
         frequency = search.next()

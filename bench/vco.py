@@ -103,6 +103,30 @@ def drift_table(corner, bands, spans):
     return rows, drifts, visited
 
 
+def unit_drift_rows(corner, rows, spans):
+    """Rows at integral counts 0 and 63 for every band of the drift table, at -40 C and 125 C.
+
+    The integral unit does not drift with the band (at slow it shrinks toward -40 C while the band speeds
+    up), so the model needs both ends of each band's span at every temperature. The corner temperature's
+    values are the spans'.
+    """
+    measured = {(row["coarse"], row["fine"], row["integ"]) for row in rows}
+    extra = []
+    for coarse, fine in sorted({(row["coarse"], row["fine"]) for row in rows}):
+        if (coarse, fine) not in spans:
+            spans[(coarse, fine)] = band_span(corner, coarse, fine, 6.0e9)
+        for integ, at_corner in zip((0, TOP), spans[(coarse, fine)]):
+            if (coarse, fine, integ) in measured:
+                continue
+            extra.append({"coarse": coarse, "fine": fine, "integ": integ, "temp_c": corner.temp, "f_hz": at_corner})
+            for temp in sorted({COLD, HOT} - {corner.temp}):
+                name = f"unit{coarse}_{fine}_{integ}_{temp:.0f}".replace("-", "m")
+                found = ring.measure(corner, Codes(coarse, fine, integ), None, name, temp=temp, cycles=6,
+                                     guess=at_corner).frequency
+                extra.append({"coarse": coarse, "fine": fine, "integ": integ, "temp_c": temp, "f_hz": found})
+    return extra
+
+
 def chosen_band(corner, target, coarse, fast, slow, spans):
     """Fine band of one coarse code whose integral span has its centre nearest the target, with both neighbours.
 
@@ -223,7 +247,7 @@ def ring_entries(corner):
         "kvco_static_hz_per_v": {"value": static, **named},
         "kvco_loop_hz_per_v": {"value": measure.loop_gain(*step), **named},
         "kvco_points": [[run.vprop, run.frequency] for run in curve],
-        "drift": drift_rows,
+        "drift": drift_rows + unit_drift_rows(corner, drift_rows, spans),
         "power_w": at_vcm.ring_power,
     }
 

@@ -24,6 +24,7 @@ module anktune_model (
   localparam int COARSE_CODES = 8;
   localparam int FINE_CODES = 16;
   localparam int TABLE_SIZE = 64;
+  localparam int DRIFT_SIZE = 256;
 
   // The logic's codes land on the falling edge of ref_clk in the same time step as the edge
   // itself, so the model reads its inputs this long after every falling edge.
@@ -85,8 +86,8 @@ module anktune_model (
   int  kvco_points;
   real kvco_scale;
   int  drift_rows;
-  int  drift_coarse[TABLE_SIZE], drift_fine[TABLE_SIZE];
-  real drift_temp[TABLE_SIZE], drift_ratio[TABLE_SIZE];
+  int  drift_coarse[DRIFT_SIZE], drift_fine[DRIFT_SIZE], drift_integ[DRIFT_SIZE];
+  real drift_temp[DRIFT_SIZE], drift_ratio[DRIFT_SIZE];
   real corner_temp;
 
   // the ring fitted inside the transistor deck replaces the tables when it is given
@@ -231,11 +232,12 @@ module anktune_model (
     end
 
     drift_rows = count("drift_count");
-    if (drift_rows > TABLE_SIZE)
+    if (drift_rows > DRIFT_SIZE)
       $fatal(1, "anktune_model: drift_count %0d", drift_rows);
     for (int i = 0; i < drift_rows; i++) begin
       drift_coarse[i] = count($sformatf("drift_%0d_coarse", i));
       drift_fine[i]   = count($sformatf("drift_%0d_fine", i));
+      drift_integ[i]  = count($sformatf("drift_%0d_integ", i));
       drift_temp[i]   = param($sformatf("drift_%0d_temp_c", i));
       drift_ratio[i]  = param($sformatf("drift_%0d_ratio", i));
     end
@@ -255,8 +257,8 @@ module anktune_model (
     return kvco_share[i] + slope * (v - kvco_v[i]);
   endfunction
 
-  // ratio at the rows of exactly one band, linear in temperature between them
-  function automatic real drift_of_band(input int c, input int k, input real t);
+  // ratio at the rows of exactly one band and integral count, linear in temperature between them
+  function automatic real drift_of_band(input int c, input int k, input int u, input real t);
     real low_t, high_t, low_r, high_r;
     bit low_found, high_found;
     low_found = 0;
@@ -266,7 +268,7 @@ module anktune_model (
     low_r = 1.0;
     high_r = 1.0;
     for (int i = 0; i < drift_rows; i++)
-      if (drift_coarse[i] == c && drift_fine[i] == k) begin
+      if (drift_coarse[i] == c && drift_fine[i] == k && drift_integ[i] == u) begin
         if (drift_temp[i] <= t && drift_temp[i] > low_t) begin
           low_t = drift_temp[i];
           low_r = drift_ratio[i];
@@ -279,16 +281,38 @@ module anktune_model (
         end
       end
     if (!low_found || !high_found)
-      $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d", t, c, k);
+      $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d at %0d units", t, c, k, u);
     if (high_t == low_t)
       return low_r;
     return low_r + (high_r - low_r) * (t - low_t) / (high_t - low_t);
   endfunction
 
-  // Bands between two with drift rows take a ratio linear in the fine code, so that a band step
-  // does not jump from one row's drift to another's; beyond the last row the nearest one holds.
-  function automatic real drift(input int c, input int k, input real t);
+  // The integral unit drifts apart from the band, so a band with rows at several integral counts
+  // takes a ratio linear in the count between them. With one count only, that row holds.
+  function automatic real drift_in_band(input int c, input int k, input real units, input real t);
     int below, above;
+    below = -1;
+    above = 1 << 30;
+    for (int i = 0; i < drift_rows; i++)
+      if (drift_coarse[i] == c && drift_fine[i] == k) begin
+        if (real'(drift_integ[i]) <= units && drift_integ[i] > below)
+          below = drift_integ[i];
+        if (real'(drift_integ[i]) >= units && drift_integ[i] < above)
+          above = drift_integ[i];
+      end
+    if (below < 0)
+      return drift_of_band(c, k, above, t);
+    if (above == 1 << 30 || above == below)
+      return drift_of_band(c, k, below, t);
+    return drift_of_band(c, k, below, t) + (drift_of_band(c, k, above, t) - drift_of_band(c, k, below, t))
+           * (units - real'(below)) / real'(above - below);
+  endfunction
+
+  // Bands between two with drift rows take a ratio linear in the fine code, so that a band step
+  // does not jump from one row's drift to another's. Beyond the last row the line through the two
+  // nearest bands with rows holds, because the drift grows steadily with the fine code.
+  function automatic real drift(input int c, input int k, input real units, input real t);
+    int below, above, low, high;
     real share;
     if (t == corner_temp)
       return 1.0;
@@ -304,12 +328,28 @@ module anktune_model (
     // no row at all: the caller treats the band as unknown
     if (below < 0 && above == FINE_CODES)
       return -1.0;
-    if (below < 0)
-      return drift_of_band(c, above, t);
-    if (above == FINE_CODES || above == below)
-      return drift_of_band(c, below, t);
-    share = real'(k - below) / real'(above - below);
-    return (1.0 - share) * drift_of_band(c, below, t) + share * drift_of_band(c, above, t);
+    if (above == below)
+      return drift_in_band(c, k, units, t);
+    low = below;
+    high = above;
+    if (below < 0) begin
+      low = above;
+      high = FINE_CODES;
+      for (int i = 0; i < drift_rows; i++)
+        if (drift_coarse[i] == c && drift_fine[i] > low && drift_fine[i] < high)
+          high = drift_fine[i];
+    end else if (above == FINE_CODES) begin
+      high = below;
+      low = -1;
+      for (int i = 0; i < drift_rows; i++)
+        if (drift_coarse[i] == c && drift_fine[i] < high && drift_fine[i] > low)
+          low = drift_fine[i];
+    end
+    // one band with rows only
+    if (low < 0 || high == FINE_CODES)
+      return drift_in_band(c, below < 0 ? above : below, units, t);
+    share = real'(k - low) / real'(high - low);
+    return (1.0 - share) * drift_in_band(c, low, units, t) + share * drift_in_band(c, high, units, t);
   endfunction
 
   // frequency of the codes and temperature at vcm, refreshed whenever either moves; a band outside
@@ -328,7 +368,7 @@ module anktune_model (
     end
     c = int'(coarse);
     k = int'(fine);
-    ratio = band_known[c][k] ? drift(c, k, temperature) : -1.0;
+    ratio = band_known[c][k] ? drift(c, k, units, temperature) : -1.0;
     band_missing = ratio < 0.0;
     if (band_missing) begin
       base = 0.0;

@@ -549,7 +549,8 @@ def parameters(blocks, noise, ki_shift=KI_SHIFT):
         if key not in at_corner:
             raise BudgetError(f"drift at codes {key} has no entry at the corner temperature")
         rows += [(f"drift_{k}_coarse", row["coarse"], None), (f"drift_{k}_fine", row["fine"], None),
-                 (f"drift_{k}_temp_c", row["temp_c"], None), (f"drift_{k}_ratio", row["f_hz"] / at_corner[key], None)]
+                 (f"drift_{k}_integ", row["integ"], None), (f"drift_{k}_temp_c", row["temp_c"], None),
+                 (f"drift_{k}_ratio", row["f_hz"] / at_corner[key], None)]
 
     for code, current in enumerate(pump["icp_a"]):
         rows.append((f"icp_{code}_a", current, None))

@@ -142,7 +142,7 @@ class Ring:
             for k in range(int(params["step_count"])):
                 steps[(int(params[f"step_{k}_coarse"]), int(params[f"step_{k}_fine"]))] = params[f"step_{k}_codes"]
             self.drift_rows = [(int(params[f"drift_{k}_coarse"]), int(params[f"drift_{k}_fine"]),
-                                params[f"drift_{k}_temp_c"], params[f"drift_{k}_ratio"])
+                                params[f"drift_{k}_temp_c"], params[f"drift_{k}_ratio"], int(params[f"drift_{k}_integ"]))
                                for k in range(int(params["drift_count"]))]
         except KeyError as error:
             raise RunError(f"parameter {error.args[0]} is missing") from None
@@ -161,16 +161,26 @@ class Ring:
                     grew = True
         self.bands, self.steps = bands, steps
 
-    def band_drift(self, coarse, fine, temp):
-        points = sorted((row[2], row[3]) for row in self.drift_rows if row[:2] == (coarse, fine))
-        if not points[0][0] <= temp <= points[-1][0]:
-            raise RunError(f"{temp} C lies outside the drift rows of band {coarse}/{fine}")
+    def band_drift(self, coarse, fine, integ, temp):
+        points = sorted((row[2], row[3]) for row in self.drift_rows if (row[0], row[1], row[4]) == (coarse, fine, integ))
+        if not points or not points[0][0] <= temp <= points[-1][0]:
+            raise RunError(f"{temp} C lies outside the drift rows of band {coarse}/{fine} at {integ} units")
         for (t0, r0), (t1, r1) in zip(points, points[1:]):
             if t0 <= temp <= t1:
                 return r0 + (r1 - r0) * (temp - t0) / (t1 - t0) if t1 > t0 else r0
         return points[0][1]
 
-    def drift(self, coarse, fine, temp):
+    def drift_in_band(self, coarse, fine, units, temp):
+        """Ratio linear in the integral count between the band's rows at different counts, as the model."""
+        counts = sorted({row[4] for row in self.drift_rows if row[:2] == (coarse, fine)})
+        below = [count for count in counts if count <= units]
+        above = [count for count in counts if count >= units]
+        if not below or not above or below[-1] == above[0]:
+            return self.band_drift(coarse, fine, below[-1] if below else above[0], temp)
+        low, high = self.band_drift(coarse, fine, below[-1], temp), self.band_drift(coarse, fine, above[0], temp)
+        return low + (high - low) * (units - below[-1]) / (above[0] - below[-1])
+
+    def drift(self, coarse, fine, temp, units=32):
         """Ratio to the corner temperature, linear in the fine code between bands with rows, as the model."""
         if temp == self.corner_temp:
             return 1.0
@@ -179,10 +189,20 @@ class Ring:
             raise RunError(f"no drift row for coarse {coarse}")
         below = [code for code in codes if code <= fine]
         above = [code for code in codes if code >= fine]
-        if not below or not above or below[-1] == above[0]:
-            return self.band_drift(coarse, below[-1] if below else above[0], temp)
-        share = (fine - below[-1]) / (above[0] - below[-1])
-        return (1 - share) * self.band_drift(coarse, below[-1], temp) + share * self.band_drift(coarse, above[0], temp)
+        if below and above and below[-1] == above[0]:
+            return self.drift_in_band(coarse, fine, units, temp)
+        if len(codes) == 1:
+            return self.drift_in_band(coarse, codes[0], units, temp)
+        # outside the rows, the line through the two nearest bands with rows
+        if not below:
+            low, high = codes[0], codes[1]
+        elif not above:
+            low, high = codes[-2], codes[-1]
+        else:
+            low, high = below[-1], above[0]
+        share = (fine - low) / (high - low)
+        return ((1 - share) * self.drift_in_band(coarse, low, units, temp)
+                + share * self.drift_in_band(coarse, high, units, temp))
 
     def preset(self, target, temp):
         """(coarse, fine, accumulator) that put the ring on target at vcm, as the band search chooses: the

@@ -212,7 +212,8 @@ def test_drift_is_interpolated_between_bands(binary, tmp_path):
     rows, k = [], 0
     for fine, ratio in ((4, 1.00), (12, 1.02)):
         for temp, value in ((-40.0, ratio), (25.0, 1.0)):
-            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine {fine}", f"drift_{k}_temp_c {temp}", f"drift_{k}_ratio {value}"]
+            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine {fine}", f"drift_{k}_integ 32", f"drift_{k}_temp_c {temp}",
+                     f"drift_{k}_ratio {value}"]
             k += 1
     params = tmp_path / "drift.txt"
     params.write_text("\n".join(kept + rows + [f"drift_count {k}"]) + "\n")
@@ -226,3 +227,53 @@ def test_drift_is_interpolated_between_bands(binary, tmp_path):
     assert 1 < units < 62
     assert abs(trace.error[-50:]).max() < 15e-12
     assert abs(trace.units[-50:].mean() - units) < 1.5
+
+
+def test_drift_is_interpolated_in_the_integral_count(binary, tmp_path):
+    # fine 8 at -40 C: +0% at integral 0 and +2% at 63, so the unit shrinks; the loop locks where the product meets 6 GHz
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"drift_", line) and not line.startswith("#")]
+    rows, k = [], 0
+    for integ, ratio in ((0, 1.00), (63, 1.02)):
+        for temp, value in ((-40.0, ratio), (25.0, 1.0)):
+            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine 8", f"drift_{k}_integ {integ}", f"drift_{k}_temp_c {temp}",
+                     f"drift_{k}_ratio {value}"]
+            k += 1
+    params = tmp_path / "units.txt"
+    params.write_text("\n".join(kept + rows + [f"drift_count {k}"]) + "\n")
+    ring = run.Ring(run.read_params(params))
+    assert ring.drift(3, 8, -40.0, units=0) == pytest.approx(1.0)
+    assert ring.drift(3, 8, -40.0, units=63) == pytest.approx(1.02)
+    assert ring.drift(3, 8, -40.0, units=31.5) == pytest.approx(1.01)
+    f0, f63 = ring.bands[(3, 8)]
+    unit = (f0 - f63) / 63
+    frequency = lambda units: (f0 - units * unit) * (1 + 0.02 * units / 63)
+    low, high = 0.0, 63.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if frequency(middle) > 6.0e9 else (low, middle)
+    units = (low + high) / 2
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": -40.0,
+            "cycles": 400}
+    trace = run.simulate(binary, tmp_path, "units", args)
+    assert 1 < units < 62
+    assert abs(trace.error[-50:]).max() < 15e-12
+    assert abs(trace.units[-50:].mean() - units) < 1.5
+
+
+def test_drift_beyond_the_rows_follows_the_two_nearest_bands():
+    rows = {"corner_temp_c": 25.0}
+    k = 0
+    for fine, ratio in ((4, 1.00), (12, 1.02)):
+        for temp, value in ((-40.0, ratio), (25.0, 1.0)):
+            rows.update({f"drift_{k}_coarse": 3, f"drift_{k}_fine": fine, f"drift_{k}_integ": 32,
+                         f"drift_{k}_temp_c": temp, f"drift_{k}_ratio": value})
+            k += 1
+    params = {**run.read_params(PARAMS), **rows, "drift_count": k}
+    params = {name: value for name, value in params.items()
+              if not name.startswith("drift_") or name == "drift_count" or int(name.split("_")[1]) < k}
+    ring = run.Ring(params)
+    assert ring.drift(3, 14, -40.0) == pytest.approx(1.025)
+    assert ring.drift(3, 2, -40.0) == pytest.approx(0.995)
+    assert ring.drift(3, 8, 25.0) == 1.0

@@ -126,6 +126,7 @@ def rows(corner, figures):
         for temp, ratio in figures["drift"].items():
             put(f"drift_{k}_coarse", coarse)
             put(f"drift_{k}_fine", 8)
+            put(f"drift_{k}_integ", 32)
             put(f"drift_{k}_temp_c", temp)
             put(f"drift_{k}_ratio", ratio)
             k += 1
