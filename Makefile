@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic pending
+.PHONY: test unit signoff loop loop-behavioural model noise logic pending crossings
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -35,3 +35,26 @@ noise:
 # Logic bench around the loop model, and the reset test
 logic:
 	bash tb/build.sh logic
+
+# Block benches at the corner crossings, outside CI, with tt beside them for reference
+crossing_tt := --corner tt
+crossing_slow_cold := --corner slow --at temp=-40
+crossing_fast_hot_low_supply := --corner fast --at vdd=0.665 --at temp=125
+crossing_slow_fast_passives := --corner slow --at res_scale=0.8 --at cap_scale=0.8
+crossing_fast_slow_passives := --corner fast --at res_scale=1.2 --at cap_scale=1.2
+
+# A missed row also ends signoff sim with status 1, so the status is ignored here, and
+# bench/crossings.py fails on any bench that was not measured. One crossing at a time
+# keeps to three ngspice runs at once.
+define crossing
+-signoff sim $(CONFIG) vco div pump $(crossing_$(1)) -j 3 --out build/crossings/$(1) > build/crossings/$(1).log 2>&1
+endef
+
+crossings:
+	mkdir -p build/crossings
+	$(call crossing,slow_fast_passives)
+	$(call crossing,slow_cold)
+	$(call crossing,fast_hot_low_supply)
+	$(call crossing,fast_slow_passives)
+	$(call crossing,tt)
+	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md

@@ -481,6 +481,7 @@ def main():
         "pfd_reset_ps": locked[1] * 1e12,
         "icp_loop_code": LOOP_CODE,
         "icp_at_loop_code_ua": dc["trim"][LOOP_CODE] * 1e6,
+        "icp_r_mv": dc["trim"][LOOP_CODE] * resistance * 1e3,
         "icp_mismatch_pct": pump_measure.mismatch_pct(dc["up"], dc["net"]),
         "trim_ratio": ratio,
         "trim_step_max_pct": step,
