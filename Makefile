@@ -52,6 +52,7 @@ endef
 
 crossings:
 	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	$(call crossing,slow_fast_passives)
 	$(call crossing,slow_cold)
 	$(call crossing,fast_hot_low_supply)

@@ -76,6 +76,10 @@ The loop model and the noise budget at the slow corner, with the block runs they
     make model
     make logic
 
+The vco, div and pump benches at the corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, and the passives against the transistors), with tt beside them, outside CI and one crossing at a time (about an hour). bench/crossings.py then writes their figures to doc/crossings.md, which is committed:
+
+    make crossings
+
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
     make test
