@@ -10,6 +10,11 @@ CASES = Path(__file__).parent / "cases"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
+def written(path, text):
+    path.write_text(text)
+    return path
+
+
 def budget(figure):
     return next(one for one in BUDGETS if one.figure == figure)
 
@@ -64,10 +69,8 @@ def test_missing_bench_log_fails(tmp_path):
 
 
 def test_figure_printed_twice_with_other_values_fails(tmp_path):
-    path = tmp_path / "command.log"
-    path.write_text("vcm_v = 0.35\nvcm_v = 0.32\n")
     with pytest.raises(BenchError, match="twice"):
-        crossings.read_figures(path)
+        crossings.read_figures(written(tmp_path / "command.log", "vcm_v = 0.35\nvcm_v = 0.32\n"))
 
 
 # CONDITIONS OF A RUN
@@ -87,10 +90,9 @@ def test_header_at_another_crossing_fails():
 
 
 def test_header_without_passives_fails(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text((CASES / "crossings_header.spice").read_text().replace(".param cap_scale=1.2\n", ""))
+    header = (CASES / "crossings_header.spice").read_text().replace(".param cap_scale=1.2\n", "")
     with pytest.raises(BenchError, match="cap_scale"):
-        crossings.read_conditions(path)
+        crossings.read_conditions(written(tmp_path / "header.spice", header))
 
 
 # SIGNOFF VERDICTS
@@ -104,10 +106,9 @@ def test_rows_of_the_benches_from_the_limits():
 
 
 def test_limits_without_bench_rows_fail(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "power"\nfigure = "loop.power_mw"\nmax = 35\n')
+    limits = '[[spec]]\nname = "power"\nfigure = "loop.power_mw"\nmax = 35\n'
     with pytest.raises(BenchError, match="no row"):
-        crossings.spec_rows(path)
+        crossings.spec_rows(written(tmp_path / "limits.toml", limits))
 
 
 def test_verdicts_of_signoff_lines():
@@ -185,19 +186,21 @@ def test_bench_not_measured_is_listed_and_fails(tmp_path):
     assert "| Margin of the drift rule (%) | at least 0 | 16.5 (met) | not measured |" in text
 
 
-def test_run_at_the_wrong_temperature_fails(tmp_path):
-    runs = make_runs(tmp_path, temp={"slow_cold": 125})
+def refused(runs, tmp_path):
     output = tmp_path / "crossings.md"
     assert crossings.main([str(runs), str(output)]) == 1
     assert not output.exists()
+
+
+def test_run_at_the_wrong_temperature_fails(tmp_path):
+    runs = make_runs(tmp_path, temp={"slow_cold": 125})
+    refused(runs, tmp_path)
 
 
 def test_missing_crossing_fails(tmp_path):
     runs = make_runs(tmp_path)
     (runs / "fast_slow_passives.log").unlink()
-    output = tmp_path / "crossings.md"
-    assert crossings.main([str(runs), str(output)]) == 1
-    assert not output.exists()
+    refused(runs, tmp_path)
 
 
 def test_missing_commit_fails(tmp_path):

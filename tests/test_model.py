@@ -205,42 +205,44 @@ def test_detectors_ahead_of_the_reference_edge(binary, tmp_path):
     assert late[-100:].mean() - early[-100:].mean() == pytest.approx(6e-12, abs=1.5e-12)
 
 
-def test_drift_is_interpolated_between_bands(binary, tmp_path):
-    # rows at fine 4 (none at -40 C) and fine 12 (+2%): fine 8 drifts by +1%, and the loop locks there
+def with_drift_rows(path, rows):
+    """The case's parameters with their drift rows replaced by rows of coarse 3 at (fine, integral count, ratio
+    at -40 C), each with ratio 1 at 25 C"""
     kept = [line for line in PARAMS.read_text().splitlines()
             if not re.match(r"drift_", line) and not line.startswith("#")]
-    rows, k = [], 0
-    for fine, ratio in ((4, 1.00), (12, 1.02)):
+    lines, k = [], 0
+    for fine, integ, ratio in rows:
         for temp, value in ((-40.0, ratio), (25.0, 1.0)):
-            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine {fine}", f"drift_{k}_integ 32", f"drift_{k}_temp_c {temp}",
-                     f"drift_{k}_ratio {value}"]
+            lines += [f"drift_{k}_coarse 3", f"drift_{k}_fine {fine}", f"drift_{k}_integ {integ}",
+                      f"drift_{k}_temp_c {temp}", f"drift_{k}_ratio {value}"]
             k += 1
-    params = tmp_path / "drift.txt"
-    params.write_text("\n".join(kept + rows + [f"drift_count {k}"]) + "\n")
-    f0, f63 = run.Ring(run.read_params(PARAMS)).bands[(3, 8)]
-    units = (f0 - 6.0e9 / 1.01) / ((f0 - f63) / 63)
-    assert run.Ring(run.read_params(params)).drift(3, 8, -40.0) == pytest.approx(1.01)
+    path.write_text("\n".join(kept + lines + [f"drift_count {k}"]) + "\n")
+    return path
+
+
+def locks_cold_at(binary, tmp_path, params, units, name):
+    """Preset at coarse 3, fine 8 and the given integral count at -40 C, the loop holds it within 1.5 counts"""
     args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
             "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": -40.0,
             "cycles": 400}
-    trace = run.simulate(binary, tmp_path, "drift", args)
+    trace = run.simulate(binary, tmp_path, name, args)
     assert 1 < units < 62
     assert abs(trace.error[-50:]).max() < 15e-12
     assert abs(trace.units[-50:].mean() - units) < 1.5
 
 
+def test_drift_is_interpolated_between_bands(binary, tmp_path):
+    # rows at fine 4 (none at -40 C) and fine 12 (+2%): fine 8 drifts by +1%, and the loop locks there
+    params = with_drift_rows(tmp_path / "drift.txt", [(4, 32, 1.00), (12, 32, 1.02)])
+    f0, f63 = run.Ring(run.read_params(PARAMS)).bands[(3, 8)]
+    units = (f0 - 6.0e9 / 1.01) / ((f0 - f63) / 63)
+    assert run.Ring(run.read_params(params)).drift(3, 8, -40.0) == pytest.approx(1.01)
+    locks_cold_at(binary, tmp_path, params, units, "drift")
+
+
 def test_drift_is_interpolated_in_the_integral_count(binary, tmp_path):
     # fine 8 at -40 C: +0% at integral 0 and +2% at 63, so the unit shrinks; the loop locks where the product meets 6 GHz
-    kept = [line for line in PARAMS.read_text().splitlines()
-            if not re.match(r"drift_", line) and not line.startswith("#")]
-    rows, k = [], 0
-    for integ, ratio in ((0, 1.00), (63, 1.02)):
-        for temp, value in ((-40.0, ratio), (25.0, 1.0)):
-            rows += [f"drift_{k}_coarse 3", f"drift_{k}_fine 8", f"drift_{k}_integ {integ}", f"drift_{k}_temp_c {temp}",
-                     f"drift_{k}_ratio {value}"]
-            k += 1
-    params = tmp_path / "units.txt"
-    params.write_text("\n".join(kept + rows + [f"drift_count {k}"]) + "\n")
+    params = with_drift_rows(tmp_path / "units.txt", [(8, 0, 1.00), (8, 63, 1.02)])
     ring = run.Ring(run.read_params(params))
     assert ring.drift(3, 8, -40.0, units=0) == pytest.approx(1.0)
     assert ring.drift(3, 8, -40.0, units=63) == pytest.approx(1.02)
@@ -253,13 +255,7 @@ def test_drift_is_interpolated_in_the_integral_count(binary, tmp_path):
         middle = (low + high) / 2
         low, high = (middle, high) if frequency(middle) > 6.0e9 else (low, middle)
     units = (low + high) / 2
-    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
-            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": -40.0,
-            "cycles": 400}
-    trace = run.simulate(binary, tmp_path, "units", args)
-    assert 1 < units < 62
-    assert abs(trace.error[-50:]).max() < 15e-12
-    assert abs(trace.units[-50:].mean() - units) < 1.5
+    locks_cold_at(binary, tmp_path, params, units, "units")
 
 
 def test_drift_beyond_the_rows_follows_the_two_nearest_bands():

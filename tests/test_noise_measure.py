@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -186,9 +187,31 @@ def test_linearity_in_both_orders():
 
 
 # RAW FILES
+# The raw file is written by ngspice from the committed deck in tests/cases at test time, and the garbled and
+# truncated copies are cut from it here, so that no waveform file is committed
 
-def test_raw_file_of_two_resistors():
-    vectors = measure.read_raw(CASES / "noise_two_resistors.raw")
+@pytest.fixture(scope="module")
+def two_resistors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise_raw")
+    deck = (CASES / "noise_two_resistors.sp").read_text()
+    (folder / "noise_two_resistors.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "noise_two_resistors.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=60)
+    raw = folder / "noise_two_resistors.raw"
+    assert run.returncode == 0 and raw.exists(), run.stderr
+    text = raw.read_text()
+    # one digit of a value replaced by a letter
+    value = "3.053528647115497e-09"
+    assert value in text
+    (folder / "noise_two_resistors_garbled.raw").write_text(text.replace(value, "3.0535286471x5497e-09", 1))
+    # cut off after the third point, as a run that stopped writing
+    lines = text.splitlines(keepends=True)
+    (folder / "noise_two_resistors_truncated.raw").write_text("".join(lines[:47]))
+    return folder
+
+
+def test_raw_file_of_two_resistors(two_resistors):
+    vectors = measure.read_raw(two_resistors / "noise_two_resistors.raw")
     devices = measure.device_noise(vectors)
     assert set(devices) == {"r1", "r2"}
     parallel = 1e3 * 3e3 / 4e3
@@ -199,8 +222,13 @@ def test_raw_file_of_two_resistors():
     assert devices["r1"] + devices["r2"] == pytest.approx(vectors["onoise_spectrum"] ** 2, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["noise_two_resistors_garbled.raw", "noise_two_resistors_truncated.raw",
-                                  "noise_missing.raw", "wrdata_two_columns.txt"])
+@pytest.mark.parametrize("name", ["noise_two_resistors_garbled.raw", "noise_two_resistors_truncated.raw"])
+def test_damaged_raw_file_fails(two_resistors, name):
+    with pytest.raises(BenchError):
+        measure.read_raw(two_resistors / name)
+
+
+@pytest.mark.parametrize("name", ["noise_missing.raw", "wrdata_two_columns.txt"])
 def test_bad_raw_file_fails(name):
     with pytest.raises(BenchError):
         measure.read_raw(CASES / name)

@@ -1,4 +1,4 @@
-* two resistors in parallel, the deck that writes noise_two_resistors.raw (ngspice -b noise_two_resistors.sp)
+* two resistors in parallel, the deck from which tests/test_noise_measure.py writes its raw file at test time
 Iin 0 out dc 0 ac 1
 R1 out 0 1k
 R2 out 0 3k
