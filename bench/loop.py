@@ -342,7 +342,9 @@ def model_errors(corner, band, result, numerics, label, start_error, cycles):
         binary = model_run.build(folder / "model")
         trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
         errors = trace.error[trace.div_rst == 0] - shift
-        closed = loop_measure.closure_index(errors)
+        # one integral unit's phase step in a reference cycle, by which the open ring's steps vary with the dither
+        dither = RATIO * result["unit_hz"] / TARGET ** 2
+        closed = loop_measure.closure_index(errors, dither=dither)
         setting["lead"] -= errors[closed] - start_error
         trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
     except (model_run.RunError, MeasureError) as error:

@@ -110,20 +110,24 @@ def agreement_pct(deck, model, share=0.1):
     return float(100 * np.max(np.abs(deck[:window] - model[:window])) / abs(deck[0]))
 
 
-def closure_index(errors, drop=1e-12, lead_in=3):
+def closure_index(errors, dither=0.0, drop=1e-12, lead_in=3):
     """Index of the last record before the loop closes, in a run that starts with the loop open.
 
     While the loop is open the error drifts by the ring's own steps, which repeat with the sigma-delta's
-    pattern. The loop has closed at the first step that turns more than drop against that drift beyond
-    every open step before it; the first lead_in steps are taken as open.
+    pattern and differ by at most dither, the phase step of one integral unit in a reference cycle. The
+    loop has closed at the first step that turns more than drop against that drift beyond every open step
+    before it, and beyond the largest of them less dither, so that a low step of the pattern that the
+    first steps did not show is not taken for the loop; the first lead_in steps are taken as open.
     """
     errors = np.asarray(errors, float)
     if errors.size < lead_in + 2 or not np.all(np.isfinite(errors)):
         raise BenchError("the open-loop start needs more finite errors")
+    if not np.isfinite(dither) or dither < 0:
+        raise BenchError(f"the dither's phase step must be a finite positive number, not {dither}")
     steps = np.diff(errors)
     sign = 1.0 if steps[:lead_in].mean() >= 0 else -1.0
     steps = sign * steps
     for k in range(lead_in, steps.size):
-        if steps[k] < steps[:k].min() - drop:
+        if steps[k] < min(steps[:k].min(), steps[:k].max() - dither) - drop:
             return k
     raise BenchError("the loop never closes: no step turns against the open-loop drift")

@@ -150,9 +150,21 @@ def test_closure_with_the_ring_drifting_either_way():
     assert lm.closure_index(open_then_closed(7, first=50e-12, steps=(-6e-12, -4e-12))) == 7
 
 
+def test_closure_waits_for_a_dither_step_not_yet_seen():
+    # the sigma-delta's low step comes after the first three open steps, as in the slow corner's run
+    steps = (6.6e-12, 6.6e-12, 6.6e-12, 6.6e-12, 5.0e-12, 5.1e-12, 6.6e-12, 6.6e-12, 6.6e-12)
+    errors = open_then_closed(9, first=55.6e-12, steps=steps)
+    assert lm.closure_index(errors, dither=3.07e-12) == 9
+    assert lm.closure_index(errors) == 4
+    falling = open_then_closed(9, first=-55.6e-12, steps=tuple(-step for step in steps))
+    assert lm.closure_index(falling, dither=3.07e-12) == 9
+
+
 def test_closure_refuses_a_loop_that_never_closes_or_garbled_errors():
     open_only = 50e-12 + np.cumsum(np.tile([5.3e-12, 7.0e-12], 20))
     with pytest.raises(BenchError):
         lm.closure_index(open_only)
     with pytest.raises(BenchError):
         lm.closure_index(np.array([1e-12, 2e-12, np.nan, 4e-12, 5e-12, 6e-12]))
+    with pytest.raises(BenchError):
+        lm.closure_index(open_then_closed(9), dither=-1e-12)

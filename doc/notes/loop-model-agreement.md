@@ -29,3 +29,9 @@ Loop bench at commit 8993854 for tt and slow and at commit ae836a7 for fast (sch
 The fast corner's first run at commit 8993854 stopped in the comparison, where a lock run of the pump figures held a time point that ngspice had written twice. The pump measurements now take such a point (commit ae836a7).
 
 The comparison adds about 4 CPU minutes to the loop bench, most of it in the pump bench's lock runs. The largest differences fall late in the window, where the deck's error still moves by its bang-bang limit cycle at the fast gain and the noise-free model's by its own.
+
+## The dither step taken for the loop closing
+
+After the fine bank got its local drivers (commit 15c569b), the slow corner's comparison read 70.6% in CI. The deck was unchanged in its settling. The model's first run had started at accumulator 27.86, and its open ring stepped 6.6 ps a cycle at unit 28 and 5.0 ps at unit 27. The first three steps were all at unit 28, so the first low step of the sigma-delta's pattern (record 4) was taken for the loop closing, five cycles before the pump wait ended. The second run was then compared from an edge at which the model still ran open, and its error rose to 85 ps while the deck's fell.
+
+The closing now has to turn below the largest open step less one integral unit's phase step in a reference cycle (N times the unit over f squared, 3.1 ps at slow), as well as below every open step before it. With the errors of the deck from the loop bench at slow (`signoff sim signoff/anktune.toml loop --corner slow` at commit 70832c3) and the model rerun on that run's parameters, the closing is found at record 9 and the comparison reads 11.7%. tests/test_loop_measure.py holds the case with the low step after the first three.
