@@ -1,3 +1,4 @@
+import concurrent.futures
 import resource
 import sys
 
@@ -21,6 +22,7 @@ STEPS = (2e-12, 1e-12)
 RESET_CYCLES = 4
 START_CYCLES = 32
 END_CYCLES = 4
+WORKERS = 4  # ngspice runs at once, one thread each
 
 # The loop's ratio and frequency, at which the model's duty and delay are taken
 LOOP_FREQUENCY = 6.0e9
@@ -135,6 +137,16 @@ def main():
     corner = ngspice.Corner.from_env()
 
     # COUNT AT 5.0 AND 6.5 GHZ
+    # The count decks and the loop ratio's deck are independent, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = {(frequency, ratio): pool.submit(divider_run, corner, frequency, ratio, COUNT_PERIODS,
+                                                f"count_{frequency / 1e9:.1f}_{ratio}".replace(".", "p"), duty=True)
+                for frequency in COUNT_FREQUENCIES for ratio in RATIOS}
+        at_loop = pool.submit(block_figures, corner)
+        results = {key: run.result() for key, run in runs.items()}
+        # The detector samples the fdiv level at the reference edge, so fdiv must stay high
+        # for about half its period at every ratio; a short pulse gives the wrong sign.
+        loop = at_loop.result()["div"]
     errors = 0
     duties = []
     power = 0.0
@@ -142,9 +154,9 @@ def main():
     for frequency in COUNT_FREQUENCIES:
         wrong = 0
         for ratio in RATIOS:
-            name = f"count_{frequency / 1e9:.1f}_{ratio}".replace(".", "p")
-            result = divider_run(corner, frequency, ratio, COUNT_PERIODS, name, duty=True)
-            print(f"{name}: counts {result['counts']} against {modulus(ratio)}", file=sys.stderr, flush=True)
+            result = results[(frequency, ratio)]
+            print(f"count at {frequency / 1e9:.1f} GHz, ratio {ratio}: counts {result['counts']} against "
+                  f"{modulus(ratio)}", file=sys.stderr, flush=True)
             wrong += result["errors"]
             duties += result["duties"]
             power = max(power, result["power"])
@@ -152,9 +164,6 @@ def main():
         if wrong == 0:
             clean.append(frequency)
 
-    # The detector samples the fdiv level at the reference edge, so fdiv must stay high
-    # for about half its period at every ratio; a short pulse gives the wrong sign.
-    loop = block_figures(corner)["div"]
     ngspice.report({"count_errors": errors, "duty_error_pct": div_measure.duty_error_pct(duties),
                     "divmod_power_mw": power * 1e3, "fdiv_duty_loop_ratio": loop["duty"],
                     "fdiv_delay_ps": loop["delay_s"] * 1e12})
