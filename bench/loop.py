@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import resource
 import sys
@@ -312,16 +313,24 @@ def model_parameters(corner, fit, blocks, shift=0.0):
     return rows
 
 
-def model_errors(corner, band, result, numerics, label, start_error, cycles):
-    """Phase error of the comparison model at every fdiv edge from the edge before its loop closes, which it
-    reaches with the deck's error start_error."""
-    from model import run as model_run
-    from model.measure import MeasureError
-    fit = ring_fit(corner, band, result, numerics, label)
+def block_figures(corner):
+    """The pump's, BBPD's and divider's figures for the comparison model, from their benches' functions, in a
+    folder of their own."""
     folder = corner.folder / "comparison"
     folder.mkdir(exist_ok=True)
     blocks = pump.block_figures(dataclasses.replace(corner, folder=folder))
     blocks.update(div.block_figures(dataclasses.replace(corner, folder=folder)))
+    return blocks
+
+
+def model_errors(corner, band, result, numerics, label, start_error, cycles, comparison_blocks):
+    """Phase error of the comparison model at every fdiv edge from the edge before its loop closes, which it
+    reaches with the deck's error start_error. comparison_blocks is the future of block_figures."""
+    from model import run as model_run
+    from model.measure import MeasureError
+    fit = ring_fit(corner, band, result, numerics, label)
+    blocks = comparison_blocks.result()
+    folder = corner.folder / "comparison"
     # The model takes no negative detector offset (it would place the PFD's reference edge before the
     # reference itself). Delaying the reference by the same time for both detectors and for the lead
     # leaves the loop unchanged, so the model runs with that shift and it is taken off its errors.
@@ -362,6 +371,10 @@ def main():
     corner = ngspice.Corner.from_env()
     count = deck_transistors(corner)
 
+    # The comparison model's block figures need nothing from the loop, so they run beside it
+    side = concurrent.futures.ThreadPoolExecutor(1)
+    comparison_blocks = side.submit(block_figures, corner)
+
     # PRESETS
     # The band comes from the ring bench at the bias cell's vcm; the integral count from the whole deck
     bias = operating_point(corner)
@@ -399,7 +412,8 @@ def main():
     # first fdiv edge, so the first pump pulse follows the second fdiv edge.
     closed = DECK_CLOSURE
     model, fit = model_errors(corner, band, result, NUMERICS[level], f"_{level}" if level else "", errors[closed],
-                              errors.size - closed + COMPARISON_MARGIN)
+                              errors.size - closed + COMPARISON_MARGIN, comparison_blocks)
+    side.shutdown()
     agreement = loop_measure.agreement_pct(errors[closed:], model)
 
     # PRESET ERROR
