@@ -12,7 +12,7 @@ TARGET = 6.0e9
 REFERENCE = 250e6
 RATIO = 24
 START_ERROR = 50e-12
-RUN = 200e-9
+RUN = 160e-9
 JUDGED_CYCLES = 10
 
 # The first-edge run releases the reference here, after the first fdiv edge

@@ -51,7 +51,7 @@ The ring is starved by a PTAT current from the bias cell, which brings the drift
 
 The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. In the model bench runs of commit a64ec17 (`signoff sim ... model`, before the model's drift rows were extended past the last band) the ramps stayed within 6.8 ps between band steps at every corner, and within 17.6 ps at a band step at tt, but reached 27.3 ps at a step at slow. The integral unit scales with the square of the frequency, so a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward at code 0. The ramps that cross back miss by that much, and the bend of the stored step that would correct it is not built yet. No ramp raised lol.
 
-The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 20 to 28 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
+The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 17 to 24 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The flow through OpenROAD is not built yet. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 

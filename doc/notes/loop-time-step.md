@@ -34,3 +34,16 @@ The 1.5 ps ceiling is an empirical setting. The same failure can still happen at
 ## Results
 
 Before the ring and the logic were merged, the fast corner ran with this ladder at trap 1 ps, after trap at 1.5 ps had lost its step in the first-edge run, and ended 4.5 ps off over the last ten cycles in 24.5 CPU minutes (loop bench at commit 8ad833f). With the merged ring and logic every corner ran at trap 1.5 ps without a lost step: tt and slow at commit 8993854 (23.3 and 22.6 CPU minutes with the comparison model), fast at commit 072cf77 (25.0 CPU minutes) and at commit ae836a7 (22.5 CPU minutes). The fast corner's deck at the operating point still needs the sparse solver and other start levels at times (deck_retries 4). The jobs take 22 to 25 CPU minutes, with little room below the 30-minute aim for a CI job.
+
+## Run length
+
+The fast corner's loop job sets the length of the CI run, because its 1 ps ceiling makes the loop run itself take about 20 CPU minutes. The loop run was cut from 200 to 160 ns (40 reference cycles). Both corners had settled to their bang-bang limit cycle by cycle 30 in the 200 ns runs, and the last ten cycles are judged either way. Loop bench, `signoff sim signoff/anktune.toml loop --corner CORNER` on the schematic:
+
+| Corner | Run | Lock (ps, last ten cycles) | agree_error_pct | CPU (min) |
+|---|---|---|---|---|
+| slow | 200 ns, commit 70832c3 (with the closing fix applied to the model part afterwards) | 5.50 | 11.7 | 19.7 |
+| slow | 160 ns, commit 13720bc with RUN = 160 ns | 5.67 | 11.7 | 16.8 |
+| fast | 200 ns, commit 13720bc | 4.01 | 12.8 | 27.6 |
+| fast | 160 ns, commit 13720bc with RUN = 160 ns | 4.91 | 12.8 | 23.6 |
+
+A fresh try of the 1.5 ps ceiling at fast (commit 8d2a82d) lost its step in the first-edge run at 11.03 ns again, so fast keeps starting at 1 ps.
