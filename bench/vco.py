@@ -194,6 +194,16 @@ def average_capacitances(corner):
     return split, reference, cv
 
 
+def write_capacitances(path, split, reference, cv):
+    """C_av of both varactors at every tuning voltage, and both C(V) at the lowest, for bench/plot_varactor.py."""
+    with open(path, "w") as table:
+        table.write("kind,volts,split_f,rvt_f\n")
+        for tune, value, single in zip(TUNE_POINTS, split, reference):
+            table.write(f"cav,{tune:.4f},{value:.6e},{single:.6e}\n")
+        for node, value, single in zip(cv["split"][0], cv["split"][1], cv["rvt"][1]):
+            table.write(f"cv,{node:.4f},{value:.6e},{single:.6e}\n")
+
+
 def search_bands(corner, spans):
     """Bands that a binary band search visits for every target, as the logic runs it, and the band it picks.
 
@@ -368,6 +378,7 @@ def main():
     figures["cav_split_ff"] = float(split[np.abs(TUNE_POINTS - DIVIDER * VCM).argmin()]) * 1e15
     # cv_slope_ratio: the same ratio for the small-signal C(V) of one sweep, in 20 mV steps of node voltage
     figures["cv_slope_ratio"] = measure.slope_ratio(cv["split"][0], cv["split"][1], cv["rvt"][1])
+    write_capacitances(corner.folder / "varactor.csv", split, reference, cv)
 
     # TUNING DATA
     # kept in the run folder for bench/plot_tuning.py
