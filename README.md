@@ -55,7 +55,7 @@ The loop bench runs the whole transistor deck (379 transistors) with the control
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The flow through OpenROAD is not built yet. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 
-Plots are in doc/plots: tuning curves at each corner, the lock transients, and the phase noise by source at slow. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
+Plots are in doc/plots: tuning curves at each corner, the split varactor's averaged capacitance at tt, the lock transients, and the phase noise by source at slow. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
 
 ## Running it
 
