@@ -132,8 +132,8 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
    * - R3-8
      - The split varactor does not flatten the averaged C-V curve at the full ring swing (slope ratio 1.01).
      - low
-     - Not yet addressed. A swing or threshold split that separates the two transitions is still to be tried.
-     - Stretch row varactor_slope of the vco bench. Not yet covered: the plot and the attempts.
+     - C_av, its slope and the small-signal C(V) are plotted at tt. At the full swing each flavour's C_av is already a straight ramp over the tuning range, so the ratio can only fall through less tuning per fin. SLVT as the low-threshold flavour gave 1.03. Divided-swing arrangements gave 0.50 and 0.46 at tt but raised the Kvco ratio to 2.15 and 1.70 and cut the loop's Kvco to 193 and 59 MHz/V, so none was kept. The row stays missed at 1.01.
+     - Stretch row varactor_slope of the vco bench, doc/plots/varactor_tt.png, and the attempts in the note on flattening the split varactor (vco bench at tt, commit ed87c92 and copies of it).
    * - R3-9
      - Slow transistors with fast passives put vcm 34 mV low and Icp x R 17% low.
      - medium

@@ -66,6 +66,8 @@ Schematic, from the benches named. The vco and pump figures are from the signoff
 
 The pump current scales with 1/res_scale, so Icp x R, and with it the proportional gain, is the same at every corner. The BBPD offset misses its 1 ps budget, and the up/down mismatch misses 5% at slow by 0.17%. Both stand on the pending list.
 
+The split varactor's averaged capacitance and its slope at the ring's full swing are plotted in doc/plots/varactor_tt.png, against an all-RVT varactor of equal fins (vco bench at tt, commit ed87c92, schematic, drawn by bench/plot_varactor.py). At that swing each flavour's C_av is already a straight ramp over the tuning range, so the slope ratio stays at 1.01 (stretch row varactor_slope). The attempts to lower it are in the design note on flattening the split varactor.
+
 ## Loop on transistors
 
 Loop bench, whole deck of 379 transistors with the logic co-simulated, in the signoff run of commit d67a4eb.
