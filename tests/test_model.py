@@ -273,3 +273,78 @@ def test_drift_beyond_the_rows_follows_the_two_nearest_bands():
     assert ring.drift(3, 14, -40.0) == pytest.approx(1.025)
     assert ring.drift(3, 2, -40.0) == pytest.approx(0.995)
     assert ring.drift(3, 8, 25.0) == 1.0
+
+
+# BANDS CARRIED FROM A NEIGHBOUR
+
+F0, F63 = 6.08e9, 5.765e9         # unit 5.0 MHz, centre 5.9225 GHz
+
+
+def down_step(lower, upper):
+    """Step of a carry for a down-crossing at integral code 0, from its two bands' (f0, f63)."""
+    return (lower[0] - upper[0]) / ((lower[0] - lower[1]) / 63)
+
+
+def up_step(lower, upper):
+    """Step of the same carry for an up-crossing at integral code 64."""
+    top = lower[0] - 64 * (lower[0] - lower[1]) / 63
+    return 64 - (upper[0] - top) / ((upper[0] - upper[1]) / 63)
+
+
+def test_carried_band_known_answer():
+    from scipy import optimize
+
+    unit, centre = (F0 - F63) / 63, (F0 + F63) / 2
+
+    def residual(next_unit):
+        next_f0 = F0 - 25.0 * (unit + next_unit) / 2
+        return next_unit - unit * ((next_f0 - 31.5 * next_unit) / centre) ** 2
+
+    expected = optimize.brentq(residual, 0.5 * unit, unit, xtol=1e-9)
+    f0, f63 = run.carried_band(F0, F63, 25.0)
+    assert (f0 - f63) / 63 == pytest.approx(expected, rel=1e-9)
+    # about 2 x 25 x 5 MHz / 5.92 GHz smaller, and f0 lower by 25 of the mean unit
+    assert (f0 - f63) / 63 / unit == pytest.approx(1 - 2 * 25 * unit / centre, abs=0.005)
+    assert (F0 - f0) / ((unit + expected) / 2) == pytest.approx(25.0, rel=1e-9)
+
+
+def test_a_band_carried_up_and_back_is_the_band_it_came_from():
+    for codes in (25.0, -25.0, 3.0):
+        there = run.carried_band(F0, F63, codes)
+        back = run.carried_band(*there, -codes)
+        assert back[0] == pytest.approx(F0, abs=1e-3)
+        assert back[1] == pytest.approx(F63, abs=1e-3)
+    faster = run.carried_band(F0, F63, -25.0)
+    assert (faster[0] - faster[1]) / 63 > (F0 - F63) / 63
+
+
+def test_carried_bands_need_the_bend_of_the_logic():
+    # up-crossings need 2 s (64 - s) g codes less, g the unit's share of the frequency
+    from model import bend
+
+    upper = run.carried_band(F0, F63, 25.0)
+    down, up = down_step((F0, F63), upper), up_step((F0, F63), upper)
+    unit_count = 64512 * (F0 - F63) / 63 / 6.0e9
+    assert down - up == pytest.approx(bend.bend_exact(down, 64 - down, unit_count), abs=0.1)
+    assert down - up > 1.0
+
+
+def test_a_band_that_cannot_be_carried_fails():
+    for f0, f63 in ((5.0e9, 5.1e9), (5.0e9, 5.0e9), (5.0e9, -1.0), (float("nan"), 5.0e9)):
+        with pytest.raises(RunError, match="cannot be carried"):
+            run.carried_band(f0, f63, 25.0)
+
+
+def test_the_model_carries_bands_as_the_ring_table(binary, tmp_path):
+    # N = 26 at coarse 3 fine 5, three carries below the measured fine 8: the loop settles where the table puts it
+    params = edited(tmp_path, BALANCED)
+    ring = run.Ring(run.read_params(params))
+    f0, f63 = ring.bands[(3, 5)]
+    units = (f0 - 26 * run.F_REF) / ((f0 - f63) / 63)
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 3, "coarse": 3, "fine": 5, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
+            "cycles": 400}
+    trace = run.simulate(binary, tmp_path, "carried", args)
+    assert 1 < units < 62
+    assert abs(trace.error[-50:]).max() < 15e-12
+    assert abs(trace.units[-100:].mean() - units) < 0.4
