@@ -1018,9 +1018,10 @@ module anktune_ctrl (
                   step_void     <= window_pinned;
                   phase         <= 4'd3;
                 end
-              // The 6.16 difference rounded to 6.10 is a step at the accumulator of the higher fine
-              // code. Adding (rho - 1) times that accumulator gives the down-crossing step, with rho
-              // taken first at the measured step and then at the converted one.
+              // The 6.16 difference rounded to 6.10 is a step at the accumulator a of the higher fine
+              // code, and the down-crossing step is that plus (1 - 1/rho) a. The first pass takes
+              // (rho - 1) a at the measured step, and the second takes rho at the converted step and
+              // a less the first product, which gives the 1/rho to second order.
               4'd3:
                 if (!step_void && step_difference > 24'sd0 && step_difference < 24'sd64 <<< 16) begin
                   measured_step    <= rounded_difference;
@@ -1038,8 +1039,9 @@ module anktune_ctrl (
                 end
               4'd4:
                 if (waited) begin
-                  conversion_step <= converted_step;
-                  wait_left       <= BEND_LATENCY;
+                  conversion_step  <= converted_step;
+                  conversion_codes <= (conversion_codes > bend) ? conversion_codes - bend : 16'd0;
+                  wait_left        <= BEND_LATENCY;
                   phase           <= 4'd5;
                 end
               4'd5:
