@@ -10,7 +10,7 @@ import numpy as np
 from bench.ngspice import ROOT, BenchError
 
 SOURCES = [ROOT / "tb" / "cosim_harness.sv", ROOT / "rtl" / "sigma_delta.sv", ROOT / "rtl" / "integral_path.sv",
-           ROOT / "rtl" / "step_bend.sv", ROOT / "rtl" / "anktune_ctrl.sv"]
+           ROOT / "rtl" / "anktune_ctrl.sv"]
 PROGRAM = "anktune_logic.vvp"
 FRACTION = 12
 STEP_FRACTION = 10

@@ -25,7 +25,6 @@ module anktune_model (
   localparam int FINE_CODES = 16;
   localparam int TABLE_SIZE = 64;
   localparam int DRIFT_SIZE = 256;
-  localparam int CARRY_ITERATIONS = 12;
 
   // The logic's codes land on the falling edge of ref_clk in the same time step as the edge
   // itself, so the model reads its inputs this long after every falling edge.
@@ -103,28 +102,9 @@ module anktune_model (
   real sigma_reference, sigma_bbpd, sigma_ring;
   longint unsigned seed_state;
 
-  // Band on the far side of a carry of 'codes' integral codes (negative toward fine 0). The carry's
-  // step moves f0 by that many of the mean unit of the two bands, as the vco bench measures it, and
-  // the unit scales with the square of the band's centre frequency, as the varactors' capacitance
-  // sets it. The two are solved together by iteration.
-  task automatic carried_band(input real f0, input real f63, input real codes, output real next_f0,
-                              output real next_f63);
-    real unit, centre, next_unit;
-    if (!(f0 > f63 && f63 > 0.0))
-      $fatal(1, "anktune_model: a band with %g Hz at integral 0 and %g Hz at 63 cannot be carried", f0, f63);
-    unit = (f0 - f63) / 63.0;
-    centre = (f0 + f63) / 2.0;
-    next_unit = unit;
-    for (int i = 0; i < CARRY_ITERATIONS; i++) begin
-      next_f0 = f0 - codes * (unit + next_unit) / 2.0;
-      next_unit = unit * ((next_f0 - 31.5 * next_unit) / centre) ** 2;
-    end
-    next_f0 = f0 - codes * (unit + next_unit) / 2.0;
-    next_f63 = next_f0 - 63.0 * next_unit;
-  endtask
-
   task automatic load_tables();
     int rows, c, k;
+    real unit;
     bit grew;
     vdd         = param("vdd_v");
     period      = 1.0 / param("ref_hz");
@@ -182,19 +162,23 @@ module anktune_model (
       step_known[c][k] = 1;
     end
 
-    // Bands that were not measured follow from a measured neighbour through the carry's step
+    // Bands that were not measured follow from a measured neighbour through the carry's step in
+    // integral codes, with the neighbour's unit.
     do begin
       grew = 0;
       for (c = 0; c < COARSE_CODES; c++)
         for (k = 0; k < FINE_CODES; k++)
           if (band_known[c][k]) begin
+            unit = (band_f0[c][k] - band_f63[c][k]) / 63.0;
             if (k + 1 < FINE_CODES && step_known[c][k] && !band_known[c][k + 1]) begin
-              carried_band(band_f0[c][k], band_f63[c][k], step_codes[c][k], band_f0[c][k + 1], band_f63[c][k + 1]);
+              band_f0[c][k + 1]    = band_f0[c][k] - step_codes[c][k] * unit;
+              band_f63[c][k + 1]   = band_f63[c][k] - step_codes[c][k] * unit;
               band_known[c][k + 1] = 1;
               grew = 1;
             end
             if (k > 0 && step_known[c][k - 1] && !band_known[c][k - 1]) begin
-              carried_band(band_f0[c][k], band_f63[c][k], -step_codes[c][k - 1], band_f0[c][k - 1], band_f63[c][k - 1]);
+              band_f0[c][k - 1]    = band_f0[c][k] + step_codes[c][k - 1] * unit;
+              band_f63[c][k - 1]   = band_f63[c][k] + step_codes[c][k - 1] * unit;
               band_known[c][k - 1] = 1;
               grew = 1;
             end

@@ -31,9 +31,6 @@ HOLD_CYCLES = 2000
 
 WORKERS = 3
 
-# a band carried from its neighbour is solved to far below a hertz in this many steps
-CARRY_ITERATIONS = 12
-
 
 class RunError(RuntimeError):
     pass
@@ -131,22 +128,6 @@ def read_params(path):
     return values
 
 
-def carried_band(f0, f63, codes):
-    """(f0, f63) of the band on the far side of a carry of 'codes' integral codes (negative toward fine 0), as
-    the model solves it: f0 moves by the step times the mean unit of the two bands, and the unit scales with
-    the square of the band's centre frequency."""
-    if not f0 > f63 > 0:
-        raise RunError(f"a band with {f0:.6g} Hz at integral 0 and {f63:.6g} Hz at 63 cannot be carried")
-    unit = (f0 - f63) / 63.0
-    centre = (f0 + f63) / 2.0
-    next_unit = unit
-    for _ in range(CARRY_ITERATIONS):
-        next_f0 = f0 - codes * (unit + next_unit) / 2.0
-        next_unit = unit * ((next_f0 - 31.5 * next_unit) / centre) ** 2
-    next_f0 = f0 - codes * (unit + next_unit) / 2.0
-    return next_f0, next_f0 - 63.0 * next_unit
-
-
 class Ring:
     """The model's band table at vcm: measured bands, the rest through the carries' steps."""
 
@@ -169,11 +150,14 @@ class Ring:
         while grew:
             grew = False
             for (coarse, fine), (f0, f63) in list(bands.items()):
+                unit = (f0 - f63) / 63
                 if (coarse, fine) in steps and (coarse, fine + 1) not in bands:
-                    bands[(coarse, fine + 1)] = carried_band(f0, f63, steps[(coarse, fine)])
+                    shift = steps[(coarse, fine)] * unit
+                    bands[(coarse, fine + 1)] = (f0 - shift, f63 - shift)
                     grew = True
                 if (coarse, fine - 1) in steps and (coarse, fine - 1) not in bands:
-                    bands[(coarse, fine - 1)] = carried_band(f0, f63, -steps[(coarse, fine - 1)])
+                    shift = steps[(coarse, fine - 1)] * unit
+                    bands[(coarse, fine - 1)] = (f0 + shift, f63 + shift)
                     grew = True
         self.bands, self.steps = bands, steps
 

@@ -183,16 +183,15 @@ module anktune_ctrl (
   logic [17:0] load_accumulator_value, sequencer_accumulator_value, gear_load_value, accumulator;
   logic        open_loop;
 
-  // A carry without a measured step of its own uses the common step. Every stored step is the
-  // step of a down-crossing at code 0; the step taken at code 64 is bent from it below.
+  // A carry without a measured step of its own uses the common step
   logic [3:0]  carry_below, correction_carry;
-  logic [15:0] entry_up, entry_down, entry_correction, correction_step, stored_up;
+  logic [15:0] entry_up, entry_down, entry_correction, correction_step;
 
   assign carry_below      = fine - 4'd1;
   assign entry_up         = (fine == 4'hf) ? 16'd0 : carry_step[fine];
   assign entry_down       = (fine == 4'h0) ? 16'd0 : carry_step[carry_below];
   assign entry_correction = (correction_carry == 4'hf) ? 16'd0 : carry_step[correction_carry];
-  assign stored_up        = (entry_up == 16'd0) ? common_step : entry_up;
+  assign step_up          = (entry_up == 16'd0) ? common_step : entry_up;
   assign step_down        = (entry_down == 16'd0) ? common_step : entry_down;
   assign correction_step  = (entry_correction == 16'd0) ? common_step : entry_correction;
 
@@ -396,41 +395,6 @@ module anktune_ctrl (
         rule_shift <= rule_shift + 4'd1;
     end
 
-  // BENT STEP
-  // The integral unit grows with the square of the frequency, so the band above a carry has a
-  // unit smaller by rho = 1 + 2 s g (g = unit_count / 64512), and an up-crossing at code 64 needs
-  // (rho - 1)(64 - s) codes less than the stored step s. The bent step is registered and follows a
-  // new fine code or stored step three cycles late, long before the accumulator can reach the rail
-  // again. At the end of the step measurement the same product converts the measured step.
-  localparam logic [12:0] BEND_LATENCY = 13'd2;
-
-  logic        converting, bend_tag;
-  logic [15:0] conversion_step, conversion_codes, bend_step, bend_step_out, bend, bent_up;
-  logic [16:0] bend_codes;
-
-  assign bend_step  = converting ? conversion_step : stored_up;
-  assign bend_codes = converting ? {1'b0, conversion_codes} : 17'h10000 - {1'b0, stored_up};
-
-  step_bend bender (
-    .ref_clk    (ref_clk),
-    .rst_n      (rst_n),
-    .step       (bend_step),
-    .codes      (bend_codes),
-    .unit_count (unit_count),
-    .tag        (converting),
-    .step_out   (bend_step_out),
-    .tag_out    (bend_tag),
-    .bend       (bend)
-  );
-
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n)
-      bent_up <= DESIGN_STEP;
-    else if (!bend_tag)
-      bent_up <= (bend_step_out > bend) ? bend_step_out - bend : 16'd0;
-
-  assign step_up = bent_up;
-
   // SEQUENCER
   logic [3:0]  state, phase;
   logic [12:0] wait_left;
@@ -456,7 +420,6 @@ module anktune_ctrl (
   logic [21:0] first_average, other_average;
   logic        step_void, other_up;
   logic signed [23:0] step_difference;
-  logic [15:0] rounded_difference, measured_step, converted_step;
   logic signed [19:0] shift_measured;   // 6.12
   logic signed [32:0] shift_product;
   logic signed [39:0] product, candidate, goal, distance, best_distance;
@@ -484,9 +447,6 @@ module anktune_ctrl (
 
   assign step_difference = other_up ? $signed({2'b00, first_average}) - $signed({2'b00, other_average})
                                     : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
-  assign rounded_difference = 16'((step_difference + 24'sd32) >>> 6);
-  assign converted_step     = ({1'b0, measured_step} + {1'b0, bend} > 17'hffff) ? 16'hffff : measured_step + bend;
-  assign converting         = state == STEP_MEASURE && (phase == 4'd4 || phase == 4'd5);
   assign shift_product = 33'(shift_measured) * $signed({21'd0, unit_count});
   assign product       = 40'(shift_product);
   assign goal     = $signed({14'd0, target, 10'd0});
@@ -550,9 +510,6 @@ module anktune_ctrl (
       other_average         <= '0;
       step_void             <= 1'b0;
       other_up              <= 1'b0;
-      measured_step         <= '0;
-      conversion_step       <= '0;
-      conversion_codes      <= '0;
       shift_measured        <= '0;
       candidate             <= '0;
       best_distance         <= '0;
@@ -1018,39 +975,18 @@ module anktune_ctrl (
                   step_void     <= window_pinned;
                   phase         <= 4'd3;
                 end
-              // The 6.16 difference rounded to 6.10 is a step at the accumulator a of the higher fine
-              // code, and the down-crossing step is that plus (1 - 1/rho) a. The first pass takes
-              // (rho - 1) a at the measured step, and the second takes rho at the converted step and
-              // a less the first product, which gives the 1/rho to second order.
-              4'd3:
+              default: begin
+                // 6.16 difference rounded to the 6.10 step
                 if (!step_void && step_difference > 24'sd0 && step_difference < 24'sd64 <<< 16) begin
-                  measured_step    <= rounded_difference;
-                  conversion_step  <= rounded_difference;
-                  conversion_codes <= other_up ? other_average[21:6] : first_average[21:6];
-                  wait_left        <= BEND_LATENCY;
-                  phase            <= 4'd4;
+                  common_step <= 16'((step_difference + 24'sd32) >>> 6);
+                  carry_step[other_up ? first_band : other_band] <= 16'((step_difference + 24'sd32) >>> 6);
                 end else begin
                   sequencer_fine              <= 1'b1;
                   sequencer_fine_value        <= first_band;
                   sequencer_accumulator       <= 1'b1;
                   sequencer_accumulator_value <= first_average[21:4];
                   gear_start                  <= 1'b1;
-                  phase                       <= 4'd6;
                 end
-              4'd4:
-                if (waited) begin
-                  conversion_step  <= converted_step;
-                  conversion_codes <= (conversion_codes > bend) ? conversion_codes - bend : 16'd0;
-                  wait_left        <= BEND_LATENCY;
-                  phase           <= 4'd5;
-                end
-              4'd5:
-                if (waited) begin
-                  common_step <= converted_step;
-                  carry_step[other_up ? first_band : other_band] <= converted_step;
-                  phase <= 4'd6;
-                end
-              default: begin
                 // The new trim moves vprop through the PFD-pump offset, so it is applied only
                 // after both readings. The gear back to the tracking gain runs on into the first
                 // lock window.
@@ -1102,9 +1038,7 @@ module anktune_ctrl (
             // step's error, and half of it corrects the carry's own step. The common step takes
             // the same value, because the steps in integral codes move together with temperature,
             // and the carry that a ramp crosses next is nearer its neighbour's latest step than
-            // the one measured at calibration. After an up-crossing the error belongs to the bent
-            // step, and adding the bend back to the corrected one leaves the stored step less the
-            // same error, so the correction is taken on the stored step in either direction.
+            // the one measured at calibration.
             if (stepped_up || stepped_down) begin
               correcting         <= 1'b1;
               correction_armed   <= 1'b0;

@@ -108,7 +108,7 @@ module anktune_ctrl_tb;
   endfunction
 
   int taken;
-  real expected_step, carry_before, target_value, bent_expected;
+  real expected_step, carry_before, target_value;
 
   initial begin
     // RESET VALUES
@@ -228,21 +228,13 @@ module anktune_ctrl_tb;
     read(STATUS);
     check(data[3:0] == 4'(TRACK) && !data[6] && !lol, "tracking without cal_fail or lol");
     read(STEP);
-    expected_step = loop.down_step(coarse, dut.other_up ? dut.first_band : dut.other_band);
+    expected_step = loop.step_units;
     $display("measured step %0.3f codes, loop %0.3f", data / 1024.0, expected_step);
     check(data / 1024.0 > expected_step - 0.3 && data / 1024.0 < expected_step + 0.3, "step measured within 0.3 code");
     $display("trim %0d, ideal %0.2f", icp, ideal_code(1152.0));
     check(icp >= int'($floor(ideal_code(1152.0))) && icp <= int'($ceil(ideal_code(1152.0))), "trim within one step");
     read(UNIT);
     check(data > 16'd40 && data < 16'd120, $sformatf("unit count %0d", data));
-
-    // BENT STEP
-    bent_expected = dut.stored_up / 1024.0
-                    - 2.0 * dut.stored_up / 1024.0 * (64.0 - dut.stored_up / 1024.0) * data / 64512.0;
-    $display("up-crossing step %0.4f codes from %0.4f stored, %0.4f expected, loop %0.3f", dut.step_up / 1024.0,
-             dut.stored_up / 1024.0, bent_expected, loop.up_step(coarse, fine));
-    check($abs(dut.step_up / 1024.0 - bent_expected) < 1.5 / 1024.0, "the up-crossing step is bent by 2 s (64 - s) g");
-    check($abs(dut.step_up / 1024.0 - loop.up_step(coarse, fine)) < 0.3, "the bent step within 0.3 code of the loop's");
 
     // BAND STEP UNDER DRIFT
     // The drift runs at about half the tracking slew and stops at the step, so that the
@@ -258,9 +250,7 @@ module anktune_ctrl_tb;
     read(STATUS);
     check(fine == 4'(taken - 1) && lock && !lol, $sformatf("fine %0d to %0d under drift, lock held", taken, fine));
     read(CARRY + 5'(fine));
-    expected_step = loop.down_step(coarse, fine);
-    $display("carry %0d step %0.3f codes, %0.3f before the step, loop %0.3f", fine, data / 1024.0, carry_before,
-             expected_step);
+    $display("carry %0d step %0.3f codes, %0.3f before the step", fine, data / 1024.0, carry_before);
     check($abs(data / 1024.0 - expected_step) < 0.3 && $abs(data / 1024.0 - expected_step) < $abs(carry_before - expected_step),
           "the carry's step is corrected toward the loop's after the band step");
 

@@ -19,12 +19,10 @@ module behavioural_loop (
   localparam real PERIOD = 4000.0;  // ps
 
   // RING AND PUMP
-  // A fine code is step_units units of capacitance, and the ring's period grows with the units
-  // switched on. Each band is straight in the integral code about its centre, with the unit that
-  // the capacitance gives there, so the unit scales with the square of the band's frequency.
+  // The frequency falls linearly with the units switched on, a fine code being step_units units.
   real band_base   = 4.73e9;    // Hz at coarse 0 with every varactor off
   real coarse_gain = 1.17;      // frequency ratio a coarse code
-  real unit        = 0.0009;    // share of the frequency a unit, with every varactor off
+  real unit        = 0.0009;    // share of the band frequency a unit
   real step_units  = 24.8;
   real kvco        = 450e6;     // Hz/V
   real resistance  = 34e3;
@@ -37,31 +35,11 @@ module behavioural_loop (
   real phase_error = 0.0;       // ps, fdiv edge after the reference edge
   real reference_edge = 0.0;
 
-  function automatic real band_frequency(input int coarse_code, input int fine_code, input real units);
-    real top, centre;
-    top = band_base * coarse_gain ** coarse_code;
-    centre = top / (1.0 + unit * (fine_code * step_units + 31.5));
-    return centre - (units - 31.5) * unit * centre ** 2 / top;
-  endfunction
-
-  // Step of the carry from fine k to k + 1 for a down-crossing at integral code 0
-  function automatic real down_step(input int coarse_code, input int carry);
-    real below;
-    below = band_frequency(coarse_code, carry, 0.0) - band_frequency(coarse_code, carry, 1.0);
-    return (band_frequency(coarse_code, carry, 0.0) - band_frequency(coarse_code, carry + 1, 0.0)) / below;
-  endfunction
-
-  // Step of the same carry for an up-crossing at integral code 64
-  function automatic real up_step(input int coarse_code, input int carry);
-    real above;
-    above = band_frequency(coarse_code, carry + 1, 0.0) - band_frequency(coarse_code, carry + 1, 1.0);
-    return 64.0 - (band_frequency(coarse_code, carry + 1, 0.0) - band_frequency(coarse_code, carry, 64.0)) / above;
-  endfunction
-
   function automatic real frequency();
-    real proportional;
+    real codes, proportional;
+    codes = fine * step_units + $countones(integ);
     proportional = vprop + ((pump_en && pump_cal) ? ical * resistance : 0.0);
-    return band_frequency(coarse, fine, $countones(integ)) * (1.0 - drift) + kvco * proportional;
+    return band_base * coarse_gain ** coarse * (1.0 - unit * codes) * (1.0 - drift) + kvco * proportional;
   endfunction
 
   // REFERENCE

@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 what=${1:-all}
 work=${2:-$(mktemp -d /tmp/anktune_logic.XXXXXX)}
 mkdir -p "$work"
-rtl=("$root/rtl/sigma_delta.sv" "$root/rtl/integral_path.sv" "$root/rtl/step_bend.sv" "$root/rtl/anktune_ctrl.sv")
+rtl=("$root/rtl/sigma_delta.sv" "$root/rtl/integral_path.sv" "$root/rtl/anktune_ctrl.sv")
 
 for tool in iverilog vvp verilator yosys python3; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }

@@ -121,7 +121,6 @@ module cosim_harness (
     dut.coarse                  <= 3'(preset_coarse);
     dut.icp                     <= 4'(preset_icp);
     dut.common_step             <= 16'(preset_step);
-    dut.bent_up                 <= 16'(preset_step);
     dut.state                   <= dut.MANUAL;
     dut.phase                   <= 4'd2;
     dut.div_rst                 <= 1'b0;

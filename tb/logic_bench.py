@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "sigma_delta.sv", ROOT / "rtl" / "integral_path.sv", ROOT / "rtl" / "step_bend.sv",
-           ROOT / "rtl" / "anktune_ctrl.sv", ROOT / "model" / "anktune_model.sv", ROOT / "tb" / "logic_bench.sv"]
+SOURCES = [ROOT / "rtl" / "sigma_delta.sv", ROOT / "rtl" / "integral_path.sv", ROOT / "rtl" / "anktune_ctrl.sv",
+           ROOT / "model" / "anktune_model.sv", ROOT / "tb" / "logic_bench.sv"]
 PARAMS = ROOT / "tests" / "cases" / "model_params_{corner}.txt"
 BINARY = "logic_bench"
 
@@ -126,7 +126,7 @@ def run_case(binary, folder, case, corner, ratio, options=()):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "logic_bench").resolve()
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "logic_bench")
     binary = build(folder)
     results, broken = [], 0
     for case, corner, ratio, options in CASES:

@@ -241,21 +241,14 @@ module logic_bench;
     check(real'(icp) > ideal - 1.0 && real'(icp) < ideal + 1.0, "trim within one step of the ideal code");
   endtask
 
-  // Step of the carry from fine k to k + 1 for a down-crossing at integral code 0, in the model's bands
-  function automatic real down_step(input int carry);
-    real unit;
-    unit = (model.band_f0[coarse][carry] - model.band_f63[coarse][carry]) / 63.0;
-    return (model.band_f0[coarse][carry] - model.band_f0[coarse][carry + 1]) / unit;
-  endfunction
-
-  // Stored step of the carry from fine k to k + 1 against the model's down-crossing step
+  // Stored step of the carry from fine k to k + 1 against the model's
   task automatic judge_step(input int carry, input real stored, input string what);
     real true_step;
-    if (carry < 0 || carry > 14 || !model.band_known[coarse][carry] || !model.band_known[coarse][carry + 1]) begin
-      check(1'b0, $sformatf("%s: the model has no bands on either side of carry %0d/%0d", what, coarse, carry));
+    if (!model.step_known[coarse][carry]) begin
+      check(1'b0, $sformatf("%s: the model has no step for carry %0d/%0d", what, coarse, carry));
       return;
     end
-    true_step = down_step(carry);
+    true_step = model.step_codes[coarse][carry];
     $display("%s: carry %0d/%0d stored %0.3f codes, model %0.3f", what, coarse, carry, stored, true_step);
     check(stored > true_step - STEP_TOLERANCE && stored < true_step + STEP_TOLERANCE,
           $sformatf("%s within %0.2f code of the model", what, STEP_TOLERANCE));
@@ -330,7 +323,8 @@ module logic_bench;
     check(!ctrl.step_void, "the measurement is not void");
     judge_step(ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band), ctrl.common_step / 1024.0, "measured step");
     $display("summary settled %0.2f at fine %0d, step %0.3f against %0.3f", ctrl.first_average / 65536.0,
-             ctrl.first_band, ctrl.common_step / 1024.0, down_step(ctrl.other_up ? ctrl.first_band : ctrl.other_band));
+             ctrl.first_band, ctrl.common_step / 1024.0,
+             model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
   endtask
 
   // The ring moves by 21 codes as the trim starts, so that its first average does not settle,
@@ -411,7 +405,7 @@ module logic_bench;
     judge_step(carry, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0, "corrected step");
     $display("summary fine %0d to %0d, peak phase error %0.2f ps after the step, carry step %0.3f against %0.3f",
              start_fine, fine, peak_error * 1e12, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0,
-             down_step(carry));
+             model.step_codes[coarse][carry]);
   endtask
 
   task automatic case_fail(input logic [1:0] cause, input string what);

@@ -39,8 +39,7 @@ def test_reset_test_fails_on_a_flop_without_reset(tmp_path):
     broken.write_text("// Deliberate test bug: lol has no reset value.\n" + source.replace(reset_line, ""))
     program = tmp_path / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tb" / "reset_test.sv"), str(broken),
-                    str(ROOT / "rtl" / "integral_path.sv"), str(ROOT / "rtl" / "sigma_delta.sv"),
-                    str(ROOT / "rtl" / "step_bend.sv")], check=True)
+                    str(ROOT / "rtl" / "integral_path.sv"), str(ROOT / "rtl" / "sigma_delta.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, timeout=300)
     assert done.returncode != 0

@@ -22,7 +22,7 @@ Band, trim, step and accumulator writes are presets. While calibration runs they
 | 2 | coarse | 2:0 | 4 | read, write with the loop open | coarse legs |
 | 2 | fine | 6:3 | 8 | read, write with the loop open | fine bank |
 | 3 | icp | 3:0 | 8 | read, write outside calibration | pump trim, Icp = (6 + icp) trim steps |
-| 4 | step | 15:0 | 24.0 | read, write outside calibration | common stored band step, the down-crossing step (see band steps below), 6.10 codes |
+| 4 | step | 15:0 | 24.0 | read, write outside calibration | common stored band step, 6.10 codes |
 | 5 | accumulator | 15:0 | 32.0 | read, write with the loop open | integral accumulator, 6.10 (its two lowest bits are not shown) |
 | 6 | last_count | 11:0 | 0 | read | fdiv edges in the last completed window |
 | 7 | tracking_shift | 3:0 | 11 | read, write | least tracking gain shift that software allows |
@@ -35,7 +35,7 @@ Band, trim, step and accumulator writes are presets. While calibration runs they
 | 10 | unit_count | 11:0 | 0 | read | fdiv edges over 1024 cycles at integral code 0 less those at code 63 |
 | 11 | shift | 15:0 | 0 | read | accumulator shift that pump_cal gave, signed 6.10 |
 | 12 | target | 15:0 | 1152.0 | read, write | trim target, 14.2 (0 to 16383.75 in steps of 0.25), see the trim rule below |
-| 16 + k | carry_step[k] | 15:0 | 0 | read, write outside calibration | own stored down-crossing step of the carry from fine k to k + 1 (k = 0 to 14), 6.10; 0 means none, and the common step is used |
+| 16 + k | carry_step[k] | 15:0 | 0 | read, write outside calibration | own stored step of the carry from fine k to k + 1 (k = 0 to 14), 6.10; 0 means none, and the common step is used |
 
 Addresses 13 to 15 and 31 read 0 and ignore writes.
 
@@ -70,14 +70,6 @@ and N cancels. With the pump's design ratio Icp / Ical = (6 + c) x 64 / 7, a tar
 T = 2 pi x 64512 x fc x Ical x (6 + c) / (fref x Icp(c))
 
 at the code it expects, and from the crossover that puts the closed-loop -3 dB bandwidth at 9.2 MHz. If the nearest code is 0 or 15 and the target lies more than half a code beyond it, or the shift is not positive, or the trim pinned or kept slewing in two bands, calibration ends in cal_fail with cause 3.
-
-## Band steps
-
-Every stored step, common or per carry, is the step s of a down-crossing: an underflow at integral code 0 steps fine down and adds s to the accumulator. The integral unit scales with the square of the frequency, so the band above a carry has a unit smaller by rho = 1 + 2 s g, with g = unit_count / 64512. An overflow at code 64 therefore steps fine up and takes off s less the bend
-
-bend = (rho - 1)(64 - s) = 2 s (64 - s) unit_count / 64512
-
-which is about 1.5 codes at a step of 25 codes and a unit count of 50. The step measurement reads the difference of the two bands' accumulators at the same frequency and stores it plus (rho - 1) times the accumulator of the higher fine code. A correction after a crossing in either direction moves the stored step by the error found. Software that writes a step writes the down-crossing step. The bend follows a new step or fine code three cycles later.
 
 ## Jitter rule
 

@@ -49,9 +49,9 @@ The trim is made in the band that the search centred, where the accumulator has 
 
 ## Step measurement and per-carry steps
 
-The stored step resets to 24.0 codes, the fine LSB of 48 fins against a 2-fin unit. Every stored step is the step of a down-crossing at integral code 0, and an up-crossing at code 64 takes it less the bend 2 s (64 - s) unit_count / 64512 (note "anktune registers"). The bend is a registered product in rtl/step_bend.sv. The difference of the two readings is a step at the accumulator a of the higher fine code, so calibration adds (1 - 1/rho) a to it, in two passes through the same product, and writes the result both as the common step and as the own step of the carry that it measured. A pinned second reading voids the measurement and the loop returns to the first band, keeping the stored step as it was.
+The stored step resets to 24.0 codes, the fine LSB of 48 fins against a 2-fin unit. Calibration writes the measured step both as the common step and as the own step of the carry that it measured. A pinned second reading voids the measurement and the loop returns to the first band, keeping the stored step as it was.
 
-In tracking, every band step records its carry and the accumulator right after the preload. The first window that starts after the step and has balanced decisions (or the 16th window) gives the error of the preload as the window's mean less that value. Half of the error corrects the carry's own step, which is created from the common step the first time that carry is crossed. After an up-crossing the error is that of the bent step, and the bend added back cancels, so the correction moves the stored step by the same amount in either direction. A count error abandons the correction. The table has 15 entries, one for each carry of the 4-bit fine code.
+In tracking, every band step records its carry and the accumulator right after the preload. The first window that starts after the step and has balanced decisions (or the 16th window) gives the error of the preload as the window's mean less that value. Half of the error corrects the carry's own step, which is created from the common step the first time that carry is crossed. A count error abandons the correction. The table has 15 entries, one for each carry of the 4-bit fine code.
 
 ## Lock, loss of lock and frequency pull
 
@@ -79,7 +79,7 @@ Manual mode closes the loop on the band, trim, step and accumulator registers an
 
 ## Integral path
 
-The accumulator is unsigned 6.12 in integral codes. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance, so every code moves down on bb_late. On overflow fine goes up by one and the bent step of that carry is taken off in the same cycle. On underflow fine goes down and the stored step of the carry below is added. With band stepping held (during the trim and step measurement) the accumulator pins at the rail instead.
+The accumulator is unsigned 6.12 in integral codes. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance, so every code moves down on bb_late. On overflow fine goes up by one and the step of that carry is taken off in the same cycle. On underflow fine goes down and the step of the carry below is added. With band stepping held (during the trim and step measurement) the accumulator pins at the rail instead.
 
 The dither is a first-order sigma-delta on the 12 fractional bits, in its own module. Its quantization exceeds its jitter line (about 1 ps rms against 0.5 ps). A finer dither, for example a half-size unit clocked from the ring divided to about 1 GHz, needs circuit changes that are not made: a 65th varactor unit of half size on the ring, a divided ring clock brought to the logic, and a second sigma_delta instance in that clock domain taking the fraction through a register that is stable between its reference-clock updates. The accumulator, its loads and the band stepping would not change.
 
@@ -91,13 +91,12 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 |---|---|---|
 | Verilator --lint-only -Wall, Yosys read_slang with check -assert | tb/build.sh lint | clean |
 | integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
-| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 50 passed, 0 failed |
-| step_bend against its Python model, 304 operand sets (Icarus) | tests/test_step_bend.py | every result equal |
+| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 48 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.872 |
+| Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
 | Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 
-All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. The model carries the bands that these files do not give from fine 8 with a unit scaled with the square of the frequency. The stored steps of the cold starts and step cases agree with the model's down-crossing steps within 0.07 code at every corner and ratio (tb/build.sh logic at commit fcc514a). The ramps at 10 C/ms cross a carry with a peak phase error of 2.9 to 4.3 ps after the step.
+All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 4.0 ps after the step.
 
 The flow's constraints must treat the Gray-coded fdiv count as an asynchronous crossing into ref_clk.
