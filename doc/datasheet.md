@@ -94,7 +94,7 @@ Model bench in the signoff run of commit d67a4eb. Bandwidth and peaking are afte
 
 Jitter by source at slow (ps, model bench): ring 1.00, vstn bias 0.86, sigma-delta 0.77, charge pump 0.64, vstn filter 0.45, vcm 0.35, vtune divider 0.23, R 0.17, dividers, PFD and reference buffer 0.10 or less each, output buffer 0.03. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in the model bench's run at slow at commit 07b113c (the same figures as the signoff run). At tt and fast the starving bias vstn dominates (2.88 and 6.48 ps), because the ring is 17 and 41 GHz/V sensitive to it there. The jitter row is judged at slow alone, and the remedy is on the pending list.
 
-The ramp error between band steps is met at every corner. A carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward, the integral unit being about 4% smaller a fine band up, so the logic bends the stored step for up-crossings. With the bend the error at a band step is 13.2 ps at slow and 9.3 ps at tt (model bench runs at commit fcc514a, model), against 27.3 and 17.6 ps without it; the table above is from the earlier signoff run. The fine bank's carries agree within 0.22 codes at slow and 0.30 at fast (vco bench, schematic), since each bit line has a local driver scaled with its weight.
+The ramp error between band steps is met at every corner. The error at a band step is met at tt and missed at slow, because a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward, the integral unit being about 4% smaller a fine band up (see the pending list). The fine bank's carries agree within 0.22 codes at slow and 0.30 at fast (vco bench, schematic), since each bit line has a local driver scaled with its weight.
 
 ## Logic
 
