@@ -41,12 +41,14 @@ module integral_path #(
   assign raise = !bb_late;
 
   // DECISION
+  // bb_late settles about a nanosecond before the falling edge, too late to ripple through the
+  // accumulator, the dither and the thermometer. Both outcomes are worked out from the registered
+  // state (outcome[1] raises, outcome[0] lowers), and raise only picks one of them.
   logic [3:0] shift;
-  logic signed [WIDE-1:0] gain, sum, up, down;
+  logic signed [WIDE-1:0] gain, up, down;
 
   assign shift = (32'(ki_shift) > FRACTION_BITS) ? 4'(FRACTION_BITS) : ki_shift;
   assign gain  = WIDE'(1) <<< (4'(FRACTION_BITS) - shift);
-  assign sum   = $signed({2'b00, accumulator}) + (raise ? gain : -gain);
   assign up    = WIDE'({step_up, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
   assign down  = WIDE'({step_down, {(FRACTION_BITS - STEP_FRACTION_BITS){1'b0}}});
 
@@ -59,63 +61,71 @@ module integral_path #(
       return WIDTH'(value);
   endfunction
 
-  // OVERFLOW AND PRELOAD
-  // A fine step is always taken together with the stored step of its carry, in the same
-  // cycle, so that the ring frequency stays within what the proportional path can hold.
-  logic over, under;
-  logic [3:0] fine_next;
-  logic [WIDTH-1:0] accumulator_next;
-  logic pinned_next, up_next, down_next;
-
-  assign over  = sum > TOP;
-  assign under = sum < 0;
-
-  always_comb begin
-    fine_next        = fine;
-    accumulator_next = accumulator;
-    pinned_next      = 1'b0;
-    up_next          = 1'b0;
-    down_next        = 1'b0;
-    if (load_fine || load_accumulator) begin
-      if (load_fine)
-        fine_next = load_fine_value;
-      if (load_accumulator)
-        accumulator_next = load_accumulator_value;
-    end else if (track) begin
-      if (over && fine != FINE_TOP && !hold_band) begin
-        fine_next        = fine + 4'd1;
-        accumulator_next = clamp(sum - up);
-        up_next          = 1'b1;
-      end else if (under && fine != 4'd0 && !hold_band) begin
-        fine_next        = fine - 4'd1;
-        accumulator_next = clamp(sum + down);
-        down_next        = 1'b1;
-      end else begin
-        accumulator_next = clamp(sum);
-        pinned_next      = over || under;
-      end
-    end
-  end
-
-  // SIGMA-DELTA AND THERMOMETER
+  // SIGMA-DELTA
   // The dither is its own block so that a finer one (a smaller unit clocked from the ring)
   // can take the low fraction bits without touching the accumulator.
-  logic carry;
-  logic [INTEGER_BITS:0] units_next;
-  logic [UNITS-1:0] integ_next;
+  logic [1:0][FRACTION_BITS-1:0] fraction;
+  logic [1:0] carry;
 
   sigma_delta #(.BITS(FRACTION_BITS)) dither (
     .clock    (ref_clk),
     .rst_n    (rst_n),
-    .fraction (accumulator_next[FRACTION_BITS-1:0]),
+    .fraction (fraction),
+    .pick     (raise),
     .carry    (carry)
   );
 
-  assign units_next = {1'b0, accumulator_next[WIDTH-1:FRACTION_BITS]} + {{INTEGER_BITS{1'b0}}, carry};
+  for (genvar d = 0; d < 2; d++) begin : outcome
+    logic signed [WIDE-1:0] sum;
+    logic over, under;
+    logic [3:0] fine_next;
+    logic [WIDTH-1:0] accumulator_next;
+    logic pinned_next, up_next, down_next;
+    logic [INTEGER_BITS:0] units_next;
+    logic [UNITS-1:0] integ_next;
 
-  always_comb
-    for (int i = 0; i < UNITS; i++)
-      integ_next[i] = (i < 32'(units_next));
+    assign sum   = $signed({2'b00, accumulator}) + ((d == 1) ? gain : -gain);
+    assign over  = sum > TOP;
+    assign under = sum < 0;
+
+    // OVERFLOW AND PRELOAD
+    // A fine step is always taken together with the stored step of its carry, in the same
+    // cycle, so that the ring frequency stays within what the proportional path can hold.
+    always_comb begin
+      fine_next        = fine;
+      accumulator_next = accumulator;
+      pinned_next      = 1'b0;
+      up_next          = 1'b0;
+      down_next        = 1'b0;
+      if (load_fine || load_accumulator) begin
+        if (load_fine)
+          fine_next = load_fine_value;
+        if (load_accumulator)
+          accumulator_next = load_accumulator_value;
+      end else if (track) begin
+        if (over && fine != FINE_TOP && !hold_band) begin
+          fine_next        = fine + 4'd1;
+          accumulator_next = clamp(sum - up);
+          up_next          = 1'b1;
+        end else if (under && fine != 4'd0 && !hold_band) begin
+          fine_next        = fine - 4'd1;
+          accumulator_next = clamp(sum + down);
+          down_next        = 1'b1;
+        end else begin
+          accumulator_next = clamp(sum);
+          pinned_next      = over || under;
+        end
+      end
+    end
+
+    // THERMOMETER
+    assign fraction[d] = accumulator_next[FRACTION_BITS-1:0];
+    assign units_next  = {1'b0, accumulator_next[WIDTH-1:FRACTION_BITS]} + {{INTEGER_BITS{1'b0}}, carry[d]};
+
+    always_comb
+      for (int i = 0; i < UNITS; i++)
+        integ_next[i] = (i < 32'(units_next));
+  end
 
   // REGISTERS
   // Codes change on the falling edge of ref_clk, half a period away from the PFD and
@@ -129,12 +139,12 @@ module integral_path #(
       stepped_up   <= 1'b0;
       stepped_down <= 1'b0;
     end else begin
-      fine         <= fine_next;
-      accumulator  <= accumulator_next;
-      integ        <= integ_next;
-      pinned       <= pinned_next;
-      stepped_up   <= up_next;
-      stepped_down <= down_next;
+      fine         <= raise ? outcome[1].fine_next : outcome[0].fine_next;
+      accumulator  <= raise ? outcome[1].accumulator_next : outcome[0].accumulator_next;
+      integ        <= raise ? outcome[1].integ_next : outcome[0].integ_next;
+      pinned       <= raise ? outcome[1].pinned_next : outcome[0].pinned_next;
+      stepped_up   <= raise ? outcome[1].up_next : outcome[0].up_next;
+      stepped_down <= raise ? outcome[1].down_next : outcome[0].down_next;
     end
 
 endmodule
