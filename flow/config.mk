@@ -1,0 +1,39 @@
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = anktune_ctrl
+export DESIGN_NICKNAME = anktune_ctrl
+
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/sigma_delta.sv \
+                            $(FLOW_DIR)/../rtl/integral_path.sv \
+                            $(FLOW_DIR)/../rtl/anktune_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# Synthesis maps at the slow library, and every repair and report sees both corners
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.50
+
+# The flow clones the clock inverter of every negative-edge flop next to its flop, which leaves
+# about a thousand one-sink clock nets. They may stay on M2 and M3 instead of climbing to M4.
+export MIN_CLK_ROUTING_LAYER = M2
+
+# REPAIR
+# Repair stops at the worst 5% of failing endpoints and skips the last gasp, which bounds the
+# run time when a constraint is wrong. The slack is reported as found.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0
+export TNS_END_PERCENT    = 5
+export SKIP_LAST_GASP     = 1
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -1,0 +1,45 @@
+# Times in ps and loads in fF, as the ASAP7 libraries give them
+
+# CLOCKS
+set reference_period 4000
+set divided_period 2000   ;# fdiv at the top of the band search, about 500 MHz
+
+create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
+create_clock -name fdiv -period $divided_period [get_ports fdiv]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# GRAY COUNT CROSSING
+# The fdiv count reaches the ref_clk domain in Gray code through two flops, and the two
+# clocks have no fixed phase. The crossing is bounded by one fdiv period so that the Gray
+# bits never skew by more than one count, and its hold check is dropped.
+set_max_delay -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_clk] $divided_period
+set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref_clk]
+
+# RESET
+# rst_n is released on a rising ref_clk edge. The divider is held by div_rst from reset until
+# the sequencer releases it, so fdiv does not toggle when rst_n rises and its flops need no
+# recovery check against ref_clk.
+set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]
+
+# INPUTS
+# Every input changes after a rising edge and is taken on the falling edge. bb_late is valid
+# within 1 ns of the compare edge. The register port and rst_n come from the host's flops on
+# the rising edge beside the block, which are given 500 ps.
+set detector_delay 1000
+set host_delay 500
+set host_inputs [get_ports {rst_n reg_addr* reg_wdata* reg_we}]
+set_input_delay -clock ref_clk -max $detector_delay [get_ports bb_late]
+set_input_delay -clock ref_clk -max $host_delay $host_inputs
+set_input_delay -clock ref_clk -min 0 [all_inputs -no_clocks]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+
+# OUTPUTS
+# Codes change on the falling edge and must settle at the banks and the pump before the next
+# rising edge, where the PFD and the BBPD compare. reg_rdata is read on the rising edge.
+set output_delay 1000
+set_output_delay -clock ref_clk -max $output_delay [all_outputs]
+set_output_delay -clock ref_clk -min 0 [all_outputs]
+set_load 2 [all_outputs]

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${1:?usage: flow/run.sh OUTPUT_FOLDER [MAKE_TARGET...]}
+shift
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+for tool in yosys openroad klayout make; do
+  command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+
+# Yosys's abc can hang with a long TMPDIR
+export TMPDIR=/tmp
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=2 "$@"

@@ -1,0 +1,5 @@
+current_design anktune_ctrl
+create_clock -name ref_clk -period 4000.0000 [get_ports {ref_clk}]
+set_timing_derate -early 0.9000
+set_timing_derate -late 1.1000
+set_timing_derate -net_delay -data -late 1.0300
