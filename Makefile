@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic pending crossings
+.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -35,6 +36,13 @@ noise:
 # Logic bench around the loop model, and the reset test
 logic:
 	bash tb/build.sh logic
+
+# The logic through the stock ORFS flow (about 30 minutes on 2 cores), and the picture of its routing
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/spec/flow/tt doc/plots/flow_routed.png
 
 # Block benches at the corner crossings, outside CI, with tt beside them for reference
 crossing_tt := --corner tt

@@ -53,9 +53,9 @@ The fine bank now has local drivers scaled with each bit's weight, so its carrie
 
 The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 200 ns. The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 20 to 28 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
 
-The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The flow through OpenROAD is not built yet. Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
+The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, run by the flow bench), routed with no violation and timed at the slow and fast libraries with a 5% derate. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 
-Plots are in doc/plots: tuning curves at each corner, the lock transients, and the phase noise by source at slow. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
+Plots are in doc/plots: tuning curves at each corner, the lock transients, the phase noise by source at slow, and the routed logic. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
 
 ## Running it
 
@@ -89,10 +89,11 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file a block; ring_vco.sp and anktune.sp join the leaf cells |
-| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural) and their measurement code |
+| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural, flow) and their measurement code |
 | rtl/ | control logic, integral path and sigma-delta |
 | model/ | real-number loop model, its top around the logic, run scripts and the noise budget |
 | tb/ | RTL benches, the logic bench around the model, the reset test and the co-simulation harness |
+| flow/ | the stock ORFS flow script for the logic, its configuration, SDC and layout plot |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | doc/ | design review, datasheet, design notes, plots |
 | tests/ | tests of the measurement code and the budget, with their cases, and the planted faults |

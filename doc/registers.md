@@ -1,6 +1,6 @@
 # anktune registers
 
-The register port of anktune_ctrl has a 5-bit address and 16-bit data. A write is taken on the falling edge of ref_clk while reg_we is 1, and reads are combinational. Fixed-point fields give integral codes: 6.10 has ten fractional bits (0x6000 is 24.0 codes).
+The register port of anktune_ctrl has a 5-bit address and 16-bit data. A write is taken on the falling edge of ref_clk while reg_we is 1, and reads are combinational. The host must drive reg_addr, reg_wdata, reg_we and rst_n from the rising edge of ref_clk and have them valid within 500 ps of it, which is what the flow's timing assumes. Fixed-point fields give integral codes: 6.10 has ten fractional bits (0x6000 is 24.0 codes).
 
 Band, trim, step and accumulator writes are presets. While calibration runs they are ignored, so that software cannot disturb a measurement. Band and accumulator writes are also ignored while the loop runs (manual mode or tracking), because every fine-code change in closed loop must come with its preload.
 
