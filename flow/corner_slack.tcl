@@ -1,4 +1,4 @@
-# Worst setup and hold slack of each corner, on the final parasitics, for bench/flow.py
+# WORST SLACK OF EACH CORNER
 set report [file join $::env(REPORTS_DIR) 6_corner_slack.rpt]
 set stream [open $report w]
 puts $stream "time_unit [sta::unit_scale time]"

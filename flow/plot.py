@@ -1,4 +1,3 @@
-"""Picture of the routed logic from the flow's final GDS. Run with $PYTHON_EXE, which has klayout."""
 import argparse
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ SHOWN = {"M2": (20, 0x4a7dff), "M3": (30, 0x3cc05a), "M4": (40, 0xff5050), "M5":
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Picture of the routed logic from the flow's final GDS, for $PYTHON_EXE")
     parser.add_argument("run", type=Path, help="output folder of flow/run.sh")
     parser.add_argument("png", type=Path)
     parser.add_argument("--pixels", type=int, default=700)
