@@ -39,7 +39,7 @@ def corner_slacks(path, corners=CORNERS):
             slacks.setdefault(words[0], {})[words[1]] = float(words[2])
         else:
             raise BenchError(f"{path}:{number}: unread line {line.strip()[:80]!r}")
-    # ASAP7 times are in ps, and a unit outside 1 fs to 1 ns is not a time unit of OpenSTA
+    # The asap7 libraries give 1 ps, and a unit of 1 s means that no library was read
     if unit is None or not 1e-15 <= unit <= 1e-9:
         raise BenchError(f"{path}: no time unit between 1 fs and 1 ns")
     result = {}
