@@ -10,7 +10,7 @@ We used a square core at 45% utilization, a 1 um margin and a placement density 
 
 ## Constraints
 
-The SDC is in ps and fF. Every ref_clk register runs on the falling edge, so every input and output path is half a period long.
+The SDC is in ps and fF. Every ref_clk register runs on the falling edge, so the paths from inputs to registers and from registers to outputs are half a period long. The combinational read from reg_addr to reg_rdata has a whole period.
 
 | Item | Value | Reason |
 |---|---|---|
