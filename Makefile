@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic pending crossings
+.PHONY: test unit signoff loop loop-behavioural model noise logic pending crossings mismatch
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -59,3 +59,13 @@ crossings:
 	$(call crossing,fast_slow_passives)
 	$(call crossing,tt)
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
+
+# 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt, outside CI.
+# The benches run one after the other with two ngspice runs each.
+mismatch_run := ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim $(CONFIG) pump_mismatch div_mismatch --corner tt -j 1 --out build/mismatch/tt
+
+mismatch:
+	mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
+	echo '$(mismatch_run)' > build/mismatch/command
+	$(mismatch_run) > build/mismatch/tt.log 2>&1

@@ -47,6 +47,26 @@ class Corner:
                    float(get("CAP_SCALE")), float(get("WIRE_FF")), *paths)
 
 
+def count_setting(name, default, environ=None):
+    """A whole positive count from an environment variable, or default where it is unset or empty."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(name, "").strip()
+    if not text:
+        return default
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise BenchError(f"{name} must be a whole positive count, not {text!r}")
+    return int(text)
+
+
+def flag_setting(name, environ=None):
+    """True where an environment variable is 1, False where it is 0, unset or empty."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(name, "").strip()
+    if text not in ("", "0", "1"):
+        raise BenchError(f"{name} must be 0 or 1, not {text!r}")
+    return text == "1"
+
+
 def include(name):
     """A level above the leaf cells, such as the ring or the top, by its path in the repository."""
     path = ROOT / "spice" / name

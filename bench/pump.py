@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import resource
 import sys
@@ -10,8 +11,10 @@ from bench.ngspice import BenchError
 F_REF = 250e6
 PERIOD = 1 / F_REF
 EDGE = 20e-12
-SEEDS = range(1, 9)
+SEEDS = 8  # CI's count; the mismatch run sets ANKTUNE_SEEDS
 MISMATCH_CELLS = ("pfd", "charge_pump", "bbpd")
+# A search deck holds the nominal BBPD and at most this many seeds, as in CI's run
+SEARCH_GROUP = 8
 # the trim code of the loop run, at which the lock runs, the spur and the figures named for it are taken
 LOOP_CODE = 8
 VPROP_LEVELS = (0.15, 0.25, 0.35, 0.45, 0.55)
@@ -182,11 +185,11 @@ def dc_body(wave, vdd):
     return "\n".join(lines) + "\n", windows
 
 
-def dc_figures(corner):
+def dc_figures(corner, name="pump_dc"):
     """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
-    wave = "pump_dc.txt"
+    wave = f"{name}.txt"
     body, windows = dc_body(wave, corner.vdd)
-    ngspice.run(corner, "pump_dc", body)
+    ngspice.run(corner, name, body)
     data = waves.read(corner.folder / wave)
     time, current = data["time"], data["iprop"]
 
@@ -217,17 +220,17 @@ def filter_values(corner):
 
 # MISMATCH NETLISTS
 
-def seed_corners(corner):
+def seed_corners(corner, seeds, cells=MISMATCH_CELLS):
     """{seed: corner whose netlist is a copy of the signoff netlist with this seed's threshold shifts}; seed 0 is nominal."""
     text = corner.netlist.read_text()
     corners = {0: corner}
-    for seed in SEEDS:
-        rewritten, shifts = pump_measure.draw_mismatch(text, MISMATCH_CELLS, seed)
+    for seed in seeds:
+        rewritten, shifts = pump_measure.draw_mismatch(text, cells, seed)
         path = corner.folder / f"netlist_seed{seed}.sp"
         path.write_text(rewritten)
         corners[seed] = dataclasses.replace(corner, netlist=path)
     count = sum(len(devices) for devices in shifts.values())
-    print(f"note: delvtrand drawn for {count} transistors of {', '.join(MISMATCH_CELLS)} per seed, seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"note: delvtrand drawn for {count} transistors of {', '.join(cells)} per seed, seeds {seeds[0]} to {seeds[-1]}")
     return corners
 
 
@@ -258,7 +261,7 @@ def search_body(probes, wave):
     return "\n".join(lines) + "\n"
 
 
-def renamed_netlist(corner, seeded):
+def renamed_netlist(corner, seeded, tag=""):
     """One netlist holding every seed's bbpd under its own name, for the shared search deck."""
     parts = [corner.netlist.read_text()]
     for seed, each in seeded.items():
@@ -267,22 +270,22 @@ def renamed_netlist(corner, seeded):
         stop = text.lower().index(".ends", start)
         block = text[start:stop].replace(".subckt bbpd ", f".subckt bbpd_seed{seed} ", 1)
         parts.append(block + f".ends bbpd_seed{seed}\n")
-    path = corner.folder / "netlist_search.sp"
+    path = corner.folder / f"netlist_{tag}search.sp"
     path.write_text("\n".join(parts))
     return dataclasses.replace(corner, netlist=path)
 
 
-def balance_points(corner, seeded):
+def balance_points(corner, seeded, tag=""):
     """Each seed's BBPD balance as (delay of the fdiv source, delay of fdiv after ref at the BBPD's inputs)."""
-    search_corner = renamed_netlist(corner, seeded)
+    search_corner = renamed_netlist(corner, seeded, tag)
     searches = {seed: pump_measure.Bisection(SEARCH_LOW, SEARCH_HIGH, SEARCH_RESOLUTION) for seed in seeded}
     chain = {}
     for run in range(40):
         if all(search.done for search in searches.values()):
             break
         probes = {seed: search.probe() for seed, search in searches.items() if not search.done}
-        wave = f"search_{run}.txt"
-        ngspice.run(search_corner, f"search_{run}", search_body(probes, wave))
+        wave = f"{tag}search_{run}.txt"
+        ngspice.run(search_corner, f"{tag}search_{run}", search_body(probes, wave))
         data = waves.read(search_corner.folder / wave)
         for seed, delay in probes.items():
             chain[seed] = skew(data, f"v(ref{seed})", f"v(div{seed})", corner.vdd / 2) - delay
@@ -294,6 +297,30 @@ def balance_points(corner, seeded):
     else:
         raise BenchError("the balance search did not converge in 40 runs")
     return {seed: (search.value, search.value + chain[seed]) for seed, search in searches.items()}
+
+
+def grouped_balance_points(corner, corners, seeds, pool):
+    """Balance points of every seed, searched SEARCH_GROUP seeds to a deck with the nominal BBPD in each.
+
+    Returns {seed: (source delay, delay at the inputs, nominal delay at the inputs in the same deck)} and the
+    nominal's (source delay, delay at the inputs) from the first deck, which holds the same BBPDs as CI's.
+    """
+    groups = [seeds[start:start + SEARCH_GROUP] for start in range(0, len(seeds), SEARCH_GROUP)]
+    tags = [""] + [f"group{index}_" for index in range(1, len(groups))]
+    searches = [pool.submit(balance_points, corner, {0: corner} | {seed: corners[seed] for seed in group}, tag)
+                for group, tag in zip(groups, tags)]
+    found = {}
+    nominals = []
+    for search in searches:
+        balance = search.result()
+        nominals.append(balance.pop(0))
+        for seed, (source, inputs) in balance.items():
+            found[seed] = (source, inputs, nominals[-1][1])
+    if len(nominals) > 1:
+        spread = [inputs * 1e12 for _, inputs in nominals]
+        print(f"note: nominal BBPD balance over the {len(nominals)} search decks from {min(spread):.3f} to "
+              f"{max(spread):.3f} ps; each seed is taken from the nominal of its own deck")
+    return found, nominals[0]
 
 
 # LOCK RUNS
@@ -437,6 +464,9 @@ def block_figures(corner):
 
 def main():
     corner = ngspice.Corner.from_env()
+    seeds = list(range(1, ngspice.count_setting("ANKTUNE_SEEDS", SEEDS) + 1))
+    workers = ngspice.count_setting("ANKTUNE_WORKERS", 1)
+    seed_currents = ngspice.flag_setting("ANKTUNE_SEED_CURRENTS")
 
     # CURRENTS
     dc = dc_figures(corner)
@@ -449,24 +479,28 @@ def main():
     print(f"note: restart after pump_en is set by the {'up' if restart_source == 'iup' else 'down'} source")
 
     # BBPD BALANCE OVER THE SEEDS
-    corners = seed_corners(corner)
-    balance = balance_points(corner, corners)
-    nominal_source, nominal = balance.pop(0)
+    pool = concurrent.futures.ThreadPoolExecutor(workers)
+    corners = seed_corners(corner, seeds)
+    balance, (nominal_source, nominal) = grouped_balance_points(corner, corners, seeds, pool)
 
     # LOCK RUNS
     # Spur: the vprop ripple's fundamental at 250 MHz, from an FFT over whole reference periods in
     # lock, frequency-modulates the oscillator with beta = Kvco_p A1 / f_ref; each sideband is beta/2.
+    # The nominal runs finish before the seeds' runs start, so no more than the pool's workers run at once.
     locked = lock_run(corner, "lock_seed0", nominal_source)
-    amplitudes = {seed: lock_run(corners[seed], f"lock_seed{seed}", balance[seed][0])[0] for seed in SEEDS}
     pfd_pump, points = pfd_pump_balance(corner, nominal_source, locked)
     kvco, unit = oscillator_gain(corner)
-    spurs = {seed: pump_measure.spur_dbc(kvco, amplitudes[seed], F_REF) for seed in SEEDS}
+    runs = {seed: pool.submit(lock_run, corners[seed], f"lock_seed{seed}", balance[seed][0]) for seed in seeds}
+    if seed_currents:
+        currents = {seed: pool.submit(dc_figures, corners[seed], f"pump_dc_seed{seed}") for seed in seeds}
+    amplitudes = {seed: run.result()[0] for seed, run in runs.items()}
+    spurs = {seed: pump_measure.spur_dbc(kvco, amplitudes[seed], F_REF) for seed in seeds}
     worst_seed, spur = pump_measure.worst(spurs)
-    deviations = np.array([balance[seed][1] - nominal for seed in SEEDS])
+    deviations = {seed: balance[seed][1] - balance[seed][2] for seed in seeds}
     print(f"note: BBPD balance at its inputs (ps): nominal {nominal * 1e12:.2f}, "
-          + ", ".join(f"seed {seed} {balance[seed][1] * 1e12:.2f}" for seed in SEEDS))
+          + ", ".join(f"seed {seed} {balance[seed][1] * 1e12:.2f}" for seed in seeds))
     print(f"note: ripple fundamental (mV): nominal {locked[0] * 1e3:.3f}, "
-          + ", ".join(f"seed {seed} {amplitudes[seed] * 1e3:.3f}" for seed in SEEDS))
+          + ", ".join(f"seed {seed} {amplitudes[seed] * 1e3:.3f}" for seed in seeds))
     print("note: vprop above vcm against fdiv after ref at the inputs: "
           + ", ".join(f"{held * 1e3:.2f} mV at {delay * 1e12:.2f} ps" for delay, held in points))
     print(f"note: worst spur at seed {worst_seed}; lock runs, spur and icp at trim code {LOOP_CODE}")
@@ -475,7 +509,7 @@ def main():
         "spur_dbc": spur,
         "kvco_mhz_per_v": kvco / 1e6,
         "bbpd_balance_ps": nominal * 1e12,
-        "bbpd_offset_ps": 3 * float(np.sqrt(np.mean(deviations ** 2))) * 1e12,
+        "bbpd_offset_ps": pump_measure.three_rms(list(deviations.values())) * 1e12,
         "pfd_pump_balance_ps": pfd_pump * 1e12,
         "lock_vprop_offset_mv": resistance * dc["trim"][LOOP_CODE] * (nominal - pfd_pump) / PERIOD * 1e3,
         "pfd_reset_ps": locked[1] * 1e12,
@@ -491,6 +525,20 @@ def main():
         "cal_codes": kvco * dc["cal"] * resistance / unit,
         "restart_ns": restart_s * 1e9,
     }
+
+    # FIGURES OVER THE SEEDS
+    # The pump currents of each seed are for the mismatch run; CI's figures above are of the nominal pump alone.
+    columns = {"balance_ps": {seed: balance[seed][1] * 1e12 for seed in seeds},
+               "nominal_balance_ps": {seed: balance[seed][2] * 1e12 for seed in seeds},
+               "ripple_mv": {seed: amplitudes[seed] * 1e3 for seed in seeds},
+               "spur_dbc": spurs}
+    if seed_currents:
+        columns["icp_mismatch_pct"] = {seed: pump_measure.mismatch_pct(run.result()["up"], run.result()["net"])
+                                       for seed, run in currents.items()}
+        worst_mismatch_seed, figures["icp_mismatch_seeds_pct"] = pump_measure.worst(columns["icp_mismatch_pct"])
+        print(f"note: largest up/down mismatch over the seeds at seed {worst_mismatch_seed}, trim code {LOOP_CODE}")
+    pool.shutdown()
+    pump_measure.write_seeds(corner.folder / "seeds.csv", columns)
     ngspice.report(figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -121,6 +121,32 @@ def worst(figures, larger=True):
     return key, figures[key]
 
 
+def three_rms(deviations):
+    """Three times the root mean square of deviations from a nominal value (not from their own mean)."""
+    deviations = np.asarray(deviations, float)
+    if deviations.size == 0:
+        raise BenchError("no deviations to take the rms of")
+    if not np.all(np.isfinite(deviations)):
+        raise BenchError("a deviation is not a number")
+    return 3 * float(np.sqrt(np.mean(deviations ** 2)))
+
+
+def write_seeds(path, columns):
+    """A CSV of one row a seed from {column: {seed: value}}; every column must hold the same seeds."""
+    if not columns:
+        raise BenchError("no columns to write")
+    seeds = sorted(next(iter(columns.values())))
+    for name, values in columns.items():
+        if sorted(values) != seeds:
+            raise BenchError(f"column {name} holds other seeds than the first")
+        for seed, value in values.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} of seed {seed} is not a number")
+    lines = [",".join(["seed", *columns])]
+    lines += [",".join([str(seed)] + [f"{columns[name][seed]:.6g}" for name in columns]) for seed in seeds]
+    path.write_text("\n".join(lines) + "\n")
+
+
 class Bisection:
     """Search for the delay at which a decision flips, one probe a run.
 

@@ -164,3 +164,14 @@ def test_chain_delay_refuses_a_step_it_cannot_pair():
         div_measure.chain_delay(*chain_edges(60e-12, 200e-12), (150e-12, 150e-12))
     with pytest.raises(BenchError):
         div_measure.chain_delay([], [1e-9], [2e-9], (150e-12, 150e-12))
+
+
+# COUNTS OF THE MISMATCH RUN
+
+def test_counts_of_the_mismatch_run_written_in_order(tmp_path):
+    from bench import div_mismatch
+    results = {(1, 0): {"errors": 1, "counts": [20, None]}, (0, 0): {"errors": 0, "counts": [20, 20]}}
+    div_mismatch.write_counts(tmp_path / "divider_seeds.csv", results)
+    assert (tmp_path / "divider_seeds.csv").read_text() == "seed,ratio,modulus,errors,counts\n0,0,20,0,20 20\n1,0,20,1,20 none\n"
+    with pytest.raises(BenchError, match="no periods"):
+        div_mismatch.write_counts(tmp_path / "empty.csv", {(0, 1): {"errors": 0, "counts": []}})

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import pump_measure
+from bench import ngspice, pump_measure
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -345,3 +345,51 @@ def test_block_figure_functions_import_without_running(monkeypatch):
     for name in ("bench.pump", "bench.div"):
         module = importlib.reload(importlib.import_module(name))
         assert callable(module.block_figures)
+
+
+# SETTINGS AND TABLES OF THE MISMATCH RUN
+
+def test_count_setting_known_answers():
+    assert ngspice.count_setting("ANKTUNE_SEEDS", 8, {}) == 8
+    assert ngspice.count_setting("ANKTUNE_SEEDS", 8, {"ANKTUNE_SEEDS": ""}) == 8
+    assert ngspice.count_setting("ANKTUNE_SEEDS", 8, {"ANKTUNE_SEEDS": " 64 "}) == 64
+
+
+@pytest.mark.parametrize("text", ["0", "-8", "1.5", "64 seeds", "eight"])
+def test_garbled_count_setting_fails(text):
+    with pytest.raises(BenchError, match="ANKTUNE_SEEDS"):
+        ngspice.count_setting("ANKTUNE_SEEDS", 8, {"ANKTUNE_SEEDS": text})
+
+
+def test_flag_setting():
+    assert not ngspice.flag_setting("ANKTUNE_SEED_CURRENTS", {})
+    assert not ngspice.flag_setting("ANKTUNE_SEED_CURRENTS", {"ANKTUNE_SEED_CURRENTS": "0"})
+    assert ngspice.flag_setting("ANKTUNE_SEED_CURRENTS", {"ANKTUNE_SEED_CURRENTS": "1"})
+    with pytest.raises(BenchError, match="0 or 1"):
+        ngspice.flag_setting("ANKTUNE_SEED_CURRENTS", {"ANKTUNE_SEED_CURRENTS": "yes"})
+
+
+def test_three_rms_of_known_deviations():
+    assert pump_measure.three_rms([0.3, -0.3, 0.3, -0.3]) == pytest.approx(0.9)
+    # from the nominal, not from their own mean: a constant offset counts in full
+    assert pump_measure.three_rms([1.0, 1.0]) == pytest.approx(3.0)
+    with pytest.raises(BenchError):
+        pump_measure.three_rms([])
+    with pytest.raises(BenchError):
+        pump_measure.three_rms([0.1, float("nan")])
+
+
+def test_seeds_of_unequal_columns_are_not_written(tmp_path):
+    with pytest.raises(BenchError, match="other seeds"):
+        pump_measure.write_seeds(tmp_path / "seeds.csv", {"spur_dbc": {1: -50.0, 2: -51.0}, "ripple_mv": {1: 1.0}})
+
+
+def test_seeds_written_in_seed_order(tmp_path):
+    pump_measure.write_seeds(tmp_path / "seeds.csv", {"spur_dbc": {2: -51.5, 1: -50.25}, "ripple_mv": {1: 1.5, 2: 2.0}})
+    assert (tmp_path / "seeds.csv").read_text() == "seed,spur_dbc,ripple_mv\n1,-50.25,1.5\n2,-51.5,2\n"
+
+
+def test_seeds_with_a_missing_value_are_not_written(tmp_path):
+    with pytest.raises(BenchError, match="not a number"):
+        pump_measure.write_seeds(tmp_path / "seeds.csv", {"spur_dbc": {1: -50.0, 2: float("nan")}})
+    assert not (tmp_path / "seeds.csv").exists()
