@@ -61,7 +61,7 @@ crossings:
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
 
 # 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt, outside CI.
-# The benches run one after the other with two ngspice runs each.
+# The benches run one after the other with two ngspice runs each. bench/mismatch.py then writes doc/mismatch.md.
 mismatch_run := ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim $(CONFIG) pump_mismatch div_mismatch --corner tt -j 1 --out build/mismatch/tt
 
 mismatch:
@@ -69,3 +69,4 @@ mismatch:
 	git describe --always --dirty > build/mismatch/commit
 	echo '$(mismatch_run)' > build/mismatch/command
 	$(mismatch_run) > build/mismatch/tt.log 2>&1
+	$(PYTHON) -m bench.mismatch build/mismatch doc/mismatch.md
