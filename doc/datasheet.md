@@ -68,6 +68,21 @@ The pump current scales with 1/res_scale, so Icp x R, and with it the proportion
 
 The split varactor's averaged capacitance and its slope at the ring's full swing are plotted in doc/plots/varactor_tt.png, against an all-RVT varactor of equal fins (vco bench at tt, commit ed87c92, schematic, drawn by bench/plot_varactor.py). At that swing each flavour's C_av is already a straight ramp over the tuning range, so the slope ratio stays at 1.01 (stretch row varactor_slope). The attempts to lower it are in the design note on flattening the split varactor.
 
+## Mismatch over 64 seeds
+
+The mismatch run (`make mismatch` at commit 6537ac6, schematic, tt only) runs the pump bench over seeds 1 to 64 in place of CI's 8, and counts the dividers at the ring's highest frequency with mismatch in their own cells. The full table is doc/mismatch.md, which bench/mismatch.py generates from that run.
+
+| Figure | Worst over 64 seeds (seed) | Mean | Sigma | Seeds 1 to 8 | Limit or budget |
+|---|---|---|---|---|---|
+| Reference spur (dBc) | -50.33 (29) | -56.63 | 4.22 | -52.61 | at most -33 |
+| BBPD offset, 3 x rms from the nominal balance (ps) | 1.41 | 0.15 | 0.45 | 1.61 | under 1 |
+| Pump up/down mismatch at code 8 (%) | 26.9 (34) | 6.4 | 4.8 | 9.9 | under 5 |
+| Divider periods with a wrong count at 9.84 GHz, every ratio | 0 of 1024 | | | | 0 |
+
+The spur holds its row with 17 dB to spare. For the BBPD the mean and sigma are of each seed's balance less the nominal. Over 64 seeds 42 balances lie above the nominal, so the lean that the first eight seeds showed is smaller than they suggested, and three sigma about the seeds' own mean is 1.35 ps. The offset still misses its 1 ps budget.
+
+The pump's mismatch is 1.78% on the nominal devices, but over the seeds 36 of 64 miss 5%. Every large value lies at vprop 0.15 or 0.55 V, where the dump amplifier's offset moves a source that has little voltage across it (see the design note on the pump's mismatch over the seeds). At 0.35 V, near where the loop holds vprop, no seed exceeds 2.8%. The dividers count 4 periods a ratio for each seed at the nominal ring's highest frequency, half the count row's 8, and none miscounts.
+
 ## Loop on transistors
 
 Loop bench, whole deck of 379 transistors with the logic co-simulated, in the signoff run of commit d67a4eb.

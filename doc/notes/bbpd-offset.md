@@ -15,3 +15,7 @@ This was not enough at the slow corner. The next pump bench run gave 1.26 ps the
 ## With the divider's drive
 
 Since the pump bench drives fdiv as the counter does, with a slower edge, the figure is 1.61 ps at tt, 2.10 ps at slow and 1.27 ps at fast (pump bench at commit 8993854, schematic). Every seed's balance now lies above the nominal one, so most of the figure is a common shift of the seeds from the nominal balance. About the seeds' own mean, three sigma is 0.83, 1.36 and 0.61 ps. The shift suggests that the threshold spread slows the complement inverter on average, which a slower fdiv edge turns into more time; this has not been checked device by device.
+
+## Over 64 seeds
+
+The mismatch run (`make mismatch` at commit 6537ac6, schematic, tt) gives 1.41 ps over seeds 1 to 64, against 1.61 ps over the first eight. Of the 64 balances 42 lie above the nominal one, with a mean of +0.15 ps, and three sigma about the seeds' own mean is 1.35 ps. The common shift seen with eight seeds was mostly their draw, and the spread alone misses the 1 ps budget.
