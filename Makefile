@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings
+.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings mismatch
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -69,3 +69,14 @@ crossings:
 	$(call crossing,fast_slow_passives)
 	$(call crossing,tt)
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
+
+# 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt, outside CI.
+# The benches run one after the other with two ngspice runs each. bench/mismatch.py then writes doc/mismatch.md.
+mismatch_run := ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner tt -j 1 --out build/mismatch/tt
+
+mismatch:
+	mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
+	echo '$(mismatch_run)' > build/mismatch/command
+	$(mismatch_run) > build/mismatch/tt.log 2>&1
+	$(PYTHON) -m bench.mismatch build/mismatch doc/mismatch.md
