@@ -19,10 +19,7 @@ RING_CODES = ring.Codes(coarse=7, fine=0, integ=0)
 RING_VPROP = (0.15, 0.55)
 POINTS_PER_CYCLE = 50
 STEPS = (2e-12, 1e-12)
-RESET_CYCLES = 4
-START_CYCLES = 32
-END_CYCLES = 4
-WORKERS = 4  # ngspice runs at once, one thread each
+WORKERS = 4  # ngspice runs at once (ANKTUNE_WORKERS), one thread each
 
 # The loop's ratio and frequency, at which the model's duty and delay are taken
 LOOP_FREQUENCY = 6.0e9
@@ -33,50 +30,9 @@ def modulus(ratio):
     return 2 * (10 + ratio)
 
 
-def divider_body(frequency, ratio, periods, wave, step):
-    """The dividers fed from a pulse source through an inverter, with the PFD and the BBPD on fdiv.
-
-    Kit cells can't be placed in this deck, because the netlist holds only those that the bench's
-    cells use, so the driver is written out with the devices of the kit's INVx2. The PFD is held idle
-    and the BBPD's clock low, so both load fdiv with their input devices alone.
-    """
-    period = 1 / frequency
-    edge = min(20e-12, period / 5)
-    release = RESET_CYCLES * period
-    # fdiv first rises 21 to 28 input cycles after release (tt run), within START_CYCLES.
-    # A period that does not fit before the stop counts as wrong.
-    stop = release + (START_CYCLES + modulus(ratio) * periods + END_CYCLES) * period
-    window = release + START_CYCLES * period
-    bits = {"ratio0": ratio & 1, "ratio1": ratio >> 1}
-    lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vdivmod vdd_divmod 0 {vdd}", "Vss vss 0 0", "",
-             "* INPUT CLOCK",
-             f"Vclock source 0 pulse({{vdd}} 0 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.4g} {period:.6g})",
-             "Nsource_n in source vss vss nmos_rvt l=20n nfin=6",
-             "Nsource_p in source vdd vdd pmos_rvt l=20n nfin=6", "",
-             "* RESET AND RATIO",
-             f"Vreset reset_source 0 pwl(0 0 {release:.4g} 0 {release + 20e-12:.4g} {{vdd}})",
-             "Nreset_n rst reset_source vss vss nmos_rvt l=20n nfin=3",
-             "Nreset_p rst reset_source vdd vdd pmos_rvt l=20n nfin=3"]
-    for pin, bit in bits.items():
-        lines += [f"V{pin} {pin}_source 0 {'{vdd}' if bit else 0}", f"R{pin} {pin}_source {pin} 2k"]
-    lines += ["", "* DIVIDERS",
-              "Xdiv2 vdd vss in rst half div2",
-              "Xdivmod vdd_divmod vss half rst ratio0 ratio1 fdiv divmod", "",
-              "* LOADS",
-              "Rref ref vss 2k", "Rpfd_rst pfd_rst vdd 2k",
-              "Xpfd vdd vss ref fdiv up upb dn dnb pfd_rst pfd",
-              "Xbbpd vdd vss ref fdiv late bbpd", "",
-              "* WIRE LOADS"]
-    for net in ("in", "half", "fdiv", "rst", "ratio0", "ratio1", "ref", "pfd_rst", "up", "upb", "dn", "dnb", "late"):
-        lines.append(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}")
-    # The operating point of the counter fails at -40 C (gmin and source stepping end in NaN), so
-    # the run starts from zero without one. The reset sets every stage in its first few cycles.
-    lines += ["", ".options method=trap", ".control",
-              f"tran {step:.4g} {stop:.6g} uic",
-              "let idivmod = -i(vdivmod)",
-              f"meas tran divmod_current avg idivmod from={window:.6g} to={stop:.6g}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(in) v(half) v(fdiv)", ".endc"]
-    return "\n".join(lines) + "\n", release
+def count_params(frequency, ratio, periods, step):
+    """Parameters of the div_count deck for one run."""
+    return {"frequency": frequency, "ratio": ratio, "periods": periods, "step": step}
 
 
 def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False):
@@ -86,21 +42,24 @@ def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False
     # A run that still fails is repeated once at 1 ps.
     for limit in STEPS:
         step = min(limit, 1 / (POINTS_PER_CYCLE * frequency))
-        body, release = divider_body(frequency, ratio, periods, f"{name}.txt", step)
         try:
-            log = ngspice.run(corner, name, body)
+            log = ngspice.run_deck(corner, "div_count.sp", name, count_params(frequency, ratio, periods, step),
+                                   {"wave": f"{name}.txt"})
             break
         except BenchError as error:
             if "Timestep too small" not in str(error) or limit == STEPS[-1]:
                 raise
             print(f"{name}: {error}; repeated with a step of {STEPS[-1] * 1e12:.0f} ps", file=sys.stderr, flush=True)
+    figures = ngspice.values(log)
+    if "release" not in figures:
+        raise BenchError(f"deck {name}: no reset release time")
+    release = figures["release"]
     time, clock, divided = div_measure.read_divider(corner.folder / f"{name}.txt", "v(in)", "v(fdiv)")
     level = corner.vdd / 2
     counts = div_measure.divided_periods(crossings(time, clock, level), crossings(time, divided, level), release, periods)
     result = {"errors": div_measure.count_errors(counts, modulus(ratio)), "counts": counts}
     if duty:
         result["duties"] = div_measure.period_duties(time, divided, level, release, periods)
-        figures = ngspice.values(log)
         if "divmod_current" not in figures:
             raise BenchError(f"deck {name}: no divmod supply current")
         result["power"] = figures["divmod_current"] * corner.vdd
@@ -138,7 +97,7 @@ def main():
 
     # COUNT AT 5.0 AND 6.5 GHZ
     # The count decks and the loop ratio's deck are independent, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(ngspice.count_setting("ANKTUNE_WORKERS", WORKERS)) as pool:
         runs = {(frequency, ratio): pool.submit(divider_run, corner, frequency, ratio, COUNT_PERIODS,
                                                 f"count_{frequency / 1e9:.1f}_{ratio}".replace(".", "p"), duty=True)
                 for frequency in COUNT_FREQUENCIES for ratio in RATIOS}

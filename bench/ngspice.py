@@ -1,4 +1,5 @@
 import dataclasses
+import numbers
 import os
 import re
 import subprocess
@@ -6,11 +7,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DONE = "anktune_deck_complete"
+DECKS = ROOT / "bench"
+HEADER = "header.spice"
+NETLIST = "cells.spice"
 
 # Lines that make a run worthless (failed measures are handled by the caller)
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: |IC on non-existent node", re.M)
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.I)
+PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$", re.I)
+SETTING = re.compile(r"^\s*set\s+([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$", re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 
 
@@ -84,6 +91,11 @@ def run(corner, name, body, temp=None, timeout=3600):
         head.append(f".temp {temp}")
     at = body.lower().rindex(".endc")
     text = "\n".join(head) + "\n" + body[:at] + f"echo {DONE}\n" + body[at:] + "\n.end\n"
+    return simulate(corner, name, text, timeout)
+
+
+def simulate(corner, name, text, timeout=3600):
+    """Write text as the deck name.sp in the corner's folder, run it there, check its log and return it."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(text)
@@ -95,6 +107,90 @@ def run(corner, name, body, temp=None, timeout=3600):
     log.write_text(done.stdout)
     check(done.stdout, name)
     return done.stdout
+
+
+def literal(value):
+    """A number as a deck value, in full precision."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise BenchError(f"a deck parameter is a number, not {value!r}")
+    if isinstance(value, numbers.Integral):
+        return str(int(value))
+    if value != value or value in (float("inf"), float("-inf")):
+        raise BenchError(f"a deck parameter is a finite number, not {value}")
+    return repr(float(value))
+
+
+def deck_text(corner, deck, params=None, settings=None, sections=None):
+    """The text of a deck file in bench/ (or at the path deck), made ready to run at corner.
+
+    The deck's includes of header.spice and cells.spice are pointed at the corner's header and netlist, and
+    any other include at the file beside the deck. params sets the value of the deck's own `.param name = value`
+    lines, settings that of its `set name = value` lines in .control, and sections replaces the lines between
+    `* NAME` and `* END NAME`. A name that the deck lacks, a deck without its title line, either include, a
+    single .control block or the completion echo as the last command of that block is an error.
+    """
+    path = deck if isinstance(deck, Path) else DECKS / deck
+    if not path.exists():
+        raise BenchError(f"{path} does not exist")
+    title = path.name
+    lines = path.read_text().rstrip("\n").split("\n")
+    if not lines[0].startswith("*"):
+        raise BenchError(f"deck {title} does not begin with a title line")
+
+    # GENERATED SECTIONS
+    for section, body in (sections or {}).items():
+        starts = [k for k, line in enumerate(lines) if line.strip() == f"* {section}"]
+        ends = [k for k, line in enumerate(lines) if line.strip() == f"* END {section}"]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise BenchError(f"deck {title} has no single section {section}")
+        lines[starts[0] + 1:ends[0]] = list(body)
+
+    # CONTROL BLOCK
+    opens = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    closes = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(opens) != 1 or len(closes) != 1 or closes[0] < opens[0]:
+        raise BenchError(f"deck {title} needs exactly one .control block")
+    commands = [line.strip() for line in lines[opens[0] + 1:closes[0]] if line.strip() and not line.strip().startswith("*")]
+    if not commands or commands[-1] != f"echo {DONE}":
+        raise BenchError(f"deck {title} does not end its .control block with echo {DONE}")
+
+    # INCLUDES
+    found = {HEADER: 0, NETLIST: 0}
+    for k, line in enumerate(lines):
+        include = INCLUDE.match(line)
+        if not include:
+            continue
+        target = include[1]
+        if target in found:
+            found[target] += 1
+            lines[k] = f'.include "{corner.header if target == HEADER else corner.netlist}"'
+            continue
+        beside = path.parent / target
+        if not beside.exists():
+            raise BenchError(f"deck {title} includes {target}, which is not beside it")
+        lines[k] = f'.include "{beside.resolve()}"'
+    if found != {HEADER: 1, NETLIST: 1}:
+        raise BenchError(f"deck {title} must include {HEADER} and {NETLIST} once each")
+
+    # PARAMETERS AND SETTINGS
+    for kind, pattern, given, inside in ((".param", PARAM, params, False), ("set", SETTING, settings, True)):
+        for name, value in (given or {}).items():
+            at = [k for k, line in enumerate(lines) if (opens[0] < k < closes[0]) == inside
+                  and (match := pattern.match(line)) and match[1].lower() == name.lower()]
+            if len(at) != 1:
+                raise BenchError(f"deck {title} has {len(at)} lines of {kind} {name}, not one")
+            if "=" in pattern.match(lines[at[0]])[2]:
+                raise BenchError(f"deck {title} sets more than {name} on its {kind} line")
+            text = literal(value) if kind == ".param" else str(value)
+            if "\n" in text:
+                raise BenchError(f"the value of {name} runs over one line")
+            lines[at[0]] = f"{kind} {name} = {text}"
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(corner, deck, name, params=None, settings=None, sections=None, timeout=3600):
+    """Run a deck file as name.sp in the corner's folder, set up by deck_text, and return its log."""
+    return simulate(corner, name, deck_text(corner, deck, params, settings, sections), timeout)
 
 
 def check(text, name):
