@@ -29,73 +29,13 @@ RIPPLE_PERIODS = 2
 BALANCE_PROBE = 10e-12
 BALANCE_STEPS = 2
 
-# pump_en rises here in the restart deck, which then runs until both sources have long settled
-RESTART_AT = 2e-9
-RESTART_RUN = 150e-9
+# the restart deck's pump currents must hold steady over this last span
 RESTART_SETTLED = 10e-9
 
-# A stand-in for the kit's INVx2 (two fingers of three fins a type); the netlist holds only the kit cells
-# that the bench's own cells use, so the drivers are written out here. With 2 kOhm ahead of it, the 10 fF
-# on the input gives a 20 ps time constant; with less, trap lost the time step at edges at the fast corner.
-DRIVER = """.subckt pump_driver vdd vss in out
-Cin in vss 10f
-Nn out in vss vss nmos_rvt l=20n nfin=6
-Np out in vdd vdd pmos_rvt l=20n nfin=6
-.ends pump_driver
-"""
-
-
-# The divider's drive of fdiv: the counter's last output stage (one-fin pull-up, two fins twice stacked
-# down), its three-fin fdiv inverter, and the feedback gate's two devices on fdiv, made an inverter of their
-# own. With drain and source on one rail those two left the fast corner's operating point singular.
-FDIV_DRIVER = """.subckt fdiv_driver vdd vss in out
-Nstate_p state in vdd vdd pmos_lvt l=20n nfin=1
-Nstate_na state in foot vss nmos_lvt l=20n nfin=2
-Nstate_nb foot in vss vss nmos_lvt l=20n nfin=2
-Nout_p out state vdd vdd pmos_lvt l=20n nfin=3
-Nout_n out state vss vss nmos_lvt l=20n nfin=3
-Nfeedback_n feedback out vss vss nmos_lvt l=20n nfin=1
-Nfeedback_p feedback out vdd vdd pmos_lvt l=20n nfin=2
-Cw_state state vss {wire_ff*cap_scale*1f}
-Cw_foot foot vss {wire_ff*cap_scale*1f}
-Cw_feedback feedback vss {wire_ff*cap_scale*1f}
-.ends fdiv_driver
-"""
-
-
-def wire(nets):
-    return [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}" for net in nets]
-
-
-def clock(name, delay):
-    """A 250 MHz clock with 20 ps edges through 2 kOhm and two driver stages.
-
-    A pulse source straight on the driver's gates lost the time step at an edge at the fast corner.
-    """
-    width = PERIOD / 2 - EDGE
-    return [f"V{name} {name}_pulse 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {PERIOD:.6g})",
-            f"R{name}_source {name}_pulse {name}_source 2k",
-            f"X{name}_first vdd vss {name}_source {name}_mid pump_driver",
-            f"X{name}_second vdd vss {name}_mid {name} pump_driver"]
-
-
-def reference(name, delay):
-    """The reference as the top buffers it, with two INVx2-sized stages in place of the kit's INVx2 and INVx4.
-
-    With the kit cells themselves and the divider's drive of fdiv, the search deck had no operating point
-    at the fast corner (gmin and source stepping and the transient start all failed), while either one alone
-    solved.
-    """
-    return clock(name, delay)
-
-
-def divided(name, delay):
-    """fdiv as the divider drives it, from an inverted pulse through 2 kOhm and one inverting driver stage."""
-    width = PERIOD / 2 - EDGE
-    return [f"V{name} {name}_pulse 0 pulse({{vdd}} 0 {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {PERIOD:.6g})",
-            f"R{name}_source {name}_pulse {name}_source 2k",
-            f"X{name}_first vdd vss {name}_source {name}_mid pump_driver",
-            f"X{name}_second vdd vss {name}_mid {name} fdiv_driver"]
+# DC deck timing: at each vprop level the pump settles, runs both sources and then up alone, and the trim scan
+# steps the code every CODE_STEP
+SETTLE, BOTH, ALONE, CODE_STEP = 20e-9, 1e-9, 3e-9, 3e-9
+SCAN_LEVEL = 0.35
 
 
 def skew(data, ref, div, level, start=0.0):
@@ -106,90 +46,44 @@ def skew(data, ref, div, level, start=0.0):
     return pump_measure.edge_delay(ref_edges, div_edges, PERIOD)
 
 
-def code_lines(code, pump_en=1, pump_cal=0):
-    """Pump code pins at the rails through 2 kOhm, as the logic's bridges drive them."""
-    pins = {f"icp{k}": (code >> k) & 1 for k in range(4)}
-    pins.update(pump_en=pump_en, pump_cal=pump_cal)
-    return [f"Rcode_{pin} {pin} {'vdd' if bit else 'vss'} 2k" for pin, bit in pins.items()]
-
-
 # DC BENCH
 
-def dc_body(wave, vdd):
-    """Pump and bias with vprop forced, stepping through the mismatch levels and then the trim codes.
-
-    At each vprop level the pump idles with both sources steered into dump, then both are switched to
-    vprop (the net current is up minus down), then up alone (the up current). The trim part holds up on
-    at vcm and steps the code every 3 ns. The last part idles at the loop's code with pump_cal low and
-    then high. Returns the deck's body and its averaging windows.
+def dc_schedule():
+    """Parameters of the pump_dc deck, its averaging windows as (kind, key, start, stop), and the start times
+    of its trim scan and calibration part, which the deck echoes.
 
     The net current is read 0.15 to 0.35 ns after the switch-over. While both sources feed vprop, dump is
     cut off and the amplifier integrates whatever step the switches left on it, so later readings drift;
     in lock the two sources feed vprop together for only the reset pulse.
     """
-    settle, both, alone, step = 20e-9, 1e-9, 3e-9, 3e-9
-    up, dn, prop, windows = [(0, 0)], [(0, 0)], [(0, VPROP_LEVELS[0])], []
-    now = 0.0
-    for level in VPROP_LEVELS:
-        on = now + settle
-        off = on + both + alone
-        prop += [(now + 1e-9, level), (off + EDGE, level)]
-        up += [(on, 0), (on + EDGE, 1), (off, 1), (off + EDGE, 0)]
-        dn += [(on, 0), (on + EDGE, 1), (on + both, 1), (on + both + EDGE, 0)]
+    params = {"edge": EDGE, "settle": SETTLE, "both": BOTH, "alone": ALONE, "code_step": CODE_STEP,
+              "loop_code": LOOP_CODE, "scan_level": SCAN_LEVEL}
+    params.update({f"level{k + 1}": level for k, level in enumerate(VPROP_LEVELS)})
+    cycle = SETTLE + BOTH + ALONE + EDGE
+    windows = []
+    for k, level in enumerate(VPROP_LEVELS):
+        on = k * cycle + SETTLE
+        off = on + BOTH + ALONE
         windows += [("idle", level, on - 2e-9, on), ("both", level, on + 0.15e-9, on + 0.35e-9),
                     ("up", level, off - 1e-9, off)]
-        now = off + EDGE
-    trim = now + 1e-9
-    up += [(trim, 0), (trim + EDGE, 1)]
-    prop += [(trim - 0.5e-9, 0.35)]
-    codes = {k: [(0, (LOOP_CODE >> k) & 1), (trim, (LOOP_CODE >> k) & 1)] for k in range(4)}
+    trim = len(VPROP_LEVELS) * cycle + 1e-9
     for code in range(16):
-        windows.append(("trim", code, trim + (code + 1) * step - 1e-9, trim + (code + 1) * step))
-        for k in range(4):
-            codes[k] += [(trim + code * step + EDGE, (code >> k) & 1), (trim + (code + 1) * step, (code >> k) & 1)]
-    # calibration current: idle at the loop's code, pump_cal low and then high, 5 ns each
-    calibrate = trim + 16 * step
-    up += [(calibrate, 1), (calibrate + EDGE, 0)]
-    for k in range(4):
-        codes[k] += [(calibrate + EDGE, (LOOP_CODE >> k) & 1)]
-    cal = [(0, 0), (calibrate + 5e-9, 0), (calibrate + 5e-9 + EDGE, 1)]
+        windows.append(("trim", code, trim + (code + 1) * CODE_STEP - 1e-9, trim + (code + 1) * CODE_STEP))
+    calibrate = trim + 16 * CODE_STEP
     windows += [("cal", 0, calibrate + 3e-9, calibrate + 5e-9), ("cal", 1, calibrate + 8e-9, calibrate + 10e-9)]
-    stop = calibrate + 10e-9
-
-    def pwl(points, scale):
-        return "pwl(" + " ".join(f"{t:.6g} {v * scale:.6g}" for t, v in points) + ")"
-
-    lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* SWITCH DRIVE", f"Vup up_pulse 0 {pwl(up, vdd)}", "Rup_source up_pulse up_source 2k",
-             f"Vdn dn_pulse 0 {pwl(dn, vdd)}", "Rdn_source dn_pulse dn_source 2k",
-             "Xup_first vdd vss up_source up_mid pump_driver", "Xup_second vdd vss up_mid up pump_driver",
-             "Xupb vdd vss up upb pump_driver",
-             "Xdn_first vdd vss dn_source dn_mid pump_driver", "Xdn_second vdd vss dn_mid dn pump_driver",
-             "Xdnb vdd vss dn dnb pump_driver", "", "* CODES"]
-    for k in range(4):
-        lines += [f"Vicp{k} icp{k}_source 0 {pwl(codes[k], vdd)}", f"Rcode_icp{k} icp{k}_source icp{k} 2k"]
-    lines += ["Rcode_pump_en pump_en vdd 2k", f"Vpump_cal pump_cal_source 0 {pwl(cal, vdd)}",
-              "Rcode_pump_cal pump_cal_source pump_cal 2k", "",
-              "* BLOCKS",
-              "Xbias vdd vss vcm ibias vstn bias",
-              "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
-              "Vstarve_load vstn_load 0 0.35",
-              "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
-              f"Vprop vprop 0 {pwl(prop, 1)}", ""]
-    lines += wire(["up_source", "up_mid", "up", "upb", "dn_source", "dn_mid", "dn", "dnb", "vcm", "ibias",
-                   "vstn", "icp0", "icp1", "icp2", "icp3", "icp0_source", "icp1_source", "icp2_source",
-                   "icp3_source", "pump_en", "pump_cal", "pump_cal_source"])
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 5p",
-              "let iprop = i(vprop)", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave} iprop v(vcm)", ".endc"]
-    return "\n".join(lines) + "\n", windows
+    return params, windows, {"trim_start": trim, "calibrate_start": calibrate}
 
 
 def dc_figures(corner, name="pump_dc"):
     """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
     wave = f"{name}.txt"
-    body, windows = dc_body(wave, corner.vdd)
-    ngspice.run(corner, name, body)
+    params, windows, starts = dc_schedule()
+    echoed = ngspice.values(ngspice.run_deck(corner, "pump_dc.sp", name, params, {"wave": wave}))
+    for key, value in starts.items():
+        if key not in echoed:
+            raise BenchError(f"deck {name} did not echo {key}")
+        if abs(echoed[key] - value) > 1e-5 * value:
+            raise BenchError(f"deck {name} puts {key} at {echoed[key]:.6g} s, and the bench's windows at {value:.6g} s")
     data = waves.read(corner.folder / wave)
     time, current = data["time"], data["iprop"]
 
@@ -204,8 +98,8 @@ def dc_figures(corner, name="pump_dc"):
     idle = {level: found[("idle", level)] for level in VPROP_LEVELS}
     up = [found[("up", level)] - idle[level] for level in VPROP_LEVELS]
     net = [found[("both", level)] - idle[level] for level in VPROP_LEVELS]
-    trim = [found[("trim", code)] - idle[0.35] for code in range(16)]
-    vcm = mean(*[(start, stop) for kind, key, start, stop in windows if kind == "idle" and key == 0.35][0],
+    trim = [found[("trim", code)] - idle[SCAN_LEVEL] for code in range(16)]
+    vcm = mean(*[(start, stop) for kind, key, start, stop in windows if kind == "idle" and key == SCAN_LEVEL][0],
                signal=data["v(vcm)"])
     return {"trim": trim, "up": up, "net": net, "vcm": vcm, "cal": found[("cal", 1)] - found[("cal", 0)]}
 
@@ -236,35 +130,23 @@ def seed_corners(corner, seeds, cells=MISMATCH_CELLS):
 
 # BBPD BALANCE POINT
 
-def search_body(probes, wave):
-    """One BBPD per seed, each fed its own buffered reference and fdiv, fdiv delayed by that seed's probe.
-
-    The PFD's inputs load both clocks as in the top.
-    """
-    lines = [DRIVER, FDIV_DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* PFD RESET, let go well before the edges",
-             f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} 10p {{vdd}} {10e-12 + EDGE:.6g} 0)",
-             "Rpfd_rst pfd_rst_source pfd_rst 2k", ""] + wire(["pfd_rst", "pfd_rst_source"])
-    probed = []
+def search_lanes(probes):
+    """Lines of the search deck's LANES section, one lane a seed with fdiv's source delayed by its probe."""
+    lines = []
     for seed, delay in probes.items():
-        lines += [f"* SEED {seed}"]
-        lines += reference(f"ref{seed}", SEARCH_EDGE) + divided(f"div{seed}", SEARCH_EDGE + delay)
-        lines += [f"Xbbpd{seed} vdd vss ref{seed} div{seed} late{seed} bbpd_seed{seed}",
-                  f"Clate{seed} late{seed} vss 1f",
-                  f"Xpfd{seed} vdd vss ref{seed} div{seed} up{seed} upb{seed} dn{seed} dnb{seed} pfd_rst pfd"]
-        lines += wire([f"ref{seed}_source", f"ref{seed}_mid", f"ref{seed}", f"div{seed}_source", f"div{seed}_mid",
-                       f"div{seed}", f"late{seed}", f"up{seed}", f"upb{seed}", f"dn{seed}", f"dnb{seed}"])
-        probed += [f"v(late{seed})", f"v(ref{seed})", f"v(div{seed})"]
-    stop = SEARCH_EDGE + SEARCH_READ
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.4g} 0 1p",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} " + " ".join(probed), ".endc"]
-    return "\n".join(lines) + "\n"
+        cell = "bbpd" if seed == 0 else f"bbpd_seed{seed}"
+        lines += [f"Xlane{seed} vdd vss pfd_rst ref{seed} div{seed} late{seed} search_lane "
+                  f"delay={{{ngspice.literal(delay)}}}",
+                  f"Xbbpd{seed} vdd vss ref{seed} div{seed} late{seed} {cell}"]
+    return lines
 
 
 def renamed_netlist(corner, seeded, tag=""):
-    """One netlist holding every seed's bbpd under its own name, for the shared search deck."""
+    """One netlist with each seed's bbpd under its own name for the shared search deck (seed 0 is the cell itself)."""
     parts = [corner.netlist.read_text()]
     for seed, each in seeded.items():
+        if seed == 0:
+            continue
         text = each.netlist.read_text()
         start = text.lower().index(".subckt bbpd ")
         stop = text.lower().index(".ends", start)
@@ -285,7 +167,10 @@ def balance_points(corner, seeded, tag=""):
             break
         probes = {seed: search.probe() for seed, search in searches.items() if not search.done}
         wave = f"{tag}search_{run}.txt"
-        ngspice.run(search_corner, f"{tag}search_{run}", search_body(probes, wave))
+        ngspice.run_deck(search_corner, "pump_search.sp", f"{tag}search_{run}",
+                         {"f_ref": F_REF, "edge_at": SEARCH_EDGE, "read_after": SEARCH_READ},
+                         {"wave": wave, "lanes": "( " + " ".join(str(seed) for seed in probes) + " )"},
+                         {"LANES": search_lanes(probes)})
         data = waves.read(search_corner.folder / wave)
         for seed, delay in probes.items():
             chain[seed] = skew(data, f"v(ref{seed})", f"v(div{seed})", corner.vdd / 2) - delay
@@ -325,44 +210,11 @@ def grouped_balance_points(corner, corners, seeds, pool):
 
 # LOCK RUNS
 
-def lock_body(delay, wave, code=LOOP_CODE):
-    """PFD, pump, BBPD and bias with fdiv's source delay fixed, and a stand-in for the ring's varactors on vprop."""
-    start = 1e-9
-    stop = start + LOCK_CYCLES * PERIOD
-    lines = [DRIVER, FDIV_DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CLOCKS"]
-    lines += reference("ref", start) + divided("div", start + delay)
-    lines += ["", "* CODES"] + code_lines(code)
-    lines += ["", "* BLOCKS",
-              "Xbias vdd vss vcm ibias vstn bias",
-              "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
-              "Vstarve_load vstn_load 0 0.35",
-              "Xpfd vdd vss ref div up upb dn dnb pfd_rst pfd",
-              "* the logic lets the PFD go in the low half of the reference before the first edge",
-              f"Vpfd_rst pfd_rst_source 0 pwl(0 {{vdd}} {start / 2:.6g} {{vdd}} {start / 2 + EDGE:.6g} 0)",
-              "Rpfd_rst pfd_rst_source pfd_rst 2k",
-              "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
-              "Xbbpd vdd vss ref div late bbpd",
-              "Clate late vss 1f",
-              "* 30 fF in place of the ring's three split varactors: with the ring nodes held still the cells",
-              "* stalled the operating point at the fast corner and showed only about 3 fF, far below their",
-              "* capacitance averaged over the swing",
-              "Cvaractors vprop vss 30f", ""]
-    lines += wire(["ref_source", "ref_mid", "ref", "div_source", "div_mid", "div", "up", "upb", "dn", "dnb",
-                   "vcm", "ibias", "vstn", "vprop", "late", "icp0", "icp1", "icp2", "icp3", "pump_en", "pump_cal",
-                   "pfd_rst", "pfd_rst_source"])
-    # Ceilings of 5 and 3 ps lost the time step at a clock edge; 1 ps runs clean.
-    # xmu=0.45 adds a little damping to trap, without which a search run at the fast corner stopped at an edge.
-    # A 10 GOhm shunt on every node lets the operating point solve with the latches of the PFD and BBPD.
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 1p",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wave} v(vprop) v(vcm) v(up) v(dn) v(ref) v(div)", ".endc"]
-    return "\n".join(lines) + "\n"
-
-
 def lock_run(corner, name, delay):
     """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs)."""
     wave = f"{name}.txt"
-    ngspice.run(corner, name, lock_body(delay, wave))
+    ngspice.run_deck(corner, "pump_lock.sp", name,
+                     {"delay": delay, "code": LOOP_CODE, "f_ref": F_REF, "cycles": LOCK_CYCLES}, {"wave": wave})
     data = waves.read(corner.folder / wave)
     time = data["time"]
     amplitude = pump_measure.fundamental(time, data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
@@ -393,34 +245,10 @@ def pfd_pump_balance(corner, first, first_run):
 
 # PUMP RESTART
 
-def restart_body(wave):
-    """Pump at the loop's code with both sources idle and vprop forced to 0.35 V; pump_en rises at RESTART_AT."""
-    lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* IDLE SWITCH DRIVE",
-             "Rup up vss 2k", "Rupb upb vdd 2k", "Rdn dn vss 2k", "Rdnb dnb vdd 2k", "", "* CODES"]
-    lines += [line for line in code_lines(LOOP_CODE) if "pump_en" not in line]
-    lines += [f"Vpump_en pump_en_source 0 pwl(0 0 {RESTART_AT:.6g} 0 {RESTART_AT + EDGE:.6g} {{vdd}})",
-              "Rcode_pump_en pump_en_source pump_en 2k", "",
-              "* BLOCKS",
-              "Xbias vdd vss vcm ibias vstn bias",
-              "Nstarve vstn_load vstn vss vss nmos_rvt l=20n nfin=4",
-              "Vstarve_load vstn_load 0 0.35",
-              "Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump",
-              "Vprop vprop 0 0.35", ""]
-    lines += wire(["up", "upb", "dn", "dnb", "vcm", "ibias", "vstn", "icp0", "icp1", "icp2", "icp3", "pump_en",
-                   "pump_en_source", "pump_cal"])
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control",
-              "save v(pump_en) @n.xpump.nup_src[ids] @n.xpump.ndn_src[ids]",
-              f"tran 5p {RESTART_AT + RESTART_RUN:.6g} 0 5p",
-              "let iup = abs(@n.xpump.nup_src[ids])", "let idn = abs(@n.xpump.ndn_src[ids])",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(pump_en) iup idn", ".endc"]
-    return "\n".join(lines) + "\n"
-
-
 def restart(corner):
     """Time from pump_en's rise at mid-rail until the slower of the up and down sources holds 90% of its current."""
     wave = "pump_restart.txt"
-    ngspice.run(corner, "pump_restart", restart_body(wave))
+    ngspice.run_deck(corner, "pump_restart.sp", "pump_restart", {"code": LOOP_CODE}, {"wave": wave})
     data = waves.read(corner.folder / wave)
     enable = waves.crossings(data["time"], data["v(pump_en)"], corner.vdd / 2)
     if enable.size != 1:

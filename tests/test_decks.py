@@ -2,12 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from bench import div, ngspice, waves
+from bench import div, ngspice, pump, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
-BENCH_DECKS = ("div_count.sp",)
+BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp")
 
 
 class Captured(Exception):
@@ -75,20 +75,22 @@ def test_literal_keeps_counts_whole_and_refuses_what_is_no_number():
 
 
 def test_a_section_is_replaced_between_its_markers(corner):
-    text = ngspice.deck_text(corner, CASES / "deck_divider.sp", sections={"LOAD": ["Cfirst out 0 1p", "Csecond out 0 2p"]})
+    load = ["Cfirst out 0 1p", "Csecond out 0 2p"]
+    text = ngspice.deck_text(corner, CASES / "deck_divider.sp", sections={"LOAD": load})
     assert text.split("* LOAD\n")[1].split("* END LOAD")[0] == "Cfirst out 0 1p\nCsecond out 0 2p\n"
     assert "Xload" not in text
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace(".param share = 0.5\n", ""), "0 lines of .param share"),
-    (lambda text: text.replace(".param share = 0.5\n", ".param share = 0.5\n.param share = 0.4\n"), "2 lines of .param share"),
+    (lambda text: text.replace(".param share = 0.5\n", ".param share = 0.5\n.param share = 0.4\n"),
+     "2 lines of .param share"),
     (lambda text: text.replace(".param share = 0.5\n", ".param share = 0.5 other = 1\n"), "sets more than share"),
     (lambda text: text.replace("set wave = deck_divider.txt\n", ""), "0 lines of set wave"),
     (lambda text: text.replace("echo anktune_deck_complete\n", ""), "does not end its .control block"),
     (lambda text: text.replace("echo anktune_deck_complete\n", "echo anktune_deck_complete\nquit\n"), "does not end"),
     (lambda text: text.replace(".include cells.spice\n", ""), "must include"),
-    (lambda text: text.replace(".include cells.spice\n", ".include cells.spice\n.include cells.spice\n"), "must include"),
+    (lambda text: text.replace(".include cells.spice\n", ".include cells.spice\n" * 2), "must include"),
     (lambda text: text.replace(".include deck_divider_load.sp", ".include nowhere.sp"), "not beside it"),
     (lambda text: text.replace(".endc\n", ""), "exactly one .control block"),
     (lambda text: text.split("\n", 1)[1], "title line"),
@@ -142,12 +144,32 @@ def test_div_count_deck_takes_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
         div.divider_run(corner, 6.5e9, 3, 8, "count")
     params = param_lines(decks["count"])
-    assert (params["frequency"], params["ratio"], params["periods"], params["step"]) == ("6500000000.0", "3", "8", "2e-12")
+    assert [params[name] for name in ("frequency", "ratio", "periods", "step")] == ["6500000000.0", "3", "8", "2e-12"]
     assert "set wave = count.txt" in decks["count"]
+
+
+def test_pump_decks_take_the_bench_parameters(corner, decks):
+    with pytest.raises(Captured):
+        pump.dc_figures(corner)
+    with pytest.raises(Captured):
+        pump.lock_run(corner, "lock", 2.5e-12)
+    with pytest.raises(Captured):
+        pump.restart(corner)
+    with pytest.raises(Captured):
+        pump.balance_points(corner, {0: corner})
+    assert param_lines(decks["pump_dc"])["level5"] == "0.55"
+    assert param_lines(decks["lock"])["delay"] == "2.5e-12"
+    assert param_lines(decks["pump_restart"])["code"] == str(pump.LOOP_CODE)
+    search = decks["search_0"]
+    assert "Xbbpd0 vdd vss ref0 div0 late0 bbpd\n" in search
+    assert f"search_lane delay={{{pump.SEARCH_LOW!r}}}" in search
+    assert "set lanes = ( 0 )" in search
 
 
 @pytest.mark.parametrize("deck, name, call", [
     ("div_count.sp", "ratio", lambda corner: div.divider_run(corner, 6.5e9, 3, 8, "count")),
+    ("pump_lock.sp", "delay", lambda corner: pump.lock_run(corner, "lock", 2.5e-12)),
+    ("pump_dc.sp", "level5", lambda corner: pump.dc_figures(corner)),
 ])
 def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corner, tmp_path, monkeypatch, decks,
                                                                              deck, name, call):
@@ -159,3 +181,36 @@ def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corn
                if file == deck else text)
     with pytest.raises(BenchError, match="does not end its .control block"):
         call(corner)
+
+
+# DC DECK SCHEDULE
+
+def test_dc_schedule_windows_of_the_first_level_and_the_scan():
+    params, windows, starts = pump.dc_schedule()
+    found = {(kind, key): (start, stop) for kind, key, start, stop in windows}
+    assert found[("idle", 0.15)] == pytest.approx((18e-9, 20e-9))
+    assert found[("both", 0.15)] == pytest.approx((20.15e-9, 20.35e-9))
+    assert found[("up", 0.15)] == pytest.approx((23e-9, 24e-9))
+    assert found[("idle", 0.25)] == pytest.approx((42.02e-9, 44.02e-9))
+    assert starts["trim_start"] == pytest.approx(121.1e-9)
+    assert found[("trim", 0)] == pytest.approx((123.1e-9, 124.1e-9))
+    assert starts["calibrate_start"] == pytest.approx(169.1e-9)
+    assert params["loop_code"] == pump.LOOP_CODE and params["level3"] == pump.SCAN_LEVEL
+
+
+@pytest.mark.parametrize("echo, message", [
+    ("trim_start = 1.211E-07\n", "did not echo calibrate_start"),
+    ("trim_start = 1.221E-07\ncalibrate_start = 1.691E-07\n", "puts trim_start at"),
+    ("trim_start = 1.211E-07\ncalibrate_start = 1.68E-07\n", "puts calibrate_start at"),
+])
+def test_dc_figures_fail_where_the_deck_schedule_differs(corner, monkeypatch, echo, message):
+    monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: echo + ngspice.DONE + "\n")
+    with pytest.raises(BenchError, match=message):
+        pump.dc_figures(corner)
+
+
+def test_dc_figures_go_on_to_the_waves_where_the_schedule_agrees(corner, monkeypatch):
+    log = "trim_start = 1.211E-07\ncalibrate_start = 1.691E-07\n" + ngspice.DONE + "\n"
+    monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: log)
+    with pytest.raises(BenchError, match="pump_dc.txt does not exist"):
+        pump.dc_figures(corner)

@@ -88,12 +88,22 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 
     make test
 
+### Running a deck by hand
+
+The div and pump benches keep their circuits in plain ngspice decks in bench/ (div_count.sp, pump_dc.sp, pump_search.sp, pump_lock.sp and pump_restart.sp). The values that a bench sets are `.param` lines with defaults, and the Python only picks those values, searches and measures. Every deck includes header.spice and cells.spice, which a signoff sim run leaves in each corner's folder, and the kit's models are loaded by the run's own .spiceinit. A deck therefore runs by hand from such a folder, here after a div run at tt:
+
+    signoff sim signoff/anktune.toml div --corner tt --out build/div
+    cd build/div/spec/div/tt
+    SPICE_USERINIT_DIR=../../../spice ngspice -b ../../../../../bench/div_count.sp
+
+The bench writes each run's deck into the same folder under the run's name (count_6p5_3.sp, for example), with absolute includes and its own values in place, and that copy can be run again the same way. By hand, the search deck holds the nominal BBPD alone. In the bench, its lanes section gets one lane for each BBPD still under search, and the mismatch seeds' copies of the cell are generated.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file a block; ring_vco.sp and anktune.sp join the leaf cells |
-| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural, flow) and their measurement code |
+| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural, flow), their measurement code, and the decks of the div and pump benches |
 | rtl/ | control logic, integral path and sigma-delta |
 | model/ | real-number loop model, its top around the logic, run scripts and the noise budget |
 | tb/ | RTL benches, the logic bench around the model, the reset test and the co-simulation harness |
