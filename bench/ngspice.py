@@ -150,7 +150,8 @@ def deck_text(corner, deck, params=None, settings=None, sections=None):
     closes = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(opens) != 1 or len(closes) != 1 or closes[0] < opens[0]:
         raise BenchError(f"deck {title} needs exactly one .control block")
-    commands = [line.strip() for line in lines[opens[0] + 1:closes[0]] if line.strip() and not line.strip().startswith("*")]
+    commands = [line.strip() for line in lines[opens[0] + 1:closes[0]]
+                if line.strip() and not line.strip().startswith("*")]
     if not commands or commands[-1] != f"echo {DONE}":
         raise BenchError(f"deck {title} does not end its .control block with echo {DONE}")
 
