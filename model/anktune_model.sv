@@ -102,9 +102,38 @@ module anktune_model (
   real sigma_reference, sigma_bbpd, sigma_ring;
   longint unsigned seed_state;
 
+  // BAND SHAPE
+  // The ring's period grows linearly with the capacitance switched on, so every band is straight in
+  // period between its frequencies at integral 0 and 63.
+  function automatic real band_frequency(input int c, input int k, input real units);
+    return 1.0 / (1.0 / band_f0[c][k] + units * (1.0 / band_f63[c][k] - 1.0 / band_f0[c][k]) / 63.0);
+  endfunction
+
+  function automatic real band_units(input int c, input int k, input real f);
+    return 63.0 * (1.0 / f - 1.0 / band_f0[c][k]) / (1.0 / band_f63[c][k] - 1.0 / band_f0[c][k]);
+  endfunction
+
+  // Step of the carry from fine k to k + 1: the count in fine k that meets fine k + 1 at integral 0
+  function automatic real band_step(input int c, input int k);
+    return band_units(c, k, band_f0[c][k + 1]);
+  endfunction
+
+  // The vco bench gives a carry's step as the distance of the two bands at integral 0 over their mean
+  // unit in frequency. A band carried from a known one at that step, with the known band's unit in
+  // period, has a unit in frequency that depends on where it lies, so it is found by iteration. Each
+  // pass shrinks the error some fifty times.
+  function automatic real carried_f0(input real f0, input real period_unit, input real codes);
+    real unit, f;
+    unit = (f0 - 1.0 / (1.0 / f0 + 63.0 * period_unit)) / 63.0;
+    f = f0 - codes * unit;
+    repeat (20)
+      f = f0 - codes * (unit + (f - 1.0 / (1.0 / f + 63.0 * period_unit)) / 63.0) / 2.0;
+    return f;
+  endfunction
+
   task automatic load_tables();
     int rows, c, k;
-    real unit;
+    real period_unit;
     bit grew;
     vdd         = param("vdd_v");
     period      = 1.0 / param("ref_hz");
@@ -163,22 +192,22 @@ module anktune_model (
     end
 
     // Bands that were not measured follow from a measured neighbour through the carry's step in
-    // integral codes, with the neighbour's unit.
+    // integral codes, with the neighbour's unit in period.
     do begin
       grew = 0;
       for (c = 0; c < COARSE_CODES; c++)
         for (k = 0; k < FINE_CODES; k++)
           if (band_known[c][k]) begin
-            unit = (band_f0[c][k] - band_f63[c][k]) / 63.0;
+            period_unit = (1.0 / band_f63[c][k] - 1.0 / band_f0[c][k]) / 63.0;
             if (k + 1 < FINE_CODES && step_known[c][k] && !band_known[c][k + 1]) begin
-              band_f0[c][k + 1]    = band_f0[c][k] - step_codes[c][k] * unit;
-              band_f63[c][k + 1]   = band_f63[c][k] - step_codes[c][k] * unit;
+              band_f0[c][k + 1]    = carried_f0(band_f0[c][k], period_unit, step_codes[c][k]);
+              band_f63[c][k + 1]   = 1.0 / (1.0 / band_f0[c][k + 1] + 63.0 * period_unit);
               band_known[c][k + 1] = 1;
               grew = 1;
             end
             if (k > 0 && step_known[c][k - 1] && !band_known[c][k - 1]) begin
-              band_f0[c][k - 1]    = band_f0[c][k] + step_codes[c][k - 1] * unit;
-              band_f63[c][k - 1]   = band_f63[c][k] + step_codes[c][k - 1] * unit;
+              band_f0[c][k - 1]    = carried_f0(band_f0[c][k], period_unit, -step_codes[c][k - 1]);
+              band_f63[c][k - 1]   = 1.0 / (1.0 / band_f0[c][k - 1] + 63.0 * period_unit);
               band_known[c][k - 1] = 1;
               grew = 1;
             end
@@ -374,7 +403,7 @@ module anktune_model (
       base = 0.0;
       return;
     end
-    base = (band_f0[c][k] - units * (band_f0[c][k] - band_f63[c][k]) / 63.0) * ratio;
+    base = band_frequency(c, k, units) * ratio;
   endtask
 
   // frequency at vprop = v, and its slope in Hz/V

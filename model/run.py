@@ -128,6 +128,32 @@ def read_params(path):
     return values
 
 
+# BANDS
+# A band is (f at integral 0, f at integral 63), drawn straight in period between them as the model draws it
+
+def band_frequency(band, units):
+    f0, f63 = band
+    return 1 / (1 / f0 + units * (1 / f63 - 1 / f0) / 63)
+
+
+def band_units(band, frequency):
+    f0, f63 = band
+    return 63 * (1 / frequency - 1 / f0) / (1 / f63 - 1 / f0)
+
+
+def carried_band(band, codes):
+    """The band a carry of the given step away, slower for a positive step, as the model carries it: the step
+    is the distance at integral 0 over the mean unit in frequency of the two bands, as the vco bench gives it,
+    and the new band keeps the known band's unit in period."""
+    f0, f63 = band
+    period_unit = (1 / f63 - 1 / f0) / 63
+    unit_of = lambda f: (f - 1 / (1 / f + 63 * period_unit)) / 63
+    found = f0 - codes * unit_of(f0)
+    for _ in range(20):
+        found = f0 - codes * (unit_of(f0) + unit_of(found)) / 2
+    return found, 1 / (1 / found + 63 * period_unit)
+
+
 class Ring:
     """The model's band table at vcm: measured bands, the rest through the carries' steps."""
 
@@ -149,15 +175,12 @@ class Ring:
         grew = True
         while grew:
             grew = False
-            for (coarse, fine), (f0, f63) in list(bands.items()):
-                unit = (f0 - f63) / 63
+            for (coarse, fine), band in list(bands.items()):
                 if (coarse, fine) in steps and (coarse, fine + 1) not in bands:
-                    shift = steps[(coarse, fine)] * unit
-                    bands[(coarse, fine + 1)] = (f0 - shift, f63 - shift)
+                    bands[(coarse, fine + 1)] = carried_band(band, steps[(coarse, fine)])
                     grew = True
                 if (coarse, fine - 1) in steps and (coarse, fine - 1) not in bands:
-                    shift = steps[(coarse, fine - 1)] * unit
-                    bands[(coarse, fine - 1)] = (f0 + shift, f63 + shift)
+                    bands[(coarse, fine - 1)] = carried_band(band, -steps[(coarse, fine - 1)])
                     grew = True
         self.bands, self.steps = bands, steps
 
@@ -209,10 +232,10 @@ class Ring:
         coarse code whose band for the target lies nearest the middle of the fine range, then the fine band
         that puts the accumulator nearest 32 codes."""
         found = {}
-        for (coarse, fine), (f0, f63) in self.bands.items():
+        for (coarse, fine), band in self.bands.items():
             if not any(row[0] == coarse for row in self.drift_rows):
                 continue
-            units = (f0 - target / self.drift(coarse, fine, temp)) / ((f0 - f63) / 63)
+            units = band_units(band, target / self.drift(coarse, fine, temp))
             if 1 <= units <= 62:
                 found[(coarse, fine)] = units
         if not found:
@@ -225,11 +248,12 @@ class Ring:
         return coarse, fine, found[(coarse, fine)]
 
     def step(self, coarse, fine):
-        """Stored step for a band: its carry upward, or downward at the top fine code."""
-        for key in ((coarse, fine), (coarse, fine - 1)):
-            if key in self.steps:
-                return self.steps[key]
-        raise RunError(f"no carry step measured next to band {coarse}/{fine}")
+        """Stored step for a band: its carry upward, or downward at the top fine code, as the count in the
+        faster band that meets the slower one at integral 0."""
+        for low in (fine, fine - 1):
+            if (coarse, low) in self.bands and (coarse, low + 1) in self.bands:
+                return band_units(self.bands[(coarse, low)], self.bands[(coarse, low + 1)][0])
+        raise RunError(f"no band on both sides of a carry next to band {coarse}/{fine}")
 
 
 # SCENARIOS

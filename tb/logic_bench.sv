@@ -182,10 +182,8 @@ module logic_bench;
 
   // Temperature at which band (c, k) locks with the accumulator at code, by bisection; -1000 if none
   function automatic real temperature_for(input int c, input int k, input real code);
-    real f0, unit, needed, low, high, middle;
-    f0 = model.band_f0[c][k];
-    unit = (model.band_f0[c][k] - model.band_f63[c][k]) / 63.0;
-    needed = real'(n) * REFERENCE / ((f0 - code * unit) * (1.0 + model.kvco_scale * tuning_share(model.vcm)));
+    real needed, low, high, middle;
+    needed = real'(n) * REFERENCE / (model.band_frequency(c, k, code) * (1.0 + model.kvco_scale * tuning_share(model.vcm)));
     low = -40.0;
     high = 125.0;
     if (drift_ratio(c, k, low) < needed || drift_ratio(c, k, high) > needed)
@@ -212,17 +210,16 @@ module logic_bench;
   endfunction
 
   function automatic real ideal_accumulator(input logic [3:0] band);
-    real f0, unit;
-    f0 = model.band_f0[coarse][band];
-    unit = (model.band_f0[coarse][band] - model.band_f63[coarse][band]) / 63.0;
-    return (f0 - real'(n) * REFERENCE / (1.0 + model.kvco_scale * tuning_share(model.vprop))) / unit;
+    return model.band_units(int'(coarse), int'(band),
+                            real'(n) * REFERENCE / (1.0 + model.kvco_scale * tuning_share(model.vprop)));
   endfunction
 
-  // The accumulator shift that pump_cal should give in the band of the trim
+  // The accumulator shift that pump_cal should give in the band of the trim, with the band's unit in
+  // frequency taken where the ring runs
   function automatic real true_shift();
-    real unit;
-    unit = (model.band_f0[coarse][ctrl.first_band] - model.band_f63[coarse][ctrl.first_band]) / 63.0
-           * drift_ratio(int'(coarse), int'(ctrl.first_band), temperature);
+    real period_unit, unit;
+    period_unit = (1.0 / model.band_f63[coarse][ctrl.first_band] - 1.0 / model.band_f0[coarse][ctrl.first_band]) / 63.0;
+    unit = model.base ** 2 * period_unit / drift_ratio(int'(coarse), int'(ctrl.first_band), temperature);
     return model.base * model.kvco_scale
            * (tuning_share(model.vcm + model.cal_current * model.r_ohm) - tuning_share(model.vcm)) / unit;
   endfunction
@@ -241,14 +238,14 @@ module logic_bench;
     check(real'(icp) > ideal - 1.0 && real'(icp) < ideal + 1.0, "trim within one step of the ideal code");
   endtask
 
-  // Stored step of the carry from fine k to k + 1 against the model's
+  // Stored step of the carry from fine k to k + 1 against the step between the model's two bands
   task automatic judge_step(input int carry, input real stored, input string what);
     real true_step;
-    if (!model.step_known[coarse][carry]) begin
-      check(1'b0, $sformatf("%s: the model has no step for carry %0d/%0d", what, coarse, carry));
+    if (carry + 1 >= 16 || !model.band_known[coarse][carry] || !model.band_known[coarse][carry + 1]) begin
+      check(1'b0, $sformatf("%s: the model has no bands on both sides of carry %0d/%0d", what, coarse, carry));
       return;
     end
-    true_step = model.step_codes[coarse][carry];
+    true_step = model.band_step(int'(coarse), carry);
     $display("%s: carry %0d/%0d stored %0.3f codes, model %0.3f", what, coarse, carry, stored, true_step);
     check(stored > true_step - STEP_TOLERANCE && stored < true_step + STEP_TOLERANCE,
           $sformatf("%s within %0.2f code of the model", what, STEP_TOLERANCE));
@@ -324,7 +321,7 @@ module logic_bench;
     judge_step(ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band), ctrl.common_step / 1024.0, "measured step");
     $display("summary settled %0.2f at fine %0d, step %0.3f against %0.3f", ctrl.first_average / 65536.0,
              ctrl.first_band, ctrl.common_step / 1024.0,
-             model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
+             model.band_step(int'(coarse), ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band)));
   endtask
 
   // The ring moves by 21 codes as the trim starts, so that its first average does not settle,
@@ -405,7 +402,7 @@ module logic_bench;
     judge_step(carry, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0, "corrected step");
     $display("summary fine %0d to %0d, peak phase error %0.2f ps after the step, carry step %0.3f against %0.3f",
              start_fine, fine, peak_error * 1e12, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0,
-             model.step_codes[coarse][carry]);
+             model.band_step(int'(coarse), carry));
   endtask
 
   task automatic case_fail(input logic [1:0] cause, input string what);

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench import vco_measure
 from model import run
 from model.run import RunError
 
@@ -144,6 +145,92 @@ def test_fitted_ring_replaces_the_tables(binary, tmp_path):
     assert e_fold_time(errors) == pytest.approx(1 / (2 * math.pi * crossover), rel=0.35)
 
 
+# BAND SHAPE
+
+# ends 6.0 and 5.7 GHz at integral 0 and 63
+BAND = (6.0e9, 5.7e9)
+QUARTER = 1 / (0.75 / 6.0e9 + 0.25 / 5.7e9)
+
+
+def one_carry_ring(drift_count=0):
+    """Fine 8 of coarse 3 as BAND and a carry of 24 codes to fine 9, with a drift row at the corner temperature
+    if asked"""
+    params = {"corner_temp_c": 25.0, "band_count": 1, "band_0_coarse": 3, "band_0_fine": 8, "band_0_f0_hz": BAND[0],
+              "band_0_f63_hz": BAND[1], "step_count": 1, "step_0_coarse": 3, "step_0_fine": 8, "step_0_codes": 24.0,
+              "drift_count": drift_count}
+    if drift_count:
+        params.update(drift_0_coarse=3, drift_0_fine=8, drift_0_integ=32, drift_0_temp_c=25.0, drift_0_ratio=1.0)
+    return run.Ring(params)
+
+
+def test_band_is_straight_in_period():
+    assert run.band_frequency(BAND, 0) == pytest.approx(6.0e9, rel=1e-12)
+    assert run.band_frequency(BAND, 63) == pytest.approx(5.7e9, rel=1e-12)
+    # straight in frequency would give 5.85 GHz halfway, and swapped ends 5.772 GHz at the quarter
+    assert 1 / run.band_frequency(BAND, 31.5) == pytest.approx((1 / 6.0e9 + 1 / 5.7e9) / 2, rel=1e-9)
+    assert run.band_frequency(BAND, 15.75) == pytest.approx(QUARTER, rel=1e-9)
+    assert run.band_units(BAND, QUARTER) == pytest.approx(15.75, abs=1e-6)
+    assert run.band_units(BAND, 5.7e9) == pytest.approx(63.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [24.0, -24.0])
+def test_carried_band_gives_back_the_vco_bench_step(codes):
+    carried = run.carried_band(BAND, codes)
+    faster, slower = (BAND, carried) if codes > 0 else (carried, BAND)
+    assert vco_measure.carry_step(faster, slower) == pytest.approx(24.0, abs=1e-6)
+    assert 1 / carried[1] - 1 / carried[0] == pytest.approx(1 / 5.7e9 - 1 / 6.0e9, rel=1e-9)
+
+
+def test_stored_step_holds_the_frequency_across_the_carry_both_ways():
+    ring = one_carry_ring()
+    step = ring.step(3, 8)
+    assert ring.step(3, 9) == step
+    # an underflow of fine 9 at integral 0 and an overflow of fine 8 at 64 land on the frequency they left
+    assert run.band_frequency(ring.bands[(3, 8)], step) == pytest.approx(ring.bands[(3, 9)][0], rel=1e-12)
+    assert run.band_frequency(ring.bands[(3, 9)], 64 - step) == pytest.approx(run.band_frequency(BAND, 64), rel=1e-12)
+    # in period the step is shorter than the vco bench's 24 codes in frequency
+    assert 22.5 < step < 23.1
+    with pytest.raises(RunError, match="carry"):
+        ring.step(3, 11)
+
+
+def test_preset_finds_the_count_straight_in_period():
+    # straight in frequency would give 16.44 codes
+    assert one_carry_ring(drift_count=1).preset(QUARTER, 25.0) == (3, 8, pytest.approx(15.75, abs=1e-6))
+
+
+def locked_count(binary, tmp_path, params, fine, units, name):
+    """Mean integral count over the last 200 cycles after a preset two codes off the given count, at 6.0 GHz"""
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": fine, "icp": 6,
+            "ki_shift": 4, "accumulator": f"{units - 2.0:.4f}", "step": "24.0", "ref_lead": "5e-11",
+            "temp_start": 25.0, "cycles": 600}
+    trace = run.simulate(binary, tmp_path, name, args)
+    assert abs(trace.error[-50:]).max() < 15e-12
+    return trace.units[-200:].mean()
+
+
+def test_model_locks_where_its_band_is_straight_in_period(binary, tmp_path):
+    # fine 8 alone, from 6.15 GHz at integral 0, with 6.0 GHz a quarter of the way in period: straight in
+    # frequency the loop would lock at 16.90 codes
+    slow = 1 / (1 / 6.15e9 + 4 * (1 / 6.0e9 - 1 / 6.15e9))
+    kept = [line for line in edited(tmp_path, BALANCED).read_text().splitlines()
+            if not re.match(r"(band|step)_", line) and not line.startswith("#")]
+    params = tmp_path / "quarter.txt"
+    params.write_text("\n".join(kept + ["band_count 1", "band_0_coarse 3", "band_0_fine 8", "band_0_f0_hz 6.15e9",
+                                        f"band_0_f63_hz {slow!r}", "step_count 0"]) + "\n")
+    assert locked_count(binary, tmp_path, params, 8, 15.75, "quarter") == pytest.approx(15.75, abs=0.15)
+
+
+@pytest.mark.parametrize("fine", [7, 9])
+def test_model_carries_bands_as_the_table_does(binary, tmp_path, fine):
+    # the case's coarse 3 has only fine 8 measured; a carry drawn with fine 8's unit in frequency would put
+    # the lock 0.4 code lower in fine 9 and 2.1 codes higher in fine 7
+    units = run.band_units(run.Ring(run.read_params(PARAMS)).bands[(3, fine)], 6.0e9)
+    assert 1 < units < 62
+    found = locked_count(binary, tmp_path, edited(tmp_path, BALANCED), fine, units, f"carried{fine}")
+    assert found == pytest.approx(units, abs=0.15)
+
+
 def test_band_between_measured_ones_is_interpolated(binary, tmp_path):
     # coarse 3 keeps fine 4 and 12 and no carries: fine 8 lies halfway in period, and the loop locks there
     values = run.read_params(PARAMS)
@@ -159,7 +246,7 @@ def test_band_between_measured_ones_is_interpolated(binary, tmp_path):
     low, high = ring.bands[(3, 4)], ring.bands[(3, 12)]
     f0 = 2 / (1 / low[0] + 1 / high[0])
     f63 = 2 / (1 / low[1] + 1 / high[1])
-    units = (f0 - 6.0e9) / ((f0 - f63) / 63)
+    units = run.band_units((f0, f63), 6.0e9)
     args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
             "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
             "cycles": 400}
@@ -182,7 +269,7 @@ def test_missing_coarse_code_takes_the_mean_of_its_neighbours(binary, tmp_path):
     params.write_text("\n".join(kept + rows + ["band_count 2", "step_count 0"]) + "\n")
     f0 = math.sqrt(ring.bands[(2, 8)][0] * ring.bands[(4, 8)][0])
     f63 = math.sqrt(ring.bands[(2, 8)][1] * ring.bands[(4, 8)][1])
-    units = (f0 - 6.0e9) / ((f0 - f63) / 63)
+    units = run.band_units((f0, f63), 6.0e9)
     args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 3, "fine": 8, "icp": 6,
             "ki_shift": 4, "accumulator": f"{units:.4f}", "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
             "cycles": 400}
@@ -234,8 +321,7 @@ def locks_cold_at(binary, tmp_path, params, units, name):
 def test_drift_is_interpolated_between_bands(binary, tmp_path):
     # rows at fine 4 (none at -40 C) and fine 12 (+2%): fine 8 drifts by +1%, and the loop locks there
     params = with_drift_rows(tmp_path / "drift.txt", [(4, 32, 1.00), (12, 32, 1.02)])
-    f0, f63 = run.Ring(run.read_params(PARAMS)).bands[(3, 8)]
-    units = (f0 - 6.0e9 / 1.01) / ((f0 - f63) / 63)
+    units = run.band_units(run.Ring(run.read_params(PARAMS)).bands[(3, 8)], 6.0e9 / 1.01)
     assert run.Ring(run.read_params(params)).drift(3, 8, -40.0) == pytest.approx(1.01)
     locks_cold_at(binary, tmp_path, params, units, "drift")
 
@@ -247,9 +333,7 @@ def test_drift_is_interpolated_in_the_integral_count(binary, tmp_path):
     assert ring.drift(3, 8, -40.0, units=0) == pytest.approx(1.0)
     assert ring.drift(3, 8, -40.0, units=63) == pytest.approx(1.02)
     assert ring.drift(3, 8, -40.0, units=31.5) == pytest.approx(1.01)
-    f0, f63 = ring.bands[(3, 8)]
-    unit = (f0 - f63) / 63
-    frequency = lambda units: (f0 - units * unit) * (1 + 0.02 * units / 63)
+    frequency = lambda units: run.band_frequency(ring.bands[(3, 8)], units) * (1 + 0.02 * units / 63)
     low, high = 0.0, 63.0
     for _ in range(60):
         middle = (low + high) / 2
