@@ -223,8 +223,8 @@ def test_model_locks_where_its_band_is_straight_in_period(binary, tmp_path):
 
 @pytest.mark.parametrize("fine", [7, 9])
 def test_model_carries_bands_as_the_table_does(binary, tmp_path, fine):
-    # the case's coarse 3 has only fine 8 measured; a carry drawn with fine 8's unit in frequency would put
-    # the lock 0.4 code lower in fine 9 and 2.1 codes higher in fine 7
+    # the case's coarse 3 has only fine 8 measured; a carry with fine 8's unit in frequency, in bands straight
+    # in frequency, would put the lock 0.4 code lower in fine 9 and 2.1 codes higher in fine 7
     units = run.band_units(run.Ring(run.read_params(PARAMS)).bands[(3, fine)], 6.0e9)
     assert 1 < units < 62
     found = locked_count(binary, tmp_path, edited(tmp_path, BALANCED), fine, units, f"carried{fine}")

@@ -48,3 +48,5 @@ We reran the model-only runs above with the band drawn straight in period, by on
 | Bands straight in period, bent step (fcc514a) | 35.31 | 31.20 |
 
 Either pair meets the row, but the ring's measured shape supports the bands straight in period and no bend. With the bend, a ring shaped as measured would miss by about 1.5 codes at every reversal, as the logic without it does in the present model. Drawing the model's bands straight in period (update_base and the Python band table's preset) and taking the bend out of the logic is the change that the measurements point to. It was not made here, and the bend was reverted so that the logic does not carry a correction that the ring contradicts.
+
+The model's bands were drawn straight in period afterwards, with no bend in the logic, and the model bench then gave 14.9 ps at slow and 7.6 ps at tt (note "Loop model: bands straight in period").
