@@ -49,7 +49,7 @@ Every figure of the table comes from the signoff run of commit d67a4eb, run by .
 
 The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried.
 
-The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. In the model bench runs of commit a64ec17 (`signoff sim ... model`, before the model's drift rows were extended past the last band) the ramps stayed within 6.8 ps between band steps at every corner, and within 17.6 ps at a band step at tt, but reached 27.3 ps at a step at slow. The integral unit scales with the square of the frequency, so a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward at code 0. The ramps that cross back miss by that much, and the bend of the stored step that would correct it is not built yet. No ramp raised lol.
+The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. The loop model draws each band straight in period between its measured ends, which is the shape of the ring's own bands (the vco bench's mid-band drift rows lie within 0.07 code of it), so a carry's step is the same whichever way a ramp crosses it. In the model bench runs of commit 5b4e690 (`signoff sim signoff/anktune.toml model --corner NAME`, model with block figures from the schematic) the ramps stayed within 7.1 ps between band steps at every corner, and within 14.9 ps at a band step at slow and 7.6 ps at tt. The fast ramps cross no band step. No ramp raised lol.
 
 The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 17 to 24 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
 
