@@ -83,8 +83,14 @@ def fixed_codes(coarse, fine, units, pump_en):
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
-def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
-    """The whole transistor loop: reference source, the top, its output load and the code drivers."""
+def bias_nodeset(corner):
+    """.nodeset lines that start the top's bias cell at the cell's own levels."""
+    return ring.bias_start(corner, {"xdut.xbias": ("xdut.vcm", "xdut.ibias", "xdut.vstn")})
+
+
+def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran", nodeset=()):
+    """The whole transistor loop: reference source, the top, its output load and the code drivers, with the
+    bias cell's .nodeset lines."""
     lines = [
         ngspice.include("ring_vco.sp"), ngspice.include("anktune.sp"), "",
         "* SUPPLY", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
@@ -98,7 +104,7 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
         "* CODE DRIVERS", drivers, "",
         "* Start the ring off balance, so that it oscillates from the first step. A ring node forced to a",
         "* rail stops the operating point from converging.",
-        ".ic v(xdut.p1)={start}",
+        ".ic v(xdut.p1)={start}", *nodeset,
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path. It draws 3.5 nA from vprop, and it takes the tuning divider",
         "* from a half to 0.476 of vprop, which the presets found in this deck include.",
@@ -152,7 +158,8 @@ def run(corner, name, body, probes=(), numerics=NUMERICS[0], starts=START_LEVELS
 
 def operating_point(corner):
     """Levels that the bias cell and the loop filter give in the whole deck at rest, pump off."""
-    log, _, _ = run(corner, "loop_op", deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, [], "op"))
+    body = deck(fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, [], "op", bias_nodeset(corner))
+    log, _, _ = run(corner, "loop_op", body)
     values = ngspice.values(log)
     found = {net: values.get(f"{net}_level") for net in OPERATING_POINT}
     if None in found.values():
@@ -171,7 +178,8 @@ def deck_frequency(corner, coarse, fine, units, name, numerics, push=0.0):
     if push:
         drivers += f"\n* test current into vprop\nIpush 0 xdut.vprop dc {push:.6g}"
     probes = ["v(clk_out)", "v(xdut.vprop)"]
-    _, data, _ = run(corner, name, deck(drivers, corner.vdd, 1e-6, stop, probes), probes, numerics)
+    _, data, _ = run(corner, name, deck(drivers, corner.vdd, 1e-6, stop, probes, nodeset=bias_nodeset(corner)),
+                     probes, numerics)
     keep = data["time"] > RING_START
     frequency = waves.frequency(data["time"][keep], data["v(clk_out)"][keep], corner.vdd / 2, skip=1)
     return frequency, float(np.mean(data["v(xdut.vprop)"][keep]))
@@ -212,7 +220,7 @@ def loop_run(corner, preset, ref_delay, stop, name, numerics, starts=START_LEVEL
     """The deck with the logic co-simulated; the logic holds the PFD until the dividers run."""
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
     drivers = cosim.netlist(corner.folder, preset, corner.vdd, pfd_rst=True)
-    body = deck(drivers, corner.vdd, ref_delay, stop, probes)
+    body = deck(drivers, corner.vdd, ref_delay, stop, probes, nodeset=bias_nodeset(corner))
     log, data, start = run(corner, name, body, probes, numerics, starts)
     trace = cosim.read_run(corner.folder, log)
     return data, trace, cosim.steps_ahead(log), start

@@ -24,8 +24,9 @@ CODE_NETS = ([f"coarse{k}" for k in range(3)] + [f"fine{k}" for k in range(4)] +
 LOCAL_NETS = ["ref_in", "ref_b", "ref_clk", "fdiv", "bb_late", "vcm", "ibias", "vstn", "up", "upb", "dn", "dnb", "vprop"]
 
 
-def deck(oscillator, drivers, vdd, ref_delay, stop, step, probes, analysis="tran"):
-    """Transistor bias, reference buffer, PFD, pump and BBPD around the behavioural oscillator and dividers."""
+def deck(oscillator, drivers, vdd, ref_delay, stop, step, probes, analysis="tran", nodeset=()):
+    """Transistor bias, reference buffer, PFD, pump and BBPD around the behavioural oscillator and dividers,
+    with the bias cell's .nodeset lines."""
     lines = [
         "* SUPPLY", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
         "* REFERENCE",
@@ -45,6 +46,7 @@ def deck(oscillator, drivers, vdd, ref_delay, stop, step, probes, analysis="tran
         "* CODE DRIVERS", drivers, "",
         "* WIRE LOAD",
         *(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1f}}" for net in LOCAL_NETS + CODE_NETS), "",
+        *nodeset,
         "* 100 MOhm from every node to ground lets the operating point converge with the varactor and",
         "* latch nodes that have no DC path",
         ".options method=trap rshunt=1e8",
@@ -66,7 +68,7 @@ def deck(oscillator, drivers, vdd, ref_delay, stop, step, probes, analysis="tran
 def operating_point(corner, load):
     """vcm, vprop and vtune at rest, pump off and fdiv held low, with the ring's divider and varactors on vprop."""
     held = "\n".join(["* DIVIDED CLOCK HELD LOW", "Rdivided fdiv vss 1k", "", "* PROPORTIONAL VARACTORS", *load])
-    body = deck(held, loop.fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op")
+    body = deck(held, loop.fixed_codes(0, 8, 32, 0), corner.vdd, 1e-6, 0, 0, [], "op", ring.bias_start(corner))
     values = ngspice.values(ngspice.run(corner, "behavioural_op", body))
     missing = [net for net in ("vcm", "vprop", "vtune") if f"{net}_level" not in values]
     if missing:
@@ -82,7 +84,8 @@ def node(vprop):
 def start_run(corner, oscillator, codes):
     """Delay of the reference buffers, from a short run with the pump off."""
     probes = ["v(ref_clk)"]
-    body = deck(oscillator, loop.fixed_codes(*codes, 0), corner.vdd, PROBE_EDGE, PROBE_EDGE + 0.3e-9, loop.STEP, probes)
+    body = deck(oscillator, loop.fixed_codes(*codes, 0), corner.vdd, PROBE_EDGE, PROBE_EDGE + 0.3e-9, loop.STEP, probes,
+                nodeset=ring.bias_start(corner))
     wave = corner.folder / "behavioural_start.txt"
     ngspice.run(corner, "behavioural_start", body.replace("{wave}", wave.name))
     data = waves.read(wave)
@@ -170,7 +173,7 @@ def main():
     probes = ["v(ref_clk)", "v(fdiv)", "v(vprop)", "v(vtune)", "v(phase)", "isupply"]
     release = max(ref_delay - 0.25 / loop.REFERENCE, 0.1e-9)
     drivers = cosim.netlist(corner.folder, preset, corner.vdd) + loop.pfd_reset(release)
-    body = deck(oscillator, drivers, corner.vdd, ref_delay, stop, loop.STEP, probes)
+    body = deck(oscillator, drivers, corner.vdd, ref_delay, stop, loop.STEP, probes, nodeset=ring.bias_start(corner))
     wave = corner.folder / "behavioural_run.txt"
     log = ngspice.run(corner, "behavioural_run", body.replace("{wave}", wave.name))
     data = waves.read(wave)

@@ -109,11 +109,17 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
     return lines
 
 
-def ring_deck(codes, cells, stop, step, wave, probes=NODES):
+def bias_nodeset(corner, suffixes):
+    """.nodeset lines that start the bias cell of each ring_cell, by suffix, at the cell's own levels."""
+    return ring.bias_start(corner, {f"xbias{s}": (f"vcm{s}", f"ibias{s}", f"vstn_bias{s}") for s in suffixes})
+
+
+def ring_deck(codes, cells, stop, step, wave, probes=NODES, nodeset=()):
     """Rings that share one time axis, each started off balance from the operating point that it holds.
 
-    cells maps a suffix to the keyword arguments of ring_cell. Sharing the time steps keeps the
-    numerical error of the rings' edges nearly equal, so that their differences are the kicks' own.
+    cells maps a suffix to the keyword arguments of ring_cell, and nodeset holds the bias cells' start.
+    Sharing the time steps keeps the numerical error of the rings' edges nearly equal, so that their
+    differences are the kicks' own.
     """
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     starts = []
@@ -123,7 +129,7 @@ def ring_deck(codes, cells, stop, step, wave, probes=NODES):
     vectors = [f"v({probe}{suffix})" for suffix in cells for probe in probes]
     lines += ["* Held for the operating point only, so the bias cell, vprop and the divider node start at rest",
               "* and the ring starts off balance.",
-              ".ic " + " ".join(starts),
+              ".ic " + " ".join(starts), *nodeset,
               ".options method=trap rshunt=1e10", "",
               ".control", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
     lines += [f"meas tran iring{suffix} avg i(vring{suffix}) from={stop / 2:.4g} to={stop:.4g}" for suffix in cells]
@@ -158,7 +164,8 @@ def gains(corner, codes, guess=TARGET):
              "_stn_up": {"vstn_offset": OFFSET_VOLTS}, "_stn_down": {"vstn_offset": -OFFSET_VOLTS}}
     stop = (GAIN_CYCLES + 0.5) / guess
     step = 1 / (STEPS_PER_CYCLE * guess)
-    body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"))
+    body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"),
+                     nodeset=bias_nodeset(corner, cells))
     log = ngspice.run(corner, "noise_gains", body)
     data = waves.read(corner.folder / "noise_gains.txt")
     frequency = {suffix: 1 / period_of(waves.crossings(data["time"], data[f"v(p1{suffix})"], corner.vdd / 2))
@@ -198,7 +205,8 @@ def isf(corner, codes, rest):
         for k, charge in enumerate(charges):
             cells[f"_kick{k}"]["kicks"][node] = noise_measure.kick_pwl(times, charge, KICK_WIDTH)
     stop = kicks[-1].time + (SPACING + 0.25) * period
-    ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt"))
+    ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt",
+                                               nodeset=bias_nodeset(corner, cells)))
     data = waves.read(corner.folder / "noise_isf.txt")
     reference = node_edges(data, "_ref", vdd / 2, EDGE_BAND * vdd)
     kick_times = [kick.time for kick in kicks]
@@ -261,7 +269,7 @@ def frozen_ring_deck(codes, levels, name):
     return "\n".join(lines) + "\n"
 
 
-def frozen_tune_deck(codes, levels, name):
+def frozen_tune_deck(codes, levels, name, nodeset=()):
     """The ring cell with the bias cell and the idle pump, its ring nodes held at one phase's levels.
 
     .noise gives vtune and vstn_quiet, the ring's filtered vstn that its footers see; a zero current source
@@ -277,7 +285,7 @@ def frozen_tune_deck(codes, levels, name):
     # 1 GOhm from every node gives the leg stacks of a stage whose devices are both off a DC path; with
     # 10 GOhm, the phases at which two nodes sit low went through source stepping. It moves vtune by
     # about half a millivolt.
-    lines += ["Iprobe vss vprop dc 0 ac 1", "", ".options rshunt=1e9", ".control", "op"]
+    lines += ["Iprobe vss vprop dc 0 ac 1", "", *nodeset, ".options rshunt=1e9", ".control", "op"]
     lines += noise_commands(outputs, "iprobe", name)
     lines += [f"ac dec {per_decade} {start:.4g} {stop:.4g}", "let divider = mag(v(xring.vtune) / v(vprop))",
               "let capacitance = imag(1 / v(vprop)) / (2 * pi * real(frequency))",
@@ -394,7 +402,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
         levels = levels_at(corner, rest, phase)
         name = f"noise_tune{m}"
         try:
-            body, outputs = frozen_tune_deck(codes, levels, name)
+            body, outputs = frozen_tune_deck(codes, levels, name, bias_nodeset(corner, [""]))
             ngspice.run(corner, name, body)
         except BenchError as error:
             if "operating point" not in str(error) and "op failed" not in str(error):
@@ -403,7 +411,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             # capacitance hardly changes there, so the retry holds the nodes CLIP inside the rails.
             levels = {node: min(max(level, CLIP), corner.vdd - CLIP) for node, level in levels.items()}
             retried.append(phase)
-            body, outputs = frozen_tune_deck(codes, levels, name)
+            body, outputs = frozen_tune_deck(codes, levels, name, bias_nodeset(corner, [""]))
             ngspice.run(corner, name, body)
         found = spectra(corner.folder, name, outputs)
         frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
@@ -458,9 +466,9 @@ def vprop_capacitance(points, at=LOOP_HZ):
 
 # PUMP
 
-def pump_lines(state, vprop, holds=None):
+def pump_lines(state, vprop, holds=None, nodeset=()):
     """Bias cell and charge pump in a switch state, vprop held through the sense resistor; holds maps
-    inner pump nodes to levels."""
+    inner pump nodes to levels, and nodeset holds the bias cell's start."""
     pins = pump_pins(state)
     lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* BLOCKS",
              "Xbias vdd vss vcm ibias vstn bias",
@@ -471,7 +479,7 @@ def pump_lines(state, vprop, holds=None):
               f"Vhold_vprop hold_vprop 0 {vprop:.6g}"]
     for node, level in (holds or {}).items():
         lines.append(f"Vhold_{node} xpump.{node} 0 {level:.6g}" + (" ac 1" if node == "nbias" else ""))
-    return lines
+    return lines + list(nodeset)
 
 
 def pump_noise(corner, vprop):
@@ -484,7 +492,8 @@ def pump_noise(corner, vprop):
     The dump amplifier's tracking of slow noise is not credited, so the flicker part is an upper bound.
     """
     start, stop, per_decade = NOISE_FREQUENCIES
-    idle = pump_lines("idle", vprop) + [
+    nodeset = ring.bias_start(corner)
+    idle = pump_lines("idle", vprop, nodeset=nodeset) + [
         "Iprobe vss vprop dc 0 ac 1", "", ".options rshunt=1e10", ".control", "op",
         "let nbias_level = v(xpump.nbias)", "let dump_level = v(xpump.dump)", "print nbias_level dump_level"] + noise_commands(["xpump.nbias"], "iprobe", "noise_pump_idle")
     log = ngspice.run(corner, "noise_pump_idle", "\n".join(idle + [".endc"]) + "\n")
@@ -496,7 +505,7 @@ def pump_noise(corner, vprop):
     currents = {}
     for state in ("both", "idle"):
         name = f"noise_pump_{state}_held"
-        lines = pump_lines(state, vprop, holds) + ["", ".options rshunt=1e10", ".control", "op"]
+        lines = pump_lines(state, vprop, holds, nodeset) + ["", ".options rshunt=1e10", ".control", "op"]
         lines += noise_commands(["vprop"], "vhold_nbias", name)
         if state == "both":
             lines += [f"ac dec {per_decade} {start:.4g} {stop:.4g}", f"let gm = mag(v(vprop)) / {SENSE_OHMS:g}",
@@ -542,7 +551,7 @@ def input_run(corner):
     probes = sorted({node for chain in input_chains().values() for stage in chain
                      for node in stage_nodes(netlist, stage)})
     lines += ["* the PFD starts idle, as the logic's reset leaves it",
-              ".ic v(up)=0 v(dn)=0 v(xpfd.upbar)={vdd} v(xpfd.dnbar)={vdd}",
+              ".ic v(up)=0 v(dn)=0 v(xpfd.upbar)={vdd} v(xpfd.dnbar)={vdd}", *ring.bias_start(corner),
               ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {edge + 0.6e-9:.4g} 0 1p",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata noise_input.txt " + " ".join(f"v({node})" for node in probes), ".endc"]
@@ -572,7 +581,7 @@ def divider_run(corner, codes, rest):
               for net in ("div_rst", "fdiv", "ratio0", "ratio1", "ref_idle", "up", "upb", "dn", "dnb", "late")]
     stop = release + DIVIDER_CYCLES * period
     lines += ["* the ring starts off balance; the rest starts from its operating point",
-              ".ic v(p1)=0 v(p2)={vdd} v(p3)={vdd/2}",
+              ".ic v(p1)=0 v(p2)={vdd} v(p3)={vdd/2}", *bias_nodeset(corner, [""]),
               ".options method=trap rshunt=1e10", ".control",
               f"tran {period / STEPS_PER_CYCLE:.4g} {stop:.4g} 0 {period / STEPS_PER_CYCLE:.4g}",
               "set wr_singlescale", "set wr_vecnames",

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bench import ngspice, pump_measure, waves
+from bench import ngspice, pump_measure, ring, waves
 from bench.ngspice import BenchError
 
 F_REF = 250e6
@@ -115,13 +115,13 @@ def code_lines(code, pump_en=1, pump_cal=0):
 
 # DC BENCH
 
-def dc_body(wave, vdd):
+def dc_body(wave, vdd, nodeset=()):
     """Pump and bias with vprop forced, stepping through the mismatch levels and then the trim codes.
 
     At each vprop level the pump idles with both sources steered into dump, then both are switched to
     vprop (the net current is up minus down), then up alone (the up current). The trim part holds up on
     at vcm and steps the code every 3 ns. The last part idles at the loop's code with pump_cal low and
-    then high. Returns the deck's body and its averaging windows.
+    then high. nodeset holds the bias cell's .nodeset lines. Returns the deck's body and its averaging windows.
 
     The net current is read 0.15 to 0.35 ns after the switch-over. While both sources feed vprop, dump is
     cut off and the amplifier integrates whatever step the switches left on it, so later readings drift;
@@ -179,7 +179,7 @@ def dc_body(wave, vdd):
     lines += wire(["up_source", "up_mid", "up", "upb", "dn_source", "dn_mid", "dn", "dnb", "vcm", "ibias",
                    "vstn", "icp0", "icp1", "icp2", "icp3", "icp0_source", "icp1_source", "icp2_source",
                    "icp3_source", "pump_en", "pump_cal", "pump_cal_source"])
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 5p",
+    lines += ["", *nodeset, ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 5p",
               "let iprop = i(vprop)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} iprop v(vcm)", ".endc"]
     return "\n".join(lines) + "\n", windows
@@ -188,7 +188,7 @@ def dc_body(wave, vdd):
 def dc_figures(corner, name="pump_dc"):
     """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
     wave = f"{name}.txt"
-    body, windows = dc_body(wave, corner.vdd)
+    body, windows = dc_body(wave, corner.vdd, ring.bias_start(corner))
     ngspice.run(corner, name, body)
     data = waves.read(corner.folder / wave)
     time, current = data["time"], data["iprop"]
@@ -325,8 +325,9 @@ def grouped_balance_points(corner, corners, seeds, pool):
 
 # LOCK RUNS
 
-def lock_body(delay, wave, code=LOOP_CODE):
-    """PFD, pump, BBPD and bias with fdiv's source delay fixed, and a stand-in for the ring's varactors on vprop."""
+def lock_body(delay, wave, code=LOOP_CODE, nodeset=()):
+    """PFD, pump, BBPD and bias with fdiv's source delay fixed, and a stand-in for the ring's varactors on vprop.
+    nodeset holds the bias cell's .nodeset lines."""
     start = 1e-9
     stop = start + LOCK_CYCLES * PERIOD
     lines = [DRIVER, FDIV_DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", "* CLOCKS"]
@@ -353,7 +354,7 @@ def lock_body(delay, wave, code=LOOP_CODE):
     # Ceilings of 5 and 3 ps lost the time step at a clock edge; 1 ps runs clean.
     # xmu=0.45 adds a little damping to trap, without which a search run at the fast corner stopped at an edge.
     # A 10 GOhm shunt on every node lets the operating point solve with the latches of the PFD and BBPD.
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 1p",
+    lines += ["", *nodeset, ".options method=trap xmu=0.45 rshunt=1e10", ".control", f"tran 1p {stop:.6g} 0 1p",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {wave} v(vprop) v(vcm) v(up) v(dn) v(ref) v(div)", ".endc"]
     return "\n".join(lines) + "\n"
@@ -362,7 +363,7 @@ def lock_body(delay, wave, code=LOOP_CODE):
 def lock_run(corner, name, delay):
     """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs)."""
     wave = f"{name}.txt"
-    ngspice.run(corner, name, lock_body(delay, wave))
+    ngspice.run(corner, name, lock_body(delay, wave, nodeset=ring.bias_start(corner)))
     data = waves.read(corner.folder / wave)
     time = data["time"]
     amplitude = pump_measure.fundamental(time, data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
@@ -393,8 +394,9 @@ def pfd_pump_balance(corner, first, first_run):
 
 # PUMP RESTART
 
-def restart_body(wave):
-    """Pump at the loop's code with both sources idle and vprop forced to 0.35 V; pump_en rises at RESTART_AT."""
+def restart_body(wave, nodeset=()):
+    """Pump at the loop's code with both sources idle and vprop forced to 0.35 V; pump_en rises at RESTART_AT.
+    nodeset holds the bias cell's .nodeset lines."""
     lines = [DRIVER, "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              "* IDLE SWITCH DRIVE",
              "Rup up vss 2k", "Rupb upb vdd 2k", "Rdn dn vss 2k", "Rdnb dnb vdd 2k", "", "* CODES"]
@@ -409,7 +411,7 @@ def restart_body(wave):
               "Vprop vprop 0 0.35", ""]
     lines += wire(["up", "upb", "dn", "dnb", "vcm", "ibias", "vstn", "icp0", "icp1", "icp2", "icp3", "pump_en",
                    "pump_en_source", "pump_cal"])
-    lines += ["", ".options method=trap xmu=0.45 rshunt=1e10", ".control",
+    lines += ["", *nodeset, ".options method=trap xmu=0.45 rshunt=1e10", ".control",
               "save v(pump_en) @n.xpump.nup_src[ids] @n.xpump.ndn_src[ids]",
               f"tran 5p {RESTART_AT + RESTART_RUN:.6g} 0 5p",
               "let iup = abs(@n.xpump.nup_src[ids])", "let idn = abs(@n.xpump.ndn_src[ids])",
@@ -420,7 +422,7 @@ def restart_body(wave):
 def restart(corner):
     """Time from pump_en's rise at mid-rail until the slower of the up and down sources holds 90% of its current."""
     wave = "pump_restart.txt"
-    ngspice.run(corner, "pump_restart", restart_body(wave))
+    ngspice.run(corner, "pump_restart", restart_body(wave, ring.bias_start(corner)))
     data = waves.read(corner.folder / wave)
     enable = waves.crossings(data["time"], data["v(pump_en)"], corner.vdd / 2)
     if enable.size != 1:
@@ -434,7 +436,6 @@ def restart(corner):
 
 def oscillator_gain(corner):
     """Kvco_p in Hz/V at vcm and the integral unit in Hz, from the ring's own runs in the band that holds 6.0 GHz."""
-    from bench import ring
     found = ring.find_codes(corner, 6.0e9, name="pump_find")
     codes = ring.Codes(found["coarse"], found["fine"], found["integ"])
     gain = ring.kvco(corner, codes, name="pump_kvco")

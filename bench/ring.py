@@ -105,6 +105,28 @@ def bias_point(corner, temp=None):
     return nodes
 
 
+def bias_start(corner, copies=None, temp=None):
+    """.nodeset lines that start each copy of the bias cell in a deck from the levels of bias_point.
+
+    copies maps a copy's instance path (xbias_rest, xdut.xbias) to the deck's nets on its vcm, ibias and vstn
+    ports; by default the deck holds one copy, xbias on vcm, ibias and vstn. A deck with several copies and the ring around them can leave Newton on the zero-current side of
+    the threshold-difference core, where gmin and source stepping fail, so the decks start there instead.
+    """
+    levels = bias_point(corner, temp)
+    copies = {"xbias": ("vcm", "ibias", "vstn")} if copies is None else copies
+    lines = []
+    for instance, ports in copies.items():
+        if len(ports) != 3:
+            raise BenchError(f"bias copy {instance} needs its vcm, ibias and vstn nets, not {ports}")
+        nets = dict(zip(("vcm", "ibias", "vstn"), ports))
+        starts = []
+        for net, level in sorted(levels.items()):
+            node = f"{instance}.{net.removeprefix('xbias.')}" if net.startswith("xbias.") else nets[net]
+            starts.append(f"v({node})={level:.6g}")
+        lines.append(".nodeset " + " ".join(starts))
+    return lines
+
+
 def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p1", "clk_out"), offsets=(0.0, 0.0),
               bias=None):
     """Circuit lines of the ring with its loop loads: out_buffer with 50 fF on p1 and div2 on p2.

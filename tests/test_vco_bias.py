@@ -38,3 +38,23 @@ def test_netlist_without_the_bias_cell_fails(monkeypatch, corner):
     corner.netlist.write_text(".subckt ring_stage a b\n.ends ring_stage\n")
     with pytest.raises(BenchError, match="bias cell"):
         ring.bias_point(corner)
+
+
+def test_nodeset_names_each_copy(monkeypatch, corner):
+    monkeypatch.setattr(ring.ngspice, "run", lambda corner, name, body, temp=None: (CASES / "vco_bias_op.log").read_text())
+    lines = ring.bias_start(corner, {"xbias_rest": ("vcm_rest", "ibias_rest", "vstn_bias_rest"),
+                                     "xdut.xbias": ("xdut.vcm", "xdut.ibias", "xdut.vstn")})
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    rest = dict(word.split("=") for word in lines[0].split()[1:])
+    assert float(rest["v(vcm_rest)"]) == pytest.approx(0.351548, abs=1e-6)
+    assert float(rest["v(vstn_bias_rest)"]) == pytest.approx(0.436315, abs=1e-6)
+    assert float(rest["v(xbias_rest.ngate)"]) == pytest.approx(0.402374, abs=1e-6)
+    assert "v(xdut.xbias.pptat)=0.434182" in lines[1].split()
+    # the port nets are renamed, never left under the bias_point names
+    assert not any(word.startswith(("v(vcm)", "v(xbias.")) for line in lines for word in line.split())
+
+
+def test_nodeset_without_three_port_nets_fails(monkeypatch, corner):
+    monkeypatch.setattr(ring.ngspice, "run", lambda corner, name, body, temp=None: (CASES / "vco_bias_op.log").read_text())
+    with pytest.raises(BenchError, match="xbias_rest"):
+        ring.bias_start(corner, {"xbias_rest": ("vcm_rest", "ibias_rest")})
