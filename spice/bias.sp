@@ -3,9 +3,10 @@
 * THRESHOLD DIFFERENCE CORE
 * RVT and SLVT differ in work function alone, so at equal current their gate voltages
 * differ by 0.13 V at every corner and temperature. The core current is that difference over Rref.
-* four fins keep both at moderate current density
-Ncore_rvt ngate ngate vss vss nmos_rvt l=20n nfin=4
-Ncore_slvt pgate ngate source vss nmos_slvt l=20n nfin=4
+* sixteen fins keep both near weak inversion, where the gate difference stays at the threshold
+* split as Rref moves with the passives
+Ncore_rvt ngate ngate vss vss nmos_rvt l=20n nfin=16
+Ncore_slvt pgate ngate source vss nmos_slvt l=20n nfin=16
 Rref source vss {6.4k*res_scale}
 * SLVT mirror keeps pgate high, so the SLVT device stays saturated at 0.665 V
 Ncore_pd pgate pgate vdd vdd pmos_slvt l=40n nfin=4
@@ -17,14 +18,15 @@ Cpgate pgate vdd {50f*cap_scale}
 * START-UP
 * long weak pull-up, so kick drops once ngate has risen
 Nstart_p kick ngate vdd vdd pmos_rvt l=40n nfin=1
-Nstart_n kick ngate vss vss nmos_rvt l=20n nfin=2
+* strong enough to pull kick low against the larger core's lower ngate
+Nstart_n kick ngate vss vss nmos_rvt l=20n nfin=4
 * minimal device, off in operation
 Nstart_kick pgate kick vss vss nmos_rvt l=40n nfin=1
 
 * MIRROR OUTPUTS
 * same size as the core: 20 uA into the vcm reference resistor
 Nref_p vref pgate vdd vdd pmos_slvt l=40n nfin=4
-Rcm vref vss {17.7k*res_scale}
+Rcm vref vss {17.9k*res_scale}
 Cref vref vss {200f*cap_scale}
 * the ring's starving devices mirror this one, scaled with the ring
 Nstarve_n vstn vstn vss vss nmos_rvt l=20n nfin=16
