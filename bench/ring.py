@@ -109,8 +109,9 @@ def bias_start(corner, copies=None, temp=None):
     """.nodeset lines that start each copy of the bias cell in a deck from the levels of bias_point.
 
     copies maps a copy's instance path (xbias_rest, xdut.xbias) to the deck's nets on its vcm, ibias and vstn
-    ports; by default the deck holds one copy, xbias on vcm, ibias and vstn. A deck with several copies and the ring around them can leave Newton on the zero-current side of
-    the threshold-difference core, where gmin and source stepping fail, so the decks start there instead.
+    ports; by default the deck holds one copy, xbias on vcm, ibias and vstn. From the default start, the
+    noise bench's gains deck with five copies and their rings failed gmin and source stepping at fast, with the
+    bias cells' nodes diverging first.
     """
     levels = bias_point(corner, temp)
     copies = {"xbias": ("vcm", "ibias", "vstn")} if copies is None else copies
