@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bench import ngspice, pump_measure, waves
+from bench import ngspice, pump_measure, ring, waves
 from bench.ngspice import BenchError
 
 F_REF = 250e6
@@ -46,6 +46,11 @@ def skew(data, ref, div, level, start=0.0):
     return pump_measure.edge_delay(ref_edges, div_edges, PERIOD)
 
 
+def bias_start(corner):
+    """The bias start section of the dc, lock and restart decks: .nodeset lines from the bias cell's own levels."""
+    return {"BIAS START": ring.bias_start(corner)}
+
+
 # DC BENCH
 
 def dc_schedule():
@@ -78,7 +83,7 @@ def dc_figures(corner, name="pump_dc"):
     """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
     wave = f"{name}.txt"
     params, windows, starts = dc_schedule()
-    echoed = ngspice.values(ngspice.run_deck(corner, "pump_dc.sp", name, params, {"wave": wave}))
+    echoed = ngspice.values(ngspice.run_deck(corner, "pump_dc.sp", name, params, {"wave": wave}, bias_start(corner)))
     for key, value in starts.items():
         if key not in echoed:
             raise BenchError(f"deck {name} did not echo {key}")
@@ -214,7 +219,8 @@ def lock_run(corner, name, delay):
     """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs)."""
     wave = f"{name}.txt"
     ngspice.run_deck(corner, "pump_lock.sp", name,
-                     {"delay": delay, "code": LOOP_CODE, "f_ref": F_REF, "cycles": LOCK_CYCLES}, {"wave": wave})
+                     {"delay": delay, "code": LOOP_CODE, "f_ref": F_REF, "cycles": LOCK_CYCLES}, {"wave": wave},
+                     bias_start(corner))
     data = waves.read(corner.folder / wave)
     time = data["time"]
     amplitude = pump_measure.fundamental(time, data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
@@ -248,7 +254,8 @@ def pfd_pump_balance(corner, first, first_run):
 def restart(corner):
     """Time from pump_en's rise at mid-rail until the slower of the up and down sources holds 90% of its current."""
     wave = "pump_restart.txt"
-    ngspice.run_deck(corner, "pump_restart.sp", "pump_restart", {"code": LOOP_CODE}, {"wave": wave})
+    ngspice.run_deck(corner, "pump_restart.sp", "pump_restart", {"code": LOOP_CODE}, {"wave": wave},
+                     bias_start(corner))
     data = waves.read(corner.folder / wave)
     enable = waves.crossings(data["time"], data["v(pump_en)"], corner.vdd / 2)
     if enable.size != 1:
@@ -262,7 +269,6 @@ def restart(corner):
 
 def oscillator_gain(corner):
     """Kvco_p in Hz/V at vcm and the integral unit in Hz, from the ring's own runs in the band that holds 6.0 GHz."""
-    from bench import ring
     found = ring.find_codes(corner, 6.0e9, name="pump_find")
     codes = ring.Codes(found["coarse"], found["fine"], found["integ"])
     gain = ring.kvco(corner, codes, name="pump_kvco")

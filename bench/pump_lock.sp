@@ -88,6 +88,9 @@ Cw_pump_cal pump_cal vss {wire_ff*cap_scale*1f}
 Cw_pfd_rst pfd_rst vss {wire_ff*cap_scale*1f}
 Cw_pfd_rst_source pfd_rst_source vss {wire_ff*cap_scale*1f}
 
+* BIAS START
+* END BIAS START
+
 * Ceilings of 5 and 3 ps lost the time step at a clock edge, and 1 ps runs clean. xmu=0.45 adds a little
 * damping to trap, without which a search run at the fast corner stopped at an edge. A 10 GOhm shunt on every
 * node lets the operating point solve with the latches of the PFD and BBPD.

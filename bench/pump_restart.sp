@@ -62,6 +62,9 @@ Cw_pump_en pump_en vss {wire_ff*cap_scale*1f}
 Cw_pump_en_source pump_en_source vss {wire_ff*cap_scale*1f}
 Cw_pump_cal pump_cal vss {wire_ff*cap_scale*1f}
 
+* BIAS START
+* END BIAS START
+
 .options method=trap xmu=0.45 rshunt=1e10
 .control
 set wave = pump_restart.txt

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bench import div, ngspice, pump, waves
+from bench import div, ngspice, pump, ring, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -21,6 +21,14 @@ def corner(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bbpd vdd vss ref div late\nNtail late ref vss vss nmos_lvt l=20n nfin=8\n.ends bbpd\n")
     return ngspice.Corner("tt", "tt", VDD, 25.0, 1.0, 1.0, 0.15, header, netlist, tmp_path)
+
+
+@pytest.fixture(autouse=True)
+def bias_levels(monkeypatch):
+    """Levels of the bias cell at tt, as bias_point would find them, so that no deck runs for them."""
+    levels = {"vcm": 0.358, "ibias": 0.39, "vstn": 0.436, "xbias.ngate": 0.35, "xbias.pptat": 0.434}
+    monkeypatch.setattr(ring, "bias_points", {("tt", 25.0): levels})
+    return levels
 
 
 @pytest.fixture
@@ -160,6 +168,9 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     assert param_lines(decks["pump_dc"])["level5"] == "0.55"
     assert param_lines(decks["lock"])["delay"] == "2.5e-12"
     assert param_lines(decks["pump_restart"])["code"] == str(pump.LOOP_CODE)
+    for name in ("pump_dc", "lock", "pump_restart"):
+        section = decks[name].split("* BIAS START\n")[1].split("* END BIAS START")[0]
+        assert section.startswith(".nodeset ") and "v(vcm)=0.358 " in section and "v(xbias.ngate)=0.35 " in section
     search = decks["search_0"]
     assert "Xbbpd0 vdd vss ref0 div0 late0 bbpd\n" in search
     assert f"search_lane delay={{{pump.SEARCH_LOW!r}}}" in search

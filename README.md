@@ -96,7 +96,7 @@ The div and pump benches keep their circuits in plain ngspice decks in bench/ (d
     cd build/div/spec/div/tt
     SPICE_USERINIT_DIR=../../../spice ngspice -b ../../../../../bench/div_count.sp
 
-The bench writes each run's deck into the same folder under the run's name (count_6p5_3.sp, for example), with absolute includes and its own values in place, and that copy can be run again the same way. By hand, the search deck holds the nominal BBPD alone. In the bench, its lanes section gets one lane for each BBPD still under search, and the mismatch seeds' copies of the cell are generated.
+The bench writes each run's deck into the same folder under the run's name (count_6p5_3.sp, for example), with absolute includes and its own values in place, and that copy can be run again the same way. By hand, the search deck holds the nominal BBPD alone. In the bench, its lanes section gets one lane for each BBPD still under search, and the mismatch seeds' copies of the cell are generated. The bias start section of the dc, lock and restart decks is empty by hand, and the bench fills it with .nodeset lines that start the bias cell from the levels of its own operating point.
 
 ## Layout
 
