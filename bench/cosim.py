@@ -18,7 +18,7 @@ SOURCE_RESISTANCE = "2k"
 
 # Bit order of the harness ports, most significant first as d_cosim lists them
 INTEG = [f"integ{k}" for k in range(63, -1, -1)]
-CODES = ["coarse2", "coarse1", "coarse0", "fine3", "fine2", "fine1", "fine0", "icp3", "icp2", "icp1", "icp0",
+CODES = ["stn_settle", "coarse2", "coarse1", "coarse0", "fine3", "fine2", "fine1", "fine0", "icp3", "icp2", "icp1", "icp0",
          "pump_en", "pump_cal", "ratio1", "ratio0", "div_rst", "pfd_rst"]
 ACCUMULATOR_BITS = 18
 
@@ -60,7 +60,8 @@ class Preset:
         units = int(self.accumulator)
         integ = {f"integ{k}": int(k < units) for k in range(64)}
         held = int(self.release_ps > 0)
-        word = (self.coarse << 14) | (self.fine << 10) | (self.icp << 6) | (1 << 5) | (self.ratio << 2) | (held << 1) | held
+        # stn_settle: the logic keeps the settle switch closed for 1024 cycles after reset and manual start
+        word = (1 << 17) | (self.coarse << 14) | (self.fine << 10) | (self.icp << 6) | (1 << 5) | (self.ratio << 2) | (held << 1) | held
         codes = {name: (word >> (len(CODES) - 1 - k)) & 1 for k, name in enumerate(CODES)}
         return integ | codes
 
@@ -95,18 +96,20 @@ def build(folder):
     return folder / PROGRAM
 
 
-def driven(pfd_rst=False):
-    """Analog nets that the logic drives through bridges; pfd_rst only where the top has that port."""
-    return INTEG + (CODES if pfd_rst else [net for net in CODES if net != "pfd_rst"])
+def driven(pfd_rst=False, stn_settle=False):
+    """Analog nets that the logic drives through bridges; pfd_rst and stn_settle only where the top has
+    those ports."""
+    left_out = {net for net, bridged in (("pfd_rst", pfd_rst), ("stn_settle", stn_settle)) if not bridged}
+    return INTEG + [net for net in CODES if net not in left_out]
 
 
 def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk="ref_clk", bb_late="bb_late",
-            fdiv="fdiv", pfd_rst=False):
+            fdiv="fdiv", pfd_rst=False, stn_settle=False):
     """Build the logic and return the deck lines that place it between the analog nets.
 
     ngspice lowers the case of every path in sim_args, so the program and the trace are named
-    relative to folder, and the deck must run there (bench.ngspice.run does). Without pfd_rst the
-    harness still drives that bit, on a digital net that no bridge takes to the analog side.
+    relative to folder, and the deck must run there (bench.ngspice.run does). Without pfd_rst or
+    stn_settle the harness still drives that bit, on a digital net that no bridge takes to the analog side.
     """
     if not re.fullmatch(r"[a-z0-9_.]+", trace):
         raise BenchError(f"trace name {trace!r} must be a plain lower-case file name")
@@ -123,7 +126,7 @@ def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk=
     arguments += [f"+mask_{port}:{int(bits, 2):x}" for port, bits in mask.items()]
 
     outputs = INTEG + CODES
-    bridged = driven(pfd_rst)
+    bridged = driven(pfd_rst, stn_settle)
     digital = [f"{'~' if levels[net] else ''}{name}_d_{net}" for net in outputs]
     debug = [f"{name}_accumulator{k}" for k in range(ACCUMULATOR_BITS - 1, -1, -1)]
     inputs = [ref_clk, bb_late, fdiv]

@@ -21,14 +21,14 @@ module loop_top;
   logic [1:0]  ratio;
   logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
-  logic        reg_we, lock, lol, noise_en;
+  logic        reg_we, lock, lol, stn_settle, noise_en;
   real         temperature;
 
   anktune_ctrl ctrl (
     .ref_clk, .fdiv, .bb_late, .rst_n,
     .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .lock, .lol
+    .lock, .lol, .stn_settle
   );
 
   anktune_model model (

@@ -21,7 +21,8 @@ module anktune_ctrl (
   output logic [15:0] reg_rdata,
 
   output logic        lock,
-  output logic        lol
+  output logic        lol,
+  output logic        stn_settle
 );
 
   // REGISTER ADDRESSES
@@ -72,6 +73,7 @@ module anktune_ctrl (
   localparam logic [12:0] ACQUIRE_CYCLES = 13'd128;
   localparam logic [12:0] MANUAL_HOLD    = 13'd4;
   localparam logic [3:0]  CORRECTION_WINDOWS = 4'd15;
+  localparam logic [10:0] SETTLE_CYCLES  = 11'd1024;  // 4 us, 16 closed-switch time constants at slow
 
   // Limit on KI x unit count for the integral zero at fc/12, per 1/16 ps of jitter, in units
   // of 2^-16: 4 pi^2 (sigma/2) fc^2 64512 / (12 sqrt(2/pi) fref) with fc = 6.0 MHz.
@@ -1082,6 +1084,30 @@ module anktune_ctrl (
 
   assign pfd_rst = !pfd_release;
 
+  // STARVING BIAS SETTLE SWITCH
+  // Opened, the ring's vstn filter takes about 100 us to settle. Its switch is therefore closed from reset
+  // until the loop tracks, and again for SETTLE_CYCLES after a coarse change, which loads the filter with
+  // the new legs' footer gates.
+  logic        settle_hold;
+  logic [2:0]  coarse_before;
+  logic [10:0] settle_left;
+
+  assign settle_hold = !(state == MANUAL || state == TRACK) || coarse != coarse_before;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      coarse_before <= 3'd4;
+      settle_left   <= SETTLE_CYCLES;
+      stn_settle    <= 1'b1;
+    end else begin
+      coarse_before <= coarse;
+      if (settle_hold)
+        settle_left <= SETTLE_CYCLES;
+      else if (settle_left != 11'd0)
+        settle_left <= settle_left - 11'd1;
+      stn_settle <= settle_hold || settle_left != 11'd0;
+    end
+
   // REGISTER READ
   logic        carry_address;
   logic [15:0] carry_read, accumulator_read, shift_read;
@@ -1097,7 +1123,7 @@ module anktune_ctrl (
     else
       case (reg_addr)
         CONTROL:     reg_rdata = {7'd0, fast_shift, ratio_request, manual, 1'b0, enable};
-        STATUS:      reg_rdata = {6'd0, fail_cause, pinned, cal_fail, lol, lock, state};
+        STATUS:      reg_rdata = {5'd0, stn_settle, fail_cause, pinned, cal_fail, lol, lock, state};
         BAND:        reg_rdata = {9'd0, fine, coarse};
         TRIM:        reg_rdata = {12'd0, icp};
         STEP:        reg_rdata = common_step;

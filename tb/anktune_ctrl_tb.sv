@@ -10,7 +10,7 @@ module anktune_ctrl_tb;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
@@ -110,6 +110,18 @@ module anktune_ctrl_tb;
   int taken;
   real expected_step, carry_before, target_value;
 
+  // The settle switch must be closed in every state but manual and tracking. The output is registered, so
+  // it follows a change of state one cycle later.
+  logic [3:0] state_before = 4'd0;
+  int settle_open_early = 0;
+
+  always @(posedge ref_clk) begin
+    if (rst_n === 1'b1 && !stn_settle && dut.state != 4'd1 && dut.state != 4'd11 && state_before != 4'd1
+        && state_before != 4'd11)
+      settle_open_early++;
+    state_before <= dut.state;
+  end
+
   initial begin
     // RESET VALUES
     #100 rst_n = 1'b0;
@@ -117,7 +129,7 @@ module anktune_ctrl_tb;
     read(CONTROL);
     check(data == control(4, 2), "control resets to the fast shift 4 and M = 12");
     read(STATUS);
-    check(data == 16'd0, "status resets idle");
+    check(data == 16'h0400 && stn_settle, "status resets idle with the settle switch closed");
     read(BAND);
     check(data == 16'((8 << 3) | 4), "band resets to coarse 4, fine 8");
     read(TRIM);
@@ -154,7 +166,7 @@ module anktune_ctrl_tb;
     write(CONTROL, ENABLE | control(4, 1));
     cycles(2);
     read(STATUS);
-    check(!pump_en && div_rst && pfd_rst && data == 16'd0 && ratio == 2'd1, "enable without start stays idle");
+    check(!pump_en && div_rst && pfd_rst && data == 16'h0400 && ratio == 2'd1, "enable without start stays idle");
 
     // MANUAL CLOSED LOOP
     bench_late = 1'b0;
@@ -249,6 +261,7 @@ module anktune_ctrl_tb;
     cycles(4500);
     read(STATUS);
     check(fine == 4'(taken - 1) && lock && !lol, $sformatf("fine %0d to %0d under drift, lock held", taken, fine));
+    check(!stn_settle && !data[10], "settle switch open in tracking");
     read(CARRY + 5'(fine));
     $display("carry %0d step %0.3f codes, %0.3f before the step", fine, data / 1024.0, carry_before);
     check($abs(data / 1024.0 - expected_step) < 0.3 && $abs(data / 1024.0 - expected_step) < $abs(carry_before - expected_step),
@@ -319,6 +332,24 @@ module anktune_ctrl_tb;
           "a target above 4096 trims within one step");
     loop.ical = 0.623e-6;
     write(TARGET, 16'h1200);
+
+    // SETTLE SWITCH
+    // A manual start from idle keeps the switch closed for 1024 cycles, then opens it
+    bench_drives = 1'b1;
+    write(CONTROL, MANUAL | control(4, 2));
+    write(BAND, 16'((8 << 3) | 4));
+    check(stn_settle, "settle switch closed while idle");
+    write(CONTROL, ENABLE | MANUAL | control(4, 2));
+    taken = 0;
+    while (stn_settle && taken < 2000) begin
+      cycles(1);
+      taken++;
+    end
+    check(taken >= 1024 && taken <= 1027, $sformatf("settle switch opens %0d cycles into the manual loop", taken));
+    read(STATUS);
+    check(!data[10] && data[3:0] == 4'(MANUAL_STATE), "status shows the settle switch open in manual mode");
+    check(settle_open_early == 0, $sformatf("settle switch open in %0d cycles of searching or calibration",
+                                            settle_open_early));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)

@@ -5,7 +5,7 @@ module cosim_harness (
   input  logic [2:0]  analog_in,     // ref_clk, bb_late, fdiv
   output logic [31:0] integ_high,    // integ[63:32]
   output logic [31:0] integ_low,     // integ[31:0]
-  output logic [16:0] codes,         // coarse, fine, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst
+  output logic [17:0] codes,         // stn_settle, coarse, fine, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst
   output logic [17:0] accumulator    // 6.12, not bridged
 );
 
@@ -23,7 +23,7 @@ module cosim_harness (
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
@@ -46,7 +46,8 @@ module cosim_harness (
     .reg_we    (1'b0),
     .reg_rdata (reg_rdata),
     .lock      (lock),
-    .lol       (lol)
+    .lol       (lol),
+    .stn_settle(stn_settle)
   );
 
   // OUTPUTS
@@ -54,8 +55,8 @@ module cosim_harness (
   // the bits whose preset is 1 and the harness sends each bit XOR its preset, so the
   // analog nodes hold the preset codes from the operating point onwards.
   logic [31:0] mask_high, mask_low;
-  logic [16:0] mask_codes;
-  logic [16:0] code_bits;
+  logic [17:0] mask_codes;
+  logic [17:0] code_bits;
   logic [6:0]  units;
 
   // DIVIDER START
@@ -66,7 +67,7 @@ module cosim_harness (
   logic        divider_hold = 1'b0, pfd_hold = 1'b0;
   integer      release_ps = 0;
 
-  assign code_bits   = {coarse, fine, icp, pump_en, pump_cal, ratio, div_rst | divider_hold, pfd_rst | pfd_hold};
+  assign code_bits   = {stn_settle, coarse, fine, icp, pump_en, pump_cal, ratio, div_rst | divider_hold, pfd_rst | pfd_hold};
   assign units       = 7'($countones(integ));
   assign integ_high  = integ[63:32] ^ mask_high;
   assign integ_low   = integ[31:0] ^ mask_low;

@@ -19,7 +19,7 @@ module logic_bench;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
@@ -39,7 +39,7 @@ module logic_bench;
     .ref_clk, .fdiv, .bb_late, .rst_n,
     .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .lock, .lol
+    .lock, .lol, .stn_settle
   );
 
   anktune_model model (

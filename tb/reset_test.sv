@@ -3,7 +3,7 @@
 // Reset test of anktune_ctrl that fails on any unknown output bit.
 module reset_test;
 
-  localparam int OUTPUT_BITS = 83;
+  localparam int OUTPUT_BITS = 84;
   localparam int READ_BITS = 32 * 16;
 
   logic        ref_clk = 1'b0, fdiv = 1'b0, bb_late = 1'b0, rst_n;
@@ -13,14 +13,14 @@ module reset_test;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
   anktune_ctrl dut (.*);
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {coarse, fine, integ, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst, lock, lol};
+  assign outputs = {coarse, fine, integ, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst, lock, lol, stn_settle};
 
   logic [OUTPUT_BITS+READ_BITS-1:0] unknown = '0;
 

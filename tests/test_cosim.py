@@ -120,7 +120,7 @@ def test_a_reference_high_at_the_operating_point_loses_no_edge(tmp_path):
 
 def test_a_wrong_preset_mask_stops_the_deck(tmp_path):
     preset = cosim.Preset(coarse=2, fine=5, accumulator=10.0, icp=8)
-    right = f"+mask_codes:{(2 << 14 | 5 << 10 | 8 << 6 | 1 << 5 | 2 << 2):x}"
+    right = f"+mask_codes:{(1 << 17 | 2 << 14 | 5 << 10 | 8 << 6 | 1 << 5 | 2 << 2):x}"
 
     def wrong(lines):
         assert right in lines
@@ -138,6 +138,7 @@ def test_preset_levels_known_answer():
     assert [levels[f"icp{k}"] for k in range(4)] == [1, 1, 0, 0]
     assert [levels["ratio0"], levels["ratio1"]] == [1, 0]
     assert (levels["pump_en"], levels["pump_cal"], levels["div_rst"], levels["pfd_rst"]) == (1, 0, 0, 0)
+    assert levels["stn_settle"] == 1
     held = cosim.Preset(coarse=5, fine=12, accumulator=2.5, icp=3, ratio=1, release_ps=500).levels()
     assert (held["div_rst"], held["pfd_rst"]) == (1, 1)
 
@@ -209,6 +210,29 @@ def test_pfd_is_held_past_release_until_a_falling_reference_edge_after_fdiv(tmp_
     assert after < 0.05 * VDD
     start, running = pfd_rst_level(tmp_path, 0, 2e-9)
     assert start < 0.05 * VDD and running < 0.05 * VDD
+
+
+def test_settle_switch_is_bridged_closed_only_where_asked(tmp_path):
+    preset = cosim.Preset(coarse=2, fine=7, accumulator=30.0, icp=8)
+    assert "stn_settle" not in cosim.driven(pfd_rst=True)
+    assert cosim.driven(stn_settle=True)[64] == "stn_settle"
+    body = f"""vref ref_source 0 pulse(0 {VDD} 1n 20p 20p 1.98n {PERIOD})
+rref ref_source ref_clk 2k
+vlate late_source 0 0
+rlate late_source bb_late 2k
+vdiv div_source 0 pulse(0 {VDD} 1.1n 20p 20p 1.98n {PERIOD})
+rdiv div_source fdiv 2k
+{cosim.netlist(tmp_path, preset, VDD, stn_settle=True)}
+.control
+tran 20p 10n
+meas tran settle_start find v(stn_settle) at=1p
+meas tran settle_end find v(stn_settle) at=9.99n
+.endc
+"""
+    log = ngspice.run(corner(tmp_path), "cosim_settle", body, timeout=120)
+    cosim.read_run(tmp_path, log)
+    levels = ngspice.values(log)
+    assert levels["settle_start"] > 0.95 * VDD and levels["settle_end"] > 0.95 * VDD
 
 
 def test_logic_ahead_is_counted_and_a_dropped_event_fails(tmp_path):

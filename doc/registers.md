@@ -19,6 +19,7 @@ Band, trim, step and accumulator writes are presets. While calibration runs they
 | 1 | cal_fail | 6 | 0 | read | calibration failed; cleared by the next start |
 | 1 | pinned | 7 | 0 | read | accumulator at a rail with no fine band left in that direction (or band stepping held) |
 | 1 | fail_cause | 9:8 | 0 | read | 1 target outside every band, 2 no fdiv edges, 3 trim out of range |
+| 1 | stn_settle | 10 | 1 | read | the settle switch of the ring's vstn filter is closed, as on the stn_settle output |
 | 2 | coarse | 2:0 | 4 | read, write with the loop open | coarse legs |
 | 2 | fine | 6:3 | 8 | read, write with the loop open | fine bank |
 | 3 | icp | 3:0 | 8 | read, write outside calibration | pump trim, Icp = (6 + icp) trim steps |
@@ -58,6 +59,8 @@ Addresses 13 to 15 and 31 read 0 and ignore writes.
 | 12 | cal_fail | dividers and PFD held, pump off, lol set |
 
 cal_fail, lol and the pump follow one cycle after the state field changes to 12.
+
+The settle switch (stn_settle) is closed in every state but manual and tracking. It opens 1024 cycles (4.1 us) after the sequencer enters either of them, and a coarse change closes it again for as long.
 
 ## Trim rule
 

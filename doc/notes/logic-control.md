@@ -73,9 +73,17 @@ Each ends with the dividers and the PFD held, the pump and pump_cal off, cal_fai
 
 The ratio register reaches the dividers only while div_rst is 1. A ratio write while the loop runs holds the dividers at once. In automatic mode the cold start runs again, and in manual mode the loop closes again on its presets after a hold of four cycles.
 
+## Settle switch of the starving bias
+
+The ring's vstn filter (1 MOhm and 100 pF) takes about 100 us to settle, so a switch across its resistor (ring_vco port stn_settle, high to close) brings it back to the settling of the older 20 kOhm, 10 pF filter whenever codes move. The logic closes it from reset, in idle and cal_fail, and through every step of the cold start up to the end of the step measurement. It opens 1024 cycles after the sequencer enters tracking or manual mode. A coarse code that changes in any state closes it again and restarts the count, because the footer gates of a new leg take their charge from the filter capacitor.
+
+Closed, the filter settled from a 136 mV step to within 0.1 mV in 1.09 us at tt, 1.81 us at slow and 0.60 us at fast. Between 1 and 0.1 mV its time constant was 0.15, 0.25 and 0.08 us. The 1024 cycles (4.1 us) are 16 of those time constants at slow, enough to settle from 0 V to within 10 uV. These are scratch transients on the schematic of the bias cell and ring_vco, with the ring nodes held. A coarse step from 3 to 4 dipped vstn_quiet by 0.04 mV at tt and slow, and by less than 1 uV at fast.
+
+The output is registered, so it follows a change of state one cycle later. The unit bench checks it under reset, in tracking, through every cold start, and the 1024 cycles after a manual start. The loop model takes vstn as settled. The switch is closed whenever the search moves codes, and once it opens only the leakage across the resistor is left to settle, below 0.3 mV (about 1.5 MHz at slow), which the loop tracks like a slow drift.
+
 ## Manual mode
 
-Manual mode closes the loop on the band, trim, step and accumulator registers and runs no calibration. It tracks at the tracking shift in use, detects lock and sets lol, and neither corrects steps nor pulls. The transistor loop run uses it through the co-simulation harness (tb/cosim_harness.sv), which loads the preset by backdoor at time 0. The harness drives pfd_rst as the least significant bit of its codes, and holds it with the dividers until the first fdiv edge after +release:, then releases it on a falling reference edge. bench/cosim.py bridges pfd_rst to the analog top only with pfd_rst=True. Without it the bit stays on a digital net, so a deck whose top has no pfd_rst port still runs.
+Manual mode closes the loop on the band, trim, step and accumulator registers and runs no calibration. It tracks at the tracking shift in use, detects lock and sets lol, and neither corrects steps nor pulls. The transistor loop run uses it through the co-simulation harness (tb/cosim_harness.sv), which loads the preset by backdoor at time 0. The harness drives stn_settle as the most significant bit of its codes and pfd_rst as the least significant, and holds pfd_rst with the dividers until the first fdiv edge after +release:, then releases it on a falling reference edge. bench/cosim.py bridges pfd_rst and stn_settle to the analog top only with pfd_rst=True and stn_settle=True. Without them the bits stay on digital nets, so a deck whose top has neither port still runs. The harness starts from reset, so stn_settle stays high for the first 1024 cycles, longer than any transistor loop run.
 
 ## Integral path
 
@@ -91,11 +99,11 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 |---|---|---|
 | Verilator --lint-only -Wall, Yosys read_slang with check -assert | tb/build.sh lint | clean |
 | integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
-| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 48 passed, 0 failed |
+| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 53 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
 | Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
-| Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
+| Co-simulation in ngspice | tests/test_cosim.py | 13 passed |
 
 All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 4.0 ps after the step.
 
