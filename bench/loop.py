@@ -64,7 +64,7 @@ retries = 0
 RELEASE_PS = 1000
 
 TOP = ("vdd vss ref_in clk_out ref_clk fdiv bb_late coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3 "
-       + " ".join(f"integ{k}" for k in range(64)) + " icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst")
+       + " ".join(f"integ{k}" for k in range(64)) + " icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst stn_settle")
 
 
 class StepLost(BenchError):
@@ -80,6 +80,8 @@ def fixed_codes(coarse, fine, units, pump_en):
     # dividers held in reset, as the logic holds them while the loop is open: in reset they have one
     # operating point, where a free Johnson counter at -40 C gives ngspice none
     bits |= {"pump_en": pump_en, "pump_cal": 0, "ratio0": 0, "ratio1": 1, "div_rst": 1, "pfd_rst": 1}
+    # the settle switch closed, as the logic holds it through the first 1024 cycles of the loop run
+    bits["stn_settle"] = 1
     return "\n".join(f"Rcode_{net} {net} {'vdd' if bit else 'vss'} 2k" for net, bit in bits.items())
 
 
@@ -211,7 +213,7 @@ def pfd_reset(release=None):
 def loop_run(corner, preset, ref_delay, stop, name, numerics, starts=START_LEVELS):
     """The deck with the logic co-simulated; the logic holds the PFD until the dividers run."""
     probes = ["v(ref_clk)", "v(fdiv)", "v(clk_out)", "v(xdut.vprop)", "v(xdut.xring.vtune)", "isupply"]
-    drivers = cosim.netlist(corner.folder, preset, corner.vdd, pfd_rst=True)
+    drivers = cosim.netlist(corner.folder, preset, corner.vdd, pfd_rst=True, stn_settle=True)
     body = deck(drivers, corner.vdd, ref_delay, stop, probes)
     log, data, start = run(corner, name, body, probes, numerics, starts)
     trace = cosim.read_run(corner.folder, log)

@@ -74,7 +74,8 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
 
     The bias cell feeds the ring's starving bias and the idle charge pump, whose R and C2 hang vprop from
     vcm. p1 drives out_buffer into 50 fF and p2 the divide-by-2. Code and pump pins sit at the rails
-    through 2 kOhm, as the logic's bridges and the idle PFD hold them. The ring has its own supply,
+    through 2 kOhm, as the logic's bridges and the idle PFD hold them, and the vstn filter's settle switch is
+    open, as in tracking. The ring has its own supply,
     Vring, to read its current. kicks maps a ring node to the PWL points of its kick current. The offsets
     are DC sources in series with vstn and with vcm, for the gain runs. With counter, div2 drives the
     modulus counter at M = 12 in place of its gate load, and the caller drives div_rst.
@@ -89,7 +90,8 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
              f"Vstn_offset{s} vstn{s} vstn_bias{s} {vstn_offset:.6g}",
              f"Vcm_offset{s} vcm_pump{s} vcm{s} {vcm_offset:.6g}",
              f"Xpump{s} vdd vss {pump} ibias{s} vcm_pump{s} vprop{s} charge_pump",
-             f"Xring{s} vdd_ring{s} vss vprop{s} vstn{s} {ring_pins} p1{s} p2{s} p3{s} ring_vco",
+             f"Xring{s} vdd_ring{s} vss vprop{s} vstn{s} stn_settle{s} {ring_pins} p1{s} p2{s} p3{s} ring_vco",
+             f"Rcode_stn_settle{s} stn_settle{s} vss 2k",
              f"Xout{s} vdd vss p1{s} clk_out{s} out_buffer",
              f"Cload{s} clk_out{s} vss 50f",
              f"Xdiv{s} vdd vss p2{s} div_rst{s} half{s} div2"]
@@ -242,7 +244,8 @@ def frozen_ring_deck(codes, levels, name):
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              "* FROZEN SLOW NODES", f"Vvstn vstn 0 {levels['vstn']:.6g} ac 1", f"Vvprop vprop 0 {levels['vprop']:.6g}",
              "", "* RING AND LOADS",
-             f"Xring vdd vss vprop vstn {' '.join(Codes(0, 0, 0).pins())} p1 p2 p3 ring_vco",
+             f"Xring vdd vss vprop vstn stn_settle {' '.join(Codes(0, 0, 0).pins())} p1 p2 p3 ring_vco",
+             "* the settle switch open, as in tracking", "Rcode_stn_settle stn_settle vss 2k",
              "Xout vdd vss p1 clk_out out_buffer", "Cload clk_out vss 50f",
              "* div2 in reset has one operating point, and its tap inverter loads p2 alike either way",
              "Rreset div_rst vdd 2k", "Xdiv vdd vss p2 div_rst half div2", "Chalf half vss 1f"]
@@ -337,12 +340,16 @@ def tune_groups(devices):
     return groups
 
 
+# the ring's vstn filter: its resistor and the settle switch across it
+FILTER_DEVICES = ("r.xring.rstn", "n.xring.nsettle_n", "n.xring.nsettle_p")
+
+
 def stn_groups(devices):
-    """{source: PSD} of the noise voltage at vstn_quiet: the ring's filter resistor and the bias cell with
-    the rest."""
+    """{source: PSD} of the noise voltage at vstn_quiet: the ring's filter resistor with its settle switch,
+    and the bias cell with the rest."""
     groups = {}
     for device, psd in devices.items():
-        group = "vstn filter" if device == "r.xring.rstn" else "vstn bias"
+        group = "vstn filter" if device in FILTER_DEVICES else "vstn bias"
         groups[group] = groups.get(group, 0) + psd
     if "vstn filter" not in groups:
         raise BenchError("no noise of the ring's vstn filter resistor r.xring.rstn")

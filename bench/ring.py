@@ -106,7 +106,7 @@ def bias_point(corner, temp=None):
 
 
 def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p1", "clk_out"), offsets=(0.0, 0.0),
-              bias=None):
+              bias=None, settle_closed=False):
     """Circuit lines of the ring with its loop loads: out_buffer with 50 fF on p1 and div2 on p2.
 
     Code pins sit at the rails through 2 kOhm, as the logic's bridges drive them. The bias cell drives vstn,
@@ -117,7 +117,8 @@ def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p
     devices' internal nodes, which the run starts at zero. The probes are written to
     the file wave, and the ring's supply current is averaged from settled to stop. vprop and the divider
     node start at their DC values less offsets (volts), which cancel the jump that the varactors' charge
-    gives them when the ring starts.
+    gives them when the ring starts. settle_closed closes the vstn filter's settle switch, as the logic does
+    while it searches the bands. Open, the filter node holds its start for far longer than a run.
     """
     if bias is None:
         raise BenchError("ring_body needs the bias cell's levels")
@@ -133,8 +134,9 @@ def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p
               "* CODES"]
     for pin, bit in codes.pins().items():
         lines.append(f"Rcode_{pin} {pin} {'vdd' if bit else 'vss'} 2k")
+    lines += [f"Rcode_stn_settle stn_settle {'vdd' if settle_closed else 'vss'} 2k"]
     lines += ["", "* RING AND LOADS",
-              f"Xring vdd_ring vss vprop vstn {ring_pins()} p1 p2 p3 ring_vco",
+              f"Xring vdd_ring vss vprop vstn stn_settle {ring_pins()} p1 p2 p3 ring_vco",
               "Xout vdd vss p1 clk_out out_buffer", "Cload clk_out vss 50f",
               "Rreset div_rst vss 2k", "Xdiv vdd vss p2 div_rst half div2",
               "* the modulus counter's clock input stands in as its gate load", "Chalf half vss 1f",
@@ -157,7 +159,7 @@ def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
+def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle_closed=False):
     """One ring run: the frequency at p1, the ring's own power, and the duty cycle and slower edge at clk_out.
 
     vprop is in volts, or None for the bias cell's vcm level at this temperature. The step gives 50 points a cycle at the guessed frequency, and never more than MAX_STEP. The first two
@@ -165,6 +167,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
     div2 on p2 makes odd and even periods differ slightly. The run is repeated if the ring turns out much
     faster or slower than the guess, or if vprop or the divider node averaged more than START_TOLERANCE away
     from its DC value over those periods; the second case also corrects the start for later runs.
+    settle_closed closes the vstn filter's settle switch.
     """
     global runs
     vdd = corner.vdd
@@ -185,7 +188,8 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
         try:
             runs += 1
             log = ngspice.run(corner, name, ring_body(codes, vprop, stop, step, wave.name, 2 / guess,
-                                                      probes=probes, offsets=offsets, bias=bias), temp=temp)
+                                                      probes=probes, offsets=offsets, bias=bias,
+                                                      settle_closed=settle_closed), temp=temp)
         except BenchError as error:
             if "Timestep too small" not in str(error):
                 raise
@@ -193,7 +197,8 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
             runs += 1
             wave = corner.folder / f"{name}_fine.txt"
             log = ngspice.run(corner, f"{name}_fine", ring_body(codes, vprop, stop, step / 2, wave.name, 2 / guess,
-                                                                probes=probes, offsets=offsets, bias=bias),
+                                                                probes=probes, offsets=offsets, bias=bias,
+                                                                settle_closed=settle_closed),
                               temp=temp)
         data = waves.read(wave)
         edges = waves.crossings(data["time"], data["v(p1)"], vdd / 2)[2:]
@@ -226,12 +231,13 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9):
     return Run(codes, level, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
 
 
-def frequency(corner, coarse, fine, integ, vprop=None, name="ring", temp=None, guess=6.0e9):
+def frequency(corner, coarse, fine, integ, vprop=None, name="ring", temp=None, guess=6.0e9, settle_closed=False):
     """Output frequency in Hz of the ring at these codes, integ being the number of integral units on.
 
     vprop None takes the bias cell's vcm.
     """
-    return measure(corner, Codes(coarse, fine, integ), vprop, name, temp, guess=guess).frequency
+    return measure(corner, Codes(coarse, fine, integ), vprop, name, temp, guess=guess,
+                   settle_closed=settle_closed).frequency
 
 
 def kvco(corner, codes, vcm=VCM, delta=0.05, name="kvco"):
@@ -266,7 +272,8 @@ def find_codes(corner, target_hz, vprop=None, name="find"):
     """Codes that put the ring on target_hz at vprop, as the band search would.
 
     Coarse is chosen with fine and integral at mid code, then fine with integral at mid code, then the
-    integral count, which is interpolated between the two whole counts around the target. Returns a dict with
+    integral count, which is interpolated between the two whole counts around the target. The settle switch is
+    closed in every run, as the logic closes it while it searches. Returns a dict with
     coarse, fine, integ (whole units on), fraction (share of time the next unit is on) and the two measured
     frequencies around the target.
     """
@@ -274,7 +281,8 @@ def find_codes(corner, target_hz, vprop=None, name="find"):
 
     def probe(coarse, fine, integ):
         count[0] += 1
-        return frequency(corner, coarse, fine, integ, vprop, f"{name}_{count[0]}", guess=target_hz)
+        return frequency(corner, coarse, fine, integ, vprop, f"{name}_{count[0]}", guess=target_hz,
+                         settle_closed=True)
 
     coarse, _ = _nearest(target_hz, lambda c: probe(c, FINE_MID, INTEG_MID), 0, COARSE_CODES - 1)
     fine, at_mid = _nearest(target_hz, lambda k: probe(coarse, k, INTEG_MID), 0, FINE_CODES - 1)

@@ -4,7 +4,7 @@
 + integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
 + integ32 integ33 integ34 integ35 integ36 integ37 integ38 integ39 integ40 integ41 integ42 integ43 integ44 integ45 integ46 integ47
 + integ48 integ49 integ50 integ51 integ52 integ53 integ54 integ55 integ56 integ57 integ58 integ59 integ60 integ61 integ62 integ63
-+ icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst
++ icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst stn_settle
 
 * REFERENCE BUFFER
 * two kit inverters keep the pad edge off the PFD and BBPD inputs
@@ -18,7 +18,7 @@ Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop
 Xbbpd vdd vss ref_clk fdiv bb_late bbpd
 
 * OSCILLATOR
-Xring vdd vss vprop vstn coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
+Xring vdd vss vprop vstn stn_settle coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
 + integ0 integ1 integ2 integ3 integ4 integ5 integ6 integ7 integ8 integ9 integ10 integ11 integ12 integ13 integ14 integ15
 + integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
 + integ32 integ33 integ34 integ35 integ36 integ37 integ38 integ39 integ40 integ41 integ42 integ43 integ44 integ45 integ46 integ47
@@ -127,4 +127,5 @@ Cw_ratio0 ratio0 vss {wire_ff*cap_scale*1f}
 Cw_ratio1 ratio1 vss {wire_ff*cap_scale*1f}
 Cw_div_rst div_rst vss {wire_ff*cap_scale*1f}
 Cw_pfd_rst pfd_rst vss {wire_ff*cap_scale*1f}
+Cw_stn_settle stn_settle vss {wire_ff*cap_scale*1f}
 .ends anktune

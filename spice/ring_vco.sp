@@ -1,4 +1,4 @@
-.subckt ring_vco vdd vss vprop vstn coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
+.subckt ring_vco vdd vss vprop vstn stn_settle coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
 + integ0 integ1 integ2 integ3 integ4 integ5 integ6 integ7 integ8 integ9 integ10 integ11 integ12 integ13 integ14 integ15
 + integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
 + integ32 integ33 integ34 integ35 integ36 integ37 integ38 integ39 integ40 integ41 integ42 integ43 integ44 integ45 integ46 integ47
@@ -6,11 +6,21 @@
 + p1 p2 p3
 
 * STARVING BIAS FILTER
-* The footers set the frequency, about 17 GHz/V of vstn at 6 GHz at tt, so vstn is filtered to keep the
-* noise of the bias cell and of this resistor out of the loop band. 20 kOhm and 10 pF put the corner near
-* 800 kHz and settle within 1 us.
-Rstn vstn vstn_quiet {20k*res_scale}
-Cstn vstn_quiet vss {10p*cap_scale}
+* The footers set the frequency, 6 to 41 GHz/V of vstn at 6 GHz, so vstn is filtered to keep the noise of
+* the bias cell and of this resistor out of the loop band. 1 MOhm and 100 pF put the corner at 1.6 kHz,
+* below 10 kHz, and the resistor's own kT/C falls there too. Open, the filter settles in about 100 us.
+Rstn vstn vstn_quiet {1Meg*res_scale}
+Cstn vstn_quiet vss {100p*cap_scale}
+
+* FILTER SETTLE SWITCH
+* The logic closes it (stn_settle high) from reset through the band search and calibration, and for a few
+* microseconds after any coarse change, so that a code is never counted on a ring that is still settling.
+* 8 LVT fins give 0.7 to 1.8 kOhm at vstn's level, which puts the closed corner above 0.8 MHz at every corner.
+* Open, the pair sees only the millivolt across Rstn, and leaks far less than Rstn passes.
+Nsettle_ip stn_settle_b stn_settle vdd vdd pmos_rvt l=20n nfin=2
+Nsettle_in stn_settle_b stn_settle vss vss nmos_rvt l=20n nfin=2
+Nsettle_n vstn stn_settle vstn_quiet vss nmos_lvt l=20n nfin=12
+Nsettle_p vstn stn_settle_b vstn_quiet vdd pmos_lvt l=20n nfin=12
 
 * STAGES
 Xstage1 vdd vss vstn_quiet p1 p2 coarse0_b coarse1_b coarse2_b leg0_bias leg1_bias leg2_bias ring_stage
@@ -27,13 +37,15 @@ Ncode2_p coarse2_b coarse2 vdd vdd pmos_rvt l=20n nfin=8
 Ncode2_n coarse2_b coarse2 vss vss nmos_rvt l=20n nfin=8
 
 * LEG FOOTER BIAS
-* an asserted bit passes vstn to the leg footers' gates, a clear one grounds them
+* An asserted bit passes vstn to the leg footers' gates, a clear one grounds them. The grounding devices only
+* hold a static gate, so they are 2-fin SRAM devices of 40 nm. As 8-fin RVT devices they leaked 11 to 13 mV
+* from vstn_quiet across Rstn at 125 C while their legs were on.
 Nbias0_p leg0_bias coarse0_b vstn_quiet vdd pmos_rvt l=20n nfin=8
-Nbias0_n leg0_bias coarse0_b vss vss nmos_rvt l=20n nfin=8
+Nbias0_n leg0_bias coarse0_b vss vss nmos_sram l=40n nfin=2
 Nbias1_p leg1_bias coarse1_b vstn_quiet vdd pmos_rvt l=20n nfin=8
-Nbias1_n leg1_bias coarse1_b vss vss nmos_rvt l=20n nfin=8
+Nbias1_n leg1_bias coarse1_b vss vss nmos_sram l=40n nfin=2
 Nbias2_p leg2_bias coarse2_b vstn_quiet vdd pmos_rvt l=20n nfin=8
-Nbias2_n leg2_bias coarse2_b vss vss nmos_rvt l=20n nfin=8
+Nbias2_n leg2_bias coarse2_b vss vss nmos_sram l=40n nfin=2
 
 * PROPORTIONAL VARACTORS
 * The split varactors tune from half of vprop. Tied to vprop itself, the top of the rail-to-rail swing
@@ -163,6 +175,7 @@ Cw_p2 p2 vss {wire_ff*cap_scale*1f}
 Cw_p3 p3 vss {wire_ff*cap_scale*1f}
 Cw_vtune vtune vss {wire_ff*cap_scale*1f}
 Cw_vstn_quiet vstn_quiet vss {wire_ff*cap_scale*1f}
+Cw_stn_settle_b stn_settle_b vss {wire_ff*cap_scale*1f}
 Cw_coarse0_b coarse0_b vss {wire_ff*cap_scale*1f}
 Cw_coarse1_b coarse1_b vss {wire_ff*cap_scale*1f}
 Cw_coarse2_b coarse2_b vss {wire_ff*cap_scale*1f}

@@ -64,6 +64,15 @@ def test_stn_groups_split_the_filter_resistor_from_the_bias_cell():
     assert groups["vstn bias"] == pytest.approx(np.full(4, 3.05e-17))
 
 
+def test_stn_groups_count_the_settle_switch_with_the_filter_resistor():
+    devices = {"r.xring.rstn": np.full(4, 3e-17), "n.xring.nsettle_n": np.full(4, 4e-19),
+               "n.xring.nsettle_p": np.full(4, 2e-19), "n.xring.nsettle_in": np.full(4, 1e-19),
+               "n.xbias.nstarve_n": np.full(4, 1e-17)}
+    groups = noise.stn_groups(devices)
+    assert groups["vstn filter"] == pytest.approx(np.full(4, 3.06e-17))
+    assert groups["vstn bias"] == pytest.approx(np.full(4, 1.01e-17))
+
+
 def test_stn_groups_without_the_filter_resistor_fail():
     with pytest.raises(BenchError):
         noise.stn_groups({"m.xbias.mptat_n": np.full(4, 1e-17)})
@@ -187,3 +196,18 @@ def test_vprop_capacitance_follows_the_frequency():
 def test_vprop_capacitance_out_of_range_or_missing_fails(points):
     with pytest.raises(BenchError):
         noise.vprop_capacitance(points)
+
+
+# DECKS
+
+def test_noise_decks_hold_the_settle_switch_open():
+    codes = noise.Codes(4, 7, 32)
+    cell = noise.ring_cell("_rest", codes)
+    assert "Rcode_stn_settle_rest stn_settle_rest vss 2k" in cell
+    xring = next(line for line in cell if line.startswith("Xring"))
+    assert xring.split()[4:6] == ["vstn_rest", "stn_settle_rest"]
+    levels = {"vstn": 0.43, "vprop": 0.35, "p1": 0.1, "p2": 0.6, "p3": 0.35}
+    frozen = noise.frozen_ring_deck(codes, levels, "noise_frozen0").split("\n")
+    assert "Rcode_stn_settle stn_settle vss 2k" in frozen
+    body, _ = noise.frozen_tune_deck(codes, levels, "noise_tune0")
+    assert "Rcode_stn_settle stn_settle vss 2k" in body.split("\n")

@@ -38,3 +38,16 @@ def test_netlist_without_the_bias_cell_fails(monkeypatch, corner):
     corner.netlist.write_text(".subckt ring_stage a b\n.ends ring_stage\n")
     with pytest.raises(BenchError, match="bias cell"):
         ring.bias_point(corner)
+
+
+def test_ring_runs_drive_the_settle_switch_as_asked():
+    bias = {"vcm": 0.35, "vstn": 0.43, "ibias": 0.3}
+    codes = ring.Codes(4, 7, 32)
+    closed = ring.ring_body(codes, 0.35, 2e-9, 1e-12, bias=bias, settle_closed=True)
+    opened = ring.ring_body(codes, 0.35, 2e-9, 1e-12, bias=bias)
+    assert "Rcode_stn_settle stn_settle vdd 2k" in closed.split("\n")
+    assert "Rcode_stn_settle stn_settle vss 2k" in opened.split("\n")
+    xring = next(line for line in opened.split("\n") if line.startswith("Xring"))
+    assert xring.split()[:6] == ["Xring", "vdd_ring", "vss", "vprop", "vstn", "stn_settle"]
+    # the filter node starts at vstn's level either way
+    assert "v(xring.vstn_quiet)=0.43" in opened

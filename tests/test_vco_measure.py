@@ -358,8 +358,8 @@ def test_flat_clock_has_no_edges():
 
 def model_ring(calls):
     """A ring whose period grows linearly with coarse, fine and integral load, as the real one roughly does."""
-    def frequency(corner, coarse, fine, integ, vprop=0.35, name="ring", temp=None, guess=6e9):
-        calls.append((coarse, fine, integ))
+    def frequency(corner, coarse, fine, integ, vprop=0.35, name="ring", temp=None, guess=6e9, settle_closed=False):
+        calls.append((coarse, fine, integ, settle_closed))
         return 1.0 / (160e-12 / (1 + 0.14 * coarse) * (1 + 0.022 * fine + 0.00085 * integ))
     return frequency
 
@@ -375,6 +375,8 @@ def test_find_codes_brackets_the_target(monkeypatch):
     assert 0 <= found["fraction"] < 1 and found["runs"] == len(calls) <= 20
     # the chosen band puts the target within half a fine step of integral mid code
     assert abs(found["integ"] - 32) <= 14
+    # every run of the search has the vstn filter's settle switch closed, as the logic has
+    assert all(call[3] for call in calls)
 
 
 def test_find_codes_fails_outside_every_band(monkeypatch):

@@ -25,6 +25,7 @@ All block and loop figures below come from simulations of the schematic netlists
 | icp[3:0], pump_en, pump_cal | in | pump trim, enable, calibration current (one DAC fin) |
 | ratio[1:0], div_rst | in | M - 10, divider reset |
 | pfd_rst | in | holds the PFD's flip-flops idle |
+| stn_settle | in | closes the settle switch across the ring's vstn filter resistor |
 
 ## Blocks
 
