@@ -69,7 +69,8 @@ def pump_pins(state):
     return pins
 
 
-def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False, counter=False):
+def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False, counter=False,
+              bias=None):
     """One ring with its real neighbours, every net its own and named with the suffix.
 
     The bias cell feeds the ring's starving bias and the idle charge pump, whose R and C2 hang vprop from
@@ -78,7 +79,8 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
     open, as in tracking. The ring has its own supply,
     Vring, to read its current. kicks maps a ring node to the PWL points of its kick current. The offsets
     are DC sources in series with vstn and with vcm, for the gain runs. With counter, div2 drives the
-    modulus counter at M = 12 in place of its gate load, and the caller drives div_rst.
+    modulus counter at M = 12 in place of its gate load, and the caller drives div_rst. bias holds the bias
+    cell's levels from ring.bias_point, from which Newton starts the cell and the ring's filter node.
     """
     reset = "vdd" if divider_reset else "vss"
     s = suffix
@@ -108,19 +110,36 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
     for node, points in (kicks or {}).items():
         pwl = " ".join(f"{time:.12e} {current:.6g}" for time, current in points)
         lines.append(f"Ikick_{node}{s} vss {node}{s} pwl({pwl})")
+    if bias is not None:
+        lines.append(".nodeset " + " ".join(bias_guess(s, bias, vstn_offset)))
     return lines
 
 
-def ring_deck(codes, cells, stop, step, wave, probes=NODES):
+def bias_guess(suffix, bias, vstn_offset=0.0):
+    """Starting levels of a ring cell's bias cell and of the ring's filter node, from the bias cell's own
+    operating point. Behind the 1 MOhm filter, the operating point of the gains deck at the fast corner failed
+    gmin and source stepping without them."""
+    names = {"vcm": f"vcm{suffix}", "ibias": f"ibias{suffix}", "vstn": f"vstn_bias{suffix}"}
+    guess = []
+    for net, level in sorted(bias.items()):
+        node = names.get(net, f"xbias{suffix}.{net[len('xbias.'):]}" if net.startswith("xbias.") else None)
+        if node is None:
+            raise BenchError(f"bias level {net} belongs to no node of the ring cell")
+        guess.append(f"v({node})={level:.6g}")
+    guess.append(f"v(xring{suffix}.vstn_quiet)={bias['vstn'] + vstn_offset:.6g}")
+    return guess
+
+
+def ring_deck(codes, cells, stop, step, wave, probes=NODES, bias=None):
     """Rings that share one time axis, each started off balance from the operating point that it holds.
 
-    cells maps a suffix to the keyword arguments of ring_cell. Sharing the time steps keeps the
+    cells maps a suffix to the keyword arguments of ring_cell, and bias is passed to every cell. Sharing the time steps keeps the
     numerical error of the rings' edges nearly equal, so that their differences are the kicks' own.
     """
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     starts = []
     for suffix, options in cells.items():
-        lines += ring_cell(suffix, codes, **options) + [""]
+        lines += ring_cell(suffix, codes, bias=bias, **options) + [""]
         starts.append(f"v(p1{suffix})=0 v(p2{suffix})={{vdd}} v(p3{suffix})={{vdd/2}}")
     vectors = [f"v({probe}{suffix})" for suffix in cells for probe in probes]
     lines += ["* Held for the operating point only, so the bias cell, vprop and the divider node start at rest",
@@ -160,7 +179,8 @@ def gains(corner, codes, guess=TARGET):
              "_stn_up": {"vstn_offset": OFFSET_VOLTS}, "_stn_down": {"vstn_offset": -OFFSET_VOLTS}}
     stop = (GAIN_CYCLES + 0.5) / guess
     step = 1 / (STEPS_PER_CYCLE * guess)
-    body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"))
+    body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"),
+                     bias=ring.bias_point(corner))
     log = ngspice.run(corner, "noise_gains", body)
     data = waves.read(corner.folder / "noise_gains.txt")
     frequency = {suffix: 1 / period_of(waves.crossings(data["time"], data[f"v(p1{suffix})"], corner.vdd / 2))
@@ -200,7 +220,8 @@ def isf(corner, codes, rest):
         for k, charge in enumerate(charges):
             cells[f"_kick{k}"]["kicks"][node] = noise_measure.kick_pwl(times, charge, KICK_WIDTH)
     stop = kicks[-1].time + (SPACING + 0.25) * period
-    ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt"))
+    ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt",
+                                               bias=ring.bias_point(corner)))
     data = waves.read(corner.folder / "noise_isf.txt")
     reference = node_edges(data, "_ref", vdd / 2, EDGE_BAND * vdd)
     kick_times = [kick.time for kick in kicks]
@@ -264,7 +285,7 @@ def frozen_ring_deck(codes, levels, name):
     return "\n".join(lines) + "\n"
 
 
-def frozen_tune_deck(codes, levels, name):
+def frozen_tune_deck(codes, levels, name, bias=None):
     """The ring cell with the bias cell and the idle pump, its ring nodes held at one phase's levels.
 
     .noise gives vtune and vstn_quiet, the ring's filtered vstn that its footers see; a zero current source
@@ -273,7 +294,7 @@ def frozen_tune_deck(codes, levels, name):
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     # div2 in reset has one operating point; free, its dynamic nodes sent the operating point through
     # gmin and source stepping before every analysis. Its tap inverter's gates load p2 alike either way.
-    lines += ring_cell("", codes, divider_reset=True) + ["", "* FROZEN RING NODES"]
+    lines += ring_cell("", codes, divider_reset=True, bias=bias) + ["", "* FROZEN RING NODES"]
     lines += [f"Vhold_{node} {node} 0 {levels[node]:.6g}" for node in NODES]
     outputs = ["xring.vtune", "xring.vstn_quiet"]
     start, stop, per_decade = NOISE_FREQUENCIES
@@ -401,7 +422,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
         levels = levels_at(corner, rest, phase)
         name = f"noise_tune{m}"
         try:
-            body, outputs = frozen_tune_deck(codes, levels, name)
+            body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)
         except BenchError as error:
             if "operating point" not in str(error) and "op failed" not in str(error):
@@ -410,7 +431,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             # capacitance hardly changes there, so the retry holds the nodes CLIP inside the rails.
             levels = {node: min(max(level, CLIP), corner.vdd - CLIP) for node, level in levels.items()}
             retried.append(phase)
-            body, outputs = frozen_tune_deck(codes, levels, name)
+            body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)
         found = spectra(corner.folder, name, outputs)
         frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
@@ -568,7 +589,7 @@ def divider_run(corner, codes, rest):
     chains = [out_buffer_chain()] + list(divider_chains().values())
     probes = sorted({node for chain in chains for stage in chain for node in stage_nodes(netlist, stage)})
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
-    lines += ring_cell("", codes, counter=True)
+    lines += ring_cell("", codes, counter=True, bias=ring.bias_point(corner))
     lines += ["", "* DIVIDER RESET AND COUNTER LOADS",
               f"Vreset reset_source 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)",
               "Rreset reset_source div_rst 2k",

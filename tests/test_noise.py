@@ -211,3 +211,14 @@ def test_noise_decks_hold_the_settle_switch_open():
     assert "Rcode_stn_settle stn_settle vss 2k" in frozen
     body, _ = noise.frozen_tune_deck(codes, levels, "noise_tune0")
     assert "Rcode_stn_settle stn_settle vss 2k" in body.split("\n")
+
+
+def test_bias_guess_names_the_cell_nodes_and_the_filter_node():
+    bias = {"vcm": 0.35, "ibias": 0.4, "vstn": 0.42, "xbias.pptat": 0.46}
+    guess = noise.bias_guess("_stn_up", bias, 0.02)
+    assert guess == ["v(ibias_stn_up)=0.4", "v(vcm_stn_up)=0.35", "v(vstn_bias_stn_up)=0.42",
+                     "v(xbias_stn_up.pptat)=0.46", "v(xring_stn_up.vstn_quiet)=0.44"]
+    cell = noise.ring_cell("_stn_up", noise.Codes(4, 7, 32), vstn_offset=0.02, bias=bias)
+    assert cell[-1] == ".nodeset " + " ".join(guess)
+    with pytest.raises(BenchError):
+        noise.bias_guess("", {"vstn": 0.42, "vdd": 0.7})
