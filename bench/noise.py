@@ -69,15 +69,18 @@ def pump_pins(state):
     return pins
 
 
-def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False, counter=False):
+def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divider_reset=False, counter=False,
+              bias=None):
     """One ring with its real neighbours, every net its own and named with the suffix.
 
     The bias cell feeds the ring's starving bias and the idle charge pump, whose R and C2 hang vprop from
     vcm. p1 drives out_buffer into 50 fF and p2 the divide-by-2. Code and pump pins sit at the rails
-    through 2 kOhm, as the logic's bridges and the idle PFD hold them. The ring has its own supply,
+    through 2 kOhm, as the logic's bridges and the idle PFD hold them, and the vstn filter's settle switch is
+    open, as in tracking. The ring has its own supply,
     Vring, to read its current. kicks maps a ring node to the PWL points of its kick current. The offsets
     are DC sources in series with vstn and with vcm, for the gain runs. With counter, div2 drives the
-    modulus counter at M = 12 in place of its gate load, and the caller drives div_rst.
+    modulus counter at M = 12 in place of its gate load, and the caller drives div_rst. bias holds the bias
+    cell's levels from ring.bias_point, from which Newton starts the cell and the ring's filter node.
     """
     reset = "vdd" if divider_reset else "vss"
     s = suffix
@@ -89,7 +92,8 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
              f"Vstn_offset{s} vstn{s} vstn_bias{s} {vstn_offset:.6g}",
              f"Vcm_offset{s} vcm_pump{s} vcm{s} {vcm_offset:.6g}",
              f"Xpump{s} vdd vss {pump} ibias{s} vcm_pump{s} vprop{s} charge_pump",
-             f"Xring{s} vdd_ring{s} vss vprop{s} vstn{s} {ring_pins} p1{s} p2{s} p3{s} ring_vco",
+             f"Xring{s} vdd_ring{s} vss vprop{s} vstn{s} stn_settle{s} {ring_pins} p1{s} p2{s} p3{s} ring_vco",
+             f"Rcode_stn_settle{s} stn_settle{s} vss 2k",
              f"Xout{s} vdd vss p1{s} clk_out{s} out_buffer",
              f"Cload{s} clk_out{s} vss 50f",
              f"Xdiv{s} vdd vss p2{s} div_rst{s} half{s} div2"]
@@ -106,30 +110,41 @@ def ring_cell(suffix, codes, kicks=None, vstn_offset=0.0, vcm_offset=0.0, divide
     for node, points in (kicks or {}).items():
         pwl = " ".join(f"{time:.12e} {current:.6g}" for time, current in points)
         lines.append(f"Ikick_{node}{s} vss {node}{s} pwl({pwl})")
+    if bias is not None:
+        lines.append(".nodeset " + " ".join(bias_guess(s, bias, vstn_offset)))
     return lines
 
 
-def bias_nodeset(corner, suffixes):
-    """.nodeset lines that start the bias cell of each ring_cell, by suffix, at the cell's own levels."""
-    return ring.bias_start(corner, {f"xbias{s}": (f"vcm{s}", f"ibias{s}", f"vstn_bias{s}") for s in suffixes})
+def bias_guess(suffix, bias, vstn_offset=0.0):
+    """Starting levels of a ring cell's bias cell and of the ring's filter node, from the bias cell's own
+    operating point. Behind the 1 MOhm filter, the operating point of the gains deck at the fast corner failed
+    gmin and source stepping without them."""
+    names = {"vcm": f"vcm{suffix}", "ibias": f"ibias{suffix}", "vstn": f"vstn_bias{suffix}"}
+    guess = []
+    for net, level in sorted(bias.items()):
+        node = names.get(net, f"xbias{suffix}.{net[len('xbias.'):]}" if net.startswith("xbias.") else None)
+        if node is None:
+            raise BenchError(f"bias level {net} belongs to no node of the ring cell")
+        guess.append(f"v({node})={level:.6g}")
+    guess.append(f"v(xring{suffix}.vstn_quiet)={bias['vstn'] + vstn_offset:.6g}")
+    return guess
 
 
-def ring_deck(codes, cells, stop, step, wave, probes=NODES, nodeset=()):
+def ring_deck(codes, cells, stop, step, wave, probes=NODES, bias=None):
     """Rings that share one time axis, each started off balance from the operating point that it holds.
 
-    cells maps a suffix to the keyword arguments of ring_cell, and nodeset holds the bias cells' start.
-    Sharing the time steps keeps the numerical error of the rings' edges nearly equal, so that their
-    differences are the kicks' own.
+    cells maps a suffix to the keyword arguments of ring_cell, and bias is passed to every cell. Sharing the time steps keeps the
+    numerical error of the rings' edges nearly equal, so that their differences are the kicks' own.
     """
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     starts = []
     for suffix, options in cells.items():
-        lines += ring_cell(suffix, codes, **options) + [""]
+        lines += ring_cell(suffix, codes, bias=bias, **options) + [""]
         starts.append(f"v(p1{suffix})=0 v(p2{suffix})={{vdd}} v(p3{suffix})={{vdd/2}}")
     vectors = [f"v({probe}{suffix})" for suffix in cells for probe in probes]
     lines += ["* Held for the operating point only, so the bias cell, vprop and the divider node start at rest",
               "* and the ring starts off balance.",
-              ".ic " + " ".join(starts), *nodeset,
+              ".ic " + " ".join(starts),
               ".options method=trap rshunt=1e10", "",
               ".control", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
     lines += [f"meas tran iring{suffix} avg i(vring{suffix}) from={stop / 2:.4g} to={stop:.4g}" for suffix in cells]
@@ -165,7 +180,7 @@ def gains(corner, codes, guess=TARGET):
     stop = (GAIN_CYCLES + 0.5) / guess
     step = 1 / (STEPS_PER_CYCLE * guess)
     body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"),
-                     nodeset=bias_nodeset(corner, cells))
+                     bias=ring.bias_point(corner))
     log = ngspice.run(corner, "noise_gains", body)
     data = waves.read(corner.folder / "noise_gains.txt")
     frequency = {suffix: 1 / period_of(waves.crossings(data["time"], data[f"v(p1{suffix})"], corner.vdd / 2))
@@ -206,7 +221,7 @@ def isf(corner, codes, rest):
             cells[f"_kick{k}"]["kicks"][node] = noise_measure.kick_pwl(times, charge, KICK_WIDTH)
     stop = kicks[-1].time + (SPACING + 0.25) * period
     ngspice.run(corner, "noise_isf", ring_deck(codes, cells, stop, period / STEPS_PER_CYCLE, "noise_isf.txt",
-                                               nodeset=bias_nodeset(corner, cells)))
+                                               bias=ring.bias_point(corner)))
     data = waves.read(corner.folder / "noise_isf.txt")
     reference = node_edges(data, "_ref", vdd / 2, EDGE_BAND * vdd)
     kick_times = [kick.time for kick in kicks]
@@ -250,7 +265,8 @@ def frozen_ring_deck(codes, levels, name):
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              "* FROZEN SLOW NODES", f"Vvstn vstn 0 {levels['vstn']:.6g} ac 1", f"Vvprop vprop 0 {levels['vprop']:.6g}",
              "", "* RING AND LOADS",
-             f"Xring vdd vss vprop vstn {' '.join(Codes(0, 0, 0).pins())} p1 p2 p3 ring_vco",
+             f"Xring vdd vss vprop vstn stn_settle {' '.join(Codes(0, 0, 0).pins())} p1 p2 p3 ring_vco",
+             "* the settle switch open, as in tracking", "Rcode_stn_settle stn_settle vss 2k",
              "Xout vdd vss p1 clk_out out_buffer", "Cload clk_out vss 50f",
              "* div2 in reset has one operating point, and its tap inverter loads p2 alike either way",
              "Rreset div_rst vdd 2k", "Xdiv vdd vss p2 div_rst half div2", "Chalf half vss 1f"]
@@ -269,7 +285,7 @@ def frozen_ring_deck(codes, levels, name):
     return "\n".join(lines) + "\n"
 
 
-def frozen_tune_deck(codes, levels, name, nodeset=()):
+def frozen_tune_deck(codes, levels, name, bias=None):
     """The ring cell with the bias cell and the idle pump, its ring nodes held at one phase's levels.
 
     .noise gives vtune and vstn_quiet, the ring's filtered vstn that its footers see; a zero current source
@@ -278,14 +294,14 @@ def frozen_tune_deck(codes, levels, name, nodeset=()):
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     # div2 in reset has one operating point; free, its dynamic nodes sent the operating point through
     # gmin and source stepping before every analysis. Its tap inverter's gates load p2 alike either way.
-    lines += ring_cell("", codes, divider_reset=True) + ["", "* FROZEN RING NODES"]
+    lines += ring_cell("", codes, divider_reset=True, bias=bias) + ["", "* FROZEN RING NODES"]
     lines += [f"Vhold_{node} {node} 0 {levels[node]:.6g}" for node in NODES]
     outputs = ["xring.vtune", "xring.vstn_quiet"]
     start, stop, per_decade = NOISE_FREQUENCIES
     # 1 GOhm from every node gives the leg stacks of a stage whose devices are both off a DC path; with
     # 10 GOhm, the phases at which two nodes sit low went through source stepping. It moves vtune by
     # about half a millivolt.
-    lines += ["Iprobe vss vprop dc 0 ac 1", "", *nodeset, ".options rshunt=1e9", ".control", "op"]
+    lines += ["Iprobe vss vprop dc 0 ac 1", "", ".options rshunt=1e9", ".control", "op"]
     lines += noise_commands(outputs, "iprobe", name)
     lines += [f"ac dec {per_decade} {start:.4g} {stop:.4g}", "let divider = mag(v(xring.vtune) / v(vprop))",
               "let capacitance = imag(1 / v(vprop)) / (2 * pi * real(frequency))",
@@ -345,12 +361,16 @@ def tune_groups(devices):
     return groups
 
 
+# the ring's vstn filter: its resistor and the settle switch across it
+FILTER_DEVICES = ("r.xring.rstn", "n.xring.nsettle_n", "n.xring.nsettle_p")
+
+
 def stn_groups(devices):
-    """{source: PSD} of the noise voltage at vstn_quiet: the ring's filter resistor and the bias cell with
-    the rest."""
+    """{source: PSD} of the noise voltage at vstn_quiet: the ring's filter resistor with its settle switch,
+    and the bias cell with the rest."""
     groups = {}
     for device, psd in devices.items():
-        group = "vstn filter" if device == "r.xring.rstn" else "vstn bias"
+        group = "vstn filter" if device in FILTER_DEVICES else "vstn bias"
         groups[group] = groups.get(group, 0) + psd
     if "vstn filter" not in groups:
         raise BenchError("no noise of the ring's vstn filter resistor r.xring.rstn")
@@ -402,7 +422,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
         levels = levels_at(corner, rest, phase)
         name = f"noise_tune{m}"
         try:
-            body, outputs = frozen_tune_deck(codes, levels, name, bias_nodeset(corner, [""]))
+            body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)
         except BenchError as error:
             if "operating point" not in str(error) and "op failed" not in str(error):
@@ -411,7 +431,7 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             # capacitance hardly changes there, so the retry holds the nodes CLIP inside the rails.
             levels = {node: min(max(level, CLIP), corner.vdd - CLIP) for node, level in levels.items()}
             retried.append(phase)
-            body, outputs = frozen_tune_deck(codes, levels, name, bias_nodeset(corner, [""]))
+            body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)
         found = spectra(corner.folder, name, outputs)
         frequency, divider = read_table(corner.folder / f"{name}_divider.txt", "divider")
@@ -570,7 +590,7 @@ def divider_run(corner, codes, rest):
     chains = [out_buffer_chain()] + list(divider_chains().values())
     probes = sorted({node for chain in chains for stage in chain for node in stage_nodes(netlist, stage)})
     lines = [ngspice.include("ring_vco.sp"), "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
-    lines += ring_cell("", codes, counter=True)
+    lines += ring_cell("", codes, counter=True, bias=ring.bias_point(corner))
     lines += ["", "* DIVIDER RESET AND COUNTER LOADS",
               f"Vreset reset_source 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)",
               "Rreset reset_source div_rst 2k",
@@ -581,7 +601,7 @@ def divider_run(corner, codes, rest):
               for net in ("div_rst", "fdiv", "ratio0", "ratio1", "ref_idle", "up", "upb", "dn", "dnb", "late")]
     stop = release + DIVIDER_CYCLES * period
     lines += ["* the ring starts off balance; the rest starts from its operating point",
-              ".ic v(p1)=0 v(p2)={vdd} v(p3)={vdd/2}", *bias_nodeset(corner, [""]),
+              ".ic v(p1)=0 v(p2)={vdd} v(p3)={vdd/2}",
               ".options method=trap rshunt=1e10", ".control",
               f"tran {period / STEPS_PER_CYCLE:.4g} {stop:.4g} 0 {period / STEPS_PER_CYCLE:.4g}",
               "set wr_singlescale", "set wr_vecnames",
