@@ -153,7 +153,7 @@ def clock(low, high, k, cycles):
 
 
 def netlist(fit, vdd, ratio, nominal, divider, load, ring, divided_edge, first_edge):
-    """Behavioural oscillator and dividers, fed by vtune and integ0..63, driving p1..p3 and fdiv.
+    """Behavioural oscillator and dividers, fed by vtune and integ0..63, driving p1..p3, fdiv and dither_clk.
 
     ring is the (low, high, edge) shape of a ring node. nominal is the carrier that the excess phase is
     counted against, and the first rising fdiv edge comes first_edge oscillator cycles after time zero,
@@ -166,6 +166,7 @@ def netlist(fit, vdd, ratio, nominal, divider, load, ring, divided_edge, first_e
     low, high, edge = ring
     ring_k = sharpness(fit.f0, edge)
     divided_k = sharpness(nominal / ratio, divided_edge)
+    dither_k = sharpness(nominal / 4, divided_edge)
     cycles = f"{nominal:.10g}*time + v(phase)"
     count = "\n".join("+ " + " + ".join(f"v(integ{k})" for k in range(start, start + 8))
                       + (" +" if start + 8 < INTEG_UNITS else "")
@@ -201,5 +202,8 @@ def netlist(fit, vdd, ratio, nominal, divider, load, ring, divided_edge, first_e
         f"Bdivided divided 0 V = {clock(0, vdd, divided_k, f'({cycles} - {first_edge:g})/{int(ratio):d}')}",
         "* the counter's output stage",
         "Rdivided divided fdiv 1k",
+        "* the sigma-delta's clock, the oscillator over 4",
+        f"Bdither dither 0 V = {clock(0, vdd, dither_k, f'({cycles})/4')}",
+        "Rdither dither dither_clk 1k",
     ]
     return "\n".join(lines) + "\n"

@@ -101,7 +101,7 @@ def driven(pfd_rst=False):
 
 
 def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk="ref_clk", bb_late="bb_late",
-            fdiv="fdiv", pfd_rst=False):
+            fdiv="fdiv", dither_clk="dither_clk", pfd_rst=False):
     """Build the logic and return the deck lines that place it between the analog nets.
 
     ngspice lowers the case of every path in sim_args, so the program and the trace are named
@@ -126,13 +126,13 @@ def netlist(folder, preset, vdd, name="logic", trace="logic_trace.txt", ref_clk=
     bridged = driven(pfd_rst)
     digital = [f"{'~' if levels[net] else ''}{name}_d_{net}" for net in outputs]
     debug = [f"{name}_accumulator{k}" for k in range(ACCUMULATOR_BITS - 1, -1, -1)]
-    inputs = [ref_clk, bb_late, fdiv]
+    inputs = [ref_clk, bb_late, fdiv, dither_clk]
+    digital_in = [f"{name}_d_{net}" for net in ("ref_clk", "bb_late", "fdiv", "dither_clk")]
 
     lines = [
-        f"a{name}_in [{' '.join(inputs)}] [{' '.join(f'{name}_d_{net}' for net in ('ref_clk', 'bb_late', 'fdiv'))}]"
-        f" {name}_adc",
+        f"a{name}_in [{' '.join(inputs)}] [{' '.join(digital_in)}] {name}_adc",
         f".model {name}_adc adc_bridge in_low={0.3 * vdd:.6g} in_high={0.7 * vdd:.6g} rise_delay=1p fall_delay=1p",
-        f"a{name} [{' '.join(f'{name}_d_{net}' for net in ('ref_clk', 'bb_late', 'fdiv'))}]",
+        f"a{name} [{' '.join(digital_in)}]",
         f"+ [{' '.join(digital[:32])}",
         f"+ {' '.join(digital[32:64])}",
         f"+ {' '.join(digital[64:])} {' '.join(debug)}] {name}_cosim",

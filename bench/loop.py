@@ -63,7 +63,7 @@ retries = 0
 # The logic holds the dividers in reset for the first nanosecond while the oscillator starts
 RELEASE_PS = 1000
 
-TOP = ("vdd vss ref_in clk_out ref_clk fdiv bb_late coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3 "
+TOP = ("vdd vss ref_in clk_out ref_clk fdiv dither_clk bb_late coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3 "
        + " ".join(f"integ{k}" for k in range(64)) + " icp0 icp1 icp2 icp3 pump_en pump_cal ratio0 ratio1 div_rst pfd_rst")
 
 
@@ -94,7 +94,10 @@ def deck(drivers, vdd, ref_delay, stop, probes, analysis="tran"):
         "Rref ref_source ref_in 1k", "",
         "* TOP AND LOADS",
         f"Xdut {TOP} anktune",
-        "Cload clk_out vss 50f", "",
+        "Cload clk_out vss 50f",
+        "* the input stage of the logic's dither clock tree, a kit inverter into the next level",
+        "Xdither_root vss vdd dither_clk dither_root INVx2_ASAP7_75t_R",
+        "Cdither_root dither_root vss 5f", "",
         "* CODE DRIVERS", drivers, "",
         "* Start the ring off balance, so that it oscillates from the first step. A ring node forced to a",
         "* rail stops the operating point from converging.",
@@ -351,8 +354,9 @@ def model_errors(corner, band, result, numerics, label, start_error, cycles, com
         binary = model_run.build(folder / "model")
         trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
         errors = trace.error[trace.div_rst == 0] - shift
-        # one integral unit's phase step in a reference cycle, by which the open ring's steps vary with the dither
-        dither = RATIO * result["unit_hz"] / TARGET ** 2
+        # one integral unit's phase step in a dither period (the ring over 4), by which the open ring's steps vary
+        # with the sigma-delta's count
+        dither = 4 * result["unit_hz"] / TARGET ** 2
         closed = loop_measure.closure_index(errors, dither=dither)
         setting["lead"] -= errors[closed] - start_error
         trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")

@@ -1,8 +1,8 @@
 // Real-number model of the analog blocks of anktune, advanced from event to event in closed form.
 module anktune_model (
   input  logic [2:0]  coarse,
-  input  logic [3:0]  fine,
-  input  logic [63:0] integ,
+  input  logic [3:0]  fine,          // the logic's reference-domain codes, before its dither clock
+  input  logic [17:0] accumulator,   // 6.12
   input  logic [3:0]  icp,
   input  logic        pump_en,
   input  logic        pump_cal,
@@ -352,6 +352,49 @@ module anktune_model (
     return (1.0 - share) * drift_in_band(c, low, units, t) + share * drift_in_band(c, high, units, t);
   endfunction
 
+  // INTEGRAL BANK
+  // The logic takes the fine code and the accumulator onto its dither clock, the ring over 4, on the
+  // third dither edge after each falling edge of ref_clk, and dithers the fraction F onto one unit
+  // there. The model runs no dither clock. From each load to the next, D dither periods later, it
+  // applies the integer part plus the unit for the share of those periods that the logic's 12-bit
+  // sigma-delta turns it on: floor((r + D F) / 4096) of D, with the residue r carried from load to
+  // load. The ring's phase is then exact at every load; the pattern within the D periods, which
+  // moves the phase by at most one unit for one dither period (0.66 ps at 6 GHz with a 5.9 MHz unit),
+  // is left out, and the budget's sigma_delta line carries it. While the dividers are held the
+  // dither clock stops and the logic's banks keep their codes until the third dither edge after the
+  // release; the model applies new codes at once there, which moves only the open ring's phase
+  // before the first divided edge.
+  localparam int FRACTION = 4096;
+
+  int  bank_fine;           // codes the ring has
+  real bank_units;
+  int  residue;
+  real dither_phase;        // ring cycles since the last dither edge, 0 to 4
+  real t_load;
+  int  load_fine, load_code, load_periods;
+
+  task automatic apply_codes(input int new_fine, input int code, input int periods);
+    int total;
+    total = residue + periods * (code % FRACTION);
+    residue = total % FRACTION;
+    bank_fine = new_fine;
+    bank_units = real'(code / FRACTION) + real'(total / FRACTION) / real'(periods);
+  endtask
+
+  // The third dither edge from now, and the dither edges until the next falling edge of ref_clk
+  task automatic schedule_load(input real f);
+    real share;
+    share = dither_phase / 4.0;
+    if (t_load != NEVER)
+      apply_codes(load_fine, load_code, load_periods);
+    load_fine = int'(fine);
+    load_code = int'(accumulator);
+    load_periods = int'($floor(share + f * period / 4.0));
+    if (load_periods < 1)
+      load_periods = 1;
+    t_load = now + (12.0 - dither_phase) / f;
+  endtask
+
   // frequency of the codes and temperature at vcm, refreshed whenever either moves; a band outside
   // the table, or without drift rows away from the corner temperature, is allowed only while the
   // dividers are held, where no edge depends on it
@@ -361,13 +404,13 @@ module anktune_model (
   task automatic update_base();
     int c, k;
     real units, ratio;
-    units = real'($countones(integ));
+    units = bank_units;
     if (fitted) begin
       base = fit_f0 - fit_unit * (units - fit_units);
       return;
     end
     c = int'(coarse);
-    k = int'(fine);
+    k = bank_fine;
     ratio = band_known[c][k] ? drift(c, k, units, temperature) : -1.0;
     band_missing = ratio < 0.0;
     if (band_missing) begin
@@ -449,10 +492,15 @@ module anktune_model (
   endfunction
 
   task automatic advance(input real dt);
-    real v_end, t_rail;
+    real v_end, t_rail, gained;
     if (dt <= 0.0)
       return;
-    cycles += cycles_over(dt);
+    gained = cycles_over(dt);
+    cycles += gained;
+    if (ratio_n > 0) begin
+      dither_phase += gained;
+      dither_phase -= 4.0 * $floor(dither_phase / 4.0);
+    end
     v_end = vcm + current * r_ohm;
     t_rail = rail_time(vprop, v_end);
     if (dt >= t_rail)
@@ -496,9 +544,16 @@ module anktune_model (
   task automatic read_inputs();
     bit was_held;
     int n;
-    update_base();
+    real slope;
     n = 2 * (10 + int'(ratio));
     was_held = (ratio_n < 0);
+    if (div_rst || was_held) begin
+      t_load = NEVER;
+      dither_phase = 0.0;
+      bank_fine = int'(fine);
+      bank_units = real'(accumulator) / real'(FRACTION);
+    end
+    update_base();
     if (div_rst) begin
       // dividers held: fdiv low, next rise a full low phase after release
       cycles = duty * n;
@@ -527,6 +582,8 @@ module anktune_model (
       end
     end else if (n != ratio_n)
       $fatal(1, "anktune_model: ratio changed while the dividers run");
+    else
+      schedule_load(ring_frequency(vprop, slope));
     if (pfd_rst) begin
       up = 1'b0;
       dn = 1'b0;
@@ -595,6 +652,11 @@ module anktune_model (
     t_input = NEVER;
     t_pfd_ref = NEVER;
     t_bbpd = NEVER;
+    t_load = NEVER;
+    bank_fine = 8;
+    bank_units = 32.0;
+    residue = 0;
+    dither_phase = 0.0;
     schedule_early_detectors();
     t_reset = NEVER;
     t_out_rise = NEVER;
@@ -616,6 +678,7 @@ module anktune_model (
       t_next = t_ref_rise;
       if (t_ref_fall < t_next) t_next = t_ref_fall;
       if (t_input < t_next) t_next = t_input;
+      if (t_load < t_next) t_next = t_load;
       if (t_pfd_ref < t_next) t_next = t_pfd_ref;
       if (t_bbpd < t_next) t_next = t_bbpd;
       if (t_reset < t_next) t_next = t_reset;
@@ -670,6 +733,11 @@ module anktune_model (
       if (t_input == t_next) begin
         read_inputs();
         t_input = NEVER;
+      end
+      if (t_load == t_next) begin
+        apply_codes(load_fine, load_code, load_periods);
+        t_load = NEVER;
+        update_base();
       end
 
       // BBPD: the fdiv level at the sampling instant

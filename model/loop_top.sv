@@ -15,7 +15,7 @@ module loop_top;
 
   logic        ref_clk, fdiv, bb_late, rst_n;
   logic [2:0]  coarse;
-  logic [3:0]  fine, icp;
+  logic [3:0]  fine_bank, icp;
   logic [63:0] integ;
   logic        pump_en, pump_cal, div_rst, pfd_rst;
   logic [1:0]  ratio;
@@ -24,15 +24,22 @@ module loop_top;
   logic        reg_we, lock, lol, noise_en;
   real         temperature;
 
+  // The model stands in for the dither clock and takes the codes that the logic hands to it
+  logic        dither_clk = 1'b0;
+  logic [3:0]  fine;
+  logic [17:0] accumulator;
+  assign fine        = ctrl.fine_code;
+  assign accumulator = ctrl.accumulator;
+
   anktune_ctrl ctrl (
-    .ref_clk, .fdiv, .bb_late, .rst_n,
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .ref_clk, .fdiv, .dither_clk, .bb_late, .rst_n,
+    .coarse, .fine (fine_bank), .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .lol
   );
 
   anktune_model model (
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .coarse, .fine, .accumulator, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .temperature, .noise_en,
     .ref_clk, .fdiv, .bb_late
   );
@@ -230,7 +237,7 @@ module loop_top;
     if (error_fs < -2.0e9)
       error_fs = -2.0e9;
     status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
-              div_rst, pump_en, lol, lock, 7'($countones(integ)), coarse, fine};
+              div_rst, pump_en, lol, lock, 7'($rtoi(model.bank_units)), coarse, 4'(model.bank_fine)};
     if (trace_open) begin
       $fwrite(trace, "%u", 32'(longint'($realtime / 10.0)));
       $fwrite(trace, "%u", 32'($rtoi(error_fs)));

@@ -2,6 +2,7 @@
 module anktune_ctrl (
   input  logic        ref_clk,
   input  logic        fdiv,
+  input  logic        dither_clk,
   input  logic        bb_late,
   input  logic        rst_n,
 
@@ -174,6 +175,8 @@ module anktune_ctrl (
     end
 
   // INTEGRAL PATH
+  // fine_code is the reference-domain fine code; the fine port follows it on the dither clock
+  logic [3:0]  fine_code;
   logic        track, hold_band, pinned, stepped_up, stepped_down, pulling, pull_late;
   logic [3:0]  gain_shift;
   logic [15:0] common_step, step_up, step_down;
@@ -187,9 +190,9 @@ module anktune_ctrl (
   logic [3:0]  carry_below, correction_carry;
   logic [15:0] entry_up, entry_down, entry_correction, correction_step;
 
-  assign carry_below      = fine - 4'd1;
-  assign entry_up         = (fine == 4'hf) ? 16'd0 : carry_step[fine];
-  assign entry_down       = (fine == 4'h0) ? 16'd0 : carry_step[carry_below];
+  assign carry_below      = fine_code - 4'd1;
+  assign entry_up         = (fine_code == 4'hf) ? 16'd0 : carry_step[fine_code];
+  assign entry_down       = (fine_code == 4'h0) ? 16'd0 : carry_step[carry_below];
   assign entry_correction = (correction_carry == 4'hf) ? 16'd0 : carry_step[correction_carry];
   assign step_up          = (entry_up == 16'd0) ? common_step : entry_up;
   assign step_down        = (entry_down == 16'd0) ? common_step : entry_down;
@@ -203,6 +206,7 @@ module anktune_ctrl (
 
   integral_path integral (
     .ref_clk                (ref_clk),
+    .dither_clk             (dither_clk),
     .rst_n                  (rst_n),
     .track                  (track),
     .hold_band              (hold_band),
@@ -214,8 +218,9 @@ module anktune_ctrl (
     .load_fine_value        (load_fine_value),
     .load_accumulator       (load_accumulator),
     .load_accumulator_value (load_accumulator_value),
-    .fine                   (fine),
+    .fine                   (fine_code),
     .accumulator            (accumulator),
+    .fine_bank              (fine),
     .integ                  (integ),
     .pinned                 (pinned),
     .stepped_up             (stepped_up),
@@ -768,8 +773,8 @@ module anktune_ctrl (
                   phase      <= 4'd6;
                 end
               default:
-                if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine == 4'd0)
-                    || (count_slow > UNIT_COUNT && fine == 4'd15)) begin
+                if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine_code == 4'd0)
+                    || (count_slow > UNIT_COUNT && fine_code == 4'd15)) begin
                   state      <= CAL_FAIL;
                   fail_cause <= FAIL_BAND;
                 end else begin
@@ -875,11 +880,11 @@ module anktune_ctrl (
                       tries                 <= 4'd1;
                       sequencer_fine        <= 1'b1;
                       sequencer_accumulator <= 1'b1;
-                      if ((window_rising && fine != 4'd15) || fine == 4'd0) begin
-                        sequencer_fine_value        <= fine + 4'd1;
+                      if ((window_rising && fine_code != 4'd15) || fine_code == 4'd0) begin
+                        sequencer_fine_value        <= fine_code + 4'd1;
                         sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
                       end else begin
-                        sequencer_fine_value        <= fine - 4'd1;
+                        sequencer_fine_value        <= fine_code - 4'd1;
                         sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
                                                        ? 18'h3ffff : accumulator + {step_down, 2'd0};
                       end
@@ -888,7 +893,7 @@ module anktune_ctrl (
                     end
                   end else if (phase == 4'd1) begin
                     first_average <= window_average;
-                    first_band    <= fine;
+                    first_band    <= fine_code;
                     pump_cal      <= 1'b1;
                     gear_start    <= 1'b1;
                     phase         <= 4'd2;
@@ -947,16 +952,16 @@ module anktune_ctrl (
               4'd0: begin
                 sequencer_fine        <= 1'b1;
                 sequencer_accumulator <= 1'b1;
-                if ((first_average >= 22'd32 << 16 && fine != 4'd15) || fine == 4'd0) begin
+                if ((first_average >= 22'd32 << 16 && fine_code != 4'd15) || fine_code == 4'd0) begin
                   other_up                    <= 1'b1;
-                  other_band                  <= fine + 4'd1;
-                  sequencer_fine_value        <= fine + 4'd1;
+                  other_band                  <= fine_code + 4'd1;
+                  sequencer_fine_value        <= fine_code + 4'd1;
                   sequencer_accumulator_value <= (first_average[21:4] > {step_up, 2'd0})
                                                  ? first_average[21:4] - {step_up, 2'd0} : 18'd0;
                 end else begin
                   other_up                    <= 1'b0;
-                  other_band                  <= fine - 4'd1;
-                  sequencer_fine_value        <= fine - 4'd1;
+                  other_band                  <= fine_code - 4'd1;
+                  sequencer_fine_value        <= fine_code - 4'd1;
                   sequencer_accumulator_value <= ({1'b0, first_average[21:4]} + {1'b0, step_down, 2'd0} > 19'h3ffff)
                                                  ? 18'h3ffff : first_average[21:4] + {step_down, 2'd0};
                 end
@@ -1044,7 +1049,7 @@ module anktune_ctrl (
               correction_armed   <= 1'b0;
               correction_windows <= '0;
               correction_up      <= stepped_up;
-              correction_carry   <= stepped_up ? fine - 4'd1 : fine;
+              correction_carry   <= stepped_up ? fine_code - 4'd1 : fine_code;
               correction_after   <= accumulator;
             end else if (window_done && correcting) begin
               if (count_lost)
@@ -1098,7 +1103,7 @@ module anktune_ctrl (
       case (reg_addr)
         CONTROL:     reg_rdata = {7'd0, fast_shift, ratio_request, manual, 1'b0, enable};
         STATUS:      reg_rdata = {6'd0, fail_cause, pinned, cal_fail, lol, lock, state};
-        BAND:        reg_rdata = {9'd0, fine, coarse};
+        BAND:        reg_rdata = {9'd0, fine_code, coarse};
         TRIM:        reg_rdata = {12'd0, icp};
         STEP:        reg_rdata = common_step;
         ACCUMULATOR: reg_rdata = accumulator_read;

@@ -5,6 +5,7 @@ module integral_path #(
   parameter int STEP_FRACTION_BITS = 10
 ) (
   input  logic                                  ref_clk,
+  input  logic                                  dither_clk,          // ring over 4, for the sigma-delta
   input  logic                                  rst_n,
 
   input  logic                                  track,               // accumulate one decision a cycle
@@ -21,6 +22,7 @@ module integral_path #(
 
   output logic [3:0]                            fine,
   output logic [INTEGER_BITS+FRACTION_BITS-1:0] accumulator,
+  output logic [3:0]                            fine_bank,           // fine and integ on the dither clock
   output logic [(1<<INTEGER_BITS)-1:0]          integ,
   output logic                                  pinned,              // at a rail with no fine band left
   output logic                                  stepped_up,          // fine went up at the last edge
@@ -42,7 +44,7 @@ module integral_path #(
 
   // DECISION
   // bb_late settles about a nanosecond before the falling edge, too late to ripple through the
-  // accumulator, the dither and the thermometer. Both outcomes are worked out from the registered
+  // accumulator and the band step. Both outcomes are worked out from the registered
   // state (outcome[1] raises, outcome[0] lowers), and raise only picks one of them.
   logic [3:0] shift;
   logic signed [WIDE-1:0] gain, up, down;
@@ -61,28 +63,12 @@ module integral_path #(
       return WIDTH'(value);
   endfunction
 
-  // SIGMA-DELTA
-  // The dither is its own block so that a finer one (a smaller unit clocked from the ring)
-  // can take the low fraction bits without touching the accumulator.
-  logic [1:0][FRACTION_BITS-1:0] fraction;
-  logic [1:0] carry;
-
-  sigma_delta #(.BITS(FRACTION_BITS)) dither (
-    .clock    (ref_clk),
-    .rst_n    (rst_n),
-    .fraction (fraction),
-    .pick     (raise),
-    .carry    (carry)
-  );
-
   for (genvar d = 0; d < 2; d++) begin : outcome
     logic signed [WIDE-1:0] sum;
     logic over, under;
     logic [3:0] fine_next;
     logic [WIDTH-1:0] accumulator_next;
     logic pinned_next, up_next, down_next;
-    logic [INTEGER_BITS:0] units_next;
-    logic [UNITS-1:0] integ_next;
 
     assign sum   = $signed({2'b00, accumulator}) + ((d == 1) ? gain : -gain);
     assign over  = sum > TOP;
@@ -117,34 +103,41 @@ module integral_path #(
         end
       end
     end
-
-    // THERMOMETER
-    assign fraction[d] = accumulator_next[FRACTION_BITS-1:0];
-    assign units_next  = {1'b0, accumulator_next[WIDTH-1:FRACTION_BITS]} + {{INTEGER_BITS{1'b0}}, carry[d]};
-
-    always_comb
-      for (int i = 0; i < UNITS; i++)
-        integ_next[i] = (i < 32'(units_next));
   end
 
   // REGISTERS
-  // Codes change on the falling edge of ref_clk, half a period away from the PFD and
-  // BBPD compare instant. bb_late has been valid for a nanosecond by then.
+  // The fine code and the accumulator change on the falling edge of ref_clk, half a period away
+  // from the PFD and BBPD compare instant. bb_late has been valid for a nanosecond by then.
+  logic code_flag;
+
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       fine         <= 4'd8;
       accumulator  <= WIDTH'(UNITS / 2) << FRACTION_BITS;
-      integ        <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
+      code_flag    <= 1'b0;
       pinned       <= 1'b0;
       stepped_up   <= 1'b0;
       stepped_down <= 1'b0;
     end else begin
       fine         <= raise ? outcome[1].fine_next : outcome[0].fine_next;
       accumulator  <= raise ? outcome[1].accumulator_next : outcome[0].accumulator_next;
-      integ        <= raise ? outcome[1].integ_next : outcome[0].integ_next;
+      code_flag    <= !code_flag;
       pinned       <= raise ? outcome[1].pinned_next : outcome[0].pinned_next;
       stepped_up   <= raise ? outcome[1].up_next : outcome[0].up_next;
       stepped_down <= raise ? outcome[1].down_next : outcome[0].down_next;
     end
+
+  // SIGMA-DELTA
+  // The banks follow the fine code and the accumulator two to three dither periods after each
+  // falling edge of ref_clk, and hold while the dividers, and so the dither clock, are held.
+  sigma_delta #(.INTEGER_BITS(INTEGER_BITS), .FRACTION_BITS(FRACTION_BITS)) dither (
+    .clock     (dither_clk),
+    .rst_n     (rst_n),
+    .fine      (fine),
+    .code      (accumulator),
+    .code_flag (code_flag),
+    .fine_bank (fine_bank),
+    .integ     (integ)
+  );
 
 endmodule

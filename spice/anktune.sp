@@ -1,4 +1,4 @@
-.subckt anktune vdd vss ref_in clk_out ref_clk fdiv bb_late
+.subckt anktune vdd vss ref_in clk_out ref_clk fdiv dither_clk bb_late
 + coarse0 coarse1 coarse2 fine0 fine1 fine2 fine3
 + integ0 integ1 integ2 integ3 integ4 integ5 integ6 integ7 integ8 integ9 integ10 integ11 integ12 integ13 integ14 integ15
 + integ16 integ17 integ18 integ19 integ20 integ21 integ22 integ23 integ24 integ25 integ26 integ27 integ28 integ29 integ30 integ31
@@ -29,6 +29,9 @@ Xout vdd vss p1 clk_out out_buffer
 * DIVIDERS
 Xdiv2 vdd vss p2 div_rst half div2
 Xdivmod vdd vss half div_rst ratio0 ratio1 fdiv divmod
+* The sigma-delta's clock, the ring over 4. The cell is held with the dividers, so it starts
+* in a known phase to fdiv.
+Xdither vdd vss half div_rst dither_clk div2
 
 * WIRE LOAD
 Cw_ref_in ref_in vss {wire_ff*cap_scale*1f}
@@ -46,6 +49,7 @@ Cw_dnb dnb vss {wire_ff*cap_scale*1f}
 Cw_vprop vprop vss {wire_ff*cap_scale*1f}
 Cw_clk_out clk_out vss {wire_ff*cap_scale*1f}
 Cw_half half vss {wire_ff*cap_scale*1f}
+Cw_dither_clk dither_clk vss {wire_ff*cap_scale*1f}
 Cw_coarse0 coarse0 vss {wire_ff*cap_scale*1f}
 Cw_coarse1 coarse1 vss {wire_ff*cap_scale*1f}
 Cw_coarse2 coarse2 vss {wire_ff*cap_scale*1f}

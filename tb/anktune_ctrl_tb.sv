@@ -15,7 +15,7 @@ module anktune_ctrl_tb;
   logic [15:0] reg_rdata;
 
   // The manual cases drive fdiv and bb_late from the bench, the others take the loop's
-  logic ref_clk, fdiv, bb_late, loop_fdiv, loop_late;
+  logic ref_clk, fdiv, dither_clk, bb_late, loop_fdiv, loop_late;
   logic bench_drives = 1'b1, bench_fdiv = 1'b0, bench_late = 1'b0;
 
   assign fdiv    = bench_drives ? bench_fdiv : loop_fdiv;
@@ -24,7 +24,7 @@ module anktune_ctrl_tb;
   behavioural_loop loop (
     .coarse (coarse), .fine (fine), .integ (integ), .icp (icp), .pump_en (pump_en), .pump_cal (pump_cal),
     .ratio (ratio), .div_rst (div_rst), .pfd_rst (pfd_rst), .ref_clk (ref_clk), .fdiv (loop_fdiv),
-    .bb_late (loop_late)
+    .dither_clk (dither_clk), .bb_late (loop_late)
   );
 
   anktune_ctrl dut (.*);
@@ -146,7 +146,7 @@ module anktune_ctrl_tb;
     write(STEP, 16'h5200);
     write(ACCUMULATOR, 16'h0080);
     write(TRACKING, 16'd4);
-    check(coarse == 3'd3 && fine == 4'd7 && icp == 4'd5, "band and trim presets reach the outputs");
+    check(coarse == 3'd3 && fine == 4'd8 && icp == 4'd5, "coarse and trim presets reach the outputs, fine waits for the dither clock");
     read(ACCUMULATOR);
     check(data == 16'h0080, "accumulator reads back");
     read(STEP);
@@ -163,6 +163,7 @@ module anktune_ctrl_tb;
     wait_state(MANUAL_STATE, 4, taken);
     cycles(5);
     check(!div_rst && pump_en && pfd_rst, "dividers released and the pump settles with the PFD held");
+    check(fine == 4'd7 && $countones(integ) <= 1, "the fine and accumulator presets reach the banks once the dividers run");
     cycles(12);
     check(!pfd_rst && ratio == 2'd1, "the PFD runs after the first divided edge and the pump wait");
     write(BAND, 16'((2 << 3) | 1));
@@ -238,14 +239,16 @@ module anktune_ctrl_tb;
 
     // BAND STEP UNDER DRIFT
     // The drift runs at about half the tracking slew and stops at the step, so that the
-    // correction sees the step's own error.
+    // correction sees the step's own error. The measured step lies within a few hundredths of
+    // a code of the loop's, so the carry that the drift crosses is written half a code off.
     taken = int'(fine);
+    write(CARRY + 5'(taken - 1), 16'(int'((expected_step + 0.5) * 1024.0)));
+    read(CARRY + 5'(taken - 1));
+    carry_before = data / 1024.0;
     for (int k = 0; k < 8000 && fine == 4'(taken); k++) begin
       loop.drift = loop.drift + 0.0000025;
       cycles(10);
     end
-    read(CARRY + 5'(fine));
-    carry_before = data / 1024.0;
     cycles(4500);
     read(STATUS);
     check(fine == 4'(taken - 1) && lock && !lol, $sformatf("fine %0d to %0d under drift, lock held", taken, fine));

@@ -13,6 +13,7 @@ module behavioural_loop (
   input  logic        pfd_rst,
   output logic        ref_clk,
   output logic        fdiv,
+  output logic        dither_clk,
   output logic        bb_late
 );
 
@@ -81,6 +82,22 @@ module behavioural_loop (
         period = 1e6;
       #(period / 2) fdiv = 1'b0;
       #(period / 2);
+    end
+  end
+
+  // DITHER CLOCK
+  // The ring over 4, held with the dividers
+  real dither_half;
+
+  initial begin
+    dither_clk = 1'b0;
+    forever begin
+      if (div_rst !== 1'b0 || stuck)
+        wait (div_rst === 1'b0 && !stuck);
+      dither_half = 2.0 / frequency() * 1e12;
+      if (!(dither_half > 5.0 && dither_half < 1e6))
+        dither_half = 1e6;
+      #(dither_half) dither_clk = !dither_clk;
     end
   end
 

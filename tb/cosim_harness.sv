@@ -2,7 +2,7 @@
 
 // Bench wrapper that runs anktune_ctrl inside ngspice through d_cosim, preset for a manual closed loop.
 module cosim_harness (
-  input  logic [2:0]  analog_in,     // ref_clk, bb_late, fdiv
+  input  logic [3:0]  analog_in,     // ref_clk, bb_late, fdiv, dither_clk
   output logic [31:0] integ_high,    // integ[63:32]
   output logic [31:0] integ_low,     // integ[31:0]
   output logic [16:0] codes,         // coarse, fine, icp, pump_en, pump_cal, ratio, div_rst, pfd_rst
@@ -12,11 +12,12 @@ module cosim_harness (
   // INPUTS
   // The adc bridges report an unknown level between their thresholds, and a 1-x-0
   // sequence would clock a negedge flop twice. Every input holds its last known level.
-  logic ref_clk = 1'b0, bb_late = 1'b0, fdiv = 1'b0;
+  logic ref_clk = 1'b0, bb_late = 1'b0, fdiv = 1'b0, dither_clk = 1'b0;
 
-  always @(analog_in[2]) if (!$isunknown(analog_in[2])) ref_clk = analog_in[2];
-  always @(analog_in[1]) if (!$isunknown(analog_in[1])) bb_late = analog_in[1];
-  always @(analog_in[0]) if (!$isunknown(analog_in[0])) fdiv    = analog_in[0];
+  always @(analog_in[3]) if (!$isunknown(analog_in[3])) ref_clk    = analog_in[3];
+  always @(analog_in[2]) if (!$isunknown(analog_in[2])) bb_late    = analog_in[2];
+  always @(analog_in[1]) if (!$isunknown(analog_in[1])) fdiv       = analog_in[1];
+  always @(analog_in[0]) if (!$isunknown(analog_in[0])) dither_clk = analog_in[0];
 
   // DUT
   logic        rst_n;
@@ -30,6 +31,7 @@ module cosim_harness (
   anktune_ctrl dut (
     .ref_clk   (ref_clk),
     .fdiv      (fdiv),
+    .dither_clk (dither_clk),
     .bb_late   (bb_late),
     .rst_n     (rst_n),
     .coarse    (coarse),
@@ -112,25 +114,28 @@ module cosim_harness (
     // backdoor. The nonblocking loads are queued after the reset values, so they win.
     #0 rst_n = 1'b0;
     #0 rst_n = 1'b1;
-    dut.enable                  <= 1'b1;
-    dut.manual                  <= 1'b1;
-    dut.ratio_request           <= 2'(preset_ratio);
-    dut.ratio                   <= 2'(preset_ratio);
-    dut.tracking_shift          <= 4'(preset_ki_shift);
-    dut.gain_shift              <= 4'(preset_ki_shift);
-    dut.coarse                  <= 3'(preset_coarse);
-    dut.icp                     <= 4'(preset_icp);
-    dut.common_step             <= 16'(preset_step);
-    dut.state                   <= dut.MANUAL;
-    dut.phase                   <= 4'd2;
-    dut.div_rst                 <= 1'b0;
-    dut.pump_en                 <= 1'b1;
-    dut.pfd_release             <= 1'b1;
-    dut.track                   <= 1'b1;
-    dut.integral.fine           <= 4'(preset_fine);
-    dut.integral.accumulator    <= 18'(preset_accumulator);
-    dut.integral.integ          <= thermometer(preset_accumulator >>> 12);
-    $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, fine, units, coarse);
+    dut.enable                    <= 1'b1;
+    dut.manual                    <= 1'b1;
+    dut.ratio_request             <= 2'(preset_ratio);
+    dut.ratio                     <= 2'(preset_ratio);
+    dut.tracking_shift            <= 4'(preset_ki_shift);
+    dut.gain_shift                <= 4'(preset_ki_shift);
+    dut.coarse                    <= 3'(preset_coarse);
+    dut.icp                       <= 4'(preset_icp);
+    dut.common_step               <= 16'(preset_step);
+    dut.state                     <= dut.MANUAL;
+    dut.phase                     <= 4'd2;
+    dut.div_rst                   <= 1'b0;
+    dut.pump_en                   <= 1'b1;
+    dut.pfd_release               <= 1'b1;
+    dut.track                     <= 1'b1;
+    dut.integral.fine             <= 4'(preset_fine);
+    dut.integral.accumulator      <= 18'(preset_accumulator);
+    dut.integral.dither.held      <= 18'(preset_accumulator);
+    dut.integral.dither.fine_held <= 4'(preset_fine);
+    dut.integral.dither.fine_bank <= 4'(preset_fine);
+    dut.integral.dither.integ     <= thermometer(preset_accumulator >>> 12);
+    $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, dut.fine_code, units, coarse);
 
     #1;
     if (accumulator !== 18'(preset_accumulator)) begin
@@ -161,8 +166,9 @@ module cosim_harness (
   endfunction
 
   // TRACE
+  // The reference-domain fine code beside the accumulator, and the units that the bank holds at the edge
   always @(negedge ref_clk) begin
-    $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, fine, units, coarse);
+    $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, dut.fine_code, units, coarse);
     $fflush(trace);
   end
 

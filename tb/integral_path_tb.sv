@@ -7,14 +7,15 @@ module integral_path_tb;
   localparam int CODE = 1 << FRACTION;
   localparam int TOP = (64 << FRACTION) - 1;
 
-  logic        ref_clk = 1'b0, rst_n;
+  logic        ref_clk = 1'b0, dither_clk = 1'b0, rst_n;
+  bit          dither_run = 1'b1;
   logic        track = 1'b0, hold_band = 1'b0, bb_late = 1'b0;
   logic [3:0]  ki_shift = 4'd4;
   logic [15:0] step_up = 16'h6000, step_down = 16'h6000;
   logic        load_fine = 1'b0, load_accumulator = 1'b0;
   logic [3:0]  load_fine_value = '0;
   logic [17:0] load_accumulator_value = '0;
-  logic [3:0]  fine;
+  logic [3:0]  fine, fine_bank;
   logic [17:0] accumulator;
   logic [63:0] integ;
   logic        pinned, stepped_up, stepped_down;
@@ -22,6 +23,10 @@ module integral_path_tb;
   integral_path dut (.*);
 
   always #2000 ref_clk = !ref_clk;
+
+  // The ring over 4 at 6.0 GHz, off the reference's grid
+  localparam int DITHER_HALF = 333;
+  always #DITHER_HALF if (dither_run) dither_clk = !dither_clk;
 
   int passed = 0, failed = 0;
 
@@ -55,7 +60,7 @@ module integral_path_tb;
       thermometer[i] = (i < units);
   endfunction
 
-  int high_cycles, other_cycles;
+  int high_cycles, other_cycles, first_seen;
   int unit_cases[6] = '{0, 1, 31, 32, 62, 63};
 
   initial begin
@@ -95,20 +100,89 @@ module integral_path_tb;
     check(accumulator == 18'(38 * CODE + 65), "accumulator holds while not tracking");
 
     // SIGMA-DELTA AVERAGE
+    // Every dither period of 64 is counted once the fraction has crossed
     for (int quarter = 0; quarter < 4; quarter++) begin
       preset(9, 20 * CODE + quarter * CODE / 4);
+      cycles(1);
       high_cycles = 0;
       other_cycles = 0;
       repeat (64) begin
-        cycles(1);
+        @(posedge dither_clk);
+        #1;
         if (integ == thermometer(21))
           high_cycles++;
         else if (integ != thermometer(20))
           other_cycles++;
       end
       check(high_cycles == 16 * quarter && other_cycles == 0,
-            $sformatf("fraction %0d/4 adds a unit %0d of 64 cycles", quarter, high_cycles));
+            $sformatf("fraction %0d/4 adds a unit %0d of 64 dither periods", quarter, high_cycles));
     end
+
+    // CROSSING INTO THE DITHER CLOCK
+    // The integer part and the fraction change on the same dither edge, so a carry into the
+    // integer part never shows the old fraction's unit on top of the new integer
+    preset(9, 21 * CODE - CODE / 64);
+    cycles(1);
+    load_accumulator = 1'b1;
+    load_accumulator_value = 18'(21 * CODE);
+    @(negedge ref_clk);
+    #1;
+    load_accumulator = 1'b0;
+    other_cycles = 0;
+    repeat (12) begin
+      @(posedge dither_clk);
+      #1;
+      if (integ == thermometer(22))
+        other_cycles++;
+    end
+    check(other_cycles == 0, "a carry into the integer part never adds the old fraction's unit");
+
+    // The flag passes two flops, so the code reaches the bank on the third dither edge
+    load_accumulator = 1'b1;
+    load_accumulator_value = 18'(44 * CODE);
+    @(negedge ref_clk);
+    #1;
+    load_accumulator = 1'b0;
+    first_seen = -1;
+    for (int k = 1; k <= 8 && first_seen < 0; k++) begin
+      @(posedge dither_clk);
+      #1;
+      if (integ == thermometer(44))
+        first_seen = k;
+    end
+    check(first_seen == 3, $sformatf("the bank takes a new code on dither edge %0d after the falling edge", first_seen));
+    @(posedge ref_clk);
+
+    // A band step and its preload reach the banks on the same dither edge
+    load_fine = 1'b1;
+    load_fine_value = 4'd10;
+    load_accumulator = 1'b1;
+    load_accumulator_value = 18'(20 * CODE);
+    @(negedge ref_clk);
+    #1;
+    load_fine = 1'b0;
+    load_accumulator = 1'b0;
+    other_cycles = 0;
+    first_seen = -1;
+    for (int k = 1; k <= 8; k++) begin
+      @(posedge dither_clk);
+      #1;
+      if ((fine_bank == 4'd10) != (integ == thermometer(20)))
+        other_cycles++;
+      if (first_seen < 0 && fine_bank == 4'd10)
+        first_seen = k;
+    end
+    check(first_seen == 3 && other_cycles == 0, "the fine bank and the integral bank change on the same dither edge");
+    @(posedge ref_clk);
+
+    // DITHER CLOCK HELD
+    dither_run = 1'b0;
+    preset(9, 10 * CODE);
+    cycles(3);
+    check(integ == thermometer(20) && fine_bank == 4'd10, "the banks hold while the dither clock is held");
+    dither_run = 1'b1;
+    cycles(1);
+    check(integ == thermometer(10) && fine_bank == 4'd9, "the banks take the codes once the dither clock runs");
 
     // THERMOMETER DECODE
     foreach (unit_cases[k]) begin

@@ -5,7 +5,7 @@ module logic_bench;
   timeprecision 1fs;
 
   localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, BAND = 5'd2, TRIM = 5'd3, STEP = 5'd4;
-  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, TARGET = 5'd12, CARRY = 5'd16;
+  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, JITTER = 5'd8, TARGET = 5'd12, CARRY = 5'd16;
   localparam logic [3:0] MANUAL_STATE = 4'd1, UNIT_SIZE = 4'd6, STEP_MEASURE = 4'd9, TRACK = 4'd11;
   localparam logic [3:0] CAL_FAIL = 4'd12;
   localparam real REFERENCE = 250.0e6;
@@ -17,7 +17,7 @@ module logic_bench;
   logic        ref_clk, model_fdiv, fdiv, bb_late;
   logic        rst_n = 1'b0;
   logic [2:0]  coarse;
-  logic [3:0]  fine, icp;
+  logic [3:0]  fine_bank, icp;
   logic [63:0] integ;
   logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
   logic [1:0]  ratio;
@@ -35,15 +35,23 @@ module logic_bench;
   assign held_dividers = div_rst || !rst_n;
   assign held_pfd      = pfd_rst || !rst_n;
 
+  // The model stands in for the dither clock and takes the codes that the logic hands to it, so
+  // the bench's fine is the logic's reference-domain code
+  logic        dither_clk = 1'b0;
+  logic [3:0]  fine;
+  logic [17:0] accumulator;
+  assign fine        = ctrl.fine_code;
+  assign accumulator = ctrl.accumulator;
+
   anktune_ctrl ctrl (
-    .ref_clk, .fdiv, .bb_late, .rst_n,
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .ref_clk, .fdiv, .dither_clk, .bb_late, .rst_n,
+    .coarse, .fine (fine_bank), .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .lol
   );
 
   anktune_model model (
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst (held_dividers), .pfd_rst (held_pfd),
+    .coarse, .fine, .accumulator, .icp, .pump_en, .pump_cal, .ratio, .div_rst (held_dividers), .pfd_rst (held_pfd),
     .temperature, .noise_en,
     .ref_clk, .fdiv (model_fdiv), .bb_late
   );
@@ -601,6 +609,10 @@ module logic_bench;
     // rst_n starts low without an edge, so it is held over two falling reference edges
     #10000;
     rst_n = 1'b1;
+
+    // The trim target and the jitter estimate of the parameter file, as the model bench writes them
+    write_register(TARGET, 16'($rtoi(model.param("target_code"))));
+    write_register(JITTER, 16'($rtoi(model.param("jitter_code"))));
 
     case (case_name)
       "cold":         case_cold();

@@ -6,7 +6,7 @@ module reset_test;
   localparam int OUTPUT_BITS = 83;
   localparam int READ_BITS = 32 * 16;
 
-  logic        ref_clk = 1'b0, fdiv = 1'b0, bb_late = 1'b0, rst_n;
+  logic        ref_clk = 1'b0, fdiv = 1'b0, dither_clk = 1'b0, bb_late = 1'b0, rst_n;
   logic [4:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
@@ -45,16 +45,16 @@ module reset_test;
 
     // CLOCKS UNDER RESET
     repeat (4) begin
-      #1000 ref_clk = 1'b1; fdiv = 1'b1; bb_late = !bb_late;
-      #1000 ref_clk = 1'b0; fdiv = 1'b0;
+      #1000 ref_clk = 1'b1; fdiv = 1'b1; dither_clk = 1'b1; bb_late = !bb_late;
+      #1000 ref_clk = 1'b0; fdiv = 1'b0; dither_clk = 1'b0;
     end
     sample();
 
     // RELEASE
     rst_n = 1'b1;
     repeat (300) begin
-      #2000 ref_clk = 1'b1; fdiv = 1'b1; bb_late = !bb_late;
-      #2000 ref_clk = 1'b0; fdiv = 1'b0;
+      #2000 ref_clk = 1'b1; fdiv = 1'b1; dither_clk = 1'b1; bb_late = !bb_late;
+      #2000 ref_clk = 1'b0; fdiv = 1'b0; dither_clk = 1'b0;
     end
     sample();
 

@@ -11,6 +11,10 @@ VDD = 0.7
 PERIOD = 4e-9
 FIRST_FALL = 3e-9
 
+# The sigma-delta's clock at 2 GHz, so that each code reaches the banks within 1.5 ns of its falling edge
+DITHER = f"""vdither dither_source 0 pulse(0 {VDD} 0.13n 20p 20p 230p 500p)
+rdither dither_source dither_clk 2k"""
+
 
 def corner(folder):
     header = folder / "header.sp"
@@ -39,6 +43,7 @@ vlate late_source 0 pwl(0 {late} {switch:.6g} {late} {switch + 20e-12:.6g} 0)
 rlate late_source bb_late 2k
 vdiv div_source 0 pulse(0 {VDD} 1.1n 20p 20p 1.98n {PERIOD})
 rdiv div_source fdiv 2k
+{DITHER}
 {lines}
 .control
 tran 20p {stop:.6g}
@@ -77,6 +82,17 @@ def expected(preset, units, fine):
             "pump_en": 1, "pump_cal": 0, "div_rst": 0}
 
 
+def dithered(trace):
+    """Units that the bank may hold at the end: the last accumulator's integer part, or one more."""
+    return {int(trace["accumulator"][-1]), int(trace["accumulator"][-1]) + 1}
+
+
+def end_codes(trace, levels, preset, fine):
+    found = codes(levels["end"])
+    assert found["units"] in dithered(trace)
+    return found == expected(preset, found["units"], fine)
+
+
 def test_late_decisions_lower_the_code_at_the_fast_gain(tmp_path):
     preset = cosim.Preset(coarse=6, fine=9, accumulator=40.0, icp=11, ki_shift=4)
     trace, levels = run_logic(tmp_path, preset, late_cycles=40, cycles=52)
@@ -87,7 +103,7 @@ def test_late_decisions_lower_the_code_at_the_fast_gain(tmp_path):
     assert trace["accumulator"][40] == pytest.approx(37.5, abs=1e-9)
     assert trace["time"][1] == pytest.approx(FIRST_FALL, abs=30e-12)
     assert codes(levels["start"]) == expected(preset, 40, 9)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 9)
+    assert end_codes(trace, levels, preset, 9)
     assert np.all(np.abs(trace["units"] - np.floor(trace["accumulator"])) <= 1)
 
 
@@ -98,7 +114,7 @@ def test_underflow_steps_fine_down_with_the_preload(tmp_path):
     assert trace["accumulator"][2] == pytest.approx(0.0, abs=1e-9)
     assert trace["accumulator"][3] == pytest.approx(20.5 - 1 / 16, abs=1e-9)
     assert codes(levels["start"]) == expected(preset, 0, 5)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 4)
+    assert end_codes(trace, levels, preset, 4)
 
 
 def test_overflow_steps_fine_up_with_the_preload(tmp_path):
@@ -108,7 +124,7 @@ def test_overflow_steps_fine_up_with_the_preload(tmp_path):
     assert trace["accumulator"][1] == pytest.approx(63.9375, abs=1e-9)
     assert trace["accumulator"][2] == pytest.approx(64.0 - 20.5, abs=1e-9)
     assert codes(levels["start"]) == expected(preset, 63, 5)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 6)
+    assert end_codes(trace, levels, preset, 6)
 
 
 def test_a_reference_high_at_the_operating_point_loses_no_edge(tmp_path):
@@ -188,6 +204,7 @@ vlate late_source 0 0
 rlate late_source bb_late 2k
 vdiv div_source 0 pulse(0 {VDD} 5.1n 20p 20p 1.98n {PERIOD})
 rdiv div_source fdiv 2k
+{DITHER}
 {cosim.netlist(folder, preset, VDD, pfd_rst=True)}
 .control
 tran 20p {stop:.6g}

@@ -273,3 +273,56 @@ def test_drift_beyond_the_rows_follows_the_two_nearest_bands():
     assert ring.drift(3, 14, -40.0) == pytest.approx(1.025)
     assert ring.drift(3, 2, -40.0) == pytest.approx(0.995)
     assert ring.drift(3, 8, 25.0) == 1.0
+
+
+# INTEGRAL BANK
+
+def fitted_params(tmp_path, units):
+    """The tt parameters with the tables replaced by a ring of 432 MHz/V and a 4.9 MHz unit that runs at
+    6.0 GHz with the integral bank at units and vprop at vcm, with balanced detectors and pump."""
+    kept = [line for line in PARAMS.read_text().splitlines()
+            if not re.match(r"(band|step|kvco|drift)_", line) and not line.startswith("#")]
+    kept = [line for line in kept if not line.startswith(("pfd_pump_offset_s", "bbpd_offset_s", "mismatch"))]
+    kept += ["pfd_pump_offset_s 0", "bbpd_offset_s 0", "mismatch 0", "fit_f0_hz 6.0e9", "fit_kvco_hz_per_v 432e6",
+             "fit_unit_hz 4.9e6", f"fit_units {units}"]
+    params = tmp_path / "fitted.txt"
+    params.write_text("\n".join(kept) + "\n")
+    return params
+
+
+def fitted_errors(binary, tmp_path, units, accumulator, cycles=600):
+    params = fitted_params(tmp_path, units)
+    args = {"params": params, "scenario": "preset", "noise": 0, "ratio": 2, "coarse": 0, "fine": 0, "icp": 6,
+            "ki_shift": 15, "accumulator": accumulator, "step": "24.0", "ref_lead": "5e-11", "temp_start": 25.0,
+            "cycles": cycles}
+    trace = run.simulate(binary, tmp_path, "fitted", args)
+    return trace.error[trace.div_rst == 0][-256:]
+
+
+def alternating(errors):
+    """Amplitude of the error's component at half the reference frequency."""
+    return float(np.mean(errors * (-1.0) ** np.arange(errors.size)))
+
+
+def test_dither_of_a_quarter_holds_the_lock_and_alternates_by_a_twelfth_of_a_unit(binary, tmp_path):
+    # At N = 24 a reference period holds six dither periods, and a fraction of 1/4 turns the unit on for one
+    # and two of them in turn: the mean is exact, and the phase alternates by U T / 12 (0.27 ps at 6 GHz), an
+    # amplitude of 0.136 ps at f_ref / 2 less what the loop takes off. A dither at the reference would step
+    # by U T / 4 and 3 U T / 4 in a pattern of four cycles, about 0.9 ps rms.
+    errors = fitted_errors(binary, tmp_path, 40.25, "40.25")
+    assert abs(errors.mean()) < 0.05e-12
+    assert abs(alternating(errors)) == pytest.approx(4.9e6 * 4e-9 / 24 / 6.0e9, rel=0.25)
+    assert np.std(errors) < 0.3e-12
+
+
+def test_dither_of_a_half_turns_the_unit_on_for_three_of_six_periods_each_cycle(binary, tmp_path):
+    errors = fitted_errors(binary, tmp_path, 40.5, "40.5")
+    assert abs(errors.mean()) < 0.05e-12
+    assert abs(alternating(errors)) < 0.03e-12
+
+
+def test_fraction_off_the_lock_holds_a_static_error(binary, tmp_path):
+    # Half a unit slow of the lock: 2.45 MHz on the proportional path, 10.2 ps at code 6 and 432 MHz/V, which
+    # the integral path wears down by one LSB a cycle to about 8 ps over the last 256 of 600 cycles
+    errors = fitted_errors(binary, tmp_path, 40.0, "40.5")
+    assert errors.mean() == pytest.approx(8.0e-12, abs=1.5e-12)
