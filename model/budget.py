@@ -22,11 +22,13 @@ INTEGRAL_UNITS = 63
 ZERO_RULE = 12         # fz at most fc/12
 TARGET_BITS = 16       # trim target register, 14.2
 TARGET_FRACTION_BITS = 2
+DITHER_DIVIDE = 4      # the sigma-delta's clock, two TSPC /2 cells after the ring
 
 # The PFD and pump act once a cycle, which costs half a period of delay on average. The BBPD decides at
-# the rising edge and the codes change at the falling one, and the held code adds another half period.
+# the rising edge, the codes change at the falling one and reach the banks two to three dither periods
+# later, and the held code adds another half period.
 PFD_DELAY = 0.5 / F_REF
-INTEGRAL_LATENCY = 1.0 / F_REF
+INTEGRAL_LATENCY = 1.0 / F_REF + 2.5 * DITHER_DIVIDE / F_OUT
 
 # Share of a decision's variance that is not correlated with the phase error, for a Gaussian error
 # of the sigma that linearises the detector
@@ -379,9 +381,10 @@ def source_lines(blocks, loop, freq):
         else:
             lines[source["name"]] = (kind, psd)
 
-    # sigma-delta: the phase sawtooth of a dithered unit, white in phase to f_ref/2, variance (2 pi U T)^2 / 12
-    period = 1 / loop.f_ref
-    sawtooth = (2 * math.pi * loop.unit * period) ** 2 / 12 * 2 / loop.f_ref * np.sinc(freq * period) ** 2
+    # sigma-delta: the phase sawtooth of a unit dithered on the ring over 4, white in phase up to half that
+    # clock, variance (2 pi U Td)^2 / 12
+    dither = DITHER_DIVIDE / loop.f0
+    sawtooth = (2 * math.pi * loop.unit * dither) ** 2 / 12 * 2 * dither * np.sinc(freq * dither) ** 2
     lines["sigma_delta"] = ("integral", sawtooth)
 
     result = {}

@@ -182,11 +182,12 @@ def slow_loop(unit=5e6):
     return budget.Loop(kvco=400e6, icp=1e-9, r=34e3, c2=120e-15, unit=unit, ki=1e-12, ratio=24, sigma=1e-12)
 
 
-def test_sigma_delta_line_is_the_sawtooth_of_one_unit():
+def test_sigma_delta_line_is_the_sawtooth_of_one_unit_at_the_ring_over_4():
     freq = np.array([1e4])
     lines = budget.source_lines(blocks(), slow_loop(), freq)
-    # white phase of variance (2 pi U T)^2 / 12 spread over 0 to f_ref/2
-    expected = (2 * math.pi * 5e6 * PERIOD) ** 2 / 12 * 2 / budget.F_REF
+    # white phase of variance (2 pi U Td)^2 / 12 spread over 0 to 1 / (2 Td), Td = 4 / 6 GHz
+    dither = 4 / 6e9
+    expected = (2 * math.pi * 5e6 * dither) ** 2 / 12 * 2 * dither
     assert lines["sigma_delta"][1][0] == pytest.approx(expected, rel=1e-3)
 
 
@@ -195,6 +196,23 @@ def test_sigma_delta_line_doubles_with_the_unit():
     one = budget.jitter(budget.source_lines(blocks(), slow_loop(5e6), freq), freq)[0]["sigma_delta"]
     two = budget.jitter(budget.source_lines(blocks(), slow_loop(10e6), freq), freq)[0]["sigma_delta"]
     assert two / one == pytest.approx(2.0, rel=1e-6)
+
+
+def test_sigma_delta_line_falls_with_the_cube_of_the_dither_period():
+    # the same unit at N = 20 and 24: the dither clock follows the ring, so its period is 6/5 longer at 20
+    freq = np.array([1e4])
+    high = budget.source_lines(blocks(), slow_loop(), freq)["sigma_delta"][1][0]
+    low = budget.source_lines(blocks(), dataclasses.replace(slow_loop(), ratio=20), freq)["sigma_delta"][1][0]
+    assert low / high == pytest.approx((24 / 20) ** 3, rel=1e-3)
+
+
+def test_sigma_delta_jitter_of_the_largest_unit():
+    # 5.9 MHz dithered at 1.5 GHz, open over 10 kHz to 100 MHz: U Td sqrt(2 Td 100 MHz / 12) / 6 GHz = 0.069 ps;
+    # dithered at the 250 MHz reference the same unit gave 1.0 ps
+    freq = budget.GRID
+    found = budget.jitter(budget.source_lines(blocks(), slow_loop(5.9e6), freq), freq)[0]["sigma_delta"]
+    dither = 4 / 6e9
+    assert found == pytest.approx(5.9e6 * dither * math.sqrt(2 * dither * 1e8 / 12) / 6e9, rel=0.01)
 
 
 def test_input_time_passes_inside_the_loop_band():
