@@ -3,9 +3,11 @@
 # CLOCKS
 set reference_period 4000
 set divided_period 2000   ;# fdiv at the top of the band search, about 500 MHz
+set dither_period 570     ;# the ring over 4 at 7.0 GHz, the top of the band plan's range
 
 create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
 create_clock -name fdiv -period $divided_period [get_ports fdiv]
+create_clock -name dither_clk -period $dither_period [get_ports dither_clk]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -18,11 +20,21 @@ set_timing_derate -late 1.05
 set_max_delay -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_clk] $divided_period
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref_clk]
 
+# SIGMA-DELTA CROSSING
+# The fine code, the accumulator and their flag leave the ref_clk domain on one falling edge.
+# The flag passes two dither flops and the codes are taken on the next dither edge, two dither
+# periods or more after they changed, so they are bounded by one dither period and their hold
+# check is dropped. Nothing returns from the dither domain but the bank outputs.
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks dither_clk] $dither_period
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks dither_clk]
+set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
+
 # RESET
-# rst_n is released on a rising ref_clk edge. The divider is held by div_rst from reset until
-# the sequencer releases it, so fdiv does not toggle when rst_n rises and its flops need no
-# recovery check against ref_clk.
+# rst_n is released on a rising ref_clk edge. The dividers, and the dither clock behind them,
+# are held by div_rst from reset until the sequencer releases them, so fdiv and dither_clk do
+# not toggle when rst_n rises and their flops need no recovery check against ref_clk.
 set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]
+set_false_path -from [get_ports rst_n] -to [get_clocks dither_clk]
 
 # INPUTS
 # Every input changes after a rising edge and is taken on the falling edge. bb_late is valid
@@ -39,7 +51,12 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 # OUTPUTS
 # Codes change on the falling edge and must settle at the banks and the pump before the next
 # rising edge, where the PFD and the BBPD compare. reg_rdata is read on the rising edge.
+# The fine and integral banks follow the dither clock and must settle within half its period;
+# their ref_clk constraint checks nothing, since only dither flops launch them and paths from the
+# dither domain to ref_clk are cut.
 set output_delay 1000
 set_output_delay -clock ref_clk -max $output_delay [all_outputs]
 set_output_delay -clock ref_clk -min 0 [all_outputs]
+set_output_delay -clock dither_clk -add_delay -max [expr $dither_period / 2] [get_ports {fine* integ*}]
+set_output_delay -clock dither_clk -add_delay -min 0 [get_ports {fine* integ*}]
 set_load 2 [all_outputs]

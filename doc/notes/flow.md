@@ -16,14 +16,20 @@ The SDC is in ps and fF. Every ref_clk register runs on the falling edge, so the
 |---|---|---|
 | ref_clk | 4000 ps | 250 MHz reference |
 | fdiv | 2000 ps | the divided clock reaches about 500 MHz during the band search |
+| dither_clk | 570 ps | the sigma-delta's clock, the ring over 4 at 7.0 GHz, the top of the band plan's range |
 | Derate | 0.95 early, 1.05 late | on cell and net delays of every path, at both corners |
 | fdiv to ref_clk | set_max_delay -ignore_clock_latency 2000 ps, no hold check | the Gray count crosses through two flops between unrelated clocks, and one fdiv period keeps the bits within one count of each other |
-| rst_n to fdiv flops | false path | div_rst holds the divider from reset until the sequencer releases it, so fdiv is still when rst_n rises |
+| ref_clk to dither_clk | set_max_delay -ignore_clock_latency 570 ps, no hold check | the fine code and the accumulator are taken two dither periods or more after they change, once their flag has passed two flops |
+| dither_clk to ref_clk | false path | only the bank outputs leave the dither domain |
+| rst_n to fdiv and dither_clk flops | false path | div_rst holds the dividers, and the dither clock behind them, from reset until the sequencer releases them, so both clocks are still when rst_n rises |
 | bb_late | 1000 ps after the rising edge | the BBPD's decision is valid 1 ns after its compare edge |
 | reg_addr, reg_wdata, reg_we, rst_n | 500 ps after the rising edge | the host's flops on the rising edge beside the block |
 | Outputs | 1000 ps before the rising edge, 2 fF | codes change on the falling edge and must settle at the banks and the pump before the PFD and the BBPD compare |
+| fine and integ | 285 ps before the next dither edge | the banks follow the dither clock and settle within half its period |
 
 The 500 ps given to the host is a requirement on it. A register write into the accumulator is the slowest path at the slow corner (through the load, the dither's add, the unit count and the thermometer to integ), so a host that needs more than about 580 ps after the rising edge would break timing.
+
+The dither clock, its crossing and the bank outputs on it were added to the SDC after the run below, when the sigma-delta moved onto the ring over 4 (note on the integral path's dither). The flow has not been run since, so the figures below are those of the logic before that change, and the new clock's paths have not been timed.
 
 ## Results
 
