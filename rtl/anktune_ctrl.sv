@@ -63,8 +63,8 @@ module anktune_ctrl (
 
   // DESIGN VALUES
   localparam logic [15:0] DESIGN_STEP    = 16'h6000;  // 24.0 codes, 48 fine fins against a 2-fin unit
-  localparam logic [15:0] DESIGN_TARGET  = 16'h1200;  // 1152.0, crossover 6.5 MHz by the design ratios
-  localparam logic [7:0]  DESIGN_JITTER  = 8'd32;     // 2.0 ps
+  localparam logic [15:0] DESIGN_TARGET  = 16'd17343; // 4335.75, the budget's at slow (anktune registers)
+  localparam logic [7:0]  DESIGN_JITTER  = 8'd29;     // 1.81 ps, the budget's at slow
   localparam logic [11:0] SEARCH_COUNT   = 12'd256;   // fdiv edges in 256 cycles at the target
   localparam logic [11:0] UNIT_COUNT     = 12'd1024;  // fdiv edges in 1024 cycles at the target
   localparam logic [12:0] BIAS_CYCLES    = 13'd250;

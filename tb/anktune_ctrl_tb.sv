@@ -35,6 +35,11 @@ module anktune_ctrl_tb;
   localparam logic [15:0] ENABLE = 16'h1, START = 16'h2, MANUAL = 16'h4;
   localparam int IDLE = 0, MANUAL_STATE = 1, TRACK = 11, CAL_FAIL = 12;
 
+  // The reset target is the budget's for the pump's measured calibration current. The behavioural
+  // pump's calibration current is scaled to it, so the ideal trim stays where the design ratio puts it.
+  localparam real RESET_TARGET = 4335.75;
+  localparam real DESIGN_CAL = 0.623e-6 * RESET_TARGET / 1152.0;
+
   // In the manual cases the divided clock runs at the reference rate, as in lock
   always @(posedge ref_clk) #300 bench_fdiv = 1'b1;
   always @(negedge ref_clk) #300 bench_fdiv = 1'b0;
@@ -129,11 +134,11 @@ module anktune_ctrl_tb;
     read(TRACKING);
     check(data == 16'h0b0b, "tracking shift resets to 11");
     read(JITTER);
-    check(data == 16'd32, "jitter resets to 2 ps");
+    check(data == 16'd29, "jitter resets to 1.81 ps");
     read(TIMING);
     check(data == 16'((3 << 13) | (6 << 10) | 8), "timing resets to gear step 3, 64-cycle stages, 256-cycle averages, 8-cycle pump wait");
     read(TARGET);
-    check(data == 16'h1200, "target resets to 1152.0");
+    check(data == 16'(int'(4.0 * RESET_TARGET)), "target resets to 4335.75");
     read(CARRY + 5'd7);
     check(data == 16'd0, "carry steps reset unmeasured");
     check(!pump_en && div_rst && pfd_rst && !pump_cal && !lock && !lol, "pump off, dividers and PFD held");
@@ -219,6 +224,7 @@ module anktune_ctrl_tb;
     write(CONTROL, control(4, 2));
 
     // COLD START
+    loop.ical = DESIGN_CAL;
     bench_drives = 1'b0;
     write(TRACKING, 16'd11);
     write(CONTROL, ENABLE | START | control(4, 2));
@@ -232,8 +238,9 @@ module anktune_ctrl_tb;
     expected_step = loop.step_units;
     $display("measured step %0.3f codes, loop %0.3f", data / 1024.0, expected_step);
     check(data / 1024.0 > expected_step - 0.3 && data / 1024.0 < expected_step + 0.3, "step measured within 0.3 code");
-    $display("trim %0d, ideal %0.2f", icp, ideal_code(1152.0));
-    check(icp >= int'($floor(ideal_code(1152.0))) && icp <= int'($ceil(ideal_code(1152.0))), "trim within one step");
+    $display("trim %0d, ideal %0.2f", icp, ideal_code(RESET_TARGET));
+    check(icp >= int'($floor(ideal_code(RESET_TARGET))) && icp <= int'($ceil(ideal_code(RESET_TARGET))),
+          "trim within one step");
     read(UNIT);
     check(data > 16'd40 && data < 16'd120, $sformatf("unit count %0d", data));
 
@@ -320,8 +327,8 @@ module anktune_ctrl_tb;
              ideal_code(target_value));
     check(taken > 0 && icp >= int'($floor(ideal_code(target_value))) && icp <= int'($ceil(ideal_code(target_value))),
           "a target above 4096 trims within one step");
-    loop.ical = 0.623e-6;
-    write(TARGET, 16'h1200);
+    loop.ical = DESIGN_CAL;
+    write(TARGET, 16'(int'(4.0 * RESET_TARGET)));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)
