@@ -228,16 +228,27 @@ module loop_top;
     end
   end
 
+  // The bank's count carries the dither's share of a unit, so the record rounds it with a first-order
+  // residue of its own, and the mean count over records is the bank's mean count.
+  real    trace_residue = 0.0;
+  int     trace_units;
+
   always @(posedge fdiv) begin
     real error_fs;
     edges <= edges + 1;
+    trace_residue += model.bank_units - $floor(model.bank_units);
+    trace_units = $rtoi($floor(model.bank_units));
+    if (trace_residue >= 1.0) begin
+      trace_residue -= 1.0;
+      trace_units += 1;
+    end
     error_fs = model.phase_error * 1.0e15;
     if (error_fs > 2.0e9)
       error_fs = 2.0e9;
     if (error_fs < -2.0e9)
       error_fs = -2.0e9;
     status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
-              div_rst, pump_en, lol, lock, 7'($rtoi(model.bank_units)), coarse, 4'(model.bank_fine)};
+              div_rst, pump_en, lol, lock, 7'(trace_units), coarse, 4'(model.bank_fine)};
     if (trace_open) begin
       $fwrite(trace, "%u", 32'(longint'($realtime / 10.0)));
       $fwrite(trace, "%u", 32'($rtoi(error_fs)));
