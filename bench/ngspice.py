@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DONE = "anktune_deck_complete"
+WIRE_SCALE = "ANKTUNE_WIRE_SCALE"
 
 # Lines that make a run worthless (failed measures are handled by the caller)
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -30,6 +31,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    wire_scale: float = 1.0  # wire_ff above is the corner's load times this
 
     @classmethod
     def from_env(cls, environ=None):
@@ -43,8 +45,23 @@ class Corner:
         for path in paths:
             if not path.exists():
                 raise BenchError(f"{path} does not exist")
+        scale = wire_scale(environ)
         return cls(get("CORNER"), get("PROCESS"), float(get("VDD")), float(get("TEMP")), float(get("RES_SCALE")),
-                   float(get("CAP_SCALE")), float(get("WIRE_FF")), *paths)
+                   float(get("CAP_SCALE")), float(get("WIRE_FF")) * scale, *paths, scale)
+
+
+def wire_scale(environ):
+    """The factor on every wire load, from the wire_scale entry of the configuration's [vars]."""
+    text = environ.get(WIRE_SCALE)
+    if not text:
+        raise BenchError(f"{WIRE_SCALE} not set: the bench command must pass the configuration's wire_scale")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise BenchError(f"{WIRE_SCALE} = {text!r} is not a number") from None
+    if not 0 < scale < 100:
+        raise BenchError(f"{WIRE_SCALE} = {text!r} is not a factor on the wire load")
+    return scale
 
 
 def include(name):
@@ -59,7 +76,12 @@ def run(corner, name, body, temp=None, timeout=3600):
     """Run one deck and return its log. body holds the circuit and one .control block that ends in .endc."""
     if body.lower().count(".endc") != 1:
         raise BenchError(f"deck {name} needs exactly one .control block")
-    head = [f"* anktune {name} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    head = [f"* anktune {name} at {corner.name}", f'.include "{corner.header}"']
+    # The scaled load overrides the header's wire_ff, and ngspice keeps the last .param of a name. At the default
+    # scale no line is added, so those decks stay as they were.
+    if corner.wire_scale != 1:
+        head.append(f".param wire_ff={corner.wire_ff:.6g}")
+    head.append(f'.include "{corner.netlist}"')
     if temp is not None:
         head.append(f".temp {temp}")
     at = body.lower().rindex(".endc")
