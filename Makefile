@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings
+.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings wires
 
 # CI entry point: measurement tests, then the whole sign-off
 test: unit signoff pending
@@ -69,3 +69,21 @@ crossings:
 	$(call crossing,fast_slow_passives)
 	$(call crossing,tt)
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
+
+# The whole sign-off with the wire load as it stands and with every wire load doubled, one run after the other
+wires_base := signoff run $(CONFIG) -j 3 --out build/wires/base
+wires_doubled := signoff run $(CONFIG) -j 3 -D wire_scale=2 --out build/wires/doubled
+
+# A missed row ends signoff run with status 1, so the status is ignored here, and bench/wires.py fails on a
+# run that left no report or whose decks do not load the wires as the run claims.
+define wires_run
+git describe --always --dirty > build/wires/$(1).commit
+echo '$(wires_$(1))' > build/wires/$(1).command
+-$(wires_$(1)) > build/wires/$(1).log 2>&1
+endef
+
+wires:
+	mkdir -p build/wires
+	$(call wires_run,base)
+	$(call wires_run,doubled)
+	$(PYTHON) -m bench.wires build/wires doc/wires.md
