@@ -15,7 +15,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 JUDGED = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^()]+?))? \((?P<bound>at most|at least) (?P<limit>{NUMBER})\)"
                     rf" at (?P<where>[\w.=-]+)(?:;.*)?$")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed) on the \w+: (?P<text>.*)$")
-UNMEASURED = re.compile(r"\b\d+ of \d+ runs? gave no value\b")
+LEFT_OUT = re.compile(r"^(not run|commands that simulate no corner)\b")
+UNMEASURED = re.compile(r"\b\d+ of \d+ runs? gave no value\b|^there is no \[\[bench\]\] named \w+")
 INCLUDE = re.compile(r'^\.include "?(?P<path>[^"\s]+)"?\s*$', re.M)
 WIRE = re.compile(rf"^\.param\s+wire_ff\s*=\s*(?P<value>{NUMBER})\s*$", re.M)
 
@@ -49,6 +50,7 @@ class Run:
     not_run: tuple
     rows: dict
     decks: int
+    notes: tuple = ()  # what the spec check left out
 
 
 def judged_row(name, text, figure, stretch, met):
@@ -140,8 +142,9 @@ def read_run(folder, name, scale):
     if set(loads) != {expected}:
         found = ", ".join(f"{load:g} fF in {count}" for load, count in sorted(loads.items()))
         raise BenchError(f"run {name} should load every wire with {expected:g} fF, but its decks give {found}")
+    left_out = tuple(note for note in report["checks"]["spec"]["notes"] if LEFT_OUT.match(note))
     return Run(name, scale, notes["commit"], notes["command"], report["verdict"], tuple(report.get("not_run", [])),
-               rows, loads[expected])
+               rows, loads[expected], left_out)
 
 
 def loss(base, doubled):
@@ -251,6 +254,10 @@ def table(base, doubled):
                          f"{row.where}, against {limit_text(row)}".replace("  ", " "))
     else:
         lines.append("Every row that was met in the base run is met with doubled wires.")
+    left_out = [f"- {', '.join(run.name for run in (base, doubled) if note in run.notes)}: {note}"
+                for note in dict.fromkeys(base.notes + doubled.notes)]
+    if left_out:
+        lines += ["", "## Left out of the runs", "", *left_out]
     unmeasured = [f"- {run.name}, {name}: {row.text}" for run in (base, doubled) for name, row in run.rows.items()
                   if row.value is None]
     if unmeasured:

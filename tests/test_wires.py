@@ -96,7 +96,10 @@ def test_table_names_both_runs_and_the_generator(runs, tmp_path):
     assert "- lock_count: 2 at slow, against at most 0" in text
     assert "- range_high: 1.682 GHz of margin lost, 52.9% of the base margin" in text
     assert "- duty_error (stretch): 2.6 % at slow, against at most 2.5" in text
-    assert "flow_slack: 1 of 1 runs gave no value" in text
+    assert "- base: not run, as no row uses them: noise" in text
+    assert "- base, doubled: commands that simulate no corner: logic" in text
+    assert "base, flow_slack: 1 of 1 runs gave no value" in text
+    assert "doubled, flow_slack: there is no [[bench]] named flow yet" in text
 
 
 def test_missing_report_fails(runs, tmp_path):
