@@ -225,3 +225,14 @@ def test_dc_figures_go_on_to_the_waves_where_the_schedule_agrees(corner, monkeyp
     monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: log)
     with pytest.raises(BenchError, match="pump_dc.txt does not exist"):
         pump.dc_figures(corner)
+
+
+def test_doubled_wire_load_follows_the_deck_header(corner):
+    import dataclasses
+    plain = ngspice.deck_text(corner, "div_count.sp")
+    assert ".param wire_ff" not in plain
+    doubled = dataclasses.replace(corner, wire_ff=0.30, wire_scale=2.0)
+    lines = ngspice.deck_text(doubled, "div_count.sp").split("\n")
+    at = lines.index(f'.include "{corner.header}"')
+    assert lines[at + 1] == ".param wire_ff=0.3"
+    assert lines.index(f'.include "{corner.netlist}"') > at + 1
