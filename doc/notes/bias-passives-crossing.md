@@ -32,7 +32,7 @@ All figures below are from the schematic with the estimated wire load. The runs 
 | Slow devices, fast passives | `... pump --corner slow --at res_scale=0.8 --at cap_scale=0.8 -j 1` | 0.316 | 0.338 | 2216 (-15.9%) | 7.95 | 436 |
 | Fast devices, slow passives | `... pump --corner fast --at res_scale=1.2 --at cap_scale=1.2 -j 1` | 0.360 | 0.363 | 2800 (+6.3%) | 0.98 | 432 |
 
-vcm now lies within 0.35 V plus or minus 15 mV at tt and at both passives crossings. The project rows vcm_fast_passives and vcm_slow_passives keep those two crossings, and the same two pump runs at commit ca8fa67, which adds the rows, judged them met at 0.3375 and 0.3629 V. Icp x R still falls 16% at the slow-device crossing, which the gain trim takes up (its ratio there is 2.96). The pump's up/down mismatch at that crossing rose from 7.07 to 7.95%, because the higher vcm leaves the up source less headroom, and it stays on the pending list.
+vcm now lies within 0.35 V plus or minus 15 mV at tt and at both passives crossings. The project rows vcm_fast_passives and vcm_slow_passives keep those two crossings. The same two pump runs judged them met at 0.3375 and 0.3629 V at commit ca8fa67, which adds the rows, and again at commit 4d5fc7f, where the pump bench runs from its plain decks and the bench fills their bias start section. Icp x R still falls 16% at the slow-device crossing, which the gain trim takes up (its ratio there is 2.96). The pump's up/down mismatch at that crossing rose from 7.07 to 7.95%, because the higher vcm leaves the up source less headroom, and it stays on the pending list.
 
 The other benches were run at the same commit:
 
@@ -58,4 +58,6 @@ The 16-fin cell started from a 100 ns supply ramp at all seven conditions (scrat
 
 ## CI time
 
-The two project rows make CI run the pump bench at both passives crossings. At commit ca8fa67 the run with slow devices took 435 s of wall time (431 s of ngspice CPU) and the run with fast devices 429 s (427 s), each with one ngspice job.
+The two project rows make CI run the pump bench at both passives crossings. At commit 4d5fc7f the run with slow devices took 443 s of wall time (441 s of ngspice CPU) and the run with fast devices 435 s (432 s), each with one ngspice job.
+
+Note that `signoff sim` runs every row's conditions at the corner it is given, whatever the row's corners. `signoff sim signoff/anktune.toml pump --corner slow -j 1` at commit ca8fa67 ran the pump bench three times (slow, slow with the passives at 0.8 and slow with them at 1.2, which is slow itself again) in 1482 s of wall time. We did not run `signoff run`, so whether CI keeps to each row's one corner was not checked.
