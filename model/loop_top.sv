@@ -15,24 +15,31 @@ module loop_top;
 
   logic        ref_clk, fdiv, bb_late, rst_n;
   logic [2:0]  coarse;
-  logic [3:0]  fine, icp;
+  logic [3:0]  fine_bank, icp;
   logic [63:0] integ;
   logic        pump_en, pump_cal, div_rst, pfd_rst;
   logic [1:0]  ratio;
   logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
-  logic        reg_we, lock, lol, noise_en;
+  logic        reg_we, lock, lol, stn_settle, noise_en;
   real         temperature;
 
+  // The model stands in for the dither clock and takes the codes that the logic hands to it
+  logic        dither_clk = 1'b0;
+  logic [3:0]  fine;
+  logic [17:0] accumulator;
+  assign fine        = ctrl.fine_code;
+  assign accumulator = ctrl.accumulator;
+
   anktune_ctrl ctrl (
-    .ref_clk, .fdiv, .bb_late, .rst_n,
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .ref_clk, .fdiv, .dither_clk, .bb_late, .rst_n,
+    .coarse, .fine (fine_bank), .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .lock, .lol
+    .lock, .lol, .stn_settle
   );
 
   anktune_model model (
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .coarse, .fine, .accumulator, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .temperature, .noise_en,
     .ref_clk, .fdiv, .bb_late
   );
@@ -221,16 +228,27 @@ module loop_top;
     end
   end
 
+  // The bank's count carries the dither's share of a unit, so the record rounds it with a first-order
+  // residue of its own, and the mean count over records is the bank's mean count.
+  real    trace_residue = 0.0;
+  int     trace_units;
+
   always @(posedge fdiv) begin
     real error_fs;
     edges <= edges + 1;
+    trace_residue += model.bank_units - $floor(model.bank_units);
+    trace_units = $rtoi($floor(model.bank_units));
+    if (trace_residue >= 1.0) begin
+      trace_residue -= 1.0;
+      trace_units += 1;
+    end
     error_fs = model.phase_error * 1.0e15;
     if (error_fs > 2.0e9)
       error_fs = 2.0e9;
     if (error_fs < -2.0e9)
       error_fs = -2.0e9;
     status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
-              div_rst, pump_en, lol, lock, 7'($countones(integ)), coarse, fine};
+              div_rst, pump_en, lol, lock, 7'(trace_units), coarse, 4'(model.bank_fine)};
     if (trace_open) begin
       $fwrite(trace, "%u", 32'(longint'($realtime / 10.0)));
       $fwrite(trace, "%u", 32'($rtoi(error_fs)));

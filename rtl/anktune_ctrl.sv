@@ -2,6 +2,7 @@
 module anktune_ctrl (
   input  logic        ref_clk,
   input  logic        fdiv,
+  input  logic        dither_clk,
   input  logic        bb_late,
   input  logic        rst_n,
 
@@ -21,7 +22,8 @@ module anktune_ctrl (
   output logic [15:0] reg_rdata,
 
   output logic        lock,
-  output logic        lol
+  output logic        lol,
+  output logic        stn_settle
 );
 
   // REGISTER ADDRESSES
@@ -62,8 +64,8 @@ module anktune_ctrl (
 
   // DESIGN VALUES
   localparam logic [15:0] DESIGN_STEP    = 16'h6000;  // 24.0 codes, 48 fine fins against a 2-fin unit
-  localparam logic [15:0] DESIGN_TARGET  = 16'h1200;  // 1152.0, crossover 6.5 MHz by the design ratios
-  localparam logic [7:0]  DESIGN_JITTER  = 8'd32;     // 2.0 ps
+  localparam logic [15:0] DESIGN_TARGET  = 16'd17343; // 4335.75, the budget's at slow (anktune registers)
+  localparam logic [7:0]  DESIGN_JITTER  = 8'd29;     // 1.81 ps, the budget's at slow
   localparam logic [11:0] SEARCH_COUNT   = 12'd256;   // fdiv edges in 256 cycles at the target
   localparam logic [11:0] UNIT_COUNT     = 12'd1024;  // fdiv edges in 1024 cycles at the target
   localparam logic [12:0] BIAS_CYCLES    = 13'd250;
@@ -72,6 +74,7 @@ module anktune_ctrl (
   localparam logic [12:0] ACQUIRE_CYCLES = 13'd128;
   localparam logic [12:0] MANUAL_HOLD    = 13'd4;
   localparam logic [3:0]  CORRECTION_WINDOWS = 4'd15;
+  localparam logic [10:0] SETTLE_CYCLES  = 11'd1024;  // 4 us, 16 closed-switch time constants at slow
 
   // Limit on KI x unit count for the integral zero at fc/12, per 1/16 ps of jitter, in units
   // of 2^-16: 4 pi^2 (sigma/2) fc^2 64512 / (12 sqrt(2/pi) fref) with fc = 6.0 MHz.
@@ -174,6 +177,8 @@ module anktune_ctrl (
     end
 
   // INTEGRAL PATH
+  // fine_code is the reference-domain fine code; the fine port follows it on the dither clock
+  logic [3:0]  fine_code;
   logic        track, hold_band, pinned, stepped_up, stepped_down, pulling, pull_late;
   logic [3:0]  gain_shift;
   logic [15:0] common_step, step_up, step_down;
@@ -187,9 +192,9 @@ module anktune_ctrl (
   logic [3:0]  carry_below, correction_carry;
   logic [15:0] entry_up, entry_down, entry_correction, correction_step;
 
-  assign carry_below      = fine - 4'd1;
-  assign entry_up         = (fine == 4'hf) ? 16'd0 : carry_step[fine];
-  assign entry_down       = (fine == 4'h0) ? 16'd0 : carry_step[carry_below];
+  assign carry_below      = fine_code - 4'd1;
+  assign entry_up         = (fine_code == 4'hf) ? 16'd0 : carry_step[fine_code];
+  assign entry_down       = (fine_code == 4'h0) ? 16'd0 : carry_step[carry_below];
   assign entry_correction = (correction_carry == 4'hf) ? 16'd0 : carry_step[correction_carry];
   assign step_up          = (entry_up == 16'd0) ? common_step : entry_up;
   assign step_down        = (entry_down == 16'd0) ? common_step : entry_down;
@@ -203,6 +208,7 @@ module anktune_ctrl (
 
   integral_path integral (
     .ref_clk                (ref_clk),
+    .dither_clk             (dither_clk),
     .rst_n                  (rst_n),
     .track                  (track),
     .hold_band              (hold_band),
@@ -214,8 +220,9 @@ module anktune_ctrl (
     .load_fine_value        (load_fine_value),
     .load_accumulator       (load_accumulator),
     .load_accumulator_value (load_accumulator_value),
-    .fine                   (fine),
+    .fine                   (fine_code),
     .accumulator            (accumulator),
+    .fine_bank              (fine),
     .integ                  (integ),
     .pinned                 (pinned),
     .stepped_up             (stepped_up),
@@ -768,8 +775,8 @@ module anktune_ctrl (
                   phase      <= 4'd6;
                 end
               default:
-                if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine == 4'd0)
-                    || (count_slow > UNIT_COUNT && fine == 4'd15)) begin
+                if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine_code == 4'd0)
+                    || (count_slow > UNIT_COUNT && fine_code == 4'd15)) begin
                   state      <= CAL_FAIL;
                   fail_cause <= FAIL_BAND;
                 end else begin
@@ -875,11 +882,11 @@ module anktune_ctrl (
                       tries                 <= 4'd1;
                       sequencer_fine        <= 1'b1;
                       sequencer_accumulator <= 1'b1;
-                      if ((window_rising && fine != 4'd15) || fine == 4'd0) begin
-                        sequencer_fine_value        <= fine + 4'd1;
+                      if ((window_rising && fine_code != 4'd15) || fine_code == 4'd0) begin
+                        sequencer_fine_value        <= fine_code + 4'd1;
                         sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
                       end else begin
-                        sequencer_fine_value        <= fine - 4'd1;
+                        sequencer_fine_value        <= fine_code - 4'd1;
                         sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
                                                        ? 18'h3ffff : accumulator + {step_down, 2'd0};
                       end
@@ -888,7 +895,7 @@ module anktune_ctrl (
                     end
                   end else if (phase == 4'd1) begin
                     first_average <= window_average;
-                    first_band    <= fine;
+                    first_band    <= fine_code;
                     pump_cal      <= 1'b1;
                     gear_start    <= 1'b1;
                     phase         <= 4'd2;
@@ -947,16 +954,16 @@ module anktune_ctrl (
               4'd0: begin
                 sequencer_fine        <= 1'b1;
                 sequencer_accumulator <= 1'b1;
-                if ((first_average >= 22'd32 << 16 && fine != 4'd15) || fine == 4'd0) begin
+                if ((first_average >= 22'd32 << 16 && fine_code != 4'd15) || fine_code == 4'd0) begin
                   other_up                    <= 1'b1;
-                  other_band                  <= fine + 4'd1;
-                  sequencer_fine_value        <= fine + 4'd1;
+                  other_band                  <= fine_code + 4'd1;
+                  sequencer_fine_value        <= fine_code + 4'd1;
                   sequencer_accumulator_value <= (first_average[21:4] > {step_up, 2'd0})
                                                  ? first_average[21:4] - {step_up, 2'd0} : 18'd0;
                 end else begin
                   other_up                    <= 1'b0;
-                  other_band                  <= fine - 4'd1;
-                  sequencer_fine_value        <= fine - 4'd1;
+                  other_band                  <= fine_code - 4'd1;
+                  sequencer_fine_value        <= fine_code - 4'd1;
                   sequencer_accumulator_value <= ({1'b0, first_average[21:4]} + {1'b0, step_down, 2'd0} > 19'h3ffff)
                                                  ? 18'h3ffff : first_average[21:4] + {step_down, 2'd0};
                 end
@@ -1044,7 +1051,7 @@ module anktune_ctrl (
               correction_armed   <= 1'b0;
               correction_windows <= '0;
               correction_up      <= stepped_up;
-              correction_carry   <= stepped_up ? fine - 4'd1 : fine;
+              correction_carry   <= stepped_up ? fine_code - 4'd1 : fine_code;
               correction_after   <= accumulator;
             end else if (window_done && correcting) begin
               if (count_lost)
@@ -1082,6 +1089,30 @@ module anktune_ctrl (
 
   assign pfd_rst = !pfd_release;
 
+  // STARVING BIAS SETTLE SWITCH
+  // Opened, the ring's vstn filter takes about 100 us to settle. Its switch is therefore closed from reset
+  // until the loop tracks, and again for SETTLE_CYCLES after a coarse change, which loads the filter with
+  // the new legs' footer gates.
+  logic        settle_hold;
+  logic [2:0]  coarse_before;
+  logic [10:0] settle_left;
+
+  assign settle_hold = !(state == MANUAL || state == TRACK) || coarse != coarse_before;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      coarse_before <= 3'd4;
+      settle_left   <= SETTLE_CYCLES;
+      stn_settle    <= 1'b1;
+    end else begin
+      coarse_before <= coarse;
+      if (settle_hold)
+        settle_left <= SETTLE_CYCLES;
+      else if (settle_left != 11'd0)
+        settle_left <= settle_left - 11'd1;
+      stn_settle <= settle_hold || settle_left != 11'd0;
+    end
+
   // REGISTER READ
   logic        carry_address;
   logic [15:0] carry_read, accumulator_read, shift_read;
@@ -1097,8 +1128,8 @@ module anktune_ctrl (
     else
       case (reg_addr)
         CONTROL:     reg_rdata = {7'd0, fast_shift, ratio_request, manual, 1'b0, enable};
-        STATUS:      reg_rdata = {6'd0, fail_cause, pinned, cal_fail, lol, lock, state};
-        BAND:        reg_rdata = {9'd0, fine, coarse};
+        STATUS:      reg_rdata = {5'd0, stn_settle, fail_cause, pinned, cal_fail, lol, lock, state};
+        BAND:        reg_rdata = {9'd0, fine_code, coarse};
         TRIM:        reg_rdata = {12'd0, icp};
         STEP:        reg_rdata = common_step;
         ACCUMULATOR: reg_rdata = accumulator_read;

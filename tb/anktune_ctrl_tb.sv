@@ -10,12 +10,12 @@ module anktune_ctrl_tb;
   logic [2:0]  coarse;
   logic [3:0]  fine, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [15:0] reg_rdata;
 
   // The manual cases drive fdiv and bb_late from the bench, the others take the loop's
-  logic ref_clk, fdiv, bb_late, loop_fdiv, loop_late;
+  logic ref_clk, fdiv, dither_clk, bb_late, loop_fdiv, loop_late;
   logic bench_drives = 1'b1, bench_fdiv = 1'b0, bench_late = 1'b0;
 
   assign fdiv    = bench_drives ? bench_fdiv : loop_fdiv;
@@ -24,7 +24,7 @@ module anktune_ctrl_tb;
   behavioural_loop loop (
     .coarse (coarse), .fine (fine), .integ (integ), .icp (icp), .pump_en (pump_en), .pump_cal (pump_cal),
     .ratio (ratio), .div_rst (div_rst), .pfd_rst (pfd_rst), .ref_clk (ref_clk), .fdiv (loop_fdiv),
-    .bb_late (loop_late)
+    .dither_clk (dither_clk), .bb_late (loop_late)
   );
 
   anktune_ctrl dut (.*);
@@ -34,6 +34,11 @@ module anktune_ctrl_tb;
   localparam logic [4:0] TIMING = 5'd9, UNIT = 5'd10, SHIFT = 5'd11, TARGET = 5'd12, CARRY = 5'd16;
   localparam logic [15:0] ENABLE = 16'h1, START = 16'h2, MANUAL = 16'h4;
   localparam int IDLE = 0, MANUAL_STATE = 1, TRACK = 11, CAL_FAIL = 12;
+
+  // The reset target is the budget's for the pump's measured calibration current. The behavioural
+  // pump's calibration current is scaled to it, so the ideal trim stays where the design ratio puts it.
+  localparam real RESET_TARGET = 4335.75;
+  localparam real DESIGN_CAL = 0.623e-6 * RESET_TARGET / 1152.0;
 
   // In the manual cases the divided clock runs at the reference rate, as in lock
   always @(posedge ref_clk) #300 bench_fdiv = 1'b1;
@@ -110,6 +115,18 @@ module anktune_ctrl_tb;
   int taken;
   real expected_step, carry_before, target_value;
 
+  // The settle switch must be closed in every state but manual and tracking. The output is registered, so
+  // it follows a change of state one cycle later.
+  logic [3:0] state_before = 4'd0;
+  int settle_open_early = 0;
+
+  always @(posedge ref_clk) begin
+    if (rst_n === 1'b1 && !stn_settle && dut.state != 4'd1 && dut.state != 4'd11 && state_before != 4'd1
+        && state_before != 4'd11)
+      settle_open_early++;
+    state_before <= dut.state;
+  end
+
   initial begin
     // RESET VALUES
     #100 rst_n = 1'b0;
@@ -117,7 +134,7 @@ module anktune_ctrl_tb;
     read(CONTROL);
     check(data == control(4, 2), "control resets to the fast shift 4 and M = 12");
     read(STATUS);
-    check(data == 16'd0, "status resets idle");
+    check(data == 16'h0400 && stn_settle, "status resets idle with the settle switch closed");
     read(BAND);
     check(data == 16'((8 << 3) | 4), "band resets to coarse 4, fine 8");
     read(TRIM);
@@ -129,11 +146,11 @@ module anktune_ctrl_tb;
     read(TRACKING);
     check(data == 16'h0b0b, "tracking shift resets to 11");
     read(JITTER);
-    check(data == 16'd32, "jitter resets to 2 ps");
+    check(data == 16'd29, "jitter resets to 1.81 ps");
     read(TIMING);
     check(data == 16'((3 << 13) | (6 << 10) | 8), "timing resets to gear step 3, 64-cycle stages, 256-cycle averages, 8-cycle pump wait");
     read(TARGET);
-    check(data == 16'h1200, "target resets to 1152.0");
+    check(data == 16'(int'(4.0 * RESET_TARGET)), "target resets to 4335.75");
     read(CARRY + 5'd7);
     check(data == 16'd0, "carry steps reset unmeasured");
     check(!pump_en && div_rst && pfd_rst && !pump_cal && !lock && !lol, "pump off, dividers and PFD held");
@@ -146,7 +163,7 @@ module anktune_ctrl_tb;
     write(STEP, 16'h5200);
     write(ACCUMULATOR, 16'h0080);
     write(TRACKING, 16'd4);
-    check(coarse == 3'd3 && fine == 4'd7 && icp == 4'd5, "band and trim presets reach the outputs");
+    check(coarse == 3'd3 && fine == 4'd8 && icp == 4'd5, "coarse and trim presets reach the outputs, fine waits for the dither clock");
     read(ACCUMULATOR);
     check(data == 16'h0080, "accumulator reads back");
     read(STEP);
@@ -154,7 +171,7 @@ module anktune_ctrl_tb;
     write(CONTROL, ENABLE | control(4, 1));
     cycles(2);
     read(STATUS);
-    check(!pump_en && div_rst && pfd_rst && data == 16'd0 && ratio == 2'd1, "enable without start stays idle");
+    check(!pump_en && div_rst && pfd_rst && data == 16'h0400 && ratio == 2'd1, "enable without start stays idle");
 
     // MANUAL CLOSED LOOP
     bench_late = 1'b0;
@@ -163,6 +180,7 @@ module anktune_ctrl_tb;
     wait_state(MANUAL_STATE, 4, taken);
     cycles(5);
     check(!div_rst && pump_en && pfd_rst, "dividers released and the pump settles with the PFD held");
+    check(fine == 4'd7 && $countones(integ) <= 1, "the fine and accumulator presets reach the banks once the dividers run");
     cycles(12);
     check(!pfd_rst && ratio == 2'd1, "the PFD runs after the first divided edge and the pump wait");
     write(BAND, 16'((2 << 3) | 1));
@@ -218,6 +236,7 @@ module anktune_ctrl_tb;
     write(CONTROL, control(4, 2));
 
     // COLD START
+    loop.ical = DESIGN_CAL;
     bench_drives = 1'b0;
     write(TRACKING, 16'd11);
     write(CONTROL, ENABLE | START | control(4, 2));
@@ -231,24 +250,28 @@ module anktune_ctrl_tb;
     expected_step = loop.step_units;
     $display("measured step %0.3f codes, loop %0.3f", data / 1024.0, expected_step);
     check(data / 1024.0 > expected_step - 0.3 && data / 1024.0 < expected_step + 0.3, "step measured within 0.3 code");
-    $display("trim %0d, ideal %0.2f", icp, ideal_code(1152.0));
-    check(icp >= int'($floor(ideal_code(1152.0))) && icp <= int'($ceil(ideal_code(1152.0))), "trim within one step");
+    $display("trim %0d, ideal %0.2f", icp, ideal_code(RESET_TARGET));
+    check(icp >= int'($floor(ideal_code(RESET_TARGET))) && icp <= int'($ceil(ideal_code(RESET_TARGET))),
+          "trim within one step");
     read(UNIT);
     check(data > 16'd40 && data < 16'd120, $sformatf("unit count %0d", data));
 
     // BAND STEP UNDER DRIFT
     // The drift runs at about half the tracking slew and stops at the step, so that the
-    // correction sees the step's own error.
+    // correction sees the step's own error. The measured step lies within a few hundredths of
+    // a code of the loop's, so the carry that the drift crosses is written half a code off.
     taken = int'(fine);
+    write(CARRY + 5'(taken - 1), 16'(int'((expected_step + 0.5) * 1024.0)));
+    read(CARRY + 5'(taken - 1));
+    carry_before = data / 1024.0;
     for (int k = 0; k < 8000 && fine == 4'(taken); k++) begin
       loop.drift = loop.drift + 0.0000025;
       cycles(10);
     end
-    read(CARRY + 5'(fine));
-    carry_before = data / 1024.0;
     cycles(4500);
     read(STATUS);
     check(fine == 4'(taken - 1) && lock && !lol, $sformatf("fine %0d to %0d under drift, lock held", taken, fine));
+    check(!stn_settle && !data[10], "settle switch open in tracking");
     read(CARRY + 5'(fine));
     $display("carry %0d step %0.3f codes, %0.3f before the step", fine, data / 1024.0, carry_before);
     check($abs(data / 1024.0 - expected_step) < 0.3 && $abs(data / 1024.0 - expected_step) < $abs(carry_before - expected_step),
@@ -317,8 +340,26 @@ module anktune_ctrl_tb;
              ideal_code(target_value));
     check(taken > 0 && icp >= int'($floor(ideal_code(target_value))) && icp <= int'($ceil(ideal_code(target_value))),
           "a target above 4096 trims within one step");
-    loop.ical = 0.623e-6;
-    write(TARGET, 16'h1200);
+    loop.ical = DESIGN_CAL;
+    write(TARGET, 16'(int'(4.0 * RESET_TARGET)));
+
+    // SETTLE SWITCH
+    // A manual start from idle keeps the switch closed for 1024 cycles, then opens it
+    bench_drives = 1'b1;
+    write(CONTROL, MANUAL | control(4, 2));
+    write(BAND, 16'((8 << 3) | 4));
+    check(stn_settle, "settle switch closed while idle");
+    write(CONTROL, ENABLE | MANUAL | control(4, 2));
+    taken = 0;
+    while (stn_settle && taken < 2000) begin
+      cycles(1);
+      taken++;
+    end
+    check(taken >= 1024 && taken <= 1027, $sformatf("settle switch opens %0d cycles into the manual loop", taken));
+    read(STATUS);
+    check(!data[10] && data[3:0] == 4'(MANUAL_STATE), "status shows the settle switch open in manual mode");
+    check(settle_open_early == 0, $sformatf("settle switch open in %0d cycles of searching or calibration",
+                                            settle_open_early));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)

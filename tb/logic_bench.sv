@@ -5,7 +5,7 @@ module logic_bench;
   timeprecision 1fs;
 
   localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, BAND = 5'd2, TRIM = 5'd3, STEP = 5'd4;
-  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, TARGET = 5'd12, CARRY = 5'd16;
+  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, JITTER = 5'd8, TARGET = 5'd12, CARRY = 5'd16;
   localparam logic [3:0] MANUAL_STATE = 4'd1, UNIT_SIZE = 4'd6, STEP_MEASURE = 4'd9, TRACK = 4'd11;
   localparam logic [3:0] CAL_FAIL = 4'd12;
   localparam real REFERENCE = 250.0e6;
@@ -17,9 +17,9 @@ module logic_bench;
   logic        ref_clk, model_fdiv, fdiv, bb_late;
   logic        rst_n = 1'b0;
   logic [2:0]  coarse;
-  logic [3:0]  fine, icp;
+  logic [3:0]  fine_bank, icp;
   logic [63:0] integ;
-  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol;
+  logic        pump_en, pump_cal, div_rst, pfd_rst, lock, lol, stn_settle;
   logic [1:0]  ratio;
   logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
@@ -35,15 +35,23 @@ module logic_bench;
   assign held_dividers = div_rst || !rst_n;
   assign held_pfd      = pfd_rst || !rst_n;
 
+  // The model stands in for the dither clock and takes the codes that the logic hands to it, so
+  // the bench's fine is the logic's reference-domain code
+  logic        dither_clk = 1'b0;
+  logic [3:0]  fine;
+  logic [17:0] accumulator;
+  assign fine        = ctrl.fine_code;
+  assign accumulator = ctrl.accumulator;
+
   anktune_ctrl ctrl (
-    .ref_clk, .fdiv, .bb_late, .rst_n,
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
+    .ref_clk, .fdiv, .dither_clk, .bb_late, .rst_n,
+    .coarse, .fine (fine_bank), .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .lock, .lol
+    .lock, .lol, .stn_settle
   );
 
   anktune_model model (
-    .coarse, .fine, .integ, .icp, .pump_en, .pump_cal, .ratio, .div_rst (held_dividers), .pfd_rst (held_pfd),
+    .coarse, .fine, .accumulator, .icp, .pump_en, .pump_cal, .ratio, .div_rst (held_dividers), .pfd_rst (held_pfd),
     .temperature, .noise_en,
     .ref_clk, .fdiv (model_fdiv), .bb_late
   );
@@ -182,10 +190,8 @@ module logic_bench;
 
   // Temperature at which band (c, k) locks with the accumulator at code, by bisection; -1000 if none
   function automatic real temperature_for(input int c, input int k, input real code);
-    real f0, unit, needed, low, high, middle;
-    f0 = model.band_f0[c][k];
-    unit = (model.band_f0[c][k] - model.band_f63[c][k]) / 63.0;
-    needed = real'(n) * REFERENCE / ((f0 - code * unit) * (1.0 + model.kvco_scale * tuning_share(model.vcm)));
+    real needed, low, high, middle;
+    needed = real'(n) * REFERENCE / (model.band_frequency(c, k, code) * (1.0 + model.kvco_scale * tuning_share(model.vcm)));
     low = -40.0;
     high = 125.0;
     if (drift_ratio(c, k, low) < needed || drift_ratio(c, k, high) > needed)
@@ -212,17 +218,16 @@ module logic_bench;
   endfunction
 
   function automatic real ideal_accumulator(input logic [3:0] band);
-    real f0, unit;
-    f0 = model.band_f0[coarse][band];
-    unit = (model.band_f0[coarse][band] - model.band_f63[coarse][band]) / 63.0;
-    return (f0 - real'(n) * REFERENCE / (1.0 + model.kvco_scale * tuning_share(model.vprop))) / unit;
+    return model.band_units(int'(coarse), int'(band),
+                            real'(n) * REFERENCE / (1.0 + model.kvco_scale * tuning_share(model.vprop)));
   endfunction
 
-  // The accumulator shift that pump_cal should give in the band of the trim
+  // The accumulator shift that pump_cal should give in the band of the trim, with the band's unit in
+  // frequency taken where the ring runs
   function automatic real true_shift();
-    real unit;
-    unit = (model.band_f0[coarse][ctrl.first_band] - model.band_f63[coarse][ctrl.first_band]) / 63.0
-           * drift_ratio(int'(coarse), int'(ctrl.first_band), temperature);
+    real period_unit, unit;
+    period_unit = (1.0 / model.band_f63[coarse][ctrl.first_band] - 1.0 / model.band_f0[coarse][ctrl.first_band]) / 63.0;
+    unit = model.base ** 2 * period_unit / drift_ratio(int'(coarse), int'(ctrl.first_band), temperature);
     return model.base * model.kvco_scale
            * (tuning_share(model.vcm + model.cal_current * model.r_ohm) - tuning_share(model.vcm)) / unit;
   endfunction
@@ -241,14 +246,14 @@ module logic_bench;
     check(real'(icp) > ideal - 1.0 && real'(icp) < ideal + 1.0, "trim within one step of the ideal code");
   endtask
 
-  // Stored step of the carry from fine k to k + 1 against the model's
+  // Stored step of the carry from fine k to k + 1 against the step between the model's two bands
   task automatic judge_step(input int carry, input real stored, input string what);
     real true_step;
-    if (!model.step_known[coarse][carry]) begin
-      check(1'b0, $sformatf("%s: the model has no step for carry %0d/%0d", what, coarse, carry));
+    if (carry + 1 >= 16 || !model.band_known[coarse][carry] || !model.band_known[coarse][carry + 1]) begin
+      check(1'b0, $sformatf("%s: the model has no bands on both sides of carry %0d/%0d", what, coarse, carry));
       return;
     end
-    true_step = model.step_codes[coarse][carry];
+    true_step = model.band_step(int'(coarse), carry);
     $display("%s: carry %0d/%0d stored %0.3f codes, model %0.3f", what, coarse, carry, stored, true_step);
     check(stored > true_step - STEP_TOLERANCE && stored < true_step + STEP_TOLERANCE,
           $sformatf("%s within %0.2f code of the model", what, STEP_TOLERANCE));
@@ -324,7 +329,7 @@ module logic_bench;
     judge_step(ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band), ctrl.common_step / 1024.0, "measured step");
     $display("summary settled %0.2f at fine %0d, step %0.3f against %0.3f", ctrl.first_average / 65536.0,
              ctrl.first_band, ctrl.common_step / 1024.0,
-             model.step_codes[coarse][ctrl.other_up ? ctrl.first_band : ctrl.other_band]);
+             model.band_step(int'(coarse), ctrl.other_up ? int'(ctrl.first_band) : int'(ctrl.other_band)));
   endtask
 
   // The ring moves by 21 codes as the trim starts, so that its first average does not settle,
@@ -405,7 +410,7 @@ module logic_bench;
     judge_step(carry, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0, "corrected step");
     $display("summary fine %0d to %0d, peak phase error %0.2f ps after the step, carry step %0.3f against %0.3f",
              start_fine, fine, peak_error * 1e12, ((data == 16'd0) ? ctrl.common_step : data) / 1024.0,
-             model.step_codes[coarse][carry]);
+             model.band_step(int'(coarse), carry));
   endtask
 
   task automatic case_fail(input logic [1:0] cause, input string what);
@@ -601,6 +606,10 @@ module logic_bench;
     // rst_n starts low without an edge, so it is held over two falling reference edges
     #10000;
     rst_n = 1'b1;
+
+    // The trim target and the jitter estimate of the parameter file, as the model bench writes them
+    write_register(TARGET, 16'($rtoi(model.param("target_code"))));
+    write_register(JITTER, 16'($rtoi(model.param("jitter_code"))));
 
     case (case_name)
       "cold":         case_cold();

@@ -11,6 +11,10 @@ VDD = 0.7
 PERIOD = 4e-9
 FIRST_FALL = 3e-9
 
+# The sigma-delta's clock at 2 GHz, so that each code reaches the banks within 1.5 ns of its falling edge
+DITHER = f"""vdither dither_source 0 pulse(0 {VDD} 0.13n 20p 20p 230p 500p)
+rdither dither_source dither_clk 2k"""
+
 
 def corner(folder):
     header = folder / "header.sp"
@@ -39,6 +43,7 @@ vlate late_source 0 pwl(0 {late} {switch:.6g} {late} {switch + 20e-12:.6g} 0)
 rlate late_source bb_late 2k
 vdiv div_source 0 pulse(0 {VDD} 1.1n 20p 20p 1.98n {PERIOD})
 rdiv div_source fdiv 2k
+{DITHER}
 {lines}
 .control
 tran 20p {stop:.6g}
@@ -77,6 +82,17 @@ def expected(preset, units, fine):
             "pump_en": 1, "pump_cal": 0, "div_rst": 0}
 
 
+def dithered(trace):
+    """Units that the bank may hold at the end: the last accumulator's integer part, or one more."""
+    return {int(trace["accumulator"][-1]), int(trace["accumulator"][-1]) + 1}
+
+
+def end_codes(trace, levels, preset, fine):
+    found = codes(levels["end"])
+    assert found["units"] in dithered(trace)
+    return found == expected(preset, found["units"], fine)
+
+
 def test_late_decisions_lower_the_code_at_the_fast_gain(tmp_path):
     preset = cosim.Preset(coarse=6, fine=9, accumulator=40.0, icp=11, ki_shift=4)
     trace, levels = run_logic(tmp_path, preset, late_cycles=40, cycles=52)
@@ -87,7 +103,7 @@ def test_late_decisions_lower_the_code_at_the_fast_gain(tmp_path):
     assert trace["accumulator"][40] == pytest.approx(37.5, abs=1e-9)
     assert trace["time"][1] == pytest.approx(FIRST_FALL, abs=30e-12)
     assert codes(levels["start"]) == expected(preset, 40, 9)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 9)
+    assert end_codes(trace, levels, preset, 9)
     assert np.all(np.abs(trace["units"] - np.floor(trace["accumulator"])) <= 1)
 
 
@@ -98,7 +114,7 @@ def test_underflow_steps_fine_down_with_the_preload(tmp_path):
     assert trace["accumulator"][2] == pytest.approx(0.0, abs=1e-9)
     assert trace["accumulator"][3] == pytest.approx(20.5 - 1 / 16, abs=1e-9)
     assert codes(levels["start"]) == expected(preset, 0, 5)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 4)
+    assert end_codes(trace, levels, preset, 4)
 
 
 def test_overflow_steps_fine_up_with_the_preload(tmp_path):
@@ -108,7 +124,7 @@ def test_overflow_steps_fine_up_with_the_preload(tmp_path):
     assert trace["accumulator"][1] == pytest.approx(63.9375, abs=1e-9)
     assert trace["accumulator"][2] == pytest.approx(64.0 - 20.5, abs=1e-9)
     assert codes(levels["start"]) == expected(preset, 63, 5)
-    assert codes(levels["end"]) == expected(preset, trace["units"][-1], 6)
+    assert end_codes(trace, levels, preset, 6)
 
 
 def test_a_reference_high_at_the_operating_point_loses_no_edge(tmp_path):
@@ -120,7 +136,7 @@ def test_a_reference_high_at_the_operating_point_loses_no_edge(tmp_path):
 
 def test_a_wrong_preset_mask_stops_the_deck(tmp_path):
     preset = cosim.Preset(coarse=2, fine=5, accumulator=10.0, icp=8)
-    right = f"+mask_codes:{(2 << 14 | 5 << 10 | 8 << 6 | 1 << 5 | 2 << 2):x}"
+    right = f"+mask_codes:{(1 << 17 | 2 << 14 | 5 << 10 | 8 << 6 | 1 << 5 | 2 << 2):x}"
 
     def wrong(lines):
         assert right in lines
@@ -138,6 +154,7 @@ def test_preset_levels_known_answer():
     assert [levels[f"icp{k}"] for k in range(4)] == [1, 1, 0, 0]
     assert [levels["ratio0"], levels["ratio1"]] == [1, 0]
     assert (levels["pump_en"], levels["pump_cal"], levels["div_rst"], levels["pfd_rst"]) == (1, 0, 0, 0)
+    assert levels["stn_settle"] == 1
     held = cosim.Preset(coarse=5, fine=12, accumulator=2.5, icp=3, ratio=1, release_ps=500).levels()
     assert (held["div_rst"], held["pfd_rst"]) == (1, 1)
 
@@ -188,6 +205,7 @@ vlate late_source 0 0
 rlate late_source bb_late 2k
 vdiv div_source 0 pulse(0 {VDD} 5.1n 20p 20p 1.98n {PERIOD})
 rdiv div_source fdiv 2k
+{DITHER}
 {cosim.netlist(folder, preset, VDD, pfd_rst=True)}
 .control
 tran 20p {stop:.6g}
@@ -209,6 +227,29 @@ def test_pfd_is_held_past_release_until_a_falling_reference_edge_after_fdiv(tmp_
     assert after < 0.05 * VDD
     start, running = pfd_rst_level(tmp_path, 0, 2e-9)
     assert start < 0.05 * VDD and running < 0.05 * VDD
+
+
+def test_settle_switch_is_bridged_closed_only_where_asked(tmp_path):
+    preset = cosim.Preset(coarse=2, fine=7, accumulator=30.0, icp=8)
+    assert "stn_settle" not in cosim.driven(pfd_rst=True)
+    assert cosim.driven(stn_settle=True)[64] == "stn_settle"
+    body = f"""vref ref_source 0 pulse(0 {VDD} 1n 20p 20p 1.98n {PERIOD})
+rref ref_source ref_clk 2k
+vlate late_source 0 0
+rlate late_source bb_late 2k
+vdiv div_source 0 pulse(0 {VDD} 1.1n 20p 20p 1.98n {PERIOD})
+rdiv div_source fdiv 2k
+{cosim.netlist(tmp_path, preset, VDD, stn_settle=True)}
+.control
+tran 20p 10n
+meas tran settle_start find v(stn_settle) at=1p
+meas tran settle_end find v(stn_settle) at=9.99n
+.endc
+"""
+    log = ngspice.run(corner(tmp_path), "cosim_settle", body, timeout=120)
+    cosim.read_run(tmp_path, log)
+    levels = ngspice.values(log)
+    assert levels["settle_start"] > 0.95 * VDD and levels["settle_end"] > 0.95 * VDD
 
 
 def test_logic_ahead_is_counted_and_a_dropped_event_fails(tmp_path):
