@@ -14,13 +14,15 @@ The same change was made once before (commit fca8b80) and reverted, because the 
 
 With the 16-fin core the noise bench's gains deck, which holds five copies of the bias cell, each with a ring and an idle pump, found no operating point at fast (-40 C). We ran that deck's operating point alone (a scratch copy with a two-step transient, schematic of commit 2971dea) at the codes that the model bench chose at fast with the 16-fin core (3/8/35). Dynamic gmin, true gmin and source stepping all failed, and the bias cell's nodes were the first that had not converged, far outside the rails (vcm_rest at -19 V). At codes 3/8/34, those of the four-fin core, the same deck converged, so the failure depends on the codes as well as on the core.
 
-Every deck that takes an operating point with the bias cell now starts each copy from the cell's own levels. bench/ring.py (bias_start) writes a .nodeset line for each copy from bias_point, the operating point of the bias cell alone at the deck's temperature, and renames its port nets to the deck's. The decks that use it are these:
+Every deck that takes an operating point with the bias cell now starts each copy from the cell's own levels, those of bias_point, the operating point of the bias cell alone at the deck's temperature, as .nodeset lines with the port nets renamed to the deck's. bench/ring.py (bias_start) writes them for these decks:
 
-- the noise bench's gains, ISF, tuning-noise, pump-noise, input and divider decks
-- the pump bench's DC, lock, balance and restart decks, which the model bench also runs
+- the pump bench's DC, lock, balance and restart decks, through their bias start section, which the model bench also runs
+- the noise bench's pump-noise and input decks
 - the whole-loop deck of the loop bench and the deck of the behavioural loop bench
 
-With the nodesets the gains deck at 3/8/35 converged in 6 s. The whole-loop deck at fast (scratch run on the model bench's netlist) converged at codes 0/8/32 both ways. At 3/8/35 its first try failed without the nodesets, and the loop bench's retry with the sparse solver converged. With the nodesets it converged at the first try. The behavioural loop deck converged both ways. The ring decks skip their operating point and start the bias cell from the same levels, as before.
+The noise bench's ring-cell decks (gains, ISF, tuning noise and dividers) start each copy from the same levels through bias_guess in bench/noise.py, which also starts the ring's filter node vstn_quiet.
+
+With the nodesets of commit 940beb9 the gains deck at 3/8/35 converged in 6 s. The whole-loop deck at fast (scratch run on the model bench's netlist) converged at codes 0/8/32 both ways. At 3/8/35 its first try failed without the nodesets, and the loop bench's retry with the sparse solver converged. With the nodesets it converged at the first try. The behavioural loop deck converged both ways. The ring decks skip their operating point and start the bias cell from the same levels, as before.
 
 ## Figures
 
