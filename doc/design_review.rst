@@ -127,8 +127,8 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
    * - R3-7
      - A first-order sigma-delta dithering a 5.1 MHz unit at 250 MHz leaves about 1 ps rms of phase error, twice its 0.5 ps line, with fractional spurs.
      - high
-     - The tracking shift is chosen from the measured unit and the estimated jitter (2^-11 in every case met). A finer dither from a divided ring clock is not built, and stands on the pending list.
-     - The budget's integral-path line and the jitter row of the model bench. Not yet covered: the finer dither.
+     - The sigma-delta runs on the ring over 4 (a second TSPC /2 cell on the divider's output, 1.25 to 1.63 GHz), and the fine code and the accumulator cross to it together. The sawtooth falls sixfold, to 0.66 ps from peak to peak at 6 GHz with a 5.9 MHz unit, and the budget's line from 0.77 to 0.81 ps to 0.057 to 0.060 ps. The tracking shift is chosen from the measured unit and the estimated jitter (2^-11 in every case met).
+     - The budget's sigma_delta line and the jitter row (model bench at slow and fast, commit 32df4a0, and tt, c4cf16c), the model's dither tests, the crossing cases of the integral_path unit bench, the logic bench, and the loop bench at tt, whose deck runs the dither cell and the logic on its clock (commit 32df4a0). The flow's SDC constrains the new clock and the crossing, but the flow has not run since.
    * - R3-8
      - The split varactor does not flatten the averaged C-V curve at the full ring swing (slope ratio 1.01).
      - low

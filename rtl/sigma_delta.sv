@@ -19,7 +19,7 @@ module sigma_delta #(
   // The codes and their flag change together on the falling edge of ref_clk. The flag passes two
   // flops and the codes are taken on the edge after them, two to three dither periods later, while
   // they still hold. That needs a dither clock above 0.75 GHz (ring above 3 GHz) wherever the
-  // integral code moves; the band search, which visits slower bands, holds it at 32.
+  // codes move; the coarse search, which visits slower bands, holds them at fine 8 and code 32.
   logic flag_meta, flag_sync, flag_seen, load;
   logic [WIDTH-1:0] held, taken;
   logic [3:0] fine_held, fine_taken;

@@ -1,6 +1,6 @@
 # anktune
 
-anktune is a 5.0 to 6.5 GHz hybrid PLL on ASAP7 that clocks the half-rate transmitter of a 10 to 13 Gb/s serial link (12 Gb/s nominal). It multiplies a 250 MHz reference by N = 20 to 26. The proportional path is analog: a tri-state PFD and a trimmed charge pump drive a resistor, and that node (vprop) tunes a split varactor on every ring node, with half its fins regular-threshold and half low-threshold. The integral path is digital: a StrongARM bang-bang detector feeds an accumulator whose integer part switches a 64-unit varactor bank and whose fraction is dithered by a first-order sigma-delta. Coarse bands come from inverter legs and fine bands from a 4-bit varactor bank.
+anktune is a 5.0 to 6.5 GHz hybrid PLL on ASAP7 that clocks the half-rate transmitter of a 10 to 13 Gb/s serial link (12 Gb/s nominal). It multiplies a 250 MHz reference by N = 20 to 26. The proportional path is analog: a tri-state PFD and a trimmed charge pump drive a resistor, and that node (vprop) tunes a split varactor on every ring node, with half its fins regular-threshold and half low-threshold. The integral path is digital: a StrongARM bang-bang detector feeds an accumulator whose integer part switches a 64-unit varactor bank and whose fraction is dithered by a first-order sigma-delta clocked by the ring divided by 4. Coarse bands come from inverter legs and fine bands from a 4-bit varactor bank.
 
 This is a pre-layout design on the kit's predictive 0.7 V FinFET models, judged at three corners of process, supply and temperature.
 
@@ -47,11 +47,11 @@ Every figure below comes from the schematic netlists with an estimated wire load
 
 Every figure of the table comes from the signoff run of commit d67a4eb, run by .ci/run in a clean clone with an empty HOME. That run took 39 minutes on 8 cores, above the 30 minutes aimed for, set by the loop and model jobs of 20 to 28 CPU minutes each running side by side. Its planted logic fault (a missing preload at an overflow) was caught by the logic bench.
 
-The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried.
+The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried. The sigma-delta has since moved from the reference onto the ring divided by 4 (1.25 to 1.63 GHz), and the model bench at slow now gives 0.057 ps for it and 1.62 ps in all (`signoff sim signoff/anktune.toml model --corner slow` at commit 32df4a0, schematic; note on the integral path's dither).
 
 The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. In the model bench runs of commit a64ec17 (`signoff sim ... model`, before the model's drift rows were extended past the last band) the ramps stayed within 6.8 ps between band steps at every corner, and within 17.6 ps at a band step at tt, but reached 27.3 ps at a step at slow. The integral unit scales with the square of the frequency, so a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward at code 0. The ramps that cross back miss by that much, and the bend of the stored step that would correct it is not built yet. No ramp raised lol.
 
-The loop bench runs the whole transistor deck (379 transistors) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 17 to 24 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
+The loop bench runs the whole transistor deck (413 transistors in the top with the sigma-delta's divider, loop bench at tt, commit 32df4a0) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. Each loop job takes 17 to 24 CPU minutes (the fast corner runs at a 1 ps step ceiling), and each model job about 21.
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, `make flow`), routed with no violation and timed at the slow and fast libraries with a 5% derate. The flow takes 28 minutes on 2 cores and its planted fault as long again, which would take the CI run past its 45 minutes, so it runs outside CI and its rows stand on the pending list with the figures of its last run. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 

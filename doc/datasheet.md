@@ -1,6 +1,6 @@
 # anktune datasheet
 
-anktune multiplies a 250 MHz reference by N = 2M (M = 10 to 13) to clock a half-rate transmitter at 5.0, 5.5, 6.0 or 6.5 GHz. It is a hybrid loop. A tri-state PFD and a trimmed charge pump hold the phase through a resistor and C2 on vprop, which tunes the split varactors of the ring. A bang-bang detector drives a digital accumulator, whose integer part switches a 64-unit varactor bank and whose fraction is dithered by a first-order sigma-delta. When the accumulator leaves its range the fine band steps and the accumulator is preloaded by the stored band step in the same cycle.
+anktune multiplies a 250 MHz reference by N = 2M (M = 10 to 13) to clock a half-rate transmitter at 5.0, 5.5, 6.0 or 6.5 GHz. It is a hybrid loop. A tri-state PFD and a trimmed charge pump hold the phase through a resistor and C2 on vprop, which tunes the split varactors of the ring. A bang-bang detector drives a digital accumulator, whose integer part switches a 64-unit varactor bank and whose fraction is dithered by a first-order sigma-delta clocked by the ring divided by 4. When the accumulator leaves its range the fine band steps and the accumulator is preloaded by the stored band step in the same cycle.
 
 All block and loop figures below come from simulations of the schematic netlists in ngspice, on the kit's predictive models, and the model figures from the loop model with parameters from such simulations. Nothing is drawn on this kit, so every local net carries an estimated 0.15 fF of wire load instead of extracted parasitics.
 
@@ -20,6 +20,7 @@ All block and loop figures below come from simulations of the schematic netlists
 | ref_in | in | 250 MHz reference from the pad buffer |
 | clk_out | out | 5.0 to 6.5 GHz, 50 fF load |
 | ref_clk, fdiv | out | buffered reference and divided clock, to the logic |
+| dither_clk | out | the ring divided by 4, the sigma-delta's clock, to the logic |
 | bb_late | out | 1 when the divided clock lags the reference |
 | coarse[2:0], fine[3:0], integ[63:0] | in | leg, fine bank and integral bank codes, active high |
 | icp[3:0], pump_en, pump_cal | in | pump trim, enable, calibration current (one DAC fin) |
@@ -32,14 +33,14 @@ All block and loop figures below come from simulations of the schematic netlists
 |---|---|---|
 | ring_vco (ring_stage, var_unit, varactor_split) | 139 | three stages, legs 1, 2, 4, every pull-down through its own footer on the starving bias; fine bank 64 to 512 fins a node; 64 integral units of 8 fins, unit k on node k mod 3; split varactors (80 RVT and 80 LVT fins) tuned from about half of vprop; every device four times the first loop's |
 | out_buffer | 8 | four inverters, non-inverting |
-| div2 | 18 | TSPC toggle stage with its tap buffer |
+| div2 | 18 | TSPC toggle stage with its tap buffer; a second cell on the first one's output clocks the sigma-delta |
 | divmod | 90 | TSPC Johnson counter, fdiv high for M/2 clocks |
 | pfd | 32 | dynamic flip-flops with keepers, NAND reset, clear input |
 | charge_pump | 37 | binary DAC of 6 + code units, R = 34 kOhm, C2 = 100 fF |
 | bbpd | 21 | StrongARM latch and NAND SR latch |
 | bias | 22 | PTAT core for the ring's starving bias, threshold-difference reference, vcm shunt regulator, start-up |
 | reference buffer | 12 | kit inverters INVx2 and INVx4 |
-| whole loop deck | 379 | |
+| whole loop deck | 413 | loop bench at tt, commit 32df4a0 |
 
 ## Block figures
 
@@ -107,7 +108,7 @@ Model bench in the signoff run of commit d67a4eb. Bandwidth and peaking are afte
 | Cold start, every ratio (us) | 27.98 | 27.73 | 28.24 |
 | Ramps: lol flags / peak error between steps / at a step (ps) | 0 / 50.2 / 128.6 | 0 / 52.1 / 133.2 | 0 / 5.3 / no band step |
 
-Jitter by source at slow (ps, model bench): ring 1.00, vstn bias 0.86, sigma-delta 0.77, charge pump 0.64, vstn filter 0.45, vcm 0.35, vtune divider 0.23, R 0.17, dividers, PFD and reference buffer 0.10 or less each, output buffer 0.03. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in the model bench's run at slow at commit 07b113c (the same figures as the signoff run). At tt and fast the starving bias vstn dominates (2.88 and 6.48 ps), because the ring is 17 and 41 GHz/V sensitive to it there. The jitter row is judged at slow alone, and the remedy is on the pending list.
+Jitter by source at slow (ps, model bench at slow, commit 32df4a0): ring 1.01, vstn bias 0.87, charge pump 0.64, vstn filter 0.46, vcm 0.35, vtune divider 0.22, R 0.17, dividers, PFD and reference buffer 0.10 or less each, BBPD 0.06, sigma-delta 0.06, output buffer 0.03, 1.62 in all. The sigma-delta gave 0.77 ps, and the total 1.78 ps, in the signoff run above, before it moved from the reference onto the ring divided by 4. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in the same run at slow. At tt and fast the starving bias vstn dominates (2.88 and 6.48 ps), because the ring is 17 and 41 GHz/V sensitive to it there. The jitter row is judged at slow alone, and the remedy is on the pending list.
 
 The ramp error between band steps is met at every corner. The error at a band step is met at tt and missed at slow, because a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward, the integral unit being about 4% smaller a fine band up (see the pending list). The fine bank's carries agree within 0.22 codes at slow and 0.30 at fast (vco bench, schematic), since each bit line has a local driver scaled with its weight.
 

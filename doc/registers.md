@@ -4,6 +4,8 @@ The register port of anktune_ctrl has a 5-bit address and 16-bit data. A write i
 
 Band, trim, step and accumulator writes are presets. While calibration runs they are ignored, so that software cannot disturb a measurement. Band and accumulator writes are also ignored while the loop runs (manual mode or tracking), because every fine-code change in closed loop must come with its preload.
 
+The fine and integral bank outputs follow the fine code and the accumulator on the sigma-delta's clock, the ring over 4, two to three of its periods after each falling edge of ref_clk. That clock stops while the dividers are held, and the banks keep their codes, so a band or accumulator written while idle reaches them once the dividers run. The band and accumulator registers read the codes themselves.
+
 ## Register map
 
 | Address | Field | Bits | Reset | Access | Meaning |
@@ -27,14 +29,14 @@ Band, trim, step and accumulator writes are presets. While calibration runs they
 | 6 | last_count | 11:0 | 0 | read | fdiv edges in the last completed window |
 | 7 | tracking_shift | 3:0 | 11 | read, write | least tracking gain shift that software allows |
 | 7 | shift_in_use | 11:8 | 11 | read | tracking shift in use, the larger of tracking_shift and the jitter rule's |
-| 8 | jitter | 7:0 | 32 | read, write | estimated BBPD jitter in 1/16 ps (2.0 ps); 0 turns the jitter rule off |
+| 8 | jitter | 7:0 | 29 | read, write | estimated BBPD jitter in 1/16 ps (1.81 ps, see Reset values); 0 turns the jitter rule off |
 | 9 | pump_wait | 7:0 | 8 | read, write | reference cycles between pump_en and the PFD's release (32 ns) |
 | 9 | average | 9:8 | 0 | read, write | trim averages over 256, 1024 or 4096 cycles (0, 1, 2 or 3) |
 | 9 | stage | 12:10 | 6 | read, write | gear stage of 2^stage cycles |
 | 9 | gear_step | 15:13 | 3 | read, write | shift added each gear stage (0 acts as 1) |
 | 10 | unit_count | 11:0 | 0 | read | fdiv edges over 1024 cycles at integral code 0 less those at code 63 |
 | 11 | shift | 15:0 | 0 | read | accumulator shift that pump_cal gave, signed 6.10 |
-| 12 | target | 15:0 | 1152.0 | read, write | trim target, 14.2 (0 to 16383.75 in steps of 0.25), see the trim rule below |
+| 12 | target | 15:0 | 4335.75 | read, write | trim target, 14.2 (0 to 16383.75 in steps of 0.25), see the trim rule and Reset values below |
 | 16 + k | carry_step[k] | 15:0 | 0 | read, write outside calibration | own stored step of the carry from fine k to k + 1 (k = 0 to 14), 6.10; 0 means none, and the common step is used |
 
 Addresses 13 to 15 and 31 read 0 and ignore writes.
@@ -65,11 +67,22 @@ The gain trim picks the code c that brings (6 + c) x shift x unit_count nearest 
 
 fc = Icp(c) x R x Kvco_p / (2 pi N) = Icp(c) / ((6 + c) x Ical) x (6 + c) x shift x unit_count x fref / (2 pi x 64512)
 
-and N cancels. With the pump's design ratio Icp / Ical = (6 + c) x 64 / 7, a target T gives fc = 5639 Hz x T, so the reset value 1152 aims at 6.5 MHz. A larger calibration current needs a proportionally larger target (about 4634 for the same crossover at 0.44 of a trim step). The budget sets the target from the measured Icp table and calibration current as
+and N cancels. With the pump's first design ratio Icp / Ical = (6 + c) x 64 / 7, a target T gives fc = 5639 Hz x T, so 1152 aims at 6.5 MHz. The pump's calibration current is one DAC fin, about 0.44 of a trim step, which needs a target about four times larger for the same crossover. The budget sets the target from the measured Icp table and calibration current as
 
 T = 2 pi x 64512 x fc x Ical x (6 + c) / (fref x Icp(c))
 
 at the code it expects, and from the crossover that puts the closed-loop -3 dB bandwidth at 9.2 MHz. If the nearest code is 0 or 15 and the target lies more than half a code beyond it, or the shift is not positive, or the trim pinned or kept slewing in two bands, calibration ends in cal_fail with cause 3.
+
+## Reset values
+
+The target and jitter registers reset to the budget's figures at slow, the corner at which the jitter row is judged, so that software need not write them. They are the codes that the model bench writes into its parameter file for the loop model's cold starts, in its run at slow (`signoff sim signoff/anktune.toml model --corner slow --out build/dither_model_slow` at commit 32df4a0, from the schematic's block figures). They come from the budget's pass at its own trim codes; its pass at the codes that the logic then chose prints a target of 4332.07 and a sigma of 1.72 ps. The logic of that commit still reset to 1152.0 and 2.0 ps, which the bench overwrites, so its figures hold for the reset values below.
+
+| Register | Budget figure | Reset |
+|---|---|---|
+| target | the trim rule's T for the crossover that puts the closed-loop bandwidth at 9.2 MHz at N = 24, from the measured Icp table and calibration current | 4335.75 (17343) |
+| jitter | the BBPD's linearising sigma, the rms error that the detectors see, 1.81 ps | 29 |
+
+The same bench gives targets of 4521.75 at tt and 4819.75 at fast, 4% and 11% above the reset value, and jitter codes of 64 (4.0 ps) and 123 (7.7 ps), where the starving bias's noise is larger (model bench at tt, commit c4cf16c, and at fast, commit 32df4a0). A target below the corner's own puts the crossover lower by the same share. Software that knows its corner, or has measured the jitter, may write its own.
 
 ## Jitter rule
 

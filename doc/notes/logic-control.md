@@ -1,6 +1,6 @@
 # Logic: control top, start-up sequencer and integral path
 
-anktune_ctrl (rtl/anktune_ctrl.sv) holds the registers, the start-up sequencer, one measurement window, the gain gears, the fdiv count and the integral path (rtl/integral_path.sv, with its dither in rtl/sigma_delta.sv). Everything except the fdiv counter runs on the falling edge of ref_clk, half a period away from the instant at which the PFD and the BBPD compare edges. bb_late has been valid for a nanosecond at that edge, and the bank codes change on the same edge. The fields are listed in the note "anktune registers".
+anktune_ctrl (rtl/anktune_ctrl.sv) holds the registers, the start-up sequencer, one measurement window, the gain gears, the fdiv count and the integral path (rtl/integral_path.sv, with its dither in rtl/sigma_delta.sv). Everything except the fdiv counter and the dither runs on the falling edge of ref_clk, half a period away from the instant at which the PFD and the BBPD compare edges. bb_late has been valid for a nanosecond at that edge, and the coarse code changes on the same edge. The fine and integral banks follow two to three dither periods later (see below). The fields are listed in the note "anktune registers".
 
 ## Cold start
 
@@ -81,7 +81,7 @@ Manual mode closes the loop on the band, trim, step and accumulator registers an
 
 The accumulator is unsigned 6.12 in integral codes. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance, so every code moves down on bb_late. On overflow fine goes up by one and the step of that carry is taken off in the same cycle. On underflow fine goes down and the step of the carry below is added. With band stepping held (during the trim and step measurement) the accumulator pins at the rail instead.
 
-The dither is a first-order sigma-delta on the 12 fractional bits, in its own module. Its quantization exceeds its jitter line (about 1 ps rms against 0.5 ps). A finer dither, for example a half-size unit clocked from the ring divided to about 1 GHz, needs circuit changes that are not made: a 65th varactor unit of half size on the ring, a divided ring clock brought to the logic, and a second sigma_delta instance in that clock domain taking the fraction through a register that is stable between its reference-clock updates. The accumulator, its loads and the band stepping would not change.
+The dither is a first-order sigma-delta on the 12 fractional bits, in its own module (sigma_delta) on the dither clock, the ring over 4 from a second TSPC /2 cell in the top. A flag that toggles with every falling edge of ref_clk crosses through two flops, and the fine code and the accumulator are taken together on the next dither edge. The same edge sets the fine bank, the integer part and the dithered unit, so a band step meets its preload and a carry into the integer part meets the new fraction at once. While the dividers are held the dither clock stops and the banks keep their codes. The reasons and figures are in the note on the integral path's dither.
 
 The tracking shift comes from the tracking register and the jitter rule (note "anktune registers"). With the test parameters and 2.0 ps of jitter the rule gives 11, as the plan does.
 
@@ -90,13 +90,13 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 | Check | Run | Result |
 |---|---|---|
 | Verilator --lint-only -Wall, Yosys read_slang with check -assert | tb/build.sh lint | clean |
-| integral_path unit bench (Icarus) | tb/build.sh unit | 30 passed, 0 failed |
-| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 48 passed, 0 failed |
+| integral_path unit bench (Icarus) | tb/build.sh unit | 35 passed, 0 failed |
+| anktune_ctrl bench on a behavioural loop (Icarus) | tb/build.sh unit | 49 passed, 0 failed |
 | Reset test | tb/build.sh reset | unknown_outputs = 0 |
-| Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.839 |
+| Logic bench around the loop model, 32 cases (three cold starts with the model's seeded noise, one with the calibration current at 2.39 uA) | tb/build.sh logic | failures = 0, cal_fail_cases = 3, trim_error_pct = 3.816 |
 | The planted missing preload (tests/faults/logic_missing_preload.patch) on a copy | tb/build.sh logic on the patched copy | failures = 4, in the tt and slow ramps |
 | Co-simulation in ngspice | tests/test_cosim.py | 12 passed |
 
-All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs. Its stored steps agree with the model's within 0.05 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 2.4 to 4.0 ps after the step.
+The unit benches, the reset test and the logic bench were run at commit c4cf16c, and the planted fault on a copy of it. All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs, and the bench writes each file's trim target and jitter estimate before its case. Its stored steps agree with the model's within 0.02 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 1.3 to 1.8 ps after the step.
 
 The flow's constraints must treat the Gray-coded fdiv count as an asynchronous crossing into ref_clk.

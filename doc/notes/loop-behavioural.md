@@ -17,6 +17,7 @@ f = f0 + kvco (vprop - vcm) - unit (units - u0)
 | phase | B current source into 1 F | excess phase in cycles |
 | p1, p2, p3 | B voltage sources | ring nodes at 0, 120 and 240 degrees of f_nominal x time + phase |
 | fdiv | B voltage source through 1 kOhm | the same phase over N = 24, 50% duty, 20 ps edges |
+| dither_clk | B voltage source through 1 kOhm | the same phase over 4, the sigma-delta's clock |
 
 Counting only the excess phase keeps the large term f_nominal x time exact inside the sine, and the phase node stays below one cycle.
 

@@ -35,3 +35,5 @@ The comparison adds about 4 CPU minutes to the loop bench, most of it in the pum
 After the fine bank got its local drivers (commit 15c569b), the slow corner's comparison read 70.6% in CI. The deck was unchanged in its settling. The model's first run had started at accumulator 27.86, and its open ring stepped 6.6 ps a cycle at unit 28 and 5.0 ps at unit 27. The first three steps were all at unit 28, so the first low step of the sigma-delta's pattern (record 4) was taken for the loop closing, five cycles before the pump wait ended. The second run was then compared from an edge at which the model still ran open, and its error rose to 85 ps while the deck's fell.
 
 The closing now has to turn below the largest open step less one integral unit's phase step in a reference cycle (N times the unit over f squared, 3.1 ps at slow), as well as below every open step before it. With the errors of the deck from the loop bench at slow (`signoff sim signoff/anktune.toml loop --corner slow` at commit 70832c3) and the model rerun on that run's parameters, the closing is found at record 9 and the comparison reads 11.7%. tests/test_loop_measure.py holds the case with the low step after the first three.
+
+Since the sigma-delta runs on the ring over 4, the open ring's steps differ by one unit over one dither period, four ring periods (4 U / f^2, 0.57 ps at slow with a 5.13 MHz unit), and the closing takes that figure in place of the reference cycle's.

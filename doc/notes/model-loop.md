@@ -4,7 +4,7 @@ The loop model is the whole PLL in the reference's time base. anktune_model (mod
 
 ## Model
 
-The model advances from event to event (reference edges, the inputs read after each falling edge of ref_clk, the PFD's edges and reset, the BBPD's sampling instant and the divider's thresholds), and between events it solves every state in closed form.
+The model advances from event to event (reference edges, the inputs read after each falling edge of ref_clk, the banks' load on the third dither edge after it, the PFD's edges and reset, the BBPD's sampling instant and the divider's thresholds), and between events it solves every state in closed form.
 
 | Part | Equation or rule |
 |---|---|
@@ -18,6 +18,7 @@ The model advances from event to event (reference edges, the inputs read after e
 | Pump | up = Icp (1 + m/2), down = Icp (1 - m/2), pump_cal adds the calibration current, and after pump_en the current rises as 1 - exp(-t ln10 / t90) |
 | Dividers | a threshold every N ring cycles, the output rising div_delay later and falling after the measured duty share; held low in div_rst, and the first rising edge comes N (1 - duty) cycles after release |
 | BBPD | bb_late is the inverse of the fdiv level at the reference edge plus the BBPD offset |
+| Integral bank | the logic's reference-domain fine code and accumulator, taken on the third dither edge (ring over 4) after each falling edge of ref_clk; until the next load the bank holds the integer part plus c / D units, where c = floor((r + D F) / 4096) is the count of the D dither periods to the next load that the logic's sigma-delta turns the unit on, with its residue r carried; applied at once while the dividers are held |
 | Noise | Gaussian time errors from a seeded xorshift64* generator: reference edges (white), BBPD sampling (white), ring and pump (a random walk of the ring's edges each cycle) |
 
 The assertions stop a run when vprop leaves the rails, the ring frequency is not positive, an fdiv period differs from N ring cycles at the present frequency by more than 30%, or the next event lies before the present time. At load, vcm must lie between the rails, and R C2, the pump restart and the fdiv duty must be positive.
@@ -64,12 +65,12 @@ budget.py reads blocks.json and fails on a missing key, a wrong shape, a band th
 
 - The ring's phase noise follows the contract's formula: each device group's noise at every phase point is fitted as W + K/f^a, white noise goes through the rms of the ISF and flicker through its mean.
 - tune_voltage sources go through Kvco^2, pump_current sources through Kvco^2 |Z|^2 times their duty, with Z = R / (1 + s R C2).
-- The sigma-delta line is white phase of variance (2 pi U T)^2 / 12 up to f_ref/2. The BBPD's decisions carry white noise of variance 1 - 2/pi at the accumulator's input.
+- The sigma-delta line is white phase of variance (2 pi U Td)^2 / 12 up to 1 / (2 Td), with Td the dither period, four ring periods. The BBPD's decisions carry white noise of variance 1 - 2/pi at the accumulator's input.
 - Sources inside the loop are high-passed by 1/(1 + G), input_time sources low-passed by G/(1 + G), output_phase sources pass.
 - For the model's noise, input_time sources whose name holds "bbpd" act on the BBPD's sampling instant alone, and the others on the reference edges.
 - The BBPD is linearised at the rms error that the detectors see up to f_ref/2, found by iteration, and bandwidth and peaking are given at half, one and twice that sigma.
 - C2 is the capacitance on vprop that the noise bench reads from vprop's admittance at 10 MHz, averaged over four frozen phases of the ring. It holds the pump's own capacitor and output and the ring's vtune divider with the varactor gates behind it (179.7 fF against the pump's 100 fF in the model bench's schematic run at tt, and 213.9 fF against 120 fF at slow). The pump's capacitor alone is kept in the report as c2_pump_ff.
-- G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period (half a period to the falling edge and half a period of hold).
+- G has the proportional path with the C2 pole and half a reference period of sampling delay, and the integral path with a latency of one period and 2.5 dither periods (half a period to the falling edge, two to three dither periods to the banks and half a period of hold).
 - Stability is checked on the characteristic polynomial with order-6 Pade delays.
 - Kvco and the integral unit are measured in the band for 6.0 GHz and scaled with the frequency N x 250 MHz, because both are shares of the ring's capacitance. The crossover at one trim code then does not move with N, and the logic's trim, which reads the same shares, chooses one code at every ratio.
 
@@ -113,4 +114,4 @@ An earlier version of the test inputs scaled the integral unit with the square o
 - Kvco through the divider enters as one scale on the static curve at every frequency. The divider's own pole near 400 kHz and its static share are not modelled.
 - The frequency is linear in the integral count within a band, and an unmeasured band takes its neighbour's unit.
 - The noise of the ring and the pump enters as white frequency noise. Flicker and the detailed spectra stay in the budget.
-- Codes act 1 ps after the falling edge of ref_clk, with no bridge delay.
+- The coarse code acts 1 ps after the falling edge of ref_clk, the fine and integral banks on the third dither edge after it, with no bridge delay. The dither pattern within the D dither periods between two loads is left out; it moves the phase by at most one unit for one dither period (0.66 ps at 6 GHz with a 5.9 MHz unit).
