@@ -31,7 +31,7 @@ The bank codes now change two to three dither periods after the falling edge, wh
 
 The loop model runs the logic's reference-domain part and no dither clock. It takes the fine code and the accumulator on the third dither edge after each falling edge (ring cycles counted modulo 4) and holds, until the next load, the integer part plus c / D units, where c = floor((r + D F) / 4096) is the count of the D dither periods to the next load that the logic's 12-bit sigma-delta turns the unit on, with its residue r carried from load to load. The phase is then exact at every load. The pattern within the D periods is left out, at most one unit for one dither period, 0.66 ps at 6 GHz, which the budget's line carries. tests/test_model.py checks the count on a fitted ring at N = 24: a fraction of 1/4 holds the lock with no static error and alternates the phase by U T / 12 each cycle, 1/2 turns the unit on for three of six periods with no alternation, and a fraction half a unit off the lock holds the static error that the proportional path needs.
 
-The budget's sigma_delta line takes Td = 4 / (N f_ref) and the measured unit, scaled with N as the loop's unit is. The integral path's latency in the linear loop grows from one reference period to one period and 2.5 dither periods (5.7 ns at 6 GHz).
+The budget's sigma_delta line takes Td = 4 / (N f_ref) and the measured unit, scaled with N as the loop's unit is. The dither cell's own jitter moves only the unit's on-time, by the unit times the edge's jitter (under 1 fs of phase at 6 GHz for 1 ps), so it is no line of the budget. The integral path's latency in the linear loop grows from one reference period to one period and 2.5 dither periods (5.7 ns at 6 GHz).
 
 ## Results
 
@@ -71,3 +71,10 @@ The logic bench (`bash tb/build.sh logic`, at 32df4a0 and again at c4cf16c) give
 ## Found while building it
 
 The unit bench of anktune_ctrl checks that a band step under drift corrects the crossed carry's step toward the behavioural loop's. With the dither on the ring over 4 the step measurement came to within 0.03 code of the loop's 24.8 codes (24.771, against 24.663 with the reference dither), below what one correction resolves, and the corrected step ended 0.002 code further away. The case now writes the crossed carry half a code off before the drift, and the correction brings it from 25.300 to 25.049 codes.
+
+## What is left
+
+- The flow has not run with the dither clock, so its paths, the crossing and the bank outputs on it are constrained but not timed.
+- The div bench, and the divider figures that the model bench takes from it, do not load half with the dither cell's tap inverter (2 of about 51 fins on that node). The loop deck has it.
+- The behavioural loop deck has a behavioural dither clock, the oscillator's phase over 4, but has not been run since.
+- The loop bench ran at tt alone. The slow and fast corners of the loop deck have not run with the dither cell.
