@@ -29,14 +29,34 @@ def final_error(errors, cycles=10):
 
 
 def count_errors(ring_edges, div_edges, ratio):
-    """Divided periods that do not hold exactly ratio oscillator periods."""
+    """Divided periods that do not hold exactly ratio oscillator periods.
+
+    clk_out and fdiv come from the ring by different paths, so an fdiv edge can fall within a few ps of a clk_out
+    edge, and a count from the fdiv edges themselves then flips between ratio - 1 and ratio + 1. Each fdiv edge is
+    therefore taken back by the mean delay to the clk_out edge that launched it, and the periods are counted between
+    those. An fdiv edge more than a quarter period from its launching edge makes both its periods errors.
+    """
     ring_edges, div_edges = np.asarray(ring_edges, float), np.asarray(div_edges, float)
     if div_edges.size < 2:
         raise BenchError("fewer than two divided edges: nothing to count")
     if ring_edges.size < ratio or ring_edges[0] > div_edges[0] or ring_edges[-1] < div_edges[-1]:
         raise BenchError("the oscillator record does not span the divided edges")
-    counts = np.diff(np.searchsorted(ring_edges, div_edges))
-    return int(np.count_nonzero(counts != ratio)), counts
+
+    # Mean delay from clk_out to fdiv, as a phase, so that it holds across the wrap at a whole period
+    period = float(np.median(np.diff(ring_edges)))
+    after = div_edges - ring_edges[np.searchsorted(ring_edges, div_edges, side="right") - 1]
+    angle = 2 * np.pi * after / period
+    delay = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi) / (2 * np.pi) * period
+
+    # Launching edges
+    launch = div_edges - delay
+    nearest = np.clip(np.searchsorted(ring_edges, launch), 1, ring_edges.size - 1)
+    nearest = nearest - ((launch - ring_edges[nearest - 1]) < (ring_edges[nearest] - launch))
+    undecided = np.abs(ring_edges[nearest] - launch) > period / 4
+
+    counts = np.diff(nearest)
+    wrong = (counts != ratio) | undecided[1:] | undecided[:-1]
+    return int(np.count_nonzero(wrong)), counts
 
 
 def supply_power(time, current, vdd, start, stop):

@@ -43,6 +43,38 @@ def test_counts_catch_one_short_period():
     assert lm.count_errors(ring, ring[::12], 24)[0] == len(ring[::12]) - 1
 
 
+def coincident(delay, ratio=24, periods=12, skip=None):
+    """Oscillator edges at 6 GHz and divided edges that follow every ratio-th one by delay, with +-2 ps of jitter."""
+    period = 1 / 6e9
+    ring = np.arange(0, ratio * (periods + 1)) * period
+    launch = np.arange(1, periods + 1) * ratio
+    if skip is not None:
+        launch[skip:] += 1
+    jitter = np.where(np.arange(launch.size) % 2, 2e-12, -2e-12)
+    return ring, ring[launch] + delay + jitter
+
+
+@pytest.mark.parametrize("delay", [0.5e-12, 166.0e-12, 40e-12])
+def test_counts_hold_where_divided_edges_meet_oscillator_edges(delay):
+    ring, div = coincident(delay)
+    errors, counts = lm.count_errors(ring, div, 24)
+    assert errors == 0 and set(counts) == {24}
+
+
+@pytest.mark.parametrize("delay", [0.5e-12, 166.0e-12])
+def test_a_skipped_cycle_is_caught_where_edges_meet(delay):
+    ring, div = coincident(delay, skip=6)
+    errors, counts = lm.count_errors(ring, div, 24)
+    assert errors == 1 and counts[5] == 25
+
+
+def test_a_divided_edge_off_the_launching_phase_counts_as_an_error():
+    ring, div = coincident(40e-12)
+    div[4] += 80e-12
+    errors, _ = lm.count_errors(ring, div, 24)
+    assert errors == 2
+
+
 def test_power_of_a_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = np.full_like(time, -10e-3)
