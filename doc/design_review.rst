@@ -153,7 +153,7 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
      - Some figures did not measure what their names said, and fdiv carried 38 fins in the loop against 12 in the divider bench.
      - medium
      - The pump bench prints the PFD-pump balance beside the BBPD's and the pump current at the loop's trim code, the vco bench prints the codes beside every Kvco, and the divider bench loads fdiv with the PFD and the BBPD.
-     - Pump, divider and vco benches. The plain decks of every bench are still to come.
+     - Pump, divider and vco benches. The divider and pump benches run from plain decks in bench/ (div_count.sp and the pump_*.sp decks), with every tt figure equal before and after within the simulator's tolerance; the vco, noise, loop and model benches still build their decks in Python.
    * - R3-13
      - The ramp rows judged on a noisy run would lose about 9 ps of their margin to the peak of random noise.
      - high
