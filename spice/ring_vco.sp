@@ -6,7 +6,7 @@
 + p1 p2 p3
 
 * STARVING BIAS FILTER
-* The footers set the frequency, 6 to 41 GHz/V of vstn at 6 GHz, so vstn is filtered to keep the noise of
+* The footers set the frequency, 6 to 43 GHz/V of vstn at 6 GHz, so vstn is filtered to keep the noise of
 * the bias cell and of this resistor out of the loop band. 1 MOhm and 100 pF put the corner at 1.6 kHz,
 * below 10 kHz, and the resistor's own kT/C falls there too. Open, the filter settles in about 100 us.
 Rstn vstn vstn_quiet {1Meg*res_scale}
@@ -15,8 +15,8 @@ Cstn vstn_quiet vss {100p*cap_scale}
 * FILTER SETTLE SWITCH
 * The logic closes it (stn_settle high) from reset through the band search and calibration, and for a few
 * microseconds after any coarse change, so that a code is never counted on a ring that is still settling.
-* 8 LVT fins give 0.7 to 1.8 kOhm at vstn's level, which puts the closed corner above 0.8 MHz at every corner.
-* Open, the pair sees only the millivolt across Rstn, and leaks far less than Rstn passes.
+* 12 LVT fins give 0.5 to 1.2 kOhm at vstn's level, so the closed filter settles at least as fast as the
+* 20 kOhm, 10 pF filter did. Open, the pair sees only the fraction of a millivolt across Rstn.
 Nsettle_ip stn_settle_b stn_settle vdd vdd pmos_rvt l=20n nfin=2
 Nsettle_in stn_settle_b stn_settle vss vss nmos_rvt l=20n nfin=2
 Nsettle_n vstn stn_settle vstn_quiet vss nmos_lvt l=20n nfin=12

@@ -77,9 +77,9 @@ The ratio register reaches the dividers only while div_rst is 1. A ratio write w
 
 The ring's vstn filter (1 MOhm and 100 pF) takes about 100 us to settle, so a switch across its resistor (ring_vco port stn_settle, high to close) brings it back to the settling of the older 20 kOhm, 10 pF filter whenever codes move. The logic closes it from reset, in idle and cal_fail, and through every step of the cold start up to the end of the step measurement. It opens 1024 cycles after the sequencer enters tracking or manual mode. A coarse code that changes in any state closes it again and restarts the count, because the footer gates of a new leg take their charge from the filter capacitor.
 
-Closed, the filter settled from a 136 mV step to within 0.1 mV in 1.09 us at tt, 1.81 us at slow and 0.60 us at fast. Between 1 and 0.1 mV its time constant was 0.15, 0.25 and 0.08 us. The 1024 cycles (4.1 us) are 16 of those time constants at slow, enough to settle from 0 V to within 10 uV. These are scratch transients on the schematic of the bias cell and ring_vco, with the ring nodes held. A coarse step from 3 to 4 dipped vstn_quiet by 0.04 mV at tt and slow, and by less than 1 uV at fast.
+The count comes from the closed filter's time constant in the note on the starving bias's noise, 0.25 us at slow. The 1024 cycles (4.1 us) are 16 of them, enough to settle from 0 V to within 10 uV.
 
-The output is registered, so it follows a change of state one cycle later. The unit bench checks it under reset, in tracking, through every cold start, and the 1024 cycles after a manual start. The loop model takes vstn as settled. The switch is closed whenever the search moves codes, and once it opens only the leakage across the resistor is left to settle, below 0.3 mV (about 1.5 MHz at slow), which the loop tracks like a slow drift.
+The output is registered, so it follows a change of state one cycle later. The unit bench checks it under reset, in tracking, through every cold start, and the 1024 cycles after a manual start. The loop model takes vstn as settled. The switch is closed whenever the search moves codes, and once it opens only the leakage across the resistor is left to settle, below 0.3 mV (1.3 to 1.6 MHz at the three corners), which the loop tracks like a slow drift.
 
 ## Manual mode
 
