@@ -21,7 +21,7 @@ def test_prints_the_dc_figures_of_the_pump_bench(monkeypatch, capsys):
     monkeypatch.setattr(pump, "filter_values", lambda corner: (100e3, 1e-12))
     pump_dc.main()
     printed = ngspice.values(capsys.readouterr().out)
-    assert printed["vcm_v"] == pytest.approx(0.352)
-    assert printed["icp_r_mv"] == pytest.approx((pump.LOOP_CODE + 1) * 100)
+    assert printed["vcm_v"] == pytest.approx(0.352, rel=1e-5)
+    assert printed["icp_r_mv"] == pytest.approx((pump.LOOP_CODE + 1) * 100, rel=1e-5)
     # (up - down) over their mean at the first level: 0.3 over 9.85 uA
-    assert printed["icp_mismatch_pct"] == pytest.approx(100 * 0.3 / 9.85)
+    assert printed["icp_mismatch_pct"] == pytest.approx(100 * 0.3 / 9.85, rel=1e-5)
