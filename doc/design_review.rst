@@ -138,7 +138,7 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
      - Slow transistors with fast passives put vcm 34 mV low and Icp x R 17% low.
      - medium
      - The threshold-difference pair has 16 fins in place of 4, which keeps both devices near weak inversion, with a 4-fin start-up pull-down and Rcm at 17.9 kOhm. vcm is 0.358 V at tt, 0.338 V with slow devices and fast passives and 0.363 V with fast devices and slow passives, and Icp x R is 16% below tt at the slow-device crossing, which the gain trim takes up. Every deck that takes an operating point with the bias cell starts each copy from the cell's own levels (.nodeset), without which the noise bench's gains deck found no operating point at fast with the larger core.
-     - Project rows vcm_fast_passives and vcm_slow_passives (pump bench at both passives crossings), and the runs of commit 2971dea in the note on the bias reference at the passives crossings: the pump bench at tt and both crossings, the model and noise benches at fast and the vco bench at tt. The other findings of make crossings stand on the pending list.
+     - Project rows vcm_fast_passives and vcm_slow_passives (the pump bench's DC deck, bench pump_dc, at both passives crossings), and the runs of commit 2971dea in the note on the bias reference at the passives crossings: the pump bench at tt and both crossings, the model and noise benches at fast and the vco bench at tt. The other findings of make crossings stand on the pending list.
    * - R3-10
      - The stored band step reset to 32 codes, where the circuit's step is about 24.
      - medium
