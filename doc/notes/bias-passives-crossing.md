@@ -34,7 +34,7 @@ All figures below are from the schematic with the estimated wire load. The runs 
 | Slow devices, fast passives | `... pump --corner slow --at res_scale=0.8 --at cap_scale=0.8 -j 1` | 0.316 | 0.338 | 2216 (-15.9%) | 7.95 | 436 |
 | Fast devices, slow passives | `... pump --corner fast --at res_scale=1.2 --at cap_scale=1.2 -j 1` | 0.360 | 0.363 | 2800 (+6.3%) | 0.98 | 432 |
 
-vcm now lies within 0.35 V plus or minus 15 mV at tt and at both passives crossings. The project rows vcm_fast_passives and vcm_slow_passives keep those two crossings. The same two pump runs judged them met at 0.3375 and 0.3629 V at commit ca8fa67, which adds the rows, and again at commit 4d5fc7f, where the pump bench runs from its plain decks and the bench fills their bias start section. Icp x R still falls 16% at the slow-device crossing, which the gain trim takes up (its ratio there is 2.96). The pump's up/down mismatch at that crossing rose from 7.07 to 7.95%, because the higher vcm leaves the up source less headroom, and it stays on the pending list. The rows now read vcm from the pump bench's DC deck alone (bench pump_dc), the same deck and measurement, which at commit e1bac9d gave 0.3375 V with slow devices and fast passives in 22 s (`signoff sim signoff/anktune.toml pump_dc --corner slow --at res_scale=0.8 --at cap_scale=0.8`, schematic), against about 7 minutes for the whole pump bench at each crossing.
+vcm now lies within 0.35 V plus or minus 15 mV at tt and at both passives crossings. The project rows vcm_fast_passives and vcm_slow_passives keep those two crossings. The same two pump runs judged them met at 0.3375 and 0.3629 V at commit ca8fa67, which adds the rows, and again at commit 4d5fc7f, where the pump bench runs from its plain decks and the bench fills their bias start section. Icp x R still falls 16% at the slow-device crossing, which the gain trim takes up (its ratio there is 2.96). The pump's up/down mismatch at that crossing rose from 7.07 to 7.95%, because the higher vcm leaves the up source less headroom, and it stays on the pending list. The rows now read vcm from the pump bench's DC deck alone (bench pump_dc), the same deck and measurement, which on the tree of commit e7deae2 gave 0.3375 V with slow devices and fast passives in 22 s (`signoff sim signoff/anktune.toml pump_dc --corner slow --at res_scale=0.8 --at cap_scale=0.8`, schematic), against about 7 minutes for the whole pump bench at each crossing.
 
 The other benches were run at the same commit:
 
