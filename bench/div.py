@@ -1,5 +1,4 @@
 import concurrent.futures
-import resource
 import sys
 
 import numpy as np
@@ -137,6 +136,7 @@ def main():
     # counts are already printed, so the bench ends there and the headroom row is left without a figure.
     if not clean:
         print("div bench: the dividers miscount at every count frequency, so no headroom is measured", file=sys.stderr)
+        ngspice.report({"cpu_min": ngspice.cpu_minutes()})
         return
     search = div_measure.Bisection(max(clean), SEARCH_SPAN * ring_max)
     for step in range(SEARCH_STEPS):
@@ -145,10 +145,9 @@ def main():
         print(f"search_{step}: {frequency / 1e9:.3f} GHz, counts {result['counts']}", file=sys.stderr, flush=True)
         search.record(frequency, result["errors"] == 0)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.report({"f_max_ghz": search.highest_pass / 1e9, "ring_max_ghz": ring_max / 1e9,
                     "headroom_pct": (search.highest_pass / ring_max - 1) * 100,
-                    "cpu_s": cpu.ru_utime + cpu.ru_stime})
+                    "cpu_min": ngspice.cpu_minutes()})
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from bench.ngspice import ROOT, BenchError, report
+from bench.ngspice import ROOT, BenchError, cpu_minutes, report
 
 DESIGN = Path("asap7") / "anktune_ctrl" / "base"
 CORNERS = ("slow", "fast")
@@ -189,6 +189,7 @@ def main():
     minutes = run_flow(folder)
     figures = measure(folder)
     figures["flow_minutes"] = minutes
+    figures["cpu_min"] = cpu_minutes()
     report(figures)
 
 

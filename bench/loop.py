@@ -1,6 +1,5 @@
 import concurrent.futures
 import dataclasses
-import resource
 import sys
 
 import numpy as np
@@ -229,12 +228,6 @@ def loop_run(corner, preset, ref_delay, stop, name, numerics, starts=START_LEVEL
     log, data, start = run(corner, name, body, probes, numerics, starts)
     trace = cosim.read_run(corner.folder, log)
     return data, trace, cosim.steps_ahead(log), start
-
-
-def cpu_minutes():
-    """CPU of this bench and every simulator it ran."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def deck_transistors(corner):
@@ -468,7 +461,7 @@ def main():
         "deck_retries": retries,
         "numerics_level": level,
         "step_ceiling_ps": tmax * 1e12,
-        "cpu_min": cpu_minutes(),
+        "cpu_min": ngspice.cpu_minutes(),
     })
 
 

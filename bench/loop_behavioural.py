@@ -214,7 +214,7 @@ def main():
         "ring_edge_ps": shape[2] * 1e12,
         "buffer_delay_ps": buffer_delay * 1e12,
         "logic_steps_ahead": ahead,
-        "cpu_min": loop.cpu_minutes(),
+        "cpu_min": ngspice.cpu_minutes(),
     })
 
 

@@ -1,7 +1,5 @@
 import importlib
 import json
-import os
-import resource
 import sys
 
 from bench import ngspice
@@ -94,8 +92,7 @@ def main():
     figures.update(model)
     figures["sigma_first_ps"] = first["sigma_ps"]
     figures.update(inputs(blocks, parameters))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime + os.times().user) / 60
+    figures["cpu_min"] = ngspice.cpu_minutes()
     ngspice.report(figures)
     for note in notes:
         print(f"note: {note}")

@@ -2,6 +2,7 @@ import dataclasses
 import numbers
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -232,6 +233,12 @@ def check(text, name):
 def values(text):
     """{name: value} of every 'name = number' line, in lower case. A name printed twice keeps its last value."""
     return {match[1].lower(): float(match[2]) for match in VALUE.finditer(text)}
+
+
+def cpu_minutes():
+    """CPU, user and system, of this process and of every process that it ran and waited for, in minutes."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def report(figures):

@@ -875,6 +875,7 @@ def main():
         else:
             figures[f"{label}_pn_1mhz_dbc"] = 20 * math.log10(density_at(source, 1e6)) - 10 * math.log10(2)
     figures["cpu_s"] = os.times().children_user + os.times().children_system
+    figures["cpu_min"] = ngspice.cpu_minutes()
     ngspice.report(figures)
     print(f"note: codes {codes.coarse}/{codes.fine}/{codes.integ}, kicks of "
           + " and ".join(f"{charge * 1e18:.1f} aC" for charge in readings["kick_charges_c"]))

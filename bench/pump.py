@@ -1,6 +1,5 @@
 import concurrent.futures
 import dataclasses
-import resource
 import sys
 
 import numpy as np
@@ -373,9 +372,8 @@ def main():
         print(f"note: largest up/down mismatch over the seeds at seed {worst_mismatch_seed}, trim code {LOOP_CODE}")
     pool.shutdown()
     pump_measure.write_seeds(corner.folder / "seeds.csv", columns)
+    figures["cpu_min"] = ngspice.cpu_minutes()
     ngspice.report(figures)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"note: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

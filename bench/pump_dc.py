@@ -9,6 +9,7 @@ def main():
         "vcm_v": dc["vcm"],
         "icp_r_mv": dc["trim"][pump.LOOP_CODE] * resistance * 1e3,
         "icp_mismatch_pct": pump_measure.mismatch_pct(dc["up"], dc["net"]),
+        "cpu_min": ngspice.cpu_minutes(),
     })
 
 

@@ -403,6 +403,7 @@ def main():
 
     figures["ring_runs"] = ring.runs
     figures["cpu_s"] = os.times().children_user + os.times().children_system
+    figures["cpu_min"] = ngspice.cpu_minutes()
     ngspice.report(figures)
     for note in notes:
         print(note)

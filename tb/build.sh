@@ -36,11 +36,20 @@ reset() {
   bench reset_test '^unknown_outputs = 0$' "${rtl[@]}"
 }
 
+# CPU of this script and of every process it waited for, user and system, in minutes
+cpu_minutes() {
+  local fields
+  read -ra fields < <(sed 's/.*) //' /proc/$$/stat)
+  awk -v ticks="$(getconf CLK_TCK)" -v a="${fields[11]}" -v b="${fields[12]}" -v c="${fields[13]}" -v d="${fields[14]}" \
+    'BEGIN { printf "cpu_min = %.4g\n", (a + b + c + d) / ticks / 60 }'
+}
+
 # The bench around the loop model, then the reset test; a case that could not run makes the exit non-zero
 logic() {
   local status=0
   python3 "$root/tb/logic_bench.py" "$work/logic_bench" | tee "$work/logic_bench.log" || status=1
   reset
+  cpu_minutes
   return $status
 }
 
