@@ -3,8 +3,9 @@ import numbers
 import os
 import re
 import resource
-import subprocess
 from pathlib import Path
+
+from bench import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 DONE = "anktune_deck_complete"
@@ -123,13 +124,12 @@ def simulate(corner, name, text, timeout=3600):
     log = corner.folder / f"{name}.log"
     deck.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout, text=True, errors="replace")
-    except subprocess.TimeoutExpired:
+        _, output, _ = cpu.run(["ngspice", "-b", deck.name], corner.folder, corner.folder, name, timeout)
+    except cpu.TimedOut:
         raise BenchError(f"deck {name} timed out after {timeout} s") from None
-    log.write_text(done.stdout)
-    check(done.stdout, name)
-    return done.stdout
+    log.write_text(output)
+    check(output, name)
+    return output
 
 
 def literal(value):

@@ -2,10 +2,10 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from bench import cpu
 from model import measure
 from model.measure import MeasureError
 
@@ -65,10 +65,9 @@ def build(folder):
                "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2",
                "-Wno-fatal", "-Wno-TIMESCALEMOD", "-Wno-ZERODLY", "--top-module", "loop_top",
                "-Mdir", str(folder / "obj"), "-o", BINARY, *map(str, logic + MODEL_SOURCES)]
-    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          env={**os.environ, "TMPDIR": "/tmp"})
-    (folder / "build.log").write_text(done.stdout)
-    if done.returncode != 0 or not binary.exists():
+    code, output, _ = cpu.run(command, folder, folder, "verilator", env={**os.environ, "TMPDIR": "/tmp"})
+    (folder / "build.log").write_text(output)
+    if code != 0 or not binary.exists():
         raise RunError(f"verilator failed, see {folder / 'build.log'}")
     return binary
 
@@ -84,16 +83,16 @@ def simulate(binary, folder, name, args, keep=False):
     if trace.exists():
         trace.unlink()
     command = [str(binary), f"+trace={trace}", *[f"+{key}={value}" for key, value in args.items()]]
-    done = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (work / "run.log").write_text(" ".join(command) + "\n" + done.stdout)
-    if done.returncode != 0 or re.search(r"%Error|%Fatal|Assertion failed", done.stdout):
-        line = next((line for line in done.stdout.splitlines() if "Error" in line or "Fatal" in line
+    code, output, _ = cpu.run(command, work, folder, name)
+    (work / "run.log").write_text(" ".join(command) + "\n" + output)
+    if code != 0 or re.search(r"%Error|%Fatal|Assertion failed", output):
+        line = next((line for line in output.splitlines() if "Error" in line or "Fatal" in line
                      or "anktune_model" in line or "loop_top" in line), "no message")
         raise RunError(f"model run {name} failed: {line.strip()[:300]}")
-    found = re.search(r"^cycles = (\d+)$", done.stdout, re.M)
+    found = re.search(r"^cycles = (\d+)$", output, re.M)
     if not found or int(found[1]) != int(args["cycles"]):
         raise RunError(f"model run {name} stopped before its last cycle")
-    registers = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-\d.eE+]+)$", done.stdout, re.M)}
+    registers = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-\d.eE+]+)$", output, re.M)}
     if registers.get("cal_fail"):
         causes = {1: "band", 2: "no fdiv edges", 3: "gain trim"}
         cause = causes.get(int(registers.get("fail_cause", 0)), "unknown")
