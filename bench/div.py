@@ -17,7 +17,9 @@ SEARCH_SPAN = 2.0
 RING_CODES = ring.Codes(coarse=7, fine=0, integ=0)
 RING_VPROP = (0.15, 0.55)
 POINTS_PER_CYCLE = 50
-STEPS = (2e-12, 1e-12)
+# Step ceilings tried in turn; None is POINTS_PER_CYCLE alone
+COUNT_STEPS = (None, 2e-12, 1e-12)
+DELAY_STEPS = (2e-12, 1e-12)
 WORKERS = 4  # ngspice runs at once (ANKTUNE_WORKERS), one thread each
 
 # The loop's ratio and frequency, at which the model's duty and delay are taken
@@ -36,19 +38,22 @@ def count_params(frequency, ratio, periods, step):
 
 def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False):
     """Count errors, and if asked the duty cycles and divmod power, and fdiv's delay, of one run from reset release."""
-    # At -40 C a 4 ps step ended in "Timestep too small" in every run we tried, while 2 ps ran
-    # through at about the same cost, since each step then needs fewer Newton iterations.
-    # A run that still fails is repeated once at 1 ps.
-    for limit in STEPS:
-        step = min(limit, 1 / (POINTS_PER_CYCLE * frequency))
+    # Counts, duty and power take 50 points a cycle, which at tt and slow costs a third less than a 2 ps
+    # ceiling for the same counts, duty within 0.01% and power within 1%. At -40 C that step loses the clock
+    # driver at the reset release, within the first nanosecond, so the run goes on at 2 ps and then 1 ps.
+    # fdiv's delay after the input edge moved 1.2 ps at tt between the two, so runs that give it keep 2 ps.
+    steps = DELAY_STEPS if delay else COUNT_STEPS
+    for limit in steps:
+        step = 1 / (POINTS_PER_CYCLE * frequency)
+        step = step if limit is None else min(limit, step)
         try:
             log = ngspice.run_deck(corner, "div_count.sp", name, count_params(frequency, ratio, periods, step),
                                    {"wave": f"{name}.txt"})
             break
         except BenchError as error:
-            if "Timestep too small" not in str(error) or limit == STEPS[-1]:
+            if "Timestep too small" not in str(error) or limit == steps[-1]:
                 raise
-            print(f"{name}: {error}; repeated with a step of {STEPS[-1] * 1e12:.0f} ps", file=sys.stderr, flush=True)
+            print(f"{name}: {error}; repeated with a smaller step", file=sys.stderr, flush=True)
     figures = ngspice.values(log)
     if "release" not in figures:
         raise BenchError(f"deck {name}: no reset release time")
