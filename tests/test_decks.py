@@ -152,8 +152,42 @@ def test_div_count_deck_takes_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
         div.divider_run(corner, 6.5e9, 3, 8, "count")
     params = param_lines(decks["count"])
-    assert [params[name] for name in ("frequency", "ratio", "periods", "step")] == ["6500000000.0", "3", "8", "2e-12"]
+    assert [params[name] for name in ("frequency", "ratio", "periods", "step")] == ["6500000000.0", "3", "8",
+                                                                                    repr(1 / (50 * 6.5e9))]
     assert "set wave = count.txt" in decks["count"]
+
+
+def test_div_delay_run_keeps_its_two_picosecond_ceiling(corner, decks):
+    with pytest.raises(Captured):
+        div.divider_run(corner, 6.0e9, 2, 8, "delay", duty=True, delay=True)
+    assert param_lines(decks["delay"])["step"] == "2e-12"
+
+
+@pytest.mark.parametrize("frequency, first", [(5.0e9, 4e-12), (2.0e10, 1e-12)])
+def test_div_count_run_falls_back_to_smaller_steps_after_a_lost_step(monkeypatch, corner, frequency, first):
+    steps = []
+
+    def lost(corner, deck, name, params, settings=None, sections=None, timeout=3600):
+        steps.append(params["step"])
+        raise ngspice.BenchError(f"deck {name}: ngspice: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(ngspice, "run_deck", lost)
+    with pytest.raises(ngspice.BenchError, match="Timestep too small"):
+        div.divider_run(corner, frequency, 3, 8, "count")
+    assert steps == pytest.approx([first, min(2e-12, first), 1e-12])
+
+
+def test_div_count_run_stops_on_any_other_error(monkeypatch, corner):
+    steps = []
+
+    def broken(corner, deck, name, params, settings=None, sections=None, timeout=3600):
+        steps.append(params["step"])
+        raise ngspice.BenchError(f"deck {name}: ngspice: Error: no such vector")
+
+    monkeypatch.setattr(ngspice, "run_deck", broken)
+    with pytest.raises(ngspice.BenchError, match="no such vector"):
+        div.divider_run(corner, 5.0e9, 3, 8, "count")
+    assert steps == pytest.approx([4e-12])
 
 
 def test_pump_decks_take_the_bench_parameters(corner, decks):
