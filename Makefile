@@ -2,16 +2,20 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/anktune.toml
 
-.PHONY: test unit signoff loop loop-behavioural model noise logic flow flow-plot pending crossings mismatch wires
+.PHONY: test unit signoff cpu loop loop-behavioural model noise logic flow flow-plot pending crossings mismatch wires
 
-# CI entry point: measurement tests, then the whole sign-off
-test: unit signoff pending
+# CI entry point: measurement tests, the whole sign-off, the CPU of each of its bench runs, then the pending list
+test: unit signoff cpu pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
+
+cpu:
+	@echo "== CPU of each bench run of the sign-off =="
+	@$(PYTHON) -m bench.cpu_table build/signoff/anktune
 
 pending:
 	@echo "== signoff/pending =="
