@@ -10,8 +10,12 @@ test: unit signoff cpu pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Half again as many bench runs as cores, so that the loop's three corners, the longest runs, start in the first
+# batch beside the block benches rather than behind them (signoff starts the runs in the order of the rows)
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 cpu:
 	@echo "== CPU of each bench run of the sign-off =="
