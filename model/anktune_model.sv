@@ -82,13 +82,20 @@ module anktune_model (
   bit  band_interpolated[COARSE_CODES][FINE_CODES];
   real step_codes[COARSE_CODES][FINE_CODES];     // carry from fine k to k + 1
   bit  step_known[COARSE_CODES][FINE_CODES];
-  real kvco_v[TABLE_SIZE], kvco_share[TABLE_SIZE];
+  real kvco_v[TABLE_SIZE], kvco_share[TABLE_SIZE], kvco_slope[TABLE_SIZE];
   int  kvco_points;
   real kvco_scale;
   int  drift_rows;
   int  drift_coarse[DRIFT_SIZE], drift_fine[DRIFT_SIZE], drift_integ[DRIFT_SIZE];
   real drift_temp[DRIFT_SIZE], drift_ratio[DRIFT_SIZE];
   real corner_temp;
+
+  // Drift rows grouped by band, each group in file order, and the bands whose rows give the drift of
+  // every band, both found once from the table
+  int  band_row[DRIFT_SIZE];
+  int  band_first[COARSE_CODES][FINE_CODES], band_rows[COARSE_CODES][FINE_CODES];
+  int  drift_low[COARSE_CODES][FINE_CODES], drift_high[COARSE_CODES][FINE_CODES];
+  real drift_share[COARSE_CODES][FINE_CODES];
 
   // the ring fitted inside the transistor deck replaces the tables when it is given
   bit  fitted;
@@ -126,6 +133,7 @@ module anktune_model (
     real unit, f;
     unit = (f0 - 1.0 / (1.0 / f0 + 63.0 * period_unit)) / 63.0;
     f = f0 - codes * unit;
+    /*verilator unroll_disable*/
     repeat (20)
       f = f0 - codes * (unit + (f - 1.0 / (1.0 / f + 63.0 * period_unit)) / 63.0) / 2.0;
     return f;
@@ -195,6 +203,7 @@ module anktune_model (
     // integral codes, with the neighbour's unit in period.
     do begin
       grew = 0;
+      /*verilator unroll_disable*/
       for (c = 0; c < COARSE_CODES; c++)
         for (k = 0; k < FINE_CODES; k++)
           if (band_known[c][k]) begin
@@ -216,6 +225,7 @@ module anktune_model (
 
     // A band between two measured ones with no chain of carries to them, which only the band search
     // can probe, takes a period interpolated in the fine code.
+    /*verilator unroll_disable*/
     for (c = 0; c < COARSE_CODES; c++)
       for (k = 0; k < FINE_CODES; k++)
         if (!band_known[c][k]) begin
@@ -240,6 +250,7 @@ module anktune_model (
 
     // A coarse code with no band at a fine code takes the geometric mean of its two neighbours there,
     // for the coarse search's probes.
+    /*verilator unroll_disable*/
     for (c = 1; c < COARSE_CODES - 1; c++)
       for (k = 0; k < FINE_CODES; k++)
         if (!band_known[c][k] && band_known[c - 1][k] && band_known[c + 1][k]
@@ -259,6 +270,8 @@ module anktune_model (
       if (i > 0 && kvco_v[i] <= kvco_v[i - 1])
         $fatal(1, "anktune_model: kvco points must rise in vprop");
     end
+    for (int i = 0; i < kvco_points - 1; i++)
+      kvco_slope[i] = (kvco_share[i + 1] - kvco_share[i]) / (kvco_v[i + 1] - kvco_v[i]);
 
     drift_rows = count("drift_count");
     if (drift_rows > DRIFT_SIZE)
@@ -270,6 +283,7 @@ module anktune_model (
       drift_temp[i]   = param($sformatf("drift_%0d_temp_c", i));
       drift_ratio[i]  = param($sformatf("drift_%0d_ratio", i));
     end
+    group_drift_rows();
 
   endtask
 
@@ -282,7 +296,7 @@ module anktune_model (
     i = 0;
     while (i < kvco_points - 2 && v > kvco_v[i + 1])
       i++;
-    slope = (kvco_share[i + 1] - kvco_share[i]) / (kvco_v[i + 1] - kvco_v[i]);
+    slope = kvco_slope[i];
     return kvco_share[i] + slope * (v - kvco_v[i]);
   endfunction
 
@@ -296,8 +310,10 @@ module anktune_model (
     high_t = 1.0e9;
     low_r = 1.0;
     high_r = 1.0;
-    for (int i = 0; i < drift_rows; i++)
-      if (drift_coarse[i] == c && drift_fine[i] == k && drift_integ[i] == u) begin
+    for (int j = band_first[c][k]; j < band_first[c][k] + band_rows[c][k]; j++) begin
+      int i;
+      i = band_row[j];
+      if (drift_integ[i] == u) begin
         if (drift_temp[i] <= t && drift_temp[i] > low_t) begin
           low_t = drift_temp[i];
           low_r = drift_ratio[i];
@@ -309,6 +325,7 @@ module anktune_model (
           high_found = 1;
         end
       end
+    end
     if (!low_found || !high_found)
       $fatal(1, "anktune_model: %g C lies outside the drift rows of band %0d/%0d at %0d units", t, c, k, u);
     if (high_t == low_t)
@@ -320,31 +337,34 @@ module anktune_model (
   // takes a ratio linear in the count between them. With one count only, that row holds.
   function automatic real drift_in_band(input int c, input int k, input real units, input real t);
     int below, above;
+    real low;
     below = -1;
     above = 1 << 30;
-    for (int i = 0; i < drift_rows; i++)
-      if (drift_coarse[i] == c && drift_fine[i] == k) begin
-        if (real'(drift_integ[i]) <= units && drift_integ[i] > below)
-          below = drift_integ[i];
-        if (real'(drift_integ[i]) >= units && drift_integ[i] < above)
-          above = drift_integ[i];
-      end
-    if (below < 0)
-      return drift_of_band(c, k, above, t);
-    if (above == 1 << 30 || above == below)
-      return drift_of_band(c, k, below, t);
-    return drift_of_band(c, k, below, t) + (drift_of_band(c, k, above, t) - drift_of_band(c, k, below, t))
-           * (units - real'(below)) / real'(above - below);
+    for (int j = band_first[c][k]; j < band_first[c][k] + band_rows[c][k]; j++) begin
+      int u;
+      u = drift_integ[band_row[j]];
+      if (real'(u) <= units && u > below)
+        below = u;
+      if (real'(u) >= units && u < above)
+        above = u;
+    end
+    low = drift_of_band(c, k, below < 0 ? above : below, t);
+    if (below < 0 || above == 1 << 30 || above == below)
+      return low;
+    return low + (drift_of_band(c, k, above, t) - low) * (units - real'(below)) / real'(above - below);
   endfunction
 
   // Bands between two with drift rows take a ratio linear in the fine code, so that a band step
   // does not jump from one row's drift to another's. Beyond the last row the line through the two
-  // nearest bands with rows holds, because the drift grows steadily with the fine code.
-  function automatic real drift(input int c, input int k, input real units, input real t);
+  // nearest bands with rows holds, because the drift grows steadily with the fine code. The bands
+  // (low, high) and the share of high are found here once for every band, with low = -1 where
+  // the coarse code has no row and high = -1 where one band's rows hold alone.
+  task automatic drift_bands(input int c, input int k, output int found_low, output int found_high,
+                             output real found_share);
     int below, above, low, high;
-    real share;
-    if (t == corner_temp)
-      return 1.0;
+    found_low = -1;
+    found_high = -1;
+    found_share = 0.0;
     below = -1;
     above = FINE_CODES;
     for (int i = 0; i < drift_rows; i++)
@@ -354,11 +374,12 @@ module anktune_model (
         if (drift_fine[i] >= k && drift_fine[i] < above)
           above = drift_fine[i];
       end
-    // no row at all: the caller treats the band as unknown
     if (below < 0 && above == FINE_CODES)
-      return -1.0;
-    if (above == below)
-      return drift_in_band(c, k, units, t);
+      return;
+    if (above == below) begin
+      found_low = k;
+      return;
+    end
     low = below;
     high = above;
     if (below < 0) begin
@@ -375,10 +396,44 @@ module anktune_model (
           low = drift_fine[i];
     end
     // one band with rows only
-    if (low < 0 || high == FINE_CODES)
-      return drift_in_band(c, below < 0 ? above : below, units, t);
-    share = real'(k - low) / real'(high - low);
-    return (1.0 - share) * drift_in_band(c, low, units, t) + share * drift_in_band(c, high, units, t);
+    if (low < 0 || high == FINE_CODES) begin
+      found_low = below < 0 ? above : below;
+      return;
+    end
+    found_low = low;
+    found_high = high;
+    found_share = real'(k - low) / real'(high - low);
+  endtask
+
+  task automatic group_drift_rows();
+    int next;
+    next = 0;
+    /*verilator unroll_disable*/
+    for (int c = 0; c < COARSE_CODES; c++)
+      for (int k = 0; k < FINE_CODES; k++) begin
+        band_first[c][k] = next;
+        for (int i = 0; i < drift_rows; i++)
+          if (drift_coarse[i] == c && drift_fine[i] == k) begin
+            band_row[next] = i;
+            next++;
+          end
+        band_rows[c][k] = next - band_first[c][k];
+        drift_bands(c, k, drift_low[c][k], drift_high[c][k], drift_share[c][k]);
+      end
+  endtask
+
+  // no row at all gives -1, and the caller treats the band as unknown
+  function automatic real drift(input int c, input int k, input real units, input real t);
+    real share, low;
+    if (t == corner_temp)
+      return 1.0;
+    if (drift_low[c][k] < 0)
+      return -1.0;
+    low = drift_in_band(c, drift_low[c][k], units, t);
+    if (drift_high[c][k] < 0)
+      return low;
+    share = drift_share[c][k];
+    return (1.0 - share) * low + share * drift_in_band(c, drift_high[c][k], units, t);
   endfunction
 
   // INTEGRAL BANK
@@ -429,10 +484,12 @@ module anktune_model (
   // dividers are held, where no edge depends on it
   real base;
   bit  band_missing;
+  bit  base_stale;          // codes or temperature moved since base was found
 
   task automatic update_base();
     int c, k;
     real units, ratio;
+    base_stale = 0;
     units = bank_units;
     if (fitted) begin
       base = fit_f0 - fit_unit * (units - fit_units);
@@ -494,7 +551,8 @@ module anktune_model (
   // Measured per fdiv edge: the time from the nearer reference edge, positive when fdiv is late
   real    phase_error;
   longint error_count;
-  real    frequency_now;
+  real    frequency_now, frequency_slope, frequency_base;
+  bit     frequency_held;       // frequency_now holds for vprop at base frequency_base
 
   // closed-form vprop: v(t) = v_end + (v0 - v_end) exp(-t/tau), held at a rail once it reaches it
   function automatic real rail_time(input real v0, input real v_end);
@@ -505,51 +563,63 @@ module anktune_model (
     return NEVER;
   endfunction
 
-  // ring cycles gained over dt from the present state with the present inputs
-  function automatic real cycles_over(input real dt);
-    real v_end, f, slope, t_rail, free_time, gained, v_rail;
-    v_end = vcm + current * r_ohm;
-    f = ring_frequency(vprop, slope);
-    t_rail = rail_time(vprop, v_end);
-    free_time = dt < t_rail ? dt : t_rail;
-    gained = f * free_time + slope * (v_end - vprop) * (free_time - tau * (1.0 - $exp(-free_time / tau)));
-    if (dt > t_rail) begin
-      v_rail = v_end > vdd ? vdd : 0.0;
-      gained += ring_frequency(v_rail, slope) * (dt - t_rail);
-    end
+  // The closed form from the present state to the next event: the ring's frequency and slope at
+  // vprop, the level that vprop heads for and the time it takes to reach a rail. They are held here
+  // for every solve and step until vprop, the current or the band moves.
+  real free_f, free_slope, free_v_end, free_t_rail;
+
+  task automatic hold_closed_form();
+    free_v_end = vcm + current * r_ohm;
+    if (frequency_held && base == frequency_base) begin
+      free_f = frequency_now;
+      free_slope = frequency_slope;
+    end else
+      free_f = ring_frequency(vprop, free_slope);
+    free_t_rail = rail_time(vprop, free_v_end);
+  endtask
+
+  // ring cycles gained over dt from the present state with the present inputs, and exp(-dt/tau)
+  // where dt ends before the rail
+  function automatic real cycles_over(input real dt, output real decay);
+    real free_time, gained, slope;
+    free_time = dt < free_t_rail ? dt : free_t_rail;
+    decay = $exp(-free_time / tau);
+    gained = free_f * free_time + free_slope * (free_v_end - vprop) * (free_time - tau * (1.0 - decay));
+    if (dt > free_t_rail)
+      gained += ring_frequency(free_v_end > vdd ? vdd : 0.0, slope) * (dt - free_t_rail);
     return gained;
   endfunction
 
   task automatic advance(input real dt);
-    real v_end, t_rail, gained;
+    real gained, decay;
     if (dt <= 0.0)
       return;
-    gained = cycles_over(dt);
+    gained = cycles_over(dt, decay);
     cycles += gained;
     if (ratio_n > 0) begin
       dither_phase += gained;
       dither_phase -= 4.0 * $floor(dither_phase / 4.0);
     end
-    v_end = vcm + current * r_ohm;
-    t_rail = rail_time(vprop, v_end);
-    if (dt >= t_rail)
-      vprop = v_end > vdd ? vdd : 0.0;
+    if (dt >= free_t_rail)
+      vprop = free_v_end > vdd ? vdd : 0.0;
     else
-      vprop = v_end + (vprop - v_end) * $exp(-dt / tau);
-    now += dt;
+      vprop = free_v_end + (vprop - free_v_end) * decay;
   endtask
 
   // time from now until the ring has gained 'needed' cycles, by Newton's method on the closed form
   function automatic real time_to(input real needed);
-    real t, step, f, slope;
+    real t, step, gained, decay;
     if (needed <= 0.0)
       return 0.0;
-    f = ring_frequency(vprop, slope);
-    if (f <= 0.0)
-      $fatal(1, "anktune_model: ring frequency %g Hz at %g s", f, now);
-    t = needed / f;
+    if (free_f <= 0.0)
+      $fatal(1, "anktune_model: ring frequency %g Hz at %g s", free_f, now);
+    t = needed / free_f;
+    /*verilator unroll_disable*/
     for (int i = 0; i < 50; i++) begin
-      step = (cycles_over(t) - needed) / (f + slope * ((vcm + current * r_ohm) - vprop) * (1.0 - $exp(-t / tau)));
+      gained = cycles_over(t, decay);
+      if (t >= free_t_rail)
+        decay = $exp(-t / tau);
+      step = (gained - needed) / (free_f + free_slope * (free_v_end - vprop) * (1.0 - decay));
       if (t - step <= 0.0)
         t = t / 2;
       else
@@ -558,6 +628,27 @@ module anktune_model (
         return t;
     end
     $fatal(1, "anktune_model: the next divider edge did not converge at %g s", now);
+  endfunction
+
+  // A divider threshold that cannot be reached before the next other event needs no solve. Up to
+  // the rail the ring runs at the frequency of the closed form, linear in vprop, and at the rail at
+  // that of the rail, so it gains no more than the fastest of these a second. The margin of a part
+  // in 1e9 and 1 fs lies far above the rounding of the solve.
+  function automatic bit crossing_after(input real needed, input real t_other);
+    real fastest, f, slope, v_limit;
+    if (needed <= 0.0 || free_f <= 0.0)
+      return 0;
+    v_limit = free_v_end > vdd ? vdd : free_v_end < 0.0 ? 0.0 : free_v_end;
+    fastest = free_f;
+    f = free_f + free_slope * (v_limit - vprop);
+    if (f > fastest)
+      fastest = f;
+    if (v_limit != free_v_end) begin
+      f = ring_frequency(v_limit, slope);
+      if (f > fastest)
+        fastest = f;
+    end
+    return now + needed / fastest * (1.0 - 1.0e-9) > t_other + 1.0e-15;
   endfunction
 
   // pump_en low also grounds the DAC's reference, which feeds the calibration source
@@ -569,6 +660,18 @@ module anktune_model (
     return pump_scale * ((up ? unit * (1.0 + mismatch / 2) : 0.0) - (dn ? unit * (1.0 - mismatch / 2) : 0.0)
                          + (pump_cal ? cal_current : 0.0));
   endfunction
+
+  // 1 - exp(-x) rounds to exactly 1 beyond x = 38, so the exponential is skipped past 40
+  task automatic refresh_current();
+    real x;
+    if (pump_on_time < 0.0)
+      pump_scale = 0.0;
+    else begin
+      x = (now - pump_on_time) / restart_tau;
+      pump_scale = x > 40.0 ? 1.0 : 1.0 - $exp(-x);
+    end
+    current = pump_current();
+  endtask
 
   task automatic read_inputs();
     bit was_held;
@@ -599,6 +702,7 @@ module anktune_model (
       if (ref_lead_given && !rephased) begin
         // place the reference so that its next edge leads the first fdiv edge by ref_lead
         real first;
+        hold_closed_form();
         first = now + time_to(ratio_n - cycles) + div_delay - ref_lead;
         if (first <= now)
           $fatal(1, "anktune_model: the reference cannot lead the first fdiv edge by %g s", ref_lead);
@@ -622,8 +726,7 @@ module anktune_model (
       pump_on_time = now;
     if (!pump_en)
       pump_on_time = -1.0;
-    pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
-    current = pump_current();
+    refresh_current();
   endtask
 
   function automatic real next_reference(input longint k);
@@ -649,7 +752,7 @@ module anktune_model (
 
   // EVENTS
   initial begin
-    real t_next, slope, expected, wait_ps;
+    real t_next, expected, wait_ps;
     longint unsigned seed;
 
     read_params();
@@ -673,6 +776,8 @@ module anktune_model (
     bb_late = 0;
     phase_error = 0.0;
     error_count = 0;
+    frequency_held = 0;
+    base_stale = 0;
     ref_origin = period / 4;
     ref_count = 0;
     t_ref_rise = ref_origin;
@@ -694,16 +799,9 @@ module anktune_model (
     t_last_fdiv = -NEVER;
 
     forever begin
-      real t_cross;
+      real t_cross, needed;
 
-      // next threshold of the divider: N cycles for a rising edge, then its high share for a falling one
-      t_cross = NEVER;
-      if (ratio_n > 0 && band_missing)
-        $fatal(1, "anktune_model: band %0d/%0d is not in the table, or has no drift row at %g C", coarse, fine,
-               temperature);
-      if (ratio_n > 0)
-        t_cross = now + time_to((high_phase ? duty * ratio_n : real'(ratio_n)) - cycles);
-
+      hold_closed_form();
       t_next = t_ref_rise;
       if (t_ref_fall < t_next) t_next = t_ref_fall;
       if (t_input < t_next) t_next = t_input;
@@ -713,6 +811,17 @@ module anktune_model (
       if (t_reset < t_next) t_next = t_reset;
       if (t_out_rise < t_next) t_next = t_out_rise;
       if (t_out_fall < t_next) t_next = t_out_fall;
+
+      // next threshold of the divider: N cycles for a rising edge, then its high share for a falling one
+      t_cross = NEVER;
+      if (ratio_n > 0 && band_missing)
+        $fatal(1, "anktune_model: band %0d/%0d is not in the table, or has no drift row at %g C", coarse, fine,
+               temperature);
+      if (ratio_n > 0) begin
+        needed = (high_phase ? duty * ratio_n : real'(ratio_n)) - cycles;
+        if (!crossing_after(needed, t_next))
+          t_cross = now + time_to(needed);
+      end
       if (t_cross < t_next) t_next = t_cross;
 
       assert (t_next >= now) else $fatal(1, "anktune_model: time would go back from %g to %g s", now, t_next);
@@ -724,7 +833,9 @@ module anktune_model (
       now = t_next;
 
       assert (vprop >= 0.0 && vprop <= vdd) else $fatal(1, "anktune_model: vprop %g V outside the rails", vprop);
-      frequency_now = ring_frequency(vprop, slope);
+      frequency_now = ring_frequency(vprop, frequency_slope);
+      frequency_base = base;
+      frequency_held = 1;
       assert (ratio_n < 0 || frequency_now > 0.0) else $fatal(1, "anktune_model: ring frequency %g Hz at %g s", frequency_now, now);
 
       // divider thresholds: the output follows after the divider's delay
@@ -740,7 +851,7 @@ module anktune_model (
       // reference
       if (t_ref_rise == t_next) begin
         ref_clk = 1'b1;
-        update_base();
+        base_stale = 1;
         t_last_ref = now;
         if (pfd_offset >= 0.0)
           t_pfd_ref = now + pfd_offset;
@@ -766,7 +877,7 @@ module anktune_model (
       if (t_load == t_next) begin
         apply_codes(load_fine, load_code, load_periods);
         t_load = NEVER;
-        update_base();
+        base_stale = 1;
       end
 
       // BBPD: the fdiv level at the sampling instant
@@ -814,8 +925,9 @@ module anktune_model (
         t_reset = NEVER;
       end
 
-      pump_scale = pump_on_time < 0.0 ? 0.0 : 1.0 - $exp(-(now - pump_on_time) / restart_tau);
-      current = pump_current();
+      if (base_stale)
+        update_base();
+      refresh_current();
     end
   end
 
