@@ -17,6 +17,11 @@ module anktune_model (
   output logic        bb_late
 );
 
+  // An event that moves no output may run ahead of the simulator's time where nothing but the
+  // model's own edges moves its inputs between them, as in loop_top. A bench that drives the
+  // inputs at times of its own leaves this off.
+  parameter bit RUN_AHEAD = 0;
+
   timeunit 1ps;
   timeprecision 1fs;
 
@@ -543,6 +548,8 @@ module anktune_model (
   int  ratio_n;
 
   real t_ref_rise, t_ref_fall, t_input, t_pfd_ref, t_bbpd, t_reset, t_out_rise, t_out_fall;
+  longint clock_fs, woke_fs;        // time of the present event and of the last wait, in fs
+  logic   woke_ref, woke_fdiv, woke_bb;
   real t_last_ref, t_last_fdiv, ref_origin;
   longint ref_count;
   bit  ref_lead_given, rephased;
@@ -774,6 +781,11 @@ module anktune_model (
     ref_clk = 0;
     fdiv = 0;
     bb_late = 0;
+    clock_fs = 0;
+    woke_fs = 0;
+    woke_ref = 0;
+    woke_fdiv = 0;
+    woke_bb = 0;
     phase_error = 0.0;
     error_count = 0;
     frequency_held = 0;
@@ -825,10 +837,21 @@ module anktune_model (
       if (t_cross < t_next) t_next = t_cross;
 
       assert (t_next >= now) else $fatal(1, "anktune_model: time would go back from %g to %g s", now, t_next);
-      wait_ps = t_next * 1.0e12 - $realtime;
+      // Every event keeps the chain of waits that the simulator rounds to whole fs, so that an
+      // event that runs ahead leaves the next edge on the same fs.
+      wait_ps = t_next * 1.0e12 - real'(clock_fs) / 1000.0;
       // a wait under the time precision is taken as none
       if (wait_ps > 0.001)
-        #(wait_ps);
+        clock_fs += longint'(1000.0 * wait_ps);
+      if (clock_fs != woke_fs && (!RUN_AHEAD || ref_clk != woke_ref || fdiv != woke_fdiv || bb_late != woke_bb
+                                  || t_next == t_ref_rise || t_next == t_ref_fall || t_next == t_input
+                                  || t_next == t_bbpd || t_next == t_out_rise || t_next == t_out_fall)) begin
+        #(real'(clock_fs - woke_fs) / 1000.0);
+        woke_fs = clock_fs;
+        woke_ref = ref_clk;
+        woke_fdiv = fdiv;
+        woke_bb = bb_late;
+      end
       advance(t_next - now);
       now = t_next;
 

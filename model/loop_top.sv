@@ -38,7 +38,7 @@ module loop_top;
     .lock, .lol, .stn_settle
   );
 
-  anktune_model model (
+  anktune_model #(.RUN_AHEAD(1)) model (
     .coarse, .fine, .accumulator, .icp, .pump_en, .pump_cal, .ratio, .div_rst, .pfd_rst,
     .temperature, .noise_en,
     .ref_clk, .fdiv, .bb_late
