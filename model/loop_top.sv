@@ -205,8 +205,11 @@ module loop_top;
       $display("cycles = %0d", cycle + 1);
       $display("fdiv_edges = %0d", edges);
       report_registers();
-      if (trace_open)
+      if (trace_open) begin
+        for (int i = 0; i < block_records; i++)
+          $fwrite(trace, "%u", block[96 * i +: 96]);
         $fclose(trace);
+      end
       $finish;
     end
   end
@@ -218,6 +221,12 @@ module loop_top;
   bit     trace_open;
   longint edges;
   logic [31:0] status;
+
+  // Records are written a block at a time, which %u writes least significant word first, so the
+  // file is the same as one written record by record
+  localparam int BLOCK = 64;
+  logic [96 * BLOCK - 1:0] block;
+  int     block_records = 0;
   initial begin
     edges = 0;
     trace_open = $value$plusargs("trace=%s", trace_file);
@@ -250,9 +259,12 @@ module loop_top;
     status = {9'd0, icp, temp_rate != 0.0 && cycle >= ramp_start && cycle < ramp_start + ramp_cycles,
               div_rst, pump_en, lol, lock, 7'(trace_units), coarse, 4'(model.bank_fine)};
     if (trace_open) begin
-      $fwrite(trace, "%u", 32'(longint'($realtime / 10.0)));
-      $fwrite(trace, "%u", 32'($rtoi(error_fs)));
-      $fwrite(trace, "%u", status);
+      block[96 * block_records +: 96] = {status, 32'($rtoi(error_fs)), 32'(longint'($realtime / 10.0))};
+      block_records++;
+      if (block_records == BLOCK) begin
+        $fwrite(trace, "%u", block);
+        block_records = 0;
+      end
     end
   end
 
