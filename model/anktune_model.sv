@@ -658,6 +658,14 @@ module anktune_model (
     return now + needed / fastest * (1.0 - 1.0e-9) > t_other + 1.0e-15;
   endfunction
 
+  // Events that may move an output: the reference edges, the inputs (which clear fdiv while the
+  // dividers are held), the BBPD and the divider output, and a divider threshold whose output
+  // follows at the same instant where the divider's delay is below the resolution of the time.
+  function automatic bit moves_output(input real t, input real t_cross);
+    return t == t_ref_rise || t == t_ref_fall || t == t_input || t == t_bbpd || t == t_out_rise
+           || t == t_out_fall || (t == t_cross && t + div_delay == t);
+  endfunction
+
   // pump_en low also grounds the DAC's reference, which feeds the calibration source
   function automatic real pump_current();
     real unit;
@@ -836,7 +844,10 @@ module anktune_model (
       end
       if (t_cross < t_next) t_next = t_cross;
 
-      assert (t_next >= now) else $fatal(1, "anktune_model: time would go back from %g to %g s", now, t_next);
+      // The checks of every event are plain conditions, which skip the simulator's per-assertion
+      // enable lookup and give the same message.
+      if (!(t_next >= now))
+        $fatal(1, "anktune_model: time would go back from %g to %g s", now, t_next);
       // Every event keeps the chain of waits that the simulator rounds to whole fs, so that an
       // event that runs ahead leaves the next edge on the same fs.
       wait_ps = t_next * 1.0e12 - real'(clock_fs) / 1000.0;
@@ -844,8 +855,7 @@ module anktune_model (
       if (wait_ps > 0.001)
         clock_fs += longint'(1000.0 * wait_ps);
       if (clock_fs != woke_fs && (!RUN_AHEAD || ref_clk != woke_ref || fdiv != woke_fdiv || bb_late != woke_bb
-                                  || t_next == t_ref_rise || t_next == t_ref_fall || t_next == t_input
-                                  || t_next == t_bbpd || t_next == t_out_rise || t_next == t_out_fall)) begin
+                                  || moves_output(t_next, t_cross))) begin
         #(real'(clock_fs - woke_fs) / 1000.0);
         woke_fs = clock_fs;
         woke_ref = ref_clk;
@@ -855,11 +865,13 @@ module anktune_model (
       advance(t_next - now);
       now = t_next;
 
-      assert (vprop >= 0.0 && vprop <= vdd) else $fatal(1, "anktune_model: vprop %g V outside the rails", vprop);
+      if (!(vprop >= 0.0 && vprop <= vdd))
+        $fatal(1, "anktune_model: vprop %g V outside the rails", vprop);
       frequency_now = ring_frequency(vprop, frequency_slope);
       frequency_base = base;
       frequency_held = 1;
-      assert (ratio_n < 0 || frequency_now > 0.0) else $fatal(1, "anktune_model: ring frequency %g Hz at %g s", frequency_now, now);
+      if (!(ratio_n < 0 || frequency_now > 0.0))
+        $fatal(1, "anktune_model: ring frequency %g Hz at %g s", frequency_now, now);
 
       // divider thresholds: the output follows after the divider's delay
       if (t_cross == t_next) begin
@@ -919,9 +931,9 @@ module anktune_model (
         t_out_rise = NEVER;
         if (t_last_fdiv > 0.0) begin
           expected = real'(ratio_n) / frequency_now;
-          assert ((now - t_last_fdiv) > 0.7 * expected && (now - t_last_fdiv) < 1.3 * expected)
-            else $fatal(1, "anktune_model: fdiv period %g s against N ring cycles %g s at %g s",
-                        now - t_last_fdiv, expected, now);
+          if (!((now - t_last_fdiv) > 0.7 * expected && (now - t_last_fdiv) < 1.3 * expected))
+            $fatal(1, "anktune_model: fdiv period %g s against N ring cycles %g s at %g s",
+                   now - t_last_fdiv, expected, now);
         end
         t_last_fdiv = now;
         phase_error = (t_ref_rise - now < now - t_last_ref) ? now - t_ref_rise : now - t_last_ref;
