@@ -40,9 +40,9 @@ The parameter file is read from +params=FILE, one `name value` a line with `#` c
 
 ### Why Verilator with --timing
 
-The model needs real-valued delays and the RTL unchanged, so it is written as one event process with `#` delays, built with `verilator --binary --timing`. A build takes about 40 s and is made once per run folder. The C++ is compiled with -O2 in place of Verilator's -Os default, which cut a 16.5 ms ramp at N = 24 (4.14 million cycles with its cold start) from 44.6 s to 29.7 s of CPU with the same figures (tests/cases/model_params_tt.txt). A run then takes about 7 us of CPU a reference cycle. A cycle-driven C++ main would be faster but would need its own scheduling of the two clock domains of the logic, which the simulator already gives.
+The model needs real-valued delays and the RTL unchanged, so it is written as one event process with `#` delays, built with `verilator --binary --timing`. A build takes about 21 s of CPU and is made once per run folder. The C++ is compiled with -O2 in place of Verilator's -Os default, which cut a 16.5 ms ramp at N = 24 (4.14 million cycles with its cold start) from 44.6 s to 29.7 s of CPU with the same figures (tests/cases/model_params_tt.txt). A run then took about 7 us of CPU a reference cycle, and with the changes in Loop model: run speed a ramp takes about 3.3 us. A cycle-driven C++ main would be faster but would need its own scheduling of the two clock domains of the logic, which the simulator already gives.
 
-Delays are waited to the absolute event time (`#(t * 1e12 - $realtime)`), so the rounding to 1 fs does not accumulate. The logic's codes change in the same time step as the falling edge of ref_clk, so the model reads its inputs 1 ps later.
+Every wait is found from the absolute event time and the time that the chain of waits has reached in whole fs (`t * 1e12 - clock_fs / 1000`, which is `$realtime` whenever the model waits), so the rounding to 1 fs does not accumulate. In loop_top an event that moves no output runs ahead of the simulator's time (Loop model: run speed, Changes). The logic's codes change in the same time step as the falling edge of ref_clk, so the model reads its inputs 1 ps later.
 
 ## Runs
 
