@@ -1,3 +1,4 @@
+import contextlib
 import os
 import subprocess
 import threading
@@ -9,6 +10,17 @@ LEDGER = "cpu.csv"
 
 _lock = threading.Lock()
 
+# Gate on the child processes that run at once, across every thread of the process; None lets all run
+_slots = None
+
+
+def limit(count):
+    """Let at most count child processes of run() go at once, or any number with count None."""
+    global _slots
+    if count is not None and (not isinstance(count, int) or isinstance(count, bool) or count < 1):
+        raise ValueError(f"a limit on runs at once is a whole positive count, not {count!r}")
+    _slots = None if count is None else threading.BoundedSemaphore(count)
+
 
 class TimedOut(RuntimeError):
     pass
@@ -19,8 +31,14 @@ def run(command, cwd, ledger=None, name=None, timeout=None, env=None):
 
     The child is reaped with wait4, so its own CPU is known even while other threads run simulators of
     their own. With ledger (a folder) the run's name, CPU and wall seconds are appended to its cpu.csv.
-    A run past timeout seconds is killed and raises TimedOut.
+    A run past timeout seconds is killed and raises TimedOut. Under limit() the call waits for a free slot
+    first, and the wait counts in neither the wall seconds nor the timeout.
     """
+    with _slots or contextlib.nullcontext():
+        return _run(command, cwd, ledger, name, timeout, env)
+
+
+def _run(command, cwd, ledger, name, timeout, env):
     started = time.monotonic()
     process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT)

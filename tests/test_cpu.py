@@ -1,3 +1,4 @@
+import concurrent.futures
 import sys
 
 import pytest
@@ -65,3 +66,52 @@ def test_bench_cpu_minutes_include_reaped_children():
     cpu.run([sys.executable, "-c", BURN.format(seconds=0.6)], ".")
     after = ngspice.cpu_minutes()
     assert 0.55 / 60 < after - before < 1.0 / 60
+
+
+# GATE ON RUNS AT ONCE
+
+# Each child leaves a marker while it runs and writes how many markers it saw at its start
+MARKED = ("import os, sys, time\n"
+          "folder = sys.argv[1]\n"
+          "mine = os.path.join(folder, f'running_{os.getpid()}')\n"
+          "open(mine, 'w').close()\n"
+          "seen = len([name for name in os.listdir(folder) if name.startswith('running_')])\n"
+          "time.sleep(0.3)\n"
+          "os.remove(mine)\n"
+          "print(seen)\n")
+
+
+@pytest.fixture
+def ungated():
+    yield
+    cpu.limit(None)
+
+
+def runs_at_once(folder, count):
+    with concurrent.futures.ThreadPoolExecutor(count) as pool:
+        jobs = [pool.submit(cpu.run, [sys.executable, "-c", MARKED, str(folder)], folder, folder, f"marked{k}")
+                for k in range(count)]
+        return [int(job.result()[1]) for job in jobs]
+
+
+def test_limit_holds_the_runs_at_once(tmp_path, ungated):
+    cpu.limit(2)
+    assert max(runs_at_once(tmp_path, 5)) <= 2
+    # the wait for a slot is not the run's own wall time
+    assert all(float(wall_s) < 1.5 for _, _, wall_s in ledger_rows(tmp_path))
+
+
+def test_without_a_limit_runs_overlap(tmp_path, ungated):
+    cpu.limit(None)
+    assert max(runs_at_once(tmp_path, 4)) >= 3
+
+
+def test_limit_of_one_runs_in_turn(tmp_path, ungated):
+    cpu.limit(1)
+    assert runs_at_once(tmp_path, 3) == [1, 1, 1]
+
+
+def test_limit_must_be_a_whole_positive_count(ungated):
+    for count in (0, -1, 1.5, True, "3"):
+        with pytest.raises(ValueError):
+            cpu.limit(count)
