@@ -1,11 +1,14 @@
 import concurrent.futures
 import dataclasses
 import sys
+import threading
 
 import numpy as np
 
-from bench import cosim, div, loop_measure, ngspice, pump, ring, waves
+from bench import cosim, cpu, div, loop_measure, ngspice, pump, ring, waves
 from bench.ngspice import BenchError
+from model import run as model_run
+from model.measure import MeasureError
 
 TARGET = 6.0e9
 REFERENCE = 250e6
@@ -58,6 +61,10 @@ DECK_CLOSURE = 1
 
 # Decks that ngspice had to run again with another solver, and settings given up after a lost time step
 retries = 0
+_retries_lock = threading.Lock()
+
+# Child processes at once (ANKTUNE_WORKERS), ngspice runs and the model's build alike, one thread each
+WORKERS = 3
 
 # The logic holds the dividers in reset for the first nanosecond while the oscillator starts
 RELEASE_PS = 1000
@@ -156,7 +163,8 @@ def run(corner, name, body, probes=(), numerics=NUMERICS[0], starts=START_LEVELS
                 raise StepLost(str(error)) from None
             if not failed_start or attempt == len(trials) - 1:
                 raise
-            retries += 1
+            with _retries_lock:
+                retries += 1
     return log, waves.read(wave) if probes else None, start
 
 
@@ -189,15 +197,20 @@ def deck_frequency(corner, coarse, fine, units, name, numerics, push=0.0):
     return frequency, float(np.mean(data["v(xdut.vprop)"][keep]))
 
 
-def integral_count(corner, band, numerics, label):
-    """Whole integral count and fraction that put the whole deck on the target, with the deck's own numerics."""
+def integral_count(corner, band, numerics, label, pool):
+    """Whole integral count and fraction that put the whole deck on the target, with the deck's own numerics.
+
+    The two neighbouring counts of each try run side by side in pool.
+    """
     known, rest = {}, {}
     units = band["integ"]
     for attempt in range(6):
-        for count in (units, units + 1):
-            if count not in known and 0 <= count <= 64:
-                known[count], rest[count] = deck_frequency(corner, band["coarse"], band["fine"], count,
-                                                           f"loop_units{count}{label}", numerics)
+        jobs = {count: pool.submit(deck_frequency, corner, band["coarse"], band["fine"], count,
+                                   f"loop_units{count}{label}", numerics)
+                for count in (units, units + 1) if count not in known and 0 <= count <= 64}
+        concurrent.futures.wait(jobs.values())
+        for count, job in jobs.items():
+            known[count], rest[count] = job.result()
         if units + 1 > 64 or units < 0:
             raise BenchError(f"the integral bank cannot reach {TARGET / 1e9:g} GHz in band {band['coarse']}/{band['fine']}")
         if known[units] >= TARGET >= known[units + 1]:
@@ -236,15 +249,32 @@ def deck_transistors(corner):
     return loop_measure.transistors(text, "anktune")
 
 
-def locked_run(corner, band, numerics, label):
-    """Integral presets, first fdiv edge and the loop run, all with one integration setting."""
-    units, fraction, known, rest = integral_count(corner, band, numerics, label)
+def locked_run(corner, band, numerics, label, pool):
+    """Integral presets, first fdiv edge and the loop run, all with one integration setting.
+
+    The comparison ring's pushed decks need only the presets and the setting, so they start in pool beside
+    the first-edge and loop runs, and the result holds them unfinished. A lost step in either run waits for
+    them, since the next setting runs them again.
+    """
+    units, fraction, known, rest = integral_count(corner, band, numerics, label, pool)
     found = units + fraction
     accumulator = found + ACCUMULATOR_OFFSET if found + ACCUMULATOR_OFFSET < 63 else found - ACCUMULATOR_OFFSET
     accumulator = round(accumulator * 2 ** cosim.FRACTION) / 2 ** cosim.FRACTION
     preset = cosim.Preset(coarse=band["coarse"], fine=band["fine"], accumulator=accumulator, icp=ICP_TRIM,
                           ki_shift=KI_SHIFT, ratio=RATIO // 2 - 10, release_ps=RELEASE_PS)
+    pushed = pushed_runs(corner, band, units, numerics, label, pool)
+    try:
+        placed = edge_and_loop(corner, preset, numerics, label)
+    except StepLost:
+        concurrent.futures.wait(pushed.values())
+        raise
+    return {"units": units, "fraction": fraction, "found": found, "unit_hz": known[units] - known[units + 1],
+            "f_units_hz": known[units], "vprop_rest": rest, "accumulator": accumulator, "preset": preset,
+            "pushed": pushed, **placed}
 
+
+def edge_and_loop(corner, preset, numerics, label):
+    """The first-edge run, which places the reference, and the loop run from that placement."""
     # FIRST DIVIDED EDGE
     # A short run with the reference held back until after it finds the first fdiv edge and the delay of
     # the reference buffers, so that the loop run can place the reference edge a known time ahead of it.
@@ -265,24 +295,25 @@ def locked_run(corner, band, numerics, label):
     # cycle after the BBPD. The run starts the ring as the first-edge run did, which placed the reference.
     stop = first[0] + RUN + 0.5 / REFERENCE
     data, trace, ahead, _ = loop_run(corner, preset, ref_delay, stop, f"loop_run{label}", numerics, (start,))
-    return {"units": units, "fraction": fraction, "found": found, "unit_hz": known[units] - known[units + 1],
-            "f_units_hz": known[units], "vprop_rest": rest, "accumulator": accumulator, "preset": preset,
-            "first": first[0], "buffer_delay": buffer_delay, "data": data, "trace": trace, "ahead": ahead,
+    return {"first": first[0], "buffer_delay": buffer_delay, "data": data, "trace": trace, "ahead": ahead,
             "start": start}
 
 
 # COMPARISON MODEL
 
-def ring_fit(corner, band, result, numerics, label):
-    """The comparison model's ring, fitted in the deck with the loop run's numerics: the frequency at the
-    preset count and the unit from the preset runs at rest, Kvco_p from two runs with vprop pushed
-    KVCO_DELTA either side by a test current."""
+def pushed_runs(corner, band, units, numerics, label, pool):
+    """Futures of the whole deck's frequency at the preset count with vprop pushed KVCO_DELTA either side by
+    a test current, with the loop run's numerics."""
     resistance, _ = pump.filter_values(corner)
-    points = {}
-    for side, sign in (("low", -1), ("high", 1)):
-        points[side] = deck_frequency(corner, band["coarse"], band["fine"], result["units"],
-                                      f"loop_kvco_{side}{label}", numerics, sign * KVCO_DELTA / resistance)
-    (f_low, v_low), (f_high, v_high) = points["low"], points["high"]
+    return {side: pool.submit(deck_frequency, corner, band["coarse"], band["fine"], units,
+                              f"loop_kvco_{side}{label}", numerics, sign * KVCO_DELTA / resistance)
+            for side, sign in (("low", -1), ("high", 1))}
+
+
+def ring_fit(corner, band, result):
+    """The comparison model's ring, fitted in the deck with the loop run's numerics: the frequency at the
+    preset count and the unit from the preset runs at rest, Kvco_p from the two pushed runs."""
+    (f_low, v_low), (f_high, v_high) = result["pushed"]["low"].result(), result["pushed"]["high"].result()
     if not v_low < result["vprop_rest"] < v_high:
         raise BenchError(f"the test current did not move vprop about its rest level ({v_low:.4f}, "
                          f"{result['vprop_rest']:.4f}, {v_high:.4f} V)")
@@ -329,12 +360,11 @@ def block_figures(corner):
     return blocks
 
 
-def model_errors(corner, band, result, numerics, label, start_error, cycles, comparison_blocks):
+def model_errors(corner, band, result, start_error, cycles, comparison_blocks, comparison_binary):
     """Phase error of the comparison model at every fdiv edge from the edge before its loop closes, which it
-    reaches with the deck's error start_error. comparison_blocks is the future of block_figures."""
-    from model import run as model_run
-    from model.measure import MeasureError
-    fit = ring_fit(corner, band, result, numerics, label)
+    reaches with the deck's error start_error. comparison_blocks is the future of block_figures, and
+    comparison_binary that of the model's build."""
+    fit = ring_fit(corner, band, result)
     blocks = comparison_blocks.result()
     folder = corner.folder / "comparison"
     # The model takes no negative detector offset (it would place the PFD's reference edge before the
@@ -354,7 +384,7 @@ def model_errors(corner, band, result, numerics, label, start_error, cycles, com
     # meanwhile, where the deck's logic starts closed. A first run finds where the model closes, and the
     # second moves the lead so that the model closes from the deck's error.
     try:
-        binary = model_run.build(folder / "model")
+        binary = comparison_binary.result()
         trace = model_run.step_response(binary, folder / "model", str(params), setting, folder / "model_errors.txt")
         errors = trace.error[trace.div_rst == 0] - shift
         # one integral unit's phase step in a dither period (the ring over 4), by which the open ring's steps vary
@@ -376,11 +406,17 @@ def model_errors(corner, band, result, numerics, label, start_error, cycles, com
 
 def main():
     corner = ngspice.Corner.from_env()
+    cpu.limit(ngspice.count_setting("ANKTUNE_WORKERS", WORKERS))
     count = deck_transistors(corner)
 
-    # The comparison model's block figures need nothing from the loop, so they run beside it
+    # The comparison model's block figures and its build need nothing from the loop, so they run beside it.
+    # The bias cell's levels are found first, because the side thread's decks start from them too and would
+    # otherwise run the same operating point again.
+    ring.bias_point(corner)
     side = concurrent.futures.ThreadPoolExecutor(1)
     comparison_blocks = side.submit(block_figures, corner)
+    comparison_binary = side.submit(model_run.build, corner.folder / "comparison" / "model")
+    decks = concurrent.futures.ThreadPoolExecutor(WORKERS)
 
     # PRESETS
     # The band comes from the ring bench at the bias cell's vcm; the integral count from the whole deck
@@ -392,7 +428,7 @@ def main():
     first = FIRST_SETTING.get(corner.process, 0)
     for level, numerics in list(enumerate(NUMERICS))[first:]:
         try:
-            result = locked_run(corner, band, numerics, f"_{level}" if level else "")
+            result = locked_run(corner, band, numerics, f"_{level}" if level else "", decks)
             break
         except StepLost as error:
             lost.append(f"{numerics[0]} at {numerics[1] * 1e12:g} ps: {error}")
@@ -418,9 +454,10 @@ def main():
     # from their lock points. In the deck the logic lets the PFD go on the falling ref_clk edge after the
     # first fdiv edge, so the first pump pulse follows the second fdiv edge.
     closed = DECK_CLOSURE
-    model, fit = model_errors(corner, band, result, NUMERICS[level], f"_{level}" if level else "", errors[closed],
-                              errors.size - closed + COMPARISON_MARGIN, comparison_blocks)
+    model, fit = model_errors(corner, band, result, errors[closed], errors.size - closed + COMPARISON_MARGIN,
+                              comparison_blocks, comparison_binary)
     side.shutdown()
+    decks.shutdown()
     agreement = loop_measure.agreement_pct(errors[closed:], model)
 
     # PRESET ERROR
