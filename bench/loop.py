@@ -31,18 +31,15 @@ ACCUMULATOR_OFFSET = 2.0
 ICP_TRIM = pump.LOOP_CODE
 
 # Newton fails at the BBPD's latch at the fast corner, where a conducting latch device passes through
-# zero drain voltage near ground, and then no step is small enough. With a 2 ps ceiling that happened
-# within the first 12 ns of a run; 1.5 ps and 1 ps ran through the same edge.
+# zero drain voltage near ground, and then no step is small enough. In the fast first-edge run that
+# happened 11.03 ns in at 2 ps and at 1.6 ps, while 1.4 to 1.55 ps ran through, so the edge can still be
+# lost at this ceiling and the bench then moves down the settings below.
 STEP = 1.5e-12
 
 # Integration method and step ceiling, tried in order. The ring's frequency in the deck depends on both
 # (damped trap runs it about 0.2% away from plain trap), so a deck that loses its time step is not run
 # again alone: the presets and the first-edge run are found again with the next setting as well.
 NUMERICS = (("trap", STEP), ("trap", 1e-12), ("gear", 1e-12))
-
-# At the fast corner 1.5 ps lost its step at the same latch edge 11 ns into the first-edge run, so that
-# corner starts from the 1 ps setting
-FIRST_SETTING = {"ff": 1}
 
 # The ring runs about 7 MHz slow over its first nanosecond while its swing builds up
 RING_START = 1e-9
@@ -425,8 +422,7 @@ def main():
 
     # LOOP, WITH THE FIRST INTEGRATION SETTING THAT HOLDS ITS STEP
     lost = []
-    first = FIRST_SETTING.get(corner.process, 0)
-    for level, numerics in list(enumerate(NUMERICS))[first:]:
+    for level, numerics in enumerate(NUMERICS):
         try:
             result = locked_run(corner, band, numerics, f"_{level}" if level else "", decks)
             break
