@@ -250,7 +250,7 @@ def locked_run(corner, band, numerics, label, pool):
     """Integral presets, first fdiv edge and the loop run, all with one integration setting.
 
     The comparison ring's pushed decks need only the presets and the setting, so they start in pool beside
-    the first-edge and loop runs, and the result holds them unfinished. A lost step in either run waits for
+    the first-edge and loop runs, and the result holds their future. A lost step in either run waits for
     them, since the next setting runs them again.
     """
     units, fraction, known, rest = integral_count(corner, band, numerics, label, pool)
@@ -263,7 +263,7 @@ def locked_run(corner, band, numerics, label, pool):
     try:
         placed = edge_and_loop(corner, preset, numerics, label)
     except StepLost:
-        concurrent.futures.wait(pushed.values())
+        concurrent.futures.wait([pushed])
         raise
     return {"units": units, "fraction": fraction, "found": found, "unit_hz": known[units] - known[units + 1],
             "f_units_hz": known[units], "vprop_rest": rest, "accumulator": accumulator, "preset": preset,
@@ -299,18 +299,25 @@ def edge_and_loop(corner, preset, numerics, label):
 # COMPARISON MODEL
 
 def pushed_runs(corner, band, units, numerics, label, pool):
-    """Futures of the whole deck's frequency at the preset count with vprop pushed KVCO_DELTA either side by
-    a test current, with the loop run's numerics."""
+    """Future of the whole deck's frequency and mean vprop at the preset count with vprop pushed KVCO_DELTA
+    below and then above its rest by a test current, with the loop run's numerics.
+
+    The two decks run one after the other, so that with the loop's own run and the side thread's deck no
+    more than three run at once and the loop's run never waits for a slot.
+    """
     resistance, _ = pump.filter_values(corner)
-    return {side: pool.submit(deck_frequency, corner, band["coarse"], band["fine"], units,
-                              f"loop_kvco_{side}{label}", numerics, sign * KVCO_DELTA / resistance)
-            for side, sign in (("low", -1), ("high", 1))}
+
+    def both():
+        return [deck_frequency(corner, band["coarse"], band["fine"], units, f"loop_kvco_{side}{label}", numerics,
+                               sign * KVCO_DELTA / resistance) for side, sign in (("low", -1), ("high", 1))]
+
+    return pool.submit(both)
 
 
 def ring_fit(corner, band, result):
     """The comparison model's ring, fitted in the deck with the loop run's numerics: the frequency at the
     preset count and the unit from the preset runs at rest, Kvco_p from the two pushed runs."""
-    (f_low, v_low), (f_high, v_high) = result["pushed"]["low"].result(), result["pushed"]["high"].result()
+    (f_low, v_low), (f_high, v_high) = result["pushed"].result()
     if not v_low < result["vprop_rest"] < v_high:
         raise BenchError(f"the test current did not move vprop about its rest level ({v_low:.4f}, "
                          f"{result['vprop_rest']:.4f}, {v_high:.4f} V)")

@@ -20,19 +20,21 @@ class Ring:
 
     def __init__(self, lost=(), kvco=550e6, hold=0.1):
         self.lost, self.kvco, self.hold = set(lost), kvco, hold
-        self.names, self.finished = [], []
+        self.names, self.finished, self.events = [], [], []
         self.running = self.most = 0
         self.lock = threading.Lock()
 
     def __call__(self, corner, coarse, fine, units, name, numerics, push=0.0):
         with self.lock:
             self.names.append(name)
+            self.events.append(("start", name))
             self.running += 1
             self.most = max(self.most, self.running)
         time.sleep(self.hold)
         with self.lock:
             self.running -= 1
             self.finished.append(name)
+            self.events.append(("end", name))
         if name in self.lost:
             raise loop.StepLost(f"deck {name}: Timestep too small")
         vprop = 0.36 + push * 1e6
@@ -102,7 +104,10 @@ def test_pushed_decks_run_beside_the_first_edge_and_loop_runs(monkeypatch, pool)
     fit = loop.ring_fit(corner, BAND, result)
     assert fit["fit_kvco_hz_per_v"] == pytest.approx(550e6, rel=1e-6)
     assert fit["fit_units"] == 42 and fit["fit_f0_hz"] == pytest.approx(F_ZERO - 42 * UNIT)
-    assert {"loop_kvco_low", "loop_kvco_high"} <= set(ring.names)
+    # one pushed deck at a time, low first
+    pushed = [name for name in ring.names if name.startswith("loop_kvco")]
+    assert pushed == ["loop_kvco_low", "loop_kvco_high"]
+    assert ring.events.index(("end", "loop_kvco_low")) < ring.events.index(("start", "loop_kvco_high"))
 
 
 def test_lost_loop_run_waits_for_the_pushed_decks(monkeypatch, pool):
