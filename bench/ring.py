@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import re
+import threading
 
 import numpy as np
 
@@ -16,9 +17,13 @@ VCM = 0.35
 
 # Ring runs made by this process, for the benches' CPU accounting
 runs = 0
+_runs_lock = threading.Lock()
 
-# Bias cell levels by (corner, temperature), from its own operating point
+# Bias cell levels by (corner, temperature), from its own operating point. Benches that run decks in
+# threads ask for the same levels at once, so the first caller runs the deck under the lock and the
+# others wait for its levels; two callers would otherwise write the same bias_op deck.
 bias_points = {}
+_bias_lock = threading.Lock()
 
 # Start-up jumps of vprop and the divider node (V), by (corner, temperature, vprop), learnt from earlier runs.
 # The divider settles with a time constant near 1.6 us, far longer than a run, so every run must start it
@@ -68,6 +73,12 @@ class Run:
     temp: float
 
 
+def count_run():
+    global runs
+    with _runs_lock:
+        runs += 1
+
+
 def ring_pins():
     return " ".join(Codes(0, 0, 0).pins())
 
@@ -83,8 +94,13 @@ def bias_point(corner, temp=None):
     cell must be among the bench's cells.
     """
     key = (corner.name, corner.temp if temp is None else temp)
-    if key in bias_points:
+    with _bias_lock:
+        if key not in bias_points:
+            bias_points[key] = _bias_levels(corner, key, temp)
         return bias_points[key]
+
+
+def _bias_levels(corner, key, temp):
     if not has_bias(corner):
         raise BenchError("the bias cell is not among this bench's cells, and the ring's starving bias needs it")
     lines = ["* SUPPLIES", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "",
@@ -101,7 +117,6 @@ def bias_point(corner, temp=None):
     for net in ("vcm", "ibias", "vstn", "xbias.ngate", "xbias.pptat"):
         if net not in nodes:
             raise BenchError(f"deck {name}: no level for {net}")
-    bias_points[key] = nodes
     return nodes
 
 
@@ -182,7 +197,7 @@ def ring_body(codes, vprop, stop, step, wave="ring.txt", settled=0.0, probes=("p
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle_closed=False):
+def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle_closed=False, fitted_start=False):
     """One ring run: the frequency at p1, the ring's own power, and the duty cycle and slower edge at clk_out.
 
     vprop is in volts, or None for the bias cell's vcm level at this temperature. The step gives 50 points a cycle at the guessed frequency, and never more than MAX_STEP. The first two
@@ -190,9 +205,9 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
     div2 on p2 makes odd and even periods differ slightly. The run is repeated if the ring turns out much
     faster or slower than the guess, or if vprop or the divider node averaged more than START_TOLERANCE away
     from its DC value over those periods; the second case also corrects the start for later runs.
-    settle_closed closes the vstn filter's settle switch.
+    settle_closed closes the vstn filter's settle switch. A level or temperature not run yet starts from the
+    offsets of the nearest level run at its temperature, or with fitted_start from fitted_offsets.
     """
-    global runs
     vdd = corner.vdd
     bias = bias_point(corner, temp)
     level = bias["vcm"] if vprop is None else vprop
@@ -200,16 +215,21 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
     settle = level * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
     probes = ("p1", "clk_out", "vprop", "xring.vtune")
     if key not in start_offsets:
-        known = [other for other in start_offsets if other[:2] == key[:2]]
-        if known:
-            start_offsets[key] = start_offsets[min(known, key=lambda other: abs(other[2] - key[2]))]
+        if fitted_start:
+            found = fitted_offsets(key)
+            if found is not None:
+                start_offsets[key] = found
+        else:
+            known = [other for other in start_offsets if other[:2] == key[:2]]
+            if known:
+                start_offsets[key] = start_offsets[min(known, key=lambda other: abs(other[2] - key[2]))]
     for attempt in range(TRIES):
         offsets = start_offsets.get(key, (0.0, 0.0))
         step = min(1.0 / (50 * guess), MAX_STEP)
         stop = 1.1 * (cycles + 3) / guess
         wave = corner.folder / f"{name}.txt"
         try:
-            runs += 1
+            count_run()
             log = ngspice.run(corner, name, ring_body(codes, vprop, stop, step, wave.name, 2 / guess,
                                                       probes=probes, offsets=offsets, bias=bias,
                                                       settle_closed=settle_closed), temp=temp)
@@ -217,7 +237,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
             if "Timestep too small" not in str(error):
                 raise
             # a run that loses its step is tried once more at half the step, under its own name
-            runs += 1
+            count_run()
             wave = corner.folder / f"{name}_fine.txt"
             log = ngspice.run(corner, f"{name}_fine", ring_body(codes, vprop, stop, step / 2, wave.name, 2 / guess,
                                                                 probes=probes, offsets=offsets, bias=bias,
@@ -252,6 +272,47 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
     duty = waves.duty(data["time"][window], data["v(clk_out)"][window], vdd / 2, skip=0)
     edge = max(vco_measure.edge_times(data["time"][window], data["v(clk_out)"][window], vdd))
     return Run(codes, level, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
+
+
+def fitted_offsets(key, spread=0.025):
+    """Start offsets for a (corner, temperature, level) key not run yet, from the offsets learnt so far.
+
+    The offsets fall by about 11 mV a volt of vprop and rise by about 6 uV a degree, while the codes move them
+    by some 0.3 mV only. Between two levels learnt at the key's temperature they are interpolated, and beyond
+    them drawn on the line through the nearest level and the next one at least spread volts from it, because
+    two close levels give a slope that the codes' scatter swamps. A temperature without levels takes the line
+    through the two nearest temperatures, each at its level nearest the key's. None where nothing is learnt.
+    """
+    corner, temp, level = key
+
+    def line(points, at):
+        (x0, y0), (x1, y1) = points
+        share = (at - x0) / (x1 - x0)
+        return tuple(a + share * (b - a) for a, b in zip(y0, y1))
+
+    levels = sorted((other[2], offsets) for other, offsets in start_offsets.items() if other[:2] == (corner, temp))
+    if levels:
+        below = [point for point in levels if point[0] < level]
+        above = [point for point in levels if point[0] > level]
+        if below and above:
+            return line((below[-1], above[0]), level)
+        near = min(levels, key=lambda point: abs(point[0] - level))
+        far = [point for point in levels if abs(point[0] - near[0]) >= spread]
+        if not far:
+            return near[1]
+        return line((near, min(far, key=lambda point: abs(point[0] - near[0]))), level)
+    temps = {}
+    for other, offsets in start_offsets.items():
+        if other[0] == corner:
+            best = temps.get(other[1])
+            if best is None or abs(other[2] - level) < abs(best[0] - level):
+                temps[other[1]] = (other[2], offsets)
+    if not temps:
+        return None
+    nearest = sorted(temps, key=lambda other: abs(other - temp))
+    if len(nearest) == 1:
+        return temps[nearest[0]][1]
+    return line(((nearest[0], temps[nearest[0]][1]), (nearest[1], temps[nearest[1]][1])), temp)
 
 
 def frequency(corner, coarse, fine, integ, vprop=None, name="ring", temp=None, guess=6.0e9, settle_closed=False):
@@ -355,7 +416,6 @@ def step_response(corner, codes, low, high, delay, name, temp=None, guess=6.0e9)
     20 ns after the step gives the gain that the loop sees. Returns the frequencies (Hz) and the mean
     vprop (V) over four-nanosecond windows before the step and centred delay after it.
     """
-    global runs
     bias = bias_point(corner, temp)
     key = (corner.name, corner.temp if temp is None else temp, round(low, 4))
     offsets = start_offsets.get(key, (0.0, 0.0))
@@ -371,7 +431,7 @@ def step_response(corner, codes, low, high, delay, name, temp=None, guess=6.0e9)
         raise BenchError(f"deck {name}: no vprop source to step")
     body = body.replace(source, f"Vprop prop_source 0 pwl(0 {low:.6g} {start:.6g} {low:.6g} "
                                 f"{start + 20e-12:.6g} {high:.6g})")
-    runs += 1
+    count_run()
     ngspice.run(corner, name, body, temp=temp)
     data = waves.read(wave)
     edges = waves.crossings(data["time"], data["v(p1)"], corner.vdd / 2)
