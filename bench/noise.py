@@ -198,19 +198,20 @@ def gains(corner, codes, guess=TARGET):
 
 # ISF
 
-def isf(corner, codes, rest):
-    """ISF of every ring node at PHASES phases, in seconds per coulomb, from kicks of two sizes.
+def isf(corner, codes, rest, shares=KICK_SHARES):
+    """ISF of every ring node at PHASES phases, in seconds per coulomb, from kicks of each size in shares.
 
-    A reference ring and two kicked rings run in one deck. Kicks land on the nodes in turn, one every
-    SPACING cycles, and each kick's shift is read from the edges of all three nodes over the cycle before
-    the next kick. Returns {node: (phases, h of the smaller kick)}, the linearity and the kick charges.
+    A reference ring and a kicked ring for each size run in one deck. Kicks land on the nodes in turn, one
+    every SPACING cycles, and each kick's shift is read from the edges of all three nodes over the cycle
+    before the next kick. Returns {node: (phases, h of the first size)}, the linearity between the first two
+    sizes (None with one size) and the kick charges.
     """
     period, vdd = rest["period"], corner.vdd
     rises = waves.crossings(rest["data"]["time"], rest["data"]["v(p1_rest)"], vdd / 2)
     first = rises[WARMUP]
     kicks = noise_measure.kick_schedule(first, period, PHASES, NODES, SPACING)
     node_charge = rest["iring"] * period / len(NODES)
-    charges = [share * node_charge for share in KICK_SHARES]
+    charges = [share * node_charge for share in shares]
     cells = {"_ref": {"kicks": {}}}
     for k, charge in enumerate(charges):
         cells[f"_kick{k}"] = {"kicks": {}}
@@ -239,7 +240,8 @@ def isf(corner, codes, rest):
     for node in NODES:
         mine = [j for j, kick in enumerate(kicks) if kick.node == node]
         result[node] = (phases[mine], readings[0][mine])
-    return result, noise_measure.linearity(readings[0], readings[1]), charges
+    linearity = noise_measure.linearity(readings[0], readings[1]) if len(readings) > 1 else None
+    return result, linearity, charges
 
 
 # FROZEN BIAS POINTS
@@ -738,9 +740,9 @@ def input_sources(corner, codes, rest):
 
 # RING RESULT
 
-def ring_noise(corner, codes, rest, points):
+def ring_noise(corner, codes, rest, points, shares=KICK_SHARES):
     """The ring's ISF groups in the form of blocks.json's noise.ring, with the readings behind them."""
-    shapes, linearity, charges = isf(corner, codes, rest)
+    shapes, linearity, charges = isf(corner, codes, rest, shares)
     freq = points[0]["freq_hz"]
     sources = []
     for node in NODES:
@@ -766,13 +768,14 @@ def ring_estimate(result, offsets=(1e6,), corner_hz=9e6):
 
 # BENCH
 
-def measure(corner, codes):
-    """Every noise figure of the blocks at one corner and the codes of the 6.0 GHz band.
+def measure(corner, codes, shares=KICK_SHARES):
+    """Every noise figure of the blocks at one corner and the codes of the 6.0 GHz band, with ISF kicks of
+    each size in shares.
 
     Returns {"ring": noise.ring of blocks.json, "sources": the other sources, "readings": what they rest on}.
     """
     rest = gains(corner, codes)
-    result, readings = ring_noise(corner, codes, rest, frozen_points(corner, codes, rest))
+    result, readings = ring_noise(corner, codes, rest, frozen_points(corner, codes, rest), shares)
     tuning = tune_points(corner, codes, rest)
     sources = tune_sources(rest, tuning)
     vprop = levels_at(corner, rest, 0.0)["vprop"]
@@ -794,13 +797,17 @@ _measured = {}
 
 
 def measured(corner, codes):
-    """measure() once a process for each corner and codes, for ring_sources() and sources() alike. codes is a
-    ring.Codes or a dict with coarse, fine and integ."""
+    """measure() once a process for each corner and codes, for the model bench's ring and noise entries alike.
+    codes is a ring.Codes or a dict with coarse, fine and integ.
+
+    The model reads the ISF of the smaller kick alone, so the larger kick, whose only use is the noise bench's
+    linearity figure, is left out of the ISF deck.
+    """
     if isinstance(codes, dict):
         codes = Codes(codes["coarse"], codes["fine"], codes["integ"])
     key = (corner, codes)
     if key not in _measured:
-        _measured[key] = measure(corner, codes)
+        _measured[key] = measure(corner, codes, KICK_SHARES[:1])
     return _measured[key]
 
 

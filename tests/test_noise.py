@@ -222,3 +222,45 @@ def test_bias_guess_names_the_cell_nodes_and_the_filter_node():
     assert cell[-1] == ".nodeset " + " ".join(guess)
     with pytest.raises(BenchError):
         noise.bias_guess("", {"vstn": 0.42, "vdd": 0.7})
+
+
+# ISF DECK
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("shares, rings", [(noise.KICK_SHARES, ["_ref", "_kick0", "_kick1"]),
+                                           (noise.KICK_SHARES[:1], ["_ref", "_kick0"])])
+def test_isf_deck_holds_a_kicked_ring_for_each_size(monkeypatch, tmp_path, shares, rings):
+    decks = []
+
+    def run(corner, name, body, temp=None):
+        decks.append(body)
+        raise Stop
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    monkeypatch.setattr(noise.ngspice, "include", lambda name: f'.include "{name}"')
+    monkeypatch.setattr(noise.ring, "bias_point", lambda corner, temp=None: {"vcm": 0.358, "vstn": 0.44})
+    time = np.linspace(0, 3e-9, 30001)
+    rest = {"period": 1 / 6e9, "iring": 1e-3,
+            "data": {"time": time, "v(p1_rest)": 0.35 + 0.35 * np.sin(2 * np.pi * 6e9 * time)}}
+    corner = type("Corner", (), {"vdd": 0.7, "folder": tmp_path})()
+    with pytest.raises(Stop):
+        noise.isf(corner, noise.Codes(4, 8, 20), rest, shares)
+    found = sorted({line.split()[0][len("Vring"):] for line in decks[0].splitlines() if line.startswith("Vring")})
+    assert found == sorted(rings)
+    charge = rest["iring"] * rest["period"] / 3
+    peaks = sorted(max(float(value) for value in line.split("pwl(")[1].rstrip(")").split()[1::2])
+                   for line in decks[0].splitlines() if line.startswith("Ikick_p1_kick"))
+    assert peaks == pytest.approx([share * charge / noise.KICK_WIDTH for share in shares])
+
+
+def test_model_entries_take_the_smaller_kick_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(noise, "_measured", {})
+    monkeypatch.setattr(noise, "measure", lambda corner, codes, shares: calls.append(shares) or {"ring": codes})
+    codes = {"coarse": 4, "fine": 8, "integ": 20}
+    assert noise.ring_sources("tt", codes) == noise.Codes(4, 8, 20)
+    noise.measured("tt", noise.Codes(4, 8, 20))
+    assert calls == [noise.KICK_SHARES[:1]]
