@@ -71,10 +71,10 @@ def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False
     return result
 
 
-def block_figures(corner):
+def block_figures(corner, periods=COUNT_PERIODS):
     """div.* entries of blocks.json: fdiv's high share of its period and its delay after the divider input's
-    rising edge, at 6.0 GHz and the loop's ratio."""
-    result = divider_run(corner, LOOP_FREQUENCY, LOOP_RATIO, COUNT_PERIODS, "loop_ratio", duty=True, delay=True)
+    rising edge, at 6.0 GHz and the loop's ratio, over periods of fdiv."""
+    result = divider_run(corner, LOOP_FREQUENCY, LOOP_RATIO, periods, "loop_ratio", duty=True, delay=True)
     if result["errors"]:
         raise BenchError(f"the dividers miscount at {LOOP_FREQUENCY / 1e9:g} GHz: {result['counts']}")
     return {"div": {"duty": float(np.mean(result["duties"])), "delay_s": result["delay"]}}
