@@ -1,13 +1,15 @@
+import concurrent.futures
 import math
 import os
 import sys
 
 import numpy as np
 
-from bench import ngspice, ring, waves
+from bench import ngspice, noise, ring, waves
 from bench import vco_measure as measure
 from bench.ngspice import BenchError
 from bench.ring import VCM, Codes
+from model.run import F_REF, RAMP_RATIOS, RATIOS, band_frequency
 
 LOW, HIGH = 5.0e9, 6.5e9
 CENTRE = math.sqrt(LOW * HIGH)
@@ -19,6 +21,21 @@ COLD, HOT = -40.0, 125.0
 STEP_DELAY = 20e-9
 DIVIDER = ring.DIVIDER
 TUNE_POINTS = np.round(DIVIDER * np.linspace(0.15, 0.55, 21), 4)
+
+# MODEL ENTRIES
+# The model's band search runs at every ratio and its ramps at three of them
+SEARCH_TARGETS = tuple(ratio * F_REF for ratio in RATIOS)
+RAMP_TARGETS = tuple(ratio * F_REF for ratio in RAMP_RATIOS)
+# The logic counts fdiv edges over 256 reference cycles in each search test, so a count can land one away
+# from what the exact frequency gives. A test within 1.5 counts of the target, and a choice between two codes
+# whose distances from it differ by less than 2.5 counts, can go either way in the model.
+SEARCH_COUNT = 256
+UNDECIDED = 1.5 / SEARCH_COUNT
+UNDECIDED_CHOICE = 2.5 / SEARCH_COUNT
+# period growth of a fine code as a share of fine 0's, and frequency step of a coarse code as a share, for
+# the first guess of a band not yet run
+FINE_PERIOD_SHARE = 0.024
+COARSE_SHARE = 0.12
 
 
 def coarse_ends(corner):
@@ -63,14 +80,16 @@ def fine_step(spans, coarse, fine):
     return 100 * (spans[(coarse, fine - 1)][0] / spans[(coarse, fine)][0] - 1)
 
 
-def drift_table(corner, bands, spans):
+def drift_table(corner, bands, spans, held=None, fitted_start=False):
     """Frequencies at fixed codes at -40 C, the corner's temperature and 125 C, in every band a ramp visits.
 
     Each target is held at its band's integral count. The ring's change at those codes gives the fine code
     that the loop reaches at either end of the temperature range, and that end band is measured too, at
     integral count 32. The bands in between are taken to drift as their ends do. Spans of every band a
     ramp visits are added to spans, for the carries. Returns the rows {coarse, fine, integ, temp_c, f_hz},
-    the drift of each target in percent (the worst of its bands) and the fine codes each target visits.
+    the drift of each target in percent (the worst of its bands) and the fine codes each target visits. held,
+    where given, is filled with each target's run at its held codes and the corner's temperature. fitted_start
+    starts new levels and temperatures as ring.fitted_offsets draws them, and runs the spans as the model's.
     """
     rows, drifts, visited, done = [], {}, {}, {}
     temperatures = sorted({COLD, corner.temp, HOT})
@@ -79,15 +98,18 @@ def drift_table(corner, bands, spans):
         if codes not in done:
             done[codes] = {temp: ring.measure(corner, codes, None, f"drift{codes.coarse}_{codes.fine}_{codes.integ}_"
                                               f"{temp:.0f}".replace("-", "m"),
-                                              temp=None if temp == corner.temp else temp, guess=guess).frequency
+                                              temp=None if temp == corner.temp else temp, guess=guess,
+                                              fitted_start=fitted_start)
                            for temp in temperatures}
             rows.extend({"coarse": codes.coarse, "fine": codes.fine, "integ": codes.integ, "temp_c": temp,
-                         "f_hz": frequency} for temp, frequency in done[codes].items())
-        return done[codes]
+                         "f_hz": run.frequency} for temp, run in done[codes].items())
+        return {temp: run.frequency for temp, run in done[codes].items()}
 
     for target, (coarse, fine) in bands.items():
-        held = Codes(coarse, fine, measure.integral_count(target, spans[(coarse, fine)], TOP))
-        found = at(held, target)
+        codes = Codes(coarse, fine, measure.integral_count(target, spans[(coarse, fine)], TOP))
+        found = at(codes, target)
+        if held is not None:
+            held[target] = done[codes][corner.temp]
         worst = measure.drift_span(found.values())
         step = fine_step(spans, coarse, fine)
         reached = [measure.ramp_fine(fine, 100 * (found[temp] / found[corner.temp] - 1), step, ring.FINE_CODES)
@@ -96,7 +118,9 @@ def drift_table(corner, bands, spans):
             worst = max(worst, measure.drift_span(at(Codes(coarse, end, ring.INTEG_MID), target).values()))
         codes = range(min(reached + [fine]), max(reached + [fine]) + 1)
         for code in codes:
-            if (coarse, code) not in spans:
+            if fitted_start:
+                model_span(corner, spans, coarse, code, target)
+            elif (coarse, code) not in spans:
                 spans[(coarse, code)] = band_span(corner, coarse, code, target)
         drifts[target] = worst
         visited[target] = (coarse, list(codes))
@@ -113,16 +137,14 @@ def unit_drift_rows(corner, rows, spans):
     measured = {(row["coarse"], row["fine"], row["integ"]) for row in rows}
     extra = []
     for coarse, fine in sorted({(row["coarse"], row["fine"]) for row in rows}):
-        if (coarse, fine) not in spans:
-            spans[(coarse, fine)] = band_span(corner, coarse, fine, 6.0e9)
-        for integ, at_corner in zip((0, TOP), spans[(coarse, fine)]):
+        for integ, at_corner in zip((0, TOP), model_span(corner, spans, coarse, fine, 6.0e9)):
             if (coarse, fine, integ) in measured:
                 continue
             extra.append({"coarse": coarse, "fine": fine, "integ": integ, "temp_c": corner.temp, "f_hz": at_corner})
             for temp in sorted({COLD, HOT} - {corner.temp}):
                 name = f"unit{coarse}_{fine}_{integ}_{temp:.0f}".replace("-", "m")
                 found = ring.measure(corner, Codes(coarse, fine, integ), None, name, temp=temp, cycles=6,
-                                     guess=at_corner).frequency
+                                     guess=at_corner, fitted_start=True).frequency
                 extra.append({"coarse": coarse, "fine": fine, "integ": integ, "temp_c": temp, "f_hz": found})
     return extra
 
@@ -151,10 +173,10 @@ def code_figures(name, codes):
     return {f"{name}_coarse": codes.coarse, f"{name}_fine": codes.fine, f"{name}_integ": codes.integ}
 
 
-def tuning_curve(corner, codes, guess):
-    runs = [ring.measure(corner, codes, vprop, f"kvco{codes.coarse}_{codes.fine}_{k}", guess=guess)
+def tuning_curve(corner, codes, guess, fitted_start=False):
+    return [ring.measure(corner, codes, vprop, f"kvco{codes.coarse}_{codes.fine}_{k}", guess=guess,
+                         fitted_start=fitted_start)
             for k, vprop in enumerate(SWEEP)]
-    return runs
 
 
 def average_capacitances(corner):
@@ -204,46 +226,120 @@ def write_capacitances(path, split, reference, cv):
             table.write(f"cv,{node:.4f},{value:.6e},{single:.6e}\n")
 
 
-def search_bands(corner, spans):
-    """Bands that a binary band search visits for every target, as the logic runs it, and the band it picks.
+def logic_search(target, probe, bits, rising):
+    """One binary search of the logic for a target: the code it ends on, the codes it can end on, and every
+    code it can test.
 
-    Coarse is searched with fine at mid code, then fine within the chosen coarse code, each by the band's
-    frequency at integral mid code, interpolated from its span. Every band probed is added to spans.
+    The logic tests from the top bit down and keeps a bit where the test passes, that is where the ring is
+    at or below the target for a code that speeds it up (rising) or at or above it for one that slows it
+    down. It then ends on the nearer of the last passing and the last failing test, the failing one being
+    the passing code plus one. Without a passing test it ends on code 0, which it never tested. probe(code)
+    gives the frequency at a code. A test within UNDECIDED of the target is followed both ways, a choice
+    within UNDECIDED_CHOICE can end on either code, and only the exact comparisons give the code it ends on.
     """
-    def mid(coarse, fine, guess):
-        if (coarse, fine) not in spans:
-            spans[(coarse, fine)] = band_span(corner, coarse, fine, guess)
-        fast, slow = spans[(coarse, fine)]
-        return fast - ring.INTEG_MID * (fast - slow) / TOP
+    tested = set()
+
+    def follow(code, bit, passed, failed, exact):
+        if not bit:
+            if passed is None or failed is None:
+                return [(code, exact)]
+            gap = abs(failed - target) - abs(passed - target)
+            chosen = code + 1 if gap < 0 else code
+            if abs(gap) < UNDECIDED_CHOICE * target:
+                return [(chosen, exact), (2 * code + 1 - chosen, False)]
+            return [(chosen, exact)]
+        test = code | bit
+        frequency = probe(test)
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise BenchError(f"the search test at code {test} gives no frequency: {frequency!r}")
+        tested.add(test)
+        passes = (frequency <= target) == rising
+        ends = []
+        for outcome in (passes, not passes) if abs(frequency / target - 1) < UNDECIDED else (passes,):
+            if outcome:
+                ends += follow(test, bit >> 1, frequency, failed, exact and outcome == passes)
+            else:
+                ends += follow(code, bit >> 1, passed, frequency, exact and outcome == passes)
+        return ends
+
+    ends = follow(0, 1 << (bits - 1), None, None, True)
+    return next(code for code, exact in ends if exact), sorted({code for code, _ in ends}), sorted(tested)
+
+
+def span_guess(spans, coarse, fine, default):
+    """First guess of a band's frequency at integral 0 from the nearest band measured: its period grows by
+    FINE_PERIOD_SHARE of fine 0's a fine code, and a coarse code moves the frequency by COARSE_SHARE."""
+    same = [key[1] for key in spans if key[0] == coarse]
+    if same:
+        near = min(same, key=lambda code: abs(code - fine))
+        return spans[(coarse, near)][0] * (1 + FINE_PERIOD_SHARE * near) / (1 + FINE_PERIOD_SHARE * fine)
+    others = [key for key in spans if key[1] == fine]
+    if others:
+        near = min(others, key=lambda key: abs(key[0] - coarse))
+        return spans[near][0] * (1 + COARSE_SHARE * (coarse - near[0]))
+    return default
+
+
+def model_span(corner, spans, coarse, fine, default):
+    """Span of one band for the model's table, run once and kept in spans."""
+    if (coarse, fine) not in spans:
+        guess = span_guess(spans, coarse, fine, default)
+        top = ring.measure(corner, Codes(coarse, fine, 0), None, f"band{coarse}_{fine}_0", cycles=6, guess=guess,
+                           fitted_start=True)
+        bottom = ring.measure(corner, Codes(coarse, fine, TOP), None, f"band{coarse}_{fine}_{TOP}", cycles=6,
+                              guess=top.frequency, fitted_start=True)
+        spans[(coarse, fine)] = (top.frequency, bottom.frequency)
+    return spans[(coarse, fine)]
+
+
+def search_bands(corner, spans, targets=SEARCH_TARGETS):
+    """Band that the logic's search chooses for every target, with every band that the search can test.
+
+    Coarse is searched at fine 8 and then fine within the coarse code chosen, each at integral 32, where the
+    model draws the band straight in period between its span's ends. Where the coarse search can end on
+    either of two codes, the fine search is followed in both. Every band measured, and every band that a
+    search can end on, is added to spans.
+    """
+    def mid(coarse, fine, target):
+        return band_frequency(model_span(corner, spans, coarse, fine, target), ring.INTEG_MID)
 
     bands = {}
-    for target in TARGETS:
-        coarse, _ = ring._nearest(target, lambda code: mid(code, ring.FINE_MID, target), 0, ring.COARSE_CODES - 1)
-        fine, _ = ring._nearest(target, lambda code: mid(coarse, code, target), 0, ring.FINE_CODES - 1)
-        bands[target] = (coarse, fine)
+    for target in targets:
+        coarse, coarse_ends, _ = logic_search(target, lambda code: mid(code, ring.FINE_MID, target), 3, True)
+        for each in coarse_ends:
+            fine, fine_ends, _ = logic_search(target, lambda code: mid(each, code, target), 4, False)
+            for end in fine_ends:
+                model_span(corner, spans, each, end, target)
+            if each == coarse:
+                bands[target] = (coarse, fine)
     return bands
 
 
 def ring_entries(corner):
     """The ring's entries of blocks.json at this corner, ring.* without the prefix, in SI units.
 
-    Bands are those that the band search visits and those that the ramps from each target visit, at the
-    bias cell's vcm and the corner's temperature. Carries are measured between neighbouring fine codes
-    among them. Kvco is taken in the band chosen for 6.0 GHz at its integral count: statically at vcm plus
-    and minus 50 mV, through the divider by a step from 0.30 to 0.40 V read 20 ns later, and along nine vprop
-    points. The drift table holds the bias cell in place.
+    Bands are those that the logic's band search can test at every ratio and those that the ramps from the
+    ramp ratios' targets can reach, at the bias cell's vcm and the corner's temperature, with the drift of the
+    ramps' bands. Carries are taken between neighbouring fine codes among them. Kvco is taken in the band
+    chosen for 6.0 GHz at its integral count: through the divider by a step from 0.30 to 0.40 V read 20 ns
+    later, along nine vprop points, and statically from the noise bench's gains deck at vcm plus and minus
+    20 mV, which runs in a side thread beside the ring runs and whose results the noise entries reuse. The
+    ring's power is that of the drift table's run at those codes and the corner's temperature.
     """
     spans = {}
     bands = search_bands(corner, spans)
-    drift_rows, _, _ = drift_table(corner, bands, spans)
     coarse, fine = bands[6.0e9]
     codes = Codes(coarse, fine, measure.integral_count(6.0e9, spans[(coarse, fine)], TOP))
-    vcm = ring.bias_point(corner)["vcm"]
-    static = ring.kvco(corner, codes, vcm=vcm, name="entries_kvco")
-    # the curve first, so that the step starts from the divider's offsets learnt at 0.30 V
-    curve = tuning_curve(corner, codes, 6.0e9)
-    step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
-    at_vcm = ring.measure(corner, codes, None, "entries_vcm", guess=6.0e9)
+    with concurrent.futures.ThreadPoolExecutor(1) as side:
+        found = side.submit(noise.measured, corner, codes)
+        held = {}
+        drift_rows, _, _ = drift_table(corner, {target: bands[target] for target in RAMP_TARGETS}, spans, held,
+                                       fitted_start=True)
+        drift_rows += unit_drift_rows(corner, drift_rows, spans)
+        # the curve first, so that the step starts from the divider's offsets learnt at 0.30 V
+        curve = tuning_curve(corner, codes, 6.0e9, fitted_start=True)
+        step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
+        static = found.result()["readings"]["kvco_hz_per_v"]
     carries = [{"coarse": band[0], "fine_from": band[1], "fine_to": band[1] + 1,
                 "step_codes": measure.carry_step(spans[band], spans[(band[0], band[1] + 1)], TOP)}
                for band in sorted(spans) if (band[0], band[1] + 1) in spans]
@@ -257,8 +353,8 @@ def ring_entries(corner):
         "kvco_static_hz_per_v": {"value": static, **named},
         "kvco_loop_hz_per_v": {"value": measure.loop_gain(*step), **named},
         "kvco_points": [[run.vprop, run.frequency] for run in curve],
-        "drift": drift_rows + unit_drift_rows(corner, drift_rows, spans),
-        "power_w": at_vcm.ring_power,
+        "drift": drift_rows,
+        "power_w": held[6.0e9].ring_power,
     }
 
 

@@ -5,6 +5,7 @@ import pytest
 
 from bench import ring, vco
 from bench.ring import Codes
+from model import run
 
 
 def model_frequency(coarse, fine, integ, temp, drift_per_c):
@@ -18,7 +19,7 @@ def model(monkeypatch):
     """Stands in for ring.measure and counts the runs; drift_per_c sets the model's temperature slope."""
     state = SimpleNamespace(runs=[], drift_per_c=0.0)
 
-    def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6e9):
+    def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6e9, fitted_start=False):
         temp = corner.temp if temp is None else temp
         state.runs.append((codes, temp))
         frequency = model_frequency(codes.coarse, codes.fine, codes.integ, temp, state.drift_per_c)
@@ -31,17 +32,27 @@ def model(monkeypatch):
 CORNER = SimpleNamespace(name="tt", temp=25.0)
 
 
-def test_search_picks_the_band_nearest_each_target(model):
+def test_search_ends_on_the_band_nearest_each_target_in_frequency(model):
     spans = {}
     bands = vco.search_bands(CORNER, spans)
     for target, (coarse, fine) in bands.items():
-        fast, slow = spans[(coarse, fine)]
-        mid = fast - 32 * (fast - slow) / 63
+        mid = run.band_frequency(spans[(coarse, fine)], 32)
         for other in (fine - 1, fine + 1):
             if (coarse, other) in spans:
-                near = spans[(coarse, other)][0] - 32 * (spans[(coarse, other)][0] - spans[(coarse, other)][1]) / 63
-                assert abs(math.log(mid / target)) <= abs(math.log(near / target))
-        assert slow < target < fast
+                assert abs(mid - target) <= abs(run.band_frequency(spans[(coarse, other)], 32) - target)
+        assert spans[(coarse, fine)][1] < target < spans[(coarse, fine)][0]
+
+
+def test_search_measures_the_bands_that_the_logic_tests(model):
+    spans = {}
+    vco.search_bands(CORNER, spans)
+    measured = {codes for codes, _ in model.runs}
+    for target in vco.SEARCH_TARGETS:
+        coarse, _, tested = vco.logic_search(target, lambda code: run.band_frequency(spans[(code, 8)], 32), 3, True)
+        assert all((code, 8) in spans for code in tested)
+        _, _, tested = vco.logic_search(target, lambda code: run.band_frequency(spans[(coarse, code)], 32), 4, False)
+        assert all(Codes(coarse, code, 0) in measured and Codes(coarse, code, 63) in measured for code in tested)
+    assert len(measured) == len(model.runs)
 
 
 @pytest.mark.parametrize("slope, direction", [(-0.0004, 1), (0.0004, -1)])
