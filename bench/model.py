@@ -1,3 +1,4 @@
+import concurrent.futures
 import importlib
 import json
 import sys
@@ -19,22 +20,40 @@ def provider(module, name):
     return found
 
 
+# fdiv's duty and delay at tt repeat from one period to the next within 1e-7 of a period and 1e-4 ps, so the
+# model's divider entries are taken over two periods where the divider bench counts eight
+DIVIDER_PERIODS = 2
+
+
 def measure_blocks(corner):
-    """blocks.json of this corner from the block benches' own functions."""
-    ring = provider("vco", "ring_entries")(corner)
-    pump = provider("pump", "block_figures")(corner)
-    divider = provider("div", "block_figures")(corner)
+    """blocks.json of this corner from the block benches' own functions.
+
+    The pump, the BBPD and the dividers need nothing from the ring, so they run in a side thread while the
+    ring's entries run, and those start the noise bench's decks in a second side thread once the band search
+    has found the codes for 6.0 GHz. No more than three ngspice runs are then under way at once.
+    """
+    ring_entries = provider("vco", "ring_entries")
+    pump_figures, divider_figures = provider("pump", "block_figures"), provider("div", "block_figures")
+    ring_sources, sources = provider("noise", "ring_sources"), provider("noise", "sources")
+    loop_capacitance = provider("noise", "loop_capacitance")
+
+    def side_blocks():
+        return pump_figures(corner), divider_figures(corner, DIVIDER_PERIODS)
+
+    with concurrent.futures.ThreadPoolExecutor(1) as side:
+        others = side.submit(side_blocks)
+        ring = ring_entries(corner)
+        pump, divider = others.result()
     gain = ring.get("kvco_static_hz_per_v")
     if not isinstance(gain, dict) or not all(key in gain for key in ("coarse", "fine", "integ")):
         raise BenchError("ring entries give no codes with the static Kvco, so the noise has no operating point")
     codes = {key: gain[key] for key in ("coarse", "fine", "integ")}
-    noise = {"ring": provider("noise", "ring_sources")(corner, codes),
-             "sources": provider("noise", "sources")(corner, codes)}
+    noise = {"ring": ring_sources(corner, codes), "sources": sources(corner, codes)}
 
     # The loop's C2 is all the capacitance on vprop, which holds the ring's vtune divider and the varactor
     # gates behind it as well as the pump's own capacitor, so it is measured on the node.
     pump["pump"]["c2_cell_f"] = pump["pump"]["c2_f"]
-    pump["pump"]["c2_f"] = provider("noise", "loop_capacitance")(corner, codes)
+    pump["pump"]["c2_f"] = loop_capacitance(corner, codes)
     blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ring": ring, **pump, **divider,
               "noise": noise}
     path = corner.folder / "blocks.json"
