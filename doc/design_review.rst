@@ -177,5 +177,5 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
    * - R3-17
      - A loop job that repeats the model's whole table would run for about 35 minutes alone.
      - medium
-     - The loop bench fits its comparison model from its own preset runs and measures the comparison's pump, BBPD and divider figures beside its loop run, which now lasts 160 ns. The model bench measures only the bands that the search and the ramps visit. The loop job takes 16.8 CPU minutes at slow and 23.6 at fast (loop bench at commit 9a10f86).
+     - The loop bench fits its comparison model from its own preset runs and measures the comparison's pump, BBPD and divider figures beside its loop run, which now lasts 160 ns. The model bench measures only the bands that the search and the ramps visit. The loop job took 16.8 CPU minutes at slow and 23.6 at fast (loop bench at commit 9a10f86). It now runs its independent decks side by side and starts fast at the 1.5 ps step ceiling, and run alone it takes 15.4 minutes and 19.6 CPU minutes at fast (loop bench at commit 5b1e1bf, schematic).
      - CI wall time of the signoff run. The logic's flow (28 minutes on 2 cores, and as long again for its planted fault) runs outside it, by make flow.
