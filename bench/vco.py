@@ -324,7 +324,8 @@ def ring_entries(corner):
     chosen for 6.0 GHz at its integral count: through the divider by a step from 0.30 to 0.40 V read 20 ns
     later, along nine vprop points, and statically from the noise bench's gains deck at vcm plus and minus
     20 mV, which runs in a side thread beside the ring runs and whose results the noise entries reuse. The
-    ring's power is that of the drift table's run at those codes and the corner's temperature.
+    ring's power is that of the drift table's run at those codes and the corner's temperature where 6.0 GHz
+    is a ramp target.
     """
     spans = {}
     bands = search_bands(corner, spans)
@@ -339,6 +340,7 @@ def ring_entries(corner):
         # the curve first, so that the step starts from the divider's offsets learnt at 0.30 V
         curve = tuning_curve(corner, codes, 6.0e9, fitted_start=True)
         step = ring.step_response(corner, codes, 0.3, 0.4, STEP_DELAY, "entries_kvco_loop", guess=6.0e9)
+        at_vcm = held.get(6.0e9) or ring.measure(corner, codes, None, "entries_vcm", guess=6.0e9, fitted_start=True)
         static = found.result()["readings"]["kvco_hz_per_v"]
     carries = [{"coarse": band[0], "fine_from": band[1], "fine_to": band[1] + 1,
                 "step_codes": measure.carry_step(spans[band], spans[(band[0], band[1] + 1)], TOP)}
@@ -354,7 +356,7 @@ def ring_entries(corner):
         "kvco_loop_hz_per_v": {"value": measure.loop_gain(*step), **named},
         "kvco_points": [[run.vprop, run.frequency] for run in curve],
         "drift": drift_rows,
-        "power_w": held[6.0e9].ring_power,
+        "power_w": at_vcm.ring_power,
     }
 
 

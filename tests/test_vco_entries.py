@@ -68,3 +68,13 @@ def test_static_gain_is_the_noise_benchs_and_power_the_held_run(bench):
     assert (codes, VCM, 25.0) in bench.runs
     assert entries["kvco_loop_hz_per_v"]["value"] == pytest.approx(
         (frequency(codes, 0.39, 25.0) - frequency(codes, 0.3, 25.0)) / 0.1)
+
+
+def test_power_is_run_at_vcm_where_six_gigahertz_has_no_ramp(bench, monkeypatch):
+    monkeypatch.setattr(vco, "RAMP_TARGETS", (5.0e9, 6.5e9))
+    entries = vco.ring_entries(bench.corner)
+    static = entries["kvco_static_hz_per_v"]
+    codes = Codes(static["coarse"], static["fine"], static["integ"])
+    assert bench.runs.count((codes, VCM, 25.0)) == 1
+    assert entries["power_w"] == pytest.approx(1e-4 * (1 + codes.fine))
+    assert len(set(bench.runs)) == len(bench.runs)
