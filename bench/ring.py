@@ -21,7 +21,7 @@ _runs_lock = threading.Lock()
 
 # Bias cell levels by (corner, temperature), from its own operating point. Benches that run decks in
 # threads ask for the same levels at once, so the first caller runs the deck under the lock and the
-# others wait for its levels; two callers would otherwise write the same bias_op deck.
+# others wait for its levels. Two callers would otherwise write the same bias_op deck.
 bias_points = {}
 _bias_lock = threading.Lock()
 
