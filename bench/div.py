@@ -19,7 +19,9 @@ RING_VPROP = (0.15, 0.55)
 POINTS_PER_CYCLE = 50
 # Step ceilings tried in turn; None is POINTS_PER_CYCLE alone
 COUNT_STEPS = (None, 2e-12, 1e-12)
+COLD_COUNT_STEPS = (2e-12, 1e-12)
 DELAY_STEPS = (2e-12, 1e-12)
+COLD = -40.0  # C, at and below which the count runs start at 2 ps
 WORKERS = 4  # ngspice runs at once (ANKTUNE_WORKERS), one thread each
 
 # The loop's ratio and frequency, at which the model's duty and delay are taken
@@ -40,9 +42,11 @@ def divider_run(corner, frequency, ratio, periods, name, duty=False, delay=False
     """Count errors, and if asked the duty cycles and divmod power, and fdiv's delay, of one run from reset release."""
     # Counts, duty and power take 50 points a cycle, which at tt and slow costs a third less than a 2 ps
     # ceiling for the same counts, duty within 0.01% and power within 1%. At -40 C that step loses the clock
-    # driver at the reset release, within the first nanosecond, so the run goes on at 2 ps and then 1 ps.
-    # fdiv's delay after the input edge moved 1.2 ps at tt between the two, so runs that give it keep 2 ps.
-    steps = DELAY_STEPS if delay else COUNT_STEPS
+    # driver at the reset release, within the first nanosecond; the simulator's error voids the run in the
+    # sign-off even when a smaller step then finishes it, so runs at -40 C start at 2 ps. The rest of each
+    # ladder serves a run by hand. fdiv's delay after the input edge moved 1.2 ps at tt between the two, so
+    # runs that give it keep 2 ps.
+    steps = DELAY_STEPS if delay else COLD_COUNT_STEPS if corner.temp <= COLD else COUNT_STEPS
     for limit in steps:
         step = 1 / (POINTS_PER_CYCLE * frequency)
         step = step if limit is None else min(limit, step)

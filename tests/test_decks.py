@@ -177,6 +177,13 @@ def test_div_count_run_falls_back_to_smaller_steps_after_a_lost_step(monkeypatch
     assert steps == pytest.approx([first, min(2e-12, first), 1e-12])
 
 
+def test_div_count_run_at_minus_40_c_starts_at_two_picoseconds(corner, decks):
+    cold = ngspice.Corner("fast", "ff", VDD, -40.0, 1.0, 1.0, 0.15, corner.header, corner.netlist, corner.folder)
+    with pytest.raises(Captured):
+        div.divider_run(cold, 5.0e9, 3, 8, "count")
+    assert param_lines(decks["count"])["step"] == "2e-12"
+
+
 def test_div_count_run_stops_on_any_other_error(monkeypatch, corner):
     steps = []
 
