@@ -179,3 +179,33 @@ The first whole loop (every block on transistors, locked at tt and slow) was rea
      - medium
      - The loop bench fits its comparison model from its own preset runs and measures the comparison's pump, BBPD and divider figures beside its loop run, which now lasts 160 ns. The model bench measures only the bands that the search and the ramps visit. The loop job took 16.8 CPU minutes at slow and 23.6 at fast (loop bench at commit 9a10f86). It now runs its independent decks side by side and starts fast at the 1.5 ps step ceiling, and run alone it takes 15.4 minutes and 19.6 CPU minutes at fast (loop bench at commit 5b1e1bf, schematic).
      - CI wall time of the signoff run. The logic's flow (28 minutes on 2 cores, and as long again for its planted fault) runs outside it, by make flow.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (locked on transistors at every corner, commit 39d9118) was read at a second design review with its logic, flow, benches and CI run. The cases below are those covered so far; the others stand on the pending list (key review-calibrated-loop) until their test or run exists. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-2
+     - No circuit fault moved a row of the model: the two circuit faults failed a vco bench row and a divider row, although the fine-driver slip took the model's ramp rows at slow to hundreds of picoseconds.
+     - high
+     - The fine-driver slip (tests/faults, a patched copy of the fine bank's drivers) is aimed at ramp_noise_peak, a model bench row judged at slow alone, so its fault run is the model bench at one corner. On a patched copy the model bench at slow gave ramp_noise_peak 984.9 ps against 25 ps (ramp_error 379 ps, ramp_step_error 998 ps). fine_carry_spread, the vco bench row that this slip failed before, now has no planted case of its own.
+     - The faults check of .ci/run at commit 0ce9694: ring_fine_driver caught by ramp_noise_peak (11.9 CPU-minutes), with div_undecoded_feedback and logic_missing_preload, 3 of 3.
+   * - R4-3
+     - CI's CPU could not carry the whole sign-off with the flow inside it.
+     - high
+     - Every command bench prints cpu_min and .ci/run prints its wall time and CPU. The faults rerun one-corner rows, the divider's count decks take 50 points a cycle, the model bench measures its tables at the points its search and ramps need and runs a faster Verilator model, and the loop bench runs its decks side by side and starts fast at 1.5 ps. The run fell from 51.1 minutes and 282.7 CPU-minutes (commit 1fdb1bc) to 31.4 minutes and 177.7 (commit 0ce9694), short of the 30 and 140 aimed for; the attempts and what holds the rest are in the note on CI's CPU and wall time, and the aim stays on the pending list (key ci-time).
+     - CI's printed wall time and CPU, and the CPU table of `make cpu`, in .ci/run at commit 0ce9694 on 8 cores.
+   * - R4-23
+     - The CPU target ignored how faults run: each fault reruns its row's bench at that row's corners after every other check.
+     - high
+     - The divider's fault aims at divider_count_slow (div at slow) and the model-row fault at ramp_noise_peak (model at slow), so the three faults cost 17.5 CPU-minutes, down from 45.5, and 5.6 minutes of wall time after the spec check. The target stated is the one that the landed benches allow: at most 200 CPU-minutes with the flow and its fault, the figure at which a 2-core machine still finishes inside CI's 120 minutes.
+     - CI's printed wall time and CPU, and the fault rows of the CPU table, in .ci/run at commit 0ce9694.

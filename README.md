@@ -51,7 +51,7 @@ The ring is starved by a PTAT current from the bias cell, which brings the drift
 
 The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. The loop model draws each band straight in period between its measured ends, which is the shape of the ring's own bands (the vco bench's mid-band drift rows lie within 0.07 code of it), so a carry's step is the same whichever way a ramp crosses it. In the model bench runs of commit 5b4e690 (`signoff sim signoff/anktune.toml model --corner NAME`, model with block figures from the schematic) the ramps stayed within 7.1 ps between band steps at every corner, and within 14.9 ps at a band step at slow and 7.6 ps at tt. The fast ramps cross no band step. No ramp raised lol.
 
-The loop bench runs the whole transistor deck (413 transistors in the top with the sigma-delta's divider, loop bench at tt, commit 32df4a0) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. The bench runs independent decks side by side, at most three at once, and every corner now starts at a 1.5 ps step ceiling. Run alone, the loop job takes 15.4 minutes and 19.6 CPU minutes at fast (commit 5b1e1bf) and 14.7 minutes and 18.9 CPU minutes at tt (commit 5b8d5c7), and each model job takes about 21 CPU minutes.
+The loop bench runs the whole transistor deck (413 transistors in the top with the sigma-delta's divider, loop bench at tt, commit 32df4a0) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. The bench runs independent decks side by side, at most three at once, and every corner now starts at a 1.5 ps step ceiling. Run alone, the loop job takes 15.4 minutes and 19.6 CPU minutes at fast (commit 5b1e1bf) and 14.7 minutes and 18.9 CPU minutes at tt (commit 5b8d5c7). In the sign-off run of commit 0ce9694 the loop jobs took 16.6 to 19.9 CPU minutes and the model jobs 13.0 to 13.8 (table under "CPU of a run").
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, `make flow`), routed with no violation and timed at the slow and fast libraries with a 5% derate. The flow takes 28 minutes on 2 cores and its planted fault as long again, which would take the CI run past its 45 minutes, so it runs outside CI and its rows stand on the pending list with the figures of its last run. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 
@@ -71,7 +71,7 @@ The same loop with a behavioural oscillator and behavioural dividers, fitted to 
 
     make loop-behavioural
 
-The loop model and the noise budget at the slow corner, with the block runs they need (about 20 CPU minutes), and the logic bench around the model:
+The loop model and the noise budget at the slow corner, with the block runs they need (about 13 CPU minutes), and the logic bench around the model:
 
     make model
     make logic
@@ -87,6 +87,12 @@ The pump bench over 64 mismatch seeds in place of CI's 8, with each seed's pump 
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
     make test
+
+### CPU of a run
+
+Every command bench prints its own CPU as the figure `cpu_min`: the user and system minutes of the bench and of every simulator it ran. In a sign-off run it is the last figure in build/signoff/anktune/spec/BENCH/CORNER/command.log, and a fault's own run writes it under build/signoff/anktune/faults/. Each deck, Verilator build and model run also appends a line (run, CPU seconds, wall seconds) to cpu.csv in its corner's folder. `make cpu`, which `make test` runs after the sign-off, prints the table of every bench and fault run from those logs, and .ci/run prints the whole run's wall time and CPU (user plus system) as its last lines.
+
+`.ci/run` in a clean clone of commit 0ce9694 with an empty HOME took 31.4 minutes on 8 cores and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for. The loop bench held 54 of them (17 to 20 a corner, and its fast corner most of the spec check's 24 minutes of wall time), the model bench 40, the div, pump and vco benches 18 to 23 each, and the three faults 17.5. The three cuts that brought it from 51.1 minutes and 282.7 CPU-minutes, and what holds the rest, are in the note on CI's CPU and wall time. That run voided the divider's rows at fast, where the count decks lost their step at -40 C and finished at a smaller one; the count runs at -40 C now start at 2 ps.
 
 ### Running a deck by hand
 

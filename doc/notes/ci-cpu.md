@@ -24,3 +24,37 @@ Every command bench prints its own CPU as `cpu_min`, the user and system time of
 | fault logic_missing_preload | 1.30 | | | 1.3 |
 
 The unit tests took 1.6 CPU-minutes. signoff starts the bench runs in the order of the rows, so the first eight slots went to the vco, div and pump benches, and the loop's fast corner, the longest single run (27 minutes, 21 of them in its 1 ps loop run), started 9 minutes late.
+
+## After
+
+`.ci/run` in a clean clone of commit 0ce9694 with an empty HOME and the specification's folder beside it, on 8 cores, took 31.4 minutes of wall time and 177.7 CPU-minutes. The unit tests took 1.2 minutes, the spec check 24.4 minutes and the faults 5.6 minutes. Every fault was caught. The run failed at one row: at fast the divider's count decks at 50 points a cycle lost their step within the first nanosecond and finished at 2 ps, but signoff voids a run in which ngspice printed an error, so divider_count and divider_headroom had no value at fast. The count runs at -40 C now start at 2 ps (commit after 0ce9694), and the div bench at fast alone then gave every figure as before at 8.41 CPU-minutes (`signoff sim signoff/anktune.toml div --corner fast`).
+
+| Bench | tt | slow | fast | Sum (CPU-min) | Before |
+|---|---|---|---|---|---|
+| vco | 6.71 | 5.51 | 5.73 | 18.0 | 19.9 |
+| div | 7.42 | 7.02 | 8.84 | 23.3 | 31.7 |
+| pump | 7.28 | 7.33 | 7.47 | 22.1 | 24.4 |
+| pump_dc (passives crossings) | | 0.36 | 0.36 | 0.7 | 1.0 |
+| logic | 0.59 | | | 0.6 | 1.3 |
+| model | 13.83 | 13.05 | 12.95 | 39.8 | 85.9 |
+| loop | 17.64 | 16.59 | 19.94 | 54.2 | 71.1 |
+| fault div_undecoded_feedback (divider_count_slow, div at slow) | | 5.06 | | 5.1 | 24.4 |
+| fault ring_fine_driver (ramp_noise_peak, model at slow) | | 11.90 | | 11.9 | 19.8 |
+| fault logic_missing_preload | 0.55 | | | 0.6 | 1.3 |
+| All bench and fault runs | | | | 176.1 | 280.8 |
+
+The bench figures at tt were compared before and after each change by the change's own note: the model bench's tables (note on the model bench's tables), the model's speed (note on the model run's speed, bit-identical traces) and the loop's time step (note on the loop's time step). The divider's counts, duty and power at 50 points a cycle were equal to those at the 2 ps ceiling within 0.01% of duty and 1% of power at tt and slow.
+
+## Attempts
+
+| Attempt | Change | CPU-minutes of what it touched, before and after |
+|---|---|---|
+| 1 | Each circuit fault aims at a row judged at one corner: the divider's undecoded feedback at divider_count_slow (div at slow alone), the fine-driver slip at ramp_noise_peak of the model bench at slow; the divider's count decks at 50 points a cycle | faults 45.5 to 17.5; div 31.7 to 23.3 |
+| 2 | The model bench's tables at the points that the search and the ramps need, and the Verilator model about three times faster with bit-identical traces | model 85.9 to 39.8 |
+| 3 | The loop bench runs its independent decks side by side (at most three ngspice runs at once) and starts fast at the 1.5 ps ceiling; the sign-off runs half again as many bench runs as cores, so the loop's corners start in the first batch | loop 71.1 to 54.2; the whole run's wall 51.1 to 31.4 minutes |
+
+Tried and not kept: the pump's lock deck at a 2 ps ceiling moved the ripple by 1.35% and the held vprop by 1.4% at fast, beyond the bench's own accuracy check, so it keeps 1 ps.
+
+## What holds the rest
+
+The best run is the one above, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault (about 60 CPU-minutes once the netlist is lean) the run would need about 240 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes; the next cuts are the flow's own netlist and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).
