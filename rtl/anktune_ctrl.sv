@@ -232,18 +232,21 @@ module anktune_ctrl (
   // MEASUREMENT WINDOW
   // One engine serves the searches, the unit size, the averages and the lock windows. The
   // sum is of the accumulator in 6.12, so the average over 2^n cycles is the sum >> (n - 4) in 6.16.
-  logic        window_start, window_busy, window_done, window_pinned, window_stepped;
+  logic        window_start, window_busy, window_done, window_pinned, window_stepped, window_moved;
   logic [1:0]  window_length;
-  logic [12:0] window_left, window_late;
+  logic [11:0] window_left;         // 4095 cycles to go at most
+  logic [12:0] window_late;         // up to 4096 decisions
   logic [11:0] window_first, window_count;
-  logic [29:0] window_sum;
+  logic [29:0] window_sum;          // 4096 accumulator readings of 18 bits
   logic [21:0] window_average;
+  logic        window_silent;       // no fdiv edge in the whole window
   logic        window_balanced;     // late decisions within 3/8 to 5/8 of the window
   logic        window_rising;       // fewer than half late, so the accumulator rose
   logic        window_slewing;      // under 1/32 or over 31/32 late, still slewing
 
   assign window_average = (window_length == 2'd0) ? window_sum[25:4]
                         : (window_length == 2'd1) ? window_sum[27:6] : window_sum[29:8];
+  assign window_silent   = !window_moved;
   assign window_balanced = (window_length == 2'd0) ? window_late >= 13'd96 && window_late <= 13'd160
                          : (window_length == 2'd1) ? window_late >= 13'd384 && window_late <= 13'd640
                          : window_late >= 13'd1536 && window_late <= 13'd2560;
@@ -255,37 +258,40 @@ module anktune_ctrl (
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      window_busy    <= 1'b0;
-      window_done    <= 1'b0;
-      window_left    <= '0;
-      window_first   <= '0;
-      window_count   <= '0;
+      window_busy <= 1'b0;
+      window_done <= 1'b0;
+    end else begin
+      window_done <= 1'b0;
+      if (window_start)
+        window_busy <= 1'b1;
+      else if (window_busy && window_left == 12'd0) begin
+        window_busy <= 1'b0;
+        window_done <= 1'b1;
+      end
+    end
+
+  // Every field below is loaded by window_start and read only at window_done, so none has a reset.
+  // A window of 4096 cycles counts 4096 edges in lock, which is 0 in 12 bits, so a silent window is
+  // told by window_moved and not by its count.
+  always_ff @(negedge ref_clk)
+    if (window_start) begin
+      window_left    <= (window_length == 2'd0) ? 12'd255 : (window_length == 2'd1) ? 12'd1023 : 12'd4095;
+      window_first   <= count_now;
       window_late    <= '0;
       window_sum     <= '0;
       window_pinned  <= 1'b0;
       window_stepped <= 1'b0;
-    end else begin
-      window_done <= 1'b0;
-      if (window_start) begin
-        window_busy    <= 1'b1;
-        window_left    <= (window_length == 2'd0) ? 13'd255 : (window_length == 2'd1) ? 13'd1023 : 13'd4095;
-        window_first   <= count_now;
-        window_late    <= '0;
-        window_sum     <= '0;
-        window_pinned  <= 1'b0;
-        window_stepped <= 1'b0;
-      end else if (window_busy) begin
-        window_late    <= window_late + {12'd0, bb_late};
-        window_sum     <= window_sum + {12'd0, accumulator};
-        window_pinned  <= window_pinned || pinned;
-        window_stepped <= window_stepped || stepped_up || stepped_down;
-        if (window_left == 13'd0) begin
-          window_busy  <= 1'b0;
-          window_done  <= 1'b1;
-          window_count <= count_now - window_first;
-        end else
-          window_left <= window_left - 13'd1;
-      end
+      window_moved   <= 1'b0;
+    end else if (window_busy) begin
+      window_late    <= window_late + {12'd0, bb_late};
+      window_sum     <= window_sum + {12'd0, accumulator};
+      window_pinned  <= window_pinned || pinned;
+      window_stepped <= window_stepped || stepped_up || stepped_down;
+      window_moved   <= window_moved || count_now != window_first;
+      if (window_left == 12'd0)
+        window_count <= count_now - window_first;
+      else
+        window_left <= window_left - 12'd1;
     end
 
   // GAIN GEARS
@@ -301,79 +307,83 @@ module anktune_ctrl (
   localparam logic [4:0] SETTLE_WINDOWS = 5'd31;   // 64 codes of slew at 2^-4
 
   logic        gear_start, gearing, gear_done, fast_gain, settling, window_stepped_gear;
-  logic [7:0]  settle_late, settle_late_next, stage_low, stage_high;
+  logic        stage_end, settle_again, stage_loads;
+  logic [7:0]  settle_late, settle_late_next, stage_low, stage_high;   // up to 128 decisions a stage
   logic [6:0]  stage_left;
   logic [4:0]  settle_windows;
-  logic [24:0] stage_sum, stage_sum_next;
+  logic [24:0] stage_sum, stage_sum_next;                              // 128 readings of 18 bits
   logic [17:0] stage_mean;
   logic [4:0]  next_shift;
 
   assign settle_late_next = settle_late + {7'd0, bb_late};
-  assign stage_low        = 8'((9'd3 << stage_log) >> 3);
-  assign stage_high       = 8'((9'd5 << stage_log) >> 3);
+  assign stage_low        = 8'((10'd3 << stage_log) >> 3);
+  assign stage_high       = 8'((10'd5 << stage_log) >> 3);
   assign stage_sum_next   = stage_sum + {7'd0, accumulator};
   assign stage_mean       = settling ? 18'(stage_sum_next >> 5) : 18'(stage_sum_next >> stage_log);
   assign next_shift       = {1'b0, gain_shift} + ((gear_step == 3'd0) ? 5'd1 : {2'b00, gear_step});
 
+  assign stage_end    = stage_left == 7'd0;
+  assign settle_again = settling && !(settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH)
+                        && settle_windows != SETTLE_WINDOWS;
+  assign stage_loads  = !window_stepped_gear && !stepped_up && !stepped_down
+                        && (settling ? settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH
+                                     : settle_late_next >= stage_low && settle_late_next <= stage_high);
+
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      gearing             <= 1'b0;
-      gear_done           <= 1'b0;
-      gear_load           <= 1'b0;
-      gear_load_value     <= '0;
-      settling            <= 1'b0;
-      settle_late         <= '0;
-      settle_windows      <= '0;
-      stage_left          <= '0;
-      stage_sum           <= '0;
-      window_stepped_gear <= 1'b0;
-      gain_shift          <= 4'd11;
+      gearing    <= 1'b0;
+      gear_done  <= 1'b0;
+      gear_load  <= 1'b0;
+      settling   <= 1'b0;
+      gain_shift <= 4'd11;
     end else begin
       gear_done <= 1'b0;
       gear_load <= 1'b0;
       if (gear_start) begin
-        gearing             <= 1'b1;
-        settling            <= 1'b1;
-        settle_late         <= '0;
-        settle_windows      <= '0;
-        stage_left          <= 7'd31;
-        stage_sum           <= '0;
-        window_stepped_gear <= 1'b0;
-        gain_shift          <= fast_shift;
+        gearing    <= 1'b1;
+        settling   <= 1'b1;
+        gain_shift <= fast_shift;
       end else if (gearing) begin
-        stage_sum           <= stage_sum_next;
-        settle_late         <= settle_late_next;
-        window_stepped_gear <= window_stepped_gear || stepped_up || stepped_down;
-        if (stage_left != 7'd0)
-          stage_left <= stage_left - 7'd1;
-        else begin
-          stage_sum           <= '0;
-          settle_late         <= '0;
-          window_stepped_gear <= 1'b0;
-          if (settling && !(settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH)
-              && settle_windows != SETTLE_WINDOWS) begin
-            settle_windows <= settle_windows + 5'd1;
-            stage_left     <= 7'd31;
-          end else begin
-            settling   <= 1'b0;
-            stage_left <= 7'((8'd1 << stage_log) - 8'd1);
-            if (!window_stepped_gear && !stepped_up && !stepped_down
-                && (settling ? settle_late_next >= SETTLE_LOW && settle_late_next <= SETTLE_HIGH
-                             : settle_late_next >= stage_low && settle_late_next <= stage_high)) begin
-              gear_load       <= 1'b1;
-              gear_load_value <= stage_mean;
-            end
-            if (gain_shift >= tracking_used) begin
-              gearing   <= 1'b0;
-              gear_done <= 1'b1;
-            end else
-              gain_shift <= (next_shift > {1'b0, tracking_used}) ? tracking_used : next_shift[3:0];
-          end
+        if (stage_end && !settle_again) begin
+          settling  <= 1'b0;
+          gear_load <= stage_loads;
+          if (gain_shift >= tracking_used) begin
+            gearing   <= 1'b0;
+            gear_done <= 1'b1;
+          end else
+            gain_shift <= (next_shift > {1'b0, tracking_used}) ? tracking_used : next_shift[3:0];
         end
       end else if (fast_gain)
         gain_shift <= fast_shift;
       else
         gain_shift <= tracking_used;
+    end
+
+  // STAGE SUMS
+  always_ff @(negedge ref_clk)
+    if (gear_start) begin
+      settle_late         <= '0;
+      settle_windows      <= '0;
+      stage_left          <= 7'd31;
+      stage_sum           <= '0;
+      window_stepped_gear <= 1'b0;
+    end else if (gearing) begin
+      stage_sum           <= stage_sum_next;
+      settle_late         <= settle_late_next;
+      window_stepped_gear <= window_stepped_gear || stepped_up || stepped_down;
+      if (!stage_end)
+        stage_left <= stage_left - 7'd1;
+      else begin
+        stage_sum           <= '0;
+        settle_late         <= '0;
+        window_stepped_gear <= 1'b0;
+        gear_load_value     <= stage_mean;
+        if (settle_again) begin
+          settle_windows <= settle_windows + 5'd1;
+          stage_left     <= 7'd31;
+        end else
+          stage_left <= 7'((8'd1 << stage_log) - 8'd1);
+      end
     end
 
   // TRACKING GAIN RULE
@@ -402,13 +412,82 @@ module anktune_ctrl (
         rule_shift <= rule_shift + 4'd1;
     end
 
+  // REFERENCE WATCHDOG
+  // A flop toggled on every falling ref_clk edge crosses into the dither domain through two flops,
+  // as the sigma-delta's code flag does. The dither domain counts its edges since the last toggle
+  // it saw. The ring runs at 2.5 to 11 GHz, so a reference period holds N = 2.5 to 11 dither edges,
+  // and with the synchronizer's spread the count between toggles reaches about N + 3, 14 at the
+  // top. A count past LOST_EDGES = 16 therefore means the reference has stopped.
+  // The flag then acts at the ports at once, because lock and lol are ref_clk flops that cannot
+  // change without the reference. It clears only at the fourth toggle seen after the reference
+  // returns, by which time the ref_clk domain has taken it through its own two flops.
+  // div_rst clears the count and the flag asynchronously, because the dither clock stops while the
+  // dividers are held and a count frozen there would run on after the release.
+  localparam logic [4:0] LOST_EDGES   = 5'd16;
+  localparam logic [4:0] RETURN_EDGES = 5'd3;    // toggles seen while lost, less one
+
+  logic reference_toggle, toggle_meta, toggle_sync, toggle_seen, toggle_new;
+  logic watchdog_clear_n, reference_lost, lost_meta, lost_sync;
+  logic [4:0] watchdog_count;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      reference_toggle <= 1'b0;
+    else
+      reference_toggle <= !reference_toggle;
+
+  always_ff @(posedge dither_clk or negedge rst_n)
+    if (!rst_n) begin
+      toggle_meta <= 1'b0;
+      toggle_sync <= 1'b0;
+      toggle_seen <= 1'b0;
+    end else begin
+      toggle_meta <= reference_toggle;
+      toggle_sync <= toggle_meta;
+      toggle_seen <= toggle_sync;
+    end
+
+  assign toggle_new       = toggle_sync != toggle_seen;
+  assign watchdog_clear_n = rst_n && !div_rst;
+
+  // While the flag is set the counter counts the toggles seen instead of the edges
+  always_ff @(posedge dither_clk or negedge watchdog_clear_n)
+    if (!watchdog_clear_n) begin
+      watchdog_count <= '0;
+      reference_lost <= 1'b0;
+    end else if (!reference_lost) begin
+      if (toggle_new)
+        watchdog_count <= '0;
+      else if (watchdog_count == LOST_EDGES) begin
+        watchdog_count <= '0;
+        reference_lost <= 1'b1;
+      end else
+        watchdog_count <= watchdog_count + 5'd1;
+    end else if (toggle_new) begin
+      if (watchdog_count == RETURN_EDGES) begin
+        watchdog_count <= '0;
+        reference_lost <= 1'b0;
+      end else
+        watchdog_count <= watchdog_count + 5'd1;
+    end
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      lost_meta <= 1'b0;
+      lost_sync <= 1'b0;
+    end else begin
+      lost_meta <= reference_lost;
+      lost_sync <= lost_meta;
+    end
+
   // SEQUENCER
   logic [3:0]  state, phase;
   logic [12:0] wait_left;
   logic        waited;
   logic [1:0]  fail_cause;
-  logic        cal_fail, pfd_release;
+  logic        cal_fail, pfd_release, reference_lock, reference_lol;
   logic [11:0] last_count, count_mark;
+  logic        go_idle, go_manual, go_start, stepping;
 
   // searches
   logic [3:0]  search_mask, search_code, search_test;
@@ -427,10 +506,12 @@ module anktune_ctrl (
   logic [21:0] first_average, other_average;
   logic        step_void, other_up;
   logic signed [23:0] step_difference;
-  logic signed [19:0] shift_measured;   // 6.12
-  logic signed [32:0] shift_product;
-  logic signed [39:0] product, candidate, goal, distance, best_distance;
-  logic [3:0]  best_code, trim_code;
+  logic signed [18:0] shift_measured;   // 6.12, under 64 codes either way
+  logic signed [30:0] product;          // shift_measured x unit_count, under 2^30 either way
+  logic [26:0] goal_doubled;            // twice the target in product units
+  logic [30:0] candidate;               // 11 x product under 2^27
+  logic [3:0]  trim_code;
+  logic        product_out_of_range;
 
   // lock detection and step correction
   logic [2:0]  good_windows;
@@ -454,10 +535,10 @@ module anktune_ctrl (
 
   assign step_difference = other_up ? $signed({2'b00, first_average}) - $signed({2'b00, other_average})
                                     : $signed({2'b00, other_average}) - $signed({2'b00, first_average});
-  assign shift_product = 33'(shift_measured) * $signed({21'd0, unit_count});
-  assign product       = 40'(shift_product);
-  assign goal     = $signed({14'd0, target, 10'd0});
-  assign distance = (candidate > goal) ? candidate - goal : goal - candidate;
+
+  // A product of 2^27 or more lies past twice any target, so code 0 misses by over half a step
+  assign goal_doubled         = {target, 11'd0};
+  assign product_out_of_range = product[30] || product == 31'sd0 || product[29:27] != 3'd0;
 
   assign correction_error = $signed({2'b00, window_average}) - $signed({2'b00, correction_after, 4'd0});
   assign corrected_step   = correction_up ? $signed({2'b00, correction_step}) - 18'(correction_error >>> 7)
@@ -465,15 +546,21 @@ module anktune_ctrl (
   assign step_limited     = (corrected_step < 18'sd1024) ? 16'd1024
                           : (corrected_step > 18'sd65535) ? 16'hffff : 16'(corrected_step);
 
+  // MODE CHANGES
+  // A start written from manual mode starts calibration, so the idle branch leaves it alone
+  assign go_idle   = !enable_now || (state == MANUAL && !manual_now && !start_write);
+  assign go_manual = !go_idle && manual_now && (state != MANUAL || ratio_write);
+  assign go_start  = !go_idle && !go_manual && !manual_now && (start_write || (ratio_write && !open_loop));
+  assign stepping  = !go_idle && !go_manual && !go_start;
+
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state                 <= IDLE;
       phase                 <= '0;
-      wait_left             <= '0;
       fail_cause            <= '0;
       cal_fail              <= 1'b0;
-      lock                  <= 1'b0;
-      lol                   <= 1'b0;
+      reference_lock        <= 1'b0;
+      reference_lol         <= 1'b0;
       pump_en               <= 1'b0;
       pump_cal              <= 1'b0;
       div_rst               <= 1'b1;
@@ -491,54 +578,27 @@ module anktune_ctrl (
       window_start          <= 1'b0;
       window_length         <= '0;
       sequencer_fine        <= 1'b0;
-      sequencer_fine_value  <= '0;
       sequencer_accumulator <= 1'b0;
-      sequencer_accumulator_value <= '0;
       last_count            <= '0;
-      count_mark            <= '0;
       search_mask           <= '0;
       search_code           <= '0;
       have_pass             <= 1'b0;
       have_fail             <= 1'b0;
-      pass_count            <= '0;
-      fail_count            <= '0;
-      count_fast            <= '0;
-      count_slow            <= '0;
       unit_count            <= '0;
-      remainder             <= '0;
-      quotient              <= '0;
-      division_left         <= '0;
       rule_start            <= 1'b0;
       pinned_seen           <= 1'b0;
-      first_band            <= '0;
-      other_band            <= '0;
       tries                 <= '0;
-      first_average         <= '0;
-      other_average         <= '0;
-      step_void             <= 1'b0;
-      other_up              <= 1'b0;
       shift_measured        <= '0;
-      candidate             <= '0;
-      best_distance         <= '0;
-      best_code             <= '0;
-      trim_code             <= '0;
       good_windows          <= '0;
       pulling               <= 1'b0;
       pull_late             <= 1'b0;
       correcting            <= 1'b0;
-      correction_armed      <= 1'b0;
-      correction_up         <= 1'b0;
-      correction_carry      <= '0;
-      correction_windows    <= '0;
-      correction_after      <= '0;
     end else begin
       gear_start            <= 1'b0;
       window_start          <= 1'b0;
       sequencer_fine        <= 1'b0;
       sequencer_accumulator <= 1'b0;
       rule_start            <= 1'b0;
-      if (!waited)
-        wait_left <= wait_left - 13'd1;
       if (window_done)
         last_count <= window_count;
 
@@ -556,56 +616,51 @@ module anktune_ctrl (
       if (write_carry && (open_loop || state == MANUAL || state == TRACK))
         carry_step[reg_addr[3:0]] <= reg_wdata;
       if (write_status && reg_wdata[5])
-        lol <= 1'b0;
+        reference_lol <= 1'b0;
 
-      // MODE CHANGES
-      if (!enable_now || (state == MANUAL && !manual_now)) begin
-        state       <= IDLE;
-        div_rst     <= 1'b1;
-        pump_en     <= 1'b0;
-        pump_cal    <= 1'b0;
-        pfd_release <= 1'b0;
-        track       <= 1'b0;
-        hold_band   <= 1'b0;
-        fast_gain   <= 1'b0;
-        pulling     <= 1'b0;
-        lock        <= 1'b0;
-      end else if (manual_now && (state != MANUAL || ratio_write)) begin
-        state       <= MANUAL;
-        phase       <= 4'd0;
-        wait_left   <= MANUAL_HOLD;
-        div_rst     <= 1'b1;
-        pump_en     <= 1'b0;
-        pump_cal    <= 1'b0;
-        pfd_release <= 1'b0;
-        track       <= 1'b0;
-        hold_band   <= 1'b0;
-        fast_gain   <= 1'b0;
-        pulling     <= 1'b0;
-        lock        <= 1'b0;
-      end else if (!manual_now && (start_write || (ratio_write && !open_loop))) begin
-        state                       <= RESET;
-        phase                       <= 4'd0;
-        wait_left                   <= BIAS_CYCLES;
-        div_rst                     <= 1'b1;
-        pump_en                     <= 1'b0;
-        pump_cal                    <= 1'b0;
-        pfd_release                 <= 1'b0;
-        track                       <= 1'b0;
-        hold_band                   <= 1'b0;
-        fast_gain                   <= 1'b0;
-        pulling                     <= 1'b0;
-        lock                        <= 1'b0;
-        cal_fail                    <= 1'b0;
-        fail_cause                  <= '0;
-        common_step                 <= DESIGN_STEP;
+      if (go_idle) begin
+        state          <= IDLE;
+        div_rst        <= 1'b1;
+        pump_en        <= 1'b0;
+        pump_cal       <= 1'b0;
+        pfd_release    <= 1'b0;
+        track          <= 1'b0;
+        hold_band      <= 1'b0;
+        fast_gain      <= 1'b0;
+        pulling        <= 1'b0;
+        reference_lock <= 1'b0;
+      end else if (go_manual) begin
+        state          <= MANUAL;
+        phase          <= 4'd0;
+        div_rst        <= 1'b1;
+        pump_en        <= 1'b0;
+        pump_cal       <= 1'b0;
+        pfd_release    <= 1'b0;
+        track          <= 1'b0;
+        hold_band      <= 1'b0;
+        fast_gain      <= 1'b0;
+        pulling        <= 1'b0;
+        reference_lock <= 1'b0;
+      end else if (go_start) begin
+        state                 <= RESET;
+        phase                 <= 4'd0;
+        div_rst               <= 1'b1;
+        pump_en               <= 1'b0;
+        pump_cal              <= 1'b0;
+        pfd_release           <= 1'b0;
+        track                 <= 1'b0;
+        hold_band             <= 1'b0;
+        fast_gain             <= 1'b0;
+        pulling               <= 1'b0;
+        reference_lock        <= 1'b0;
+        cal_fail              <= 1'b0;
+        fail_cause            <= '0;
+        common_step           <= DESIGN_STEP;
         for (int k = 0; k < 15; k++)
           carry_step[k] <= '0;
-        coarse                      <= 3'd4;
-        sequencer_fine              <= 1'b1;
-        sequencer_fine_value        <= 4'd8;
-        sequencer_accumulator       <= 1'b1;
-        sequencer_accumulator_value <= 18'd32 << 12;
+        coarse                <= 3'd4;
+        sequencer_fine        <= 1'b1;
+        sequencer_accumulator <= 1'b1;
       end else
         case (state)
 
@@ -619,15 +674,13 @@ module anktune_ctrl (
                 if (waited) begin
                   div_rst       <= 1'b0;
                   pump_en       <= 1'b1;
-                  count_mark    <= count_now;
-                  wait_left     <= {5'd0, pump_wait};
                   window_length <= 2'd0;
                   window_start  <= 1'b1;
                   phase         <= 4'd1;
                 end
               4'd1: begin
                 if (window_done)
-                  lol <= 1'b1;
+                  reference_lol <= 1'b1;
                 if (waited && count_now != count_mark) begin
                   pfd_release   <= 1'b1;
                   track         <= 1'b1;
@@ -645,14 +698,14 @@ module anktune_ctrl (
                 if (window_done) begin
                   good_windows <= count_good ? ((good_windows == 3'd4) ? 3'd4 : good_windows + 3'd1) : 3'd0;
                   if (count_lost) begin
-                    lock <= 1'b0;
-                    lol  <= 1'b1;
+                    reference_lock <= 1'b0;
+                    reference_lol  <= 1'b1;
                   end else if (count_good && window_balanced && good_windows >= 3'd3)
-                    lock <= 1'b1;
+                    reference_lock <= 1'b1;
                 end
                 if (pinned) begin
-                  lock <= 1'b0;
-                  lol  <= 1'b1;
+                  reference_lock <= 1'b0;
+                  reference_lol  <= 1'b1;
                 end
               end
             endcase
@@ -660,10 +713,8 @@ module anktune_ctrl (
           // BIAS AND DIVIDER START
           RESET:
             if (waited) begin
-              div_rst    <= 1'b0;
-              count_mark <= count_now;
-              wait_left  <= EDGE_TIMEOUT;
-              state      <= DIVIDER_START;
+              div_rst <= 1'b0;
+              state   <= DIVIDER_START;
             end
 
           DIVIDER_START:
@@ -688,12 +739,9 @@ module anktune_ctrl (
               4'd0: begin
                 if (state == COARSE_SEARCH)
                   coarse <= search_test[2:0];
-                else begin
-                  sequencer_fine       <= 1'b1;
-                  sequencer_fine_value <= search_test;
-                end
-                wait_left <= COUNT_SETTLE;
-                phase     <= 4'd1;
+                else
+                  sequencer_fine <= 1'b1;
+                phase <= 4'd1;
               end
               4'd1:
                 if (waited) begin
@@ -703,18 +751,15 @@ module anktune_ctrl (
                 end
               4'd2:
                 if (window_done) begin
-                  if (window_count == 12'd0) begin
+                  if (window_silent) begin
                     state      <= CAL_FAIL;
                     fail_cause <= FAIL_FDIV;
                   end else begin
                     if (search_pass) begin
                       search_code <= search_test;
                       have_pass   <= 1'b1;
-                      pass_count  <= window_count;
-                    end else begin
-                      have_fail  <= 1'b1;
-                      fail_count <= window_count;
-                    end
+                    end else
+                      have_fail <= 1'b1;
                     search_mask <= search_mask >> 1;
                     phase       <= (search_mask == 4'b0001) ? 4'd3 : 4'd0;
                   end
@@ -733,12 +778,8 @@ module anktune_ctrl (
                   have_fail   <= 1'b0;
                 end else begin
                   sequencer_fine <= 1'b1;
-                  if (have_pass && have_fail && SEARCH_COUNT - fail_count < pass_count - SEARCH_COUNT)
-                    sequencer_fine_value <= search_code + 4'd1;
-                  else
-                    sequencer_fine_value <= search_code;
-                  state <= UNIT_SIZE;
-                  phase <= 4'd0;
+                  state          <= UNIT_SIZE;
+                  phase          <= 4'd0;
                 end
             endcase
 
@@ -747,10 +788,8 @@ module anktune_ctrl (
           UNIT_SIZE:
             case (phase)
               4'd0, 4'd3: begin
-                sequencer_accumulator       <= 1'b1;
-                sequencer_accumulator_value <= (phase == 4'd0) ? 18'd0 : 18'd63 << 12;
-                wait_left                   <= COUNT_SETTLE;
-                phase                       <= phase + 4'd1;
+                sequencer_accumulator <= 1'b1;
+                phase                 <= phase + 4'd1;
               end
               4'd1, 4'd4:
                 if (waited) begin
@@ -758,21 +797,17 @@ module anktune_ctrl (
                   window_start  <= 1'b1;
                   phase         <= phase + 4'd1;
                 end
-              4'd2:
+              4'd2, 4'd5:
                 if (window_done) begin
-                  if (window_count == 12'd0) begin
+                  if (window_silent) begin
                     state      <= CAL_FAIL;
                     fail_cause <= FAIL_FDIV;
-                  end else begin
-                    count_fast <= window_count;
-                    phase      <= 4'd3;
+                  end else if (phase == 4'd2)
+                    phase <= 4'd3;
+                  else begin
+                    unit_count <= count_fast - window_count;
+                    phase      <= 4'd6;
                   end
-                end
-              4'd5:
-                if (window_done) begin
-                  count_slow <= window_count;
-                  unit_count <= count_fast - window_count;
-                  phase      <= 4'd6;
                 end
               default:
                 if (count_fast <= count_slow || (count_fast < UNIT_COUNT && fine_code == 4'd0)
@@ -782,47 +817,24 @@ module anktune_ctrl (
                 end else begin
                   state      <= PRESET;
                   phase      <= 4'd0;
-                  remainder  <= count_fast - UNIT_COUNT;
                   rule_start <= 1'b1;
-                  // The integral bank alone reaches the target only between the two counts
-                  if (count_fast <= UNIT_COUNT) begin
-                    quotient      <= '0;
-                    division_left <= '0;
-                  end else if (count_fast - UNIT_COUNT >= unit_count) begin
-                    quotient      <= 12'hfff;
-                    division_left <= '0;
-                  end else begin
-                    quotient      <= '0;
-                    division_left <= 4'd12;
-                  end
                 end
             endcase
 
-                  // ACCUMULATOR PRESET
+          // ACCUMULATOR PRESET
           // The accumulator starts at 63 (count_fast - 1024) / unit_count by restoring division.
-          PRESET: begin
-            if (division_left != 4'd0) begin
-              division_left <= division_left - 4'd1;
-              if ({remainder, 1'b0} >= {1'b0, unit_count}) begin
-                remainder <= 12'({remainder, 1'b0} - {1'b0, unit_count});
-                quotient  <= {quotient[10:0], 1'b1};
-              end else begin
-                remainder <= {remainder[10:0], 1'b0};
-                quotient  <= {quotient[10:0], 1'b0};
-              end
-            end else if (rule_done && !rule_start) begin
-              sequencer_accumulator       <= 1'b1;
-              sequencer_accumulator_value <= {quotient, 6'd0} - {6'd0, quotient};
-              pump_en                     <= 1'b1;
-              wait_left                   <= {5'd0, pump_wait};
-              state                       <= ACQUIRE;
-              phase                       <= 4'd0;
+          PRESET:
+            if (division_left == 4'd0 && rule_done && !rule_start) begin
+              sequencer_accumulator <= 1'b1;
+              pump_en               <= 1'b1;
+              state                 <= ACQUIRE;
+              phase                 <= 4'd0;
             end
-          end
 
           // ACQUISITION
           // The pump settles with the PFD held, then the loop closes at the fast gain with band
-          // stepping free. Pinned at a rail in the second half means the target is in no band.
+          // stepping free. Pinned at a rail in the second half means the target is in no band,
+          // and a count that never moved means fdiv was lost.
           ACQUIRE:
             case (phase)
               4'd0:
@@ -831,14 +843,16 @@ module anktune_ctrl (
                   track       <= 1'b1;
                   fast_gain   <= 1'b1;
                   pinned_seen <= 1'b0;
-                  wait_left   <= ACQUIRE_CYCLES;
                   phase       <= 4'd1;
                 end
               4'd1: begin
                 if (wait_left < ACQUIRE_CYCLES / 2 && pinned)
                   pinned_seen <= 1'b1;
                 if (waited) begin
-                  if (pinned_seen) begin
+                  if (count_now == count_mark) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_FDIV;
+                  end else if (pinned_seen) begin
                     state      <= CAL_FAIL;
                     fail_cause <= FAIL_BAND;
                   end else begin
@@ -872,35 +886,28 @@ module anktune_ctrl (
               end
               4'd1, 4'd3:
                 if (window_done) begin
-                  if (window_pinned || window_slewing) begin
+                  if (window_silent) begin
+                    pump_cal   <= 1'b0;
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_FDIV;
+                  end else if (window_pinned || window_slewing) begin
                     pump_cal <= 1'b0;
                     if (tries != 4'd0) begin
                       state      <= CAL_FAIL;
                       fail_cause <= FAIL_TRIM;
                     end else begin
-                      // toward the rail that the decisions drive the accumulator to
                       tries                 <= 4'd1;
                       sequencer_fine        <= 1'b1;
                       sequencer_accumulator <= 1'b1;
-                      if ((window_rising && fine_code != 4'd15) || fine_code == 4'd0) begin
-                        sequencer_fine_value        <= fine_code + 4'd1;
-                        sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
-                      end else begin
-                        sequencer_fine_value        <= fine_code - 4'd1;
-                        sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
-                                                       ? 18'h3ffff : accumulator + {step_down, 2'd0};
-                      end
-                      gear_start <= 1'b1;
-                      phase      <= 4'd4;
+                      gear_start            <= 1'b1;
+                      phase                 <= 4'd4;
                     end
                   end else if (phase == 4'd1) begin
-                    first_average <= window_average;
-                    first_band    <= fine_code;
-                    pump_cal      <= 1'b1;
-                    gear_start    <= 1'b1;
-                    phase         <= 4'd2;
+                    pump_cal   <= 1'b1;
+                    gear_start <= 1'b1;
+                    phase      <= 4'd2;
                   end else begin
-                    shift_measured <= 20'(($signed({2'b00, window_average}) - $signed({2'b00, first_average})) >>> 4);
+                    shift_measured <= 19'(($signed({2'b00, window_average}) - $signed({2'b00, first_average})) >>> 4);
                     pump_cal       <= 1'b0;
                     phase          <= 4'd5;
                   end
@@ -914,29 +921,32 @@ module anktune_ctrl (
               4'd4:
                 if (gear_done)
                   phase <= 4'd0;
-              4'd5: begin
-                candidate     <= (product <<< 2) + (product <<< 1);
-                best_distance <= {1'b0, {39{1'b1}}};
-                best_code     <= '0;
-                trim_code     <= '0;
-                phase         <= 4'd6;
-              end
-              4'd6: begin
-                if (distance < best_distance) begin
-                  best_distance <= distance;
-                  best_code     <= trim_code;
-                end
-                candidate <= candidate + product;
-                trim_code <= trim_code + 4'd1;
-                if (trim_code == 4'd15)
-                  phase <= 4'd7;
-              end
-              default:
-                // Beyond half a step past either end of the trim, no code meets the target
-                if (product <= 40'sd0 || (best_code == 4'd0 && (goal <<< 1) < product * 40'sd11)
-                    || (best_code == 4'd15 && (goal <<< 1) > product * 40'sd43)) begin
+
+              // The product takes one bit of unit_count a cycle, most significant first
+              4'd5:
+                if (trim_code == 4'd0)
+                  phase <= 4'd6;
+              4'd6:
+                if (product_out_of_range) begin
                   state      <= CAL_FAIL;
                   fail_cause <= FAIL_TRIM;
+                end else
+                  phase <= 4'd7;
+
+              // Code c is nearest the target while (11 + 2c) product < 2 target <= (13 + 2c) product.
+              // Below 11 product or above 43 product, half a step past either end, no code meets it.
+              4'd7:
+                if (candidate > 31'(goal_doubled)) begin
+                  state      <= CAL_FAIL;
+                  fail_cause <= FAIL_TRIM;
+                end else
+                  phase <= 4'd8;
+              default:
+                if (candidate < 31'(goal_doubled)) begin
+                  if (trim_code == 4'd15) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_TRIM;
+                  end
                 end else begin
                   state <= STEP_MEASURE;
                   phase <= 4'd0;
@@ -954,21 +964,8 @@ module anktune_ctrl (
               4'd0: begin
                 sequencer_fine        <= 1'b1;
                 sequencer_accumulator <= 1'b1;
-                if ((first_average >= 22'd32 << 16 && fine_code != 4'd15) || fine_code == 4'd0) begin
-                  other_up                    <= 1'b1;
-                  other_band                  <= fine_code + 4'd1;
-                  sequencer_fine_value        <= fine_code + 4'd1;
-                  sequencer_accumulator_value <= (first_average[21:4] > {step_up, 2'd0})
-                                                 ? first_average[21:4] - {step_up, 2'd0} : 18'd0;
-                end else begin
-                  other_up                    <= 1'b0;
-                  other_band                  <= fine_code - 4'd1;
-                  sequencer_fine_value        <= fine_code - 4'd1;
-                  sequencer_accumulator_value <= ({1'b0, first_average[21:4]} + {1'b0, step_down, 2'd0} > 19'h3ffff)
-                                                 ? 18'h3ffff : first_average[21:4] + {step_down, 2'd0};
-                end
-                gear_start <= 1'b1;
-                phase      <= 4'd1;
+                gear_start            <= 1'b1;
+                phase                 <= 4'd1;
               end
               4'd1:
                 if (gear_done) begin
@@ -978,9 +975,11 @@ module anktune_ctrl (
                 end
               4'd2:
                 if (window_done) begin
-                  other_average <= window_average;
-                  step_void     <= window_pinned;
-                  phase         <= 4'd3;
+                  if (window_silent) begin
+                    state      <= CAL_FAIL;
+                    fail_cause <= FAIL_FDIV;
+                  end else
+                    phase <= 4'd3;
                 end
               default: begin
                 // 6.16 difference rounded to the 6.10 step
@@ -988,16 +987,14 @@ module anktune_ctrl (
                   common_step <= 16'((step_difference + 24'sd32) >>> 6);
                   carry_step[other_up ? first_band : other_band] <= 16'((step_difference + 24'sd32) >>> 6);
                 end else begin
-                  sequencer_fine              <= 1'b1;
-                  sequencer_fine_value        <= first_band;
-                  sequencer_accumulator       <= 1'b1;
-                  sequencer_accumulator_value <= first_average[21:4];
-                  gear_start                  <= 1'b1;
+                  sequencer_fine        <= 1'b1;
+                  sequencer_accumulator <= 1'b1;
+                  gear_start            <= 1'b1;
                 end
                 // The new trim moves vprop through the PFD-pump offset, so it is applied only
                 // after both readings. The gear back to the tracking gain runs on into the first
                 // lock window.
-                icp          <= best_code;
+                icp          <= trim_code;
                 hold_band    <= 1'b0;
                 good_windows <= '0;
                 correcting   <= 1'b0;
@@ -1020,14 +1017,14 @@ module anktune_ctrl (
             if (window_done) begin
               good_windows <= count_good ? ((good_windows == 3'd4) ? 3'd4 : good_windows + 3'd1) : 3'd0;
               if (count_lost) begin
-                lock      <= 1'b0;
-                lol       <= 1'b1;
-                pulling   <= 1'b1;
-                pull_late <= window_count < SEARCH_COUNT;
-                fast_gain <= 1'b1;
+                reference_lock <= 1'b0;
+                reference_lol  <= 1'b1;
+                pulling        <= 1'b1;
+                pull_late      <= window_count < SEARCH_COUNT;
+                fast_gain      <= 1'b1;
               end else begin
                 if (count_good && window_balanced && good_windows >= 3'd3)
-                  lock <= 1'b1;
+                  reference_lock <= 1'b1;
                 if (pulling) begin
                   pulling    <= 1'b0;
                   fast_gain  <= 1'b0;
@@ -1036,8 +1033,8 @@ module anktune_ctrl (
               end
             end
             if (pinned) begin
-              lock <= 1'b0;
-              lol  <= 1'b1;
+              reference_lock <= 1'b0;
+              reference_lol  <= 1'b1;
             end
 
             // STORED STEP CORRECTION
@@ -1046,46 +1043,230 @@ module anktune_ctrl (
             // the same value, because the steps in integral codes move together with temperature,
             // and the carry that a ramp crosses next is nearer its neighbour's latest step than
             // the one measured at calibration.
-            if (stepped_up || stepped_down) begin
-              correcting         <= 1'b1;
-              correction_armed   <= 1'b0;
-              correction_windows <= '0;
-              correction_up      <= stepped_up;
-              correction_carry   <= stepped_up ? fine_code - 4'd1 : fine_code;
-              correction_after   <= accumulator;
-            end else if (window_done && correcting) begin
-              if (count_lost)
+            if (stepped_up || stepped_down)
+              correcting <= 1'b1;
+            else if (window_done && correcting) begin
+              if (count_lost || (correction_armed && (window_stepped || window_pinned)))
                 correcting <= 1'b0;
-              else if (!correction_armed)
-                correction_armed <= 1'b1;
-              else if (window_stepped || window_pinned)
-                correcting <= 1'b0;
-              else if (window_balanced || correction_windows == CORRECTION_WINDOWS) begin
+              else if (correction_armed && (window_balanced || correction_windows == CORRECTION_WINDOWS)) begin
                 carry_step[correction_carry] <= step_limited;
                 common_step                  <= step_limited;
-                correcting <= 1'b0;
-              end else
-                correction_windows <= correction_windows + 4'd1;
+                correcting                   <= 1'b0;
+              end
             end
           end
 
           // CALIBRATION FAILURE
           CAL_FAIL: begin
-            cal_fail    <= 1'b1;
-            lol         <= 1'b1;
-            lock        <= 1'b0;
-            pump_en     <= 1'b0;
-            pump_cal    <= 1'b0;
-            div_rst     <= 1'b1;
-            pfd_release <= 1'b0;
-            track       <= 1'b0;
-            hold_band   <= 1'b0;
-            fast_gain   <= 1'b0;
+            cal_fail       <= 1'b1;
+            reference_lol  <= 1'b1;
+            reference_lock <= 1'b0;
+            pump_en        <= 1'b0;
+            pump_cal       <= 1'b0;
+            div_rst        <= 1'b1;
+            pfd_release    <= 1'b0;
+            track          <= 1'b0;
+            hold_band      <= 1'b0;
+            fast_gain      <= 1'b0;
           end
 
           default: ;
         endcase
+
+      // A reference loss seen by the watchdog clears lock and sets the sticky lol
+      if (lost_sync) begin
+        reference_lock <= 1'b0;
+        reference_lol  <= 1'b1;
+      end
     end
+
+  // SEQUENCER DATA
+  // Every field here is loaded on the way into the step that reads it, in manual mode as in
+  // calibration, so none has a reset.
+  always_ff @(negedge ref_clk) begin
+    if (!waited)
+      wait_left <= wait_left - 13'd1;
+
+    if (go_manual)
+      wait_left <= MANUAL_HOLD;
+    else if (go_start) begin
+      wait_left                   <= BIAS_CYCLES;
+      sequencer_fine_value        <= 4'd8;
+      sequencer_accumulator_value <= 18'd32 << 12;
+    end else if (stepping)
+      case (state)
+        MANUAL:
+          if (phase == 4'd0 && waited) begin
+            count_mark <= count_now;
+            wait_left  <= {5'd0, pump_wait};
+          end
+
+        RESET:
+          if (waited) begin
+            count_mark <= count_now;
+            wait_left  <= EDGE_TIMEOUT;
+          end
+
+        COARSE_SEARCH, FINE_SEARCH:
+          case (phase)
+            4'd0: begin
+              sequencer_fine_value <= search_test;
+              wait_left            <= COUNT_SETTLE;
+            end
+            4'd2:
+              if (window_done) begin
+                if (search_pass)
+                  pass_count <= window_count;
+                else
+                  fail_count <= window_count;
+              end
+            4'd3:
+              if (state == FINE_SEARCH) begin
+                if (have_pass && have_fail && SEARCH_COUNT - fail_count < pass_count - SEARCH_COUNT)
+                  sequencer_fine_value <= search_code + 4'd1;
+                else
+                  sequencer_fine_value <= search_code;
+              end
+            default: ;
+          endcase
+
+        UNIT_SIZE:
+          case (phase)
+            4'd0, 4'd3: begin
+              sequencer_accumulator_value <= (phase == 4'd0) ? 18'd0 : 18'd63 << 12;
+              wait_left                   <= COUNT_SETTLE;
+            end
+            4'd2:
+              if (window_done)
+                count_fast <= window_count;
+            4'd5:
+              if (window_done)
+                count_slow <= window_count;
+            4'd6: begin
+              remainder <= count_fast - UNIT_COUNT;
+              // The integral bank alone reaches the target only between the two counts
+              if (count_fast <= UNIT_COUNT) begin
+                quotient      <= '0;
+                division_left <= '0;
+              end else if (count_fast - UNIT_COUNT >= unit_count) begin
+                quotient      <= 12'hfff;
+                division_left <= '0;
+              end else begin
+                quotient      <= '0;
+                division_left <= 4'd12;
+              end
+            end
+            default: ;
+          endcase
+
+        PRESET:
+          if (division_left != 4'd0) begin
+            division_left <= division_left - 4'd1;
+            if ({remainder, 1'b0} >= {1'b0, unit_count}) begin
+              remainder <= 12'({remainder, 1'b0} - {1'b0, unit_count});
+              quotient  <= {quotient[10:0], 1'b1};
+            end else begin
+              remainder <= {remainder[10:0], 1'b0};
+              quotient  <= {quotient[10:0], 1'b0};
+            end
+          end else if (rule_done && !rule_start) begin
+            sequencer_accumulator_value <= {quotient, 6'd0} - {6'd0, quotient};
+            wait_left                   <= {5'd0, pump_wait};
+          end
+
+        ACQUIRE:
+          if (phase == 4'd0 && waited) begin
+            count_mark <= count_now;
+            wait_left  <= ACQUIRE_CYCLES;
+          end
+
+        GAIN_TRIM:
+          case (phase)
+            4'd1, 4'd3:
+              if (window_done && !window_silent) begin
+                if (window_pinned || window_slewing) begin
+                  // toward the rail that the decisions drive the accumulator to
+                  if ((window_rising && fine_code != 4'd15) || fine_code == 4'd0) begin
+                    sequencer_fine_value        <= fine_code + 4'd1;
+                    sequencer_accumulator_value <= (accumulator > {step_up, 2'd0}) ? accumulator - {step_up, 2'd0} : 18'd0;
+                  end else begin
+                    sequencer_fine_value        <= fine_code - 4'd1;
+                    sequencer_accumulator_value <= ({1'b0, accumulator} + {1'b0, step_down, 2'd0} > 19'h3ffff)
+                                                   ? 18'h3ffff : accumulator + {step_down, 2'd0};
+                  end
+                end else if (phase == 4'd1) begin
+                  first_average <= window_average;
+                  first_band    <= fine_code;
+                end else begin
+                  product   <= '0;
+                  trim_code <= 4'd11;
+                end
+              end
+            4'd5: begin
+              product <= (product <<< 1) + (unit_count[trim_code] ? 31'(shift_measured) : 31'sd0);
+              if (trim_code != 4'd0)
+                trim_code <= trim_code - 4'd1;
+            end
+            4'd6:
+              candidate <= 31'({product[26:0], 3'd0}) + 31'({product[26:0], 1'd0}) + 31'(product[26:0]);
+            4'd7: begin
+              candidate <= candidate + 31'({product[26:0], 1'd0});
+              trim_code <= 4'd0;
+            end
+            4'd8:
+              if (candidate < 31'(goal_doubled) && trim_code != 4'd15) begin
+                candidate <= candidate + 31'({product[26:0], 1'd0});
+                trim_code <= trim_code + 4'd1;
+              end
+            default: ;
+          endcase
+
+        STEP_MEASURE:
+          case (phase)
+            4'd0:
+              if ((first_average >= 22'd32 << 16 && fine_code != 4'd15) || fine_code == 4'd0) begin
+                other_up                    <= 1'b1;
+                other_band                  <= fine_code + 4'd1;
+                sequencer_fine_value        <= fine_code + 4'd1;
+                sequencer_accumulator_value <= (first_average[21:4] > {step_up, 2'd0})
+                                               ? first_average[21:4] - {step_up, 2'd0} : 18'd0;
+              end else begin
+                other_up                    <= 1'b0;
+                other_band                  <= fine_code - 4'd1;
+                sequencer_fine_value        <= fine_code - 4'd1;
+                sequencer_accumulator_value <= ({1'b0, first_average[21:4]} + {1'b0, step_down, 2'd0} > 19'h3ffff)
+                                               ? 18'h3ffff : first_average[21:4] + {step_down, 2'd0};
+              end
+            4'd2:
+              if (window_done) begin
+                other_average <= window_average;
+                step_void     <= window_pinned;
+              end
+            4'd3: begin
+              sequencer_fine_value        <= first_band;
+              sequencer_accumulator_value <= first_average[21:4];
+            end
+            default: ;
+          endcase
+
+        TRACK:
+          if (stepped_up || stepped_down) begin
+            correction_armed   <= 1'b0;
+            correction_windows <= '0;
+            correction_up      <= stepped_up;
+            correction_carry   <= stepped_up ? fine_code - 4'd1 : fine_code;
+            correction_after   <= accumulator;
+          end else if (window_done && correcting && !count_lost) begin
+            if (!correction_armed)
+              correction_armed <= 1'b1;
+            else if (!window_stepped && !window_pinned && !window_balanced
+                     && correction_windows != CORRECTION_WINDOWS)
+              correction_windows <= correction_windows + 4'd1;
+          end
+
+        default: ;
+      endcase
+  end
 
   assign pfd_rst = !pfd_release;
 
@@ -1112,6 +1293,10 @@ module anktune_ctrl (
         settle_left <= settle_left - 11'd1;
       stn_settle <= settle_hold || settle_left != 11'd0;
     end
+
+  // LOCK OUTPUTS
+  assign lock = reference_lock && !reference_lost;
+  assign lol  = reference_lol || reference_lost;
 
   // REGISTER READ
   logic        carry_address;

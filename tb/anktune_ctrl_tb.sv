@@ -120,12 +120,33 @@ module anktune_ctrl_tb;
   logic [3:0] state_before = 4'd0;
   int settle_open_early = 0;
 
+  logic [3:0] failed_from = 4'd0;     // state left for cal_fail
+
   always @(posedge ref_clk) begin
     if (rst_n === 1'b1 && !stn_settle && dut.state != 4'd1 && dut.state != 4'd11 && state_before != 4'd1
         && state_before != 4'd11)
       settle_open_early++;
+    if (dut.state == 4'd12 && state_before != 4'd12)
+      failed_from <= state_before;
     state_before <= dut.state;
   end
+
+  // The watchdog's flag must never rise while the reference runs, in the searches included
+  logic reference_stopped = 1'b0;
+  int false_losses = 0;
+
+  always @(posedge dut.reference_lost)
+    if (!reference_stopped)
+      false_losses++;
+
+  // Gear loads at the end of a stage after the settling window
+  logic settling_before = 1'b0;
+  int stage_loads = 0;
+
+  always @(negedge ref_clk) settling_before <= dut.settling;
+  always @(posedge ref_clk)
+    if (dut.gear_load && !settling_before)
+      stage_loads++;
 
   initial begin
     // RESET VALUES
@@ -343,6 +364,77 @@ module anktune_ctrl_tb;
     loop.ical = DESIGN_CAL;
     write(TARGET, 16'(int'(4.0 * RESET_TARGET)));
 
+    // REFERENCE LOSS
+    // The reference stops for 100 ns in lock: lock and lol act at the ports at once, and the sticky lol
+    // is set once the reference returns.
+    write(STATUS, 16'h0020);
+    cycles(2000);
+    check(lock && !lol, "lock held and lol clear before the reference stops");
+    reference_stopped = 1'b1;
+    force ref_clk = 1'b0;
+    #50000;
+    read(STATUS);
+    check(!lock && lol && !data[4] && data[5], "a stopped reference clears lock and raises lol at the ports and in status");
+    #50000;
+    release ref_clk;
+    cycles(10);
+    reference_stopped = 1'b0;
+    read(STATUS);
+    check(!dut.reference_lost && lol && data[5] && !lock, "lol stays set once the reference returns");
+    wait_lock(5000, taken);
+    check(taken >= 0 && lol, "lock regained after the reference returns, lol sticky");
+
+    // RESTART AND RATIO CHANGE WHILE LOCKED
+    // The dither clock stops with the dividers, and the watchdog must not count across the hold
+    write(STATUS, 16'h0020);
+    write(CONTROL, ENABLE | START | control(4, 2));
+    cycles(10);
+    check(div_rst && dut.watchdog_count == 5'd0 && !dut.reference_lost, "the watchdog is cleared while the dividers are held");
+    wait_lock(12500, taken);
+    check(taken > 0 && !lol, "a restart while locked relocks without lol");
+    write(CONTROL, ENABLE | control(4, 0));
+    cycles(2);
+    check(div_rst && dut.watchdog_count == 5'd0 && !dut.reference_lost, "the watchdog is cleared at a ratio change");
+    wait_lock(12500, taken);
+    check(taken > 0 && !lol, "a ratio change while locked relocks without lol");
+    write(CONTROL, ENABLE | control(4, 2));
+    wait_lock(12500, taken);
+
+    // FDIV LOST AFTER THE SEARCH
+    // Between the unit counts, in the middle of the second, at the start of acquisition and in the trim
+    for (int stop = 0; stop < 4; stop++) begin
+      write(CONTROL, ENABLE | START | control(4, 2));
+      wait_state((stop < 2) ? 6 : (stop == 2) ? 8 : 10, 12500, taken);
+      if (stop == 0)
+        wait (dut.phase == 4'd3);
+      else
+        cycles((stop == 1) ? 1500 : 2);
+      loop.stuck = 1'b1;
+      wait_state(CAL_FAIL, 12500, taken);
+      cycles(1);
+      read(STATUS);
+      check(taken > 0 && data[9:8] == 2'd2 && failed_from == ((stop == 0) ? 4'd6 : (stop == 3) ? 4'd10 : 4'd8),
+            $sformatf("fdiv lost at stop %0d ends with no fdiv, cause %0d from state %0d", stop, data[9:8], failed_from));
+      loop.stuck = 1'b0;
+    end
+
+    // GEAR STAGES OF 128 CYCLES
+    write(TIMING, 16'((3 << 13) | (7 << 10) | 8));
+    stage_loads = 0;
+    write(CONTROL, ENABLE | START | control(4, 2));
+    wait_lock(15000, taken);
+    check(taken > 0 && stage_loads > 0, $sformatf("128-cycle stages lock and load their means (%0d loads)", stage_loads));
+    write(TIMING, 16'((3 << 13) | (6 << 10) | 8));
+
+    // START FROM MANUAL MODE
+    write(CONTROL, ENABLE | MANUAL | control(4, 2));
+    wait_state(MANUAL_STATE, 10, taken);
+    write(CONTROL, ENABLE | START | control(4, 2));
+    read(STATUS);
+    check(data[3:0] == 4'd2, $sformatf("a start written in manual mode starts calibration, state %0d", data[3:0]));
+    wait_lock(12500, taken);
+    check(taken > 0, "calibration from manual mode locks");
+
     // SETTLE SWITCH
     // A manual start from idle keeps the switch closed for 1024 cycles, then opens it
     bench_drives = 1'b1;
@@ -358,6 +450,7 @@ module anktune_ctrl_tb;
     check(taken >= 1024 && taken <= 1027, $sformatf("settle switch opens %0d cycles into the manual loop", taken));
     read(STATUS);
     check(!data[10] && data[3:0] == 4'(MANUAL_STATE), "status shows the settle switch open in manual mode");
+    check(false_losses == 0, $sformatf("the watchdog flagged %0d losses with the reference running", false_losses));
     check(settle_open_early == 0, $sformatf("settle switch open in %0d cycles of searching or calibration",
                                             settle_open_early));
 

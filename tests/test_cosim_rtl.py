@@ -33,10 +33,10 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_reset_test_fails_on_a_flop_without_reset(tmp_path):
     source = (ROOT / "rtl" / "anktune_ctrl.sv").read_text()
-    reset_line = "      lol                   <= 1'b0;\n"
+    reset_line = "      reference_lol         <= 1'b0;\n"
     assert source.count(reset_line) == 1
     broken = tmp_path / "anktune_ctrl.sv"
-    broken.write_text("// Deliberate test bug: lol has no reset value.\n" + source.replace(reset_line, ""))
+    broken.write_text("// Deliberate test bug: reference_lol has no reset value.\n" + source.replace(reset_line, ""))
     program = tmp_path / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tb" / "reset_test.sv"), str(broken),
                     str(ROOT / "rtl" / "integral_path.sv"), str(ROOT / "rtl" / "sigma_delta.sv")], check=True)
