@@ -33,8 +33,20 @@ set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
 # rst_n is released on a rising ref_clk edge. The dividers, and the dither clock behind them,
 # are held by div_rst from reset until the sequencer releases them, so fdiv and dither_clk do
 # not toggle when rst_n rises and their flops need no recovery check against ref_clk.
+# div_rst also clears the watchdog's count and flag asynchronously. It is a ref_clk flop, and
+# the dither clock restarts only after it falls, through the dividers, so its release cannot meet
+# a dither edge. Its recovery check stays under the sigma-delta crossing's ref_clk to dither_clk bound.
 set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]
 set_false_path -from [get_ports rst_n] -to [get_clocks dither_clk]
+
+# WATCHDOG
+# A ref_clk toggle flop reaches the dither domain through two flops, like the sigma-delta's code
+# flag, under the same bound. The watchdog's flag returns through two ref_clk flops, and it also
+# reaches the lock and lol ports through one gate each, because those must change while the
+# reference is stopped. Neither path has a fixed phase to ref_clk, so both are cut. The watchdog
+# also runs at the top of the band search, about 11 GHz (a dither period of 360 ps), which the
+# dither clock above (7.0 GHz) does not check.
+set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
 
 # INPUTS
 # Every input changes after a rising edge and is taken on the falling edge. bb_late is valid
