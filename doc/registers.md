@@ -11,16 +11,16 @@ The fine and integral bank outputs follow the fine code and the accumulator on t
 | Address | Field | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
 | 0 | enable | 0 | 0 | read, write | 0 holds the dividers and the PFD and turns the pump off |
-| 0 | start | 1 | 0 | write, reads 0 | 1 starts the cold start (with manual = 0), from any state |
+| 0 | start | 1 | 0 | write, reads 0 | 1 starts the cold start (with manual = 0), from any state, manual mode included |
 | 0 | manual | 2 | 0 | read, write | closed loop on the preset band, trim and accumulator, with no calibration |
 | 0 | ratio | 4:3 | 2 | read, write | M - 10; a change while the loop runs holds the dividers and restarts (see below) |
 | 0 | fast_shift | 8:5 | 4 | read, write | fast gain KI = 2^-fast_shift codes a decision, for acquisition and the start of every gear |
 | 1 | state | 3:0 | 0 | read | sequencer state, see the table below |
-| 1 | lock | 4 | 0 | read | lock flag, as on the lock output |
-| 1 | lol | 5 | 0 | read, write 1 to clear | sticky loss of lock |
+| 1 | lock | 4 | 0 | read | lock flag, as on the lock output (0 while the reference is flagged lost) |
+| 1 | lol | 5 | 0 | read, write 1 to clear | sticky loss of lock, as on the lol output (1 while the reference is flagged lost) |
 | 1 | cal_fail | 6 | 0 | read | calibration failed; cleared by the next start |
 | 1 | pinned | 7 | 0 | read | accumulator at a rail with no fine band left in that direction (or band stepping held) |
-| 1 | fail_cause | 9:8 | 0 | read | 1 target outside every band, 2 no fdiv edges, 3 trim out of range |
+| 1 | fail_cause | 9:8 | 0 | read | 1 target outside every band, 2 fdiv lost, 3 trim out of range |
 | 1 | stn_settle | 10 | 1 | read | the settle switch of the ring's vstn filter is closed, as on the stn_settle output |
 | 2 | coarse | 2:0 | 4 | read, write with the loop open | coarse legs |
 | 2 | fine | 6:3 | 8 | read, write with the loop open | fine bank |
@@ -33,7 +33,7 @@ The fine and integral bank outputs follow the fine code and the accumulator on t
 | 8 | jitter | 7:0 | 29 | read, write | estimated BBPD jitter in 1/16 ps (1.81 ps, see Reset values); 0 turns the jitter rule off |
 | 9 | pump_wait | 7:0 | 8 | read, write | reference cycles between pump_en and the PFD's release (32 ns) |
 | 9 | average | 9:8 | 0 | read, write | trim averages over 256, 1024 or 4096 cycles (0, 1, 2 or 3) |
-| 9 | stage | 12:10 | 6 | read, write | gear stage of 2^stage cycles |
+| 9 | stage | 12:10 | 6 | read, write | gear stage of 2^stage cycles (1 to 128) |
 | 9 | gear_step | 15:13 | 3 | read, write | shift added each gear stage (0 acts as 1) |
 | 10 | unit_count | 11:0 | 0 | read | fdiv edges over 1024 cycles at integral code 0 less those at code 63 |
 | 11 | shift | 15:0 | 0 | read | accumulator shift that pump_cal gave, signed 6.10 |
@@ -61,6 +61,8 @@ Addresses 13 to 15 and 31 read 0 and ignore writes.
 | 12 | cal_fail | dividers and PFD held, pump off, lol set |
 
 cal_fail, lol and the pump follow one cycle after the state field changes to 12.
+
+Calibration ends with fail_cause 2 when fdiv gives no edge within 256 cycles of the dividers' release, in a whole search, unit-size, trim or step-measurement window, or in the 128 cycles of acquisition at the fast gain. A count that stops part-way through a unit-size window is caught in acquisition.
 
 The settle switch (stn_settle) is closed in every state but manual and tracking. It opens 1024 cycles (4.1 us) after the sequencer enters either of them, and a coarse change closes it again for as long.
 
@@ -90,6 +92,20 @@ The same bench gives targets of 4521.75 at tt and 4819.75 at fast, 4% and 11% ab
 ## Jitter rule
 
 The tracking shift in use is the smallest shift s at or above tracking_shift with 2^-s x unit_count at most 0.0012 x jitter (jitter in 1/16 ps). This keeps the integral zero at or below fc/12 at half the estimated jitter and a crossover of 6.0 MHz. The rule is found again when a unit is measured and when jitter is written.
+
+## Reference loss
+
+The lock and lol flags are flops on ref_clk, so they cannot change while the reference is stopped. A watchdog on the dither clock, which runs whenever the dividers do, therefore checks the reference. A flop that toggles on every falling ref_clk edge reaches the dither domain through two flops, and a 5-bit counter counts dither edges since the last toggle seen. The ring runs at 2.5 to 11 GHz, which gives 2.5 to 11 dither edges a reference period, and the synchronizer adds up to about three, so the count stays at about 14 or below with the reference running.
+
+| Figure | Value |
+|---|---|
+| Flag set | at the 17th dither edge without a new toggle (count past 16), 6.2 ns at 11 GHz and 27 ns at 2.5 GHz |
+| Flag cleared | at the fourth toggle seen after the reference returns |
+| Forced clear | count and flag, asynchronously, while div_rst is 1 and while rst_n is 0 |
+
+While the flag is set, the lock output and status bit 4 read 0, and the lol output and status bit 5 read 1. The flag also passes two ref_clk flops, so at the third falling reference edge after the reference returns it clears the reference-domain lock and sets the sticky lol, about a reference period before the flag itself clears. Lock can then be regained by the usual windows, and lol stays set until 1 is written to it. A write of 1 to lol while the flag is still set in the ref_clk domain does not clear it.
+
+The dither clock stops while the dividers are held, so a count frozen at a restart or a ratio change would run on after the release. The clear on div_rst prevents a false lol there, and in idle, cal_fail and the dividers' hold the watchdog does not run.
 
 ## Ratio change
 

@@ -1,0 +1,14 @@
+# Logic: a stopped reference left lock set
+
+With the loop tracking, a reference that stopped left lock at 1 and lol at 0. The running count window never ended, the PFD saw only fdiv edges and vprop ran to a rail, and nothing in the logic said so.
+
+Cause: every flag of the lock detector is a flop on ref_clk, and every check runs at the end of a window counted in reference cycles. A request raised elsewhere and synchronized into ref_clk would never land either, because its two flops need the same stopped clock.
+
+Fix: a watchdog on the dither clock, the ring over 4, counts its edges since the last toggle of a ref_clk flop, seen through two flops. Past 16 edges it sets a flag that acts at the lock and lol ports and in the status read directly. The flag also passes two ref_clk flops and sets the sticky lol and clears lock once the reference returns. The threshold and the clears are given in the note "anktune registers".
+
+Two details came out of the first version:
+
+- A flag that cleared at the first toggle seen after the reference returned dropped two ref_clk edges before the ref_clk domain had cleared its lock, so the lock output went back to 1 for about 8 ns. The flag now clears at the fourth toggle seen, a reference period after the ref_clk domain has taken it.
+- The dither clock stops while the dividers are held. A count frozen there at up to N + 1 (N dither edges a reference period) ran on after the release for up to N + 3 more, past 16 at a restart in the coarse search at the fast corner. div_rst now clears the count and the flag asynchronously, since there is no dither edge to clear them on.
+
+The anktune_ctrl unit bench (`bash tb/build.sh unit`, behavioural loop, commit d965793) stops the reference for 100 ns in lock and checks the ports and the status read while it is stopped, lol after it returns and the relock. It checks that the count and the flag are 0 while div_rst holds the dividers at a restart and at a ratio change, and that the flag never rises with the reference running through every cold start of the bench. The same bench with the port gating or the div_rst clear removed fails those checks. The watchdog at the top of the band search (a dither period of about 360 ps) is not timed by the flow, whose dither clock is 570 ps.
