@@ -415,9 +415,10 @@ module anktune_ctrl (
   // REFERENCE WATCHDOG
   // A flop toggled on every falling ref_clk edge crosses into the dither domain through two flops,
   // as the sigma-delta's code flag does. The dither domain counts its edges since the last toggle
-  // it saw. The ring runs at 2.5 to 11 GHz, so a reference period holds N = 2.5 to 11 dither edges,
-  // and with the synchronizer's spread the count between toggles reaches about N + 3, 14 at the
-  // top. A count past LOST_EDGES = 16 therefore means the reference has stopped.
+  // it took. The ring runs at 2.5 to 11 GHz, so a reference period holds N = 2.5 to 11 dither edges.
+  // The count peaks at N - 1, or N where the synchronizer takes one toggle an edge late, so 11 at
+  // the top. A count past LOST_EDGES = 16 keeps 5 edges of margin there and means the reference has
+  // stopped, 20 dither edges after its last falling edge (7.3 ns at 11 GHz, 32 ns at 2.5 GHz).
   // The flag then acts at the ports at once, because lock and lol are ref_clk flops that cannot
   // change without the reference. It clears only at the fourth toggle seen after the reference
   // returns, by which time the ref_clk domain has taken it through its own two flops.

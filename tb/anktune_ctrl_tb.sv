@@ -139,6 +139,21 @@ module anktune_ctrl_tb;
     if (!reference_stopped)
       false_losses++;
 
+  // A dither clock of the bench's own, for the ends of the ring's range
+  real  bench_dither_half = 0.0;
+  logic bench_dither = 1'b0;
+  int   watchdog_peak = 0;
+
+  always
+    if (bench_dither_half > 0.0)
+      #(bench_dither_half) bench_dither = !bench_dither;
+    else
+      #1000;
+
+  always @(negedge dither_clk)
+    if (!dut.reference_lost && int'(dut.watchdog_count) > watchdog_peak)
+      watchdog_peak = int'(dut.watchdog_count);
+
   // Gear loads at the end of a stage after the settling window
   logic settling_before = 1'b0;
   int stage_loads = 0;
@@ -450,6 +465,40 @@ module anktune_ctrl_tb;
     check(taken >= 1024 && taken <= 1027, $sformatf("settle switch opens %0d cycles into the manual loop", taken));
     read(STATUS);
     check(!data[10] && data[3:0] == 4'(MANUAL_STATE), "status shows the settle switch open in manual mode");
+
+    // WATCHDOG AT THE ENDS OF THE RING'S RANGE
+    // The dither clock of an 11 GHz and a 2.5 GHz ring, in manual mode. The count peaks at N - 1, with N
+    // dither edges a reference period, and a stopped reference is flagged about 20 edges after its last
+    // falling edge, 17 after the toggle is taken. The bench sees the flag one edge late.
+    for (int k = 0; k < 2; k++) begin
+      int edges;
+      bench_dither_half = (k == 0) ? 2.0e12 / 11.0e9 : 2.0e12 / 2.5e9;
+      force dither_clk = bench_dither;
+      cycles(50);
+      watchdog_peak = 0;
+      cycles(3000);
+      $display("watchdog at %0.1f GHz: peak count %0d", (k == 0) ? 11.0 : 2.5, watchdog_peak);
+      check(watchdog_peak >= ((k == 0) ? 10 : 2) && watchdog_peak <= ((k == 0) ? 12 : 3),
+            $sformatf("watchdog count peaks at %0d", watchdog_peak));
+      reference_stopped = 1'b1;
+      @(negedge ref_clk);
+      force ref_clk = 1'b0;
+      edges = 0;
+      while (!dut.reference_lost && edges < 40) begin
+        @(posedge bench_dither);
+        edges++;
+      end
+      $display("watchdog at %0.1f GHz: flag %0d dither edges after the last reference edge", (k == 0) ? 11.0 : 2.5, edges);
+      check(edges >= 19 && edges <= 22, $sformatf("a stopped reference is flagged after %0d dither edges", edges));
+      release ref_clk;
+      cycles(10);
+      reference_stopped = 1'b0;
+      check(!dut.reference_lost && lol, "the flag clears once the reference returns and lol stays");
+      release dither_clk;
+      bench_dither_half = 0.0;
+      write(STATUS, 16'h0020);
+    end
+
     check(false_losses == 0, $sformatf("the watchdog flagged %0d losses with the reference running", false_losses));
     check(settle_open_early == 0, $sformatf("settle switch open in %0d cycles of searching or calibration",
                                             settle_open_early));
