@@ -20,4 +20,4 @@ Fix:
 
 Both columns are from `yosys -p "read_slang rtl/sigma_delta.sv rtl/integral_path.sv rtl/anktune_ctrl.sv --top anktune_ctrl; synth -flatten -top anktune_ctrl; stat"`, before at commit 0989838 and after at commit d965793, and count Yosys's generic cells, not the ASAP7 mapping. The flow was not run on the new netlist.
 
-The logic bench (model, `signoff sim signoff/anktune.toml logic --corner tt` at commit d27e981, against `bash tb/build.sh logic` at commit 0989838) gives the same bands, trim codes and shifts as before in every case, with 0 failures, 3 cal_fail cases and a worst trim error of 6.373% in both runs. The cold starts take 0.01 to 0.02 us longer. The Icarus reset test still finds no unknown output bit.
+The logic bench (model, `signoff sim signoff/anktune.toml logic --corner tt` at commit d27e981, against `bash tb/build.sh logic` at commit 0989838) gives the same bands, trim codes and shifts as before in every case, with 0 failures, 3 cal_fail cases and a worst trim error of 6.373% in both runs. The cold starts take 0.01 to 0.02 us longer. The Icarus reset test still finds no unknown output bit. The loop bench, which co-simulates the RTL through the harness's preset into manual mode on the schematic (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml loop --corner tt`, RTL of commit d965793), still locks: a phase error of 5.28 ps, no count errors and 9.30% agreement with the model, in 17.6 CPU minutes. The loop bench was not run at the other corners.
