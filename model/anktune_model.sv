@@ -548,6 +548,15 @@ module anktune_model (
   int  ratio_n;
 
   real t_ref_rise, t_ref_fall, t_input, t_pfd_ref, t_bbpd, t_reset, t_out_rise, t_out_fall;
+
+  // BENCH HOOKS
+  // A bench sets these by name. With the reference stopped its rising edges are dropped on their
+  // grid, so ref_clk stays low and the PFD and BBPD see nothing. A stopped divider reaches no new
+  // threshold and fdiv stays low after its present period. With dither_edges set the model drives
+  // dither_clk, the ring over 4, which stops low while the dividers are held.
+  bit   reference_stopped, divider_stopped, dither_edges;
+  logic dither_clk = 1'b0;
+  real  t_dither;
   longint clock_fs, woke_fs;        // time of the present event and of the last wait, in fs
   logic   woke_ref, woke_fdiv, woke_bb;
   real t_last_ref, t_last_fdiv, ref_origin;
@@ -663,7 +672,7 @@ module anktune_model (
   // follows at the same instant where the divider's delay is below the resolution of the time.
   function automatic bit moves_output(input real t, input real t_cross);
     return t == t_ref_rise || t == t_ref_fall || t == t_input || t == t_bbpd || t == t_out_rise
-           || t == t_out_fall || (t == t_cross && t + div_delay == t);
+           || t == t_out_fall || t == t_dither || (t == t_cross && t + div_delay == t);
   endfunction
 
   // pump_en low also grounds the DAC's reference, which feeds the calibration source
@@ -697,6 +706,7 @@ module anktune_model (
     if (div_rst || was_held) begin
       t_load = NEVER;
       dither_phase = 0.0;
+      dither_clk = 1'b0;
       bank_fine = int'(fine);
       bank_units = real'(accumulator) / real'(FRACTION);
     end
@@ -837,12 +847,21 @@ module anktune_model (
       if (ratio_n > 0 && band_missing)
         $fatal(1, "anktune_model: band %0d/%0d is not in the table, or has no drift row at %g C", coarse, fine,
                temperature);
-      if (ratio_n > 0) begin
+      if (ratio_n > 0 && (high_phase || !divider_stopped)) begin
         needed = (high_phase ? duty * ratio_n : real'(ratio_n)) - cycles;
         if (!crossing_after(needed, t_next))
           t_cross = now + time_to(needed);
       end
       if (t_cross < t_next) t_next = t_cross;
+
+      // dither edges: rising where dither_phase wraps at 4, falling at 2
+      t_dither = NEVER;
+      if (dither_edges && ratio_n > 0) begin
+        needed = (dither_clk ? 2.0 : 4.0) - dither_phase;
+        if (!crossing_after(needed, t_next))
+          t_dither = now + time_to(needed);
+      end
+      if (t_dither < t_next) t_next = t_dither;
 
       // The checks of every event are plain conditions, which skip the simulator's per-assertion
       // enable lookup and give the same message.
@@ -883,8 +902,16 @@ module anktune_model (
         high_phase = !high_phase;
       end
 
+      if (t_dither == t_next) begin
+        dither_clk = !dither_clk;
+        dither_phase = dither_clk ? 0.0 : 2.0;
+      end
+
       // reference
-      if (t_ref_rise == t_next) begin
+      if (t_ref_rise == t_next && reference_stopped) begin
+        ref_count++;
+        t_ref_rise = next_reference(ref_count);
+      end else if (t_ref_rise == t_next) begin
         ref_clk = 1'b1;
         base_stale = 1;
         t_last_ref = now;
@@ -917,7 +944,8 @@ module anktune_model (
 
       // BBPD: the fdiv level at the sampling instant
       if (t_bbpd == t_next) begin
-        bb_late = !fdiv;
+        if (!reference_stopped)
+          bb_late = !fdiv;
         t_bbpd = NEVER;
       end
 
@@ -948,7 +976,7 @@ module anktune_model (
       // PFD
       if (t_pfd_ref == t_next) begin
         t_pfd_ref = NEVER;
-        if (!pfd_rst) begin
+        if (!pfd_rst && !reference_stopped) begin
           up = 1'b1;
           if (dn && t_reset == NEVER)
             t_reset = now + reset_pulse;
