@@ -22,7 +22,10 @@ CASES = ([("cold", corner, ratio, ()) for corner in ("tt", "slow", "fast") for r
             ("step_low", "fast", 2, ()), ("step_high", "slow", 2, ())]
          + [("ramp", corner, 2, ()) for corner in ("tt", "slow", "fast")]
          + [(case, "tt", 2, ()) for case in ("trim_repeat", "fail_band", "fail_fdiv", "fail_trim", "lock_loss",
-                                              "registers", "ratio_change", "sign")])
+                                              "registers", "ratio_change", "sign")]
+         + [(case, "tt", 2, ()) for case in ("reference_stop", "ratio_change_locked", "restart_locked",
+                                              "carries_unequal", "start_from_manual", "stage_log_7",
+                                              "fdiv_lost_after_search")])
 
 # A hung model is a failed case; every loop of the bench itself is bounded by a count of cycles
 HANG_SECONDS = 600

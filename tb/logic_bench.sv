@@ -5,13 +5,16 @@ module logic_bench;
   timeprecision 1fs;
 
   localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, BAND = 5'd2, TRIM = 5'd3, STEP = 5'd4;
-  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, JITTER = 5'd8, TARGET = 5'd12, CARRY = 5'd16;
-  localparam logic [3:0] MANUAL_STATE = 4'd1, UNIT_SIZE = 4'd6, STEP_MEASURE = 4'd9, TRACK = 4'd11;
-  localparam logic [3:0] CAL_FAIL = 4'd12;
+  localparam logic [4:0] ACCUMULATOR = 5'd5, TRACKING = 5'd7, JITTER = 5'd8, TIMING = 5'd9, TARGET = 5'd12;
+  localparam logic [4:0] CARRY = 5'd16;
+  localparam logic [3:0] IDLE = 4'd0, MANUAL_STATE = 4'd1, RESET = 4'd2, DIVIDER_START = 4'd3, UNIT_SIZE = 4'd6;
+  localparam logic [3:0] PRESET = 4'd7, STEP_MEASURE = 4'd9, TRACK = 4'd11, CAL_FAIL = 4'd12;
+  localparam int LOCK_BIT = 4, LOL_BIT = 5;  // of STATUS
   localparam real REFERENCE = 250.0e6;
   localparam int COLD_LIMIT = 10000;        // 40 us
   localparam real STEP_TOLERANCE = 0.25;    // codes
   localparam real RAMP_RATE = 1.0e4;        // C/s
+  localparam int LOSS_EDGES = 24;           // dither edges from the last reference edge to a flagged loss
 
   // DUT AND MODEL
   logic        ref_clk, model_fdiv, fdiv, bb_late;
@@ -35,13 +38,15 @@ module logic_bench;
   assign held_dividers = div_rst || !rst_n;
   assign held_pfd      = pfd_rst || !rst_n;
 
-  // The model stands in for the dither clock and takes the codes that the logic hands to it, so
-  // the bench's fine is the logic's reference-domain code
-  logic        dither_clk = 1'b0;
+  // The model takes the codes that the logic hands to it, so the bench's fine is the logic's
+  // reference-domain code. The dither clock runs only in the cases that set model.dither_edges,
+  // where the logic's dither domain must see it, and is low elsewhere.
+  logic        dither_clk;
   logic [3:0]  fine;
   logic [17:0] accumulator;
   assign fine        = ctrl.fine_code;
   assign accumulator = ctrl.accumulator;
+  assign dither_clk  = model.dither_clk;
 
   anktune_ctrl ctrl (
     .ref_clk, .fdiv, .dither_clk, .bb_late, .rst_n,
@@ -580,6 +585,275 @@ module logic_bench;
     write_register(TRACKING, 16'd11);
   endtask
 
+  // REFERENCE LOSS
+  // With the reference stopped, no ref_clk flop can change, so the loss must reach the ports and
+  // the status read from the dither domain. The status read is combinational on reg_addr and is
+  // sampled here without ref_clk.
+  task automatic case_reference_stop();
+    int taken, caught;
+    bit held;
+    logic [15:0] data;
+    cold_start(ratio_code, COLD_LIMIT + 2500, taken);
+    if (taken < 0) begin
+      check(1'b0, "cold start before the reference stops");
+      return;
+    end
+    cycles(2000);
+    read_register(STATUS, data);
+    check(data[LOCK_BIT] && !data[LOL_BIT], "locked without lol before the reference stops");
+
+    // Stop after a falling edge, so that the detectors of the last rising edge have acted
+    @(negedge ref_clk);
+    model.reference_stopped = 1;
+    reg_addr = STATUS;
+    caught = -1;
+    held = 1;
+    for (int k = 1; k <= 200; k++) begin
+      @(posedge dither_clk);
+      #1;
+      if (caught < 0 && !lock && lol)
+        caught = k;
+      if (caught >= 0 && (lock || !lol || reg_rdata[LOCK_BIT] || !reg_rdata[LOL_BIT]))
+        held = 0;
+    end
+    data = reg_rdata;
+    $display("reference stopped for 200 dither edges: loss at edge %0d, status %h, vprop %0.3f V", caught, data,
+             model.vprop);
+    check(caught > 0 && caught <= LOSS_EDGES,
+          $sformatf("lock 0 and lol 1 at the ports within %0d dither edges of the last reference edge", LOSS_EDGES));
+    check(caught > 0 && held && !data[LOCK_BIT] && data[LOL_BIT],
+          "the ports and the status read hold lock 0 and lol 1 while the reference is stopped");
+
+    // The sticky lol comes from the flag once the reference returns
+    model.reference_stopped = 0;
+    cycles(64);
+    read_register(STATUS, data);
+    check(data[LOL_BIT] && lol, "the sticky lol stays set after the reference returns");
+    taken = -1;
+    for (int k = 0; k < 300000 && taken < 0; k++) begin
+      @(posedge ref_clk);
+      if (lock)
+        taken = k;
+    end
+    cycles(1000);
+    read_register(STATUS, data);
+    $display("summary loss flagged %0d dither edges after the reference stopped, lock regained %0d cycles after it returned",
+             caught, taken);
+    check(taken >= 0 && lock && data[LOL_BIT], "lock is regained after the reference returns and lol stays set");
+  endtask
+
+  // The watchdog's count must not run on across the dividers' reset into the next lock (R4-21).
+  // A ratio write restarts through the start-up at M = 13, the fastest ring (M = 10 from 13), and
+  // a start write restarts at the same ratio. In the model the dither clock stops within a
+  // picosecond of the falling edge that raises div_rst, so a count that was not cleared freezes
+  // near N/4 - 3 and peaks near 11 after the release at tt, below the watchdog's 16. These cases
+  // therefore guard the relock without lol, and do not on their own show that the count is cleared.
+  task automatic case_relock(input bit new_ratio);
+    int taken, other;
+    logic [15:0] data;
+    cold_start(ratio_code, COLD_LIMIT + 2500, taken);
+    if (taken < 0) begin
+      check(1'b0, "cold start before the restart");
+      return;
+    end
+    cycles(2000);
+    read_register(STATUS, data);
+    check(data[LOCK_BIT] && !data[LOL_BIT], "locked without lol before the restart");
+    other = !new_ratio ? ratio_code : (ratio_code == 3) ? 0 : 3;
+    n = 2 * (10 + other);
+    write_register(CONTROL, control_word(other, 1'b0, !new_ratio));
+    @(posedge ref_clk);
+    check(div_rst && !lock, "the write holds the dividers and clears lock");
+    taken = -1;
+    for (int k = 0; k < COLD_LIMIT + 2500 && taken < 0; k++) begin
+      @(posedge ref_clk);
+      if (lock)
+        taken = k;
+      if (ctrl.state == CAL_FAIL)
+        break;
+    end
+    cycles(1000);
+    read_register(STATUS, data);
+    $display("summary relock at M = %0d after %0.2f us, status %h", 10 + other, taken * 0.004, data);
+    check(taken > 0 && taken <= COLD_LIMIT && ratio == 2'(other), "lock again within 40 us of the write");
+    check(lock && !lol && data[LOCK_BIT] && !data[LOL_BIT], "no lol at the end of the new lock");
+  endtask
+
+  // Step of carry k at temperature t: the count in fine k whose frequency meets fine k + 1 at count 0
+  function automatic real carry_step_at(input int c, input int k, input real t);
+    real goal, low, high, middle;
+    goal = model.band_frequency(c, k + 1, 0.0) * model.drift(c, k + 1, 0.0, t);
+    low = 0.0;
+    high = 63.0;
+    repeat (50) begin
+      middle = (low + high) / 2;
+      if (model.band_frequency(c, k, middle) * model.drift(c, k, middle, t) > goal)
+        low = middle;
+      else
+        high = middle;
+    end
+    return (low + high) / 2;
+  endfunction
+
+  // Every carry half a code above or below its coarse code's mean step, alternately. The bands are
+  // rebuilt outward from fine 8, which the table measures, and each keeps its own unit in period.
+  task automatic set_unequal_carries();
+    real mean, span, shift, wanted;
+    for (int c = 0; c < 8; c++) begin
+      mean = 0.0;
+      for (int k = 0; k < 15; k++)
+        mean += model.band_step(c, k) / 15.0;
+      for (int k = 8; k < 15; k++) begin
+        wanted = mean + ((k % 2 == 0) ? 0.5 : -0.5);
+        span = 1.0 / model.band_f63[c][k] - 1.0 / model.band_f0[c][k];
+        shift = 1.0 / model.band_f0[c][k] + wanted * span / 63.0 - 1.0 / model.band_f0[c][k + 1];
+        model.band_f0[c][k + 1] = 1.0 / (1.0 / model.band_f0[c][k + 1] + shift);
+        model.band_f63[c][k + 1] = 1.0 / (1.0 / model.band_f63[c][k + 1] + shift);
+      end
+      for (int k = 7; k >= 0; k--) begin
+        wanted = mean + ((k % 2 == 0) ? 0.5 : -0.5);
+        span = 1.0 / model.band_f63[c][k] - 1.0 / model.band_f0[c][k];
+        model.band_f0[c][k] = 1.0 / (1.0 / model.band_f0[c][k + 1] - wanted * span / 63.0);
+        model.band_f63[c][k] = 1.0 / (1.0 / model.band_f0[c][k] + span);
+      end
+    end
+  endtask
+
+  task automatic read_carries(output logic [15:0] values [15]);
+    for (int k = 0; k < 15; k++)
+      read_register(5'(CARRY + 5'(k)), values[k]);
+  endtask
+
+  // One ramp leg across the carry next to the fine code, heating (down in codes) or cooling. The
+  // calibration measures the carry toward the nearer rail, which is the one a ramp meets first, so
+  // its stored step is already right. The leg therefore first writes a preload one code off the
+  // model's step, so that the correction has a known distance and sign to move.
+  task automatic carry_leg(input bit heating, input real offset);
+    int carry, step_cycle, start_fine, others;
+    real rate, truth, preload, corrected;
+    logic [15:0] earlier [15], later [15];
+    start_fine = int'(fine);
+    carry = heating ? start_fine - 1 : start_fine;
+    if (carry < 0 || carry > 14) begin
+      check(1'b0, $sformatf("a carry beside fine %0d", start_fine));
+      return;
+    end
+    truth = carry_step_at(int'(coarse), carry, temperature);
+    preload = truth + offset;
+    write_register(5'(CARRY + 5'(carry)), 16'($rtoi(preload * 1024.0 + 0.5)));
+    read_carries(earlier);
+    rate = (heating ? RAMP_RATE : -RAMP_RATE) / REFERENCE;
+    step_cycle = -1;
+    for (int k = 0; k < 2000000; k++) begin
+      @(posedge ref_clk);
+      if (temperature + rate < -40.0 || temperature + rate > 125.0)
+        break;
+      temperature = temperature + rate;
+      if (step_cycle < 0 && fine != 4'(start_fine))
+        step_cycle = k;
+      if (step_cycle >= 0 && k == step_cycle + 8000)
+        break;
+    end
+    read_carries(later);
+    truth = carry_step_at(int'(coarse), carry, temperature);
+    corrected = later[carry] / 1024.0;
+    others = 0;
+    for (int k = 0; k < 15; k++)
+      if (k != carry && later[k] != earlier[k])
+        others++;
+    $display("%s: fine %0d to %0d after %0d cycles at %0.2f C, carry %0d/%0d preload %0.3f, corrected %0.3f, model %0.3f",
+             heating ? "heating" : "cooling", start_fine, fine, step_cycle, temperature, coarse, carry, preload,
+             corrected, truth);
+    $display("summary %s across carry %0d: preload %0.3f, corrected %0.3f, model %0.3f", heating ? "heating" : "cooling",
+             carry, preload, corrected, truth);
+    check(step_cycle >= 0 && int'(fine) == (heating ? carry : carry + 1),
+          $sformatf("the %s ramp crosses carry %0d", heating ? "heating" : "cooling", carry));
+    check(lock && !lol, $sformatf("lock held through the %s band step without lol", heating ? "heating" : "cooling"));
+    check(((corrected - preload) > 0.0) == ((truth - preload) > 0.0)
+          && (corrected > truth ? corrected - truth : truth - corrected) < (offset > 0.0 ? offset : -offset),
+          $sformatf("%s: carry %0d moves toward its own step", heating ? "heating" : "cooling", carry));
+    check(others == 0, $sformatf("%s: no other carry register changes (%0d did)", heating ? "heating" : "cooling",
+                                 others));
+  endtask
+
+  // Ramps in both directions over tables whose neighbouring carries differ by a code (R4-9). The
+  // first leg heads for the nearer rail, and the second comes back across the same carry with a
+  // preload on the other side of its step.
+  task automatic case_carries_unequal();
+    int taken;
+    bit heating;
+    cold_start(ratio_code, COLD_LIMIT + 2500, taken);
+    if (taken < 0) begin
+      check(1'b0, "cold start before the ramps");
+      return;
+    end
+    cycles(1000);
+    heating = ctrl.accumulator < 18'd32 << 12;
+    carry_leg(heating, 1.0);
+    carry_leg(!heating, -1.0);
+  endtask
+
+  // SEQUENCER SLIPS
+  // A start write leaves manual mode for the calibration, not for idle (R4-11)
+  task automatic case_start_from_manual();
+    int taken;
+    bit idle_seen;
+    logic [3:0] after_write;
+    write_register(CONTROL, control_word(ratio_code, 1'b1, 1'b0));
+    wait_state(MANUAL_STATE, 10, taken);
+    check(taken >= 0, "manual mode entered");
+    cycles(500);
+    write_register(CONTROL, control_word(ratio_code, 1'b0, 1'b1));
+    after_write = ctrl.state;
+    check(after_write == RESET || after_write == DIVIDER_START,
+          $sformatf("a start write in manual mode starts the calibration (state %0d)", after_write));
+    idle_seen = 0;
+    taken = -1;
+    for (int k = 0; k < COLD_LIMIT + 2500 && taken < 0; k++) begin
+      @(posedge ref_clk);
+      idle_seen |= ctrl.state == IDLE;
+      if (lock)
+        taken = k + 2;
+      if (ctrl.state == CAL_FAIL)
+        break;
+    end
+    $display("summary state %0d after the start write, lock %0.2f us later", after_write, taken * 0.004);
+    check(taken > 0 && taken <= COLD_LIMIT && !idle_seen, "calibration from manual mode locks within 40 us");
+  endtask
+
+  // A load of the mean at the end of a gear stage; the end of the settling window loads too, and
+  // is told apart by settling being set in the cycle before
+  int  stage_loads;
+  bit  settling_before;
+  always @(posedge ref_clk) begin
+    if (ctrl.gear_load && !settling_before)
+      stage_loads++;
+    settling_before = ctrl.settling;
+  end
+
+  // Stages of 128 cycles, stage_log = 7 (R4-11)
+  task automatic case_stage_log_7();
+    int taken;
+    logic [15:0] data;
+    write_register(TIMING, 16'((3 << 13) | (7 << 10) | 8));
+    read_register(TIMING, data);
+    check(data[12:10] == 3'd7, "TIMING reads stage_log 7");
+    stage_loads = 0;
+    cold_start(ratio_code, COLD_LIMIT + 2500, taken);
+    read_register(STATUS, data);
+    $display("summary lock %0.2f us with stages of 128 cycles, %0d stage means loaded", taken * 0.004, stage_loads);
+    check(taken > 0 && taken <= COLD_LIMIT && !data[6] && !lol, "calibration completes and locks within 40 us");
+    check(stage_loads > 0, $sformatf("a stage of 128 cycles loads its mean (%0d loads)", stage_loads));
+  endtask
+
+  // The divider stops once the band search and the unit size are done
+  bit stop_after_search;
+  always @(posedge ref_clk)
+    if (stop_after_search && ctrl.state == PRESET && !model.divider_stopped) begin
+      model.divider_stopped = 1;
+      $display("%0.3f us: divider stopped", $realtime / 1.0e6);
+    end
+
   // RUN
   initial begin
     string params;
@@ -589,6 +863,7 @@ module logic_bench;
     worst_trim_error = 0.0;
     watch_error = 0;
     stuck = 0;
+    stop_after_search = 0;
     noise_en = $test$plusargs("noise");
     rst_n = 1'b0;
     reg_addr = '0;
@@ -639,6 +914,24 @@ module logic_bench;
       "registers":    case_registers();
       "ratio_change": case_ratio_change();
       "sign":         case_sign();
+      "reference_stop": begin
+        model.dither_edges = 1;
+        case_reference_stop();
+      end
+      "ratio_change_locked", "restart_locked": begin
+        model.dither_edges = 1;
+        case_relock(case_name == "ratio_change_locked");
+      end
+      "carries_unequal": begin
+        set_unequal_carries();
+        case_carries_unequal();
+      end
+      "start_from_manual": case_start_from_manual();
+      "stage_log_7":       case_stage_log_7();
+      "fdiv_lost_after_search": begin
+        stop_after_search = 1;
+        case_fail(2'd2, "fdiv lost after the band search");
+      end
       default:        $fatal(1, "logic_bench: unknown case %s", case_name);
     endcase
 

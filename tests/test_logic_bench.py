@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -58,3 +59,13 @@ def test_missing_parameter_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench, "PARAMS", tmp_path / "model_params_{corner}.txt")
     with pytest.raises(BenchError, match="does not exist"):
         logic_bench.run_case(tmp_path / "absent_binary", tmp_path, "cold", "absent", 2)
+
+
+def test_every_listed_case_is_one_the_bench_runs():
+    bench = (ROOT / "tb" / "logic_bench.sv").read_text()
+    dispatch = bench[bench.index("case (case_name)"):bench.index("endcase", bench.index("case (case_name)"))]
+    labels = set(re.findall(r'^\s*((?:"\w+"(?:,\s*)?)+):', dispatch, re.M))
+    known = {name for group in labels for name in re.findall(r'"(\w+)"', group)}
+    listed = {case for case, _, _, _ in logic_bench.CASES}
+    assert {"reference_stop", "carries_unequal", "fdiv_lost_after_search"} <= listed
+    assert listed - known == set()
