@@ -108,3 +108,5 @@ The tracking shift comes from the tracking register and the jitter rule (note "a
 The logic bench was run at commit c4cf16c, and the planted fault on a copy of it. The unit bench figures above are from the tree that joined the dither and the settle switch, where the logic bench again gave failures = 0 and cal_fail_cases = 3. All logic bench figures come from the model with the model's test parameter files (made from the landed bench figures), not from transistor runs, and the bench writes each file's trim target and jitter estimate before its case. Its stored steps agree with the model's within 0.02 code at every corner and ratio. The ramps at 10 C/ms cross a carry with a peak phase error of 1.3 to 1.8 ps after the step.
 
 The flow's constraints must treat the Gray-coded fdiv count as an asynchronous crossing into ref_clk.
+
+The bench has since grown to 39 cases with those of reference loss, the relocks, unequal carries and the sequencer's slips (note on the logic bench's control cases). At the merge of the leaner control netlist (`signoff sim signoff/anktune.toml logic --corner tt`, model) it gave failures = 0, cal_fail_cases = 4 and trim_error_pct = 6.373.
