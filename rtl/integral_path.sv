@@ -108,19 +108,28 @@ module integral_path #(
   // REGISTERS
   // The fine code and the accumulator change on the falling edge of ref_clk, half a period away
   // from the PFD and BBPD compare instant. bb_late has been valid for a nanosecond by then.
+  // The thermometer code of the integer part is decoded here, on the same edge, so the dither
+  // clock only has to pick between n and n + 1 units.
   logic code_flag;
+  logic [WIDTH-1:0] accumulator_next;
+  logic [UNITS-1:0] units;
+
+  assign accumulator_next = raise ? outcome[1].accumulator_next : outcome[0].accumulator_next;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       fine         <= 4'd8;
       accumulator  <= WIDTH'(UNITS / 2) << FRACTION_BITS;
+      units        <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
       code_flag    <= 1'b0;
       pinned       <= 1'b0;
       stepped_up   <= 1'b0;
       stepped_down <= 1'b0;
     end else begin
       fine         <= raise ? outcome[1].fine_next : outcome[0].fine_next;
-      accumulator  <= raise ? outcome[1].accumulator_next : outcome[0].accumulator_next;
+      accumulator  <= accumulator_next;
+      for (int i = 0; i < UNITS; i++)
+        units[i] <= (i < 32'(accumulator_next[WIDTH-1:FRACTION_BITS]));
       code_flag    <= !code_flag;
       pinned       <= raise ? outcome[1].pinned_next : outcome[0].pinned_next;
       stepped_up   <= raise ? outcome[1].up_next : outcome[0].up_next;
@@ -134,7 +143,8 @@ module integral_path #(
     .clock     (dither_clk),
     .rst_n     (rst_n),
     .fine      (fine),
-    .code      (accumulator),
+    .units     (units),
+    .fraction  (accumulator[FRACTION_BITS-1:0]),
     .code_flag (code_flag),
     .fine_bank (fine_bank),
     .integ     (integ)

@@ -132,10 +132,12 @@ module cosim_harness (
     dut.track                     <= 1'b1;
     dut.integral.fine             <= 4'(preset_fine);
     dut.integral.accumulator      <= 18'(preset_accumulator);
-    dut.integral.dither.held      <= 18'(preset_accumulator);
-    dut.integral.dither.fine_held <= 4'(preset_fine);
-    dut.integral.dither.fine_bank <= 4'(preset_fine);
-    dut.integral.dither.integ     <= thermometer(preset_accumulator >>> 12);
+    dut.integral.units                <= thermometer(preset_accumulator >>> 12);
+    dut.integral.dither.units_held    <= thermometer(preset_accumulator >>> 12);
+    dut.integral.dither.fraction_held <= 12'(preset_accumulator);
+    dut.integral.dither.held          <= 12'(preset_accumulator % 4096);
+    dut.integral.dither.fine_bank     <= 4'(preset_fine);
+    dut.integral.dither.integ         <= thermometer(preset_accumulator >>> 12);
     $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, dut.fine_code, units, coarse);
 
     #1;

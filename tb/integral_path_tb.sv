@@ -63,6 +63,34 @@ module integral_path_tb;
   int high_cycles, other_cycles, first_seen;
   int unit_cases[6] = '{0, 1, 31, 32, 62, 63};
 
+  // CODES THE BANKS MAY SHOW
+  // The banks take a code two to three dither periods after its falling edge, so at any dither
+  // edge they carry the code of the last falling edge or of the one before it
+  logic [3:0]  fine_seen[2];
+  logic [17:0] accumulator_seen[2];
+
+  always @(negedge ref_clk) begin
+    #1;
+    fine_seen[1] = fine_seen[0];
+    accumulator_seen[1] = accumulator_seen[0];
+    fine_seen[0] = fine;
+    accumulator_seen[0] = accumulator;
+  end
+
+  // The fine bank and the integer part belong to one code, and the integral bank shows it or one unit more
+  function automatic bit shows(input int k);
+    int units;
+    units = int'(accumulator_seen[k] >> FRACTION);
+    return fine_bank == fine_seen[k] && (integ == thermometer(units) || integ == thermometer(units + 1));
+  endfunction
+
+  int dither_edges, stray_edges, band_steps, split_steps;
+  logic [3:0] fine_before;
+  logic [63:0] integ_before;
+  longint unit_count;
+  int fraction_cases[4] = '{1, 1234, 2049, 4095};
+  localparam int MEAN_EDGES = 8192;
+
   initial begin
     // RESET
     #100 rst_n = 1'b0;
@@ -200,6 +228,67 @@ module integral_path_tb;
         check(integ == thermometer(63), "63 units between dithers");
     end
     check(high_cycles >= 15, "a full fraction at the top turns all 64 units on");
+
+    // BANKS WITHIN ONE UNIT OF THE ACCUMULATOR
+    // A fast gain climbs through two band steps, then random decisions walk the fraction about.
+    // Every dither edge must show one code of the last two reference cycles, and a band step
+    // must move the fine bank and the integral bank on the same dither edge.
+    preset(9, 40 * CODE - 3);
+    cycles(2);
+    track = 1'b1;
+    bb_late = 1'b0;
+    ki_shift = 4'd3;
+    dither_edges = 0;
+    stray_edges = 0;
+    band_steps = 0;
+    split_steps = 0;
+    fork
+      begin
+        repeat (460)
+          cycles(1);
+        ki_shift = 4'd5;
+        repeat (300) begin
+          bb_late = 1'($urandom);
+          cycles(1);
+        end
+      end
+      repeat (4800) begin
+        fine_before = fine_bank;
+        integ_before = integ;
+        @(posedge dither_clk);
+        #1;
+        dither_edges++;
+        if (!shows(0) && !shows(1))
+          stray_edges++;
+        if (fine_bank != fine_before) begin
+          band_steps++;
+          if ($countones(integ ^ integ_before) < 2)
+            split_steps++;
+        end
+      end
+    join_any
+    disable fork;
+    track = 1'b0;
+    ki_shift = 4'd4;
+    check(stray_edges == 0, $sformatf("%0d of %0d dither edges show a code other than the last two", stray_edges, dither_edges));
+    check(band_steps >= 2 && split_steps == 0,
+          $sformatf("%0d band steps, %0d with the integral bank a dither edge apart", band_steps, split_steps));
+
+    // MEAN OF THE DITHER
+    // Over 8192 dither periods the count of the dithered unit must give the fraction within 1/4096 of a unit
+    foreach (fraction_cases[k]) begin
+      preset(9, 20 * CODE + fraction_cases[k]);
+      cycles(1);
+      unit_count = 0;
+      repeat (MEAN_EDGES) begin
+        @(posedge dither_clk);
+        #1;
+        unit_count += $countones(integ) - 20;
+      end
+      check(unit_count * CODE - longint'(MEAN_EDGES) * fraction_cases[k] <= MEAN_EDGES
+            && longint'(MEAN_EDGES) * fraction_cases[k] - unit_count * CODE <= MEAN_EDGES,
+            $sformatf("fraction %0d/4096 turns the unit on %0d of %0d dither periods", fraction_cases[k], unit_count, MEAN_EDGES));
+    end
 
     // OVERFLOW WITH PRELOAD
     step_up = 16'h5200;  // 20.5 codes
