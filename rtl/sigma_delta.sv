@@ -2,7 +2,7 @@
 module sigma_delta #(
   parameter int INTEGER_BITS  = 6,
   parameter int FRACTION_BITS = 12,
-  parameter int SEGMENT_BITS  = 3
+  parameter int SEGMENT_BITS  = 2
 ) (
   input  logic                                  clock,       // ring over 4
   input  logic                                  rst_n,
@@ -40,7 +40,8 @@ module sigma_delta #(
   // DITHER
   // The residue is added in segments of SEGMENT_BITS, and each segment's carry enters the next
   // segment on the following dither edge, so no carry chain is longer than a segment. Every carry
-  // is still counted once, which keeps the mean exact.
+  // is still counted once, which keeps the mean exact, but a unit can come up to five dither
+  // periods late, after a load has moved the integer part.
   // Both possible next states are kept one edge ahead: held steps with the held fraction and
   // loaded with the incoming one. The carry that picks n or n + 1 units then comes from a flop,
   // and a load applies the new fraction on the edge that takes its codes. loaded samples the
