@@ -5,6 +5,13 @@ set reference_period 4000
 set divided_period 2000   ;# fdiv at the top of the band search, about 500 MHz
 set dither_period 570     ;# the ring over 4 at 7.0 GHz, the top of the band plan's range
 
+# The band search takes the ring to about 11 GHz at fast, a dither period near 360 ps, which this
+# period does not cover. The search holds fine 8, code 32 and fraction 0. Once the residue's
+# pending carries have drained, within six dither edges of the first load, the residue, the held
+# codes and the banks stay still. Only the flag's three flops and the load select keep running,
+# and the load then picks between equal codes. A draining step caught late would shift the
+# dither's phase by a fraction of a unit, which the search does not resolve.
+
 create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
 create_clock -name fdiv -period $divided_period [get_ports fdiv]
 create_clock -name dither_clk -period $dither_period [get_ports dither_clk]
@@ -21,10 +28,12 @@ set_max_delay -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref_clk]
 
 # SIGMA-DELTA CROSSING
-# The fine code, the accumulator and their flag leave the ref_clk domain on one falling edge.
-# The flag passes two dither flops and the codes are taken on the next dither edge, two dither
-# periods or more after they changed, so they are bounded by one dither period and their hold
-# check is dropped. Nothing returns from the dither domain but the bank outputs.
+# The fine code, the thermometer code of the integer part, the fraction and their flag leave the
+# ref_clk domain on one falling edge. The flag passes two dither flops and the codes are taken on
+# the next dither edge, two dither periods or more after they changed. The step of the incoming
+# fraction is taken one edge earlier, one dither period or more after it changed, so every path
+# is bounded by one dither period and their hold check is dropped. Nothing returns from the
+# dither domain but the bank outputs.
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks dither_clk] $dither_period
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks dither_clk]
 set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
