@@ -49,6 +49,7 @@ module sigma_delta #(
   localparam int SEGMENTS = FRACTION_BITS / SEGMENT_BITS;
   localparam int STATE    = SEGMENTS + FRACTION_BITS;   // segment carries over the residue
 
+  // One step of every segment
   function automatic logic [STATE-1:0] advance(input logic [STATE-1:0] state, input logic [FRACTION_BITS-1:0] addend);
     logic [SEGMENTS-1:0] carry_in;
     logic [SEGMENT_BITS:0] sum;
@@ -66,9 +67,9 @@ module sigma_delta #(
   logic [UNITS-1:0] units_held, low, high;
   logic carry;
 
-  assign held_step   = advance(held, fraction_held);
-  assign loaded_step = advance(loaded, fraction);
-  assign fresh_step  = advance(held, fraction);
+  assign held_step   = advance(held, fraction_held);   // next held without a load
+  assign loaded_step = advance(loaded, fraction);       // next held after a load
+  assign fresh_step  = advance(held, fraction);         // next loaded
 
   assign carry = load ? loaded[STATE-1] : held[STATE-1];
   assign low   = load ? units : units_held;
