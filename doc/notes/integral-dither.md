@@ -121,13 +121,15 @@ The loop bench at tt (`ANKTUNE_WORKERS=2 signoff sim signoff/anktune.toml loop -
 
 | Figure | tt, 0989838 | tt, 179ab92 | Limit |
 |---|---|---|---|
-| Peak phase error over the last ten cycles (ps) | L_PE | 5.18 | 10 |
-| Starting phase error (ps) | L_IE | 51.0 | at least 40 |
-| Count errors | L_CE | 0 | 0 |
-| Model against transistors, phase step (%) | L_AG | 8.45 | 20 |
-| Supply power in lock (mW) | L_PW | 1.073 | 35 |
-| Transistors in the top | L_TR | 417 | |
-| CPU of the job (min) | L_CPU | 17.4 | |
+| Peak phase error over the last ten cycles (ps) | 5.28 | 5.18 | 10 |
+| Starting phase error (ps) | 51.0 | 51.0 | at least 40 |
+| Count errors | 0 | 0 | 0 |
+| Model against transistors, phase step (%) | 9.30 | 8.45 | 20 |
+| Supply power in lock (mW) | 1.073 | 1.073 | 35 |
+| Transistors in the top | 417 | 417 | |
+| CPU of the job (min) | 16.8 | 17.4 | |
+
+The logic drives the same codes in both runs except for the dither's pattern, which the segments shift by a few dither periods. The peak phase error moved by 0.09 ps and the agreement by 0.84 points, both down. We have not run other seeds to tell that from the run's own spread.
 
 The logic bench (`signoff sim signoff/anktune.toml logic --corner tt -j 1`) gives failures = 0, cal_fail_cases = 3, trim_error_pct = 6.373 and unknown_outputs = 0 at 179ab92, the same as at 0989838. The unit bench of integral_path (`bash tb/build.sh unit`, 0eace31) gives 41 passed, 0 failed and one listed miss. Its new cases are these:
 
