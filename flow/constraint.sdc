@@ -32,8 +32,8 @@ set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref_clk]
 # ref_clk domain on one falling edge. The flag passes two dither flops and the codes are taken on
 # the next dither edge, two dither periods or more after they changed. The step of the incoming
 # fraction is taken one edge earlier, one dither period or more after it changed, so every path
-# is bounded by one dither period and their hold check is dropped. Nothing returns from the
-# dither domain but the bank outputs.
+# is bounded by one dither period and their hold check is dropped. Of the dither domain only the
+# bank outputs and the watchdog's flag leave it.
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks dither_clk] $dither_period
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks dither_clk]
 set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
@@ -54,8 +54,11 @@ set_false_path -from [get_ports rst_n] -to [get_clocks dither_clk]
 # reaches the lock and lol ports through one gate each, because those must change while the
 # reference is stopped. Neither path has a fixed phase to ref_clk, so both are cut. The watchdog
 # also runs at the top of the band search, about 11 GHz (a dither period of 360 ps), which the
-# dither clock above (7.0 GHz) does not check.
+# dither clock above (7.0 GHz) does not check, so its own paths are bounded at that period.
 set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
+set search_dither_period 360
+set_max_delay $search_dither_period -from [get_cells {toggle_sync* toggle_seen* watchdog_count* reference_lost*}] \
+  -to [get_cells {watchdog_count* reference_lost*}]
 
 # INPUTS
 # Every input changes after a rising edge and is taken on the falling edge. bb_late is valid
