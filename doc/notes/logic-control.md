@@ -89,7 +89,7 @@ Manual mode closes the loop on the band, trim, step and accumulator registers an
 
 The accumulator is unsigned 6.12 in integral codes. A late divided clock asks for a faster ring, and both the integral and the fine bank add capacitance, so every code moves down on bb_late. On overflow fine goes up by one and the step of that carry is taken off in the same cycle. On underflow fine goes down and the step of the carry below is added. With band stepping held (during the trim and step measurement) the accumulator pins at the rail instead.
 
-The dither is a first-order sigma-delta on the 12 fractional bits, in its own module (sigma_delta) on the dither clock, the ring over 4 from a second TSPC /2 cell in the top. A flag that toggles with every falling edge of ref_clk crosses through two flops, and the fine code and the accumulator are taken together on the next dither edge. The same edge sets the fine bank, the integer part and the dithered unit, so a band step meets its preload and a carry into the integer part meets the new fraction at once. While the dividers are held the dither clock stops and the banks keep their codes. The reasons and figures are in the note on the integral path's dither.
+The dither is a first-order sigma-delta on the 12 fractional bits, in its own module (sigma_delta) on the dither clock, the ring over 4 from a second TSPC /2 cell in the top. The reference domain decodes the integer part's thermometer code, and a flag that toggles with every falling edge of ref_clk crosses through two flops. The fine code, the code of n units and the fraction are taken together on the next dither edge, and the dither domain only adds the fraction to its residue in 2-bit segments and picks n or n + 1 units by the carry. The same edge sets the fine bank and the integral bank, so a band step meets its preload at once. A segment's carry can reach the unit up to five dither edges late, so a carry into the integer part may show the old fraction's unit for one dither period (a listed miss of the unit bench). While the dividers are held the dither clock stops and the banks keep their codes. The reasons and figures are in the note on the integral path's dither.
 
 The tracking shift comes from the tracking register and the jitter rule (note "anktune registers"). With the test parameters and 2.0 ps of jitter the rule gives 11, as the plan does.
 
