@@ -45,14 +45,12 @@ noise:
 logic:
 	bash tb/build.sh logic
 
-# The logic through the stock ORFS flow (about 30 minutes on 2 cores), and the picture of its routing. It runs outside
-# the signoff run, since the flow and its planted fault would take the CI run past 45 minutes.
+# The logic through the stock ORFS flow as the sign-off runs it, and the picture of its routing from that run
 flow:
-	mkdir -p build/flow
-	$(PYTHON) -m bench.flow build/flow
+	signoff sim $(CONFIG) flow --out build/flow
 
 flow-plot:
-	$(PYTHON_EXE) flow/plot.py build/flow doc/plots/flow_routed.png
+	$(PYTHON_EXE) flow/plot.py build/flow/spec/flow/tt doc/plots/flow_routed.png
 
 # Block benches at the corner crossings, outside CI, with tt beside them for reference
 crossing_tt := --corner tt

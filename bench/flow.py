@@ -90,6 +90,40 @@ def violations(route_json, final_json):
     return {name: int(value) for name, value in found.items()}
 
 
+# Flip-flops, latches and clock gates of the kit's sequential library, by cell name
+SEQUENTIAL = re.compile(r"(?:DFF|SDF|DHL|DLL|ICG)\w*_ASAP7_75t_(?:R|L|SL)")
+DECLARATIONS = {"input", "output", "inout", "wire", "assign", "supply0", "supply1", "tri"}
+INSTANCE = re.compile(r"([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)", re.S)
+
+
+def netlist_cells(path):
+    """{cell name: instance count} of the one module in a netlist that the flow wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", path.read_text(), flags=re.S)
+    body = re.fullmatch(r"\s*module\s+[A-Za-z_][\w$]*\s*\(.*?\)\s*;(.*)\bendmodule\s*", text, re.S)
+    if not body:
+        raise BenchError(f"{path}: not one whole module")
+    counts = {}
+    for statement in body[1].split(";"):
+        statement = statement.strip()
+        if not statement or statement.split()[0] in DECLARATIONS:
+            continue
+        found = INSTANCE.fullmatch(statement)
+        if not found or not found[3].lstrip().startswith("."):
+            raise BenchError(f"{path}: unread statement {' '.join(statement.split())[:80]!r}")
+        counts[found[1]] = counts.get(found[1], 0) + 1
+    if not counts:
+        raise BenchError(f"{path}: no cells")
+    return counts
+
+
+def sequential_count(cells):
+    """Instances of sequential cells among {cell name: count}."""
+    return sum(count for name, count in cells.items() if SEQUENTIAL.fullmatch(name))
+
+
 DERATE = re.compile(r"^\s*set_timing_derate\b(.*)$")
 
 
@@ -175,6 +209,9 @@ def measure(folder):
         for check, value in checks.items():
             figures[f"{check}_slack_{corner}_ns"] = value
     figures["derate_pct"] = derate_percent(results / "6_final.sdc")
+    figures["flops"] = sequential_count(netlist_cells(results / "6_final.v"))
+    if not figures["flops"]:
+        raise BenchError(f"{results / '6_final.v'}: no sequential cells")
     figures["cells"] = final["finish__design__instance__count__stdcell"]
     figures["cell_area_um2"] = final["finish__design__instance__area__stdcell"]
     figures["core_area_um2"] = final["finish__design__core__area"]

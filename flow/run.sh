@@ -15,4 +15,8 @@ done
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR=/tmp
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=2 "$@"
+# Threads of the flow's tools, every core of the machine unless ANKTUNE_FLOW_CORES gives fewer
+cores=${ANKTUNE_FLOW_CORES:-$(nproc)}
+[[ $cores =~ ^[1-9][0-9]*$ ]] || { echo "ANKTUNE_FLOW_CORES must be a whole positive count, not '$cores'" >&2; exit 1; }
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="$cores" "$@"

@@ -89,12 +89,42 @@ def test_bad_route_metrics_fail(name):
         flow.violations(CASES / name, CASES / "flow_final_metrics.json")
 
 
+# FINAL NETLIST
+
+def test_cells_and_flops_of_the_netlist():
+    cells = flow.netlist_cells(CASES / "flow_final_netlist.v")
+    assert sum(cells.values()) == 9
+    assert cells["DFFASRHQNx1_ASAP7_75t_R"] == 3
+    assert flow.sequential_count(cells) == 5
+
+
+def test_flops_are_told_from_other_cells():
+    assert flow.sequential_count({"DFFLQNx2_ASAP7_75t_SL": 2, "INVx1_ASAP7_75t_R": 7, "TIEHIx1_ASAP7_75t_R": 3}) == 2
+    assert flow.sequential_count({"INVx1_ASAP7_75t_R": 7, "DFFLQNx2_ASAP7_75t_SL": 2}) == 2
+
+
+def test_cut_netlist_fails(tmp_path):
+    text = (CASES / "flow_final_netlist.v").read_text()
+    path = tmp_path / "cut.v"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(BenchError):
+        flow.netlist_cells(path)
+
+
+@pytest.mark.parametrize("name", ["flow_final_netlist_garbled.v", "flow_final_netlist_missing.v",
+                                  "flow_route_metrics.json"])
+def test_bad_netlist_fails(name):
+    with pytest.raises(BenchError):
+        flow.netlist_cells(CASES / name)
+
+
 # WHOLE RUN FOLDER
 
 def run_folder(root, slack_case="flow_slack_slow_worst.rpt", final=None):
     for kind, name, case in (("reports", "6_corner_slack.rpt", slack_case),
                              ("logs", "5_2_route.json", "flow_route_metrics.json"),
-                             ("results", "6_final.sdc", "flow_derate_five.sdc")):
+                             ("results", "6_final.sdc", "flow_derate_five.sdc"),
+                             ("results", "6_final.v", "flow_final_netlist.v")):
         folder = root / kind / flow.DESIGN
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, folder / name)
@@ -111,6 +141,7 @@ def test_run_folder_figures(tmp_path):
     assert figures["violations"] == 11
     assert figures["derate_pct"] == pytest.approx(5.0)
     assert figures["cells"] == 15029
+    assert figures["flops"] == 5
 
 
 def test_slack_report_must_agree_with_flow_metrics(tmp_path):
@@ -121,5 +152,30 @@ def test_slack_report_must_agree_with_flow_metrics(tmp_path):
 def test_run_folder_without_sdc_fails(tmp_path):
     root = run_folder(tmp_path)
     (root / "results" / flow.DESIGN / "6_final.sdc").unlink()
+    with pytest.raises(BenchError):
+        flow.measure(root)
+
+
+def test_run_folder_without_netlist_fails(tmp_path):
+    root = run_folder(tmp_path)
+    (root / "results" / flow.DESIGN / "6_final.v").unlink()
+    with pytest.raises(BenchError):
+        flow.measure(root)
+
+
+def test_run_folder_without_flops_fails(tmp_path):
+    root = run_folder(tmp_path)
+    netlist = root / "results" / flow.DESIGN / "6_final.v"
+    netlist.write_text(netlist.read_text().replace("DFF", "XOR").replace("DHL", "XNOR"))
+    with pytest.raises(BenchError):
+        flow.measure(root)
+
+
+def test_run_folder_without_cell_count_fails(tmp_path):
+    root = run_folder(tmp_path)
+    report = root / "logs" / flow.DESIGN / "6_report.json"
+    metrics = json.loads(report.read_text())
+    del metrics["finish__design__instance__count__stdcell"]
+    report.write_text(json.dumps(metrics))
     with pytest.raises(BenchError):
         flow.measure(root)
