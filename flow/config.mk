@@ -23,9 +23,13 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.50
 
-# The flow clones the clock inverter of every negative-edge flop next to its flop, which leaves
-# about a thousand one-sink clock nets. They may stay on M2 and M3 instead of climbing to M4.
-export MIN_CLK_ROUTING_LAYER = M2
+# ROUTING
+# Global routing counts on half of each layer's tracks, where the platform's own script gives it three
+# quarters, so that fewer nets reach the detailed router crowded onto M2 and M3. With no script the
+# clock nets route on the signal layers, M2 to M7. That keeps the thousand one-sink nets from the clock
+# inverters that the flow clones beside the negative-edge flops on M2 and M3, instead of climbing to M4.
+export FASTROUTE_TCL            =
+export ROUTING_LAYER_ADJUSTMENT = 0.5
 
 # REPAIR
 # Repair stops at the worst 5% of failing endpoints and skips the last gasp, which bounds the
