@@ -417,19 +417,19 @@ module anktune_ctrl (
   // as the sigma-delta's code flag does. The dither domain counts its edges since the last toggle
   // it took. The ring runs at 2.5 to 11 GHz, so a reference period holds N = 2.5 to 11 dither edges.
   // The count peaks at N - 1, or N where the synchronizer takes one toggle an edge late, so 11 at
-  // the top. A count past LOST_EDGES = 16 keeps 5 edges of margin there and means the reference has
+  // the top. A count past 16 keeps 5 edges of margin there and means the reference has
   // stopped, 20 dither edges after its last falling edge (7.3 ns at 11 GHz, 32 ns at 2.5 GHz).
   // The flag then acts at the ports at once, because lock and lol are ref_clk flops that cannot
   // change without the reference. It clears only at the fourth toggle seen after the reference
   // returns, by which time the ref_clk domain has taken it through its own two flops.
   // div_rst clears the count and the flag asynchronously, because the dither clock stops while the
   // dividers are held and a count frozen there would run on after the release.
-  localparam logic [4:0] LOST_EDGES   = 5'd16;
-  localparam logic [4:0] RETURN_EDGES = 5'd3;    // toggles seen while lost, less one
-
+  // The count is a 9-bit Johnson code, whose 18 states each decode from two bits, so that it meets
+  // the 360 ps dither period of the band search's fastest ring at the slow library.
   logic reference_toggle, toggle_meta, toggle_sync, toggle_seen, toggle_new;
   logic watchdog_clear_n, reference_lost, lost_meta, lost_sync;
-  logic [4:0] watchdog_count;
+  logic [8:0] watchdog_count;   // Johnson code
+  logic at_lost, at_return;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n)
@@ -450,6 +450,8 @@ module anktune_ctrl (
 
   assign toggle_new       = toggle_sync != toggle_seen;
   assign watchdog_clear_n = rst_n && !div_rst;
+  assign at_lost          = watchdog_count[7] && !watchdog_count[6];   // 16 edges
+  assign at_return        = watchdog_count[2] && !watchdog_count[3];   // 3 toggles, less one
 
   // While the flag is set the counter counts the toggles seen instead of the edges
   always_ff @(posedge dither_clk or negedge watchdog_clear_n)
@@ -459,17 +461,17 @@ module anktune_ctrl (
     end else if (!reference_lost) begin
       if (toggle_new)
         watchdog_count <= '0;
-      else if (watchdog_count == LOST_EDGES) begin
+      else if (at_lost) begin
         watchdog_count <= '0;
         reference_lost <= 1'b1;
       end else
-        watchdog_count <= watchdog_count + 5'd1;
+        watchdog_count <= {watchdog_count[7:0], !watchdog_count[8]};
     end else if (toggle_new) begin
-      if (watchdog_count == RETURN_EDGES) begin
+      if (at_return) begin
         watchdog_count <= '0;
         reference_lost <= 1'b0;
       end else
-        watchdog_count <= watchdog_count + 5'd1;
+        watchdog_count <= {watchdog_count[7:0], !watchdog_count[8]};
     end
 
   always_ff @(negedge ref_clk or negedge rst_n)

@@ -150,9 +150,13 @@ module anktune_ctrl_tb;
     else
       #1000;
 
+  function automatic int johnson_count(input logic [8:0] code);
+    return code[8] ? 18 - $countones(code) : $countones(code);
+  endfunction
+
   always @(negedge dither_clk)
-    if (!dut.reference_lost && int'(dut.watchdog_count) > watchdog_peak)
-      watchdog_peak = int'(dut.watchdog_count);
+    if (!dut.reference_lost && johnson_count(dut.watchdog_count) > watchdog_peak)
+      watchdog_peak = johnson_count(dut.watchdog_count);
 
   // Gear loads at the end of a stage after the settling window
   logic settling_before = 1'b0;
@@ -404,12 +408,12 @@ module anktune_ctrl_tb;
     write(STATUS, 16'h0020);
     write(CONTROL, ENABLE | START | control(4, 2));
     cycles(10);
-    check(div_rst && dut.watchdog_count == 5'd0 && !dut.reference_lost, "the watchdog is cleared while the dividers are held");
+    check(div_rst && dut.watchdog_count == '0 && !dut.reference_lost, "the watchdog is cleared while the dividers are held");
     wait_lock(12500, taken);
     check(taken > 0 && !lol, "a restart while locked relocks without lol");
     write(CONTROL, ENABLE | control(4, 0));
     cycles(2);
-    check(div_rst && dut.watchdog_count == 5'd0 && !dut.reference_lost, "the watchdog is cleared at a ratio change");
+    check(div_rst && dut.watchdog_count == '0 && !dut.reference_lost, "the watchdog is cleared at a ratio change");
     wait_lock(12500, taken);
     check(taken > 0 && !lol, "a ratio change while locked relocks without lol");
     write(CONTROL, ENABLE | control(4, 2));
