@@ -209,3 +209,43 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - high
      - The divider's fault aims at divider_count_slow (div at slow) and the model-row fault at ramp_noise_peak (model at slow), so the three faults cost 17.5 CPU-minutes, down from 45.5, and 5.6 minutes of wall time after the spec check. The target stated is the one that the landed benches allow: at most 200 CPU-minutes with the flow and its fault, the figure at which a 2-core machine still finishes inside CI's 120 minutes.
      - CI's printed wall time and CPU, and the fault rows of the CPU table, in .ci/run at commit 0ce9694.
+   * - R4-1
+     - The logic missed its dither clock by 813 ps at slow: the sigma-delta's flag, a 12-stage ripple add and the thermometer decode lay in series inside the dither domain.
+     - high
+     - The reference domain decodes the thermometer code of n units and registers it with the fine code, the fraction and their flag on one falling edge. The dither domain adds the fraction to its residue in 2-bit segments, with each segment's carry taken on the next edge, and picks n or n + 1 units by a carry that comes from a flop. Both next states of the residue are kept an edge ahead, so the load's select sits after the adders. The banks never show more than one unit from the accumulator, and fine and integ change on the same dither edge. The watchdog's paths are bounded at the band search's 360 ps dither period.
+     - flow_slack of the flow bench in the sign-off (`signoff sim signoff/anktune.toml flow` at commit 33c446f, extracted layout, and the sign-off run of .ci/run); the integral_path unit bench (`bash tb/build.sh unit`: banks within one unit over 4,565 dither edges, band steps on one edge, the dither's mean within 1/4096 of a unit); the model bench at slow, unchanged (jitter 1.2926 ps, sigma_delta 0.0565 ps, commit 179ab92 against 0989838, model); the loop bench at tt (phase error 5.18 ps, agreement 8.45%, commit 179ab92, schematic).
+   * - R4-8
+     - A stopped reference left lock set and lol clear while vprop ran to a rail.
+     - medium
+     - A watchdog on the dither clock counts edges since the last toggle of a ref_clk flop and, past 16, sets a flag that acts at the lock and lol ports and in the status read.
+     - Logic bench case reference_stop (model) and the anktune_ctrl unit bench (`bash tb/build.sh unit`), whose checks fail with the port gating removed.
+   * - R4-9
+     - The logic bench could not see a carry-specific error, because the model's carries differed by at most 0.047 code.
+     - medium
+     - The case carries_unequal rebuilds the bands with carries alternating half a code about their mean, ramps both ways, and reads the crossed carry's register after each crossing.
+     - Logic bench case carries_unequal. A copy with the upward correction's sign reversed, and one that wrote the correction to another carry, each failed it (copies not kept).
+   * - R4-10
+     - The logic was larger than its function: every one of 1,059 flops had an asynchronous reset, and the trim multiplied in parallel.
+     - medium
+     - Registers loaded before every use lost their reset (1,059 to 632 with a reset in Yosys's generic count), the trim's product is 12 cycles of shift and add with its range check by midpoints, and the flow takes its core count from the machine. The dither repair added flops of its own, so the flow's total grew.
+     - Flow bench figures flops, cells and cpu_min (`signoff sim signoff/anktune.toml flow` at commit 33c446f, extracted layout, and the sign-off run of .ci/run); the logic bench and the Icarus reset test.
+   * - R4-11
+     - A start written from manual mode went to idle, stage_log = 7 wrapped its bounds, and fdiv lost after the search ended as a trim fault.
+     - low
+     - The start branch takes a start write in manual mode, the stage bounds are worked out in 10 bits, and an empty window at any count of the calibration ends with cause 2 (no fdiv).
+     - Logic bench cases start_from_manual, stage_log_7 and fdiv_lost_after_search, and the anktune_ctrl unit bench.
+   * - R4-20
+     - A watchdog request synchronized into ref_clk never lands while the reference is stopped.
+     - high
+     - The flag stays in the dither domain and is combined at the ports and in the status read. It passes two ref_clk flops to set the sticky lol and clear lock once the reference returns, and it clears at the fourth toggle seen, after the ref_clk domain has taken it. The SDC cuts both paths with their reasons.
+     - Logic bench case reference_stop (lock 0 and lol 1 at the ports and in the status read while stopped, sticky lol after the return) and the anktune_ctrl unit bench.
+   * - R4-21
+     - The watchdog's count could run across div_rst and raise a false lol at relock.
+     - medium
+     - div_rst clears the count and the flag asynchronously.
+     - The anktune_ctrl unit bench checks the count and flag at 0 while div_rst holds the dividers at a restart and at a ratio change, and fails with the clear removed. The logic bench cases ratio_change_locked and restart_locked relock without lol, but in the model the dither clock stops within 1 ps of div_rst, so they do not catch a missing clear.
+   * - R4-22
+     - Dropping resets by "control and readable state" would lose resets that the reset test and the loop run need.
+     - high
+     - A register keeps its reset unless every path in every mode loads it before it reaches an output, a read or a decision. rule_shift, good_windows, every readable register, the Gray count and everything on fdiv or the dither clock keep theirs.
+     - The Icarus reset test (unknown_outputs = 0) and the loop bench in manual mode at tt (locks, phase error 5.28 ps, RTL of commit d965793, schematic).
