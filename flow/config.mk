@@ -39,5 +39,10 @@ export SETUP_SLACK_MARGIN = 0
 export TNS_END_PERCENT    = 5
 export SKIP_LAST_GASP     = 1
 
+# PORTS
+# Only inputs get a buffer. The bank codes leave a dither flop for the banks within half a dither
+# period, and a port buffer would add a stage to that path.
+export BUFFER_PORTS_ARGS = -inputs
+
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

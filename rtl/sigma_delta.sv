@@ -67,6 +67,14 @@ module sigma_delta #(
   logic [UNITS-1:0] units_held, low, high;
   logic carry;
 
+  // The bank flops hold their codes inverted. The kit's flops give only an inverted output, so a
+  // flop that holds the code itself needs an inverter before the port; holding the inverse puts that
+  // inverter on the flop's input, off the half-period path to the banks.
+  logic [3:0]       fine_bank_n;
+  logic [UNITS-1:0] integ_n;
+  assign fine_bank = ~fine_bank_n;
+  assign integ     = ~integ_n;
+
   assign held_step   = advance(held, fraction_held);   // next held without a load
   assign loaded_step = advance(loaded, fraction);       // next held after a load
   assign fresh_step  = advance(held, fraction);         // next loaded
@@ -83,18 +91,18 @@ module sigma_delta #(
       units_held    <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
       held          <= '0;
       loaded        <= '0;
-      fine_bank     <= 4'd8;
-      integ         <= {{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
+      fine_bank_n   <= ~4'd8;
+      integ_n       <= ~{{(UNITS/2){1'b0}}, {(UNITS/2){1'b1}}};
     end else begin
       if (load) begin
         fraction_held <= fraction;
         units_held    <= units;
-        fine_bank     <= fine;
+        fine_bank_n   <= ~fine;
         held          <= loaded_step;
       end else
         held          <= held_step;
       loaded        <= fresh_step;
-      integ         <= carry ? high : low;
+      integ_n       <= ~(carry ? high : low);
     end
 
 endmodule

@@ -136,8 +136,8 @@ module cosim_harness (
     dut.integral.dither.units_held    <= thermometer(preset_accumulator >>> 12);
     dut.integral.dither.fraction_held <= 12'(preset_accumulator);
     dut.integral.dither.held          <= 12'(preset_accumulator % 4096);
-    dut.integral.dither.fine_bank     <= 4'(preset_fine);
-    dut.integral.dither.integ         <= thermometer(preset_accumulator >>> 12);
+    dut.integral.dither.fine_bank_n   <= ~4'(preset_fine);
+    dut.integral.dither.integ_n       <= ~thermometer(preset_accumulator >>> 12);
     $fstrobe(trace, "%0t %0d %0d %0d %0d", $time, accumulator, dut.fine_code, units, coarse);
 
     #1;
