@@ -57,7 +57,7 @@ set_false_path -from [get_ports rst_n] -to [get_clocks dither_clk]
 # dither clock above (7.0 GHz) does not check, so its own paths are bounded at that period.
 set_false_path -from [get_clocks dither_clk] -to [get_clocks ref_clk]
 set search_dither_period 360
-set_max_delay $search_dither_period -from [get_cells {toggle_sync* toggle_seen* watchdog_count* reference_lost*}] \
+set_max_delay $search_dither_period -from [get_cells {toggle_sync* toggle_seen* toggle_new* watchdog_count* reference_lost*}] \
   -to [get_cells {watchdog_count* reference_lost*}]
 
 # INPUTS

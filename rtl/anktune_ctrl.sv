@@ -418,7 +418,7 @@ module anktune_ctrl (
   // it took. The ring runs at 2.5 to 11 GHz, so a reference period holds N = 2.5 to 11 dither edges.
   // The count peaks at N - 1, or N where the synchronizer takes one toggle an edge late, so 11 at
   // the top. A count past 16 keeps 5 edges of margin there and means the reference has
-  // stopped, 20 dither edges after its last falling edge (7.3 ns at 11 GHz, 32 ns at 2.5 GHz).
+  // stopped, 21 dither edges after its last falling edge (7.6 ns at 11 GHz, 34 ns at 2.5 GHz).
   // The flag then acts at the ports at once, because lock and lol are ref_clk flops that cannot
   // change without the reference. It clears only at the fourth toggle seen after the reference
   // returns, by which time the ref_clk domain has taken it through its own two flops.
@@ -437,18 +437,22 @@ module anktune_ctrl (
     else
       reference_toggle <= !reference_toggle;
 
+  // toggle_new is a flop of its own, a dither edge after the toggle is seen, so that the compare
+  // is not in series with the count's next state within the search's 360 ps. It takes only
+  // settled flops, never toggle_meta. The count's peak is unchanged and the flag comes one edge later.
   always_ff @(posedge dither_clk or negedge rst_n)
     if (!rst_n) begin
       toggle_meta <= 1'b0;
       toggle_sync <= 1'b0;
       toggle_seen <= 1'b0;
+      toggle_new  <= 1'b0;
     end else begin
       toggle_meta <= reference_toggle;
       toggle_sync <= toggle_meta;
       toggle_seen <= toggle_sync;
+      toggle_new  <= toggle_sync != toggle_seen;
     end
 
-  assign toggle_new       = toggle_sync != toggle_seen;
   assign watchdog_clear_n = rst_n && !div_rst;
   assign at_lost          = watchdog_count[7] && !watchdog_count[6];   // 16 edges
   assign at_return        = watchdog_count[2] && !watchdog_count[3];   // 3 toggles, less one

@@ -472,8 +472,8 @@ module anktune_ctrl_tb;
 
     // WATCHDOG AT THE ENDS OF THE RING'S RANGE
     // The dither clock of an 11 GHz and a 2.5 GHz ring, in manual mode. The count peaks at N - 1, with N
-    // dither edges a reference period, and a stopped reference is flagged about 20 edges after its last
-    // falling edge, 17 after the toggle is taken. The bench sees the flag one edge late.
+    // dither edges a reference period, and a stopped reference is flagged about 21 edges after its last
+    // falling edge, 17 after toggle_new rises. The bench sees the flag one edge late.
     for (int k = 0; k < 2; k++) begin
       int edges;
       bench_dither_half = (k == 0) ? 2.0e12 / 11.0e9 : 2.0e12 / 2.5e9;
@@ -493,7 +493,7 @@ module anktune_ctrl_tb;
         edges++;
       end
       $display("watchdog at %0.1f GHz: flag %0d dither edges after the last reference edge", (k == 0) ? 11.0 : 2.5, edges);
-      check(edges >= 19 && edges <= 22, $sformatf("a stopped reference is flagged after %0d dither edges", edges));
+      check(edges >= 20 && edges <= 23, $sformatf("a stopped reference is flagged after %0d dither edges", edges));
       release ref_clk;
       cycles(10);
       reference_stopped = 1'b0;

@@ -95,11 +95,11 @@ The tracking shift in use is the smallest shift s at or above tracking_shift wit
 
 ## Reference loss
 
-The lock and lol flags are flops on ref_clk, so they cannot change while the reference is stopped. A watchdog on the dither clock, which runs whenever the dividers do, therefore checks the reference. A flop that toggles on every falling ref_clk edge reaches the dither domain through two flops, and a 5-bit counter counts dither edges since the last toggle seen. The ring runs at 2.5 to 11 GHz, which gives N = 2.5 to 11 dither edges a reference period. The count restarts at every toggle taken and peaks at N - 1, or N where the synchronizer takes a toggle an edge late, so at most 11 with the reference running.
+The lock and lol flags are flops on ref_clk, so they cannot change while the reference is stopped. A watchdog on the dither clock, which runs whenever the dividers do, therefore checks the reference. A flop that toggles on every falling ref_clk edge reaches the dither domain through two flops, and a flop of its own marks each toggle seen one dither edge later (toggle_new). A 9-bit Johnson counter counts dither edges since the last toggle marked. The ring runs at 2.5 to 11 GHz, which gives N = 2.5 to 11 dither edges a reference period. The count restarts at every toggle taken and peaks at N - 1, or N where the synchronizer takes a toggle an edge late, so at most 11 with the reference running.
 
 | Figure | Value |
 |---|---|
-| Flag set | 17 dither edges after the last toggle taken (count past 16), 20 after the last falling ref_clk edge: 7.3 ns at 11 GHz, 32 ns at 2.5 GHz |
+| Flag set | 17 dither edges after the last toggle marked (count past 16), 21 after the last falling ref_clk edge: 7.6 ns at 11 GHz, 34 ns at 2.5 GHz |
 | Flag cleared | at the fourth toggle seen after the reference returns |
 | Forced clear | count and flag, asynchronously, while div_rst is 1 and while rst_n is 0 |
 
