@@ -21,6 +21,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
+export IO_CONSTRAINTS    = $(FLOW_DIR)/io.tcl
 export PLACE_DENSITY     = 0.50
 
 # ROUTING
