@@ -21,6 +21,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
+export IO_CONSTRAINTS    = $(FLOW_DIR)/io.tcl
 export PLACE_DENSITY     = 0.50
 
 # ROUTING
@@ -38,6 +39,11 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 export TNS_END_PERCENT    = 5
 export SKIP_LAST_GASP     = 1
+
+# PORTS
+# Only inputs get a buffer. The bank codes leave a dither flop for the banks within half a dither
+# period, and a port buffer would add a stage to that path.
+export BUFFER_PORTS_ARGS = -inputs
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
