@@ -212,8 +212,8 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
    * - R4-1
      - The logic missed its dither clock by 813 ps at slow: the sigma-delta's flag, a 12-stage ripple add and the thermometer decode lay in series inside the dither domain.
      - high
-     - The reference domain decodes the thermometer code of n units and registers it with the fine code, the fraction and their flag on one falling edge. The dither domain adds the fraction to its residue in 2-bit segments, with each segment's carry taken on the next edge, and picks n or n + 1 units by a carry that comes from a flop. Both next states of the residue are kept an edge ahead, so the load's select sits after the adders. The banks never show more than one unit from the accumulator, and fine and integ change on the same dither edge. The watchdog's paths are bounded at the band search's 360 ps dither period.
-     - flow_slack of the flow bench in the sign-off (`signoff sim signoff/anktune.toml flow` at commit 33c446f, extracted layout, and the sign-off run of .ci/run); the integral_path unit bench (`bash tb/build.sh unit`: banks within one unit over 4,565 dither edges, band steps on one edge, the dither's mean within 1/4096 of a unit); the model bench at slow, unchanged (jitter 1.2926 ps, sigma_delta 0.0565 ps, commit 179ab92 against 0989838, model); the loop bench at tt (phase error 5.18 ps, agreement 8.45%, commit 179ab92, schematic).
+     - The reference domain decodes the thermometer code of n units and registers it with the fine code, the fraction and their flag on one falling edge. The dither domain adds the fraction to its residue in 2-bit segments, with each segment's carry taken on the next edge, and picks n or n + 1 units by a carry that comes from a flop. Both next states of the residue are kept an edge ahead, so the load's select sits after the adders. The banks never show more than one unit from the accumulator, and fine and integ change on the same dither edge. The watchdog's paths are bounded at the band search's 360 ps dither period. The bank flops hold their codes inverted and drive the bank ports with no gate or buffer, the dither clock and the bank codes leave the block on one edge, and the watchdog's toggle compare has a flop of its own.
+     - flow_slack of the flow bench in the sign-off: +39.9 ps setup at slow, +19.1 ps hold at fast (`signoff sim signoff/anktune.toml flow` at commit 18d50a3, extracted layout), and the sign-off run of .ci/run; the integral_path unit bench (`bash tb/build.sh unit`: banks within one unit over 4,565 dither edges, band steps on one edge, the dither's mean within 1/4096 of a unit); the model bench at slow, unchanged (jitter 1.2926 ps, sigma_delta 0.0565 ps, commit 179ab92 against 0989838, model); the loop bench at tt (phase error 5.18 ps, agreement 8.45%, commit 179ab92, schematic).
    * - R4-8
      - A stopped reference left lock set and lol clear while vprop ran to a rail.
      - medium
@@ -228,7 +228,7 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - The logic was larger than its function: every one of 1,059 flops had an asynchronous reset, and the trim multiplied in parallel.
      - medium
      - Registers loaded before every use lost their reset (1,059 to 632 with a reset in Yosys's generic count), the trim's product is 12 cycles of shift and add with its range check by midpoints, and the flow takes its core count from the machine. The dither repair added flops of its own, so the flow's total grew.
-     - Flow bench figures flops, cells and cpu_min (`signoff sim signoff/anktune.toml flow` at commit 33c446f, extracted layout, and the sign-off run of .ci/run); the logic bench and the Icarus reset test.
+     - Flow bench figures flops, cells and cpu_min: 1198 flops (781 with set and reset), 13838 cells, 39.8 CPU-minutes (`signoff sim signoff/anktune.toml flow` at commit 18d50a3, extracted layout, against 1059, 16459 and 46.8 at commit 4b9a009), and the sign-off run of .ci/run; the logic bench and the Icarus reset test.
    * - R4-11
      - A start written from manual mode went to idle, stage_log = 7 wrapped its bounds, and fdiv lost after the search ended as a trim fault.
      - low

@@ -53,7 +53,7 @@ The fine bank now has local drivers scaled with each bit's weight, so its carrie
 
 The loop bench runs the whole transistor deck (413 transistors in the top with the sigma-delta's divider, loop bench at tt, commit 32df4a0) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. The bench runs independent decks side by side, at most three at once, and every corner now starts at a 1.5 ps step ceiling. Run alone, the loop job takes 15.4 minutes and 19.6 CPU minutes at fast (commit 5b1e1bf) and 14.7 minutes and 18.9 CPU minutes at tt (commit 5b8d5c7). In the sign-off run of commit 0ce9694 the loop jobs took 16.6 to 19.9 CPU minutes and the model jobs 13.0 to 13.8 (table under "CPU of a run").
 
-The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, the flow bench, `make flow`) inside the sign-off, on every core of the machine, timed at the slow and fast libraries with a 5% derate. Its figures, and flow_slack on the pending list, are in the note "Logic through the stock flow"; the planted layout fault waits there until flow_slack is met. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
+The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, the flow bench, `make flow`) inside the sign-off, on every core of the machine, timed at the slow and fast libraries with a 5% derate. Its three rows are met (worst slack 39.9 ps setup at slow and 19.1 ps hold at fast, no violations, flow bench at commit 18d50a3, extracted layout), and the planted layout fault, the fdiv period written in ns, is a fault entry of the sign-off. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 
 Plots are in doc/plots: tuning curves at each corner, the split varactor's averaged capacitance at tt, the lock transients, the phase noise by source at slow, and the routed logic. The datasheet is doc/datasheet.md, the registers doc/registers.md, the design review doc/design_review.rst, and the design notes, one for each failure met, are in doc/notes.
 

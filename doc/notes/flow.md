@@ -29,6 +29,8 @@ The worst slack of each check must agree with the flow's own worst-slack metrics
 
 We used a square core at 45% utilization, a 1 um margin and a placement density of 0.5, with the platform's power grid (M1 and M2 rails, M5 and M6 stripes) and its pin layers (M4, M5). Timing repair stops at the worst 5% of failing endpoints and skips the last gasp, to bound the run time when a constraint is wrong. Hold is repaired to 20 ps.
 
+The dither clock and the bank codes (fine, integ) leave the block on its right edge, beside each other (flow/io.tcl), as they would face the ring, its dither cell and its banks. Only inputs get a port buffer. The bank flops hold their codes inverted, so the kit's inverted flop output drives each bank port with no inverter and no buffer. A bank code is then a clock tree and one flop from the dither clock's port, and the clock tree stays short because the dither domain gathers by the pins.
+
 Global routing counts on half of each layer's tracks (ROUTING_LAYER_ADJUSTMENT = 0.5). The platform's own FASTROUTE_TCL gives it three quarters, and is set empty so that the flow applies our adjustment. Without that script the clock nets route on the signal layers, M2 to M7. The flow clones the clock inverter of every negative-edge flop next to its flop, which leaves about a thousand one-sink clock nets, and these stay on M2 and M3 instead of climbing to M4.
 
 ## Constraints
@@ -49,54 +51,68 @@ The SDC is in ps and fF. Every ref_clk register runs on the falling edge, so the
 | reg_addr, reg_wdata, reg_we, rst_n | 500 ps after the rising edge | the host's flops on the rising edge beside the block |
 | Outputs | 1000 ps before the rising edge, 2 fF | codes change on the falling edge and must settle at the banks and the pump before the PFD and the BBPD compare |
 | fine and integ | 285 ps before the next dither edge | the banks follow the dither clock and settle within half its period |
+| Watchdog (toggle_sync, toggle_seen, toggle_new, count, flag) | set_max_delay 360 ps | the watchdog also runs at the top of the band search, about 11 GHz, past the dither clock's 7.0 GHz |
 
 The 500 ps given to the host is a requirement on it. In the run at commit c8fb112, before the dither clock, a register write into the accumulator was the slowest path at the slow corner, so a host that needs more than about 580 ps after the rising edge would break timing.
 
 ## Results
 
-From `ANKTUNE_FLOW_CORES=2 signoff sim signoff/anktune.toml flow --out build/flow` at commit 4b9a009, on 2 of the machine's 8 cores while other jobs shared it. The RTL is the one before the repair of the dither path, so the slack misses. The slacks are the flow's final timing on the routed layout with OpenRCX parasitics (extracted layout) and the 5% derate.
+From `ANKTUNE_FLOW_CORES=4 signoff sim signoff/anktune.toml flow --out build/flowE` at commit 18d50a3, on 4 of the machine's 8 cores while another flow run shared it. The slacks are the flow's final timing on the routed layout with OpenRCX parasitics (extracted layout) and the 5% derate.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow | -814.6 ps |
-| Worst hold slack, slow | 50.6 ps |
-| Worst setup slack, fast | -69.2 ps |
-| Worst hold slack, fast | 21.7 ps |
+| Worst setup slack, slow | 39.9 ps |
+| Worst hold slack, slow | 49.5 ps |
+| Worst setup slack, fast | 149.9 ps |
+| Worst hold slack, fast | 19.1 ps |
 | Violations (routing DRC, antennas, slew, capacitance, fanout) | 0 |
 | Derate read back from the flow's final SDC | 5% |
-| Flops | 1059, every one a DFFASRHQNx1 |
-| Cells | 16459 |
-| Die | 62.6 x 62.6 um |
-| Cell area, core area | 1788 um2 of 3664 um2 (49%) |
-| Wall time | 26.0 min |
-| CPU | 46.8 CPU-minutes |
+| Flops | 1198: 781 DFFASRHQNx1 with set and reset, 417 DFFLQx4 without |
+| Cells | 13838 |
+| Die | 59.8 x 59.8 um |
+| Cell area, core area | 1598 um2 of 3323 um2 (48%) |
+| Wall time | 13.4 min |
+| CPU | 39.8 CPU-minutes |
 
-flow_violations and flow_derate are met, and flow_slack is missed. The worst path runs in the dither domain from integral.dither.flag_seen to integral.dither.integ[48], and arrives at 1428 ps against 613 ps required at slow. The crossing from integral.accumulator[0] to the same flop misses by 746.5 ps. These are the paths that the repair of the dither domain must shorten.
+Every flow row is met. The worst setup path at slow is the bank output fine[1]: 125 ps of dither clock tree and 120 ps from the flop's clock to its output, against the 285 ps that half a dither period leaves. The worst hold path at fast is the Gray count's synchronizer in the ref_clk domain.
+
+The repair of the dither path took these runs, each the same command at the commit named:
+
+| Commit | Change | Worst setup slack at slow | Where |
+|---|---|---|---|
+| 39d9118 | before the repair | -812.8 ps | the 12-bit residue add and the thermometer decode inside the dither domain |
+| 33c446f | codes prepared in the ref_clk domain, the residue added in 2-bit segments, the watchdog's Johnson count | -29.4 ps after global routing | bank outputs, through a flop, its inverter and a port buffer |
+| cdc1d1f with the port setting of 0a81421 alone (not kept) | only inputs get a port buffer | -9.6 ps | the watchdog count at 360 ps, through the toggle compare |
+| 0a81421 | bank flops hold their codes inverted | -3.3 ps | the watchdog count, as above |
+| e8b7708 | the toggle compare in a flop of its own | +14.9 ps | bank outputs, with a 159 ps clock tree |
+| 18d50a3 | the dither clock and the bank codes on one edge | +39.9 ps | bank outputs, with a 125 ps clock tree |
+
+The figure at 33c446f is from global routing, because that run was stopped in detailed routing. The dither clock tree's latency at the bank flops fell from 159 ps at e8b7708 to 125 ps at 18d50a3. Between the runs at 0a81421 and e8b7708, whose logic differs by one flop, the clock tree's average sink wire length went from 44 to 89 um, so the bank outputs' slack depended on where the placer put the dither flops. The pins keep them together.
 
 ![Routed logic, M2 to M7](../plots/flow_routed.png)
 
-doc/plots/flow_routed.png is drawn by `make flow-plot` (flow/plot.py) from that run's 6_final.gds.
+doc/plots/flow_routed.png is drawn by `make flow-plot` (flow/plot.py) from the 6_final.gds of the run at commit 18d50a3.
 
 ## Run time
 
-The detailed router still takes most of the run. The CPU of each step of the run above, from the flow's logs:
+The detailed router still takes most of the run. The CPU of each step of the run at commit 18d50a3, from the flow's logs:
 
 | Step | Wall (min) | CPU (min) |
 |---|---|---|
-| Synthesis | 1.0 | 0.9 |
-| Floorplan, taps, power grid | 0.5 | 0.5 |
-| Placement and its repair | 2.1 | 2.8 |
-| Clock tree and its repair | 0.7 | 1.1 |
-| Global routing, pin access included, and its repair | 2.4 | 4.5 |
-| Detailed routing | 18.1 | 35.4 |
-| Fill and final report with extraction | 0.9 | 1.2 |
-| Sum | 25.7 | 46.4 |
+| Synthesis | 0.5 | 0.5 |
+| Floorplan, taps, power grid | 0.4 | 0.4 |
+| Placement and its repair | 1.4 | 2.1 |
+| Clock tree and its repair | 0.5 | 0.7 |
+| Global routing, pin access included, and its repair | 1.2 | 3.6 |
+| Detailed routing | 8.4 | 31.2 |
+| Fill and final report with extraction | 0.8 | 1.0 |
+| Sum | 13.2 | 39.6 |
 
-Pin access takes 3.0 CPU-minutes in detailed routing, and global routing has already spent 3.2 on its own pin access. The first pass leaves 3542 violations (10.6 CPU-minutes), and the next passes leave 362, 283, 11 and none (12.1, 6.1, 2.9 and 0.1 CPU-minutes). Global routing ends with no overflow, and its demand is 55% of the adjusted M2 and 49% of M3.
+The first pass of the detailed router leaves 3008 violations (8.4 CPU-minutes), and the next passes leave 454, 305, 21 and none (10.6, 5.8 and 3.1 CPU-minutes for the three after the first).
 
-We aimed at half of the 54 CPU-minutes that the flow took on 8 cores at commit 39d9118 (40 of them in the detailed router), and reached 46.8. The run at commit c8fb112, with the platform's adjustment of a quarter, took 51 CPU-minutes on 2 cores, and its detailed router left 3906 violations after the first pass and reached none at the seventh. With half of each layer held back, the router reaches none at the fifth pass, and takes 35.4 CPU-minutes against the 40 of the run at 39d9118. The rest is set by the netlist. Each of the 1059 flops brings a clock inverter and a tie cell, because the kit's only flop with an asynchronous reset is a rising-edge flop with set, reset and an inverted output. A leaner logic, with fewer flops and fewer of them reset, is the way to the other half.
+We aimed at half of the 54 CPU-minutes that the flow took on 8 cores at commit 39d9118 (40 of them in the detailed router), and reached 39.8. The run at commit c8fb112, with the platform's adjustment of a quarter, took 51 CPU-minutes on 2 cores, and its detailed router left 3906 violations after the first pass and reached none at the seventh. With half of each layer held back the router reaches none at the fifth pass. The leaner control logic took the final cells from 16459 to 13838, although the dither repair added flops, and the detailed router from 35.4 to 31.2 CPU-minutes. A run at 35% utilization and a placement density of 0.4 (commit 18d50a3 with those two settings) still left 2798 violations after the first pass, so it was stopped there and not kept.
 
-In a pin access run on the placed design at commit c8fb112, a power grid with one M1 to M2 rail via every 1.08 um (add_pdn_connect -cut_pitch) instead of a via array along each rail had a tenth of the V1 shapes but took the same 94 s, so it was not kept. A lower utilization, cell padding, clock nets from M4 up and other router settings have not been tried. No constraint, derate or repair margin was changed for run time.
+In a pin access run on the placed design at commit c8fb112, a power grid with one M1 to M2 rail via every 1.08 um (add_pdn_connect -cut_pitch) instead of a via array along each rail had a tenth of the V1 shapes but took the same 94 s, so it was not kept. Cell padding, clock nets from M4 up and other router settings have not been tried. No constraint, derate or repair margin was changed for run time.
 
 ## Planted fault
 
