@@ -92,7 +92,7 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 
 Every command bench prints its own CPU as the figure `cpu_min`: the user and system minutes of the bench and of every simulator it ran. In a sign-off run it is the last figure in build/signoff/anktune/spec/BENCH/CORNER/command.log, and a fault's own run writes it under build/signoff/anktune/faults/. Each deck, Verilator build and model run also appends a line (run, CPU seconds, wall seconds) to cpu.csv in its corner's folder. `make cpu`, which `make test` runs after the sign-off, prints the table of every bench and fault run from those logs, and .ci/run prints the whole run's wall time and CPU (user plus system) as its last lines.
 
-`.ci/run` in a clean clone of commit 0ce9694 with an empty HOME took 31.4 minutes on 8 cores and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for. The loop bench held 54 of them (17 to 20 a corner, and its fast corner most of the spec check's 24 minutes of wall time), the model bench 40, the div, pump and vco benches 18 to 23 each, and the three faults 17.5. The three cuts that brought it from 51.1 minutes and 282.7 CPU-minutes, and what holds the rest, are in the note on CI's CPU and wall time. That run voided the divider's rows at fast, where the count decks lost their step at -40 C and finished at a smaller one; the count runs at -40 C now start at 2 ps.
+`.ci/run` in a clean clone of commit 9d81fde with an empty HOME, the first with the flow and its layout fault inside, took 57.6 minutes on 8 cores and 264.9 CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed for. Four other jobs shared the machine during that run, and the pump bench's three runs passed their 25-minute limit and were stopped, which would add about 22 CPU-minutes. The flow and its fault took 94 CPU-minutes, the loop bench 52, the model bench 40 and the faults of the other rows 18.5. Without the flow, the run at commit 0ce9694 took 31.4 minutes and 177.7 CPU-minutes. The cuts made so far, and what holds the rest, are in the note on CI's CPU and wall time.
 
 ### Running a deck by hand
 

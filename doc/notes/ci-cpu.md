@@ -1,6 +1,6 @@
 # CI's CPU and wall time
 
-The whole sign-off runs every bench at three corners, then plants each fault in a copy and reruns the row that the fault is aimed at, at that row's corners only. The faults start after every other check. We aim at 30 minutes of wall time on 8 cores and at 140 CPU-minutes, because a 2-core machine must still finish inside CI's 120 minutes once the logic's flow and its fault join the run.
+The whole sign-off runs every bench at three corners, then plants each fault in a copy and reruns the row that the fault is aimed at, at that row's corners only. The faults start after every other check. We aim at 30 minutes of wall time on 8 cores and at 200 CPU-minutes with the logic's flow and its layout fault inside the run (140 without them), because a 2-core machine must still finish inside CI's 120 minutes.
 
 ## Reading the CPU of a run
 
@@ -55,6 +55,28 @@ The bench figures at tt were compared before and after each change by the change
 
 Tried and not kept: the pump's lock deck at a 2 ps ceiling moved the ripple by 1.35% and the held vprop by 1.4% at fast, beyond the bench's own accuracy check, so it keeps 1 ps.
 
+## With the flow inside
+
+`.ci/run` in a clean clone of commit 9d81fde with an empty HOME and the specification's folder beside it, on 8 cores, took 57.6 minutes of wall time and 264.9 CPU-minutes. That run is not a clean measure: four helper jobs of about one ngspice run each shared the machine from its third minute, the load average stayed between 14 and 20, and the three pump bench runs passed their 25-minute limit and were stopped, so reference_spur had no value and the spec check ended in error. Every other row was met, the flow's three rows among them, and all four faults were caught, the layout fault with them.
+
+| Bench | tt | slow | fast | Sum (CPU-min) |
+|---|---|---|---|---|
+| vco | 6.17 | 5.00 | 5.18 | 16.4 |
+| div | 6.87 | 6.62 | 8.22 | 21.7 |
+| pump | stopped | stopped | stopped | about 22 when it finishes (7.1 to 7.5 a corner at commit 0989838) |
+| pump_dc (passives crossings) | | 0.35 | 0.36 | 0.7 |
+| logic | 0.78 | | | 0.8 |
+| model | 13.87 | 12.85 | 13.17 | 39.9 |
+| loop | 16.88 | 15.74 | 19.38 | 52.0 |
+| flow | 48.93 | | | 48.9 |
+| fault div_undecoded_feedback (divider_count_slow, div at slow) | | 5.14 | | 5.1 |
+| fault ring_fine_driver (ramp_noise_peak, model at slow) | | 12.62 | | 12.6 |
+| fault logic_missing_preload | 0.77 | | | 0.8 |
+| fault flow_period_in_ns (flow_slack, flow) | 44.86 | | | 44.9 |
+| All bench and fault runs | | | | 243.8 without the pump runs |
+
+With the pump's three runs at their usual 22 CPU-minutes the whole run needs about 265 CPU-minutes, 65 past the 200 aimed for. The flow and its fault take 94 of them, against the about 60 left for them, and the detailed router takes most of each flow (31 CPU-minutes of the 39.8 that the flow takes alone, note on the flow). The flow's own figure rose from 39.8 CPU-minutes alone to 48.9 here, because its eight threads shared the cores with the bench runs.
+
 ## What holds the rest
 
-The best run is the one above, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault (about 60 CPU-minutes once the netlist is lean) the run would need about 240 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes; the next cuts are the flow's own netlist and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).
+Without the flow the best run is the one at commit 0ce9694, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for then. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault the run needs about 265 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes. The next cuts are the flow's detailed routing, which a smaller netlist shortens, and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).
