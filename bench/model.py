@@ -3,7 +3,7 @@ import importlib
 import json
 import sys
 
-from bench import ngspice
+from bench import cpu, ngspice
 from bench.ngspice import BenchError
 from model import budget, run
 from model.budget import BudgetError
@@ -88,6 +88,9 @@ def inputs(blocks, parameters):
 
 def main():
     corner = ngspice.Corner.from_env()
+    # ANKTUNE_WORKERS caps the child processes at once, the block benches' ngspice runs and the model's runs
+    # alike; unset, they are not capped
+    cpu.limit(ngspice.count_setting("ANKTUNE_WORKERS", None))
     blocks = measure_blocks(corner)
 
     # The budget first gives the jitter estimate and the trim target that the logic is loaded with

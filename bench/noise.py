@@ -844,6 +844,12 @@ def tune_jitter(source, readings, corner_hz=9e6):
     return noise_measure.integrated_jitter(source["freq_hz"], s_phi, TARGET, corner_hz)
 
 
+def ring_merit(level_dbc, power_w, temp_c):
+    """The ring's FoM at 1 MHz from its L(1 MHz) at 6.0 GHz and its own power, beside the thermal bound's."""
+    return {"ring_fom_1mhz_db": noise_measure.figure_of_merit(level_dbc, TARGET, 1e6, power_w),
+            "ring_fom_bound_db": noise_measure.ring_bound_fom(temp_c)}
+
+
 def main():
     corner = ngspice.Corner.from_env()
     codes = band_codes(corner)
@@ -858,6 +864,9 @@ def main():
         # ring_jitter_hp9mhz_ps: the same ring's jitter at 6.0 GHz from 10 kHz to 100 MHz after a
         # first-order 9 MHz high-pass (estimate)
         "ring_jitter_hp9mhz_ps": jitter * 1e12,
+        # ring_fom_1mhz_db: FoM of that L(1 MHz) with the ring's power in this run, and ring_fom_bound_db the
+        # most that 7.33 kT/P allows at the corner's temperature
+        **ring_merit(levels[1e6], readings["ring_power_w"], corner.temp),
         # isf_linearity: largest ISF difference between the two kick sizes over the ISF's peak
         "isf_linearity": readings["linearity"],
         "kvco_mhz_per_v": readings["kvco_hz_per_v"] / 1e6,

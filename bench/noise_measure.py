@@ -446,3 +446,26 @@ def tune_phase_noise(freq, psd, kvco):
 def single_sideband_dbc(s_phi):
     """L(f) in dBc/Hz from a one-sided S_phi."""
     return 10 * np.log10(np.asarray(s_phi, float) / 2)
+
+
+# RING FIGURE OF MERIT
+
+BOLTZMANN = 1.380649e-23
+# Long-channel bound of a CMOS inverter ring, L(df) >= 7.33 kT/P (f0/df)^2, with gamma at 2/3 (Abidi,
+# "Phase noise and jitter in CMOS ring oscillators", section on the minimum phase noise)
+RING_BOUND_FACTOR = 7.33
+
+
+def figure_of_merit(level_dbc, f0, offset, power_w):
+    """FoM in dB of an oscillator with L(offset) = level_dbc in dBc/Hz at f0, drawing power_w."""
+    if not (f0 > 0 and offset > 0 and power_w > 0) or not math.isfinite(level_dbc):
+        raise BenchError("a figure of merit needs a finite level and positive f0, offset and power")
+    return -level_dbc + 20 * math.log10(f0 / offset) - 10 * math.log10(power_w / 1e-3)
+
+
+def ring_bound_fom(temp_c, factor=RING_BOUND_FACTOR):
+    """Highest FoM in dB that the thermal bound factor kT/P allows at temp_c."""
+    kelvin = temp_c + 273.15
+    if kelvin <= 0 or factor <= 0:
+        raise BenchError(f"no thermal bound at {temp_c} C with a factor of {factor}")
+    return -10 * math.log10(factor * BOLTZMANN * kelvin / 1e-3)

@@ -9,6 +9,8 @@ import control
 import numpy as np
 from scipy import optimize
 
+from bench.noise_measure import figure_of_merit, ring_bound_fom
+
 F_REF = 250e6
 F_OUT = 6.0e9
 RATIOS = (20, 22, 24, 26)
@@ -228,6 +230,20 @@ def interpolate_psd(source, freq):
         raise BudgetError(f"noise source {source['name']}: frequencies must be positive and PSDs finite, not negative")
     floor = np.maximum(psd, 1e-300)
     return np.exp(np.interp(np.log(freq), np.log(points), np.log(floor)))
+
+
+def ring_at_bound(blocks, ring_jitter, total):
+    """(FoM, bound FoM, ring line, total) with the ring line moved to the thermal bound at 1 MHz.
+
+    The ring's whole line, flicker part included, is scaled by the one factor that brings its L(1 MHz) to
+    the bound. Jitter is in seconds.
+    """
+    level = 10 * math.log10(ring_phase_noise(blocks["noise"]["ring"], np.array([1e6]))[0] / 2)
+    power = _number(blocks["ring"]["power_w"], "ring.power_w", positive=True)
+    fom = figure_of_merit(level, F_OUT, 1e6, power)
+    bound = ring_bound_fom(_number(blocks["temp_c"], "temp_c"))
+    moved = ring_jitter * 10 ** ((fom - bound) / 20)
+    return fom, bound, moved, math.sqrt(total ** 2 - ring_jitter ** 2 + moved ** 2)
 
 
 # LINEAR LOOP
@@ -658,6 +674,9 @@ def run(blocks, trims=None, ki_shift=KI_SHIFT, params=None, table=None, figure=N
     figures["sigma_ps"] = sigma * 1e12
     for name, value in each.items():
         figures[f"jitter_{name.replace(' ', '_')}_ps"] = value * 1e12
+    fom, bound, ring, whole = ring_at_bound(blocks, each["ring"], total)
+    figures.update(ring_fom_1mhz_db=fom, ring_fom_bound_db=bound, jitter_ring_at_bound_ps=ring * 1e12,
+                   jitter_at_ring_bound_ps=whole * 1e12)
 
     # bandwidth and peaking at every ratio and at half, one and twice the sigma
     bandwidths, peaks = {}, {}

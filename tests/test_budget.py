@@ -374,3 +374,51 @@ def test_target_register_refuses_what_it_cannot_hold():
         budget.target_register(16384.0 * budget.F_REF / 64512)
     with pytest.raises(BudgetError, match="does not fit"):
         budget.target_register(-100.0)
+
+
+# RING AT ITS THERMAL BOUND
+
+def power_at_bound(data):
+    """The ring power at which the case ring's L(1 MHz) sits exactly at the bound of its temperature."""
+    level = 10 * math.log10(budget.ring_phase_noise(data["noise"]["ring"], np.array([1e6]))[0] / 2)
+    excess = budget.figure_of_merit(level, 6e9, 1e6, 1e-3) - budget.ring_bound_fom(data["temp_c"])
+    return 1e-3 * 10 ** (excess / 10)
+
+
+def test_ring_at_its_bound_keeps_its_line():
+    data = blocks()
+    data["ring"]["power_w"] = power_at_bound(data)
+    fom, bound, ring, total = budget.ring_at_bound(data, 3e-12, 5e-12)
+    assert fom == pytest.approx(bound) and bound == pytest.approx(165.204, abs=1e-3)
+    assert ring == pytest.approx(3e-12) and total == pytest.approx(5e-12)
+
+
+def test_ring_past_its_bound_is_moved_back():
+    # half the power at the same noise is 3 dB past the bound, so the ring's line grows by sqrt(2)
+    data = blocks()
+    data["ring"]["power_w"] = power_at_bound(data) / 2
+    fom, bound, ring, total = budget.ring_at_bound(data, 3e-12, 5e-12)
+    assert fom - bound == pytest.approx(3.0103, abs=1e-4)
+    assert ring == pytest.approx(3e-12 * math.sqrt(2))
+    assert total == pytest.approx(math.sqrt(25 - 9 + 18) * 1e-12)
+    # and a ring short of its bound is moved up to it, which lowers its line
+    data["ring"]["power_w"] = power_at_bound(data) * 2
+    _, _, ring, _ = budget.ring_at_bound(data, 3e-12, 5e-12)
+    assert ring == pytest.approx(3e-12 / math.sqrt(2))
+
+
+def test_ring_at_a_hotter_corner_is_allowed_less():
+    data = blocks()
+    data["ring"]["power_w"] = power_at_bound(data)
+    data["temp_c"] = 125.0
+    fom, bound, ring, _ = budget.ring_at_bound(data, 3e-12, 5e-12)
+    assert fom - bound == pytest.approx(10 * math.log10(398.15 / 298.15))
+    assert ring > 3e-12
+
+
+def test_run_gives_the_ring_at_its_bound():
+    figures = budget.run(budget.check(blocks()))
+    ratio = figures["jitter_ring_at_bound_ps"] / figures["jitter_ring_ps"]
+    assert ratio == pytest.approx(10 ** ((figures["ring_fom_1mhz_db"] - figures["ring_fom_bound_db"]) / 20))
+    assert figures["jitter_at_ring_bound_ps"] ** 2 == pytest.approx(
+        figures["jitter_ps"] ** 2 - figures["jitter_ring_ps"] ** 2 + figures["jitter_ring_at_bound_ps"] ** 2)

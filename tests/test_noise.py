@@ -264,3 +264,10 @@ def test_model_entries_take_the_smaller_kick_once(monkeypatch):
     assert noise.ring_sources("tt", codes) == noise.Codes(4, 8, 20)
     noise.measured("tt", noise.Codes(4, 8, 20))
     assert calls == [noise.KICK_SHARES[:1]]
+
+
+def test_ring_merit_of_the_review_example():
+    found = noise.ring_merit(-86.7, 0.47e-3, 125.0)
+    assert found["ring_fom_1mhz_db"] == pytest.approx(165.542, abs=1e-3)
+    assert found["ring_fom_bound_db"] == pytest.approx(163.948, abs=1e-3)
+    assert noise.ring_merit(-86.7, 0.94e-3, 25.0)["ring_fom_1mhz_db"] == pytest.approx(165.542 - 3.0103, abs=1e-3)

@@ -409,3 +409,38 @@ def test_tuning_noise_needs_matching_arrays():
         measure.tune_phase_noise([1e5, 1e6], [1e-14], 500e6)
     with pytest.raises(BenchError):
         measure.tune_phase_noise([0.0, 1e6], [1e-14, 1e-14], 500e6)
+
+
+# RING FIGURE OF MERIT
+
+def test_figure_of_merit_of_the_review_example():
+    # -86.7 dBc/Hz at 1 MHz from 6.0 GHz at 0.47 mW
+    assert measure.figure_of_merit(-86.7, 6e9, 1e6, 0.47e-3) == pytest.approx(165.542, abs=1e-3)
+
+
+def test_figure_of_merit_follows_power_level_and_offset():
+    base = measure.figure_of_merit(-90.0, 6e9, 1e6, 1e-3)
+    assert base == pytest.approx(90 + 75.563, abs=1e-3)
+    assert measure.figure_of_merit(-90.0, 6e9, 1e6, 2e-3) == pytest.approx(base - 3.0103, abs=1e-4)
+    assert measure.figure_of_merit(-89.0, 6e9, 1e6, 1e-3) == pytest.approx(base - 1.0)
+    assert measure.figure_of_merit(-110.0, 6e9, 1e7, 1e-3) == pytest.approx(base)
+
+
+def test_thermal_bound_at_both_temperatures():
+    assert measure.ring_bound_fom(125) == pytest.approx(163.948, abs=1e-3)
+    assert measure.ring_bound_fom(25) == pytest.approx(-10 * math.log10(7.33 * BOLTZMANN * 298.15 / 1e-3))
+    # a hotter ring is allowed less
+    assert measure.ring_bound_fom(125) - measure.ring_bound_fom(25) == pytest.approx(
+        -10 * math.log10(398.15 / 298.15))
+
+
+@pytest.mark.parametrize("level, offset, power", [(math.nan, 1e6, 1e-3), (-90.0, 0.0, 1e-3), (-90.0, 1e6, 0.0),
+                                                  (-90.0, 1e6, -1e-3)])
+def test_figure_of_merit_of_bad_inputs_fails(level, offset, power):
+    with pytest.raises(BenchError):
+        measure.figure_of_merit(level, 6e9, offset, power)
+
+
+def test_bound_below_absolute_zero_fails():
+    with pytest.raises(BenchError):
+        measure.ring_bound_fom(-300)
