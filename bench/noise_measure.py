@@ -469,3 +469,28 @@ def ring_bound_fom(temp_c, factor=RING_BOUND_FACTOR):
     if kelvin <= 0 or factor <= 0:
         raise BenchError(f"no thermal bound at {temp_c} C with a factor of {factor}")
     return -10 * math.log10(factor * BOLTZMANN * kelvin / 1e-3)
+
+
+# DEVICE NOISE
+
+def device_line(netlist, cell, device):
+    """(drain, gate, source, body, model and sizes) of one transistor of a subcircuit, names in lower case."""
+    text = netlist if isinstance(netlist, str) else Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    for line in found.group(0).split("\n"):
+        words = line.lower().split()
+        if words and words[0] == device.lower():
+            if len(words) < 6:
+                raise BenchError(f"transistor {device} of {cell} has fewer than four terminals and a model")
+            return (*words[1:5], " ".join(words[5:]))
+    raise BenchError(f"no transistor {device} in subcircuit {cell}")
+
+
+def channel_gamma(white, gm, temp_c):
+    """gamma of a drain current noise density white (A^2/Hz) at transconductance gm, as white / (4 k T gm)."""
+    kelvin = temp_c + 273.15
+    if not (white > 0 and gm > 0 and kelvin > 0):
+        raise BenchError("gamma needs a positive noise density, transconductance and temperature")
+    return white / (4 * BOLTZMANN * kelvin * gm)
