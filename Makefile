@@ -92,7 +92,8 @@ wires_base := signoff run $(CONFIG) -j 3 --out build/wires/base
 wires_doubled := signoff run $(CONFIG) -j 3 -D wire_scale=2 --out build/wires/doubled
 
 # A missed row ends signoff run with status 1, so the status is ignored here, and bench/wires.py fails on a
-# run that left no report or whose decks do not load the wires as the run claims.
+# run that left no report or whose decks do not load the wires as the run claims. The same step writes the
+# datasheet's short table of the two runs into its marked part.
 define wires_run
 git describe --always --dirty > build/wires/$(1).commit
 echo '$(wires_$(1))' > build/wires/$(1).command
@@ -103,4 +104,4 @@ wires:
 	mkdir -p build/wires
 	$(call wires_run,base)
 	$(call wires_run,doubled)
-	$(PYTHON) -m bench.wires build/wires doc/wires.md
+	$(PYTHON) -m bench.wires build/wires doc/wires.md doc/datasheet.md

@@ -10,6 +10,9 @@ from bench.ngspice import BenchError
 WIRE_FF = 0.15  # every corner's wire load in the specification's table
 RUNS = (("base", 1.0), ("doubled", 2.0))  # run folder and wire_scale
 LOSSES = 3
+DATASHEET_LOSSES = 5  # rows of the datasheet's table beside those missed with doubled wires
+BEGIN = "<!-- from here to its end mark, written by bench/wires.py from the runs of make wires -->"
+END = "<!-- end of the part written by bench/wires.py -->"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 JUDGED = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^()]+?))? \((?P<bound>at most|at least) (?P<limit>{NUMBER})\)"
@@ -244,8 +247,7 @@ def table(base, doubled):
     else:
         lines.append("No row lost margin.")
 
-    newly = [name for name in names if name in base.rows and name in doubled.rows and base.rows[name].met
-             and not doubled.rows[name].met and doubled.rows[name].value is not None]
+    newly = newly_missed(base, doubled)
     lines += ["", "## Rows missed with doubled wires", ""]
     if newly:
         for name in newly:
@@ -265,21 +267,80 @@ def table(base, doubled):
     return "\n".join(lines) + "\n"
 
 
+def newly_missed(base, doubled):
+    return [name for name in base.rows if name in doubled.rows and base.rows[name].met
+            and not doubled.rows[name].met and doubled.rows[name].value is not None]
+
+
+def count_met(run, stretch):
+    rows = [row for row in run.rows.values() if row.stretch == stretch]
+    unmeasured = sum(row.value is None for row in rows)
+    text = f"{sum(row.met for row in rows)} of {len(rows)}"
+    return text + (f", {unmeasured} not measured" if unmeasured else "")
+
+
+def datasheet_table(base, doubled):
+    """The datasheet's short form of the two runs: rows met at each load, then the rows that lost the largest
+    share of their margin and every row that doubled wires made miss."""
+    lines = [f"The whole sign-off ran twice at commit {base.commit} (`make wires`, schematic netlists), once with "
+             f"the estimated wire load of {WIRE_FF * base.scale:g} fF on every local net and once with "
+             f"{WIRE_FF * doubled.scale:g} fF. Each row's figure and margin at both loads is in doc/wires.md, "
+             "which bench/wires.py writes from the same runs.", "",
+             "| Wire load (fF) | Verdict | Rows met | Stretch rows met |", "|---|---|---|---|"]
+    for run in (base, doubled):
+        lines.append(f"| {WIRE_FF * run.scale:g} | {run.verdict} | {count_met(run, False)} | "
+                     f"{count_met(run, True)} |")
+    chosen = {name for name, _, _ in largest_losses(base.rows, doubled.rows, DATASHEET_LOSSES)}
+    chosen |= set(newly_missed(base, doubled))
+    lines.append("")
+    if not chosen:
+        lines.append("No row lost margin with doubled wires.")
+        return lines
+    lines += [f"| Row | Limit | Unit | At {WIRE_FF * base.scale:g} fF | At {WIRE_FF * doubled.scale:g} fF | "
+              "Margin lost |", "|---|---|---|---|---|---|"]
+    for name in (name for name in base.rows if name in chosen):
+        one, two = base.rows[name], doubled.rows[name]
+        lost, share = loss(one, two)
+        label = name + (" (stretch)" if one.stretch else "")
+        lines.append(f"| {label} | {limit_text(one)} | {one.unit} | {figure_cell(one)} | {figure_cell(two)} | "
+                     f"{number(lost)} ({share_text(share)}) |")
+    return lines
+
+
+def fill(text, lines):
+    """text with the lines between its BEGIN and END marks replaced by lines."""
+    starts = [k for k, line in enumerate(text.split("\n")) if line.strip() == BEGIN]
+    ends = [k for k, line in enumerate(text.split("\n")) if line.strip() == END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError("the datasheet has no single part marked for bench/wires.py")
+    rows = text.split("\n")
+    return "\n".join(rows[:starts[0] + 1] + [""] + list(lines) + [""] + rows[ends[0]:])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m bench.wires RUNS_FOLDER TABLE", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m bench.wires RUNS_FOLDER TABLE [DATASHEET]", file=sys.stderr)
         return 2
     folder, output = Path(argv[0]), Path(argv[1])
+    datasheet = Path(argv[2]) if len(argv) == 3 else None
     try:
         base, doubled = (read_run(folder, name, scale) for name, scale in RUNS)
         if base.commit != doubled.commit:
             raise BenchError(f"the runs come from different commits ({base.commit} and {doubled.commit})")
         text = table(base, doubled)
+        short = datasheet_table(base, doubled)
+        if datasheet is not None:
+            if not datasheet.is_file():
+                raise BenchError(f"{datasheet} does not exist")
+            filled = fill(datasheet.read_text(), short)
     except BenchError as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
     output.write_text(text)
+    if datasheet is not None:
+        datasheet.write_text(filled)
+    print("\n".join(short))
     for name, lost, share in largest_losses(base.rows, doubled.rows):
         print(f"wires: {name} lost {number(lost)} ({share_text(share)})")
     return 0

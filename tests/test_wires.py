@@ -141,3 +141,75 @@ def test_runs_of_another_or_a_changed_tree_fail(tmp_path):
     (tmp_path / "base.commit").write_text("def5678-dirty\n")
     with pytest.raises(BenchError, match="changed tree"):
         wires.read_run(tmp_path, "base", 1.0)
+
+
+# DATASHEET TABLE
+
+DATASHEET_ROWS = [
+    "| 0.15 | OPEN | 3 of 5, 1 not measured | 1 of 1 |",
+    "| 0.3 | FAIL | 2 of 5, 1 not measured | 0 of 1 |",
+    "| range_high | at least 6.5 | GHz | 9.682 at tt | 8 at tt | 1.682 (+52.9%) |",
+    "| lock | at most 10 | ps | 5.8 at slow | 6.8 at fast | 1 (+23.8%) |",
+    "| lock_count | at most 0 |  | 0 at tt | 2 at slow (missed) | 2 (from zero) |",
+    "| duty_error (stretch) | at most 2.5 | % | 1.97 at slow | 2.6 at slow (missed) | 0.63 (+118.9%) |",
+]
+
+
+def test_one_run_fills_the_table_and_the_datasheet(runs, tmp_path, capsys):
+    datasheet = tmp_path / "datasheet.md"
+    case = (CASES / "wires_datasheet.md").read_text()
+    datasheet.write_text(case)
+    assert wires.main([str(runs), str(tmp_path / "wires.md"), str(datasheet)]) == 0
+    printed = capsys.readouterr().out
+    text = datasheet.read_text()
+    assert (tmp_path / "wires.md").exists()
+    assert "No run yet." not in text
+    assert text.startswith(case.split(wires.BEGIN)[0] + wires.BEGIN + "\n")
+    assert text.endswith(wires.END + case.split(wires.END)[1])
+    assert "at commit abc1234 (`make wires`, schematic netlists)" in text
+    inside = text.split(wires.BEGIN)[1].split(wires.END)[0]
+    assert [line for line in inside.split("\n") if line.startswith("| ") and not line.startswith("| Row")
+            and not line.startswith("| Wire")] == DATASHEET_ROWS
+    # ramp_error gained margin and flow_slack was not measured, so neither is listed
+    assert "ramp_error" not in inside and "flow_slack" not in inside
+    assert inside.strip() == printed.strip().split("\nwires: ")[0].strip()
+    # a second run replaces the part again, and leaves the rest alone
+    assert wires.main([str(runs), str(tmp_path / "wires.md"), str(datasheet)]) == 0
+    assert datasheet.read_text() == text
+
+
+def test_rows_are_listed_by_the_base_run_whatever_the_loss_order(runs):
+    base, doubled = (wires.read_run(runs, name, scale) for name, scale in wires.RUNS)
+    lines = wires.datasheet_table(base, doubled)
+    shuffled = wires.Run(**{**base.__dict__, "rows": dict(reversed(list(base.rows.items())))})
+    reordered = wires.datasheet_table(shuffled, doubled)
+    assert sorted(lines) == sorted(reordered)
+    assert [line for line in lines if line.startswith("| range_high") or line.startswith("| lock ")] == \
+        DATASHEET_ROWS[2:4]
+
+
+def test_no_loss_gives_a_sentence(tmp_path):
+    make_run(tmp_path, "base", case("base"))
+    make_run(tmp_path, "doubled", case("base"), deck_load=0.3)
+    base, doubled = (wires.read_run(tmp_path, name, scale) for name, scale in wires.RUNS)
+    assert wires.datasheet_table(base, doubled)[-1] == "No row lost margin with doubled wires."
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(wires.BEGIN + "\n", ""),
+    lambda text: text.replace(wires.END + "\n", ""),
+    lambda text: text + wires.BEGIN + "\n",
+    lambda text: text.replace(wires.BEGIN, "@@").replace(wires.END, wires.BEGIN).replace("@@", wires.END),
+])
+def test_datasheet_without_its_marked_part_fails_and_nothing_is_written(runs, tmp_path, edit):
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(edit((CASES / "wires_datasheet.md").read_text()))
+    before = datasheet.read_text()
+    assert wires.main([str(runs), str(tmp_path / "wires.md"), str(datasheet)]) == 1
+    assert datasheet.read_text() == before
+    assert not (tmp_path / "wires.md").exists()
+
+
+def test_missing_datasheet_fails(runs, tmp_path):
+    assert wires.main([str(runs), str(tmp_path / "wires.md"), str(tmp_path / "absent.md")]) == 1
+    assert not (tmp_path / "wires.md").exists()

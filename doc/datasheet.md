@@ -85,6 +85,14 @@ The spur holds its row with 17 dB to spare. For the BBPD the mean and sigma are 
 
 The pump's mismatch is 1.78% on the nominal devices, but over the seeds 36 of 64 miss 5%. Every large value lies at vprop 0.15 or 0.55 V, where the dump amplifier's offset moves a source that has little voltage across it (see the design note on the pump's mismatch over the seeds). At 0.35 V, near where the loop holds vprop, no seed exceeds 2.8%. The dividers count 4 periods a ratio for each seed at the nominal ring's highest frequency, half the count row's 8, and none miscounts.
 
+## Doubled wire load
+
+<!-- from here to its end mark, written by bench/wires.py from the runs of make wires -->
+
+No `make wires` run has been made yet, so the margins with every wire load doubled are not known. They stand on the pending list until that run fills this part.
+
+<!-- end of the part written by bench/wires.py -->
+
 ## Loop on transistors
 
 Loop bench, whole deck of 379 transistors with the logic co-simulated, in the signoff run of commit d67a4eb.
