@@ -409,10 +409,11 @@ def frozen_points(corner, codes, rest):
         name = f"noise_frozen{m}"
         ngspice.run(corner, name, frozen_ring_deck(codes, levels, name))
         found = spectra(corner.folder, name, NODES)
-        point = {"phase": m / PHASES, "freq_hz": found["p1"][0], "levels": levels}
+        point = {"phase": m / PHASES, "freq_hz": found["p1"][0], "levels": levels, "devices": {}}
         for node in NODES:
             devices = {device: psd / SENSE_OHMS ** 2 for device, psd in found[node][1].items()}
             point[node] = ring_groups(devices, kinds)
+            point["devices"][node] = devices
         points.append(point)
     return points
 
@@ -740,6 +741,31 @@ def input_sources(corner, codes, rest):
 
 # RING RESULT
 
+def device_shares(points, shapes, at=1e9):
+    """[(device, share)] of the ring's white noise, largest first: h^2 times the device's noise current PSD
+    at 'at', over every node and frozen phase. A stage device adds its three stages' copies under its own
+    name; resistors and the bias and pump cells are left out, as in ring_groups."""
+    totals = {}
+    for m, point in enumerate(points):
+        freq = np.asarray(point["freq_hz"], float)
+        if not freq[0] <= at <= freq[-1]:
+            raise BenchError(f"the frozen spectra do not reach {at:.3g} Hz")
+        for node in NODES:
+            h = shapes[node][1][m]
+            for device, psd in point["devices"][node].items():
+                letter, instances, name = noise_measure.device_path(device)
+                if letter == "r" or instances[:1] in (["xbias"], ["xpump"]):
+                    continue
+                stage = len(instances) == 2 and instances[0] == "xring" and instances[1] in DRIVER.values()
+                key = name if stage else device
+                level = float(np.exp(np.interp(math.log(at), np.log(freq), np.log(np.maximum(psd, 1e-300)))))
+                totals[key] = totals.get(key, 0.0) + h ** 2 * level
+    whole = sum(totals.values())
+    if whole <= 0:
+        raise BenchError("the ring's devices give no white noise")
+    return sorted(((device, value / whole) for device, value in totals.items()), key=lambda item: (-item[1], item[0]))
+
+
 def ring_noise(corner, codes, rest, points, shares=KICK_SHARES):
     """The ring's ISF groups in the form of blocks.json's noise.ring, with the readings behind them."""
     shapes, linearity, charges = isf(corner, codes, rest, shares)
@@ -752,7 +778,8 @@ def ring_noise(corner, codes, rest, points, shares=KICK_SHARES):
             sources.append({"name": f"{node} {group}", "phase": [point["phase"] for point in points],
                             "h_s_per_c": [float(value) for value in h], "freq_hz": [float(f) for f in freq],
                             "s_i_a2_hz": [[float(value) for value in row] for row in psd]})
-    return {"f0_hz": float(rest["f0"]), "sources": sources}, {"linearity": linearity, "kick_charges_c": charges}
+    return {"f0_hz": float(rest["f0"]), "sources": sources}, {"linearity": linearity, "kick_charges_c": charges,
+                                                              "device_shares": device_shares(points, shapes)}
 
 
 def ring_estimate(result, offsets=(1e6,), corner_hz=9e6):
@@ -895,6 +922,8 @@ def main():
     ngspice.report(figures)
     print(f"note: codes {codes.coarse}/{codes.fine}/{codes.integ}, kicks of "
           + " and ".join(f"{charge * 1e18:.1f} aC" for charge in readings["kick_charges_c"]))
+    print("note: largest shares of the ring's white noise (h^2 times device noise at 1 GHz): "
+          + ", ".join(f"{device} {share * 100:.1f}%" for device, share in readings["device_shares"][:6]))
     (corner.folder / "noise.json").write_text(json.dumps({"ring": found["ring"], "sources": found["sources"]}))
     if readings["linearity"] > LINEARITY_LIMIT:
         print(f"FAILED the ISF from the two kick sizes differs by {readings['linearity']:.3f} of its peak")

@@ -271,3 +271,31 @@ def test_ring_merit_of_the_review_example():
     assert found["ring_fom_1mhz_db"] == pytest.approx(165.542, abs=1e-3)
     assert found["ring_fom_bound_db"] == pytest.approx(163.948, abs=1e-3)
     assert noise.ring_merit(-86.7, 0.94e-3, 25.0)["ring_fom_1mhz_db"] == pytest.approx(165.542 - 3.0103, abs=1e-3)
+
+
+def shares_case(order=1):
+    """Two frozen phases with the stage's PMOS in two stages, its footer and a varactor load, and a bias
+    resistor that is left out. The ISF is 1 at the first phase and 2 at the second, on every node."""
+    freq = [1e8, 1e9, 1e10]
+    devices = [("n.xring.xstage1.nbase_p", 1.0), ("n.xring.xstage2.nbase_p", 1.0), ("n.xring.xstage3.nfoot", 2.0),
+               ("n.xring.xsplit_p2.nrvt", 0.5), ("r.xring.rstn", 100.0)][::order]
+    points = [{"freq_hz": freq, "devices": {node: {name: np.full(3, level) for name, level in devices}
+                                            for node in noise.NODES}} for _ in range(2)]
+    shapes = {node: (np.array([0.0, 0.5]), np.array([1.0, 2.0])) for node in noise.NODES}
+    return points, shapes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_shares_add_stage_copies_and_weigh_by_the_isf(order):
+    found = noise.device_shares(*shares_case(order))
+    # weights 1 + 4 at each node: nbase_p 2 x 5, nfoot 2 x 5, the load 0.5 x 5, of 22.5 over the three nodes alike
+    assert [name for name, _ in found] == ["nbase_p", "nfoot", "n.xring.xsplit_p2.nrvt"]
+    assert [share for _, share in found] == pytest.approx([10 / 22.5, 10 / 22.5, 2.5 / 22.5])
+
+
+def test_device_shares_read_the_noise_where_asked():
+    points, shapes = shares_case()
+    points[0]["devices"]["p1"]["n.xring.xstage3.nfoot"] = np.array([2.0, 2.0, 200.0])
+    assert dict(noise.device_shares(points, shapes)) == dict(noise.device_shares(*shares_case()))
+    with pytest.raises(BenchError):
+        noise.device_shares(points, shapes, at=1e11)
