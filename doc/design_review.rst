@@ -249,3 +249,8 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - high
      - A register keeps its reset unless every path in every mode loads it before it reaches an output, a read or a decision. rule_shift, good_windows, every readable register, the Gray count and everything on fdiv or the dither clock keep theirs.
      - The Icarus reset test (unknown_outputs = 0) and the loop bench in manual mode at tt (locks, phase error 5.28 ps, RTL of commit d965793, schematic).
+   * - R4-14
+     - The ring's phase noise at slow lay past the thermal bound of a ring: -86.7 dBc/Hz at 1 MHz from 6.0 GHz at 0.47 mW is a figure of merit of 165.5 dB at 125 C, where 7.33 kT/P allows about 164.0 dB.
+     - medium
+     - The noise bench prints the ring's figure of merit at 1 MHz with the ring's own power beside the bound at the corner's temperature, and the budget prints the ring's line and the total jitter with the ring scaled to its bound. The device noise bench compares the drain current noise of the footer and the base inverter's devices, held at their levels in the middle of an edge, with 4kT gamma gm. Every one shows gamma above 2/3 (1.23 to 1.95 at slow), so the device model does not explain the figure, and the ring's estimate at slow is optimistic by at least 1.1 dB. The datasheet says so and gives the jitter with the ring at its bound. The cause in the estimate is not found.
+     - Noise bench at tt, slow and fast (FoM 161.5, 165.1 and 158.7 dB against bounds of 165.2, 163.9 and 166.3 dB, commit 59a65f3, schematic); device noise bench at the three corners (commit 594aab5, schematic); model bench at slow (ring's line 1.02 ps and total 1.29 ps, 1.17 and 1.41 ps at the bound, commit 594aab5, schematic); unit tests of the figure of merit, the bound, the budget's scaling and the device bench's reading. The note "Noise: the ring's estimate at slow lies past its thermal bound" holds the figures.

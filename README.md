@@ -109,7 +109,7 @@ The bench writes each run's deck into the same folder under the run's name (coun
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file a block; ring_vco.sp and anktune.sp join the leaf cells |
-| bench/ | the command benches (vco, div, pump, loop, model, noise, loop_behavioural, flow), their measurement code, and the decks of the div and pump benches |
+| bench/ | the command benches (vco, div, pump, loop, model, noise, device_noise, loop_behavioural, flow), their measurement code, and the decks of the div, pump and device noise benches |
 | rtl/ | control logic, integral path and sigma-delta |
 | model/ | real-number loop model, its top around the logic, run scripts and the noise budget |
 | tb/ | RTL benches, the logic bench around the model, the reset test and the co-simulation harness |

@@ -121,6 +121,19 @@ Jitter by source at slow (ps, model bench at slow, commit 32df4a0): ring 1.01, v
 
 The ramp error between band steps is met at every corner. The error at a band step is met at tt and missed at slow, because a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward, the integral unit being about 4% smaller a fine band up (see the pending list). The fine bank's carries agree within 0.22 codes at slow and 0.30 at fast (vco bench, schematic), since each bit line has a local driver scaled with its weight.
 
+## Ring phase noise against its thermal bound
+
+A ring of CMOS inverters with long-channel devices (gamma 2/3) cannot do better than L(df) = 7.33 kT/P (f0/df)^2. The noise bench prints the ring's figure of merit at 1 MHz, with the ring's own power in the same run, beside that bound at the corner's temperature (noise bench at commit 59a65f3, schematic, estimates at 6.0 GHz).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Ring phase noise at 1 MHz (dBc/Hz) | -83.7 | -86.6 | -81.8 |
+| Ring power (mW) | 0.59 | 0.51 | 0.74 |
+| Figure of merit at 1 MHz (dB) | 161.5 | 165.1 | 158.7 |
+| Bound (dB) | 165.2 | 163.9 | 166.3 |
+
+At slow the estimate lies 1.1 dB past the bound. The devices that carry the ring's edges show more channel noise than the bound assumes. At the middle of an edge at slow and 125 C, the base inverter's PMOS, which gives the largest share of the ring's white noise (19.7%, noise bench at commit 35f4350), has gamma 1.23, its NMOS 1.25 and the footer 1.95, against 2/3 (device noise bench at commit 594aab5, schematic). The device noise model therefore does not explain the figure, and the ring's estimate at slow is optimistic by at least 1.1 dB. If the ring sat at its bound, its line would grow from 1.02 to 1.17 ps and the total jitter from 1.29 to 1.41 ps, within the 3.0 ps limit and the 2.5 ps stretch (model bench at slow, commit 594aab5, schematic). The note "Noise: the ring's estimate at slow lies past its thermal bound" gives the device figures at every corner.
+
 ## Logic
 
 The control logic starts the loop by itself: reset and bias wait, divider start, coarse and fine binary search, unit size, acquisition at the fast gain, gain trim, step measurement, then tracking with lock detection. The register map and the sequencer's states are in doc/registers.md.
