@@ -409,10 +409,11 @@ def frozen_points(corner, codes, rest):
         name = f"noise_frozen{m}"
         ngspice.run(corner, name, frozen_ring_deck(codes, levels, name))
         found = spectra(corner.folder, name, NODES)
-        point = {"phase": m / PHASES, "freq_hz": found["p1"][0], "levels": levels}
+        point = {"phase": m / PHASES, "freq_hz": found["p1"][0], "levels": levels, "devices": {}}
         for node in NODES:
             devices = {device: psd / SENSE_OHMS ** 2 for device, psd in found[node][1].items()}
             point[node] = ring_groups(devices, kinds)
+            point["devices"][node] = devices
         points.append(point)
     return points
 
@@ -740,6 +741,31 @@ def input_sources(corner, codes, rest):
 
 # RING RESULT
 
+def device_shares(points, shapes, at=1e9):
+    """[(device, share)] of the ring's white noise, largest first: h^2 times the device's noise current PSD
+    at 'at', over every node and frozen phase. A stage device adds its three stages' copies under its own
+    name; resistors and the bias and pump cells are left out, as in ring_groups."""
+    totals = {}
+    for m, point in enumerate(points):
+        freq = np.asarray(point["freq_hz"], float)
+        if not freq[0] <= at <= freq[-1]:
+            raise BenchError(f"the frozen spectra do not reach {at:.3g} Hz")
+        for node in NODES:
+            h = shapes[node][1][m]
+            for device, psd in point["devices"][node].items():
+                letter, instances, name = noise_measure.device_path(device)
+                if letter == "r" or instances[:1] in (["xbias"], ["xpump"]):
+                    continue
+                stage = len(instances) == 2 and instances[0] == "xring" and instances[1] in DRIVER.values()
+                key = name if stage else device
+                level = float(np.exp(np.interp(math.log(at), np.log(freq), np.log(np.maximum(psd, 1e-300)))))
+                totals[key] = totals.get(key, 0.0) + h ** 2 * level
+    whole = sum(totals.values())
+    if whole <= 0:
+        raise BenchError("the ring's devices give no white noise")
+    return sorted(((device, value / whole) for device, value in totals.items()), key=lambda item: (-item[1], item[0]))
+
+
 def ring_noise(corner, codes, rest, points, shares=KICK_SHARES):
     """The ring's ISF groups in the form of blocks.json's noise.ring, with the readings behind them."""
     shapes, linearity, charges = isf(corner, codes, rest, shares)
@@ -752,7 +778,8 @@ def ring_noise(corner, codes, rest, points, shares=KICK_SHARES):
             sources.append({"name": f"{node} {group}", "phase": [point["phase"] for point in points],
                             "h_s_per_c": [float(value) for value in h], "freq_hz": [float(f) for f in freq],
                             "s_i_a2_hz": [[float(value) for value in row] for row in psd]})
-    return {"f0_hz": float(rest["f0"]), "sources": sources}, {"linearity": linearity, "kick_charges_c": charges}
+    return {"f0_hz": float(rest["f0"]), "sources": sources}, {"linearity": linearity, "kick_charges_c": charges,
+                                                              "device_shares": device_shares(points, shapes)}
 
 
 def ring_estimate(result, offsets=(1e6,), corner_hz=9e6):
@@ -844,6 +871,12 @@ def tune_jitter(source, readings, corner_hz=9e6):
     return noise_measure.integrated_jitter(source["freq_hz"], s_phi, TARGET, corner_hz)
 
 
+def ring_merit(level_dbc, power_w, temp_c):
+    """The ring's FoM at 1 MHz from its L(1 MHz) at 6.0 GHz and its own power, beside the thermal bound's."""
+    return {"ring_fom_1mhz_db": noise_measure.figure_of_merit(level_dbc, TARGET, 1e6, power_w),
+            "ring_fom_bound_db": noise_measure.ring_bound_fom(temp_c)}
+
+
 def main():
     corner = ngspice.Corner.from_env()
     codes = band_codes(corner)
@@ -858,6 +891,9 @@ def main():
         # ring_jitter_hp9mhz_ps: the same ring's jitter at 6.0 GHz from 10 kHz to 100 MHz after a
         # first-order 9 MHz high-pass (estimate)
         "ring_jitter_hp9mhz_ps": jitter * 1e12,
+        # ring_fom_1mhz_db: FoM of that L(1 MHz) with the ring's power in this run, and ring_fom_bound_db the
+        # most that 7.33 kT/P allows at the corner's temperature
+        **ring_merit(levels[1e6], readings["ring_power_w"], corner.temp),
         # isf_linearity: largest ISF difference between the two kick sizes over the ISF's peak
         "isf_linearity": readings["linearity"],
         "kvco_mhz_per_v": readings["kvco_hz_per_v"] / 1e6,
@@ -886,6 +922,8 @@ def main():
     ngspice.report(figures)
     print(f"note: codes {codes.coarse}/{codes.fine}/{codes.integ}, kicks of "
           + " and ".join(f"{charge * 1e18:.1f} aC" for charge in readings["kick_charges_c"]))
+    print("note: largest shares of the ring's white noise (h^2 times device noise at 1 GHz): "
+          + ", ".join(f"{device} {share * 100:.1f}%" for device, share in readings["device_shares"][:6]))
     (corner.folder / "noise.json").write_text(json.dumps({"ring": found["ring"], "sources": found["sources"]}))
     if readings["linearity"] > LINEARITY_LIMIT:
         print(f"FAILED the ISF from the two kick sizes differs by {readings['linearity']:.3f} of its peak")

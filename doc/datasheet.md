@@ -85,6 +85,14 @@ The spur holds its row with 17 dB to spare. For the BBPD the mean and sigma are 
 
 The pump's mismatch is 1.78% on the nominal devices, but over the seeds 36 of 64 miss 5%. Every large value lies at vprop 0.15 or 0.55 V, where the dump amplifier's offset moves a source that has little voltage across it (see the design note on the pump's mismatch over the seeds). At 0.35 V, near where the loop holds vprop, no seed exceeds 2.8%. The dividers count 4 periods a ratio for each seed at the nominal ring's highest frequency, half the count row's 8, and none miscounts.
 
+## Doubled wire load
+
+<!-- from here to its end mark, written by bench/wires.py from the runs of make wires -->
+
+No `make wires` run has been made yet, so the margins with every wire load doubled are not known. They stand on the pending list until that run fills this part.
+
+<!-- end of the part written by bench/wires.py -->
+
 ## Loop on transistors
 
 Loop bench, whole deck of 379 transistors with the logic co-simulated, in the signoff run of commit d67a4eb.
@@ -112,6 +120,19 @@ Model bench in the signoff run of commit d67a4eb. Bandwidth and peaking are afte
 Jitter by source at slow (ps, model bench at slow, commit 32df4a0): ring 1.01, vstn bias 0.87, charge pump 0.64, vstn filter 0.46, vcm 0.35, vtune divider 0.22, R 0.17, dividers, PFD and reference buffer 0.10 or less each, BBPD 0.06, sigma-delta 0.06, output buffer 0.03, 1.62 in all. The sigma-delta gave 0.77 ps, and the total 1.78 ps, in the signoff run above, before it moved from the reference onto the ring divided by 4. The phase noise by source is plotted in doc/plots/phase_noise_slow.png, which model/budget.py wrote in the same run at slow. At tt and fast the starving bias vstn dominates (2.88 and 6.48 ps), because the ring is 17 and 41 GHz/V sensitive to it there. The jitter row is judged at slow alone, and the remedy is on the pending list.
 
 The ramp error between band steps is met at every corner. The error at a band step is met at tt and missed at slow, because a carry crossed upward at code 64 needs a step about 1.6 codes smaller than the same carry crossed downward, the integral unit being about 4% smaller a fine band up (see the pending list). The fine bank's carries agree within 0.22 codes at slow and 0.30 at fast (vco bench, schematic), since each bit line has a local driver scaled with its weight.
+
+## Ring phase noise against its thermal bound
+
+A ring of CMOS inverters with long-channel devices (gamma 2/3) cannot do better than L(df) = 7.33 kT/P (f0/df)^2. The noise bench prints the ring's figure of merit at 1 MHz, with the ring's own power in the same run, beside that bound at the corner's temperature (noise bench at commit 59a65f3, schematic, estimates at 6.0 GHz).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Ring phase noise at 1 MHz (dBc/Hz) | -83.7 | -86.6 | -81.8 |
+| Ring power (mW) | 0.59 | 0.51 | 0.74 |
+| Figure of merit at 1 MHz (dB) | 161.5 | 165.1 | 158.7 |
+| Bound (dB) | 165.2 | 163.9 | 166.3 |
+
+At slow the estimate lies 1.1 dB past the bound. The devices that carry the ring's edges show more channel noise than the bound assumes. At the middle of an edge at slow and 125 C, the base inverter's PMOS, which gives the largest share of the ring's white noise (19.7%, noise bench at commit 35f4350), has gamma 1.23, its NMOS 1.25 and the footer 1.95, against 2/3 (device noise bench at commit 594aab5, schematic). The device noise model therefore does not explain the figure, and the ring's estimate at slow is optimistic by at least 1.1 dB. If the ring sat at its bound, its line would grow from 1.02 to 1.17 ps and the total jitter from 1.29 to 1.41 ps, within the 3.0 ps limit and the 2.5 ps stretch (model bench at slow, commit 594aab5, schematic). The note "Noise: the ring's estimate at slow lies past its thermal bound" gives the device figures at every corner.
 
 ## Logic
 
