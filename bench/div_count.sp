@@ -15,7 +15,6 @@
 .param end_cycles = 4
 
 .param period = {1/frequency}
-.param edge = {min(20p, period/5)}
 .param modulus = {2*(10 + ratio)}
 .param release = {reset_cycles*period}
 .param window = {release + start_cycles*period}
@@ -33,11 +32,13 @@ Vdivmod vdd_divmod 0 {vdd}
 Vss vss 0 0
 
 * INPUT CLOCK
-* The netlist holds only the kit cells that the bench's own cells use, so the driver is the kit's INVx2
-* written out as devices.
-Vclock source 0 pulse({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
-Nsource_n in source vss vss nmos_rvt l=20n nfin=6
-Nsource_p in source vdd vdd pmos_rvt l=20n nfin=6
+* In the loop div2 hangs on the ring's node p2. The bench writes here the shape of p2 from a ring run at the
+* corner, repeated at the count frequency with its rising mid-rail crossing at time zero. That run carries
+* div2 on p2, so its node voltage holds div2's own load and is driven without a further source resistance.
+* By hand the deck runs on a sine.
+* RING NODE
+Vclock in 0 sin({vdd/2} {vdd/2} {frequency})
+* END RING NODE
 
 * RESET AND RATIO
 Vreset reset_source 0 pwl(0 0 {release} 0 {release + 20p} {vdd})

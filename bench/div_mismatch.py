@@ -11,10 +11,10 @@ SEEDS = 8  # unless ANKTUNE_SEEDS says otherwise
 PERIODS = 4
 
 
-def count_run(corner, frequency, seed, ratio):
+def count_run(corner, frequency, seed, ratio, clock):
     """Counts of one seed and ratio at frequency; the waveform is dropped once it is read."""
     name = f"seed{seed}_ratio{ratio}"
-    result = div.divider_run(corner, frequency, ratio, PERIODS, name)
+    result = div.divider_run(corner, frequency, ratio, PERIODS, name, clock)
     (corner.folder / f"{name}.txt").unlink()
     return result
 
@@ -36,14 +36,15 @@ def main():
     workers = ngspice.count_setting("ANKTUNE_WORKERS", 1)
 
     # RING MAXIMUM
-    ring_max = div.ring_maximum(corner)
+    ring_max, fastest = div.ring_maximum(corner)
+    clock, _ = div.ring_clock(corner, fastest)
     print(f"note: ring maximum {ring_max / 1e9:.3f} GHz at coarse {div.RING_CODES.coarse}, fine {div.RING_CODES.fine}, "
           f"integral bank off, nominal devices")
 
     # COUNT AT THE RING MAXIMUM
     corners = pump.seed_corners(corner, seeds, CELLS)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        runs = {(seed, ratio): pool.submit(count_run, corners[seed], ring_max, seed, ratio)
+        runs = {(seed, ratio): pool.submit(count_run, corners[seed], ring_max, seed, ratio, clock)
                 for seed in [0, *seeds] for ratio in div.RATIOS}
         results = {key: run.result() for key, run in runs.items()}
 

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from bench import ngspice, pump_measure, ring, waves
-from bench.ngspice import BenchError
+from bench import behavioural_fit, ngspice, pump_measure, ring, ring_shape, waves
+from bench.ngspice import ROOT, BenchError
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -27,6 +27,12 @@ RIPPLE_PERIODS = 2
 # PFD-pump balance: first probe this far past the BBPD's balance, then secant steps
 BALANCE_PROBE = 10e-12
 BALANCE_STEPS = 2
+
+# The ring run whose node shapes drive the lock deck's varactors is at the band that holds this frequency,
+# and its first periods are start-up
+RING_TARGET = 6.0e9
+RING_NODES = ("p1", "p2", "p3")
+RING_SKIP = 3
 
 # the restart deck's pump currents must hold steady over this last span
 RESTART_SETTLED = 10e-9
@@ -212,14 +218,51 @@ def grouped_balance_points(corner, corners, seeds, pool):
     return found, nominals[0]
 
 
+# RING LOAD
+
+def ring_codes(corner):
+    """The band search's codes for RING_TARGET and the ring's integral unit there (Hz)."""
+    found = ring.find_codes(corner, RING_TARGET, name="pump_find")
+    return ring.Codes(found["coarse"], found["fine"], found["integ"]), found["f_at_integ"] - found["f_at_next"]
+
+
+def ring_load(corner, codes):
+    """Lines of the lock deck's ring load and the shape they replay.
+
+    The divider and split varactors are the lines of ring_vco, and p1 to p3 repeat their own shapes from a
+    ring run at codes with vprop at the bias cell's vcm. Every node is folded on p1, so the three keep their
+    phases.
+    """
+    run = ring.measure(corner, codes, None, "pump_ring_shape", guess=RING_TARGET)
+    shape = ring_shape.read(run.wave, "p1", RING_NODES, corner.vdd / 2, start=RING_SKIP / run.frequency)
+    load = behavioural_fit.proportional_load((ROOT / "spice" / "ring_vco.sp").read_text())
+    sources = [shape.source(f"ring_{node}", node, node, "vss") for node in RING_NODES]
+    return load + sources, shape
+
+
+def divider_offset(corner, name):
+    """Mean of vtune less half of vprop (V) over the last RIPPLE_PERIODS of a lock run."""
+    data = waves.read(corner.folder / f"{name}.txt")
+    if "v(vtune)" not in data:
+        raise BenchError(f"lock run {name} wrote no v(vtune)")
+    time = data["time"]
+    inside = time >= time[-1] - RIPPLE_PERIODS * PERIOD
+    span = time[inside][-1] - time[inside][0]
+    difference = data["v(vtune)"][inside] - ring.DIVIDER * data["v(vprop)"][inside]
+    return float(np.trapezoid(difference, time[inside]) / span)
+
+
 # LOCK RUNS
 
-def lock_run(corner, name, delay):
-    """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs)."""
+def lock_run(corner, name, delay, load):
+    """One lock run: (ripple fundamental on vprop, reset pulse, vprop above vcm, fdiv after ref at the inputs).
+
+    load holds the lines of the deck's ring load section, from ring_load.
+    """
     wave = f"{name}.txt"
     ngspice.run_deck(corner, "pump_lock.sp", name,
                      {"delay": delay, "code": LOOP_CODE, "f_ref": F_REF, "cycles": LOCK_CYCLES}, {"wave": wave},
-                     bias_start(corner))
+                     bias_start(corner) | {"RING LOAD": load})
     data = waves.read(corner.folder / wave)
     time = data["time"]
     amplitude = pump_measure.fundamental(time, data["v(vprop)"], PERIOD, RIPPLE_PERIODS)
@@ -232,7 +275,7 @@ def lock_run(corner, name, delay):
     return amplitude, reset, held, offset
 
 
-def pfd_pump_balance(corner, first, first_run):
+def pfd_pump_balance(corner, first, first_run, load):
     """Delay of fdiv after ref at the PFD's inputs at which vprop holds at vcm, by secant steps of lock runs.
 
     first is a source delay already run, and first_run its lock_run result.
@@ -240,7 +283,7 @@ def pfd_pump_balance(corner, first, first_run):
     points = [(first_run[3], first_run[2])]
     delay = first + BALANCE_PROBE
     for step in range(BALANCE_STEPS):
-        result = lock_run(corner, f"balance_{step}", delay)
+        result = lock_run(corner, f"balance_{step}", delay, load)
         points.append((result[3], result[2]))
         estimate = pump_measure.zero_crossing(points[-2:])
         # the source delay that puts the inputs at the estimate, through the last two runs' chain skew
@@ -266,15 +309,12 @@ def restart(corner):
 
 # KVCO
 
-def oscillator_gain(corner):
-    """Kvco_p in Hz/V at vcm and the integral unit in Hz, from the ring's own runs in the band that holds 6.0 GHz."""
-    found = ring.find_codes(corner, 6.0e9, name="pump_find")
-    codes = ring.Codes(found["coarse"], found["fine"], found["integ"])
+def oscillator_gain(corner, codes):
+    """Kvco_p in Hz/V at vcm from the ring's own runs at codes."""
     gain = ring.kvco(corner, codes, name="pump_kvco")
-    unit = found["f_at_integ"] - found["f_at_next"]
     print(f"note: Kvco_p and the integral unit from ring runs at codes {codes.coarse}/{codes.fine}/{codes.integ}, "
           f"vprop 0.35 V")
-    return gain, unit
+    return gain
 
 
 # FIGURES FOR THE LOOP MODEL
@@ -284,8 +324,9 @@ def block_figures(corner):
     dc = dc_figures(corner)
     resistance, capacitance = filter_values(corner)
     balance = balance_points(corner, {0: corner})[0]
-    nominal = lock_run(corner, "lock_seed0", balance[0])
-    pfd_pump, _ = pfd_pump_balance(corner, balance[0], nominal)
+    load, _ = ring_load(corner, ring_codes(corner)[0])
+    nominal = lock_run(corner, "lock_seed0", balance[0], load)
+    pfd_pump, _ = pfd_pump_balance(corner, balance[0], nominal, load)
     _, restart_s = restart(corner)
     return {
         "pump": {"icp_a": dc["trim"], "r_ohm": resistance, "c2_f": capacitance, "cal_a": dc["cal"],
@@ -320,10 +361,18 @@ def main():
     # Spur: the vprop ripple's fundamental at 250 MHz, from an FFT over whole reference periods in
     # lock, frequency-modulates the oscillator with beta = Kvco_p A1 / f_ref; each sideband is beta/2.
     # The nominal runs finish before the seeds' runs start, so no more than the pool's workers run at once.
-    locked = lock_run(corner, "lock_seed0", nominal_source)
-    pfd_pump, points = pfd_pump_balance(corner, nominal_source, locked)
-    kvco, unit = oscillator_gain(corner)
-    runs = {seed: pool.submit(lock_run, corners[seed], f"lock_seed{seed}", balance[seed][0]) for seed in seeds}
+    codes, unit = ring_codes(corner)
+    load, shape = ring_load(corner, codes)
+    rise, fall = shape.edges("p1", corner.vdd)
+    print(f"note: lock decks load vprop with the ring's divider and split varactors, p1 to p3 driven with their "
+          f"shapes at codes {codes.coarse}/{codes.fine}/{codes.integ} ({1e-9 / shape.period:.3f} GHz, p1 rise "
+          f"{rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps)")
+    locked = lock_run(corner, "lock_seed0", nominal_source, load)
+    print(f"note: vtune less half of vprop over the last {RIPPLE_PERIODS} periods of lock_seed0: "
+          f"{divider_offset(corner, 'lock_seed0') * 1e3:.2f} mV")
+    pfd_pump, points = pfd_pump_balance(corner, nominal_source, locked, load)
+    kvco = oscillator_gain(corner, codes)
+    runs = {seed: pool.submit(lock_run, corners[seed], f"lock_seed{seed}", balance[seed][0], load) for seed in seeds}
     if seed_currents:
         currents = {seed: pool.submit(dc_figures, corners[seed], f"pump_dc_seed{seed}") for seed in seeds}
     amplitudes = {seed: run.result()[0] for seed, run in runs.items()}

@@ -58,10 +58,23 @@ Rpfd_rst pfd_rst_source pfd_rst 2k
 Xpump vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en pump_cal ibias vcm vprop charge_pump
 Xbbpd vdd vss ref div late bbpd
 Clate late vss 1f
-* 30 fF in place of the ring's three split varactors. With the ring nodes held still the cells stalled the
-* operating point at the fast corner and showed only about 3 fF, far below their capacitance averaged over
-* the swing.
-Cvaractors vprop vss 30f
+
+* RING LOAD
+* The divider and split varactors of ring_vco, whose ring side the bench drives with the shapes of p1 to p3
+* from a ring run at the corner. Held at mid-rail, as by hand, the varactors show far less than their
+* capacitance averaged over the swing.
+Rtop vprop vtune {10Meg*res_scale}
+Ctop vprop vtune {160f*cap_scale}
+Rbottom vtune vss {10Meg*res_scale}
+Cbottom vtune vss {136f*cap_scale}
+Xsplit_p1 p1 vtune varactor_split
+Xsplit_p2 p2 vtune varactor_split
+Xsplit_p3 p3 vtune varactor_split
+Cw_vtune vtune vss {wire_ff*cap_scale*1f}
+Vring_p1 p1 vss {vdd/2}
+Vring_p2 p2 vss {vdd/2}
+Vring_p3 p3 vss {vdd/2}
+* END RING LOAD
 
 * WIRE LOADS
 Cw_ref_source ref_source vss {wire_ff*cap_scale*1f}
@@ -100,7 +113,7 @@ set wave = pump_lock.txt
 tran 1p $&stop_time 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(vprop) v(vcm) v(up) v(dn) v(ref) v(div)
+wrdata $wave v(vprop) v(vcm) v(up) v(dn) v(ref) v(div) v(vtune)
 echo anktune_deck_complete
 .endc
 

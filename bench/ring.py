@@ -71,6 +71,7 @@ class Run:
     duty: float
     edge: float
     temp: float
+    wave: object = None  # the run's wrdata file
 
 
 def count_run():
@@ -213,7 +214,7 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
     level = bias["vcm"] if vprop is None else vprop
     key = (corner.name, corner.temp if temp is None else temp, round(level, 4))
     settle = level * 2 * DIVIDER_OHMS / (2 * DIVIDER_OHMS + LOOP_OHMS)
-    probes = ("p1", "clk_out", "vprop", "xring.vtune")
+    probes = ("p1", "p2", "p3", "clk_out", "vprop", "xring.vtune")
     if key not in start_offsets:
         if fitted_start:
             found = fitted_offsets(key)
@@ -271,7 +272,8 @@ def measure(corner, codes, vprop, name, temp=None, cycles=8, guess=6.0e9, settle
         raise BenchError(f"deck {name}: no ring supply current")
     duty = waves.duty(data["time"][window], data["v(clk_out)"][window], vdd / 2, skip=0)
     edge = max(vco_measure.edge_times(data["time"][window], data["v(clk_out)"][window], vdd))
-    return Run(codes, level, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp)
+    return Run(codes, level, frequency, figures["iring_avg"] * vdd, duty, edge, corner.temp if temp is None else temp,
+               wave)
 
 
 def fitted_offsets(key, spread=0.025):

@@ -2,12 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from bench import div, ngspice, pump, ring, waves
+from bench import behavioural_fit, div, ngspice, pump, ring, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
 BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp")
+CLOCK = "Bclock in 0 V = 0.35 + 0.35*sin(6.283185307179586*frequency*time)"
+LOAD = ["Rtop vprop vtune 10Meg", "Vring_p1 p1 vss 0.35"]
 
 
 class Captured(Exception):
@@ -150,16 +152,18 @@ def test_every_bench_deck_says_how_to_run_it_by_hand(name):
 
 def test_div_count_deck_takes_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
-        div.divider_run(corner, 6.5e9, 3, 8, "count")
+        div.divider_run(corner, 6.5e9, 3, 8, "count", CLOCK)
     params = param_lines(decks["count"])
     assert [params[name] for name in ("frequency", "ratio", "periods", "step")] == ["6500000000.0", "3", "8",
                                                                                     repr(1 / (50 * 6.5e9))]
     assert "set wave = count.txt" in decks["count"]
+    section = decks["count"].split("* RING NODE\n")[1].split("* END RING NODE")[0]
+    assert section == CLOCK + "\n"
 
 
 def test_div_delay_run_keeps_its_two_picosecond_ceiling(corner, decks):
     with pytest.raises(Captured):
-        div.divider_run(corner, 6.0e9, 2, 8, "delay", duty=True, delay=True)
+        div.divider_run(corner, 6.0e9, 2, 8, "delay", CLOCK, duty=True, delay=True)
     assert param_lines(decks["delay"])["step"] == "2e-12"
 
 
@@ -173,14 +177,14 @@ def test_div_count_run_falls_back_to_smaller_steps_after_a_lost_step(monkeypatch
 
     monkeypatch.setattr(ngspice, "run_deck", lost)
     with pytest.raises(ngspice.BenchError, match="Timestep too small"):
-        div.divider_run(corner, frequency, 3, 8, "count")
+        div.divider_run(corner, frequency, 3, 8, "count", CLOCK)
     assert steps == pytest.approx([first, min(2e-12, first), 1e-12])
 
 
 def test_div_count_run_at_minus_40_c_starts_at_two_picoseconds(corner, decks):
     cold = ngspice.Corner("fast", "ff", VDD, -40.0, 1.0, 1.0, 0.15, corner.header, corner.netlist, corner.folder)
     with pytest.raises(Captured):
-        div.divider_run(cold, 5.0e9, 3, 8, "count")
+        div.divider_run(cold, 5.0e9, 3, 8, "count", CLOCK)
     assert param_lines(decks["count"])["step"] == "2e-12"
 
 
@@ -193,7 +197,7 @@ def test_div_count_run_stops_on_any_other_error(monkeypatch, corner):
 
     monkeypatch.setattr(ngspice, "run_deck", broken)
     with pytest.raises(ngspice.BenchError, match="no such vector"):
-        div.divider_run(corner, 5.0e9, 3, 8, "count")
+        div.divider_run(corner, 5.0e9, 3, 8, "count", CLOCK)
     assert steps == pytest.approx([4e-12])
 
 
@@ -201,7 +205,7 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
         pump.dc_figures(corner)
     with pytest.raises(Captured):
-        pump.lock_run(corner, "lock", 2.5e-12)
+        pump.lock_run(corner, "lock", 2.5e-12, LOAD)
     with pytest.raises(Captured):
         pump.restart(corner)
     with pytest.raises(Captured):
@@ -212,6 +216,8 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     for name in ("pump_dc", "lock", "pump_restart"):
         section = decks[name].split("* BIAS START\n")[1].split("* END BIAS START")[0]
         assert section.startswith(".nodeset ") and "v(vcm)=0.358 " in section and "v(xbias.ngate)=0.35 " in section
+    section = decks["lock"].split("* RING LOAD\n")[1].split("* END RING LOAD")[0]
+    assert section == "\n".join(LOAD) + "\n"
     search = decks["search_0"]
     assert "Xbbpd0 vdd vss ref0 div0 late0 bbpd\n" in search
     assert f"search_lane delay={{{pump.SEARCH_LOW!r}}}" in search
@@ -219,8 +225,8 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
 
 
 @pytest.mark.parametrize("deck, name, call", [
-    ("div_count.sp", "ratio", lambda corner: div.divider_run(corner, 6.5e9, 3, 8, "count")),
-    ("pump_lock.sp", "delay", lambda corner: pump.lock_run(corner, "lock", 2.5e-12)),
+    ("div_count.sp", "ratio", lambda corner: div.divider_run(corner, 6.5e9, 3, 8, "count", CLOCK)),
+    ("pump_lock.sp", "delay", lambda corner: pump.lock_run(corner, "lock", 2.5e-12, LOAD)),
     ("pump_dc.sp", "level5", lambda corner: pump.dc_figures(corner)),
 ])
 def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corner, tmp_path, monkeypatch, decks,
@@ -233,6 +239,14 @@ def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corn
                if file == deck else text)
     with pytest.raises(BenchError, match="does not end its .control block"):
         call(corner)
+
+
+def test_lock_deck_by_hand_holds_the_ring_divider_and_varactors_as_ring_vco_has_them():
+    text = (ngspice.DECKS / "pump_lock.sp").read_text()
+    section = text.split("* RING LOAD\n")[1].split("* END RING LOAD")[0].split("\n")
+    elements = [line for line in section if line and not line.startswith("*") and not line.startswith("Vring_")]
+    ring_text = (ngspice.ROOT / "spice" / "ring_vco.sp").read_text()
+    assert elements == behavioural_fit.proportional_load(ring_text)
 
 
 # DC DECK SCHEDULE
