@@ -33,6 +33,9 @@ BALANCE_STEPS = 2
 RING_TARGET = 6.0e9
 RING_NODES = ("p1", "p2", "p3")
 RING_SKIP = 3
+# The divider deck steps vprop here by DIVIDER_STEP, and averages vtune over DIVIDER_PERIODS ring periods
+# either side
+DIVIDER_STEP_AT, DIVIDER_STEP, DIVIDER_PERIODS = 5e-9, 0.01, 8
 
 # the restart deck's pump currents must hold steady over this last span
 RESTART_SETTLED = 10e-9
@@ -240,6 +243,29 @@ def ring_load(corner, codes):
     return load + sources, shape
 
 
+def divider_figures(corner, load, shape):
+    """Resistive and capacitive ratio of vtune to vprop with the varactors swinging as in the lock deck, and
+    the capacitance at vtune besides the divider's own capacitors that the capacitive ratio implies."""
+    wave = "pump_divider.txt"
+    level = ring.bias_point(corner)["vcm"]
+    ngspice.run_deck(corner, "pump_divider.sp", "pump_divider",
+                     {"level": level, "step": DIVIDER_STEP, "step_at": DIVIDER_STEP_AT}, {"wave": wave},
+                     {"RING LOAD": load})
+    data = waves.read(corner.folder / wave)
+    for column in ("v(vprop)", "v(vtune)"):
+        if column not in data:
+            raise BenchError(f"the divider deck wrote no {column}")
+    resistive, capacitive = pump_measure.divider_ratios(data["time"], data["v(vprop)"], data["v(vtune)"],
+                                                        DIVIDER_STEP_AT, shape.period, DIVIDER_PERIODS)
+    text = (ROOT / "spice" / "ring_vco.sp").read_text()
+    scales = {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale, "wire_ff": corner.wire_ff}
+    top, bottom = (pump_measure.element_value(text, "ring_vco", name, scales) for name in ("Ctop", "Cbottom"))
+    wire = corner.wire_ff * corner.cap_scale * 1e-15
+    return {"vtune_ratio_res": resistive, "vtune_ratio_cap": capacitive,
+            "vtune_ratio_excess_pct": (capacitive / resistive - 1) * 100,
+            "vtune_gates_ff": (top / capacitive - top - bottom - wire) * 1e15}
+
+
 def divider_offset(corner, name):
     """Mean of vtune less half of vprop (V) over the last RIPPLE_PERIODS of a lock run."""
     data = waves.read(corner.folder / f"{name}.txt")
@@ -367,6 +393,10 @@ def main():
     print(f"note: lock decks load vprop with the ring's divider and split varactors, p1 to p3 driven with their "
           f"shapes at codes {codes.coarse}/{codes.fine}/{codes.integ} ({1e-9 / shape.period:.3f} GHz, p1 rise "
           f"{rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps)")
+    divider = divider_figures(corner, load, shape)
+    print(f"note: vtune divider with the varactors swinging: resistive ratio {divider['vtune_ratio_res']:.4f}, "
+          f"capacitive {divider['vtune_ratio_cap']:.4f}, so {divider['vtune_gates_ff']:.1f} fF of varactor gates "
+          f"at vtune")
     locked = lock_run(corner, "lock_seed0", nominal_source, load)
     print(f"note: vtune less half of vprop over the last {RIPPLE_PERIODS} periods of lock_seed0: "
           f"{divider_offset(corner, 'lock_seed0') * 1e3:.2f} mV")
@@ -406,6 +436,7 @@ def main():
         "cal_step_mv": dc["cal"] * resistance * 1e3,
         "cal_codes": kvco * dc["cal"] * resistance / unit,
         "restart_ns": restart_s * 1e9,
+        **divider,
     }
 
     # FIGURES OVER THE SEEDS

@@ -317,3 +317,32 @@ def element_value(text, cell, name, params):
                 value *= params[param.lower()]
             return value
     raise BenchError(f"no element {name} in subcircuit {cell}")
+
+
+def divider_ratios(time, vprop, vtune, step_at, period, periods):
+    """Resistive and capacitive ratio of vtune to vprop (1, 1) around a step of vprop at step_at.
+
+    The resistive ratio is that of the first point, the operating point. The capacitive one is the step of
+    vtune's mean over periods whole ring periods, the last before the step and those from one period after
+    it, over the same step of vprop.
+    """
+    time, vprop, vtune = (np.asarray(value, float) for value in (time, vprop, vtune))
+    if time.ndim != 1 or vprop.shape != time.shape or vtune.shape != time.shape or time.size < 3:
+        raise BenchError("divider ratios need three equal columns of three or more points")
+    if not (np.all(np.isfinite(vprop)) and np.all(np.isfinite(vtune))) or np.any(np.diff(time) < 0):
+        raise BenchError("divider ratios need finite levels on a rising time axis")
+    if period <= 0 or periods < 1:
+        raise BenchError(f"no window of {periods} periods of {period:g} s")
+    windows = ((step_at - periods * period, step_at), (step_at + period, step_at + (periods + 1) * period))
+    if windows[0][0] < time[0] or windows[1][1] > time[-1]:
+        raise BenchError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold both windows")
+
+    def mean(value, start, stop):
+        grid = np.linspace(start, stop, 20 * periods + 1)
+        return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+    moved = mean(vprop, *windows[1]) - mean(vprop, *windows[0])
+    if abs(moved) < 1e-4 or abs(vprop[0]) < 1e-3:
+        raise BenchError(f"vprop sits at {vprop[0]:.3g} V and steps by {moved:.3g} V, too little to divide by")
+    return float(vtune[0] / vprop[0]), (mean(vtune, *windows[1]) - mean(vtune, *windows[0])) / moved
+

@@ -1,5 +1,7 @@
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from bench import behavioural_fit, div, ngspice, pump, ring, waves
@@ -7,7 +9,7 @@ from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
-BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp")
+BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp", "pump_divider.sp")
 CLOCK = "Bclock in 0 V = 0.35 + 0.35*sin(6.283185307179586*frequency*time)"
 LOAD = ["Rtop vprop vtune 10Meg", "Vring_p1 p1 vss 0.35"]
 
@@ -241,12 +243,24 @@ def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corn
         call(corner)
 
 
-def test_lock_deck_by_hand_holds_the_ring_divider_and_varactors_as_ring_vco_has_them():
-    text = (ngspice.DECKS / "pump_lock.sp").read_text()
+@pytest.mark.parametrize("deck", ["pump_lock.sp", "pump_divider.sp"])
+def test_ring_load_decks_by_hand_hold_the_ring_divider_and_varactors_as_ring_vco_has_them(deck):
+    text = (ngspice.DECKS / deck).read_text()
     section = text.split("* RING LOAD\n")[1].split("* END RING LOAD")[0].split("\n")
     elements = [line for line in section if line and not line.startswith("*") and not line.startswith("Vring_")]
     ring_text = (ngspice.ROOT / "spice" / "ring_vco.sp").read_text()
     assert elements == behavioural_fit.proportional_load(ring_text)
+
+
+def test_divider_deck_takes_the_ring_load_and_the_step(corner, decks):
+    shape = SimpleNamespace(period=1 / 6e9)
+    with pytest.raises(Captured):
+        pump.divider_figures(corner, LOAD, shape)
+    params = param_lines(decks["pump_divider"])
+    assert [params[name] for name in ("level", "step", "step_at")] == ["0.358", repr(pump.DIVIDER_STEP),
+                                                                       repr(pump.DIVIDER_STEP_AT)]
+    section = decks["pump_divider"].split("* RING LOAD\n")[1].split("* END RING LOAD")[0]
+    assert section == "\n".join(LOAD) + "\n"
 
 
 # DC DECK SCHEDULE
@@ -291,3 +305,21 @@ def test_doubled_wire_load_follows_the_deck_header(corner):
     at = lines.index(f'.include "{corner.header}"')
     assert lines[at + 1] == ".param wire_ff=0.3"
     assert lines.index(f'.include "{corner.netlist}"') > at + 1
+
+
+@pytest.mark.parametrize("gates_ff", [12.0, 30.0])
+def test_divider_figures_give_back_a_known_gate_capacitance(corner, monkeypatch, gates_ff):
+    capacitive = 160 / (160 + 136 + 0.15 + gates_ff)
+
+    def run(corner, deck, name, params, settings=None, sections=None, timeout=3600):
+        time = np.arange(0, 8e-9, 0.5e-12)
+        vprop = np.where(time >= params["step_at"], params["level"] + params["step"], params["level"])
+        vtune = 0.5 * params["level"] + capacitive * (vprop - params["level"])
+        lines = ["time v(vprop) v(vtune)"] + [f"{t:.9e} {p:.9e} {v:.9e}" for t, p, v in zip(time, vprop, vtune)]
+        (corner.folder / settings["wave"]).write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run_deck", run)
+    figures = pump.divider_figures(corner, LOAD, SimpleNamespace(period=1 / 6e9))
+    assert figures["vtune_gates_ff"] == pytest.approx(gates_ff, abs=0.05)
+    assert figures["vtune_ratio_excess_pct"] == pytest.approx((capacitive / 0.5 - 1) * 100, abs=0.01)

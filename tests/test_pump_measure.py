@@ -393,3 +393,44 @@ def test_seeds_with_a_missing_value_are_not_written(tmp_path):
     with pytest.raises(BenchError, match="not a number"):
         pump_measure.write_seeds(tmp_path / "seeds.csv", {"spur_dbc": {1: -50.0, 2: float("nan")}})
     assert not (tmp_path / "seeds.csv").exists()
+
+
+# VTUNE DIVIDER RATIOS
+
+def divider_record(resistive, capacitive, step, ripple=0.004, period=1 / 6e9, step_at=5e-9):
+    """vprop stepping by step at step_at, and vtune following at the capacitive ratio with a ring ripple."""
+    time = np.arange(0, 8e-9, 0.25e-12)
+    vprop = 0.35 + np.where(time >= step_at, step, 0.0)
+    vtune = resistive * 0.35 + capacitive * (vprop - 0.35) + ripple * np.sin(2 * np.pi * 3 * time / period)
+    return time, vprop, vtune
+
+
+@pytest.mark.parametrize("step", [0.01, -0.02])
+def test_divider_ratios_of_a_known_divider_in_both_directions(step):
+    time, vprop, vtune = divider_record(0.5, 0.52, step)
+    resistive, capacitive = pump_measure.divider_ratios(time, vprop, vtune, 5e-9, 1 / 6e9, 8)
+    assert resistive == pytest.approx(0.5, abs=1e-9)
+    assert capacitive == pytest.approx(0.52, abs=2e-4)
+
+
+def test_divider_ratios_tell_a_capacitive_ratio_below_from_one_above():
+    time, vprop, vtune = divider_record(0.5, 0.48, 0.01)
+    assert pump_measure.divider_ratios(time, vprop, vtune, 5e-9, 1 / 6e9, 8)[1] == pytest.approx(0.48, abs=2e-4)
+
+
+def test_divider_ratios_refuse_no_step_short_records_and_garbled_columns():
+    time, vprop, vtune = divider_record(0.5, 0.52, 0.0)
+    with pytest.raises(BenchError, match="too little"):
+        pump_measure.divider_ratios(time, vprop, vtune, 5e-9, 1 / 6e9, 8)
+    time, vprop, vtune = divider_record(0.5, 0.52, 0.01)
+    with pytest.raises(BenchError, match="both windows"):
+        pump_measure.divider_ratios(time, vprop, vtune, 5e-9, 1 / 6e9, 40)
+    with pytest.raises(BenchError, match="equal columns"):
+        pump_measure.divider_ratios(time, vprop[:-1], vtune, 5e-9, 1 / 6e9, 8)
+    broken = vtune.copy()
+    broken[10] = np.inf
+    with pytest.raises(BenchError, match="finite"):
+        pump_measure.divider_ratios(time, vprop, broken, 5e-9, 1 / 6e9, 8)
+    with pytest.raises(BenchError, match="no window"):
+        pump_measure.divider_ratios(time, vprop, vtune, 5e-9, 0.0, 8)
+
