@@ -245,7 +245,11 @@ def ring_load(corner, codes):
 
 def divider_figures(corner, load, shape):
     """Resistive and capacitive ratio of vtune to vprop with the varactors swinging as in the lock deck, and
-    the capacitance at vtune besides the divider's own capacitors that the capacitive ratio implies."""
+    the capacitance at vtune besides the divider's own capacitors that the capacitive ratio implies.
+
+    The resistive ratio is that of the resistors. The deck's operating point also holds the varactors' gate
+    leakage at one phase of the swing and the node shunts, and is printed beside it.
+    """
     wave = "pump_divider.txt"
     level = ring.bias_point(corner)["vcm"]
     ngspice.run_deck(corner, "pump_divider.sp", "pump_divider",
@@ -255,12 +259,15 @@ def divider_figures(corner, load, shape):
     for column in ("v(vprop)", "v(vtune)"):
         if column not in data:
             raise BenchError(f"the divider deck wrote no {column}")
-    resistive, capacitive = pump_measure.divider_ratios(data["time"], data["v(vprop)"], data["v(vtune)"],
-                                                        DIVIDER_STEP_AT, shape.period, DIVIDER_PERIODS)
+    at_rest, capacitive = pump_measure.divider_ratios(data["time"], data["v(vprop)"], data["v(vtune)"],
+                                                      DIVIDER_STEP_AT, shape.period, DIVIDER_PERIODS)
     text = (ROOT / "spice" / "ring_vco.sp").read_text()
     scales = {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale, "wire_ff": corner.wire_ff}
     top, bottom = (pump_measure.element_value(text, "ring_vco", name, scales) for name in ("Ctop", "Cbottom"))
+    upper, lower = (pump_measure.element_value(text, "ring_vco", name, scales) for name in ("Rtop", "Rbottom"))
+    resistive = lower / (upper + lower)
     wire = corner.wire_ff * corner.cap_scale * 1e-15
+    print(f"note: vtune over vprop at the divider deck's operating point {at_rest:.5f}")
     return {"vtune_ratio_res": resistive, "vtune_ratio_cap": capacitive,
             "vtune_ratio_excess_pct": (capacitive / resistive - 1) * 100,
             "vtune_gates_ff": (top / capacitive - top - bottom - wire) * 1e15}
