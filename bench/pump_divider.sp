@@ -23,7 +23,7 @@ Vprop vprop 0 pwl(0 {level} {step_at} {level} {step_at + 1p} {level + step})
 Rtop vprop vtune {10Meg*res_scale}
 Ctop vprop vtune {160f*cap_scale}
 Rbottom vtune vss {10Meg*res_scale}
-Cbottom vtune vss {136f*cap_scale}
+Cbottom vtune vss {141f*cap_scale}
 Xsplit_p1 p1 vtune varactor_split
 Xsplit_p2 p2 vtune varactor_split
 Xsplit_p3 p3 vtune varactor_split

@@ -51,12 +51,13 @@ Nbias2_n leg2_bias coarse2_b vss vss nmos_sram l=40n nfin=2
 * The split varactors tune from half of vprop. Tied to vprop itself, the top of the rail-to-rail swing
 * leaves them only 0.15 V of overdrive at vprop = 0.55 V, and Kvco fell by 30 times across 0.15 to 0.55 V.
 * 10 MOhm keeps the static pump current near 20 nA, and the capacitors keep the divider flat up to the
-* loop's C2 pole. They scale with the varactors, and the bottom one is 24 fF short of the top one to leave
-* room for the varactors' gates.
+* loop's C2 pole. They scale with the varactors. The bottom one is short of the top one by the 19 fF that
+* the three varactors' gates and the wire add at vtune while the ring swings at 6 GHz (pump bench, tt), so
+* that the capacitive ratio equals the resistive one.
 Rtop vprop vtune {10Meg*res_scale}
 Ctop vprop vtune {160f*cap_scale}
 Rbottom vtune vss {10Meg*res_scale}
-Cbottom vtune vss {136f*cap_scale}
+Cbottom vtune vss {141f*cap_scale}
 Xsplit_p1 p1 vtune varactor_split
 Xsplit_p2 p2 vtune varactor_split
 Xsplit_p3 p3 vtune varactor_split

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from bench import behavioural_fit, div, ngspice, pump, ring, waves
+from bench import behavioural_fit, div, ngspice, pump, pump_measure, ring, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -309,7 +309,11 @@ def test_doubled_wire_load_follows_the_deck_header(corner):
 
 @pytest.mark.parametrize("gates_ff", [12.0, 30.0])
 def test_divider_figures_give_back_a_known_gate_capacitance(corner, monkeypatch, gates_ff):
-    capacitive = 160 / (160 + 136 + 0.15 + gates_ff)
+    ring_text = (ngspice.ROOT / "spice" / "ring_vco.sp").read_text()
+    scales = {"res_scale": 1.0, "cap_scale": 1.0}
+    top, bottom = (pump_measure.element_value(ring_text, "ring_vco", name, scales) * 1e15
+                   for name in ("Ctop", "Cbottom"))
+    capacitive = top / (top + bottom + 0.15 + gates_ff)
 
     def run(corner, deck, name, params, settings=None, sections=None, timeout=3600):
         time = np.arange(0, 8e-9, 0.5e-12)

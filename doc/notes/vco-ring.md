@@ -26,7 +26,7 @@ The top connects out_buffer to p1 and div2 to p2, and the bias cell's vstn to ri
 | Fine bank, bit b | var_unit on every node | 64 x 2^b fins |
 | Integral unit k | var_unit on node k mod 3 (22 on p1, 21 on p2 and p3) | 8 fins |
 | Split varactor | pmos_rvt and pmos_lvt, gate on vtune, source, drain and well on the node | 80 and 80 fins |
-| Divider | vprop to vtune 10 MOhm with 160 fF, vtune to vss 10 MOhm with 136 fF | ideal, scaled |
+| Divider | vprop to vtune 10 MOhm with 160 fF, vtune to vss 10 MOhm with 141 fF | ideal, scaled |
 | Output buffer | four inverters | 3, 7, 24, 72 PMOS fins |
 
 ring_vco holds 139 transistors (45 in the stages, 12 for the codes and the leg footer bias, 12 in the fine bank, 64 in the integral bank, 6 in the split varactors) and out_buffer 8.
