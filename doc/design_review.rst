@@ -249,3 +249,13 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - high
      - A register keeps its reset unless every path in every mode loads it before it reaches an output, a read or a decision. rule_shift, good_windows, every readable register, the Gray count and everything on fdiv or the dither clock keep theirs.
      - The Icarus reset test (unknown_outputs = 0) and the loop bench in manual mode at tt (locks, phase error 5.28 ps, RTL of commit d965793, schematic).
+   * - R4-17
+     - The pump's lock deck put 30 fF for the ring side of vprop, and the divider's count deck was clocked by an ideal pulse through a kit inverter.
+     - low
+     - The lock deck holds the ring's vtune divider and split varactors, copied from ring_vco by the bench, with p1 to p3 driven by their own shapes from a ring run at the 6.0 GHz band. The count deck drives div2 with the shape of p2 from the bench's ring run at its highest band, scaled in time to each count frequency. Every figure that moved is in the notes on the pump's ring load and on the divider's ring clock.
+     - Pump and divider benches at tt before and after (commits 9d81fde and ee629e2, schematic): spur -52.62 to -55.31 dBc, PFD-pump balance -8.42 to -7.49 ps, fdiv delay 59.58 to 64.27 ps, no count error; unit tests of bench/ring_shape.py and of the decks' sections.
+   * - R4-18
+     - The vtune divider and the vstn filter had no stated device, area or leakage tolerance, and the divider's capacitive ratio lay above its resistive one.
+     - low
+     - Cbottom is 141 fF, Ctop less the 19.1 fF of varactor gates that the pump bench's divider deck measures with the ring swinging. The datasheet's table of passives gives each element's device in silicon, area and the leakage its node tolerates.
+     - Pump bench at tt (commits ee629e2 and d625cf0, schematic): capacitive over resistive ratio +1.49% to -0.09%; vco bench at tt (commits 9d81fde and d625cf0): Kvco through the divider 466.2 to 459.3 MHz/V; the datasheet's section on passives and bench/passive_devices.sp.

@@ -43,6 +43,45 @@ All block and loop figures below come from simulations of the schematic netlists
 | reference buffer | 12 | kit inverters INVx2 and INVx4 |
 | whole loop deck | 413 | loop bench at tt, commit 32df4a0 |
 
+## Passives
+
+The netlists hold ideal resistors and capacitors with a spread of 20% either way over the corners, because ASAP7 has no resistor or capacitor device. The table gives the device that each would be in silicon, an estimate of its area and the leakage that its node tolerates at 125 C. Areas are for the nominal value, without guard rings or spacing to other blocks.
+
+| Element | Cell | Value | Node | Device in silicon | Area (um2) | Leakage tolerated |
+|---|---|---|---|---|---|---|
+| Cstn | ring_vco | 100 pF | vstn_quiet to vss | metal fingers | 50,000 | 0.75 nA |
+| Rstn | ring_vco | 1 MOhm | vstn to vstn_quiet | pmos_rvt in triode, gate at vss, at most 130 fins | 2 | 0.75 nA |
+| Rtop, Rbottom | ring_vco | 10 MOhm each | vprop to vtune, vtune to vss | stacked nmos_rvt in triode, about 1,300 fins each | 10 each | 1 nA at vtune for all four |
+| Ctop, Cbottom | ring_vco | 160 fF, 141 fF | vprop to vtune, vtune to vss | metal fingers | 80, 71 | as above |
+| Rprop (R) | charge_pump | 34 kOhm | vprop to vcm | M2 line, 740 um | 27 | 20 nA at vprop |
+| C2 | charge_pump | 100 fF | vprop to vss | metal fingers | 50 | 20 nA at vprop |
+| Cnbias | charge_pump | 1 pF | nbias to vss | nmos capacitor | 100 | 100 nA |
+| Cpbias | charge_pump | 100 fF | pbias to vdd | pmos capacitor | 10 | 300 nA |
+| Cdump | charge_pump | 50 fF | dump to vss | nmos capacitor | 5 | 300 nA |
+| Rref | bias | 6.4 kOhm | source to vss | M2 line, 140 um | 5 | 200 nA |
+| Rcm | bias | 17.9 kOhm | vref to vss | M2 line, 390 um | 14 | 200 nA |
+| Rptat | bias | 14 kOhm | sptat to vss | M2 line, 300 um | 11 | 67 nA |
+| Rptat_start | bias | 2 MOhm | vdd to nptat | pmos_rvt in triode, about 260 fins | 2 | 100 nA |
+| Cref | bias | 200 fF | vref to vss | nmos capacitor | 20 | 200 nA |
+| Cvcm | bias | 1 pF | vcm to vss | nmos capacitor | 100 | 400 nA |
+| Cngate, Cnptat | bias | 50 fF each | to vss | nmos capacitor | 5 each | 200 nA, 67 nA |
+| Cpgate, Cpptat | bias | 50 fF each | to vdd | pmos capacitor | 5 each | 200 nA, 67 nA |
+
+The areas rest on these figures:
+
+- Metal fingers at 2 fF/um2. The flow's RC table gives 0.15 to 0.19 fF/um for a minimum wire on M2 to M5 at 36 to 48 nm pitch, about 4 to 5 fF/um2 a layer if all of it lay between fingers of opposite plates. We take 2 fF/um2 to allow for the plates' own capacitance to ground and for the lower layers left to routing.
+- MOS capacitors at 10 fF/um2. A fin of nmos_rvt with l=40n gives 0.062 fF at 0.35 V of gate and 0.107 fF at 0.7 V (bench/passive_devices.sp at tt), in about 0.006 um2 with its share of contacts and diffusion breaks.
+- Lines of M2 at its minimum width, 46 Ohm/um in the flow's RC table, at 36 nm pitch. Rref, Rcm and Rptat are of the same kind as R, so that Icp x R holds over the spread.
+- MOS resistors of nmos_rvt or pmos_rvt with l=40n at 7.6 kOhm a fin at tt and 11.7 kOhm at slow (gate at the rail, 10 mV across, bench/passive_devices.sp), again at 0.006 um2 a fin. The stacks of the divider need their gates biased from a replica of their channel, so that the top and bottom stacks stay equal over vtune's range.
+
+bench/passive_devices.sp was run by hand with ngspice at commit 2907a72, in folders holding the tt corner's header of the pump bench's run and a slow header written the same way (SS models, 125 C, 0.665 V).
+
+### Leakage
+
+A current into vtune moves it through the divider's 5 MOhm, and the ring moves with it at twice Kvco_p, because vtune is half of vprop. At tt 1 nA gives 5 mV and about 4.8 MHz, one integral unit (4.83 MHz). The integral path absorbs a steady leakage, but one that grows with temperature adds to the drift at fixed codes, so we allow one integral unit at 125 C for every passive on a node of the ring together. That is 1 nA at vtune. At vstn_quiet the leakage crosses Rstn, and the ring moves at its gain to vstn: 3.6 integral units a nanoampere at tt, 1.3 at slow and 7.1 at fast (17.3, 5.7 and 40.7 GHz/V through 1.0, 1.2 and 0.8 MOhm). One unit at 125 C is 0.75 nA. On vprop the pump supplies a leakage in lock, which costs a PFD-pump balance of I/Icp of the 4 ns period (0.05 ps a nanoampere at tt), so 20 nA costs 1 ps. The other nodes are held by currents of microamperes, and their tolerance is 1% of the current that sets the node (20 uA in the threshold-difference core and vref, 6.7 uA in the PTAT core, 40 uA in the vcm shunt, and the pump's sources and DAC).
+
+This rules out a MOS capacitor for Cstn. The kit's gate leakage at 0.35 V is 0.35 nA a picofarad at tt and 1.2 nA at slow (bench/passive_devices.sp), so 100 pF would take about 116 nA at 125 C, 139 mV across Rstn. As metal fingers it takes about 50,000 um2. The divider's MOS stacks are close to their node's limit: at the gate leakage of 0.7 V across the oxide (0.9 pA a fin at tt, 1.5 pA at slow) a 1,300-fin stack would put up to 2 nA into vtune at 125 C, so their gates should sit within about 0.35 V of their channel, where the leakage is 20 to 60 times smaller.
+
 ## Block figures
 
 Schematic, from the benches named. The vco and pump figures are from the signoff run of commit d67a4eb in a clean clone, and the noise figures from `signoff sim` of the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
