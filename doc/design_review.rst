@@ -258,4 +258,4 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - The vtune divider and the vstn filter had no stated device, area or leakage tolerance, and the divider's capacitive ratio lay above its resistive one.
      - low
      - Cbottom is 141 fF, Ctop less the 19.1 fF of varactor gates that the pump bench's divider deck measures with the ring swinging. The datasheet's table of passives gives each element's device in silicon, area and the leakage its node tolerates.
-     - Pump bench at tt (commits ee629e2 and d625cf0, schematic): capacitive over resistive ratio +1.49% to -0.09%; vco bench at tt (commits 9d81fde and d625cf0): Kvco through the divider 466.2 to 459.3 MHz/V; the datasheet's section on passives and bench/passive_devices.sp.
+     - Pump bench at tt (commits ee629e2 and d625cf0, schematic): capacitive over resistive ratio +1.49% to -0.09%, and -3.21% at fast and +1.65% at slow (commit d625cf0), because the gates do not scale with the capacitors; vco bench at tt (commits 9d81fde and d625cf0): Kvco through the divider 466.2 to 459.3 MHz/V; the datasheet's section on passives and bench/passive_devices.sp.

@@ -29,4 +29,18 @@ Pump bench at tt, schematic, `ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml
 
 The DC deck's currents, vcm, the restart, the BBPD balance and offset are the same in all three runs, and Kvco moved from 467.44 to 467.48 MHz/V with the compensated divider. The ripple fell by about a quarter at every seed, because the divider and the varactors put about 80 fF on vprop where 30 fF stood. The PFD-pump balance moved by 0.93 ps, close to the 0.9 ps that the divider's 17.5 nA is worth (17.5 nA over 77.5 uA of a 4 ns period), which the deck now draws from vprop.
 
-The bench also runs the ring once more for the shape and one short divider deck, which raised its CPU by 1.9 minutes at tt. The model and loop benches take the pump's figures from the same functions, so they now run the band search for 6.0 GHz and the shape run as well. Neither bench has been run with this change.
+At slow and fast the same bench ran before (commit 9d81fde) and after (commit d625cf0, with the compensated divider), in the same way:
+
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| Reference spur, worst of 8 seeds (dBc) | -55.86 | -58.86 | -49.06 | -51.37 |
+| Ripple fundamental on vprop, nominal (mV) | 1.326 | 0.946 | 2.083 | 1.593 |
+| PFD-pump balance (ps) | -9.58 | -8.51 | -7.40 | -6.47 |
+| vprop offset in lock (mV) | 8.39 | 7.69 | 6.34 | 5.71 |
+| PFD reset pulse (ps) | 55.12 | 55.12 | 26.02 | 26.02 |
+| Kvco at vcm (MHz/V) | 387.62 | 384.06 | 571.62 | 571.78 |
+| Bench CPU (minutes) | 9.38 | 11.98 | 8.61 | 8.83 |
+
+Kvco comes from ring runs at the same codes in both (7/10/27 at slow), whose start is corrected only to within 0.5 mV of vprop, up to 1% of the 0.1 V step that Kvco is taken over. The operating point of the lock deck, which stalled at fast with the varactors held still, converged at every corner with the nodes driven. vtune sat 0.49 mV (slow) and 2.71 mV (fast) below half of vprop at the end of the nominal lock run.
+
+The varactors in every lock run, the ring run for the shape and the short divider deck raised the bench's CPU by 1.9 minutes at tt. The model and loop benches take the pump's figures from the same functions, so they now run the band search for 6.0 GHz and the shape run as well. Neither bench has been run with this change.

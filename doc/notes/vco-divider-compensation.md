@@ -32,8 +32,14 @@ The vco bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco --c
 
 ## Limits
 
-The gates' capacitance falls as vtune rises. The vco bench's C_av of one split varactor runs from 6.59 fF at vtune = 0.075 V to 4.78 fF at 0.275 V, 16% either side of its value at vcm. If the gates follow the same shape, the ratio at the ends of vprop's range (0.15 and 0.55 V) is about 1% below and above the resistive one. The divider's capacitors scale with cap_scale and the gates do not, so at the passives corners the ratio moves as well.
+The divider is exact at tt and vcm only. The divider's capacitors scale with cap_scale and the gates do not, and the gates themselves move with the devices and the temperature, so at slow and fast the ratio leaves the resistive one by 1.7% and 3.2%. The pump bench at each corner at commit d625cf0 (schematic) gave:
 
-| Corner | Capacitive ratio | Capacitive over resistive, less 1 (%) | Gates at vtune (fF) |
-|---|---|---|---|
-| tt | 0.49954 | -0.09 | 19.14 |
+| Corner | Gates at vtune (fF) | Capacitive ratio, Cbottom 141 fF | Over resistive (%) | Over resistive with 136 fF (%) |
+|---|---|---|---|---|
+| tt | 19.14 | 0.49954 | -0.09 | +1.49 |
+| slow (cap_scale 1.2) | 16.40 | 0.50823 | +1.65 | +3.29 |
+| fast (cap_scale 0.8) | 23.57 | 0.48395 | -3.21 | -1.72 |
+
+The last column at slow and fast is worked out from the same gate capacitance with Cbottom at 136 fF, which does not change the gates. The compensation therefore moves the spread over the corners from -1.7 to +3.3% to -3.2 to +1.7%, and the worst magnitude stays near 3%. A compensating capacitor that tracked the gates, such as part of Cbottom built from the varactors' own devices, would narrow it, and none was tried.
+
+The gates' capacitance also falls as vtune rises. The vco bench's C_av of one split varactor runs from 6.59 fF at vtune = 0.075 V to 4.78 fF at 0.275 V, 16% either side of its value at vcm. If the gates follow the same shape, the ratio at the ends of vprop's range (0.15 and 0.55 V) is about 1% below and above the resistive one.
