@@ -71,7 +71,7 @@ The areas rest on these figures:
 
 - Metal fingers at 2 fF/um2. The flow's RC table gives 0.15 to 0.19 fF/um for a minimum wire on M2 to M5 at 36 to 48 nm pitch, about 4 to 5 fF/um2 a layer if all of it lay between fingers of opposite plates. We take 2 fF/um2 to allow for the plates' own capacitance to ground and for the lower layers left to routing.
 - MOS capacitors at 10 fF/um2. A fin of nmos_rvt with l=40n gives 0.062 fF at 0.35 V of gate and 0.107 fF at 0.7 V (bench/passive_devices.sp at tt), in about 0.006 um2 with its share of contacts and diffusion breaks.
-- Lines of M2 at its minimum width, 46 Ohm/um in the flow's RC table, at 36 nm pitch. Rref, Rcm and Rptat are of the same kind as R, so that Icp x R holds over the spread.
+- Lines of M2 at its minimum width, 46 Ohm/um in the flow's RC table, at 36 nm pitch. Rref, Rcm and Rptat are of the same kind as R, so that Icp x R holds over the spread. Note that a copper line rises by about 0.3% a kelvin, which the corners' fixed spread does not model. Rptat would then rise by about half from -40 to 125 C and flatten the PTAT current's rise with temperature, so it may need a device of smaller coefficient.
 - MOS resistors of nmos_rvt or pmos_rvt with l=40n at 7.6 kOhm a fin at tt and 11.7 kOhm at slow (gate at the rail, 10 mV across, bench/passive_devices.sp), again at 0.006 um2 a fin. The stacks of the divider need their gates biased from a replica of their channel, so that the top and bottom stacks stay equal over vtune's range.
 
 bench/passive_devices.sp was run by hand with ngspice at commit 2907a72, in folders holding the tt corner's header of the pump bench's run and a slow header written the same way (SS models, 125 C, 0.665 V).

@@ -30,4 +30,19 @@ Divider bench at tt, schematic, `ANKTUNE_WORKERS=1 signoff sim signoff/anktune.t
 | Headroom over the ring's 9.861 GHz (%) | 95.81 | 95.81 |
 | Bench CPU (minutes) | 6.54 | 4.86 |
 
-fdiv's delay grew by 4.7 ps, the slower input edge reaching div2's threshold later. The model takes this delay from the same function, so its divider latency will grow by as much when the model bench next runs. The headroom search passed at every one of its five probes in both runs, so 19.309 GHz is the top of its bracket (twice the ring's maximum) and not a limit of the dividers. The bench is cheaper because the B source replaces the inverter's devices and edges.
+At slow and fast the bench ran before at commit 9d81fde and after at commit d625cf0 (the compensated divider, which does not touch the count decks), in the same way:
+
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| Count errors | 0 | 0 | 0 | 0 |
+| Duty error (%) | 4.155 | 4.156 | 4.388 | 4.388 |
+| fdiv duty at 6.0 GHz, ratio 2 | 0.5041 | 0.5041 | 0.5016 | 0.5016 |
+| fdiv delay (ps) | 82.57 | 88.82 | 44.88 | 48.34 |
+| divmod power (mW) | 0.007135 | 0.007142 | 0.007264 | 0.007282 |
+| Highest counting input (GHz) | 15.177 | 15.177 | 22.419 | 22.419 |
+| Headroom (%) | 96.38 | 96.38 | 95.52 | 95.52 |
+| Bench CPU (minutes) | 8.35 | 4.89 | 10.71 | 10.50 |
+
+p2 at the ring's highest band rose in 19.7 ps and fell in 19.0 ps at slow (7.728 GHz), and rose in 9.9 ps and fell in 16.1 ps at fast (11.466 GHz). Scaled to 6.5 GHz these are 23.5 and 22.5 ps at slow, and 17.5 and 28.5 ps at fast.
+
+fdiv's delay grew by 4.7 ps at tt, 6.2 ps at slow and 3.5 ps at fast, the slower input edge reaching div2's threshold later. The model takes this delay from the same function, so its divider latency will grow by as much when the model bench next runs. The headroom search passed at every one of its five probes in both runs at tt, so 19.309 GHz is the top of its bracket (twice the ring's maximum) and not a limit of the dividers. Its last probe passed at slow and fast as well, before and after. The bench is cheaper at tt and slow because the B source replaces the inverter's devices and edges. At fast the count runs start at a 2 ps step in both, and the CPU is nearly the same.

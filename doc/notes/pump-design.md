@@ -58,7 +58,7 @@ A StrongARM latch, clocked by ref, compares div with its own complement from an 
 
 ## Results
 
-The figures come from the pump bench (`signoff sim signoff/anktune.toml pump --corner NAME`, schematic, one run a corner, at commit 8993854 with the ring and logic merged). Mismatch figures come from eight fixed seeds. The lock runs, the spur and the currents named for the loop are at trim code 8, the loop run's code. The reference reaches the PFD and the BBPD through two INVx2-sized stages, and fdiv through a copy of the counter's last output stage and its three-fin inverter, loaded by the counter's feedback gate. In the lock runs a 30 fF capacitor stands in for the ring's three split varactors on vprop (see the note on the bench's time step).
+The figures come from the pump bench (`signoff sim signoff/anktune.toml pump --corner NAME`, schematic, one run a corner, at commit 8993854 with the ring and logic merged). Mismatch figures come from eight fixed seeds. The lock runs, the spur and the currents named for the loop are at trim code 8, the loop run's code. The reference reaches the PFD and the BBPD through two INVx2-sized stages, and fdiv through a copy of the counter's last output stage and its three-fin inverter, loaded by the counter's feedback gate. In those lock runs a 30 fF capacitor stood in for the ring's three split varactors on vprop. The lock deck now holds the ring's divider and varactors, with the ring's nodes driven by their own shapes (see the note on the pump's ring load).
 
 | Figure | tt | slow | fast | Target |
 |---|---|---|---|---|

@@ -16,6 +16,6 @@ Several runs of the pump bench stopped with "Timestep too small" just after a cl
 - Every clock and switch drive passes through 2 kOhm into a driver that carries 10 fF on its input, a 20 ps time constant.
 - The lock and search decks run with a 1 ps ceiling, and the forced-vprop deck with a 5 ps ceiling.
 - The lock decks give the PFD's idle state (both outputs low, reset low) as a .nodeset.
-- In the lock decks a 30 fF capacitor stands in for the ring's three split varactors. With the ring nodes held still at mid-rail the three cells showed only about 3 fF at the fast corner (a 20 mV step of vprop), far below their capacitance averaged over the ring's swing, so they were neither a faithful load nor a solvable one here.
+- In the lock decks a 30 fF capacitor stands in for the ring's three split varactors. With the ring nodes held still at mid-rail the three cells showed only about 3 fF at the fast corner (a 20 mV step of vprop), far below their capacitance averaged over the ring's swing, so they were neither a faithful load nor a solvable one here. The decks now hold the divider and the varactors with p1 to p3 driven by the ring's own node shapes, which solves at every corner (see the note on the pump's ring load).
 
 A run that still stops this way fails the bench, as every ngspice error does.
