@@ -45,4 +45,4 @@ At slow and fast the bench ran before at commit 9d81fde and after at commit d625
 
 p2 at the ring's highest band rose in 19.7 ps and fell in 19.0 ps at slow (7.728 GHz), and rose in 9.9 ps and fell in 16.1 ps at fast (11.466 GHz). Scaled to 6.5 GHz these are 23.5 and 22.5 ps at slow, and 17.5 and 28.5 ps at fast.
 
-fdiv's delay grew by 4.7 ps at tt, 6.2 ps at slow and 3.5 ps at fast, the slower input edge reaching div2's threshold later. The model takes this delay from the same function, so its divider latency will grow by as much when the model bench next runs. The headroom search passed at every one of its five probes in both runs at tt, so 19.309 GHz is the top of its bracket (twice the ring's maximum) and not a limit of the dividers. Its last probe passed at slow and fast as well, before and after. The bench is cheaper at tt and slow because the B source replaces the inverter's devices and edges. At fast the count runs start at a 2 ps step in both, and the CPU is nearly the same.
+fdiv's delay grew by 4.7 ps at tt, 6.2 ps at slow and 3.5 ps at fast, the slower input edge reaching div2's threshold later. The model takes this delay from the same function (block_figures, which the model and loop benches call), so its divider latency will grow by as much when the model bench next runs. The headroom search passed at every one of its five probes in both runs at tt, so 19.309 GHz is the top of its bracket (twice the ring's maximum) and not a limit of the dividers. Its last probe passed at slow and fast as well, before and after. The bench is cheaper at tt and slow because the B source replaces the inverter's devices and edges. At fast the count runs start at a 2 ps step in both, and the CPU is nearly the same.
