@@ -43,4 +43,4 @@ At slow and fast the same bench ran before (commit 9d81fde) and after (commit d6
 
 Kvco comes from ring runs at the same codes in both (7/10/27 at slow), whose start is corrected only to within 0.5 mV of vprop, up to 1% of the 0.1 V step that Kvco is taken over. The operating point of the lock deck, which stalled at fast with the varactors held still, converged at every corner with the nodes driven. vtune sat 0.49 mV (slow) and 2.71 mV (fast) below half of vprop at the end of the nominal lock run.
 
-The varactors in every lock run, the ring run for the shape and the short divider deck raised the bench's CPU by 1.9 minutes at tt. The model and loop benches take the pump's figures from the same functions, so they now run the band search for 6.0 GHz and the shape run as well. The pump's and the divider's block_figures, run by hand at tt at commit a618f3e on the loop bench's netlist, gave a PFD-pump offset of -7.50 ps and a divider delay of 64.27 ps, as the two benches did. The model bench has not been run with this change.
+The varactors in every lock run, the ring run for the shape and the short divider deck raised the bench's CPU by 1.9 minutes at tt. The model and loop benches take the pump's figures from the same functions, so they now run the band search for 6.0 GHz and the shape run as well. The pump's and the divider's block_figures, run by hand at tt at commit a618f3e on the loop bench's netlist, gave a PFD-pump offset of -7.50 ps and a divider delay of 64.27 ps, as the two benches did. The loop bench at tt at the same commit (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml loop --corner tt -j 1`, schematic) met every row, with a phase error of 5.32 ps, a model agreement of 9.59% and 22.2 CPU-minutes. It was not run at commit 9d81fde for comparison, and the model bench has not been run with this change.
