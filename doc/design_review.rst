@@ -254,3 +254,13 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - medium
      - The noise bench prints the ring's figure of merit at 1 MHz with the ring's own power beside the bound at the corner's temperature, and the budget prints the ring's line and the total jitter with the ring scaled to its bound. The device noise bench compares the drain current noise of the footer and the base inverter's devices, held at their levels in the middle of an edge, with 4kT gamma gm. Every one shows gamma above 2/3 (1.23 to 1.95 at slow), so the device model does not explain the figure, and the ring's estimate at slow is optimistic by at least 1.1 dB. The datasheet says so and gives the jitter with the ring at its bound. The cause in the estimate is not found.
      - Noise bench at tt, slow and fast (FoM 161.5, 165.1 and 158.7 dB against bounds of 165.2, 163.9 and 166.3 dB, commit 59a65f3, schematic); device noise bench at the three corners (commit 594aab5, schematic); model bench at slow (ring's line 1.02 ps and total 1.29 ps, 1.17 and 1.41 ps at the bound, commit 594aab5, schematic); unit tests of the figure of merit, the bound, the budget's scaling and the device bench's reading. The note "Noise: the ring's estimate at slow lies past its thermal bound" holds the figures.
+   * - R4-17
+     - The pump's lock deck put 30 fF for the ring side of vprop, and the divider's count deck was clocked by an ideal pulse through a kit inverter.
+     - low
+     - The lock deck holds the ring's vtune divider and split varactors, copied from ring_vco by the bench, with p1 to p3 driven by their own shapes from a ring run at the 6.0 GHz band. The count deck drives div2 with the shape of p2 from the bench's ring run at its highest band, scaled in time to each count frequency. Every figure that moved is in the notes on the pump's ring load and on the divider's ring clock.
+     - Pump and divider benches at tt before and after (commits 9d81fde and ee629e2, schematic): spur -52.62 to -55.31 dBc, PFD-pump balance -8.42 to -7.49 ps, fdiv delay 59.58 to 64.27 ps, no count error; unit tests of bench/ring_shape.py and of the decks' sections.
+   * - R4-18
+     - The vtune divider and the vstn filter had no stated device, area or leakage tolerance, and the divider's capacitive ratio lay above its resistive one.
+     - low
+     - Cbottom is 141 fF, Ctop less the 19.1 fF of varactor gates that the pump bench's divider deck measures with the ring swinging. The datasheet's table of passives gives each element's device in silicon, area and the leakage its node tolerates.
+     - Pump bench at tt (commits ee629e2 and d625cf0, schematic): capacitive over resistive ratio +1.49% to -0.09%, and -3.21% at fast and +1.65% at slow (commit d625cf0), because the gates do not scale with the capacitors; vco bench at tt (commits 9d81fde and d625cf0): Kvco through the divider 466.2 to 459.3 MHz/V; the datasheet's section on passives and bench/passive_devices.sp.

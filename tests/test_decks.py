@@ -1,13 +1,17 @@
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from bench import div, ngspice, pump, ring, waves
+from bench import behavioural_fit, div, ngspice, pump, pump_measure, ring, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
-BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp")
+BENCH_DECKS = ("div_count.sp", "pump_dc.sp", "pump_search.sp", "pump_lock.sp", "pump_restart.sp", "pump_divider.sp")
+CLOCK = "Bclock in 0 V = 0.35 + 0.35*sin(6.283185307179586*frequency*time)"
+LOAD = ["Rtop vprop vtune 10Meg", "Vring_p1 p1 vss 0.35"]
 
 
 class Captured(Exception):
@@ -150,16 +154,18 @@ def test_every_bench_deck_says_how_to_run_it_by_hand(name):
 
 def test_div_count_deck_takes_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
-        div.divider_run(corner, 6.5e9, 3, 8, "count")
+        div.divider_run(corner, 6.5e9, 3, 8, "count", CLOCK)
     params = param_lines(decks["count"])
     assert [params[name] for name in ("frequency", "ratio", "periods", "step")] == ["6500000000.0", "3", "8",
                                                                                     repr(1 / (50 * 6.5e9))]
     assert "set wave = count.txt" in decks["count"]
+    section = decks["count"].split("* RING NODE\n")[1].split("* END RING NODE")[0]
+    assert section == CLOCK + "\n"
 
 
 def test_div_delay_run_keeps_its_two_picosecond_ceiling(corner, decks):
     with pytest.raises(Captured):
-        div.divider_run(corner, 6.0e9, 2, 8, "delay", duty=True, delay=True)
+        div.divider_run(corner, 6.0e9, 2, 8, "delay", CLOCK, duty=True, delay=True)
     assert param_lines(decks["delay"])["step"] == "2e-12"
 
 
@@ -173,14 +179,14 @@ def test_div_count_run_falls_back_to_smaller_steps_after_a_lost_step(monkeypatch
 
     monkeypatch.setattr(ngspice, "run_deck", lost)
     with pytest.raises(ngspice.BenchError, match="Timestep too small"):
-        div.divider_run(corner, frequency, 3, 8, "count")
+        div.divider_run(corner, frequency, 3, 8, "count", CLOCK)
     assert steps == pytest.approx([first, min(2e-12, first), 1e-12])
 
 
 def test_div_count_run_at_minus_40_c_starts_at_two_picoseconds(corner, decks):
     cold = ngspice.Corner("fast", "ff", VDD, -40.0, 1.0, 1.0, 0.15, corner.header, corner.netlist, corner.folder)
     with pytest.raises(Captured):
-        div.divider_run(cold, 5.0e9, 3, 8, "count")
+        div.divider_run(cold, 5.0e9, 3, 8, "count", CLOCK)
     assert param_lines(decks["count"])["step"] == "2e-12"
 
 
@@ -193,7 +199,7 @@ def test_div_count_run_stops_on_any_other_error(monkeypatch, corner):
 
     monkeypatch.setattr(ngspice, "run_deck", broken)
     with pytest.raises(ngspice.BenchError, match="no such vector"):
-        div.divider_run(corner, 5.0e9, 3, 8, "count")
+        div.divider_run(corner, 5.0e9, 3, 8, "count", CLOCK)
     assert steps == pytest.approx([4e-12])
 
 
@@ -201,7 +207,7 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
         pump.dc_figures(corner)
     with pytest.raises(Captured):
-        pump.lock_run(corner, "lock", 2.5e-12)
+        pump.lock_run(corner, "lock", 2.5e-12, LOAD)
     with pytest.raises(Captured):
         pump.restart(corner)
     with pytest.raises(Captured):
@@ -212,6 +218,8 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     for name in ("pump_dc", "lock", "pump_restart"):
         section = decks[name].split("* BIAS START\n")[1].split("* END BIAS START")[0]
         assert section.startswith(".nodeset ") and "v(vcm)=0.358 " in section and "v(xbias.ngate)=0.35 " in section
+    section = decks["lock"].split("* RING LOAD\n")[1].split("* END RING LOAD")[0]
+    assert section == "\n".join(LOAD) + "\n"
     search = decks["search_0"]
     assert "Xbbpd0 vdd vss ref0 div0 late0 bbpd\n" in search
     assert f"search_lane delay={{{pump.SEARCH_LOW!r}}}" in search
@@ -219,8 +227,8 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
 
 
 @pytest.mark.parametrize("deck, name, call", [
-    ("div_count.sp", "ratio", lambda corner: div.divider_run(corner, 6.5e9, 3, 8, "count")),
-    ("pump_lock.sp", "delay", lambda corner: pump.lock_run(corner, "lock", 2.5e-12)),
+    ("div_count.sp", "ratio", lambda corner: div.divider_run(corner, 6.5e9, 3, 8, "count", CLOCK)),
+    ("pump_lock.sp", "delay", lambda corner: pump.lock_run(corner, "lock", 2.5e-12, LOAD)),
     ("pump_dc.sp", "level5", lambda corner: pump.dc_figures(corner)),
 ])
 def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corner, tmp_path, monkeypatch, decks,
@@ -233,6 +241,26 @@ def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corn
                if file == deck else text)
     with pytest.raises(BenchError, match="does not end its .control block"):
         call(corner)
+
+
+@pytest.mark.parametrize("deck", ["pump_lock.sp", "pump_divider.sp"])
+def test_ring_load_decks_by_hand_hold_the_ring_divider_and_varactors_as_ring_vco_has_them(deck):
+    text = (ngspice.DECKS / deck).read_text()
+    section = text.split("* RING LOAD\n")[1].split("* END RING LOAD")[0].split("\n")
+    elements = [line for line in section if line and not line.startswith("*") and not line.startswith("Vring_")]
+    ring_text = (ngspice.ROOT / "spice" / "ring_vco.sp").read_text()
+    assert elements == behavioural_fit.proportional_load(ring_text)
+
+
+def test_divider_deck_takes_the_ring_load_and_the_step(corner, decks):
+    shape = SimpleNamespace(period=1 / 6e9)
+    with pytest.raises(Captured):
+        pump.divider_figures(corner, LOAD, shape)
+    params = param_lines(decks["pump_divider"])
+    assert [params[name] for name in ("level", "step", "step_at")] == ["0.358", repr(pump.DIVIDER_STEP),
+                                                                       repr(pump.DIVIDER_STEP_AT)]
+    section = decks["pump_divider"].split("* RING LOAD\n")[1].split("* END RING LOAD")[0]
+    assert section == "\n".join(LOAD) + "\n"
 
 
 # DC DECK SCHEDULE
@@ -277,3 +305,25 @@ def test_doubled_wire_load_follows_the_deck_header(corner):
     at = lines.index(f'.include "{corner.header}"')
     assert lines[at + 1] == ".param wire_ff=0.3"
     assert lines.index(f'.include "{corner.netlist}"') > at + 1
+
+
+@pytest.mark.parametrize("gates_ff", [12.0, 30.0])
+def test_divider_figures_give_back_a_known_gate_capacitance(corner, monkeypatch, gates_ff):
+    ring_text = (ngspice.ROOT / "spice" / "ring_vco.sp").read_text()
+    scales = {"res_scale": 1.0, "cap_scale": 1.0}
+    top, bottom = (pump_measure.element_value(ring_text, "ring_vco", name, scales) * 1e15
+                   for name in ("Ctop", "Cbottom"))
+    capacitive = top / (top + bottom + 0.15 + gates_ff)
+
+    def run(corner, deck, name, params, settings=None, sections=None, timeout=3600):
+        time = np.arange(0, 8e-9, 0.5e-12)
+        vprop = np.where(time >= params["step_at"], params["level"] + params["step"], params["level"])
+        vtune = 0.5 * params["level"] + capacitive * (vprop - params["level"])
+        lines = ["time v(vprop) v(vtune)"] + [f"{t:.9e} {p:.9e} {v:.9e}" for t, p, v in zip(time, vprop, vtune)]
+        (corner.folder / settings["wave"]).write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run_deck", run)
+    figures = pump.divider_figures(corner, LOAD, SimpleNamespace(period=1 / 6e9))
+    assert figures["vtune_gates_ff"] == pytest.approx(gates_ff, abs=0.05)
+    assert figures["vtune_ratio_excess_pct"] == pytest.approx((capacitive / 0.5 - 1) * 100, abs=0.01)
