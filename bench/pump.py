@@ -11,7 +11,7 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 EDGE = 20e-12
 SEEDS = 8  # CI's count; the mismatch run sets ANKTUNE_SEEDS
-MISMATCH_CELLS = ("pfd", "charge_pump", "bbpd")
+MISMATCH_CELLS = ("pfd", "charge_pump", "bbpd", "bias")
 # A search deck holds the nominal BBPD and at most this many seeds, as in CI's run
 SEARCH_GROUP = 8
 # the trim code of the loop run, at which the lock runs, the spur and the figures named for it are taken
@@ -52,9 +52,12 @@ def bias_start(corner):
 
 # DC BENCH
 
-def dc_schedule():
+def dc_schedule(rest=SCAN_LEVEL):
     """Parameters of the pump_dc deck, its averaging windows as (kind, key, start, stop), and the start times
     of its trim scan and calibration part, which the deck echoes.
+
+    The levels are VPROP_LEVELS and then rest, the vcm at which vprop rests; a level's windows are keyed by
+    its place in that order.
 
     The net current is read 0.15 to 0.35 ns after the switch-over. While both sources feed vprop, dump is
     cut off and the amplifier integrates whatever step the switches left on it, so later readings drift;
@@ -62,15 +65,15 @@ def dc_schedule():
     """
     params = {"edge": EDGE, "settle": SETTLE, "both": BOTH, "alone": ALONE, "code_step": CODE_STEP,
               "loop_code": LOOP_CODE, "scan_level": SCAN_LEVEL}
-    params.update({f"level{k + 1}": level for k, level in enumerate(VPROP_LEVELS)})
+    levels = (*VPROP_LEVELS, rest)
+    params.update({f"level{k + 1}": level for k, level in enumerate(levels)})
     cycle = SETTLE + BOTH + ALONE + EDGE
     windows = []
-    for k, level in enumerate(VPROP_LEVELS):
+    for k in range(len(levels)):
         on = k * cycle + SETTLE
         off = on + BOTH + ALONE
-        windows += [("idle", level, on - 2e-9, on), ("both", level, on + 0.15e-9, on + 0.35e-9),
-                    ("up", level, off - 1e-9, off)]
-    trim = len(VPROP_LEVELS) * cycle + 1e-9
+        windows += [("idle", k, on - 2e-9, on), ("both", k, on + 0.15e-9, on + 0.35e-9), ("up", k, off - 1e-9, off)]
+    trim = len(levels) * cycle + 1e-9
     for code in range(16):
         windows.append(("trim", code, trim + (code + 1) * CODE_STEP - 1e-9, trim + (code + 1) * CODE_STEP))
     calibrate = trim + 16 * CODE_STEP
@@ -78,10 +81,15 @@ def dc_schedule():
     return params, windows, {"trim_start": trim, "calibrate_start": calibrate}
 
 
-def dc_figures(corner, name="pump_dc"):
-    """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current."""
+def dc_figures(corner, name="pump_dc", rest=None):
+    """Pump currents with vprop forced: trim, up/down mismatch, vcm and the calibration current.
+
+    up and net are at VPROP_LEVELS; rest_up and rest_net at rest, by default the vcm of the corner's bias cell
+    at rest.
+    """
     wave = f"{name}.txt"
-    params, windows, starts = dc_schedule()
+    rest = ring.bias_point(corner)["vcm"] if rest is None else rest
+    params, windows, starts = dc_schedule(rest)
     echoed = ngspice.values(ngspice.run_deck(corner, "pump_dc.sp", name, params, {"wave": wave}, bias_start(corner)))
     for key, value in starts.items():
         if key not in echoed:
@@ -99,13 +107,15 @@ def dc_figures(corner, name="pump_dc"):
 
     # iprop is the current that the pump and the loop filter push into the forcing source
     found = {(kind, key): mean(start, stop) for kind, key, start, stop in windows}
-    idle = {level: found[("idle", level)] for level in VPROP_LEVELS}
-    up = [found[("up", level)] - idle[level] for level in VPROP_LEVELS]
-    net = [found[("both", level)] - idle[level] for level in VPROP_LEVELS]
-    trim = [found[("trim", code)] - idle[SCAN_LEVEL] for code in range(16)]
-    vcm = mean(*[(start, stop) for kind, key, start, stop in windows if kind == "idle" and key == SCAN_LEVEL][0],
+    count = len(VPROP_LEVELS)
+    up = [found[("up", k)] - found[("idle", k)] for k in range(count + 1)]
+    net = [found[("both", k)] - found[("idle", k)] for k in range(count + 1)]
+    scan = VPROP_LEVELS.index(SCAN_LEVEL)
+    trim = [found[("trim", code)] - found[("idle", scan)] for code in range(16)]
+    vcm = mean(*[(start, stop) for kind, key, start, stop in windows if kind == "idle" and key == scan][0],
                signal=data["v(vcm)"])
-    return {"trim": trim, "up": up, "net": net, "vcm": vcm, "cal": found[("cal", 1)] - found[("cal", 0)]}
+    return {"trim": trim, "up": up[:count], "net": net[:count], "rest": rest, "rest_up": up[count],
+            "rest_net": net[count], "vcm": vcm, "cal": found[("cal", 1)] - found[("cal", 0)]}
 
 
 def filter_values(corner):
@@ -130,6 +140,11 @@ def seed_corners(corner, seeds, cells=MISMATCH_CELLS):
     count = sum(len(devices) for devices in shifts.values())
     print(f"note: delvtrand drawn for {count} transistors of {', '.join(cells)} per seed, seeds {seeds[0]} to {seeds[-1]}")
     return corners
+
+
+def rest_vcm(corner, seed):
+    """vcm of this netlist's bias cell at rest, from an operating point of its own (seed 0 is the nominal)."""
+    return ring.bias_levels(corner, f"bias_op_seed{seed}")["vcm"]
 
 
 # BBPD BALANCE POINT
@@ -311,9 +326,22 @@ def main():
     restart_source, restart_s = restart(corner)
     print(f"note: restart after pump_en is set by the {'up' if restart_source == 'iup' else 'down'} source")
 
-    # BBPD BALANCE OVER THE SEEDS
+    # VCM OF EACH SEED
     pool = concurrent.futures.ThreadPoolExecutor(workers)
     corners = seed_corners(corner, seeds)
+    rests = {seed: pool.submit(rest_vcm, corners[seed], seed) for seed in seeds}
+    rests = {seed: rest.result() for seed, rest in rests.items()}
+    vcm_spread = pump_measure.seed_spread(rests)
+    print(f"note: vcm at rest (V): nominal {dc['rest']:.4f}, "
+          + ", ".join(f"seed {seed} {rests[seed]:.4f}" for seed in seeds))
+    print(f"note: vcm over the seeds: mean {vcm_spread.mean:.4f} V, sigma {vcm_spread.sigma * 1e3:.2f} mV, "
+          f"{vcm_spread.low:.4f} V at seed {vcm_spread.low_seed} to {vcm_spread.high:.4f} V at seed "
+          f"{vcm_spread.high_seed}, mean and 3 sigma {vcm_spread.mean - 3 * vcm_spread.sigma:.4f} to "
+          f"{vcm_spread.mean + 3 * vcm_spread.sigma:.4f} V")
+    print(f"note: up/down mismatch of the nominal pump at its vcm, {dc['rest']:.4f} V: "
+          f"{pump_measure.mismatch_pct([dc['rest_up']], [dc['rest_net']]):.2f}%")
+
+    # BBPD BALANCE OVER THE SEEDS
     balance, (nominal_source, nominal) = grouped_balance_points(corner, corners, seeds, pool)
 
     # LOCK RUNS
@@ -325,8 +353,11 @@ def main():
     kvco, unit = oscillator_gain(corner)
     runs = {seed: pool.submit(lock_run, corners[seed], f"lock_seed{seed}", balance[seed][0]) for seed in seeds}
     if seed_currents:
-        currents = {seed: pool.submit(dc_figures, corners[seed], f"pump_dc_seed{seed}") for seed in seeds}
+        currents = {seed: pool.submit(dc_figures, corners[seed], f"pump_dc_seed{seed}", rests[seed]) for seed in seeds}
     amplitudes = {seed: run.result()[0] for seed, run in runs.items()}
+    resets = {seed: run.result()[1] * 1e12 for seed, run in runs.items()}
+    shortest_seed, shortest = pump_measure.worst(resets, larger=False)
+    longest_seed, longest = pump_measure.worst(resets)
     spurs = {seed: pump_measure.spur_dbc(kvco, amplitudes[seed], F_REF) for seed in seeds}
     worst_seed, spur = pump_measure.worst(spurs)
     deviations = {seed: balance[seed][1] - balance[seed][2] for seed in seeds}
@@ -337,6 +368,10 @@ def main():
     print("note: vprop above vcm against fdiv after ref at the inputs: "
           + ", ".join(f"{held * 1e3:.2f} mV at {delay * 1e12:.2f} ps" for delay, held in points))
     print(f"note: worst spur at seed {worst_seed}; lock runs, spur and icp at trim code {LOOP_CODE}")
+    print(f"note: PFD reset pulse (ps): nominal {locked[1] * 1e12:.2f}, "
+          + ", ".join(f"seed {seed} {resets[seed]:.2f}" for seed in seeds))
+    print(f"note: reset pulse over the seeds from {shortest:.2f} ps at seed {shortest_seed} to {longest:.2f} ps "
+          f"at seed {longest_seed}")
 
     figures = {
         "spur_dbc": spur,
@@ -346,6 +381,8 @@ def main():
         "pfd_pump_balance_ps": pfd_pump * 1e12,
         "lock_vprop_offset_mv": resistance * dc["trim"][LOOP_CODE] * (nominal - pfd_pump) / PERIOD * 1e3,
         "pfd_reset_ps": locked[1] * 1e12,
+        "pfd_reset_min_ps": shortest,
+        "pfd_reset_max_ps": longest,
         "icp_loop_code": LOOP_CODE,
         "icp_at_loop_code_ua": dc["trim"][LOOP_CODE] * 1e6,
         "icp_r_mv": dc["trim"][LOOP_CODE] * resistance * 1e3,
@@ -353,6 +390,10 @@ def main():
         "trim_ratio": ratio,
         "trim_step_max_pct": step,
         "vcm_v": dc["vcm"],
+        "vcm_seeds_sigma_mv": vcm_spread.sigma * 1e3,
+        "vcm_seeds_min_v": vcm_spread.low,
+        "vcm_seeds_max_v": vcm_spread.high,
+        "icp_mismatch_vcm_pct": pump_measure.mismatch_pct([dc["rest_up"]], [dc["rest_net"]]),
         "cal_ua": dc["cal"] * 1e6,
         "cal_step_mv": dc["cal"] * resistance * 1e3,
         "cal_codes": kvco * dc["cal"] * resistance / unit,
@@ -364,12 +405,22 @@ def main():
     columns = {"balance_ps": {seed: balance[seed][1] * 1e12 for seed in seeds},
                "nominal_balance_ps": {seed: balance[seed][2] * 1e12 for seed in seeds},
                "ripple_mv": {seed: amplitudes[seed] * 1e3 for seed in seeds},
-               "spur_dbc": spurs}
+               "spur_dbc": spurs,
+               "vcm_v": rests,
+               "reset_ps": resets}
     if seed_currents:
-        columns["icp_mismatch_pct"] = {seed: pump_measure.mismatch_pct(run.result()["up"], run.result()["net"])
-                                       for seed, run in currents.items()}
+        found = {seed: run.result() for seed, run in currents.items()}
+        columns["icp_mismatch_pct"] = {seed: pump_measure.mismatch_pct(dc_seed["up"], dc_seed["net"])
+                                       for seed, dc_seed in found.items()}
+        columns["icp_mismatch_vcm_pct"] = {seed: pump_measure.mismatch_pct([dc_seed["rest_up"]], [dc_seed["rest_net"]])
+                                           for seed, dc_seed in found.items()}
         worst_mismatch_seed, figures["icp_mismatch_seeds_pct"] = pump_measure.worst(columns["icp_mismatch_pct"])
+        worst_rest_seed, figures["icp_mismatch_vcm_seeds_pct"] = pump_measure.worst(columns["icp_mismatch_vcm_pct"])
         print(f"note: largest up/down mismatch over the seeds at seed {worst_mismatch_seed}, trim code {LOOP_CODE}")
+        print("note: up/down mismatch at each seed's own vcm (%): "
+              + ", ".join(f"seed {seed} {columns['icp_mismatch_vcm_pct'][seed]:.2f} at {rests[seed]:.4f} V"
+                          for seed in seeds))
+        print(f"note: largest up/down mismatch at a seed's own vcm at seed {worst_rest_seed}")
     pool.shutdown()
     pump_measure.write_seeds(corner.folder / "seeds.csv", columns)
     figures["cpu_min"] = ngspice.cpu_minutes()

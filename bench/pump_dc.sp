@@ -6,7 +6,8 @@
 
 * SCHEDULE
 * At each vprop level the pump idles with both sources steered into dump, then both are switched to vprop
-* (the net current is up minus down), then up alone (the up current). The trim scan then holds up on at
+* (the net current is up minus down), then up alone (the up current). The sixth level is the bias cell's own
+* vcm, where vprop rests in lock. The trim scan then holds up on at
 * vcm and steps the code every code_step. The last part idles at the loop code with pump_cal low and then
 * high, 5 ns each.
 .param edge = 20e-12
@@ -20,10 +21,11 @@
 .param level3 = 0.35
 .param level4 = 0.45
 .param level5 = 0.55
+.param level6 = 0.35
 .param scan_level = 0.35
 
 .param cycle = {settle + both + alone + edge}
-.param trim = {5*cycle + 1n}
+.param trim = {6*cycle + 1n}
 .param calibrate = {trim + 16*code_step}
 .param stop_time = {calibrate + 10n}
 .csparam trim_start = {trim}
@@ -36,10 +38,10 @@ Vss vss 0 0
 
 * SWITCH DRIVE
 * up and down go on together at each level and down drops out after both; up is on again through the scan
-Vup_levels up_levels 0 pulse(0 {vdd} {settle} {edge} {edge} {both + alone - edge} {cycle} 5)
+Vup_levels up_levels 0 pulse(0 {vdd} {settle} {edge} {edge} {both + alone - edge} {cycle} 6)
 Vup_scan up_pulse up_levels pulse(0 {vdd} {trim} {edge} {edge} {16*code_step - edge} {stop_time} 1)
 Rup_source up_pulse up_source 2k
-Vdn dn_pulse 0 pulse(0 {vdd} {settle} {edge} {edge} {both - edge} {cycle} 5)
+Vdn dn_pulse 0 pulse(0 {vdd} {settle} {edge} {edge} {both - edge} {cycle} 6)
 Rdn_source dn_pulse dn_source 2k
 Xup_first vdd vss up_source up_mid pump_driver
 Xup_second vdd vss up_mid up pump_driver
@@ -81,7 +83,8 @@ Vprop vprop 0 pwl(0 {level1} 1n {level1}
 + {2*cycle} {level2} {2*cycle + 1n} {level3}
 + {3*cycle} {level3} {3*cycle + 1n} {level4}
 + {4*cycle} {level4} {4*cycle + 1n} {level5}
-+ {5*cycle} {level5} {trim - 0.5n} {scan_level})
++ {5*cycle} {level5} {5*cycle + 1n} {level6}
++ {6*cycle} {level6} {trim - 0.5n} {scan_level})
 
 * WIRE LOADS
 Cw_up_source up_source vss {wire_ff*cap_scale*1f}

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -119,6 +120,26 @@ def worst(figures, larger=True):
     pick = max if larger else min
     key = pick(figures, key=lambda k: figures[k])
     return key, figures[key]
+
+
+@dataclasses.dataclass(frozen=True)
+class SeedSpread:
+    mean: float
+    sigma: float  # sample standard deviation
+    low: float
+    low_seed: int
+    high: float
+    high_seed: int
+
+
+def seed_spread(values):
+    """Mean, sample sigma and both extremes, with their seeds, of {seed: value} over two or more seeds."""
+    if len(values) < 2:
+        raise BenchError("a spread over the seeds needs two or more of them")
+    low_seed, low = worst(values, larger=False)
+    high_seed, high = worst(values)
+    array = np.array(list(values.values()), float)
+    return SeedSpread(float(np.mean(array)), float(np.std(array, ddof=1)), low, low_seed, high, high_seed)
 
 
 def three_rms(deviations):

@@ -96,11 +96,12 @@ def bias_point(corner, temp=None):
     key = (corner.name, corner.temp if temp is None else temp)
     with _bias_lock:
         if key not in bias_points:
-            bias_points[key] = _bias_levels(corner, key, temp)
+            bias_points[key] = bias_levels(corner, f"bias_op_{key[1]:.0f}".replace("-", "m"), temp)
         return bias_points[key]
 
 
-def _bias_levels(corner, key, temp):
+def bias_levels(corner, name, temp=None):
+    """bias_point without its cache, from a deck of the given name, for netlists that share a corner's name."""
     if not has_bias(corner):
         raise BenchError("the bias cell is not among this bench's cells, and the ring's starving bias needs it")
     lines = ["* SUPPLIES", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "",
@@ -109,7 +110,6 @@ def _bias_levels(corner, key, temp):
              "* the pump's reference diode",
              "Nref_load ibias ibias vss vss nmos_rvt l=40n nfin=4", "",
              ".control", "op", "print all", ".endc"]
-    name = f"bias_op_{key[1]:.0f}".replace("-", "m")
     log = ngspice.run(corner, name, "\n".join(lines) + "\n", temp=temp)
     level = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?\d+\.?\d*(?:e[-+]?\d+)?)\s*$", re.M | re.I)
     found = {match[1].lower(): float(match[2]) for match in level.finditer(log)}

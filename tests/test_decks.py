@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bench import div, ngspice, pump, ring, waves
+from bench import div, ngspice, pump, pump_measure, ring, waves
 from bench.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -207,6 +208,8 @@ def test_pump_decks_take_the_bench_parameters(corner, decks):
     with pytest.raises(Captured):
         pump.balance_points(corner, {0: corner})
     assert param_lines(decks["pump_dc"])["level5"] == "0.55"
+    # the sixth level is the vcm of the bias cell at rest
+    assert param_lines(decks["pump_dc"])["level6"] == "0.358"
     assert param_lines(decks["lock"])["delay"] == "2.5e-12"
     assert param_lines(decks["pump_restart"])["code"] == str(pump.LOOP_CODE)
     for name in ("pump_dc", "lock", "pump_restart"):
@@ -237,23 +240,25 @@ def test_a_bench_fails_on_a_deck_without_a_parameter_or_the_completion_echo(corn
 
 # DC DECK SCHEDULE
 
-def test_dc_schedule_windows_of_the_first_level_and_the_scan():
-    params, windows, starts = pump.dc_schedule()
+def test_dc_schedule_windows_of_the_first_level_the_rest_level_and_the_scan():
+    params, windows, starts = pump.dc_schedule(0.3612)
     found = {(kind, key): (start, stop) for kind, key, start, stop in windows}
-    assert found[("idle", 0.15)] == pytest.approx((18e-9, 20e-9))
-    assert found[("both", 0.15)] == pytest.approx((20.15e-9, 20.35e-9))
-    assert found[("up", 0.15)] == pytest.approx((23e-9, 24e-9))
-    assert found[("idle", 0.25)] == pytest.approx((42.02e-9, 44.02e-9))
-    assert starts["trim_start"] == pytest.approx(121.1e-9)
-    assert found[("trim", 0)] == pytest.approx((123.1e-9, 124.1e-9))
-    assert starts["calibrate_start"] == pytest.approx(169.1e-9)
+    assert found[("idle", 0)] == pytest.approx((18e-9, 20e-9))
+    assert found[("both", 0)] == pytest.approx((20.15e-9, 20.35e-9))
+    assert found[("up", 0)] == pytest.approx((23e-9, 24e-9))
+    assert found[("idle", 1)] == pytest.approx((42.02e-9, 44.02e-9))
+    assert found[("idle", 5)] == pytest.approx((138.1e-9, 140.1e-9))
+    assert starts["trim_start"] == pytest.approx(145.12e-9)
+    assert found[("trim", 0)] == pytest.approx((147.12e-9, 148.12e-9))
+    assert starts["calibrate_start"] == pytest.approx(193.12e-9)
     assert params["loop_code"] == pump.LOOP_CODE and params["level3"] == pump.SCAN_LEVEL
+    assert params["level6"] == 0.3612 and params["level1"] == 0.15
 
 
 @pytest.mark.parametrize("echo, message", [
-    ("trim_start = 1.211E-07\n", "did not echo calibrate_start"),
-    ("trim_start = 1.221E-07\ncalibrate_start = 1.691E-07\n", "puts trim_start at"),
-    ("trim_start = 1.211E-07\ncalibrate_start = 1.68E-07\n", "puts calibrate_start at"),
+    ("trim_start = 1.4512E-07\n", "did not echo calibrate_start"),
+    ("trim_start = 1.4612E-07\ncalibrate_start = 1.9312E-07\n", "puts trim_start at"),
+    ("trim_start = 1.4512E-07\ncalibrate_start = 1.92E-07\n", "puts calibrate_start at"),
 ])
 def test_dc_figures_fail_where_the_deck_schedule_differs(corner, monkeypatch, echo, message):
     monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: echo + ngspice.DONE + "\n")
@@ -262,7 +267,7 @@ def test_dc_figures_fail_where_the_deck_schedule_differs(corner, monkeypatch, ec
 
 
 def test_dc_figures_go_on_to_the_waves_where_the_schedule_agrees(corner, monkeypatch):
-    log = "trim_start = 1.211E-07\ncalibrate_start = 1.691E-07\n" + ngspice.DONE + "\n"
+    log = "trim_start = 1.4512E-07\ncalibrate_start = 1.9312E-07\n" + ngspice.DONE + "\n"
     monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: log)
     with pytest.raises(BenchError, match="pump_dc.txt does not exist"):
         pump.dc_figures(corner)
@@ -277,3 +282,45 @@ def test_doubled_wire_load_follows_the_deck_header(corner):
     at = lines.index(f'.include "{corner.header}"')
     assert lines[at + 1] == ".param wire_ff=0.3"
     assert lines.index(f'.include "{corner.netlist}"') > at + 1
+
+
+def dc_wave(path, currents, vcm=0.358):
+    """A pump_dc wave whose iprop holds the given value through each averaging window, 0 elsewhere."""
+    _, windows, _ = pump.dc_schedule(0.3612)
+    stop = max(window[3] for window in windows) + 1e-9
+    time = np.arange(0.0, stop, 0.02e-9)
+    current = np.zeros_like(time)
+    for kind, key, start, end in windows:
+        current[(time >= start - 0.01e-9) & (time <= end + 0.01e-9)] = currents(kind, key)
+    lines = ["time iprop v(vcm)"] + [f"{t:.6e} {i:.6e} {vcm:.6e}" for t, i in zip(time, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dc_figures_give_the_mismatch_at_the_rest_level_apart_from_the_fixed_levels(corner, monkeypatch):
+    log = "trim_start = 1.4512E-07\ncalibrate_start = 1.9312E-07\n" + ngspice.DONE + "\n"
+    monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: log)
+
+    # idle 1 uA everywhere; up 10 uA at every level; net 0.2 uA at the fixed levels and -0.5 uA at rest
+    def currents(kind, key):
+        return {"idle": 1e-6, "up": 11e-6, "both": 1.2e-6 if key != 5 else 0.5e-6}.get(kind, 1e-6 + 1e-6 * key)
+
+    dc_wave(corner.folder / "pump_dc.txt", currents)
+    found = pump.dc_figures(corner, rest=0.3612)
+    assert found["rest"] == 0.3612
+    assert found["rest_up"] == pytest.approx(10e-6, rel=1e-3)
+    assert found["rest_net"] == pytest.approx(-0.5e-6, rel=1e-3)
+    assert pump_measure.mismatch_pct([found["rest_up"]], [found["rest_net"]]) == pytest.approx(100 * 0.5 / 10.25, rel=1e-3)
+    assert found["net"] == pytest.approx([0.2e-6] * 5, rel=1e-3)
+    assert found["vcm"] == pytest.approx(0.358)
+    # the trim codes are read against the idle current of the scan level, never of the rest level
+    assert found["trim"][3] == pytest.approx(3e-6, rel=1e-3)
+
+
+def test_dc_figures_fail_on_a_wave_that_stops_early(corner, monkeypatch):
+    log = "trim_start = 1.4512E-07\ncalibrate_start = 1.9312E-07\n" + ngspice.DONE + "\n"
+    monkeypatch.setattr(ngspice, "simulate", lambda corner, name, text, timeout=3600: log)
+    dc_wave(corner.folder / "pump_dc.txt", lambda kind, key: 1e-6)
+    text = (corner.folder / "pump_dc.txt").read_text().split("\n")
+    (corner.folder / "pump_dc.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    with pytest.raises(BenchError, match="too few points"):
+        pump.dc_figures(corner, rest=0.3612)

@@ -393,3 +393,30 @@ def test_seeds_with_a_missing_value_are_not_written(tmp_path):
     with pytest.raises(BenchError, match="not a number"):
         pump_measure.write_seeds(tmp_path / "seeds.csv", {"spur_dbc": {1: -50.0, 2: float("nan")}})
     assert not (tmp_path / "seeds.csv").exists()
+
+
+# SPREAD OVER THE SEEDS
+
+def test_seed_spread_of_known_values():
+    found = pump_measure.seed_spread({1: 0.350, 2: 0.362, 3: 0.341, 4: 0.355})
+    assert found.mean == pytest.approx(0.352)
+    assert found.sigma == pytest.approx(0.008832, abs=1e-6)
+    assert (found.low_seed, found.low, found.high_seed, found.high) == (3, 0.341, 2, 0.362)
+
+
+def test_seed_spread_finds_both_ends_in_either_order():
+    forward = pump_measure.seed_spread({1: 24.5, 2: 27.0})
+    backward = pump_measure.seed_spread({1: 27.0, 2: 24.5})
+    assert (forward.low_seed, forward.high_seed) == (1, 2)
+    assert (backward.low_seed, backward.high_seed) == (2, 1)
+    assert forward.sigma == backward.sigma == pytest.approx(2.5 / 2 ** 0.5)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({1: 0.35}, "two or more"),
+    ({}, "two or more"),
+    ({1: 0.35, 2: float("nan")}, "not a number"),
+])
+def test_seed_spread_fails_on_too_few_or_garbled_values(values, message):
+    with pytest.raises(BenchError, match=message):
+        pump_measure.seed_spread(values)

@@ -71,3 +71,25 @@ def test_ring_runs_drive_the_settle_switch_as_asked():
     assert xring.split()[:6] == ["Xring", "vdd_ring", "vss", "vprop", "vstn", "stn_settle"]
     # the filter node starts at vstn's level either way
     assert "v(xring.vstn_quiet)=0.43" in opened
+
+
+def test_seed_vcm_runs_its_own_deck_and_leaves_the_corner_cache(monkeypatch, corner):
+    from bench import pump
+    names = []
+
+    def run(corner, name, body, temp=None):
+        names.append(name)
+        return (CASES / "vco_bias_op.log").read_text()
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    assert pump.rest_vcm(corner, 3) == pytest.approx(0.35154752981)
+    assert names == ["bias_op_seed3"] and ring.bias_points == {}
+
+
+def test_seed_vcm_fails_on_a_log_without_vcm(monkeypatch, corner):
+    from bench import pump
+    text = "\n".join(line for line in (CASES / "vco_bias_op.log").read_text().split("\n")
+                     if not line.strip().startswith("vcm "))
+    monkeypatch.setattr(ring.ngspice, "run", lambda corner, name, body, temp=None: text)
+    with pytest.raises(BenchError, match="vcm"):
+        pump.rest_vcm(corner, 3)
