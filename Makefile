@@ -76,15 +76,18 @@ crossings:
 	$(call crossing,tt)
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
 
-# 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt, outside CI.
-# The benches run one after the other with two ngspice runs each. bench/mismatch.py then writes doc/mismatch.md.
-mismatch_run := ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner tt -j 1 --out build/mismatch/tt
+# 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt and at slow,
+# outside CI. The benches run one after the other with two ngspice runs each, tt first. bench/mismatch.py then
+# writes doc/mismatch.md from both corners.
+mismatch_run = ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner $(1) -j 1 --out build/mismatch/$(1)
 
 mismatch:
 	mkdir -p build/mismatch
 	git describe --always --dirty > build/mismatch/commit
-	echo '$(mismatch_run)' > build/mismatch/command
-	$(mismatch_run) > build/mismatch/tt.log 2>&1
+	echo '$(call mismatch_run,tt)' > build/mismatch/command
+	echo '$(call mismatch_run,slow)' >> build/mismatch/command
+	$(call mismatch_run,tt) > build/mismatch/tt.log 2>&1
+	$(call mismatch_run,slow) > build/mismatch/slow.log 2>&1
 	$(PYTHON) -m bench.mismatch build/mismatch doc/mismatch.md
 
 # The whole sign-off with the wire load as it stands and with every wire load doubled, one run after the other

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import crossings, div_measure, div_mismatch, pump, pump_measure
-from bench.crossings import BUDGETS, REFERENCE
+from bench.crossings import BUDGETS, REFERENCE, Crossing
 from bench.ngspice import BenchError
 
 LIMITS = crossings.LIMITS
@@ -16,7 +16,9 @@ PUMP_BENCH = "pump_mismatch"
 DIV_BENCH = "div_mismatch"
 CI_SEEDS = 8
 RATIOS = (0, 1, 2, 3)
-PUMP_COLUMNS = ("seed", "balance_ps", "nominal_balance_ps", "ripple_mv", "spur_dbc", "icp_mismatch_pct")
+CORNERS = (REFERENCE, Crossing("slow", "slow", "ss", 0.665, 125, 1.2, "--corner slow"))
+PUMP_COLUMNS = ("seed", "balance_ps", "nominal_balance_ps", "ripple_mv", "spur_dbc", "vcm_v", "reset_ps",
+                "icp_mismatch_pct", "icp_mismatch_vcm_pct")
 DIV_COLUMNS = ("seed", "ratio", "modulus", "errors", "counts")
 
 
@@ -138,6 +140,7 @@ def agree(name, printed, found, tolerance):
 
 @dataclasses.dataclass
 class Run:
+    corner: Crossing
     commit: str
     command: str
     seeds: int
@@ -147,10 +150,11 @@ class Run:
     divider: dict
 
 
-def run_folder(folder, bench):
-    found = sorted(path for path in (folder / "tt" / "spec" / bench).glob("*") if path.is_dir())
+def run_folder(folder, bench, corner=REFERENCE):
+    place = folder / corner.name / "spec" / bench
+    found = sorted(path for path in place.glob("*") if path.is_dir())
     if len(found) != 1:
-        raise BenchError(f"{folder / 'tt' / 'spec' / bench} holds {len(found)} run folders, not one")
+        raise BenchError(f"{place} holds {len(found)} run folders, not one")
     return found[0]
 
 
@@ -160,15 +164,26 @@ def first_line(path):
     return path.read_text().strip().splitlines()[0]
 
 
-def collect(folder):
+def corner_command(path, corner):
+    """The one line of the command file that ran the benches at this corner."""
+    first_line(path)
+    lines = [line for line in path.read_text().splitlines() if f"--corner {corner.name} " in f"{line} "]
+    if len(lines) != 1:
+        raise BenchError(f"{path} holds {len(lines)} commands at {corner.name}, not one")
+    return lines[0].strip()
+
+
+def collect(folder, corner=REFERENCE):
     commit = first_line(folder / "commit")
-    command = first_line(folder / "command")
-    places = {bench: run_folder(folder, bench) for bench in (PUMP_BENCH, DIV_BENCH)}
+    command = corner_command(folder / "command", corner)
+    places = {bench: run_folder(folder, bench, corner) for bench in (PUMP_BENCH, DIV_BENCH)}
     for bench, place in places.items():
-        crossings.check_conditions(REFERENCE, crossings.read_conditions(place / "header.spice"), place)
+        crossings.check_conditions(corner, crossings.read_conditions(place / "header.spice"), place)
     pump_figures = crossings.read_figures(places[PUMP_BENCH] / "command.log")
     div_figures = crossings.read_figures(places[DIV_BENCH] / "command.log")
-    wanted = {PUMP_BENCH: (pump_figures, ("spur_dbc", "bbpd_offset_ps", "icp_mismatch_pct", "icp_mismatch_seeds_pct")),
+    wanted = {PUMP_BENCH: (pump_figures, ("spur_dbc", "bbpd_offset_ps", "icp_mismatch_pct", "icp_mismatch_seeds_pct",
+                                          "icp_mismatch_vcm_pct", "icp_mismatch_vcm_seeds_pct", "vcm_v", "vcm_rest_v",
+                                          "vcm_seeds_sigma_mv", "pfd_reset_ps", "pfd_reset_min_ps")),
               DIV_BENCH: (div_figures, ("ring_max_ghz", "periods", "seeds", "count_errors", "nominal_count_errors"))}
     for bench, (figures, names) in wanted.items():
         absent = [name for name in names if name not in figures]
@@ -185,22 +200,30 @@ def collect(folder):
     agree("spur_dbc", pump_figures["spur_dbc"], max(pump["spur_dbc"].values()), 1e-3)
     agree("bbpd_offset_ps", pump_figures["bbpd_offset_ps"], pump_measure.three_rms(list(deviations(pump).values())), 1e-3)
     agree("icp_mismatch_seeds_pct", pump_figures["icp_mismatch_seeds_pct"], max(pump["icp_mismatch_pct"].values()), 1e-3)
+    agree("icp_mismatch_vcm_seeds_pct", pump_figures["icp_mismatch_vcm_seeds_pct"],
+          max(pump["icp_mismatch_vcm_pct"].values()), 1e-3)
+    agree("pfd_reset_min_ps", pump_figures["pfd_reset_min_ps"], min(pump["reset_ps"].values()), 1e-3)
+    agree("vcm_seeds_sigma_mv", pump_figures["vcm_seeds_sigma_mv"], spread(pump["vcm_v"]).sigma * 1e3, 1e-3)
     wrong = sum(errors for (seed, _), (_, errors, _) in divider.items() if seed)
     agree("count_errors", div_figures["count_errors"], wrong, 0)
     agree("nominal_count_errors", div_figures["nominal_count_errors"],
           sum(errors for (seed, _), (_, errors, _) in divider.items() if not seed), 0)
-    return Run(commit, command, seeds, pump_figures, pump, div_figures, divider)
+    return Run(corner, commit, command, seeds, pump_figures, pump, div_figures, divider)
 
 
 # TABLE
 
-def verdict(value, high):
+def verdict(value, high, low=-math.inf):
     if not math.isfinite(value):
         raise BenchError(f"a figure is {value}")
-    return "met" if value <= high else "missed"
+    return "met" if low <= value <= high else "missed"
 
 
-def table(run):
+def conditions(corner):
+    return f"{corner.name} ({corner.process} devices, {corner.vdd:g} V, {corner.temp:g} C, passives x {corner.passives:g})"
+
+
+def pump_rows(run):
     seeds = run.seeds
     first = list(range(1, min(CI_SEEDS, seeds) + 1))
     spur = spread(run.pump["spur_dbc"])
@@ -210,62 +233,119 @@ def table(run):
     farthest, _ = pump_measure.worst({seed: abs(value) for seed, value in offsets.items()})
     ripple = spread(run.pump["ripple_mv"])
     mismatch = spread(run.pump["icp_mismatch_pct"])
+    at_vcm = spread(run.pump["icp_mismatch_vcm_pct"])
+    vcm = pump_measure.seed_spread(run.pump["vcm_v"])
+    vcm_budget = budget("vcm_v")
+    farthest_vcm, _ = pump_measure.worst({seed: abs(value - 0.35) for seed, value in run.pump["vcm_v"].items()})
+    low, high = vcm.mean - 3 * vcm.sigma, vcm.mean + 3 * vcm.sigma
+    reset = pump_measure.seed_spread(run.pump["reset_ps"])
+    reset_budget = budget("pfd_reset_ps")
     limit = spur_limit()
     offset_budget = budget("bbpd_offset_ps").high
     mismatch_budget = budget("icp_mismatch_pct").high
     first_offset = pump_measure.three_rms([offsets[seed] for seed in first])
+    pick = lambda name, choose: choose(run.pump[name][seed] for seed in first)
+    return [
+        f"| Figure | Over {seeds} seeds | Worst seed | Mean | Sigma | Seeds 1 to {len(first)} | Nominal "
+        "| Limit or budget | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|",
+        f"| Reference spur, worst seed (dBc) | {spur.worst:.2f} | {spur.worst_seed} | {spur.mean:.2f} | "
+        f"{spur.sigma:.2f} | {pick('spur_dbc', max):.2f} | | at most {limit:g} (reference_spur) | "
+        f"{verdict(spur.worst, limit)} |",
+        f"| BBPD offset, 3 x rms from the nominal balance (ps) | {offset:.3f} | {farthest} | {balance.mean:.3f} | "
+        f"{balance.sigma:.3f} | {first_offset:.3f} | | under {offset_budget:g} (block budget) | "
+        f"{verdict(offset, offset_budget)} |",
+        f"| vprop ripple at 250 MHz in lock (mV) | {ripple.worst:.3f} | {ripple.worst_seed} | {ripple.mean:.3f} "
+        f"| {ripple.sigma:.3f} | {pick('ripple_mv', max):.3f} | | | |",
+        f"| Pump up/down mismatch, trim code 8, vprop 0.15 to 0.55 V (%) | {mismatch.worst:.2f} | "
+        f"{mismatch.worst_seed} | {mismatch.mean:.2f} | {mismatch.sigma:.2f} | {pick('icp_mismatch_pct', max):.2f} | "
+        f"{run.pump_figures['icp_mismatch_pct']:.2f} | under {mismatch_budget:g} (block budget) | "
+        f"{verdict(mismatch.worst, mismatch_budget)} |",
+        f"| Pump up/down mismatch, trim code 8, vprop at the seed's own vcm (%) | {at_vcm.worst:.2f} | "
+        f"{at_vcm.worst_seed} | {at_vcm.mean:.2f} | {at_vcm.sigma:.2f} | {pick('icp_mismatch_vcm_pct', max):.2f} | "
+        f"{run.pump_figures['icp_mismatch_vcm_pct']:.2f} | under {mismatch_budget:g} (block budget) | "
+        f"{verdict(at_vcm.worst, mismatch_budget)} |",
+        f"| vcm at rest, mean less and plus 3 sigma (V) | {low:.4f} to {high:.4f} | {farthest_vcm} | {vcm.mean:.4f} | "
+        f"{vcm.sigma:.4f} | {pick('vcm_v', min):.4f} to {pick('vcm_v', max):.4f} | {run.pump_figures['vcm_rest_v']:.4f} | "
+        f"{vcm_budget.low:g} to {vcm_budget.high:g} (block budget) | "
+        f"{'met' if verdict(low, math.inf, vcm_budget.low) == verdict(high, vcm_budget.high) == 'met' else 'missed'} |",
+        f"| PFD reset pulse in lock, shortest (ps) | {reset.low:.2f} | {reset.low_seed} | {reset.mean:.2f} | "
+        f"{reset.sigma:.2f} | {pick('reset_ps', min):.2f} | {run.pump_figures['pfd_reset_ps']:.2f} | "
+        f"{reset_budget.low:g} to {reset_budget.high:g} (pfd_reset_shortest) | "
+        f"{verdict(reset.low, reset_budget.high, reset_budget.low)} |",
+        f"| PFD reset pulse in lock, longest (ps) | {reset.high:.2f} | {reset.high_seed} | {reset.mean:.2f} | "
+        f"{reset.sigma:.2f} | {pick('reset_ps', max):.2f} | {run.pump_figures['pfd_reset_ps']:.2f} | "
+        f"{reset_budget.low:g} to {reset_budget.high:g} (block budget) | "
+        f"{verdict(reset.high, reset_budget.high, reset_budget.low)} |", ""]
 
-    lines = [f"# Mismatch over {seeds} seeds", "",
-             "This file is generated by bench/mismatch.py from the run of `make mismatch` in build/mismatch, "
-             f"made at commit {run.commit}. Edit the generator, never this file. The run was", "",
-             f"    {run.command}", "",
-             f"on the schematic netlists with the estimated wire load, at the tt corner alone (typical process, "
-             f"{REFERENCE.vdd:g} V, {REFERENCE.temp:g} C, nominal passives). The generator reads each bench's "
-             "header and fails unless it holds exactly these conditions.", "",
-             f"Every seed adds a threshold shift (delvtrand) to every transistor of the cells named below, drawn "
-             f"from numpy's default_rng(seed) with a sigma of {pump_measure.SIGMA_VT * 1e3:g} mV over the root "
-             f"of the device's fin count. The seeds are 1 to {seeds}, so the first {len(first)} are the seeds "
-             "that CI's pump bench draws.", "",
-             "## Detector and pump", "",
-             f"The pump bench ran with mismatch in the {', '.join(pump.MISMATCH_CELLS[:-1])} and {pump.MISMATCH_CELLS[-1]} cells. Each seed has its "
-             f"own BBPD balance search and its own lock run at that balance, at trim code {pump.LOOP_CODE}. A "
-             f"balance search deck holds {pump.SEARCH_GROUP} seeds and the nominal BBPD, and each seed's balance "
-             "is taken less the nominal of its own deck. The up/down mismatch of each seed comes from its own run "
-             f"of the pump with vprop forced from {min(pump.VPROP_LEVELS):.2f} to {max(pump.VPROP_LEVELS):.2f} V. "
-             "Mean and sigma (the sample standard deviation) are taken over the seeds. For the BBPD they are of "
-             "each seed's balance less the nominal, and its worst seed is the one farthest from the nominal.", "",
-             f"| Figure | Over {seeds} seeds | Worst seed | Mean | Sigma | Seeds 1 to {len(first)} | Nominal "
-             "| Limit or budget | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|",
-             f"| Reference spur, worst seed (dBc) | {spur.worst:.2f} | {spur.worst_seed} | {spur.mean:.2f} | "
-             f"{spur.sigma:.2f} | {max(run.pump['spur_dbc'][seed] for seed in first):.2f} | | at most {limit:g} "
-             f"(reference_spur) | {verdict(spur.worst, limit)} |",
-             f"| BBPD offset, 3 x rms from the nominal balance (ps) | {offset:.3f} | {farthest} | {balance.mean:.3f} | "
-             f"{balance.sigma:.3f} | {first_offset:.3f} | | under {offset_budget:g} (block budget) | "
-             f"{verdict(offset, offset_budget)} |",
-             f"| vprop ripple at 250 MHz in lock (mV) | {ripple.worst:.3f} | {ripple.worst_seed} | {ripple.mean:.3f} "
-             f"| {ripple.sigma:.3f} | {max(run.pump['ripple_mv'][seed] for seed in first):.3f} | | | |",
-             f"| Pump up/down mismatch, trim code 8 (%) | {mismatch.worst:.2f} | {mismatch.worst_seed} | "
-             f"{mismatch.mean:.2f} | {mismatch.sigma:.2f} | "
-             f"{max(run.pump['icp_mismatch_pct'][seed] for seed in first):.2f} | "
-             f"{run.pump_figures['icp_mismatch_pct']:.2f} | under {mismatch_budget:g} (block budget) | "
-             f"{verdict(mismatch.worst, mismatch_budget)} |", ""]
 
+def divider_rows(run):
+    seeds = run.seeds
     periods = int(run.div_figures["periods"])
-    lines += ["## Dividers at the ring's highest frequency", "",
-              f"The dividers ({' and '.join(div_mismatch.CELLS)}, with mismatch in both) count at {run.div_figures['ring_max_ghz']:.3f} "
-              "GHz, the highest frequency of the nominal ring at tt (coarse 7, fine 0, integral bank off, the faster "
-              f"end of vprop). Each seed counts {periods} divided periods at every ratio after its own reset, "
-              "against the count row's 8 at 5.0 and 6.5 GHz. A period with a count other than N, or one that "
-              "never came, is an error.", "",
-              "| Ratio | Divide ratio N | Periods with a wrong count, nominal | Over the seeds | Seeds miscounting |",
-              "|---|---|---|---|---|"]
+    lines = [f"At {run.corner.name} the dividers count at {run.div_figures['ring_max_ghz']:.3f} GHz.", "",
+             "| Ratio | Divide ratio N | Periods with a wrong count, nominal | Over the seeds | Seeds miscounting |",
+             "|---|---|---|---|---|"]
     for ratio in RATIOS:
         wrong = {seed: run.divider[(seed, ratio)][1] for seed in range(1, seeds + 1)}
         lines.append(f"| {ratio} | {run.divider[(0, ratio)][0]} | {run.divider[(0, ratio)][1]} | {sum(wrong.values())} | "
                      f"{sum(1 for value in wrong.values() if value)} |")
     total = int(run.div_figures["count_errors"])
-    lines += ["", f"In all, {total} periods of {seeds * periods * len(RATIOS)} counted wrong over the seeds.", ""]
+    return lines + ["", f"In all, {total} periods of {seeds * periods * len(RATIOS)} counted wrong over the seeds.", ""]
+
+
+def table(runs):
+    if not runs or len({run.seeds for run in runs}) != 1 or len({run.commit for run in runs}) != 1:
+        raise BenchError("the runs must share their seed count and commit")
+    seeds, first = runs[0].seeds, min(CI_SEEDS, runs[0].seeds)
+    names = " and ".join(run.corner.name for run in runs)
+    lines = [f"# Mismatch over {seeds} seeds", "",
+             "This file is generated by bench/mismatch.py from the runs of `make mismatch` in build/mismatch, "
+             f"made at commit {runs[0].commit}. Edit the generator, never this file. The runs were", ""]
+    lines += [f"    {run.command}" for run in runs]
+    lines += ["", "on the schematic netlists with the estimated wire load, at "
+              + " and ".join(conditions(run.corner) for run in runs)
+              + ". The generator reads each bench's header and fails unless it holds exactly these conditions.", "",
+              f"Every seed adds a threshold shift (delvtrand) to every transistor of the cells named below, drawn "
+              f"from numpy's default_rng(seed) with a sigma of {pump_measure.SIGMA_VT * 1e3:g} mV over the root "
+              f"of the device's fin count. The seeds are 1 to {seeds}, so the first {first} are the seeds "
+              "that CI's pump bench draws.", "",
+              "## Detector and pump", "",
+              f"The pump bench ran with mismatch in the {', '.join(pump.MISMATCH_CELLS[:-1])} and "
+              f"{pump.MISMATCH_CELLS[-1]} cells. Each seed has its own BBPD balance search and its own lock run at "
+              f"that balance, at trim code {pump.LOOP_CODE}. A balance search deck holds {pump.SEARCH_GROUP} seeds "
+              "and the nominal BBPD, and each seed's balance is taken less the nominal of its own deck. The up/down "
+              "mismatch of each seed comes from its own run of the pump with vprop forced from "
+              f"{min(pump.VPROP_LEVELS):.2f} to {max(pump.VPROP_LEVELS):.2f} V and then at the seed's own vcm, "
+              "where vprop rests in lock. vcm is the operating point of the seed's bias cell at rest. Mean and "
+              "sigma (the sample standard deviation) are taken over the seeds. For the BBPD they are of each "
+              "seed's balance less the nominal, and its worst seed is the one farthest from the nominal. For vcm "
+              "the worst seed is the one farthest from 0.35 V.", ""]
+    for run in runs:
+        lines += [f"### {run.corner.name}", ""] + pump_rows(run)
+
+    lines += ["## vcm and reset pulse by seed", "",
+              "| Seed | " + " | ".join(f"vcm at {run.corner.name} (V)" for run in runs) + " | "
+              + " | ".join(f"Mismatch at vcm, {run.corner.name} (%)" for run in runs) + " | "
+              + " | ".join(f"Reset pulse at {run.corner.name} (ps)" for run in runs) + " |",
+              "|---" * (1 + 3 * len(runs)) + "|"]
+    lines.append("| nominal | " + " | ".join(f"{run.pump_figures['vcm_rest_v']:.4f}" for run in runs) + " | "
+                 + " | ".join(f"{run.pump_figures['icp_mismatch_vcm_pct']:.2f}" for run in runs) + " | "
+                 + " | ".join(f"{run.pump_figures['pfd_reset_ps']:.2f}" for run in runs) + " |")
+    for seed in range(1, seeds + 1):
+        lines.append(f"| {seed} | " + " | ".join(f"{run.pump['vcm_v'][seed]:.4f}" for run in runs) + " | "
+                     + " | ".join(f"{run.pump['icp_mismatch_vcm_pct'][seed]:.2f}" for run in runs) + " | "
+                     + " | ".join(f"{run.pump['reset_ps'][seed]:.2f}" for run in runs) + " |")
+    lines.append("")
+
+    periods = int(runs[0].div_figures["periods"])
+    lines += ["## Dividers at the ring's highest frequency", "",
+              f"The dividers ({' and '.join(div_mismatch.CELLS)}, with mismatch in both) count at the highest "
+              f"frequency of the nominal ring at {names} (coarse 7, fine 0, integral bank off, the faster end of "
+              f"vprop). Each seed counts {periods} divided periods at every ratio after its own reset, against the "
+              "count row's 8 at 5.0 and 6.5 GHz. A period with a count other than N, or one that never came, is an "
+              "error.", ""]
+    for run in runs:
+        lines += divider_rows(run)
     return "\n".join(lines)
 
 
@@ -275,7 +355,7 @@ def main(argv=None):
         print("usage: python3 -m bench.mismatch RUN_FOLDER TABLE", file=sys.stderr)
         return 2
     try:
-        text = table(collect(Path(argv[0])))
+        text = table([collect(Path(argv[0]), corner) for corner in CORNERS])
     except BenchError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

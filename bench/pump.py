@@ -390,6 +390,7 @@ def main():
         "trim_ratio": ratio,
         "trim_step_max_pct": step,
         "vcm_v": dc["vcm"],
+        "vcm_rest_v": dc["rest"],
         "vcm_seeds_sigma_mv": vcm_spread.sigma * 1e3,
         "vcm_seeds_min_v": vcm_spread.low,
         "vcm_seeds_max_v": vcm_spread.high,
