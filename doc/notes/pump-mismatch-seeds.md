@@ -23,3 +23,16 @@ The same one-off script correlated each seed's signed mismatch with its drawn th
 ## Fix
 
 Not built. The amplifier's loads and pairs need more fins or more length. The rms at 0.15 V is already above the 5% budget, so the offset must come down several times before every seed holds 5% at the ends of vprop. The loop holds vprop near 0.36 V in lock, where no seed exceeds 2.8%, so the spur and the lock runs do not show the miss.
+
+## At the seeds' own vcm
+
+In lock vprop rests at vcm, and with the bias cell among the mismatch cells each seed has a vcm of its own. The bench therefore runs each seed's pump once more with vprop forced at the vcm of that seed's bias cell at rest, and prints the mismatch there. With the bias cell of commit 9d81fde the seeds' vcm ran from 0.203 to 0.462 V at tt, which is the 0.24 to 0.46 V of the design review's estimate and wider. The mismatch at each seed's own vcm stayed small all the same, because there the dump amplifier balances at the level that vprop rests at.
+
+| Run (schematic, 8 seeds, trim code 8) | Mismatch at vprop 0.15 to 0.55 V, worst seed (%) | Mismatch at the seed's own vcm, worst seed (%) | Nominal pump at its own vcm (%) |
+|---|---|---|---|
+| tt, bias cell of 9d81fde (commit 9f8f025) | 11.90 | 0.90 | 0.45 |
+| tt, commit 3da9c39 | 10.42 | 1.28 | 0.48 |
+| slow, commit 65685b6 | 17.91 | 1.81 | 0.46 |
+| fast, commit 65685b6 | 8.52 | 1.98 | 0.92 |
+
+Each run is `ANKTUNE_WORKERS=1 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/anktune.toml pump --corner CORNER -j 1` on the tree of the commit named. The 5% budget holds at every seed's own vcm. Over vprop 0.15 to 0.55 V it is still missed at the ends of the range, as above, and the dump amplifier is not yet resized.
