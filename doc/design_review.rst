@@ -249,3 +249,13 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - high
      - A register keeps its reset unless every path in every mode loads it before it reaches an output, a read or a decision. rule_shift, good_windows, every readable register, the Gray count and everything on fdiv or the dither clock keep theirs.
      - The Icarus reset test (unknown_outputs = 0) and the loop bench in manual mode at tt (locks, phase error 5.28 ps, RTL of commit d965793, schematic).
+   * - R4-6
+     - The bias cell was left out of every mismatch run.
+     - medium
+     - The bias cell is among the pump bench's mismatch cells, and the bench prints each seed's vcm at rest, its spread, and the pump's mismatch at each seed's own vcm. The pgate mirror, not the core or regulator pair, set most of vcm's 80 mV sigma, so the mirror is wide, long and degenerated, the core pair has 1024 fins a device and the regulator pair and loads are wider. The sigma fell to about 7 mV, but the mean and 3 sigma still leave the 15 mV window by 10 to 15 mV, and a trim of vcm is not built (note on vcm over the mismatch seeds).
+     - Pump bench figures vcm_seeds_sigma_mv (7.18 tt, 6.86 slow, 7.19 fast, against 80.1 at tt before) and icp_mismatch_vcm_seeds_pct (1.28, 1.81, 1.98 percent), 8 seeds, schematic, commits 3da9c39 and 65685b6. The 3 sigma window of vcm is still missed.
+   * - R4-7
+     - The PFD reset pulse had 1 ps of margin at fast, and the seeds' pulses were thrown away.
+     - medium
+     - The bench keeps each seed's pulse and prints the shortest and longest. Three-fin reset gates at 40 nm load the NAND so that the pulse grows 8% at fast and 2% at slow, which centres it in its 25 to 60 ps window.
+     - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 27.15 ps at fast and 54.52 ps at slow (longest seed 58.27 ps), pump bench at commit 65685b6, 8 seeds, schematic.
