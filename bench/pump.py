@@ -143,7 +143,7 @@ def seed_corners(corner, seeds, cells=MISMATCH_CELLS):
 
 
 def rest_vcm(corner, seed):
-    """vcm of this netlist's bias cell at rest, from an operating point of its own (seed 0 is the nominal)."""
+    """vcm of a seed's bias cell at rest, from an operating point of its own, since bias_point caches by corner name."""
     return ring.bias_levels(corner, f"bias_op_seed{seed}")["vcm"]
 
 

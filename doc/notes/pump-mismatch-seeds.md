@@ -26,7 +26,7 @@ Not built. The amplifier's loads and pairs need more fins or more length. The rm
 
 ## At the seeds' own vcm
 
-In lock vprop rests at vcm, and with the bias cell among the mismatch cells each seed has a vcm of its own. The bench therefore runs each seed's pump once more with vprop forced at the vcm of that seed's bias cell at rest, and prints the mismatch there. With the bias cell of commit 9d81fde the seeds' vcm ran from 0.203 to 0.462 V at tt, which is the 0.24 to 0.46 V of the design review's estimate and wider. The mismatch at each seed's own vcm stayed small all the same, because there the dump amplifier balances at the level that vprop rests at.
+In lock vprop rests at vcm, and with the bias cell among the mismatch cells each seed has a vcm of its own. The bench therefore runs each seed's pump once more with vprop forced at the vcm of that seed's bias cell at rest, and prints the mismatch there. With the bias cell of commit 9d81fde the seeds' vcm ran from 0.203 to 0.462 V at tt, wider than the 0.24 to 0.46 V that the design review estimated for 3 sigma. The mismatch at each seed's own vcm stayed small all the same, because there the dump amplifier balances at the level that vprop rests at.
 
 | Run (schematic, 8 seeds, trim code 8) | Mismatch at vprop 0.15 to 0.55 V, worst seed (%) | Mismatch at the seed's own vcm, worst seed (%) | Nominal pump at its own vcm (%) |
 |---|---|---|---|
