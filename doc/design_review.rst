@@ -258,4 +258,4 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - The PFD reset pulse had 1 ps of margin at fast, and the seeds' pulses were thrown away.
      - medium
      - The bench keeps each seed's pulse and prints the shortest and longest. Three-fin reset gates at 40 nm load the NAND so that the pulse grows 8% at fast and 2% at slow, which centres it in its 25 to 60 ps window.
-     - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 27.15 ps at fast and 54.52 ps at slow (longest seed 58.27 ps), pump bench at commit 65685b6, 8 seeds, schematic.
+     - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 37.68 ps at tt, 54.52 ps at slow and 27.15 ps at fast (longest seed 58.27 ps at slow), pump bench at commit 65685b6, 8 seeds, schematic.

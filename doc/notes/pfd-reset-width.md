@@ -38,5 +38,8 @@ The pump bench at the commit that adds this section (`ANKTUNE_WORKERS=1 ANKTUNE_
 
 | Corner | Nominal (ps) | Shortest seed (ps) | Longest seed (ps) | Reference spur, worst seed (dBc) |
 |---|---|---|---|---|
+| tt | 38.77 | 37.68 | 40.06 | -52.5 |
 | slow | 56.23 | 54.52 | 58.27 | -55.8 |
 | fast | 27.89 | 27.15 | 29.02 | -49.1 |
+
+The tt line is from the same bench under the mismatch configuration (`ANKTUNE_SEEDS=8 ANKTUNE_WORKERS=1 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner tt -j 1`), also at commit 65685b6. Before the change the pulse at tt was 37.11 ps, with the seeds from 35.28 to 38.98 ps (commit 9f8f025).
