@@ -360,8 +360,74 @@ def ring_entries(corner):
     }
 
 
-def main():
+def drift_figures(ends, bands, drift_rows, drifts):
+    """Figures of the drift rule from the band plan and the drift table.
+
+    drift_pct is the highest over the lowest frequency at fixed codes among -40 C, the corner's temperature and
+    125 C, less 1, worst of the bands that the ramps from each target visit, with the bias cell in place.
+    drift_margin_pct is the fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the
+    larger coarse step to a neighbour's centre less twice the drift, worst target.
+    """
+    missing = sorted(set(bands) - set(drifts))
+    if missing:
+        raise BenchError(f"no drift for the targets {', '.join(f'{target / 1e9:g} GHz' for target in missing)}")
+    by_codes = {}
+    for row in drift_rows:
+        by_codes.setdefault(Codes(row["coarse"], row["fine"], row["integ"]), []).append(row["f_hz"])
+    figures = {}
+    where, value = measure.worst({codes: measure.drift_span(found) for codes, found in by_codes.items()})
+    figures["drift_pct"] = value
+    figures.update(code_figures("drift", where))
+    centres = {coarse: math.sqrt(fast * slow) for coarse, (fast, slow) in ends.items()}
+    margins = {}
+    for target, (coarse, fine) in bands.items():
+        margins[target] = measure.drift_margin(measure.fine_range(*ends[coarse]), measure.coarse_step(centres, coarse),
+                                               drifts[target])
+        figures[f"drift_{target / 1e6:.0f}_pct"] = drifts[target]
+        figures[f"drift_margin_{target / 1e6:.0f}_pct"] = margins[target]
+    where, value = measure.least(margins)
+    figures["drift_margin_pct"] = value
+    figures["drift_margin_coarse"], figures["drift_margin_fine"] = bands[where]
+    figures["fine_range_pct"] = measure.fine_range(*ends[bands[where][0]])
+    figures["coarse_step_pct"] = measure.coarse_step(centres, bands[where][0])
+    return figures
+
+
+def drift_part(corner, ends, bands, spans, figures):
+    """Runs the drift table for the bands of the band plan and adds the drift rule's figures to figures.
+
+    Returns the table's rows and the notes on the fine codes that the ramps visit.
+    """
+    drift_rows, drifts, visited = drift_table(corner, bands, spans)
+    figures.update(drift_figures(ends, bands, drift_rows, drifts))
+    notes = [f"ramps from {target / 1e9:.1f} GHz visit coarse {coarse} fine {codes[0]} to {codes[-1]}"
+             for target, (coarse, codes) in visited.items()]
+    return drift_rows, notes
+
+
+def drift_main(corner):
+    """The drift rule alone: the band plan at the corner's temperature and the drift table, nothing else."""
+    figures = {}
+    ends, bands, spans = band_plan(corner)
+    for target in TARGETS:
+        figures[f"coarse_{target / 1e6:.0f}"] = bands[target][0]
+        figures[f"fine_{target / 1e6:.0f}"] = bands[target][1]
+    _, notes = drift_part(corner, ends, bands, spans, figures)
+    figures["ring_runs"] = ring.runs
+    figures["cpu_min"] = ngspice.cpu_minutes()
+    ngspice.report(figures)
+    for note in notes:
+        print(note)
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--drift"]):
+        raise BenchError(f"the oscillator bench takes no option but --drift, not {' '.join(argv)}")
     corner = ngspice.Corner.from_env()
+    if argv:
+        return drift_main(corner)
     figures, failures, notes = {}, [], []
 
     # BAND MAP
@@ -442,30 +508,8 @@ def main():
     figures["clk_edge_ps"] = at_vcm.edge * 1e12
 
     # DRIFT
-    # drift_pct: highest over lowest frequency at fixed codes among -40 C, the corner's temperature and
-    # 125 C, less 1, worst of the bands that the ramps from each target visit, with the bias cell in place
-    drift_rows, drifts, visited = drift_table(corner, bands, spans)
-    by_codes = {}
-    for row in drift_rows:
-        by_codes.setdefault(Codes(row["coarse"], row["fine"], row["integ"]), []).append(row["f_hz"])
-    where, value = measure.worst({codes: measure.drift_span(found) for codes, found in by_codes.items()})
-    figures["drift_pct"] = value
-    figures.update(code_figures("drift", where))
-    # drift_margin_pct: fine range (fine 0 with integral 0 over fine 15 with integral 63, less 1) less the
-    # larger coarse step to a neighbour's centre less twice the drift, worst target
-    margins = {}
-    for target, (coarse, fine) in bands.items():
-        margins[target] = measure.drift_margin(measure.fine_range(*ends[coarse]), measure.coarse_step(centres, coarse),
-                                               drifts[target])
-        figures[f"drift_{target / 1e6:.0f}_pct"] = drifts[target]
-        figures[f"drift_margin_{target / 1e6:.0f}_pct"] = margins[target]
-    where, value = measure.least(margins)
-    figures["drift_margin_pct"] = value
-    figures["drift_margin_coarse"], figures["drift_margin_fine"] = bands[where]
-    figures["fine_range_pct"] = measure.fine_range(*ends[bands[where][0]])
-    figures["coarse_step_pct"] = measure.coarse_step(centres, bands[where][0])
-    for target, (coarse, codes) in visited.items():
-        notes.append(f"ramps from {target / 1e9:.1f} GHz visit coarse {coarse} fine {codes[0]} to {codes[-1]}")
+    drift_rows, drift_notes = drift_part(corner, ends, bands, spans, figures)
+    notes += drift_notes
 
     # VARACTOR
     # slope_ratio: peak |dC_av/dV| of the split varactor over that of an all-RVT varactor of equal fins, C_av
