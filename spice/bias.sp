@@ -18,8 +18,9 @@ Cpgate pgate vdd {50f*cap_scale}
 * START-UP
 * long weak pull-up, so kick drops once ngate has risen
 Nstart_p kick ngate vdd vdd pmos_rvt l=40n nfin=1
-* strong enough to pull kick low against the larger core's lower ngate
-Nstart_n kick ngate vss vss nmos_rvt l=20n nfin=4
+* strong enough to pull kick low against the larger core's lower ngate. With 4 fins kick stayed at 0.36 V
+* with fast devices and slow passives at 125 C, and the start-up device lifted vcm to 0.43 V.
+Nstart_n kick ngate vss vss nmos_rvt l=20n nfin=8
 * minimal device, off in operation
 Nstart_kick pgate kick vss vss nmos_rvt l=40n nfin=1
 
@@ -37,11 +38,17 @@ Nsupply_p vcm pgate vdd vdd pmos_slvt l=40n nfin=8
 
 * PTAT CORE
 * The ring's footers take a current that rises with temperature, to offset the weaker ring devices
-* when hot. Both nmos devices run in weak inversion at 8:1 current density, so the core current is
-* n kT/q ln 8 over Rptat, 6.7 uA at 25 C and about 1.7 times as much at 125 C as at -40 C.
+* when hot. Both nmos devices run in weak inversion at 8:1 current density, so the core sets
+* n kT/q ln 8 across its degeneration, and the current is about 1.7 times as much at 125 C as at -40 C.
 Nptat_a nptat nptat vss vss nmos_rvt l=40n nfin=2
 Nptat_b pptat nptat sptat vss nmos_rvt l=40n nfin=16
-Rptat sptat vss {14k*res_scale}
+* The degeneration is half resistor and half an LVT device in triode with its gate at vref. A resistor
+* alone made the starving current follow the resistor spread against the ring's devices, and the drift at
+* fixed codes reached 17 to 27% at the passives crossings. The device conducts more with fast devices and
+* less with slow ones, as the ring needs, and vref falls where the resistor is low, so the two halves
+* cancel each other's spread.
+Rptat sptat sdeg {7k*res_scale}
+Nptat_deg sdeg vref vss vss nmos_lvt l=40n nfin=2
 Nptat_pa nptat pptat vdd vdd pmos_slvt l=40n nfin=4
 Nptat_pd pptat pptat vdd vdd pmos_slvt l=40n nfin=4
 * 0.1 uA trickle starts the core from zero current and adds only a small flat term
@@ -49,8 +56,8 @@ Rptat_start vdd nptat {2Meg*res_scale}
 * rail filters as in the threshold difference core
 Cnptat nptat vss {50f*cap_scale}
 Cpptat pptat vdd {50f*cap_scale}
-* 17 times the core, 114 uA at 25 C into the starving diode, sets how far the footers starve the ring
-Nstarve_p vstn pptat vdd vdd pmos_slvt l=40n nfin=68
+* 24 times the core, 118 uA at tt and 25 C into the starving diode, sets how far the footers starve the ring
+Nstarve_p vstn pptat vdd vdd pmos_slvt l=40n nfin=96
 
 * VCM SHUNT REGULATOR
 * the amplifier output sits on the vref side, so a rising vcm opens the shunt
@@ -77,4 +84,5 @@ Cw_sense sense vss {wire_ff*cap_scale*1f}
 Cw_nptat nptat vss {wire_ff*cap_scale*1f}
 Cw_pptat pptat vss {wire_ff*cap_scale*1f}
 Cw_sptat sptat vss {wire_ff*cap_scale*1f}
+Cw_sdeg sdeg vss {wire_ff*cap_scale*1f}
 .ends bias
