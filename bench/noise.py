@@ -169,6 +169,8 @@ def period_of(edges, skip=WARMUP):
 
 # GAINS
 
+SOLVER_ANCHOR = ".options method=trap rshunt=1e10"
+
 def gains(corner, codes, guess=TARGET):
     """Ring at rest and its frequency gains to vprop and to vstn, from five rings in one deck.
 
@@ -181,7 +183,18 @@ def gains(corner, codes, guess=TARGET):
     step = 1 / (STEPS_PER_CYCLE * guess)
     body = ring_deck(codes, cells, stop, step, "noise_gains.txt", probes=NODES + ("vstn", "vprop"),
                      bias=ring.bias_point(corner))
-    log = ngspice.run(corner, "noise_gains", body)
+    try:
+        log = ngspice.run(corner, "noise_gains", body)
+    except BenchError as error:
+        if "op failed" not in str(error) and "operating point" not in str(error):
+            raise
+        # With the split PTAT degeneration the deck lost its operating point at fast (codes 3/11/29) under the
+        # sparse solver and converged under KLU, so a failed operating point is run once more with KLU.
+        if SOLVER_ANCHOR not in body:
+            raise BenchError("deck noise_gains: no options line for the KLU retry") from None
+        body = body.replace(SOLVER_ANCHOR, SOLVER_ANCHOR + " klu", 1)
+        log = ngspice.run(corner, "noise_gains_klu", body)
+        print("note: the gains deck ran again with the KLU solver, where the sparse solver found no operating point")
     data = waves.read(corner.folder / "noise_gains.txt")
     frequency = {suffix: 1 / period_of(waves.crossings(data["time"], data[f"v(p1{suffix})"], corner.vdd / 2))
                  for suffix in cells}

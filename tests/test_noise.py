@@ -264,3 +264,65 @@ def test_model_entries_take_the_smaller_kick_once(monkeypatch):
     assert noise.ring_sources("tt", codes) == noise.Codes(4, 8, 20)
     noise.measured("tt", noise.Codes(4, 8, 20))
     assert calls == [noise.KICK_SHARES[:1]]
+
+
+# GAINS DECK RETRY
+
+GAIN_FREQUENCIES = {"_rest": 6.0e9, "_cm_up": 6.01e9, "_cm_down": 5.99e9, "_stn_up": 6.4e9, "_stn_down": 5.6e9}
+
+
+@pytest.fixture
+def gains_deck(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from bench import ngspice, ring, waves
+    state = SimpleNamespace(names=[], bodies=[], errors=[])
+
+    def run(corner, name, body):
+        state.names.append(name)
+        state.bodies.append(body)
+        if state.errors:
+            raise BenchError(state.errors.pop(0))
+        return "iring_rest = -1.0e-03\n"
+
+    time = np.arange(0, 20 / 6.0e9, 0.05e-12)
+    data = {"time": time}
+    for suffix, frequency in GAIN_FREQUENCIES.items():
+        data[f"v(p1{suffix})"] = 0.35 * (1 - np.cos(2 * math.pi * frequency * time))
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(waves, "read", lambda path: data)
+    monkeypatch.setattr(ring, "bias_point", lambda corner, temp=None: {"vcm": 0.36, "vstn": 0.43, "ibias": 0.4})
+    state.corner = SimpleNamespace(name="fast", vdd=0.7, temp=-40.0, folder=tmp_path)
+    return state
+
+
+def test_gains_deck_runs_again_with_klu_after_a_failed_operating_point(gains_deck):
+    from bench.ring import Codes
+    gains_deck.errors = ["deck noise_gains: ngspice: Error: Transient op failed, timestep too small"]
+    found = noise.gains(gains_deck.corner, Codes(3, 11, 29))
+    assert gains_deck.names == ["noise_gains", "noise_gains_klu"]
+    assert "rshunt=1e10 klu" not in gains_deck.bodies[0]
+    assert gains_deck.bodies[1].count("rshunt=1e10 klu") == 1
+    # 20 MHz over 40 mV and 800 MHz over 40 mV
+    assert found["kvco_hz_per_v"] == pytest.approx(0.02e9 / 0.04, rel=1e-3)
+    assert found["kstn_hz_per_v"] == pytest.approx(0.8e9 / 0.04, rel=1e-3)
+    assert found["f0"] == pytest.approx(6.0e9, rel=1e-4)
+
+
+def test_gains_deck_needs_no_retry_when_it_converges(gains_deck):
+    from bench.ring import Codes
+    noise.gains(gains_deck.corner, Codes(3, 11, 29))
+    assert gains_deck.names == ["noise_gains"]
+
+
+@pytest.mark.parametrize("errors", [
+    ["deck noise_gains: ngspice: Error: no such vector v(p1_rest)"],
+    ["deck noise_gains: ngspice: Error: Transient op failed, timestep too small",
+     "deck noise_gains_klu: ngspice: Error: Transient op failed, timestep too small"],
+])
+def test_gains_deck_other_failures_or_a_second_one_fail(gains_deck, errors):
+    from bench.ring import Codes
+    gains_deck.errors = list(errors)
+    with pytest.raises(BenchError):
+        noise.gains(gains_deck.corner, Codes(3, 11, 29))
+    assert len(gains_deck.names) == len(errors)
