@@ -57,7 +57,15 @@ The vco bench at the corners (`signoff sim signoff/anktune.toml vco --corner NAM
 
 Every row of the oscillator bench holds at the three corners, as before, and the stretch varactor_slope row still misses at 1.01. At fast the ring is faster, so 6.0 GHz moves to coarse 2, where Kvco at vcm is 618 MHz/V, above the 600 MHz/V of the band plan.
 
-The noise bench at slow (`signoff sim signoff/anktune.toml noise --corner slow -j 1`, commit b4fe58c) gives the starving bias 48 fs and its filter 38 fs of jitter above 9 MHz.
+The noise bench (`signoff sim signoff/anktune.toml noise --corner NAME -j 1`) gives the jitter above 9 MHz below, before at commit 9d81fde and after at commit 83836ef. The starving current now also carries vref's noise and the triode device's, but the vstn filter keeps the sum small against the ring's own jitter.
+
+| Source | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| vstn bias (fs) | 24 | 48 | 221 | 362 |
+| vstn filter (fs) | 31 | 38 | 313 | 261 |
+| Ring's own estimate (ps) | 0.69 | 0.73 | 1.22 | 1.04 |
+
+At fast the noise bench's gains deck, which holds five copies of the bias cell with their rings, found no operating point with the sparse solver at the codes that the bench now chooses (3/11/29). The same deck converged with KLU in 25 s (scratch run of the deck from the failed run, schematic of commit b4fe58c). The bench now runs that deck once more with KLU after a failed operating point and prints a note when it does. The fast run above needed the retry.
 
 ## vcm and the pump at the crossings
 
@@ -84,4 +92,4 @@ Each vco_drift run at the passives crossings took 2.9 to 3.3 CPU-minutes (68 to 
 
 ## Not run
 
-The model, loop, behavioural loop and divider benches were not run after the change. The model bench runs three ngspice threads at once, more than the cores given here. The fast corner's higher Kvco at 6.0 GHz and the faster fast ring reach the loop's bandwidth and lock rows, which are therefore not known after this change. make crossings was not run, so doc/crossings.md still shows the older design.
+The model, loop, behavioural loop and divider benches were not run after the change, nor the noise bench at tt. The model bench runs three ngspice threads at once, more than the cores given here, and its tables reuse the noise bench's gains deck. The fast corner's higher Kvco at 6.0 GHz and the faster fast ring reach the loop's bandwidth and lock rows, which are therefore not known after this change. make crossings was not run, so doc/crossings.md still shows the older design.
