@@ -88,6 +88,8 @@ The bias cell alone (schematic of commit b4fe58c, 100 ns supply ramp, 0.5 ns ste
 
 ## CI time
 
+The rows at their own conditions (`signoff sim signoff/anktune.toml vco_drift -j 2` and `... pump_dc -j 2`, commit 54b865e) judged drift_margin_fast_passives met at 19.50 and 28.31%, drift_margin_slow_passives met at 11.30 and 22.88%, vcm_fast_passives met at 0.3410 and 0.3375 V and vcm_slow_passives met at 0.3629 V.
+
 Each vco_drift run at the passives crossings took 2.9 to 3.3 CPU-minutes (68 to 71 ring runs), against 6.0 to 6.4 for the whole bench at the same crossings before the change, so the four drift rows add about 13 CPU-minutes. The two vcm rows at slow add one pump DC deck of about 0.4 CPU-minutes.
 
 ## Not run
