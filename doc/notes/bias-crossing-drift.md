@@ -95,3 +95,20 @@ Each vco_drift run at the passives crossings took 2.9 to 3.3 CPU-minutes (68 to 
 ## Not run
 
 The model, loop, behavioural loop and divider benches were not run after the change, nor the noise bench at tt. The model bench runs three ngspice threads at once, more than the cores given here, and its tables reuse the noise bench's gains deck. The fast corner's higher Kvco at 6.0 GHz and the faster fast ring reach the loop's bandwidth and lock rows, which are therefore not known after this change. make crossings was not run, so doc/crossings.md still shows the older design.
+
+## With the vcm mismatch cell
+
+The bias cell now also holds the wide, degenerated threshold-difference core and mirror of the note on vcm over the mismatch seeds. vcm, and vref with it, follows the devices more than the passives and rises about 20 mV from -40 to 125 C at every corner. With the 2-fin LVT triode device and 96-fin mirror as above, the merged cell (commit 6fafb4d, schematic) met drift_margin_fast_passives at 15.88 and 18.26% but missed drift_margin_slow_passives at -8.00% (-40 C) and -0.27% (125 C), in `ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml pump_dc vco_drift -j 2`. The starving current's slope from -40 to 125 C had risen from 1.7 to 2.0, because the LVT device near its threshold follows vref's rise.
+
+The triode device is now a 1-fin SLVT device at 40 nm, further into inversion, with the 7 kOhm resistor kept, and the starving mirror has 116 fins (114 uA at tt and 25 C, slope 1.6). The drift-only runs (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco_drift --corner CORNER --at res_scale=S --at cap_scale=S --at temp=-40,125 -j 2`, commit c656e4d, schematic) give:
+
+| Crossing | Margin, -40 C (%) | Margin, 125 C (%) | Limit |
+|---|---|---|---|
+| Slow devices, fast passives (drift_margin_fast_passives) | 4.45 | 12.24 | at least 0 |
+| Fast devices, slow passives (drift_margin_slow_passives) | 12.52 | 19.09 | at least 0 |
+
+Both rows hold at both temperatures, with less margin than before at the low crossing when cold. The new device was chosen from scratch operating points of the bias cell alone, not from ring runs, and was run once.
+
+The pump DC deck (`... pump_dc`, schematic) gave vcm 0.3399 and 0.3590 V with slow devices and fast passives (commit 6fafb4d) and 0.3407 and 0.3563 V with fast devices and slow passives (commit 35fed44), at -40 and 125 C, all within 0.335 to 0.365 V. vcm_slow_passives now takes both temperatures. The pump's up/down mismatch there is 2.99 and 10.23% with slow devices and fast passives and 1.00 and 2.36% with fast devices and slow passives.
+
+The oscillator bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco --corner tt -j 1`, commit 35fed44, schematic) covers 2.70 to 9.61 GHz with 61.48% overlap, a Kvco ratio of 1.250, 0.49% duty error, a fine carry spread of 0.322 codes and a drift margin of 16.65%, and varactor_slope still misses at 1.01. The slow and fast runs of the combined cell are in the note on vcm over the mismatch seeds if they finished. The noise, model, loop, behavioural loop and divider benches, the start-up check and make crossings were not rerun with the combined cell, and the tt, slow and fast corners of the drift rule rest on the full oscillator bench alone.

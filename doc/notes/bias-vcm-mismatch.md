@@ -60,3 +60,13 @@ The pump reference on ibias now mirrors the core current more exactly, so the pu
 The mean and 3 sigma of vcm still leave the 0.335 to 0.365 V window at tt, slow and fast, by 10 to 15 mV. The contributions are now spread over the core pair, the mirror and the regulator pair, so each halving of the sigma needs four times the fins in every one of them (the core pair at 4096 fins a device, the pgate devices at 2048). With the nominal spread over the corners the sigma would have to come to about 2 mV at fast. We do not think that sizing alone is reasonable there, and the remaining step is a trim of vcm (Rcm in steps set from a register, calibrated once), which is not built.
 
 The regulator is slower with the wider pair and loads. A 10 uA step into vcm (scratch run at tt) peaks at 3.5 mV against 1.7 mV before and settles to 0.9 mV against 1.2 mV. The cell draws 256 uA at tt against 249 uA before (scratch run), most of the difference in the regulator's doubled tail. The noise bench at slow (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml noise --corner slow -j 1`, commit cda22be, schematic) gave 57.1 nV/rtHz on vprop from vcm, 188 fs above 9 MHz. The model bench (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml model --corner CORNER -j 1`, schematic) met every one of its rows at slow (commit cda22be) and at tt and fast (commit 2461600): jitter 1.28, 1.55 and 1.68 ps, bandwidth 9.10 to 10.36, 9.10 to 10.57 and 9.05 to 10.62 MHz, and peaking 0.58, 0.47 and 0.37 dB at slow, tt and fast. The oscillator bench (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco --corner CORNER -j 1`, commit 2461600, schematic) gave at tt a range of 2.73 to 9.70 GHz, 61.4% overlap, a Kvco ratio of 1.277, a fine carry spread of 0.39 codes and 0.59% duty error, as before the change, and held the same rows at fast and at slow (duty error 2.05% at slow, against 2.5%); varactor_slope stays missed at 1.01. The loop bench has not been run with the new cell.
+
+## With the split PTAT degeneration
+
+The cell now also holds the PTAT core of the note on the drift rule at the passives crossings, with its triode device changed to a 1-fin SLVT device and the starving mirror at 116 fins (that note gives the reason). The PTAT core feeds only vstn, so vcm is as above at every condition run.
+
+The pump bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml pump --corner tt -j 1`, 8 seeds, schematic) ran on the merged cell of commit 6fafb4d, before the triode device changed, so its ring and Kvco are of the LVT device. It met reference_spur at -54.93 dBc (limit -33 dBc) and pfd_reset_shortest at 37.68 ps (limit 25 to 60 ps, longest seed 40.07 ps). vcm at rest was 0.3462 V, 0.3422 to 0.3515 V over the seeds with a sigma of 3.05 mV, and the pump's up/down mismatch at its own vcm 0.48%. The bench was run without ANKTUNE_SEED_CURRENTS, so the seeds' own pump runs were not made.
+
+The pump DC deck at the passives crossings gave vcm 0.3399 and 0.3590 V with slow devices and fast passives (commit 6fafb4d) and 0.3407 and 0.3563 V with fast devices and slow passives (commit 35fed44), at -40 and 125 C. Both vcm rows hold at both temperatures.
+
+The pump bench was not run at slow or fast with the combined cell, nor the model, loop and noise benches.
