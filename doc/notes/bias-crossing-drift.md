@@ -111,4 +111,16 @@ Both rows hold at both temperatures, with less margin than before at the low cro
 
 The pump DC deck (`... pump_dc`, schematic) gave vcm 0.3399 and 0.3590 V with slow devices and fast passives (commit 6fafb4d) and 0.3407 and 0.3563 V with fast devices and slow passives (commit 35fed44), at -40 and 125 C, all within 0.335 to 0.365 V. vcm_slow_passives now takes both temperatures. The pump's up/down mismatch there is 2.99 and 10.23% with slow devices and fast passives and 1.00 and 2.36% with fast devices and slow passives.
 
-The oscillator bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco --corner tt -j 1`, commit 35fed44, schematic) covers 2.70 to 9.61 GHz with 61.48% overlap, a Kvco ratio of 1.250, 0.49% duty error, a fine carry spread of 0.322 codes and a drift margin of 16.65%, and varactor_slope still misses at 1.01. The slow and fast runs of the combined cell are in the note on vcm over the mismatch seeds if they finished. The noise, model, loop, behavioural loop and divider benches, the start-up check and make crossings were not rerun with the combined cell, and the tt, slow and fast corners of the drift rule rest on the full oscillator bench alone.
+The oscillator bench (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml vco --corner CORNER -j 1`, commit 35fed44, schematic) gives:
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Covered range (GHz) | 2.70 to 9.61 | 2.13 to 7.55 | 3.18 to 11.57 | at most 5, at least 6.5 |
+| Least band overlap (%) | 61.48 | 61.89 | 61.00 | at least 30 |
+| Kvco ratio | 1.250 | 1.166 | 1.265 | at most 2.5 |
+| Duty error (%) | 0.49 | 1.80 | 0.37 | at most 2.5 |
+| Fine carry spread (codes) | 0.322 | 0.319 | 0.459 | at most 0.5 |
+| Margin of the drift rule (%) | 16.65 | 18.04 | 17.61 | |
+| varactor_slope | 1.014 | 1.014 | 1.013 | at most 0.6, missed as before |
+
+The noise, model, loop, behavioural loop and divider benches, the start-up check and make crossings were not rerun with the combined cell, nor the pump bench at slow and fast.

@@ -69,4 +69,4 @@ The pump bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml pump -
 
 The pump DC deck at the passives crossings gave vcm 0.3399 and 0.3590 V with slow devices and fast passives (commit 6fafb4d) and 0.3407 and 0.3563 V with fast devices and slow passives (commit 35fed44), at -40 and 125 C. Both vcm rows hold at both temperatures.
 
-The pump bench was not run at slow or fast with the combined cell, nor the model, loop and noise benches.
+The oscillator bench with the combined cell met the same rows as before at tt, slow and fast (commit 35fed44, figures in the note on the drift rule at the passives crossings). The pump bench was not run at slow or fast with the combined cell, nor at tt after the triode device changed, and the model, loop, noise bench and the start-up check were not rerun.
