@@ -77,9 +77,10 @@ crossings:
 	$(PYTHON) -m bench.crossings build/crossings doc/crossings.md
 
 # 64 mismatch seeds of the pump bench and of the dividers at the ring's highest frequency, at tt and at slow,
-# outside CI. The benches run one after the other with two ngspice runs each, tt first. bench/mismatch.py then
-# writes doc/mismatch.md from both corners.
-mismatch_run = ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=2 ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner $(1) -j 1 --out build/mismatch/$(1)
+# outside CI. The benches run one after the other with MISMATCH_WORKERS ngspice runs each (two unless given),
+# tt first. bench/mismatch.py then writes doc/mismatch.md from both corners.
+MISMATCH_WORKERS ?= 2
+mismatch_run = ANKTUNE_SEEDS=64 ANKTUNE_WORKERS=$(MISMATCH_WORKERS) ANKTUNE_SEED_CURRENTS=1 signoff sim signoff/mismatch.toml pump_mismatch div_mismatch --corner $(1) -j 1 --out build/mismatch/$(1)
 
 mismatch:
 	mkdir -p build/mismatch
@@ -90,21 +91,22 @@ mismatch:
 	$(call mismatch_run,slow) > build/mismatch/slow.log 2>&1
 	$(PYTHON) -m bench.mismatch build/mismatch doc/mismatch.md
 
-# The whole sign-off with the wire load as it stands and with every wire load doubled, one run after the other
-wires_base := signoff run $(CONFIG) -j 3 --out build/wires/base
-wires_doubled := signoff run $(CONFIG) -j 3 -D wire_scale=2 --out build/wires/doubled
+# The sign-off's rows with the wire load as it stands and with every wire load doubled. The two runs go side by
+# side, each with WIRES_JOBS bench runs at once (eight cores hold both at the default). Only the spec check runs
+# (--only spec, a PARTIAL verdict): the faults judge the benches' power to catch a planted error, not a margin,
+# and they cost a third of a whole run.
+WIRES_JOBS ?= 4
+wires_base := signoff run $(CONFIG) -j $(WIRES_JOBS) --only spec --out build/wires/base
+wires_doubled := signoff run $(CONFIG) -j $(WIRES_JOBS) --only spec -D wire_scale=2 --out build/wires/doubled
 
-# A missed row ends signoff run with status 1, so the status is ignored here, and bench/wires.py fails on a
-# run that left no report or whose decks do not load the wires as the run claims. The same step writes the
-# datasheet's short table of the two runs into its marked part.
-define wires_run
-git describe --always --dirty > build/wires/$(1).commit
-echo '$(wires_$(1))' > build/wires/$(1).command
--$(wires_$(1)) > build/wires/$(1).log 2>&1
-endef
-
+# A missed row ends signoff run with status 1, so the status is ignored here (wait with no job named returns 0),
+# and bench/wires.py fails on a run that left no report or whose decks do not load the wires as the run claims.
+# The same step writes the datasheet's short table of the two runs into its marked part.
 wires:
 	mkdir -p build/wires
-	$(call wires_run,base)
-	$(call wires_run,doubled)
+	git describe --always --dirty > build/wires/base.commit
+	git describe --always --dirty > build/wires/doubled.commit
+	echo '$(wires_base)' > build/wires/base.command
+	echo '$(wires_doubled)' > build/wires/doubled.command
+	$(wires_base) > build/wires/base.log 2>&1 & $(wires_doubled) > build/wires/doubled.log 2>&1 & wait
 	$(PYTHON) -m bench.wires build/wires doc/wires.md doc/datasheet.md
