@@ -274,3 +274,13 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - medium
      - The bench keeps each seed's pulse and prints the shortest and longest. Three-fin reset gates at 40 nm load the NAND so that the pulse grows 8% at fast and 2% at slow, which centres it in its 25 to 60 ps window.
      - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 37.68 ps at tt, 54.52 ps at slow and 27.15 ps at fast (longest seed 58.27 ps at slow), pump bench at commit 65685b6, 8 seeds, schematic.
+   * - R4-5
+     - The drift rule failed at the passives crossings: its margin was -6.8% with slow transistors and fast passives and -17.7% with fast transistors and slow passives (make crossings at commit ed31adf), and -12.5% and -24.0% at the other end of the temperature range, because the PTAT starving current followed the resistor spread.
+     - high
+     - The PTAT core's degeneration is half a 7 kOhm resistor and half a 1-fin SLVT device in triode with its gate on vref, which conducts more with fast transistors and less with slow ones, so the two halves cancel most of each other's spread; the starving mirror has 116 fins. The rows drift_margin_fast_passives and drift_margin_slow_passives hold the rule at both crossings on the oscillator bench's drift table (bench vco_drift). The pump's up/down mismatch at the crossings stays over its 5% budget and is on the pending list (key pump-mismatch).
+     - Project rows drift_margin_fast_passives and drift_margin_slow_passives in the sign-off run of .ci/run; vco_drift at commit c656e4d (schematic): 4.45 and 12.24% with slow transistors and fast passives, 12.52 and 19.09% with fast transistors and slow passives, at -40 and 125 C; make crossings at commit 6503b27 (doc/crossings.md). The note "Bias: the drift rule at the passives crossings" holds the attempts.
+   * - R4-24
+     - The passives-crossing rows were taken at one temperature, while the drift rule judges a lock at either end.
+     - medium
+     - The two drift rows and the two vcm rows take at = {temp = [-40, 125]} with the passives' scales, so each is judged at both ends of the range.
+     - Project rows drift_margin_fast_passives, drift_margin_slow_passives, vcm_fast_passives and vcm_slow_passives, each at -40 and 125 C, in the sign-off run of .ci/run; pump DC deck at commits 6fafb4d and 35fed44 (schematic): vcm 0.3399 and 0.3590 V with slow transistors and fast passives, 0.3407 and 0.3563 V with fast transistors and slow passives.
