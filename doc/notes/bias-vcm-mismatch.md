@@ -70,3 +70,19 @@ The pump bench at tt (`ANKTUNE_WORKERS=1 signoff sim signoff/anktune.toml pump -
 The pump DC deck at the passives crossings gave vcm 0.3399 and 0.3590 V with slow devices and fast passives (commit 6fafb4d) and 0.3407 and 0.3563 V with fast devices and slow passives (commit 35fed44), at -40 and 125 C. Both vcm rows hold at both temperatures.
 
 The oscillator bench with the combined cell met the same rows as before at tt, slow and fast (commit 35fed44, figures in the note on the drift rule at the passives crossings). The pump bench was not run at slow or fast with the combined cell, nor at tt after the triode device changed, and the model, loop, noise bench and the start-up check were not rerun.
+
+The pump bench at slow and fast on the combined cell with its SLVT triode device (`signoff sim signoff/anktune.toml pump --corner CORNER --out build/NAME`, 8 seeds, commit 38823c3, schematic, without the seeds' own pump runs) met both of its rows:
+
+| Figure | slow | fast |
+|---|---|---|
+| reference_spur (dBc) | -58.67 | -51.76 |
+| pfd_reset_shortest, longest seed (ps) | 54.47, 58.27 | 27.16, 28.93 |
+| vcm of the nominal cell at rest (V) | 0.3594 | 0.3409 |
+| vcm over the seeds, sigma (mV) | 2.90 | 3.07 |
+| vcm, mean less and plus 3 sigma (V) | 0.3516 to 0.3690 | 0.3328 to 0.3512 |
+| Up/down mismatch at code 8 over vprop (%) | 5.95 | 2.05 |
+| Up/down mismatch of the nominal pump at its vcm (%) | 0.46 | 0.92 |
+| Pump current at trim code 8 (uA) | 68.3 | 99.6 |
+
+The seeds' sigma of vcm is about 3 mV here against about 7 mV in the runs above. The merged cell has more devices, so each seed draws other shifts, and eight seeds give only a rough sigma. The 64-seed run of doc/mismatch.md gives the spread at tt and slow. The 3-sigma span still leaves the window, by 4 mV at slow and 2 mV at fast, and stays on the pending list with the trim. The loop bench at fast on the same tree (`signoff sim signoff/anktune.toml loop --corner fast`) met every one of its rows at the 1.5 ps ceiling with no retry: phase error 3.69 ps, lock_start 50.8 ps, agreement 12.96%, 23.0 CPU-minutes.
+
