@@ -77,6 +77,28 @@ Tried and not kept: the pump's lock deck at a 2 ps ceiling moved the ripple by 1
 
 With the pump's three runs at their usual 22 CPU-minutes the whole run needs about 265 CPU-minutes, 65 past the 200 aimed for. The flow and its fault take 94 of them, against the about 60 left for them, and the detailed router takes most of each flow (31 CPU-minutes of the 39.8 that the flow takes alone, note on the flow). The flow's own figure rose from 39.8 CPU-minutes alone to 48.9 here, because its eight threads shared the cores with the bench runs.
 
+## A whole run that passed
+
+`.ci/run` in a clean clone of commit c6d41d0, with an empty HOME and the specification's folder beside it on 8 cores, ended in SIGNOFF PASS: 32 of 32 spec items and 4 of 4 faults. It took 49.7 minutes of wall time and 313.1 CPU-minutes. A helper job of two ngspice runs shared the machine for its first 37 minutes, so this is not a clean measure either, but every pump run finished inside its limit.
+
+| Bench | tt | slow | fast | Sum (CPU-min) |
+|---|---|---|---|---|
+| vco | 7.39 | 5.90 | 6.14 | 19.4 |
+| div | 8.23 | 7.89 | 9.79 | 25.9 |
+| pump | 8.02 | 8.09 | 8.24 | 24.4 |
+| pump_dc (passives crossings) | | 0.47 | 0.40 | 0.9 |
+| logic | 0.91 | | | 0.9 |
+| model | 16.12 | 15.16 | 15.40 | 46.7 |
+| loop | 20.44 | 19.28 | 23.17 | 62.9 |
+| flow | 54.76 | | | 54.8 |
+| fault div_undecoded_feedback (divider_count_slow, div at slow) | | 5.34 | | 5.3 |
+| fault ring_fine_driver (ramp_noise_peak, model at slow) | | 14.30 | | 14.3 |
+| fault logic_missing_preload | 0.76 | | | 0.8 |
+| fault flow_period_in_ns (flow_slack, flow) | 54.82 | | | 54.8 |
+| All bench and fault runs | | | | 311.0 |
+
+Against the run of commit 9d81fde every bench took more CPU, with the loop at 63 against 52 and each flow at 55 against 45 to 49. The machine ran more jobs at once, which costs each of them more CPU, so the run still needs about 110 CPU-minutes more than the 200 aimed for, and the flow and its fault hold 110 of the 311.
+
 ## What holds the rest
 
 Without the flow the best run is the one at commit 0ce9694, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for then. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault the run needs about 265 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes. The next cuts are the flow's detailed routing, which a smaller netlist shortens, and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).
