@@ -47,7 +47,7 @@ Every figure below comes from the schematic netlists with an estimated wire load
 
 Every figure of the table comes from the signoff run of commit d67a4eb, run by .ci/run in a clean clone with an empty HOME. That run took 39 minutes on 8 cores, above the 30 minutes aimed for, set by the loop and model jobs of 20 to 28 CPU minutes each running side by side. Its planted logic fault (a missing preload at an overflow) was caught by the logic bench.
 
-The ring is starved by a PTAT current from the bias cell, which brings the drift at fixed codes from 10 to 21% down to 2 to 7%, so a lock at either end of -40 to 125 C tracks to the other end in fine steps. The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried. The sigma-delta has since moved from the reference onto the ring divided by 4 (1.25 to 1.63 GHz), and the model bench at slow now gives 0.057 ps for it and 1.62 ps in all (`signoff sim signoff/anktune.toml model --corner slow` at commit 32df4a0, schematic; note on the integral path's dither).
+The ring is starved by a PTAT current from the bias cell, whose degeneration is half resistor and half a triode device on vref so that the current does not follow the resistor spread. The drift at fixed codes over -40 to 125 C is 4.8 to 8.9% at tt and the four crossings (make crossings at commit 6503b27, schematic), so a lock at either end tracks to the other in fine steps, and the drift rule keeps at least 4.45% of margin at both passives crossings at both ends of the range (vco_drift at commit c656e4d, schematic). The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried. The sigma-delta has since moved from the reference onto the ring divided by 4 (1.25 to 1.63 GHz), and the model bench at slow now gives 0.057 ps for it and 1.62 ps in all (`signoff sim signoff/anktune.toml model --corner slow` at commit 32df4a0, schematic; note on the integral path's dither).
 
 The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. The loop model draws each band straight in period between its measured ends, which is the shape of the ring's own bands (the vco bench's mid-band drift rows lie within 0.07 code of it), so a carry's step is the same whichever way a ramp crosses it. In the model bench runs of commit 5b4e690 (`signoff sim signoff/anktune.toml model --corner NAME`, model with block figures from the schematic) the ramps stayed within 7.1 ps between band steps at every corner, and within 14.9 ps at a band step at slow and 7.6 ps at tt. The fast ramps cross no band step. No ramp raised lol.
 
