@@ -412,15 +412,34 @@ def spectra(folder, name, outputs):
     return found
 
 
+def failed_operating_point(error):
+    return "operating point" in str(error) or "op failed" in str(error)
+
+
+def inside_rails(corner, levels):
+    """The ring nodes' levels held at least CLIP inside the rails; vstn and vprop as they were."""
+    return {node: min(max(level, CLIP), corner.vdd - CLIP) if node in NODES else level
+            for node, level in levels.items()}
+
+
 def frozen_points(corner, codes, rest):
     """Noise current into every ring node, by group, at PHASES frozen bias points of the rest ring's cycle,
     with phase 0 at p1's rising edge."""
     kinds = noise_measure.device_kinds(corner.netlist, "ring_stage")
-    points = []
+    points, retried = [], []
     for m in range(PHASES):
         levels = levels_at(corner, rest, m / PHASES)
         name = f"noise_frozen{m}"
-        ngspice.run(corner, name, frozen_ring_deck(codes, levels, name))
+        try:
+            ngspice.run(corner, name, frozen_ring_deck(codes, levels, name))
+        except BenchError as error:
+            if not failed_operating_point(error):
+                raise
+            # p2 held 14 mV below ground left phase 6 of 12 at fast without an operating point; the retry holds
+            # the ring nodes CLIP inside the rails, as the tuning decks do
+            levels = inside_rails(corner, levels)
+            retried.append(m)
+            ngspice.run(corner, name, frozen_ring_deck(codes, levels, name))
         found = spectra(corner.folder, name, NODES)
         point = {"phase": m / PHASES, "freq_hz": found["p1"][0], "levels": levels, "devices": {}}
         for node in NODES:
@@ -428,6 +447,9 @@ def frozen_points(corner, codes, rest):
             point[node] = ring_groups(devices, kinds)
             point["devices"][node] = devices
         points.append(point)
+    if retried:
+        print(f"note: ring noise at phases {retried} of {PHASES} held {CLIP * 1e3:.0f} mV inside the rails, where "
+              "the exact levels gave no operating point")
     return points
 
 
@@ -441,11 +463,11 @@ def tune_points(corner, codes, rest, phases=TUNE_PHASES):
             body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)
         except BenchError as error:
-            if "operating point" not in str(error) and "op failed" not in str(error):
+            if not failed_operating_point(error):
                 raise
             # A ring node beyond a rail has left this deck without an operating point; the varactors'
             # capacitance hardly changes there, so the retry holds the nodes CLIP inside the rails.
-            levels = {node: min(max(level, CLIP), corner.vdd - CLIP) for node, level in levels.items()}
+            levels = inside_rails(corner, levels)
             retried.append(phase)
             body, outputs = frozen_tune_deck(codes, levels, name, ring.bias_point(corner))
             ngspice.run(corner, name, body)

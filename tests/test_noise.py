@@ -361,3 +361,72 @@ def test_gains_deck_other_failures_or_a_second_one_fail(gains_deck, errors):
     with pytest.raises(BenchError):
         noise.gains(gains_deck.corner, Codes(3, 11, 29))
     assert len(gains_deck.names) == len(errors)
+
+
+# FROZEN RING DECK RETRY
+
+def test_inside_rails_moves_only_ring_nodes_beyond_the_rails():
+    from types import SimpleNamespace
+    corner = SimpleNamespace(vdd=0.735)
+    levels = {"p1": 0.315, "p2": -0.0143, "p3": 0.75, "vstn": 0.425, "vprop": 0.34}
+    held = noise.inside_rails(corner, levels)
+    assert held == pytest.approx({"p1": 0.315, "p2": noise.CLIP, "p3": 0.735 - noise.CLIP, "vstn": 0.425,
+                                  "vprop": 0.34})
+
+
+@pytest.fixture
+def frozen_decks(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from bench import ngspice, noise_measure
+    state = SimpleNamespace(bodies=[], errors={})
+
+    def run(corner, name, body):
+        state.bodies.append((name, body))
+        if name in state.errors:
+            raise BenchError(state.errors.pop(name))
+        return ""
+
+    frequency = np.array([1e6, 1e7])
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(noise_measure, "device_kinds", lambda netlist, cell: {})
+    monkeypatch.setattr(noise, "levels_at", lambda corner, rest, phase: {
+        "p1": 0.3, "p2": -0.014 if phase == 0.5 else 0.1, "p3": 0.7, "vstn": 0.42, "vprop": 0.34})
+    monkeypatch.setattr(noise, "spectra", lambda folder, name, outputs: {
+        node: (frequency, {}) for node in outputs})
+    monkeypatch.setattr(noise, "ring_groups", lambda devices, kinds: {})
+    state.corner = SimpleNamespace(name="fast", vdd=0.735, folder=tmp_path, netlist=tmp_path / "cells.spice")
+    return state
+
+
+def held_p2(body):
+    return float(next(line.split()[3] for line in body.splitlines() if line.startswith("Vhold_p2 ")))
+
+
+def test_frozen_deck_without_an_operating_point_runs_again_inside_the_rails(frozen_decks, capsys):
+    half = noise.PHASES // 2
+    frozen_decks.errors = {f"noise_frozen{half}": "deck: ngspice: Error: Transient op failed, timestep too small"}
+    points = noise.frozen_points(frozen_decks.corner, noise.Codes(2, 4, 32), rest=None)
+    names = [name for name, _ in frozen_decks.bodies]
+    assert names.count(f"noise_frozen{half}") == 2 and len(names) == noise.PHASES + 1
+    first, second = [body for name, body in frozen_decks.bodies if name == f"noise_frozen{half}"]
+    assert held_p2(first) == pytest.approx(-0.014) and held_p2(second) == pytest.approx(noise.CLIP)
+    assert points[half]["levels"]["p2"] == pytest.approx(noise.CLIP)
+    assert points[0]["levels"]["p2"] == pytest.approx(0.1)
+    assert f"phases [{half}]" in capsys.readouterr().out
+
+
+def test_frozen_deck_other_failures_or_a_second_one_fail(frozen_decks):
+    half = noise.PHASES // 2
+    frozen_decks.errors = {"noise_frozen0": "deck noise_frozen0: ngspice: Error: no such vector"}
+    with pytest.raises(BenchError):
+        noise.frozen_points(frozen_decks.corner, noise.Codes(2, 4, 32), rest=None)
+
+    class Twice(dict):
+        def pop(self, name):
+            return "deck: ngspice: Error: Transient op failed, timestep too small"
+    frozen_decks.errors = Twice({f"noise_frozen{half}": None})
+    frozen_decks.bodies.clear()
+    with pytest.raises(BenchError):
+        noise.frozen_points(frozen_decks.corner, noise.Codes(2, 4, 32), rest=None)
+    assert [name for name, _ in frozen_decks.bodies][-2:] == [f"noise_frozen{half}"] * 2
