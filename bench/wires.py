@@ -15,8 +15,9 @@ BEGIN = "<!-- from here to its end mark, written by bench/wires.py from the runs
 END = "<!-- end of the part written by bench/wires.py -->"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-JUDGED = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^()]+?))? \((?P<bound>at most|at least) (?P<limit>{NUMBER})\)"
-                    rf" at (?P<where>[\w.=-]+)(?:;.*)?$")
+JUDGED = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^()]+?))? \((?P<bound>at most|at least) (?P<limit>{NUMBER})"
+                    rf"(?:, at most (?P<upper>{NUMBER}))?\)"
+                    rf" at (?P<where>[\w.=-]+(?: [\w.=-]+)*)(?:;.*)?$")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed) on the \w+: (?P<text>.*)$")
 LEFT_OUT = re.compile(r"^(not run|commands that simulate no corner)\b")
 UNMEASURED = re.compile(r"\b\d+ of \d+ runs? gave no value\b|^there is no \[\[bench\]\] named \w+")
@@ -35,11 +36,14 @@ class Row:
     limit: float = None
     where: str = ""
     text: str = ""
+    upper: float = None  # the upper limit of a row held between two limits, whose lower one is limit
 
     @property
     def margin(self):
         if self.value is None:
             return None
+        if self.upper is not None:
+            return min(self.value - self.limit, self.upper - self.value)
         return self.limit - self.value if self.bound == "at most" else self.value - self.limit
 
 
@@ -65,8 +69,11 @@ def judged_row(name, text, figure, stretch, met):
         raise BenchError(f"row {name}: the report gives no figure for a judged row")
     if not math.isclose(value, figure, rel_tol=1e-3, abs_tol=1e-9):
         raise BenchError(f"row {name}: the report's figure {figure:g} is not the judged {value:g}")
+    upper = float(found["upper"]) if found["upper"] else None
+    if upper is not None and found["bound"] != "at least":
+        raise BenchError(f"row {name}: cannot read '{text}'")
     row = Row(name, stretch, met, figure, (found["unit"] or "").strip(), found["bound"], float(found["limit"]),
-              found["where"], text)
+              found["where"], text, upper)
     if met != (row.margin >= 0):
         raise BenchError(f"row {name}: judged {'met' if met else 'missed'} with a margin of {row.margin:g}")
     return row
@@ -198,7 +205,8 @@ def figure_cell(row):
 
 
 def limit_text(row):
-    return f"{row.bound} {number(row.limit)}"
+    text = f"{row.bound} {number(row.limit)}"
+    return text if row.upper is None else f"{text}, at most {number(row.upper)}"
 
 
 def table(base, doubled):
@@ -208,8 +216,9 @@ def table(base, doubled):
              "Edit the generator, never this file.", "",
              f"No block is drawn on the kit, so every local net carries an estimated wire load (wire_ff, "
              f"{WIRE_FF:g} fF at every corner of the specification's table) in place of extracted parasitics. "
-             "The runs below are the whole sign-off, once as it stands and once with the configuration's "
-             "wire_scale at 2, which doubles every wire load in the cells and in the benches' own decks. "
+             "The runs below are the sign-off's spec check, every row of the specification and of the project "
+             "(the faults are left out), once as it stands and once with the configuration's wire_scale at 2, "
+             "which doubles every wire load in the cells and in the benches' own decks. "
              "All figures are from the schematic netlists with the estimated wire load. The generator reads "
              "every deck of each run that includes a corner's header, and fails unless it loads the wires as "
              "the run claims.", "",
@@ -282,7 +291,7 @@ def count_met(run, stretch):
 def datasheet_table(base, doubled):
     """The datasheet's short form of the two runs: rows met at each load, then the rows that lost the largest
     share of their margin and every row that doubled wires made miss."""
-    lines = [f"The whole sign-off ran twice at commit {base.commit} (`make wires`, schematic netlists), once with "
+    lines = [f"The sign-off's rows ran twice at commit {base.commit} (`make wires`, schematic netlists), once with "
              f"the estimated wire load of {WIRE_FF * base.scale:g} fF on every local net and once with "
              f"{WIRE_FF * doubled.scale:g} fF. Each row's figure and margin at both loads is in doc/wires.md, "
              "which bench/wires.py writes from the same runs.", "",

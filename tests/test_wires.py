@@ -213,3 +213,30 @@ def test_datasheet_without_its_marked_part_fails_and_nothing_is_written(runs, tm
 def test_missing_datasheet_fails(runs, tmp_path):
     assert wires.main([str(runs), str(tmp_path / "wires.md"), str(tmp_path / "absent.md")]) == 1
     assert not (tmp_path / "wires.md").exists()
+
+
+def test_row_at_a_crossing_names_its_conditions():
+    text = ("0.339882 V (at least 0.335, at most 0.365) at slow cap_scale=0.8 res_scale=0.8 temp=-40; "
+            "2 values from 0.33988 to 0.35901")
+    row = wires.judged_row("vcm_fast_passives", text, 0.339882, False, True)
+    assert row.where == "slow cap_scale=0.8 res_scale=0.8 temp=-40"
+    assert row.margin == pytest.approx(0.339882 - 0.335)
+    with pytest.raises(BenchError):
+        wires.judged_row("vcm_fast_passives", text.replace("(at least 0.335, at most 0.365) ", ""), 0.339882, False,
+                         True)
+
+
+@pytest.mark.parametrize("value, margin, met", [(27.15, 2.15, True), (54.47, 5.53, True), (69.8, -9.8, False),
+                                                (24.0, -1.0, False)])
+def test_row_between_two_limits_takes_the_nearer_one(value, margin, met):
+    text = f"{value} ps (at least 25, at most 60) at slow; 3 values from 31.77 to {value}"
+    row = wires.judged_row("pfd_reset_shortest", text, value, False, met)
+    assert row.margin == pytest.approx(margin)
+    assert wires.limit_text(row) == "at least 25, at most 60"
+
+
+def test_row_between_two_limits_judged_against_its_margin_fails():
+    with pytest.raises(BenchError):
+        wires.judged_row("pfd_reset_shortest", "69.8 ps (at least 25, at most 60) at slow", 69.8, False, True)
+    with pytest.raises(BenchError):
+        wires.judged_row("pfd_reset_shortest", "30 ps (at most 25, at most 60) at slow", 30, False, True)

@@ -84,6 +84,12 @@ The pump bench over 64 mismatch seeds in place of CI's 8, with each seed's pump 
 
     make mismatch
 
+The sign-off's rows twice, with the estimated wire load as it stands and with every wire load doubled, side by side outside CI (about 85 minutes on 8 cores beside other runs). bench/wires.py then writes each row's figure and margin at both loads to doc/wires.md and a short table into the datasheet, both committed:
+
+    make wires
+
+With every wire load doubled (make wires at commit 62c500f, schematic) every row is met except pfd_reset_shortest, whose shortest pulse at slow grows from 54.5 to 69.8 ps against its 60 ps limit. Of the rest, the lock row loses the most, 1.0 of its 2.8 ps of margin at slow, and fine_carry_spread keeps 0.006 of its 0.04 codes at fast.
+
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
     make test

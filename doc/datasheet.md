@@ -128,9 +128,26 @@ The pump's mismatch is 1.78% on the nominal devices, but over the seeds 36 of 64
 
 <!-- from here to its end mark, written by bench/wires.py from the runs of make wires -->
 
-No `make wires` run has been made yet, so the margins with every wire load doubled are not known. They stand on the pending list until that run fills this part.
+The sign-off's rows ran twice at commit 62c500f (`make wires`, schematic netlists), once with the estimated wire load of 0.15 fF on every local net and once with 0.3 fF. Each row's figure and margin at both loads is in doc/wires.md, which bench/wires.py writes from the same runs.
+
+| Wire load (fF) | Verdict | Rows met | Stretch rows met |
+|---|---|---|---|
+| 0.15 | FAIL | 28 of 35, 7 not measured | 2 of 3 |
+| 0.3 | FAIL | 34 of 35 | 2 of 3 |
+
+| Row | Limit | Unit | At 0.15 fF | At 0.3 fF | Margin lost |
+|---|---|---|---|---|---|
+| lock | at most 10 | ps | 7.242 at slow | 8.218 at slow | 0.9765 (+35.4%) |
+| model_agreement | at most 20 | % | 15.17 at slow | 16.71 at slow | 1.536 (+31.8%) |
+| fine_carry_spread | at most 0.5 | codes | 0.4595 at fast | 0.494 at fast | 0.03451 (+85.1%) |
+| pfd_reset_shortest | at least 25, at most 60 | ps | 27.16 at fast | 69.8 at slow (missed) | 11.96 (+554.8%) |
+| ramp_noise_peak | at most 25 | ps | 16.96 at slow | 18.14 at slow | 1.183 (+14.7%) |
 
 <!-- end of the part written by bench/wires.py -->
+
+In the run at 0.15 fF the model bench at fast stopped at a frozen ring noise deck with no operating point (phase 6 of 12, with p2 held 14 mV below ground), so its seven rows at fast have no value there. The noise bench now holds such a phase 20 mV inside the rails, as its tuning decks already did, and the sign-off run of .ci/run gives those rows at 0.15 fF. In the run at 0.3 fF they are all met.
+
+With doubled wires every row but pfd_reset_shortest is met. The shortest reset pulse over the seeds at slow grows from 54.5 to 69.8 ps (28%) and leaves the 60 ps limit, while at fast it grows from 27.2 to 31.8 ps. The PFD has not been resized for this load, and the case stands on the pending list. fine_carry_spread keeps 0.006 codes of margin at fast, and the lock row 1.8 of its 10 ps at slow.
 
 ## Loop on transistors
 
