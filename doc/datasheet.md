@@ -84,7 +84,7 @@ This rules out a MOS capacitor for Cstn. The kit's gate leakage at 0.35 V is 0.3
 
 ## Block figures
 
-Schematic, from the benches named. The vco and pump figures are from the signoff run of commit d67a4eb in a clean clone, and the noise figures from `signoff sim` of the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
+Schematic, from the benches named. The vco figures are from the signoff run of commit d67a4eb in a clean clone, the pump figures from the base run of make wires at commit 62c500f (estimated wire load, the cells of this release), and the noise figures from `signoff sim` of the noise bench at commit 2bc337e (estimates, free-running ring at 6.0 GHz through Kvco after a first-order 9 MHz high-pass).
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -95,17 +95,17 @@ Schematic, from the benches named. The vco and pump figures are from the signoff
 | Ring phase noise at 1 MHz (dBc/Hz) | -84.1 | -86.7 | -82.3 | noise |
 | Ring jitter after the high-pass (ps) | 0.93 | 0.69 | 1.16 | noise |
 | Ring gain to the starving bias vstn (GHz/V) | 17.3 | 5.7 | 40.7 | noise |
-| Pump current at the loop's trim code 8 (uA) | 75.9 | 61.0 | 97.4 | pump |
-| Up/down mismatch at code 8 (%) | 1.78 | 5.17 | 2.01 | pump |
-| Trim span, largest step (%) | 3.27:1, 15.8 | 3.08:1, 13.7 | 3.32:1, 15.9 | pump |
-| Calibration current, vprop step, integral codes | 2.39 uA, 81 mV, 8.1 | 1.95 uA, 80 mV, 6.8 | 3.05 uA, 83 mV, 9.4 | pump |
-| Pump restart after pump_en, to 90% (ns) | 25.0 | 30.8 | 19.3 | pump |
-| vcm (V) | 0.351 | 0.345 | 0.355 | pump |
-| PFD reset pulse (ps) | 37.1 | 55.2 | 26.0 | pump |
-| BBPD balance / PFD-pump balance (ps) | 2.79 / -8.47 | 3.44 / -9.67 | 2.01 / -7.44 | pump |
-| BBPD offset, 3 x rms of 8 seeds from the nominal balance (ps) | 1.61 | 2.10 | 1.27 | pump |
+| Pump current at the loop's trim code 8 (uA) | 80.0 | 68.3 | 99.6 | pump |
+| Up/down mismatch at code 8 (%) | 1.88 | 5.95 | 2.05 | pump |
+| Trim span, largest step (%) | 3.26:1, 15.8 | 3.05:1, 14.3 | 3.32:1, 16.0 | pump |
+| Calibration current, vprop step, integral codes | 2.53 uA, 86 mV, 8.5 | 2.20 uA, 90 mV, 7.4 | 3.12 uA, 85 mV, 10.2 | pump |
+| Pump restart after pump_en, to 90% (ns) | 24.2 | 29.0 | 19.2 | pump |
+| vcm (V) | 0.346 | 0.359 | 0.341 | pump |
+| PFD reset pulse (ps) | 38.8 | 56.2 | 27.9 | pump |
+| BBPD balance / PFD-pump balance (ps) | 2.79 / -7.51 | 3.44 / -8.41 | 2.05 / -6.53 | pump |
+| BBPD offset, 3 x rms of 8 seeds from the nominal balance (ps) | 1.62 | 2.11 | 1.25 | pump |
 
-The pump current scales with 1/res_scale, so Icp x R, and with it the proportional gain, is the same at every corner. The BBPD offset misses its 1 ps budget, and the up/down mismatch misses 5% at slow by 0.17%. Both stand on the pending list.
+The pump current scales with 1/res_scale, so Icp x R, and with it the proportional gain, is the same at every corner. The BBPD offset misses its 1 ps budget, and the up/down mismatch misses 5% at slow by 0.95%. Both stand on the pending list.
 
 The split varactor's averaged capacitance and its slope at the ring's full swing are plotted in doc/plots/varactor_tt.png, against an all-RVT varactor of equal fins (vco bench at tt, commit ed87c92, schematic, drawn by bench/plot_varactor.py). At that swing each flavour's C_av is already a straight ramp over the tuning range, so the slope ratio stays at 1.01 (stretch row varactor_slope). The attempts to lower it are in the design note on flattening the split varactor.
 
