@@ -80,7 +80,7 @@ The vco, div and pump benches at the corner crossings that the specification's r
 
     make crossings
 
-The pump bench over 64 mismatch seeds in place of CI's 8, with each seed's pump currents and vcm, and the dividers counting at the ring's highest frequency with mismatch in their own cells, at tt and then at slow, outside CI (about 80 minutes at tt on two cores, and runs of 8 seeds took as much CPU at slow as at tt). bench/mismatch.py then writes the spread of each figure at both corners to doc/mismatch.md, which is committed:
+The pump bench over 64 mismatch seeds in place of CI's 8, with each seed's pump currents and vcm, and the dividers counting at the ring's highest frequency with mismatch in their own cells, at tt and then at slow, outside CI (about 80 CPU-minutes a corner for the pump bench; `make mismatch MISMATCH_WORKERS=4` took about 140 minutes for both corners beside other runs at commit ca761b2). bench/mismatch.py then writes the spread of each figure at both corners to doc/mismatch.md, which is committed:
 
     make mismatch
 

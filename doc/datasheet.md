@@ -111,18 +111,19 @@ The split varactor's averaged capacitance and its slope at the ring's full swing
 
 ## Mismatch over 64 seeds
 
-The mismatch run (`make mismatch` at commit 6537ac6, schematic, tt only) runs the pump bench over seeds 1 to 64 in place of CI's 8, and counts the dividers at the ring's highest frequency with mismatch in their own cells. The full table is doc/mismatch.md, which bench/mismatch.py generates from that run.
+The mismatch run (`make mismatch` at commit ca761b2, schematic, tt and slow) runs the pump bench over seeds 1 to 64 in place of CI's 8, with the bias cell among the mismatch cells, and counts the dividers at the ring's highest frequency with mismatch in their own cells. The full table, with vcm and the reset pulse of every seed, is doc/mismatch.md, which bench/mismatch.py generates from that run.
 
-| Figure | Worst over 64 seeds (seed) | Mean | Sigma | Seeds 1 to 8 | Limit or budget |
-|---|---|---|---|---|---|
-| Reference spur (dBc) | -50.33 (29) | -56.63 | 4.22 | -52.61 | at most -33 |
-| BBPD offset, 3 x rms from the nominal balance (ps) | 1.41 | 0.15 | 0.45 | 1.61 | under 1 |
-| Pump up/down mismatch at code 8 (%) | 26.9 (34) | 6.4 | 4.8 | 9.9 | under 5 |
-| Divider periods with a wrong count at 9.84 GHz, every ratio | 0 of 1024 | | | | 0 |
+| Figure | tt, worst of 64 (seed) | slow, worst of 64 (seed) | Limit or budget |
+|---|---|---|---|
+| Reference spur (dBc) | -52.85 (29) | -56.32 (36) | at most -33 |
+| BBPD offset, 3 x rms from the nominal balance (ps) | 1.39 | 2.03 | under 1 |
+| Pump up/down mismatch at code 8 over vprop 0.15 to 0.55 V (%) | 27.8 (34) | 30.3 (21) | under 5 |
+| Pump up/down mismatch at code 8 at the seed's own vcm (%) | 2.86 (36) | 3.71 (36) | under 5 |
+| vcm at rest, mean less and plus 3 sigma (V) | 0.331 to 0.362 | 0.345 to 0.374 | 0.335 to 0.365 |
+| PFD reset pulse, shortest and longest (ps) | 35.7, 41.1 | 51.7, 59.8 | 25 to 60 |
+| Divider periods with a wrong count at the ring's highest frequency, every ratio | 0 of 1024 (9.77 GHz) | 0 of 1024 (7.66 GHz) | 0 |
 
-The spur holds its row with 17 dB to spare. For the BBPD the mean and sigma are of each seed's balance less the nominal. Over 64 seeds 42 balances lie above the nominal, so the lean that the first eight seeds showed is smaller than they suggested, and three sigma about the seeds' own mean is 1.35 ps. The offset still misses its 1 ps budget.
-
-The pump's mismatch is 1.78% on the nominal devices, but over the seeds 36 of 64 miss 5%. Every large value lies at vprop 0.15 or 0.55 V, where the dump amplifier's offset moves a source that has little voltage across it (see the design note on the pump's mismatch over the seeds). At 0.35 V, near where the loop holds vprop, no seed exceeds 2.8%. The dividers count 4 periods a ratio for each seed at the nominal ring's highest frequency, half the count row's 8, and none miscounts.
+The spur holds its row with more than 19 dB to spare. The pump's mismatch is large only where vprop sits near 0.15 or 0.55 V, where the dump amplifier's offset moves a source that has little voltage across it (design note on the pump's mismatch over the seeds). At each seed's own vcm, where the loop holds vprop, no seed exceeds 3.7%. vcm's sigma over the seeds is about 5 mV, but the nominal levels of tt and slow lie 13 mV apart, so 3 sigma leaves the window at both, and a trim of vcm is not built. The longest reset pulse at slow sits 0.2 ps inside its 60 ps limit. The BBPD offset, the pump's mismatch over vprop and vcm's window stand on the pending list.
 
 ## Doubled wire load
 
