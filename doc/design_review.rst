@@ -268,12 +268,12 @@ The calibrated loop (locked on transistors at every corner, commit 39d9118) was 
      - The bias cell was left out of every mismatch run.
      - medium
      - The bias cell is among the pump bench's mismatch cells, and the bench prints each seed's vcm at rest, its spread, and the pump's mismatch at each seed's own vcm. The pgate mirror, not the core or regulator pair, set most of vcm's 80 mV sigma, so the mirror is wide, long and degenerated, the core pair has 1024 fins a device and the regulator pair and loads are wider. The sigma fell to about 7 mV, but the mean and 3 sigma still leave the 15 mV window by 10 to 15 mV, and a trim of vcm is not built (note on vcm over the mismatch seeds).
-     - Pump bench figures vcm_seeds_sigma_mv (7.18 tt, 6.86 slow, 7.19 fast, against 80.1 at tt before) and icp_mismatch_vcm_seeds_pct (1.28, 1.81, 1.98 percent), 8 seeds, schematic, commits 3da9c39 and 65685b6. The 3 sigma window of vcm is still missed.
+     - Pump bench figures vcm_seeds_sigma_mv (7.18 tt, 6.86 slow, 7.19 fast, against 80.1 at tt before) and icp_mismatch_vcm_seeds_pct (1.28, 1.81, 1.98 percent), 8 seeds, schematic, commits 3da9c39 and 65685b6; make mismatch at commit ca761b2 (64 seeds, schematic, doc/mismatch.md): vcm sigma 5.1 mV at tt and 4.9 mV at slow, the pump's mismatch at each seed's own vcm at most 2.9 and 3.7%. The 3 sigma window of vcm is still missed (pending list, key vcm-seeds-window).
    * - R4-7
      - The PFD reset pulse had 1 ps of margin at fast, and the seeds' pulses were thrown away.
      - medium
      - The bench keeps each seed's pulse and prints the shortest and longest. Three-fin reset gates at 40 nm load the NAND so that the pulse grows 8% at fast and 2% at slow, which centres it in its 25 to 60 ps window.
-     - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 37.68 ps at tt, 54.52 ps at slow and 27.15 ps at fast (longest seed 58.27 ps at slow), pump bench at commit 65685b6, 8 seeds, schematic.
+     - Project row pfd_reset_shortest on pump.pfd_reset_min_ps at every corner: 37.68 ps at tt, 54.52 ps at slow and 27.15 ps at fast (longest seed 58.27 ps at slow), pump bench at commit 65685b6, 8 seeds, schematic. Over 64 seeds (make mismatch at commit ca761b2) the pulse runs from 35.7 to 41.1 ps at tt and from 51.7 to 59.8 ps at slow.
    * - R4-5
      - The drift rule failed at the passives crossings: its margin was -6.8% with slow transistors and fast passives and -17.7% with fast transistors and slow passives (make crossings at commit ed31adf), and -12.5% and -24.0% at the other end of the temperature range, because the PTAT starving current followed the resistor spread.
      - high
