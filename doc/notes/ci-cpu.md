@@ -99,6 +99,8 @@ With the pump's three runs at their usual 22 CPU-minutes the whole run needs abo
 
 Against the run of commit 9d81fde every bench took more CPU, with the loop at 63 against 52 and each flow at 55 against 45 to 49. The machine ran more jobs at once, which costs each of them more CPU, so the run still needs about 110 CPU-minutes more than the 200 aimed for, and the flow and its fault hold 110 of the 311.
 
+At commit 4ec24b7, with the bias cell's new cores, the pump's ring load, the drift rows at both passives crossings and both temperatures, and the vcm rows at both temperatures, `.ci/run` in a clean clone passed again: SIGNOFF PASS, 35 of 35 spec items and 4 of 4 faults, in 51.0 minutes and 301.1 CPU-minutes on 8 cores. `make mismatch` ran beside it with four ngspice runs at nice 19. The four vco_drift runs took 14.5 CPU-minutes and the four pump DC runs 1.7, the loop bench 57.1, the model bench 47.4, the pump bench 27.2, the flow 49.8 and its fault 47.5.
+
 ## What holds the rest
 
 Without the flow the best run is the one at commit 0ce9694, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for then. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault the run needs about 265 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes. The next cuts are the flow's detailed routing, which a smaller netlist shortens, and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).
