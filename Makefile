@@ -94,7 +94,7 @@ mismatch:
 # The sign-off's rows with the wire load as it stands and with every wire load doubled. The two runs go side by
 # side, each with WIRES_JOBS bench runs at once (eight cores hold both at the default). Only the spec check runs
 # (--only spec, a PARTIAL verdict): the faults judge the benches' power to catch a planted error, not a margin,
-# and they cost a third of a whole run.
+# and they cost about a fifth of a whole run's CPU.
 WIRES_JOBS ?= 4
 wires_base := signoff run $(CONFIG) -j $(WIRES_JOBS) --only spec --out build/wires/base
 wires_doubled := signoff run $(CONFIG) -j $(WIRES_JOBS) --only spec -D wire_scale=2 --out build/wires/doubled

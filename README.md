@@ -88,7 +88,7 @@ The sign-off's rows twice, with the estimated wire load as it stands and with ev
 
     make wires
 
-With every wire load doubled (make wires at commit 62c500f, schematic) every row is met except pfd_reset_shortest, whose shortest pulse at slow grows from 54.5 to 69.8 ps against its 60 ps limit. Of the rest, the lock row loses the most, 1.0 of its 2.8 ps of margin at slow, and fine_carry_spread keeps 0.006 of its 0.04 codes at fast.
+With every wire load doubled (make wires at commit 62c500f, schematic) every row is met except pfd_reset_shortest, whose shortest pulse at slow grows from 54.5 to 69.8 ps against its 60 ps limit. Of the rest, fine_carry_spread loses the largest share of its margin and keeps 0.006 of its 0.04 codes at fast, and the lock row loses 1.0 of its 2.8 ps at slow, the most in picoseconds.
 
 The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff run`, then the pending list):
 
