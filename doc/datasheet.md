@@ -148,7 +148,7 @@ The sign-off's rows ran twice at commit 62c500f (`make wires`, schematic netlist
 
 In the run at 0.15 fF the model bench at fast stopped at a frozen ring noise deck with no operating point (phase 6 of 12, with p2 held 14 mV below ground), so its seven rows at fast have no value there. The noise bench now holds such a phase 20 mV inside the rails, as its tuning decks already did, and the sign-off run of .ci/run gives those rows at 0.15 fF. In the run at 0.3 fF they are all met.
 
-With doubled wires every row but pfd_reset_shortest is met. The shortest reset pulse over the seeds at slow grows from 54.5 to 69.8 ps (28%) and leaves the 60 ps limit, while at fast it grows from 27.2 to 31.8 ps. The PFD has not been resized for this load, and the case stands on the pending list. fine_carry_spread keeps 0.006 codes of margin at fast, and the lock row 1.8 ps against its 10 ps limit at slow.
+With doubled wires every row but pfd_reset_shortest is met. The shortest reset pulse over the seeds at slow grows from 54.5 to 69.8 ps (28%) and leaves the 60 ps limit, while at fast it grows from 27.2 to 31.8 ps. The PFD has not been resized for this load, and the case stands on the pending list. fine_carry_spread keeps 0.006 codes of margin at fast, and the lock row 1.8 ps of margin at slow (8.2 ps against 10).
 
 ## Loop on transistors
 
