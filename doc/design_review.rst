@@ -72,8 +72,8 @@ Where a row names a part that is not built yet, that part carries the rule in it
    * - R2-4
      - The fine step between codes 7 and 8 switches eight units against seven. An eight-unit element 1% light gives a step 2.5 codes off the stored one, and the proportional path then holds 8 MHz with about 33 ps of phase error, against 25 ps.
      - medium
-     - Every fine step that a ramp can cross is measured on transistors in integral codes, those steps are used in the model's ramps, and a carry that misses the limit gets a stored step of its own.
-     - The logic keeps a stored step for each carry and corrects it after its first crossing, and the common step follows every correction (logic bench ramps). The model bench's ramps use the carries measured on transistors. The first bank's carry from fine 7 to 8 came out 3 to 9 codes short because each bit line was held by the logic's output alone; local drivers scaled with each bit's weight now hold the carries of a coarse code within 0.22 (slow) and 0.30 (fast) codes, which the project's row fine_carry_spread judges in the vco bench. A planted fault (the most significant driver with the least bit's fins) gives 8.9 codes there at tt, and in the model bench at slow it raised the ramp rows to 362 and 448 ps. The up and down crossings of one carry still need steps about 1.6 codes apart at slow, because the integral unit scales with the square of the frequency, so ramp_step_error stays on the pending list.
+     - Every fine step that a ramp can cross is measured on transistors in integral codes, those steps are used in the model's ramps, and a carry that misses the limit gets a stored step of its own. The logic corrects a carry's stored step after its first crossing, and each bit line of the fine bank has a local driver scaled with its weight.
+     - The project row fine_carry_spread (vco bench), the model bench's ramp rows and the logic bench's ramps. In the sign-off run of commit f3668b2 (schematic and model) ramp_step_error is met, 14.0 ps at slow against 25 ps.
    * - R2-5
      - A terminal count decoded for one /2 cycle keeps fdiv high for 308 ps. With the ring 80 MHz fast after the fine search, the reference edge samples fdiv after it has fallen, the BBPD reports late, and the accumulator runs the wrong way.
      - high

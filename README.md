@@ -20,38 +20,44 @@ This is a pre-layout design on the kit's predictive 0.7 V FinFET models, judged 
 
 Every figure below comes from the schematic netlists with an estimated wire load on every net, at the three corners of the specification's table. Block and loop figures are transistor runs; the model rows come from the loop model and the noise budget, which take their parameters from block runs made by the model bench at the same corner. Jitter is an estimate from simulated sensitivities (the ring's ISF from charge kicks) and device noise (.noise at frozen bias points), never from a noiseless transient.
 
-| Figure | tt | slow | fast | Limit | Bench (run) |
+| Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Covered output range (GHz) | 2.73 to 9.65 | 2.14 to 7.58 | 3.13 to 11.16 | 5.0 to 6.5 | vco |
-| Least overlap of adjacent bands (%) | 61.4 | 61.8 | 61.3 | at least 30 | vco |
-| Kvco max/min over 0.15 to 0.55 V | 1.26 | 1.18 | 1.35 | at most 2.5 | vco |
-| Split varactor slope, over single flavour (stretch) | 1.01 | 1.01 | 1.01 | at most 0.6 | vco |
-| Output duty error at 6 GHz (%, stretch) | 0.78 | 1.97 | 0.36 | at most 2.5 | vco |
-| Drift at fixed codes, -40 to 125 C, worst band (%) | 3.70 | 6.92 | 1.62 | fine range less coarse step, halved (band plan) | vco |
-| Margin of the drift rule (%) | 18.0 | 16.7 | 19.5 | at least 0 | vco |
-| Reference spur, worst of 8 seeds (dBc) | -52.6 | -55.8 | -49.6 | at most -33 | pump |
-| Loop phase error, last ten cycles (ps) | 4.16 | 5.80 | 4.73 | at most 10 | loop |
+| Covered output range (GHz) | 2.70 to 9.61 | 2.13 to 7.55 | 3.18 to 11.57 | 5.0 to 6.5 | vco |
+| Least overlap of adjacent bands (%) | 61.5 | 61.9 | 61.0 | at least 30 | vco |
+| Kvco max/min over 0.15 to 0.55 V | 1.25 | 1.17 | 1.27 | at most 2.5 | vco |
+| Split varactor slope, over single flavour (stretch) | 1.01 (missed) | 1.01 (missed) | 1.01 (missed) | at most 0.6 | vco |
+| Output duty error at 6 GHz (%, stretch) | 0.49 | 1.80 | 0.37 | at most 2.5 | vco |
+| Drift at fixed codes, -40 to 125 C, worst band (%) | 4.85 | 6.51 | 3.40 | fine range less coarse step, halved (band plan) | vco |
+| Margin of the drift rule (%) | 16.6 | 18.0 | 17.6 | at least 0 | vco |
+| Spread of the fine bank's carries (codes) | 0.32 | 0.32 | 0.46 | at most 0.5 | vco |
+| Divider periods with a wrong count, every ratio | 0 | 0 | 0 | 0 | div |
+| Divider headroom over the ring's highest frequency (%) | 95.8 | 96.4 | 95.5 | at least 10 | div |
+| Reference spur, worst of 8 seeds (dBc) | -55.2 | -58.7 | -51.8 | at most -33 | pump (run alone) |
+| PFD reset pulse, shortest of 8 seeds (ps) | 37.7 | 54.5 | 27.2 | 25 to 60 | pump (run alone) |
+| Loop phase error, last ten cycles (ps) | 4.86 | 7.24 | 3.69 | at most 10 | loop |
 | Loop starting phase error (ps) | 51.0 | 51.8 | 50.8 | at least 40 | loop |
 | Loop count errors | 0 | 0 | 0 | 0 | loop |
-| Supply power in lock at 6.0 GHz (mW) | 1.08 | 0.93 | 1.33 | at most 35 at tt | loop |
-| Model against transistors, phase step (%) | 6.2 | 11.5 | 12.2 | at most 20 | loop |
-| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps, estimate) | 3.60 | 1.78 | 7.38 | at most 3.0 at slow (stretch 2.5) | model |
-| Closed-loop bandwidth after trim, every ratio (MHz) | 9.78 to 9.95 | 9.55 to 9.87 | 9.36 to 9.44 | 7 to 12 | model |
-| Closed-loop peaking, every ratio (dB) | 0.19 | 0.40 | 0.09 | at most 1.0 | model |
-| Lock from cold start, every ratio (us) | 27.98 | 27.73 | 28.24 | at most 40 | model |
+| Supply power in lock at 6.0 GHz (mW) | 1.07 | 0.93 | 1.35 | at most 35 at tt | loop |
+| Model against transistors, phase step (%) | 10.8 | 15.2 | 13.0 | at most 20 | loop |
+| Integrated jitter, 10 kHz to 100 MHz at 6.0 GHz (ps, estimate) | 1.57 | 1.31 | 1.59 | at most 3.0 at slow (stretch 2.5) | model |
+| Closed-loop bandwidth after trim, every ratio (MHz) | 9.07 to 10.52 | 9.08 to 10.34 | 9.65 to 9.95 | 7 to 12 | model |
+| Closed-loop peaking, every ratio (dB) | 0.46 | 0.59 | 0.34 | at most 1.0 | model |
+| Lock from cold start, every ratio (us) | 28.00 | 27.87 | 28.12 | at most 40 | model |
 | Loss-of-lock flags through the 10 C/ms ramps | 0 | 0 | 0 | 0 | model |
-| Peak phase error between band steps in the ramps (ps) | 50.2 (missed) | 52.1 (missed) | 5.3 | at most 10 | model |
-| Peak phase error at a band step in the ramps (ps) | 128.6 (missed) | 133.2 (missed) | no band step | at most 25 | model |
-| Logic bench failures, calibration failures flagged | 0, 3 | | | 0, at least 1 | logic |
+| Peak phase error between band steps in the ramps (ps) | 3.44 | 4.06 | 2.74 | at most 10 | model |
+| Peak phase error at a band step in the ramps (ps) | 7.53 | 14.0 | no band step | at most 25 | model |
+| Peak phase error in the ramps with the model's noise on (ps) | 11.4 | 17.0 | 10.6 | at most 25 at slow | model |
+| Logic bench failures, calibration failures flagged | 0, 4 | | | 0, at least 1 | logic |
 | Output bits unknown after reset | 0 | | | 0 | logic |
+| Routed logic: violations, worst slack with a 5% derate (ps) | 0, 19.1 | | | 0, at least 0 | flow |
 
-Every figure of the table comes from the signoff run of commit d67a4eb, run by .ci/run in a clean clone with an empty HOME. That run took 39 minutes on 8 cores, above the 30 minutes aimed for, set by the loop and model jobs of 20 to 28 CPU minutes each running side by side. Its planted logic fault (a missing preload at an overflow) was caught by the logic bench.
+The table gives the sign-off run of commit f3668b2, made by .ci/run in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF FAIL after 70.2 minutes and 490.8 CPU-minutes. The pump bench was stopped at its 25-minute limit at every corner, with about 10 CPU-minutes done, while the run's own bench jobs and the flow held the load at 15 to 18, so reference_spur and pfd_reset_shortest had no value. Every other row was met and all four planted faults were caught. The two pump rows come from the pump bench run alone at the same commit with nothing else on the machine (`signoff sim signoff/anktune.toml pump --corner tt,slow,fast -j 3`, 13 minutes and about 13 CPU-minutes a corner), where both are met. The logic rows do not depend on the corner, and the flow's row is the routed logic's extracted layout, whose worst slack is the hold slack at the fast library.
 
-The ring is starved by a PTAT current from the bias cell, whose degeneration is half resistor and half a triode device on vref so that the current does not follow the resistor spread. The drift at fixed codes over -40 to 125 C is 4.8 to 8.9% at tt and the four crossings (make crossings at commit 6503b27, schematic), so a lock at either end tracks to the other in fine steps, and the drift rule keeps at least 4.45% of margin at both passives crossings at both ends of the range (vco_drift at commit c656e4d, schematic). The ring was scaled four times for phase noise and draws 0.47 to 0.76 mW. At slow the three largest jitter sources are the ring itself (1.00 ps), the vstn starving bias (0.86 ps from the bias cell and 0.45 ps from its filter resistor) and the integral path's sigma-delta (0.77 ps). The starving bias is the largest source at tt (3.60 ps in all) and fast (7.38 ps), where the ring is more sensitive to it. The row is judged at slow alone, and the starving bias stands on the pending list with the remedy that was tried. The sigma-delta has since moved from the reference onto the ring divided by 4 (1.25 to 1.63 GHz), and the model bench at slow now gives 0.057 ps for it and 1.62 ps in all (`signoff sim signoff/anktune.toml model --corner slow` at commit 32df4a0, schematic; note on the integral path's dither).
+The ring is starved by a PTAT current from the bias cell, whose degeneration is half resistor and half a triode device on vref so that the current does not follow the resistor spread. The drift at fixed codes over -40 to 125 C is 4.8 to 8.9% at tt and the four crossings (make crossings at commit 6503b27, schematic), so a lock at either end tracks to the other in fine steps. The drift rule keeps at least 4.45% of margin at both passives crossings at both ends of the range, and vcm stays between 0.340 and 0.359 V there (project rows drift_margin_* and vcm_*, in the run of the table). The ring was scaled four times for phase noise and draws 0.46 to 0.77 mW. It is the largest jitter source at every corner (1.42 ps at tt, 1.06 ps at slow and 1.46 ps at fast), ahead of the charge pump (0.43 to 0.62 ps), vcm (0.26 to 0.31 ps) and the vtune divider (0.21 to 0.32 ps). The starving bias and its filter resistor give at most 0.11 ps, and the sigma-delta, clocked by the ring divided by 4 (1.25 to 1.63 GHz), 0.06 ps. The jitter row is judged at slow alone, and it and its stretch are met there.
 
-The fine bank now has local drivers scaled with each bit's weight, so its carries agree within a third of a code (vco bench, project row fine_carry_spread), and the common step follows every stored-step correction. The loop model draws each band straight in period between its measured ends, which is the shape of the ring's own bands (the vco bench's mid-band drift rows lie within 0.07 code of it), so a carry's step is the same whichever way a ramp crosses it. In the model bench runs of commit 5b4e690 (`signoff sim signoff/anktune.toml model --corner NAME`, model with block figures from the schematic) the ramps stayed within 7.1 ps between band steps at every corner, and within 14.9 ps at a band step at slow and 7.6 ps at tt. The fast ramps cross no band step. No ramp raised lol.
+The fine bank has local drivers scaled with each bit's weight, so its carries agree within half a code, and the common step follows every stored-step correction. The loop model draws each band straight in period between its measured ends, which is the shape of the ring's own bands (the vco bench's mid-band drift rows lie within 0.07 code of it), so a carry's step is the same whichever way a ramp crosses it. The fast ramps cross no band step.
 
-The loop bench runs the whole transistor deck (413 transistors in the top with the sigma-delta's divider, loop bench at tt, commit 32df4a0) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. The bench runs independent decks side by side, at most three at once, and every corner now starts at a 1.5 ps step ceiling. Run alone, the loop job takes 15.4 minutes and 19.6 CPU minutes at fast (commit 5b1e1bf) and 14.7 minutes and 18.9 CPU minutes at tt (commit 5b8d5c7). In the sign-off run of commit 0ce9694 the loop jobs took 16.6 to 19.9 CPU minutes and the model jobs 13.0 to 13.8 (table under "CPU of a run").
+The loop bench runs the whole transistor deck (418 transistors in the top with the sigma-delta's divider, in the run of the table) with the control logic co-simulated in Icarus through d_cosim. It finds its own presets at the bias cell's vcm with its own integration setting, starts the accumulator two codes slow of the lock point at the fast gain (KI = 2^-4) and the reference 50 ps ahead of fdiv, and runs 160 ns (40 reference cycles). The logic holds the PFD in reset until the first divided edge. It then fits the loop model's ring inside the deck (frequency at the preset counts and Kvco_p at plus and minus 50 mV) and compares the model's phase step with the deck's, cycle by cycle. The bench runs independent decks side by side, at most three at once, and every corner now starts at a 1.5 ps step ceiling. Run alone, the loop job takes 15.4 minutes and 19.6 CPU minutes at fast (commit 5b1e1bf) and 14.7 minutes and 18.9 CPU minutes at tt (commit 5b8d5c7). In the sign-off run of commit f3668b2 the loop jobs took 33.7 to 37.1 CPU minutes and the model jobs 24.7 to 30.1, beside the rest of the run (table under "CPU of a run").
 
 The model bench measures the bands that the band search and the ramps visit, the per-carry steps, the drift with the bias cell, Kvco_p through the vtune divider, the ring's ISF and device noise and the noise of every other block, and runs the budget (model/budget.py) and the loop model (model/anktune_model.sv with the RTL, in Verilator): cold start at every ratio and six 16.5 ms ramps at N = 20, 24 and 26, with and without noise. The logic goes through the stock OpenROAD flow on ASAP7 (flow/run.sh, the flow bench, `make flow`) inside the sign-off, on every core of the machine, timed at the slow and fast libraries with a 5% derate. Its three rows are met (worst slack 39.9 ps setup at slow and 19.1 ps hold at fast, no violations, flow bench at commit 18d50a3, extracted layout), and the planted layout fault, the fdiv period written in ns, is a fault entry of the sign-off. Its floorplan, constraints and figures are in the note "Logic through the stock flow". Rows not met or not yet measured, budgets missed and the parts not yet built are listed in signoff/pending with their reasons.
 
@@ -98,7 +104,7 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 
 Every command bench prints its own CPU as the figure `cpu_min`: the user and system minutes of the bench and of every simulator it ran. In a sign-off run it is the last figure in build/signoff/anktune/spec/BENCH/CORNER/command.log, and a fault's own run writes it under build/signoff/anktune/faults/. Each deck, Verilator build and model run also appends a line (run, CPU seconds, wall seconds) to cpu.csv in its corner's folder. `make cpu`, which `make test` runs after the sign-off, prints the table of every bench and fault run from those logs, and .ci/run prints the whole run's wall time and CPU (user plus system) as its last lines.
 
-`.ci/run` in a clean clone of commit 4ec24b7 with an empty HOME, with the flow and its layout fault inside, ended in SIGNOFF PASS (35 of 35 rows, 4 of 4 faults) and took 51.0 minutes on 8 cores and 301.1 CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed for. The 64-seed mismatch run shared the machine for most of it at the lowest priority. The flow and its fault took 97 CPU-minutes, the loop bench 57, the model bench 47, the drift rows at the passives crossings 15 and the faults of the other rows 19. Without the flow, the run at commit 0ce9694 took 31.4 minutes and 177.7 CPU-minutes. The cuts made so far, and what holds the rest, are in the note on CI's CPU and wall time.
+`.ci/run` in a clean clone of commit 4ec24b7 with an empty HOME, with the flow and its layout fault inside, ended in SIGNOFF PASS (35 of 35 rows, 4 of 4 faults) and took 51.0 minutes on 8 cores and 301.1 CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed for. The 64-seed mismatch run shared the machine for most of it at the lowest priority. The same run of commit f3668b2 took 70.2 minutes and 490.8 CPU-minutes and failed, because its own load stopped the pump bench at its time limit (section Results). The flow and its fault took 97 CPU-minutes, the loop bench 57, the model bench 47, the drift rows at the passives crossings 15 and the faults of the other rows 19. Without the flow, the run at commit 0ce9694 took 31.4 minutes and 177.7 CPU-minutes. The cuts made so far, and what holds the rest, are in the note on CI's CPU and wall time.
 
 ### Running a deck by hand
 

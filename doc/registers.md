@@ -87,7 +87,7 @@ The target and jitter registers reset to the budget's figures at slow, the corne
 | target | the trim rule's T for the crossover that puts the closed-loop bandwidth at 9.2 MHz at N = 24, from the measured Icp table and calibration current | 4335.75 (17343) |
 | jitter | the BBPD's linearising sigma, the rms error that the detectors see, 1.81 ps | 29 |
 
-The same bench gives targets of 4521.75 at tt and 4819.75 at fast, 4% and 11% above the reset value, and jitter codes of 64 (4.0 ps) and 123 (7.7 ps), where the starving bias's noise is larger (model bench at tt, commit c4cf16c, and at fast, commit 32df4a0). A target below the corner's own puts the crossover lower by the same share. Software that knows its corner, or has measured the jitter, may write its own.
+In the sign-off run of commit f3668b2 the model bench gives targets of 4468.42 at tt, 4343.56 at slow and 4751.97 at fast, 3%, 0.2% and 10% above the reset value, and jitter codes of 27, 23 and 26 (1.69, 1.44 and 1.63 ps), each below the reset value. A target below the corner's own puts the crossover lower by the same share. Software that knows its corner, or has measured the jitter, may write its own.
 
 ## Jitter rule
 

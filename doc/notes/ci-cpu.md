@@ -101,6 +101,14 @@ Against the run of commit 9d81fde every bench took more CPU, with the loop at 63
 
 At commit 4ec24b7, with the bias cell's new cores, the pump's ring load, the drift rows at both passives crossings and both temperatures, and the vcm rows at both temperatures, `.ci/run` in a clean clone passed again: SIGNOFF PASS, 35 of 35 spec items and 4 of 4 faults, in 51.0 minutes and 301.1 CPU-minutes on 8 cores. `make mismatch` ran beside it with four ngspice runs at nice 19. The four vco_drift runs took 14.5 CPU-minutes and the four pump DC runs 1.7, the loop bench 57.1, the model bench 47.4, the pump bench 27.2, the flow 49.8 and its fault 47.5.
 
+## The pump bench stopped by the run's own load
+
+`.ci/run` in a clean clone of commit f3668b2, with an empty HOME and the specification's folder beside it on 8 cores and nothing else on the machine, ended in SIGNOFF FAIL after 70.2 minutes and 490.8 CPU-minutes. The pump bench was stopped at its 25-minute limit at every corner with about 10 CPU-minutes done, so reference_spur and pfd_reset_shortest had no value. Every other row was met and all four faults were caught.
+
+The cause is the run's own load. `make signoff` starts 12 bench runs on 8 cores, the loop bench runs three decks at once at each corner, the div bench four, and the flow takes eight threads, so the load average stayed between 15 and 18 while the pump bench ran its lock seeds one after another. Run alone at the same commit, three corners side by side, the pump bench took 13 minutes and 12.8 to 13.5 CPU-minutes a corner and met both rows. Every job also cost more CPU than in the runs above: the loop 33.7 to 37.1 CPU-minutes a corner, the model bench 24.7 to 30.1, the flow 77.8 and its fault 68.5.
+
+No change was made for this here. The remedy is one count of processes, at most the machine's cores, shared by the bench runs and the ngspice runs inside them, with the pump's seeds side by side within the bench's share, and it stays open on the pending list (key ci-time).
+
 ## What holds the rest
 
 Without the flow the best run is the one at commit 0ce9694, 31.4 minutes and 177.7 CPU-minutes, against the 30 minutes and 140 CPU-minutes aimed for then. The loop bench holds the largest share, 17 to 20 CPU-minutes a corner: 160 ns of the whole transistor loop at a 1 to 1.5 ps step, with the logic co-simulated, its presets and its comparison decks. Its fast corner also sets the wall time: it runs for about 16 minutes of the spec check's 24, and the faults start only when every other check has ended. The model bench's block tables take 13 a corner, and the vco, div and pump benches 6 to 9 a corner each, all transistor transients at the steps that their own accuracy checks allow. With the flow and its layout fault the run needs about 265 CPU-minutes, past the 200 at which a 2-core machine finishes inside CI's 120 minutes. The next cuts are the flow's detailed routing, which a smaller netlist shortens, and one loop deck fewer per corner. The aim stays open on the pending list (key ci-time).

@@ -86,7 +86,7 @@ The model rows come from the loop model and the noise budget, with the block fig
 | Ramps, loss-of-lock flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Noisy ramps, peak error (ps) | 35.4 | 34.9 | 38.2 | 38.1 | 86.7 | 86.9 | |
 
-The line now holds its 0.5 ps with a factor of eight to spare at every corner, with the measured units of 4.59 (slow), 4.85 (tt) and 4.72 MHz (fast), and the tonal bound at those units is 0.16 ps. The ramps' peak error between band steps fell by 2.8 to 2.9 ps at every corner. The error at a band step at slow stays missed, for the reason on the pending list. Peaking at slow rose by 0.04 dB; the integral latency is longer and the linearising sigma smaller, and we have not separated the two.
+The line now holds its 0.5 ps with a factor of eight to spare at every corner, with the measured units of 4.59 (slow), 4.85 (tt) and 4.72 MHz (fast), and the tonal bound at those units is 0.16 ps. The ramps' peak error between band steps fell by 2.8 to 2.9 ps at every corner. The error at a band step at slow stayed missed in these runs, because the model then drew each band straight in frequency (note "Loop model: bands straight in period"). Peaking at slow rose by 0.04 dB; the integral latency is longer and the linearising sigma smaller, and we have not separated the two.
 
 The loop bench at tt (`ANKTUNE_WORKERS=2 signoff sim signoff/anktune.toml loop --corner tt --out build/dither_loop_tt -j 2`, schematic) runs the dither cell in the deck, loaded by a kit inverter (INVx2) as the input of the logic's clock tree, and the logic on its clock through d_cosim. Before the change the same bench ran at commit baf8885 (build/dither_before_loop_tt, in the clone).
 
