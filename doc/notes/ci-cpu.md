@@ -107,7 +107,7 @@ At commit 4ec24b7, with the bias cell's new cores, the pump's ring load, the dri
 
 The cause is the run's own load. `make signoff` starts 12 bench runs on 8 cores, the loop bench runs three decks at once at each corner, the div bench four, and the flow takes eight threads, so the load average stayed between 15 and 18 while the pump bench ran its lock seeds one after another. Run alone at the same commit, three corners side by side, the pump bench took 13 minutes and 12.8 to 13.5 CPU-minutes a corner and met both rows. Every job also cost more CPU than in the runs above: the loop 33.7 to 37.1 CPU-minutes a corner, the model bench 24.7 to 30.1, the flow 77.8 and its fault 68.5.
 
-No change was made for this here. The remedy is one count of processes, at most the machine's cores, shared by the bench runs and the ngspice runs inside them, with the pump's seeds side by side within the bench's share, and it stays open on the pending list (key ci-time).
+A second clean-clone run, of the documents' commit after f3668b2, stopped the pump bench at 25 minutes in the same way, and the vco bench at tt took 26 of its 30 minutes in the first run. Both time limits are now 60 minutes, so that the benches finish under the run's own load. No row, step or seed count changed. The remedy for the load itself is one count of processes, at most the machine's cores, shared by the bench runs and the ngspice runs inside them, with the pump's seeds side by side within the bench's share. It is not built, and the aim stays open on the pending list (key ci-time).
 
 ## What holds the rest
 
