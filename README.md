@@ -104,7 +104,7 @@ The tests, as CI runs them (measurement tests, RTL benches, the whole `signoff r
 
 Every command bench prints its own CPU as the figure `cpu_min`: the user and system minutes of the bench and of every simulator it ran. In a sign-off run it is the last figure in build/signoff/anktune/spec/BENCH/CORNER/command.log, and a fault's own run writes it under build/signoff/anktune/faults/. Each deck, Verilator build and model run also appends a line (run, CPU seconds, wall seconds) to cpu.csv in its corner's folder. `make cpu`, which `make test` runs after the sign-off, prints the table of every bench and fault run from those logs, and .ci/run prints the whole run's wall time and CPU (user plus system) as its last lines.
 
-`.ci/run` in a clean clone of commit 4ec24b7 with an empty HOME, with the flow and its layout fault inside, ended in SIGNOFF PASS (35 of 35 rows, 4 of 4 faults) and took 51.0 minutes on 8 cores and 301.1 CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed for. The 64-seed mismatch run shared the machine for most of it at the lowest priority. The same run of commit f3668b2 took 70.2 minutes and 490.8 CPU-minutes and failed, because its own load stopped the pump bench at its time limit (section Results). The flow and its fault took 97 CPU-minutes, the loop bench 57, the model bench 47, the drift rows at the passives crossings 15 and the faults of the other rows 19. Without the flow, the run at commit 0ce9694 took 31.4 minutes and 177.7 CPU-minutes. The cuts made so far, and what holds the rest, are in the note on CI's CPU and wall time.
+`.ci/run` in a clean clone of commit 4ec24b7 with an empty HOME, with the flow and its layout fault inside, ended in SIGNOFF PASS (35 of 35 rows, 4 of 4 faults) and took 51.0 minutes on 8 cores and 301.1 CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed for. The 64-seed mismatch run shared the machine for most of it at the lowest priority. The flow and its fault took 97 CPU-minutes, the loop bench 57, the model bench 47, the drift rows at the passives crossings 15 and the faults of the other rows 19. The same run of commit f3668b2, with nothing else on the machine, took 70.2 minutes and 490.8 CPU-minutes and failed, because its own load stopped the pump bench at its time limit (section Results). Without the flow, the run at commit 0ce9694 took 31.4 minutes and 177.7 CPU-minutes. The cuts made so far, and what holds the rest, are in the note on CI's CPU and wall time.
 
 ### Running a deck by hand
 
